@@ -1,0 +1,87 @@
+driver bench: pre-drivers, driver and pads into 50 ohm, every post code
+* ----------------------------------------------------------------------------
+* driver.sp    pre-drivers, driver and pads over every post code
+* ----------------------------------------------------------------------------
+.include circuits/predriver.sp
+.include circuits/driver.sp
+.include circuits/pad.sp
+.include circuits/bias.sp
+
+* ---- supplies ----
+* The pre-drivers, the driver and the far end have their own sources so that
+* each block's current can be read apart.
+Vsup   vdd     0 {vdd}
+Vpre   vdd_pre 0 {vdd}
+Vdrv   vdd_drv 0 {vdd}
+Vfar   vdd_far 0 {vdd}
+Vbias  vdd_bias 0 {vdd}
+
+* ---- bias cell, 100 uA reference ----
+Iref   vdd_bias iref 100u
+Xbias  iref ib_clk ib_pre_m ib_pre_p ib_drv_m ib_drv_p vsrc vdd_bias 0 bias
+* unused outputs end in 6 kohm, near a load diode's 0.6 V
+Rclk   ib_clk 0 6k
+Ven    en 0 {vdd}
+
+* ---- post code ----
+Vc0    c0 0 0
+Vc1    c1 0 0
+Vc2    c2 0 0
+Vc3    c3 0 0
+
+* ---- MUX-level data ----
+* Pattern 0000011111 at 2.5 Gb/s, high at vdd and low 0.65 V below, with
+* 100 ps ramps (60 ps 20-80 %) through the MUX load's 600 ohm. The post
+* stream is the main stream one UI later.
+.param swing=0.65 ui=400p ramp=100p
+Vmp    src_mp 0 pulse({vdd-swing} {vdd} {5*ui-ramp/2} {ramp} {ramp} {5*ui-ramp} {10*ui})
+Vmn    src_mn 0 pulse({vdd} {vdd-swing} {5*ui-ramp/2} {ramp} {ramp} {5*ui-ramp} {10*ui})
+Vpp    src_pp 0 pulse({vdd-swing} {vdd} {6*ui-ramp/2} {ramp} {ramp} {5*ui-ramp} {10*ui})
+Vpn    src_pn 0 pulse({vdd} {vdd-swing} {6*ui-ramp/2} {ramp} {ramp} {5*ui-ramp} {10*ui})
+Rmp    src_mp in_mp 600
+Rmn    src_mn in_mn 600
+Rpp    src_pp in_pp 600
+Rpn    src_pn in_pn 600
+
+* ---- transmitter ----
+Xprem  in_mp in_mn ib_pre_m en mp mn vdd_pre 0 predriver
+Xprep  in_pp in_pn ib_pre_p en pp pn vdd_pre 0 predriver
+Xdrv   mp mn pp pn ib_drv_m ib_drv_p en c0 c1 c2 c3 outp outn vdd_drv 0 driver
+Xpad   outp outn vdd 0 pad
+
+* ---- far end ----
+Rfp    outp vdd_far 50
+Rfn    outn vdd_far 50
+
+.control
+let vhigh = @vsup[dc]
+set ext = .txt
+foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
+  let c = $code
+  let b0 = vhigh * (c % 2)
+  let b1 = vhigh * (floor(c / 2) % 2)
+  let b2 = vhigh * (floor(c / 4) % 2)
+  let b3 = vhigh * (floor(c / 8) % 2)
+  alter vc0 dc = $&b0
+  alter vc1 dc = $&b1
+  alter vc2 dc = $&b2
+  alter vc3 dc = $&b3
+  tran 2p 10.8n
+  let vdiff = v(outp) - v(outn)
+  wrdata wave_code$code$ext vdiff v(outp) v(outn)
+  if c = 10
+    meas tran ipre avg i(vpre) from=2n to=10n
+    meas tran idrv avg i(vdrv) from=2n to=10n
+    meas tran ifar avg i(vfar) from=2n to=10n
+    meas tran ibias avg i(vbias) from=2n to=10n
+    let pre_ma = -ipre * 1000
+    let drv_ma = -(idrv + ifar) * 1000
+    let bias_ma = -ibias * 1000
+    echo "supply_pre_ma = $&pre_ma"
+    echo "supply_drv_ma = $&drv_ma"
+    echo "supply_bias_ma = $&bias_ma"
+  end
+  destroy all
+end
+.endc
+.end

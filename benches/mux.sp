@@ -1,0 +1,95 @@
+mux bench: serialiser, both MUX cores, pre-drivers and bias on a short PRBS7
+* ----------------------------------------------------------------------------
+* mux.sp    MUX cores on serialised PRBS7 words
+* ----------------------------------------------------------------------------
+.include circuits/serialiser.sp
+.include circuits/mux.sp
+.include circuits/predriver.sp
+.include circuits/bias.sp
+
+* ============================================================================
+* Sources
+* ============================================================================
+
+* ---- supplies and reference, the MUX on its own supply ----
+Vdd  vdd 0 {vdd}
+Vddm vddm 0 {vdd}
+Vss  vss 0 0
+Iref vdd iref 100u
+Ven  en_drv 0 {vdd}
+
+* ---- clocks, 1.25 GHz CMOS through 30 ohm ----
+Vckp ckp_s 0 PULSE(0 {vdd} 0 40p 40p 360p 800p)
+Vckn ckn_s 0 PULSE({vdd} 0 0 40p 40p 360p 800p)
+Rckp ckp_s ckp 30
+Rckn ckn_s ckn 30
+
+* ---- reset, released mid-cycle at 4.2 ns ----
+Vrst rst_s 0 PWL(0 {vdd} 4.2n {vdd} 4.25n 0)
+Rrst rst_s rst 100
+
+* ---- words ----
+* ck312 rises with the second ckp edge after the release (5.6 ns) and every
+* 3.2 ns after, so each word changes 0.4 ns later and is loaded 1.2 ns after
+* that, on the falling edge. The sequence is read back from w0..w7 by the
+* post script and must equal its own list.
+* words 0x00 0x00 0x10 0x00 0x40 0x30 0x14 0x4F 0x34 0x57 0xBE 0x70 0x00
+Vw0 w0_s 0 PWL(0 0 28.4n 0 28.45n {vdd} 31.6n {vdd} 31.65n 0 34.8n 0 34.85n {vdd} 38n {vdd} 38.05n 0)
+Vw1 w1_s 0 PWL(0 0 28.4n 0 28.45n {vdd} 31.6n {vdd} 31.65n 0 34.8n 0 34.85n {vdd} 41.2n {vdd} 41.25n 0)
+Vw2 w2_s 0 PWL(0 0 25.2n 0 25.25n {vdd} 41.2n {vdd} 41.25n 0)
+Vw3 w3_s 0 PWL(0 0 28.4n 0 28.45n {vdd} 31.6n {vdd} 31.65n 0 38n 0 38.05n {vdd} 41.2n {vdd} 41.25n 0)
+Vw4 w4_s 0 PWL(0 0 12.4n 0 12.45n {vdd} 15.6n {vdd} 15.65n 0 22n 0 22.05n {vdd} 28.4n {vdd} 28.45n 0 31.6n 0 31.65n {vdd} 44.4n {vdd} 44.45n 0)
+Vw5 w5_s 0 PWL(0 0 22n 0 22.05n {vdd} 25.2n {vdd} 25.25n 0 31.6n 0 31.65n {vdd} 34.8n {vdd} 34.85n 0 38n 0 38.05n {vdd} 44.4n {vdd} 44.45n 0)
+Vw6 w6_s 0 PWL(0 0 18.8n 0 18.85n {vdd} 22n {vdd} 22.05n 0 28.4n 0 28.45n {vdd} 31.6n {vdd} 31.65n 0 34.8n 0 34.85n {vdd} 38n {vdd} 38.05n 0 41.2n 0 41.25n {vdd} 44.4n {vdd} 44.45n 0)
+Vw7 w7_s 0 PWL(0 0 38n 0 38.05n {vdd} 41.2n {vdd} 41.25n 0)
+Rw0 w0_s w0 100
+Rw1 w1_s w1 100
+Rw2 w2_s w2 100
+Rw3 w3_s w3 100
+Rw4 w4_s w4 100
+Rw5 w5_s w5 100
+Rw6 w6_s w6 100
+Rw7 w7_s w7 100
+
+* ============================================================================
+* Cells
+* ============================================================================
+
+Xbias iref ib_clk ib_pre_m ib_pre_p ib_drv_m ib_drv_p vsrc vdd vss bias
+Xser  ckp ckn rst w0 w1 w2 w3 w4 w5 w6 w7 ck312 mf mfb ms msb pf pfb ps psb vdd vss serialiser
+Xmux  ckp ckn vsrc mf mfb ms msb pf pfb ps psb main_p main_n post_p post_n vddm vss mux
+Xprem main_p main_n ib_pre_m en_drv dmain_p dmain_n vdd vss predriver
+Xprep post_p post_n ib_pre_p en_drv dpost_p dpost_n vdd vss predriver
+
+* ---- loads ----
+XLCK ib_clk   ib_clk   vss vss sg13_lv_nmos w=4u l=0.5u ng=2  ; clkbuf bias diode
+XLDM ib_drv_m ib_drv_m vss vss sg13_lv_nmos w=4u l=0.5u ng=2  ; driver bias diode
+XLDP ib_drv_p ib_drv_p vss vss sg13_lv_nmos w=4u l=0.5u ng=2  ; driver bias diode
+XL312 ck312 vss cparasitic c=20f                               ; logic clock input
+XLMP dmain_p vss cparasitic c=30f                              ; driver main pair gate
+XLMN dmain_n vss cparasitic c=30f                              ; driver main pair gate
+XLPP dpost_p vss cparasitic c=30f                              ; driver post pair gate
+XLPN dpost_n vss cparasitic c=30f                              ; driver post pair gate
+
+* ============================================================================
+* Run
+* ============================================================================
+
+.tran 10p 52n
+.control
+run
+wrdata mux_wave.txt v(ckp) v(ck312) v(rst) v(vsrc)
++ v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7)
++ v(main_p) v(main_n) v(post_p) v(post_n)
++ v(xmux.xmain.l1p) v(xmux.xmain.l1n) v(xmux.xmain.l2p) v(xmux.xmain.l2n)
++ v(xmux.xmain.l3p) v(xmux.xmain.l3n) v(xmux.xmain.l4p) v(xmux.xmain.l4n)
++ v(xmux.xmain.l5p) v(xmux.xmain.l5n)
++ v(xmux.xpost.l1p) v(xmux.xpost.l1n) v(xmux.xpost.l2p) v(xmux.xpost.l2n)
++ v(xmux.xpost.l3p) v(xmux.xpost.l3n) v(xmux.xpost.l4p) v(xmux.xpost.l4n)
++ v(xmux.xpost.l5p) v(xmux.xpost.l5n)
+meas tran vsrc_min min v(vsrc) from=12n to=52n
+meas tran vsrc_max max v(vsrc) from=12n to=52n
+let imux = -i(Vddm)
+meas tran imux_a avg imux from=12n to=52n
+.endc
+.end

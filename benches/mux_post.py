@@ -1,0 +1,250 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# mux_post.py    MUX swing, held level, errors and post offset
+# ----------------------------------------------------------------------------
+"""Figures of the mux bench, from mux_wave.txt in the run folder."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from txmeas.bits import align, sample  # noqa: E402
+from txmeas.errors import MeasureError  # noqa: E402
+from txmeas.figures import emit  # noqa: E402
+from txmeas.prbs import pack_words, prbs7  # noqa: E402
+from txmeas.wave import read_wrdata  # noqa: E402
+
+# ============================================================================
+# Bench facts
+# ============================================================================
+
+WAVE = "mux_wave.txt"
+UI = 400e-12
+PERIOD = 2 * UI
+
+# Words as the deck drives them: a lone 1 in a field of zeros, then PRBS7
+WORDS = [0x00, 0x00, 0x10, 0x00] + pack_words(prbs7(64)) + [0x00]
+WORD_START = 6.0e-9
+WORD_PERIOD = 3.2e-9
+
+# Samples before this are start-up (reset release at 4.2 ns, first word out)
+RELEASE = 4.2e-9
+STEADY = 12e-9
+
+# Latch outputs are sampled at the end of their hold phase. Latches 1, 3 and
+# 5 hold while ckp is low, latches 2 and 4 while ckp is high.
+CORES = ("main", "post")
+LATCH_HOLD_END = {1: "rise", 2: "fall", 3: "rise", 4: "fall", 5: "rise"}
+
+# Sample this long before the clock edge, inside the latch's own clock delay
+EARLY = 20e-12
+
+# A held level follows at least this many equal bits at the same node
+RUN = 5
+
+LONE_GAP = 8
+
+# Least time between a word change and the edge that loads it
+LOAD_MARGIN = 0.3e-9
+MAX_LAG = 40
+
+
+def latch_name(core, latch, side):
+    return f"xmux.x{core}.l{latch}{side}"
+
+
+def wave_names():
+    names = ["ckp", "ck312", "rst", "vsrc"] + [f"w{bit}" for bit in range(8)]
+    names += ["main_p", "main_n", "post_p", "post_n"]
+    for core in CORES:
+        for latch in range(1, 6):
+            names += [latch_name(core, latch, "p"), latch_name(core, latch, "n")]
+    return names
+
+
+# ============================================================================
+# Measurements
+# ============================================================================
+
+def edges(t, v, threshold, rising):
+    """Linear-interpolated crossing times of threshold, rising or falling."""
+    above = v > threshold
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[above[index + 1] == rising]
+    fraction = (threshold - v[index]) / (v[index + 1] - v[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def clock_edges(t, ckp, t_from):
+    """Rising and falling ckp edges after t_from, checked against the bit rate."""
+    threshold = 0.5 * (np.max(ckp) + np.min(ckp))
+    if np.max(ckp) - np.min(ckp) < 0.5:
+        raise MeasureError("ckp does not toggle")
+    rises = edges(t, ckp, threshold, True)
+    falls = edges(t, ckp, threshold, False)
+    rises, falls = rises[rises > t_from], falls[falls > t_from]
+    for name, times in (("rising", rises), ("falling", falls)):
+        if len(times) < 8:
+            raise MeasureError(f"only {len(times)} {name} ckp edges after {t_from:g} s")
+        if np.max(np.abs(np.diff(times) - PERIOD)) > 0.05 * PERIOD:
+            raise MeasureError(f"{name} ckp edges are not {PERIOD:g} s apart")
+    return rises, falls
+
+
+def levels(t, p, n, times):
+    """Differential level at each time; raises outside the waveform."""
+    if len(times) == 0:
+        raise MeasureError("no sample times")
+    if times[0] < t[0] or times[-1] > t[-1]:
+        raise MeasureError("sample times outside the waveform")
+    return np.interp(times, t, p) - np.interp(times, t, n)
+
+
+def held_levels(diff, run=RUN):
+    """|diff| at samples that end a run of at least `run` equal decisions."""
+    diff = np.asarray(diff, dtype=float)
+    bits = diff > 0
+    held = []
+    count = 0
+    for k in range(len(bits)):
+        count = count + 1 if k and bits[k] == bits[k - 1] else 1
+        if count >= run:
+            held.append(abs(diff[k]))
+    return np.array(held)
+
+
+def swing_figures(series):
+    """(least swing, greatest swing, least held swing) over named series."""
+    if not series:
+        raise MeasureError("no outputs to judge")
+    least, greatest, held = np.inf, -np.inf, np.inf
+    for name, diff in series.items():
+        diff = np.asarray(diff, dtype=float)
+        if len(diff) < 2 * RUN or not np.all(np.isfinite(diff)):
+            raise MeasureError(f"{name}: too few or bad samples")
+        least = min(least, float(np.min(np.abs(diff))))
+        greatest = max(greatest, float(np.max(np.abs(diff))))
+        runs = held_levels(diff)
+        if len(runs):
+            held = min(held, float(np.min(runs)))
+    if not np.isfinite(held):
+        raise MeasureError(f"no run of {RUN} equal bits at any output")
+    return least, greatest, held
+
+
+def lone_one(bits, gap=LONE_GAP):
+    """Index of the first 1 with `gap` zeros on both sides."""
+    bits = list(bits)
+    for k in range(gap, len(bits) - gap):
+        if bits[k] == 1 and not any(bits[k - gap:k]) and not any(bits[k + 1:k + 1 + gap]):
+            return k
+    raise MeasureError(f"no lone 1 with {gap} zeros either side")
+
+
+def sent_words(t, traces, loads):
+    """Words read from w0..w7 at each load time, at half the high level."""
+    high = max(float(np.max(trace)) for trace in traces)
+    if high < 0.5:
+        raise MeasureError("no word bit ever goes high")
+    result = []
+    for time in loads:
+        bits = [np.interp(time, t, trace) > 0.5 * high for trace in traces]
+        result.append(sum(int(bit) << index for index, bit in enumerate(bits)))
+    return result
+
+
+def word_bits(words):
+    return [(word >> bit) & 1 for word in words for bit in range(8)]
+
+
+# ============================================================================
+# Main
+# ============================================================================
+
+def measure(path):
+    names = wave_names()
+    wave = read_wrdata(path, names)
+    t = wave["t"]
+    if t[-1] < STEADY + 20 * PERIOD:
+        raise MeasureError(f"{path} ends at {t[-1]:g} s, too short")
+
+    # Words as the serialiser loads them, on the falling edges of ck312
+    loads = edges(t, wave["ck312"], 0.5 * np.max(wave["ck312"]), False)
+    loads = loads[loads > WORD_START]
+    changes = WORD_START + WORD_PERIOD * np.arange(len(WORDS) + 1)
+    if len(loads) < 8:
+        raise MeasureError(f"only {len(loads)} ck312 falling edges after the first word")
+    if np.min(np.abs(loads[:, None] - changes[None, :])) < LOAD_MARGIN:
+        raise MeasureError("a ck312 falling edge lies within "
+                           f"{LOAD_MARGIN:g} s of a word change")
+    driven = sent_words(t, [wave[f"w{bit}"] for bit in range(8)], loads)
+    expected = (WORDS + [WORDS[-1]] * len(driven))[:len(driven)]
+    if driven != expected:
+        raise MeasureError(f"words loaded {driven} differ from the bench list")
+    sent = word_bits(WORDS)
+
+    # Clock edges and sample instants
+    rises, falls = clock_edges(t, wave["ckp"], RELEASE)
+    ends = {"rise": rises - EARLY, "fall": falls - EARLY}
+    ends = {key: times[(times > STEADY) & (times < t[-1])] for key, times in ends.items()}
+
+    # Swing and held level of every latch and selector output
+    series = {}
+    for core in CORES:
+        for latch, phase in LATCH_HOLD_END.items():
+            p, n = wave[latch_name(core, latch, "p")], wave[latch_name(core, latch, "n")]
+            series[f"{core}.l{latch}"] = levels(t, p, n, ends[phase])
+    bit_ends = np.sort(np.concatenate([rises, falls])) - EARLY
+    bit_ends = bit_ends[bit_ends < t[-1]]
+    for core in CORES:
+        diff = levels(t, wave[f"{core}_p"], wave[f"{core}_n"], bit_ends)
+        series[f"{core}.out"] = diff[bit_ends > STEADY]
+    least, greatest, held = swing_figures(series)
+
+    # Bit streams from the release on
+    first = bit_ends[bit_ends > RELEASE][0]
+    count = int(np.sum(bit_ends >= first))
+    streams = {}
+    for core in CORES:
+        diff = wave[f"{core}_p"] - wave[f"{core}_n"]
+        streams[core] = sample(t, diff, first, UI, count)
+
+    # Errors after the latency, and the post core's offset at the lone 1
+    errors = 0
+    lags = {}
+    for core in CORES:
+        lags[core], wrong, _ = align(streams[core], sent, MAX_LAG)
+        errors += wrong
+    lone = {core: lone_one(streams[core]) for core in CORES}
+    if lone["main"] - lags["main"] != lone_one(sent):
+        raise MeasureError("the main core's lone 1 is not where its latency puts it")
+
+    return {
+        "swing_min_v": least,
+        "swing_max_v": greatest,
+        "held_min_v": held,
+        "errors": errors,
+        "post_offset_bits": lone["post"] - lone["main"],
+        "latency_bits": lags["main"],
+    }
+
+
+def main():
+    run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
+    figures = measure(run_dir / WAVE)
+    for name, value in figures.items():
+        emit(name, value)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except MeasureError as error:
+        print(f"mux_post: {error}", file=sys.stderr)
+        sys.exit(2)

@@ -1,0 +1,56 @@
+* ----------------------------------------------------------------------------
+* driver.sp    two-tap CML output driver with post-tap DAC
+* ----------------------------------------------------------------------------
+* The main pair sinks 8 mA and the cross-connected post pair a 4-bit binary
+* DAC with a 250 uA LSB (Imain/32), so the post tap subtracts the previous
+* bit. Each DAC switch is scaled with its branch and the post diode carries
+* a replica switch, so every switch drops the same voltage and the branch
+* ratios hold. Both diodes are narrowed by 3 % because the tails run at a
+* lower drain voltage than the diodes and would otherwise sink 3 % less.
+
+.subckt driver main_p main_n post_p post_n ib_main ib_post en_drv post0 post1 post2 post3 outp outn vdd vss
+
+* ---- back-terminations ----
+* 260 ohm/sq over 3.58/20 squares plus 3.5 ohm of heads is 50 ohm at typical
+XRP   outp    vdd     vss  rppd w=20u l=3.58u                     ; 50 ohm, carries up to 12 mA
+XRN   outn    vdd     vss  rppd w=20u l=3.58u                     ; 50 ohm, carries up to 12 mA
+
+* ---- enable ----
+XMI1  en_b    en_drv  vdd  vdd  sg13_lv_pmos w=1u l=0.13u         ; inverter, no load
+XMI2  en_b    en_drv  vss  vss  sg13_lv_nmos w=0.5u l=0.13u       ; inverter, no load
+
+* ---- main tap ----
+XMBM  ib_main ib_main vss  vss  sg13_lv_nmos w=7.75u l=0.5u ng=4  ; diode, 100 uA at 13 uA/um
+XMGM1 ib_main en_drv  nbm  vss  sg13_lv_nmos w=1u l=0.13u         ; bias pass gate, no dc current
+XMGM2 ib_main en_b    nbm  vdd  sg13_lv_pmos w=1u l=0.13u         ; bias pass gate, no dc current
+XMGM3 nbm     en_b    vss  vss  sg13_lv_nmos w=1u l=0.13u         ; holds the tail off
+XMMT  tm      nbm     vss  vss  sg13_lv_nmos w=640u l=0.5u ng=320 ; 8 mA, 0.17 V saturation at slow_cold
+XMMP  outn    main_p  tm   vss  sg13_lv_nmos w=88u l=0.13u ng=22  ; leaves the tail 0.27 V at slow_cold
+XMMN  outp    main_n  tm   vss  sg13_lv_nmos w=88u l=0.13u ng=22  ; leaves the tail 0.27 V at slow_cold
+
+* ---- post tap, cross-connected ----
+XMPP  outp    post_p  tp   vss  sg13_lv_nmos w=48u l=0.13u ng=12  ; half the main pair for 3.75 mA
+XMPN  outn    post_n  tp   vss  sg13_lv_nmos w=48u l=0.13u ng=12  ; half the main pair for 3.75 mA
+
+* ---- post DAC bias ----
+XMBP  ib_post ib_post sr   vss  sg13_lv_nmos w=7.75u l=0.5u ng=4  ; diode, 100 uA at 13 uA/um
+XMSR  sr      vdd     vss  vss  sg13_lv_nmos w=2u l=0.13u         ; replica of the branch switches
+XMGP1 ib_post en_drv  nbp  vss  sg13_lv_nmos w=1u l=0.13u         ; bias pass gate, no dc current
+XMGP2 ib_post en_b    nbp  vdd  sg13_lv_pmos w=1u l=0.13u         ; bias pass gate, no dc current
+XMGP3 nbp     en_b    vss  vss  sg13_lv_nmos w=1u l=0.13u         ; holds the DAC off
+
+* ---- post DAC branches ----
+XMD0  tp      nbp     s0   vss  sg13_lv_nmos w=20u l=0.5u ng=10   ; 250 uA, LSB
+XMD1  tp      nbp     s1   vss  sg13_lv_nmos w=40u l=0.5u ng=20   ; 500 uA
+XMD2  tp      nbp     s2   vss  sg13_lv_nmos w=80u l=0.5u ng=40   ; 1 mA
+XMD3  tp      nbp     s3   vss  sg13_lv_nmos w=160u l=0.5u ng=80  ; 2 mA, MSB
+XMS0  s0      post0   vss  vss  sg13_lv_nmos w=5u l=0.13u         ; 2.5 x replica
+XMS1  s1      post1   vss  vss  sg13_lv_nmos w=10u l=0.13u ng=2   ; 5 x replica
+XMS2  s2      post2   vss  vss  sg13_lv_nmos w=20u l=0.13u ng=4   ; 10 x replica
+XMS3  s3      post3   vss  vss  sg13_lv_nmos w=40u l=0.13u ng=8   ; 20 x replica
+
+* ---- route to the pads ----
+XWP   outp    vss     cparasitic c=20f                            ; 200 um wide route to the pad
+XWN   outn    vss     cparasitic c=20f                            ; 200 um wide route to the pad
+
+.ends driver

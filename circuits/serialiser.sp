@@ -1,0 +1,243 @@
+* ----------------------------------------------------------------------------
+* serialiser.sp    static-CMOS 8:2 serialiser with /2 and /4 dividers
+* ----------------------------------------------------------------------------
+
+* ============================================================================
+* Flip-flops
+* ============================================================================
+
+* ---- master-slave flop, rising edge of ck ----
+.subckt serialiser_dff d ck ckb q vdd vss
+* master pass gate
+XM1  d   ckb m   vss sg13_lv_nmos w=0.3u  l=0.13u ng=1  ; settles m within a half cycle at slow_cold
+XM2  d   ck  m   vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1  ; passes the high level without a Vth drop
+XM3  mb  m   vss vss sg13_lv_nmos w=0.3u  l=0.13u ng=1  ; drives the slave gate and s
+XM4  mb  m   vdd vdd sg13_lv_pmos w=0.6u  l=0.13u ng=1  ; matches XM3 at the 2:1 mobility ratio
+* master keeper
+XM5  mk  mb  vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1  ; minimum, switched so never contends
+XM6  mk  mb  vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1  ; minimum, switched so never contends
+XM7  mk  ck  m   vss sg13_lv_nmos w=0.15u l=0.13u ng=1  ; minimum, closes the loop only
+XM8  mk  ckb m   vdd sg13_lv_pmos w=0.15u l=0.13u ng=1  ; minimum, closes the loop only
+* slave pass gate
+XM9  mb  ck  s   vss sg13_lv_nmos w=0.3u  l=0.13u ng=1  ; sets clock-to-output with XM10
+XM10 mb  ckb s   vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1  ; sets clock-to-output with XM9
+XM11 q   s   vss vss sg13_lv_nmos w=0.3u  l=0.13u ng=1  ; one local gate load
+XM12 q   s   vdd vdd sg13_lv_pmos w=0.6u  l=0.13u ng=1  ; matches XM11
+* slave keeper
+XM13 sk  q   vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1  ; minimum, switched so never contends
+XM14 sk  q   vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1  ; minimum, switched so never contends
+XM15 sk  ckb s   vss sg13_lv_nmos w=0.15u l=0.13u ng=1  ; minimum, closes the loop only
+XM16 sk  ck  s   vdd sg13_lv_pmos w=0.15u l=0.13u ng=1  ; minimum, closes the loop only
+.ends serialiser_dff
+
+* ---- master-slave flop with asynchronous clear ----
+* The clear sets mb high in the master as well as q low in the slave, so q
+* stays low after the release whichever latch is open.
+.subckt serialiser_dffr d ck ckb rst rstb q vdd vss
+* master pass gate
+XM1  d   ckb m   vss sg13_lv_nmos w=0.3u  l=0.13u ng=1  ; settles m within a half cycle at slow_cold
+XM2  d   ck  m   vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1  ; passes the high level without a Vth drop
+* master nand, sets mb
+XM3  mb  m   mn  vss sg13_lv_nmos w=0.6u  l=0.13u ng=1  ; two in series, so twice the inverter width
+XM4  mn  rstb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1  ; two in series, so twice the inverter width
+XM5  mb  m   vdd vdd sg13_lv_pmos w=0.6u  l=0.13u ng=1  ; inverter pull-up width
+XM6  mb  rstb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1  ; set pull-up, as XM5
+* master keeper
+XM7  mk  mb  vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1  ; minimum, switched so never contends
+XM8  mk  mb  vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1  ; minimum, switched so never contends
+XM9  mk  ck  m   vss sg13_lv_nmos w=0.15u l=0.13u ng=1  ; minimum, closes the loop only
+XM10 mk  ckb m   vdd sg13_lv_pmos w=0.15u l=0.13u ng=1  ; minimum, closes the loop only
+* slave pass gate
+XM11 mb  ck  s   vss sg13_lv_nmos w=0.3u  l=0.13u ng=1  ; sets clock-to-output with XM12
+XM12 mb  ckb s   vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1  ; sets clock-to-output with XM11
+* slave nor, clears q
+XM13 q   s   vss vss sg13_lv_nmos w=0.3u  l=0.13u ng=1  ; two local gate loads
+XM14 q   rst vss vss sg13_lv_nmos w=0.3u  l=0.13u ng=1  ; clear pull-down, as XM13
+XM15 q   s   qp  vdd sg13_lv_pmos w=1.2u  l=0.13u ng=1  ; two in series, so twice the inverter width
+XM16 qp  rst vdd vdd sg13_lv_pmos w=1.2u  l=0.13u ng=1  ; two in series, so twice the inverter width
+* slave keeper
+XM17 sk  q   vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1  ; minimum, switched so never contends
+XM18 sk  q   vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1  ; minimum, switched so never contends
+XM19 sk  ckb s   vss sg13_lv_nmos w=0.15u l=0.13u ng=1  ; minimum, closes the loop only
+XM20 sk  ck  s   vdd sg13_lv_pmos w=0.15u l=0.13u ng=1  ; minimum, closes the loop only
+.ends serialiser_dffr
+
+* ---- output flop, drives a mux latch input ----
+.subckt serialiser_dffo d ck ckb q vdd vss
+* master pass gate
+XM1  d   ckb m   vss sg13_lv_nmos w=0.3u  l=0.13u ng=1  ; settles m within a half cycle at slow_cold
+XM2  d   ck  m   vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1  ; passes the high level without a Vth drop
+XM3  mb  m   vss vss sg13_lv_nmos w=1.0u  l=0.13u ng=1  ; charges s and the output gate quickly
+XM4  mb  m   vdd vdd sg13_lv_pmos w=1.6u  l=0.13u ng=1  ; rise matched to fall at s
+* master keeper
+XM5  mk  mb  vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1  ; minimum, switched so never contends
+XM6  mk  mb  vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1  ; minimum, switched so never contends
+XM7  mk  ck  m   vss sg13_lv_nmos w=0.15u l=0.13u ng=1  ; minimum, closes the loop only
+XM8  mk  ckb m   vdd sg13_lv_pmos w=0.15u l=0.13u ng=1  ; minimum, closes the loop only
+* slave pass gate
+XM9  mb  ck  s   vss sg13_lv_nmos w=1.0u  l=0.13u ng=1  ; drives the 4.8 um output gate
+XM10 mb  ckb s   vdd sg13_lv_pmos w=1.0u  l=0.13u ng=1  ; drives the 4.8 um output gate
+* output driver
+XM11 q   s   vss vss sg13_lv_nmos w=2.6u  l=0.13u ng=2  ; 15 fF latch input plus wire in 40 ps
+XM12 q   s   vdd vdd sg13_lv_pmos w=2.2u  l=0.13u ng=2  ; rise matched to fall for the pair skew
+* slave keeper
+XM13 sk  q   vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1  ; minimum, switched so never contends
+XM14 sk  q   vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1  ; minimum, switched so never contends
+XM15 sk  ckb s   vss sg13_lv_nmos w=0.15u l=0.13u ng=1  ; minimum, closes the loop only
+XM16 sk  ck  s   vdd sg13_lv_pmos w=0.15u l=0.13u ng=1  ; minimum, closes the loop only
+.ends serialiser_dffo
+
+* ============================================================================
+* Gates
+* ============================================================================
+
+* ---- and-or-invert, y = not(a1.a2 + b1.b2) ----
+.subckt serialiser_aoi22 a1 a2 b1 b2 y vdd vss
+XM1  y   a1  na  vss sg13_lv_nmos w=0.5u  l=0.13u ng=1  ; two in series, one inverter load
+XM2  na  a2  vss vss sg13_lv_nmos w=0.5u  l=0.13u ng=1  ; two in series, one inverter load
+XM3  y   b1  nb  vss sg13_lv_nmos w=0.5u  l=0.13u ng=1  ; two in series, one inverter load
+XM4  nb  b2  vss vss sg13_lv_nmos w=0.5u  l=0.13u ng=1  ; two in series, one inverter load
+XM5  y   a1  pm  vdd sg13_lv_pmos w=1.0u  l=0.13u ng=1  ; two in series, 2:1 mobility ratio
+XM6  y   a2  pm  vdd sg13_lv_pmos w=1.0u  l=0.13u ng=1  ; two in series, 2:1 mobility ratio
+XM7  pm  b1  vdd vdd sg13_lv_pmos w=1.0u  l=0.13u ng=1  ; two in series, 2:1 mobility ratio
+XM8  pm  b2  vdd vdd sg13_lv_pmos w=1.0u  l=0.13u ng=1  ; two in series, 2:1 mobility ratio
+.ends serialiser_aoi22
+
+* ---- inverter, small ----
+.subckt serialiser_inv a y vdd vss
+XM1  y   a   vss vss sg13_lv_nmos w=0.3u  l=0.13u ng=1  ; a few local gate loads
+XM2  y   a   vdd vdd sg13_lv_pmos w=0.6u  l=0.13u ng=1  ; matches XM1
+.ends serialiser_inv
+
+* ---- inverter, medium ----
+.subckt serialiser_invx2 a y vdd vss
+XM1  y   a   vss vss sg13_lv_nmos w=0.6u  l=0.13u ng=1  ; drives a 4 um gate in one stage
+XM2  y   a   vdd vdd sg13_lv_pmos w=1.2u  l=0.13u ng=1  ; matches XM1
+.ends serialiser_invx2
+
+* ---- inverter, line driver ----
+.subckt serialiser_invx4 a y vdd vss
+XM1  y   a   vss vss sg13_lv_nmos w=1.2u  l=0.13u ng=1  ; 20 to 30 fF net in under 50 ps
+XM2  y   a   vdd vdd sg13_lv_pmos w=2.4u  l=0.13u ng=1  ; matches XM1
+.ends serialiser_invx4
+
+* ---- two-input nor ----
+.subckt serialiser_nor2 a b y vdd vss
+XM1  y   a   vss vss sg13_lv_nmos w=0.3u  l=0.13u ng=1  ; one flop input load
+XM2  y   b   vss vss sg13_lv_nmos w=0.3u  l=0.13u ng=1  ; one flop input load
+XM3  y   a   pm  vdd sg13_lv_pmos w=1.0u  l=0.13u ng=1  ; two in series
+XM4  pm  b   vdd vdd sg13_lv_pmos w=1.0u  l=0.13u ng=1  ; two in series
+.ends serialiser_nor2
+
+* ============================================================================
+* Serialiser
+* ============================================================================
+
+.subckt serialiser ckp ckn rst w0 w1 w2 w3 w4 w5 w6 w7 ck312 mf mfb ms msb pf pfb ps psb vdd vss
+
+* ---- clock input ----
+* Each pin drives one inverter, so ck follows ckp and ckb follows ckn with the
+* same single-stage delay and the pass gates see no extra skew.
+XMC1 ckb ckp vss vss sg13_lv_nmos w=4.0u l=0.13u ng=4  ; under 40 fF pin load, 70 fF tree in 30 ps
+XMC2 ckb ckp vdd vdd sg13_lv_pmos w=8.0u l=0.13u ng=4  ; matches XMC1
+XMC3 ck  ckn vss vss sg13_lv_nmos w=4.0u l=0.13u ng=4  ; under 40 fF pin load, 70 fF tree in 30 ps
+XMC4 ck  ckn vdd vdd sg13_lv_pmos w=8.0u l=0.13u ng=4  ; matches XMC3
+XWC1 ck  vss cparasitic c=15f  ; clock spine estimate
+XWC2 ckb vss cparasitic c=15f  ; clock spine estimate
+
+* ---- reset ----
+XIR1 rst   rstn  vdd vss serialiser_inv
+XIR2 rstn  rsti  vdd vss serialiser_invx4  ; ten clear inputs
+XIR3 rsti  rstb  vdd vss serialiser_invx4  ; ten set inputs
+XWR1 rstb  vss cparasitic c=10f  ; reset net across ten flops
+XWR2 rsti  vss cparasitic c=10f  ; reset net across ten flops
+
+* ---- dividers ----
+* A synchronous two-bit counter, cleared by rst, so the second rising edge of
+* ckp after the release raises ck312, about 290 ps after that edge at typical.
+* div2 runs at 625 MHz and div4, buffered, is ck312. Release rst midway between
+* two ckp rising edges, as the logic's synchroniser does.
+XD0  ndiv2 ck ckb rsti rstb div2 vdd vss serialiser_dffr
+XI0  div2  ndiv2 vdd vss serialiser_inv
+XD1  ddiv4 ck ckb rsti rstb div4 vdd vss serialiser_dffr
+XI1  div4  ndiv4 vdd vss serialiser_invx2  ; drives the ck312 driver gate
+XA1  div4 div2 ndiv4 ndiv2 ddiv4 vdd vss serialiser_aoi22
+XI2  ndiv4 ck312 vdd vss serialiser_invx4  ; 20 fF logic load and wire
+XWD1 ck312 vss cparasitic c=5f  ; output wire to the pin
+
+* ---- load strobe ----
+* The shift registers load on the edge two cycles after the one that drops
+* ck312, so the capture register has settled 1.6 ns before it is read. While
+* rst is high and ckp runs, the strobe stays high and the cleared capture
+* register is loaded on every edge, so the streams carry zeros.
+XN1  div4 div2 dload vdd vss serialiser_nor2
+XL1  dload ck ckb load vdd vss serialiser_dffo  ; strong output for six mux gates
+XI3  load  loadb vdd vss serialiser_invx4  ; six mux gates and wire
+XWL1 load  vss cparasitic c=8f  ; across both shift registers
+XWL2 loadb vss cparasitic c=8f  ; across both shift registers
+
+* ---- capture register, falling edge of ck312 ----
+XI5  ck312 cck  vdd vss serialiser_inv
+XI6  cck   cckb vdd vss serialiser_inv
+XWK1 cck   vss cparasitic c=5f  ; across eight flops
+XWK2 cckb  vss cparasitic c=5f  ; across eight flops
+XC0  w0 cck cckb rsti rstb c0 vdd vss serialiser_dffr
+XC1  w1 cck cckb rsti rstb c1 vdd vss serialiser_dffr
+XC2  w2 cck cckb rsti rstb c2 vdd vss serialiser_dffr
+XC3  w3 cck cckb rsti rstb c3 vdd vss serialiser_dffr
+XC4  w4 cck cckb rsti rstb c4 vdd vss serialiser_dffr
+XC5  w5 cck cckb rsti rstb c5 vdd vss serialiser_dffr
+XC6  w6 cck cckb rsti rstb c6 vdd vss serialiser_dffr
+XC7  w7 cck cckb rsti rstb c7 vdd vss serialiser_dffr
+
+* ---- even shift register ----
+* The top stage reloads c6 on every edge, and only its value at the load edge
+* reaches the output.
+XE3  c6   ck ckb e3 vdd vss serialiser_dff
+XAE2 c4 load e3 loadb ne2 vdd vss serialiser_aoi22
+XIE2 ne2  de2 vdd vss serialiser_inv
+XE2  de2  ck ckb e2 vdd vss serialiser_dff
+XAE1 c2 load e2 loadb ne1 vdd vss serialiser_aoi22
+XIE1 ne1  de1 vdd vss serialiser_inv
+XE1  de1  ck ckb e1 vdd vss serialiser_dff
+XAE0 c0 load e1 loadb ne0 vdd vss serialiser_aoi22
+XIE0 ne0  de0 vdd vss serialiser_inv
+XE0  de0  ck ckb e0 vdd vss serialiser_dff
+XIE  e0   e0b vdd vss serialiser_inv
+
+* ---- odd shift register ----
+XO3  c7   ck ckb o3 vdd vss serialiser_dff
+XAO2 c5 load o3 loadb no2 vdd vss serialiser_aoi22
+XIO2 no2  do2 vdd vss serialiser_inv
+XO2  do2  ck ckb o2 vdd vss serialiser_dff
+XAO1 c3 load o2 loadb no1 vdd vss serialiser_aoi22
+XIO1 no1  do1 vdd vss serialiser_inv
+XO1  do1  ck ckb o1 vdd vss serialiser_dff
+XAO0 c1 load o1 loadb no0 vdd vss serialiser_aoi22
+XIO0 no0  do0 vdd vss serialiser_inv
+XO0  do0  ck ckb o0 vdd vss serialiser_dff
+XIO  o0   o0b vdd vss serialiser_inv
+
+* ---- output flops ----
+* Each complement comes from its own flop fed with the inverted data, so true
+* and complement leave on the same clock path. The extra retiming rank keeps
+* the load multiplexers out of the output flops' setup path, so a word reaches
+* mf on the third ckp edge after the ck312 falling edge.
+XFMF  e0  ck ckb mf  vdd vss serialiser_dffo
+XFMFB e0b ck ckb mfb vdd vss serialiser_dffo
+XFMS  o0  ck ckb ms  vdd vss serialiser_dffo
+XFMSB o0b ck ckb msb vdd vss serialiser_dffo
+XFPS  e0  ck ckb ps  vdd vss serialiser_dffo
+XFPSB e0b ck ckb psb vdd vss serialiser_dffo
+XFPF  ms  ck ckb pf  vdd vss serialiser_dffo
+XFPFB msb ck ckb pfb vdd vss serialiser_dffo
+XWO1  mf  vss cparasitic c=3f  ; route to the mux
+XWO2  mfb vss cparasitic c=3f  ; route to the mux
+XWO3  ms  vss cparasitic c=3f  ; route to the mux
+XWO4  msb vss cparasitic c=3f  ; route to the mux
+XWO5  pf  vss cparasitic c=3f  ; route to the mux
+XWO6  pfb vss cparasitic c=3f  ; route to the mux
+XWO7  ps  vss cparasitic c=3f  ; route to the mux
+XWO8  psb vss cparasitic c=3f  ; route to the mux
+
+.ends serialiser

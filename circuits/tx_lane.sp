@@ -1,0 +1,30 @@
+* ----------------------------------------------------------------------------
+* tx_lane.sp    transmitter lane top, cells wired together
+* ----------------------------------------------------------------------------
+
+.subckt tx_lane ckin_p ckin_n iref rst w0 w1 w2 w3 w4 w5 w6 w7 ck312
++ dcc0 dcc1 dcc2 dcc3 dcc4 dcc_half en_clk en_drv post0 post1 post2 post3
++ outp outn vdd vss
+
+* bias
+xbias iref ib_clk ib_pre_m ib_pre_p ib_drv_m ib_drv_p vsrc vdd vss bias
+
+* clock
+xclk ckin_p ckin_n ib_clk en_clk dcc0 dcc1 dcc2 dcc3 dcc4 dcc_half ckp ckn vdd vss clkbuf
+
+* serialiser
+xser ckp ckn rst w0 w1 w2 w3 w4 w5 w6 w7 ck312 mf mfb ms msb pf pfb ps psb vdd vss serialiser
+
+* mux cores
+xmux ckp ckn vsrc mf mfb ms msb pf pfb ps psb main_p main_n post_p post_n vdd vss mux
+
+* pre-drivers
+xprem main_p main_n ib_pre_m en_drv dmain_p dmain_n vdd vss predriver
+xprep post_p post_n ib_pre_p en_drv dpost_p dpost_n vdd vss predriver
+
+* driver and pads
+xdrv dmain_p dmain_n dpost_p dpost_n ib_drv_m ib_drv_p en_drv post0 post1 post2 post3
++ outp outn vdd vss driver
+xpad outp outn vdd vss pad
+
+.ends tx_lane

@@ -1,0 +1,288 @@
+# ----------------------------------------------------------------------------
+# test_serialiser_check.py    tests of the serialiser waveform check
+# ----------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+import serialiser_check as check  # noqa: E402
+import serialiser_words  # noqa: E402
+
+PERIOD  = 800e-12
+FIRST   = 0.22e-9
+RELEASE = 3.0e-9
+RAMP    = 30e-12
+STEP    = 2e-12
+VDD     = 1.2
+WORDS   = [0x00, 0x20, 0x00, 0xA5, 0x3C, 0xFF, 0x81, 0x00]
+
+
+# ============================================================================
+# Synthetic bench
+# ============================================================================
+
+def ramp(time, moments, values, start):
+    """Piecewise-linear logic wave centred on each moment."""
+    wave = np.full_like(time, float(start))
+    level = start
+    for moment, value in zip(moments, values):
+        if value != level:
+            edge = np.clip((time - moment) / RAMP + 0.5, 0.0, 1.0)
+            wave += (value - level) * edge
+            level = value
+    return wave * VDD
+
+
+def bench(words=WORDS, delay=None, skew=None, ck312_edge=2, ck312_delay=120e-12,
+          post_lag=1, order=range(8), supply=0.9e-3, pin_ff=20.0, plan=None, need=(40, 10)):
+    delay = {"mf": 120e-12, "ms": 120e-12, "pf": 120e-12, "ps": 120e-12} | (delay or {})
+    skew = {"mf": 5e-12, "ms": 5e-12, "pf": 5e-12, "ps": 5e-12} | (skew or {})
+    cycles = 4 * len(plan if plan else words) + 12
+    edges = FIRST + PERIOD * np.arange(cycles)
+    time = np.arange(0, edges[-1] + PERIOD, STEP)
+    data = {"time": time, "v(vdd)": np.full_like(time, VDD)}
+
+    # clock, reset and ck312
+    high = np.concatenate([[e, e + PERIOD / 2] for e in edges])
+    data["v(ckp)"] = ramp(time, high, [1, 0] * cycles, 0)
+    data["v(ckn)"] = VDD - data["v(ckp)"]
+    data["v(rst)"] = ramp(time, [RELEASE], [0], 1)
+    after = int(np.searchsorted(edges, RELEASE))
+    first = after + ck312_edge - 1
+    marks = [edges[first + 2 * k] + ck312_delay for k in range(cycles // 2) if first + 2 * k < cycles]
+    data["v(ck312)"] = ramp(time, marks, [1 - k % 2 for k in range(len(marks))], 0)
+
+    # words, changing 0.4 ns after ck312 rises, or windows around its falls
+    if plan is None:
+        changes = [marks[0] + 0.4e-9 + 4 * PERIOD * j for j in range(len(words))]
+        for bit in range(8):
+            data[f"v(w{bit})"] = ramp(time, changes, [(w >> bit) & 1 for w in words], 0)
+    else:
+        falls = marks[1::2]
+        needs = need if isinstance(need, dict) else {0x00: need, 0xFF: need}
+        words = [w if s >= needs[b][0] and h >= needs[b][1] else b for w, b, s, h in plan]
+        for bit in range(8):
+            moments, values = [], []
+            for (word, background, setup, hold), fall in zip(plan, falls):
+                moments += [fall - 2 * PERIOD, fall - setup * 1e-12, fall + hold * 1e-12]
+                values += [(background >> bit) & 1, (word >> bit) & 1, (background >> bit) & 1]
+            data[f"v(w{bit})"] = ramp(time, moments, values, 0)
+
+    # streams, out three edges after the ck312 fall
+    streams = {name: np.zeros(cycles, dtype=int) for name in ("mf", "ms", "pf", "ps")}
+    for j, word in enumerate(words):
+        load = first + 2 + 4 * j + 3
+        for cycle in range(4):
+            if load + cycle < cycles:
+                streams["mf"][load + cycle] = (word >> order[2 * cycle]) & 1
+                streams["ms"][load + cycle] = (word >> order[2 * cycle + 1]) & 1
+    streams["ps"] = streams["mf"].copy()
+    streams["pf"][post_lag:] = streams["ms"][:cycles - post_lag]
+    for name, bits in streams.items():
+        data[f"v({name})"] = ramp(time, edges + delay[name], bits, 0)
+        data[f"v({name}b)"] = ramp(time, edges + delay[name] + skew[name], 1 - bits, 1)
+
+    # currents: supply with a ck312 ripple, one pin charge per clock edge
+    data["i(vdd)"] = -supply * (1 + 0.3 * np.sin(2 * np.pi * time / (4 * PERIOD)))
+    pulse = np.zeros_like(time)
+    for e in edges:
+        pulse += np.exp(-0.5 * ((time - e) / 20e-12) ** 2)
+    pulse *= pin_ff * 1e-15 * VDD / np.trapezoid(pulse, time) * cycles
+    data["i(vckp)"] = -pulse
+    data["i(vckn)"] = -np.interp(time - PERIOD / 2, time, pulse, left=0)
+    return data
+
+
+def write(data, path):
+    names = list(check.COLUMNS)
+    table = np.column_stack([data[name] for name in names])
+    np.savetxt(path, table, fmt="%.9e", header=" ".join(names), comments="")
+    return path
+
+
+@pytest.fixture(scope="module")
+def nominal(tmp_path_factory):
+    path = write(bench(), tmp_path_factory.mktemp("nominal") / "serialiser_tb.dat")
+    return check.analyse(check.load(path), WORDS)
+
+
+# ============================================================================
+# Known answers
+# ============================================================================
+
+def test_known_timing(nominal):
+    assert nominal["words_checked"] == len(WORDS)
+    assert nominal["clk_to_out_min_ps"] == pytest.approx(120, abs=2)
+    assert nominal["clk_to_out_max_ps"] == pytest.approx(120, abs=2)
+    assert nominal["pair_skew_max_ps"] == pytest.approx(5, abs=1)
+    assert nominal["ck312_first_edge"] == 2
+    assert nominal["ck312_delay_ps"] == pytest.approx(120, abs=2)
+    assert nominal["ck312_fall_delay_ps"] == pytest.approx(120, abs=2)
+
+
+def test_known_setup_hold(nominal):
+    assert nominal["word_setup_ps"] == pytest.approx(1200, abs=5)
+    assert nominal["word_hold_ps"] == pytest.approx(2000, abs=5)
+
+
+def test_known_currents(nominal):
+    assert nominal["supply_ma"] == pytest.approx(0.9, rel=0.01)
+    assert nominal["ckp_pin_ff"] == pytest.approx(20, rel=0.05)
+    assert nominal["ckn_pin_ff"] == pytest.approx(20, rel=0.05)
+
+
+def test_third_edge_reported():
+    figures = check.analyse(bench(ck312_edge=3), WORDS)
+    assert figures["ck312_first_edge"] == 3
+
+
+# ============================================================================
+# Worst cases in both orders
+# ============================================================================
+
+@pytest.mark.parametrize("fast, slow", [("mf", "ms"), ("ms", "mf"), ("ps", "pf"), ("pf", "ps")])
+def test_delay_extremes(fast, slow):
+    figures = check.analyse(bench(delay={fast: 90e-12, slow: 200e-12}), WORDS)
+    assert figures["clk_to_out_min_ps"] == pytest.approx(90, abs=2)
+    assert figures["clk_to_out_max_ps"] == pytest.approx(200, abs=2)
+
+
+@pytest.mark.parametrize("first, second", [(4e-12, -11e-12), (-11e-12, 4e-12)])
+def test_skew_worst_either_sign(first, second):
+    figures = check.analyse(bench(skew={"mf": first, "ms": second}), WORDS)
+    assert figures["pair_skew_max_ps"] == pytest.approx(11, abs=1)
+
+
+# ============================================================================
+# Word aperture
+# ============================================================================
+
+PLAN = ([(0, 0, 1000, 1000)] + [(0x55, b, s, 1000) for s in (120, 60, 30, 0, -30) for b in (0, 0xFF)]
+        + [(0x55, b, 1000, h) for h in (120, 60, 30, 0, -30) for b in (0, 0xFF)] + [(0, 0, 1000, 1000)])
+
+
+@pytest.mark.parametrize("need, setup, hold", [((40, 10), 60, 30), ((10, 40), 30, 60), ((-10, -40), 0, -30)])
+def test_window_known_answer(need, setup, hold):
+    figures = check.analyse_window(bench(plan=PLAN, need=need), PLAN)
+    assert figures["word_setup_need_ps"] == pytest.approx(setup, abs=3)
+    assert figures["word_hold_need_ps"] == pytest.approx(hold, abs=3)
+
+
+@pytest.mark.parametrize("rising, falling", [(0x00, 0xFF), (0xFF, 0x00)])
+def test_window_worse_background_kept(rising, falling):
+    need = {rising: (-20, 10), falling: (40, 100)}
+    figures = check.analyse_window(bench(plan=PLAN, need=need), PLAN)
+    assert figures["word_setup_need_ps"] == pytest.approx(60, abs=3)
+    assert figures["word_hold_need_ps"] == pytest.approx(120, abs=3)
+
+
+def test_window_out_of_order_fails():
+    data = bench(plan=PLAN, need=(40, 10))
+    plan = list(PLAN)
+    plan[1] = (0xAA, 0, 120, 1000)
+    with pytest.raises(check.CheckError, match="out of order"):
+        check.analyse_window(data, plan)
+
+
+def test_window_short_run_fails():
+    with pytest.raises(check.CheckError, match="falling edges"):
+        check.analyse_window(bench(plan=PLAN[:8], need=(40, 10)), PLAN)
+
+
+# ============================================================================
+# Wrong circuits
+# ============================================================================
+
+def test_msb_first_fails():
+    with pytest.raises(check.CheckError, match="wrong"):
+        check.analyse(bench(order=range(7, -1, -1)), WORDS)
+
+
+def test_swapped_streams_fail():
+    with pytest.raises(check.CheckError, match="wrong"):
+        check.analyse(bench(order=[1, 0, 3, 2, 5, 4, 7, 6]), WORDS)
+
+
+@pytest.mark.parametrize("lag", [0, 2])
+def test_post_mapping_fails(lag):
+    with pytest.raises(check.CheckError, match="pf wrong"):
+        check.analyse(bench(post_lag=lag), WORDS)
+
+
+def test_falling_edge_launch_fails():
+    late = {name: 520e-12 for name in ("mf", "ms", "pf", "ps")}
+    with pytest.raises(check.CheckError):
+        check.analyse(bench(delay=late), WORDS)
+
+
+def test_wrong_words_fail():
+    with pytest.raises(check.CheckError, match="bench words"):
+        check.analyse(bench(), [0x00, 0x20, 0x01] + WORDS[3:])
+
+
+def test_equal_complement_fails():
+    data = bench()
+    data["v(mfb)"] = data["v(mf)"].copy()
+    with pytest.raises(check.CheckError, match="mfb"):
+        check.analyse(data, WORDS)
+
+
+# ============================================================================
+# Bench words
+# ============================================================================
+
+def test_prbs7_sequence():
+    bits = serialiser_words.prbs7_bits(254)
+    assert bits[:127] == bits[127:]
+    assert sum(bits[:127]) == 64
+    assert bits[:8] == [0, 0, 0, 0, 0, 0, 1, 0]
+    assert serialiser_words.pack_words(bits[:8]) == [0x40]
+
+
+# ============================================================================
+# Missing or garbled input
+# ============================================================================
+
+def test_missing_file_fails(tmp_path):
+    assert check.main(["check", str(tmp_path / "none.dat")]) == 1
+
+
+def test_empty_file_fails(tmp_path):
+    (tmp_path / "empty.dat").write_text("")
+    assert check.main(["check", str(tmp_path / "empty.dat")]) == 1
+
+
+def test_bench_words_pass(tmp_path):
+    words = check.bench_words()
+    assert check.main(["check", str(write(bench(words=words), tmp_path / "full.dat"))]) == 0
+
+
+def test_missing_column_fails(tmp_path):
+    path = write(bench(), tmp_path / "full.dat")
+    lines = path.read_text().splitlines()
+    header = lines[0].split()
+    drop = header.index("v(psb)")
+    kept = [" ".join(x for i, x in enumerate(line.split()) if i != drop) for line in lines]
+    path.write_text("\n".join(kept) + "\n")
+    with pytest.raises(check.CheckError, match="lacks"):
+        check.load(path)
+
+
+def test_garbled_number_fails(tmp_path):
+    path = write(bench(), tmp_path / "full.dat")
+    lines = path.read_text().splitlines()
+    lines[500] = lines[500].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(check.CheckError, match="unreadable"):
+        check.load(path)
+
+
+def test_truncated_run_fails(tmp_path):
+    path = write(bench(), tmp_path / "full.dat")
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[: len(lines) // 2]) + "\n")
+    with pytest.raises(check.CheckError, match="reached the outputs"):
+        check.analyse(check.load(path), WORDS)

@@ -1,0 +1,297 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# serialiser_check.py    bit order, timing and current of the serialiser
+# ----------------------------------------------------------------------------
+"""Check the waveforms written by the serialiser testbenches.
+
+Usage: tools/serialiser_check.py DATAFILE            (serialiser_tb.sp)
+       tools/serialiser_check.py --window DATAFILE   (serialiser_window_tb.sp)
+
+Prints one `name = value` line per figure and exits non-zero when a bit, a
+word, a level or a measurement is wrong or missing.
+"""
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from serialiser_words import LONG_PS, bench_words, window_plan  # noqa: E402
+
+PAIRS   = (("mf", "mfb"), ("ms", "msb"), ("pf", "pfb"), ("ps", "psb"))
+COLUMNS = (["time", "v(vdd)", "v(ckp)", "v(ckn)", "v(rst)", "v(ck312)"]
+           + [f"v({name})" for pair in PAIRS for name in pair]
+           + [f"v(w{bit})" for bit in range(8)]
+           + ["i(vdd)", "i(vckp)", "i(vckn)"])
+
+LOAD_EDGES   = 3      # ckp edges from the one that drops ck312 to the first bit
+SAMPLE_PHASE = 0.55   # output sample point, fraction of a ckp period after the edge
+PAIR_WINDOW  = 100e-12
+HIGH, LOW    = 0.8, 0.2
+
+
+class CheckError(Exception):
+    pass
+
+
+# ============================================================================
+# Reading
+# ============================================================================
+
+def load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"no data file {path}")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise CheckError(f"{path} holds no waveform")
+    names = lines[0].split()
+    missing = [name for name in COLUMNS if name not in names]
+    if missing:
+        raise CheckError(f"{path} lacks {', '.join(missing)}")
+    try:
+        table = np.array([[float(x) for x in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise CheckError(f"{path}: unreadable number ({error})")
+    if table.ndim != 2 or table.shape[1] != len(names):
+        raise CheckError(f"{path}: ragged table")
+    if not np.all(np.isfinite(table)):
+        raise CheckError(f"{path}: non-finite value")
+    data = {name: table[:, index] for index, name in enumerate(names)}
+    if np.any(np.diff(data["time"]) <= 0):
+        raise CheckError(f"{path}: time is not increasing")
+    return data
+
+
+# ============================================================================
+# Waveform helpers
+# ============================================================================
+
+def crossings(time, wave, level, direction):
+    """Interpolated times where wave crosses level; direction +1 rising, -1 falling, 0 both."""
+    above = wave > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    if direction > 0:
+        index = index[above[index + 1]]
+    elif direction < 0:
+        index = index[~above[index + 1]]
+    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def last_before(edges, t):
+    position = np.searchsorted(edges, t) - 1
+    if position < 0:
+        raise CheckError(f"no ckp edge before {t * 1e9:.3f} ns")
+    return position
+
+
+def level(data, name, t, vdd):
+    value = float(np.interp(t, data["time"], data[name]))
+    if value > HIGH * vdd:
+        return 1
+    if value < LOW * vdd:
+        return 0
+    raise CheckError(f"{name} at {value:.3f} V at {t * 1e9:.3f} ns, neither high nor low")
+
+
+# ============================================================================
+# Analysis
+# ============================================================================
+
+def analyse(data, words=None):
+    words = bench_words() if words is None else list(words)
+    time = data["time"]
+    vdd = float(np.median(data["v(vdd)"]))
+    if not 1.0 < vdd < 1.4:
+        raise CheckError(f"supply {vdd:.3f} V is not a corner supply")
+    half = vdd / 2
+    figures = {}
+
+    # clock and reset
+    edges = crossings(time, data["v(ckp)"], half, +1)
+    if len(edges) < 8:
+        raise CheckError("fewer than eight ckp rising edges")
+    period = float(np.median(np.diff(edges)))
+    releases = crossings(time, data["v(rst)"], half, -1)
+    if len(releases) != 1:
+        raise CheckError(f"expected one reset release, found {len(releases)}")
+    release = releases[0]
+
+    # ck312 phase after the release
+    rises = crossings(time, data["v(ck312)"], half, +1)
+    falls = crossings(time, data["v(ck312)"], half, -1)
+    rises, falls = rises[rises > release], falls[falls > release]
+    if len(rises) == 0 or len(falls) == 0:
+        raise CheckError("ck312 does not run after the reset release")
+    launch = last_before(edges, rises[0])
+    figures["ck312_first_edge"] = int(np.sum((edges > release) & (edges <= edges[launch])))
+    figures["ck312_delay_ps"] = (rises[0] - edges[launch]) * 1e12
+    figures["ck312_fall_delay_ps"] = (falls[0] - edges[last_before(edges, falls[0])]) * 1e12
+    if len(rises) > 1 and np.any(np.abs(np.diff(rises) - 4 * period) > 0.05 * period):
+        raise CheckError("ck312 is not ckp divided by four")
+
+    # words at the falling edges of ck312
+    changes = np.sort(np.concatenate([crossings(time, data[f"v(w{bit})"], half, 0) for bit in range(8)]))
+    captured, setups, holds = [], [], []
+    for fall in falls:
+        captured.append(sum(level(data, f"v(w{bit})", fall, vdd) << bit for bit in range(8)))
+        before, after = changes[changes < fall], changes[changes > fall]
+        if len(before):
+            setups.append(fall - before[-1])
+        if len(after):
+            holds.append(after[0] - fall)
+    if captured[:len(words)] != words[:len(captured)]:
+        raise CheckError("words at the ck312 falling edges differ from the bench words")
+    if not setups or not holds:
+        raise CheckError("no word change around a ck312 falling edge")
+    figures["word_setup_ps"] = min(setups) * 1e12
+    figures["word_hold_ps"] = min(holds) * 1e12
+
+    # bit order and post mapping
+    checked = 0
+    for word, fall in zip(captured, falls):
+        load_edge = last_before(edges, fall) + LOAD_EDGES
+        if load_edge + 4 >= len(edges):
+            break
+        for cycle in range(4):
+            sample = edges[load_edge + cycle] + SAMPLE_PHASE * period
+            previous = edges[load_edge + cycle - 1] + SAMPLE_PHASE * period
+            got = {name: level(data, f"v({name})", sample, vdd) for pair in PAIRS for name in pair}
+            expect = {"mf": (word >> (2 * cycle)) & 1, "ms": (word >> (2 * cycle + 1)) & 1}
+            expect["ps"] = expect["mf"]
+            expect["pf"] = level(data, "v(ms)", previous, vdd)
+            for true, complement in PAIRS:
+                if got[true] != expect[true]:
+                    raise CheckError(f"{true} wrong in cycle {cycle} of word 0x{word:02x} at {sample * 1e9:.3f} ns")
+                if got[complement] == got[true]:
+                    raise CheckError(f"{complement} equals {true} at {sample * 1e9:.3f} ns")
+        checked += 1
+    if checked < len(words):
+        raise CheckError(f"only {checked} of {len(words)} words reached the outputs")
+    figures["words_checked"] = checked
+
+    # clock-to-output and pair skew
+    delays, skews = [], []
+    for true, complement in PAIRS:
+        for direction in (+1, -1):
+            moves = crossings(time, data[f"v({true})"], half, direction)
+            opposite = crossings(time, data[f"v({complement})"], half, -direction)
+            moves = moves[moves > release]
+            for t in moves:
+                delays.append(t - edges[last_before(edges, t)])
+                if len(opposite) == 0:
+                    raise CheckError(f"{complement} never moves")
+                nearest = opposite[np.argmin(np.abs(opposite - t))]
+                if abs(nearest - t) > PAIR_WINDOW:
+                    raise CheckError(f"{complement} does not follow {true} at {t * 1e9:.3f} ns")
+                skews.append(nearest - t)
+    if not delays:
+        raise CheckError("outputs never move")
+    if max(delays) > 0.5 * period:
+        raise CheckError("an output moves later than half a cycle after ckp")
+    figures["clk_to_out_min_ps"] = min(delays) * 1e12
+    figures["clk_to_out_max_ps"] = max(delays) * 1e12
+    figures["pair_skew_max_ps"] = max(abs(s) for s in skews) * 1e12
+
+    # supply current over whole ck312 periods carrying words
+    start, stop = falls[1], falls[-1]
+    window = (time >= start) & (time <= stop)
+    if np.sum(window) < 10:
+        raise CheckError("too few points for the supply current")
+    charge = np.trapezoid(-data["i(vdd)"][window], time[window])
+    figures["supply_ma"] = charge / (time[window][-1] - time[window][0]) * 1e3
+
+    # clock pin charge per edge
+    for pin, direction in (("ckp", +1), ("ckn", -1)):
+        moves = crossings(time, data["v(ckp)"], half, direction)
+        moves = moves[(moves > start) & (moves < stop - period)]
+        charges = []
+        for t in moves:
+            span = (time >= t - 0.25 * period) & (time <= t + 0.25 * period)
+            charges.append(np.trapezoid(-data[f"i(v{pin})"][span], time[span]))
+        if not charges:
+            raise CheckError(f"no {pin} edge inside the current window")
+        figures[f"{pin}_pin_ff"] = abs(float(np.mean(charges))) / vdd * 1e15
+
+    return figures
+
+
+def clock_frame(data):
+    time = data["time"]
+    vdd = float(np.median(data["v(vdd)"]))
+    edges = crossings(time, data["v(ckp)"], vdd / 2, +1)
+    releases = crossings(time, data["v(rst)"], vdd / 2, -1)
+    if len(edges) < 8 or len(releases) != 1:
+        raise CheckError("no running clock or no single reset release")
+    falls = crossings(time, data["v(ck312)"], vdd / 2, -1)
+    return vdd, edges, float(np.median(np.diff(edges))), falls[falls > releases[0]]
+
+
+def analyse_window(data, plan=None):
+    """Smallest setup and hold at the ck312 falling edge that still load the word."""
+    plan = window_plan() if plan is None else list(plan)
+    vdd, edges, period, falls = clock_frame(data)
+    if len(falls) < len(plan):
+        raise CheckError(f"{len(falls)} ck312 falling edges for {len(plan)} words")
+    changes = np.sort(np.concatenate([crossings(data["time"], data[f"v(w{bit})"], vdd / 2, 0)
+                                      for bit in range(8)]))
+    if len(changes) == 0:
+        raise CheckError("the words never change")
+    sweeps = {}
+    for (word, background, setup, hold), fall in zip(plan, falls):
+        load_edge = last_before(edges, fall) + LOAD_EDGES
+        if load_edge + 4 >= len(edges):
+            raise CheckError("the run ends before the last word leaves")
+        got = 0
+        for cycle in range(4):
+            sample = edges[load_edge + cycle] + SAMPLE_PHASE * period
+            for offset, name in ((0, "v(mf)"), (1, "v(ms)")):
+                if np.interp(sample, data["time"], data[name]) > vdd / 2:
+                    got |= 1 << (2 * cycle + offset)
+        for kind, planned in (("setup", setup), ("hold", hold)):
+            if planned != LONG_PS:
+                target = fall - planned * 1e-12 if kind == "setup" else fall + planned * 1e-12
+                edge = changes[np.argmin(np.abs(changes - target))]
+                actual = fall - edge if kind == "setup" else edge - fall
+                sweeps.setdefault((kind, background), []).append((actual, got == word))
+
+    # rising and falling data are judged apart, and the worse one is kept
+    figures = {}
+    for kind in ("setup", "hold"):
+        needs, fails = [], 0
+        for (swept, background), points in sweeps.items():
+            if swept != kind:
+                continue
+            passing = [offset for offset, ok in points if ok]
+            failing = [offset for offset, ok in points if not ok]
+            if not passing:
+                raise CheckError(f"no word loads at any {kind} tried on background 0x{background:02x}")
+            if failing and max(failing) > min(passing):
+                raise CheckError(f"{kind} sweep passes and fails out of order")
+            needs.append(min(passing))
+            fails += len(failing)
+        if not needs:
+            raise CheckError(f"no {kind} sweep in the plan")
+        figures[f"word_{kind}_need_ps"] = max(needs) * 1e12
+        figures[f"word_{kind}_fails"] = fails
+    return figures
+
+
+def main(argv):
+    window = len(argv) == 3 and argv[1] == "--window"
+    if len(argv) != 2 and not window:
+        print(__doc__, file=sys.stderr)
+        return 2
+    try:
+        figures = analyse_window(load(argv[2])) if window else analyse(load(argv[1]))
+    except CheckError as error:
+        print(f"serialiser_check: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

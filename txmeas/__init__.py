@@ -1,0 +1,8 @@
+# ----------------------------------------------------------------------------
+# __init__.py    txmeas, measurements on simulated waveforms
+# ----------------------------------------------------------------------------
+
+from . import bits, deemph, energy, eye, figures, prbs, rloss, wave
+from .errors import MeasureError
+
+__all__ = ["MeasureError", "bits", "deemph", "energy", "eye", "figures", "prbs", "rloss", "wave"]
