@@ -20,7 +20,7 @@ from txmeas.errors import MeasureError  # noqa: E402
 # ---- bench settings ---------------------------------------------------------
 CLOCK_SWING = 0.8          # V, open-circuit per side, through 50 ohm
 CLOCK_EDGE_2080 = 60e-12   # s
-RESET_RELEASE = 3e-9       # s
+RESET_RELEASE = 3.62e-9    # s, midway between two ckp rising edges at the serialiser
 PREAMBLE_WORDS = 6         # 1010 words ahead of the first PRBS word
 MIN_COMPARED = 254         # two PRBS7 periods, so every pattern meets both half-rate paths
 WORD_SOURCE_OHMS = 200     # real source impedance of the word and control pins
@@ -51,6 +51,7 @@ def parse_args(argv):
     return parser.parse_args(argv)
 
 
+DOMAINS = ("bias", "clk", "ser", "mux", "pre", "drv")
 CELLS = ("bias", "clkbuf", "serialiser", "mux", "predriver", "driver", "pad")
 
 
@@ -108,9 +109,9 @@ def deck_text(args, header, netlist, vdd, t_stop, top):
         f".include {top}",
         f".include {args.channel}",
         "",
-        "* supplies",
-        f"Vdd   vdd   0 {vdd}",
-        f"Vrx   vddrx 0 {vdd}",
+        "* one supply source a block, for the energy by block",
+        *[f"V{domain:<5} vdd_{domain} 0 {vdd}" for domain in DOMAINS],
+        f"Vrx    vddrx 0 {vdd}",
         "",
         "* bench clock, 50 ohm per side",
         f"Vckp  ckp_src 0 PULSE({low} {vdd} {delay} {edge} {edge} {flat} {period})",
@@ -119,7 +120,7 @@ def deck_text(args, header, netlist, vdd, t_stop, top):
         "Rckn  ckn_src ckin_n 50",
         "",
         "* reference current into the bias cell",
-        "Iref  vdd iref 100u",
+        "Iref  vdd_bias iref 100u",
         "",
         "* reset and static controls",
         f"Vrst  rst_src 0 PWL(0 {vdd} {RESET_RELEASE} {vdd} {RESET_RELEASE + 100e-12} 0)",
@@ -160,7 +161,7 @@ def deck_text(args, header, netlist, vdd, t_stop, top):
         "* lane, channel and bench receiver",
         f"Xlane ckin_p ckin_n iref rst {words} ck312",
         "+ dcc0 dcc1 dcc2 dcc3 dcc4 dcc_half en_clk en_drv post0 post1 post2 post3",
-        "+ outp outn vdd 0 tx_lane",
+        "+ outp outn " + " ".join(f"vdd_{domain}" for domain in DOMAINS) + " 0 tx_lane",
         "Xchan outp outn farp farn channel",
         "Rrxp farp vddrx 50",
         "Rrxn farn vddrx 50",
@@ -175,7 +176,8 @@ def deck_text(args, header, netlist, vdd, t_stop, top):
         "set num_threads=1",
         f"tran {step} {t_stop}",
         "rusage all",
-        "wrdata lane_wave.txt v(farp) v(farn) v(outp) v(outn) i(Vdd) i(Vrx)",
+        "wrdata lane_wave.txt v(farp) v(farn) v(outp) v(outn) "
+        + " ".join(f"i(V{domain})" for domain in DOMAINS) + " i(Vrx)",
         ".endc",
         ".end",
     ]
@@ -199,7 +201,8 @@ def run_ngspice(run_dir, deck):
 def measure(args, run_dir, vdd, t_stop):
     ui = 1.0 / args.rate
     data = wave.read_wrdata(run_dir / "lane_wave.txt",
-                            ["farp", "farn", "outp", "outn", "ivdd", "ivrx"])
+                            ["farp", "farn", "outp", "outn"] + [f"i_{domain}" for domain in DOMAINS]
+                            + ["i_rx"])
     t = data["t"]
     far = data["farp"] - data["farn"]
 
@@ -228,9 +231,12 @@ def measure(args, run_dir, vdd, t_stop):
     span = (t >= centres[0] - ui / 2) & (t <= centres[-1] + ui / 2)
     width = eye.eye_width(eye.crossing_times(t[span], far[span]), centres[0] - ui / 2, ui)
 
-    supply = np.abs(data["ivdd"]) + np.abs(data["ivrx"])
-    pj = energy.energy_pj_per_bit(t, supply, vdd, args.rate, centres[0], centres[-1])
-    pj_slice = energy.energy_pj_per_bit(t, data["ivdd"], vdd, args.rate, centres[0], centres[-1])
+    # every supply current of the slice, and the far-end termination's share
+    # of the driver current, which the slice's tails set
+    by_block = {name: energy.energy_pj_per_bit(t, data[f"i_{name}"], vdd, args.rate,
+                                               centres[0], centres[-1])
+                for name in DOMAINS + ("rx",)}
+    pj = sum(by_block.values())
     low = min(data["outp"][span].min(), data["outn"][span].min())
 
     np.savez_compressed(run_dir / "lane_eye.npz", t=t[span], far=far[span],
@@ -244,7 +250,7 @@ def measure(args, run_dir, vdd, t_stop):
         "eye_height_mv": height * 1e3,
         "eye_width_ui": width,
         "energy_pj_per_bit": pj,
-        "energy_slice_supply_pj_per_bit": pj_slice,
+        **{f"energy_{name}_pj_per_bit": value for name, value in by_block.items()},
         "latency_bits": lag,
         "first_compared_ns": centres[0] * 1e9,
         "out_low_min_v": low,

@@ -29,19 +29,20 @@ Vrst rst_s 0 PWL(0 {vdd} 4.2n {vdd} 4.25n 0)
 Rrst rst_s rst 100
 
 * ---- words ----
-* ck312 rises with the second ckp edge after the release (5.6 ns) and every
-* 3.2 ns after, so each word changes 0.4 ns later and is loaded 1.2 ns after
-* that, on the falling edge. The sequence is read back from w0..w7 by the
-* post script and must equal its own list.
+* ck312 rises 0.2 to 0.4 ns after the second ckp edge that follows the
+* release (5.6 ns) and every 3.2 ns after that. Each word changes at 6.4 ns
+* plus a multiple of 3.2 ns, 0.4 to 0.6 ns after ck312 rises, and is loaded
+* on the falling edge 1.0 to 1.3 ns later. The post script reads the words
+* back at the load edges and checks them against its own list.
 * words 0x00 0x00 0x10 0x00 0x40 0x30 0x14 0x4F 0x34 0x57 0xBE 0x70 0x00
-Vw0 w0_s 0 PWL(0 0 28.4n 0 28.45n {vdd} 31.6n {vdd} 31.65n 0 34.8n 0 34.85n {vdd} 38n {vdd} 38.05n 0)
-Vw1 w1_s 0 PWL(0 0 28.4n 0 28.45n {vdd} 31.6n {vdd} 31.65n 0 34.8n 0 34.85n {vdd} 41.2n {vdd} 41.25n 0)
-Vw2 w2_s 0 PWL(0 0 25.2n 0 25.25n {vdd} 41.2n {vdd} 41.25n 0)
-Vw3 w3_s 0 PWL(0 0 28.4n 0 28.45n {vdd} 31.6n {vdd} 31.65n 0 38n 0 38.05n {vdd} 41.2n {vdd} 41.25n 0)
-Vw4 w4_s 0 PWL(0 0 12.4n 0 12.45n {vdd} 15.6n {vdd} 15.65n 0 22n 0 22.05n {vdd} 28.4n {vdd} 28.45n 0 31.6n 0 31.65n {vdd} 44.4n {vdd} 44.45n 0)
-Vw5 w5_s 0 PWL(0 0 22n 0 22.05n {vdd} 25.2n {vdd} 25.25n 0 31.6n 0 31.65n {vdd} 34.8n {vdd} 34.85n 0 38n 0 38.05n {vdd} 44.4n {vdd} 44.45n 0)
-Vw6 w6_s 0 PWL(0 0 18.8n 0 18.85n {vdd} 22n {vdd} 22.05n 0 28.4n 0 28.45n {vdd} 31.6n {vdd} 31.65n 0 34.8n 0 34.85n {vdd} 38n {vdd} 38.05n 0 41.2n 0 41.25n {vdd} 44.4n {vdd} 44.45n 0)
-Vw7 w7_s 0 PWL(0 0 38n 0 38.05n {vdd} 41.2n {vdd} 41.25n 0)
+Vw0 w0_s 0 PWL(0 0 28.8n 0 28.85n {vdd} 32n {vdd} 32.05n 0 35.2n 0 35.25n {vdd} 38.4n {vdd} 38.45n 0)
+Vw1 w1_s 0 PWL(0 0 28.8n 0 28.85n {vdd} 32n {vdd} 32.05n 0 35.2n 0 35.25n {vdd} 41.6n {vdd} 41.65n 0)
+Vw2 w2_s 0 PWL(0 0 25.6n 0 25.65n {vdd} 41.6n {vdd} 41.65n 0)
+Vw3 w3_s 0 PWL(0 0 28.8n 0 28.85n {vdd} 32n {vdd} 32.05n 0 38.4n 0 38.45n {vdd} 41.6n {vdd} 41.65n 0)
+Vw4 w4_s 0 PWL(0 0 12.8n 0 12.85n {vdd} 16n {vdd} 16.05n 0 22.4n 0 22.45n {vdd} 28.8n {vdd} 28.85n 0 32n 0 32.05n {vdd} 44.8n {vdd} 44.85n 0)
+Vw5 w5_s 0 PWL(0 0 22.4n 0 22.45n {vdd} 25.6n {vdd} 25.65n 0 32n 0 32.05n {vdd} 35.2n {vdd} 35.25n 0 38.4n 0 38.45n {vdd} 44.8n {vdd} 44.85n 0)
+Vw6 w6_s 0 PWL(0 0 19.2n 0 19.25n {vdd} 22.4n {vdd} 22.45n 0 28.8n 0 28.85n {vdd} 32n {vdd} 32.05n 0 35.2n 0 35.25n {vdd} 38.4n {vdd} 38.45n 0 41.6n 0 41.65n {vdd} 44.8n {vdd} 44.85n 0)
+Vw7 w7_s 0 PWL(0 0 38.4n 0 38.45n {vdd} 41.6n {vdd} 41.65n 0)
 Rw0 w0_s w0 100
 Rw1 w1_s w1 100
 Rw2 w2_s w2 100

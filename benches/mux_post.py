@@ -2,7 +2,6 @@
 # ----------------------------------------------------------------------------
 # mux_post.py    MUX swing, held level, errors and post offset
 # ----------------------------------------------------------------------------
-"""Figures of the mux bench, from mux_wave.txt in the run folder."""
 
 import os
 import sys
@@ -23,35 +22,30 @@ from txmeas.wave import read_wrdata  # noqa: E402
 # Bench facts
 # ============================================================================
 
-WAVE = "mux_wave.txt"
-UI = 400e-12
-PERIOD = 2 * UI
+WAVE        = "mux_wave.txt"
+UI          = 400e-12
+PERIOD      = 2 * UI
 
-# Words as the deck drives them: a lone 1 in a field of zeros, then PRBS7
-WORDS = [0x00, 0x00, 0x10, 0x00] + pack_words(prbs7(64)) + [0x00]
-WORD_START = 6.0e-9
+# Words as the deck drives them, a lone 1 in a field of zeros and then PRBS7
+WORDS       = [0x00, 0x00, 0x10, 0x00] + pack_words(prbs7(64)) + [0x00]
+WORD_START  = 6.4e-9
 WORD_PERIOD = 3.2e-9
+LOAD_MARGIN = 0.3e-9       # least time from a word change to its load edge
 
-# Samples before this are start-up (reset release at 4.2 ns, first word out)
-RELEASE = 4.2e-9
-STEADY = 12e-9
+# Reset release, and the end of start-up for the swing figures
+RELEASE     = 4.2e-9
+STEADY      = 12e-9
 
 # Latch outputs are sampled at the end of their hold phase. Latches 1, 3 and
-# 5 hold while ckp is low, latches 2 and 4 while ckp is high.
-CORES = ("main", "post")
+# 5 hold while ckp is low, latches 2 and 4 while ckp is high. Samples sit
+# EARLY before the ckp edge, inside the cell's own clock delay.
+CORES          = ("main", "post")
 LATCH_HOLD_END = {1: "rise", 2: "fall", 3: "rise", 4: "fall", 5: "rise"}
+EARLY          = 20e-12
 
-# Sample this long before the clock edge, inside the latch's own clock delay
-EARLY = 20e-12
-
-# A held level follows at least this many equal bits at the same node
-RUN = 5
-
-LONE_GAP = 8
-
-# Least time between a word change and the edge that loads it
-LOAD_MARGIN = 0.3e-9
-MAX_LAG = 40
+RUN         = 5            # equal bits before a held level
+LONE_GAP    = 8            # zeros either side of the lone 1
+MAX_LAG     = 40
 
 
 def latch_name(core, latch, side):
@@ -119,7 +113,11 @@ def held_levels(diff, run=RUN):
 
 
 def swing_figures(series):
-    """(least swing, greatest swing, least held swing) over named series."""
+    """(least swing, greatest swing, least held swing) over named series.
+
+    The swing of one side is taken as |vp - vn| at a sample, which is that
+    side's excursion while the high side sits at vdd.
+    """
     if not series:
         raise MeasureError("no outputs to judge")
     least, greatest, held = np.inf, -np.inf, np.inf
@@ -221,8 +219,9 @@ def measure(path):
         lags[core], wrong, _ = align(streams[core], sent, MAX_LAG)
         errors += wrong
     lone = {core: lone_one(streams[core]) for core in CORES}
-    if lone["main"] - lags["main"] != lone_one(sent):
-        raise MeasureError("the main core's lone 1 is not where its latency puts it")
+    for core in CORES:
+        if lone[core] - lags[core] != lone_one(sent):
+            raise MeasureError(f"the {core} core's lone 1 is not where its latency puts it")
 
     return {
         "swing_min_v": least,

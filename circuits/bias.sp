@@ -9,17 +9,19 @@
 * ============================================================================
 
 * ---- reference ----
-* NMOS unit 4u/1u (20 uA at about 0.1 V of overdrive), PMOS unit 2u/1u.
-XMREF iref  iref  vss vss sg13_lv_nmos w=20u l=1u ng=5   ; diode, five units
-XMPD  pdiode iref vss vss sg13_lv_nmos w=20u l=1u ng=5   ; 100 uA into the PMOS diode
-XPD   pdiode pdiode vdd vdd sg13_lv_pmos w=10u l=1u ng=5 ; diode, five units
+* NMOS unit 8u/2u (20 uA at about 0.1 V of overdrive), PMOS unit 4u/2u. The
+* PMOS diode needs 0.84 V at slow_cold, which leaves XMPD 0.17 V less drain
+* than the reference diode, so every mirror uses 2 um channels.
+XMREF iref  iref  vss vss sg13_lv_nmos w=40u l=2u ng=5   ; diode, five units
+XMPD  pdiode iref vss vss sg13_lv_nmos w=40u l=2u ng=5   ; 100 uA into the PMOS diode
+XPD   pdiode pdiode vdd vdd sg13_lv_pmos w=20u l=2u ng=5 ; diode, five units
 
 * ---- outputs, 100 uA into each load diode ----
-XPCLK ib_clk   pdiode vdd vdd sg13_lv_pmos w=10u l=1u ng=5  ; five units
-XPPRM ib_pre_m pdiode vdd vdd sg13_lv_pmos w=10u l=1u ng=5  ; five units
-XPPRP ib_pre_p pdiode vdd vdd sg13_lv_pmos w=10u l=1u ng=5  ; five units
-XPDRM ib_drv_m pdiode vdd vdd sg13_lv_pmos w=10u l=1u ng=5  ; five units
-XPDRP ib_drv_p pdiode vdd vdd sg13_lv_pmos w=10u l=1u ng=5  ; five units
+XPCLK ib_clk   pdiode vdd vdd sg13_lv_pmos w=20u l=2u ng=5  ; five units
+XPPRM ib_pre_m pdiode vdd vdd sg13_lv_pmos w=20u l=2u ng=5  ; five units
+XPPRP ib_pre_p pdiode vdd vdd sg13_lv_pmos w=20u l=2u ng=5  ; five units
+XPDRM ib_drv_m pdiode vdd vdd sg13_lv_pmos w=20u l=2u ng=5  ; five units
+XPDRP ib_drv_p pdiode vdd vdd sg13_lv_pmos w=20u l=2u ng=5  ; five units
 
 * ============================================================================
 * MUX replica rail
@@ -39,33 +41,33 @@ XRD2  rd1  rd2  vss rppd w=2u l=0.8u                    ; four degenerations in 
 XRD3  rd2  rd3  vss rppd w=2u l=0.8u                    ; four degenerations in series
 XRD4  rd3  rdrv vss rppd w=2u l=0.8u                    ; four degenerations in series
 XMRS  rdrv vdd  vrep vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ; quarter of a driver NMOS
-XMRI  vrep iref vss  vss sg13_lv_nmos w=28u l=1u ng=7   ; seven units, 140 uA, 0.65 V swing at typical
+XMRI  vrep iref vss  vss sg13_lv_nmos w=54u l=2u ng=6   ; 135 uA, centres the swing in its window
 XCR   vrep vss cap_cmim w=10u l=10u                      ; holds vrep against follower kick
 
 * ---- level shifters ----
-* vsrc and vrep sit between 0.15 and 0.4 V, too low for an NMOS pair and low
+* vsrc and vrep sit between 0.13 and 0.32 V, too low for an NMOS pair and low
 * enough at slow_cold to push a PMOS pair into triode once the sink gate
 * climbs to 0.7 V. Matched PMOS followers lift both by one |Vgs| first.
-XPFA  shfa  pdiode vdd  vdd sg13_lv_pmos w=2u l=1u ng=1   ; one unit, 20 uA
-XPFB  shfb  pdiode vdd  vdd sg13_lv_pmos w=2u l=1u ng=1   ; one unit, 20 uA
+XPFA  shfa  pdiode vdd  vdd sg13_lv_pmos w=4u l=2u ng=1   ; one unit, 20 uA
+XPFB  shfb  pdiode vdd  vdd sg13_lv_pmos w=4u l=2u ng=1   ; one unit, 20 uA
 XMFA  vss   vsrc   shfa vdd sg13_lv_pmos w=16u l=0.3u ng=8 ; follower, near threshold
 XMFB  vss   vrep   shfb vdd sg13_lv_pmos w=16u l=0.3u ng=8 ; follower, near threshold
 
 * ---- error amplifier ----
 * A rise of vsrc raises the current of XMA, which the PMOS mirror copies
 * into the output, so the sink gate rises.
-XMT   otat  iref   vss  vss sg13_lv_nmos w=8u l=1u ng=2   ; two units, 40 uA tail
+XMT   otat  iref   vss  vss sg13_lv_nmos w=16u l=2u ng=2  ; two units, 40 uA tail
 XMA   oda   shfa   otat vss sg13_lv_nmos w=8u l=2u ng=2   ; 20 uA, long for gain
 XMB   sgate shfb   otat vss sg13_lv_nmos w=8u l=2u ng=2   ; 20 uA, long for gain
-XPLA  oda   oda    vdd  vdd sg13_lv_pmos w=16u l=2u ng=4   ; mirror load, diode
-XPLB  sgate oda    vdd  vdd sg13_lv_pmos w=16u l=2u ng=4   ; mirror load
+XPLA  oda   oda    vdd  vdd sg13_lv_pmos w=8u l=1u ng=2    ; mirror load, diode, pole above the loop
+XPLB  sgate oda    vdd  vdd sg13_lv_pmos w=8u l=1u ng=2    ; mirror load
 
 * ---- vsrc sink and decoupling ----
 * The sink width puts its gate near the mirror diode's level at both
 * slow_cold and fast_hot, which keeps the amplifier's systematic offset
-* within about 10 mV. A wider sink leaves vsrc 25 mV low at fast_hot.
+* within about 12 mV. A wider sink leaves vsrc 25 mV low at fast_hot.
 XMSK  vsrc  sgate  vss  vss sg13_lv_nmos w=110u l=0.13u ng=22 ; 7 mA at 0.15 V of drain
 XCD   vsrc  vss cap_cmim w=80u l=80u                     ; 9.6 pF, edge charge of 24 drivers
-XCC   sgate vss cap_cmim w=10u l=10u                     ; dominant pole of the loop
+XCC   sgate vss cap_cmim w=25u l=25u                     ; 0.94 pF, dominant pole, under 1 % ringing
 
 .ends bias

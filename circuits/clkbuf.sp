@@ -48,7 +48,7 @@ XMIHN dh_b dcc_half vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; minimum logic
 * A set bit sinks its current from bo_n and a clear bit from bo_p. The fixed
 * half-unit cell on bo_p cancels the odd unit of the binary sum, so code 16
 * with dcc_half clear is balanced.
-XMS0  s0 ib vss vss sg13_lv_nmos w=1u l=2u ng=1        ; LSB, 1 unit
+XMS0  s0 ib vss vss sg13_lv_nmos w=1u l=2u ng=1        ; LSB, least for 8 % reach at fast
 XMS1  s1 ib vss vss sg13_lv_nmos w=2u l=2u ng=2        ; 2 units
 XMS2  s2 ib vss vss sg13_lv_nmos w=4u l=2u ng=4        ; 4 units
 XMS3  s3 ib vss vss sg13_lv_nmos w=8u l=2u ng=8        ; 8 units
@@ -124,8 +124,9 @@ XMP4B ckn zb vdd vdd sg13_lv_pmos w=20u l=0.13u ng=10     ; 150 fF in under 50 p
 XMN4B ckn zb vss vss sg13_lv_nmos w=9u l=0.13u ng=4       ; 150 fF in under 50 ps
 
 * cross-coupled pairs
-* The first pair is about as strong as the first inverters, so neither side
-* flips before both converters have switched, and ckp and ckn stay complements.
+* The first pair holds each side until the other converter has switched too,
+* so both output edges follow the slower converter edge and ckp and ckn stay
+* complements. Its NMOS width trims the skew between the corners.
 XMKP1 xa xb vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1      ; near the first stage
 XMKN1 xa xb vss vss sg13_lv_nmos w=0.33u l=0.13u ng=1     ; sets the skew balance
 XMKP2 xb xa vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1      ; near the first stage

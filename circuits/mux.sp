@@ -70,8 +70,10 @@ XWN  qn  vss cparasitic c=10f                          ; 80 um to the pre-driver
 
 * ---- five latches and the selector ----
 * cka is high in the first half of the ckp cycle, ckb in the second. The
-* first-out input is captured as cka falls and leaves while cka is high, one
-* cycle later. The second-out input takes one more half cycle and leaves
+* streams change 50 to 250 ps after ckp rises, so latches 1 and 3 follow them
+* while cka is high and close as it falls, which leaves at least 150 ps of
+* setup and half a cycle of hold. The first-out bit then leaves while cka is
+* high, one cycle later, and the second-out bit, half a cycle behind it,
 * while ckb is high.
 .subckt mux_core fp fn sp sn qp qn cka ckb vsrc vdd vss
 * first-out path

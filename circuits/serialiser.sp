@@ -65,8 +65,8 @@ XM20 sk  ck  s   vdd sg13_lv_pmos w=0.15u l=0.13u ng=1  ; minimum, closes the lo
 * ---- output flop, drives a mux latch input ----
 .subckt serialiser_dffo d ck ckb q vdd vss
 * master pass gate
-XM1  d   ckb m   vss sg13_lv_nmos w=0.3u  l=0.13u ng=1  ; settles m within a half cycle at slow_cold
-XM2  d   ck  m   vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1  ; passes the high level without a Vth drop
+XM1  d   ckb m   vss sg13_lv_nmos w=0.6u  l=0.13u ng=1  ; settles m and mb 150 ps before the edge at slow
+XM2  d   ck  m   vdd sg13_lv_pmos w=0.6u  l=0.13u ng=1  ; passes the high level without a Vth drop
 XM3  mb  m   vss vss sg13_lv_nmos w=1.0u  l=0.13u ng=1  ; charges s and the output gate quickly
 XM4  mb  m   vdd vdd sg13_lv_pmos w=1.6u  l=0.13u ng=1  ; rise matched to fall at s
 * master keeper
@@ -177,8 +177,8 @@ XWL1 load  vss cparasitic c=8f  ; across both shift registers
 XWL2 loadb vss cparasitic c=8f  ; across both shift registers
 
 * ---- capture register, falling edge of ck312 ----
-XI5  ck312 cck  vdd vss serialiser_inv
-XI6  cck   cckb vdd vss serialiser_inv
+XI5  ck312 cck  vdd vss serialiser_invx4  ; 8 flops, fast edge for a short hold
+XI6  cck   cckb vdd vss serialiser_invx4  ; 8 flops, follows cck within 30 ps
 XWK1 cck   vss cparasitic c=5f  ; across eight flops
 XWK2 cckb  vss cparasitic c=5f  ; across eight flops
 XC0  w0 cck cckb rsti rstb c0 vdd vss serialiser_dffr
@@ -203,7 +203,7 @@ XE1  de1  ck ckb e1 vdd vss serialiser_dff
 XAE0 c0 load e1 loadb ne0 vdd vss serialiser_aoi22
 XIE0 ne0  de0 vdd vss serialiser_inv
 XE0  de0  ck ckb e0 vdd vss serialiser_dff
-XIE  e0   e0b vdd vss serialiser_inv
+XIE  e0   e0b vdd vss serialiser_invx2  ; two output flop masters
 
 * ---- odd shift register ----
 XO3  c7   ck ckb o3 vdd vss serialiser_dff
@@ -216,7 +216,7 @@ XO1  do1  ck ckb o1 vdd vss serialiser_dff
 XAO0 c1 load o1 loadb no0 vdd vss serialiser_aoi22
 XIO0 no0  do0 vdd vss serialiser_inv
 XO0  do0  ck ckb o0 vdd vss serialiser_dff
-XIO  o0   o0b vdd vss serialiser_inv
+XIO  o0   o0b vdd vss serialiser_invx2  ; matches XIE
 
 * ---- output flops ----
 * Each complement comes from its own flop fed with the inverted data, so true

@@ -4,27 +4,30 @@
 
 .subckt tx_lane ckin_p ckin_n iref rst w0 w1 w2 w3 w4 w5 w6 w7 ck312
 + dcc0 dcc1 dcc2 dcc3 dcc4 dcc_half en_clk en_drv post0 post1 post2 post3
-+ outp outn vdd vss
++ outp outn vdd_bias vdd_clk vdd_ser vdd_mux vdd_pre vdd_drv vss
+
+* Each block has its own supply pin, so a bench can read the energy by block.
+* The ib mirror outputs of bias stay on vdd_bias.
 
 * bias
-xbias iref ib_clk ib_pre_m ib_pre_p ib_drv_m ib_drv_p vsrc vdd vss bias
+xbias iref ib_clk ib_pre_m ib_pre_p ib_drv_m ib_drv_p vsrc vdd_bias vss bias
 
 * clock
-xclk ckin_p ckin_n ib_clk en_clk dcc0 dcc1 dcc2 dcc3 dcc4 dcc_half ckp ckn vdd vss clkbuf
+xclk ckin_p ckin_n ib_clk en_clk dcc0 dcc1 dcc2 dcc3 dcc4 dcc_half ckp ckn vdd_clk vss clkbuf
 
 * serialiser
-xser ckp ckn rst w0 w1 w2 w3 w4 w5 w6 w7 ck312 mf mfb ms msb pf pfb ps psb vdd vss serialiser
+xser ckp ckn rst w0 w1 w2 w3 w4 w5 w6 w7 ck312 mf mfb ms msb pf pfb ps psb vdd_ser vss serialiser
 
 * mux cores
-xmux ckp ckn vsrc mf mfb ms msb pf pfb ps psb main_p main_n post_p post_n vdd vss mux
+xmux ckp ckn vsrc mf mfb ms msb pf pfb ps psb main_p main_n post_p post_n vdd_mux vss mux
 
 * pre-drivers
-xprem main_p main_n ib_pre_m en_drv dmain_p dmain_n vdd vss predriver
-xprep post_p post_n ib_pre_p en_drv dpost_p dpost_n vdd vss predriver
+xprem main_p main_n ib_pre_m en_drv dmain_p dmain_n vdd_pre vss predriver
+xprep post_p post_n ib_pre_p en_drv dpost_p dpost_n vdd_pre vss predriver
 
 * driver and pads
 xdrv dmain_p dmain_n dpost_p dpost_n ib_drv_m ib_drv_p en_drv post0 post1 post2 post3
-+ outp outn vdd vss driver
-xpad outp outn vdd vss pad
++ outp outn vdd_drv vss driver
+xpad outp outn vdd_drv vss pad
 
 .ends tx_lane

@@ -39,6 +39,7 @@ Xdut ckp ckn vsrc mf mfb ms msb pf pfb ps psb main_p main_n post_p post_n vdd vs
 op
 print v(vsrc) v(xbias.vrep) v(xbias.sgate) v(main_p)-v(main_n) v(xdut.xmain.l1p)-v(xdut.xmain.l1n)
 print @n.xbias.xmsk.nsg13_lv_nmos[ids] v(iref) v(xbias.pdiode) v(ib_clk) v(ib_drv_p)
+print @n.xlc.nsg13_lv_nmos[ids] @n.xlpm.nsg13_lv_nmos[ids] @n.xlpp.nsg13_lv_nmos[ids] @n.xldm.nsg13_lv_nmos[ids] @n.xldp.nsg13_lv_nmos[ids]
 tran 20p 300n
 * settling of a 1 mA step on and off; ringing shows as an undershoot after the peak
 meas tran vbefore find v(vsrc) at=99n
