@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from txmeas import bits, energy, eye, figures, prbs, wave  # noqa: E402
+from txmeas import energy, figures, link, prbs, wave  # noqa: E402
 from txmeas.errors import MeasureError  # noqa: E402
 
 # ---- bench settings ---------------------------------------------------------
@@ -206,53 +206,36 @@ def measure(args, run_dir, vdd, t_stop):
     t = data["t"]
     far = data["farp"] - data["farn"]
 
-    t_begin = RESET_RELEASE + args.settle
-    t_end = t_stop - ui
-    window = (t >= t_begin) & (t <= t_end)
-    crossings = eye.crossing_times(t[window], far[window])
-    if len(crossings) < 20:
-        raise MeasureError(f"only {len(crossings)} far-end crossings after {t_begin:.3g} s")
-
-    # eye centre half a UI from the circular mean of the crossing phases
-    phase = np.angle(np.mean(np.exp(2j * np.pi * crossings / ui))) / (2 * np.pi) * ui
-    first_centre = phase + ui / 2
-    first_centre += np.ceil((RESET_RELEASE - first_centre) / ui) * ui
-    count = int((t_end - first_centre) // ui)
-    received = bits.sample(t, far, first_centre, ui, count)
-
     words = int(t_stop * args.rate / 8) + 2
     sent = prbs.prbs7(8 * words)
-    lag, errors, compared = bits.align(received, sent, max(1, count - MIN_COMPARED))
-    if compared < MIN_COMPARED:
-        raise MeasureError(f"{compared} bits compared, fewer than {MIN_COMPARED}")
-
-    centres = first_centre + (lag + np.arange(compared)) * ui
-    height = eye.eye_height(t, far, centres, sent[:compared])
-    span = (t >= centres[0] - ui / 2) & (t <= centres[-1] + ui / 2)
-    width = eye.eye_width(eye.crossing_times(t[span], far[span]), centres[0] - ui / 2, ui)
+    found = link.far_end(t, far, ui, RESET_RELEASE, RESET_RELEASE + args.settle, t_stop - ui,
+                         sent, MIN_COMPARED)
+    first, last = found["first_centre"], found["last_centre"]
+    span = (t >= first - ui / 2) & (t <= last + ui / 2)
+    low = min(data["outp"][span].min(), data["outn"][span].min())
 
     # every supply current of the slice, and the far-end termination's share
     # of the driver current, which the slice's tails set
     by_block = {name: energy.energy_pj_per_bit(t, data[f"i_{name}"], vdd, args.rate,
-                                               centres[0], centres[-1])
+                                               first, last)
                 for name in DOMAINS + ("rx",)}
     pj = sum(by_block.values())
-    low = min(data["outp"][span].min(), data["outn"][span].min())
 
     np.savez_compressed(run_dir / "lane_eye.npz", t=t[span], far=far[span],
-                        centre=centres[0], ui=ui, bits=compared, errors=errors,
-                        height=height, width=width, rate=args.rate, post=args.post, dcc=args.dcc,
+                        centre=first, ui=ui, bits=found["bits"], errors=found["errors"],
+                        height=found["eye_height"], width=found["eye_width_ui"],
+                        rate=args.rate, post=args.post, dcc=args.dcc,
                         corner=os.environ.get("SIGNOFF_CORNER", args.local or ""),
                         behavioural=args.behavioural)
     return {
-        "errors": errors,
-        "bits": compared,
-        "eye_height_mv": height * 1e3,
-        "eye_width_ui": width,
+        "errors": found["errors"],
+        "bits": found["bits"],
+        "eye_height_mv": found["eye_height"] * 1e3,
+        "eye_width_ui": found["eye_width_ui"],
         "energy_pj_per_bit": pj,
         **{f"energy_{name}_pj_per_bit": value for name, value in by_block.items()},
-        "latency_bits": lag,
-        "first_compared_ns": centres[0] * 1e9,
+        "latency_bits": found["latency_bits"],
+        "first_compared_ns": first * 1e9,
         "out_low_min_v": low,
     }
 

@@ -29,20 +29,20 @@ Vrst rst_s 0 PWL(0 {vdd} 4.2n {vdd} 4.25n 0)
 Rrst rst_s rst 100
 
 * ---- words ----
-* ck312 rises 0.2 to 0.4 ns after the second ckp edge that follows the
-* release (5.6 ns) and every 3.2 ns after that. Each word changes at 6.4 ns
+* ck312 rises 0.2 to 0.4 ns after the third ckp edge that follows the
+* release (6.4 ns) and every 3.2 ns after that. Each word changes at 7.2 ns
 * plus a multiple of 3.2 ns, 0.4 to 0.6 ns after ck312 rises, and is loaded
 * on the falling edge 1.0 to 1.3 ns later. The post script reads the words
 * back at the load edges and checks them against its own list.
 * words 0x00 0x00 0x10 0x00 0x40 0x30 0x14 0x4F 0x34 0x57 0xBE 0x70 0x00
-Vw0 w0_s 0 PWL(0 0 28.8n 0 28.85n {vdd} 32n {vdd} 32.05n 0 35.2n 0 35.25n {vdd} 38.4n {vdd} 38.45n 0)
-Vw1 w1_s 0 PWL(0 0 28.8n 0 28.85n {vdd} 32n {vdd} 32.05n 0 35.2n 0 35.25n {vdd} 41.6n {vdd} 41.65n 0)
-Vw2 w2_s 0 PWL(0 0 25.6n 0 25.65n {vdd} 41.6n {vdd} 41.65n 0)
-Vw3 w3_s 0 PWL(0 0 28.8n 0 28.85n {vdd} 32n {vdd} 32.05n 0 38.4n 0 38.45n {vdd} 41.6n {vdd} 41.65n 0)
-Vw4 w4_s 0 PWL(0 0 12.8n 0 12.85n {vdd} 16n {vdd} 16.05n 0 22.4n 0 22.45n {vdd} 28.8n {vdd} 28.85n 0 32n 0 32.05n {vdd} 44.8n {vdd} 44.85n 0)
-Vw5 w5_s 0 PWL(0 0 22.4n 0 22.45n {vdd} 25.6n {vdd} 25.65n 0 32n 0 32.05n {vdd} 35.2n {vdd} 35.25n 0 38.4n 0 38.45n {vdd} 44.8n {vdd} 44.85n 0)
-Vw6 w6_s 0 PWL(0 0 19.2n 0 19.25n {vdd} 22.4n {vdd} 22.45n 0 28.8n 0 28.85n {vdd} 32n {vdd} 32.05n 0 35.2n 0 35.25n {vdd} 38.4n {vdd} 38.45n 0 41.6n 0 41.65n {vdd} 44.8n {vdd} 44.85n 0)
-Vw7 w7_s 0 PWL(0 0 38.4n 0 38.45n {vdd} 41.6n {vdd} 41.65n 0)
+Vw0 w0_s 0 PWL(0 0 29.6n 0 29.65n {vdd} 32.8n {vdd} 32.85n 0 36n 0 36.05n {vdd} 39.2n {vdd} 39.25n 0)
+Vw1 w1_s 0 PWL(0 0 29.6n 0 29.65n {vdd} 32.8n {vdd} 32.85n 0 36n 0 36.05n {vdd} 42.4n {vdd} 42.45n 0)
+Vw2 w2_s 0 PWL(0 0 26.4n 0 26.45n {vdd} 42.4n {vdd} 42.45n 0)
+Vw3 w3_s 0 PWL(0 0 29.6n 0 29.65n {vdd} 32.8n {vdd} 32.85n 0 39.2n 0 39.25n {vdd} 42.4n {vdd} 42.45n 0)
+Vw4 w4_s 0 PWL(0 0 13.6n 0 13.65n {vdd} 16.8n {vdd} 16.85n 0 23.2n 0 23.25n {vdd} 29.6n {vdd} 29.65n 0 32.8n 0 32.85n {vdd} 45.6n {vdd} 45.65n 0)
+Vw5 w5_s 0 PWL(0 0 23.2n 0 23.25n {vdd} 26.4n {vdd} 26.45n 0 32.8n 0 32.85n {vdd} 36n {vdd} 36.05n 0 39.2n 0 39.25n {vdd} 45.6n {vdd} 45.65n 0)
+Vw6 w6_s 0 PWL(0 0 20n 0 20.05n {vdd} 23.2n {vdd} 23.25n 0 29.6n 0 29.65n {vdd} 32.8n {vdd} 32.85n 0 36n 0 36.05n {vdd} 39.2n {vdd} 39.25n 0 42.4n 0 42.45n {vdd} 45.6n {vdd} 45.65n 0)
+Vw7 w7_s 0 PWL(0 0 39.2n 0 39.25n {vdd} 42.4n {vdd} 42.45n 0)
 Rw0 w0_s w0 100
 Rw1 w1_s w1 100
 Rw2 w2_s w2 100
@@ -76,7 +76,7 @@ XLPN dpost_n vss cparasitic c=30f                              ; driver post pai
 * Run
 * ============================================================================
 
-.tran 10p 52n
+.tran 10p 53n
 .control
 run
 wrdata mux_wave.txt v(ckp) v(ck312) v(rst) v(vsrc)

@@ -28,7 +28,7 @@ PERIOD      = 2 * UI
 
 # Words as the deck drives them, a lone 1 in a field of zeros and then PRBS7
 WORDS       = [0x00, 0x00, 0x10, 0x00] + pack_words(prbs7(64)) + [0x00]
-WORD_START  = 6.4e-9
+WORD_START  = 7.2e-9
 WORD_PERIOD = 3.2e-9
 LOAD_MARGIN = 0.3e-9       # least time from a word change to its load edge
 

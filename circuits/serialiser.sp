@@ -145,18 +145,39 @@ XMC4 ck  ckn vdd vdd sg13_lv_pmos w=8.0u l=0.13u ng=4  ; matches XMC3
 XWC1 ck  vss cparasitic c=15f  ; clock spine estimate
 XWC2 ckb vss cparasitic c=15f  ; clock spine estimate
 
-* ---- reset ----
-XIR1 rst   rstn  vdd vss serialiser_inv
-XIR2 rstn  rsti  vdd vss serialiser_invx4  ; ten clear inputs
-XIR3 rsti  rstb  vdd vss serialiser_invx4  ; ten set inputs
-XWR1 rstb  vss cparasitic c=10f  ; reset net across ten flops
-XWR2 rsti  vss cparasitic c=10f  ; reset net across ten flops
+* ---- reset synchroniser ----
+* rst clears both stages at once. The first stage takes the release on a ckp
+* rising edge and the second passes it on at the next falling edge, so the
+* dividers leave reset while ckp is low, with their slaves holding and their
+* masters open. A release inside the high phase would race the master keeper
+* of a cleared flop. The falling-edge second stage leaves the first half a
+* ckp period to settle, which is enough for an event that happens once at
+* start-up.
+XIR1 rst   rstn  vdd vss serialiser_inv  ; two set inputs and XIR2
+XIR2 rstn  rstd  vdd vss serialiser_inv  ; two clear inputs
+XS1  vdd   ck  ckb rstd rstn sync vdd vss serialiser_dffr  ; one flop input load
+XS2  sync  ckb ck  rstd rstn run  vdd vss serialiser_dffr  ; one small inverter load
+
+* ---- divider reset ----
+* The release must reach the dividers within half a ckp period of the falling
+* edge, so they get their own lightly loaded pair of nets. The capture
+* register waits for a ck312 edge and takes its reset from a slower tree.
+XIR3 run   rsti  vdd vss serialiser_invx2  ; two clear inputs and two inverters
+XIR4 rsti  rstb  vdd vss serialiser_invx2  ; two set inputs, inside half a period at slow_cold
+
+* ---- capture register reset ----
+XIR5 rsti  rstcb vdd vss serialiser_invx4  ; eight set inputs
+XIR6 rstcb rstci vdd vss serialiser_invx4  ; eight clear inputs
+XWR1 rstcb vss cparasitic c=10f  ; reset net across eight flops
+XWR2 rstci vss cparasitic c=10f  ; reset net across eight flops
 
 * ---- dividers ----
-* A synchronous two-bit counter, cleared by rst, so the second rising edge of
-* ckp after the release raises ck312, about 290 ps after that edge at typical.
-* div2 runs at 625 MHz and div4, buffered, is ck312. Release rst midway between
-* two ckp rising edges, as the logic's synchroniser does.
+* A synchronous two-bit counter, cleared through the synchroniser, so the
+* third rising edge of ckp after rst falls raises ck312, about 290 ps after
+* that edge at typical. A release that reaches the first stage inside its
+* setup time is taken one edge later, and at slow_cold that happens for rst
+* falling up to at least 50 ps ahead of a ckp rising edge. div2 runs at
+* 625 MHz and div4, buffered, is ck312.
 XD0  ndiv2 ck ckb rsti rstb div2 vdd vss serialiser_dffr
 XI0  div2  ndiv2 vdd vss serialiser_inv
 XD1  ddiv4 ck ckb rsti rstb div4 vdd vss serialiser_dffr
@@ -181,14 +202,14 @@ XI5  ck312 cck  vdd vss serialiser_invx4  ; 8 flops, fast edge for a short hold
 XI6  cck   cckb vdd vss serialiser_invx4  ; 8 flops, follows cck within 30 ps
 XWK1 cck   vss cparasitic c=5f  ; across eight flops
 XWK2 cckb  vss cparasitic c=5f  ; across eight flops
-XC0  w0 cck cckb rsti rstb c0 vdd vss serialiser_dffr
-XC1  w1 cck cckb rsti rstb c1 vdd vss serialiser_dffr
-XC2  w2 cck cckb rsti rstb c2 vdd vss serialiser_dffr
-XC3  w3 cck cckb rsti rstb c3 vdd vss serialiser_dffr
-XC4  w4 cck cckb rsti rstb c4 vdd vss serialiser_dffr
-XC5  w5 cck cckb rsti rstb c5 vdd vss serialiser_dffr
-XC6  w6 cck cckb rsti rstb c6 vdd vss serialiser_dffr
-XC7  w7 cck cckb rsti rstb c7 vdd vss serialiser_dffr
+XC0  w0 cck cckb rstci rstcb c0 vdd vss serialiser_dffr
+XC1  w1 cck cckb rstci rstcb c1 vdd vss serialiser_dffr
+XC2  w2 cck cckb rstci rstcb c2 vdd vss serialiser_dffr
+XC3  w3 cck cckb rstci rstcb c3 vdd vss serialiser_dffr
+XC4  w4 cck cckb rstci rstcb c4 vdd vss serialiser_dffr
+XC5  w5 cck cckb rstci rstcb c5 vdd vss serialiser_dffr
+XC6  w6 cck cckb rstci rstcb c6 vdd vss serialiser_dffr
+XC7  w7 cck cckb rstci rstcb c7 vdd vss serialiser_dffr
 
 * ---- even shift register ----
 * The top stage reloads c6 on every edge, and only its value at the load edge

@@ -286,3 +286,130 @@ def test_truncated_run_fails(tmp_path):
     path.write_text("\n".join(lines[: len(lines) // 2]) + "\n")
     with pytest.raises(check.CheckError, match="reached the outputs"):
         check.analyse(check.load(path), WORDS)
+
+
+# ============================================================================
+# Reset release
+# ============================================================================
+
+def reset_bench(release=2.27e-9, first_edge=3, delay=120e-12, divide=4, runt=None, bump=None, stop=8.2e-9):
+    time = np.arange(0, stop, STEP)
+    edges = FIRST + PERIOD * np.arange(int(stop / PERIOD) + 1)
+    high = np.concatenate([[e, e + PERIOD / 2] for e in edges])
+    data = {"time": time, "v(vdd)": np.full_like(time, VDD)}
+    data["v(ckp)"] = ramp(time, high, [1, 0] * len(edges), 0)
+    data["v(rst)"] = ramp(time, [release], [0], 1)
+    after = edges[edges > release]
+    marks = list(after[first_edge - 1::divide // 2] + delay)
+    data["v(ck312)"] = ramp(time, marks, [1 - k % 2 for k in range(len(marks))], 0)
+    if runt is not None:
+        data["v(ck312)"] += ramp(time, [runt, runt + 300e-12], [1, 0], 0)
+    if bump is not None:
+        data["v(ck312)"] += 0.35 * np.exp(-0.5 * ((time - bump) / 30e-12) ** 2) * VDD
+    return data
+
+
+def write_reset(data, path):
+    table = np.column_stack([data[name] for name in check.RESET_COLUMNS])
+    np.savetxt(path, table, fmt="%.9e", header=" ".join(check.RESET_COLUMNS), comments="")
+    return path
+
+
+def test_reset_known_answer():
+    figures = check.analyse_reset(reset_bench())
+    assert figures["release_ns"] == pytest.approx(2.27, abs=0.005)
+    assert figures["first_edge"] == 3
+    assert figures["delay_ps"] == pytest.approx(120, abs=2)
+    assert figures["least_high_ps"] == pytest.approx(1600, abs=5)
+    assert figures["least_low_ps"] == pytest.approx(1600, abs=5)
+    assert figures["glitches"] == 0
+
+
+def test_reset_second_edge_reported():
+    assert check.analyse_reset(reset_bench(first_edge=2))["first_edge"] == 2
+
+
+def test_reset_divide_by_two_fails():
+    case = check.analyse_reset(reset_bench(divide=2))
+    assert case["least_high_ps"] == pytest.approx(800, abs=5)
+    _, problems = check.summarise_reset([case])
+    assert any("under 1.4 ns" in problem for problem in problems)
+
+
+def test_reset_delay_from_rising_edge():
+    figures = check.analyse_reset(reset_bench(delay=520e-12))
+    assert figures["delay_ps"] == pytest.approx(520, abs=2)
+    assert figures["first_edge"] == 3
+
+
+def test_reset_runt_fails():
+    case = check.analyse_reset(reset_bench(runt=2.9e-9))
+    assert case["least_high_ps"] == pytest.approx(300, abs=5)
+    _, problems = check.summarise_reset([case])
+    assert problems
+
+
+def test_reset_low_bump_fails():
+    case = check.analyse_reset(reset_bench(bump=3.0e-9))
+    assert case["glitches"] == 1
+    _, problems = check.summarise_reset([case])
+    assert any("runt" in problem for problem in problems)
+
+
+def test_reset_ck312_running_in_reset_fails():
+    with pytest.raises(check.CheckError, match="while rst is high"):
+        check.analyse_reset(reset_bench(release=6e-9, first_edge=1, delay=-4e-9))
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_reset_edge_disagreement_either_order(order):
+    cases = [check.analyse_reset(reset_bench(first_edge=k, stop=9.2e-9)) for k in (3, 4)]
+    if order:
+        cases.reverse()
+    summary, problems = check.summarise_reset(cases)
+    assert any("ckp edges [3, 4]" in problem for problem in problems)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_reset_worst_phase_either_order(order):
+    cases = [check.analyse_reset(reset_bench()), check.analyse_reset(reset_bench(runt=2.9e-9))]
+    if order:
+        cases.reverse()
+    summary, _ = check.summarise_reset(cases)
+    assert summary["reset_least_high_ps"] == pytest.approx(300, abs=5)
+    assert summary["reset_least_low_ps"] == pytest.approx(1140, abs=5)
+    assert summary["reset_cases"] == 2
+
+
+def test_reset_clean_cases_pass(tmp_path):
+    paths = [str(write_reset(reset_bench(release=r), tmp_path / f"case{k}.dat"))
+             for k, r in enumerate((1.87e-9, 2.27e-9, 2.57e-9))]
+    assert check.main(["check", "--reset"] + paths) == 0
+
+
+def test_reset_missing_file_fails(tmp_path):
+    path = write_reset(reset_bench(), tmp_path / "good.dat")
+    assert check.main(["check", "--reset", str(path), str(tmp_path / "none.dat")]) == 1
+
+
+def test_reset_missing_column_fails(tmp_path):
+    path = tmp_path / "short.dat"
+    data = reset_bench()
+    names = [name for name in check.RESET_COLUMNS if name != "v(ck312)"]
+    np.savetxt(path, np.column_stack([data[name] for name in names]), header=" ".join(names), comments="")
+    with pytest.raises(check.CheckError, match="lacks"):
+        check.load(path, check.RESET_COLUMNS)
+    assert check.main(["check", "--reset", str(path)]) == 1
+
+
+def test_reset_garbled_number_fails(tmp_path):
+    path = write_reset(reset_bench(), tmp_path / "case.dat")
+    lines = path.read_text().splitlines()
+    lines[300] = lines[300].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    assert check.main(["check", "--reset", str(path)]) == 1
+
+
+def test_reset_truncated_run_fails():
+    with pytest.raises(check.CheckError, match="whole ck312"):
+        check.analyse_reset(reset_bench(stop=5.2e-9))

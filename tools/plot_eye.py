@@ -24,7 +24,7 @@ def main(argv):
     t, far, ui = data["t"], data["far"], float(data["ui"])
     start = float(data["centre"]) - ui
 
-    figure, axes = plt.subplots(figsize=(5.0, 3.2), dpi=100)
+    figure, axes = plt.subplots(figsize=(5.0, 3.2), dpi=80)
     phase = (t - start) % (2 * ui)
     breaks = np.flatnonzero(np.diff(phase) < 0) + 1
     for piece_t, piece_v in zip(np.split(phase, breaks), np.split(far, breaks)):

@@ -4,8 +4,9 @@
 # ----------------------------------------------------------------------------
 """Check the waveforms written by the serialiser testbenches.
 
-Usage: tools/serialiser_check.py DATAFILE            (serialiser_tb.sp)
-       tools/serialiser_check.py --window DATAFILE   (serialiser_window_tb.sp)
+Usage: tools/serialiser_check.py DATAFILE              (serialiser_tb.sp)
+       tools/serialiser_check.py --window DATAFILE     (serialiser_window_tb.sp)
+       tools/serialiser_check.py --reset DATAFILE...   (serialiser_reset_tb.sp)
 
 Prints one `name = value` line per figure and exits non-zero when a bit, a
 word, a level or a measurement is wrong or missing.
@@ -23,11 +24,14 @@ COLUMNS = (["time", "v(vdd)", "v(ckp)", "v(ckn)", "v(rst)", "v(ck312)"]
            + [f"v({name})" for pair in PAIRS for name in pair]
            + [f"v(w{bit})" for bit in range(8)]
            + ["i(vdd)", "i(vckp)", "i(vckn)"])
+RESET_COLUMNS = ["time", "v(vdd)", "v(ckp)", "v(rst)", "v(ck312)"]
 
 LOAD_EDGES   = 3      # ckp edges from the one that drops ck312 to the first bit
 SAMPLE_PHASE = 0.55   # output sample point, fraction of a ckp period after the edge
 PAIR_WINDOW  = 100e-12
 HIGH, LOW    = 0.8, 0.2
+LEAST_PHASE  = 1.4e-9   # shortest ck312 high or low time after the release
+EDGE_GUARD   = 150e-12  # ck312 edge time left out of the level check
 
 
 class CheckError(Exception):
@@ -38,7 +42,7 @@ class CheckError(Exception):
 # Reading
 # ============================================================================
 
-def load(path):
+def load(path, columns=COLUMNS):
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"no data file {path}")
@@ -46,7 +50,7 @@ def load(path):
     if len(lines) < 3:
         raise CheckError(f"{path} holds no waveform")
     names = lines[0].split()
-    missing = [name for name in COLUMNS if name not in names]
+    missing = [name for name in columns if name not in names]
     if missing:
         raise CheckError(f"{path} lacks {', '.join(missing)}")
     try:
@@ -278,7 +282,113 @@ def analyse_window(data, plan=None):
     return figures
 
 
+# ============================================================================
+# Reset release
+# ============================================================================
+
+def analyse_reset(data):
+    """ckp edge of the first ck312 rise after the release, and its shortest phases."""
+    time = data["time"]
+    vdd = float(np.median(data["v(vdd)"]))
+    if not 1.0 < vdd < 1.4:
+        raise CheckError(f"supply {vdd:.3f} V is not a corner supply")
+    half = vdd / 2
+    edges = crossings(time, data["v(ckp)"], half, +1)
+    if len(edges) < 4:
+        raise CheckError("fewer than four ckp rising edges")
+    period = float(np.median(np.diff(edges)))
+    releases = crossings(time, data["v(rst)"], half, -1)
+    if len(releases) != 1:
+        raise CheckError(f"expected one reset release, found {len(releases)}")
+    release = releases[0]
+    figures = {"release_ns": release * 1e9}
+
+    # ck312 held low in reset
+    held = (time > edges[0]) & (time < release)
+    if np.any(data["v(ck312)"][held] > LOW * vdd):
+        raise CheckError("ck312 leaves the low level while rst is high")
+
+    # first rise and the ckp edge that launches it
+    ck312 = data["v(ck312)"]
+    rises = crossings(time, ck312, half, +1)
+    falls = crossings(time, ck312, half, -1)
+    rises, falls = rises[rises > release], falls[falls > release]
+    if len(rises) == 0:
+        raise CheckError("ck312 does not rise after the reset release")
+    launch = last_before(edges, rises[0])
+    figures["first_edge"] = int(np.sum((edges > release) & (edges <= edges[launch])))
+    figures["delay_ps"] = (rises[0] - edges[launch]) * 1e12
+
+    # high and low times from the first rise on
+    moves = np.sort(np.concatenate([rises, falls]))
+    if len(moves) < 3:
+        raise CheckError("the run ends before one whole ck312 high and low time")
+    spans = np.diff(moves)
+    figures["least_high_ps"] = float(np.min(spans[0::2])) * 1e12
+    figures["least_low_ps"] = float(np.min(spans[1::2])) * 1e12
+
+    # pulses that never reach half the supply, away from the edges
+    glitches = 0
+    bounds = np.concatenate([[release], moves, [time[-1]]])
+    for index, (start, stop) in enumerate(zip(bounds[:-1], bounds[1:])):
+        inside = (time > start + EDGE_GUARD) & (time < stop - EDGE_GUARD)
+        if not np.any(inside):
+            continue
+        if index % 2 == 0 and np.max(ck312[inside]) > LOW * vdd:
+            glitches += 1
+        if index % 2 == 1 and np.min(ck312[inside]) < HIGH * vdd:
+            glitches += 1
+    figures["glitches"] = glitches
+    return figures
+
+
+def summarise_reset(cases):
+    """Every release must start ck312 on one ckp edge with no short phase."""
+    if not cases:
+        raise CheckError("no reset case")
+    edges = sorted({case["first_edge"] for case in cases})
+    summary = {"reset_cases": len(cases),
+               "reset_first_edge": edges[0],
+               "reset_least_high_ps": min(case["least_high_ps"] for case in cases),
+               "reset_least_low_ps": min(case["least_low_ps"] for case in cases),
+               "reset_glitches": sum(case["glitches"] for case in cases)}
+    problems = []
+    if len(edges) > 1:
+        problems.append(f"ck312 starts on ckp edges {edges} after the release")
+    if min(summary["reset_least_high_ps"], summary["reset_least_low_ps"]) < LEAST_PHASE * 1e12:
+        problems.append("ck312 has a high or low time under 1.4 ns after the release")
+    if summary["reset_glitches"]:
+        problems.append("ck312 has a runt pulse after the release")
+    return summary, problems
+
+
+# ============================================================================
+# Command line
+# ============================================================================
+
+def show(figures, prefix=""):
+    for name, value in figures.items():
+        print(f"{prefix}{name} = {value:.4g}" if isinstance(value, float) else f"{prefix}{name} = {value}")
+
+
+def main_reset(paths):
+    try:
+        cases = [analyse_reset(load(path, RESET_COLUMNS)) for path in paths]
+        summary, problems = summarise_reset(cases)
+    except CheckError as error:
+        print(f"serialiser_check: {error}", file=sys.stderr)
+        return 1
+    for path, case in zip(paths, cases):
+        show(case, f"{Path(path).parent.name}.")
+    show(summary)
+    for problem in problems:
+        print(f"serialiser_check: {problem}", file=sys.stderr)
+    return 1 if problems else 0
+
+
 def main(argv):
+    if len(argv) > 2 and argv[1] == "--reset":
+        return main_reset(argv[2:])
     window = len(argv) == 3 and argv[1] == "--window"
     if len(argv) != 2 and not window:
         print(__doc__, file=sys.stderr)
@@ -288,8 +398,7 @@ def main(argv):
     except CheckError as error:
         print(f"serialiser_check: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    show(figures)
     return 0
 
 

@@ -25,6 +25,9 @@ WORD_LAG     = 0.4
 EDGE         = 0.04
 SOURCE_OHMS  = 200
 
+# ckp rising edges from the reset release to the first ck312 rise
+RELEASE_EDGES = 3
+
 LONE_ONE = 0x20
 
 # aperture sweep, ps of setup or hold at the ck312 falling edge
@@ -53,9 +56,9 @@ def bench_words():
 
 
 def first_ck312_rise():
-    """Expected ck312 rise: second ckp rising edge after the reset release."""
+    """Expected ck312 rise: third ckp rising edge after the reset release."""
     edges_before = int((RESET_FALL - FIRST_EDGE) // CLOCK_PERIOD) + 1
-    return FIRST_EDGE + (edges_before + 1) * CLOCK_PERIOD + CK312_DELAY
+    return FIRST_EDGE + (edges_before + RELEASE_EDGES - 1) * CLOCK_PERIOD + CK312_DELAY
 
 
 def window_plan():

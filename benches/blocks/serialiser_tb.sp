@@ -41,7 +41,7 @@ set wr_singlescale
 set wr_vecnames
 save v(vdd) v(ckp) v(ckn) v(rst) v(ck312) v(mf) v(mfb) v(ms) v(msb) v(pf) v(pfb) v(ps) v(psb) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7) i(vdd) i(vckp) i(vckn)
 option numdgt=7
-tran 1p 76.5n 0 10p
+tran 1p 77.3n 0 10p
 wrdata serialiser_tb.dat v(vdd) v(ckp) v(ckn) v(rst) v(ck312) v(mf) v(mfb) v(ms) v(msb) v(pf) v(pfb) v(ps) v(psb) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7) i(vdd) i(vckp) i(vckn)
 quit
 .endc

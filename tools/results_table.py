@@ -1,0 +1,77 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# results_table.py    README results table from a sign-off run
+# ----------------------------------------------------------------------------
+"""Usage: tools/results_table.py [RUNDIR]
+
+Prints the README's table of results as Markdown from RUNDIR (default
+build/signoff/tx), the folder that `signoff run signoff/tx.toml` leaves."""
+import csv
+import re
+import sys
+from pathlib import Path
+
+CORNERS = ("typical", "slow", "slow_cold", "fast", "fast_hot")
+
+ROWS = [
+    ("PRBS7 errors at the far-end pad, 2.5 Gb/s (lane)", "0", "lane:errors", "{:.0f}"),
+    ("Bits compared (lane)", "at least 254", "lane:bits", "{:.0f}"),
+    ("Far-end eye height at post code 10 (lane)", "at least 80 mV", "lane:eye_height_mv", "{:.1f} mV"),
+    ("Far-end eye width at post code 10 (lane)", "at least 0.55 UI", "lane:eye_width_ui", "{:.3f} UI"),
+    ("Slice energy, clock buffer and far-end termination included (lane)",
+     "at most 24 pJ/bit at typical", "lane:energy_pj_per_bit", "{:.2f} pJ/bit"),
+    ("De-emphasis at code 15 (driver)", "at least 6 dB", "deemph_range", "{:.2f} dB"),
+    ("De-emphasis at code 0 (driver)", "within 0.5 dB", "deemph_zero", "{:.2f} dB"),
+    ("Largest de-emphasis step (driver)", "at most 1 dB", "deemph_step", "{:.2f} dB"),
+    ("Least de-emphasis step (driver)", "at least 0 dB", "deemph_monotonic", "{:.2f} dB"),
+    ("Differential return loss to 1.25 GHz (return_loss)", "at least 12 dB", "return_loss", "{:.1f} dB"),
+    ("Least MUX swing per side (mux)", "at least 0.55 V", "mux_swing_min", "{:.3f} V"),
+    ("Greatest MUX swing per side (mux)", "at most 0.75 V", "mux_swing_max", "{:.3f} V"),
+    ("MUX held level after five equal bits (mux)", "at least 0.55 V", "mux_held", "{:.3f} V"),
+    ("MUX errors (mux)", "0", "mux_errors", "{:.0f}"),
+    ("Post-core offset (mux)", "exactly 1 bit", "mux_post_offset", "{:.0f}"),
+]
+
+
+def lane_figures(run_dir, corner):
+    log = run_dir / "spec" / "lane" / corner / "command.log"
+    if not log.is_file():
+        raise SystemExit(f"results_table: {log} not found")
+    figures = {}
+    for line in log.read_text().splitlines():
+        match = re.fullmatch(r"([a-z0-9_]+) = (\S+)", line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def main(argv):
+    run_dir = Path(argv[1] if len(argv) > 1 else "build/signoff/tx")
+    values = {}
+    with open(run_dir / "spec" / "values.csv") as handle:
+        for row in csv.DictReader(handle):
+            values[(row["row"], row["where"])] = float(row["value"])
+    lanes = {corner: lane_figures(run_dir, corner) for corner in CORNERS}
+
+    print("| Row | Limit | " + " | ".join(CORNERS) + " |")
+    print("|---|---|" + "---|" * len(CORNERS))
+    for title, limit, key, form in ROWS:
+        cells = []
+        for corner in CORNERS:
+            if key.startswith("lane:"):
+                value = lanes[corner].get(key[5:])
+            else:
+                value = values.get((key, corner))
+            if value is None:
+                raise SystemExit(f"results_table: no {key} at {corner}")
+            cells.append(form.format(value))
+        print(f"| {title} | {limit} | " + " | ".join(cells) + " |")
+    loss = values.get(("channel_loss", "typical"))
+    if loss is None:
+        raise SystemExit("results_table: no channel_loss")
+    print(f"| Channel loss at 1.25 GHz (channel, model) | 9 to 9.5 dB | {loss:.2f} dB |" + " |" * 4)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
