@@ -6,9 +6,14 @@ PYTHON  ?= python3
 CORNER  ?= typical
 SIGNOFF ?= signoff
 
-.PHONY: all channel test unit signoff lane lane-behavioural sim-% plots clean
+.PHONY: all setup channel test unit signoff lane lane-behavioural sim-% plots clean
 
 all: channel
+
+# ---- set-up ------------------------------------------------------------------
+
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
 # ---- generated sources -------------------------------------------------------
 
@@ -17,7 +22,7 @@ channel:
 
 # ---- checks ------------------------------------------------------------------
 
-test: unit signoff
+test: setup all unit signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -32,7 +37,7 @@ signoff:
 
 # ---- design runs -------------------------------------------------------------
 
-lane:
+lane: setup
 	$(SIGNOFF) sim signoff/tx.toml lane --corner $(CORNER)
 
 lane-behavioural:

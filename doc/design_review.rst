@@ -60,7 +60,7 @@ change made to the plan, and the run or test that now covers it. Runs named
    * - DR-5
      - serious
      - 200 simulated bits cannot hold 127 compared bits after start-up.
-     - About 400 bits, codes preset, no training in the lane, and bits counted
+     - About 360 bits, codes preset, no training in the lane, and bits counted
        from the first PRBS bit at the far-end pad.
      - signoff tx, rows prbs7_bits_typical and prbs7_bits.
    * - DR-6
@@ -121,6 +121,9 @@ A second reading of the plan raised the case below.
        one of the two half-rate paths. A pattern that fails on the other path
        would err once in 254 bits unseen.
      - The lane compares at least 254 consecutive bits (two periods) for
-       errors, eye height and eye width, and simulates about 400 bits.
+       errors, eye height and eye width, and simulates 360 bits with
+       bench-fed words. With the logic in d_cosim the run must grow to about
+       500 bits (not built yet).
      - The lane bench refuses a run with fewer than 254 compared bits, and
-       prints the count (rows prbs7_bits_typical and prbs7_bits).
+       the project's own row prbs7_bits_both_paths holds the count to 254
+       at every corner (289 to 290 bits).

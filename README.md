@@ -23,28 +23,28 @@ hostside-cml-tx is a 2.5 Gb/s NRZ current-mode transmitter lane for the host-sid
 
 ## 2. Results
 
-The table below holds the figures of the lane and its benches, printed by `tools/results_table.py` from the run. Each row names its bench in parentheses. Every figure is from `signoff run signoff/tx.toml` on the schematic netlists with estimated wire loads and junction areas (nothing is drawn yet), except the channel loss, which comes from the channel model alone. The lane's figures come from about 290 compared PRBS7 bits (two periods and more, every pattern on both half-rate paths) at the far-end pad, which proves no error rate. ngspice's devices are silent in transient, so no noise is included.
+The table below holds the figures of the lane and its benches, printed by `tools/results_table.py` from the run. Each row names its bench in parentheses. Every figure is from `signoff run signoff/tx.toml` on the schematic netlists with estimated wire loads and junction areas (nothing is drawn yet), except the channel loss, which comes from the channel model alone. The lane's figures come from 288 to 289 compared PRBS7 bits (two periods and more, every pattern on both half-rate paths) at the far-end pad, which proves no error rate. ngspice's devices are silent in transient, so no noise is included.
 
 | Row | Limit | typical | slow | slow_cold | fast | fast_hot |
 |---|---|---|---|---|---|---|
 | PRBS7 errors at the far-end pad, 2.5 Gb/s (lane) | 0 | 0 | 0 | 0 | 0 | 0 |
-| Bits compared (lane) | at least 254 | 290 | 289 | 290 | 290 | 290 |
-| Far-end eye height at post code 10 (lane) | at least 80 mV | 164.9 mV | 146.1 mV | 156.7 mV | 175.2 mV | 167.9 mV |
-| Far-end eye width at post code 10 (lane) | at least 0.55 UI | 0.779 UI | 0.757 UI | 0.775 UI | 0.772 UI | 0.792 UI |
-| Slice energy, clock buffer and far-end termination included (lane) | at most 24 pJ/bit at typical | 14.96 pJ/bit | 12.89 pJ/bit | 12.99 pJ/bit | 16.96 pJ/bit | 17.12 pJ/bit |
+| Bits compared (lane) | at least 254 | 289 | 288 | 289 | 289 | 289 |
+| Far-end eye height at post code 10 (lane) | at least 80 mV | 164.7 mV | 146.1 mV | 156.6 mV | 176.9 mV | 167.8 mV |
+| Far-end eye width at post code 10 (lane) | at least 0.55 UI | 0.778 UI | 0.756 UI | 0.774 UI | 0.795 UI | 0.791 UI |
+| Slice energy, clock buffer and far-end termination included (lane) | at most 24 pJ/bit at typical | 14.97 pJ/bit | 12.89 pJ/bit | 12.99 pJ/bit | 16.96 pJ/bit | 17.13 pJ/bit |
 | De-emphasis at code 15 (driver) | at least 6 dB | 8.78 dB | 8.69 dB | 9.08 dB | 8.70 dB | 8.52 dB |
 | De-emphasis at code 0 (driver) | within 0.5 dB | -0.10 dB | -0.25 dB | -0.11 dB | -0.07 dB | -0.19 dB |
 | Largest de-emphasis step (driver) | at most 1 dB | 0.66 dB | 0.64 dB | 0.69 dB | 0.65 dB | 0.62 dB |
 | Least de-emphasis step (driver) | at least 0 dB | 0.57 dB | 0.57 dB | 0.58 dB | 0.56 dB | 0.56 dB |
 | Differential return loss to 1.25 GHz (return_loss) | at least 12 dB | 24.0 dB | 22.0 dB | 22.5 dB | 21.6 dB | 21.4 dB |
-| Least MUX swing per side (mux) | at least 0.55 V | 0.663 V | 0.596 V | 0.620 V | 0.649 V | 0.663 V |
-| Greatest MUX swing per side (mux) | at most 0.75 V | 0.693 V | 0.655 V | 0.668 V | 0.665 V | 0.684 V |
-| MUX held level after five equal bits (mux) | at least 0.55 V | 0.672 V | 0.614 V | 0.633 V | 0.653 V | 0.668 V |
+| Least MUX swing per side (mux) | at least 0.55 V | 0.663 V | 0.597 V | 0.620 V | 0.649 V | 0.663 V |
+| Greatest MUX swing per side (mux) | at most 0.75 V | 0.693 V | 0.656 V | 0.669 V | 0.665 V | 0.685 V |
+| MUX held level after five equal bits (mux) | at least 0.55 V | 0.672 V | 0.615 V | 0.633 V | 0.653 V | 0.668 V |
 | MUX errors (mux) | 0 | 0 | 0 | 0 | 0 | 0 |
 | Post-core offset (mux) | exactly 1 bit | 1 | 1 | 1 | 1 | 1 |
 | Channel loss at 1.25 GHz (channel, model) | 9 to 9.5 dB | 9.25 dB | | | | |
 
-The input clock has 45 % duty and the DCC sits at mid-scale (code 16), because the duty loop is not built yet. Rows of the specification not listed here (duty trim, detector offset, the model, the logic and its flow) are not built yet and stand in `signoff/pending`. The stretch energy of 14 pJ/bit is missed by 0.96 pJ/bit at typical. The whole sign-off run took 19 minutes on 8 cores (99 minutes of CPU), most of it the five lane runs of about 12 minutes each.
+The input clock has 45 % duty and the DCC sits at mid-scale (code 16), because the duty loop is not built yet. Rows of the specification not listed here (duty trim, detector offset, the model, the logic and its flow) are not built yet and stand in `signoff/pending`. The stretch energy of 14 pJ/bit is missed by 0.97 pJ/bit at typical. The whole sign-off run took 14 minutes on 8 cores (89 minutes of CPU), most of it the five lane runs of about 12 minutes each.
 
 The energy of the lane at typical is broken down by supply domain below, beside the plan's budget of 12.9 pJ/bit. The far-end termination carries part of the driver's tail current, so it is counted with the slice. The clock input's 50 ohm terminations sit on the clock buffer's supply and carry the bench clock's current.
 
@@ -57,11 +57,11 @@ The energy of the lane at typical is broken down by supply domain below, beside 
 | clock buffer, DCC, CML-to-CMOS and 50 ohm input terminations (vdd_clk) | 4.39 pJ/bit | 2.4 pJ/bit, with the MUX clock drivers |
 | serialiser and dividers (vdd_ser) | 0.23 pJ/bit | 0.5 pJ/bit |
 | bias, replica and mirror outputs (vdd_bias) | 0.43 pJ/bit | 0.4 pJ/bit |
-| slice | 14.96 pJ/bit | 12.9 pJ/bit |
+| slice | 14.97 pJ/bit | 12.9 pJ/bit |
 
 The clock line holds about 3.8 pJ/bit that the bench clock's 0.8 V swing drives through the 50 ohm input terminations from vdd_clk (estimated from the source's swing and impedance). The clock buffer itself draws about 1.5 mA.
 
-The far-end eye at typical below is from the same sign-off run (schematic, 290 bits).
+The far-end eye at typical below is from the same sign-off run (schematic, 289 bits, drawn by `tools/plot_eye.py`).
 
 ![far-end eye at typical](doc/img/lane_eye_typical.png)
 
@@ -69,16 +69,10 @@ The far-end eye at typical below is from the same sign-off run (schematic, 290 b
 
 The project needs ngspice 45, Icarus Verilog, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 with the packages of `requirements.txt`, and `signoff`, the sign-off tool of this team. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is on the pending list (`signoff/pending`).
 
-Two commands do the set-up on a fresh machine and run the lane at typical (about 10 minutes of one core), printing its figures:
+On a fresh machine each of the two commands below installs the Python packages first. The first runs the lane at typical (about 10 minutes of one core) and prints its figures. The second runs the unit tests and then `signoff run` on every configuration in `signoff/` (about 20 minutes on 8 cores).
 
 ```
-python3 -m pip install -r requirements.txt
 make lane CORNER=typical
-```
-
-The tests are run by one command, which runs the unit tests of the measurement code and then `signoff run` on every configuration in `signoff/`:
-
-```
 make test
 ```
 
