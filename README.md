@@ -46,7 +46,7 @@ The table below holds the figures of the lane and its benches, printed by `tools
 
 The input clock has 45 % duty and the DCC sits at mid-scale (code 16), because the duty loop is not built yet. Rows of the specification not listed here (duty trim, detector offset, the model, the logic and its flow) are not built yet and stand in `signoff/pending`. The stretch energy of 14 pJ/bit is missed by 0.97 pJ/bit at typical. The whole sign-off run took 14 minutes on 8 cores (89 minutes of CPU), most of it the five lane runs of about 12 minutes each.
 
-The energy of the lane at typical is broken down by supply domain below, beside the plan's budget of 12.9 pJ/bit. The far-end termination carries part of the driver's tail current, so it is counted with the slice. The clock input's 50 ohm terminations sit on the clock buffer's supply and carry the bench clock's current.
+The energy of the lane at typical, from the same sign-off run on the schematic, is broken down by supply domain below, beside the plan's budget of 12.9 pJ/bit. The far-end termination carries part of the driver's tail current, so it is counted with the slice. The clock input's 50 ohm terminations sit on the clock buffer's supply and carry the bench clock's current.
 
 | Domain | Lane, typical | Plan |
 |---|---|---|
