@@ -47,6 +47,7 @@ sim-%:
 	$(SIGNOFF) sim signoff/tx.toml $* --corner $(CORNER)
 
 plots:
+	$(PYTHON) channel/plot_loss.py
 	$(PYTHON) tools/plot_eye.py build/signoff/tx.sim.lane/spec/lane/$(CORNER) doc/img/lane_eye_$(CORNER).png
 
 clean:
