@@ -83,6 +83,23 @@ def crossings(time, wave, level, direction):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def clock_and_release(data, least_edges):
+    """Supply, half level, ckp rising edges, clock period and the reset release."""
+    time = data["time"]
+    vdd = float(np.median(data["v(vdd)"]))
+    if not 1.0 < vdd < 1.4:
+        raise CheckError(f"supply {vdd:.3f} V is not a corner supply")
+    half = vdd / 2
+    edges = crossings(time, data["v(ckp)"], half, +1)
+    if len(edges) < least_edges:
+        raise CheckError(f"fewer than {least_edges} ckp rising edges")
+    period = float(np.median(np.diff(edges)))
+    releases = crossings(time, data["v(rst)"], half, -1)
+    if len(releases) != 1:
+        raise CheckError(f"expected one reset release, found {len(releases)}")
+    return vdd, half, edges, period, releases[0]
+
+
 def last_before(edges, t):
     position = np.searchsorted(edges, t) - 1
     if position < 0:
@@ -106,21 +123,8 @@ def level(data, name, t, vdd):
 def analyse(data, words=None):
     words = bench_words() if words is None else list(words)
     time = data["time"]
-    vdd = float(np.median(data["v(vdd)"]))
-    if not 1.0 < vdd < 1.4:
-        raise CheckError(f"supply {vdd:.3f} V is not a corner supply")
-    half = vdd / 2
+    vdd, half, edges, period, release = clock_and_release(data, 8)
     figures = {}
-
-    # clock and reset
-    edges = crossings(time, data["v(ckp)"], half, +1)
-    if len(edges) < 8:
-        raise CheckError("fewer than eight ckp rising edges")
-    period = float(np.median(np.diff(edges)))
-    releases = crossings(time, data["v(rst)"], half, -1)
-    if len(releases) != 1:
-        raise CheckError(f"expected one reset release, found {len(releases)}")
-    release = releases[0]
 
     # ck312 phase after the release
     rises = crossings(time, data["v(ck312)"], half, +1)
@@ -289,18 +293,7 @@ def analyse_window(data, plan=None):
 def analyse_reset(data):
     """ckp edge of the first ck312 rise after the release, and its shortest phases."""
     time = data["time"]
-    vdd = float(np.median(data["v(vdd)"]))
-    if not 1.0 < vdd < 1.4:
-        raise CheckError(f"supply {vdd:.3f} V is not a corner supply")
-    half = vdd / 2
-    edges = crossings(time, data["v(ckp)"], half, +1)
-    if len(edges) < 4:
-        raise CheckError("fewer than four ckp rising edges")
-    period = float(np.median(np.diff(edges)))
-    releases = crossings(time, data["v(rst)"], half, -1)
-    if len(releases) != 1:
-        raise CheckError(f"expected one reset release, found {len(releases)}")
-    release = releases[0]
+    vdd, half, edges, period, release = clock_and_release(data, 4)
     figures = {"release_ns": release * 1e9}
 
     # ck312 held low in reset
