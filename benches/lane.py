@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# lane.py    whole transistor lane through pads and channel
+# lane.py    model steps, then the transistor lane with its logic
 # ----------------------------------------------------------------------------
 import argparse
 import os
@@ -17,43 +17,84 @@ sys.path.insert(0, str(ROOT))
 from txmeas import energy, figures, link, prbs, wave  # noqa: E402
 from txmeas.errors import MeasureError  # noqa: E402
 
-# ---- bench settings ---------------------------------------------------------
-CLOCK_SWING = 0.8          # V, open-circuit per side, through 50 ohm
-CLOCK_EDGE_2080 = 60e-12   # s
-RESET_RELEASE = 3.62e-9    # s, midway between two ckp rising edges at the serialiser
-PREAMBLE_WORDS = 6         # 1010 words ahead of the first PRBS word
-MIN_COMPARED = 254         # two PRBS7 periods, so every pattern meets both half-rate paths
-WORD_SOURCE_OHMS = 200     # real source impedance of the word and control pins
-BRIDGE_DELAY = 20e-12      # explicit; the XSPICE defaults are 1 ns
+# ============================================================================
+# Bench settings
+# ============================================================================
+
+CLOCK_SWING      = 0.8        # V, open-circuit per side, through 50 ohm
+CLOCK_EDGE_2080  = 60e-12     # s
+CLOCK_DELAY      = 0.5e-9     # s, first bench clock edge
+WORD_DIVIDE      = 8          # clk_word is the bench clock over 8, 156.25 MHz
+WORD_DELAY       = 1.0e-9     # s, first clk_word rising edge
+RESET_ASSERT     = 0.1e-9     # s, rst_n falls
+RESET_RELEASE    = 2.6e-9     # s, rst_n rises, midway between two clk_word edges
+BRING_UP_CYCLES  = 18         # clk_word cycles from rst_n release to en_drv, with one spare
+SETTLE           = 45e-9      # s, allowed from en_drv to the driver settled, sizes the run
+SETTLE_MIN       = 5e-9       # s, at least this, for the channel's delay
+DRIVER_WINDOW    = 9.6e-9     # s, three clk_word periods, averages the data out of the current
+DRIVER_TOLERANCE = 0.02       # driver current against its final mean
+DRIVER_TAIL      = 38.4e-9    # s, the final mean is taken over this end of the run
+MIN_COMPARED     = 254        # two PRBS7 periods, so every pattern meets both half-rate paths
+SPARE_BITS       = 24
+PRBS7_PERIOD     = 127
+PIN_OHMS         = 200        # real source impedance of every logic output and bench control
+BRIDGE_DELAY     = 20e-12     # s, every bridge and the co-simulation, the XSPICE default is 1 ns
+BRIDGE_EDGE      = 50e-12     # s, dac_bridge ramps, 0 to 100 %
+PIN_LOAD         = 10e-15     # F, logic input pins on the lane side
+TAP_PATH_MAX     = 10e-9      # s, MUX output to far end, well under one PRBS7 repeat
+
+# behavioural lane, bench-fed words
+BEHAVIOURAL_BITS = 360
+BEHAVIOURAL_SETTLE = 20e-9    # s, after the serialiser's reset release
 
 # ngspice skips a bad element line with a warning ending in "ignored" and
 # still exits 0, so that warning fails the run as an error does.
 LOG_FAILURES = ("error", "fatal", "doanalyses", "aborted", "timestep too small",
                 "could not find", "unknown subckt", "no such", "not a valid", "ignored")
 
+MODEL_FIGURES = ("eye_height_mv", "eye_width_ui", "ber_log10", "dcc_code", "post_code",
+                 "energy_pj_per_bit")
+
+DOMAINS = ("bias", "clk", "ser", "mux", "pre", "drv")
+CELLS = ("bias", "clkbuf", "dutydet", "serialiser", "mux", "predriver", "driver", "pad")
+
+# Logic pins in the order of lane_logic's vectors, most significant bit first
+LOGIC_INPUTS = ("clk_word", "rst_n", "ck312", "det_out")
+LOGIC_OUTPUTS = (tuple(f"w{k}" for k in range(7, -1, -1))
+                 + ("rst", "en_clk", "en_drv")
+                 + tuple(f"dcc{k}" for k in range(4, -1, -1)) + ("dcc_half",)
+                 + tuple(f"post{k}" for k in range(3, -1, -1))
+                 + ("det_clk", "det_swap", "ready", "dcc_fail", "timeout"))
+STATUS_PINS = ("ready", "dcc_fail", "timeout")
+
 
 def parse_args(argv):
-    parser = argparse.ArgumentParser(description="transistor lane bench")
+    parser = argparse.ArgumentParser(description="model steps and transistor lane bench")
+    parser.add_argument("--model-only", action="store_true",
+                        help="run the model steps alone and print the model's figures")
     parser.add_argument("--rate", type=float, default=2.5e9, help="bit rate, b/s")
-    parser.add_argument("--bits", type=int, default=360, help="bits simulated after reset")
     parser.add_argument("--duty", type=float, default=0.45, help="input clock duty")
-    parser.add_argument("--post", type=int, default=10, help="post-tap code 0..15")
-    parser.add_argument("--dcc", type=int, default=16, help="duty code 0..31")
-    parser.add_argument("--settle", type=float, default=20e-9,
-                        help="time after reset before bits are sampled, s")
+    parser.add_argument("--codes", type=int, nargs=2, metavar=("POST", "SETTING"),
+                        help="skip the model and preset these codes; no comparison is printed")
+    parser.add_argument("--bits", type=int, help="bits simulated, sized from the bring-up if absent")
     parser.add_argument("--channel", default=str(ROOT / "channel" / "channel.sp"),
                         help="channel subcircuit file")
     parser.add_argument("--keep", action="store_true", help="keep the waveform file")
     parser.add_argument("--local", metavar="CORNER",
                         help="run outside signoff at this locked corner, in build/lane/CORNER")
     parser.add_argument("--behavioural", action="store_true",
-                        help="with --local, the behavioural top of benches/behavioural")
-    return parser.parse_args(argv)
+                        help="with --local, the behavioural top of benches/behavioural, bench words")
+    args = parser.parse_args(argv)
+    if args.behavioural and not args.local:
+        parser.error("--behavioural needs --local")
+    if args.behavioural and args.model_only:
+        parser.error("the model needs the transistor cells, not the behavioural top")
+    return args
 
 
-DOMAINS = ("bias", "clk", "ser", "mux", "pre", "drv")
-CELLS = ("bias", "clkbuf", "serialiser", "mux", "predriver", "driver", "pad")
-
+# ============================================================================
+# Environment
+# ============================================================================
 
 def local_environment(corner, behavioural):
     sys.path.insert(0, str(ROOT / "tools"))
@@ -70,6 +111,8 @@ def local_environment(corner, behavioural):
     else:
         netlist.write_text("".join((ROOT / "circuits" / f"{cell}.sp").read_text() for cell in CELLS))
     (run_dir / ".spiceinit").write_text(spiceinit())
+    os.environ.setdefault("SIGNOFF_CORNER", corner)
+    os.environ["SPICE_USERINIT_DIR"] = str(run_dir)
     return header, netlist, run_dir, float(settings["vdd"])
 
 
@@ -85,23 +128,137 @@ def environment():
             Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]))
 
 
+# ============================================================================
+# Model steps
+# ============================================================================
+
+def model_steps(header, netlist, run_dir, vdd, duty):
+    from model import steps
+
+    try:
+        result = steps.run(header, netlist, run_dir / "model", vdd, duty=duty)
+    except Exception as error:  # every failure of a step ends the bench non-zero
+        raise SystemExit(f"lane: model steps: {type(error).__name__}: {error}") from None
+    found = result.get("figures") if isinstance(result, dict) else None
+    if not isinstance(found, dict):
+        raise SystemExit("lane: the model steps returned no figures")
+    missing = [name for name in MODEL_FIGURES if name not in found]
+    if missing:
+        raise SystemExit(f"lane: the model steps gave no {', '.join(missing)}")
+    for key in ("post", "setting"):
+        if not isinstance(result.get(key), (int, np.integer)):
+            raise SystemExit(f"lane: the model steps gave no integer {key}")
+    return result
+
+
+def model_eye_mv(model, compared, first_parity):
+    """Model eye over the compared bits, with the PRBS7 bits ahead of them as history."""
+    from model import steps
+
+    if len(compared) < PRBS7_PERIOD:
+        raise MeasureError(f"{len(compared)} compared bits hold no whole PRBS7 period")
+    history = compared[:PRBS7_PERIOD] * 2
+    try:
+        return steps.model_eye(model, compared, first_parity, int(model["post"]),
+                               int(model["setting"]), history=history)
+    except Exception as error:  # a model failure must not pass as a missing figure
+        raise MeasureError(f"model eye: {type(error).__name__}: {error}") from None
+
+
+# ============================================================================
+# Deck
+# ============================================================================
+
 def level(bit, vdd):
     return vdd if bit else 0.0
 
 
-def deck_text(args, header, netlist, vdd, t_stop, top):
-    ui = 1.0 / args.rate
+def bench_clock(vdd, ui, duty):
     period = 2 * ui
     edge = CLOCK_EDGE_2080 / 0.6
-    high_time = args.duty * period
-    flat = high_time - edge
+    flat = duty * period - edge
     low = vdd - CLOCK_SWING
-    delay = 0.5e-9
+    return [
+        "* bench clock, 50 ohm per side",
+        f"Vckp  ckp_src 0 PULSE({low} {vdd} {CLOCK_DELAY} {edge} {edge} {flat} {period})",
+        f"Vckn  ckn_src 0 PULSE({vdd} {low} {CLOCK_DELAY} {edge} {edge} {flat} {period})",
+        "Rckp  ckp_src ckin_p 50",
+        "Rckn  ckn_src ckin_n 50",
+    ]
+
+
+def logic_sources(vdd, ui):
+    half = vdd / 2
+    word_period = WORD_DIVIDE * 2 * ui
+    inputs = " ".join(LOGIC_INPUTS)
+    digital_in = " ".join(f"{name}_d" for name in LOGIC_INPUTS)
+    digital_out = " ".join(f"{name}_d" for name in LOGIC_OUTPUTS)
+    analog_out = " ".join(f"{name}_a" for name in LOGIC_OUTPUTS)
+    lines = [
+        "",
+        "* word clock, locked to the bench clock",
+        f"Vclkw clk_word 0 PULSE(0 {vdd} {WORD_DELAY} {BRIDGE_EDGE} {BRIDGE_EDGE} "
+        f"{word_period / 2 - BRIDGE_EDGE} {word_period})",
+        "",
+        "* rst_n starts high so that the logic sees it fall. Held low from time",
+        "* zero it gives Icarus no edge, and the flops would stay unknown.",
+        f"Vrstn rst_n 0 PWL(0 {vdd} {RESET_ASSERT} {vdd} {RESET_ASSERT + BRIDGE_EDGE} 0 "
+        f"{RESET_RELEASE} 0 {RESET_RELEASE + BRIDGE_EDGE} {vdd})",
+        "",
+        "* logic in co-simulation, vector nets listed MSB first",
+        f"Cck312 ck312 0 {PIN_LOAD}",
+        f"Cdet   det_out 0 {PIN_LOAD}",
+        f"alogic_in [{inputs}] [{digital_in}] logic_adc",
+        f".model logic_adc adc_bridge(in_low={half} in_high={half} "
+        f"rise_delay={BRIDGE_DELAY} fall_delay={BRIDGE_DELAY})",
+        f"alogic [{digital_in}] [{digital_out}] null lane_logic",
+        f'.model lane_logic d_cosim simulation="ivlng" sim_args=["lane_logic"] delay={BRIDGE_DELAY}',
+        f"alogic_out [{digital_out}] [{analog_out}] logic_dac",
+        f".model logic_dac dac_bridge(out_low=0 out_high={vdd} out_undef={half} input_load=1f "
+        f"t_rise={BRIDGE_EDGE} t_fall={BRIDGE_EDGE})",
+    ]
+    lines += [f"Rl_{name} {name}_a {name} {PIN_OHMS}" for name in LOGIC_OUTPUTS]
+    lines += [f"Cl_{name} {name} 0 {PIN_LOAD}" for name in STATUS_PINS]
+    return lines
+
+
+def static_sources(vdd, post, setting):
+    dcc_bits = [(setting >> (k + 1)) & 1 for k in range(5)]
+    post_bits = [(post >> k) & 1 for k in range(4)]
+    lines = [
+        "",
+        "* serialiser reset and static controls",
+        f"Vrst  rst_src 0 PWL(0 {vdd} {RESET_RELEASE} {vdd} {RESET_RELEASE + 100e-12} 0)",
+        f"Rrst  rst_src rst {PIN_OHMS}",
+        f"Ven   en_src 0 {vdd}",
+        f"Renc  en_src en_clk {PIN_OHMS}",
+        f"Rend  en_src en_drv {PIN_OHMS}",
+        "Vlow  low_src 0 0",
+        f"Rdetc low_src det_clk {PIN_OHMS}",
+        f"Rdets low_src det_swap {PIN_OHMS}",
+        f"Cdet  det_out 0 {PIN_LOAD}",
+    ]
+    lines += [f"Vdcc{k} dcc{k} 0 {level(bit, vdd)}" for k, bit in enumerate(dcc_bits)]
+    lines.append(f"Vdcch dcc_half 0 {level(setting & 1, vdd)}")
+    lines += [f"Vpost{k} post{k} 0 {level(bit, vdd)}" for k, bit in enumerate(post_bits)]
+    return lines
+
+
+def probes(behavioural):
+    names = ["farp", "farn", "outp", "outn"] + [f"i_{domain}" for domain in DOMAINS] + ["i_rx"]
+    vectors = (["v(farp)", "v(farn)", "v(outp)", "v(outn)"]
+               + [f"i(V{domain})" for domain in DOMAINS] + ["i(Vrx)"])
+    if not behavioural:
+        pins = ["en_drv", "ck312"] + [f"w{k}" for k in range(8)] + list(STATUS_PINS)
+        names += ["ckp", "main_p", "main_n"] + pins
+        vectors += ["v(xlane.ckp)", "v(xlane.main_p)", "v(xlane.main_n)"]
+        vectors += [f"v({name})" for name in pins]
+    return names, vectors
+
+
+def deck_text(args, header, netlist, vdd, t_stop, top, codes):
+    ui = 1.0 / args.rate
     step = ui / 20
-
-    dcc_bits = [(args.dcc >> k) & 1 for k in range(5)]
-    post_bits = [(args.post >> k) & 1 for k in range(4)]
-
     lines = [
         "hostside-cml-tx lane, PRBS7 through pads and channel",
         f".include {header}",
@@ -113,54 +270,24 @@ def deck_text(args, header, netlist, vdd, t_stop, top):
         *[f"V{domain:<5} vdd_{domain} 0 {vdd}" for domain in DOMAINS],
         f"Vrx    vddrx 0 {vdd}",
         "",
-        "* bench clock, 50 ohm per side",
-        f"Vckp  ckp_src 0 PULSE({low} {vdd} {delay} {edge} {edge} {flat} {period})",
-        f"Vckn  ckn_src 0 PULSE({vdd} {low} {delay} {edge} {edge} {flat} {period})",
-        "Rckp  ckp_src ckin_p 50",
-        "Rckn  ckn_src ckin_n 50",
+        *bench_clock(vdd, ui, args.duty),
         "",
         "* reference current into the bias cell",
         "Iref  vdd_bias iref 100u",
-        "",
-        "* reset and static controls",
-        f"Vrst  rst_src 0 PWL(0 {vdd} {RESET_RELEASE} {vdd} {RESET_RELEASE + 100e-12} 0)",
-        f"Rrst  rst_src rst {WORD_SOURCE_OHMS}",
-        f"Ven   en_src 0 {vdd}",
-        f"Renc  en_src en_clk {WORD_SOURCE_OHMS}",
-        f"Rend  en_src en_drv {WORD_SOURCE_OHMS}",
     ]
-    for index, bit in enumerate(dcc_bits):
-        lines.append(f"Vdcc{index} dcc{index} 0 {level(bit, vdd)}")
-    lines.append("Vdcch dcc_half 0 0")
-    for index, bit in enumerate(post_bits):
-        lines.append(f"Vpost{index} post{index} 0 {level(bit, vdd)}")
-
-    half = vdd / 2
-    word_nets = " ".join(f"wd{k}" for k in range(7, -1, -1))
-    word_analog = " ".join(f"wa{k}" for k in range(7, -1, -1))
-    word_source = [
-        "",
-        "* word source on ck312; d_cosim lists vector bits MSB first",
-        "Cck312 ck312 0 20f",
-        "aword_clk [ck312] [ck312_d] word_adc",
-        f".model word_adc adc_bridge(in_low={half} in_high={half} "
-        f"rise_delay={BRIDGE_DELAY} fall_delay={BRIDGE_DELAY})",
-        f"aword [ck312_d] [{word_nets}] null word_source",
-        f'.model word_source d_cosim simulation="ivlng" sim_args=["lane_words"] delay={BRIDGE_DELAY}',
-        f"aword_dac [{word_nets}] [{word_analog}] word_dac",
-        f".model word_dac dac_bridge(out_low=0 out_high={vdd} out_undef={half} "
-        f"input_load=1f t_rise={CLOCK_EDGE_2080 / 0.6} t_fall={CLOCK_EDGE_2080 / 0.6})",
-    ]
-    word_source += [f"Rw{k} wa{k} w{k} {WORD_SOURCE_OHMS}" for k in range(8)]
-    if not args.behavioural:
-        lines += word_source
+    if args.behavioural:
+        lines += static_sources(vdd, *codes)
+    else:
+        lines += logic_sources(vdd, ui)
 
     words = " ".join(f"w{k}" for k in range(8))
+    names, vectors = probes(args.behavioural)
     lines += [
         "",
         "* lane, channel and bench receiver",
         f"Xlane ckin_p ckin_n iref rst {words} ck312",
         "+ dcc0 dcc1 dcc2 dcc3 dcc4 dcc_half en_clk en_drv post0 post1 post2 post3",
+        "+ det_clk det_swap det_out",
         "+ outp outn " + " ".join(f"vdd_{domain}" for domain in DOMAINS) + " 0 tx_lane",
         "Xchan outp outn farp farn channel",
         "Rrxp farp vddrx 50",
@@ -168,7 +295,7 @@ def deck_text(args, header, netlist, vdd, t_stop, top):
         "Crxp farp 0 200f",
         "Crxn farn 0 200f",
         "",
-        "* The word source needs no event accuracy (1.6 ns of setup), so XSPICE's",
+        "* The logic needs no event accuracy (1.6 ns of word setup), so XSPICE's",
         "* trtol of 1 is lifted back to the analog default; it tripled the run time.",
         ".option xtrtol=7",
         "",
@@ -176,12 +303,38 @@ def deck_text(args, header, netlist, vdd, t_stop, top):
         "set num_threads=1",
         f"tran {step} {t_stop}",
         "rusage all",
-        "wrdata lane_wave.txt v(farp) v(farn) v(outp) v(outn) "
-        + " ".join(f"i(V{domain})" for domain in DOMAINS) + " i(Vrx)",
+        "wrdata lane_wave.txt " + " ".join(vectors),
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines) + "\n", names
+
+
+# ============================================================================
+# Runs
+# ============================================================================
+
+def compile_logic(run_dir, post, setting):
+    presets = {"PATTERN": 1, "MANUAL": 1, "SKIP_CAL": 1, "AUTOSTART": 1,
+               "POST": post, "DCC_SETTING": setting}
+    sources = [ROOT / "benches" / "lane_logic.sv"] + sorted((ROOT / "rtl").glob("*.sv"))
+    compiled = run_dir / "lane_logic"
+    compiled.unlink(missing_ok=True)
+    command = (["iverilog", "-g2012", "-s", "lane_logic", "-o", str(compiled)]
+               + [f"-Plane_logic.{name}={value}" for name, value in presets.items()]
+               + [str(source) for source in sources])
+    code = subprocess.call(command)
+    if code != 0 or not compiled.is_file():
+        raise SystemExit("lane: iverilog failed on the logic")
+
+
+def compile_behavioural(run_dir):
+    serial = ROOT / "benches" / "behavioural" / "lane_serial.v"
+    words = ROOT / "benches" / "lane_words.v"
+    code = subprocess.call(["iverilog", "-o", str(run_dir / "lane_serial"), "-s", "lane_serial",
+                            str(serial), str(words)])
+    if code != 0:
+        raise SystemExit("lane: iverilog failed on the behavioural serialiser")
 
 
 def run_ngspice(run_dir, deck):
@@ -198,47 +351,141 @@ def run_ngspice(run_dir, deck):
             raise SystemExit(f"lane: ngspice reported '{marker}', see {run_dir / 'lane.log'}")
 
 
-def measure(args, run_dir, vdd, t_stop):
+def stop_time(args):
     ui = 1.0 / args.rate
-    data = wave.read_wrdata(run_dir / "lane_wave.txt",
-                            ["farp", "farn", "outp", "outn"] + [f"i_{domain}" for domain in DOMAINS]
-                            + ["i_rx"])
+    if args.bits:
+        return RESET_RELEASE + args.bits * ui
+    if args.behavioural:
+        return RESET_RELEASE + BEHAVIOURAL_BITS * ui
+    bring_up = BRING_UP_CYCLES * WORD_DIVIDE * 2 * ui
+    return RESET_RELEASE + bring_up + SETTLE + (MIN_COMPARED + SPARE_BITS) * ui
+
+
+# ============================================================================
+# Measurement
+# ============================================================================
+
+def logic_start(data, vdd):
+    """Time en_drv passes vdd/2 at the lane pin, after checking the logic's status pins."""
+    t = data["t"]
+    for name in ("dcc_fail", "timeout"):
+        if np.any(data[name] > vdd / 2):
+            raise MeasureError(f"the logic raised {name}")
+    if not data["ready"][-1] > vdd / 2:
+        raise MeasureError("the logic never reached ready")
+    rising = np.flatnonzero((data["en_drv"][1:] > vdd / 2) & (data["en_drv"][:-1] <= vdd / 2))
+    if rising.size != 1:
+        raise MeasureError(f"en_drv rose {rising.size} times, expected once")
+    return float(t[rising[0] + 1])
+
+
+def path_figures(data, found, pad, vdd, ui, model):
+    t = data["t"]
+    tap = data["main_p"] - data["main_n"]
+    far = data["farp"] - data["farn"]
+    far_parity = link.launch_parity(t, data["ckp"], tap, ui, found["first_centre"],
+                                    found["compared"], vdd / 2, TAP_PATH_MAX)
+    pad_parity = link.launch_parity(t, data["ckp"], tap, ui, pad["first_centre"],
+                                    pad["compared"], vdd / 2, TAP_PATH_MAX)
+
+    # The first PRBS7 words leave before en_drv, so the first bit is found on
+    # the MUX output, which runs from the first ck312 edge, and carried to the
+    # far end by the measured path delay.
+    samples, tapped, _, _ = link.tap_bits(t, data["ckp"], tap, ui, vdd / 2, RESET_RELEASE, t[-1])
+    first_bit = link.first_copy(samples, tapped, prbs.prbs7(PRBS7_PERIOD))
+    arrival = first_bit + far_parity["path_delay"]
+
+    setup, hold = link.word_timing(t, data["ck312"], [data[f"w{k}"] for k in range(8)], vdd / 2)
+
+    results = {
+        "latency_bits": int(round((arrival - RESET_RELEASE) / ui)),
+        "word_setup_ns": setup * 1e9,
+        "word_hold_ns": hold * 1e9,
+        "first_parity": far_parity["parity"],
+        "tap_to_far_ns": far_parity["path_delay"] * 1e9,
+        "evenodd_lane_ps": link.even_odd(t, data["outp"] - data["outn"], pad["first_centre"], ui,
+                                         pad["compared"], pad_parity["parity"]) * 1e12,
+        "evenodd_far_ps": link.even_odd(t, far, found["first_centre"], ui, found["compared"],
+                                        far_parity["parity"]) * 1e12,
+    }
+    if model is not None:
+        model_eye = model_eye_mv(model, found["compared"], far_parity["parity"])
+        results["model_eye_mv"] = model_eye
+        results["model_error_pct"] = link.model_error_pct(model_eye, found["eye_height"] * 1e3)
+        if "evenodd_ps" in model["figures"]:
+            results["model_evenodd_ps"] = model["figures"]["evenodd_ps"]
+    return results
+
+
+def measure(args, run_dir, vdd, t_stop, names, model, codes):
+    ui = 1.0 / args.rate
+    data = wave.read_wrdata(run_dir / "lane_wave.txt", names)
     t = data["t"]
     far = data["farp"] - data["farn"]
+    pad_v = data["outp"] - data["outn"]
 
-    words = int(t_stop * args.rate / 8) + 2
-    sent = prbs.prbs7(8 * words)
-    found = link.far_end(t, far, ui, RESET_RELEASE, RESET_RELEASE + args.settle, t_stop - ui,
-                         sent, MIN_COMPARED)
+    # The driver's tails take tens of ns to reach their current after en_drv,
+    # so bits are compared only once the driver current has settled.
+    if args.behavioural:
+        settled = RESET_RELEASE + BEHAVIOURAL_SETTLE
+    else:
+        enabled = logic_start(data, vdd)
+        driver = link.settle_time(t, np.abs(data["i_drv"]), enabled, DRIVER_WINDOW,
+                                  DRIVER_TOLERANCE, DRIVER_TAIL)
+        settled = max(driver, enabled + SETTLE_MIN)
+    if settled >= t_stop - ui:
+        raise MeasureError("the run ends before the lane settles")
+
+    # The bench words start from the seed after a preamble, so they are found
+    # by alignment. The logic's first PRBS7 words leave before en_drv, so its
+    # stream is compared from the settled time at whatever phase it has.
+    cycle = prbs.prbs7(PRBS7_PERIOD)
+    if args.behavioural:
+        sent = prbs.prbs7(int(t_stop * args.rate) + 8)
+        found = link.far_end(t, far, ui, RESET_RELEASE, settled, t_stop - ui, sent, MIN_COMPARED)
+    else:
+        found = link.far_end(t, far, ui, RESET_RELEASE, settled, t_stop - ui, cycle, MIN_COMPARED,
+                             period=PRBS7_PERIOD)
     first, last = found["first_centre"], found["last_centre"]
     span = (t >= first - ui / 2) & (t <= last + ui / 2)
     low = min(data["outp"][span].min(), data["outn"][span].min())
 
     # every supply current of the slice, and the far-end termination's share
     # of the driver current, which the slice's tails set
-    by_block = {name: energy.energy_pj_per_bit(t, data[f"i_{name}"], vdd, args.rate,
-                                               first, last)
+    by_block = {name: energy.energy_pj_per_bit(t, data[f"i_{name}"], vdd, args.rate, first, last)
                 for name in DOMAINS + ("rx",)}
-    pj = sum(by_block.values())
 
-    np.savez_compressed(run_dir / "lane_eye.npz", t=t[span], far=far[span],
-                        centre=first, ui=ui, bits=found["bits"], errors=found["errors"],
-                        height=found["eye_height"], width=found["eye_width_ui"],
-                        rate=args.rate, post=args.post, dcc=args.dcc,
-                        corner=os.environ.get("SIGNOFF_CORNER", args.local or ""),
-                        behavioural=args.behavioural)
-    return {
+    results = {
         "errors": found["errors"],
         "bits": found["bits"],
         "eye_height_mv": found["eye_height"] * 1e3,
         "eye_width_ui": found["eye_width_ui"],
-        "energy_pj_per_bit": pj,
+        "energy_pj_per_bit": sum(by_block.values()),
         **{f"energy_{name}_pj_per_bit": value for name, value in by_block.items()},
         "latency_bits": found["latency_bits"],
+        "settled_ns": settled * 1e9,
         "first_compared_ns": first * 1e9,
         "out_low_min_v": low,
+        "post_code": codes[0],
+        "dcc_code": codes[1],
     }
+    if not args.behavioural:
+        pad = link.far_end(t, pad_v, ui, RESET_RELEASE, settled, t_stop - ui, cycle,
+                           MIN_COMPARED, period=PRBS7_PERIOD)
+        results.update(path_figures(data, found, pad, vdd, ui, model))
 
+    np.savez_compressed(run_dir / "lane_eye.npz", t=t[span], far=far[span],
+                        centre=first, ui=ui, bits=found["bits"], errors=found["errors"],
+                        height=found["eye_height"], width=found["eye_width_ui"],
+                        rate=args.rate, post=codes[0], dcc=codes[1] >> 1, setting=codes[1],
+                        corner=os.environ.get("SIGNOFF_CORNER", args.local or ""),
+                        behavioural=args.behavioural)
+    return results
+
+
+# ============================================================================
+# Main
+# ============================================================================
 
 def main(argv):
     args = parse_args(argv)
@@ -247,28 +494,38 @@ def main(argv):
     else:
         header, netlist, run_dir, vdd = environment()
     run_dir.mkdir(parents=True, exist_ok=True)
+
+    # model steps at the corner
+    model = None
+    if args.behavioural:
+        codes = tuple(args.codes) if args.codes else (10, 32)
+    elif args.codes:
+        codes = tuple(args.codes)
+    else:
+        model = model_steps(header, netlist, run_dir, vdd, args.duty)
+        if args.model_only:
+            for name, value in model["figures"].items():
+                figures.emit(name, value)
+            return 0
+        codes = (int(model["post"]), int(model["setting"]))
+    if not (0 <= codes[0] <= 15 and 0 <= codes[1] <= 63):
+        raise SystemExit(f"lane: codes post {codes[0]}, setting {codes[1]} out of range")
+
+    # lane with its logic
     top = ROOT / "circuits" / "tx_lane.sp"
     if args.behavioural:
         top = ROOT / "benches" / "behavioural" / "tx_lane.sp"
-        code = subprocess.call(["iverilog", "-o", str(run_dir / "lane_serial"), "-s", "lane_serial",
-                                str(ROOT / "benches" / "behavioural" / "lane_serial.v"),
-                                str(ROOT / "benches" / "lane_words.v")])
-        if code != 0:
-            raise SystemExit("lane: iverilog failed on the behavioural serialiser")
-
-    source = ROOT / "benches" / "lane_words.v"
-    compiled = run_dir / "lane_words"
-    code = subprocess.call(["iverilog", "-g2012", f"-Plane_words.PREAMBLE={PREAMBLE_WORDS}", "-o", str(compiled),
-                            str(source)])
-    if code != 0 or not compiled.is_file():
-        raise SystemExit("lane: iverilog failed on the word source")
+        compile_behavioural(run_dir)
+    else:
+        compile_logic(run_dir, *codes)
     if shutil.which("ngspice") is None:
         raise SystemExit("lane: ngspice not found")
 
-    t_stop = RESET_RELEASE + args.bits / args.rate
-    run_ngspice(run_dir, deck_text(args, header, netlist, vdd, t_stop, top))
+    t_stop = stop_time(args)
+    deck, names = deck_text(args, header, netlist, vdd, t_stop, top, codes)
+    run_ngspice(run_dir, deck)
     try:
-        results = measure(args, run_dir, vdd, t_stop)
+        results = measure(args, run_dir, vdd, t_stop, names, model, codes)
     except MeasureError as error:
         raise SystemExit(f"lane: {error}")
     for name, value in results.items():

@@ -16,7 +16,9 @@ XMENN en_b en_clk vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1  ; minimum logic
 
 * ---- bias mirror -----------------------------------------------------------
 * Every mirror device is a row of 1 um by 2 um fingers at 2.5 uA each, so the
-* tails and the DAC weights are exact finger ratios of the diode.
+* tails are exact finger ratios of the diode. The DAC uses 0.75 um fingers,
+* so its weights are exact ratios of each other and its unit is about 3/4 of a
+* diode finger.
 XWIB  ib vss cparasitic c=25f                          ; mirror gate line across the cell
 XMDIO ib ib vss vss sg13_lv_nmos w=40u l=2u ng=40      ; 100 uA diode, 40 unit fingers
 XMOFF ib en_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1   ; pulls the mirror gate low when off
@@ -48,15 +50,15 @@ XMIHN dh_b dcc_half vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; minimum logic
 * A set bit sinks its current from bo_n and a clear bit from bo_p. The fixed
 * half-unit cell on bo_p cancels the odd unit of the binary sum, so code 16
 * with dcc_half clear is balanced.
-XMS0  s0 ib vss vss sg13_lv_nmos w=1u l=2u ng=1        ; LSB, least for 8 % reach at fast
-XMS1  s1 ib vss vss sg13_lv_nmos w=2u l=2u ng=2        ; 2 units
-XMS2  s2 ib vss vss sg13_lv_nmos w=4u l=2u ng=4        ; 4 units
-XMS3  s3 ib vss vss sg13_lv_nmos w=8u l=2u ng=8        ; 8 units
-XMS4  s4 ib vss vss sg13_lv_nmos w=16u l=2u ng=16      ; MSB, 16 units
-XMSHA sh_m ib vss vss sg13_lv_nmos w=1u l=2u ng=1      ; half unit, two fingers in series
-XMSHB sh ib sh_m vss sg13_lv_nmos w=1u l=2u ng=1       ; half unit, two fingers in series
-XMSFA sf_m ib vss vss sg13_lv_nmos w=1u l=2u ng=1      ; fixed half unit, two in series
-XMSFB sf ib sf_m vss sg13_lv_nmos w=1u l=2u ng=1       ; fixed half unit, two in series
+XMS0  s0 ib vss vss sg13_lv_nmos w=0.75u l=2u ng=1     ; LSB, least for 6 % reach at fast
+XMS1  s1 ib vss vss sg13_lv_nmos w=1.5u l=2u ng=2      ; 2 units
+XMS2  s2 ib vss vss sg13_lv_nmos w=3u l=2u ng=4        ; 4 units
+XMS3  s3 ib vss vss sg13_lv_nmos w=6u l=2u ng=8        ; 8 units
+XMS4  s4 ib vss vss sg13_lv_nmos w=12u l=2u ng=16      ; MSB, 16 units
+XMSHA sh_m ib vss vss sg13_lv_nmos w=0.75u l=2u ng=1   ; half unit, two fingers in series
+XMSHB sh ib sh_m vss sg13_lv_nmos w=0.75u l=2u ng=1    ; half unit, two fingers in series
+XMSFA sf_m ib vss vss sg13_lv_nmos w=0.75u l=2u ng=1   ; fixed half unit, two in series
+XMSFB sf ib sf_m vss sg13_lv_nmos w=0.75u l=2u ng=1    ; fixed half unit, two in series
 
 * steering switches
 XMW0N bo_n dcc0 s0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1     ; small cell, least drain load
@@ -65,10 +67,10 @@ XMW1N bo_n dcc1 s1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1     ; small cell, least 
 XMW1P bo_p d1_b s1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1     ; small cell, least drain load
 XMW2N bo_n dcc2 s2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1     ; small cell, least drain load
 XMW2P bo_p d2_b s2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1     ; small cell, least drain load
-XMW3N bo_n dcc3 s3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1     ; 20 uA at 0.1 V overdrive
-XMW3P bo_p d3_b s3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1     ; 20 uA at 0.1 V overdrive
-XMW4N bo_n dcc4 s4 vss sg13_lv_nmos w=1u l=0.13u ng=1       ; 40 uA at 0.1 V overdrive
-XMW4P bo_p d4_b s4 vss sg13_lv_nmos w=1u l=0.13u ng=1       ; 40 uA at 0.1 V overdrive
+XMW3N bo_n dcc3 s3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1     ; 8 units, 15 uA
+XMW3P bo_p d3_b s3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1     ; 8 units, 15 uA
+XMW4N bo_n dcc4 s4 vss sg13_lv_nmos w=1u l=0.13u ng=1       ; 16 units, 30 uA
+XMW4P bo_p d4_b s4 vss sg13_lv_nmos w=1u l=0.13u ng=1       ; 16 units, 30 uA
 XMWHN bo_n dcc_half sh vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; small cell, least drain load
 XMWHP bo_p dh_b sh vss sg13_lv_nmos w=0.5u l=0.13u ng=1     ; small cell, least drain load
 XMWF  bo_p vdd sf vss sg13_lv_nmos w=0.5u l=0.13u ng=1      ; always on, matches the switches

@@ -16,13 +16,16 @@ XRP   outp    vdd     vss  rppd w=20u l=3.58u                     ; 50 ohm, carr
 XRN   outn    vdd     vss  rppd w=20u l=3.58u                     ; 50 ohm, carries up to 12 mA
 
 * ---- enable ----
-XMI1  en_b    en_drv  vdd  vdd  sg13_lv_pmos w=1u l=0.13u         ; inverter, no load
-XMI2  en_b    en_drv  vss  vss  sg13_lv_nmos w=0.5u l=0.13u       ; inverter, no load
+* The tail gates sit near mid-rail at slow_cold, where both halves of a
+* transmission gate are weak. The pass gates are made wide enough that the
+* diode's 100 uA, and not their resistance, sets the wake-up time.
+XMI1  en_b    en_drv  vdd  vdd  sg13_lv_pmos w=8u l=0.13u         ; inverter, drives 60 um of pass gate
+XMI2  en_b    en_drv  vss  vss  sg13_lv_nmos w=4u l=0.13u         ; inverter, drives 60 um of pass gate
 
 * ---- main tap ----
 XMBM  ib_main ib_main vss  vss  sg13_lv_nmos w=7.75u l=0.5u ng=4  ; diode, 100 uA at 13 uA/um
-XMGM1 ib_main en_drv  nbm  vss  sg13_lv_nmos w=1u l=0.13u         ; bias pass gate, no dc current
-XMGM2 ib_main en_b    nbm  vdd  sg13_lv_pmos w=1u l=0.13u         ; bias pass gate, no dc current
+XMGM1 ib_main en_drv  nbm  vss  sg13_lv_nmos w=40u l=0.13u        ; pass gate, 16 um of tail per um
+XMGM2 ib_main en_b    nbm  vdd  sg13_lv_pmos w=40u l=0.13u        ; pass gate, 16 um of tail per um
 XMGM3 nbm     en_b    vss  vss  sg13_lv_nmos w=1u l=0.13u         ; holds the tail off
 XMMT  tm      nbm     vss  vss  sg13_lv_nmos w=640u l=0.5u ng=320 ; 8 mA, 0.17 V saturation at slow_cold
 XMMP  outn    main_p  tm   vss  sg13_lv_nmos w=88u l=0.13u ng=22  ; leaves the tail 0.27 V at slow_cold
@@ -35,8 +38,8 @@ XMPN  outn    post_n  tp   vss  sg13_lv_nmos w=48u l=0.13u ng=12  ; half the mai
 * ---- post DAC bias ----
 XMBP  ib_post ib_post sr   vss  sg13_lv_nmos w=7.75u l=0.5u ng=4  ; diode, 100 uA at 13 uA/um
 XMSR  sr      vdd     vss  vss  sg13_lv_nmos w=2u l=0.13u         ; replica of the branch switches
-XMGP1 ib_post en_drv  nbp  vss  sg13_lv_nmos w=1u l=0.13u         ; bias pass gate, no dc current
-XMGP2 ib_post en_b    nbp  vdd  sg13_lv_pmos w=1u l=0.13u         ; bias pass gate, no dc current
+XMGP1 ib_post en_drv  nbp  vss  sg13_lv_nmos w=20u l=0.13u        ; pass gate, 15 um of DAC per um
+XMGP2 ib_post en_b    nbp  vdd  sg13_lv_pmos w=20u l=0.13u        ; pass gate, 15 um of DAC per um
 XMGP3 nbp     en_b    vss  vss  sg13_lv_nmos w=1u l=0.13u         ; holds the DAC off
 
 * ---- post DAC branches ----

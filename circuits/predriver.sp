@@ -10,10 +10,10 @@
 
 * ---- bias and enable ----
 XMB   ib     ib     vss    vss  sg13_lv_nmos w=4u l=0.5u ng=2    ; diode, 100 uA at 25 uA/um
-XMI1  en_b   en_drv vdd    vdd  sg13_lv_pmos w=1u l=0.13u        ; inverter, no load
-XMI2  en_b   en_drv vss    vss  sg13_lv_nmos w=0.5u l=0.13u      ; inverter, no load
-XMT1  ib     en_drv nbias  vss  sg13_lv_nmos w=1u l=0.13u        ; bias pass gate, no dc current
-XMT2  ib     en_b   nbias  vdd  sg13_lv_pmos w=1u l=0.13u        ; bias pass gate, no dc current
+XMI1  en_b   en_drv vdd    vdd  sg13_lv_pmos w=2u l=0.13u        ; inverter, drives 8 um of pass gate
+XMI2  en_b   en_drv vss    vss  sg13_lv_nmos w=1u l=0.13u        ; inverter, drives 8 um of pass gate
+XMT1  ib     en_drv nbias  vss  sg13_lv_nmos w=8u l=0.13u        ; pass gate, wide for the mid-rail tail gates
+XMT2  ib     en_b   nbias  vdd  sg13_lv_pmos w=8u l=0.13u        ; pass gate, wide for the mid-rail tail gates
 XMT3  nbias  en_b   vss    vss  sg13_lv_nmos w=1u l=0.13u        ; holds the tails off
 
 * ---- stage 1 ----

@@ -39,15 +39,18 @@ change made to the plan, and the run or test that now covers it. Runs named
        past 20 ps.
      - A half-step cell (dcc_half) used only in calibration, and a code that
        is the mean of the trips in both swap states.
-     - Built in the clock buffer. The loop, the duty bench and the logic case
-       with a 15 mV detector offset are not built yet (signoff/pending).
+     - signoff tx, rows duty_trim_45 and duty_trim_55, at every corner, and
+       the logic bench's case offset15 (model), whose 15 mV raw offset the
+       chopping cancels.
    * - DR-3
      - serious
      - The detector samples its filter ripple at a fixed phase, and chopping
        does not remove it, so a short filter adds about 3 ps.
      - Filter time constant of at least 150 ns, a settling wait of 6 time
        constants, and a ripple line in the budget.
-     - Not built yet (detector and duty benches, signoff/pending).
+     - The detector's time constant is 192 to 294 ns over the corners. The
+       duty bench prints the ripple at the sampling phase (ripple_ps) at
+       every corner, and the model carries it.
    * - DR-4
      - serious
      - Without a tail the latch swing follows supply and threshold. Sized for
@@ -86,13 +89,15 @@ change made to the plan, and the run or test that now covers it. Runs named
      - ck312 is stopped until en_clk, so registers with a synchronous reset in
        its domain leave the word unknown through reset.
      - Asynchronous assertion and a synchronised release in each domain.
-     - Not built yet (reset test, signoff/pending).
+     - signoff tx, row reset_unknowns (Icarus, four-state, ck312 held
+       still), with rst_n both falling after time 0 and low from time 0.
    * - DR-10
      - minor
      - The worst corner for the off-pair clamp (ff, 125 C) was missing, and the
        detector's mismatch run was at typical only.
      - fast_hot corner added, detector samples at typical and slow_cold.
-     - The locked corner set. The detector row is not built yet.
+     - The locked corner set, and signoff tx, row detector_offset, with 20
+       mismatch samples at typical and at slow_cold.
    * - DR-11
      - none
      - The MUX layout configuration was thought to need a locked limits file
@@ -121,9 +126,125 @@ A second reading of the plan raised the case below.
        one of the two half-rate paths. A pattern that fails on the other path
        would err once in 254 bits unseen.
      - The lane compares at least 254 consecutive bits (two periods) for
-       errors, eye height and eye width, and simulates 360 bits with
-       bench-fed words. With the logic in d_cosim the run must grow to about
-       500 bits (not built yet).
+       errors, eye height and eye width. With the logic in d_cosim the lane
+       simulates 685 UI, so that at least 254 bits remain after the logic's
+       bring-up and the driver's settling.
      - The lane bench refuses a run with fewer than 254 compared bits, and
        the project's own row prbs7_bits_both_paths holds the count to 254
-       at every corner (289 to 290 bits).
+       at every corner.
+
+3. Review of the first lane and the revised plan
+================================================
+
+The first lane was run again on a clean clone at the five locked corners and
+its waveforms were read. A reviewer with no part in the plan then worked the
+revised logic, duty loop, model and budgets by reading and arithmetic. Each
+finding below was checked against the plan, and the plan now carries the fix.
+
+.. list-table:: Findings of the third review
+   :header-rows: 1
+   :widths: 6 10 34 26 24
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R3-1
+     - serious
+     - With a sign-only detector both trips can fall in the same half step,
+       so the rounding error of the final setting reaches one half step, not
+       a quarter. At the first lane's 14 ps step that leaves under 2 ps of
+       the duty budget.
+     - Each trip is the last setting below the sign change, the final setting
+       is (tA + tB + 1) / 2 on the 64-level grid with dcc_half kept, and the
+       DCC range is cut to what 45/55 % input needs at the fast corner.
+     - Logic bench cases below, above, below_plus and below_minus (model):
+       the setting is exactly (tA + tB + 1) >> 1 with the zero either side
+       of a half-step boundary and the trips in either order. The DAC unit
+       was cut to 0.72 of a diode finger (6.1 % range at fast, 5.1 ps a
+       half step at slow, clock buffer block bench). signoff tx, rows
+       duty_trim_45 and duty_trim_55, at every corner.
+   * - R3-2
+     - serious
+     - The first detector decision came before the filter had settled from
+       the stopped clock's levels, which returned a wrong trip.
+     - A full T_SETTLE before the first decision of each swap state and after
+       every code change. The model's filter starts from the stopped clock's
+       levels and its comparator has an input common-mode range.
+     - Logic bench cases stop_low, stop_rails and stop_rails_reversed
+       (model), and the model's assertion that every decision waits at least
+       T_SETTLE and six filter time constants. T_SETTLE is 320 clk_word
+       cycles against 276 for six time constants at the slow corner.
+   * - R3-3
+     - serious
+     - The serialiser's reset holds the dividers, so ck312 cannot run before
+       ser_rst is released, while the sequencer waited for ck312 before
+       releasing it. Every power-up ended in a time-out.
+     - ser_rst is released a fixed count of clk_word cycles after en_clk, and
+       only then does T_CLK wait for ck312. The model's ck312 runs only after
+       ser_rst is released.
+     - Logic bench cases bringup, late_ck312 and no_ck312 (model),
+       whose ck312 runs only after ser_rst is released. The lane bench
+       brings the transistor lane up from reset with the real logic at
+       every corner.
+   * - R3-4
+     - serious
+     - A DCC table of three codes joined by straight lines misplaces an 80 ps
+       correction by about 0.4 codes, 5.7 ps at the slow corner.
+     - The model's table holds all 64 settings from one stepped clock buffer
+       run at the corner.
+     - The model bench's stepped clock buffer run of all 64 settings at
+       the corner. The duty bench prints the transistors' figure at the
+       model's setting and at both neighbours, at every corner.
+   * - R3-5
+     - serious
+     - The distortion after the detector's tap was budgeted at 8 ps and
+       measured nowhere. The pad showed 11 ps at 50 % input on the first lane.
+     - The duty bench measures the driver output into the pads and the bench
+       receiver and prints the distortion after the tap at 50 % input.
+     - The duty bench's after_tap_ps at 50 % input, at every corner.
+   * - R3-6
+     - minor
+     - One chopped decision costs at least 2,250 simulated bits, not 500.
+     - Training runs on the model only.
+     - None needed.
+   * - R3-7
+     - minor
+     - The CPU estimate missed the slowest lane corner and the layout steps.
+     - CI is budgeted at about 32 minutes.
+     - CI wall time, recorded with the results table in the README.
+   * - R3-8
+     - minor
+     - Neither the duty bench nor the model printed the filter's ripple or
+       time constant.
+     - Both come from the detector's block run at the corner into the model,
+       and the duty bench prints the ripple.
+     - The model bench's detector characterisation at the corner, and
+       the duty bench's ripple_ps at every corner.
+   * - R3-9
+     - minor
+     - The MUX output dips at each selector hand-over between equal bits and
+       the latch outputs kick above vdd at each clock edge. Nothing bounds
+       either.
+     - Measure both, find the cause and bound them in rows of the project's
+       own.
+     - Not covered yet. It is taken up with the MUX layout and stands in
+       signoff/pending.
+   * - R3-10
+     - minor
+     - About 3.8 pJ/bit of the slice is the bench clock's current in the
+       clock input's 50 ohm terminations to vdd.
+     - Terminate the clock input across the pair with a decoupled centre tap,
+       or couple it through capacitors.
+     - Not covered yet. It is taken up with the energy work of the first
+       release and stands in signoff/pending.
+   * - R3-11
+     - serious
+     - A model that sums one pulse response for every bit over-reads the
+       lane's eye by 13 to 18 % when even and odd UIs differ.
+     - The model places each bit's edge response at its own UI start, taken
+       from the clock table's high times at the DCC setting.
+     - signoff tx, row model_agreement, at every corner. The lane
+       prints its even/odd difference at the pad beside the one the model
+       assumes at the same setting (evenodd_lane_ps, model_evenodd_ps).

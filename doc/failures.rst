@@ -45,6 +45,70 @@ Each note gives the symptom, its cause, the fix and the run that showed it.
 :Run: 10 ns lane excerpts at typical with ``rusage all`` (1292 time points
       and 86 s before, 696 and 48 s after).
 
+1.4 Reset edge missed at time zero
+----------------------------------
+
+:Symptom: An Icarus trial of the lane's logic wrapper with rst_n low from
+          time zero left every output unknown for the whole 300 ns run.
+:Cause: The reset synchronisers assert on the falling edge of rst_n. A
+        signal that is low from time zero has no falling edge, so no flop
+        was ever reset.
+:Fix: The lane bench starts rst_n high, pulls it low at 0.1 ns and releases
+      it at 2.6 ns, between two clk_word edges.
+:Run: Icarus bring-up trial of ``benches/lane_logic.sv`` with an ideal
+      ck312, typical timing.
+
+1.5 Behavioural lane compared its preamble
+------------------------------------------
+
+:Symptom: ``make lane-behavioural`` gave 8 errors and an eye of -178 mV
+          after the lane bench began comparing from the settled time at any
+          PRBS7 phase.
+:Cause: The bench word source sends six 1010 words ahead of the seed, and
+        the settled time fell inside them.
+:Fix: Bench-fed words are still found by alignment from the seed. Only the
+      logic's stream, whose first PRBS7 words leave before en_drv, is
+      compared from the settled time at the phase it has. The behavioural
+      lane is back to 0 errors (298 bits, 82 mV).
+:Run: ``python3 benches/lane.py --local typical --behavioural``.
+
+1.6 Driver start-up inside the compared bits
+--------------------------------------------
+
+:Symptom: The first transistor lane with the logic gave 6 errors in 289
+          bits, an eye of 8.6 mV and 0.26 UI at typical (post code 10,
+          setting 32). The errors were the first compared bits, at about
+          0 mV.
+:Cause: After en_drv the driver's supply current rises over about 40 ns,
+        and bits were compared from 5 ns after en_drv. Its means over 3.2 ns
+        were 0.14 mA 2 ns after en_drv, 2.7 mA after 10 ns, 4.3 mA after
+        20 ns and 5.2 mA after 40 ns, against 5.35 mA at the end. The first
+        lane held its enables high from time zero, so it never showed this.
+:Fix: Bits are compared from the time when the driver current, averaged
+      over 9.6 ns, stays within 2 % of its mean over the last 38.4 ns of the
+      run, and at least 5 ns after en_drv. The run was lengthened by 40 ns
+      to keep 254 compared bits. The same run then gave 0 errors, 309 bits
+      and 165.9 mV. Note that ready rises about 40 ns before the driver
+      reaches its current.
+:Run: ``python3 benches/lane.py --local typical --codes 10 32``, before and
+      after.
+
+1.7 Operating point failed at slow_cold with setting 53
+-------------------------------------------------------
+
+:Symptom: A local duty run at slow_cold with setting 53 from t = 0 (45 %
+          input) stopped with "Transient op failed, timestep too small"
+          after gmin and source stepping had failed. The same corner with
+          settings 56 and 32 had converged.
+:Cause: The DC solution of the whole lane at slow_cold does not converge
+        from every DCC setting. It was not traced further.
+:Fix: Every duty run now starts at mid-scale, whose operating point
+      converges at every corner, and moves to its first setting at 1 ns,
+      14 ns before the first measured cycle. The five signoff corners were
+      run before this change.
+:Run: ``python3 benches/duty.py --local slow_cold --settings 53,10``
+      (build/duty/slow_cold).
+
 2. Serialiser
 =============
 
@@ -123,9 +187,18 @@ Each note gives the symptom, its cause, the fix and the run that showed it.
         time. Every synchroniser has such a window, so the start edge is
         known only to one ckp cycle. The lane bench aligns on the received
         bits and is not affected.
-:Fix: None needed. The reset check in ``tools/serialiser_check.py`` still
-      asks for one start edge over all phases and so reports this phase.
-:Run: ``tools/serialiser_reset_run slow_cold``.
+:Fix: No circuit change. The reset check now passes the release phases when
+      ck312 has no high or low time under 1.4 ns and no runt at any phase,
+      and when every phase starts ck312 on the earliest start edge or on the
+      ckp edge after it. Start edges that lie two or more edges apart still
+      fail.
+:Run: ``tools/serialiser_reset_run slow_cold`` and ``typical``, schematic,
+      eight release phases at 2 ps and 10 ps steps each. At slow_cold ck312
+      starts on the third ckp edge at seven phases and on the fourth at the
+      release 50 ps before a ckp rising edge (2.57 ns), at both steps, and
+      the check passes. At typical every phase starts on the third edge. The
+      shortest high and low times are 1676 ps and 1524 ps at slow_cold and
+      1650 ps and 1549 ps at typical, with no runt at either corner.
 
 3. Clock buffer
 ===============
@@ -174,6 +247,59 @@ Each note gives the symptom, its cause, the fix and the run that showed it.
 :Fix: Both converter outputs are pulled high and the ckp side is gated by a
       NAND on en_clk. The off current is 0.1 uA at typical.
 :Run: ``benches/blocks/clkbuf_enable.sp`` at typical and fast_hot.
+
+3.5 DCC step too coarse at the slow corner
+------------------------------------------
+
+:Symptom: On the clkbuf block bench the DCC moved the detector's tap (ckp
+          less ckn, even/odd) by 6.8 to 6.9 ps a half step near the 45 and
+          55 % trim points at slow, so 13.6 ps a code. Its range was 13.3 %
+          of duty at slow and 8.55 % at fast. With rounding budgeted at one
+          half step this left under 2 ps of the 20 ps duty budget.
+:Cause: The LSB had been sized for 8 % of reach at fast (note 3.2), which is
+        more than 45/55 input needs once the buffer's own error is taken
+        into account. The tap has almost no mid-scale error (under 1 ps at
+        every corner run), because the error of the CMOS stages is common
+        to ckp and ckn and the detector does not see it.
+:Fix: Every DAC finger (binary cells, half-step cell, fixed half cell) went
+      from 1 um to 0.75 um wide at 2 um length. The weights stay exact
+      ratios of each other, and the range drops to 0.70 to 0.72 of its
+      former value. The range at fast is now 6.14 %, the half step beside
+      the trim points is 5.05 ps at slow (10.1 ps a code) and the DAC is
+      monotonic at every corner.
+:Run: ``tools/spicerun CORNER benches/blocks/clkbuf_tb.sp`` before and
+      after, read by ``tools/clkbuf_check.py``.
+
+3.6 Reduced steps at the DAC's upper carries
+--------------------------------------------
+
+:Symptom: The half steps from setting 15 to 16, 31 to 32 and 47 to 48 are
+          about 0.6 of their neighbours (3.0 to 3.5 against 5.0 ps at slow
+          after the resize, 3.4 to 4.1 against 6.9 ps before it). The carry
+          from 7 to 8 is only slightly short.
+:Cause: Not isolated. Bits 3 and 4 act about 0.2 units short of 8 and 16
+        units. Their switches carry 4 to 8 times the current density of the
+        lower bits' switches, so their source nodes sit lower, which is the
+        suspected cause.
+:Fix: None. Every step stays positive at every corner, and a short step only
+      makes rounding finer at that point.
+:Run: As in note 3.5.
+
+3.7 Block bench chose the trim code on ckp alone
+------------------------------------------------
+
+:Symptom: ``tools/clkbuf_check.py`` put the 55 % trim point at fast 3 half
+          steps from the bottom end after the resize, which read as too
+          little range.
+:Cause: The check took ckp's own high-less-low time, which carries the duty
+        error common to ckp and ckn (8.5 ps at fast). The detector compares
+        ckp with ckn and cancels that part, so the loop's trim point lies
+        elsewhere.
+:Fix: The check uses the differential figure (ckp less ckn, halved), as the
+      detector does, and prints the common part beside it. The trim points
+      at fast moved to 6 and 58, 6 half steps from either end.
+:Run: ``tools/spicerun fast benches/blocks/clkbuf_tb.sp`` after the resize,
+      read by ``tools/clkbuf_check.py``.
 
 4. MUX cores and bias
 =====================
@@ -258,3 +384,656 @@ Each note gives the symptom, its cause, the fix and the run that showed it.
 :Cause: A logarithmic ac sweep has no point on 1.25 GHz.
 :Fix: A linear sweep in 10 MHz steps from 10 MHz to 5 GHz.
 :Run: ``signoff sim signoff/tx.toml return_loss --corner typical``.
+
+5.4 Driver not settled at slow_cold
+-----------------------------------
+
+:Symptom: The lane at slow_cold stopped with "v does not settle before the
+          tail". Its driver current, averaged over 9.6 ns, rose from
+          0.12 mA at en_drv to 2.3 mA after 40 ns and 3.9 mA after 160 ns,
+          and was still rising when the run ended 164 ns after en_drv. The
+          far end had no errors, but its eye grew from 73 mV (309 bits from
+          150 ns) to 130 mV (the last 159 bits).
+:Cause: Each tail mirror of the driver takes its gate through a 1 um
+        transmission gate (XMGM1, XMGM2 and XMGP1, XMGP2 in
+        ``circuits/driver.sp``). At slow_cold the gate node sits near
+        0.54 V, so the NMOS half is off and the PMOS half conducts weakly,
+        and it charges the 640 um main tail's gate slowly. In a scratch
+        driver run at slow_cold (both pre-drivers, driver and pads, ideal
+        100 uA references, en_drv stepped at 2 ns) the current came within
+        2 % of its final value 247 ns after en_drv. With the main tail's two
+        pass gates widened to 10 um it did so after 75 ns.
+:Fix: None in the bench, which must not compare bits while the driver is
+      still starting. The driver's enable needs a faster path, or the
+      sequencer must wait for it before ready. The lane run allows 45 ns
+      from en_drv to the settled driver, and each further 10 ns costs about
+      25 UI of simulation.
+:Run: ``signoff sim signoff/tx.toml lane --corner slow_cold`` (33 min 30 s),
+      and the scratch driver decks, as drawn and with the wide pass gates,
+      through ``tools/spicerun slow_cold``.
+
+5.5 Driver enable settling
+--------------------------
+
+:Symptom: After en_drv rises, the driver's supply current took about 247 ns
+          to come within 2 % of its final value in the lane at slow_cold and
+          about 40 ns at typical. The enable bench, with the bias cell as
+          the current source and en_drv through 200 ohm, gives 359 ns for
+          the driver and 92 ns for the pre-drivers at slow_cold.
+:Cause: Every tail gate takes its bias from a mirror diode through a 1 um
+        transmission gate (XMGM1 and XMGM2 for the 640 um main tail, XMGP1
+        and XMGP2 for the post DAC, XMT1 and XMT2 in each pre-driver). At
+        slow_cold the tail gates settle at 0.54 V (main), 0.58 V (post DAC)
+        and 0.61 V (pre-driver), near mid-rail, where neither half of the
+        gate is well on. The large tail gates then charge through that
+        resistance.
+:Fix: The pass gates are widened to 40 um for the main tail, 20 um for the
+      post DAC and 8 um for each pre-driver, and the en_b inverters to
+      8/4 um in the driver and 2/1 um in the pre-driver to drive them. The
+      pass gates carry no dc current, so the operating point does not move.
+      The settle times of the supply currents to 2 % of final, from en_drv
+      at vdd/2, are listed below.
+
+      ==========  =============  =============  =============  =============
+      Corner      Driver before  Driver after   Pre before     Pre after
+      ==========  =============  =============  =============  =============
+      typical     49.6 ns        19.0 ns        9.7 ns         3.5 ns
+      slow        84.8 ns        23.0 ns        18.6 ns        5.0 ns
+      slow_cold   358.7 ns       20.1 ns        92.0 ns        8.6 ns
+      fast        33.8 ns        16.4 ns        5.6 ns         2.9 ns
+      fast_hot    34.1 ns        20.4 ns        5.7 ns         3.8 ns
+      ==========  =============  =============  =============  =============
+
+      The final supply currents agree within 0.02 % at every corner (driver
+      10.27 mA and pre-drivers 2.99 mA at slow_cold). The cells now load
+      en_drv with 120 to 145 fF, against 13 to 15 fF before, and the 10 to
+      90 % rise at the pin through 200 ohm grows from 41 ps to 97 to
+      107 ps. With en_drv low at fast_hot the driver side draws 39.4 uA
+      (39.1 uA before) and the pre-drivers 6.1 uA, all of it off-state
+      leakage of the tails at 125 C. The pads take no part (39.4 uA without
+      them).
+
+      The table below compares the sign-off figures with those before the
+      change.
+
+      ================================  ==========  ==========
+      Figure                            Before      After
+      ================================  ==========  ==========
+      De-emphasis at code 15            9.08 dB     9.12 dB
+      De-emphasis at code 0             -0.11 dB    -0.07 dB
+      Largest de-emphasis step          0.69 dB     0.69 dB
+      Least de-emphasis step            0.58 dB     0.58 dB
+      Return loss at typical            24.0 dB     24.0 dB
+      ================================  ==========  ==========
+
+      The driver figures are at slow_cold. The operating point is the same
+      (tail gates at 0.54149 V and 0.57958 V in both). The shift comes from
+      the data edges. Each edge kicks the tail gates down by about 12 mV
+      through the tails' gate-drain capacitance, and with 1 um pass gates
+      they recovered so slowly that the mean main and post tail gates sat
+      0.8 mV and 1.2 mV below their diodes. With the wide gates the
+      difference is under 0.05 mV, and the driver current at code 10 on the
+      bench rises from 9.09 to 9.15 mA. Every row still holds its limit.
+
+      The pass gates no longer set the wake-up time. Gates of 400 and
+      200 um gave 25.5 ns at slow_cold and 25.1 ns at typical, no faster,
+      most likely because their own channel charge drains the node as they
+      turn on. Ideal 100 uA sources in place of the bias cell gave 19.7 ns
+      against 20.1 ns at slow_cold. The main tail holds 0.72 pC of gate
+      charge at its 0.54 V bias at slow_cold (0.38 pC for the post DAC),
+      which the diode's 100 uA delivers in 7.2 ns at best. The rest follows
+      the diode's small-signal time constant, tail gate capacitance over the
+      diode's gm, which is 3.3 to 4.9 ns over the corners, and 2 % needs
+      about four of them. About 20 ns is therefore the limit with a 100 uA
+      mirror.
+
+      A faster wake-up needs more current into the tail gates. The next
+      step, which is not built, runs both driver mirrors at 400 uA with
+      diodes four times wider (31 um). That keeps every gate voltage and
+      tail current and cuts both the slew and the time constant by about
+      four, to an estimated 6 to 10 ns once the pass gates are widened in
+      step. It needs 15 more units in each of XPDRM and XPDRP of the bias
+      cell and costs 0.6 mA from vdd_bias, 0.29 pJ/bit at 2.5 Gb/s. A boost
+      of the same size that is switched on only for the first 10 ns after
+      en_drv avoids that cost but needs a delay in the enable path.
+:Run: ``tools/spicerun CORNER benches/blocks/driver_enable.sp`` at the five
+      locked corners, on the new and on the former netlists.
+      ``signoff sim signoff/tx.toml driver --corner slow_cold`` and
+      ``signoff sim signoff/tx.toml return_loss --corner typical``, with the
+      same driver deck on the former netlists and the tail gate traces at
+      code 10 before and after. Sizing trials in scratch folders of 20, 10
+      and 4 um (22.3 ns at slow_cold) and of 400 and 200 um, a run with
+      ideal 100 uA sources and a gate charge run.
+
+6. Duty detector
+================
+
+6.1 Set-reset latch on the StrongARM outputs tipped small inputs
+----------------------------------------------------------------
+
+:Symptom: With a 5 mV input (inp above inn) at slow_cold both StrongARM
+          outputs fell to about 0.58 V together, then outb won and det_out
+          stayed 0, the wrong sign. Chopping could not have removed it,
+          because the error followed the latch state and not the input.
+:Cause: A NAND set-reset latch sat directly on outa and outb. Each NAND
+        input gate loads its output by a charge that depends on what the
+        latch holds (the series NMOS below it is on or off), so the output
+        that carries the held state discharges differently. Near threshold
+        at slow_cold the input pair gives too little current difference to
+        override it.
+:Fix: One equal minimum inverter on each StrongARM output, and a NOR
+      set-reset latch behind the inverters. The outputs now see a load that
+      does not depend on the held state. A 0.5 mV input of either sign is
+      then decided right in both swap states at slow_cold.
+:Run: Hand deck of the cell at slow_cold (ss, 1.14 V, -40 C), DC inputs
+      through 30 ohm, 78.125 MHz strobe, before and after the change.
+
+6.2 Chopped residual from the swap gates' on-resistance
+-------------------------------------------------------
+
+:Symptom: The first two mismatch samples at typical gave residuals of
+          1.82 mV and 0.56 mV (trip A -4.63 and -0.56 mV, trip B 8.23 and
+          0.56 mV), against a 3 mV row on twenty samples.
+:Cause: The StrongARM pulls a few fC from each input gate in every
+        evaluation. Without a capacitor after the swap this current flowed
+        through the transmission gate in use, which at mid-rail has some
+        kilohms of on-resistance, so each input dipped by tens of millivolts
+        while the pair was deciding. The two gates of swap A and the two of
+        swap B differ by their own mismatch, so the differential part of the
+        dip changes with the swap state and survives chopping.
+:Fix: A 0.49 pF cap_cmim on each comparator input after the swap takes the
+      kick locally. Its mismatch acts like the comparator's own and
+      cancels. The same two samples then gave 0.03 mV and 0.00 mV.
+:Run: ``signoff sim signoff/tx.toml detector --corner typical --samples 2
+      -j 1`` (schematic), before and after the change.
+
+6.3 Bisection that never bisected
+---------------------------------
+
+:Symptom: All twenty samples of the first detector run were voided by the
+          post script with "the trip is bracketed only to 30.0000 mV". The
+          trial log showed the search walking to the low end of the range in
+          both swap states, and the run folder held a stray file named
+          ``vdd_v``.
+:Cause: In the ngspice control language ``let high = out_v > vdd_v / 2`` is
+        an output redirection. The line assigned out_v to high and wrote it
+        to a file called vdd_v, so every decision compared a voltage with 0
+        or 1.
+:Fix: The comparison uses ``gt``. The post script rejects a search that
+      does not close to 0.1 mV, which is how the fault showed.
+:Run: ``signoff sim signoff/tx.toml detector --corner typical``
+      (schematic).
+
+6.4 Residual read as a missing unit prefix
+------------------------------------------
+
+:Symptom: signoff did not judge the detector_offset row and reported that
+          residual_mv (0.0293) "seems not to be printed in mV".
+:Cause: The chopped residual is two orders below its 3 mV limit, which the
+        tool takes for a wrong unit.
+:Fix: The detector bench lists residual_mv and residual_signed_mv in
+      ``as_printed``.
+:Run: ``signoff sim signoff/tx.toml detector --corner typical --samples 2
+      -j 1``.
+
+7. Logic
+========
+
+7.1 Unknown ck312 domain when rst_n starts low
+----------------------------------------------
+
+:Symptom: In a development testbench every bring-up ended in a time-out with
+          en_drv low. The ck312 divider of the clock detector stayed at x,
+          so clk_word never saw ck312 run.
+:Cause: The ck312 domain was reset from ``rst_n && !ser_rst``. The testbench
+        held rst_n low from before time 0, so that net never fell after time
+        0, and ck312 does not run during reset. The reset synchroniser went
+        from x straight to 1 on the first ck312 edges, and no ck312 register
+        was ever cleared. A co-simulation that starts with rst low behaves
+        in the same way.
+:Fix: The ck312 domain is reset from ``!ser_rst`` alone. ser_rst is a
+      clk_word register that rst_n sets asynchronously, and it is set again
+      on the first clk_word edge in reset, which gives the ck312 registers a
+      falling reset edge after time 0. The reset test now has a second build
+      in which rst_n is low from before time 0 (``LEVEL_RESET``). With the
+      old reset that build reports 8 unknown bits (word8) in each
+      configuration, and a pytest case keeps that fault planted.
+:Run: Development testbench (Icarus, rst_n low from before time 0, ck312
+      started 21 ns after ser_rst release) with ``+autostart=1
+      +skip_cal=1``, timeout=1 before and ready=1 after.
+      ``python3 benches/reset.py --rtl`` on a copy of rtl/ with the old
+      reset gives unknown_outputs = 16 and reset_checks = 574, against 0
+      and 574 for rtl/.
+
+7.2 PRBS loops rejected by Icarus
+---------------------------------
+
+:Symptom: Icarus 13 printed "sorry: constant selects in always_* processes
+          are not fully supported" for the eight-step LFSR loops.
+:Cause: The loops updated a vector bit by bit inside ``always_comb``.
+:Fix: Each eight-step update is a function, applied by a continuous
+      assignment. The RTL now compiles with ``iverilog -g2012 -Wall`` and no
+      message.
+:Run: ``iverilog -g2012 -Wall -s tx_logic rtl/*.sv``.
+
+7.3 Latch check that could not fail
+-----------------------------------
+
+:Symptom: The first ``make lint`` recipe echoed ``select -assert-none
+          t:$dlatch ...`` inside a double-quoted yosys script.
+:Cause: The shell expands ``$dlatch`` to nothing in double quotes, so the
+        selection would have been empty and the check could never fail.
+:Fix: The recipe escapes the dollar signs (``t:\$$dlatch``). Note that
+      read_slang turns an incomplete ``always_comb`` into a logic loop
+      rather than a ``$dlatch``, and ``check -assert`` reports the loop, so
+      both checks stay.
+:Run: The recipe's two yosys lines on a copy of rtl/ whose read multiplexer
+      is an ``always @*`` without a default both exit 1 ("selection is not
+      empty"). The same multiplexer as ``always_comb`` fails ``check
+      -assert`` with 16 loop problems.
+
+7.4 PRBS check on a word grid
+-----------------------------
+
+:Symptom: Case prbs7 of the logic bench failed "words start on the seed's
+          word grid (offset 19)" while all 2,400 captured bits matched the
+          reference.
+:Cause: The check was wrong. After N words the generator is 8N bits from
+        the seed, and 8N modulo 127 need not be a multiple of eight.
+:Fix: The testbench captures word8 from the first ck312 edge and requires
+      the stream to start exactly at the seed after at most seven 1010
+      words (four are seen).
+:Run: ``python3 benches/logic.py`` (model), failures 1 before and 0 after.
+
+7.5 ck312 start seen one cycle late
+-----------------------------------
+
+:Symptom: Case bringup of the logic bench failed "ck312 starts after ser_rst
+          release" on a correct logic.
+:Cause: The release of ser_rst was recorded at the clk_word edge that
+        sampled it, one cycle after the edge that drove it, while the first
+        ck312 edge came 2.4 ns after the release.
+:Fix: The monitors record event times of en_clk, ser_rst and ck312 instead
+      of cycle numbers.
+:Run: ``python3 benches/logic.py`` (model).
+
+7.6 Bench hung on a clock that never came
+-----------------------------------------
+
+:Symptom: With a copy of the sequencer that waits for ck312 before releasing
+          ser_rst (the deadlock of finding R3-3 in section 3 of the design
+          review), the logic bench never finished and had to be stopped.
+:Cause: The pattern and gearbox cases wait on ck312 edges, and with ck312
+        stopped the free-running bench clocks kept the simulation alive.
+:Fix: Every case ends after 16,000 clk_word cycles with a failed check, and
+      the calibration wait is bounded at 10,000 cycles. The same copy now
+      ends with failures = 29 of 29 cases.
+:Run: Logic bench on a patched copy under build/ (model).
+
+8. Model and model bench
+========================
+
+8.1 Icarus case statement on a string
+-------------------------------------
+
+:Symptom: The model stopped at time 0 with "params file lacks keys (mask
+          001)" and a flood of ``VVP ERROR: %cmp/u operand width mismatch``
+          lines.
+:Cause: Icarus 13 compiles a ``case`` on a ``string`` variable as a packed
+        compare of zero width, so no key after the first ever matched.
+:Fix: The parameter reader compares names with an ``if``/``else`` chain of
+      string equalities.
+:Run: ``vvp -n model.vvp +params=tests/cases/model_params_typical.txt
+      +autostart=1`` (model).
+
+8.2 Icarus $isunknown on a concatenation
+----------------------------------------
+
+:Symptom: The "code or enable unknown" and "status unknown" assertions
+          failed on every clk_word cycle of a clean calibration (4,816
+          failures), although every signal was known.
+:Cause: In Icarus 13, ``$isunknown({bus, one_bit_reg})`` returns 1 for
+        fully known operands.
+:Fix: The assertions test the reduction XOR of the concatenation against
+      ``1'bx``.
+:Run: The calibration run of note 8.1 (model), with assertions = 0 after
+      the change.
+
+8.3 Icarus functions with output arguments
+------------------------------------------
+
+:Symptom: ``Function ... port name is not an input port`` at elaboration.
+:Cause: Icarus accepts only input arguments on functions.
+:Fix: The line splitter of the parameter reader is a task.
+:Run: First compile of ``model/tx_model.sv``.
+
+8.4 Stepped clock buffer run far over its CPU budget
+----------------------------------------------------
+
+:Symptom: The first stepped clkbuf run over all 64 settings (3 settle and 4
+          measured cycles a setting, 5 ps largest step) took 288 s of CPU at
+          typical, against about a minute planned.
+:Cause: Too many cycles and too fine a step. The per-cycle high times showed
+        that the first whole cycle after a code change has already settled
+        to 0.01 ps, so the extra settle cycles bought nothing.
+:Fix: One settle and two measured cycles a setting, 10 ps largest step. The
+      high times then lie within 0.20 ps (ckp) and 0.33 ps (ckn) of the fine
+      run at every setting. A 20 ps step was tried first and gave up to
+      1.4 ps of error, which is above the model's 1 ps line in the duty
+      budget. The run now takes 76 s of CPU on a quiet machine.
+:Run: Pieces of ``python3 -m model.steps --local typical`` run by hand,
+      tables compared setting by setting (schematic).
+
+8.5 Real next stages too slow for the stepped run
+-------------------------------------------------
+
+:Symptom: The clock buffer loaded by the real serialiser, MUX and detector
+          took 222 s of CPU for 24 ns, so a 64-setting run would take about
+          15 minutes.
+:Cause: The serialiser and the two MUX cores are most of the lane's
+        devices.
+:Fix: The stepped run loads each clock pin with copies of the serialiser's
+      and the MUX's own first clock inverters (with their next stages
+      lumped) and the real detector. The real load is kept for one short
+      run at the trained setting, which also gives the serialiser and MUX
+      currents. The two ckp high times differ by 0.08 ps at setting 32 and
+      by 0.11 ps at setting 55, printed at every run as
+      clock_load_error_ps. A plain 53 fF capacitor per side, tried first,
+      read 0.86 ps high.
+:Run: ``python3 -m model.steps --local typical`` (schematic).
+
+8.6 MUX current read low with idle data
+---------------------------------------
+
+:Symptom: With the serialiser held in reset the MUX drew 6.1 to 6.3 mA,
+          against 6.9 mA once data ran, and the serialiser drew half its
+          running current.
+:Cause: The output and latch nodes only swing when the data changes, and
+        their charge is part of the supply current.
+:Fix: The real-load run releases the serialiser's reset and holds the word
+      at 0x33, which sends 11001100, so that half the bits change as in
+      PRBS. Currents are averaged over one ck312 period after the data
+      reaches the MUX output, and the run fails if the MUX output has not
+      toggled by then.
+:Run: ``python3 -m model.steps --local typical`` (schematic).
+
+8.7 Shorter stepped run missed an edge at slow_cold
+---------------------------------------------------
+
+:Symptom: With one settle and one measured cycle a setting (to save a third
+          of the table's CPU) the run at slow_cold failed with "0 high times
+          between 3.7e-09 and 4.9e-09 s".
+:Cause: The clock path from the bench source to ckp takes 0.53 of a period
+        at slow_cold (about 425 ps), so the ckn pulse of the measured cycle
+        ends after the window that a shorter run leaves it.
+:Fix: The run went back to one settle and two measured cycles a setting,
+      with the code change a quarter period into the settle cycle. That
+      version ran at typical and slow_cold.
+:Run: ``clkbuf_table`` alone at slow_cold in a scratch folder (schematic).
+
+8.8 Code changes inside the measured cycles
+-------------------------------------------
+
+:Symptom: A unit test of the stepped DCC controls found every code change
+          inside the previous setting's measured window.
+:Cause: The change was placed three quarters of a period before each
+        setting's window, written for a longer settle time.
+:Fix: The change now falls a quarter period into the settle cycle. The
+      measured high time of the earlier runs had already ended before the
+      change, so their tables stand.
+:Run: ``python3 -m pytest tests/test_model_blocks.py``.
+
+8.9 Edge responses polluted by earlier edges
+--------------------------------------------
+
+:Symptom: With the main and post edges placed 12 ns apart in one run, the
+          main tap's falling response reached 357.5 mV after 12 ns against
+          364.2 mV for the rising one.
+:Cause: The channel's loss leaves a slow tail (the step still lacks about
+        11 mV of 382 mV after 23 ns), so each edge started from a level that
+        was still moving.
+:Fix: Each response (main step, post step at code 0, post step at code 1)
+      starts from its own operating point in a separate transient of the
+      same deck (alterparam and reset), with 23 ns of record. The response
+      is held at its last value beyond that, and the missing part is
+      printed as response_tail_mv.
+:Run: ``python3 -m model.steps --local typical`` (schematic).
+
+8.10 Training stops on the settle assertion
+-------------------------------------------
+
+:Symptom: ``python3 -m model.steps --local typical`` ends with "decision 216
+          clk_word cycles after a code, swap or clock change (T_SETTLE 192,
+          6 tau 224)".
+:Cause: The drawn detector filter has tau = 238 ns at typical (from the
+        detector's own characterisation), so six time constants are 224
+        clk_word cycles, while the logic's T_SETTLE reset value is 192. The
+        model's assertion holds the larger of the two.
+:Fix: T_SETTLE must stay above 6 tau at the slowest corner. At slow_cold
+      tau is 286 ns (268 cycles), so a T_SETTLE of 256 still failed there.
+      The logic's reset values are now T_SETTLE 320 and T_CAL 8192, because
+      twelve decisions of T_SETTLE + 7 cycles need about 3950. The bench
+      completes at typical with trips 55 and 55 and setting 55.
+:Run: ``python3 -m model.steps --local typical`` and ``--local slow_cold``
+      with the settle time forced in a scratch copy, then ``signoff sim
+      signoff/tx.toml model --corner typical`` (schematic and SV model).
+
+8.11 Model's trim setting two to three half steps off at slow
+-------------------------------------------------------------
+
+:Symptom: At slow the logic trained on the model chose settings 53 (45 %)
+          and 16 (55 %), and the driver output showed 10.7 and 9.6 ps of
+          even/odd difference. Settings 50 and 13 give 4.9 and 4.3 ps on the
+          same bench run locally. slow_cold is off by the same sign (56 and
+          12, 8.3 and 5.2 ps), and fast by one half step the other way (57,
+          7.1 ps). At typical the model and the transistors agree (55 and 8,
+          2.4 and 3.5 ps).
+:Cause: The model's DCC table holds ckp's high time alone, and the model
+        takes ckn as its complement, so its detector sees ckp's own
+        even/odd difference. The real detector compares ckp with ckn and
+        cancels the error common to both, which is -13 ps at slow, -9 ps at
+        slow_cold and +4.6 ps at fast in the lane. The driver output follows
+        the differential figure (output less tap within 1.5 ps). Taking the
+        differential high time, (ckp high + period - ckn high) / 2, from the
+        same stepped clkbuf run gives floor zeros of 50 and 13 at slow, 53
+        and 10 at slow_cold, 58 and 5 at fast, 55 and 8 at fast_hot and 55
+        and 8 at typical.
+:Fix: Open, in the model's DCC table. Both duty rows are met at every
+      corner with the present model (worst 10.7 ps).
+:Run: ``signoff sim signoff/tx.toml duty --corner CORNER``, and local runs
+      ``python3 benches/duty.py --local slow --settings 50,13`` and
+      ``--local fast --settings 58,5`` (build/duty/CORNER).
+
+8.12 Model training failed on the first duty run
+------------------------------------------------
+
+:Symptom: The first duty run at typical exited 1 with "0 high times between
+          3.7e-09 and 4.9e-09 s, expected 1" from the model's stepped clkbuf
+          table, and both rows stood unmeasured.
+:Cause: The table's measuring window, in the model's block code, which was
+        being changed at the time.
+:Fix: None in the bench. The rerun after the model's block code had changed
+      passed.
+:Run: ``signoff sim signoff/tx.toml duty --corner typical``.
+
+9. Crossed corners
+==================
+
+The block benches were run once at six corners that the locked set does not
+hold. The corners are listed in the table below.
+
+===================  =======  ======  ================  =====================
+Corner               Devices  vdd, V  Temperature, C    Resistors, capacitors
+===================  =======  ======  ================  =====================
+fast_hot_low_vdd     ff       1.14    125               bcs
+slow_cold_high_vdd   ss       1.26    -40               wcs
+slow_cold_fast_rc    ss       1.14    -40               bcs
+slow_hot_fast_rc     ss       1.14    125               bcs
+fast_cold_slow_rc    ff       1.26    -40               wcs
+fast_hot_slow_rc     ff       1.14    125               wcs
+===================  =======  ======  ================  =====================
+
+Every figure in this section is from the schematic netlists, run by
+``python3 tools/crossed.py`` into build/crossed/CORNER/BENCH.
+
+9.1 MUX swing follows the sheet resistance
+------------------------------------------
+
+:Symptom: With ss devices and bcs resistors the MUX bench misses the swing
+          window. The least swing is 0.523 V and the held level 0.534 V at
+          slow_cold_fast_rc, and 0.519 V and 0.532 V at slow_hot_fast_rc,
+          against 0.55 V. With ff devices and wcs resistors at 1.26 V the
+          greatest swing is 0.787 V against 0.75 V (fast_cold_slow_rc). The
+          bit stream stays error-free and the post core stays one bit
+          behind at every crossing. The least level is at the fifth latch,
+          20 to 30 mV under the other latches, as at the locked slow
+          corners.
+:Cause: The replica rail holds the latch current and not the swing. The
+        replica is forced with 135 uA from iref, so a latch carries four
+        times that and the swing is that current times an rppd load. Two
+        terms move it. The sheet resistance moves the load by -10 % at bcs
+        and +10 % at wcs while iref stays put. The 135 uA sink (XMRI, 54 um
+        by 2 um) runs at a drain voltage of vrep, 0.13 to 0.17 V at ss,
+        which is at or below its saturation voltage there (0.15 V cold,
+        0.24 V hot) and far below the 0.39 to 0.43 V of the reference
+        diode, so it sinks only 115 to 124 uA.
+
+        The locked corners pair ss (current low) with wcs (load high) and
+        ff with bcs, so the two terms cancel there and the swing stays at
+        0.60 to 0.69 V. The crossings add them. The static latch swing at
+        the operating point of the bias step bench is within 5 % of
+        4 x I(XMRI) x R(load) at every corner, with R(load) 1205, 1335 and
+        1465 ohm at bcs, typical and wcs. The table below gives the
+        operating points.
+
+        ===================  ============  ===========  ================
+        Corner               I(XMRI), uA   vrep, V      Static swing, V
+        ===================  ============  ===========  ================
+        typical              131.0         0.214        0.695
+        slow (locked)        114.8         0.154        0.669
+        fast (locked)        137.5         0.304        0.665
+        slow_cold_fast_rc    124.0         0.152        0.568
+        slow_hot_fast_rc     120.6         0.173        0.573
+        fast_cold_slow_rc    134.0         0.246        0.786
+        ===================  ============  ===========  ================
+
+        The slow corner with only the resistors at bcs and cmim left at wcs
+        gives 0.516 V least swing, against 0.519 V with both at bcs, so the
+        cmim corner plays no part. The same sink explains the supply
+        dependence. At slow_cold_high_vdd vrep rises to 0.218 V, XMRI sinks
+        128.9 uA against 121.3 uA at slow_cold, and the greatest swing is
+        0.732 V, 18 mV from the limit.
+:Fix: Not applied, and the bias cell is unchanged. The replica should
+      regulate the swing and not the current. A second loop can hold the
+      replica's drop (vdd - rdrn) at a tap of an rppd divider across the
+      supply, with XMRI's gate as its output, so that the swing is a
+      resistor ratio times vdd at any sheet resistance and XMRI's own error
+      drops out.
+
+      A scratch trial replaced that amplifier with an ideal, filtered
+      control source at 0.58 vdd, as a feasibility model and not a circuit.
+      It gave static latch swings of 0.62 to 0.74 V over all eleven
+      corners. Its MUX bench swings are given in the table below, and every
+      run was error-free with the post core one bit behind.
+
+      =================  ===========  ===========  ===========
+      Corner             Least, V     Greatest, V  Held, V
+      =================  ===========  ===========  ===========
+      slow_cold_fast_rc  0.578        0.615        0.590
+      slow_hot_fast_rc   0.579        0.625        0.589
+      fast_cold_slow_rc  0.707        0.730        0.716
+      fast_hot (locked)  0.715        0.738        0.720
+      =================  ===========  ===========  ===========
+
+      The target follows vdd and the latches lose 20 to 50 mV dynamically
+      at ss, so the ratio must lie between about 0.55 and 0.595, which
+      leaves 10 to 30 mV at each end of the window. The real loop needs kit
+      devices only and a stability check of its own, and the MUX bench must
+      then be rerun at all eleven corners.
+
+      Widening XMRI and its reference four times, also tried on a copy, only
+      moved the ss current to 123 to 130 uA and the static swing at
+      slow_cold_fast_rc from 0.568 to 0.576 V. At 125 C the saturation
+      voltage cannot fall much below 0.14 V in weak inversion, so that
+      change alone is not enough. The case is kept as a listed miss and not
+      as a row, because signoff takes res and cap only from the locked
+      corners.
+:Run: ``python3 tools/crossed.py --bench mux --bench bias_step``, with the
+      attribution runs in build/crossed/slow_res_bcs_only/mux, the
+      operating points in build/crossed/analysis/bias_op/ and the trials in
+      build/crossed/analysis/bias_op_sat/ and mux_sat/.
+
+9.2 Replica loop undershoot at fast_cold_slow_rc
+------------------------------------------------
+
+:Symptom: At fast_cold_slow_rc a 1 mA load step on vsrc lifts it by 45 mV.
+          It then undershoots its final value by 11.2 % of the lift 5.4 ns
+          later and settles about 18 ns after the step. The other crossings
+          undershoot by less than 1 % or not at all.
+:Cause: The wcs sheet resistance lowers the conductance that the latches'
+        degeneration presents at vsrc, so the pole of vsrc and its 9.6 pF
+        moves down towards the crossover, and ff devices at -40 C raise the
+        amplifier's gain, which moves the crossover up. From the locked
+        fast corner (7.1 %), the resistors alone at wcs give 13.4 % and the
+        cmim alone at wcs gives 5.1 %. The runner limits the undershoot to
+        10 %, about 60 degrees of phase margin. The response is damped and
+        the MUX bench at this corner shows no error, so this is a margin
+        point and not a functional failure.
+:Fix: Not applied. The dominant pole at sgate (XCC, 0.94 pF) can be made
+      about 1.5 times larger, or given a series rppd for a zero near the
+      crossover. The bias step bench at fast_cold_slow_rc and at the locked
+      fast and fast_hot corners will check the change.
+:Run: ``python3 tools/crossed.py --bench bias_step --corner
+      fast_cold_slow_rc``, and the attribution runs in
+      build/crossed/fast_res_wcs_only/bias_step and
+      build/crossed/fast_cap_wcs_only/bias_step.
+
+9.3 Serialiser start edge at a release just before ckp
+------------------------------------------------------
+
+:Symptom: At slow_cold_fast_rc and slow_hot_fast_rc a reset release at
+          2.57 ns, 50 ps before a ckp rising edge, starts ck312 on the
+          fourth ckp edge instead of the third. The other seven release
+          phases start on the third, with no runt and no short phase.
+:Cause: The release falls inside the setup window of the first synchroniser
+        stage, as at slow_cold (note 2.6). The window widens with ss
+        devices, and the same phase starts late at the locked slow corner
+        too (build/crossed/slow/serialiser_reset), so the crossings add
+        nothing new here.
+:Fix: None needed. The start edge is known to one ckp cycle, and the lane
+      aligns on the received bits.
+:Run: ``python3 tools/crossed.py --bench serialiser_reset``, eight release
+      phases at a 10 ps step.
+
+9.4 Held MUX level read at the operating point
+----------------------------------------------
+
+:Symptom: The bias step bench printed main_p - main_n = 1.3 mV at
+          fast_hot_low_vdd, against 0.70 V at typical.
+:Cause: With static clocks latch 2 holds and has never sensed, so the
+        operating point may land on its balanced state. The value is a
+        property of the DC solution, not of the cell.
+:Fix: The crossed-corner runner reads the static swing at latch 1, which
+      senses the static data. ``benches/blocks/bias_step.sp`` could print
+      that node, or set a .nodeset on latch 2, for the same reason.
+:Run: ``python3 tools/crossed.py --bench bias_step --corner
+      fast_hot_low_vdd``.
+
+9.5 Uneven half steps of the DCC
+--------------------------------
+
+:Symptom: No row is missed. On the 64-setting grid the steps that switch
+          the half cell on (32 to 33) are 3.2 to 4.5 ps of even/odd
+          difference, and the carries that switch it off (15 to 16, 31 to
+          32, 47 to 48) are 1.3 to 3.7 ps. The half cell is 0.55 to 0.62 of
+          an LSB at every corner but one, and 0.72 at fast_hot_slow_rc,
+          where the carry step is 1.3 ps.
+:Cause: The half cell is two 0.75 um fingers in series beside a one-finger
+        LSB, so its share rests on how the stack splits its drain voltage
+        and not on a finger count. These runs do not isolate it further.
+:Fix: Not needed for the duty rows. The loop's rounding is then up to the
+      larger half step, 4.5 ps, inside the 5.3 ps that the duty budget
+      gives to rounding. An exact half needs the LSB as two parallel
+      fingers and the half cell as one, at twice the DAC area.
+:Run: ``python3 tools/crossed.py --bench clkbuf``, settings 0, 1, 15, 16,
+      31, 32, 33, 47, 48, 62 and 63 at 45 and 55 % input duty.

@@ -61,10 +61,14 @@ def test_difference_sign_follows_duty():
 
 def test_common_part_of_both_outputs():
     t, short = clock(360e-12)
-    assert check.figures(wave(short, VDD - short, t), VDD)["common_ps"] == pytest.approx(0, abs=1)
+    fig = check.figures(wave(short, VDD - short, t), VDD)
+    assert fig["common_ps"] == pytest.approx(0, abs=1)
+    assert fig["tap_ps"] == pytest.approx(-80, abs=1)
     # both outputs high for 360 ps: not complements, all of it is common
     _, late = clock(360e-12, delay=500e-12)
-    assert check.figures(wave(short, late, t), VDD)["common_ps"] == pytest.approx(-80, abs=1)
+    fig = check.figures(wave(short, late, t), VDD)
+    assert fig["common_ps"] == pytest.approx(-80, abs=1)
+    assert fig["tap_ps"] == pytest.approx(0, abs=1)
 
 
 def test_unequal_edges_keep_duty():
@@ -106,13 +110,13 @@ def test_supply_leaves_out_termination():
     assert fig["supply_ma"] == pytest.approx(1.5, abs=1e-3)
 
 
-# ---- code choice -----------------------------------------------------------
+# ---- setting choice --------------------------------------------------------
 
 @pytest.mark.parametrize("low, high, expected", [(-3.0, 2.0, 11), (3.0, -2.0, 11), (-2.0, 3.0, 10), (2.0, -2.0, 10)])
-def test_best_code_both_orders(low, high, expected):
-    diffs = {code: 40.0 * (code - 10.5) for code in range(32)}
+def test_best_setting_both_orders(low, high, expected):
+    diffs = {setting: 20.0 * (setting - 10.5) for setting in range(64)}
     diffs[10], diffs[11] = low, high
-    assert check.best_code(diffs) == expected
+    assert check.best_setting(diffs) == expected
 
 
 @pytest.mark.parametrize("left, right", [(7.0, 9.0), (9.0, 7.0)])
@@ -124,14 +128,19 @@ def test_trim_step_takes_larger_neighbour(left, right):
 
 @pytest.mark.parametrize("bottom, top, expected", [(-128.0, 100.0, 100.0), (-100.0, 128.0, 100.0)])
 def test_duty_reach_takes_shorter_side(bottom, top, expected):
-    diffs = {code: 8.0 * (code - 16) for code in range(32)}
-    diffs[0], diffs[31] = bottom, top
+    diffs = {setting: 4.0 * (setting - 32) for setting in range(64)}
+    diffs[0], diffs[63] = bottom, top
     assert check.duty_reach(diffs) == pytest.approx(expected / 1600 * 100)
 
 
 def test_steps_are_signed():
     diffs = {0: 0.0, 1: 5.0, 2: 3.0}
     assert check.steps(diffs) == [5.0, -2.0]
+
+
+def test_code_steps_skip_the_half_step():
+    diffs = {0: 0.0, 1: 5.0, 2: 3.0, 3: 4.0, 4: 10.0}
+    assert check.steps(diffs, 2) == [3.0, 7.0]
 
 
 # ---- whole run folder ------------------------------------------------------
@@ -143,17 +152,18 @@ def write_wave(path, t, ckp, ckn):
     np.savetxt(path, rows, header=" ".join(names), comments=" ")
 
 
-def fake_run(folder, step_ps=8.0):
+def fake_run(folder, step_ps=4.0, half_ps=None):
+    """Sweep with step_ps a half step, and half_ps on the odd settings."""
+    half_ps = step_ps if half_ps is None else half_ps
     folder.mkdir(exist_ok=True)
     (folder / "run.sp").write_text(f"title\n.param vdd={VDD}\n")
     for duty, offset in (("0.45", -80.0), ("0.55", 80.0)):
-        for code in range(32):
-            diff = offset + step_ps * (code - 16)
+        for setting in range(64):
+            code, half = divmod(setting, 2)
+            diff = offset + 2 * step_ps * (code - 16) + half * half_ps
             high = (PERIOD + diff * 1e-12) / 2
             t, v = clock(high, periods=5)
-            write_wave(folder / f"wave_{duty}_{code}.txt", t, v, VDD - v)
-    t, v = clock((PERIOD - 76e-12) / 2, periods=5)
-    write_wave(folder / "wave_half.txt", t, v, VDD - v)
+            write_wave(folder / f"wave_{duty}_{setting}.txt", t, v, VDD - v)
     t = np.arange(0.0, 4e-9, 4e-12)
     write_wave(folder / "wave_off.txt", t, np.zeros_like(t), np.full_like(t, VDD))
 
@@ -161,21 +171,31 @@ def fake_run(folder, step_ps=8.0):
 def test_summary_of_known_sweep(tmp_path):
     fake_run(tmp_path)
     out = check.summary(tmp_path)
-    assert out["best_0.45"] == 26
-    assert out["best_0.55"] == 6
+    assert out["best_0.45"] == 52
+    assert out["best_0.55"] == 12
     assert out["residual_0.45"] == pytest.approx(0, abs=1)
-    assert out["step_mean_ps"] == pytest.approx(8, abs=0.2)
-    assert out["trim_step_0.45"] == pytest.approx(8, abs=0.5)
+    assert out["step_mean_ps"] == pytest.approx(4, abs=0.2)
+    assert out["code_step_max_ps"] == pytest.approx(8, abs=0.5)
+    assert out["trim_step_0.45"] == pytest.approx(4, abs=0.5)
     assert out["monotonic"]
     assert out["swing_min_v"] == pytest.approx(VDD)
-    assert out["range_pct"] == pytest.approx(7.5, abs=0.1)
-    assert out["half_step_ps"] == pytest.approx(4, abs=1)
+    assert out["range_pct"] == pytest.approx(124 / 16, abs=0.1)
+    assert out["half_step_ps"] == pytest.approx(4, abs=0.5)
+    assert out["half_ratio"] == pytest.approx(0.5, abs=0.05)
+    assert out["mid_error_ps"] == pytest.approx(0, abs=0.5)
+
+
+def test_full_unit_half_cell_breaks_monotonicity(tmp_path):
+    fake_run(tmp_path, step_ps=4.0, half_ps=9.0)
+    out = check.summary(tmp_path)
+    assert out["half_ratio"] == pytest.approx(9 / 8, abs=0.05)
+    assert not out["monotonic"]
     assert out["off_ckp_v"] == pytest.approx(0)
     assert out["off_ckn_v"] == pytest.approx(VDD)
 
 
 def test_reversed_sweep_is_not_monotonic(tmp_path):
-    fake_run(tmp_path, step_ps=-8.0)
+    fake_run(tmp_path, step_ps=-4.0)
     assert not check.summary(tmp_path)["monotonic"]
 
 
@@ -209,7 +229,7 @@ def test_flat_output_fails():
 
 def test_main_fails_on_incomplete_folder(tmp_path):
     fake_run(tmp_path)
-    (tmp_path / "wave_0.55_31.txt").unlink()
+    (tmp_path / "wave_0.55_63.txt").unlink()
     assert check.main(["clkbuf_check", str(tmp_path)]) != 0
 
 

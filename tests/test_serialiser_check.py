@@ -361,13 +361,37 @@ def test_reset_ck312_running_in_reset_fails():
         check.analyse_reset(reset_bench(release=6e-9, first_edge=1, delay=-4e-9))
 
 
+def start_cases(edges):
+    return [check.analyse_reset(reset_bench(first_edge=k, stop=10e-9)) for k in edges]
+
+
+@pytest.mark.parametrize("edges", [(3,), (3, 4), (4, 3), (3, 4, 4, 3), (4, 5)])
+def test_reset_adjacent_start_edges_pass(edges):
+    summary, problems = check.summarise_reset(start_cases(edges))
+    assert problems == []
+    assert summary["reset_first_edge"] == min(edges)
+    assert summary["reset_last_edge"] == max(edges)
+
+
+@pytest.mark.parametrize("edges", [(3, 5), (5, 3), (3, 4, 5), (5, 4, 3)])
+def test_reset_start_edges_two_apart_fail(edges):
+    summary, problems = check.summarise_reset(start_cases(edges))
+    assert summary["reset_first_edge"] == 3
+    assert summary["reset_last_edge"] == 5
+    assert any(f"ckp edges {sorted(set(edges))}" in problem for problem in problems)
+
+
 @pytest.mark.parametrize("order", [0, 1])
-def test_reset_edge_disagreement_either_order(order):
-    cases = [check.analyse_reset(reset_bench(first_edge=k, stop=9.2e-9)) for k in (3, 4)]
+def test_reset_late_start_with_runt_fails(order):
+    cases = [check.analyse_reset(reset_bench(first_edge=4, stop=10e-9)),
+             check.analyse_reset(reset_bench(runt=6.5e-9, stop=10e-9))]
     if order:
         cases.reverse()
     summary, problems = check.summarise_reset(cases)
-    assert any("ckp edges [3, 4]" in problem for problem in problems)
+    assert (summary["reset_first_edge"], summary["reset_last_edge"]) == (3, 4)
+    assert summary["reset_least_high_ps"] == pytest.approx(300, abs=5)
+    assert summary["reset_least_low_ps"] == pytest.approx(560, abs=5)
+    assert problems == ["ck312 has a high or low time under 1.4 ns after the release"]
 
 
 @pytest.mark.parametrize("order", [0, 1])
@@ -385,6 +409,14 @@ def test_reset_clean_cases_pass(tmp_path):
     paths = [str(write_reset(reset_bench(release=r), tmp_path / f"case{k}.dat"))
              for k, r in enumerate((1.87e-9, 2.27e-9, 2.57e-9))]
     assert check.main(["check", "--reset"] + paths) == 0
+
+
+@pytest.mark.parametrize("late, status", [(4, 0), (5, 1)])
+def test_reset_late_phase_command(tmp_path, late, status):
+    plan = ((1.87e-9, 3), (2.17e-9, late), (2.57e-9, 3))
+    paths = [str(write_reset(reset_bench(release=r, first_edge=k, stop=10e-9), tmp_path / f"case{k}_{i}.dat"))
+             for i, (r, k) in enumerate(plan)]
+    assert check.main(["check", "--reset"] + paths) == status
 
 
 def test_reset_missing_file_fails(tmp_path):

@@ -6,7 +6,7 @@
        tools/clkbuf_check.py --enable RUNDIR
 
 Reads the wave files that benches/blocks/clkbuf_tb.sp (or clkbuf_enable.sp)
-writes into each run folder and prints the duty figures per code and a
+writes into each run folder and prints the duty figures per DCC setting and a
 summary per folder. Exits non-zero when a file is missing, garbled or has too
 few edges.
 """
@@ -17,7 +17,8 @@ from pathlib import Path
 import numpy as np
 
 PERIOD = 800e-12
-CODES = range(32)
+SETTINGS = range(64)
+MID = 32
 DUTIES = ("0.45", "0.55")
 
 
@@ -125,6 +126,7 @@ def figures(wave, vdd):
         fig[f"{name}_rise_ps"] = transition_time(t, wave[key], vdd, True) * 1e12
         fig[f"{name}_fall_ps"] = transition_time(t, wave[key], vdd, False) * 1e12
     fig["common_ps"] = (fig["ckp_diff_ps"] + fig["ckn_diff_ps"]) / 2
+    fig["tap_ps"] = (fig["ckp_diff_ps"] - fig["ckn_diff_ps"]) / 2
     fig["skew_ps"] = skew(t, wave["v(ckp)"], wave["v(ckn)"], vdd) * 1e12
     start, end = whole_periods(t)
     core = -wave["i(vdd)"] - wave["i(vckp)"] - wave["i(vckn)"]
@@ -142,27 +144,28 @@ def vdd_of(rundir):
     return float(match.group(1))
 
 
-def best_code(diffs):
-    """Code whose difference is nearest zero, the lower code on a tie."""
-    codes = sorted(diffs)
-    return min(codes, key=lambda c: (abs(diffs[c]), c))
+def best_setting(diffs):
+    """Setting whose difference is nearest zero, the lower one on a tie."""
+    settings = sorted(diffs)
+    return min(settings, key=lambda s: (abs(diffs[s]), s))
 
 
 def trim_step(diffs, best):
-    """Larger of the two steps beside the best code."""
+    """Larger of the two half steps beside the best setting."""
     near = [abs(diffs[c] - diffs[best]) for c in (best - 1, best + 1) if c in diffs]
     return float(max(near))
 
 
-def steps(diffs):
-    codes = sorted(diffs)
-    return [diffs[b] - diffs[a] for a, b in zip(codes, codes[1:])]
+def steps(diffs, stride=1):
+    """Signed steps between settings stride apart, from setting 0 up."""
+    settings = sorted(diffs)[::stride]
+    return [diffs[b] - diffs[a] for a, b in zip(settings, settings[1:])]
 
 
 def duty_reach(diffs):
-    """Least duty change from code 16 to either end, in percent."""
-    down = diffs[16] - diffs[min(diffs)]
-    up = diffs[max(diffs)] - diffs[16]
+    """Least duty change from mid-scale to either end, in percent."""
+    down = diffs[MID] - diffs[min(diffs)]
+    up = diffs[max(diffs)] - diffs[MID]
     return float(min(down, up)) / (2 * PERIOD * 1e12) * 100
 
 
@@ -170,28 +173,36 @@ def summary(rundir):
     vdd = vdd_of(rundir)
     out = {"vdd": vdd}
     for duty in DUTIES:
-        diffs = {}
-        for code in CODES:
-            fig = figures(read_wave(Path(rundir) / f"wave_{duty}_{code}.txt"), vdd)
-            diffs[code] = fig["ckp_diff_ps"]
+        diffs, common = {}, {}
+        for setting in SETTINGS:
+            fig = figures(read_wave(Path(rundir) / f"wave_{duty}_{setting}.txt"), vdd)
+            diffs[setting] = fig["tap_ps"]
+            common[setting] = fig["common_ps"]
             swing = min(fig["ckp_swing_v"], fig["ckn_swing_v"])
             out["swing_min_v"] = min(out.get("swing_min_v", swing), swing)
-            if code == 16:
+            if setting == MID:
                 out[f"d{duty}"] = fig
-        best = best_code(diffs)
+        best = best_setting(diffs)
         out[f"diffs_{duty}"] = diffs
+        out[f"common_{duty}"] = common
         out[f"best_{duty}"] = best
         out[f"residual_{duty}"] = diffs[best]
+        out[f"common_best_{duty}"] = common[best]
         out[f"steps_{duty}"] = steps(diffs)
+        out[f"code_steps_{duty}"] = steps(diffs, 2)
         out[f"trim_step_{duty}"] = trim_step(diffs, best)
-    all_steps = out["steps_0.45"] + out["steps_0.55"]
-    out["step_mean_ps"] = float(np.mean(all_steps))
-    out["step_min_ps"] = float(min(all_steps))
-    out["step_max_ps"] = float(max(all_steps))
-    out["monotonic"] = all(s > 0 for s in all_steps)
+    half_steps = out["steps_0.45"] + out["steps_0.55"]
+    code_steps = out["code_steps_0.45"] + out["code_steps_0.55"]
+    out["step_mean_ps"] = float(np.mean(half_steps))
+    out["step_min_ps"] = float(min(half_steps))
+    out["step_max_ps"] = float(max(half_steps))
+    out["code_step_min_ps"] = float(min(code_steps))
+    out["code_step_max_ps"] = float(max(code_steps))
+    out["monotonic"] = all(s > 0 for s in half_steps)
     out["range_pct"] = min(duty_reach(out[f"diffs_{d}"]) for d in DUTIES)
-    half = figures(read_wave(Path(rundir) / "wave_half.txt"), vdd)
-    out["half_step_ps"] = half["ckp_diff_ps"] - out["diffs_0.45"][16]
+    out["half_step_ps"] = out["diffs_0.45"][MID + 1] - out["diffs_0.45"][MID]
+    out["half_ratio"] = out["half_step_ps"] / (out["diffs_0.45"][MID + 2] - out["diffs_0.45"][MID])
+    out["mid_error_ps"] = (out["diffs_0.45"][MID] + out["diffs_0.55"][MID]) / 2
     off = read_wave(Path(rundir) / "wave_off.txt")
     out["off_ckp_v"] = float(np.max(off["v(ckp)"]))
     out["off_ckn_v"] = float(np.min(off["v(ckn)"]))
@@ -201,16 +212,18 @@ def summary(rundir):
 
 def report(rundir, out):
     print(f"# {rundir}  vdd = {out['vdd']}")
-    print("code   diff45_ps   diff55_ps")
-    for code in CODES:
-        print(f"{code:4d} {out['diffs_0.45'][code]:11.2f} {out['diffs_0.55'][code]:11.2f}")
+    print("setting   tap45_ps    tap55_ps  common45_ps  common55_ps")
+    for setting in SETTINGS:
+        print(f"{setting:7d} {out['diffs_0.45'][setting]:11.2f} {out['diffs_0.55'][setting]:11.2f}"
+              f" {out['common_0.45'][setting]:12.2f} {out['common_0.55'][setting]:12.2f}")
     for duty in DUTIES:
         fig = out[f"d{duty}"]
         tag = duty[2:]
-        print(f"code16_diff_{tag}_ps = {fig['ckp_diff_ps']:.2f}")
-        print(f"code16_duty_{tag}_pct = {fig['ckp_duty_pct']:.3f}")
-        print(f"best_code_{tag} = {out[f'best_{duty}']}")
+        print(f"mid_tap_{tag}_ps = {fig['tap_ps']:.2f}")
+        print(f"mid_duty_{tag}_pct = {fig['ckp_duty_pct']:.3f}")
+        print(f"best_setting_{tag} = {out[f'best_{duty}']}")
         print(f"residual_{tag}_ps = {out[f'residual_{duty}']:.2f}")
+        print(f"common_best_{tag}_ps = {out[f'common_best_{duty}']:.2f}")
         print(f"trim_step_{tag}_ps = {out[f'trim_step_{duty}']:.2f}")
         for key in ("ckn_diff_ps", "common_ps", "ckp_rise_ps", "ckp_fall_ps", "ckn_rise_ps", "ckn_fall_ps",
                     "skew_ps", "supply_ma"):
@@ -218,10 +231,14 @@ def report(rundir, out):
     print(f"step_mean_ps = {out['step_mean_ps']:.2f}")
     print(f"step_min_ps = {out['step_min_ps']:.2f}")
     print(f"step_max_ps = {out['step_max_ps']:.2f}")
+    print(f"code_step_min_ps = {out['code_step_min_ps']:.2f}")
+    print(f"code_step_max_ps = {out['code_step_max_ps']:.2f}")
     print(f"monotonic = {int(out['monotonic'])}")
     print(f"swing_min_v = {out['swing_min_v']:.3f}")
     print(f"range_pct = {out['range_pct']:.2f}")
     print(f"half_step_ps = {out['half_step_ps']:.2f}")
+    print(f"half_ratio = {out['half_ratio']:.3f}")
+    print(f"mid_error_ps = {out['mid_error_ps']:.2f}")
     print(f"off_ckp_max_v = {out['off_ckp_v']:.3f}")
     print(f"off_ckn_min_v = {out['off_ckn_v']:.3f}")
     print(f"off_supply_ua = {out['off_supply_ua']:.1f}")

@@ -16,10 +16,21 @@ CORNERS = ("typical", "slow", "slow_cold", "fast", "fast_hot")
 ROWS = [
     ("PRBS7 errors at the far-end pad, 2.5 Gb/s (lane)", "0", "lane:errors", "{:.0f}"),
     ("Bits compared (lane)", "at least 254", "lane:bits", "{:.0f}"),
-    ("Far-end eye height at post code 10 (lane)", "at least 80 mV", "lane:eye_height_mv", "{:.1f} mV"),
-    ("Far-end eye width at post code 10 (lane)", "at least 0.55 UI", "lane:eye_width_ui", "{:.3f} UI"),
+    ("Far-end eye height at the model's post code (lane)", "at least 80 mV", "lane:eye_height_mv",
+     "{:.1f} mV"),
+    ("Far-end eye width at the model's post code (lane)", "at least 0.55 UI", "lane:eye_width_ui",
+     "{:.3f} UI"),
+    ("Model eye height against the lane's, same bits (lane)", "within 20 %", "lane:model_error_pct",
+     "{:.1f} %"),
+    ("Post code and DCC setting from the model (lane)", "", "lane:codes", "{}"),
     ("Slice energy, clock buffer and far-end termination included (lane)",
      "at most 24 pJ/bit at typical", "lane:energy_pj_per_bit", "{:.2f} pJ/bit"),
+    ("Far-end eye height, estimate (model)", "at least 80 mV", "model_eye_height", "{:.1f} mV"),
+    ("Far-end eye width, estimate (model)", "at least 0.55 UI", "model_eye_width", "{:.3f} UI"),
+    ("Even/odd difference after trim, 45 % input (duty)", "at most 20 ps", "duty_trim_45", "{:.1f} ps"),
+    ("Even/odd difference after trim, 55 % input (duty)", "at most 20 ps", "duty_trim_55", "{:.1f} ps"),
+    ("Chopped detector residual, worst of 20 samples (detector)", "at most 3 mV", "detector_offset",
+     "{:.2f} mV"),
     ("De-emphasis at code 15 (driver)", "at least 6 dB", "deemph_range", "{:.2f} dB"),
     ("De-emphasis at code 0 (driver)", "within 0.5 dB", "deemph_zero", "{:.2f} dB"),
     ("Largest de-emphasis step (driver)", "at most 1 dB", "deemph_step", "{:.2f} dB"),
@@ -30,6 +41,13 @@ ROWS = [
     ("MUX held level after five equal bits (mux)", "at least 0.55 V", "mux_held", "{:.3f} V"),
     ("MUX errors (mux)", "0", "mux_errors", "{:.0f}"),
     ("Post-core offset (mux)", "exactly 1 bit", "mux_post_offset", "{:.0f}"),
+]
+
+# Rows judged at one corner only; the rest of their line stays empty.
+SINGLE = [
+    ("Channel loss at 1.25 GHz (channel, model)", "9 to 9.5 dB", "channel_loss", "{:.2f} dB"),
+    ("Logic bench failures and cases (logic, model)", "0 of at least 6", "logic", "{}"),
+    ("Unknown logic outputs after reset (reset, Icarus)", "0", "reset_unknowns", "{:.0f}"),
 ]
 
 
@@ -45,6 +63,13 @@ def lane_figures(run_dir, corner):
     return figures
 
 
+def worst(values, key, corner):
+    """Largest value of a row at a corner, over its mismatch samples too."""
+    found = [value for (row, where), value in values.items()
+             if row == key and (where == corner or where.startswith(corner + " sample"))]
+    return max(found, key=abs) if found else None
+
+
 def main(argv):
     run_dir = Path(argv[1] if len(argv) > 1 else "build/signoff/tx")
     values = {}
@@ -58,18 +83,37 @@ def main(argv):
     for title, limit, key, form in ROWS:
         cells = []
         for corner in CORNERS:
+            if key == "lane:codes":
+                lane = lanes[corner]
+                if "post_code" not in lane or "dcc_code" not in lane:
+                    raise SystemExit(f"results_table: no codes at {corner}")
+                cells.append(f"{lane['post_code']:.0f}, {lane['dcc_code']:.0f}")
+                continue
             if key.startswith("lane:"):
                 value = lanes[corner].get(key[5:])
+            elif key == "detector_offset" and corner not in ("typical", "slow_cold"):
+                cells.append("")
+                continue
             else:
-                value = values.get((key, corner))
+                value = worst(values, key, corner)
             if value is None:
                 raise SystemExit(f"results_table: no {key} at {corner}")
             cells.append(form.format(value))
         print(f"| {title} | {limit} | " + " | ".join(cells) + " |")
-    loss = values.get(("channel_loss", "typical"))
-    if loss is None:
-        raise SystemExit("results_table: no channel_loss")
-    print(f"| Channel loss at 1.25 GHz (channel, model) | 9 to 9.5 dB | {loss:.2f} dB |" + " |" * 4)
+
+    for title, limit, key, form in SINGLE:
+        if key == "logic":
+            failures = values.get(("logic_failures", "typical"))
+            cases = values.get(("logic_cases", "typical"))
+            if failures is None or cases is None:
+                raise SystemExit("results_table: no logic figures")
+            cell = f"{failures:.0f} of {cases:.0f}"
+        else:
+            value = values.get((key, "typical"))
+            if value is None:
+                raise SystemExit(f"results_table: no {key}")
+            cell = form.format(value)
+        print(f"| {title} | {limit} | {cell} |" + " |" * (len(CORNERS) - 1))
     return 0
 
 

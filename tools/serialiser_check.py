@@ -33,6 +33,10 @@ HIGH, LOW    = 0.8, 0.2
 LEAST_PHASE  = 1.4e-9   # shortest ck312 high or low time after the release
 EDGE_GUARD   = 150e-12  # ck312 edge time left out of the level check
 
+# A release inside the setup window of the reset synchroniser legitimately
+# starts ck312 one ckp edge later, so the start edges may span two edges.
+START_SPREAD = 1        # ckp edges between the earliest and latest ck312 start
+
 
 class CheckError(Exception):
     pass
@@ -336,18 +340,19 @@ def analyse_reset(data):
 
 
 def summarise_reset(cases):
-    """Every release must start ck312 on one ckp edge with no short phase."""
+    """Every release must start ck312 within one ckp edge of the earliest, with no short phase."""
     if not cases:
         raise CheckError("no reset case")
     edges = sorted({case["first_edge"] for case in cases})
     summary = {"reset_cases": len(cases),
                "reset_first_edge": edges[0],
+               "reset_last_edge": edges[-1],
                "reset_least_high_ps": min(case["least_high_ps"] for case in cases),
                "reset_least_low_ps": min(case["least_low_ps"] for case in cases),
                "reset_glitches": sum(case["glitches"] for case in cases)}
     problems = []
-    if len(edges) > 1:
-        problems.append(f"ck312 starts on ckp edges {edges} after the release")
+    if edges[-1] - edges[0] > START_SPREAD:
+        problems.append(f"ck312 starts on ckp edges {edges} after the release, more than one edge apart")
     if min(summary["reset_least_high_ps"], summary["reset_least_low_ps"]) < LEAST_PHASE * 1e12:
         problems.append("ck312 has a high or low time under 1.4 ns after the release")
     if summary["reset_glitches"]:

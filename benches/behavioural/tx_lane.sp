@@ -7,7 +7,7 @@
 
 .subckt tx_lane ckin_p ckin_n iref rst w0 w1 w2 w3 w4 w5 w6 w7 ck312
 + dcc0 dcc1 dcc2 dcc3 dcc4 dcc_half en_clk en_drv post0 post1 post2 post3
-+ outp outn vdd vdd_clk vdd_ser vdd_mux vdd_pre vdd_drv vss
++ det_clk det_swap det_out outp outn vdd vdd_clk vdd_ser vdd_mux vdd_pre vdd_drv vss
 
 * input terminations and comparator
 Rtp ckin_p vdd 50
@@ -18,6 +18,11 @@ ack [ckd] [ckd_d] ck_adc
 ain [rst w7 w6 w5 w4 w3 w2 w1 w0] [rst_d wd7 wd6 wd5 wd4 wd3 wd2 wd1 wd0] in_adc
 .model in_adc adc_bridge(in_low=0.6 in_high=0.6 rise_delay=10p fall_delay=10p)
 Rref iref vss 5k
+
+* duty detector stand-in, a passive load that always decides 0
+Rdclk det_clk vss 100k
+Rdswp det_swap vss 100k
+Rdout det_out vss 10k
 
 * serialiser
 aser [ckd_d rst_d wd7 wd6 wd5 wd4 wd3 wd2 wd1 wd0] [ck312_d serial_d] null serial_model

@@ -1,10 +1,12 @@
-clkbuf testbench, 1.25 GHz clock at 45 and 55 % duty over every DCC code
+clkbuf testbench, 1.25 GHz clock at 45 and 55 % duty over every DCC setting
 * ----------------------------------------------------------------------------
-* clkbuf_tb.sp    clkbuf duty sweep over every DCC code
+* clkbuf_tb.sp    clkbuf duty sweep over every DCC setting
 * ----------------------------------------------------------------------------
 .include circuits/clkbuf.sp
 
-.param duty=0.45  code=16  half=0  en=1
+.param duty=0.45  setting=32  en=1
+.param code={floor(setting/2)}
+.param half={setting-2*code}
 .param period=800p  edge=100p  delay=200p
 .param bit0={code-2*floor(code/2)}
 .param bit1={floor(code/2)-2*floor(code/4)}
@@ -42,30 +44,26 @@ XLN   ckn vss cparasitic c=150f
 
 * ---- sweep -----------------------------------------------------------------
 * Each run writes the outputs and the supply and source currents from 3 ns
-* on, after the bias and the first edges have settled.
+* on, after the bias and the first edges have settled. The setting s holds
+* dcc[4:0] = s[5:1] and dcc_half = s[0].
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 foreach duty 0.45 0.55
-  foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  foreach setting 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
     alterparam duty=$duty
-    alterparam code=$code
+    alterparam setting=$setting
     reset
     tran 1p 7n 3n 2p
-    set file = "wave_{$duty}_{$code}.txt"
+    set file = "wave_{$duty}_{$setting}.txt"
     wrdata $file v(ckp) v(ckn) i(vdd) i(vckp) i(vckn)
   end
 end
 
 alterparam duty=0.45
-alterparam code=16
-alterparam half=1
-reset
-tran 1p 7n 3n 2p
-wrdata wave_half.txt v(ckp) v(ckn) i(vdd) i(vckp) i(vckn)
-
-alterparam half=0
+alterparam setting=32
 alterparam en=0
 reset
 tran 1p 7n 3n 2p

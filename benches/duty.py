@@ -1,0 +1,429 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# duty.py    trimmed even/odd UI difference at the driver output
+# ----------------------------------------------------------------------------
+import argparse
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from txmeas import evenodd, figures, wave  # noqa: E402
+from txmeas.errors import MeasureError  # noqa: E402
+
+# ---- bench settings ---------------------------------------------------------
+RATE = 2.5e9
+UI = 1.0 / RATE
+PERIOD = 2 * UI
+CLOCK_SWING = 0.8          # V, open-circuit per side, through 50 ohm
+CLOCK_EDGE_2080 = 60e-12   # s
+CLOCK_DELAY = 0.5e-9       # s
+RESET_RELEASE = 3.62e-9    # s, as the lane, midway between two ckp rising edges
+SOURCE_OHMS = 200          # word and control pins
+CONTROL_EDGE = 100e-12     # s, 0-100 % ramp of a DCC bit
+WORD = 0x55                # 1010, bit 0 first
+POST_CODE = 10
+MID = 32
+START = 15.2e-9            # s, first code change; bias and pipeline settle before it
+SEGMENT = 5.2e-9           # s, one DCC setting
+SETTLE = 1.2e-9            # s, after each code change, before measuring
+FIRST_CHANGE = 1e-9        # s, from mid-scale to the first segment's setting
+TIME_STEP = 10e-12         # s, largest step, for crossings to about 0.2 ps
+LEAST_CYCLES = 4
+
+# With this word the output is high while ckp is high, so the high UIs are
+# the even ones. check_parity fails the run if that ever stops holding.
+EVEN_HIGH = True
+
+# ngspice skips a bad element line with a warning ending in "ignored" and
+# still exits 0, so that warning fails the run as an error does.
+LOG_FAILURES = ("error", "fatal", "doanalyses", "aborted", "timestep too small",
+                "could not find", "unknown subckt", "no such", "not a valid", "ignored")
+DOMAINS = ("bias", "clk", "ser", "mux", "pre", "drv")
+CELLS = ("bias", "clkbuf", "dutydet", "serialiser", "mux", "predriver", "driver", "pad")
+
+
+class BenchError(Exception):
+    pass
+
+
+# ============================================================================
+# Environment
+# ============================================================================
+
+def parse_args(argv):
+    parser = argparse.ArgumentParser(description="duty bench")
+    parser.add_argument("--settings", metavar="S45,S55",
+                        help="DCC settings for 45 and 55 %% input in place of the model's")
+    parser.add_argument("--local", metavar="CORNER",
+                        help="run outside signoff at this locked corner, in build/duty/CORNER")
+    parser.add_argument("--jobs", type=int, default=int(os.environ.get("DUTY_JOBS", "3")),
+                        help="ngspice runs at once (DUTY_JOBS)")
+    parser.add_argument("--keep", action="store_true", help="keep the waveform files")
+    return parser.parse_args(argv)
+
+
+def environment():
+    needed = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+    missing = [name for name in needed if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"missing environment {', '.join(missing)}")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(os.environ[name]).is_file():
+            raise BenchError(f"{name} names no file")
+    return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+            Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]))
+
+
+def local_environment(corner):
+    sys.path.insert(0, str(ROOT / "tools"))
+    from corner import corner_header, spiceinit
+
+    run_dir = ROOT / "build" / "duty" / corner
+    run_dir.mkdir(parents=True, exist_ok=True)
+    header_text, settings = corner_header(corner)
+    header = run_dir / "header.spice"
+    header.write_text(header_text)
+    netlist = run_dir / "cells.spice"
+    netlist.write_text("".join((ROOT / "circuits" / f"{cell}.sp").read_text() for cell in CELLS))
+    (run_dir / ".spiceinit").write_text(spiceinit())
+    return header, netlist, run_dir, float(settings["vdd"])
+
+
+# ============================================================================
+# Settings from the model
+# ============================================================================
+
+def read_params(path):
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        line = line.split("#", 1)[0].split()
+        if len(line) == 2:
+            try:
+                values[line[0]] = float(line[1])
+            except ValueError:
+                raise BenchError(f"{path}: {line[0]} is not a number") from None
+    return values
+
+
+def detector_ripple_ps(found, run_dir):
+    """Filter ripple at the sampling phase, in ps of even/odd difference."""
+    keys = ("det_ripple_mv", "det_gain_mv_per_ps")
+    params = {}
+    for source in (found, found.get("detector") or {}):
+        if all(k in source for k in keys):
+            params = source
+            break
+    if not params and found.get("params_path"):
+        params = read_params(found["params_path"])
+    if not params and (run_dir / "model_params.txt").is_file():
+        params = read_params(run_dir / "model_params.txt")
+    if not all(k in params for k in keys):
+        raise BenchError(f"the model's run in {run_dir} gave no detector ripple and gain")
+    if not params["det_gain_mv_per_ps"] > 0:
+        raise BenchError(f"detector gain {params['det_gain_mv_per_ps']} mV/ps is not positive")
+    return abs(params["det_ripple_mv"]) / params["det_gain_mv_per_ps"]
+
+
+def model_settings(header, netlist, run_dir, vdd):
+    try:
+        from model import steps
+    except ImportError as error:
+        raise BenchError(f"the model cannot be imported ({error})") from None
+    settings, ripple, detector = {}, [], None
+    for duty in (0.45, 0.55):
+        tag = f"{round(duty * 100)}"
+        folder = run_dir / f"model_{tag}"
+        folder.mkdir(parents=True, exist_ok=True)
+
+        # one detector characterisation serves both duties
+        try:
+            found = steps.train_dcc(header, netlist, folder, vdd, duty, detector=detector)
+        except Exception as error:
+            raise BenchError(f"the model's training at {tag} % input failed: {error}") from None
+        detector = found.get("detector") or detector
+        for flag in ("dcc_fail", "timeout"):
+            if found.get(flag):
+                raise BenchError(f"the logic set {flag} on the model at {tag} % input")
+        try:
+            setting = int(found["setting"])
+        except (KeyError, TypeError, ValueError):
+            raise BenchError(f"the model gave no setting at {tag} % input") from None
+        if not 1 <= setting <= 62:
+            raise BenchError(f"the model's setting at {tag} % input is {setting}, at an end")
+        settings[duty] = setting
+        ripple.append(detector_ripple_ps(found, folder))
+    return settings, max(ripple)
+
+
+# ============================================================================
+# Deck
+# ============================================================================
+
+def segments(setting):
+    """DCC settings in run order, each with its own measuring window."""
+    if setting is None:
+        return [MID]
+    return [setting, setting - 1, setting + 1, MID]
+
+
+def windows(count):
+    """(code change, measuring start, end) of each segment."""
+    spans = []
+    for index in range(count):
+        change = 0.0 if index == 0 else START + (index - 1) * SEGMENT
+        end = START + index * SEGMENT
+        spans.append((change, end - SEGMENT + SETTLE, end))
+    return spans
+
+
+def bit_source(name, net, bits, spans, vdd, start_bit):
+    """PWL source for one control bit that follows the segments' settings."""
+    bits = [start_bit] + list(bits)
+    changes = [FIRST_CHANGE] + [change for change, _, _ in spans[1:]]
+    points = [(0.0, start_bit * vdd)]
+    for bit, previous, change in zip(bits[1:], bits, changes):
+        if bit != previous:
+            points += [(change, previous * vdd), (change + CONTROL_EDGE, bit * vdd)]
+    text = " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+    return [f"V{name} {net}_src 0 PWL({text})", f"R{name} {net}_src {net} {SOURCE_OHMS}"]
+
+
+def deck_text(duty, plan, header, netlist, vdd):
+    edge = CLOCK_EDGE_2080 / 0.6
+    flat = duty * PERIOD - edge
+    low = vdd - CLOCK_SWING
+    spans = windows(len(plan))
+    t_stop = spans[-1][2]
+
+    lines = [
+        f"hostside-cml-tx duty bench, {duty * 100:.0f} % input duty, 1010 word",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT / 'circuits' / 'tx_lane.sp'}",
+        "",
+        "* ---- supplies ----",
+        *[f"V{domain:<5} vdd_{domain} 0 {vdd}" for domain in DOMAINS],
+        f"Vrx    vddrx 0 {vdd}",
+        "",
+        "* ---- bench clock, 50 ohm per side ----",
+        f"Vckp  ckp_src 0 PULSE({low} {vdd} {CLOCK_DELAY} {edge} {edge} {flat} {PERIOD})",
+        f"Vckn  ckn_src 0 PULSE({vdd} {low} {CLOCK_DELAY} {edge} {edge} {flat} {PERIOD})",
+        "Rckp  ckp_src ckin_p 50",
+        "Rckn  ckn_src ckin_n 50",
+        "",
+        "* ---- reference current ----",
+        "Iref  vdd_bias iref 100u",
+        "",
+        "* ---- reset, enables and detector controls ----",
+        f"Vrst  rst_src 0 PWL(0 {vdd} {RESET_RELEASE} {vdd} {RESET_RELEASE + 100e-12} 0)",
+        f"Rrst  rst_src rst {SOURCE_OHMS}",
+        f"Ven   en_src 0 {vdd}",
+        f"Renc  en_src en_clk {SOURCE_OHMS}",
+        f"Rend  en_src en_drv {SOURCE_OHMS}",
+        "Vlow  low_src 0 0",
+        f"Rdck  low_src det_clk {SOURCE_OHMS}",
+        f"Rdsw  low_src det_swap {SOURCE_OHMS}",
+        "Cdet  det_out 0 5f",
+        "",
+        "* ---- word and post-tap code ----",
+        f"Vhigh high_src 0 {vdd}",
+    ]
+    for k in range(8):
+        source = "high_src" if (WORD >> k) & 1 else "low_src"
+        lines.append(f"Rw{k}   {source} w{k} {SOURCE_OHMS}")
+    for k in range(4):
+        source = "high_src" if (POST_CODE >> k) & 1 else "low_src"
+        lines.append(f"Rpost{k} {source} post{k} {SOURCE_OHMS}")
+
+    # Every run starts from mid-scale and moves to its first setting at 1 ns.
+    # The operating point failed at slow_cold with some settings, and the
+    # one at mid-scale converges at every corner.
+    lines += ["", "* ---- DCC setting, dcc = s[5:1], dcc_half = s[0] ----"]
+    lines += bit_source("dcch", "dcc_half", [s & 1 for s in plan], spans, vdd, MID & 1)
+    for k in range(5):
+        lines += bit_source(f"dcc{k}", f"dcc{k}", [(s >> (k + 1)) & 1 for s in plan], spans, vdd,
+                            (MID >> (k + 1)) & 1)
+
+    words = " ".join(f"w{k}" for k in range(8))
+    lines += [
+        "",
+        "* ---- lane and bench receiver ----",
+        f"Xlane ckin_p ckin_n iref rst {words} ck312",
+        "+ dcc0 dcc1 dcc2 dcc3 dcc4 dcc_half en_clk en_drv post0 post1 post2 post3",
+        "+ det_clk det_swap det_out outp outn " + " ".join(f"vdd_{d}" for d in DOMAINS) + " 0 tx_lane",
+        "Cck312 ck312 0 20f",
+        "Rrxp outp vddrx 50",
+        "Rrxn outn vddrx 50",
+        "",
+        ".control",
+        "set num_threads=1",
+        f"tran {TIME_STEP} {t_stop} 0 {TIME_STEP}",
+        "rusage all",
+        "wrdata duty_wave.txt v(outp) v(outn) v(xlane.ckp) v(xlane.ckn)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# ============================================================================
+# Runs
+# ============================================================================
+
+def check_log(folder):
+    text = (folder / "duty.log").read_text(errors="replace").lower()
+    for marker in LOG_FAILURES:
+        if marker in text:
+            raise BenchError(f"ngspice reported '{marker}', see {folder / 'duty.log'}")
+
+
+class Runner:
+    """ngspice runs in their own folders, at most limit at once."""
+
+    def __init__(self, limit):
+        self.limit = max(1, limit)
+        self.running = []
+
+    def start(self, folder):
+        while len(self.running) >= self.limit:
+            self.poll()
+        log = open(folder / "duty.log", "w")
+        process = subprocess.Popen(["ngspice", "-b", "duty.sp"], cwd=folder,
+                                   stdout=log, stderr=subprocess.STDOUT)
+        self.running.append((folder, process, log))
+
+    def poll(self):
+        time.sleep(1)
+        for item in list(self.running):
+            folder, process, log = item
+            if process.poll() is None:
+                continue
+            log.close()
+            self.running.remove(item)
+            if process.returncode != 0:
+                self.stop()
+                raise BenchError(f"ngspice exited {process.returncode} in {folder}")
+            check_log(folder)
+
+    def wait(self):
+        while self.running:
+            self.poll()
+
+    def stop(self):
+        for _, process, log in self.running:
+            process.kill()
+            process.wait()
+            log.close()
+        self.running = []
+
+
+def measure(folder, plan, vdd):
+    data = wave.read_wrdata(folder / "duty_wave.txt", ["outp", "outn", "ckp", "ckn"])
+    t, out = data["t"], data["outp"] - data["outn"]
+    found = []
+    for setting, (_, start, end) in zip(plan, windows(len(plan))):
+        driver, cycles = evenodd.pattern_even_odd(t, out, UI, start, end, EVEN_HIGH, LEAST_CYCLES)
+        clocks = evenodd.tap_even_odd(t, data["ckp"], data["ckn"], vdd, start, end, LEAST_CYCLES)
+        found.append({"setting": setting, "out": driver * 1e12, "tap": clocks["tap"] * 1e12,
+                      "common": clocks["common"] * 1e12, "cycles": cycles})
+    return found
+
+
+def check_parity(found, tag):
+    """The output must follow the tap between the two neighbours."""
+    minus, plus = found[1], found[2]
+    d_out, d_tap = plus["out"] - minus["out"], plus["tap"] - minus["tap"]
+    if d_tap <= 0 or d_out <= 0:
+        raise BenchError(f"at {tag} % the output moved {d_out:.1f} ps and the tap {d_tap:.1f} ps "
+                         "from s-1 to s+1, so the parity or the DCC sign is wrong")
+
+
+# ============================================================================
+# Main
+# ============================================================================
+
+def main(argv):
+    args = parse_args(argv)
+    if args.local:
+        header, netlist, run_dir, vdd = local_environment(args.local)
+    else:
+        header, netlist, run_dir, vdd = environment()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    runner = Runner(args.jobs)
+    plans, folders = {}, {}
+
+    def launch(duty, plan):
+        folder = run_dir / f"run_{round(duty * 100)}"
+        folder.mkdir(exist_ok=True)
+        (folder / "duty.sp").write_text(deck_text(duty, plan, header, netlist, vdd))
+        if args.local:
+            (folder / ".spiceinit").write_text((run_dir / ".spiceinit").read_text())
+        plans[duty], folders[duty] = plan, folder
+        runner.start(folder)
+
+    # The 50 % run needs no trim, so with a second job it goes ahead while
+    # the model trains.
+    try:
+        if args.jobs > 1:
+            launch(0.50, segments(None))
+        ripple = None
+        if args.settings:
+            try:
+                given = [int(x) for x in args.settings.split(",")]
+            except ValueError:
+                raise BenchError(f"--settings {args.settings!r} is not two integers") from None
+            if len(given) != 2 or not all(1 <= s <= 62 for s in given):
+                raise BenchError("--settings needs two settings in 1..62")
+            settings = {0.45: given[0], 0.55: given[1]}
+        else:
+            settings, ripple = model_settings(header, netlist, run_dir, vdd)
+        if args.jobs <= 1:
+            launch(0.50, segments(None))
+        for duty in (0.45, 0.55):
+            launch(duty, segments(settings[duty]))
+        runner.wait()
+    except BaseException:
+        runner.stop()
+        raise
+
+    results = {duty: measure(folders[duty], plan, vdd) for duty, plan in plans.items()}
+
+    # figures
+    for duty in (0.45, 0.55):
+        tag = f"{round(duty * 100)}"
+        trimmed, minus, plus, untrimmed = results[duty]
+        check_parity(results[duty], tag)
+        figures.emit(f"trimmed_{tag}_ps", abs(trimmed["out"]))
+        figures.emit(f"trimmed_{tag}_signed_ps", trimmed["out"])
+        figures.emit(f"trimmed_{tag}_minus_ps", minus["out"])
+        figures.emit(f"trimmed_{tag}_plus_ps", plus["out"])
+        figures.emit(f"untrimmed_{tag}_ps", untrimmed["out"])
+        figures.emit(f"setting_{tag}", settings[duty])
+        figures.emit(f"tap_{tag}_ps", trimmed["tap"])
+        figures.emit(f"common_{tag}_ps", trimmed["common"])
+        figures.emit(f"after_tap_{tag}_ps", trimmed["out"] - trimmed["tap"])
+    (middle,) = results[0.50]
+    figures.emit("out_50_ps", middle["out"])
+    figures.emit("tap_50_ps", middle["tap"])
+    figures.emit("common_50_ps", middle["common"])
+    figures.emit("after_tap_ps", abs(middle["out"] - middle["tap"]))
+    figures.emit("after_tap_signed_ps", middle["out"] - middle["tap"])
+    if ripple is not None:
+        figures.emit("ripple_ps", ripple)
+
+    if not args.keep:
+        for folder in folders.values():
+            (folder / "duty_wave.txt").unlink(missing_ok=True)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except (BenchError, MeasureError) as error:
+        raise SystemExit(f"duty: {error}")

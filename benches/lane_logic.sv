@@ -1,0 +1,84 @@
+// ----------------------------------------------------------------------------
+// lane_logic.sv    tx_logic on one vector each way for d_cosim
+// ----------------------------------------------------------------------------
+`timescale 1ps/1ps
+
+module lane_logic #(
+  parameter logic [1:0] PATTERN     = 2'd1,
+  parameter logic [3:0] POST        = 4'd10,
+  parameter logic [5:0] DCC_SETTING = 6'd32,
+  parameter logic       MANUAL      = 1'b1,
+  parameter logic       SKIP_CAL    = 1'b1,
+  parameter logic       AUTOSTART   = 1'b1
+) (
+  input  logic [3:0]  pins_in,
+  output logic [25:0] pins_out
+);
+
+  // d_cosim hands the first net of a vector to its most significant bit, so
+  // the deck lists the nets in the order of these concatenations.
+
+  // ---- inputs
+  logic clk_word;
+  logic rst_n;
+  logic ck312;
+  logic det_out;
+
+  assign {clk_word, rst_n, ck312, det_out} = pins_in;
+
+  // ---- outputs
+  logic [7:0]  word8;
+  logic        ser_rst;
+  logic        en_clk;
+  logic        en_drv;
+  logic [4:0]  dcc;
+  logic        dcc_half;
+  logic [3:0]  post;
+  logic        det_clk;
+  logic        det_swap;
+  logic        ready;
+  logic        dcc_fail;
+  logic        timeout;
+
+  assign pins_out = {word8, ser_rst, en_clk, en_drv, dcc, dcc_half, post,
+                     det_clk, det_swap, ready, dcc_fail, timeout};
+
+  // ---- logic, APB idle and host word unused
+  logic [15:0] prdata;
+  logic        pready;
+
+  tx_logic #(
+    .PATTERN     (PATTERN),
+    .POST        (POST),
+    .DCC_SETTING (DCC_SETTING),
+    .MANUAL      (MANUAL),
+    .SKIP_CAL    (SKIP_CAL),
+    .AUTOSTART   (AUTOSTART)
+  ) logic_top (
+    .clk_word (clk_word),
+    .rst_n    (rst_n),
+    .word16   (16'h0000),
+    .psel     (1'b0),
+    .penable  (1'b0),
+    .pwrite   (1'b0),
+    .paddr    (6'd0),
+    .pwdata   (16'h0000),
+    .prdata   (prdata),
+    .pready   (pready),
+    .ck312    (ck312),
+    .word8    (word8),
+    .ser_rst  (ser_rst),
+    .en_clk   (en_clk),
+    .en_drv   (en_drv),
+    .dcc      (dcc),
+    .dcc_half (dcc_half),
+    .post     (post),
+    .det_clk  (det_clk),
+    .det_swap (det_swap),
+    .det_out  (det_out),
+    .ready    (ready),
+    .dcc_fail (dcc_fail),
+    .timeout  (timeout)
+  );
+
+endmodule

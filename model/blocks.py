@@ -1,0 +1,464 @@
+# ----------------------------------------------------------------------------
+# blocks.py    block simulations that give the model its parameters
+# ----------------------------------------------------------------------------
+import resource
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from txmeas import eye, wave
+from txmeas.errors import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+LANE_TOP = ROOT / "circuits" / "tx_lane.sp"
+CHANNEL = ROOT / "channel" / "channel.sp"
+
+# ============================================================================
+# Bench settings
+# ============================================================================
+
+PERIOD          = 800e-12   # s, 1.25 GHz half-rate clock
+CLOCK_SWING     = 0.8       # V, open-circuit per side, through 50 ohm
+CLOCK_OHMS      = 50
+EDGE            = 100e-12   # s, linear ramp, 60 ps from 20 to 80 %
+CONTROL_OHMS    = 200       # source impedance of every CMOS control pin
+CLOCK_DELAY     = 0.5e-9    # s, first clock edge
+SETTINGS        = 64
+
+# stepped clkbuf run
+SETTLE_CYCLES   = 1
+MEASURE_CYCLES  = 2
+START_CYCLES    = 3         # before the first setting, bias and edges settle
+TABLE_STEP      = 10e-12    # s, largest time step
+
+# check run with the real load, one setting
+CHECK_SETTING   = 32
+CHECK_WORD      = 0x33      # 11001100 on the line, half the bits toggle as in PRBS
+CHECK_RELEASE   = 1.22e-9   # s, serialiser reset release, between two ckp rising edges
+CHECK_STOP      = 11.8e-9   # s
+CHECK_FROM      = 8.6e-9    # s, one ck312 period once the word is on the line
+
+# edge responses
+MUX_SWING       = 0.65      # V per side, the MUX latch swing
+RESPONSE_SPAN   = 23e-9     # s, each edge is followed this long
+RESPONSE_START  = 1e-9      # s, first edge
+RESPONSE_STEP   = 5e-12     # s, largest time step
+
+# ngspice skips a bad element line with a warning ending in "ignored" and
+# still exits 0, so that warning fails the run as an error does.
+LOG_FAILURES = ("error", "fatal", "doanalyses", "aborted", "timestep too small",
+                "could not find", "unknown subckt", "no such", "not a valid", "ignored")
+
+
+class BlockError(RuntimeError):
+    """A block simulation failed or gave no usable figure."""
+
+
+# ============================================================================
+# Running ngspice
+# ============================================================================
+
+def child_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run_deck(run_dir, name, text):
+    """Write NAME.sp into run_dir, run it in batch and fail on any ngspice complaint."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    deck = run_dir / f"{name}.sp"
+    log_path = run_dir / f"{name}.log"
+    deck.write_text(text)
+    with open(log_path, "w") as log:
+        code = subprocess.call(["ngspice", "-b", deck.name], cwd=run_dir,
+                               stdout=log, stderr=subprocess.STDOUT)
+    log_text = log_path.read_text(errors="replace").lower()
+    if code != 0:
+        raise BlockError(f"{name}: ngspice exited {code}, see {log_path}")
+    for marker in LOG_FAILURES:
+        if marker in log_text:
+            raise BlockError(f"{name}: ngspice reported '{marker}', see {log_path}")
+    return log_path
+
+
+def read_wave(path, names):
+    try:
+        return wave.read_wrdata(path, names)
+    except MeasureError as error:
+        raise BlockError(str(error)) from None
+
+
+def deck_head(title, header, netlist, extra=()):
+    lines = [title, f".include {header}", f".include {netlist}"]
+    lines += [f".include {path}" for path in extra]
+    return lines
+
+
+def pwl(points):
+    return "PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+
+
+def clock_sources(vdd, duty):
+    edge = EDGE
+    high = duty * PERIOD
+    low = vdd - CLOCK_SWING
+    return [
+        "* ---- bench clock, 50 ohm per side ----",
+        f"Vckp  ckp_src 0 PULSE({low} {vdd} {CLOCK_DELAY} {edge} {edge} {high - edge} {PERIOD})",
+        f"Vckn  ckn_src 0 PULSE({vdd} {low} {CLOCK_DELAY} {edge} {edge} {high - edge} {PERIOD})",
+        f"Rckp  ckp_src ckin_p {CLOCK_OHMS}",
+        f"Rckn  ckn_src ckin_n {CLOCK_OHMS}",
+    ]
+
+
+def control_pin(name, net, points):
+    """A CMOS control pin through its source impedance, from (time, volts) points."""
+    if len(points) == 1:
+        source = f"{points[0][1]:.6g}"
+    else:
+        source = pwl(points)
+    return [f"V{name} {net}_src 0 {source}", f"R{name} {net}_src {net} {CONTROL_OHMS}"]
+
+
+def setting_bits(setting):
+    """dcc0..dcc4 then dcc_half of one DCC setting."""
+    return [(setting >> (k + 1)) & 1 for k in range(5)] + [setting & 1]
+
+
+# ============================================================================
+# Clock buffer table
+# ============================================================================
+
+def setting_window(index):
+    """Start of setting index's window and of its measured cycles, s."""
+    start = CLOCK_DELAY + (START_CYCLES + index * (SETTLE_CYCLES + MEASURE_CYCLES)) * PERIOD
+    return start, start + SETTLE_CYCLES * PERIOD
+
+
+def stepped_controls(vdd, settings):
+    """PWL points of dcc0..dcc4 and dcc_half stepping through the settings in order."""
+    points = [[] for _ in range(6)]
+    for index, setting in enumerate(settings):
+        start, _ = setting_window(index)
+        # The code changes a quarter period into the settle cycle. The clock
+        # path takes more than half a period at slow_cold, so the ckn pulse
+        # measured for the setting before ends only late in its window.
+        change = start + 0.25 * PERIOD
+        for pin, bit in enumerate(setting_bits(setting)):
+            level = vdd * bit
+            if not points[pin]:
+                points[pin].append((0.0, level))
+            elif points[pin][-1][1] != level:
+                points[pin].append((change, points[pin][-1][1]))
+                points[pin].append((change + EDGE, level))
+    return points
+
+
+def replica_load(pin):
+    """First clock stages of the serialiser and the MUX on one clock pin, with their loads.
+
+    The stages are copies of the cells' own input inverters, so the pin sees
+    their gate and Miller charge. The stages behind them are lumped.
+    """
+    return [
+        f"* serialiser clock input on {pin}, spine and 13 flop clock inputs",
+        f"XRS{pin}N rs_{pin} {pin} 0 0 sg13_lv_nmos w=4.0u l=0.13u ng=4",
+        f"XRS{pin}P rs_{pin} {pin} vdd_load vdd_load sg13_lv_pmos w=8.0u l=0.13u ng=4",
+        f"XRS{pin}C rs_{pin} 0 cparasitic c=50f",
+        f"* MUX clock input on {pin}, pin wire, spine and two second-stage inverters",
+        f"XRM{pin}W {pin} 0 cparasitic c=5f",
+        f"XRM{pin}N rm_{pin} {pin} 0 0 sg13_lv_nmos w=4u l=0.13u ng=2",
+        f"XRM{pin}P rm_{pin} {pin} vdd_load vdd_load sg13_lv_pmos w=6u l=0.13u ng=3",
+        f"XRM{pin}C rm_{pin} 0 cparasitic c=80f",
+    ]
+
+
+def detector_load(netlist):
+    """The detector on both clock pins, stopped as after trim, or its tap wires without it."""
+    if not has_subckt(netlist, "dutydet"):
+        return ["XTDP ckp 0 cparasitic c=15f", "XTDN ckn 0 cparasitic c=15f"]
+    return [
+        "* detector stopped, as after trim",
+        *control_pin("dclk", "det_clk", [(0.0, 0.0)]),
+        *control_pin("dswp", "det_swap", [(0.0, 0.0)]),
+        "Xdet ckp ckn det_clk det_swap det_out vdd_bias 0 dutydet",
+        "XLDO det_out 0 cparasitic c=5f",
+    ]
+
+
+def bias_lines(vdd, domains):
+    return [
+        "* ---- supplies and bias ----",
+        *[f"V{domain:<5} vdd_{domain} 0 {vdd}" for domain in domains],
+        "Iref  vdd_bias iref 100u",
+        "Xbias iref ib_clk ib_pre_m ib_pre_p ib_drv_m ib_drv_p vsrc vdd_bias 0 bias",
+        "* bias outputs of the other blocks end in their load diodes",
+        "XLPM  ib_pre_m ib_pre_m 0 0 sg13_lv_nmos w=4u l=0.5u ng=2",
+        "XLPP  ib_pre_p ib_pre_p 0 0 sg13_lv_nmos w=4u l=0.5u ng=2",
+        "XLDM  ib_drv_m ib_drv_m 0 0 sg13_lv_nmos w=4u l=0.5u ng=2",
+        "XLDP  ib_drv_p ib_drv_p 0 0 sg13_lv_nmos w=4u l=0.5u ng=2",
+    ]
+
+
+def clkbuf_table_deck(header, netlist, vdd, duty, settings=range(SETTINGS), name="clkbuf_table"):
+    settings = list(settings)
+    stop = setting_window(len(settings))[0]
+    controls = stepped_controls(vdd, settings)
+    pins = ("dcc0", "dcc1", "dcc2", "dcc3", "dcc4", "dcc_half")
+    lines = deck_head("clkbuf stepped over DCC settings, next stages as first-stage replicas",
+                      header, netlist)
+    lines += ["", *bias_lines(vdd, ("bias", "clk", "load")), "",
+              *clock_sources(vdd, duty), "", "* ---- controls ----",
+              *control_pin("en", "en_clk", [(0.0, vdd)])]
+    for pin, points in zip(pins, controls):
+        lines += control_pin(pin, pin, points)
+    lines += [
+        "",
+        "* ---- clock buffer and its load ----",
+        "Xclk ckin_p ckin_n ib_clk en_clk dcc0 dcc1 dcc2 dcc3 dcc4 dcc_half ckp ckn vdd_clk 0 clkbuf",
+        *replica_load("ckp"),
+        *replica_load("ckn"),
+        *detector_load(netlist),
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        f"tran 2p {stop:.6g} 0 {TABLE_STEP:.6g}",
+        f"wrdata {name}.txt v(ckp) v(ckn) i(Vclk)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def high_times(t, v, threshold, t_from, t_to, cycles):
+    """High times of v between t_from and t_to, each rising edge paired with the next fall."""
+    span = (t >= t_from) & (t <= t_to)
+    crossings = eye.crossing_times(t[span], v[span], threshold)
+    ts, vs = t[span], v[span]
+    rising = [c for c in crossings if np.interp(c + 20e-12, ts, vs) > threshold]
+    falling = [c for c in crossings if np.interp(c + 20e-12, ts, vs) <= threshold]
+    highs = []
+    for rise in rising:
+        after = [fall for fall in falling if fall > rise]
+        if after:
+            highs.append(after[0] - rise)
+    if len(highs) < cycles:
+        raise BlockError(f"{len(highs)} high times between {t_from:.4g} and {t_to:.4g} s, "
+                         f"expected {cycles}")
+    return np.array(highs[:cycles])
+
+
+def clkbuf_table(header, netlist, run_dir, vdd, duty, settings=range(SETTINGS),
+                 name="clkbuf_table"):
+    """ckp and ckn high times at each setting, ps, and the clock buffer current, A."""
+    settings = list(settings)
+    run_deck(run_dir, name, clkbuf_table_deck(header, netlist, vdd, duty, settings, name))
+    data = read_wave(Path(run_dir) / f"{name}.txt", ["ckp", "ckn", "i_clk"])
+    t = data["t"]
+    ckp_high, ckn_high = [], []
+    for index in range(len(settings)):
+        _, measure_from = setting_window(index)
+        measure_to = measure_from + MEASURE_CYCLES * PERIOD
+        for values, node in ((ckp_high, "ckp"), (ckn_high, "ckn")):
+            highs = high_times(t, data[node], vdd / 2, measure_from, measure_to,
+                               MEASURE_CYCLES - 1)
+            values.append(float(highs.mean()) * 1e12)
+    window = (t >= setting_window(0)[1]) & (t <= setting_window(len(settings))[0])
+    i_clk = mean_current(t[window], data["i_clk"][window])
+    return {"settings": settings, "ckp_high_ps": ckp_high, "ckn_high_ps": ckn_high,
+            "high_ps": [differential_high(p, n) for p, n in zip(ckp_high, ckn_high)],
+            "i_clk": i_clk}
+
+
+def differential_high(ckp_high_ps, ckn_high_ps):
+    """High time of ckp less ckn, ps, the part the detector and the MUX see.
+
+    Duty error common to ckp and ckn (both high too long) cancels here, as it
+    does in the detector's comparison and at the driver output.
+    """
+    return (ckp_high_ps + PERIOD * 1e12 - ckn_high_ps) / 2
+
+
+def mean_current(t, i):
+    if t.size < 2 or not t[-1] > t[0]:
+        raise BlockError("no samples in the current window")
+    return float(abs(np.trapezoid(i, t)) / (t[-1] - t[0]))
+
+
+# ============================================================================
+# Clock path with the real load, one setting
+# ============================================================================
+
+def real_load_deck(header, netlist, vdd, duty, setting):
+    lines = deck_head("clkbuf with serialiser, MUX and detector as its load, one DCC setting",
+                      header, netlist)
+    lines += ["", *bias_lines(vdd, ("bias", "clk", "ser", "mux")), "",
+              *clock_sources(vdd, duty), "",
+              "* ---- controls and a fixed word ----",
+              *control_pin("en", "en_clk", [(0.0, vdd)]),
+              *control_pin("rst", "rst", [(0.0, vdd), (CHECK_RELEASE, vdd),
+                                          (CHECK_RELEASE + EDGE, 0.0)])]
+    pins = ("dcc0", "dcc1", "dcc2", "dcc3", "dcc4", "dcc_half")
+    for pin, bit in zip(pins, setting_bits(setting)):
+        lines += control_pin(pin, pin, [(0.0, vdd * bit)])
+    for k in range(8):
+        lines += control_pin(f"w{k}", f"w{k}", [(0.0, vdd * ((CHECK_WORD >> k) & 1))])
+    lines += [
+        "",
+        "* ---- clock buffer and its next stages ----",
+        "Xclk ckin_p ckin_n ib_clk en_clk dcc0 dcc1 dcc2 dcc3 dcc4 dcc_half ckp ckn vdd_clk 0 clkbuf",
+        "Xser ckp ckn rst w0 w1 w2 w3 w4 w5 w6 w7 ck312 mf mfb ms msb pf pfb ps psb vdd_ser 0 serialiser",
+        "Xmux ckp ckn vsrc mf mfb ms msb pf pfb ps psb main_p main_n post_p post_n vdd_mux 0 mux",
+        *detector_load(netlist),
+        "XL312 ck312 0 cparasitic c=20f",
+        "* pre-driver input pairs, 5 fF gates and wire",
+        "XLMP main_p 0 cparasitic c=8f",
+        "XLMN main_n 0 cparasitic c=8f",
+        "XLQP post_p 0 cparasitic c=8f",
+        "XLQN post_n 0 cparasitic c=8f",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        f"tran 2p {CHECK_STOP:.6g} 0 {TABLE_STEP:.6g}",
+        "wrdata real_load.txt v(ckp) v(ckn) v(main_p) v(main_n) "
+        + " ".join(f"i(V{domain})" for domain in ("bias", "clk", "ser", "mux")),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def has_subckt(netlist, name):
+    text = Path(netlist).read_text(errors="replace").lower()
+    return f".subckt {name} " in text
+
+
+def real_load(header, netlist, run_dir, vdd, duty, setting=CHECK_SETTING):
+    """High times and supply currents of the clock path with its real next stages."""
+    run_deck(run_dir, "real_load", real_load_deck(header, netlist, vdd, duty, setting))
+    data = read_wave(Path(run_dir) / "real_load.txt",
+                     ["ckp", "ckn", "main_p", "main_n", "i_bias", "i_clk", "i_ser", "i_mux"])
+    t = data["t"]
+    cycles = int(round((CHECK_STOP - CHECK_FROM) / PERIOD)) - 1
+    highs = {node: float(high_times(t, data[node], vdd / 2, CHECK_FROM, CHECK_STOP,
+                                    cycles).mean()) * 1e12 for node in ("ckp", "ckn")}
+
+    # the MUX must be sending the word, or its current is not the running one
+    window = t >= CHECK_FROM
+    main = data["main_p"][window] - data["main_n"][window]
+    toggles = eye.crossing_times(t[window], main).size
+    expected = (CHECK_STOP - CHECK_FROM) / (2 * PERIOD)
+    if toggles < 0.8 * expected:
+        raise BlockError(f"main MUX output crossed zero {toggles} times after "
+                         f"{CHECK_FROM * 1e9:.1f} ns, expected about {expected:.0f}")
+
+    currents = {domain: mean_current(t[window], data[f"i_{domain}"][window])
+                for domain in ("bias", "clk", "ser", "mux")}
+    return {"setting": setting, "ckp_high_ps": highs["ckp"], "ckn_high_ps": highs["ckn"],
+            "high_ps": differential_high(highs["ckp"], highs["ckn"]),
+            "currents": currents, "detector": has_subckt(netlist, "dutydet")}
+
+
+# ============================================================================
+# Edge responses at the far end
+# ============================================================================
+
+def mux_source(name, net_p, net_n, vdd, step):
+    """A MUX-like CML pair stepping up at the time parameter step.
+
+    Each side is vdd or vdd - swing open-circuit behind a copy of the MUX
+    load's rppd, so the pre-driver sees the MUX output's level, swing and
+    resistance. A step parameter beyond the stop time leaves the pair low.
+    """
+    low, high = vdd - MUX_SWING, vdd
+    half = EDGE / 2
+    return [
+        f"V{name}p {net_p}_src 0 PWL(0 {low} {{{step}-{half}}} {low} {{{step}+{half}}} {high})",
+        f"V{name}n {net_n}_src 0 PWL(0 {high} {{{step}-{half}}} {high} {{{step}+{half}}} {low})",
+        f"XR{name}p {net_p}_src {net_p} 0 rppd w=1u l=5u",
+        f"XR{name}n {net_n}_src {net_n} 0 rppd w=1u l=5u",
+    ]
+
+
+RESPONSE_RUNS = (("main", RESPONSE_START, None, 0),
+                 ("post0", None, RESPONSE_START, 0),
+                 ("post1", None, RESPONSE_START, 1))
+
+
+def response_deck(header, netlist, vdd):
+    stop = RESPONSE_START + RESPONSE_SPAN
+    never = 10 * stop
+    lines = deck_head("pre-drivers, driver, pads, channel and bench receiver, edge responses",
+                      header, netlist, [LANE_TOP, CHANNEL])
+    lines += [
+        f".param step_main={never} step_post={never} post_code=0",
+        "",
+        "* ---- supplies and bias ----",
+        *[f"V{domain:<5} vdd_{domain} 0 {vdd}" for domain in ("bias", "pre", "drv")],
+        f"Vrx   vddrx 0 {vdd}",
+        "Iref  vdd_bias iref 100u",
+        "Xbias iref ib_clk ib_pre_m ib_pre_p ib_drv_m ib_drv_p vsrc vdd_bias 0 bias",
+        "XLCK  ib_clk ib_clk 0 0 sg13_lv_nmos w=4u l=0.5u ng=2",
+        "",
+        "* ---- MUX-like sources ----",
+        *mux_source("m", "in_mp", "in_mn", vdd, "step_main"),
+        *mux_source("q", "in_qp", "in_qn", vdd, "step_post"),
+        "",
+        "* ---- controls, post code 0 or 1 ----",
+        *control_pin("en", "en_drv", [(0.0, vdd)]),
+        f"Vpost0 post0_src 0 {{post_code*{vdd}}}",
+        f"Rpost0 post0_src post0 {CONTROL_OHMS}",
+    ]
+    for k in range(1, 4):
+        lines += control_pin(f"post{k}", f"post{k}", [(0.0, 0.0)])
+    lines += [
+        "",
+        "* ---- transmitter, channel and bench receiver ----",
+        "Xprem in_mp in_mn ib_pre_m en_drv dmain_p dmain_n vdd_pre 0 predriver",
+        "Xprep in_qp in_qn ib_pre_p en_drv dpost_p dpost_n vdd_pre 0 predriver",
+        "Xdrv  dmain_p dmain_n dpost_p dpost_n ib_drv_m ib_drv_p en_drv post0 post1 post2 post3",
+        "+     outp outn vdd_drv 0 driver",
+        "Xpad  outp outn vdd_drv 0 pad",
+        "Xchan outp outn farp farn channel",
+        "Rrxp  farp vddrx 50",
+        "Rrxn  farn vddrx 50",
+        "Crxp  farp 0 200f",
+        "Crxn  farn 0 200f",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+    ]
+    for name, main, post, code in RESPONSE_RUNS:
+        lines += [
+            f"alterparam step_main={main if main is not None else never}",
+            f"alterparam step_post={post if post is not None else never}",
+            f"alterparam post_code={code}",
+            "reset",
+            f"tran 2p {stop:.6g} 0 {RESPONSE_STEP:.6g}",
+            f"wrdata response_{name}.txt v(farp) v(farn) i(Vbias) i(Vpre) i(Vdrv) i(Vrx)",
+            "destroy all",
+        ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def edge_responses(header, netlist, run_dir, vdd):
+    """Far-end step responses (t, differential V) of each run and the supply currents, A."""
+    run_deck(run_dir, "response", response_deck(header, netlist, vdd))
+    runs = {}
+    for name, _, _, _ in RESPONSE_RUNS:
+        data = read_wave(Path(run_dir) / f"response_{name}.txt",
+                         ["farp", "farn", "i_bias", "i_pre", "i_drv", "i_rx"])
+        t = data["t"]
+        runs[name] = {
+            "t": t,
+            "v": data["farp"] - data["farn"],
+            "currents": {domain: mean_current(t, data[f"i_{domain}"])
+                         for domain in ("bias", "pre", "drv", "rx")},
+        }
+    return {"edge": RESPONSE_START, "runs": runs}

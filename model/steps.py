@@ -1,0 +1,286 @@
+# ----------------------------------------------------------------------------
+# steps.py    model bench: block runs, SV training, budget
+# ----------------------------------------------------------------------------
+import argparse
+import os
+import resource
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from model import blocks, budget, params  # noqa: E402
+from txmeas import figures  # noqa: E402
+
+PERIOD_PS  = blocks.PERIOD * 1e12
+BIT_RATE   = 2.0 / blocks.PERIOD
+CELLS      = ("bias", "clkbuf", "dutydet", "serialiser", "mux", "predriver", "driver", "pad")
+TRAIN_SEED = 1
+STATE_FILE = "model_responses.npz"
+
+# The SV data path sums the same cursors, cut after 60 bits and without
+# pre-cursors, so it must land within a few tenths of a millivolt.
+SV_AGREEMENT_MV = 2.0
+
+
+class StepsError(RuntimeError):
+    """A model step failed, or the calibration on the model did not finish."""
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return own.ru_utime + own.ru_stime + blocks.child_cpu_seconds()
+
+
+class CpuLog:
+    """CPU seconds of each step, this process and its children."""
+
+    def __init__(self):
+        self.steps = {}
+        self.mark = cpu_seconds()
+
+    def lap(self, name):
+        now = cpu_seconds()
+        self.steps[name] = self.steps.get(name, 0.0) + now - self.mark
+        self.mark = now
+
+    def write(self, path):
+        lines = [f"{name:<10} {seconds:8.1f}" for name, seconds in self.steps.items()]
+        lines.append(f"{'total':<10} {sum(self.steps.values()):8.1f}")
+        Path(path).write_text("\n".join(lines) + "\n")
+
+
+# ============================================================================
+# Detector and training
+# ============================================================================
+
+def detector_parameters(header, netlist, run_dir, vdd):
+    from model import dutydet_char
+    folder = Path(run_dir) / "detector"
+    folder.mkdir(parents=True, exist_ok=True)
+    values = dutydet_char.characterise(header, netlist, folder, vdd)
+    missing = [key for key in params.DETECTOR_KEYS if key not in values]
+    if missing:
+        raise StepsError(f"detector characterisation gave no {', '.join(missing)}")
+    return {key: float(values[key]) for key in params.DETECTOR_KEYS}
+
+
+def train_dcc(header, netlist, run_dir, vdd, duty, detector=None, cpu=None):
+    """DCC setting that the real logic finds on the model at this input duty."""
+    from model import sim
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    cpu = cpu or CpuLog()
+
+    table = blocks.clkbuf_table(header, netlist, run_dir, vdd, duty)
+    cpu.lap("table")
+    if detector is None:
+        detector = detector_parameters(header, netlist, run_dir, vdd)
+        cpu.lap("detector")
+    values = {"vdd": vdd, "period_ps": PERIOD_PS, "input_duty": duty}
+    values.update({f"dcc_high_ps_{s}": high for s, high in enumerate(table["high_ps"])})
+    values.update(detector)
+    params_path = params.write_params(
+        run_dir / "model_params.txt", values,
+        notes=("model parameters from block simulations at the corner",
+               f"clock input duty {duty}, next stages as first-stage replicas"))
+
+    exe = sim.build(run_dir)
+    trained = sim.train(exe, params_path, run_dir, seed=TRAIN_SEED)
+    cpu.lap("training")
+    setting = trained["setting"]
+    if not 0 <= setting < params.SETTINGS:
+        raise StepsError(f"model calibration gave setting {setting}")
+    high = table["high_ps"][setting]
+    return {
+        **trained,
+        "params_path": params_path,
+        "exe": exe,
+        "table": table,
+        "detector": detector,
+        "high_ps": high,
+        "evenodd_ps": 2 * high - PERIOD_PS,
+    }
+
+
+# ============================================================================
+# Model bench
+# ============================================================================
+
+def responses_from_runs(edges):
+    runs = edges["runs"]
+    edge = edges["edge"]
+    main = budget.step_from_wave(runs["main"]["t"], runs["main"]["v"], edge)
+    feed = budget.step_from_wave(runs["post0"]["t"], runs["post0"]["v"], edge)
+    code1 = budget.step_from_wave(runs["post1"]["t"], runs["post1"]["v"], edge)
+    return budget.Responses(budget.GRID_PS, main, feed, code1 - feed)
+
+
+def block_currents(real, edges, post):
+    """Supply current of each block at the post code, A."""
+    runs = edges["runs"]
+    code0, code1 = runs["post0"]["currents"], runs["post1"]["currents"]
+    return {
+        "bias": real["currents"]["bias"],
+        "clk": real["currents"]["clk"],
+        "ser": real["currents"]["ser"],
+        "mux": real["currents"]["mux"],
+        "pre": runs["main"]["currents"]["pre"],
+        "drv": code0["drv"] + post * (code1["drv"] - code0["drv"]),
+        "rx": code0["rx"] + post * (code1["rx"] - code0["rx"]),
+    }
+
+
+def run(header, netlist, run_dir, vdd, duty=0.45):
+    """Block simulations, calibration on the model and the budget at one corner."""
+    from model import sim
+    cpu = CpuLog()
+    run_dir = Path(run_dir)
+    trained = train_dcc(header, netlist, run_dir, vdd, duty, cpu=cpu)
+    if not trained["ready"] or trained["dcc_fail"] or trained["timeout"]:
+        raise StepsError(f"calibration on the model ended with ready={trained['ready']}, "
+                         f"dcc_fail={trained['dcc_fail']}, timeout={trained['timeout']}")
+    setting = trained["setting"]
+    high = trained["high_ps"]
+
+    real = blocks.real_load(header, netlist, run_dir, vdd, duty, setting)
+    cpu.lap("real_load")
+    edges = blocks.edge_responses(header, netlist, run_dir, vdd)
+    cpu.lap("responses")
+    responses = responses_from_runs(edges)
+    responses.save(run_dir / STATE_FILE)
+
+    result = budget.run(responses, high, PERIOD_PS)
+    cpu.lap("budget")
+    post = result["post_code"]
+    cursors_path = params.write_cursors(
+        run_dir / "model_cursors.txt", post, result["cursors"],
+        notes=(f"far-end cursors, mV for a +-1 symbol, DCC setting {setting}, "
+               f"sampled {result['delay_ps']:.0f} ps after an even UI start",))
+    sv = sim.datapath(trained["exe"], trained["params_path"], cursors_path, run_dir,
+                      bits=budget.PRBS7_BITS, setting=setting)
+    cpu.lap("datapath")
+    cpu.write(run_dir / "model_cpu.txt")
+    if abs(sv["eye_height_mv"] - result["eye_height_mv"]) > SV_AGREEMENT_MV:
+        raise StepsError(f"SV data path eye {sv['eye_height_mv']:.2f} mV against the budget's "
+                         f"{result['eye_height_mv']:.2f} mV over the same bits")
+
+    by_block, total = budget.energy_pj_per_bit(block_currents(real, edges, post), vdd, BIT_RATE)
+    tail = -2 * edges["runs"]["main"]["v"][0] * 1e3 - responses.main[-1]
+    figures_out = {
+        "eye_height_mv": result["eye_height_mv"],
+        "eye_width_ui": result["eye_width_ui"],
+        "ber_log10": result["ber_log10"],
+        "ber_rj_ps": budget.RANDOM_JITTER_PS,
+        "ber_noise_mv": budget.NOISE_MV,
+        "dcc_code": setting,
+        "post_code": post,
+        "trip_a": trained["trip_a"],
+        "trip_b": trained["trip_b"],
+        "evenodd_ps": trained["evenodd_ps"],
+        "energy_pj_per_bit": total,
+        **{f"energy_{name}_pj_per_bit": value for name, value in by_block.items()},
+        "pda_eye_height_mv": result["pda_eye_height_mv"],
+        "sv_eye_height_mv": sv["eye_height_mv"],
+        "sv_errors": sv["errors"],
+        "sample_delay_ps": result["delay_ps"],
+        "clock_load_error_ps": real["high_ps"] - high,
+        "response_tail_mv": tail,
+        "model_cpu_s": sum(cpu.steps.values()),
+    }
+    return {
+        "figures": figures_out,
+        "setting": setting,
+        "post": post,
+        "params_path": trained["params_path"],
+        "cursors_path": cursors_path,
+        "responses": responses,
+        "high_ps": high,
+        "table": trained["table"],
+        "heights": result["heights"],
+    }
+
+
+def model_eye(state, bits, first_parity, post, setting, phase="centre", history=None):
+    """Model eye height in mV over exactly these far-end bits, a model estimate.
+
+    state is the dict that run() returns or the run folder it worked in. By
+    default the bits are sampled by the lane's rule, half a UI after the mean
+    zero crossing; phase="best" takes the delay that opens the eye most.
+    """
+    if isinstance(state, dict):
+        responses = state["responses"]
+        table = state["table"]["high_ps"]
+    else:
+        folder = Path(state)
+        responses = budget.Responses.load(folder / STATE_FILE)
+        values = params.read_params(folder / "model_params.txt")
+        table = [values[f"dcc_high_ps_{s}"] for s in range(params.SETTINGS)]
+    if isinstance(setting, bool) or not isinstance(setting, int) or not 0 <= setting < len(table):
+        raise StepsError(f"DCC setting {setting!r} outside 0..63")
+    return budget.model_eye(responses, bits, first_parity, post, table[setting], PERIOD_PS,
+                            phase, history)
+
+
+# ============================================================================
+# Command entry
+# ============================================================================
+
+def local_environment(corner):
+    sys.path.insert(0, str(ROOT / "tools"))
+    from corner import corner_header, spiceinit
+
+    run_dir = ROOT / "build" / "model" / corner
+    run_dir.mkdir(parents=True, exist_ok=True)
+    header_text, settings = corner_header(corner)
+    header = run_dir / "header.spice"
+    header.write_text(header_text)
+    netlist = run_dir / "cells.spice"
+    netlist.write_text("".join((ROOT / "circuits" / f"{cell}.sp").read_text() for cell in CELLS))
+    (run_dir / ".spiceinit").write_text(spiceinit())
+    os.environ["SPICE_USERINIT_DIR"] = str(run_dir)
+    return header, netlist, run_dir, float(settings["vdd"])
+
+
+def signoff_environment():
+    needed = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+    missing = [name for name in needed if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"model: missing environment {', '.join(missing)}")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(os.environ[name]).is_file():
+            raise SystemExit(f"model: {name} names no file")
+    return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+            Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]))
+
+
+def print_figures(result):
+    print("# model estimates: block simulations at the corner, the logic calibrated on the "
+          "SV model, and the PRBS7 superposition; the BER assumes the stated jitter and noise",
+          flush=True)
+    for name, value in result["figures"].items():
+        figures.emit(name, value)
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="model bench steps at one corner")
+    parser.add_argument("--local", metavar="CORNER",
+                        help="run outside signoff at this locked corner, in build/model/CORNER")
+    parser.add_argument("--duty", type=float, default=0.45, help="input clock duty")
+    args = parser.parse_args(argv)
+    if args.local:
+        header, netlist, run_dir, vdd = local_environment(args.local)
+    else:
+        header, netlist, run_dir, vdd = signoff_environment()
+    try:
+        result = run(header, netlist, run_dir, vdd, args.duty)
+    except Exception as error:  # every failure ends the bench non-zero
+        raise SystemExit(f"model: {type(error).__name__}: {error}")
+    print_figures(result)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

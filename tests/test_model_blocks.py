@@ -1,0 +1,167 @@
+# ----------------------------------------------------------------------------
+# test_model_blocks.py    block simulation decks and their measurements
+# ----------------------------------------------------------------------------
+import os
+import shutil
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from model import blocks  # noqa: E402
+from model.blocks import BlockError  # noqa: E402
+
+needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not found")
+
+
+# ----------------------------------------------------------------------------
+# DCC settings
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("setting, bits", [
+    (0, [0, 0, 0, 0, 0, 0]),
+    (1, [0, 0, 0, 0, 0, 1]),       # half step only
+    (2, [1, 0, 0, 0, 0, 0]),       # dcc 1
+    (32, [0, 0, 0, 0, 1, 0]),      # mid-scale, dcc 16
+    (33, [0, 0, 0, 0, 1, 1]),
+    (63, [1, 1, 1, 1, 1, 1]),
+])
+def test_setting_bits(setting, bits):
+    assert blocks.setting_bits(setting) == bits
+
+
+def level_at(points, time):
+    times, levels = zip(*points)
+    return float(np.interp(time, times, levels))
+
+
+def test_stepped_controls_hold_each_setting_in_its_window():
+    settings = [5, 32, 63, 0]
+    points = blocks.stepped_controls(1.2, settings)
+    for index, setting in enumerate(settings):
+        _, measure_from = blocks.setting_window(index)
+        for pin, bit in enumerate(blocks.setting_bits(setting)):
+            for time in (measure_from, measure_from + blocks.MEASURE_CYCLES * blocks.PERIOD):
+                assert level_at(points[pin], time) == pytest.approx(1.2 * bit)
+
+
+def test_code_changes_away_from_the_measured_cycles():
+    points = blocks.stepped_controls(1.2, range(64))
+    windows = []
+    for index in range(64):
+        _, measure_from = blocks.setting_window(index)
+        windows.append((measure_from, measure_from + blocks.MEASURE_CYCLES * blocks.PERIOD))
+    changes = [time for pin in points for time, _ in pin[1:]]
+    assert changes
+    for time in changes:
+        assert not any(start <= time <= stop for start, stop in windows)
+
+
+# ----------------------------------------------------------------------------
+# High times
+# ----------------------------------------------------------------------------
+
+def clock(high, period=800e-12, cycles=6, edge=40e-12, offset=100e-12):
+    t, v = [0.0], [0.0]
+    for k in range(cycles):
+        start = offset + k * period
+        t += [start, start + edge, start + high, start + high + edge]
+        v += [0.0, 1.2, 1.2, 0.0]
+    t.append(offset + cycles * period)
+    v.append(0.0)
+    return np.array(t), np.array(v)
+
+
+@pytest.mark.parametrize("high", [300e-12, 500e-12])
+def test_high_times_known_duty(high):
+    t, v = clock(high)
+    highs = blocks.high_times(t, v, 0.6, 0.0, t[-1], 5)
+    assert highs == pytest.approx(np.full(5, high), abs=1e-15)
+
+
+def test_high_times_not_low_times():
+    t, v = clock(300e-12)
+    assert blocks.high_times(t, 1.2 - v, 0.6, 0.0, t[-1], 5) == pytest.approx(
+        np.full(5, 500e-12), abs=1e-15)
+
+
+def test_high_times_missing_cycles_fail():
+    t, v = clock(300e-12, cycles=2)
+    with pytest.raises(BlockError):
+        blocks.high_times(t, v, 0.6, 0.0, t[-1], 3)
+
+
+def test_mean_current():
+    t = np.linspace(0, 1e-9, 11)
+    assert blocks.mean_current(t, np.full(11, -3e-3)) == pytest.approx(3e-3)
+    with pytest.raises(BlockError):
+        blocks.mean_current(t[:1], np.array([1.0]))
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def test_decks_name_every_block_and_one_thread(tmp_path):
+    header, netlist = tmp_path / "h.spice", tmp_path / "n.spice"
+    netlist.write_text(".subckt dutydet ckp ckn det_clk det_swap det_out vdd vss\n.ends\n")
+    decks = [blocks.clkbuf_table_deck(header, netlist, 1.2, 0.45),
+             blocks.real_load_deck(header, netlist, 1.2, 0.45, 32),
+             blocks.response_deck(header, netlist, 1.2)]
+    for text in decks:
+        assert "set num_threads=1" in text
+        assert f".include {header}" in text and f".include {netlist}" in text
+        assert not text.startswith(".")
+    assert "clkbuf" in decks[0] and "dutydet" in decks[0]
+    assert "serialiser" in decks[1] and " mux" in decks[1]
+    assert "channel" in decks[2] and "predriver" in decks[2]
+
+
+def test_mux_source_levels():
+    lines = blocks.mux_source("m", "in_mp", "in_mn", 1.2, "step_main")
+    fields = [line.replace("(", " ").replace(")", " ").split() for line in lines[:2]]
+    assert fields[0][:4] == ["Vmp", "in_mp_src", "0", "PWL"]
+    assert float(fields[0][5]) == pytest.approx(1.2 - 0.65)
+    assert float(fields[0][-1]) == pytest.approx(1.2)
+    assert float(fields[1][5]) == pytest.approx(1.2)
+    assert float(fields[1][-1]) == pytest.approx(1.2 - 0.65)
+    assert "rppd" in lines[2] and "rppd" in lines[3]
+
+
+def test_missing_wave_file_fails(tmp_path):
+    with pytest.raises(BlockError):
+        blocks.read_wave(tmp_path / "none.txt", ["a"])
+    (tmp_path / "bad.txt").write_text("0 1\n1e-12 x\n")
+    with pytest.raises(BlockError):
+        blocks.read_wave(tmp_path / "bad.txt", ["a"])
+
+
+@needs_ngspice
+def test_garbled_deck_fails(tmp_path):
+    text = "garbled deck\nR1 a 0 1k\nQ1 a b\n.control\nset num_threads=1\nop\n.endc\n.end\n"
+    with pytest.raises(BlockError):
+        blocks.run_deck(tmp_path, "garbled", text)
+
+
+@needs_ngspice
+def test_clean_deck_runs(tmp_path):
+    text = ("clean deck\nV1 a 0 1\nR1 a 0 1k\n.control\nset num_threads=1\nop\n"
+            "print v(a)\n.endc\n.end\n")
+    log = blocks.run_deck(tmp_path, "clean", text)
+    assert "v(a) = 1" in log.read_text()
+
+
+# ---- differential high time ----
+
+def test_differential_high_takes_the_detectors_view():
+    assert blocks.differential_high(410.0, 400.0) == pytest.approx(405.0)
+    assert blocks.differential_high(400.0, 410.0) == pytest.approx(395.0)
+
+
+def test_differential_high_drops_common_duty_error():
+    # both phases 10 ps too long: the detector and the driver see no error
+    assert blocks.differential_high(410.0, 410.0) == pytest.approx(400.0)
+    assert blocks.differential_high(380.0, 420.0) == pytest.approx(380.0)

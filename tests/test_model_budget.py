@@ -1,0 +1,305 @@
+# ----------------------------------------------------------------------------
+# test_model_budget.py    superposition, post code, BER and energy
+# ----------------------------------------------------------------------------
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from model import budget  # noqa: E402
+from model.budget import BudgetError  # noqa: E402
+from txmeas import MeasureError, prbs  # noqa: E402
+
+# ---- single-pole channel ----
+# A step of AMPLITUDE through one pole TAU, no delay. Within a bit the line
+# moves toward the bit's level (+-AMPLITUDE/2) as exp(-t/TAU), which gives the
+# hand recursion below.
+AMPLITUDE = 400.0   # mV
+TAU = 150.0         # ps
+SPAN = 3000         # ps of response, 20 TAU
+PERIOD = 800.0
+
+
+def single_pole(amplitude=AMPLITUDE, tau=TAU, post_lsb=0.0, feed=0.0):
+    t = np.arange(SPAN + 1.0)
+    shape = 1 - np.exp(-t / tau)
+    return budget.Responses(1.0, amplitude * shape, feed * shape, post_lsb * shape)
+
+
+def hand_samples(bits, first_parity, high, delay, amplitude=AMPLITUDE, tau=TAU, periods=4):
+    """Level of each bit at start + delay, first-order recursion over a repeated pattern."""
+    count = len(bits)
+    widths = [high if (first_parity + n) % 2 == 0 else PERIOD - high for n in range(count)]
+    starts = np.concatenate(([0.0], np.cumsum(widths)[:-1]))
+    ui = PERIOD / 2
+    level = 0.0
+    samples = None
+    for _ in range(periods):
+        samples = []
+        for n, bit in enumerate(bits):
+            target = amplitude * (bit - 0.5)
+            at = n * ui + delay - starts[n]
+            assert 0 <= at <= widths[n]
+            samples.append(target + (level - target) * math.exp(-at / tau))
+            level = target + (level - target) * math.exp(-widths[n] / tau)
+    return np.array(samples)
+
+
+def hand_eye(bits, samples):
+    bits = np.array(bits)
+    return samples[bits == 1].min() - samples[bits == 0].max()
+
+
+BITS = prbs.prbs7(254)
+
+
+# ----------------------------------------------------------------------------
+# Known eyes
+# ----------------------------------------------------------------------------
+
+def test_single_pole_equal_uis():
+    grid, v, _ = budget.superpose(single_pole(), BITS, 0, 0, 400.0)
+    height, samples = budget.eye_at(grid, v, BITS, 400.0)
+    expected = hand_samples(BITS, 0, 400.0, 400.0)
+    assert samples == pytest.approx(expected, abs=0.05)
+    assert height == pytest.approx(hand_eye(BITS, expected), abs=0.1)
+    # an isolated bit after long runs: 400 (1 - 2 exp(-400/150)) in closed form
+    assert height == pytest.approx(AMPLITUDE * (1 - 2 * math.exp(-400 / TAU)), abs=2.0)
+
+
+@pytest.mark.parametrize("first_parity", [0, 1])
+def test_single_pole_unequal_uis_both_parities(first_parity):
+    high = 360.0
+    delay = 355.0
+    grid, v, _ = budget.superpose(single_pole(), BITS, first_parity, 0, high)
+    height, samples = budget.eye_at(grid, v, BITS, delay)
+    expected = hand_samples(BITS, first_parity, high, delay)
+    assert samples == pytest.approx(expected, abs=0.05)
+    assert height == pytest.approx(hand_eye(BITS, expected), abs=0.1)
+
+
+def test_parities_differ_when_uis_differ():
+    high = 340.0
+    grid0, v0, _ = budget.superpose(single_pole(), BITS, 0, 0, high)
+    grid1, v1, _ = budget.superpose(single_pole(), BITS, 1, 0, high)
+    even = budget.eye_at(grid0, v0, BITS, 330.0)[0]
+    odd = budget.eye_at(grid1, v1, BITS, 330.0)[0]
+    assert even == pytest.approx(hand_eye(BITS, hand_samples(BITS, 0, high, 330.0)), abs=0.1)
+    assert odd == pytest.approx(hand_eye(BITS, hand_samples(BITS, 1, high, 330.0)), abs=0.1)
+    assert abs(even - odd) > 5.0
+
+
+def test_factor_of_two_slips_are_caught():
+    grid, v, _ = budget.superpose(single_pole(), BITS, 0, 0, 400.0)
+    height = budget.eye_at(grid, v, BITS, 400.0)[0]
+    right = hand_eye(BITS, hand_samples(BITS, 0, 400.0, 400.0))
+    # a full swing in place of a half, or the clock period in place of the UI
+    assert abs(height - hand_eye(BITS, 2 * hand_samples(BITS, 0, 400.0, 400.0))) > 100
+    assert abs(height - AMPLITUDE * (1 - 2 * math.exp(-800 / TAU))) > 20
+    assert height == pytest.approx(right, abs=0.1)
+
+
+def test_best_delay_is_the_ui_end_for_one_pole():
+    grid, v, _ = budget.superpose(single_pole(), BITS, 0, 0, 400.0)
+    peak = budget.main_peak(single_pole(), 400.0)
+    assert peak == pytest.approx(400.0)
+    delay, height = budget.best_delay(grid, v, BITS, peak)
+    assert delay == pytest.approx(400.0)
+    assert height == pytest.approx(hand_eye(BITS, hand_samples(BITS, 0, 400.0, 400.0)), abs=0.1)
+
+
+def test_eye_width_of_a_clean_line_is_one_ui_less_duty_error():
+    grid, v, _ = budget.superpose(single_pole(tau=20.0), BITS, 0, 0, 400.0)
+    assert budget.eye_width_ui(grid, v, BITS, 400.0) == pytest.approx(1.0, abs=0.01)
+    grid, v, _ = budget.superpose(single_pole(tau=20.0), BITS, 0, 0, 360.0)
+    # crossings fall on the UI grid or 40 ps early
+    assert budget.eye_width_ui(grid, v, BITS, 360.0) == pytest.approx(0.9, abs=0.01)
+
+
+# ----------------------------------------------------------------------------
+# Cursors against the superposition
+# ----------------------------------------------------------------------------
+
+def cursor_samples(cursors, bits, post):
+    """sample_n = sum_k a_(n-k) (main_p_k + post * post_p_k), a = +-1, p the parity of n - k."""
+    count = len(cursors["main_even"])
+    samples = []
+    for n in range(len(bits)):
+        total = 0.0
+        for k in range(count):
+            index = (n - k) % len(bits)
+            parity = "even" if (n - k) % 2 == 0 else "odd"
+            weight = cursors[f"main_{parity}"][k] + post * cursors[f"post_{parity}"][k]
+            total += (1 if bits[index] else -1) * weight
+        samples.append(total)
+    return np.array(samples)
+
+
+def test_single_pole_cursors_in_closed_form():
+    cursors = budget.cursors(single_pole(), 400.0, 400.0, count=6)
+    alpha = math.exp(-400 / TAU)
+    for k in range(6):
+        expected = AMPLITUDE * (1 - alpha) * alpha ** k / 2
+        assert cursors["main_even"][k] == pytest.approx(expected, rel=1e-3)
+        assert cursors["main_odd"][k] == pytest.approx(expected, rel=1e-3)
+
+
+@pytest.mark.parametrize("post", [0, 7])
+def test_cursors_match_superposition(post):
+    high, delay = 370.0, 365.0
+    responses = single_pole(post_lsb=-12.0, feed=0.8)
+    grid, v, _ = budget.superpose(responses, BITS, 0, post, high)
+    _, samples = budget.eye_at(grid, v, BITS, delay)
+    cursors = budget.cursors(responses, high, delay, count=40)
+    assert cursor_samples(cursors, BITS, post) == pytest.approx(samples, abs=0.05)
+
+
+def test_peak_distortion_of_one_pole():
+    # main cursor less every post-cursor: 400 (1 - 2 exp(-400/150))
+    cursors = budget.cursors(single_pole(), 400.0, 400.0, count=7)
+    alpha = math.exp(-400 / TAU)
+    assert budget.peak_distortion_mv(cursors, 0) == pytest.approx(
+        AMPLITUDE * (1 - 2 * alpha), abs=0.05)
+
+
+def test_peak_distortion_takes_the_worse_parity():
+    cursors = {"main_even": [100.0, 10.0], "main_odd": [80.0, 30.0],
+               "post_even": [0.0, 0.0], "post_odd": [0.0, 0.0]}
+    # even bit after an odd one: 100 - 30; odd after even: 80 - 10
+    assert budget.peak_distortion_mv(cursors, 0) == pytest.approx(140.0)
+    swapped = {"main_even": [80.0, 30.0], "main_odd": [100.0, 10.0],
+               "post_even": [0.0, 0.0], "post_odd": [0.0, 0.0]}
+    assert budget.peak_distortion_mv(swapped, 0) == pytest.approx(140.0)
+    cursors["main_odd"][1] = 45.0
+    assert budget.peak_distortion_mv(cursors, 0) == pytest.approx(110.0)
+
+
+# ----------------------------------------------------------------------------
+# Post code
+# ----------------------------------------------------------------------------
+
+def test_post_code_is_the_best_eye():
+    # one LSB of 12 mV: the best code cancels most of the first post-cursor
+    result = budget.run(single_pole(tau=300.0, post_lsb=-12.0), 400.0)
+    assert result["eye_height_mv"] == max(result["heights"].values())
+    assert result["post_code"] == max(result["heights"], key=result["heights"].get)
+    assert 3 <= result["post_code"] <= 15
+
+
+def test_post_code_choice_both_ways():
+    # a weak LSB wants the top code and a strong one a low code
+    weak = budget.run(single_pole(tau=300.0, post_lsb=-2.0), 400.0)
+    strong = budget.run(single_pole(tau=300.0, post_lsb=-40.0), 400.0)
+    assert weak["post_code"] == 15
+    assert strong["post_code"] <= 3
+    assert strong["heights"][strong["post_code"]] > strong["heights"][15]
+
+
+def test_no_post_helps_a_clean_line():
+    result = budget.run(single_pole(tau=20.0, post_lsb=-12.0), 400.0)
+    assert result["post_code"] == 0
+
+
+# ----------------------------------------------------------------------------
+# BER estimate
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("x, expected", [(0.0, 0.5), (1.0, 0.158655), (7.0, 1.279813e-12)])
+def test_q_function(x, expected):
+    assert budget.log10_q(x) == pytest.approx(math.log10(expected), abs=1e-4)
+
+
+def test_q_function_continuous_into_the_tail():
+    assert budget.log10_q(19.999) == pytest.approx(budget.log10_q(20.0), abs=0.01)
+
+
+def test_ber_of_a_flat_eye():
+    # every sample 14 mV from the threshold, flat line, 2 mV noise: Q(7)
+    bits = [0, 1] * 20
+    grid = np.arange(0.0, 20000.0)
+    v = np.full(grid.size, 14.0)
+    ones_only = [1] * 40
+    assert budget.ber_log10(grid, v, ones_only, 100.0, jitter_ps=5.0, noise_mv=2.0) == \
+        pytest.approx(math.log10(1.279813e-12), abs=1e-3)
+    # the zeros sit 14 mV on the wrong side: half the bits fail
+    assert budget.ber_log10(grid, v, bits, 100.0, jitter_ps=5.0, noise_mv=2.0) == \
+        pytest.approx(math.log10(0.5), abs=1e-3)
+
+
+def test_jitter_counts_through_the_slope():
+    # 1 mV/ps slope and 2 ps jitter with no noise is 2 mV rms
+    grid = np.arange(0.0, 20000.0)
+    v = 14.0 + (grid - 100.0) * 1.0
+    value = budget.ber_log10(grid, v, [1], 100.0, jitter_ps=2.0, noise_mv=1e-9)
+    assert value == pytest.approx(math.log10(1.279813e-12), abs=1e-3)
+
+
+# ----------------------------------------------------------------------------
+# Energy
+# ----------------------------------------------------------------------------
+
+def test_energy_per_bit():
+    by_block, total = budget.energy_pj_per_bit({"drv": 10e-3, "pre": 5e-3}, 1.2, 2.5e9)
+    assert by_block["drv"] == pytest.approx(4.8)
+    assert total == pytest.approx(7.2)
+
+
+def test_energy_refuses_a_bad_current():
+    with pytest.raises(BudgetError):
+        budget.energy_pj_per_bit({"drv": float("nan")}, 1.2)
+    with pytest.raises(BudgetError):
+        budget.energy_pj_per_bit({"drv": -1e-3}, 1.2)
+
+
+# ----------------------------------------------------------------------------
+# Bad input
+# ----------------------------------------------------------------------------
+
+def test_garbled_responses_fail():
+    t = np.arange(100.0)
+    with pytest.raises(BudgetError):
+        budget.Responses(1.0, np.full(100, np.nan), t * 0, t * 0)
+    with pytest.raises(BudgetError):
+        budget.Responses(1.0, t, t[:50], t)
+    with pytest.raises(BudgetError):
+        budget.Responses(1.0, -t, t * 0, t * 0)
+    with pytest.raises(BudgetError):
+        budget.Responses(0.0, t, t * 0, t * 0)
+
+
+def test_bad_bits_and_codes_fail():
+    with pytest.raises(MeasureError):
+        budget.superpose(single_pole(), [0, 1, 2, 1], 0, 0, 400.0)
+    with pytest.raises(BudgetError):
+        budget.superpose(single_pole(), BITS, 2, 0, 400.0)
+    with pytest.raises(BudgetError):
+        budget.superpose(single_pole(), BITS, 0, 0, 800.0)
+    with pytest.raises(BudgetError):
+        budget.model_eye(single_pole(), BITS, 0, 16, 400.0)
+    with pytest.raises(BudgetError):
+        budget.model_eye(single_pole(), BITS, 0, 5, 400.0, phase="late")
+
+
+def test_saved_responses_round_trip(tmp_path):
+    responses = single_pole(post_lsb=-12.0)
+    responses.save(tmp_path / "r.npz")
+    again = budget.Responses.load(tmp_path / "r.npz")
+    assert np.array_equal(again.lsb, responses.lsb)
+    (tmp_path / "bad.npz").write_text("not an archive")
+    with pytest.raises(BudgetError):
+        budget.Responses.load(tmp_path / "bad.npz")
+
+
+def test_model_eye_by_lane_rule_and_best():
+    responses = single_pole()
+    best = budget.model_eye(responses, BITS, 0, 0, 400.0, phase="best")
+    centre = budget.model_eye(responses, BITS, 0, 0, 400.0)
+    assert best == pytest.approx(hand_eye(BITS, hand_samples(BITS, 0, 400.0, 400.0)), abs=0.1)
+    # one pole crosses zero about TAU ln 2 into a bit, so the lane's centre
+    # lies between the UI middle and the UI end
+    assert hand_eye(BITS, hand_samples(BITS, 0, 400.0, 200.0)) < centre < best - 1.0

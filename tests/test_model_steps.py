@@ -1,0 +1,208 @@
+# ----------------------------------------------------------------------------
+# test_model_steps.py    model bench glue with stand-in block runs
+# ----------------------------------------------------------------------------
+import os
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from model import blocks, budget, params, sim, steps  # noqa: E402
+from txmeas import prbs  # noqa: E402
+
+DETECTOR = {
+    "det_gain_mv_per_ps": 1.5, "det_offset_mv": 0.2, "det_tau_ns": 200.0,
+    "det_ripple_mv": -0.5, "det_cm_min_v": 0.25, "det_cm_max_v": 1.2,
+    "det_stop_p_v": 0.0, "det_stop_n_v": 1.2,
+}
+TABLE = [280.0 + 2.5 * s for s in range(64)]
+
+
+def stand_in_table(header, netlist, run_dir, vdd, duty):
+    return {"settings": list(range(64)), "ckp_high_ps": TABLE,
+            "ckn_high_ps": [800.0 - high for high in TABLE], "high_ps": TABLE, "i_clk": 9e-3}
+
+
+@pytest.fixture
+def stand_ins(monkeypatch):
+    calls = {}
+
+    def train(exe, params_path, run_dir, seed=1):
+        calls["params"] = params.read_params(params_path)
+        return {"setting": 48, "trip_a": 47, "trip_b": 48, "dcc_fail": False,
+                "timeout": False, "ready": True, "cycles": 2400}
+
+    monkeypatch.setattr(blocks, "clkbuf_table", stand_in_table)
+    monkeypatch.setattr(sim, "build", lambda run_dir: run_dir / "stand_in.vvp")
+    monkeypatch.setattr(sim, "train", train)
+    return calls
+
+
+# ----------------------------------------------------------------------------
+# Training
+# ----------------------------------------------------------------------------
+
+def test_train_writes_the_table_and_detector(tmp_path, stand_ins):
+    result = steps.train_dcc("h", "n", tmp_path, 1.2, 0.45, detector=DETECTOR)
+    written = stand_ins["params"]
+    assert written["dcc_high_ps_0"] == 280.0
+    assert written["dcc_high_ps_63"] == pytest.approx(437.5)
+    assert written["input_duty"] == 0.45
+    assert written["period_ps"] == 800.0
+    assert written["det_offset_mv"] == 0.2
+    assert result["setting"] == 48
+    assert result["high_ps"] == pytest.approx(400.0)
+    assert result["evenodd_ps"] == pytest.approx(0.0)
+
+
+def test_evenodd_sign_follows_the_setting(tmp_path, stand_ins, monkeypatch):
+    monkeypatch.setattr(sim, "train", lambda *a, **k: {
+        "setting": 40, "trip_a": 40, "trip_b": 40, "dcc_fail": False, "timeout": False,
+        "ready": True, "cycles": 2400})
+    result = steps.train_dcc("h", "n", tmp_path, 1.2, 0.45, detector=DETECTOR)
+    # ckp high 380 ps: the even UI is 40 ps shorter than the odd
+    assert result["evenodd_ps"] == pytest.approx(-40.0)
+
+
+def test_detector_without_a_key_fails(tmp_path, monkeypatch):
+    from model import dutydet_char
+    partial = dict(DETECTOR)
+    del partial["det_tau_ns"]
+    monkeypatch.setattr(dutydet_char, "characterise", lambda *a: partial)
+    with pytest.raises(steps.StepsError, match="det_tau_ns"):
+        steps.detector_parameters("h", "n", tmp_path, 1.2)
+
+
+# ----------------------------------------------------------------------------
+# Edge responses and currents
+# ----------------------------------------------------------------------------
+
+def stand_in_edges():
+    t = np.arange(0.0, 6e-9, 1e-12)
+    edge = 1e-9
+    shape = np.where(t > edge, 1 - np.exp(-(t - edge) / 150e-12), 0.0)
+    runs = {
+        "main": {"t": t, "v": -0.19 + 0.38 * shape,
+                 "currents": {"bias": 0.9e-3, "pre": 3.4e-3, "drv": 4.0e-3, "rx": 3.9e-3}},
+        "post0": {"t": t, "v": -0.19 + 0.001 * shape,
+                  "currents": {"bias": 0.9e-3, "pre": 3.4e-3, "drv": 4.0e-3, "rx": 3.9e-3}},
+        "post1": {"t": t, "v": -0.184 - 0.011 * shape,
+                  "currents": {"bias": 0.9e-3, "pre": 3.4e-3, "drv": 4.13e-3, "rx": 4.03e-3}},
+    }
+    return {"edge": edge, "runs": runs}
+
+
+def test_responses_from_runs():
+    responses = steps.responses_from_runs(stand_in_edges())
+    assert responses.main[-1] == pytest.approx(380.0, rel=1e-3)
+    assert responses.feed[-1] == pytest.approx(1.0, rel=1e-3)
+    # code 1 less code 0
+    assert responses.lsb[-1] == pytest.approx(-12.0, rel=1e-3)
+    assert responses.main[0] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("post, drv, rx", [(0, 4.0e-3, 3.9e-3), (10, 5.3e-3, 5.2e-3)])
+def test_block_currents_at_the_post_code(post, drv, rx):
+    real = {"currents": {"bias": 1e-3, "clk": 9e-3, "ser": 0.6e-3, "mux": 6.9e-3}}
+    currents = steps.block_currents(real, stand_in_edges(), post)
+    assert currents["drv"] == pytest.approx(drv)
+    assert currents["rx"] == pytest.approx(rx)
+    assert currents["clk"] == 9e-3
+    assert currents["pre"] == 3.4e-3
+
+
+# ----------------------------------------------------------------------------
+# Model eye for the lane
+# ----------------------------------------------------------------------------
+
+def test_model_eye_from_state_and_folder(tmp_path):
+    responses = steps.responses_from_runs(stand_in_edges())
+    state = {"responses": responses, "table": {"high_ps": TABLE}}
+    bits = prbs.prbs7(254)
+    direct = budget.model_eye(responses, bits, 1, 3, TABLE[40])
+    assert steps.model_eye(state, bits, 1, 3, 40) == pytest.approx(direct)
+
+    values = {"vdd": 1.2, "period_ps": 800.0, "input_duty": 0.45, **DETECTOR}
+    values.update({f"dcc_high_ps_{s}": high for s, high in enumerate(TABLE)})
+    params.write_params(tmp_path / "model_params.txt", values)
+    responses.save(tmp_path / steps.STATE_FILE)
+    assert steps.model_eye(tmp_path, bits, 1, 3, 40) == pytest.approx(direct)
+    assert steps.model_eye(str(tmp_path), bits, 1, 3, 48) != pytest.approx(direct)
+
+
+def test_model_eye_bad_setting_or_folder_fails(tmp_path):
+    state = {"responses": steps.responses_from_runs(stand_in_edges()),
+             "table": {"high_ps": TABLE}}
+    with pytest.raises(steps.StepsError):
+        steps.model_eye(state, prbs.prbs7(254), 0, 3, 64)
+    with pytest.raises(budget.BudgetError):
+        steps.model_eye(tmp_path, prbs.prbs7(254), 0, 3, 40)
+
+
+# ----------------------------------------------------------------------------
+# Whole bench with stand-in runs
+# ----------------------------------------------------------------------------
+
+def cursor_eye(cursors_path, bits):
+    """Eye of bits from a cursors file, by the SV data path's sum."""
+    read = params.read_cursors(cursors_path)
+    post = read["post_code"]
+    samples = []
+    for n in range(len(bits)):
+        total = 0.0
+        for k in range(read["cursor_count"]):
+            parity = "even" if (n - k) % 2 == 0 else "odd"
+            weight = read[f"main_{parity}"][k] + post * read[f"post_{parity}"][k]
+            total += (1 if bits[(n - k) % len(bits)] else -1) * weight
+        samples.append(total)
+    samples = np.array(samples)
+    ones = np.array(bits) == 1
+    return float(samples[ones].min() - samples[~ones].max())
+
+
+@pytest.fixture
+def bench(stand_ins, monkeypatch):
+    real = {"ckp_high_ps": 400.1, "ckn_high_ps": 399.9, "high_ps": 400.1,
+            "currents": {"bias": 1e-3, "clk": 9e-3, "ser": 0.6e-3, "mux": 6.9e-3}}
+    monkeypatch.setattr(steps, "detector_parameters", lambda *a: dict(DETECTOR))
+    monkeypatch.setattr(blocks, "real_load", lambda *a: real)
+    monkeypatch.setattr(blocks, "edge_responses", lambda *a: stand_in_edges())
+
+
+def test_run_gives_every_figure(tmp_path, bench, monkeypatch):
+    monkeypatch.setattr(sim, "datapath", lambda exe, p, c, d, bits, setting: {
+        "eye_height_mv": cursor_eye(c, prbs.prbs7(bits)), "errors": 0, "bits": bits})
+    result = steps.run("h", "n", tmp_path, 1.2)
+    found = result["figures"]
+    for name in ("eye_height_mv", "eye_width_ui", "ber_log10", "dcc_code", "post_code",
+                 "energy_pj_per_bit", "trip_a", "trip_b", "evenodd_ps", "ber_rj_ps",
+                 "ber_noise_mv", "sv_eye_height_mv"):
+        assert name in found
+    assert found["dcc_code"] == 48
+    assert found["sv_eye_height_mv"] == pytest.approx(found["eye_height_mv"], abs=0.5)
+    assert found["clock_load_error_ps"] == pytest.approx(0.1)
+    post = found["post_code"]
+    drv = (4.0e-3 + post * 0.13e-3) * 1.2 / 2.5e9 * 1e12
+    assert found["energy_drv_pj_per_bit"] == pytest.approx(drv)
+    total = sum(value for name, value in found.items()
+                if name.startswith("energy_") and name != "energy_pj_per_bit")
+    assert found["energy_pj_per_bit"] == pytest.approx(total)
+    assert params.read_cursors(result["cursors_path"])["post_code"] == post
+
+
+def test_run_fails_when_the_sv_eye_disagrees(tmp_path, bench, monkeypatch):
+    monkeypatch.setattr(sim, "datapath", lambda exe, p, c, d, bits, setting: {
+        "eye_height_mv": cursor_eye(c, prbs.prbs7(bits)) + 5.0, "errors": 0, "bits": bits})
+    with pytest.raises(steps.StepsError, match="SV data path"):
+        steps.run("h", "n", tmp_path, 1.2)
+
+
+def test_run_fails_when_calibration_fails(tmp_path, bench, monkeypatch):
+    monkeypatch.setattr(sim, "train", lambda *a, **k: {
+        "setting": 0, "trip_a": 0, "trip_b": 0, "dcc_fail": True, "timeout": False,
+        "ready": False, "cycles": 2400})
+    with pytest.raises(steps.StepsError, match="dcc_fail=True"):
+        steps.run("h", "n", tmp_path, 1.2)
