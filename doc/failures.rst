@@ -403,11 +403,10 @@ Each note gives the symptom, its cause, the fix and the run that showed it.
         100 uA references, en_drv stepped at 2 ns) the current came within
         2 % of its final value 247 ns after en_drv. With the main tail's two
         pass gates widened to 10 um it did so after 75 ns.
-:Fix: None in the bench, which must not compare bits while the driver is
-      still starting. The driver's enable needs a faster path, or the
-      sequencer must wait for it before ready. The lane run allows 45 ns
-      from en_drv to the settled driver, and each further 10 ns costs about
-      25 UI of simulation.
+:Fix: The bench compares no bits while the driver is still starting,
+      and allows 45 ns from en_drv to the settled driver. The driver's
+      enable was made faster (note 5.5), and the sequencer now waits 16
+      clk_word cycles after en_drv before it raises ready.
 :Run: ``signoff sim signoff/tx.toml lane --corner slow_cold`` (33 min 30 s),
       and the scratch driver decks, as drawn and with the wide pass gates,
       through ``tools/spicerun slow_cold``.
@@ -416,8 +415,8 @@ Each note gives the symptom, its cause, the fix and the run that showed it.
 --------------------------
 
 :Symptom: After en_drv rises, the driver's supply current took about 247 ns
-          to come within 2 % of its final value in the lane at slow_cold and
-          about 40 ns at typical. The enable bench, with the bias cell as
+          to come within 2 % of its final value in a scratch driver run at
+          slow_cold and about 40 ns in the lane at typical. The enable bench, with the bias cell as
           the current source and en_drv through 200 ohm, gives 359 ns for
           the driver and 92 ns for the pre-drivers at slow_cold.
 :Cause: Every tail gate takes its bias from a mirror diode through a 1 um
@@ -838,11 +837,13 @@ Each note gives the symptom, its cause, the fix and the run that showed it.
         same stepped clkbuf run gives floor zeros of 50 and 13 at slow, 53
         and 10 at slow_cold, 58 and 5 at fast, 55 and 8 at fast_hot and 55
         and 8 at typical.
-:Fix: Open, in the model's DCC table. Both duty rows are met at every
-      corner with the present model (worst 10.7 ps).
-:Run: ``signoff sim signoff/tx.toml duty --corner CORNER``, and local runs
-      ``python3 benches/duty.py --local slow --settings 50,13`` and
-      ``--local fast --settings 58,5`` (build/duty/CORNER).
+:Fix: The model's table now holds the differential high time at every
+      setting (``model/blocks.py``), and the model places the even and odd
+      UIs from it too. Both duty rows were met at every corner before the
+      change (worst 10.7 ps). The sign-off run after it is in the README.
+:Run: ``signoff sim signoff/tx.toml duty --corner CORNER`` before the
+      change, and local runs ``python3 benches/duty.py --local slow
+      --settings 50,13`` and ``--local fast --settings 58,5``.
 
 8.12 Model training failed on the first duty run
 ------------------------------------------------

@@ -34,6 +34,8 @@ TABLE_STEP      = 10e-12    # s, largest time step
 
 # check run with the real load, one setting
 CHECK_SETTING   = 32
+MID_SETTING     = 32
+SETTING_AT      = 1e-9      # s, real-load run leaves mid-scale
 CHECK_WORD      = 0x33      # 11001100 on the line, half the bits toggle as in PRBS
 CHECK_RELEASE   = 1.22e-9   # s, serialiser reset release, between two ckp rising edges
 CHECK_STOP      = 11.8e-9   # s
@@ -301,9 +303,13 @@ def real_load_deck(header, netlist, vdd, duty, setting):
               *control_pin("en", "en_clk", [(0.0, vdd)]),
               *control_pin("rst", "rst", [(0.0, vdd), (CHECK_RELEASE, vdd),
                                           (CHECK_RELEASE + EDGE, 0.0)])]
+    # The operating point is found at mid-scale and the setting applied at
+    # 1 ns, because at slow_cold the operating point at some settings failed
+    # every stepping method.
     pins = ("dcc0", "dcc1", "dcc2", "dcc3", "dcc4", "dcc_half")
-    for pin, bit in zip(pins, setting_bits(setting)):
-        lines += control_pin(pin, pin, [(0.0, vdd * bit)])
+    for pin, start, bit in zip(pins, setting_bits(MID_SETTING), setting_bits(setting)):
+        lines += control_pin(pin, pin, [(0.0, vdd * start), (SETTING_AT, vdd * start),
+                                        (SETTING_AT + EDGE, vdd * bit)])
     for k in range(8):
         lines += control_pin(f"w{k}", f"w{k}", [(0.0, vdd * ((CHECK_WORD >> k) & 1))])
     lines += [

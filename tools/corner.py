@@ -14,9 +14,14 @@ def corner_header(name):
     if name not in corners:
         raise SystemExit(f"spicerun: no corner {name!r} in {LIMITS}")
     c = corners[name]
+    return header_text(c, name), c
+
+
+def header_text(c, title):
+    """Model header of a corner given as a dict of the limits file's keys."""
     models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
     return "\n".join([
-        f"* {name}",
+        f"* {title}",
         f".lib {models}/cornerMOSlv.lib mos_{c['process']}",
         f".lib {models}/cornerMOShv.lib mos_{c['process']}",
         f".lib {models}/cornerRES.lib res_{c['res']}",
@@ -28,7 +33,7 @@ def corner_header(name):
         f".temp {c['temp']}",
         f".param vdd={c['vdd']}",
         "",
-    ]), c
+    ])
 
 
 def spiceinit():

@@ -19,7 +19,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 
-from corner import spiceinit  # noqa: E402
+from corner import header_text, spiceinit  # noqa: E402
 
 RUNS    = ROOT / "build" / "crossed"
 CONFIGS = (ROOT / "signoff" / "tx.limits.toml", ROOT / "signoff" / "tx.toml")
@@ -63,21 +63,8 @@ def corner(name, limits_path=CONFIGS[0]):
 
 
 def header(c):
-    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
-    return "\n".join([
-        f"* {c['name']}: {c['process']} {c['vdd']} V {c['temp']} C res {c['res']} cap {c['cap']}",
-        f".lib {models}/cornerMOSlv.lib mos_{c['process']}",
-        f".lib {models}/cornerMOShv.lib mos_{c['process']}",
-        f".lib {models}/cornerRES.lib res_{c['res']}",
-        f".lib {models}/cornerCAP.lib cap_{c['cap']}",
-        f".lib {models}/cornerHBT.lib hbt_{c['hbt']}",
-        f".lib {models}/cornerDIO.lib dio_{c['process']}",
-        f".include {models}/sg13g2_bondpad.lib",
-        ".option seed=1",
-        f".temp {c['temp']}",
-        f".param vdd={c['vdd']}",
-        "",
-    ])
+    return header_text(c, f"{c['name']}: {c['process']} {c['vdd']} V {c['temp']} C "
+                          f"res {c['res']} cap {c['cap']}")
 
 
 # ============================================================================
