@@ -25,8 +25,8 @@ ROWS = [
     ("Post code and DCC setting from the model (lane)", "", "lane:codes", "{}"),
     ("Slice energy, clock buffer and far-end termination included (lane)",
      "at most 24 pJ/bit at typical", "lane:energy_pj_per_bit", "{:.2f} pJ/bit"),
-    ("Far-end eye height, estimate (model)", "at least 80 mV", "model_eye_height", "{:.1f} mV"),
-    ("Far-end eye width, estimate (model)", "at least 0.55 UI", "model_eye_width", "{:.3f} UI"),
+    ("Far-end eye height, estimate (model)", "at least 80 mV", "model:eye_height_mv", "{:.1f} mV"),
+    ("Far-end eye width, estimate (model)", "at least 0.55 UI", "model:eye_width_ui", "{:.3f} UI"),
     ("Even/odd difference after trim, 45 % input (duty)", "at most 20 ps", "duty_trim_45", "{:.1f} ps"),
     ("Even/odd difference after trim, 55 % input (duty)", "at most 20 ps", "duty_trim_55", "{:.1f} ps"),
     ("Chopped detector residual, worst of 20 samples (detector)", "at most 3 mV", "detector_offset",
@@ -51,8 +51,8 @@ SINGLE = [
 ]
 
 
-def lane_figures(run_dir, corner):
-    log = run_dir / "spec" / "lane" / corner / "command.log"
+def bench_figures(run_dir, bench, corner):
+    log = run_dir / "spec" / bench / corner / "command.log"
     if not log.is_file():
         raise SystemExit(f"results_table: {log} not found")
     figures = {}
@@ -76,7 +76,8 @@ def main(argv):
     with open(run_dir / "spec" / "values.csv") as handle:
         for row in csv.DictReader(handle):
             values[(row["row"], row["where"])] = float(row["value"])
-    lanes = {corner: lane_figures(run_dir, corner) for corner in CORNERS}
+    lanes = {corner: bench_figures(run_dir, "lane", corner) for corner in CORNERS}
+    models = {corner: bench_figures(run_dir, "model", corner) for corner in CORNERS}
 
     print("| Row | Limit | " + " | ".join(CORNERS) + " |")
     print("|---|---|" + "---|" * len(CORNERS))
@@ -91,6 +92,8 @@ def main(argv):
                 continue
             if key.startswith("lane:"):
                 value = lanes[corner].get(key[5:])
+            elif key.startswith("model:"):
+                value = models[corner].get(key[6:])
             elif key == "detector_offset" and corner not in ("typical", "slow_cold"):
                 cells.append("")
                 continue
