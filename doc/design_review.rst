@@ -127,7 +127,7 @@ A second reading of the plan raised the case below.
        would err once in 254 bits unseen.
      - The lane compares at least 254 consecutive bits (two periods) for
        errors, eye height and eye width. With the logic in d_cosim the lane
-       simulates 685 UI, so that at least 254 bits remain after the logic's
+       simulates 772 UI, so that at least 254 bits remain after the logic's
        bring-up and the driver's settling.
      - The lane bench refuses a run with fewer than 254 compared bits, and
        the project's own row prbs7_bits_both_paths holds the count to 254

@@ -88,8 +88,9 @@ Each note gives the symptom, its cause, the fix and the run that showed it.
       over 9.6 ns, stays within 2 % of its mean over the last 38.4 ns of the
       run, and at least 5 ns after en_drv. The run was lengthened by 40 ns
       to keep 254 compared bits. The same run then gave 0 errors, 309 bits
-      and 165.9 mV. Note that ready rises about 40 ns before the driver
-      reaches its current.
+      and 165.9 mV. With the faster enable of note 5.5 the lane at slow
+      still settled 53 ns after en_drv and kept only 270 bits, so the run
+      now allows 80 ns. ready now follows en_drv by 16 clk_word cycles.
 :Run: ``python3 benches/lane.py --local typical --codes 10 32``, before and
       after.
 
@@ -856,6 +857,23 @@ Each note gives the symptom, its cause, the fix and the run that showed it.
 :Fix: None in the bench. The rerun after the model's block code had changed
       passed.
 :Run: ``signoff sim signoff/tx.toml duty --corner typical``.
+
+
+8.13 Real-load operating point failed at slow_cold
+--------------------------------------------------
+
+:Symptom: A clean-clone sign-off run stopped the model and lane benches at
+          slow_cold with "Transient op failed, timestep too small" in the
+          model's real-load run, while every other corner passed.
+:Cause: The differential DCC table of note 8.11 moved the trained setting
+        at slow_cold from 56 to 53, and the operating point of the clock
+        path with its real load fails at that setting under every stepping
+        method, as the duty bench had seen (note 1.7).
+:Fix: The real-load run finds its operating point at mid-scale and applies
+      the setting at 1 ns, as the duty bench does. The run then gave a
+      differential high time of 398.1 ps at setting 53.
+:Run: ``signoff run signoff/tx.toml`` on a clean clone, slow_cold, and the
+      real-load deck alone on that run's header and netlist.
 
 9. Crossed corners
 ==================

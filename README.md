@@ -1,13 +1,16 @@
 # hostside-cml-tx
 
-hostside-cml-tx is a 2.5 Gb/s NRZ current-mode transmitter lane for the host-side ports of a network switch chip, driving a retimer on the same board. It is built in IHP SG13G2 from the 1.2 V thin-oxide devices alone and is designed for low energy per bit. The lane is half rate. A static-CMOS 8:2 serialiser feeds two source-clocked five-latch 2:1 MUX cores (main and post tap), each followed by a tapered CML pre-driver, and a two-tap CML driver with 50 ohm rppd back-terminations drives the pads. A 1.25 GHz CML clock from the bench is buffered, duty-corrected and converted to CMOS in the lane.
+hostside-cml-tx is a 2.5 Gb/s NRZ current-mode transmitter lane for the host-side ports of a network switch chip, driving a retimer on the same board. It is built in IHP SG13G2 from the 1.2 V thin-oxide devices alone and is designed for low energy per bit. The lane is half rate. The SystemVerilog logic turns 16-bit host words at 156.25 MHz into 8-bit words at 312.5 MHz for a static-CMOS 8:2 serialiser, which feeds two source-clocked five-latch 2:1 MUX cores (main and post tap). Each core is followed by a tapered CML pre-driver, and a two-tap CML driver with 50 ohm rppd back-terminations drives the pads. A 1.25 GHz CML clock from the bench is buffered, duty-corrected and converted to CMOS in the lane. The lane trains itself: a chopped duty loop in the logic trims the clock's duty through a duty detector, and a real-number model of the lane, fed by block simulations at the corner, picks the de-emphasis code.
 
 ## 1. Block diagram
 
 ```
- word8[7:0] from logic       ck312 (312.5 MHz) to logic
- (bench words today)  |           ^
-                      v           |
+ word16 156.25 MHz   +---------------------------------------+
+ ------------------->| tx_logic: gearbox 16:8, PRBS7/15,     |-- post[3:0], dcc[4:0], dcc_half, en_clk, en_drv
+ APB --------------->| registers, sequencer, chopped duty loop|-- det_clk, det_swap
+                     +---------------------------------------+<- det_out
+                          | word8 312.5 MHz      ^ ck312
+                          v                      |
                +------------------------+  mf ms pf ps   +-----------+  main  +-----------+
  ck_in 1.25 GHz| serialiser 8:2, /2 /4, |--------------->| mux:      |------->| predriver |--+
  50 ohm, 45 %  | post-tap mapping       |  1.25 Gb/s     | two source|  CML   | main      |  |  +--------+ pads    channel     bench
@@ -15,68 +18,75 @@ hostside-cml-tx is a 2.5 Gb/s NRZ current-mode transmitter lane for the host-sid
    v                ^ ckp ckn                            | 5-latch   |  post  | post      |     | 2 taps |  200 fF  9.25 dB     50 ohm, 200 fF
  +---------+        |                                    | cores     |        +-----------+     +--------+
  | clkbuf  |--------+----------------------------------->|           |              ^               ^ post[3:0]
- | DCC 5 b |  ckp ckn (CMOS)                             +-----------+              |               |
- +---------+                                                  ^ vsrc           ib_pre_*        ib_drv_*
-      ^ ib_clk                                                |                     |               |
+ | DCC 6 b |  ckp ckn (CMOS)       +----------+          +-----------+              |               |
+ +---------+----------------------->| dutydet  |--> det_out  ^ vsrc            ib_pre_*        ib_drv_*
+      ^ ib_clk                      +----------+             |                     |               |
       +------------------------------- bias (iref 100 uA, mirrors, MUX replica rail) ---------------+
 ```
 
 ## 2. Results
 
-The table below holds the figures of the lane and its benches, printed by `tools/results_table.py` from the run. Each row names its bench in parentheses. Every figure is from `signoff run signoff/tx.toml` on the schematic netlists with estimated wire loads and junction areas (nothing is drawn yet), except the channel loss, which comes from the channel model alone. The lane's figures come from 288 to 289 compared PRBS7 bits (two periods and more, every pattern on both half-rate paths) at the far-end pad, which proves no error rate. ngspice's devices are silent in transient, so no noise is included.
+The table below holds the figures of the lane and its benches, printed by `tools/results_table.py` from the sign-off run `signoff run signoff/tx.toml` that CI (`.ci/run`) made on a clean clone of commit 921f40c. It took 38 minutes on 8 cores. Every figure comes from the schematic netlists with estimated wire loads and junction areas, because nothing is drawn yet, except those marked model, which are the model's estimates at the corner. The lane runs the real logic in d_cosim with the post code and DCC setting that the logic and the model found at the same corner, and a 45 % input duty. Its figures come from 355 to 429 compared PRBS7 bits at the far-end pad (two periods and more, every pattern on both half-rate paths), which proves no error rate. ngspice's devices are silent in transient, so no noise is included. The model's BER estimate (ber_log10, a stretch row) is -374 to -510 over the corners with an assumed 2 ps rms of random jitter and 2 mV rms of input-referred noise. It says only that the eye is far from that noise, not that such a rate was shown.
 
 | Row | Limit | typical | slow | slow_cold | fast | fast_hot |
 |---|---|---|---|---|---|---|
 | PRBS7 errors at the far-end pad, 2.5 Gb/s (lane) | 0 | 0 | 0 | 0 | 0 | 0 |
-| Bits compared (lane) | at least 254 | 289 | 288 | 289 | 289 | 289 |
-| Far-end eye height at post code 10 (lane) | at least 80 mV | 164.7 mV | 146.1 mV | 156.6 mV | 176.9 mV | 167.8 mV |
-| Far-end eye width at post code 10 (lane) | at least 0.55 UI | 0.778 UI | 0.756 UI | 0.774 UI | 0.795 UI | 0.791 UI |
-| Slice energy, clock buffer and far-end termination included (lane) | at most 24 pJ/bit at typical | 14.97 pJ/bit | 12.89 pJ/bit | 12.99 pJ/bit | 16.96 pJ/bit | 17.13 pJ/bit |
-| De-emphasis at code 15 (driver) | at least 6 dB | 8.78 dB | 8.69 dB | 9.08 dB | 8.70 dB | 8.52 dB |
-| De-emphasis at code 0 (driver) | within 0.5 dB | -0.10 dB | -0.25 dB | -0.11 dB | -0.07 dB | -0.19 dB |
+| Bits compared (lane) | at least 254 | 357 | 355 | 355 | 357 | 429 |
+| Far-end eye height at the model's post code (lane) | at least 80 mV | 183.9 mV | 170.1 mV | 170.2 mV | 194.3 mV | 188.0 mV |
+| Far-end eye width at the model's post code (lane) | at least 0.55 UI | 0.920 UI | 0.917 UI | 0.919 UI | 0.919 UI | 0.918 UI |
+| Model eye height against the lane's, same bits (lane) | within 20 % | 0.9 % | 0.7 % | 0.8 % | 1.1 % | 2.0 % |
+| Post code and DCC setting from the model (lane) |  | 9, 55 | 9, 50 | 9, 53 | 9, 58 | 9, 55 |
+| Slice energy, clock buffer and far-end termination included (lane) | at most 24 pJ/bit at typical | 14.86 pJ/bit | 12.78 pJ/bit | 12.72 pJ/bit | 16.85 pJ/bit | 17.01 pJ/bit |
+| Far-end eye height, estimate (model) | at least 80 mV | 186.4 mV | 172.1 mV | 169.1 mV | 198.0 mV | 193.7 mV |
+| Far-end eye width, estimate (model) | at least 0.55 UI | 0.922 UI | 0.915 UI | 0.921 UI | 0.923 UI | 0.923 UI |
+| Even/odd difference after trim, 45 % input (duty) | at most 20 ps | 2.4 ps | 4.9 ps | 4.7 ps | 3.5 ps | 1.5 ps |
+| Even/odd difference after trim, 55 % input (duty) | at most 20 ps | 3.6 ps | 4.3 ps | 3.7 ps | 1.2 ps | 3.5 ps |
+| Chopped detector residual, worst of 20 samples (detector) | at most 3 mV | 0.01 mV |  | 0.12 mV |  |  |
+| De-emphasis at code 15 (driver) | at least 6 dB | 8.79 dB | 8.71 dB | 9.12 dB | 8.71 dB | 8.53 dB |
+| De-emphasis at code 0 (driver) | within 0.5 dB | -0.08 dB | -0.23 dB | -0.07 dB | -0.04 dB | -0.18 dB |
 | Largest de-emphasis step (driver) | at most 1 dB | 0.66 dB | 0.64 dB | 0.69 dB | 0.65 dB | 0.62 dB |
-| Least de-emphasis step (driver) | at least 0 dB | 0.57 dB | 0.57 dB | 0.58 dB | 0.56 dB | 0.56 dB |
+| Least de-emphasis step (driver) | at least 0 dB | 0.57 dB | 0.58 dB | 0.58 dB | 0.56 dB | 0.56 dB |
 | Differential return loss to 1.25 GHz (return_loss) | at least 12 dB | 24.0 dB | 22.0 dB | 22.5 dB | 21.6 dB | 21.4 dB |
-| Least MUX swing per side (mux) | at least 0.55 V | 0.663 V | 0.597 V | 0.620 V | 0.649 V | 0.663 V |
-| Greatest MUX swing per side (mux) | at most 0.75 V | 0.693 V | 0.656 V | 0.669 V | 0.665 V | 0.685 V |
-| MUX held level after five equal bits (mux) | at least 0.55 V | 0.672 V | 0.615 V | 0.633 V | 0.653 V | 0.668 V |
+| Least MUX swing per side (mux) | at least 0.55 V | 0.663 V | 0.600 V | 0.620 V | 0.649 V | 0.663 V |
+| Greatest MUX swing per side (mux) | at most 0.75 V | 0.693 V | 0.657 V | 0.669 V | 0.665 V | 0.685 V |
+| MUX held level after five equal bits (mux) | at least 0.55 V | 0.672 V | 0.619 V | 0.633 V | 0.653 V | 0.668 V |
 | MUX errors (mux) | 0 | 0 | 0 | 0 | 0 | 0 |
 | Post-core offset (mux) | exactly 1 bit | 1 | 1 | 1 | 1 | 1 |
 | Channel loss at 1.25 GHz (channel, model) | 9 to 9.5 dB | 9.25 dB | | | | |
+| Logic bench failures and cases (logic, model) | 0 of at least 6 | 0 of 29 | | | | |
+| Unknown logic outputs after reset (reset, Icarus) | 0 | 0 | | | | |
 
-The input clock has 45 % duty and the DCC sits at mid-scale (code 16), because the duty loop is not built yet. Rows of the specification not listed here (duty trim, detector offset, the model, the logic and its flow) are not built yet and stand in `signoff/pending`. The stretch energy of 14 pJ/bit is missed by 0.97 pJ/bit at typical. The whole sign-off run took 14 minutes on 8 cores (89 minutes of CPU), most of it the five lane runs of about 12 minutes each.
+The stretch energy of 14 pJ/bit is missed by 0.86 pJ/bit at typical. The model's eye lies within 2.0 % of the lane's over the same bits at every corner. The energy of the lane at typical, from the same run, is broken down by supply domain below.
 
-The energy of the lane at typical, from the same sign-off run on the schematic, is broken down by supply domain below, beside the plan's budget of 12.9 pJ/bit. The far-end termination carries part of the driver's tail current, so it is counted with the slice. The clock input's 50 ohm terminations sit on the clock buffer's supply and carry the bench clock's current.
+| Domain | Lane, typical |
+|---|---|
+| bias, replica and detector (vdd_bias) | 0.43 pJ/bit |
+| clock buffer, DCC, CML-to-CMOS and 50 ohm input terminations (vdd_clk) | 4.42 pJ/bit |
+| serialiser and dividers (vdd_ser) | 0.23 pJ/bit |
+| MUX cores and their 24 clock drivers (vdd_mux) | 3.32 pJ/bit |
+| pre-drivers (vdd_pre) | 1.60 pJ/bit |
+| driver and pads (vdd_drv) | 2.51 pJ/bit |
+| far-end termination (bench receiver, share of the driver's tails) | 2.34 pJ/bit |
+| slice | 14.86 pJ/bit |
 
-| Domain | Lane, typical | Plan |
-|---|---|---|
-| driver and pads (vdd_drv) | 2.56 pJ/bit | 5.0 pJ/bit with the far end |
-| far-end termination (bench receiver, share of the driver's tails) | 2.42 pJ/bit | (in the driver line) |
-| pre-drivers (vdd_pre) | 1.60 pJ/bit | 1.7 pJ/bit |
-| MUX cores and their 24 clock drivers (vdd_mux) | 3.32 pJ/bit | 2.9 pJ/bit, drivers in the clock line |
-| clock buffer, DCC, CML-to-CMOS and 50 ohm input terminations (vdd_clk) | 4.39 pJ/bit | 2.4 pJ/bit, with the MUX clock drivers |
-| serialiser and dividers (vdd_ser) | 0.23 pJ/bit | 0.5 pJ/bit |
-| bias, replica and mirror outputs (vdd_bias) | 0.43 pJ/bit | 0.4 pJ/bit |
-| slice | 14.97 pJ/bit | 12.9 pJ/bit |
+About 3.8 pJ/bit of the clock line is the bench clock's current in the clock input's 50 ohm terminations to vdd_clk (estimated from the source's swing and impedance). It belongs to the clock's source and goes with a centre-tapped or AC-coupled termination, which is not built yet.
 
-The clock line holds about 3.8 pJ/bit that the bench clock's 0.8 V swing drives through the 50 ohm input terminations from vdd_clk (estimated from the source's swing and impedance). The clock buffer itself draws about 1.5 mA.
-
-The far-end eye at typical below is from the same sign-off run (schematic, 289 bits, drawn by `tools/plot_eye.py`).
+The far-end eye at typical below is from the same run (`tools/plot_eye.py`).
 
 ![far-end eye at typical](doc/img/lane_eye_typical.png)
 
 ## 3. Getting started
 
-The project needs ngspice 45, Icarus Verilog, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 with the packages of `requirements.txt`, and `signoff`, the sign-off tool of this team. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is on the pending list (`signoff/pending`).
+The project needs ngspice 45, Icarus Verilog 13, Verilator 5, Yosys with read_slang, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 with the packages of `requirements.txt`, and `signoff`, the sign-off tool of this team. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is on the pending list (`signoff/pending`).
 
-On a fresh machine each of the two commands below installs the Python packages first. The first runs the lane at typical (about 10 minutes of one core) and prints its figures. The second runs the unit tests and then `signoff run` on every configuration in `signoff/` (about 20 minutes on 8 cores).
+On a fresh machine each of the two commands below installs the Python packages first. The first runs the model steps and then the transistor lane at typical (about 30 minutes of one core) and prints the figures of both. The second runs the lint, the unit tests and then `signoff run` on every configuration in `signoff/` (about 40 minutes on 8 cores).
 
 ```
 make lane CORNER=typical
 make test
 ```
 
-Other targets are `make sim-BENCH CORNER=...` for one bench at one corner (benches: lane, driver, return_loss, mux, channel), `make lane-behavioural` for the lane with behavioural blocks, and `make plots` for the far-end eye picture of the last lane run.
+Other targets are `make sim-BENCH CORNER=...` for one bench at one corner (benches: lane, model, duty, detector, driver, return_loss, mux, channel, logic, reset), `make lint` for the logic's lint and latch check, `make crossed` for the block benches at the crossed corners (section 11, about 70 minutes on two processes), `make lane-behavioural` for the lane with behavioural blocks, and `make plots` for the pictures.
 
 ## 4. Cells
 
@@ -85,16 +95,145 @@ Each cell is a hand-written SPICE subcircuit in `circuits/`. `tx_lane.sp` only w
 | Cell | Function | Signal ports |
 |---|---|---|
 | serialiser | static-CMOS 8:2 serialiser, /2 and /4 dividers, post-tap mapping | ckp ckn rst w0..w7 ck312 mf mfb ms msb pf pfb ps psb |
-| clkbuf | 50 ohm terminated CML input, CML buffer with a 5-bit current-injection DCC and a half-step cell, CML-to-CMOS | ckin_p ckin_n ib en_clk dcc0..dcc4 dcc_half ckp ckn |
+| clkbuf | 50 ohm terminated CML input, CML buffer with a 5-bit current-injection DCC and a half-step cell (64 settings), CML-to-CMOS | ckin_p ckin_n ib en_clk dcc0..dcc4 dcc_half ckp ckn |
+| dutydet | rppd/cap_cmim low-pass of ckp and ckn, input swap, StrongARM with an output latch | ckp ckn det_clk det_swap det_out |
 | mux | both source-clocked five-latch 2:1 MUX cores with their 24 clock drivers | ckp ckn vsrc mf mfb ms msb pf pfb ps psb main_p main_n post_p post_n |
 | predriver | three-stage tapered CML chain, fan-out 1.5 | in_p in_n ib en_drv out_p out_n |
 | driver | main pair, cross-connected post pair with a 4-bit DAC (LSB Imain/32), rppd 50 ohm terminations | main_p main_n post_p post_n ib_main ib_post en_drv post0..post3 outp outn |
 | pad | kit ESD diodes and the estimated pad metal, 200 fF per side | pad_p pad_n |
 | bias | iref mirrors (100 uA to each block) and the MUX replica rail vsrc | iref ib_clk ib_pre_m ib_pre_p ib_drv_m ib_drv_p vsrc |
 
-The duty detector (dutydet), the SystemVerilog logic, the real-number model and the MUX layout are not built yet. They are listed in `signoff/pending`.
+## 5. Logic
 
-## 5. Source-clocked MUX
+tx_logic is the lane's digital top, synthesisable SystemVerilog in `rtl/` with one module a file. It runs on two clocks, clk_word (156.25 MHz) from the host and ck312 (312.5 MHz) from the serialiser. The host word enters a 16:8 gearbox, an asynchronous FIFO of eight 16-bit entries with Gray-coded pointers, and leaves as word8 with the low byte first and bit 0 of each byte first. A pattern source can replace the host data with PRBS7 (x^7 + x^6 + 1, seed 7'h7F), PRBS15 (x^15 + x^14 + 1, seed 15'h7FFF) or the 1010 word. An APB register block, the bring-up sequencer and the chopped duty loop run on clk_word. rst_n is asserted asynchronously and released through a two-flop synchroniser in each domain. The ck312 domain is reset by ser_rst, which rst_n sets and which also stops ck312, so every ck312 register takes its reset value without a ck312 edge and word8 reads 8'h55 through reset. The RTL compiles in Icarus, is clean under `verilator --lint-only -Wall` and passes Yosys (read_slang, proc, check) with no latch (`make lint`).
+
+The ports of tx_logic are listed in the following table.
+
+| Port | Width | Direction | Clock | Description |
+|---|---|---|---|---|
+| clk_word | 1 | in | | host clock, 156.25 MHz |
+| rst_n | 1 | in | async | reset, active low |
+| word16 | 16 | in | clk_word | host data, bit 0 sent first |
+| psel, penable, pwrite | 1 each | in | clk_word | APB control |
+| paddr | 6 | in | clk_word | APB byte address |
+| pwdata, prdata | 16 | in, out | clk_word | APB data, prdata valid in the access phase |
+| pready | 1 | out | | tied high |
+| ck312 | 1 | in | | serialiser word clock, 312.5 MHz |
+| word8 | 8 | out | ck312 | serialiser word, bit 0 sent first |
+| ser_rst | 1 | out | clk_word | serialiser reset, active high |
+| en_clk, en_drv | 1 each | out | clk_word | clock buffer and driver enables |
+| dcc, dcc_half | 5, 1 | out | clk_word | DCC setting s, dcc = s[5:1], dcc_half = s[0] |
+| post | 4 | out | clk_word | post-tap code |
+| det_clk, det_swap | 1 each | out | clk_word | detector strobe (clk_word/2 while calibrating, low otherwise) and input swap |
+| det_out | 1 | in | async | detector decision |
+| ready, dcc_fail, timeout | 1 each | out | clk_word | status, also in STATUS |
+
+Each parameter of tx_logic gives the reset value of a register field or of the sequencer. In simulation a plusarg of the same name in lower case (for example +dcc_setting=37) overrides it. The plusargs are compiled out when SYNTHESIS is defined.
+
+| Parameter | Default | Sets |
+|---|---|---|
+| PATTERN | 0 | CTRL.pattern |
+| POST, DCC_SETTING | 10, 32 | CODES |
+| MANUAL, SKIP_CAL | 0, 0 | CTRL.manual, CTRL.skip_cal |
+| AUTOSTART | 0 | one start after reset release |
+| T_SETTLE, T_CAL, T_CLK | 320, 8192, 64 | the time registers |
+| OFFSET_MAX | 8 | OFFSET_MAX |
+| SER_RST_DELAY | 4 | clk_word cycles from en_clk to the ser_rst release |
+
+The registers are 16 bits wide at byte addresses. Unused bits read as zero.
+
+| Address | Register | Access | Fields |
+|---|---|---|---|
+| 0x00 | CTRL | R/W | [0] start (write 1, reads 0), [2:1] pattern (0 host data, 1 PRBS7, 2 PRBS15, 3 1010), [3] skip_cal, [4] manual |
+| 0x04 | CODES | R/W | [3:0] post, [9:4] DCC setting. Written in manual mode, always reads back the codes on the pins |
+| 0x08 | STATUS | RO | [0] ready, [1] busy, [2] dcc_fail, [3] timeout, [7:4] sequencer state |
+| 0x0C | TRIPS | RO | [5:0] trip in swap state A, [11:6] trip in swap state B, in half steps |
+| 0x10 | T_SETTLE | R/W | detector settling wait, clk_word cycles |
+| 0x14 | T_CAL | R/W | calibration time-out, clk_word cycles |
+| 0x18 | T_CLK | R/W | ck312 start time-out, clk_word cycles |
+| 0x1C | OFFSET_MAX | R/W | [5:0] largest allowed difference of the two trips, half steps |
+
+A write to CTRL loads all of its fields, so start must be written together with the wanted pattern, skip_cal and manual. A start is ignored while STATUS.busy is set.
+
+### 5.1 Bring-up sequence
+
+The sequencer starts on CTRL.start, or once after reset release when AUTOSTART is 1. It raises en_clk and releases ser_rst SER_RST_DELAY clk_word cycles later, because the serialiser's reset holds its dividers and ck312 cannot run before. It then waits up to T_CLK cycles for ck312, seen from clk_word through a synchroniser on ck312/8. Unless skip_cal is set the duty loop follows, within T_CAL cycles. The sequencer then raises en_drv and, 16 clk_word cycles later, ready, because the driver's tails take tens of nanoseconds to reach their current. A time-out leaves en_drv low with timeout set, and a failed calibration leaves en_drv low with dcc_fail set. The state codes read in STATUS[7:4] are listed below.
+
+| Code | State | en_clk | ser_rst | en_drv | ready | busy |
+|---|---|---|---|---|---|---|
+| 0 | IDLE | 0 | 1 | 0 | 0 | 0 |
+| 1 | CLOCK_ON | 1 | 1 | 0 | 0 | 1 |
+| 2 | CLOCK_WAIT | 1 | 0 | 0 | 0 | 1 |
+| 3 | CALIBRATE | 1 | 0 | 0 | 0 | 1 |
+| 7 | DRIVE_ON | 1 | 0 | 1 | 0 | 1 |
+| 4 | RUNNING | 1 | 0 | 1 | 1 | 0 |
+| 5 | CAL_FAILED | 1 | 0 | 0 | 0 | 0 |
+| 6 | TIMED_OUT | 1 | 0 | 0 | 0 | 0 |
+
+### 5.2 Duty loop
+
+The loop searches the 64-level setting s (dcc = s[5:1], dcc_half = s[0]) by binary search, first with det_swap low (swap state A) and then high (B). Every trial setting is held for more than T_SETTLE cycles before the det_clk rising edge that makes the decision, the first trial of each swap state included, because the detector's filter starts from the stopped clock's levels. T_SETTLE must exceed six time constants of the filter at every corner (294 ns at slow, 276 cycles). det_out passes a two-flop synchroniser and is read four clk_word edges after the strobe. Swap A keeps a trial bit when det_out is 0 and swap B when it is 1, so each trip is the last setting below the sign change. The final setting is (trip A + trip B + 1) >> 1 on the 64-level grid, with dcc_half in use, and the detector's raw offset cancels in the mean. dcc_fail is set when either trip is 0 or 63, or when the trips lie more than OFFSET_MAX apart. A detector stuck at one level therefore ends in dcc_fail, since its trip lies at an end of the range. A calibration makes 12 decisions and takes about 3,930 clk_word cycles (25 µs) at the reset values, within T_CAL.
+
+![duty loop training on the model](doc/img/training_trace.png)
+
+The picture above shows the search on the model at typical (`tools/plot_training.py`, model with the real logic).
+
+
+## 6. Duty detector
+
+The duty detector (dutydet) compares the averages of the two clock phases. Each phase is tapped after the clock buffer and low-passed by 200 squares of rppd into a 4.06 pF cap_cmim, so the filter outputs settle to the clock's high fraction of vdd. Four transmission gates after the filters form the input swap, and a 0.49 pF cap_cmim on each comparator input behind the swap takes the comparator's kickback charge locally. Without those capacitors the kick current flowed through the gate pair in use, whose resistance differs between the two swap states by its mismatch, and the chopped residual reached 1.8 mV. The comparator is a StrongARM with an NMOS input pair at L = 0.5 µm (threshold 0.38 V at slow_cold), so it decides with its inputs at vdd/2. Each output drives an equal inverter, and a NOR set-reset latch behind the inverters holds the decision on det_out until the next rising edge of det_clk. With det_swap low, det_out is 1 when ckp is high for longer than ckn. The cell sits on vdd_bias in the lane and draws 6.5 µA with det_clk running and under 1 nA with it stopped at typical. Its area is estimated at 7,000 µm², set by the capacitors.
+
+The filter's time constant at each corner, measured by a step from the stopped clock's levels on the schematic (`model/dutydet_char.py`), is given below with the other parameters that the model takes from the cell. The gain is the filter differential per ps of even/odd difference, and the ripple is the filter differential's deviation from its mean at the worst clock phase, because the phase of det_clk against the clock is not fixed.
+
+| Figure | typical | slow | slow_cold | fast | fast_hot |
+|---|---|---|---|---|---|
+| time constant, ns | 238 | 294 | 285 | 192 | 197 |
+| gain, mV/ps | 1.495 | 1.422 | 1.423 | 1.567 | 1.567 |
+| ripple, mV | -0.53 | -0.37 | 0.39 | -0.75 | -0.71 |
+| least input common mode, V | 0.24 | 0.20 | 0.35 | 0.24 | 0.10 |
+| det_clk to det_out, ns | 0.66 | | 1.05 | | 0.46 (fast_hot) |
+
+The detector bench drives the inputs with DC levels at vdd/2 ± dv/2 through 30 ohm and finds the trip in each swap state by bisection within the run, to 0.015 mV, keeping each sample's mismatch. The residual is half the sum of the two trips. On the schematic with 20 mismatch samples the largest raw offset was 11.1 mV at typical and 8.3 mV at slow_cold, and the largest residual 0.007 mV and 0.12 mV (`signoff sim signoff/tx.toml detector --samples 20` at each corner). The sign-off run's figures are in section 2.
+
+
+## 7. Model
+
+The model is a real-number SystemVerilog model of the lane around the real tx_logic (`model/tx_model.sv`, Icarus), with a short Python budget (`model/budget.py`). Its parameters come only from block simulations that the bench runs at its own corner (`model/blocks.py`, `model/dutydet_char.py`), and nothing passes between benches, so the lane bench runs the same steps again. Every figure of the model is an estimate.
+
+The steps at a corner are listed below.
+
+| Step | Circuit (schematic, at the corner) | Gives |
+|---|---|---|
+| clock buffer table | clkbuf and bias with copies of the first clock inverters of the serialiser and MUX as its load, all 64 settings in one stepped run at the input duty | the differential high time (ckp high less ckn high, halved, as the detector and the MUX see it) at every setting |
+| detector | dutydet alone, four short runs | gain, raw offset, time constant, ripple, input common-mode range, stopped levels |
+| calibration | the SV model with the real logic from reset (AUTOSTART) | the DCC setting and both trips |
+| real load | clkbuf, serialiser, both MUX cores, dutydet and bias at that setting | the table's load error (under 0.2 ps) and the block currents |
+| edge responses | both pre-drivers, driver, pads, channel and bench receiver, driven by a MUX-like source | far-end step of the main tap, of the post tap per LSB and its code-0 feed-through |
+| budget | Python | post code, eye, energy by block, BER estimate |
+
+The model's clock path turns the input duty and the DCC setting into ckp and ckn high times from the table. Its detector is a first-order filter per phase that starts from the stopped clock's levels, with the measured ripple added before the swap (so chopping keeps it, as in the circuit), the raw offset, the input common-mode range and a sign-only decision on each det_clk edge. Its ck312 runs only after ser_rst is released. Assertions hold the codes and status free of unknowns, en_drv low while en_clk is low, a wait of at least T_SETTLE and six time constants before every decision, and the gearbox FIFO free of overflow and underflow.
+
+The data path places each bit's edge response at its own UI start, with even UIs (ckp high) as long as the table's high time at the setting and odd UIs the rest of the period, because one response for every bit over-reads the eye whenever even and odd UIs differ. For each post code the budget superposes two PRBS7 periods (254 bits, every pattern on both half-rate paths), sweeps the sampling delay in 1 ps steps and takes the eye height as the least 1 less the greatest 0. The code with the highest eye is chosen. The eye width is one UI less the peak-to-peak spread of the zero crossings. The SV data path sums the same responses as cursors over the same bits as a check, and the bench fails when the two eyes differ by more than 2 mV. The BER estimate averages the Gaussian tail of each sample's margin with 2 ps rms of random jitter (the bench clock source and clock buffer) and 2 mV rms of input-referred noise (the retimer's front end), both assumed, since ngspice's transient is noiseless. The energy is each block's supply current times vdd over 2.5 Gb/s, with the far-end termination's share of the driver current counted with the slice.
+
+The known limits of the model are these. The edge responses superpose exactly only for a linear path, and the pre-drivers limit. The post DAC is taken as linear in the code. The responses are held at their value after 23 ns, about 10 to 12 mV short of the settled step. The MUX is replaced by a source with its swing, levels and load resistance, so the MUX's own even/odd distortion is not in the model.
+
+The logic bench (`benches/logic.py`, 29 cases) closes the logic's loops around the model with typed-in parameter sets (`tests/cases/model_params_*.txt`). The cases are listed below.
+
+| Case | Checks |
+|---|---|
+| bringup | clock off, ser_rst held and ck312 still until start, ser_rst released 4 cycles after en_clk, trips as a settled detector gives them, final setting (tA + tB + 1) >> 1 within one half step of the zero, ready, registers read back |
+| no_converge, offset_max, stuck_low, stuck_high | a zero beyond the range, trips 11 half steps apart, a detector stuck at 0 or 1: dcc_fail, en_drv and ready low, the sequencer stopped |
+| no_clock, cal_timeout, no_ck312 | no input clock, a short T_CAL, a serialiser divider that never runs: timeout, en_drv low |
+| offset15 | a 15 mV raw detector offset that the chopping cancels |
+| below, above, below_plus, below_minus | the zero just below or above a half-step boundary with no offset, and trip A one above trip B and the reverse: the setting exactly (tA + tB + 1) >> 1 |
+| stop_low, stop_rails, stop_rails_reversed | the filters start from the stopped clock's levels (both low, opposite rails either way): right trips, settle assertion held |
+| late_ck312 | ck312 300 ckp cycles late, only after the ser_rst release: calibration completes |
+| gearbox, eight phases | host data in order through the FIFO at eight clk_word to ck312 phases |
+| prbs7, prbs15, alternate | the patterns against a reference built from the recurrence, and 1010 |
+| registers | read-back, manual codes, CODES ignored outside manual mode |
+
+
+## 8. Source-clocked MUX
 
 Each MUX latch is the source-clocked latch of the transformer-coupled five-latch MUX (G. Rubiya and S. Vyshnavi, "Transformer-Coupled (TC) Technique for the 2:1 Mux and the 1:2 Demux To serialize-and-Deserialize (Serdes) High-Speed Data Sequence", IJIRSET vol. 6 no. 9, 2017, sections III and IV). The sense pair and the hold pair have separate source nodes and there is no clock pair and no tail. The departures from that reference are listed below.
 
@@ -105,31 +244,74 @@ Each MUX latch is the source-clocked latch of the transformer-coupled five-latch
 | The drivers' pull-up is a 5 uA PMOS | A strong pull-up lifts the idle source node above cut-off, and the off pair then conducts backwards and clamps the held level at fast_hot. |
 | Channels of 0.13 um in the pairs, longer in mirrors | The kit has no low-threshold device. |
 
-## 6. Channel
+## 9. Channel
 
 The channel is the project's own model (`channel/`), two uncoupled 50 ohm lines of an 8 mm switch package trace, 250 mm of stripline and a 5 mm retimer package trace. Each line is an RLGC ladder with series R-L skin branches and shunt R-C dielectric branches, fitted with the delay taken out and followed by an ideal T line. The generator `channel/make_channel.py` writes `channel/channel.sp`. The specification's 9 to 9.5 dB at 1.25 GHz over this length needs about three to four times the loss of ordinary FR4, so the stripline's loss tangent is 0.079 and half of the loss at 1.25 GHz is skin loss. No standard's channel or compliance is claimed.
 
 ![channel loss](doc/img/channel_loss.png)
 
-## 7. Sign-off
+## 10. Sign-off
 
-`signoff/tx.toml` is the one configuration (kind models). It includes `signoff/tx.limits.toml`, an equal copy of the locked limits, and adds rows of the project's own on the MUX swing, held level, errors and post-tap offset, and a row asking for 254 compared bits in the lane so that every PRBS7 pattern meets both half-rate paths. CI (`.ci/run`) installs what it uses and runs `make test`. Every row or part not met yet is in `signoff/pending` with its reason.
+`signoff/tx.toml` is the one configuration (kind models). It includes `signoff/tx.limits.toml`, an equal copy of the locked limits, and adds rows of the project's own on the MUX swing, held level, errors and post-tap offset, and a row asking for 254 compared bits in the lane so that every PRBS7 pattern meets both half-rate paths. Its benches are listed below.
 
-## 8. Documents
+| Bench | Kind | What it runs |
+|---|---|---|
+| model | command, every corner | the model steps of section 7 (block simulations, the logic's calibration on the model, the budget) |
+| lane | command, every corner | the model steps again, then the transistor lane with tx_logic in d_cosim and the model's codes preset, PRBS7 through pads and channel, and the comparison with the model |
+| duty | command, every corner | the logic's DCC setting on the model at 45 % and 55 % input, then clock input to driver output on transistors at that setting, its two neighbours and mid-scale, and 50 % input for the distortion after the detector's tap |
+| detector | deck, typical and slow_cold with 20 mismatch samples | the detector's trip in both swap states by bisection within the run |
+| driver, return_loss, mux | deck, every corner | de-emphasis over every post code, return loss, MUX swing and errors |
+| channel | command, no corners | channel loss and the pulse against the FFT of S21 |
+| logic | command, no corners | the self-checking logic bench around the model |
+| reset | command, no corners | the four-state reset test in Icarus with ck312 held still |
+
+The fault fault_logic plants a rounding slip in a copy of the duty loop (the final setting taken as (tA + tB) / 2 rounded down), which the logic bench must catch. CI (`.ci/run`) installs what it uses and runs `make test`. Every row or part not met yet is in `signoff/pending` with its reason.
+
+## 11. Crossed corners
+
+The five locked corners move process, supply, temperature and the passive devices together. The shortest bench of each block was therefore also run once, outside CI, at six crossings that the specification's ranges allow, listed below (`make crossed`, `tools/crossed.py`, schematic, seed 1, no mismatch). The runner's typical and slow runs reproduce the sign-off figures exactly.
+
+| Crossing | Process | Supply | Temperature | rppd, cap_cmim |
+|---|---|---|---|---|
+| fast_hot_low_vdd | ff | 1.14 V | 125 °C | bcs |
+| slow_cold_high_vdd | ss | 1.26 V | -40 °C | wcs |
+| slow_cold_fast_rc | ss | 1.14 V | -40 °C | bcs |
+| slow_hot_fast_rc | ss | 1.14 V | 125 °C | bcs |
+| fast_cold_slow_rc | ff | 1.26 V | -40 °C | wcs |
+| fast_hot_slow_rc | ff | 1.14 V | 125 °C | wcs |
+
+The benches were mux, driver, return_loss, the clock buffer at eleven DCC settings and both input duties, the serialiser's reset at eight release phases, the bias cell's vsrc step, and the detector without mismatch. Every de-emphasis, return loss, DCC range and step, serialiser and detector figure met its limit at every crossing, and no MUX bit error occurred. The misses are listed below.
+
+| Crossing | Figure | Value | Limit |
+|---|---|---|---|
+| slow_cold_fast_rc | least MUX swing, held level | 0.523 V, 0.534 V | at least 0.55 V |
+| slow_hot_fast_rc | least MUX swing, held level | 0.519 V, 0.532 V | at least 0.55 V |
+| fast_cold_slow_rc | greatest MUX swing | 0.787 V | at most 0.75 V |
+| fast_cold_slow_rc | vsrc undershoot after a 1 mA step | 11.2 % of the lift | at most 10 % (the runner's own) |
+
+The MUX swing misses have one cause. The replica rail forces the latch current from iref, so the swing follows the rppd sheet resistance, and at ss the replica's current sink runs at 0.13 to 0.17 V of drain and gives only 115 to 124 µA of its 135 µA. The locked corners pair slow devices with high resistors, where the two effects cancel. A swing regulated against an rppd divider of vdd, in place of a current forced from iref, is the proposed fix. It is not built, and both points stand in `signoff/pending` (crossed_mux_swing, crossed_vsrc_undershoot) for the MUX layout work, where the cores are revisited. The driver's differential amplitude falls to 158 mV at slow_hot_fast_rc against 186 mV at the locked slow corner. The lane and the duty bench were not run at the crossings, and skewed device corners (sf, fs) were not run.
+
+
+## 12. Documents
 
 | Document | Content |
 |---|---|
-| doc/design_review.rst | Findings of the review of the plan and the test or run that covers each |
+| doc/design_review.rst | Findings of the reviews of the plan and the test or run that covers each |
 | doc/failures.rst | Design and bench failures met, with cause, fix and the run that showed each |
 
-## 9. Known departures from the plan
+## 13. Known departures from the plan
 
-The points below were measured on the block benches (schematic, `benches/blocks/`) and stand open for the duty loop and later work.
+The points below depart from the plan's figures. Each was measured on the schematic, on the bench named.
 
 | Point | Plan | Measured |
 |---|---|---|
-| DCC step at the slow corner | 10.4 ps of even/odd difference | about 14 ps, which leaves about 1.8 ps of the duty budget's margin with dcc_half |
-| DCC range at the fast corner | at least 8 % of duty | 8.15 % |
-| Duty error common to ckp and ckn, which the detector cannot see | not budgeted | up to 8 ps at fast and fast_hot |
+| DCC range at the fast corner | about ±6 % of duty | 6.14 % after the DAC unit was cut to 0.72 of a diode finger (clock buffer block bench) |
+| DCC half step near the trim points at the slow corner | about 5.3 ps of even/odd difference | 5.05 ps (clock buffer block bench) |
+| Duty error common to ckp and ckn, which the detector cannot see | not budgeted | up to 13 ps at slow. The driver output follows the differential figure within 2 ps, so it does not reach the output (duty bench) |
+| Distortion after the detector's tap at 50 % input | at most 8 ps | 0.4 to 1.2 ps with the 1010 pattern into the bench receiver's 50 ohm (duty bench) |
+| Filter time constant of the detector | at least 150 ns | 192 to 294 ns, so T_SETTLE is 320 clk_word cycles (detector characterisation) |
+| Driver settling after en_drv | not budgeted | 16 to 23 ns to 2 % of the final current, set by the mirror diode's 100 µA charging the tail gate (driver enable bench). ready follows en_drv by 16 clk_word cycles |
+| Lane run with the logic in d_cosim | about 450 bits | 772 UI, for the logic's bring-up and 80 ns for the driver to settle |
 | Driver pair overdrive at slow_cold | about 0.2 V | 0.33 V, with the tail keeping 0.27 V |
 | Pre-driver 10-90 % edges | well under one UI | 0.51 to 0.58 UI |
+
