@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CORNER  ?= typical
 SIGNOFF ?= signoff
 
-.PHONY: all setup channel test unit signoff lane lane-behavioural sim-% plots clean
+.PHONY: all setup channel layout test unit signoff lane lane-behavioural sim-% plots clean
 
 all: channel
 
@@ -20,9 +20,16 @@ setup:
 channel:
 	$(PYTHON) channel/make_channel.py
 
+# ---- layout ------------------------------------------------------------------
+
+KLAYOUT_TECH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout:
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/mux.py
+
 # ---- checks ------------------------------------------------------------------
 
-test: setup all lint unit signoff
+test: setup all layout lint unit signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -67,20 +74,22 @@ crossed:
 
 # ---- design runs -------------------------------------------------------------
 
-lane: setup
+lane: setup layout
 	$(SIGNOFF) sim signoff/tx.toml lane --corner $(CORNER)
 
 lane-behavioural:
 	$(PYTHON) benches/lane.py --local $(CORNER) --behavioural
 
-sim-%:
+sim-%: layout
 	$(SIGNOFF) sim signoff/tx.toml $* --corner $(CORNER)
 
-plots:
+plots: layout
 	$(PYTHON) channel/plot_loss.py
 	$(PYTHON) tools/plot_eye.py build/signoff/tx.sim.lane/spec/lane/$(CORNER) doc/img/lane_eye_$(CORNER).png
 	$(PYTHON) tools/plot_training.py build/signoff/tx.sim.model/spec/model/$(CORNER)/model/model_params.txt \
 	  doc/img/training_trace.png
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r tools/plot_layout.py \
+	  -rd gds=build/layout/mux.gds -rd png=doc/img/mux_layout.png
 
 clean:
 	rm -rf build

@@ -12,6 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from model import signoff_env  # noqa: E402
 from txmeas import evenodd, figures, wave  # noqa: E402
 from txmeas.errors import MeasureError  # noqa: E402
 
@@ -65,33 +66,6 @@ def parse_args(argv):
                         help="ngspice runs at once (DUTY_JOBS)")
     parser.add_argument("--keep", action="store_true", help="keep the waveform files")
     return parser.parse_args(argv)
-
-
-def environment():
-    needed = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-    missing = [name for name in needed if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"missing environment {', '.join(missing)}")
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not Path(os.environ[name]).is_file():
-            raise BenchError(f"{name} names no file")
-    return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
-            Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]))
-
-
-def local_environment(corner):
-    sys.path.insert(0, str(ROOT / "tools"))
-    from corner import corner_header, spiceinit
-
-    run_dir = ROOT / "build" / "duty" / corner
-    run_dir.mkdir(parents=True, exist_ok=True)
-    header_text, settings = corner_header(corner)
-    header = run_dir / "header.spice"
-    header.write_text(header_text)
-    netlist = run_dir / "cells.spice"
-    netlist.write_text("".join((ROOT / "circuits" / f"{cell}.sp").read_text() for cell in CELLS))
-    (run_dir / ".spiceinit").write_text(spiceinit())
-    return header, netlist, run_dir, float(settings["vdd"])
 
 
 # ============================================================================
@@ -350,9 +324,9 @@ def check_parity(found, tag):
 def main(argv):
     args = parse_args(argv)
     if args.local:
-        header, netlist, run_dir, vdd = local_environment(args.local)
+        header, netlist, run_dir, vdd = signoff_env.local("duty", args.local, CELLS)
     else:
-        header, netlist, run_dir, vdd = environment()
+        header, netlist, run_dir, vdd = signoff_env.read("duty")
     run_dir.mkdir(parents=True, exist_ok=True)
     runner = Runner(args.jobs)
     plans, folders = {}, {}

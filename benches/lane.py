@@ -14,6 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from model import signoff_env  # noqa: E402
 from txmeas import energy, figures, link, prbs, wave  # noqa: E402
 from txmeas.errors import MeasureError  # noqa: E402
 
@@ -90,42 +91,6 @@ def parse_args(argv):
     if args.behavioural and args.model_only:
         parser.error("the model needs the transistor cells, not the behavioural top")
     return args
-
-
-# ============================================================================
-# Environment
-# ============================================================================
-
-def local_environment(corner, behavioural):
-    sys.path.insert(0, str(ROOT / "tools"))
-    from corner import corner_header, spiceinit
-
-    run_dir = ROOT / "build" / ("lane-behavioural" if behavioural else "lane") / corner
-    run_dir.mkdir(parents=True, exist_ok=True)
-    header_text, settings = corner_header(corner)
-    header = run_dir / "header.spice"
-    header.write_text(header_text)
-    netlist = run_dir / "cells.spice"
-    if behavioural:
-        netlist.write_text("* behavioural top holds every cell\n")
-    else:
-        netlist.write_text("".join((ROOT / "circuits" / f"{cell}.sp").read_text() for cell in CELLS))
-    (run_dir / ".spiceinit").write_text(spiceinit())
-    os.environ.setdefault("SIGNOFF_CORNER", corner)
-    os.environ["SPICE_USERINIT_DIR"] = str(run_dir)
-    return header, netlist, run_dir, float(settings["vdd"])
-
-
-def environment():
-    needed = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-    missing = [name for name in needed if not os.environ.get(name)]
-    if missing:
-        raise SystemExit(f"lane: missing environment {', '.join(missing)}")
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not Path(os.environ[name]).is_file():
-            raise SystemExit(f"lane: {name} names no file")
-    return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
-            Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]))
 
 
 # ============================================================================
@@ -490,9 +455,11 @@ def measure(args, run_dir, vdd, t_stop, names, model, codes):
 def main(argv):
     args = parse_args(argv)
     if args.local:
-        header, netlist, run_dir, vdd = local_environment(args.local, args.behavioural)
+        folder = "lane-behavioural" if args.behavioural else "lane"
+        cells = [] if args.behavioural else CELLS
+        header, netlist, run_dir, vdd = signoff_env.local(folder, args.local, cells)
     else:
-        header, netlist, run_dir, vdd = environment()
+        header, netlist, run_dir, vdd = signoff_env.read("lane")
     run_dir.mkdir(parents=True, exist_ok=True)
 
     # model steps at the corner

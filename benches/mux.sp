@@ -79,9 +79,10 @@ XLPN dpost_n vss cparasitic c=30f                              ; driver post pai
 .tran 10p 53n
 .control
 run
-wrdata mux_wave.txt v(ckp) v(ck312) v(rst) v(vsrc)
+wrdata mux_wave.txt v(ckp) v(ck312) v(rst) v(vsrc) v(vddm)
 + v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7)
 + v(main_p) v(main_n) v(post_p) v(post_n)
++ v(dmain_p) v(dmain_n) v(dpost_p) v(dpost_n)
 + v(xmux.xmain.l1p) v(xmux.xmain.l1n) v(xmux.xmain.l2p) v(xmux.xmain.l2n)
 + v(xmux.xmain.l3p) v(xmux.xmain.l3n) v(xmux.xmain.l4p) v(xmux.xmain.l4n)
 + v(xmux.xmain.l5p) v(xmux.xmain.l5n)

@@ -1,9 +1,8 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# mux_post.py    MUX swing, held level, errors and post offset
+# mux_post.py    MUX swing, errors, hand-over dips and clock kick
 # ----------------------------------------------------------------------------
 
-import os
 import sys
 from pathlib import Path
 
@@ -13,8 +12,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from txmeas.bits import align, sample  # noqa: E402
-from txmeas.errors import MeasureError  # noqa: E402
-from txmeas.figures import emit  # noqa: E402
+from txmeas.errors import MeasureError, trace, vector, within  # noqa: E402
+from txmeas.figures import post_main  # noqa: E402
 from txmeas.prbs import pack_words, prbs7  # noqa: E402
 from txmeas.wave import read_wrdata  # noqa: E402
 
@@ -47,14 +46,20 @@ RUN         = 5            # equal bits before a held level
 LONE_GAP    = 8            # zeros either side of the lone 1
 MAX_LAG     = 40
 
+# Hand-overs between equal bits judged on each output, and the longest
+# pre-driver delay that still pairs its crossings with the MUX's
+LEAST_HANDOVERS = 8
+LONGEST_DELAY   = UI / 2
+
 
 def latch_name(core, latch, side):
     return f"xmux.x{core}.l{latch}{side}"
 
 
 def wave_names():
-    names = ["ckp", "ck312", "rst", "vsrc"] + [f"w{bit}" for bit in range(8)]
+    names = ["ckp", "ck312", "rst", "vsrc", "vddm"] + [f"w{bit}" for bit in range(8)]
     names += ["main_p", "main_n", "post_p", "post_n"]
+    names += ["dmain_p", "dmain_n", "dpost_p", "dpost_n"]
     for core in CORES:
         for latch in range(1, 6):
             names += [latch_name(core, latch, "p"), latch_name(core, latch, "n")]
@@ -160,6 +165,70 @@ def word_bits(words):
     return [(word >> bit) & 1 for word in words for bit in range(8)]
 
 
+def handover_dips(t, diff, ends):
+    """(settled level, dip) arrays, one entry per hand-over between equal bits.
+
+    ends are the ends of successive bits of diff. Where two neighbouring ends
+    have the same sign, the settled level is |diff| at the first end and the
+    dip is how far diff falls from it towards zero before the second end.
+    """
+    t, diff = trace(t, diff, "diff")
+    ends = vector(ends, "bit ends", least=2)
+    if np.any(np.diff(ends) <= 0.0):
+        raise MeasureError("bit ends are not increasing")
+    within(ends, t, "bit ends")
+    levels = np.interp(ends, t, diff)
+
+    settled, dips = [], []
+    for k in range(len(ends) - 1):
+        first, second = levels[k], levels[k + 1]
+        if first * second <= 0.0:
+            continue
+        sign = np.sign(first)
+        inside = (t > ends[k]) & (t < ends[k + 1])
+        low = min(sign * second, np.min(sign * diff[inside], initial=np.inf))
+        settled.append(abs(first))
+        dips.append(max(abs(first) - low, 0.0))
+    return np.array(settled), np.array(dips)
+
+
+def worst_dip(series):
+    """(greatest dip in V, greatest dip in % of its settled level) over named outputs."""
+    if not series:
+        raise MeasureError("no outputs to judge")
+    worst_v, worst_pct = -np.inf, -np.inf
+    for name, (settled, dips) in series.items():
+        if len(dips) < LEAST_HANDOVERS:
+            raise MeasureError(f"{name}: {len(dips)} hand-overs between equal bits, "
+                               f"needs {LEAST_HANDOVERS}")
+        worst_v = max(worst_v, float(np.max(dips)))
+        worst_pct = max(worst_pct, float(np.max(100.0 * dips / settled)))
+    return worst_v, worst_pct
+
+
+def stage_delay(t, before, after, t_from, longest=LONGEST_DELAY):
+    """Median time from each zero crossing of before to the next of after in the same sense."""
+    delays = []
+    for rising in (True, False):
+        starts = edges(t, before, 0.0, rising)
+        ends = edges(t, after, 0.0, rising)
+        for start in starts[starts > t_from]:
+            following = ends[(ends >= start) & (ends < start + longest)]
+            if len(following):
+                delays.append(following[0] - start)
+    if len(delays) < LEAST_HANDOVERS:
+        raise MeasureError(f"only {len(delays)} crossings pair up within {longest:g} s")
+    return float(np.median(delays))
+
+
+def kick(t, outputs, supply, t_from):
+    """Highest excursion of any output above the supply from t_from on."""
+    keep = t >= t_from
+    if not np.any(keep) or not outputs:
+        raise MeasureError("no output samples to judge the kick")
+    return max(float(np.max(output[keep] - supply[keep])) for output in outputs)
+
+
 # ============================================================================
 # Main
 # ============================================================================
@@ -223,6 +292,24 @@ def measure(path):
         if lone[core] - lags[core] != lone_one(sent):
             raise MeasureError(f"the {core} core's lone 1 is not where its latency puts it")
 
+    # Dips at hand-overs between equal bits, at the MUX and pre-driver outputs
+    handovers = bit_ends[bit_ends > STEADY]
+    mux_dips, pre_dips = {}, {}
+    for core in CORES:
+        diff = wave[f"{core}_p"] - wave[f"{core}_n"]
+        pre = wave[f"d{core}_p"] - wave[f"d{core}_n"]
+        mux_dips[core] = handover_dips(t, diff, handovers)
+        shifted = handovers + stage_delay(t, diff, pre, STEADY)
+        pre_dips[core] = handover_dips(t, pre, shifted[shifted < t[-1]])
+    dip_v, dip_pct = worst_dip(mux_dips)
+    pre_dip_v, pre_dip_pct = worst_dip(pre_dips)
+
+    # Latch and selector outputs above the MUX supply
+    outputs = [wave[latch_name(core, latch, side)]
+               for core in CORES for latch in range(1, 6) for side in "pn"]
+    outputs += [wave[f"{core}_{side}"] for core in CORES for side in "pn"]
+    kick_v = kick(t, outputs, wave["vddm"], STEADY)
+
     return {
         "swing_min_v": least,
         "swing_max_v": greatest,
@@ -230,20 +317,13 @@ def measure(path):
         "errors": errors,
         "post_offset_bits": lone["post"] - lone["main"],
         "latency_bits": lags["main"],
+        "handover_dip_v": dip_v,
+        "handover_dip_pct": dip_pct,
+        "pre_dip_v": pre_dip_v,
+        "pre_dip_pct": pre_dip_pct,
+        "kick_v": kick_v,
     }
 
 
-def main():
-    run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
-    figures = measure(run_dir / WAVE)
-    for name, value in figures.items():
-        emit(name, value)
-    return 0
-
-
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except MeasureError as error:
-        print(f"mux_post: {error}", file=sys.stderr)
-        sys.exit(2)
+    sys.exit(post_main("mux_post", measure, WAVE))

@@ -37,9 +37,6 @@ XRH  sh  kh  vss rppd w=2u l=0.8u                      ; about 140 ohm, sets the
 * clock drivers
 XDS  phs ks  vsrc vdd vss mux_ckdrv
 XDH  phh kh  vsrc vdd vss mux_ckdrv
-* wire estimates
-XWP  qp  vss cparasitic c=5f                           ; 40 um to the next stage
-XWN  qn  vss cparasitic c=5f                           ; 40 um to the next stage
 .ends mux_latch
 
 * ---- source-clocked selector, a while pha is high, b while phb is high ----
@@ -59,9 +56,6 @@ XRB  sb  kb  vss rppd w=2u l=0.8u                      ; about 140 ohm, sets the
 * clock drivers
 XDA  pha ka  vsrc vdd vss mux_ckdrv
 XDB  phb kb  vsrc vdd vss mux_ckdrv
-* route to the pre-driver
-XWP  qp  vss cparasitic c=10f                          ; 80 um to the pre-driver input
-XWN  qn  vss cparasitic c=10f                          ; 80 um to the pre-driver input
 .ends mux_select
 
 * ============================================================================
@@ -112,16 +106,6 @@ XMAP cka_p ckp_b vss vss sg13_lv_nmos w=10u l=0.13u ng=5  ; fall a little slower
 XPAP cka_p ckp_b vdd vdd sg13_lv_pmos w=14u l=0.13u ng=7  ; 100 fF of driver gates in 30 ps
 XMBP ckb_p ckn_b vss vss sg13_lv_nmos w=10u l=0.13u ng=5  ; fall a little slower than the rise
 XPBP ckb_p ckn_b vdd vdd sg13_lv_pmos w=14u l=0.13u ng=7  ; 100 fF of driver gates in 30 ps
-
-* ---- clock wire estimates ----
-XWCP ckp   vss cparasitic c=5f                         ; pin to the first stage
-XWCN ckn   vss cparasitic c=5f                         ; pin to the first stage
-XWPB ckp_b vss cparasitic c=10f                        ; spine to both cores
-XWNB ckn_b vss cparasitic c=10f                        ; spine to both cores
-XWAM cka_m vss cparasitic c=10f                        ; six driver gates in one core
-XWBM ckb_m vss cparasitic c=10f                        ; six driver gates in one core
-XWAP cka_p vss cparasitic c=10f                        ; six driver gates in one core
-XWBP ckb_p vss cparasitic c=10f                        ; six driver gates in one core
 
 * ---- cores ----
 XMAIN mf mfb ms msb main_p main_n cka_m ckb_m vsrc vdd vss mux_core

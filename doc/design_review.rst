@@ -229,8 +229,20 @@ finding below was checked against the plan, and the plan now carries the fix.
        either.
      - Measure both, find the cause and bound them in rows of the project's
        own.
-     - Not covered yet. It is taken up with the MUX layout and stands in
-       signoff/pending.
+     - signoff tx, rows mux_handover_dip (MUX output, at most 50 %),
+       mux_handover_dip_predriver (pre-driver output, at most 5 %) and
+       mux_kick (at most 0.39 V above vdd), at every corner, judged by
+       the mux bench of ``signoff run signoff/tx.toml`` on the extracted
+       MUX. The cause was found on the schematic. The drivers conduct
+       only near the top of the clock swing, so the buffers' 22 ps of
+       overlap at mid-rail is a gap of 12 ps at 0.9 V (typical), in which
+       both selector source nodes float. The highest kick is on latches 1
+       and 3, where a serialiser data edge at the hand-over couples through
+       the sense pair's gate-drain capacitance. The pre-driver stays fully
+       switched and its output dips by less than 1 % of its swing, so the
+       circuit is unchanged. A first stage with more overlap halved the MUX
+       dip but took 15 mV of least swing at slow_cold and did not lower the
+       pre-driver's dip.
    * - R3-10
      - minor
      - About 3.8 pJ/bit of the slice is the bench clock's current in the

@@ -1056,3 +1056,54 @@ Every figure in this section is from the schematic netlists, run by
       fingers and the half cell as one, at twice the DAC area.
 :Run: ``python3 tools/crossed.py --bench clkbuf``, settings 0, 1, 15, 16,
       31, 32, 33, 47, 48, 62 and 63 at 45 and 55 % input duty.
+
+10. Layout
+==========
+
+10.1 MUX swing short at slow on the extracted netlist
+-----------------------------------------------------
+
+:Symptom: The first MUX layout held every row at typical, slow_cold and
+          fast_hot, but its extracted netlist missed mux_swing_min at slow
+          with 0.5494 V, at the lone 1 of the post core's latch 5. The
+          schematic gives 0.5715 V there.
+:Cause: Wiring slows latch 5 and the clock edges alike. Each clock net
+        carried about 22 fF against the 10 fF that the schematic had once
+        estimated, and cka and ckb ran on neighbouring tracks, so each edge
+        also drove the coupling to the opposite clock. The ckp_b spine ran
+        beside the buffers' vdd strap and carried 2.4 fF more than ckn_b.
+        Taking either the clock or the data wiring out of the extracted
+        netlist gave back 11 to 13 mV.
+:Fix: The clock tracks moved to Metal4 with vsrc between them, each
+      keeper's well tie is fed by a Metal3 strap from the latch's vdd rail in
+      place of a rail between the tracks, the first-stage spines were moved
+      apart and clear of the vdd strap, and the latch output buses were
+      spread to 0.9 um. The clock nets now carry 19 to 24 fF, ckp_b and
+      ckn_b 9.8 and 8.9 fF, and slow gives 0.5531 V. The margin is 3 mV.
+      With the bias cell's later swing divider the same layout gives
+      0.5722 V at slow.
+:Run: ``signoff sim`` of the mux bench at slow on signoff/tx.toml with the
+      MUX layout key, extracted, before and after, and again after the bias
+      change.
+
+10.2 Swing regulated to a share of vdd loses margin at slow
+-----------------------------------------------------------
+
+:Symptom: A bias cell whose replica load drop was held to a share of vdd
+          (4/7, then 7/12, set by an rppd divider) by a second, slower
+          loop around the vsrc loop was tried against the crossed-corner
+          swing misses of 9.1. On the extracted MUX alone it gave a least
+          swing of 0.546 V at slow and 0.541 V at slow_cold, against 0.582
+          and 0.605 V with the replica current forced from iref, and it
+          lowered the MUX bench's least swing at slow from about 0.60 to
+          0.57 V on the schematic.
+:Cause: The share of vdd falls with the supply at both slow corners, where
+        the latch also loses the most swing to its slow edges. The outer
+        loop crosses over at 0.4 to 1.9 MHz, so vsrc is still moving over a
+        bench of 60 ns (least swing 0.531 to 0.558 V in successive 20 ns
+        windows at slow).
+:Fix: Not adopted. The replica current is still forced from iref, and the
+      crossed-corner swing and vsrc undershoot stay open in signoff/pending.
+      A target that does not fall with vdd at the slow corners is needed.
+:Run: ``signoff run`` of signoff/mux.toml (mux_alone, extracted) with each
+      bias cell, and ``signoff sim`` of the mux bench at slow.

@@ -2,7 +2,6 @@
 # steps.py    model bench: block runs, SV training, budget
 # ----------------------------------------------------------------------------
 import argparse
-import os
 import resource
 import sys
 from pathlib import Path
@@ -11,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from model import blocks, budget, params  # noqa: E402
+from model import blocks, budget, params, signoff_env  # noqa: E402
 from txmeas import figures  # noqa: E402
 
 PERIOD_PS  = blocks.PERIOD * 1e12
@@ -228,34 +227,6 @@ def model_eye(state, bits, first_parity, post, setting, phase="centre", history=
 # Command entry
 # ============================================================================
 
-def local_environment(corner):
-    sys.path.insert(0, str(ROOT / "tools"))
-    from corner import corner_header, spiceinit
-
-    run_dir = ROOT / "build" / "model" / corner
-    run_dir.mkdir(parents=True, exist_ok=True)
-    header_text, settings = corner_header(corner)
-    header = run_dir / "header.spice"
-    header.write_text(header_text)
-    netlist = run_dir / "cells.spice"
-    netlist.write_text("".join((ROOT / "circuits" / f"{cell}.sp").read_text() for cell in CELLS))
-    (run_dir / ".spiceinit").write_text(spiceinit())
-    os.environ["SPICE_USERINIT_DIR"] = str(run_dir)
-    return header, netlist, run_dir, float(settings["vdd"])
-
-
-def signoff_environment():
-    needed = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-    missing = [name for name in needed if not os.environ.get(name)]
-    if missing:
-        raise SystemExit(f"model: missing environment {', '.join(missing)}")
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not Path(os.environ[name]).is_file():
-            raise SystemExit(f"model: {name} names no file")
-    return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
-            Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]))
-
-
 def print_figures(result):
     print("# model estimates: block simulations at the corner, the logic calibrated on the "
           "SV model, and the PRBS7 superposition; the BER assumes the stated jitter and noise",
@@ -271,9 +242,9 @@ def main(argv):
     parser.add_argument("--duty", type=float, default=0.45, help="input clock duty")
     args = parser.parse_args(argv)
     if args.local:
-        header, netlist, run_dir, vdd = local_environment(args.local)
+        header, netlist, run_dir, vdd = signoff_env.local("model", args.local, CELLS)
     else:
-        header, netlist, run_dir, vdd = signoff_environment()
+        header, netlist, run_dir, vdd = signoff_env.read("model")
     try:
         result = run(header, netlist, run_dir, vdd, args.duty)
     except Exception as error:  # every failure ends the bench non-zero

@@ -24,6 +24,12 @@ STEP = 10e-12
 STOP = 52e-9
 LATENCY = 12
 DELAY = 60e-12
+PRE_DELAY = 70e-12
+PRE_SWING = 0.5
+
+# The main stream holds zeros from bit 0 to 31 and the post stream to bit
+# 32, so boundaries 25 to 28 are hand-overs between equal bits after STEADY.
+QUIET = 26
 
 
 # ----------------------------------------------------------------------------
@@ -58,8 +64,21 @@ def word_trace(t, bit):
     return value
 
 
-def wave_table(main_lag=LATENCY, post_extra=1, swing=0.65, held=None, flip=None):
-    """Columns in the order of mux_post.wave_names(), scale per vector."""
+def dip(t, p, n, centre, depth, width=40e-12):
+    """Lift the low side of a pair by a triangle of depth, centred at centre."""
+    bump = depth * np.clip(1.0 - np.abs(t - centre) / width, 0.0, None)
+    low = p < n
+    return np.where(low, p + bump, p), np.where(low, n, n + bump)
+
+
+def wave_table(main_lag=LATENCY, post_extra=1, swing=0.65, held=None, flip=None,
+               dips=None, pre_dips=None, kicks=None):
+    """Columns in the order of mux_post.wave_names(), scale per vector.
+
+    dips and pre_dips map a core to (boundary, depth) and drop the MUX or
+    pre-driver output towards zero at that bit boundary. kicks maps a column
+    to (time, height) above VDD.
+    """
     t = np.arange(0.0, STOP + STEP / 2, STEP)
     sent = mux_post.word_bits(mux_post.WORDS)
     if flip is not None:
@@ -69,11 +88,21 @@ def wave_table(main_lag=LATENCY, post_extra=1, swing=0.65, held=None, flip=None)
     main = [0] * main_lag + sent
     post = [0] * (main_lag + post_extra) + sent
     columns = {"ckp": clock(t), "ck312": ck312(t), "rst": np.zeros_like(t),
-               "vsrc": np.full_like(t, 0.3)}
+               "vsrc": np.full_like(t, 0.3), "vddm": np.full_like(t, VDD)}
     for bit in range(8):
         columns[f"w{bit}"] = word_trace(t, bit)
     columns["main_p"], columns["main_n"] = stream(t, main, start, swing)
     columns["post_p"], columns["post_n"] = stream(t, post, start, swing)
+    columns["dmain_p"], columns["dmain_n"] = stream(t, main, start + PRE_DELAY, PRE_SWING)
+    columns["dpost_p"], columns["dpost_n"] = stream(t, post, start + PRE_DELAY, PRE_SWING)
+    for core, (boundary, depth) in (dips or {}).items():
+        centre = start + boundary * mux_post.UI
+        columns[f"{core}_p"], columns[f"{core}_n"] = dip(
+            t, columns[f"{core}_p"], columns[f"{core}_n"], centre, depth)
+    for core, (boundary, depth) in (pre_dips or {}).items():
+        centre = start + PRE_DELAY + boundary * mux_post.UI
+        columns[f"d{core}_p"], columns[f"d{core}_n"] = dip(
+            t, columns[f"d{core}_p"], columns[f"d{core}_n"], centre, depth)
     for core in mux_post.CORES:
         for latch in range(1, 6):
             pattern = [1, 0, 0, 1, 1, 1, 1, 1, 1, 0] * 20
@@ -86,6 +115,10 @@ def wave_table(main_lag=LATENCY, post_extra=1, swing=0.65, held=None, flip=None)
                 n = np.where(shrink & (n < VDD - 1e-9), VDD - held, n)
             columns[mux_post.latch_name(core, latch, "p")] = p
             columns[mux_post.latch_name(core, latch, "n")] = n
+    for name, (time, height) in (kicks or {}).items():
+        spike = height * np.clip(1.0 - np.abs(t - time) / 30e-12, 0.0, None)
+        columns[name] = np.where(spike > 0.0, np.maximum(columns[name], VDD + spike),
+                                 columns[name])
     return t, columns
 
 
@@ -165,6 +198,113 @@ def test_levels_outside_the_wave_fail():
         mux_post.levels(t, t, t, np.array([2e-9]))
 
 
+def bit_wave(bits, level=0.6, ui=1e-9, rise=50e-12):
+    """Differential wave with bit k in [k*ui, (k+1)*ui), edges at k*ui + 0.1*ui."""
+    t = np.arange(0.0, len(bits) * ui, 5e-12)
+    target = level * (2 * np.array(bits) - 1)
+    index = np.clip(np.floor((t - 0.1 * ui) / ui).astype(int), 0, len(bits) - 1)
+    previous = target[np.clip(index - 1, 0, None)]
+    fraction = np.clip((t - 0.1 * ui - index * ui) / rise, 0.0, 1.0)
+    v = previous + (target[index] - previous) * fraction
+    ends = (np.arange(len(bits)) + 1) * ui - 20e-12
+    return t, v, ends[:-1]
+
+
+def test_handover_dips_known_answer():
+    bits = [1, 1, 1, 0, 0, 1]
+    t, v, ends = bit_wave(bits)
+    # 0.1 V towards zero at the second hand-over of ones and the one of zeros
+    v = v - 0.1 * np.clip(1.0 - np.abs(t - 2.1e-9) / 40e-12, 0.0, None)
+    v = v + 0.15 * np.clip(1.0 - np.abs(t - 4.1e-9) / 40e-12, 0.0, None)
+    settled, dips = mux_post.handover_dips(t, v, ends)
+    assert settled == pytest.approx([0.6, 0.6, 0.6])
+    assert dips == pytest.approx([0.0, 0.1, 0.15], abs=1e-9)
+
+
+def test_handover_dips_ignore_overshoot_and_bit_changes():
+    bits = [0, 0, 1, 1, 1]
+    t, v, ends = bit_wave(bits)
+    # Away from zero at the hand-over of zeros, towards zero after a bit
+    # change and at the hand-over of ones
+    v = v - 0.2 * np.clip(1.0 - np.abs(t - 1.1e-9) / 40e-12, 0.0, None)
+    v = v - 0.4 * np.clip(1.0 - np.abs(t - 2.4e-9) / 40e-12, 0.0, None)
+    v = v - 0.3 * np.clip(1.0 - np.abs(t - 3.1e-9) / 40e-12, 0.0, None)
+    settled, dips = mux_post.handover_dips(t, v, ends)
+    assert len(dips) == 2
+    assert dips[0] == pytest.approx(0.0, abs=1e-9)
+    assert dips[1] == pytest.approx(0.3, abs=1e-9)
+
+
+def test_handover_dips_bad_ends_fail():
+    t, v, ends = bit_wave([1, 1, 1])
+    with pytest.raises(MeasureError):
+        mux_post.handover_dips(t, v, ends[::-1])
+    with pytest.raises(MeasureError):
+        mux_post.handover_dips(t, v, [ends[0], 5e-9])
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_dip_in_either_order(order):
+    count = mux_post.LEAST_HANDOVERS
+    deep = (np.full(count, 0.6), np.array([0.12] + [0.0] * (count - 1)))
+    narrow = (np.full(count, 0.4), np.array([0.0] * (count - 1) + [0.1]))
+    series = [("deep", deep), ("narrow", narrow)]
+    if order:
+        series.reverse()
+    worst_v, worst_pct = mux_post.worst_dip(dict(series))
+    assert worst_v == pytest.approx(0.12)
+    assert worst_pct == pytest.approx(25.0)
+
+
+def test_worst_dip_too_few_handovers_fail():
+    few = mux_post.LEAST_HANDOVERS - 1
+    with pytest.raises(MeasureError):
+        mux_post.worst_dip({"a": (np.full(few, 0.6), np.zeros(few))})
+    with pytest.raises(MeasureError):
+        mux_post.worst_dip({})
+
+
+def test_stage_delay_known_answer():
+    bits = [0, 1] * 10
+    t, v, _ = bit_wave(bits, ui=0.4e-9)
+    later = np.interp(t - 70e-12, t, v)
+    assert mux_post.stage_delay(t, v, later, 0.0) == pytest.approx(70e-12, abs=1e-12)
+    with pytest.raises(MeasureError):
+        mux_post.stage_delay(t, later, v, 0.0)
+
+
+def test_stage_delay_inverted_fails():
+    t, v, _ = bit_wave([0, 0, 1, 1] * 5, ui=0.4e-9)
+    with pytest.raises(MeasureError):
+        mux_post.stage_delay(t, v, -np.interp(t - 70e-12, t, v), 0.0)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_kick_in_either_order(order):
+    t = np.linspace(0.0, 10e-9, 1001)
+    high = np.where(np.abs(t - 6e-9) < 1e-11, VDD + 0.12, VDD)
+    low = np.where(np.abs(t - 7e-9) < 1e-11, VDD + 0.05, VDD - 0.6)
+    early = np.where(t < 1e-9, VDD + 0.3, VDD)
+    outputs = [high, low, early] if order == 0 else [early, low, high]
+    supply = np.full_like(t, VDD)
+    assert mux_post.kick(t, outputs, supply, 2e-9) == pytest.approx(0.12)
+    assert mux_post.kick(t, outputs, supply + 0.06, 2e-9) == pytest.approx(0.06)
+
+
+def test_kick_below_the_supply_is_negative():
+    t = np.linspace(0.0, 10e-9, 101)
+    assert mux_post.kick(t, [np.full_like(t, VDD - 0.1)], np.full_like(t, VDD), 0.0) == \
+        pytest.approx(-0.1)
+
+
+def test_kick_without_samples_fails():
+    t = np.linspace(0.0, 10e-9, 101)
+    with pytest.raises(MeasureError):
+        mux_post.kick(t, [np.full_like(t, VDD)], np.full_like(t, VDD), 20e-9)
+    with pytest.raises(MeasureError):
+        mux_post.kick(t, [], np.full_like(t, VDD), 0.0)
+
+
 # ----------------------------------------------------------------------------
 # Whole bench
 # ----------------------------------------------------------------------------
@@ -178,6 +318,51 @@ def test_measure_known_answer(tmp_path):
     assert figures["held_min_v"] == pytest.approx(0.65, abs=1e-6)
     assert figures["errors"] == 0
     assert figures["post_offset_bits"] == 1
+    assert figures["handover_dip_v"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["pre_dip_v"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["kick_v"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_measure_handover_dips(tmp_path, order):
+    cores = ["main", "post"] if order == 0 else ["post", "main"]
+    dips = {cores[0]: (QUIET, 0.1), cores[1]: (QUIET + 1, 0.13)}
+    pre_dips = {cores[0]: (QUIET, 0.04), cores[1]: (QUIET + 1, 0.02)}
+    t, columns = wave_table(dips=dips, pre_dips=pre_dips)
+    write_wave(tmp_path / mux_post.WAVE, t, columns)
+    figures = mux_post.measure(tmp_path / mux_post.WAVE)
+    assert figures["handover_dip_v"] == pytest.approx(0.13, abs=2e-3)
+    assert figures["handover_dip_pct"] == pytest.approx(100 * 0.13 / 0.65, abs=0.3)
+    assert figures["pre_dip_v"] == pytest.approx(0.04, abs=2e-3)
+    assert figures["pre_dip_pct"] == pytest.approx(100 * 0.04 / PRE_SWING, abs=0.3)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_measure_kick(tmp_path, order):
+    latch = mux_post.latch_name("post", 4, "n")
+    # main_n is the high side while the main stream holds zeros
+    kicks = {latch: (14.0e-9, 0.12), "main_n": (15.0e-9, 0.03),
+             mux_post.latch_name("main", 1, "p"): (5.0e-9, 0.4)}
+    if order:
+        kicks[latch], kicks["main_n"] = (14.0e-9, 0.03), (15.0e-9, 0.12)
+    t, columns = wave_table(kicks=kicks)
+    write_wave(tmp_path / mux_post.WAVE, t, columns)
+    assert mux_post.measure(tmp_path / mux_post.WAVE)["kick_v"] == pytest.approx(0.12, abs=1e-6)
+
+
+def test_measure_kick_against_the_mux_supply(tmp_path):
+    t, columns = wave_table(kicks={mux_post.latch_name("post", 2, "p"): (20e-9, 0.1)})
+    columns["vddm"] = np.full_like(t, VDD - 0.05)
+    write_wave(tmp_path / mux_post.WAVE, t, columns)
+    assert mux_post.measure(tmp_path / mux_post.WAVE)["kick_v"] == pytest.approx(0.15, abs=1e-6)
+
+
+def test_measure_predriver_stuck_fails(tmp_path):
+    t, columns = wave_table()
+    columns["dpost_p"] = columns["dpost_n"] = np.full_like(t, VDD)
+    write_wave(tmp_path / mux_post.WAVE, t, columns)
+    with pytest.raises(MeasureError):
+        mux_post.measure(tmp_path / mux_post.WAVE)
 
 
 def test_measure_post_two_late(tmp_path):

@@ -41,6 +41,11 @@ ROWS = [
     ("MUX held level after five equal bits (mux)", "at least 0.55 V", "mux_held", "{:.3f} V"),
     ("MUX errors (mux)", "0", "mux_errors", "{:.0f}"),
     ("Post-core offset (mux)", "exactly 1 bit", "mux_post_offset", "{:.0f}"),
+    ("MUX output dip at a hand-over between equal bits (mux)", "at most 50 %", "mux_handover_dip",
+     "{:.1f} %"),
+    ("Pre-driver output dip at the same hand-over (mux)", "at most 5 %", "mux_handover_dip_predriver",
+     "{:.2f} %"),
+    ("Latch output above vdd (mux)", "at most 0.39 V", "mux_kick", "{:.3f} V"),
 ]
 
 # Rows judged at one corner only; the rest of their line stays empty.

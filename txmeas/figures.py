@@ -2,7 +2,10 @@
 # figures.py    print measured figures as name = value
 # ----------------------------------------------------------------------------
 
+import os
 import re
+import sys
+from pathlib import Path
 
 from .errors import MeasureError, real
 
@@ -22,3 +25,15 @@ def emit(name, value, fmt="%.6g"):
     except (TypeError, ValueError):
         raise MeasureError(f"format {fmt!r} does not print {name} as a number") from None
     print(f"{name} = {text}", flush=True)
+
+
+def post_main(script, measure, wave):
+    """Entry of a deck's post script: figures of SIGNOFF_DIR/wave, exit 2 on a bad run."""
+    run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        for name, value in measure(run_dir / wave).items():
+            emit(name, value)
+    except MeasureError as error:
+        print(f"{script}: {error}", file=sys.stderr)
+        return 2
+    return 0

@@ -1,0 +1,523 @@
+# ----------------------------------------------------------------------------
+# mux.py    layout of the two MUX cores and clock buffers
+# ----------------------------------------------------------------------------
+import os
+import sys
+
+import pya
+
+KLAYOUT_TECH = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
+sys.path.insert(0, os.path.join(KLAYOUT_TECH, "python"))
+sys.path.insert(0, os.path.join(KLAYOUT_TECH, "python/pycell4klayout-api/source/python"))
+import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+OUTPUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "layout", "mux.gds")
+
+# ============================================================================
+# Device sizes
+# ============================================================================
+
+DRIVER = {"w": "10u",   "l": "0.13u", "ng": "5"}    # mux_ckdrv XMN
+KEEPER = {"w": "0.15u", "l": "1u",    "ng": "1"}    # mux_ckdrv XMP
+PAIR   = {"w": "8u",    "l": "0.13u", "ng": "4"}    # XM1 to XM4
+LOAD   = {"w": "1u",    "l": "5u"}                  # XRLP, XRLN
+DEGEN  = {"w": "2u",    "l": "0.8u"}                # XRS, XRH, XRA, XRB
+TAP    = {"w": "1u",    "l": "1u"}
+
+# ---- clock buffers, nmos and pmos of each inverter ----
+BUFFERS = {
+    "pi": ({"w": "4u",  "l": "0.13u", "ng": "2"}, {"w": "6u",  "l": "0.13u", "ng": "3"}),   # XMPI XPPI
+    "ni": ({"w": "4u",  "l": "0.13u", "ng": "2"}, {"w": "6u",  "l": "0.13u", "ng": "3"}),   # XMNI XPNI
+    "am": ({"w": "10u", "l": "0.13u", "ng": "5"}, {"w": "14u", "l": "0.13u", "ng": "7"}),   # XMAM XPAM
+    "bm": ({"w": "10u", "l": "0.13u", "ng": "5"}, {"w": "14u", "l": "0.13u", "ng": "7"}),   # XMBM XPBM
+    "ap": ({"w": "10u", "l": "0.13u", "ng": "5"}, {"w": "14u", "l": "0.13u", "ng": "7"}),   # XMAP XPAP
+    "bp": ({"w": "10u", "l": "0.13u", "ng": "5"}, {"w": "14u", "l": "0.13u", "ng": "7"}),   # XMBP XPBP
+}
+
+# ============================================================================
+# Floor plan, um
+# ============================================================================
+
+PITCH     = 0.51            # finger pitch of the kit's MOS cells
+STACKS    = (2.9, 8.8)      # centres of the two pair, resistor and driver stacks
+CELL      = 13.7            # latch pitch, the last 2 um hold the jogs to the next cell
+BODY      = 11.7
+LOADS     = (0.19, 6.51)    # left ends of the two load bodies
+SLOTS     = (11.95, 12.45, 12.95, 13.45)
+
+# ---- rows of a latch, bottom to top ----
+# vsrc runs between the two clock tracks, so the complementary clocks do not
+# couple, and each core has its own vsrc rail.
+CKB       = (-9.9, -9.7)
+VSRC      = (-8.8, -7.6)
+CKA       = (-6.0, -5.8)
+DRIVER_Y  = -4.88
+FEED_P    = (-4.2, -3.9)
+FEED_N    = (-2.2, -1.9)
+DEGEN_Y   = -1.92
+IN_P      = (-1.04, -0.74)
+IN_N      = (-0.49, -0.19)
+OUT_N     = (2.16, 2.46)
+OUT_P     = (3.35, 3.65)
+LOAD_Y    = 3.95
+VDD       = (5.3, 6.3)
+VSS       = (6.6, 7.4)
+
+# ---- keeper beside the driver, driver coordinates ----
+KEEPER_X  = 3.8
+KEEPER_Y  = -1.0
+TIE_Y     = -2.4
+
+# ---- clock buffer column, left of the cores ----
+BUF_P     = -8.6            # left edge of every buffer pmos
+BUF_ROWS  = ("pi", "am", "bm", "ap", "bp", "ni")
+BUF_TOP   = 1.94
+BUF_STEP  = 5.0
+BUF_OUT   = {"am": -2.8, "ap": -2.8, "bm": -3.4, "bp": -3.4}
+BUF_IN    = {"pi": -14.2, "ni": -13.0}
+RAIL_VDD  = (-16.1, -15.5)
+RAIL_VSS  = (-17.1, -16.5)
+MIRROR_Y  = -10.5           # the post core is the main core mirrored here
+
+# ============================================================================
+# Drawing helpers
+# ============================================================================
+
+layout = pya.Layout()
+layout.dbu = 0.001
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
+    "extb": (111, 0), "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0),
+    "m3": (30, 0), "via3": (49, 0), "m4": (50, 0),
+    "m1.text": (8, 25), "m2.text": (10, 25), "m3.text": (30, 25),
+}
+L = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
+pcells = {}
+
+
+def box(cell, layer, x1, y1, x2, y2):
+    cell.shapes(L[layer]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def label(cell, layer, text, x, y):
+    cell.shapes(L[layer + ".text"]).insert(pya.DText(text, x, y))
+
+
+def pcell(name, size):
+    key = (name, tuple(sorted(size.items())))
+    if key not in pcells:
+        cell = layout.create_cell(name, "SG13_dev", dict(size))
+        if cell is None or cell.bbox().empty():
+            raise RuntimeError(f"SG13_dev gave no {name} for {size}")
+        pcells[key] = cell
+    return pcells[key]
+
+
+def place(cell, child, x, y, rotation=0, mirror=False):
+    cell.insert(pya.DCellInstArray(child.cell_index(), pya.DTrans(rotation, mirror, x, y)))
+
+
+def cut(cell, layer, x, y):
+    box(cell, layer, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def via_array(cell, layer, x1, y1, x2, y2):
+    # cuts 0.19 wide at a 0.48 pitch, keeping 0.1 um from the edges given
+    nx = max(1, int((x2 - x1 - 0.39) / 0.48) + 1)
+    ny = max(1, int((y2 - y1 - 0.39) / 0.48) + 1)
+    x0 = (x1 + x2) / 2 - 0.24 * (nx - 1)
+    y0 = (y1 + y2) / 2 - 0.24 * (ny - 1)
+    for i in range(nx):
+        for j in range(ny):
+            cut(cell, layer, round(x0 + 0.48 * i, 3), round(y0 + 0.48 * j, 3))
+
+
+def gate_contact(cell, x, y):
+    box(cell, "poly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+    box(cell, "cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+    box(cell, "m1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+
+
+def m1_to_m2(cell, x, y):
+    cut(cell, "via1", x, y)
+    box(cell, "m2", x - 0.19, y - 0.19, x + 0.19, y + 0.19)
+
+
+def m1_to_m4(cell, x, y):
+    m1_to_m2(cell, x, y)
+    cut(cell, "via2", x, y)
+    box(cell, "m3", x - 0.19, y - 0.19, x + 0.19, y + 0.19)
+    cut(cell, "via3", x, y)
+
+
+def jog(cell, x, y_top, y_bottom):
+    box(cell, "m3", x - 0.13, y_bottom - 0.145, x + 0.13, y_top + 0.145)
+    cut(cell, "via2", x, y_top)
+    cut(cell, "via2", x, y_bottom)
+
+
+def mid(span):
+    return (span[0] + span[1]) / 2
+
+
+class Mos:
+    """A kit MOS cell with its drains joined on top and its sources below.
+
+    The source bar sits below the gate strap rather than over it, so only the
+    source strips cross the strap.
+    """
+
+    def __init__(self, cell, kind, size, x, y, pad):
+        fingers = int(size["ng"])
+        height = float(size["w"].rstrip("u")) / fingers
+        place(cell, pcell(kind, size), x, y)
+        strips = [x + 0.07 + PITCH * i for i in range(fingers + 1)]
+        sources, drains = strips[0::2], strips[1::2]
+        for s in sources:
+            box(cell, "m1", s, y - 0.67, s + 0.16, y)
+        for d in drains:
+            box(cell, "m1", d, y + height, d + 0.16, y + height + 0.18)
+        self.source = (sources[0], y - 0.95, sources[-1] + 0.16, y - 0.67)
+        self.drain = (drains[0], y + height + 0.18, drains[-1] + 0.16, y + height + 0.46)
+        box(cell, "m1", *self.source)
+        box(cell, "m1", *self.drain)
+        self.left, self.right = x, x + 0.3 + PITCH * fingers
+        gate_left, gate_right = x + 0.34, x + 0.34 + PITCH * (fingers - 1) + 0.13
+        self.pad = None
+        if pad == "left":
+            self.pad = (x - 0.38, y - 0.34)
+            gate_left = self.pad[0] - 0.15
+        elif pad == "right":
+            self.pad = (self.right + 0.38, y - 0.34)
+            gate_right = self.pad[0] + 0.15
+        box(cell, "poly", gate_left, y - 0.49, gate_right, y - 0.16)
+        if self.pad:
+            gate_contact(cell, *self.pad)
+
+    def drain_mid(self):
+        return (self.drain[0] + self.drain[2]) / 2
+
+
+# ============================================================================
+# Clock driver
+# ============================================================================
+
+def make_ckdrv():
+    cell = layout.create_cell("mux_ckdrv")
+    driver = Mos(cell, "nmos", DRIVER, 0, 0, "left")
+
+    # ---- keeper, turned upright beside the driver ----
+    place(cell, pcell("pmos", KEEPER), KEEPER_X + 0.3, KEEPER_Y, rotation=1)
+    box(cell, "poly", driver.right - 0.4, -0.49, KEEPER_X - 0.05, -0.16)
+    box(cell, "m1", driver.drain[2], driver.drain[1], KEEPER_X + 0.28, driver.drain[3])
+    box(cell, "m1", KEEPER_X + 0.02, KEEPER_Y + 1.51, KEEPER_X + 0.28, driver.drain[3])
+
+    # ---- well tie under the keeper, fed from above by the stage's vdd strap ----
+    tie_x = KEEPER_X - 0.35
+    place(cell, pcell("ntap1", TAP), tie_x, TIE_Y)
+    box(cell, "m1", KEEPER_X + 0.02, TIE_Y + 0.97, KEEPER_X + 0.28, KEEPER_Y + 0.23)
+    box(cell, "nwell", tie_x - 0.24, TIE_Y - 0.24, tie_x + 1.24, KEEPER_Y + 2.05)
+    m1_to_m2(cell, tie_x + 0.5, TIE_Y + 0.5)
+    cut(cell, "via2", tie_x + 0.5, TIE_Y + 0.5)
+    box(cell, "m3", tie_x + 0.31, TIE_Y + 0.31, tie_x + 0.69, TIE_Y + 0.69)
+
+    # ---- clock input, down to the cka track ----
+    px, py = driver.pad
+    box(cell, "m1", px - 0.16, mid(CKA) - 0.16 - DRIVER_Y, px + 0.16, py + 0.16)
+
+    # ---- sources down to the vsrc rail, clear of the clock input ----
+    rail = (VSRC[0] - DRIVER_Y, VSRC[1] - DRIVER_Y)
+    strap = driver.source[2] - 1.2
+    box(cell, "m1", strap, rail[0], driver.source[2], driver.source[1])
+    box(cell, "m2", strap, rail[0], driver.source[2], rail[1])
+    via_array(cell, "via1", strap, rail[0], driver.source[2], rail[1])
+    return cell
+
+
+# ============================================================================
+# Latch and selector
+# ============================================================================
+
+def stack(cell, centre, ckdrv):
+    """Pair with shared sources, degeneration resistor and clock driver."""
+    left = centre - 2.19
+    a = Mos(cell, "nmos", PAIR, left, 0, "left")
+    b = Mos(cell, "nmos", PAIR, left + 2.04, 0, "right")
+    place(cell, pcell("rppd", DEGEN), centre - 1.0, DEGEN_Y)
+    box(cell, "m1", centre - 0.98, DEGEN_Y + 0.93, centre + 0.98, -0.67)
+    drive_x = centre - 1.9
+    place(cell, ckdrv, drive_x, DRIVER_Y)
+    box(cell, "m1", centre - 0.98, DRIVER_Y + 2.18, centre + 0.98, DEGEN_Y - 0.13)
+    tie = drive_x + KEEPER_X + 0.15
+    box(cell, "m3", tie - 0.15, DRIVER_Y + TIE_Y + 0.31, tie + 0.15, VDD[0] + 0.3)
+    return a, b, drive_x - 0.38
+
+
+def make_stage(name, ckdrv, latch):
+    """Latch or selector: each stack's left device drives qp, its right one qn."""
+    cell = layout.create_cell(name)
+    left_p, left_n, clock_left = stack(cell, STACKS[0], ckdrv)
+    right_p, right_n, clock_right = stack(cell, STACKS[1], ckdrv)
+
+    # ---- loads, vdd heads outside and output heads at the centre ----
+    for body in LOADS:
+        place(cell, pcell("rppd", LOAD), body, LOAD_Y + 1.0, rotation=3)
+    for layer in ("psd", "extb"):
+        box(cell, layer, LOADS[0] + 5.56, LOAD_Y - 0.18, LOADS[1] - 0.56, LOAD_Y + 1.18)
+    for head in (LOADS[0] - 0.43, LOADS[1] + 5.13):
+        box(cell, "m1", head, LOAD_Y + 0.02, head + 0.3, VDD[1])
+        cut(cell, "via1", head + 0.15, VDD[0] + 0.25)
+        cut(cell, "via1", head + 0.15, VDD[1] - 0.25)
+    for head, bus in ((LOADS[0] + 5.13, OUT_P), (LOADS[1] - 0.43, OUT_N)):
+        box(cell, "m1", head, bus[0], head + 0.3, LOAD_Y + 0.5)
+        cut(cell, "via1", head + 0.15, mid(bus))
+
+    # ---- output buses ----
+    box(cell, "m2", left_p.drain[0], OUT_P[0], BODY, OUT_P[1])
+    box(cell, "m2", left_n.drain[0], OUT_N[0], BODY, OUT_N[1])
+    for device in (left_n, right_n):
+        for dx in (-0.24, 0.24):
+            cut(cell, "via1", device.drain_mid() + dx, mid(OUT_N))
+    for device in (left_p, right_p):
+        x = device.drain_mid()
+        box(cell, "m1", x - 0.4, device.drain[3], x + 0.4, OUT_P[1])
+        for dx in (-0.24, 0.24):
+            cut(cell, "via1", x + dx, mid(OUT_P))
+
+    # ---- inputs from the left edge ----
+    x, y = left_p.pad
+    box(cell, "m2", 0, IN_N[0], x + 0.16, IN_N[1])
+    cut(cell, "via1", x, y)
+    x, y = left_n.pad
+    box(cell, "m2", 0, IN_P[0], x + 0.16, IN_P[1])
+    box(cell, "m2", x - 0.16, IN_P[0], x + 0.16, y + 0.16)
+    cut(cell, "via1", x, y)
+
+    # ---- second pair: cross-coupled in a latch, the a inputs in the selector ----
+    if latch:
+        x, y = right_p.pad
+        box(cell, "m1", x - 0.16, y - 0.16, x + 0.16, LOAD_Y + 0.5)
+        x, y = right_n.pad
+        box(cell, "m1", x - 0.16, y - 0.16, x + 0.16, OUT_P[1])
+        cut(cell, "via1", x, mid(OUT_P))
+    else:
+        for device, track in ((right_p, FEED_N), (right_n, FEED_P)):
+            x, y = device.pad
+            box(cell, "m2", 0, track[0], x + 0.16, track[1])
+            box(cell, "m2", x - 0.16, track[0], x + 0.16, y + 0.16)
+            cut(cell, "via1", x, y)
+
+    # ---- rails and substrate tie ----
+    for span in (VDD, VSRC):
+        box(cell, "m2", -0.3, span[0], CELL, span[1])
+        box(cell, "m3", -0.3, span[0], CELL, span[1])
+        via_array(cell, "via2", 0, span[0], CELL, span[1])
+    box(cell, "m2", -0.3, VSS[0], CELL, VSS[1])
+    tie_x = mid(STACKS) - 0.5
+    place(cell, pcell("ptap1", TAP), tie_x, VSS[0] - 0.1)
+    cut(cell, "via1", tie_x + 0.25, mid(VSS))
+    cut(cell, "via1", tie_x + 0.75, mid(VSS))
+    return cell, (clock_left, clock_right)
+
+
+# ============================================================================
+# MUX core
+# ============================================================================
+
+def make_core(latch, select, clock_x):
+    cell = layout.create_cell("mux_core")
+
+    # ---- stages, each stack's driver on cka or ckb ----
+    order = (latch, latch, latch, latch, latch, select)
+    phases = ("ab", "ba", "ab", "ba", "ab", "ba")
+    for k, stage in enumerate(order):
+        place(cell, stage, k * CELL, 0)
+        for x, phase in zip(clock_x, phases[k]):
+            y = mid(CKA if phase == "a" else CKB)
+            box(cell, "m1", k * CELL + x - 0.16, y - 0.16, k * CELL + x + 0.16, mid(CKA))
+            m1_to_m4(cell, k * CELL + x, y)
+    for track in (CKA, CKB):
+        box(cell, "m4", -0.3, track[0], 5 * CELL + max(clock_x) + 0.2, track[1])
+
+    # ---- core inputs ----
+    box(cell, "m2", -1.0, IN_P[0], 0, IN_P[1])
+    box(cell, "m2", -1.0, IN_N[0], 0, IN_N[1])
+
+    # ---- latch to latch jogs ----
+    for k in (0, 2, 3, 4):
+        x0 = k * CELL
+        xp, xn = x0 + SLOTS[0], x0 + SLOTS[3]
+        box(cell, "m2", x0 + BODY, OUT_P[0], xp + 0.15, OUT_P[1])
+        box(cell, "m2", x0 + BODY, OUT_N[0], xn + 0.15, OUT_N[1])
+        box(cell, "m2", xp - 0.15, IN_P[0], x0 + CELL, IN_P[1])
+        box(cell, "m2", xn - 0.15, IN_N[0], x0 + CELL, IN_N[1])
+        jog(cell, xp, mid(OUT_P), mid(IN_P))
+        jog(cell, xn, mid(OUT_N), mid(IN_N))
+
+    # ---- second stream to latch 3, latch 2 on to the selector ----
+    x0 = CELL
+    x1, x2, x3, x4 = (x0 + s for s in SLOTS)
+    box(cell, "m2", -1.0, FEED_P[0], x1 + 0.15, FEED_P[1])
+    box(cell, "m2", -1.0, FEED_N[0], x2 + 0.15, FEED_N[1])
+    box(cell, "m2", x1 - 0.15, IN_P[0], x0 + CELL, IN_P[1])
+    box(cell, "m2", x2 - 0.15, IN_N[0], x0 + CELL, IN_N[1])
+    jog(cell, x1, mid(IN_P), mid(FEED_P))
+    jog(cell, x2, mid(IN_N), mid(FEED_N))
+    box(cell, "m2", x0 + BODY, OUT_P[0], x3 + 0.15, OUT_P[1])
+    box(cell, "m2", x0 + BODY, OUT_N[0], x4 + 0.15, OUT_N[1])
+    box(cell, "m2", x3 - 0.15, FEED_P[0], 5 * CELL, FEED_P[1])
+    box(cell, "m2", x4 - 0.15, FEED_N[0], 5 * CELL, FEED_N[1])
+    jog(cell, x3, mid(OUT_P), mid(FEED_P))
+    jog(cell, x4, mid(OUT_N), mid(FEED_N))
+
+    # ---- core outputs ----
+    box(cell, "m2", 5 * CELL + BODY, OUT_P[0], 5 * CELL + 13.0, OUT_P[1])
+    box(cell, "m2", 5 * CELL + BODY, OUT_N[0], 5 * CELL + 13.0, OUT_N[1])
+    return cell
+
+
+# ============================================================================
+# Clock buffers
+# ============================================================================
+
+def inverter(cell, name, y):
+    """nmos right-aligned to the gap, pmos from BUF_P, one gate contact between."""
+    nsize, psize = BUFFERS[name]
+    nwidth = 0.3 + PITCH * int(nsize["ng"])
+    n = Mos(cell, "nmos", nsize, BUF_P - 1.0 - nwidth, y, None)
+    p = Mos(cell, "pmos", psize, BUF_P, y, None)
+    box(cell, "poly", n.right - 0.4, y - 0.49, p.left + 0.4, y - 0.16)
+    gate = (BUF_P - 0.5, y - 0.34)
+    gate_contact(cell, *gate)
+    box(cell, "m1", n.drain[0], n.drain[1], p.right + 0.3, n.drain[3])
+
+    # ---- supplies and ties ----
+    vss, vdd = (y - 1.25, y - 0.95), (y - 1.85, y - 1.55)
+    box(cell, "m1", n.source[0], y - 1.6, n.source[2], n.source[3])
+    place(cell, pcell("ptap1", TAP), n.left, y - 1.7)
+    box(cell, "m2", RAIL_VSS[0], vss[0], n.source[2], vss[1])
+    via_array(cell, "via1", n.source[0], vss[0] - 0.05, n.source[2], vss[1] + 0.05)
+    box(cell, "m1", p.source[0], y - 2.07, p.source[2], p.source[3])
+    place(cell, pcell("ntap1", TAP), p.right - 1.0, y - 2.1)
+    box(cell, "m2", RAIL_VDD[0], vdd[0], p.source[2], vdd[1])
+    via_array(cell, "via1", p.source[0], vdd[0] - 0.05, p.source[2], vdd[1] + 0.05)
+    via_array(cell, "via2", RAIL_VSS[0], vss[0] - 0.05, RAIL_VSS[1], vss[1] + 0.05)
+    via_array(cell, "via2", RAIL_VDD[0], vdd[0] - 0.05, RAIL_VDD[1], vdd[1] + 0.05)
+    return n, p, gate
+
+
+def make_buffers(cell):
+    rows = {}
+    for i, name in enumerate(BUF_ROWS):
+        rows[name] = inverter(cell, name, BUF_TOP - BUF_STEP * i)
+    top = BUF_TOP + 2.5
+    bottom = BUF_TOP - BUF_STEP * (len(BUF_ROWS) - 1) - 2.34
+    box(cell, "nwell", BUF_P - 0.5, bottom, BUF_P + 4.5, top)
+
+    # ---- first stage: pins on the left, outputs up and down the spines ----
+    spines = {"pi": ("am", "ap"), "ni": ("bm", "bp")}
+    for name, pin in (("pi", "ckp"), ("ni", "ckn")):
+        n, p, gate = rows[name]
+        spine = BUF_IN[name]
+        box(cell, "m2", RAIL_VSS[0] - 0.4, gate[1] - 0.15, gate[0] + 0.16, gate[1] + 0.15)
+        cut(cell, "via1", *gate)
+        label(cell, "m2", pin, RAIL_VSS[0] - 0.2, gate[1])
+        out_y = mid((n.drain[1], n.drain[3]))
+        m1_to_m2(cell, n.drain[0] + 0.2, out_y)
+        box(cell, "m2", spine - 0.15, out_y - 0.15, n.drain[0] + 0.36, out_y + 0.15)
+        ends = [out_y]
+        for load in spines[name]:
+            _, _, load_gate = rows[load]
+            m1_to_m2(cell, *load_gate)
+            box(cell, "m2", spine - 0.15, load_gate[1] - 0.15, load_gate[0], load_gate[1] + 0.15)
+            ends.append(load_gate[1])
+        jog(cell, spine, max(ends), min(ends))
+        for y in ends[1:]:
+            cut(cell, "via2", spine, y)
+
+    # ---- second stage: outputs to the clock tracks of both cores ----
+    tracks = {"am": CKA, "bm": CKB,
+              "ap": mirror_span(CKA), "bp": mirror_span(CKB)}
+    for name, track in tracks.items():
+        n, p, gate = rows[name]
+        x = BUF_OUT[name]
+        out_y = mid((p.drain[1], p.drain[3]))
+        m1_to_m2(cell, p.right + 0.1, out_y)
+        box(cell, "m2", p.right - 0.06, out_y - 0.15, x + 0.15, out_y + 0.15)
+        cut(cell, "via2", x, out_y)
+        box(cell, "m3", x - 0.15, min(out_y, mid(track)) - 0.15, x + 0.15, max(out_y, mid(track)) + 0.15)
+        cut(cell, "via3", x, mid(track))
+        box(cell, "m4", x - 0.15, track[0], 0, track[1])
+    return rows
+
+
+def mirror_span(span):
+    return (2 * MIRROR_Y - span[1], 2 * MIRROR_Y - span[0])
+
+
+# ============================================================================
+# Top cell
+# ============================================================================
+
+def make_mux():
+    ckdrv = make_ckdrv()
+    latch, clock_x = make_stage("mux_latch", ckdrv, True)
+    select, _ = make_stage("mux_select", ckdrv, False)
+    core = make_core(latch, select, clock_x)
+    top = layout.create_cell("mux")
+    place(top, core, 0, 0)
+    place(top, core, 0, 2 * MIRROR_Y, mirror=True)
+    make_buffers(top)
+
+    # ---- supplies to the buffer column ----
+    for span, rail in ((VDD, RAIL_VDD), (VSS, RAIL_VSS)):
+        for y1, y2 in (span, mirror_span(span)):
+            box(top, "m2", rail[0], y1, 0, y2)
+            via_array(top, "via2", rail[0], y1, rail[1], y2)
+        box(top, "m3", rail[0], mirror_span(span)[0], rail[1], span[1])
+
+    # ---- vsrc rails of the two cores joined at both ends ----
+    low, high = mirror_span(VSRC)[0], VSRC[1]
+    box(top, "m3", 6 * CELL - 0.6, low, 6 * CELL, high)
+    box(top, "m3", -1.2, low, -0.6, high)
+    for y1, y2 in (VSRC, mirror_span(VSRC)):
+        box(top, "m3", -1.2, y1, 0, y2)
+
+    # ---- ports ----
+    end = 5 * CELL + 12.8
+    pins = {
+        "mf": (-0.8, mid(IN_P)), "mfb": (-0.8, mid(IN_N)),
+        "ms": (-0.8, mid(FEED_P)), "msb": (-0.8, mid(FEED_N)),
+        "main_p": (end, mid(OUT_P)), "main_n": (end, mid(OUT_N)),
+    }
+    for name, (x, y) in list(pins.items()):
+        post = {"mf": "pf", "mfb": "pfb", "ms": "ps", "msb": "psb",
+                "main_p": "post_p", "main_n": "post_n"}[name]
+        pins[post] = (x, 2 * MIRROR_Y - y)
+    pins["vdd"] = (1.0, mid(VDD))
+    pins["vss"] = (1.0, mid(VSS))
+    pins["vsrc"] = (1.0, mid(VSRC))
+    for name, (x, y) in pins.items():
+        label(top, "m2", name, x, y)
+
+    # ---- latch outputs probed by the bench ----
+    for core_name, flip in (("xmain", False), ("xpost", True)):
+        for k in range(5):
+            for side, span in (("p", OUT_P), ("n", OUT_N)):
+                y = mid(span)
+                label(top, "m2", f"{core_name}.l{k + 1}{side}", k * CELL + 9.0,
+                      2 * MIRROR_Y - y if flip else y)
+    return top
+
+
+def main():
+    top = make_mux()
+    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+    options = pya.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    layout.write(OUTPUT, options)
+    size = top.dbbox()
+    print(f"wrote {os.path.relpath(OUTPUT)}: {top.name}, {size.width():.2f} x {size.height():.2f} um")
+
+
+main()

@@ -86,7 +86,7 @@ make lane CORNER=typical
 make test
 ```
 
-Other targets are `make sim-BENCH CORNER=...` for one bench at one corner (benches: lane, model, duty, detector, driver, return_loss, mux, channel, logic, reset), `make lint` for the logic's lint and latch check, `make crossed` for the block benches at the crossed corners (section 11, about 70 minutes on two processes), `make lane-behavioural` for the lane with behavioural blocks, and `make plots` for the pictures.
+`make layout` draws the MUX into `build/layout/mux.gds` (section 8.1), which `make test` does before sign-off. Other targets are `make sim-BENCH CORNER=...` for one bench at one corner (benches: lane, model, duty, detector, driver, return_loss, mux, channel, logic, reset), `make lint` for the logic's lint and latch check, `make crossed` for the block benches at the crossed corners (section 11, about 70 minutes on two processes), `make lane-behavioural` for the lane with behavioural blocks, and `make plots` for the pictures.
 
 ## 4. Cells
 
@@ -97,7 +97,7 @@ Each cell is a hand-written SPICE subcircuit in `circuits/`. `tx_lane.sp` only w
 | serialiser | static-CMOS 8:2 serialiser, /2 and /4 dividers, post-tap mapping | ckp ckn rst w0..w7 ck312 mf mfb ms msb pf pfb ps psb |
 | clkbuf | 50 ohm terminated CML input, CML buffer with a 5-bit current-injection DCC and a half-step cell (64 settings), CML-to-CMOS | ckin_p ckin_n ib en_clk dcc0..dcc4 dcc_half ckp ckn |
 | dutydet | rppd/cap_cmim low-pass of ckp and ckn, input swap, StrongARM with an output latch | ckp ckn det_clk det_swap det_out |
-| mux | both source-clocked five-latch 2:1 MUX cores with their 24 clock drivers | ckp ckn vsrc mf mfb ms msb pf pfb ps psb main_p main_n post_p post_n |
+| mux | both source-clocked five-latch 2:1 MUX cores with their 24 clock drivers, drawn (section 8.1) | ckp ckn vsrc mf mfb ms msb pf pfb ps psb main_p main_n post_p post_n |
 | predriver | three-stage tapered CML chain, fan-out 1.5 | in_p in_n ib en_drv out_p out_n |
 | driver | main pair, cross-connected post pair with a 4-bit DAC (LSB Imain/32), rppd 50 ohm terminations | main_p main_n post_p post_n ib_main ib_post en_drv post0..post3 outp outn |
 | pad | kit ESD diodes and the estimated pad metal, 200 fF per side | pad_p pad_n |
@@ -244,6 +244,45 @@ Each MUX latch is the source-clocked latch of the transformer-coupled five-latch
 | The drivers' pull-up is a 5 uA PMOS | A strong pull-up lifts the idle source node above cut-off, and the off pair then conducts backwards and clamps the held level at fast_hot. |
 | Channels of 0.13 um in the pairs, longer in mirrors | The kit has no low-threshold device. |
 
+### 8.1 Layout
+
+Both MUX cores and their clock buffers are drawn by `layout/mux.py`, which `make layout` runs in KLayout. It places the kit's PCells (sg13_lv_nmos, sg13_lv_pmos, rppd, ptap1, ntap1) and wires them with explicit Metal1 to Metal4 shapes and vias. The clock driver, the latch and the selector are each drawn once and reused through the hierarchy of the schematic (mux_ckdrv, mux_latch, mux_select, mux_core, mux). The post core is the main core mirrored about the shared vsrc rail, and the clock buffers form a column at the left edge. The cka and ckb tracks run on Metal4 with vsrc between them. The GDS is written under `build/` and never committed. Every port and the latch outputs that the mux bench probes (xmain.l1p to xpost.l5n) are labelled on metal in the top cell.
+
+The figures below are from `signoff run signoff/mux.toml` on this layout (SIGNOFF PASS). DRC is run with the kit's KLayout deck, main and extra rules, and LVS matches the extracted layout against `circuits/mux.sp`, which no longer holds estimated wire loads.
+
+| Figure | Value |
+|---|---|
+| Area | 3595.2 µm² (99.70 × 36.06 µm) |
+| Extracted wiring capacitance, all nets | 468.0 fF |
+| DRC markers | 0 |
+| LVS | match, 156 devices and 17 ports |
+| Least latch swing per side, MUX alone on PRBS7 (extracted) | 0.582 V at slow, 0.605 V at slow_cold, 0.641 to 0.652 V at the other corners (at least 0.55 V) |
+
+The clock nets carry more than the schematic once estimated, as the table below shows (extraction of the same run).
+
+| Net | Extracted | Former estimate |
+|---|---|---|
+| cka_m, cka_p | 19.3 to 19.9 fF | 10 fF |
+| ckb_m, ckb_p | 23.7 to 24.3 fF | 10 fF |
+| ckp_b, ckn_b | 9.8 and 8.9 fF | 10 fF |
+| latch outputs l1, l3, l4, l5 | 8.0 and 6.4 fF | 5 fF |
+| latch output l2, the long feed to the selector | 14.4 and 12.9 fF | 5 fF |
+| MUX outputs, to the block edge | 4.3 and 3.8 fF | 10 fF |
+
+About a third of each latch output is the PCell's own strip-to-strip coupling. Every lane corner and the mux bench simulate the extracted cores (capacitance only). The fault fault_layout leaves out the via between a hold pair's gate riser and the opposite output bus in a copy of the script, and LVS must fail on it.
+
+![MUX layout](doc/img/mux_layout.png)
+
+### 8.2 Hand-over dip and clock kick
+
+The clock drivers conduct fully only near the top of the clock swing, about 0.9 V. The buffers overlap by 22 to 24 ps at mid-rail, but at 0.9 V this leaves a gap of about 12 ps in which both selector source nodes rise together. The MUX output therefore dips between two equal bits, and the latch outputs rise above vdd while a source node floats. The highest kick is at latches 1 and 3, where a serialiser data edge lands at the hand-over. Runs with ideal clocks in place of the second buffer stage showed that the dip follows the overlap at 0.9 V and nothing else. A narrower first-stage PMOS halved the dip at slow_cold but cost 15 mV of least swing and did not change the dip at the pre-driver's output, so it was not adopted. The pre-driver filters the dip to under 0.5 % of its swing. Three rows of the project's own bound these effects, as listed below.
+
+| Row | Bound | Reason |
+|---|---|---|
+| mux_handover_dip | at most 50 % of the settled swing | half of the least 0.55 V swing still drives the pre-driver to 95 % of its swing at fast_hot |
+| mux_handover_dip_predriver | at most 5 % of its settled swing | the driver passes a dip at most in proportion, so it costs at most 5 % of the far-end eye |
+| mux_kick | at most 0.39 V above vdd | the 1.65 V gate-source bound of the process specification (SG13G2 Process Specification, section 2.1, NMOS at 125 °C) less the 1.26 V top of the supply |
+
 ## 9. Channel
 
 The channel is the project's own model (`channel/`), two uncoupled 50 ohm lines of an 8 mm switch package trace, 250 mm of stripline and a 5 mm retimer package trace. Each line is an RLGC ladder with series R-L skin branches and shunt R-C dielectric branches, fitted with the delay taken out and followed by an ideal T line. The generator `channel/make_channel.py` writes `channel/channel.sp`. The specification's 9 to 9.5 dB at 1.25 GHz over this length needs about three to four times the loss of ordinary FR4, so the stripline's loss tangent is 0.079 and half of the loss at 1.25 GHz is skin loss. No standard's channel or compliance is claimed.
@@ -252,7 +291,7 @@ The channel is the project's own model (`channel/`), two uncoupled 50 ohm lines 
 
 ## 10. Sign-off
 
-`signoff/tx.toml` is the one configuration (kind models). It includes `signoff/tx.limits.toml`, an equal copy of the locked limits, and adds rows of the project's own on the MUX swing, held level, errors and post-tap offset, and a row asking for 254 compared bits in the lane so that every PRBS7 pattern meets both half-rate paths. Its benches are listed below.
+`signoff/tx.toml` is the lane's configuration (kind models), and `signoff/mux.toml` (kind analog) holds the drawn MUX to DRC, LVS and one row of the project's own on the MUX alone. It includes `signoff/tx.limits.toml`, an equal copy of the locked limits, and adds rows of the project's own on the MUX swing, held level, errors and post-tap offset, and a row asking for 254 compared bits in the lane so that every PRBS7 pattern meets both half-rate paths. Its benches are listed below.
 
 | Bench | Kind | What it runs |
 |---|---|---|
@@ -260,12 +299,13 @@ The channel is the project's own model (`channel/`), two uncoupled 50 ohm lines 
 | lane | command, every corner | the model steps again, then the transistor lane with tx_logic in d_cosim and the model's codes preset, PRBS7 through pads and channel, and the comparison with the model |
 | duty | command, every corner | the logic's DCC setting on the model at 45 % and 55 % input, then clock input to driver output on transistors at that setting, its two neighbours and mid-scale, and 50 % input for the distortion after the detector's tap |
 | detector | deck, typical and slow_cold with 20 mismatch samples | the detector's trip in both swap states by bisection within the run |
-| driver, return_loss, mux | deck, every corner | de-emphasis over every post code, return loss, MUX swing and errors |
+| driver, return_loss, mux | deck, every corner | de-emphasis over every post code, return loss, MUX swing, errors, hand-over dip and kick (extracted MUX) |
+| mux_alone (signoff/mux.toml) | deck, every corner | the extracted MUX alone on PRBS7, fed through the serialiser's output impedance and the clock buffer's, loaded by the pre-drivers |
 | channel | command, no corners | channel loss and the pulse against the FFT of S21 |
 | logic | command, no corners | the self-checking logic bench around the model |
 | reset | command, no corners | the four-state reset test in Icarus with ck312 held still |
 
-The fault fault_logic plants a rounding slip in a copy of the duty loop (the final setting taken as (tA + tB) / 2 rounded down), which the logic bench must catch. CI (`.ci/run`) installs what it uses and runs `make test`. Every row or part not met yet is in `signoff/pending` with its reason.
+The mux cell carries its layout key, so every bench that lists it simulates the extracted cores. The fault fault_logic plants a rounding slip in a copy of the duty loop (the final setting taken as (tA + tB) / 2 rounded down), which the logic bench must catch. CI (`.ci/run`) installs what it uses and runs `make test`. Every row or part not met yet is in `signoff/pending` with its reason.
 
 ## 11. Crossed corners
 
@@ -289,7 +329,7 @@ The benches were mux, driver, return_loss, the clock buffer at eleven DCC settin
 | fast_cold_slow_rc | greatest MUX swing | 0.787 V | at most 0.75 V |
 | fast_cold_slow_rc | vsrc undershoot after a 1 mA step | 11.2 % of the lift | at most 10 % (the runner's own) |
 
-The MUX swing misses have one cause. The replica rail forces the latch current from iref, so the swing follows the rppd sheet resistance, and at ss the replica's current sink runs at 0.13 to 0.17 V of drain and gives only 115 to 124 µA of its 135 µA. The locked corners pair slow devices with high resistors, where the two effects cancel. A swing regulated against an rppd divider of vdd, in place of a current forced from iref, is the proposed fix. It is not built, and both points stand in `signoff/pending` (crossed_mux_swing, crossed_vsrc_undershoot) for the MUX layout work, where the cores are revisited. The driver's differential amplitude falls to 158 mV at slow_hot_fast_rc against 186 mV at the locked slow corner. The lane and the duty bench were not run at the crossings, and skewed device corners (sf, fs) were not run.
+The MUX swing misses have one cause. The replica rail forces the latch current from iref, so the swing follows the rppd sheet resistance, and at ss the replica's current sink runs at 0.13 to 0.17 V of drain and gives only 115 to 124 µA of its 135 µA. The locked corners pair slow devices with high resistors, where the two effects cancel. A swing regulated to a share of vdd by an rppd divider, in place of a current forced from iref, was tried and not adopted, because the share falls with the supply at both slow corners and cost 36 to 64 mV of least swing there on the extracted MUX (failure notes, section 10.2). Both points stand in `signoff/pending` (crossed_mux_swing, crossed_vsrc_undershoot). The driver's differential amplitude falls to 158 mV at slow_hot_fast_rc against 186 mV at the locked slow corner. The lane and the duty bench were not run at the crossings, and skewed device corners (sf, fs) were not run.
 
 
 ## 12. Documents
