@@ -26,7 +26,7 @@ hostside-cml-tx is a 2.5 Gb/s NRZ current-mode transmitter lane for the host-sid
 
 ## 2. Results
 
-The table below holds the figures of the lane and its benches, printed by `tools/results_table.py` from the sign-off run `signoff run signoff/tx.toml` that CI (`.ci/run`) made on a clean clone of commit 921f40c. It took 38 minutes on 8 cores. Every figure comes from the schematic netlists with estimated wire loads and junction areas, because nothing is drawn yet, except those marked model, which are the model's estimates at the corner. The lane runs the real logic in d_cosim with the post code and DCC setting that the logic and the model found at the same corner, and a 45 % input duty. Its figures come from 355 to 429 compared PRBS7 bits at the far-end pad (two periods and more, every pattern on both half-rate paths), which proves no error rate. ngspice's devices are silent in transient, so no noise is included. The model's BER estimate (ber_log10, a stretch row) is -374 to -510 over the corners with an assumed 2 ps rms of random jitter and 2 mV rms of input-referred noise. It says only that the eye is far from that noise, not that such a rate was shown.
+The table below holds the figures of the lane and its benches, printed by `tools/results_table.py` from the sign-off run `signoff run signoff/tx.toml` that CI (`.ci/run`) made on a clean clone of commit 921f40c. It took 38 minutes on 8 cores. Every figure of that run comes from the schematic netlists with estimated wire loads and junction areas, except those marked model, which are the model's estimates at the corner. The MUX has since been drawn, and every lane corner and the mux bench now simulate its extracted netlist. The MUX figures on the extracted netlist are in section 8.1. The table below has not been renewed on the extracted MUX yet. The lane runs the real logic in d_cosim with the post code and DCC setting that the logic and the model found at the same corner, and a 45 % input duty. Its figures come from 355 to 429 compared PRBS7 bits at the far-end pad (two periods and more, every pattern on both half-rate paths), which proves no error rate. ngspice's devices are silent in transient, so no noise is included. The model's BER estimate (ber_log10, a stretch row) is -374 to -510 over the corners with an assumed 2 ps rms of random jitter and 2 mV rms of input-referred noise. It says only that the eye is far from that noise, not that such a rate was shown.
 
 | Row | Limit | typical | slow | slow_cold | fast | fast_hot |
 |---|---|---|---|---|---|---|
@@ -79,7 +79,7 @@ The far-end eye at typical below is from the same run (`tools/plot_eye.py`).
 
 The project needs ngspice 45, Icarus Verilog 13, Verilator 5, Yosys with read_slang, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 with the packages of `requirements.txt`, and `signoff`, the sign-off tool of this team. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is on the pending list (`signoff/pending`).
 
-On a fresh machine each of the two commands below installs the Python packages first. The first runs the model steps and then the transistor lane at typical (about 30 minutes of one core) and prints the figures of both. The second runs the lint, the unit tests and then `signoff run` on every configuration in `signoff/` (about 40 minutes on 8 cores).
+On a fresh machine each of the two commands below installs the Python packages first. The first runs the model steps and then the transistor lane at typical (about 30 minutes of one core) and prints the figures of both. The second runs the lint, the unit tests and then `signoff run` on every configuration in `signoff/` (about 75 minutes on 8 cores, most of it the lane on the extracted MUX).
 
 ```
 make lane CORNER=typical
