@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CORNER  ?= typical
 SIGNOFF ?= signoff
 
-.PHONY: all setup channel layout test unit signoff lane lane-behavioural sim-% plots clean
+.PHONY: all setup channel layout extract test unit signoff lane lane-behavioural sim-% plots clean
 
 all: channel
 
@@ -27,9 +27,20 @@ KLAYOUT_TECH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 layout:
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/mux.py
 
+# Magic writes the MUX as 394 single fingers, and device evaluation dominates
+# the lane's run time, so the MUX is signed off on the same netlist with its
+# parallel fingers merged into 108 devices.
+# The configurations name the merged netlist, so Magic's own is taken with a
+# copy of mux.toml that leaves the extracted key out.
+extract: layout
+	mkdir -p build/extracted
+	sed '/^extracted *=/d' signoff/mux.toml > build/extracted/mux_magic.toml
+	$(SIGNOFF) extract build/extracted/mux_magic.toml mux
+	$(PYTHON) tools/merge_fingers.py build/extracted/mux.spice build/extracted/mux_merged.spice
+
 # ---- checks ------------------------------------------------------------------
 
-test: setup all layout lint unit signoff
+test: setup all extract lint unit signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -72,21 +83,33 @@ lint:
 crossed:
 	$(PYTHON) tools/crossed.py
 
+# ---- logic flow --------------------------------------------------------------
+
+.PHONY: flow
+
+flow:
+	flow/run.sh build/flow
+
 # ---- design runs -------------------------------------------------------------
 
-lane: setup layout
+lane: setup extract
 	$(SIGNOFF) sim signoff/tx.toml lane --corner $(CORNER)
 
 lane-behavioural:
 	$(PYTHON) benches/lane.py --local $(CORNER) --behavioural
 
-sim-%: layout
+sim-%: extract
 	$(SIGNOFF) sim signoff/tx.toml $* --corner $(CORNER)
+
+# Eyes and margins come from a whole sign-off run, RUN, at every corner.
+RUN     ?= build/signoff/tx
+CORNERS ?= typical slow slow_cold fast fast_hot
 
 plots: layout
 	$(PYTHON) channel/plot_loss.py
-	$(PYTHON) tools/plot_eye.py build/signoff/tx.sim.lane/spec/lane/$(CORNER) doc/img/lane_eye_$(CORNER).png
-	$(PYTHON) tools/plot_training.py build/signoff/tx.sim.model/spec/model/$(CORNER)/model/model_params.txt \
+	$(PYTHON) tools/plot_eye.py $(foreach c,$(CORNERS),$(RUN)/spec/lane/$(c)) doc/img/lane_eyes.png
+	$(PYTHON) tools/plot_margins.py doc/img/margins.png $(foreach c,$(CORNERS),$(RUN)/spec/model/$(c))
+	$(PYTHON) tools/plot_training.py $(RUN)/spec/model/$(CORNER)/model/model_params.txt \
 	  doc/img/training_trace.png
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r tools/plot_layout.py \
 	  -rd gds=build/layout/mux.gds -rd png=doc/img/mux_layout.png

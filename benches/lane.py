@@ -30,7 +30,7 @@ WORD_DELAY       = 1.0e-9     # s, first clk_word rising edge
 RESET_ASSERT     = 0.1e-9     # s, rst_n falls
 RESET_RELEASE    = 2.6e-9     # s, rst_n rises, midway between two clk_word edges
 BRING_UP_CYCLES  = 18         # clk_word cycles from rst_n release to en_drv, with one spare
-SETTLE           = 80e-9      # s, allowed from en_drv to the driver settled, sizes the run
+SETTLE           = 64e-9      # s, sizes the run, 55 ns of driver settling and one spare window
 SETTLE_MIN       = 5e-9       # s, at least this, for the channel's delay
 DRIVER_WINDOW    = 9.6e-9     # s, three clk_word periods, averages the data out of the current
 DRIVER_TOLERANCE = 0.02       # driver current against its final mean
@@ -85,9 +85,13 @@ def parse_args(argv):
                         help="run outside signoff at this locked corner, in build/lane/CORNER")
     parser.add_argument("--behavioural", action="store_true",
                         help="with --local, the behavioural top of benches/behavioural, bench words")
+    parser.add_argument("--bench-words", action="store_true",
+                        help="transistor cells with PRBS7 words from the bench in place of the logic")
     args = parser.parse_args(argv)
     if args.behavioural and not args.local:
         parser.error("--behavioural needs --local")
+    if args.bench_words and (args.behavioural or args.model_only or not args.codes):
+        parser.error("--bench-words needs --codes, and runs neither the model nor the behavioural top")
     if args.behavioural and args.model_only:
         parser.error("the model needs the transistor cells, not the behavioural top")
     return args
@@ -144,7 +148,7 @@ def bench_clock(vdd, ui, duty):
     flat = duty * period - edge
     low = vdd - CLOCK_SWING
     return [
-        "* bench clock, 50 ohm per side",
+        "* host clock, CML with 50 ohm loads to vdd and a 16 mA tail",
         f"Vckp  ckp_src 0 PULSE({low} {vdd} {CLOCK_DELAY} {edge} {edge} {flat} {period})",
         f"Vckn  ckn_src 0 PULSE({vdd} {low} {CLOCK_DELAY} {edge} {edge} {flat} {period})",
         "Rckp  ckp_src ckin_p 50",
@@ -187,6 +191,27 @@ def logic_sources(vdd, ui):
     return lines
 
 
+def word_sources(vdd):
+    half = vdd / 2
+    digital = " ".join(f"w{k}_d" for k in range(7, -1, -1))
+    analog = " ".join(f"w{k}_a" for k in range(7, -1, -1))
+    lines = [
+        "",
+        "* PRBS7 words from the bench, launched on ck312 as the logic's flops do",
+        f"Cck312 ck312 0 {PIN_LOAD}",
+        "awords_in [ck312] [ck312_d] words_adc",
+        f".model words_adc adc_bridge(in_low={half} in_high={half} "
+        f"rise_delay={BRIDGE_DELAY} fall_delay={BRIDGE_DELAY})",
+        f"awords [ck312_d] [{digital}] null lane_words",
+        f'.model lane_words d_cosim simulation="ivlng" sim_args=["lane_words"] delay={BRIDGE_DELAY}',
+        f"awords_out [{digital}] [{analog}] words_dac",
+        f".model words_dac dac_bridge(out_low=0 out_high={vdd} out_undef={half} input_load=1f "
+        f"t_rise={BRIDGE_EDGE} t_fall={BRIDGE_EDGE})",
+    ]
+    lines += [f"Rl_w{k} w{k}_a w{k} {PIN_OHMS}" for k in range(8)]
+    return lines
+
+
 def static_sources(vdd, post, setting):
     dcc_bits = [(setting >> (k + 1)) & 1 for k in range(5)]
     post_bits = [(post >> k) & 1 for k in range(4)]
@@ -209,15 +234,21 @@ def static_sources(vdd, post, setting):
     return lines
 
 
-def probes(behavioural):
+def probes(behavioural, bench_words=False):
     names = ["farp", "farn", "outp", "outn"] + [f"i_{domain}" for domain in DOMAINS] + ["i_rx"]
     vectors = (["v(farp)", "v(farn)", "v(outp)", "v(outn)"]
                + [f"i(V{domain})" for domain in DOMAINS] + ["i(Vrx)"])
     if not behavioural:
-        pins = ["en_drv", "ck312"] + [f"w{k}" for k in range(8)] + list(STATUS_PINS)
+        pins = ["en_drv", "ck312"] + [f"w{k}" for k in range(8)]
+        pins += [] if bench_words else list(STATUS_PINS)
         names += ["ckp", "main_p", "main_n"] + pins
         vectors += ["v(xlane.ckp)", "v(xlane.main_p)", "v(xlane.main_n)"]
         vectors += [f"v({name})" for name in pins]
+    if bench_words:
+        inner = ["ckn", "post_p", "post_n", "dmain_p", "dmain_n", "dpost_p", "dpost_n",
+                 "mf", "mfb", "ms", "msb", "vsrc"]
+        names += inner
+        vectors += [f"v(xlane.{name})" for name in inner]
     return names, vectors
 
 
@@ -242,11 +273,13 @@ def deck_text(args, header, netlist, vdd, t_stop, top, codes):
     ]
     if args.behavioural:
         lines += static_sources(vdd, *codes)
+    elif args.bench_words:
+        lines += static_sources(vdd, *codes) + word_sources(vdd)
     else:
         lines += logic_sources(vdd, ui)
 
     words = " ".join(f"w{k}" for k in range(8))
-    names, vectors = probes(args.behavioural)
+    names, vectors = probes(args.behavioural, args.bench_words)
     lines += [
         "",
         "* lane, channel and bench receiver",
@@ -264,9 +297,15 @@ def deck_text(args, header, netlist, vdd, t_stop, top, codes):
         "* trtol of 1 is lifted back to the analog default; it tripled the run time.",
         ".option xtrtol=7",
         "",
+        "* Sparse 1.3 reorders the matrix again and again at slow_cold, where the",
+        "* lane ran past an hour. KLU takes the same points and two thirds of the time.",
+        ".option klu",
+        "",
         ".control",
         "set num_threads=1",
-        f"tran {step} {t_stop}",
+        # The step stays capped at 20 ps. At 40 ps the steps rejected after an
+        # event sent Icarus back in time ("time reversal" in its VPI shim).
+        f"tran {step} {t_stop} 0 {step}",
         "rusage all",
         "wrdata lane_wave.txt " + " ".join(vectors),
         ".endc",
@@ -300,6 +339,18 @@ def compile_behavioural(run_dir):
                             str(serial), str(words)])
     if code != 0:
         raise SystemExit("lane: iverilog failed on the behavioural serialiser")
+
+
+def compile_words(run_dir):
+    # The lane starts biased from the operating point, so the PRBS7 words
+    # start at the first ck312 edge with no preamble and no bit is wasted.
+    words = ROOT / "benches" / "lane_words.v"
+    compiled = run_dir / "lane_words"
+    compiled.unlink(missing_ok=True)
+    code = subprocess.call(["iverilog", "-s", "lane_words", "-Plane_words.PREAMBLE=0",
+                            "-o", str(compiled), str(words)])
+    if code != 0 or not compiled.is_file():
+        raise SystemExit("lane: iverilog failed on the bench word source")
 
 
 def run_ngspice(run_dir, deck):
@@ -382,6 +433,25 @@ def path_figures(data, found, pad, vdd, ui, model):
     return results
 
 
+def compared_bits(args, t, v, settled, t_stop):
+    """far_end of a stream against the PRBS7 that the bench or the logic sends.
+
+    The bench words start from the seed, so they are found by alignment.
+    The logic's first PRBS7 words leave before en_drv, so its stream is
+    compared from the settled time at whatever phase it has.
+    """
+    ui = 1.0 / args.rate
+    if args.behavioural or args.bench_words:
+        sent = prbs.prbs7(int(t_stop * args.rate) + 8)
+        found = link.far_end(t, v, ui, RESET_RELEASE, settled, t_stop - ui, sent, MIN_COMPARED)
+    else:
+        found = link.far_end(t, v, ui, RESET_RELEASE, settled, t_stop - ui,
+                             prbs.prbs7(PRBS7_PERIOD), MIN_COMPARED, period=PRBS7_PERIOD)
+    if args.bench_words and found["first_centre"] < settled:
+        raise MeasureError("the first PRBS7 bit arrives before the driver settles")
+    return found
+
+
 def measure(args, run_dir, vdd, t_stop, names, model, codes):
     ui = 1.0 / args.rate
     data = wave.read_wrdata(run_dir / "lane_wave.txt", names)
@@ -394,23 +464,14 @@ def measure(args, run_dir, vdd, t_stop, names, model, codes):
     if args.behavioural:
         settled = RESET_RELEASE + BEHAVIOURAL_SETTLE
     else:
-        enabled = logic_start(data, vdd)
+        enabled = 0.0 if args.bench_words else logic_start(data, vdd)
         driver = link.settle_time(t, np.abs(data["i_drv"]), enabled, DRIVER_WINDOW,
                                   DRIVER_TOLERANCE, DRIVER_TAIL)
         settled = max(driver, enabled + SETTLE_MIN)
     if settled >= t_stop - ui:
         raise MeasureError("the run ends before the lane settles")
 
-    # The bench words start from the seed after a preamble, so they are found
-    # by alignment. The logic's first PRBS7 words leave before en_drv, so its
-    # stream is compared from the settled time at whatever phase it has.
-    cycle = prbs.prbs7(PRBS7_PERIOD)
-    if args.behavioural:
-        sent = prbs.prbs7(int(t_stop * args.rate) + 8)
-        found = link.far_end(t, far, ui, RESET_RELEASE, settled, t_stop - ui, sent, MIN_COMPARED)
-    else:
-        found = link.far_end(t, far, ui, RESET_RELEASE, settled, t_stop - ui, cycle, MIN_COMPARED,
-                             period=PRBS7_PERIOD)
+    found = compared_bits(args, t, far, settled, t_stop)
     first, last = found["first_centre"], found["last_centre"]
     span = (t >= first - ui / 2) & (t <= last + ui / 2)
     low = min(data["outp"][span].min(), data["outn"][span].min())
@@ -435,8 +496,7 @@ def measure(args, run_dir, vdd, t_stop, names, model, codes):
         "dcc_code": codes[1],
     }
     if not args.behavioural:
-        pad = link.far_end(t, pad_v, ui, RESET_RELEASE, settled, t_stop - ui, cycle,
-                           MIN_COMPARED, period=PRBS7_PERIOD)
+        pad = compared_bits(args, t, pad_v, settled, t_stop)
         results.update(path_figures(data, found, pad, vdd, ui, model))
 
     np.savez_compressed(run_dir / "lane_eye.npz", t=t[span], far=far[span],
@@ -456,6 +516,7 @@ def main(argv):
     args = parse_args(argv)
     if args.local:
         folder = "lane-behavioural" if args.behavioural else "lane"
+        folder = "lane-words" if args.bench_words else folder
         cells = [] if args.behavioural else CELLS
         header, netlist, run_dir, vdd = signoff_env.local(folder, args.local, cells)
     else:
@@ -483,6 +544,8 @@ def main(argv):
     if args.behavioural:
         top = ROOT / "benches" / "behavioural" / "tx_lane.sp"
         compile_behavioural(run_dir)
+    elif args.bench_words:
+        compile_words(run_dir)
     else:
         compile_logic(run_dir, *codes)
     if shutil.which("ngspice") is None:

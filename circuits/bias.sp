@@ -30,7 +30,7 @@ XPDRP ib_drv_p pdiode vdd vdd sg13_lv_pmos w=20u l=2u ng=5  ; five units
 * ---- replica latch half, quarter scale ----
 * One side of an active latch pair with its load, degeneration and driver, all
 * at a quarter of the width or four times the resistance. Its current is
-* forced from iref, so vrep settles where a latch carries four times that.
+* forced by XMRI, so vrep settles where a latch carries four times that.
 XRR1  vdd  rr1  vss rppd w=1u l=5u                      ; four latch loads in series
 XRR2  rr1  rr2  vss rppd w=1u l=5u                      ; four latch loads in series
 XRR3  rr2  rr3  vss rppd w=1u l=5u                      ; four latch loads in series
@@ -41,11 +41,42 @@ XRD2  rd1  rd2  vss rppd w=2u l=0.8u                    ; four degenerations in 
 XRD3  rd2  rd3  vss rppd w=2u l=0.8u                    ; four degenerations in series
 XRD4  rd3  rdrv vss rppd w=2u l=0.8u                    ; four degenerations in series
 XMRS  rdrv vdd  vrep vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ; quarter of a driver NMOS
-XMRI  vrep iref vss  vss sg13_lv_nmos w=54u l=2u ng=6   ; 135 uA, centres the swing in its window
 XCR   vrep vss cap_cmim w=10u l=10u                      ; holds vrep against follower kick
 
+* ---- replica current ----
+* The current is 40 uA from iref plus a diode voltage over an rppd (about
+* 82 uA at typical), so it rises where the sheet resistance falls and the swing moves
+* less than the load. The rppd share also grows at ss, where the latches lose
+* the most swing to slow edges.
+XMPA  pa   iref vss  vss sg13_lv_nmos w=8u l=2u ng=1      ; one unit, 20 uA
+XPDA  pa   pa   vdd  vdd sg13_lv_pmos w=64u l=2u ng=4     ; diode, wide for drain room in XMPA
+XPA   dref pa   vdd  vdd sg13_lv_pmos w=128u l=2u ng=8    ; 40 uA fixed share
+XPV   vy   pa   vdd  vdd sg13_lv_pmos w=64u l=2u ng=4     ; 20 uA into XMV1
+XMV1  vy   vx   vss  vss sg13_lv_nmos w=6u l=2u ng=1      ; 0.37 to 0.46 V at 20 uA
+XMV2  vz   vy   vx   vss sg13_lv_nmos w=128u l=1u ng=4    ; follower, low Vgs for XPV's drain
+XRX   vx   vss  vss  rppd w=1u l=19.5u                    ; 5 kohm, 1/R share
+XCY   vy   vss  cap_cmim w=5u l=5u                        ; follower loop pole
+XPB   vz   vz   vdd  vdd sg13_lv_pmos w=128u l=2u ng=4    ; diode, long to match XPB2
+XPB2  dref vz   vdd  vdd sg13_lv_pmos w=128u l=2u ng=4    ; 1/R share into dref
+
+* ---- replica sink ----
+* vrep sits at 0.11 to 0.34 V, where XMRI is in triode at ss and would sink
+* up to 15 % less than a diode mirror gives. XMRD is therefore not a diode.
+* The amplifier holds its drain at vrep and sets both gates, so XMRI copies
+* the sum in dref at any vrep.
+XMRD  dref gref vss  vss sg13_lv_nmos w=54u l=2u ng=6     ; takes the sum in dref
+XMRI  vrep gref vss  vss sg13_lv_nmos w=54u l=2u ng=6     ; replica current, equal to XMRD
+XPT   tp   pa   vdd  vdd sg13_lv_pmos w=8u l=2u ng=1      ; 2.5 uA tail, low gm for a small XCG
+XPI1  n1   dref tp   vdd sg13_lv_pmos w=16u l=1u ng=2     ; PMOS pair for inputs near vss
+XPI2  gref vrep tp   vdd sg13_lv_pmos w=16u l=1u ng=2     ; PMOS pair for inputs near vss
+* Loads of 4u/2u gave the operating point enough gain that gmin stepping
+* failed at ff -40 C, so they are kept short.
+XNL1  n1   n1   vss  vss sg13_lv_nmos w=1u l=0.5u ng=1    ; mirror load, diode
+XNL2  gref n1   vss  vss sg13_lv_nmos w=1u l=0.5u ng=1    ; mirror load, short for low gain
+XCG   gref dref cap_cmim w=36u l=36u                      ; 1.94 pF Miller around XMRD, dominant pole
+
 * ---- level shifters ----
-* vsrc and vrep sit between 0.13 and 0.32 V, too low for an NMOS pair and low
+* vsrc and vrep sit between 0.11 and 0.34 V, too low for an NMOS pair and low
 * enough at slow_cold to push a PMOS pair into triode once the sink gate
 * climbs to 0.7 V. Matched PMOS followers lift both by one |Vgs| first.
 XPFA  shfa  pdiode vdd  vdd sg13_lv_pmos w=4u l=2u ng=1   ; one unit, 20 uA
@@ -68,6 +99,6 @@ XPLB  sgate oda    vdd  vdd sg13_lv_pmos w=8u l=1u ng=2    ; mirror load
 * within about 12 mV. A wider sink leaves vsrc 25 mV low at fast_hot.
 XMSK  vsrc  sgate  vss  vss sg13_lv_nmos w=110u l=0.13u ng=22 ; 7 mA at 0.15 V of drain
 XCD   vsrc  vss cap_cmim w=80u l=80u                     ; 9.6 pF, edge charge of 24 drivers
-XCC   sgate vss cap_cmim w=25u l=25u                     ; 0.94 pF, dominant pole, under 1 % ringing
+XCC   sgate vss cap_cmim w=30u l=30u                     ; 1.35 pF, dominant pole, 5 % undershoot at ff -40 C wcs
 
 .ends bias

@@ -5,8 +5,13 @@
 .subckt clkbuf ckin_p ckin_n ib en_clk dcc0 dcc1 dcc2 dcc3 dcc4 dcc_half ckp ckn vdd vss
 
 * ---- input termination -----------------------------------------------------
-XRTP  vdd ckin_p vss  rppd w=10u l=1.66u b=0           ; 50 ohm to vdd, 10 um wide for the 8 mA peak
-XRTN  vdd ckin_n vss  rppd w=10u l=1.66u b=0           ; 50 ohm to vdd, 10 um wide for the 8 mA peak
+* The input is DC-coupled and the centre tap has no DC path, so the clock's
+* source sets the common mode and none of its current reaches vdd. Accepted
+* input: common mode 0.70 to 1.05 V with 0.3 to 0.4 V peak-to-peak per side.
+* Below 0.70 V the tail loses its headroom at slow_cold.
+XRTP  ckin_p ct vss   rppd w=10u l=1.66u b=0           ; 50 ohm half of the 100 ohm, wide for matching
+XRTN  ct ckin_n vss   rppd w=10u l=1.66u b=0           ; 50 ohm half of the 100 ohm, wide for matching
+XCCT  ct vss cap_cmim w=80u l=80u                      ; 9.6 pF, 7 ohm at 2.5 GHz against 25 ohm common mode
 XWIP  ckin_p vss cparasitic c=20f                      ; wire estimate
 XWIN  ckin_n vss cparasitic c=20f                      ; wire estimate
 
@@ -25,8 +30,8 @@ XMOFF ib en_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1   ; pulls the mirror gate l
 
 * ---- CML buffer ------------------------------------------------------------
 XMT   tail ib vss vss sg13_lv_nmos w=80u l=2u ng=80    ; 200 uA tail, 80 unit fingers
-XM1   bo_n ckin_p tail vss sg13_lv_nmos w=8u l=0.13u ng=4  ; full switching on 0.4 V per side
-XM2   bo_p ckin_n tail vss sg13_lv_nmos w=8u l=0.13u ng=4  ; full switching on 0.4 V per side
+XM1   bo_n ckin_p tail vss sg13_lv_nmos w=8u l=0.13u ng=4  ; switches fully on 0.3 V per side
+XM2   bo_p ckin_n tail vss sg13_lv_nmos w=8u l=0.13u ng=4  ; switches fully on 0.3 V per side
 XRLP  vdd bo_p vss rppd w=0.5u l=3.25u b=0             ; 1.8 kohm, 0.36 V swing per side
 XRLN  vdd bo_n vss rppd w=0.5u l=3.25u b=0             ; 1.8 kohm, 0.36 V swing per side
 XWBP  bo_p vss cparasitic c=10f                        ; wire to both converters

@@ -247,10 +247,14 @@ finding below was checked against the plan, and the plan now carries the fix.
      - minor
      - About 3.8 pJ/bit of the slice is the bench clock's current in the
        clock input's 50 ohm terminations to vdd.
-     - Terminate the clock input across the pair with a decoupled centre tap,
-       or couple it through capacitors.
-     - Not covered yet. It is taken up with the energy work of the first
-       release and stands in signoff/pending.
+     - The clock input terminates 100 ohm across the pair, with the centre
+       tap decoupled to vss by 9.6 pF, and is DC-coupled, so the host clock
+       sets the common mode and none of its current flows in vdd_clk.
+     - The lane's energy row at typical on the extracted MUX, with the energy
+       by block (vdd_clk 4.41 to 0.57 pJ/bit, slice 14.82 to 10.98 pJ/bit,
+       ``signoff sim`` of the lane before and after). The duty bench at
+       every corner, and the lane at slow_cold, where the host clock's
+       common mode is lowest (0.74 V).
    * - R3-11
      - serious
      - A model that sums one pulse response for every bit over-reads the

@@ -942,7 +942,8 @@ Every figure in this section is from the schematic netlists, run by
         dependence. At slow_cold_high_vdd vrep rises to 0.218 V, XMRI sinks
         128.9 uA against 121.3 uA at slow_cold, and the greatest swing is
         0.732 V, 18 mV from the limit.
-:Fix: Not applied, and the bias cell is unchanged. The replica should
+:Fix: Mended later by the replica current of note 9.6. The first
+      proposal, not applied in this form, was the following. The replica should
       regulate the swing and not the current. A second loop can hold the
       replica's drop (vdd - rdrn) at a tap of an rppd divider across the
       supply, with XMRI's gate as its output, so that the swing is a
@@ -998,10 +999,9 @@ Every figure in this section is from the schematic netlists, run by
         10 %, about 60 degrees of phase margin. The response is damped and
         the MUX bench at this corner shows no error, so this is a margin
         point and not a functional failure.
-:Fix: Not applied. The dominant pole at sgate (XCC, 0.94 pF) can be made
-      about 1.5 times larger, or given a series rppd for a zero near the
-      crossover. The bias step bench at fast_cold_slow_rc and at the locked
-      fast and fast_hot corners will check the change.
+:Fix: The dominant pole at sgate (XCC) grew from 0.94 to 1.35 pF with the
+      replica current of note 9.6, which gives 4.7 % at this crossing. A
+      larger XCC cost latch swing at the slow corners (note 10.3).
 :Run: ``python3 tools/crossed.py --bench bias_step --corner
       fast_cold_slow_rc``, and the attribution runs in
       build/crossed/fast_res_wcs_only/bias_step and
@@ -1057,6 +1057,32 @@ Every figure in this section is from the schematic netlists, run by
 :Run: ``python3 tools/crossed.py --bench clkbuf``, settings 0, 1, 15, 16,
       31, 32, 33, 47, 48, 62 and 63 at 45 and 55 % input duty.
 
+9.6 Swing window and undershoot at the crossed corners mended
+-------------------------------------------------------------
+
+:Symptom: As notes 9.1 and 9.2. The least swing was 0.519 V, the greatest
+          0.787 V, and the vsrc undershoot 11.2 % at fast_cold_slow_rc.
+:Cause: As note 9.1. In addition, the replica sink XMRI runs in triode at
+        ss, where vrep is 0.13 to 0.17 V, so it sinks 15 % less than its
+        diode gives.
+:Fix: The replica current is 40 uA from iref plus the gate voltage of a
+      diode (XMV1) over an rppd (XRX), about 82 uA at typical, so it rises
+      where the sheet resistance falls. XMRD is no longer a diode. A PMOS
+      input amplifier with a 1.94 pF Miller capacitor holds its drain at
+      vrep and drives both gates, so XMRI copies XMRD at any vrep. XCC is
+      1.35 pF. The crossings now give a least swing of 0.589 to 0.704 V and
+      a greatest of 0.613 to 0.735 V, and the undershoot at
+      fast_cold_slow_rc is 4.7 %. On the extracted MUX the mux bench gives
+      a least swing of 0.603 to 0.641 V over the locked corners, and the
+      MUX alone 0.588 V at slow and 0.613 V at slow_cold (0.582 and 0.605 V
+      before). The cell draws about 255 uA more at typical. This was the
+      third attempt on the swing (notes 10.2 and 10.3 hold the others) and
+      the second on the undershoot.
+:Run: ``tools/crossed.py --bench mux --bench bias_step`` on a copy of the
+      tree with this bias cell (schematic), ``signoff sim`` of the mux bench
+      at the five locked corners and ``signoff run --only spec`` of a copy
+      of signoff/mux.toml (both extracted).
+
 10. Layout
 ==========
 
@@ -1080,11 +1106,11 @@ Every figure in this section is from the schematic netlists, run by
       apart and clear of the vdd strap, and the latch output buses were
       spread to 0.9 um. The clock nets now carry 19 to 24 fF, ckp_b and
       ckn_b 9.8 and 8.9 fF, and slow gives 0.5531 V. The margin is 3 mV.
-      With the bias cell's later swing divider the same layout gives
-      0.5722 V at slow.
+      With the bias cell as committed, the mux bench gives 0.591 V at slow
+      on the same layout.
 :Run: ``signoff sim`` of the mux bench at slow on signoff/tx.toml with the
-      MUX layout key, extracted, before and after, and again after the bias
-      change.
+      MUX layout key, extracted, before and after, and again with the
+      committed bias cell.
 
 10.2 Swing regulated to a share of vdd loses margin at slow
 -----------------------------------------------------------
@@ -1107,3 +1133,137 @@ Every figure in this section is from the schematic netlists, run by
       A target that does not fall with vdd at the slow corners is needed.
 :Run: ``signoff run`` of signoff/mux.toml (mux_alone, extracted) with each
       bias cell, and ``signoff sim`` of the mux bench at slow.
+
+10.3 Slower vsrc loop costs latch swing at the slow corners
+-----------------------------------------------------------
+
+:Symptom: With the replica current of note 9.6 and XCC at 1.84 pF, the MUX
+          alone gave 0.601 V at slow_cold against 0.605 V with the former
+          bias cell. The same XCC on the former cell gave 0.576 V at slow
+          and 0.592 V at slow_cold.
+:Cause: A larger dominant capacitor slows the vsrc loop. The
+        pattern-dependent droop of vsrc then takes 6 to 13 mV from the
+        weakest latch decisions.
+:Fix: XCC of 30 by 30 um (1.35 pF). The undershoot at fast_cold_slow_rc
+      stays at 4.7 %.
+:Run: ``signoff run --only spec`` of a copy of signoff/mux.toml (mux_alone,
+      extracted) with each bias cell.
+
+10.4 Operating point of the drain-matched replica sink
+------------------------------------------------------
+
+:Symptom: With 4 by 2 um amplifier loads, the mux bench at
+          fast_cold_slow_rc logged that gmin stepping had failed before
+          source stepping converged, and the crossed-corner runner voided
+          the run. The operating-point-only mux and mux_alone decks failed
+          the same way at fast.
+:Cause: The amplifier loop through XMRD and the follower loop of XMV1 and
+        XMV2 together have a high DC gain at ff and -40 C. Opening either
+        loop gave convergence.
+:Fix: Mirror loads of 1 by 0.5 um. The operating-point-only mux,
+      mux_alone, driver and return_loss decks converge without a warning at
+      all eleven corners. A trial with XMV1 at 4 um failed again, so a later
+      resize needs the same sweep.
+:Run: operating-point-only copies of the bench decks at the five locked and
+      six crossed corners.
+
+10.5 Fingers merged with ng lose gate capacitance
+-------------------------------------------------
+
+:Symptom: Four 2 um fingers written as one device with ng=4 had 23 % less
+          gate capacitance than Magic's four single fingers.
+:Cause: The kit's model divides a fringe capacitance (cfrw) by ng.
+:Fix: tools/merge_fingers.py merges parallel fingers with a multiplier m,
+      which matched Magic's netlist to every printed digit.
+:Run: a small deck of both forms at typical.
+
+10.6 Mux bench at slow depends on the starting state
+----------------------------------------------------
+
+:Symptom: Two equal extracted netlists, Magic's and the merged one, gave
+          mux bench figures at slow that differ by up to 6 % (hand-over dip
+          27.1 against 25.5 %, least swing 0.591 against 0.594 V).
+:Cause: Magic's netlist solves to latches balanced at 0.892 V on both sides
+        and the merged one to resolved latches, and the vsrc loop is still
+        settling when the bench starts measuring at 12 ns.
+:Fix: Not made. From the same operating point both netlists give the same
+      figures to every digit. The bench should start from a defined latch
+      state or measure later.
+:Run: ``signoff sim`` of the mux bench at slow with both netlists, and again
+      from Magic's operating point.
+
+11. Run time
+============
+
+11.1 Lane and duty bench far over their time at slow_cold
+---------------------------------------------------------
+
+:Symptom: The lane on the extracted MUX ran past its 60-minute limit at
+          slow_cold, and the duty bench took 3252 s there against 1076 to
+          1218 s at the other corners.
+:Cause: ngspice's default Sparse 1.3 solver reorders the matrix again and
+        again at ss and -40 C, so its factor time was 820 s against 72 s at
+        typical for the same 13,000 iterations. Magic's netlist also writes
+        each MUX finger as a device of its own.
+:Fix: ``.option klu`` in the lane, duty and model decks, which takes the
+      same time points (figures equal to six digits), and the merged MUX
+      netlist (note 10.5). The lane now takes about 1180 to 1410 CPU seconds
+      a corner.
+:Run: a 4 ns cut of the duty deck at slow_cold (54.7 s of factoring with
+      Sparse, 1.6 s with KLU), and the lane at typical, slow_cold and fast.
+
+11.2 Larger lane time step sends Icarus back in time
+----------------------------------------------------
+
+:Symptom: With a 40 ps maximum step the lane logged 36 "time reversal"
+          errors from Icarus' VPI shim and 2616 rejected points against
+          347.
+:Cause: A step rejected after a digital event asks the co-simulated Icarus
+        to go back in time.
+:Fix: The step stays capped at 20 ps, now written in the tran line.
+:Run: lane at typical with fixed codes.
+
+12. Logic flow
+==============
+
+12.1 Clock root over the fanout limit
+-------------------------------------
+
+:Symptom: The first flow run left the ck312 root buffer driving 16 leaf
+          buffers, against the kit's fanout limit of 8 (max fanout check of
+          the finish report).
+:Cause: At a buffer distance of 100 um the tree over the 64 ck312 sinks put
+        no buffer between the root and its 16 leaf clusters.
+:Fix: CTS_BUF_DISTANCE of 50 um. ck312 now has 27 tree buffers and no
+      fanout violation, and the worst slow setup slack fell from 0.258 to
+      0.118 ns.
+:Run: ``flow/run.sh build/flow``, before and after.
+
+13. Lane at 3.0 Gb/s
+====================
+
+13.1 Bench words compared before they arrive
+--------------------------------------------
+
+:Symptom: Comparing from the settled time, as the lane with the logic does,
+          gave 11 errors in 352 bits and a -57 mV eye.
+:Cause: With en_drv held high from the start the driver is biased at the
+        operating point, so the run settles at 5 ns, and the comparison
+        began on the 8'h55 words ahead of the first PRBS7 word.
+:Fix: Bench words are aligned from the PRBS7 seed, and the run fails when
+      the first PRBS7 bit reaches the far end before the driver settles.
+:Run: lane3g0 at typical with codes 9 and 55, measured again from its kept
+      waveform.
+
+13.2 DCC setting from 2.5 Gb/s over-corrects at 3.0 Gb/s
+--------------------------------------------------------
+
+:Symptom: With DCC setting 55 the even/odd difference was 18.3 ps at the pad
+          and 20.4 ps at the far end, and the far-end crossings split in two.
+:Cause: A 45 % input duty is 80 ps of high-minus-low time at 1.25 GHz but
+        67 ps at 1.5 GHz. One setting moves it by about 4 ps at both rates,
+        so 55 is four settings too high.
+:Fix: Setting 51 gives 0.7 and 1.6 ps. A lane that runs at 3.0 Gb/s with
+      its logic trains the duty at that rate.
+:Run: lane3g0 at typical with settings 55 and 51, and the clock buffer
+      bench at a 667 ps period.

@@ -93,7 +93,8 @@ def read_wave(path, names):
 
 
 def deck_head(title, header, netlist, extra=()):
-    lines = [title, f".include {header}", f".include {netlist}"]
+    # KLU in place of Sparse 1.3, whose factor time grows tenfold at slow_cold
+    lines = [title, f".include {header}", f".include {netlist}", ".option klu"]
     lines += [f".include {path}" for path in extra]
     return lines
 
@@ -107,7 +108,7 @@ def clock_sources(vdd, duty):
     high = duty * PERIOD
     low = vdd - CLOCK_SWING
     return [
-        "* ---- bench clock, 50 ohm per side ----",
+        "* ---- host clock, CML with 50 ohm loads to vdd and a 16 mA tail ----",
         f"Vckp  ckp_src 0 PULSE({low} {vdd} {CLOCK_DELAY} {edge} {edge} {high - edge} {PERIOD})",
         f"Vckn  ckn_src 0 PULSE({vdd} {low} {CLOCK_DELAY} {edge} {edge} {high - edge} {PERIOD})",
         f"Rckp  ckp_src ckin_p {CLOCK_OHMS}",

@@ -244,6 +244,25 @@ def ber_log10(grid, v, bits, delay_ps, period_ps=PERIOD_PS,
     return top + math.log10(sum(10 ** (term - top) for term in terms) / len(terms))
 
 
+def bathtub(responses, high_ps, post, offsets_ps, period_ps=PERIOD_PS,
+            jitter_ps=RANDOM_JITTER_PS, noise_mv=NOISE_MV):
+    """log10 BER estimate of two PRBS7 periods at each offset from the best delay, ps."""
+    if post not in POST_CODES:
+        raise BudgetError(f"post code {post!r} outside 0..15")
+    offsets = np.asarray(offsets_ps, dtype=float)
+    if offsets.ndim != 1 or offsets.size == 0 or not np.all(np.isfinite(offsets)):
+        raise BudgetError("bathtub offsets must be a finite 1-D list")
+    bits = prbs.prbs7(PRBS7_BITS)
+    grid, v, _ = superpose(responses, bits, 0, post, high_ps, period_ps)
+    centre, _ = best_delay(grid, v, bits, main_peak(responses, high_ps), period_ps)
+    last = grid[-1] - (len(bits) - 1) * period_ps / 2
+    delays = centre + offsets
+    if delays.min() < 0 or delays.max() > last:
+        raise BudgetError("bathtub offsets run outside the waveform")
+    values = [ber_log10(grid, v, bits, delay, period_ps, jitter_ps, noise_mv) for delay in delays]
+    return centre, np.asarray(values)
+
+
 # ============================================================================
 # Cursors for the model's data path
 # ============================================================================

@@ -303,3 +303,36 @@ def test_model_eye_by_lane_rule_and_best():
     # one pole crosses zero about TAU ln 2 into a bit, so the lane's centre
     # lies between the UI middle and the UI end
     assert hand_eye(BITS, hand_samples(BITS, 0, 400.0, 200.0)) < centre < best - 1.0
+
+
+# ---- bathtub ----
+
+def test_bathtub_centre_matches_the_flat_eye():
+    responses = single_pole(tau=5.0)
+    centre, values = budget.bathtub(responses, 400.0, 0, [0.0])
+    # a settled +-200 mV line against 2 mV of noise: Q(100), exactly
+    assert values[0] == pytest.approx(budget.log10_q(100.0), rel=1e-3)
+    _, doubled = budget.bathtub(responses, 400.0, 0, [0.0], noise_mv=4.0)
+    assert doubled[0] == pytest.approx(budget.log10_q(50.0), rel=1e-3)
+
+
+def test_bathtub_walls_rise_towards_both_edges():
+    responses = single_pole(tau=20.0)
+    offsets = np.arange(-180.0, 181.0, 20.0)
+    centre, values = budget.bathtub(responses, 400.0, 0, offsets)
+    middle = int(np.argmin(values))
+    assert values[0] > values[middle] and values[-1] > values[middle]
+    assert np.all(np.diff(values[:middle + 1]) <= 1e-9)
+    assert np.all(np.diff(values[middle:]) >= -1e-9)
+
+
+def test_bathtub_refuses_bad_input():
+    responses = single_pole()
+    with pytest.raises(BudgetError):
+        budget.bathtub(responses, 400.0, 16, [0.0])
+    with pytest.raises(BudgetError):
+        budget.bathtub(responses, 400.0, 0, [])
+    with pytest.raises(BudgetError):
+        budget.bathtub(responses, 400.0, 0, [float("nan")])
+    with pytest.raises(BudgetError):
+        budget.bathtub(responses, 400.0, 0, [-1e6])

@@ -2,10 +2,12 @@
 # ----------------------------------------------------------------------------
 # results_table.py    README results table from a sign-off run
 # ----------------------------------------------------------------------------
-"""Usage: tools/results_table.py [RUNDIR]
+"""Usage: tools/results_table.py [--rst] [RUNDIR]
 
-Prints the README's table of results as Markdown from RUNDIR (default
-build/signoff/tx), the folder that `signoff run signoff/tx.toml` leaves."""
+Prints the table of results from RUNDIR (default build/signoff/tx), the
+folder that `signoff run signoff/tx.toml` leaves, as Markdown for the README
+or with --rst as a list-table for the datasheet, followed by the energy by
+block at typical."""
 import csv
 import re
 import sys
@@ -53,6 +55,26 @@ SINGLE = [
     ("Channel loss at 1.25 GHz (channel, model)", "9 to 9.5 dB", "channel_loss", "{:.2f} dB"),
     ("Logic bench failures and cases (logic, model)", "0 of at least 6", "logic", "{}"),
     ("Unknown logic outputs after reset (reset, Icarus)", "0", "reset_unknowns", "{:.0f}"),
+    ("Detailed-route violations of the logic (flow)", "0", "flow_route", "{:.0f}"),
+    ("Timing derate, early and late (flow)", "at least 5 %", "flow_derate", "{:.0f} %"),
+    ("Setup slack at the slow corner (flow)", "at least 0 ns", "flow_setup_slow", "{:.3f} ns"),
+    ("Hold slack at the slow corner (flow)", "at least 0 ns", "flow_hold_slow", "{:.3f} ns"),
+    ("Setup slack at the fast corner (flow)", "at least 0 ns", "flow_setup_fast", "{:.3f} ns"),
+    ("Hold slack at the fast corner (flow)", "at least 0 ns", "flow_hold_fast", "{:.3f} ns"),
+    ("PRBS7 errors at 3.0 Gb/s, bench-fed words (lane3g0, stretch)", "0", "prbs7_3g0", "{:.0f}"),
+    ("Bits compared at 3.0 Gb/s (lane3g0, stretch)", "at least 127", "prbs7_3g0_bits", "{:.0f}"),
+]
+
+# Energy by supply domain, lane at typical
+DOMAINS = [
+    ("bias, replica and detector (vdd_bias)", "energy_bias_pj_per_bit"),
+    ("clock buffer, DCC and CML-to-CMOS (vdd_clk)", "energy_clk_pj_per_bit"),
+    ("serialiser and dividers (vdd_ser)", "energy_ser_pj_per_bit"),
+    ("MUX cores and their 24 clock drivers (vdd_mux)", "energy_mux_pj_per_bit"),
+    ("pre-drivers (vdd_pre)", "energy_pre_pj_per_bit"),
+    ("driver and pads (vdd_drv)", "energy_drv_pj_per_bit"),
+    ("far-end termination, the driver current's share (vddrx)", "energy_rx_pj_per_bit"),
+    ("slice", "energy_pj_per_bit"),
 ]
 
 
@@ -75,8 +97,23 @@ def worst(values, key, corner):
     return max(found, key=abs) if found else None
 
 
+def render(header, lines, rst):
+    """A table as Markdown, or as an RST list-table."""
+    if not rst:
+        text = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+        text += ["| " + " | ".join(cells) + " |" for cells in lines]
+        return "\n".join(text)
+    text = [".. list-table::", "   :header-rows: 1", ""]
+    for cells in [header] + lines:
+        text.append(f"   * - {cells[0]}")
+        text += [f"     - {cell}" if cell else "     -" for cell in cells[1:]]
+    return "\n".join(text)
+
+
 def main(argv):
-    run_dir = Path(argv[1] if len(argv) > 1 else "build/signoff/tx")
+    rst = "--rst" in argv[1:]
+    rest = [arg for arg in argv[1:] if arg != "--rst"]
+    run_dir = Path(rest[0] if rest else "build/signoff/tx")
     values = {}
     with open(run_dir / "spec" / "values.csv") as handle:
         for row in csv.DictReader(handle):
@@ -84,8 +121,7 @@ def main(argv):
     lanes = {corner: bench_figures(run_dir, "lane", corner) for corner in CORNERS}
     models = {corner: bench_figures(run_dir, "model", corner) for corner in CORNERS}
 
-    print("| Row | Limit | " + " | ".join(CORNERS) + " |")
-    print("|---|---|" + "---|" * len(CORNERS))
+    lines = []
     for title, limit, key, form in ROWS:
         cells = []
         for corner in CORNERS:
@@ -107,7 +143,7 @@ def main(argv):
             if value is None:
                 raise SystemExit(f"results_table: no {key} at {corner}")
             cells.append(form.format(value))
-        print(f"| {title} | {limit} | " + " | ".join(cells) + " |")
+        lines.append([title, limit] + cells)
 
     for title, limit, key, form in SINGLE:
         if key == "logic":
@@ -121,7 +157,16 @@ def main(argv):
             if value is None:
                 raise SystemExit(f"results_table: no {key}")
             cell = form.format(value)
-        print(f"| {title} | {limit} | {cell} |" + " |" * (len(CORNERS) - 1))
+        lines.append([title, limit, cell] + [""] * (len(CORNERS) - 1))
+    print(render(["Row", "Limit", *CORNERS], lines, rst))
+
+    typical = lanes["typical"]
+    missing = [key for _, key in DOMAINS if key not in typical]
+    if missing:
+        raise SystemExit(f"results_table: no {', '.join(missing)} at typical")
+    print()
+    print(render(["Domain", "Lane, typical"],
+                 [[name, f"{typical[key]:.2f} pJ/bit"] for name, key in DOMAINS], rst))
     return 0
 
 

@@ -10,8 +10,9 @@
 + det_clk det_swap det_out outp outn vdd vdd_clk vdd_ser vdd_mux vdd_pre vdd_drv vss
 
 * input terminations and comparator
-Rtp ckin_p vdd 50
-Rtn ckin_n vdd 50
+Rtp ckin_p ct 50
+Rtn ckin_n ct 50
+Cct ct vss 9.6p
 Bck ckd vss V = v(ckin_p) - v(ckin_n)
 ack [ckd] [ckd_d] ck_adc
 .model ck_adc adc_bridge(in_low=0 in_high=0 rise_delay=10p fall_delay=10p)

@@ -21,8 +21,11 @@ VIBS  ib_src 0 {vdd}
 IB    ib_src ib 100u
 
 * ---- clock source ----------------------------------------------------------
-* A linear 100 ps ramp is 60 ps from 20 to 80 %. The pulse width counts from
-* the 50 % points, so one edge time is taken off the high time.
+* A host CML driver with 50 ohm loads to vdd and a 16 mA tail. Into the
+* floating 100 ohm termination it gives 0.4 V peak-to-peak per side about a
+* common mode of vdd - 0.4 V. A linear 100 ps ramp is 60 ps from 20 to
+* 80 %. The pulse width counts from the 50 % points, so one edge time is
+* taken off the high time.
 VCKP  emf_p 0  PULSE({vdd-0.8} {vdd} {delay} {edge} {edge} {duty*period-edge} {period})
 VCKN  emf_n 0  PULSE({vdd} {vdd-0.8} {delay} {edge} {edge} {duty*period-edge} {period})
 RSP   emf_p ckin_p 50

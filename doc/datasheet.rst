@@ -1,0 +1,483 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst    hostside-cml-tx lane datasheet
+.. ---------------------------------------------------------------------------
+
+=====================================================
+hostside-cml-tx 2.5 Gb/s CML transmitter lane
+=====================================================
+
+1. Description
+==============
+
+hostside-cml-tx is a 2.5 Gb/s NRZ current-mode transmitter lane for the
+host-side ports of a network switch chip, driving a retimer on the same
+board. It is built in IHP SG13G2 from the 1.2 V thin-oxide devices alone and
+is designed for low energy per bit. The lane is half rate. Its logic turns
+16-bit host words at 156.25 MHz into 8-bit words at 312.5 MHz for a
+static-CMOS 8:2 serialiser, which feeds two source-clocked five-latch 2:1 MUX
+cores, one for the main tap and one for the post tap. Each core drives a
+tapered CML pre-driver, and a two-tap CML driver with 50 Ω rppd
+back-terminations drives the pads. A 1.25 GHz differential clock is
+buffered, duty-corrected and converted to CMOS inside the lane.
+
+The lane trains itself. After reset the logic starts the clock, trims its
+duty through an on-chip duty detector with a chopped binary search, and then
+enables the driver. The de-emphasis code is chosen by a real-number model of
+the lane whose parameters come from block simulations at the corner.
+
+The main figures at typical are listed below. Section 8 gives every corner.
+
+.. list-table:: Main figures
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Bit rate
+     - 2.5 Gb/s NRZ (3.0 Gb/s stretch, section 8.3)
+   * - Supply
+     - 1.2 V ± 5 %, thin oxide only
+   * - Temperature
+     - −40 to 125 °C
+   * - De-emphasis
+     - one post tap, 16 codes, 0 to @@DEEMPH15@@ dB
+   * - Energy, slice at typical
+     - @@ENERGY@@ pJ/bit
+   * - MUX area (drawn)
+     - 3595.2 µm²
+
+2. Block diagram
+================
+
+The blocks of the lane and the signals between them are shown below. Every
+block of the data path is a transistor-level cell of its own in
+``circuits/``, and ``tx_lane.sp`` wires them together with a separate supply
+pin for each block.
+
+::
+
+    word16 156.25 MHz   +----------------------------------------+
+    ------------------->| tx_logic: gearbox 16:8, PRBS7/15,      |-- post[3:0] dcc[4:0] dcc_half
+    APB --------------->| registers, sequencer, chopped duty loop|-- en_clk en_drv det_clk det_swap
+                        +----------------------------------------+<- det_out
+                             | word8 312.5 MHz      ^ ck312
+                             v                      |
+                  +------------------------+  mf ms pf ps  +-----------+ main +-----------+
+    ckin 1.25 GHz | serialiser 8:2, /2 /4, |-------------->| mux: two  |----->| predriver |--+
+    100 ohm       | post-tap mapping       |  1.25 Gb/s    | source-   |      | main      |  |  +--------+  pads
+      |           +------------------------+  CMOS         | clocked   |----->| predriver |--+->| driver |--o== channel
+      v                ^ ckp ckn                           | 5-latch   | post | post      |     | 2 taps |
+    +---------+        |                                   | cores     |      +-----------+     +--------+
+    | clkbuf  |--------+---------------------------------->|           |           ^                ^
+    | DCC 6 b |  ckp ckn (CMOS)      +---------+           +-----------+           |                |
+    +---------+--------------------->| dutydet |--> det_out     ^ vsrc        ib_pre_*          ib_drv_*
+         ^ ib_clk                    +---------+                |               |                |
+         +------------------- bias (iref 100 uA, mirrors, MUX replica rail) ----------------------+
+
+3. Ports and registers
+======================
+
+3.1 Lane ports
+--------------
+
+The analog top (``tx_lane``) has the ports below. The logic's ports follow in
+section 3.2.
+
+.. list-table:: Lane ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - ckin_p, ckin_n
+     - in
+     - 1.25 GHz differential clock, @@CLKIN@@
+   * - iref
+     - in
+     - 100 µA reference current into the bias cell
+   * - outp, outn
+     - out
+     - differential CML output to the pads, 50 Ω back-terminated per side
+   * - w0 to w7, ck312
+     - in, out
+     - serialiser word from the logic and its 312.5 MHz word clock
+   * - rst
+     - in
+     - serialiser reset (the logic's ser_rst)
+   * - dcc0 to dcc4, dcc_half, en_clk
+     - in
+     - clock buffer codes and enable
+   * - post0 to post3, en_drv
+     - in
+     - post-tap code and driver enable
+   * - det_clk, det_swap, det_out
+     - in, in, out
+     - duty detector strobe, input swap and decision
+   * - vdd_bias, vdd_clk, vdd_ser, vdd_mux, vdd_pre, vdd_drv, vss
+     - supply
+     - one 1.2 V supply per block, common ground
+
+3.2 Logic ports
+---------------
+
+tx_logic is synthesisable SystemVerilog in ``rtl/``, one module a file. Its
+ports are listed below.
+
+.. list-table:: tx_logic ports
+   :header-rows: 1
+
+   * - Port
+     - Width
+     - Direction
+     - Clock
+     - Description
+   * - clk_word
+     - 1
+     - in
+     -
+     - host clock, 156.25 MHz
+   * - rst_n
+     - 1
+     - in
+     - async
+     - reset, active low
+   * - word16
+     - 16
+     - in
+     - clk_word
+     - host data, bit 0 sent first
+   * - psel, penable, pwrite, paddr, pwdata
+     - 1, 1, 1, 6, 16
+     - in
+     - clk_word
+     - APB
+   * - prdata, pready
+     - 16, 1
+     - out
+     - clk_word
+     - APB, pready tied high
+   * - ck312
+     - 1
+     - in
+     -
+     - serialiser word clock, 312.5 MHz
+   * - word8
+     - 8
+     - out
+     - ck312
+     - serialiser word, bit 0 sent first
+   * - ser_rst, en_clk, en_drv
+     - 1 each
+     - out
+     - clk_word
+     - serialiser reset, clock buffer and driver enables
+   * - dcc, dcc_half, post
+     - 5, 1, 4
+     - out
+     - clk_word
+     - DCC setting s (dcc = s[5:1], dcc_half = s[0]) and post-tap code
+   * - det_clk, det_swap
+     - 1 each
+     - out
+     - clk_word
+     - detector strobe (clk_word/2 while calibrating) and input swap
+   * - det_out
+     - 1
+     - in
+     - async
+     - detector decision
+   * - ready, dcc_fail, timeout
+     - 1 each
+     - out
+     - clk_word
+     - status, also in STATUS
+
+3.3 Registers
+-------------
+
+The registers are 16 bits wide at byte addresses on APB. Unused bits read as
+zero. A write to CTRL loads all of its fields, so start must be written
+together with the wanted pattern, skip_cal and manual.
+
+.. list-table:: Registers
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Access
+     - Fields
+   * - 0x00
+     - CTRL
+     - R/W
+     - [0] start (write 1, reads 0), [2:1] pattern (0 host data, 1 PRBS7,
+       2 PRBS15, 3 1010), [3] skip_cal, [4] manual
+   * - 0x04
+     - CODES
+     - R/W
+     - [3:0] post, [9:4] DCC setting, written in manual mode, reads the codes
+       on the pins
+   * - 0x08
+     - STATUS
+     - RO
+     - [0] ready, [1] busy, [2] dcc_fail, [3] timeout, [7:4] sequencer state
+   * - 0x0C
+     - TRIPS
+     - RO
+     - [5:0] trip in swap state A, [11:6] trip in swap state B, half steps
+   * - 0x10
+     - T_SETTLE
+     - R/W
+     - detector settling wait, clk_word cycles (reset 320)
+   * - 0x14
+     - T_CAL
+     - R/W
+     - calibration time-out, clk_word cycles (reset 8192)
+   * - 0x18
+     - T_CLK
+     - R/W
+     - ck312 start time-out, clk_word cycles (reset 64)
+   * - 0x1C
+     - OFFSET_MAX
+     - R/W
+     - [5:0] largest allowed difference of the two trips, half steps (reset 8)
+
+4. Operating conditions
+=======================
+
+Every figure of this datasheet holds over the conditions below. The five
+sign-off corners move process, supply, temperature and the passive devices
+together.
+
+.. list-table:: Operating conditions
+   :header-rows: 1
+
+   * - Condition
+     - Value
+   * - Supply, every block
+     - 1.14 to 1.26 V
+   * - Junction temperature
+     - −40 to 125 °C
+   * - Clock input
+     - 1.25 GHz (1.5 GHz for the 3.0 Gb/s stretch), @@CLKIN@@, 45 to 55 %
+       duty
+   * - Reference current iref
+     - 100 µA into the bias cell
+   * - Word clock clk_word
+     - 156.25 MHz, frequency-locked to the clock input, any phase
+   * - Load
+     - the project's channel model (9.25 dB at 1.25 GHz, pad to pad) into a
+       50 Ω per side receiver with 200 fF per side
+
+The corners are listed below.
+
+.. list-table:: Sign-off corners
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - Supply
+     - Temperature
+     - Resistors, capacitors
+   * - typical
+     - tt
+     - 1.20 V
+     - 27 °C
+     - typical
+   * - slow
+     - ss
+     - 1.14 V
+     - 125 °C
+     - worst case
+   * - slow_cold
+     - ss
+     - 1.14 V
+     - −40 °C
+     - worst case
+   * - fast
+     - ff
+     - 1.26 V
+     - −40 °C
+     - best case
+   * - fast_hot
+     - ff
+     - 1.26 V
+     - 125 °C
+     - best case
+
+5. Training sequence
+====================
+
+The sequencer starts on CTRL.start, or once after reset when AUTOSTART is
+set. It raises en_clk and releases ser_rst four clk_word cycles later,
+because the serialiser's reset holds its dividers and ck312 cannot run
+before. It then waits up to T_CLK cycles for ck312. Unless skip_cal is set,
+the duty loop follows within T_CAL cycles. The sequencer then raises en_drv
+and, 16 clk_word cycles later, ready, because the driver's tails take tens of
+nanoseconds to reach their current. A time-out leaves en_drv low with timeout
+set, and a failed calibration leaves en_drv low with dcc_fail set.
+
+The duty loop searches the 64-level DCC setting by binary search, first with
+the detector's inputs straight (swap state A) and then swapped (B). Every
+trial setting is held for T_SETTLE cycles, at least six time constants of
+the detector's filter, before the decision. Each trip is the last setting
+below the sign change, and the final setting is (trip A + trip B + 1) / 2,
+so the detector's raw offset cancels. A trip at either end of the range, or
+two trips more than OFFSET_MAX apart, sets dcc_fail. A calibration makes 12
+decisions and takes about 3,930 clk_word cycles (25 µs) at the reset values.
+
+The picture below shows the search on the model at typical, with the real
+logic and the detector's parameters from the model bench of @@RUN@@
+(``tools/plot_training.py``).
+
+.. image:: img/training_trace.png
+   :alt: duty loop training on the model
+
+6. Source-clocked latch
+=======================
+
+Each MUX latch is the source-clocked latch of the transformer-coupled
+five-latch MUX (G. Rubiya and S. Vyshnavi, "Transformer-Coupled (TC)
+Technique for the 2:1 Mux and the 1:2 Demux To serialize-and-Deserialize
+(Serdes) High-Speed Data Sequence", IJIRSET vol. 6 no. 9, 2017, sections III
+and IV). The sense pair and the hold pair have separate source nodes, and
+the clock switches the latch by pulling one source node down while the other
+floats, so the latch has no clock pair and no tail. This saves one device's
+headroom in a 1.14 V supply and lets both pairs switch fully. The
+departures from the reference are listed below with their reasons.
+
+.. list-table:: Departures from the reference latch
+   :header-rows: 1
+
+   * - Departure
+     - Reason
+   * - Each balun secondary is replaced by a CMOS clock driver that sinks the
+       source node through an rppd degeneration resistor.
+     - The kit has no transformer.
+   * - The drivers' low rail vsrc comes from a quarter-scale replica latch
+       half in the bias cell, regulated by an error amplifier.
+     - Without a tail the latch current follows supply and threshold. The
+       replica holds the swing to 0.6 to 0.7 V per side at every corner.
+   * - The drivers' pull-up is a 5 µA PMOS.
+     - A strong pull-up lifts the idle source node above cut-off, and the off
+       pair then conducts backwards and clamps the held level at fast_hot.
+   * - Channels of 0.13 µm in the pairs, longer in the mirrors.
+     - The kit has no low-threshold device.
+
+The drivers conduct fully only near the top of the clock swing, so both
+selector source nodes float for about 12 ps at each hand-over. The MUX output
+dips between two equal bits, and the pre-driver filters the dip to under
+0.5 % of its swing. Section 8 bounds the dip at both outputs and the kick
+above vdd.
+
+7. Layout and area
+==================
+
+The MUX, with both cores and the clock buffers that drive them, is drawn by
+``layout/mux.py`` in KLayout from the kit's PCells. It is DRC clean in the
+kit's KLayout deck (main and extra rules) and matches its schematic in LVS
+(156 devices, 17 ports). Every lane corner simulates its extracted netlist
+(capacitance only). The other blocks are schematics with estimated wire
+loads and junction areas. The figures below are from
+``signoff run signoff/mux.toml`` of @@RUN@@ (extracted layout).
+
+.. list-table:: MUX layout
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Area
+     - 3595.2 µm² (99.70 × 36.06 µm)
+   * - Extracted wiring capacitance, all nets
+     - 468.0 fF
+   * - Least latch swing per side, MUX alone on PRBS7
+     - @@MUXALONE@@
+
+.. image:: img/mux_layout.png
+   :alt: MUX layout
+
+8. Electrical characteristics
+=============================
+
+8.1 Results at every corner
+---------------------------
+
+The table below holds every row of the specification and the project's own
+MUX rows, printed by ``tools/results_table.py --rst`` from @@RUN@@. Lane
+figures come from the transistor lane with the MUX extracted and the other
+blocks as schematics, rows marked model are the model's estimates at the
+corner, and the logic rows come from Icarus and the flow. The lane runs the
+real logic in d_cosim with the codes that the logic and the model found at
+the same corner and a 45 % input duty. It compares @@BITS@@ PRBS7 bits at the
+far-end pad, two periods and more so that every pattern meets both
+half-rate paths. That proves no error rate, and ngspice's devices are silent
+in transient.
+
+@@TABLE@@
+
+8.2 Eyes, margins and channel
+-----------------------------
+
+The far-end eyes of the lane at every corner, from the same run
+(``tools/plot_eye.py``, transistor lane with the extracted MUX), are shown
+below.
+
+.. image:: img/lane_eyes.png
+   :alt: far-end eyes at every corner
+
+The model's eye against the post code and its bathtub at the chosen code are
+shown below, from the model bench of the same run at every corner
+(``tools/plot_margins.py``). The bathtub is an estimate that assumes 2 ps rms
+of random jitter and 2 mV rms of input-referred noise. It says how far the
+eye lies from that noise, not that such an error rate was shown.
+
+.. image:: img/margins.png
+   :alt: eye against post code and bathtub estimate
+
+The channel is the project's own model of an 8 mm switch package trace,
+250 mm of stripline and a 5 mm retimer package trace. No standard's channel
+or compliance is claimed. Its loss is shown below (``channel/plot_loss.py``).
+
+.. image:: img/channel_loss.png
+   :alt: channel insertion loss
+
+8.3 3.0 Gb/s
+------------
+
+@@3G0@@
+
+9. Energy
+=========
+
+@@ENERGYTEXT@@
+
+10. Model
+=========
+
+The model is a real-number SystemVerilog model of the lane around the real
+tx_logic, with a short Python budget. Its parameters come only from block
+simulations at its own corner: the clock buffer's high time at all 64 DCC
+settings, the detector's gain, offset, time constant and ripple, the block
+currents, and the far-end step responses of the main tap and of one post-tap
+LSB through pre-driver, driver, pads and channel. The logic runs its real
+calibration on the model, which gives the DCC setting, and the budget picks
+the post code with the highest PRBS7 eye. The data path places each bit's
+response at its own UI start, because even and odd UIs differ by whatever
+duty error is left after trim.
+
+The lane bench runs the transistors with exactly these codes and compares
+the model's eye with its own over the same compared bits. @@MODELTEXT@@
+
+The known limits of the model are these. The edge responses superpose
+exactly only for a linear path, and the pre-drivers limit. The post DAC is
+taken as linear in the code. The MUX is replaced by a source with its swing,
+levels and load resistance, so its own even/odd distortion is not in the
+model.
+
+11. Logic implementation
+========================
+
+@@FLOWTEXT@@
+
+12. Open points
+===============
+
+@@OPEN@@

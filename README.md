@@ -13,7 +13,7 @@ hostside-cml-tx is a 2.5 Gb/s NRZ current-mode transmitter lane for the host-sid
                           v                      |
                +------------------------+  mf ms pf ps   +-----------+  main  +-----------+
  ck_in 1.25 GHz| serialiser 8:2, /2 /4, |--------------->| mux:      |------->| predriver |--+
- 50 ohm, 45 %  | post-tap mapping       |  1.25 Gb/s     | two source|  CML   | main      |  |  +--------+ pads    channel     bench
+ 100 ohm, 45 % | post-tap mapping       |  1.25 Gb/s     | two source|  CML   | main      |  |  +--------+ pads    channel     bench
    |           +------------------------+  CMOS          | -clocked  |------->| predriver |--+->| driver |--o=================o--> receiver
    v                ^ ckp ckn                            | 5-latch   |  post  | post      |     | 2 taps |  200 fF  9.25 dB     50 ohm, 200 fF
  +---------+        |                                    | cores     |        +-----------+     +--------+
@@ -86,7 +86,7 @@ make lane CORNER=typical
 make test
 ```
 
-`make layout` draws the MUX into `build/layout/mux.gds` (section 8.1), which `make test` does before sign-off. Other targets are `make sim-BENCH CORNER=...` for one bench at one corner (benches: lane, model, duty, detector, driver, return_loss, mux, channel, logic, reset), `make lint` for the logic's lint and latch check, `make crossed` for the block benches at the crossed corners (section 11, about 70 minutes on two processes), `make lane-behavioural` for the lane with behavioural blocks, and `make plots` for the pictures.
+`make layout` draws the MUX into `build/layout/mux.gds` and `make extract` writes its extracted netlist with merged fingers (section 8.1), both of which `make test` does before sign-off. `make flow` runs the logic through the stock OpenROAD flow (section 5.3). The project also needs OpenROAD with its ORFS flow scripts in `$FLOW_HOME` and KLayout. Other targets are `make sim-BENCH CORNER=...` for one bench at one corner (benches: lane, lane3g0, model, duty, detector, driver, return_loss, mux, channel, logic, reset, flow), `make lint` for the logic's lint and latch check, `make crossed` for the block benches at the crossed corners (section 11, about 70 minutes on two processes), `make lane-behavioural` for the lane with behavioural blocks, and `make plots` for the pictures, drawn from a whole sign-off run (`RUN=build/signoff/tx` by default).
 
 ## 4. Cells
 
@@ -95,7 +95,7 @@ Each cell is a hand-written SPICE subcircuit in `circuits/`. `tx_lane.sp` only w
 | Cell | Function | Signal ports |
 |---|---|---|
 | serialiser | static-CMOS 8:2 serialiser, /2 and /4 dividers, post-tap mapping | ckp ckn rst w0..w7 ck312 mf mfb ms msb pf pfb ps psb |
-| clkbuf | 50 ohm terminated CML input, CML buffer with a 5-bit current-injection DCC and a half-step cell (64 settings), CML-to-CMOS | ckin_p ckin_n ib en_clk dcc0..dcc4 dcc_half ckp ckn |
+| clkbuf | DC-coupled CML input terminated 100 ohm across the pair with a decoupled centre tap, CML buffer with a 5-bit current-injection DCC and a half-step cell (64 settings), CML-to-CMOS | ckin_p ckin_n ib en_clk dcc0..dcc4 dcc_half ckp ckn |
 | dutydet | rppd/cap_cmim low-pass of ckp and ckn, input swap, StrongARM with an output latch | ckp ckn det_clk det_swap det_out |
 | mux | both source-clocked five-latch 2:1 MUX cores with their 24 clock drivers, drawn (section 8.1) | ckp ckn vsrc mf mfb ms msb pf pfb ps psb main_p main_n post_p post_n |
 | predriver | three-stage tapered CML chain, fan-out 1.5 | in_p in_n ib en_drv out_p out_n |
@@ -178,6 +178,25 @@ The loop searches the 64-level setting s (dcc = s[5:1], dcc_half = s[0]) by bina
 
 The picture above shows the search on the model at typical (`tools/plot_training.py`, model with the real logic).
 
+
+### 5.3 Implementation
+
+tx_logic goes through the kit's stock OpenROAD flow by one script, `flow/run.sh` (`make flow`), with `flow/config.mk` and the constraints in `flow/tx_logic.sdc`. The flow repairs and reports two corners together, slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) from the platform's Liberty, and a 5 % derate applies to cells and nets, early and late. clk_word (6.4 ns) and ck312 (3.2 ns) are asynchronous groups, because data passes between them only through the gearbox's Gray-pointer FIFO and synchronisers. The host ports get 40 % of the clk_word period from the mean clock arrival. word8 is constrained against the falling edge of ck312 at the port, where the serialiser loads it, with 0.30 ns of setup and 0.15 ns of hold. The serialiser's capture flops need 1.5 ps and 39 to 119 ps over the corners on their window testbench, so both bounds leave margin. The kit's fanout limit of 8 binds the clock tree, which is built with clusters of 8 and a buffer every 50 µm. A script after the final report (`flow/corners.tcl`) writes the worst setup and hold paths at each corner, because the stock reports give only the worse of the two.
+
+The flow bench runs the script into its own folder and reads the figures below from the flow's reports. They are from `signoff sim` of the flow bench on this tree (routed layout, OpenRCX parasitics). The flow takes about 10 minutes on two cores and gives the same databases on every run.
+
+| Figure | Value | Limit |
+|---|---|---|
+| Detailed-route violations | 0 | 0 |
+| Derate, early and late | 5 % | at least 5 % |
+| Setup slack, slow | 0.118 ns | at least 0 |
+| Hold slack, slow | 0.204 ns | at least 0 |
+| Setup slack, fast | 0.790 ns | at least 0 |
+| Hold slack, fast | 0.053 ns | at least 0 |
+| Cells after synthesis | 2015 | |
+| Core area at 47 % utilisation | 42,555 µm² | |
+
+The tightest path is a setup path within the ck312 domain, from the gearbox's write-pointer synchroniser to its data register. word8 keeps 0.24 ns of setup slack at slow and at least 1.75 ns of hold slack.
 
 ## 6. Duty detector
 
@@ -269,7 +288,7 @@ The clock nets carry more than the schematic once estimated, as the table below 
 | latch output l2, the long feed to the selector | 14.4 and 12.9 fF | 5 fF |
 | MUX outputs, to the block edge | 4.3 and 3.8 fF | 10 fF |
 
-About a third of each latch output is the PCell's own strip-to-strip coupling. Every lane corner and the mux bench simulate the extracted cores (capacitance only). The fault fault_layout leaves out the via between a hold pair's gate riser and the opposite output bus in a copy of the script, and LVS must fail on it.
+About a third of each latch output is the PCell's own strip-to-strip coupling. Every lane corner and the mux bench simulate the extracted cores (capacitance only). Magic writes each finger as a device of its own (394 in all), and device evaluation dominates the lane's run time, so `make extract` merges the parallel fingers of Magic's netlist into 108 devices with a multiplier (`tools/merge_fingers.py`) and keeps every capacitor. The configurations sign off on that netlist. It matches the schematic in LVS, and the mux_alone bench gives the same figures on both netlists to every printed digit at typical and slow. The fingers are merged with m and not ng, because the kit's model divides a fringe capacitance by ng, which took 23 % of the gate capacitance away. The fault fault_layout leaves out the via between a hold pair's gate riser and the opposite output bus in a copy of the script, and LVS must fail on it.
 
 ![MUX layout](doc/img/mux_layout.png)
 
@@ -304,8 +323,10 @@ The channel is the project's own model (`channel/`), two uncoupled 50 ohm lines 
 | channel | command, no corners | channel loss and the pulse against the FFT of S21 |
 | logic | command, no corners | the self-checking logic bench around the model |
 | reset | command, no corners | the four-state reset test in Icarus with ck312 held still |
+| flow | command, no corners | `flow/run.sh`, the stock OpenROAD flow on tx_logic at the slow and fast corners, and its route and timing reports |
+| lane3g0 | command, typical | the transistor lane at 3.0 Gb/s on bench-fed PRBS7 words with fixed codes (stretch) |
 
-The mux cell carries its layout key, so every bench that lists it simulates the extracted cores. The fault fault_logic plants a rounding slip in a copy of the duty loop (the final setting taken as (tA + tB) / 2 rounded down), which the logic bench must catch. CI (`.ci/run`) installs what it uses and runs `make test`. Every row or part not met yet is in `signoff/pending` with its reason.
+The mux cell carries its layout key, so every bench that lists it simulates the extracted cores. The faults are patches that signoff applies to a copy of the project, and each must make a row fail. fault_logic plants a rounding slip in the duty loop (the final setting taken as (tA + tB) / 2 rounded down), which the logic bench must catch. fault_circuit_model writes the driver's main-tap mirror diode with four times its width, as if the finger width had been typed for the total, so the main tap's current falls fourfold and the model's eye height falls to 28 to 51 mV. fault_circuit_driver crosses post2 and post3 at the post DAC's switches, so the de-emphasis falls by about 4 dB from code 7 to code 8 and the driver bench's least step goes negative. fault_layout, in `signoff/mux.toml`, leaves a via out of the MUX layout, which LVS must catch. CI (`.ci/run`) installs what it uses and runs `make test`. Every row or part not met yet is in `signoff/pending` with its reason.
 
 ## 11. Crossed corners
 
@@ -320,16 +341,20 @@ The five locked corners move process, supply, temperature and the passive device
 | fast_cold_slow_rc | ff | 1.26 V | -40 °C | wcs |
 | fast_hot_slow_rc | ff | 1.14 V | 125 °C | wcs |
 
-The benches were mux, driver, return_loss, the clock buffer at eleven DCC settings and both input duties, the serialiser's reset at eight release phases, the bias cell's vsrc step, and the detector without mismatch. Every de-emphasis, return loss, DCC range and step, serialiser and detector figure met its limit at every crossing, and no MUX bit error occurred. The misses are listed below.
+The benches were mux, driver, return_loss, the clock buffer at eleven DCC settings and both input duties, the serialiser's reset at eight release phases, the bias cell's vsrc step, and the detector without mismatch. In the first run every de-emphasis, return loss, DCC range and step, serialiser and detector figure met its limit at every crossing, and no MUX bit error occurred. The MUX swing missed its window at three crossings (least 0.519 V, greatest 0.787 V), because the replica rail forced its current from iref, so the swing followed the rppd sheet resistance, and the vsrc loop undershot a 1 mA step by 11.2 % at fast_cold_slow_rc (failure notes, sections 9.1 and 9.2).
 
-| Crossing | Figure | Value | Limit |
-|---|---|---|---|
-| slow_cold_fast_rc | least MUX swing, held level | 0.523 V, 0.534 V | at least 0.55 V |
-| slow_hot_fast_rc | least MUX swing, held level | 0.519 V, 0.532 V | at least 0.55 V |
-| fast_cold_slow_rc | greatest MUX swing | 0.787 V | at most 0.75 V |
-| fast_cold_slow_rc | vsrc undershoot after a 1 mA step | 11.2 % of the lift | at most 10 % (the runner's own) |
+The bias cell now forces a replica current of 40 µA from iref plus a diode voltage over an rppd, so the current rises where the sheet resistance falls, and the replica's sink copies its mirror at any drain voltage (failure notes, section 9.6). The mux and bias step benches were run again at the crossings with that cell (`tools/crossed.py --bench mux --bench bias_step`, on a copy of this tree, schematic), and every row was met, as listed below.
 
-The MUX swing misses have one cause. The replica rail forces the latch current from iref, so the swing follows the rppd sheet resistance, and at ss the replica's current sink runs at 0.13 to 0.17 V of drain and gives only 115 to 124 µA of its 135 µA. The locked corners pair slow devices with high resistors, where the two effects cancel. A swing regulated to a share of vdd by an rppd divider, in place of a current forced from iref, was tried and not adopted, because the share falls with the supply at both slow corners and cost 36 to 64 mV of least swing there on the extracted MUX (failure notes, section 10.2). Both points stand in `signoff/pending` (crossed_mux_swing, crossed_vsrc_undershoot). The driver's differential amplitude falls to 158 mV at slow_hot_fast_rc against 186 mV at the locked slow corner. The lane and the duty bench were not run at the crossings, and skewed device corners (sf, fs) were not run.
+| Crossing | Least and greatest MUX swing | vsrc undershoot after a 1 mA step |
+|---|---|---|
+| fast_hot_low_vdd | 0.592, 0.613 V | -0.5 % |
+| slow_cold_high_vdd | 0.704, 0.735 V | 0.0 % |
+| slow_cold_fast_rc | 0.620, 0.653 V | -3.6 % |
+| slow_hot_fast_rc | 0.589, 0.633 V | -12.7 % |
+| fast_cold_slow_rc | 0.671, 0.692 V | 4.7 % |
+| fast_hot_slow_rc | 0.629, 0.662 V | -0.5 % |
+
+The swing window is 0.55 to 0.75 V and the runner allows 10 % of undershoot. The undershoot is the dip below the final level after the peak, as a share of the lift, so a negative figure means that vsrc stayed above its final level. The driver, return_loss, clock buffer, serialiser and detector benches were not run again at the crossings after the bias cell and the clock input's termination changed, and the lane and the duty bench were never run there. Skewed device corners (sf, fs) were not run.
 
 
 ## 12. Documents
@@ -337,6 +362,7 @@ The MUX swing misses have one cause. The replica rail forces the latch current f
 | Document | Content |
 |---|---|
 | doc/design_review.rst | Findings of the reviews of the plan and the test or run that covers each |
+| doc/datasheet.rst | The lane's datasheet: ports, registers, operating conditions, results at every corner, energy, layout, model |
 | doc/failures.rst | Design and bench failures met, with cause, fix and the run that showed each |
 
 ## 13. Known departures from the plan
@@ -351,7 +377,7 @@ The points below depart from the plan's figures. Each was measured on the schema
 | Distortion after the detector's tap at 50 % input | at most 8 ps | 0.4 to 1.2 ps with the 1010 pattern into the bench receiver's 50 ohm (duty bench) |
 | Filter time constant of the detector | at least 150 ns | 192 to 294 ns, so T_SETTLE is 320 clk_word cycles (detector characterisation) |
 | Driver settling after en_drv | not budgeted | 16 to 23 ns to 2 % of the final current, set by the mirror diode's 100 µA charging the tail gate (driver enable bench). ready follows en_drv by 16 clk_word cycles |
-| Lane run with the logic in d_cosim | about 450 bits | 772 UI, for the logic's bring-up and 80 ns for the driver to settle |
+| Lane run with the logic in d_cosim | about 450 bits | about 730 UI, for the logic's bring-up and 64 ns for the driver to settle, most of it the channel's dielectric branches charging when the driver's common mode steps on |
 | Driver pair overdrive at slow_cold | about 0.2 V | 0.33 V, with the tail keeping 0.27 V |
 | Pre-driver 10-90 % edges | well under one UI | 0.51 to 0.58 UI |
 
