@@ -90,7 +90,7 @@ section 3.2.
      - Description
    * - ckin_p, ckin_n
      - in
-     - 1.25 GHz differential clock, @@CLKIN@@
+     - 1.25 GHz differential clock, DC-coupled into 100 Ω across the pair
    * - iref
      - in
      - 100 µA reference current into the bias cell
@@ -257,8 +257,9 @@ together.
    * - Junction temperature
      - −40 to 125 °C
    * - Clock input
-     - 1.25 GHz (1.5 GHz for the 3.0 Gb/s stretch), @@CLKIN@@, 45 to 55 %
-       duty
+     - 1.25 GHz (1.5 GHz for the 3.0 Gb/s stretch), DC-coupled into 100 Ω
+       across the pair with a decoupled centre tap, common mode 0.70 to
+       1.05 V, 0.3 to 0.4 V peak-to-peak per side, 45 to 55 % duty
    * - Reference current iref
      - 100 µA into the bias cell
    * - Word clock clk_word
@@ -442,12 +443,35 @@ or compliance is claimed. Its loss is shown below (``channel/plot_loss.py``).
 8.3 3.0 Gb/s
 ------------
 
-@@3G0@@
+The stretch row asks for error-free PRBS7 at 3.0 Gb/s at typical with
+bench-fed words. The lane3g0 bench drives the serialiser's word pins from a
+PRBS7 source in the bench, runs the clock at 1.5 GHz and fixes the post code
+at 9 and the DCC setting at 51, because the model and the duty loop are
+built for 2.5 Gb/s and setting 55 from 2.5 Gb/s over-corrects a 1.5 GHz
+clock. In @@RUN@@ it compared @@3G0BITS@@ bits at the far-end pad without
+error, with an eye of @@3G0EYE@@ mV and @@3G0WIDTH@@ UI, at
+@@3G0ENERGY@@ pJ/bit (transistor lane, MUX extracted). At this rate the
+pre-driver's edges take 0.57 to 0.59 UI, so it is the stage that would close
+first at a higher rate.
 
 9. Energy
 =========
 
-@@ENERGYTEXT@@
+The energy per bit is each block's supply current times its supply over the
+bit rate, read from the lane's own supply sources over the compared bits.
+The far-end termination's share of the driver current is counted with the
+slice, and the clock input takes no current from the lane's supplies,
+because it is DC-coupled into 100 Ω across the pair with its centre tap
+decoupled to vss. The slice takes @@ENERGY@@ pJ/bit at typical, under the
+specification's 24 pJ/bit and its 14 pJ/bit stretch. The energy of each
+supply domain at every corner, from @@RUN@@ (transistor lane, MUX
+extracted), is given below.
+
+@@ENERGYTABLE@@
+
+Before the clock input was terminated across the pair, its 50 Ω
+terminations to vdd drew the host clock's common-mode current from vdd_clk,
+3.84 pJ/bit at typical (14.82 pJ/bit in all).
 
 10. Model
 =========
@@ -464,7 +488,10 @@ response at its own UI start, because even and odd UIs differ by whatever
 duty error is left after trim.
 
 The lane bench runs the transistors with exactly these codes and compares
-the model's eye with its own over the same compared bits. @@MODELTEXT@@
+the model's eye with its own over the same compared bits. Over the corners the model's eye
+lies within @@MODELERR@@ of the lane's (row model_agreement, within 20 %). The
+model's BER estimate is @@BER@@ in log10 over the corners, with 2 ps rms of
+random jitter and 2 mV rms of input-referred noise assumed.
 
 The known limits of the model are these. The edge responses superpose
 exactly only for a linear path, and the pre-drivers limit. The post DAC is
@@ -475,9 +502,36 @@ model.
 11. Logic implementation
 ========================
 
-@@FLOWTEXT@@
+tx_logic goes through the kit's stock OpenROAD flow by one script
+(``flow/run.sh``) that repairs and reports the slow (1.08 V, 125 °C) and
+fast (1.32 V, −40 °C) Liberty corners together, with a 5 % derate on cells
+and nets, early and late. clk_word (6.4 ns) and ck312 (3.2 ns) are
+asynchronous groups, because data passes between them only through the
+gearbox's Gray-pointer FIFO and synchronisers. word8 is constrained against
+the falling edge of ck312 at the port, where the serialiser loads it, with
+0.30 ns of setup and 0.15 ns of hold, which cover the serialiser's capture
+flops (1.5 ps of setup and up to 119 ps of hold on their window testbench).
+The flow's figures are in the results table of section 8.1 (rows marked
+flow). The logic has 2015 cells after synthesis and a core of 42,555 µm² at
+47 % utilisation.
 
 12. Open points
 ===============
 
-@@OPEN@@
+Every row of the specification is met in the run of section 8, and no item
+stands open in the sign-off's pending list. The points below were not run
+or remain as margins to watch.
+
+* The lane and the duty bench were run at the five sign-off corners only.
+  The block benches were also run at six crossings of process, supply,
+  temperature and the passive devices, and the MUX and bias benches were run
+  there again after the last bias change. Skewed device corners (sf, fs)
+  were not run.
+* Each lane corner compares a few hundred bits, which proves no error rate.
+  ngspice's transient is noiseless, so the BER figures are the model's
+  estimates with 2 ps rms of random jitter and 2 mV rms of noise assumed.
+* At 3.0 Gb/s the pre-driver's edges take 0.57 to 0.59 UI, and it is the
+  stage that would close first at a higher rate. The duty loop trains at the
+  rate it runs, and a fixed setting from 2.5 Gb/s over-corrects at 3.0 Gb/s.
+* The mux bench at slow starts measuring while the vsrc loop still settles,
+  so its figures move by up to 6 % with the latches' starting state.

@@ -238,11 +238,21 @@ def approach(tau=10e-9, start=100e-9, stop=400e-9, ripple=0.0):
     return t, v * (1 + ripple * np.sin(2 * np.pi * t / 3.2e-9))
 
 
-def test_exponential_settles_where_its_window_mean_comes_within_two_percent():
+def test_exponential_settles_one_window_after_its_window_mean_comes_within_two_percent():
     # window mean of 1 - exp(-x/tau) is within tol once tau/W (1 - exp(-W/tau)) exp(-x/tau) <= tol
     t, v = approach()
-    expected = 100e-9 + 10e-9 * np.log((1 - np.exp(-1)) / 0.02)
-    assert link.settle_time(t, v, 90e-9, 10e-9, 0.02, 40e-9) == pytest.approx(expected, abs=1.2e-9)
+    expected = 100e-9 + 10e-9 * np.log((1 - np.exp(-1)) / 0.02) + 10e-9
+    found = link.settle_time(t, v, 90e-9, 10e-9, 0.02, 40e-9)
+    assert found == pytest.approx(expected, abs=1.2e-9)
+    assert np.interp(found, t, v) >= 0.98 * 5e-3
+
+
+def test_signal_itself_is_settled_at_the_returned_time():
+    # a slow tail that a window's mean hides at its start
+    for tau in (5e-9, 10e-9, 20e-9):
+        t, v = approach(tau=tau)
+        found = link.settle_time(t, v, 90e-9, 9.6e-9, 0.02, 38.4e-9)
+        assert np.interp(found, t, v) >= 0.98 * 5e-3
 
 
 def test_slower_approach_settles_later_by_its_time_constant():

@@ -6,8 +6,8 @@
 
 Prints the table of results from RUNDIR (default build/signoff/tx), the
 folder that `signoff run signoff/tx.toml` leaves, as Markdown for the README
-or with --rst as a list-table for the datasheet, followed by the energy by
-block at typical."""
+or with --rst as a list-table for the datasheet, followed by the lane's
+energy by block at every corner."""
 import csv
 import re
 import sys
@@ -65,7 +65,7 @@ SINGLE = [
     ("Bits compared at 3.0 Gb/s (lane3g0, stretch)", "at least 127", "prbs7_3g0_bits", "{:.0f}"),
 ]
 
-# Energy by supply domain, lane at typical
+# Energy by supply domain, lane
 DOMAINS = [
     ("bias, replica and detector (vdd_bias)", "energy_bias_pj_per_bit"),
     ("clock buffer, DCC and CML-to-CMOS (vdd_clk)", "energy_clk_pj_per_bit"),
@@ -160,13 +160,14 @@ def main(argv):
         lines.append([title, limit, cell] + [""] * (len(CORNERS) - 1))
     print(render(["Row", "Limit", *CORNERS], lines, rst))
 
-    typical = lanes["typical"]
-    missing = [key for _, key in DOMAINS if key not in typical]
-    if missing:
-        raise SystemExit(f"results_table: no {', '.join(missing)} at typical")
+    for corner in CORNERS:
+        missing = [key for _, key in DOMAINS if key not in lanes[corner]]
+        if missing:
+            raise SystemExit(f"results_table: no {', '.join(missing)} at {corner}")
     print()
-    print(render(["Domain", "Lane, typical"],
-                 [[name, f"{typical[key]:.2f} pJ/bit"] for name, key in DOMAINS], rst))
+    print(render(["Domain (lane, pJ/bit)", *CORNERS],
+                 [[name] + [f"{lanes[corner][key]:.2f}" for corner in CORNERS]
+                  for name, key in DOMAINS], rst))
     return 0
 
 

@@ -276,8 +276,13 @@ def word_timing(t, clock, pins, threshold, least=8):
 # ----------------------------------------------------------------------------
 
 def settle_time(t, v, t_from, window, tolerance, tail):
-    """First time after t_from from which the mean of v over each later window
-    stays within tolerance (relative) of its mean over the last tail seconds."""
+    """Time after t_from by which v has settled: the end of the first window
+    from which the mean of v over each later window stays within tolerance
+    (relative) of its mean over the last tail seconds.
+
+    The window's mean comes within tolerance while its first samples are
+    still short of it, so the window's end and not its start is returned.
+    """
     t, v = trace(t, v)
     t_from = real(t_from, "t_from")
     window = positive(window, "window")
@@ -299,9 +304,9 @@ def settle_time(t, v, t_from, window, tolerance, tail):
     if not outside.any():
         return float(t_from)
     last = int(np.flatnonzero(outside)[-1])
-    if last + 1 >= starts.size or starts[last + 1] > t[-1] - tail:
+    if last + 1 >= starts.size or starts[last + 1] + window > t[-1] - tail:
         raise MeasureError("v does not settle before the tail")
-    return float(starts[last + 1])
+    return float(starts[last + 1] + window)
 
 
 # ----------------------------------------------------------------------------

@@ -26,54 +26,15 @@ hostside-cml-tx is a 2.5 Gb/s NRZ current-mode transmitter lane for the host-sid
 
 ## 2. Results
 
-The table below holds the figures of the lane and its benches, printed by `tools/results_table.py` from the sign-off run `signoff run signoff/tx.toml` that CI (`.ci/run`) made on a clean clone of commit 921f40c. It took 38 minutes on 8 cores. Every figure of that run comes from the schematic netlists with estimated wire loads and junction areas, except those marked model, which are the model's estimates at the corner. The MUX has since been drawn, and every lane corner and the mux bench now simulate its extracted netlist. The MUX figures on the extracted netlist are in section 8.1. The table below has not been renewed on the extracted MUX yet. The lane runs the real logic in d_cosim with the post code and DCC setting that the logic and the model found at the same corner, and a 45 % input duty. Its figures come from 355 to 429 compared PRBS7 bits at the far-end pad (two periods and more, every pattern on both half-rate paths), which proves no error rate. ngspice's devices are silent in transient, so no noise is included. The model's BER estimate (ber_log10, a stretch row) is -374 to -510 over the corners with an assumed 2 ps rms of random jitter and 2 mV rms of input-referred noise. It says only that the eye is far from that noise, not that such a rate was shown.
+The table below holds the figures of the lane and its benches, printed by `tools/results_table.py` from the sign-off run `signoff run signoff/tx.toml` that CI (`.ci/run`) made on a clean clone of @@COMMIT@@, which took @@CIMIN@@ minutes on 8 cores. Lane, duty, mux and lane3g0 figures come from the transistor netlists with the MUX extracted from its layout (capacitance only) and the other blocks as schematics with estimated wire loads and junction areas. Rows marked model are the model's estimates at the corner, and the flow rows come from the routed logic. The lane runs the real logic in d_cosim with the post code and DCC setting that the logic and the model found at the same corner, and a 45 % input duty. Its figures come from @@BITS@@ compared PRBS7 bits at the far-end pad (two periods and more, every pattern on both half-rate paths), which proves no error rate. ngspice's devices are silent in transient, so no noise is included. The model's BER estimate (ber_log10, a stretch row) is @@BER@@ over the corners with an assumed 2 ps rms of random jitter and 2 mV rms of input-referred noise. It says only that the eye is far from that noise, not that such a rate was shown.
 
-| Row | Limit | typical | slow | slow_cold | fast | fast_hot |
-|---|---|---|---|---|---|---|
-| PRBS7 errors at the far-end pad, 2.5 Gb/s (lane) | 0 | 0 | 0 | 0 | 0 | 0 |
-| Bits compared (lane) | at least 254 | 357 | 355 | 355 | 357 | 429 |
-| Far-end eye height at the model's post code (lane) | at least 80 mV | 183.9 mV | 170.1 mV | 170.2 mV | 194.3 mV | 188.0 mV |
-| Far-end eye width at the model's post code (lane) | at least 0.55 UI | 0.920 UI | 0.917 UI | 0.919 UI | 0.919 UI | 0.918 UI |
-| Model eye height against the lane's, same bits (lane) | within 20 % | 0.9 % | 0.7 % | 0.8 % | 1.1 % | 2.0 % |
-| Post code and DCC setting from the model (lane) |  | 9, 55 | 9, 50 | 9, 53 | 9, 58 | 9, 55 |
-| Slice energy, clock buffer and far-end termination included (lane) | at most 24 pJ/bit at typical | 14.86 pJ/bit | 12.78 pJ/bit | 12.72 pJ/bit | 16.85 pJ/bit | 17.01 pJ/bit |
-| Far-end eye height, estimate (model) | at least 80 mV | 186.4 mV | 172.1 mV | 169.1 mV | 198.0 mV | 193.7 mV |
-| Far-end eye width, estimate (model) | at least 0.55 UI | 0.922 UI | 0.915 UI | 0.921 UI | 0.923 UI | 0.923 UI |
-| Even/odd difference after trim, 45 % input (duty) | at most 20 ps | 2.4 ps | 4.9 ps | 4.7 ps | 3.5 ps | 1.5 ps |
-| Even/odd difference after trim, 55 % input (duty) | at most 20 ps | 3.6 ps | 4.3 ps | 3.7 ps | 1.2 ps | 3.5 ps |
-| Chopped detector residual, worst of 20 samples (detector) | at most 3 mV | 0.01 mV |  | 0.12 mV |  |  |
-| De-emphasis at code 15 (driver) | at least 6 dB | 8.79 dB | 8.71 dB | 9.12 dB | 8.71 dB | 8.53 dB |
-| De-emphasis at code 0 (driver) | within 0.5 dB | -0.08 dB | -0.23 dB | -0.07 dB | -0.04 dB | -0.18 dB |
-| Largest de-emphasis step (driver) | at most 1 dB | 0.66 dB | 0.64 dB | 0.69 dB | 0.65 dB | 0.62 dB |
-| Least de-emphasis step (driver) | at least 0 dB | 0.57 dB | 0.58 dB | 0.58 dB | 0.56 dB | 0.56 dB |
-| Differential return loss to 1.25 GHz (return_loss) | at least 12 dB | 24.0 dB | 22.0 dB | 22.5 dB | 21.6 dB | 21.4 dB |
-| Least MUX swing per side (mux) | at least 0.55 V | 0.663 V | 0.600 V | 0.620 V | 0.649 V | 0.663 V |
-| Greatest MUX swing per side (mux) | at most 0.75 V | 0.693 V | 0.657 V | 0.669 V | 0.665 V | 0.685 V |
-| MUX held level after five equal bits (mux) | at least 0.55 V | 0.672 V | 0.619 V | 0.633 V | 0.653 V | 0.668 V |
-| MUX errors (mux) | 0 | 0 | 0 | 0 | 0 | 0 |
-| Post-core offset (mux) | exactly 1 bit | 1 | 1 | 1 | 1 | 1 |
-| Channel loss at 1.25 GHz (channel, model) | 9 to 9.5 dB | 9.25 dB | | | | |
-| Logic bench failures and cases (logic, model) | 0 of at least 6 | 0 of 29 | | | | |
-| Unknown logic outputs after reset (reset, Icarus) | 0 | 0 | | | | |
+@@TABLE@@
 
-The stretch energy of 14 pJ/bit is missed by 0.86 pJ/bit at typical. The model's eye lies within 2.0 % of the lane's over the same bits at every corner. The energy of the lane at typical, from the same run, is broken down by supply domain below.
+The slice takes @@ENERGY@@ pJ/bit at typical, under the 14 pJ/bit stretch. The energy by supply domain at every corner is in the second table. The clock input is DC-coupled into 100 ohm across the pair, so the host clock's current no longer flows in vdd_clk (design review R3-10). At 3.0 Gb/s on bench-fed words (lane3g0, typical, codes 9 and 51) the lane compared @@3G0BITS@@ bits without error, with an eye of @@3G0EYE@@ mV and @@3G0WIDTH@@ UI and @@3G0ENERGY@@ pJ/bit.
 
-| Domain | Lane, typical |
-|---|---|
-| bias, replica and detector (vdd_bias) | 0.43 pJ/bit |
-| clock buffer, DCC, CML-to-CMOS and 50 ohm input terminations (vdd_clk) | 4.42 pJ/bit |
-| serialiser and dividers (vdd_ser) | 0.23 pJ/bit |
-| MUX cores and their 24 clock drivers (vdd_mux) | 3.32 pJ/bit |
-| pre-drivers (vdd_pre) | 1.60 pJ/bit |
-| driver and pads (vdd_drv) | 2.51 pJ/bit |
-| far-end termination (bench receiver, share of the driver's tails) | 2.34 pJ/bit |
-| slice | 14.86 pJ/bit |
+The far-end eyes at every corner below are from the same run (`tools/plot_eye.py`).
 
-About 3.8 pJ/bit of the clock line is the bench clock's current in the clock input's 50 ohm terminations to vdd_clk (estimated from the source's swing and impedance). It belongs to the clock's source and goes with a centre-tapped or AC-coupled termination, which is not built yet.
-
-The far-end eye at typical below is from the same run (`tools/plot_eye.py`).
-
-![far-end eye at typical](doc/img/lane_eye_typical.png)
+![far-end eyes](doc/img/lane_eyes.png)
 
 ## 3. Getting started
 
