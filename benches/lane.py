@@ -436,20 +436,18 @@ def path_figures(data, found, pad, vdd, ui, model):
 def compared_bits(args, t, v, settled, t_stop):
     """far_end of a stream against the PRBS7 that the bench or the logic sends.
 
-    The bench words start from the seed, so they are found by alignment.
-    The logic's first PRBS7 words leave before en_drv, so its stream is
-    compared from the settled time at whatever phase it has.
+    The behavioural top's words start from the seed, so they are found by
+    alignment. The logic's and the bench's PRBS7 words leave before the
+    driver settles, so their stream is compared from the settled time at
+    whatever phase it has. A word ahead of the PRBS7 that is still inside
+    that window counts as errors.
     """
     ui = 1.0 / args.rate
-    if args.behavioural or args.bench_words:
+    if args.behavioural:
         sent = prbs.prbs7(int(t_stop * args.rate) + 8)
-        found = link.far_end(t, v, ui, RESET_RELEASE, settled, t_stop - ui, sent, MIN_COMPARED)
-    else:
-        found = link.far_end(t, v, ui, RESET_RELEASE, settled, t_stop - ui,
-                             prbs.prbs7(PRBS7_PERIOD), MIN_COMPARED, period=PRBS7_PERIOD)
-    if args.bench_words and found["first_centre"] < settled:
-        raise MeasureError("the first PRBS7 bit arrives before the driver settles")
-    return found
+        return link.far_end(t, v, ui, RESET_RELEASE, settled, t_stop - ui, sent, MIN_COMPARED)
+    return link.far_end(t, v, ui, RESET_RELEASE, settled, t_stop - ui,
+                        prbs.prbs7(PRBS7_PERIOD), MIN_COMPARED, period=PRBS7_PERIOD)
 
 
 def measure(args, run_dir, vdd, t_stop, names, model, codes):

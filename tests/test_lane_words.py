@@ -106,38 +106,41 @@ def test_word_source_sends_prbs7_from_the_seed_lsb_first(tmp_path):
 
 # ---- comparison ----
 
+SETTLED = (PREAMBLE + 5) * UI
+
+
 def test_clean_stream_has_no_error_and_the_known_count_and_eye():
     t, v = stream(preamble_then_prbs7())
-    found = lane.compared_bits(words_args(), t, v, 5e-9, t[-1])
-    # decisions end one UI before the stop, which leaves out the last bit
+    found = lane.compared_bits(words_args(), t, v, SETTLED, t[-1])
+    # decisions start at the settled time and end one UI before the stop
     assert found["errors"] == 0
-    assert found["bits"] == SENT - 1
+    assert found["bits"] == SENT - 5 - 1
     assert found["eye_height"] == pytest.approx(2 * HIGH, rel=0.02)
-    assert found["first_centre"] == pytest.approx((PREAMBLE + 0.5) * UI, abs=0.05 * UI)
+    assert found["first_centre"] == pytest.approx((PREAMBLE + 5.5) * UI, abs=0.05 * UI)
 
 
 def test_one_flipped_bit_is_one_error():
     t, v = stream(preamble_then_prbs7(flip=100))
-    found = lane.compared_bits(words_args(), t, v, 5e-9, t[-1])
+    found = lane.compared_bits(words_args(), t, v, SETTLED, t[-1])
     assert found["errors"] == 1
 
 
 def test_inverted_stream_fails_half_the_bits():
     t, v = stream(preamble_then_prbs7())
-    found = lane.compared_bits(words_args(), t, -v, 5e-9, t[-1])
+    found = lane.compared_bits(words_args(), t, -v, SETTLED, t[-1])
     assert found["errors"] > found["bits"] // 3
 
 
-def test_prbs7_before_the_driver_settles_fails():
+def test_preamble_inside_the_compared_window_counts_as_errors():
     t, v = stream(preamble_then_prbs7())
-    with pytest.raises(MeasureError):
-        lane.compared_bits(words_args(), t, v, (PREAMBLE + 5) * UI, t[-1])
+    found = lane.compared_bits(words_args(), t, v, 10 * UI, t[-1])
+    assert found["errors"] > 0
 
 
 def test_flat_or_garbled_stream_fails():
     t, v = stream(preamble_then_prbs7())
     with pytest.raises(MeasureError):
-        lane.compared_bits(words_args(), t, np.full_like(v, HIGH), 5e-9, t[-1])
+        lane.compared_bits(words_args(), t, np.full_like(v, HIGH), SETTLED, t[-1])
     v[400] = np.nan
     with pytest.raises(MeasureError):
-        lane.compared_bits(words_args(), t, v, 5e-9, t[-1])
+        lane.compared_bits(words_args(), t, v, SETTLED, t[-1])

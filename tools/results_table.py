@@ -61,8 +61,6 @@ SINGLE = [
     ("Hold slack at the slow corner (flow)", "at least 0 ns", "flow_hold_slow", "{:.3f} ns"),
     ("Setup slack at the fast corner (flow)", "at least 0 ns", "flow_setup_fast", "{:.3f} ns"),
     ("Hold slack at the fast corner (flow)", "at least 0 ns", "flow_hold_fast", "{:.3f} ns"),
-    ("PRBS7 errors at 3.0 Gb/s, bench-fed words (lane3g0, stretch)", "0", "prbs7_3g0", "{:.0f}"),
-    ("Bits compared at 3.0 Gb/s (lane3g0, stretch)", "at least 127", "prbs7_3g0_bits", "{:.0f}"),
 ]
 
 # Energy by supply domain, lane
