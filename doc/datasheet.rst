@@ -39,9 +39,9 @@ The main figures at typical are listed below. Section 8 gives every corner.
    * - Temperature
      - −40 to 125 °C
    * - De-emphasis
-     - one post tap, 16 codes, 0 to @@DEEMPH15@@ dB
+     - one post tap, 16 codes, 0 to 8.5 dB
    * - Energy, slice at typical
-     - @@ENERGY@@ pJ/bit
+     - 10.98 pJ/bit
    * - MUX area (drawn)
      - 3595.2 µm²
 
@@ -326,7 +326,7 @@ two trips more than OFFSET_MAX apart, sets dcc_fail. A calibration makes 12
 decisions and takes about 3,930 clk_word cycles (25 µs) at the reset values.
 
 The picture below shows the search on the model at typical, with the real
-logic and the detector's parameters from the model bench of @@RUN@@
+logic and the detector's parameters from the model bench of the CI run of commit 01cc89f on a clean clone
 (``tools/plot_training.py``).
 
 .. image:: img/training_trace.png
@@ -378,7 +378,7 @@ kit's KLayout deck (main and extra rules) and matches its schematic in LVS
 (156 devices, 17 ports). Every lane corner simulates its extracted netlist
 (capacitance only). The other blocks are schematics with estimated wire
 loads and junction areas. The figures below are from
-``signoff run signoff/mux.toml`` of @@RUN@@ (extracted layout).
+``signoff run signoff/mux.toml`` of the CI run of commit 01cc89f on a clean clone (extracted layout).
 
 .. list-table:: MUX layout
    :header-rows: 1
@@ -390,7 +390,7 @@ loads and junction areas. The figures below are from
    * - Extracted wiring capacitance, all nets
      - 468.0 fF
    * - Least latch swing per side, MUX alone on PRBS7
-     - @@MUXALONE@@
+     - 0.630 V at typical, 0.588 V at slow, 0.613 V at slow_cold, 0.617 V at fast, 0.602 V at fast_hot (at least 0.55 V)
 
 .. image:: img/mux_layout.png
    :alt: MUX layout
@@ -402,17 +402,264 @@ loads and junction areas. The figures below are from
 ---------------------------
 
 The table below holds every row of the specification and the project's own
-MUX rows, printed by ``tools/results_table.py --rst`` from @@RUN@@. Lane
+MUX rows, printed by ``tools/results_table.py --rst`` from the CI run of commit 01cc89f on a clean clone. Lane
 figures come from the transistor lane with the MUX extracted and the other
 blocks as schematics, rows marked model are the model's estimates at the
 corner, and the logic rows come from Icarus and the flow. The lane runs the
 real logic in d_cosim with the codes that the logic and the model found at
-the same corner and a 45 % input duty. It compares @@BITS@@ PRBS7 bits at the
+the same corner and a 45 % input duty. It compares 291 to 399 PRBS7 bits at the
 far-end pad, two periods and more so that every pattern meets both
 half-rate paths. That proves no error rate, and ngspice's devices are silent
 in transient.
 
-@@TABLE@@
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - typical
+     - slow
+     - slow_cold
+     - fast
+     - fast_hot
+   * - PRBS7 errors at the far-end pad, 2.5 Gb/s (lane)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Bits compared (lane)
+     - at least 254
+     - 363
+     - 294
+     - 291
+     - 365
+     - 399
+   * - Far-end eye height at the model's post code (lane)
+     - at least 80 mV
+     - 183.9 mV
+     - 169.8 mV
+     - 171.3 mV
+     - 194.4 mV
+     - 189.0 mV
+   * - Far-end eye width at the model's post code (lane)
+     - at least 0.55 UI
+     - 0.921 UI
+     - 0.918 UI
+     - 0.923 UI
+     - 0.921 UI
+     - 0.923 UI
+   * - Model eye height against the lane's, same bits (lane)
+     - within 20 %
+     - 1.0 %
+     - 1.0 %
+     - 1.3 %
+     - 1.2 %
+     - 1.5 %
+   * - Post code and DCC setting from the model (lane)
+     -
+     - 9, 54
+     - 9, 50
+     - 9, 52
+     - 9, 57
+     - 9, 54
+   * - Slice energy, clock buffer and far-end termination included (lane)
+     - at most 24 pJ/bit at typical
+     - 10.98 pJ/bit
+     - 9.48 pJ/bit
+     - 9.40 pJ/bit
+     - 12.62 pJ/bit
+     - 12.62 pJ/bit
+   * - Far-end eye height, estimate (model)
+     - at least 80 mV
+     - 186.6 mV
+     - 172.2 mV
+     - 169.3 mV
+     - 198.2 mV
+     - 193.7 mV
+   * - Far-end eye width, estimate (model)
+     - at least 0.55 UI
+     - 0.924 UI
+     - 0.917 UI
+     - 0.924 UI
+     - 0.926 UI
+     - 0.923 UI
+   * - Even/odd difference after trim, 45 % input (duty)
+     - at most 20 ps
+     - 1.4 ps
+     - 0.9 ps
+     - 0.8 ps
+     - 1.8 ps
+     - 0.5 ps
+   * - Even/odd difference after trim, 55 % input (duty)
+     - at most 20 ps
+     - 1.3 ps
+     - 3.7 ps
+     - 3.9 ps
+     - 1.5 ps
+     - 1.8 ps
+   * - Chopped detector residual, worst of 20 samples (detector)
+     - at most 3 mV
+     - 0.01 mV
+     -
+     - 0.12 mV
+     -
+     -
+   * - De-emphasis at code 15 (driver)
+     - at least 6 dB
+     - 8.79 dB
+     - 8.71 dB
+     - 9.12 dB
+     - 8.71 dB
+     - 8.53 dB
+   * - De-emphasis at code 0 (driver)
+     - within 0.5 dB
+     - -0.08 dB
+     - -0.23 dB
+     - -0.07 dB
+     - -0.04 dB
+     - -0.18 dB
+   * - Largest de-emphasis step (driver)
+     - at most 1 dB
+     - 0.66 dB
+     - 0.64 dB
+     - 0.69 dB
+     - 0.65 dB
+     - 0.62 dB
+   * - Least de-emphasis step (driver)
+     - at least 0 dB
+     - 0.57 dB
+     - 0.58 dB
+     - 0.58 dB
+     - 0.56 dB
+     - 0.56 dB
+   * - Differential return loss to 1.25 GHz (return_loss)
+     - at least 12 dB
+     - 24.0 dB
+     - 22.0 dB
+     - 22.5 dB
+     - 21.6 dB
+     - 21.4 dB
+   * - Least MUX swing per side (mux)
+     - at least 0.55 V
+     - 0.632 V
+     - 0.609 V
+     - 0.641 V
+     - 0.620 V
+     - 0.603 V
+   * - Greatest MUX swing per side (mux)
+     - at most 0.75 V
+     - 0.669 V
+     - 0.681 V
+     - 0.696 V
+     - 0.641 V
+     - 0.634 V
+   * - MUX held level after five equal bits (mux)
+     - at least 0.55 V
+     - 0.642 V
+     - 0.628 V
+     - 0.643 V
+     - 0.623 V
+     - 0.610 V
+   * - MUX errors (mux)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Post-core offset (mux)
+     - exactly 1 bit
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - MUX output dip at a hand-over between equal bits (mux)
+     - at most 50 %
+     - 24.4 %
+     - 24.6 %
+     - 30.9 %
+     - 25.3 %
+     - 21.4 %
+   * - Pre-driver output dip at the same hand-over (mux)
+     - at most 5 %
+     - 0.39 %
+     - 0.45 %
+     - 0.35 %
+     - 0.44 %
+     - 0.33 %
+   * - Latch output above vdd (mux)
+     - at most 0.39 V
+     - 0.124 V
+     - 0.117 V
+     - 0.133 V
+     - 0.126 V
+     - 0.123 V
+   * - Channel loss at 1.25 GHz (channel, model)
+     - 9 to 9.5 dB
+     - 9.25 dB
+     -
+     -
+     -
+     -
+   * - Logic bench failures and cases (logic, model)
+     - 0 of at least 6
+     - 0 of 29
+     -
+     -
+     -
+     -
+   * - Unknown logic outputs after reset (reset, Icarus)
+     - 0
+     - 0
+     -
+     -
+     -
+     -
+   * - Detailed-route violations of the logic (flow)
+     - 0
+     - 0
+     -
+     -
+     -
+     -
+   * - Timing derate, early and late (flow)
+     - at least 5 %
+     - 5 %
+     -
+     -
+     -
+     -
+   * - Setup slack at the slow corner (flow)
+     - at least 0 ns
+     - 0.118 ns
+     -
+     -
+     -
+     -
+   * - Hold slack at the slow corner (flow)
+     - at least 0 ns
+     - 0.203 ns
+     -
+     -
+     -
+     -
+   * - Setup slack at the fast corner (flow)
+     - at least 0 ns
+     - 0.790 ns
+     -
+     -
+     -
+     -
+   * - Hold slack at the fast corner (flow)
+     - at least 0 ns
+     - 0.053 ns
+     -
+     -
+     -
+     -
 
 8.2 Eyes, margins and channel
 -----------------------------
@@ -448,9 +695,10 @@ bench-fed words. The lane3g0 bench drives the serialiser's word pins from a
 PRBS7 source in the bench, runs the clock at 1.5 GHz and fixes the post code
 at 9 and the DCC setting at 51, because the model and the duty loop are
 built for 2.5 Gb/s and setting 55 from 2.5 Gb/s over-corrects a 1.5 GHz
-clock. In @@RUN@@ it compared @@3G0BITS@@ bits at the far-end pad without
-error, with an eye of @@3G0EYE@@ mV and @@3G0WIDTH@@ UI, at
-@@3G0ENERGY@@ pJ/bit (transistor lane, MUX extracted). At this rate the
+clock. In ``signoff sim signoff/tx.toml lane3g0 --corner typical`` of commit
+8efeb70 it compared 326 bits at the far-end pad without
+error, with an eye of 144.1 mV and 0.854 UI, at
+9.28 pJ/bit (transistor lane, MUX extracted). At this rate the
 pre-driver's edges take 0.57 to 0.59 UI, so it is the stage that would close
 first at a higher rate.
 
@@ -462,12 +710,68 @@ bit rate, read from the lane's own supply sources over the compared bits.
 The far-end termination's share of the driver current is counted with the
 slice, and the clock input takes no current from the lane's supplies,
 because it is DC-coupled into 100 Ω across the pair with its centre tap
-decoupled to vss. The slice takes @@ENERGY@@ pJ/bit at typical, under the
+decoupled to vss. The slice takes 10.98 pJ/bit at typical, under the
 specification's 24 pJ/bit and its 14 pJ/bit stretch. The energy of each
-supply domain at every corner, from @@RUN@@ (transistor lane, MUX
+supply domain at every corner, from the CI run of commit 01cc89f on a clean clone (transistor lane, MUX
 extracted), is given below.
 
-@@ENERGYTABLE@@
+.. list-table::
+   :header-rows: 1
+
+   * - Domain (lane, pJ/bit)
+     - typical
+     - slow
+     - slow_cold
+     - fast
+     - fast_hot
+   * - bias, replica and detector (vdd_bias)
+     - 0.55
+     - 0.50
+     - 0.51
+     - 0.61
+     - 0.60
+   * - clock buffer, DCC and CML-to-CMOS (vdd_clk)
+     - 0.57
+     - 0.50
+     - 0.48
+     - 0.66
+     - 0.69
+   * - serialiser and dividers (vdd_ser)
+     - 0.24
+     - 0.21
+     - 0.21
+     - 0.27
+     - 0.28
+   * - MUX cores and their 24 clock drivers (vdd_mux)
+     - 3.16
+     - 2.72
+     - 2.79
+     - 3.60
+     - 3.54
+   * - pre-drivers (vdd_pre)
+     - 1.61
+     - 1.36
+     - 1.36
+     - 1.86
+     - 1.85
+   * - driver and pads (vdd_drv)
+     - 2.51
+     - 2.06
+     - 2.01
+     - 3.05
+     - 3.06
+   * - far-end termination, the driver current's share (vddrx)
+     - 2.34
+     - 2.13
+     - 2.04
+     - 2.56
+     - 2.60
+   * - slice
+     - 10.98
+     - 9.48
+     - 9.40
+     - 12.62
+     - 12.62
 
 Before the clock input was terminated across the pair, its 50 Ω
 terminations to vdd drew the host clock's common-mode current from vdd_clk,
@@ -489,8 +793,8 @@ duty error is left after trim.
 
 The lane bench runs the transistors with exactly these codes and compares
 the model's eye with its own over the same compared bits. Over the corners the model's eye
-lies within @@MODELERR@@ of the lane's (row model_agreement, within 20 %). The
-model's BER estimate is @@BER@@ in log10 over the corners, with 2 ps rms of
+lies within 1.0 to 1.5 % of the lane's (row model_agreement, within 20 %). The
+model's BER estimate is -374 to -510 in log10 over the corners, with 2 ps rms of
 random jitter and 2 mV rms of input-referred noise assumed.
 
 The known limits of the model are these. The edge responses superpose
@@ -535,3 +839,7 @@ or remain as margins to watch.
   rate it runs, and a fixed setting from 2.5 Gb/s over-corrects at 3.0 Gb/s.
 * The mux bench at slow starts measuring while the vsrc loop still settles,
   so its figures move by up to 6 % with the latches' starting state.
+* The figures of this datasheet come from the CI run named in section 8 and
+  not from a release run (``signoff run signoff/tx.toml --release``), which
+  has not been made on this tree.
+* The whole sign-off takes 59 minutes on 8 cores against an aim of 30.

@@ -110,6 +110,24 @@ Each note gives the symptom, its cause, the fix and the run that showed it.
 :Run: ``python3 benches/duty.py --local slow_cold --settings 53,10``
       (build/duty/slow_cold).
 
+1.8 Compared bits began inside the settling window
+--------------------------------------------------
+
+:Symptom: At fast_hot the lane's eye was 173.7 mV against the model's
+          191.8 mV over the same bits (10.4 %, against 1.0 to 1.3 % at the
+          other corners), and its width 0.897 UI. The far-end levels of the
+          first bits, 123 to 126 ns, were 79 to 91 mV against 94 mV and more
+          in every later 16 ns, and the eye showed a few low traces.
+:Cause: The settled time was the start of the first 9.6 ns window whose mean
+        driver current lies within 2 % of the final mean. A window's mean
+        reaches that while its first samples are still short of it, and the
+        driver current at 124 ns, 14 ns after en_drv, was 5.84 mA against
+        6.11 mA (4.4 % short).
+:Fix: The settled time is the end of that window (txmeas.link.settle_time).
+      The run keeps at least 290 compared bits at every corner.
+:Run: the lane at fast_hot of the CI run of commit b6df3d5, with the
+      waveform written again from its own run folder.
+
 2. Serialiser
 =============
 
@@ -1250,10 +1268,17 @@ Every figure in this section is from the schematic netlists, run by
 :Cause: With en_drv held high from the start the driver is biased at the
         operating point, so the run settles at 5 ns, and the comparison
         began on the 8'h55 words ahead of the first PRBS7 word.
-:Fix: Bench words are aligned from the PRBS7 seed, and the run fails when
-      the first PRBS7 bit reaches the far end before the driver settles.
+:Fix: Bench words were first aligned from the PRBS7 seed, with the run
+      failing when the first PRBS7 bit reached the far end before the
+      driver settled. Once the settled time moved to the end of its window
+      (note 1.8) that check stopped the bench at 13.4 ns against a first
+      PRBS7 bit at about 8 ns. The stream is now compared from the settled
+      time at the PRBS7 phase found there, as with the logic, and a word
+      ahead of the PRBS7 inside that window counts as errors.
 :Run: lane3g0 at typical with codes 9 and 55, measured again from its kept
-      waveform.
+      waveform, and lane3g0 of the CI run of commit 01cc89f, measured again
+      from its kept waveform with the new comparison (0 errors in 326
+      bits).
 
 13.2 DCC setting from 2.5 Gb/s over-corrects at 3.0 Gb/s
 --------------------------------------------------------

@@ -26,11 +26,57 @@ hostside-cml-tx is a 2.5 Gb/s NRZ current-mode transmitter lane for the host-sid
 
 ## 2. Results
 
-The table below holds the figures of the lane and its benches, printed by `tools/results_table.py` from the sign-off run `signoff run signoff/tx.toml` that CI (`.ci/run`) made on a clean clone of @@COMMIT@@, which took @@CIMIN@@ minutes on 8 cores. Lane, duty, mux and lane3g0 figures come from the transistor netlists with the MUX extracted from its layout (capacitance only) and the other blocks as schematics with estimated wire loads and junction areas. Rows marked model are the model's estimates at the corner, and the flow rows come from the routed logic. The lane runs the real logic in d_cosim with the post code and DCC setting that the logic and the model found at the same corner, and a 45 % input duty. Its figures come from @@BITS@@ compared PRBS7 bits at the far-end pad (two periods and more, every pattern on both half-rate paths), which proves no error rate. ngspice's devices are silent in transient, so no noise is included. The model's BER estimate (ber_log10, a stretch row) is @@BER@@ over the corners with an assumed 2 ps rms of random jitter and 2 mV rms of input-referred noise. It says only that the eye is far from that noise, not that such a rate was shown.
+The table below holds the figures of the lane and its benches, printed by `tools/results_table.py` from the sign-off run `signoff run signoff/tx.toml` that CI (`.ci/run`) made on a clean clone of commit 01cc89f, which took 59 minutes on 8 cores. Lane, duty and mux figures come from the transistor netlists with the MUX extracted from its layout (capacitance only) and the other blocks as schematics with estimated wire loads and junction areas. Rows marked model are the model's estimates at the corner, and the flow rows come from the routed logic. The lane runs the real logic in d_cosim with the post code and DCC setting that the logic and the model found at the same corner, and a 45 % input duty. Its figures come from 291 to 399 compared PRBS7 bits at the far-end pad (two periods and more, every pattern on both half-rate paths), which proves no error rate. ngspice's devices are silent in transient, so no noise is included. The model's BER estimate (ber_log10, a stretch row) is -374 to -510 over the corners with an assumed 2 ps rms of random jitter and 2 mV rms of input-referred noise. It says only that the eye is far from that noise, not that such a rate was shown.
 
-@@TABLE@@
+| Row | Limit | typical | slow | slow_cold | fast | fast_hot |
+|---|---|---|---|---|---|---|
+| PRBS7 errors at the far-end pad, 2.5 Gb/s (lane) | 0 | 0 | 0 | 0 | 0 | 0 |
+| Bits compared (lane) | at least 254 | 363 | 294 | 291 | 365 | 399 |
+| Far-end eye height at the model's post code (lane) | at least 80 mV | 183.9 mV | 169.8 mV | 171.3 mV | 194.4 mV | 189.0 mV |
+| Far-end eye width at the model's post code (lane) | at least 0.55 UI | 0.921 UI | 0.918 UI | 0.923 UI | 0.921 UI | 0.923 UI |
+| Model eye height against the lane's, same bits (lane) | within 20 % | 1.0 % | 1.0 % | 1.3 % | 1.2 % | 1.5 % |
+| Post code and DCC setting from the model (lane) |  | 9, 54 | 9, 50 | 9, 52 | 9, 57 | 9, 54 |
+| Slice energy, clock buffer and far-end termination included (lane) | at most 24 pJ/bit at typical | 10.98 pJ/bit | 9.48 pJ/bit | 9.40 pJ/bit | 12.62 pJ/bit | 12.62 pJ/bit |
+| Far-end eye height, estimate (model) | at least 80 mV | 186.6 mV | 172.2 mV | 169.3 mV | 198.2 mV | 193.7 mV |
+| Far-end eye width, estimate (model) | at least 0.55 UI | 0.924 UI | 0.917 UI | 0.924 UI | 0.926 UI | 0.923 UI |
+| Even/odd difference after trim, 45 % input (duty) | at most 20 ps | 1.4 ps | 0.9 ps | 0.8 ps | 1.8 ps | 0.5 ps |
+| Even/odd difference after trim, 55 % input (duty) | at most 20 ps | 1.3 ps | 3.7 ps | 3.9 ps | 1.5 ps | 1.8 ps |
+| Chopped detector residual, worst of 20 samples (detector) | at most 3 mV | 0.01 mV |  | 0.12 mV |  |  |
+| De-emphasis at code 15 (driver) | at least 6 dB | 8.79 dB | 8.71 dB | 9.12 dB | 8.71 dB | 8.53 dB |
+| De-emphasis at code 0 (driver) | within 0.5 dB | -0.08 dB | -0.23 dB | -0.07 dB | -0.04 dB | -0.18 dB |
+| Largest de-emphasis step (driver) | at most 1 dB | 0.66 dB | 0.64 dB | 0.69 dB | 0.65 dB | 0.62 dB |
+| Least de-emphasis step (driver) | at least 0 dB | 0.57 dB | 0.58 dB | 0.58 dB | 0.56 dB | 0.56 dB |
+| Differential return loss to 1.25 GHz (return_loss) | at least 12 dB | 24.0 dB | 22.0 dB | 22.5 dB | 21.6 dB | 21.4 dB |
+| Least MUX swing per side (mux) | at least 0.55 V | 0.632 V | 0.609 V | 0.641 V | 0.620 V | 0.603 V |
+| Greatest MUX swing per side (mux) | at most 0.75 V | 0.669 V | 0.681 V | 0.696 V | 0.641 V | 0.634 V |
+| MUX held level after five equal bits (mux) | at least 0.55 V | 0.642 V | 0.628 V | 0.643 V | 0.623 V | 0.610 V |
+| MUX errors (mux) | 0 | 0 | 0 | 0 | 0 | 0 |
+| Post-core offset (mux) | exactly 1 bit | 1 | 1 | 1 | 1 | 1 |
+| MUX output dip at a hand-over between equal bits (mux) | at most 50 % | 24.4 % | 24.6 % | 30.9 % | 25.3 % | 21.4 % |
+| Pre-driver output dip at the same hand-over (mux) | at most 5 % | 0.39 % | 0.45 % | 0.35 % | 0.44 % | 0.33 % |
+| Latch output above vdd (mux) | at most 0.39 V | 0.124 V | 0.117 V | 0.133 V | 0.126 V | 0.123 V |
+| Channel loss at 1.25 GHz (channel, model) | 9 to 9.5 dB | 9.25 dB |  |  |  |  |
+| Logic bench failures and cases (logic, model) | 0 of at least 6 | 0 of 29 |  |  |  |  |
+| Unknown logic outputs after reset (reset, Icarus) | 0 | 0 |  |  |  |  |
+| Detailed-route violations of the logic (flow) | 0 | 0 |  |  |  |  |
+| Timing derate, early and late (flow) | at least 5 % | 5 % |  |  |  |  |
+| Setup slack at the slow corner (flow) | at least 0 ns | 0.118 ns |  |  |  |  |
+| Hold slack at the slow corner (flow) | at least 0 ns | 0.203 ns |  |  |  |  |
+| Setup slack at the fast corner (flow) | at least 0 ns | 0.790 ns |  |  |  |  |
+| Hold slack at the fast corner (flow) | at least 0 ns | 0.053 ns |  |  |  |  |
 
-The slice takes @@ENERGY@@ pJ/bit at typical, under the 14 pJ/bit stretch. The energy by supply domain at every corner is in the second table. The clock input is DC-coupled into 100 ohm across the pair, so the host clock's current no longer flows in vdd_clk (design review R3-10). At 3.0 Gb/s on bench-fed words (lane3g0, typical, codes 9 and 51) the lane compared @@3G0BITS@@ bits without error, with an eye of @@3G0EYE@@ mV and @@3G0WIDTH@@ UI and @@3G0ENERGY@@ pJ/bit.
+| Domain (lane, pJ/bit) | typical | slow | slow_cold | fast | fast_hot |
+|---|---|---|---|---|---|
+| bias, replica and detector (vdd_bias) | 0.55 | 0.50 | 0.51 | 0.61 | 0.60 |
+| clock buffer, DCC and CML-to-CMOS (vdd_clk) | 0.57 | 0.50 | 0.48 | 0.66 | 0.69 |
+| serialiser and dividers (vdd_ser) | 0.24 | 0.21 | 0.21 | 0.27 | 0.28 |
+| MUX cores and their 24 clock drivers (vdd_mux) | 3.16 | 2.72 | 2.79 | 3.60 | 3.54 |
+| pre-drivers (vdd_pre) | 1.61 | 1.36 | 1.36 | 1.86 | 1.85 |
+| driver and pads (vdd_drv) | 2.51 | 2.06 | 2.01 | 3.05 | 3.06 |
+| far-end termination, the driver current's share (vddrx) | 2.34 | 2.13 | 2.04 | 2.56 | 2.60 |
+| slice | 10.98 | 9.48 | 9.40 | 12.62 | 12.62 |
+
+The slice takes 10.98 pJ/bit at typical, under the 14 pJ/bit stretch. The energy by supply domain at every corner is in the second table. The clock input is DC-coupled into 100 ohm across the pair, so the host clock's current no longer flows in vdd_clk (design review R3-10). At 3.0 Gb/s on bench-fed words (lane3g0, typical, codes 9 and 51) the bench stopped in that run, because the later settled time of the lane's comparison fell after its first PRBS7 bit, which it then required. It now compares from the settled time at the PRBS7 phase that it finds, as the lane with the logic does. In `signoff sim signoff/tx.toml lane3g0 --corner typical` of commit 8efeb70 (MUX extracted) the lane compared 326 bits without error, with an eye of 144.1 mV and 0.854 UI and 9.28 pJ/bit.
 
 The far-end eyes at every corner below are from the same run (`tools/plot_eye.py`).
 
@@ -40,7 +86,7 @@ The far-end eyes at every corner below are from the same run (`tools/plot_eye.py
 
 The project needs ngspice 45, Icarus Verilog 13, Verilator 5, Yosys with read_slang, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 with the packages of `requirements.txt`, and `signoff`, the sign-off tool of this team. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is on the pending list (`signoff/pending`).
 
-On a fresh machine each of the two commands below installs the Python packages first. The first runs the model steps and then the transistor lane at typical (about 30 minutes of one core) and prints the figures of both. The second runs the lint, the unit tests and then `signoff run` on every configuration in `signoff/` (about 75 minutes on 8 cores, most of it the lane on the extracted MUX).
+On a fresh machine each of the two commands below installs the Python packages first. The first runs the model steps and then the transistor lane at typical (about 20 minutes of one core) and prints the figures of both. The second runs the lint, the unit tests and then `signoff run` on every configuration in `signoff/` (about 59 minutes on 8 cores, most of it the lane on the extracted MUX).
 
 ```
 make lane CORNER=typical
@@ -228,7 +274,7 @@ Each MUX latch is the source-clocked latch of the transformer-coupled five-latch
 
 Both MUX cores and their clock buffers are drawn by `layout/mux.py`, which `make layout` runs in KLayout. It places the kit's PCells (sg13_lv_nmos, sg13_lv_pmos, rppd, ptap1, ntap1) and wires them with explicit Metal1 to Metal4 shapes and vias. The clock driver, the latch and the selector are each drawn once and reused through the hierarchy of the schematic (mux_ckdrv, mux_latch, mux_select, mux_core, mux). The post core is the main core mirrored about the shared vsrc rail, and the clock buffers form a column at the left edge. The cka and ckb tracks run on Metal4 with vsrc between them. The GDS is written under `build/` and never committed. Every port and the latch outputs that the mux bench probes (xmain.l1p to xpost.l5n) are labelled on metal in the top cell.
 
-The figures below are from `signoff run signoff/mux.toml` on this layout (SIGNOFF PASS). DRC is run with the kit's KLayout deck, main and extra rules, and LVS matches the extracted layout against `circuits/mux.sp`, which no longer holds estimated wire loads.
+The figures below are from `signoff run signoff/mux.toml` on this layout in the CI run of commit 01cc89f (SIGNOFF PASS), with the bias cell of section 11. DRC is run with the kit's KLayout deck, main and extra rules, and LVS matches the extracted layout against `circuits/mux.sp`, which no longer holds estimated wire loads.
 
 | Figure | Value |
 |---|---|
@@ -236,7 +282,7 @@ The figures below are from `signoff run signoff/mux.toml` on this layout (SIGNOF
 | Extracted wiring capacitance, all nets | 468.0 fF |
 | DRC markers | 0 |
 | LVS | match, 156 devices and 17 ports |
-| Least latch swing per side, MUX alone on PRBS7 (extracted) | 0.582 V at slow, 0.605 V at slow_cold, 0.641 to 0.652 V at the other corners (at least 0.55 V) |
+| Least latch swing per side, MUX alone on PRBS7 (extracted) | 0.588 V at slow, 0.613 V at slow_cold, 0.602 to 0.630 V at the other corners (at least 0.55 V) |
 
 The clock nets carry more than the schematic once estimated, as the table below shows (extraction of the same run).
 
@@ -341,4 +387,5 @@ The points below depart from the plan's figures. Each was measured on the schema
 | Lane run with the logic in d_cosim | about 450 bits | about 730 UI, for the logic's bring-up and 64 ns for the driver to settle, most of it the channel's dielectric branches charging when the driver's common mode steps on |
 | Driver pair overdrive at slow_cold | about 0.2 V | 0.33 V, with the tail keeping 0.27 V |
 | Pre-driver 10-90 % edges | well under one UI | 0.51 to 0.58 UI |
+| CI run time | about 30 minutes | 59 minutes on 8 cores for commit 01cc89f: 43 for the sign-off benches, where each lane corner takes about 20 CPU minutes after the model steps, and 13 for the three faults, which run the model and driver benches again at every corner |
 
