@@ -39,7 +39,7 @@ The main figures at typical are listed below. Section 8 gives every corner.
    * - Temperature
      - −40 to 125 °C
    * - De-emphasis
-     - one post tap, 16 codes, 0 to 8.5 dB
+     - one post tap, 16 codes, 0 to 8.8 dB
    * - Energy, slice at typical
      - 10.98 pJ/bit
    * - MUX area (drawn)
