@@ -70,7 +70,10 @@ change made to the plan, and the run or test that now covers it. Runs named
      - minor
      - The CPU estimate left out the faults phase.
      - Circuit faults aim at the driver bench or the model, never the lane.
-     - CI wall time, recorded with each run table in the README.
+     - fault_circuit_model (model_eye_height) and fault_circuit_driver
+       (deemph_monotonic) in signoff tx, and the CI wall time recorded with
+       the run table in the README (59 minutes for commit 01cc89f, of which
+       13 for the three faults).
    * - DR-7
      - minor
      - The energy table missed the 24 clock drivers and used a non-causal
@@ -213,7 +216,10 @@ finding below was checked against the plan, and the plan now carries the fix.
      - minor
      - The CPU estimate missed the slowest lane corner and the layout steps.
      - CI is budgeted at about 32 minutes.
-     - CI wall time, recorded with the results table in the README.
+     - CI wall time, recorded with the results table in the README. The CI
+       run of commit 01cc89f took 59 minutes on 8 cores, over this budget,
+       with each lane corner at about 20 CPU minutes on the merged MUX
+       netlist with KLU.
    * - R3-8
      - minor
      - Neither the duty bench nor the model printed the filter's ripple or

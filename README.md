@@ -190,7 +190,7 @@ The picture above shows the search on the model at typical (`tools/plot_training
 
 tx_logic goes through the kit's stock OpenROAD flow by one script, `flow/run.sh` (`make flow`), with `flow/config.mk` and the constraints in `flow/tx_logic.sdc`. The flow repairs and reports two corners together, slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) from the platform's Liberty, and a 5 % derate applies to cells and nets, early and late. clk_word (6.4 ns) and ck312 (3.2 ns) are asynchronous groups, because data passes between them only through the gearbox's Gray-pointer FIFO and synchronisers. The host ports get 40 % of the clk_word period from the mean clock arrival. word8 is constrained against the falling edge of ck312 at the port, where the serialiser loads it, with 0.30 ns of setup and 0.15 ns of hold. The serialiser's capture flops need 1.5 ps and 39 to 119 ps over the corners on their window testbench, so both bounds leave margin. The kit's fanout limit of 8 binds the clock tree, which is built with clusters of 8 and a buffer every 50 µm. A script after the final report (`flow/corners.tcl`) writes the worst setup and hold paths at each corner, because the stock reports give only the worse of the two.
 
-The flow bench runs the script into its own folder and reads the figures below from the flow's reports. They are from `signoff sim` of the flow bench on this tree (routed layout, OpenRCX parasitics). The flow takes about 10 minutes on two cores and gives the same databases on every run.
+The flow bench runs the script into its own folder and reads the figures below from the flow's reports. They are from the flow bench of the CI run of commit 01cc89f (routed layout, OpenRCX parasitics), and a `signoff sim` of the bench gave the same figures. The flow takes about 10 minutes on two cores and gives the same databases on every run.
 
 | Figure | Value | Limit |
 |---|---|---|
