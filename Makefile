@@ -40,7 +40,23 @@ extract: layout
 
 # ---- checks ------------------------------------------------------------------
 
-test: setup all extract lint unit signoff
+# Each phase of the test target runs under tools/cpu_run.py, which appends its
+# CPU and wall minutes to CPU_LOG. Every configuration is signed off as a phase
+# of its own, even after another one fails, and the target fails at the end.
+CPU_LOG = build/cpu_phases.txt
+PHASE   = $(PYTHON) tools/cpu_run.py --log $(CPU_LOG) --phase
+
+test:
+	@mkdir -p build && rm -f $(CPU_LOG)
+	$(PHASE) setup -- $(MAKE) --no-print-directory setup
+	$(PHASE) channel -- $(MAKE) --no-print-directory all
+	$(PHASE) extract -- $(MAKE) --no-print-directory extract
+	$(PHASE) lint -- $(MAKE) --no-print-directory lint
+	$(PHASE) unit -- $(MAKE) --no-print-directory unit
+	@status=0; for config in $(CONFIGS); do \
+	  echo "---- $(SIGNOFF) run $$config"; \
+	  $(PHASE) signoff_$$(basename $$config .toml) -- $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
 
 unit:
 	$(PYTHON) -m pytest -q tests

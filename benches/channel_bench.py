@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from channel import decks, response  # noqa: E402
-from txmeas import figures  # noqa: E402
+from txmeas import cpu, figures  # noqa: E402
 from txmeas.errors import MeasureError  # noqa: E402
 
 F_NYQUIST = 1.25e9
@@ -60,6 +60,7 @@ def main():
     except MeasureError as error:
         print(f"channel_bench: {error}", file=sys.stderr)
         return 1
+    cpu.emit()
     return 0
 
 

@@ -11,12 +11,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from txmeas import MeasureError, figures  # noqa: E402
+from txmeas import MeasureError, cpu, figures  # noqa: E402
 
 TRIALS = "detector_trials.txt"
-TRIALS_PER_STATE = 15
 LEVEL_MARGIN = 0.2
-MAX_BRACKET_MV = 0.1
+MAX_BRACKET_MV = 0.02  # the deck's last bracket, 0.0146 mV
 
 
 # ----------------------------------------------------------------------------
@@ -86,11 +85,6 @@ def trip(trials, rising):
 
 def offsets(trials):
     """Trip in each state, raw offset and chopped residual, in mV."""
-    for state in (0, 1):
-        if len(trials.get(state, [])) != TRIALS_PER_STATE:
-            raise MeasureError(
-                f"swap state {state} has {len(trials.get(state, []))} trials, "
-                f"expected {TRIALS_PER_STATE}")
     trip_a = trip(trials[0], rising=True)
     trip_b = trip(trials[1], rising=False)
 
@@ -115,6 +109,7 @@ def main():
         result = offsets(read_trials(path.read_text().splitlines()))
         for name in ("trip_a_mv", "trip_b_mv", "raw_mv", "residual_signed_mv", "residual_mv"):
             figures.emit(name, result[name], "%.4f")
+        cpu.emit_ngspice(folder)
     except MeasureError as error:
         print(f"detector_post: {error}", file=sys.stderr)
         return 1

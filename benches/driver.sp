@@ -32,12 +32,13 @@ Vc3    c3 0 0
 * ---- MUX-level data ----
 * Pattern 0000011111 at 2.5 Gb/s, high at vdd and low 0.65 V below, with
 * 100 ps ramps (60 ps 20-80 %) through the MUX load's 600 ohm. The post
-* stream is the main stream one UI later.
-.param swing=0.65 ui=400p ramp=100p
-Vmp    src_mp 0 pulse({vdd-swing} {vdd} {5*ui-ramp/2} {ramp} {ramp} {5*ui-ramp} {10*ui})
-Vmn    src_mn 0 pulse({vdd} {vdd-swing} {5*ui-ramp/2} {ramp} {ramp} {5*ui-ramp} {10*ui})
-Vpp    src_pp 0 pulse({vdd-swing} {vdd} {6*ui-ramp/2} {ramp} {ramp} {5*ui-ramp} {10*ui})
-Vpn    src_pn 0 pulse({vdd} {vdd-swing} {6*ui-ramp/2} {ramp} {ramp} {5*ui-ramp} {10*ui})
+* stream is the main stream one UI later. The operating point is already
+* the settled run of zeros, so the first rising edge comes one UI in (lead).
+.param swing=0.65 ui=400p ramp=100p lead=400p
+Vmp    src_mp 0 pulse({vdd-swing} {vdd} {lead-ramp/2} {ramp} {ramp} {5*ui-ramp} {10*ui})
+Vmn    src_mn 0 pulse({vdd} {vdd-swing} {lead-ramp/2} {ramp} {ramp} {5*ui-ramp} {10*ui})
+Vpp    src_pp 0 pulse({vdd-swing} {vdd} {lead+ui-ramp/2} {ramp} {ramp} {5*ui-ramp} {10*ui})
+Vpn    src_pn 0 pulse({vdd} {vdd-swing} {lead+ui-ramp/2} {ramp} {ramp} {5*ui-ramp} {10*ui})
 Rmp    src_mp in_mp 600
 Rmn    src_mn in_mn 600
 Rpp    src_pp in_pp 600
@@ -54,6 +55,7 @@ Rfp    outp vdd_far 50
 Rfn    outn vdd_far 50
 
 .control
+set num_threads=1
 let vhigh = @vsup[dc]
 set ext = .txt
 foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
@@ -66,14 +68,19 @@ foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
   alter vc1 dc = $&b1
   alter vc2 dc = $&b2
   alter vc3 dc = $&b3
-  tran 2p 10.8n
+
+  * A 10 ps step moves no figure more than 0.001 dB from a 2 ps step at
+  * typical, slow_cold and fast, with 5.5 times fewer points. The run still
+  * ends 8.8 ns after the first edge, because the outputs drift 0.8 mV a
+  * period and the least level comes from the last one.
+  tran 10p 9.2n 0 10p
   let vdiff = v(outp) - v(outn)
   wrdata wave_code$code$ext vdiff v(outp) v(outn)
   if c = 10
-    meas tran ipre avg i(vpre) from=2n to=10n
-    meas tran idrv avg i(vdrv) from=2n to=10n
-    meas tran ifar avg i(vfar) from=2n to=10n
-    meas tran ibias avg i(vbias) from=2n to=10n
+    meas tran ipre avg i(vpre) from=0.4n to=8.4n
+    meas tran idrv avg i(vdrv) from=0.4n to=8.4n
+    meas tran ifar avg i(vfar) from=0.4n to=8.4n
+    meas tran ibias avg i(vbias) from=0.4n to=8.4n
     let pre_ma = -ipre * 1000
     let drv_ma = -(idrv + ifar) * 1000
     let bias_ma = -ibias * 1000
@@ -83,5 +90,8 @@ foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
   end
   destroy all
 end
+
+* ---- CPU time of this run, for the post script ----
+shell $ROOT/benches/ngspice_cpu.sh
 .endc
 .end

@@ -12,12 +12,12 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from txmeas import MeasureError, deemph, eye, figures, wave  # noqa: E402
+from txmeas import MeasureError, cpu, deemph, eye, figures, wave  # noqa: E402
 
 UI = 400e-12
 PATTERN = [1] * 5 + [0] * 5
 EDGE_SPACING = 5 * UI
-T_SETTLED = 2e-9
+LEAD = 400e-12  # first data edge, the deck's lead
 PERIODS = 2
 CODES = 16
 NAMES = ["vdiff", "outp", "outn"]
@@ -30,15 +30,15 @@ NAMES = ["vdiff", "outp", "outn"]
 def output_delay(t, v, t_from, edge_spacing=EDGE_SPACING):
     """Delay of the output's zero crossings behind the input edges.
 
-    Input edges fall on multiples of edge_spacing, so each crossing after
-    t_from gives the delay modulo that spacing. The crossings must agree to
-    a quarter UI, or the waveform is not the driven pattern.
+    Input edges fall on t_from and every edge_spacing after it, so each
+    crossing after t_from gives the delay modulo that spacing. The crossings
+    must agree to a quarter UI, or the waveform is not the driven pattern.
     """
     crossings = eye.crossing_times(t, v)
     crossings = crossings[crossings >= t_from]
     if crossings.size < 2:
         raise MeasureError(f"{crossings.size} output crossings after {t_from:.3g} s, needs 2")
-    offsets = np.mod(crossings, edge_spacing)
+    offsets = np.mod(crossings - t_from, edge_spacing)
     if offsets.max() - offsets.min() > UI / 4:
         raise MeasureError(f"crossing offsets spread over {np.ptp(offsets) * 1e12:.0f} ps")
     return float(np.median(offsets))
@@ -77,12 +77,12 @@ def measure(folder):
     for code in range(CODES):
         data = wave.read_wrdata(folder / f"wave_code{code:02d}.txt", NAMES)
         t, v = data["t"], data["vdiff"]
-        t_first = T_SETTLED + output_delay(t, v, T_SETTLED) + UI / 2
+        t_first = LEAD + output_delay(t, v, LEAD) + UI / 2
         db_by_code.append(deemph.deemph_from_wave(t, v, t_first, UI, pattern))
         if code == 0:
             amplitude = steady_amplitude(t, v, t_first, UI, pattern)
         if code == CODES - 1:
-            vlow = least_level(t, data["outp"], data["outn"], T_SETTLED)
+            vlow = least_level(t, data["outp"], data["outn"], LEAD)
 
     max_db, zero_db, step_max, step_min = deemph.steps(db_by_code)
     return {
@@ -102,6 +102,7 @@ def main():
         results = measure(folder)
         for name, value in results.items():
             figures.emit(name, value)
+        cpu.emit_ngspice(folder)
     except MeasureError as error:
         print(f"driver_post: {error}", file=sys.stderr)
         return 1

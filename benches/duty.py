@@ -3,7 +3,6 @@
 # duty.py    trimmed even/odd UI difference at the driver output
 # ----------------------------------------------------------------------------
 import argparse
-import os
 import subprocess
 import sys
 import time
@@ -13,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import signoff_env  # noqa: E402
-from txmeas import evenodd, figures, wave  # noqa: E402
+from txmeas import cpu, evenodd, figures, wave  # noqa: E402
 from txmeas.errors import MeasureError  # noqa: E402
 
 # ---- bench settings ---------------------------------------------------------
@@ -23,18 +22,24 @@ PERIOD = 2 * UI
 CLOCK_SWING = 0.8          # V, open-circuit per side, through 50 ohm
 CLOCK_EDGE_2080 = 60e-12   # s
 CLOCK_DELAY = 0.5e-9       # s
-RESET_RELEASE = 3.62e-9    # s, as the lane, midway between two ckp rising edges
+RESET_RELEASE = 1.22e-9    # s, midway between the first two ckp rising edges
 SOURCE_OHMS = 200          # word and control pins
 CONTROL_EDGE = 100e-12     # s, 0-100 % ramp of a DCC bit
 WORD = 0x55                # 1010, bit 0 first
 POST_CODE = 10
 MID = 32
-START = 15.2e-9            # s, first code change; bias and pipeline settle before it
-SEGMENT = 5.2e-9           # s, one DCC setting
-SETTLE = 1.2e-9            # s, after each code change, before measuring
-FIRST_CHANGE = 1e-9        # s, from mid-scale to the first segment's setting
+FIRST_WINDOW = 9.6e-9      # s, at least a period after the word reaches the output
+MEASURE = 4e-9             # s, one window, five periods
+SETTLE = 1.6e-9            # s, after each change, before measuring
+SEGMENT = SETTLE + MEASURE
 TIME_STEP = 10e-12         # s, largest step, for crossings to about 0.2 ps
 LEAST_CYCLES = 4
+DUTIES = (0.45, 0.55)
+
+# At slow_cold a step of the input duty or of the code still moved the output
+# edge 1.2 ns later by up to 0.23 ps, and 1.6 ns later by under 0.02 ps.
+# SEGMENT is then seven periods, so every change meets the clock at the same
+# phase, where a duty change reaches a falling edge at once.
 
 # With this word the output is high while ckp is high, so the high UIs are
 # the even ones. check_parity fails the run if that ever stops holding.
@@ -62,8 +67,6 @@ def parse_args(argv):
                         help="DCC settings for 45 and 55 %% input in place of the model's")
     parser.add_argument("--local", metavar="CORNER",
                         help="run outside signoff at this locked corner, in build/duty/CORNER")
-    parser.add_argument("--jobs", type=int, default=int(os.environ.get("DUTY_JOBS", "3")),
-                        help="ngspice runs at once (DUTY_JOBS)")
     parser.add_argument("--keep", action="store_true", help="keep the waveform files")
     return parser.parse_args(argv)
 
@@ -103,22 +106,25 @@ def detector_ripple_ps(found, run_dir):
     return abs(params["det_ripple_mv"]) / params["det_gain_mv_per_ps"]
 
 
-def model_settings(header, netlist, run_dir, vdd):
+def model_settings(header, netlist, run_dir, vdd, usage):
     try:
         from model import steps
     except ImportError as error:
         raise BenchError(f"the model cannot be imported ({error})") from None
     settings, ripple, detector = {}, [], None
-    for duty in (0.45, 0.55):
+    for duty in DUTIES:
         tag = f"{round(duty * 100)}"
         folder = run_dir / f"model_{tag}"
         folder.mkdir(parents=True, exist_ok=True)
 
         # one detector characterisation serves both duties
+        log = steps.CpuLog()
         try:
-            found = steps.train_dcc(header, netlist, folder, vdd, duty, detector=detector)
+            found = steps.train_dcc(header, netlist, folder, vdd, duty, detector=detector, cpu=log)
         except Exception as error:
             raise BenchError(f"the model's training at {tag} % input failed: {error}") from None
+        for step, seconds in log.steps.items():
+            usage.add(f"model_{tag}_{step}", seconds)
         detector = found.get("detector") or detector
         for flag in ("dcc_fail", "timeout"):
             if found.get(flag):
@@ -139,43 +145,92 @@ def model_settings(header, netlist, run_dir, vdd):
 # ============================================================================
 
 def segments(setting):
-    """DCC settings in run order, each with its own measuring window."""
-    if setting is None:
-        return [MID]
+    """DCC settings of one input duty in run order, each with its own window."""
     return [setting, setting - 1, setting + 1, MID]
 
 
+def run_plan(settings):
+    """(input duty, DCC setting) of every segment of the one run.
+
+    Mid-scale at 50 % comes first, so the operating point is solved at
+    mid-scale, and each input duty then keeps its segments together.
+    """
+    plan = [(0.50, MID)]
+    for duty in DUTIES:
+        plan += [(duty, setting) for setting in segments(settings[duty])]
+    return plan
+
+
 def windows(count):
-    """(code change, measuring start, end) of each segment."""
-    spans = []
-    for index in range(count):
-        change = 0.0 if index == 0 else START + (index - 1) * SEGMENT
-        end = START + index * SEGMENT
-        spans.append((change, end - SEGMENT + SETTLE, end))
+    """(change, measuring start, end) of each segment."""
+    spans = [(0.0, FIRST_WINDOW, FIRST_WINDOW + MEASURE)]
+    for _ in range(count - 1):
+        change = spans[-1][2]
+        spans.append((change, change + SETTLE, change + SEGMENT))
     return spans
 
 
-def bit_source(name, net, bits, spans, vdd, start_bit):
+def bit_source(name, net, bits, spans, vdd):
     """PWL source for one control bit that follows the segments' settings."""
-    bits = [start_bit] + list(bits)
-    changes = [FIRST_CHANGE] + [change for change, _, _ in spans[1:]]
-    points = [(0.0, start_bit * vdd)]
-    for bit, previous, change in zip(bits[1:], bits, changes):
+    points = [(0.0, bits[0] * vdd)]
+    for bit, previous, (change, _, _) in zip(bits[1:], bits, spans[1:]):
         if bit != previous:
             points += [(change, previous * vdd), (change + CONTROL_EDGE, bit * vdd)]
     text = " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
     return [f"V{name} {net}_src 0 PWL({text})", f"R{name} {net}_src {net} {SOURCE_OHMS}"]
 
 
-def deck_text(duty, plan, header, netlist, vdd):
+def clock_edges(duties, spans):
+    """(rise start, fall start, duty) of every input clock period.
+
+    Each ramp takes one edge, so the high time at mid-swing is the duty
+    times the period, as from a PULSE source. A period takes the duty in
+    force at its middle. The first falling edge at a new duty must come
+    within half a period after the change and not before it, so the window
+    ahead keeps its own input and the next one gets the same settling time
+    as after a code change.
+    """
     edge = CLOCK_EDGE_2080 / 0.6
-    flat = duty * PERIOD - edge
+    changes = [change for change, _, _ in spans[1:]]
+    t_stop = spans[-1][2]
+    periods, rise = [], CLOCK_DELAY
+    while rise < t_stop:
+        index = sum(change <= rise + PERIOD / 2 for change in changes)
+        periods.append((rise, rise + duties[index] * PERIOD, duties[index]))
+        rise += PERIOD
+    for index, change in enumerate(changes, 1):
+        if duties[index] == duties[index - 1]:
+            continue
+        fall = next(f for r, f, d in periods if r + PERIOD / 2 >= change)
+        if not change <= fall <= change + PERIOD / 2:
+            raise BenchError(f"the input duty changes {(fall - change) * 1e12:.0f} ps after "
+                             f"the segment at {change * 1e9:.2f} ns starts")
+    return periods, edge
+
+
+def clock_source(name, node, periods, edge, low, high):
+    """PWL clock from its periods, rising from low to high at each rise, one period a line."""
+    lines = [f"V{name} {node} 0 PWL(0 {low:.9g}"]
+    for rise, fall, _ in periods:
+        points = [(rise, low), (rise + edge, high), (fall, high), (fall + edge, low)]
+        lines.append("+ " + " ".join(f"{t:.9g} {v:.9g}" for t, v in points))
+    lines[-1] += ")"
+    return lines
+
+
+def deck_text(plan, header, netlist, vdd):
+    duties = [duty for duty, _ in plan]
+    settings = [setting for _, setting in plan]
+    if settings[0] != MID:
+        raise BenchError(f"the run starts at setting {settings[0]}, not at mid-scale")
     low = vdd - CLOCK_SWING
     spans = windows(len(plan))
     t_stop = spans[-1][2]
 
+    periods, edge = clock_edges(duties, spans)
+
     lines = [
-        f"hostside-cml-tx duty bench, {duty * 100:.0f} % input duty, 1010 word",
+        "hostside-cml-tx duty bench, 50, 45 and 55 % input duty in one run, 1010 word",
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT / 'circuits' / 'tx_lane.sp'}",
@@ -185,8 +240,8 @@ def deck_text(duty, plan, header, netlist, vdd):
         f"Vrx    vddrx 0 {vdd}",
         "",
         "* ---- host clock, CML with 50 ohm loads to vdd and a 16 mA tail ----",
-        f"Vckp  ckp_src 0 PULSE({low} {vdd} {CLOCK_DELAY} {edge} {edge} {flat} {PERIOD})",
-        f"Vckn  ckn_src 0 PULSE({vdd} {low} {CLOCK_DELAY} {edge} {edge} {flat} {PERIOD})",
+        *clock_source("ckp ", "ckp_src", periods, edge, low, vdd),
+        *clock_source("ckn ", "ckn_src", periods, edge, vdd, low),
         "Rckp  ckp_src ckin_p 50",
         "Rckn  ckn_src ckin_n 50",
         "",
@@ -214,14 +269,12 @@ def deck_text(duty, plan, header, netlist, vdd):
         source = "high_src" if (POST_CODE >> k) & 1 else "low_src"
         lines.append(f"Rpost{k} {source} post{k} {SOURCE_OHMS}")
 
-    # Every run starts from mid-scale and moves to its first setting at 1 ns.
-    # The operating point failed at slow_cold with some settings, and the
-    # one at mid-scale converges at every corner.
+    # The run starts at mid-scale. The operating point failed at slow_cold
+    # with some settings, and the one at mid-scale converges at every corner.
     lines += ["", "* ---- DCC setting, dcc = s[5:1], dcc_half = s[0] ----"]
-    lines += bit_source("dcch", "dcc_half", [s & 1 for s in plan], spans, vdd, MID & 1)
+    lines += bit_source("dcch", "dcc_half", [s & 1 for s in settings], spans, vdd)
     for k in range(5):
-        lines += bit_source(f"dcc{k}", f"dcc{k}", [(s >> (k + 1)) & 1 for s in plan], spans, vdd,
-                            (MID >> (k + 1)) & 1)
+        lines += bit_source(f"dcc{k}", f"dcc{k}", [(s >> (k + 1)) & 1 for s in settings], spans, vdd)
 
     words = " ".join(f"w{k}" for k in range(8))
     lines += [
@@ -240,7 +293,7 @@ def deck_text(duty, plan, header, netlist, vdd):
         "",
         ".control",
         "set num_threads=1",
-        f"tran {TIME_STEP} {t_stop} 0 {TIME_STEP}",
+        f"tran {TIME_STEP} {t_stop:.6g} 0 {TIME_STEP}",
         "rusage all",
         "wrdata duty_wave.txt v(outp) v(outn) v(xlane.ckp) v(xlane.ckn)",
         ".endc",
@@ -260,56 +313,66 @@ def check_log(folder):
             raise BenchError(f"ngspice reported '{marker}', see {folder / 'duty.log'}")
 
 
-class Runner:
-    """ngspice runs in their own folders, at most limit at once."""
+class CpuParts:
+    """CPU seconds of the bench by part, written beside the run."""
 
-    def __init__(self, limit):
-        self.limit = max(1, limit)
-        self.running = []
+    def __init__(self):
+        self.parts = {}
 
-    def start(self, folder):
-        while len(self.running) >= self.limit:
-            self.poll()
-        log = open(folder / "duty.log", "w")
+    def add(self, name, seconds):
+        self.parts[name] = self.parts.get(name, 0.0) + seconds
+
+    def write(self, path, total):
+        lines = [f"{name:<24} {seconds:8.1f}" for name, seconds in self.parts.items()]
+        lines.append(f"{'rest':<24} {total - sum(self.parts.values()):8.1f}")
+        lines.append(f"{'total':<24} {total:8.1f}")
+        Path(path).write_text("\n".join(lines) + "\n")
+
+
+def run_ngspice(folder):
+    """Run duty.sp in folder and wait for it, so that its CPU counts as the bench's."""
+    with open(folder / "duty.log", "w") as log:
         process = subprocess.Popen(["ngspice", "-b", "duty.sp"], cwd=folder,
                                    stdout=log, stderr=subprocess.STDOUT)
-        self.running.append((folder, process, log))
-
-    def poll(self):
-        time.sleep(1)
-        for item in list(self.running):
-            folder, process, log = item
-            if process.poll() is None:
-                continue
-            log.close()
-            self.running.remove(item)
-            if process.returncode != 0:
-                self.stop()
-                raise BenchError(f"ngspice exited {process.returncode} in {folder}")
-            check_log(folder)
-
-    def wait(self):
-        while self.running:
-            self.poll()
-
-    def stop(self):
-        for _, process, log in self.running:
+        try:
+            while process.poll() is None:
+                time.sleep(1)
+        except BaseException:
             process.kill()
             process.wait()
-            log.close()
-        self.running = []
+            raise
+    if process.returncode != 0:
+        raise BenchError(f"ngspice exited {process.returncode} in {folder}")
+    check_log(folder)
 
 
-def measure(folder, plan, vdd):
-    data = wave.read_wrdata(folder / "duty_wave.txt", ["outp", "outn", "ckp", "ckn"])
+def measure(path, plan, vdd):
+    """Output and tap figures of every segment, in ps, from the run's waveform."""
+    data = wave.read_wrdata(path, ["outp", "outn", "ckp", "ckn"])
     t, out = data["t"], data["outp"] - data["outn"]
+
+    # The first cycle after the idle line carries the post tap's memory of it.
+    begun = evenodd.pattern_start(t, out, UI, FIRST_WINDOW)
+    if FIRST_WINDOW - begun < PERIOD:
+        raise BenchError(f"the word reached the output at {begun * 1e9:.2f} ns, less than a "
+                         f"period ahead of the first window at {FIRST_WINDOW * 1e9:.2f} ns")
+
     found = []
-    for setting, (_, start, end) in zip(plan, windows(len(plan))):
+    for (duty, setting), (_, start, end) in zip(plan, windows(len(plan))):
         driver, cycles = evenodd.pattern_even_odd(t, out, UI, start, end, EVEN_HIGH, LEAST_CYCLES)
         clocks = evenodd.tap_even_odd(t, data["ckp"], data["ckn"], vdd, start, end, LEAST_CYCLES)
-        found.append({"setting": setting, "out": driver * 1e12, "tap": clocks["tap"] * 1e12,
-                      "common": clocks["common"] * 1e12, "cycles": cycles})
+        found.append({"duty": duty, "setting": setting, "out": driver * 1e12,
+                      "tap": clocks["tap"] * 1e12, "common": clocks["common"] * 1e12,
+                      "cycles": cycles})
     return found
+
+
+def by_duty(found):
+    """Segments of each input duty, in run order."""
+    groups = {}
+    for segment in found:
+        groups.setdefault(segment["duty"], []).append(segment)
+    return groups
 
 
 def check_parity(found, tag):
@@ -325,6 +388,16 @@ def check_parity(found, tag):
 # Main
 # ============================================================================
 
+def given_settings(text):
+    try:
+        given = [int(x) for x in text.split(",")]
+    except ValueError:
+        raise BenchError(f"--settings {text!r} is not two integers") from None
+    if len(given) != 2 or not all(1 <= s <= 62 for s in given):
+        raise BenchError("--settings needs two settings in 1..62")
+    return dict(zip(DUTIES, given))
+
+
 def main(argv):
     args = parse_args(argv)
     if args.local:
@@ -332,47 +405,30 @@ def main(argv):
     else:
         header, netlist, run_dir, vdd = signoff_env.read("duty")
     run_dir.mkdir(parents=True, exist_ok=True)
-    runner = Runner(args.jobs)
-    plans, folders = {}, {}
+    usage = CpuParts()
+    begin = cpu.process_seconds()
 
-    def launch(duty, plan):
-        folder = run_dir / f"run_{round(duty * 100)}"
-        folder.mkdir(exist_ok=True)
-        (folder / "duty.sp").write_text(deck_text(duty, plan, header, netlist, vdd))
-        if args.local:
-            (folder / ".spiceinit").write_text((run_dir / ".spiceinit").read_text())
-        plans[duty], folders[duty] = plan, folder
-        runner.start(folder)
+    # settings from the model
+    ripple = None
+    if args.settings:
+        settings = given_settings(args.settings)
+    else:
+        settings, ripple = model_settings(header, netlist, run_dir, vdd, usage)
 
-    # The 50 % run needs no trim, so with a second job it goes ahead while
-    # the model trains.
-    try:
-        if args.jobs > 1:
-            launch(0.50, segments(None))
-        ripple = None
-        if args.settings:
-            try:
-                given = [int(x) for x in args.settings.split(",")]
-            except ValueError:
-                raise BenchError(f"--settings {args.settings!r} is not two integers") from None
-            if len(given) != 2 or not all(1 <= s <= 62 for s in given):
-                raise BenchError("--settings needs two settings in 1..62")
-            settings = {0.45: given[0], 0.55: given[1]}
-        else:
-            settings, ripple = model_settings(header, netlist, run_dir, vdd)
-        if args.jobs <= 1:
-            launch(0.50, segments(None))
-        for duty in (0.45, 0.55):
-            launch(duty, segments(settings[duty]))
-        runner.wait()
-    except BaseException:
-        runner.stop()
-        raise
-
-    results = {duty: measure(folders[duty], plan, vdd) for duty, plan in plans.items()}
+    # one transistor run for every segment
+    plan = run_plan(settings)
+    folder = run_dir / "run"
+    folder.mkdir(exist_ok=True)
+    (folder / "duty.sp").write_text(deck_text(plan, header, netlist, vdd))
+    if args.local:
+        (folder / ".spiceinit").write_text((run_dir / ".spiceinit").read_text())
+    mark = cpu.process_seconds()
+    run_ngspice(folder)
+    usage.add("transistors", cpu.process_seconds() - mark)
+    results = by_duty(measure(folder / "duty_wave.txt", plan, vdd))
 
     # figures
-    for duty in (0.45, 0.55):
+    for duty in DUTIES:
         tag = f"{round(duty * 100)}"
         trimmed, minus, plus, untrimmed = results[duty]
         check_parity(results[duty], tag)
@@ -395,8 +451,9 @@ def main(argv):
         figures.emit("ripple_ps", ripple)
 
     if not args.keep:
-        for folder in folders.values():
-            (folder / "duty_wave.txt").unlink(missing_ok=True)
+        (folder / "duty_wave.txt").unlink(missing_ok=True)
+    usage.write(run_dir / "cpu.txt", cpu.process_seconds() - begin)
+    cpu.emit()
     return 0
 
 

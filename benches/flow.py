@@ -15,7 +15,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from txmeas import MeasureError, figures  # noqa: E402
+from txmeas import MeasureError, cpu, figures  # noqa: E402
 
 FLOW_SCRIPT = ROOT / "flow" / "run.sh"
 STAGE_PATH  = Path("ihp-sg13g2") / "tx_logic" / "base"
@@ -247,6 +247,7 @@ def main(argv=None):
         for check in CHECKS:
             name = f"{check}_slack_{corner}_ns"
             figures.emit(name, values[name], "%.4f")
+    cpu.emit()
     return 0
 
 

@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import signoff_env  # noqa: E402
-from txmeas import energy, figures, link, prbs, wave  # noqa: E402
+from txmeas import cpu, energy, figures, link, prbs, wave  # noqa: E402
 from txmeas.errors import MeasureError  # noqa: E402
 
 # ============================================================================
@@ -27,22 +27,29 @@ CLOCK_EDGE_2080  = 60e-12     # s
 CLOCK_DELAY      = 0.5e-9     # s, first bench clock edge
 WORD_DIVIDE      = 8          # clk_word is the bench clock over 8, 156.25 MHz
 WORD_DELAY       = 1.0e-9     # s, first clk_word rising edge
-RESET_ASSERT     = 0.1e-9     # s, rst_n falls
+RESET_ASSERT     = 0.1e-9     # s, rst_n falls (bring-up)
 RESET_RELEASE    = 2.6e-9     # s, rst_n rises, midway between two clk_word edges
+RUN_RELEASE      = 0.6e-9     # s, rst_n rises ahead of the first clk_word edge (lane)
+SER_RST_DELAY    = 1          # clk_word cycles to the ser_rst release, the clock runs from the operating point
+FIRST_WORD_MAX   = 40e-9      # s, latest first PRBS7 bit at the far end that the run is sized for
 BRING_UP_CYCLES  = 18         # clk_word cycles from rst_n release to en_drv, with one spare
-SETTLE           = 64e-9      # s, sizes the run, with the spare bits up to 74 ns from en_drv to a settled driver
-SETTLE_MIN       = 5e-9       # s, at least this, for the channel's delay
+DRV_SETTLE       = 16         # clk_word cycles from en_drv to ready in the sequencer
+READY_SPARE      = 2          # clk_word cycles run after ready
+SETTLE_MIN       = 5e-9       # s, bench words: at least this, for the channel's delay
 DRIVER_WINDOW    = 9.6e-9     # s, three clk_word periods, averages the data out of the current
 DRIVER_TOLERANCE = 0.02       # driver current against its final mean
 DRIVER_TAIL      = 38.4e-9    # s, the final mean is taken over this end of the run
 MIN_COMPARED     = 254        # two PRBS7 periods, so every pattern meets both half-rate paths
-SPARE_BITS       = 24
+SPARE_BITS       = 16
 PRBS7_PERIOD     = 127
 PIN_OHMS         = 200        # real source impedance of every logic output and bench control
 BRIDGE_DELAY     = 20e-12     # s, every bridge and the co-simulation, the XSPICE default is 1 ns
 BRIDGE_EDGE      = 50e-12     # s, dac_bridge ramps, 0 to 100 %
 PIN_LOAD         = 10e-15     # F, logic input pins on the lane side
 TAP_PATH_MAX     = 10e-9      # s, MUX output to far end, well under one PRBS7 repeat
+RESET_WORD       = 0x55       # word8 while the ck312 domain is in reset
+RESET_CODES      = (10, 32)   # tx_logic's POST and DCC_SETTING reset values
+LOGIC_FIRST_OUTPUT = BRIDGE_DELAY + BRIDGE_EDGE + 100e-12  # s, the pins follow the logic from here on
 
 # behavioural lane, bench-fed words
 BEHAVIOURAL_BITS = 360
@@ -53,8 +60,7 @@ BEHAVIOURAL_SETTLE = 20e-9    # s, after the serialiser's reset release
 LOG_FAILURES = ("error", "fatal", "doanalyses", "aborted", "timestep too small",
                 "could not find", "unknown subckt", "no such", "not a valid", "ignored")
 
-MODEL_FIGURES = ("eye_height_mv", "eye_width_ui", "ber_log10", "dcc_code", "post_code",
-                 "energy_pj_per_bit")
+MODEL_FIGURES = ("eye_height_mv", "eye_width_ui", "ber_log10", "dcc_code", "post_code")
 
 DOMAINS = ("bias", "clk", "ser", "mux", "pre", "drv")
 CELLS = ("bias", "clkbuf", "dutydet", "serialiser", "mux", "predriver", "driver", "pad")
@@ -67,6 +73,8 @@ LOGIC_OUTPUTS = (tuple(f"w{k}" for k in range(7, -1, -1))
                  + tuple(f"post{k}" for k in range(3, -1, -1))
                  + ("det_clk", "det_swap", "ready", "dcc_fail", "timeout"))
 STATUS_PINS = ("ready", "dcc_fail", "timeout")
+OPERATING_PINS = (("en_drv",) + tuple(f"dcc{k}" for k in range(4, -1, -1)) + ("dcc_half",)
+                  + tuple(f"post{k}" for k in range(3, -1, -1)))
 
 
 def parse_args(argv):
@@ -87,7 +95,11 @@ def parse_args(argv):
                         help="with --local, the behavioural top of benches/behavioural, bench words")
     parser.add_argument("--bench-words", action="store_true",
                         help="transistor cells with PRBS7 words from the bench in place of the logic")
+    parser.add_argument("--bring-up", action="store_true",
+                        help="the lane from reset with the real sequencer and the logic's reset codes")
     args = parser.parse_args(argv)
+    if args.bring_up and (args.behavioural or args.bench_words or args.model_only or args.codes):
+        parser.error("--bring-up runs the logic's reset codes, with no model and no bench words")
     if args.behavioural and not args.local:
         parser.error("--behavioural needs --local")
     if args.bench_words and (args.behavioural or args.model_only or not args.codes):
@@ -101,17 +113,18 @@ def parse_args(argv):
 # Model steps
 # ============================================================================
 
-def model_steps(header, netlist, run_dir, vdd, duty):
+def model_steps(header, netlist, run_dir, vdd, duty, real_load):
     from model import steps
 
     try:
-        result = steps.run(header, netlist, run_dir / "model", vdd, duty=duty)
+        result = steps.run(header, netlist, run_dir / "model", vdd, duty=duty, real_load=real_load)
     except Exception as error:  # every failure of a step ends the bench non-zero
         raise SystemExit(f"lane: model steps: {type(error).__name__}: {error}") from None
     found = result.get("figures") if isinstance(result, dict) else None
     if not isinstance(found, dict):
         raise SystemExit("lane: the model steps returned no figures")
-    missing = [name for name in MODEL_FIGURES if name not in found]
+    needed = MODEL_FIGURES + (("energy_pj_per_bit",) if real_load else ())
+    missing = [name for name in needed if name not in found]
     if missing:
         raise SystemExit(f"lane: the model steps gave no {', '.join(missing)}")
     for key in ("post", "setting"):
@@ -156,7 +169,21 @@ def bench_clock(vdd, ui, duty):
     ]
 
 
-def logic_sources(vdd, ui):
+def reset_levels(post, setting, enables_on):
+    """Level of each logic output pin while tx_logic is in reset."""
+    levels = {f"w{k}": (RESET_WORD >> k) & 1 for k in range(8)}
+    levels.update({"rst": 1, "en_clk": int(enables_on), "en_drv": int(enables_on),
+                   "dcc_half": setting & 1, "det_clk": 0, "det_swap": 0,
+                   "ready": 0, "dcc_fail": 0, "timeout": 0})
+    levels.update({f"dcc{k}": (setting >> (k + 1)) & 1 for k in range(5)})
+    levels.update({f"post{k}": (post >> k) & 1 for k in range(4)})
+    return levels
+
+
+def logic_sources(vdd, ui, levels=None):
+    """tx_logic in d_cosim. With levels, rst_n is low from time zero and every
+    logic pin starts at its reset level; without, the logic is reset after
+    time zero as at power-up."""
     half = vdd / 2
     word_period = WORD_DIVIDE * 2 * ui
     inputs = " ".join(LOGIC_INPUTS)
@@ -168,11 +195,29 @@ def logic_sources(vdd, ui):
         "* word clock, locked to the bench clock",
         f"Vclkw clk_word 0 PULSE(0 {vdd} {WORD_DELAY} {BRIDGE_EDGE} {BRIDGE_EDGE} "
         f"{word_period / 2 - BRIDGE_EDGE} {word_period})",
-        "",
-        "* rst_n starts high so that the logic sees it fall. Held low from time",
-        "* zero it gives Icarus no edge, and the flops would stay unknown.",
-        f"Vrstn rst_n 0 PWL(0 {vdd} {RESET_ASSERT} {vdd} {RESET_ASSERT + BRIDGE_EDGE} 0 "
-        f"{RESET_RELEASE} 0 {RESET_RELEASE + BRIDGE_EDGE} {vdd})",
+    ]
+    if levels is None:
+        lines += [
+            "",
+            "* rst_n starts high so that the logic sees it fall. Held low from time",
+            "* zero it gives Icarus no edge, and the flops would stay unknown.",
+            f"Vrstn rst_n 0 PWL(0 {vdd} {RESET_ASSERT} {vdd} {RESET_ASSERT + BRIDGE_EDGE} 0 "
+            f"{RESET_RELEASE} 0 {RESET_RELEASE + BRIDGE_EDGE} {vdd})",
+        ]
+    else:
+        lines += [
+            "",
+            "* rst_n low from time zero resets the logic at Icarus' time zero, but",
+            "* d_cosim's outputs reach the lane only after the first time step, so the",
+            "* operating point is solved with the driver's enable and the codes held",
+            "* at their reset levels. They dip for about 60 ps until the logic's first",
+            "* outputs arrive. en_clk and rst are left low at the operating point as",
+            "* the logic's outputs start: with the clock buffer on and the serialiser",
+            "* in reset it fails every stepping method at slow_cold.",
+            f"Vrstn rst_n 0 PWL(0 0 {RUN_RELEASE} 0 {RUN_RELEASE + BRIDGE_EDGE} {vdd})",
+            ".ic " + " ".join(f"v({name})={level(levels[name], vdd)}" for name in OPERATING_PINS),
+        ]
+    lines += [
         "",
         "* logic in co-simulation, vector nets listed MSB first",
         f"Cck312 ck312 0 {PIN_LOAD}",
@@ -240,7 +285,7 @@ def probes(behavioural, bench_words=False):
                + [f"i(V{domain})" for domain in DOMAINS] + ["i(Vrx)"])
     if not behavioural:
         pins = ["en_drv", "ck312"] + [f"w{k}" for k in range(8)]
-        pins += [] if bench_words else list(STATUS_PINS)
+        pins += [] if bench_words else list(STATUS_PINS) + ["en_clk", "rst"]
         names += ["ckp", "main_p", "main_n"] + pins
         vectors += ["v(xlane.ckp)", "v(xlane.main_p)", "v(xlane.main_n)"]
         vectors += [f"v({name})" for name in pins]
@@ -275,8 +320,10 @@ def deck_text(args, header, netlist, vdd, t_stop, top, codes):
         lines += static_sources(vdd, *codes)
     elif args.bench_words:
         lines += static_sources(vdd, *codes) + word_sources(vdd)
-    else:
+    elif args.bring_up:
         lines += logic_sources(vdd, ui)
+    else:
+        lines += logic_sources(vdd, ui, reset_levels(*codes, enables_on=True))
 
     words = " ".join(f"w{k}" for k in range(8))
     names, vectors = probes(args.behavioural, args.bench_words)
@@ -318,9 +365,15 @@ def deck_text(args, header, netlist, vdd, t_stop, top, codes):
 # Runs
 # ============================================================================
 
-def compile_logic(run_dir, post, setting):
-    presets = {"PATTERN": 1, "MANUAL": 1, "SKIP_CAL": 1, "AUTOSTART": 1,
-               "POST": post, "DCC_SETTING": setting}
+def compile_logic(run_dir, post, setting, bring_up=False):
+    """tx_logic with the codes preset and calibration skipped. For the lane the
+    clock buffer and the driver are on through reset; for the bring-up the
+    sequencer starts them after reset as on a chip."""
+    presets = {"PATTERN": 1, "MANUAL": 1, "SKIP_CAL": 1, "POST": post, "DCC_SETTING": setting}
+    if bring_up:
+        presets.update({"AUTOSTART": 1, "ENABLES_ON": 0})
+    else:
+        presets.update({"AUTOSTART": 0, "ENABLES_ON": 1, "SER_RST_DELAY": SER_RST_DELAY})
     sources = [ROOT / "benches" / "lane_logic.sv"] + sorted((ROOT / "rtl").glob("*.sv"))
     compiled = run_dir / "lane_logic"
     compiled.unlink(missing_ok=True)
@@ -369,12 +422,14 @@ def run_ngspice(run_dir, deck):
 
 def stop_time(args):
     ui = 1.0 / args.rate
+    word_period = WORD_DIVIDE * 2 * ui
     if args.bits:
         return RESET_RELEASE + args.bits * ui
     if args.behavioural:
         return RESET_RELEASE + BEHAVIOURAL_BITS * ui
-    bring_up = BRING_UP_CYCLES * WORD_DIVIDE * 2 * ui
-    return RESET_RELEASE + bring_up + SETTLE + (MIN_COMPARED + SPARE_BITS) * ui
+    if args.bring_up:
+        return RESET_RELEASE + (BRING_UP_CYCLES + DRV_SETTLE + READY_SPARE) * word_period
+    return FIRST_WORD_MAX + (MIN_COMPARED + SPARE_BITS) * ui
 
 
 # ============================================================================
@@ -395,6 +450,33 @@ def logic_start(data, vdd):
     return float(t[rising[0] + 1])
 
 
+def logic_running(data, vdd):
+    """Check that the logic raised no fault and kept the driver on after its first output."""
+    t = data["t"]
+    for name in ("dcc_fail", "timeout"):
+        if np.any(data[name] > vdd / 2):
+            raise MeasureError(f"the logic raised {name}")
+    driven = t >= LOGIC_FIRST_OUTPUT
+    if not np.any(driven) or np.any(data["en_drv"][driven] < vdd / 2):
+        raise MeasureError("en_drv fell during the run")
+
+
+def first_word_arrival(data, found, vdd, ui):
+    """Far-end time of the first PRBS7 bit, and the measured path from the MUX output.
+
+    The first word leaves the serialiser a few ns after ser_rst falls, so its
+    first bit is found on the MUX output and carried to the far end by the
+    delay measured on a later, all-PRBS7 stretch of the run.
+    """
+    t = data["t"]
+    tap = data["main_p"] - data["main_n"]
+    parity = link.launch_parity(t, data["ckp"], tap, ui, found["first_centre"],
+                                found["compared"], vdd / 2, TAP_PATH_MAX)
+    samples, tapped, _, _ = link.tap_bits(t, data["ckp"], tap, ui, vdd / 2, RUN_RELEASE, t[-1])
+    first_bit = link.first_copy(samples, tapped, prbs.prbs7(PRBS7_PERIOD))
+    return first_bit + parity["path_delay"], parity["path_delay"]
+
+
 def path_figures(data, found, pad, vdd, ui, model):
     t = data["t"]
     tap = data["main_p"] - data["main_n"]
@@ -403,18 +485,9 @@ def path_figures(data, found, pad, vdd, ui, model):
                                     found["compared"], vdd / 2, TAP_PATH_MAX)
     pad_parity = link.launch_parity(t, data["ckp"], tap, ui, pad["first_centre"],
                                     pad["compared"], vdd / 2, TAP_PATH_MAX)
-
-    # The first PRBS7 words leave before en_drv, so the first bit is found on
-    # the MUX output, which runs from the first ck312 edge, and carried to the
-    # far end by the measured path delay.
-    samples, tapped, _, _ = link.tap_bits(t, data["ckp"], tap, ui, vdd / 2, RESET_RELEASE, t[-1])
-    first_bit = link.first_copy(samples, tapped, prbs.prbs7(PRBS7_PERIOD))
-    arrival = first_bit + far_parity["path_delay"]
-
     setup, hold = link.word_timing(t, data["ck312"], [data[f"w{k}"] for k in range(8)], vdd / 2)
 
     results = {
-        "latency_bits": int(round((arrival - RESET_RELEASE) / ui)),
         "word_setup_ns": setup * 1e9,
         "word_hold_ns": hold * 1e9,
         "first_parity": far_parity["parity"],
@@ -433,21 +506,61 @@ def path_figures(data, found, pad, vdd, ui, model):
     return results
 
 
-def compared_bits(args, t, v, settled, t_stop):
+def compared_bits(args, t, v, settled, t_stop, least=MIN_COMPARED):
     """far_end of a stream against the PRBS7 that the bench or the logic sends.
 
     The behavioural top's words start from the seed, so they are found by
-    alignment. The logic's and the bench's PRBS7 words leave before the
-    driver settles, so their stream is compared from the settled time at
-    whatever phase it has. A word ahead of the PRBS7 that is still inside
-    that window counts as errors.
+    alignment. The logic's and the bench's PRBS7 stream is compared from the
+    given time at whatever phase it has, and a word ahead of the PRBS7 that is
+    still inside that window counts as errors.
     """
     ui = 1.0 / args.rate
+    begin = RUN_RELEASE if not (args.behavioural or args.bench_words) else RESET_RELEASE
     if args.behavioural:
         sent = prbs.prbs7(int(t_stop * args.rate) + 8)
-        return link.far_end(t, v, ui, RESET_RELEASE, settled, t_stop - ui, sent, MIN_COMPARED)
-    return link.far_end(t, v, ui, RESET_RELEASE, settled, t_stop - ui,
-                        prbs.prbs7(PRBS7_PERIOD), MIN_COMPARED, period=PRBS7_PERIOD)
+        return link.far_end(t, v, ui, begin, settled, t_stop - ui, sent, least)
+    return link.far_end(t, v, ui, begin, settled, t_stop - ui,
+                        prbs.prbs7(PRBS7_PERIOD), least, period=PRBS7_PERIOD)
+
+
+def driver_settled(data, t_from):
+    return link.settle_time(data["t"], np.abs(data["i_drv"]), t_from, DRIVER_WINDOW,
+                            DRIVER_TOLERANCE, DRIVER_TAIL)
+
+
+def compare_window(args, data, vdd, t_stop):
+    """Time from which bits are compared, the driver's settled time, and extra figures."""
+    ui = 1.0 / args.rate
+    t = data["t"]
+    if args.behavioural:
+        return RESET_RELEASE + BEHAVIOURAL_SETTLE, RESET_RELEASE + BEHAVIOURAL_SETTLE, {}
+    if args.bench_words:
+        settled = max(driver_settled(data, 0.0), SETTLE_MIN)
+        return settled, settled, {}
+
+    # The lane starts at its operating point, so bits are compared from the
+    # first PRBS7 bit at the far end, and the driver current must have
+    # settled by then.
+    logic_running(data, vdd)
+    far = data["farp"] - data["farn"]
+    late = compared_bits(args, t, far, t_stop - (PRBS7_PERIOD + 4) * ui, t_stop, PRBS7_PERIOD)
+    arrival, path = first_word_arrival(data, late, vdd, ui)
+    settled = driver_settled(data, 0.0)
+    if settled > arrival - ui / 2:
+        raise MeasureError(f"the driver current settles at {settled * 1e9:.2f} ns, after the "
+                           f"first PRBS7 bit reaches the far end at {arrival * 1e9:.2f} ns")
+    extra = {"first_word_ns": arrival * 1e9,
+             "ser_release_to_far_ns": (arrival - ser_release(data, vdd)) * 1e9}
+    return arrival - ui / 2, settled, extra
+
+
+def ser_release(data, vdd):
+    """Time the serialiser's rst pin falls through vdd/2, once after the logic's first output."""
+    t, rst = data["t"], data["rst"]
+    falling = np.flatnonzero((rst[1:] < vdd / 2) & (rst[:-1] >= vdd / 2) & (t[1:] > LOGIC_FIRST_OUTPUT))
+    if falling.size != 1:
+        raise MeasureError(f"ser_rst fell {falling.size} times, expected once")
+    return float(t[falling[0] + 1])
 
 
 def measure(args, run_dir, vdd, t_stop, names, model, codes):
@@ -457,19 +570,11 @@ def measure(args, run_dir, vdd, t_stop, names, model, codes):
     far = data["farp"] - data["farn"]
     pad_v = data["outp"] - data["outn"]
 
-    # The driver's tails take tens of ns to reach their current after en_drv,
-    # so bits are compared only once the driver current has settled.
-    if args.behavioural:
-        settled = RESET_RELEASE + BEHAVIOURAL_SETTLE
-    else:
-        enabled = 0.0 if args.bench_words else logic_start(data, vdd)
-        driver = link.settle_time(t, np.abs(data["i_drv"]), enabled, DRIVER_WINDOW,
-                                  DRIVER_TOLERANCE, DRIVER_TAIL)
-        settled = max(driver, enabled + SETTLE_MIN)
-    if settled >= t_stop - ui:
+    start, settled, extra = compare_window(args, data, vdd, t_stop)
+    if start >= t_stop - ui:
         raise MeasureError("the run ends before the lane settles")
 
-    found = compared_bits(args, t, far, settled, t_stop)
+    found = compared_bits(args, t, far, start, t_stop)
     first, last = found["first_centre"], found["last_centre"]
     span = (t >= first - ui / 2) & (t <= last + ui / 2)
     low = min(data["outp"][span].min(), data["outn"][span].min())
@@ -492,9 +597,10 @@ def measure(args, run_dir, vdd, t_stop, names, model, codes):
         "out_low_min_v": low,
         "post_code": codes[0],
         "dcc_code": codes[1],
+        **extra,
     }
     if not args.behavioural:
-        pad = compared_bits(args, t, pad_v, settled, t_stop)
+        pad = compared_bits(args, t, pad_v, start, t_stop)
         results.update(path_figures(data, found, pad, vdd, ui, model))
 
     np.savez_compressed(run_dir / "lane_eye.npz", t=t[span], far=far[span],
@@ -510,11 +616,46 @@ def measure(args, run_dir, vdd, t_stop, names, model, codes):
 # Main
 # ============================================================================
 
+def crossing(t, v, threshold, after, rising=True):
+    """First time after `after` that v crosses threshold in the given sense."""
+    above = v > threshold
+    edges = (above[1:] & ~above[:-1]) if rising else (~above[1:] & above[:-1])
+    found = np.flatnonzero(edges & (t[1:] > after))
+    if found.size == 0:
+        sense = "rises" if rising else "falls"
+        raise MeasureError(f"no sample after {after * 1e9:.2f} ns where the pin {sense} "
+                           f"through {threshold:.3g} V")
+    k = int(found[0])
+    return float(t[k] + (threshold - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k]))
+
+
+def measure_bring_up(data, vdd):
+    """Wake-up times of the lane from reset, and ready against the settled driver."""
+    t = data["t"]
+    for name in ("dcc_fail", "timeout"):
+        if np.any(data[name] > vdd / 2):
+            raise MeasureError(f"the logic raised {name}")
+    en_clk = crossing(t, data["en_clk"], vdd / 2, RESET_ASSERT + BRIDGE_EDGE)
+    ck312 = crossing(t, data["ck312"], vdd / 2, en_clk)
+    en_drv = logic_start(data, vdd)
+    ready = crossing(t, data["ready"], vdd / 2, en_drv)
+    settled = driver_settled(data, en_drv)
+    return {
+        "en_clk_ns": en_clk * 1e9,
+        "en_clk_to_ck312_ns": (ck312 - en_clk) * 1e9,
+        "en_drv_ns": en_drv * 1e9,
+        "en_drv_to_settled_ns": (settled - en_drv) * 1e9,
+        "en_drv_to_ready_ns": (ready - en_drv) * 1e9,
+        "ready_margin_ns": (ready - settled) * 1e9,
+    }
+
+
 def main(argv):
     args = parse_args(argv)
     if args.local:
         folder = "lane-behavioural" if args.behavioural else "lane"
         folder = "lane-words" if args.bench_words else folder
+        folder = "bring-up" if args.bring_up else folder
         cells = [] if args.behavioural else CELLS
         header, netlist, run_dir, vdd = signoff_env.local(folder, args.local, cells)
     else:
@@ -524,14 +665,19 @@ def main(argv):
     # model steps at the corner
     model = None
     if args.behavioural:
-        codes = tuple(args.codes) if args.codes else (10, 32)
+        codes = tuple(args.codes) if args.codes else RESET_CODES
+    elif args.bring_up:
+        codes = RESET_CODES
     elif args.codes:
         codes = tuple(args.codes)
     else:
-        model = model_steps(header, netlist, run_dir, vdd, args.duty)
+        # The lane takes the codes and the model's eye from the steps, and
+        # leaves out the real-load run, which gives only the model's energy.
+        model = model_steps(header, netlist, run_dir, vdd, args.duty, real_load=args.model_only)
         if args.model_only:
             for name, value in model["figures"].items():
                 figures.emit(name, value)
+            cpu.emit()
             return 0
         codes = (int(model["post"]), int(model["setting"]))
     if not (0 <= codes[0] <= 15 and 0 <= codes[1] <= 63):
@@ -545,7 +691,7 @@ def main(argv):
     elif args.bench_words:
         compile_words(run_dir)
     else:
-        compile_logic(run_dir, *codes)
+        compile_logic(run_dir, *codes, bring_up=args.bring_up)
     if shutil.which("ngspice") is None:
         raise SystemExit("lane: ngspice not found")
 
@@ -553,13 +699,17 @@ def main(argv):
     deck, names = deck_text(args, header, netlist, vdd, t_stop, top, codes)
     run_ngspice(run_dir, deck)
     try:
-        results = measure(args, run_dir, vdd, t_stop, names, model, codes)
+        if args.bring_up:
+            results = measure_bring_up(wave.read_wrdata(run_dir / "lane_wave.txt", names), vdd)
+        else:
+            results = measure(args, run_dir, vdd, t_stop, names, model, codes)
     except MeasureError as error:
         raise SystemExit(f"lane: {error}")
     for name, value in results.items():
         figures.emit(name, value)
     if not args.keep:
         (run_dir / "lane_wave.txt").unlink(missing_ok=True)
+    cpu.emit()
     return 0
 
 

@@ -9,7 +9,9 @@ module lane_logic #(
   parameter logic [5:0] DCC_SETTING = 6'd32,
   parameter logic       MANUAL      = 1'b1,
   parameter logic       SKIP_CAL    = 1'b1,
-  parameter logic       AUTOSTART   = 1'b1
+  parameter logic       AUTOSTART   = 1'b1,
+  parameter logic       ENABLES_ON  = 1'b0,
+  parameter logic [7:0] SER_RST_DELAY = 8'd4
 ) (
   input  logic [3:0]  pins_in,
   output logic [25:0] pins_out
@@ -53,7 +55,9 @@ module lane_logic #(
     .DCC_SETTING (DCC_SETTING),
     .MANUAL      (MANUAL),
     .SKIP_CAL    (SKIP_CAL),
-    .AUTOSTART   (AUTOSTART)
+    .AUTOSTART   (AUTOSTART),
+    .ENABLES_ON  (ENABLES_ON),
+    .SER_RST_DELAY (SER_RST_DELAY)
   ) logic_top (
     .clk_word (clk_word),
     .rst_n    (rst_n),

@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import sim  # noqa: E402
+from txmeas import cpu  # noqa: E402
 
 BENCH_TOP = ROOT / "benches" / "logic" / "logic_tb.sv"
 CASES_DIR = ROOT / "tests" / "cases"
@@ -116,6 +117,7 @@ def main():
 
     print(f"failures = {failures}")
     print(f"cases = {len(CASES)}")
+    cpu.emit()
     return 0
 
 

@@ -24,8 +24,16 @@ Vckn ckn_s 0 PULSE({vdd} 0 0 40p 40p 360p 800p)
 Rckp ckp_s ckp 30
 Rckn ckn_s ckn 30
 
+* ---- preamble ----
+* The clocks run under reset for 48 ns before anything else happens. From the
+* operating point, where the clocks stand still, the vsrc loop settles with a
+* time constant of about 17 ns to its level with the clocks running, and the
+* latch swing follows it. Every later time is counted from the preamble's end.
+.param start=48n
+.csparam start={start}
+
 * ---- reset, released mid-cycle at 4.2 ns ----
-Vrst rst_s 0 PWL(0 {vdd} 4.2n {vdd} 4.25n 0)
+Vrst rst_s 0 PWL(0 {vdd} 4.2n {vdd} 4.25n 0) td={start}
 Rrst rst_s rst 100
 
 * ---- words ----
@@ -35,14 +43,14 @@ Rrst rst_s rst 100
 * on the falling edge 1.0 to 1.3 ns later. The post script reads the words
 * back at the load edges and checks them against its own list.
 * words 0x00 0x00 0x10 0x00 0x40 0x30 0x14 0x4F 0x34 0x57 0xBE 0x70 0x00
-Vw0 w0_s 0 PWL(0 0 29.6n 0 29.65n {vdd} 32.8n {vdd} 32.85n 0 36n 0 36.05n {vdd} 39.2n {vdd} 39.25n 0)
-Vw1 w1_s 0 PWL(0 0 29.6n 0 29.65n {vdd} 32.8n {vdd} 32.85n 0 36n 0 36.05n {vdd} 42.4n {vdd} 42.45n 0)
-Vw2 w2_s 0 PWL(0 0 26.4n 0 26.45n {vdd} 42.4n {vdd} 42.45n 0)
-Vw3 w3_s 0 PWL(0 0 29.6n 0 29.65n {vdd} 32.8n {vdd} 32.85n 0 39.2n 0 39.25n {vdd} 42.4n {vdd} 42.45n 0)
-Vw4 w4_s 0 PWL(0 0 13.6n 0 13.65n {vdd} 16.8n {vdd} 16.85n 0 23.2n 0 23.25n {vdd} 29.6n {vdd} 29.65n 0 32.8n 0 32.85n {vdd} 45.6n {vdd} 45.65n 0)
-Vw5 w5_s 0 PWL(0 0 23.2n 0 23.25n {vdd} 26.4n {vdd} 26.45n 0 32.8n 0 32.85n {vdd} 36n {vdd} 36.05n 0 39.2n 0 39.25n {vdd} 45.6n {vdd} 45.65n 0)
-Vw6 w6_s 0 PWL(0 0 20n 0 20.05n {vdd} 23.2n {vdd} 23.25n 0 29.6n 0 29.65n {vdd} 32.8n {vdd} 32.85n 0 36n 0 36.05n {vdd} 39.2n {vdd} 39.25n 0 42.4n 0 42.45n {vdd} 45.6n {vdd} 45.65n 0)
-Vw7 w7_s 0 PWL(0 0 39.2n 0 39.25n {vdd} 42.4n {vdd} 42.45n 0)
+Vw0 w0_s 0 PWL(0 0 29.6n 0 29.65n {vdd} 32.8n {vdd} 32.85n 0 36n 0 36.05n {vdd} 39.2n {vdd} 39.25n 0) td={start}
+Vw1 w1_s 0 PWL(0 0 29.6n 0 29.65n {vdd} 32.8n {vdd} 32.85n 0 36n 0 36.05n {vdd} 42.4n {vdd} 42.45n 0) td={start}
+Vw2 w2_s 0 PWL(0 0 26.4n 0 26.45n {vdd} 42.4n {vdd} 42.45n 0) td={start}
+Vw3 w3_s 0 PWL(0 0 29.6n 0 29.65n {vdd} 32.8n {vdd} 32.85n 0 39.2n 0 39.25n {vdd} 42.4n {vdd} 42.45n 0) td={start}
+Vw4 w4_s 0 PWL(0 0 13.6n 0 13.65n {vdd} 16.8n {vdd} 16.85n 0 23.2n 0 23.25n {vdd} 29.6n {vdd} 29.65n 0 32.8n 0 32.85n {vdd} 45.6n {vdd} 45.65n 0) td={start}
+Vw5 w5_s 0 PWL(0 0 23.2n 0 23.25n {vdd} 26.4n {vdd} 26.45n 0 32.8n 0 32.85n {vdd} 36n {vdd} 36.05n 0 39.2n 0 39.25n {vdd} 45.6n {vdd} 45.65n 0) td={start}
+Vw6 w6_s 0 PWL(0 0 20n 0 20.05n {vdd} 23.2n {vdd} 23.25n 0 29.6n 0 29.65n {vdd} 32.8n {vdd} 32.85n 0 36n 0 36.05n {vdd} 39.2n {vdd} 39.25n 0 42.4n 0 42.45n {vdd} 45.6n {vdd} 45.65n 0) td={start}
+Vw7 w7_s 0 PWL(0 0 39.2n 0 39.25n {vdd} 42.4n {vdd} 42.45n 0) td={start}
 Rw0 w0_s w0 100
 Rw1 w1_s w1 100
 Rw2 w2_s w2 100
@@ -73,10 +81,35 @@ XLPP dpost_p vss cparasitic c=30f                              ; driver post pai
 XLPN dpost_n vss cparasitic c=30f                              ; driver post pair gate
 
 * ============================================================================
+* Starting state
+* ============================================================================
+* Every latch pair and both MUX outputs start resolved to the zeros that the
+* serialiser sends under reset. Left free, the operating point can solve to
+* latches balanced at about 0.89 V on both sides, and the figures then depend
+* on which solution the solver finds.
+.ic v(xmux.xmain.l1p)={vdd-0.6} v(xmux.xmain.l1n)={vdd}
+.ic v(xmux.xmain.l2p)={vdd-0.6} v(xmux.xmain.l2n)={vdd}
+.ic v(xmux.xmain.l3p)={vdd-0.6} v(xmux.xmain.l3n)={vdd}
+.ic v(xmux.xmain.l4p)={vdd-0.6} v(xmux.xmain.l4n)={vdd}
+.ic v(xmux.xmain.l5p)={vdd-0.6} v(xmux.xmain.l5n)={vdd}
+.ic v(xmux.xpost.l1p)={vdd-0.6} v(xmux.xpost.l1n)={vdd}
+.ic v(xmux.xpost.l2p)={vdd-0.6} v(xmux.xpost.l2n)={vdd}
+.ic v(xmux.xpost.l3p)={vdd-0.6} v(xmux.xpost.l3n)={vdd}
+.ic v(xmux.xpost.l4p)={vdd-0.6} v(xmux.xpost.l4n)={vdd}
+.ic v(xmux.xpost.l5p)={vdd-0.6} v(xmux.xpost.l5n)={vdd}
+.ic v(main_p)={vdd-0.6} v(main_n)={vdd}
+.ic v(post_p)={vdd-0.6} v(post_n)={vdd}
+
+* ============================================================================
 * Run
 * ============================================================================
 
-.tran 10p 53n
+* Sparse reorders the matrix again and again at ss and -40 C, where the run
+* then takes several times as long. KLU takes the same time points.
+.option klu
+
+* Only the time after the preamble is stored.
+.tran 10p {start+53n} {start}
 .control
 run
 wrdata mux_wave.txt v(ckp) v(ck312) v(rst) v(vsrc) v(vddm)
@@ -89,9 +122,14 @@ wrdata mux_wave.txt v(ckp) v(ck312) v(rst) v(vsrc) v(vddm)
 + v(xmux.xpost.l1p) v(xmux.xpost.l1n) v(xmux.xpost.l2p) v(xmux.xpost.l2n)
 + v(xmux.xpost.l3p) v(xmux.xpost.l3n) v(xmux.xpost.l4p) v(xmux.xpost.l4n)
 + v(xmux.xpost.l5p) v(xmux.xpost.l5n)
-meas tran vsrc_min min v(vsrc) from=12n to=52n
-meas tran vsrc_max max v(vsrc) from=12n to=52n
+let steady = start + 12n
+let last = start + 52n
+meas tran vsrc_min min v(vsrc) from=$&steady to=$&last
+meas tran vsrc_max max v(vsrc) from=$&steady to=$&last
 let imux = -i(Vddm)
-meas tran imux_a avg imux from=12n to=52n
+meas tran imux_a avg imux from=$&steady to=$&last
+
+* ---- CPU time of this run, for the post script ----
+shell $ROOT/benches/ngspice_cpu.sh
 .endc
 .end

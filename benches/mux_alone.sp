@@ -128,5 +128,8 @@ let post5 = v(xmux.xpost.l5p) - v(xmux.xpost.l5n)
 let postout = v(post_p) - v(post_n)
 wrdata mux_alone_wave.txt v(ckp) main1 main2 main3 main4 main5 mainout
 + post1 post2 post3 post4 post5 postout
+
+* ---- CPU time of this run, for the post script ----
+shell $ROOT/benches/ngspice_cpu.sh
 .endc
 .end

@@ -11,6 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from txmeas import cpu  # noqa: E402
 from txmeas.errors import MeasureError  # noqa: E402
 from txmeas.figures import post_main  # noqa: E402
 from txmeas.wave import read_wrdata  # noqa: E402
@@ -120,5 +121,11 @@ def measure(path):
 # Main
 # ============================================================================
 
+def measure_run(path):
+    """The swings of the wave at path, and the CPU seconds of its ngspice run."""
+    seconds = cpu.ngspice_seconds(Path(path).parent / cpu.NGSPICE_FILE)
+    return {**measure(path), "cpu_s": seconds}
+
+
 if __name__ == "__main__":
-    sys.exit(post_main("mux_alone_post", measure, WAVE))
+    sys.exit(post_main("mux_alone_post", measure_run, WAVE))

@@ -3,6 +3,7 @@
 # mux_post.py    MUX swing, errors, hand-over dips and clock kick
 # ----------------------------------------------------------------------------
 
+import os
 import sys
 from pathlib import Path
 
@@ -11,9 +12,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from txmeas import cpu, figures  # noqa: E402
 from txmeas.bits import align, sample  # noqa: E402
 from txmeas.errors import MeasureError, trace, vector, within  # noqa: E402
-from txmeas.figures import post_main  # noqa: E402
 from txmeas.prbs import pack_words, prbs7  # noqa: E402
 from txmeas.wave import read_wrdata  # noqa: E402
 
@@ -25,15 +26,19 @@ WAVE        = "mux_wave.txt"
 UI          = 400e-12
 PERIOD      = 2 * UI
 
+# The deck runs the clocks under reset for START and stores the wave from then on
+START       = 48e-9
+
 # Words as the deck drives them, a lone 1 in a field of zeros and then PRBS7
 WORDS       = [0x00, 0x00, 0x10, 0x00] + pack_words(prbs7(64)) + [0x00]
-WORD_START  = 7.2e-9
+WORD_START  = START + 7.2e-9
 WORD_PERIOD = 3.2e-9
 LOAD_MARGIN = 0.3e-9       # least time from a word change to its load edge
 
 # Reset release, and the end of start-up for the swing figures
-RELEASE     = 4.2e-9
-STEADY      = 12e-9
+RELEASE     = START + 4.2e-9
+RELEASE_TOL = 0.1e-9
+STEADY      = START + 12e-9
 
 # Latch outputs are sampled at the end of their hold phase. Latches 1, 3 and
 # 5 hold while ckp is low, latches 2 and 4 while ckp is high. Samples sit
@@ -240,6 +245,11 @@ def measure(path):
     if t[-1] < STEADY + 20 * PERIOD:
         raise MeasureError(f"{path} ends at {t[-1]:g} s, too short")
 
+    # Reset release where the bench facts put it
+    released = edges(t, wave["rst"], 0.5 * np.max(wave["rst"]), False)
+    if len(released) != 1 or abs(released[0] - RELEASE) > RELEASE_TOL:
+        raise MeasureError(f"rst falls at {released} s, not once at {RELEASE:g} s")
+
     # Words as the serialiser loads them, on the falling edges of ck312
     loads = edges(t, wave["ck312"], 0.5 * np.max(wave["ck312"]), False)
     loads = loads[loads > WORD_START]
@@ -325,5 +335,18 @@ def measure(path):
     }
 
 
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        results = measure(folder / WAVE)
+        for name, value in results.items():
+            figures.emit(name, value)
+        cpu.emit_ngspice(folder)
+    except MeasureError as error:
+        print(f"mux_post: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
 if __name__ == "__main__":
-    sys.exit(post_main("mux_post", measure, WAVE))
+    sys.exit(main())

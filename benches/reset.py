@@ -13,7 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from txmeas import figures  # noqa: E402
+from txmeas import cpu, figures  # noqa: E402
 
 BENCH = ROOT / "benches" / "logic" / "reset_tb.sv"
 RTL = ROOT / "rtl"
@@ -140,6 +140,7 @@ def main(argv=None):
 
     figures.emit("unknown_outputs", total["unknown_outputs"], "%d")
     figures.emit("reset_checks", total["reset_checks"], "%d")
+    cpu.emit()
     return 0
 
 

@@ -44,5 +44,8 @@ Iport  outn outp dc 0 ac 1
 ac lin 500 10meg 5g
 let zdiff = v(outp) - v(outn)
 wrdata rl_zdiff.txt zdiff
+
+* ---- CPU time of this run, for the post script ----
+shell $ROOT/benches/ngspice_cpu.sh
 .endc
 .end

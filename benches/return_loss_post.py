@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from txmeas import MeasureError, figures, rloss, wave  # noqa: E402
+from txmeas import MeasureError, cpu, figures, rloss, wave  # noqa: E402
 
 F_LOW = 10e6
 F_HIGH = 1.25e9
@@ -27,6 +27,7 @@ def main():
         figures.emit("rl_min_freq_hz", at_freq)
         figures.emit("rl_min_to_5g_db", wide)
         figures.emit("rl_min_to_5g_freq_hz", wide_freq)
+        cpu.emit_ngspice(folder)
     except MeasureError as error:
         print(f"return_loss_post: {error}", file=sys.stderr)
         return 1

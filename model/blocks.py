@@ -28,9 +28,10 @@ SETTINGS        = 64
 
 # stepped clkbuf run
 SETTLE_CYCLES   = 1
-MEASURE_CYCLES  = 2
-START_CYCLES    = 3         # before the first setting, bias and edges settle
-TABLE_STEP      = 10e-12    # s, largest time step
+MEASURE_CYCLES  = 1
+CHANGE_AT       = 0.25      # periods into a setting's window, when its code changes
+START_CYCLES    = 15        # before the first setting, the clock path delay settles
+TABLE_STEP      = 10e-12    # s, largest time step, 20 ps moves table entries by up to 1.4 ps
 
 # check run with the real load, one setting
 CHECK_SETTING   = 32
@@ -45,7 +46,7 @@ CHECK_FROM      = 8.6e-9    # s, one ck312 period once the word is on the line
 MUX_SWING       = 0.65      # V per side, the MUX latch swing
 RESPONSE_SPAN   = 23e-9     # s, each edge is followed this long
 RESPONSE_START  = 1e-9      # s, first edge
-RESPONSE_STEP   = 5e-12     # s, largest time step
+RESPONSE_STEP   = 10e-12    # s, largest time step, eye within 0.25 mV of a 2.5 ps run
 
 # ngspice skips a bad element line with a warning ending in "ignored" and
 # still exits 0, so that warning fails the run as an error does.
@@ -140,15 +141,16 @@ def setting_window(index):
     return start, start + SETTLE_CYCLES * PERIOD
 
 
+def code_change(index):
+    """Time at which setting index's code starts to change, s."""
+    return setting_window(index)[0] + CHANGE_AT * PERIOD
+
+
 def stepped_controls(vdd, settings):
     """PWL points of dcc0..dcc4 and dcc_half stepping through the settings in order."""
     points = [[] for _ in range(6)]
     for index, setting in enumerate(settings):
-        start, _ = setting_window(index)
-        # The code changes a quarter period into the settle cycle. The clock
-        # path takes more than half a period at slow_cold, so the ckn pulse
-        # measured for the setting before ends only late in its window.
-        change = start + 0.25 * PERIOD
+        change = code_change(index)
         for pin, bit in enumerate(setting_bits(setting)):
             level = vdd * bit
             if not points[pin]:
@@ -207,7 +209,7 @@ def bias_lines(vdd, domains):
 
 def clkbuf_table_deck(header, netlist, vdd, duty, settings=range(SETTINGS), name="clkbuf_table"):
     settings = list(settings)
-    stop = setting_window(len(settings))[0]
+    stop = code_change(len(settings))
     controls = stepped_controls(vdd, settings)
     pins = ("dcc0", "dcc1", "dcc2", "dcc3", "dcc4", "dcc_half")
     lines = deck_head("clkbuf stepped over DCC settings, next stages as first-stage replicas",
@@ -230,6 +232,7 @@ def clkbuf_table_deck(header, netlist, vdd, duty, settings=range(SETTINGS), name
         "set wr_singlescale",
         f"tran 2p {stop:.6g} 0 {TABLE_STEP:.6g}",
         f"wrdata {name}.txt v(ckp) v(ckn) i(Vclk)",
+        "rusage all",
         ".endc",
         ".end",
     ]
@@ -254,6 +257,21 @@ def high_times(t, v, threshold, t_from, t_to, cycles):
     return np.array(highs[:cycles])
 
 
+def setting_pulses(t, ckp, ckn, threshold, measure_from, measure_to):
+    """ckp high and ckn high time of one setting, s, from one input half-period.
+
+    The first ckp high pulse and ckn low pulse after measure_from both come
+    from the first two input edges of the measured cycle. The ckn high pulse
+    would end on the third, which is too close to the next code change, so
+    the ckn high time is taken as the period less the low time. Both pulses
+    must end by measure_to, the next code change. At the slow corner the
+    last of them ends about 0.13 ns before it.
+    """
+    ckp_high = high_times(t, ckp, threshold, measure_from, measure_to, 1)[0]
+    ckn_low = high_times(t, -ckn, -threshold, measure_from, measure_to, 1)[0]
+    return float(ckp_high), float(PERIOD - ckn_low)
+
+
 def clkbuf_table(header, netlist, run_dir, vdd, duty, settings=range(SETTINGS),
                  name="clkbuf_table"):
     """ckp and ckn high times at each setting, ps, and the clock buffer current, A."""
@@ -264,11 +282,10 @@ def clkbuf_table(header, netlist, run_dir, vdd, duty, settings=range(SETTINGS),
     ckp_high, ckn_high = [], []
     for index in range(len(settings)):
         _, measure_from = setting_window(index)
-        measure_to = measure_from + MEASURE_CYCLES * PERIOD
-        for values, node in ((ckp_high, "ckp"), (ckn_high, "ckn")):
-            highs = high_times(t, data[node], vdd / 2, measure_from, measure_to,
-                               MEASURE_CYCLES - 1)
-            values.append(float(highs.mean()) * 1e12)
+        high_p, high_n = setting_pulses(t, data["ckp"], data["ckn"], vdd / 2, measure_from,
+                                        code_change(index + 1))
+        ckp_high.append(high_p * 1e12)
+        ckn_high.append(high_n * 1e12)
     window = (t >= setting_window(0)[1]) & (t <= setting_window(len(settings))[0])
     i_clk = mean_current(t[window], data["i_clk"][window])
     return {"settings": settings, "ckp_high_ps": ckp_high, "ckn_high_ps": ckn_high,
@@ -333,6 +350,7 @@ def real_load_deck(header, netlist, vdd, duty, setting):
         f"tran 2p {CHECK_STOP:.6g} 0 {TABLE_STEP:.6g}",
         "wrdata real_load.txt v(ckp) v(ckn) v(main_p) v(main_n) "
         + " ".join(f"i(V{domain})" for domain in ("bias", "clk", "ser", "mux")),
+        "rusage all",
         ".endc",
         ".end",
     ]
@@ -448,6 +466,7 @@ def response_deck(header, netlist, vdd):
             "reset",
             f"tran 2p {stop:.6g} 0 {RESPONSE_STEP:.6g}",
             f"wrdata response_{name}.txt v(farp) v(farn) i(Vbias) i(Vpre) i(Vdrv) i(Vrx)",
+            "rusage all",
             "destroy all",
         ]
     lines += [".endc", ".end"]

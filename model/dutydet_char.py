@@ -16,11 +16,15 @@ GAIN_DUTIES = (0.50, 0.45)
 STEP_AT = 2e-9
 STEP_STOP = 700e-9
 CLOCK_STOP = 60e-9
+CLOCK_STEP = 20e-12
 FIT_FROM = 8e-9
 CM_PROBE_MV = 5.0
 OFFSET_SPAN_MV = 30.0
 BISECTIONS = 10
 CM_BISECTIONS = 7
+# Near the trip at slow_cold the second strobe's decision still flips
+# det_out after 15 ns, so a trial runs its full 20 ns.
+TRIAL_STOP = 20e-9
 LEVEL_MARGIN = 0.2
 TAU_SPREAD = 0.05
 RUN_SECONDS = 300
@@ -341,6 +345,7 @@ def step_deck(header, netlist, vdd):
         'echo "$&stop_p $&stop_n $&supply" > stop.txt',
         f"tran 1n {STEP_STOP:.6g}",
         "wrdata step.txt v(xdet.vfp) v(xdet.vfn)",
+        "rusage all",
         ".endc",
         ".end",
     ]
@@ -362,8 +367,9 @@ def clock_deck(header, netlist, vdd, duty):
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
-        f"tran 10p {CLOCK_STOP:.6g}",
+        f"tran {CLOCK_STEP:.6g} {CLOCK_STOP:.6g}",
         "wrdata clock.txt v(ckp) v(xdet.vfp) v(xdet.vfn)",
+        "rusage all",
         ".endc",
         ".end",
     ]
@@ -371,12 +377,17 @@ def clock_deck(header, netlist, vdd, duty):
 
 
 def decide_block(log, tag):
-    """Control lines that run one trial and log its decision."""
+    """Control lines that run one trial at $level and $input and log its decision."""
+    # The sources are altered in place of a reset, which rebuilt the netlist
+    # for every trial. Each tran still starts from its own operating point.
     return [
-        "  reset",
-        "  tran 50p 20n",
-        "  meas tran out_v find v(det_out) at=20n",
-        "  meas tran vdd_v find v(vdd) at=20n",
+        "  let input_p = $level + $input * 0.5e-3",
+        "  let input_n = $level - $input * 0.5e-3",
+        "  alter vckp = $&input_p",
+        "  alter vckn = $&input_n",
+        f"  tran 50p {TRIAL_STOP:.6g}",
+        f"  meas tran out_v find v(det_out) at={TRIAL_STOP:.6g}",
+        f"  meas tran vdd_v find v(vdd) at={TRIAL_STOP:.6g}",
         f'  echo "{tag} $&out_v $&vdd_v" >> {log}',
         "  let high = out_v gt vdd_v / 2",
         "  unlet out_v vdd_v",
@@ -388,9 +399,8 @@ def comparator_deck(header, netlist, vdd):
     centre = vdd / 2
     lines = deck_head("Duty detector offset and common-mode range", header, netlist, vdd) + [
         "* ---- DC inputs through the buffer's output resistance ----",
-        ".param cm=0.6 dv_mv=0",
-        "Vckp   sp 0 {cm + dv_mv*0.5e-3}",
-        "Vckn   sn 0 {cm - dv_mv*0.5e-3}",
+        f"Vckp   sp 0 {centre:.6g}",
+        f"Vckn   sn 0 {centre:.6g}",
         f"Rckp   sp ckp {SOURCE_OHMS}",
         f"Rckn   sn ckn {SOURCE_OHMS}",
         "",
@@ -405,7 +415,7 @@ def comparator_deck(header, netlist, vdd):
         "",
         "* ---- offset at the centre, swap A ----",
         'echo "# dv_mv out_v vdd_v" > offset_trials.txt',
-        f"alterparam cm = {centre:.6g}",
+        f"set level = {centre:.6g}",
         f"set lo = {-OFFSET_SPAN_MV:g}",
         f"set hi = {OFFSET_SPAN_MV:g}",
         f"while step < {BISECTIONS + 2}",
@@ -419,7 +429,7 @@ def comparator_deck(header, netlist, vdd):
         "    end",
         "  end",
         '  set dv = "$&dv"',
-        "  alterparam dv_mv = $dv",
+        "  set input = $dv",
         *decide_block("offset_trials.txt", "$dv"),
         "  if step > 1",
         "    if high",
@@ -460,11 +470,11 @@ def comparator_deck(header, netlist, vdd):
         "    end",
         "  end",
         '  set cm = "$&cm"',
-        "  alterparam cm = $cm",
-        "  alterparam dv_mv = $plus",
+        "  set level = $cm",
+        "  set input = $plus",
         *decide_block("cm_trials.txt", "$cm 1"),
         '  set plus_right = "$&high"',
-        "  alterparam dv_mv = $minus",
+        "  set input = $minus",
         *decide_block("cm_trials.txt", "$cm -1"),
         "  let pass = ($plus_right) & (high eq 0)",
         f"  if (trial > 1) & (trial ne {CM_BISECTIONS + 2})",
@@ -476,6 +486,7 @@ def comparator_deck(header, netlist, vdd):
         "  end",
         "  let trial = trial + 1",
         "end",
+        "rusage all",
         ".endc",
         ".end",
     ]
@@ -520,6 +531,23 @@ def _clock_levels(run_dir, header, netlist, vdd, duty, tau):
     return level_p - level_n, high, ripple
 
 
+def _comparator(run_dir, header, netlist, vdd):
+    """Offset in mV and the common-mode range in V from the comparator searches."""
+    run_dir = Path(run_dir)
+    run_deck(run_dir, "dutydet_comparator", comparator_deck(header, netlist, vdd))
+    offset_rows = read_trials(run_dir / "offset_trials.txt", 3)
+    if len(offset_rows) != BISECTIONS + 2:
+        raise CharError(f"offset search logged {len(offset_rows)} trials")
+    offset = trip([(dv, decision(out, supply)) for dv, out, supply in offset_rows])
+    cm_rows = read_trials(run_dir / "cm_trials.txt", 4)
+    if len(cm_rows) != 2 * (2 * CM_BISECTIONS + 3):
+        raise CharError(f"common-mode search logged {len(cm_rows)} trials")
+    cm_low, cm_high = cm_range(
+        [(cm, sign, decision(out, supply)) for cm, sign, out, supply in cm_rows],
+        float(f"{vdd / 2:.6g}"))
+    return offset, cm_low, cm_high
+
+
 def characterise(header, netlist, run_dir, vdd):
     """Detector parameters for model_params.txt at the corner of header."""
     run_dir = Path(run_dir)
@@ -543,17 +571,7 @@ def characterise(header, netlist, run_dir, vdd):
     slope = gain(levels, highs, PERIOD)
 
     # ---- comparator ----
-    run_deck(run_dir, "dutydet_comparator", comparator_deck(header, netlist, vdd))
-    offset_rows = read_trials(run_dir / "offset_trials.txt", 3)
-    if len(offset_rows) != BISECTIONS + 2:
-        raise CharError(f"offset search logged {len(offset_rows)} trials")
-    offset = trip([(dv, decision(out, supply)) for dv, out, supply in offset_rows])
-    cm_rows = read_trials(run_dir / "cm_trials.txt", 4)
-    if len(cm_rows) != 2 * (2 * CM_BISECTIONS + 3):
-        raise CharError(f"common-mode search logged {len(cm_rows)} trials")
-    cm_low, cm_high = cm_range(
-        [(cm, sign, decision(out, supply)) for cm, sign, out, supply in cm_rows],
-        float(f"{vdd / 2:.6g}"))
+    offset, cm_low, cm_high = _comparator(run_dir, header, netlist, vdd)
 
     return {
         "det_gain_mv_per_ps": slope * 1e3 * 1e-12,

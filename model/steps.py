@@ -132,8 +132,13 @@ def block_currents(real, edges, post):
     }
 
 
-def run(header, netlist, run_dir, vdd, duty=0.45):
-    """Block simulations, calibration on the model and the budget at one corner."""
+def run(header, netlist, run_dir, vdd, duty=0.45, real_load=True):
+    """Block simulations, calibration on the model and the budget at one corner.
+
+    Without real_load the clock path is not run with its real next stages, so
+    the energy and the table's load error are not printed. Nothing else
+    depends on that run.
+    """
     from model import sim
     cpu = CpuLog()
     run_dir = Path(run_dir)
@@ -144,8 +149,10 @@ def run(header, netlist, run_dir, vdd, duty=0.45):
     setting = trained["setting"]
     high = trained["high_ps"]
 
-    real = blocks.real_load(header, netlist, run_dir, vdd, duty, setting)
-    cpu.lap("real_load")
+    real = None
+    if real_load:
+        real = blocks.real_load(header, netlist, run_dir, vdd, duty, setting)
+        cpu.lap("real_load")
     edges = blocks.edge_responses(header, netlist, run_dir, vdd)
     cpu.lap("responses")
     responses = responses_from_runs(edges)
@@ -166,7 +173,6 @@ def run(header, netlist, run_dir, vdd, duty=0.45):
         raise StepsError(f"SV data path eye {sv['eye_height_mv']:.2f} mV against the budget's "
                          f"{result['eye_height_mv']:.2f} mV over the same bits")
 
-    by_block, total = budget.energy_pj_per_bit(block_currents(real, edges, post), vdd, BIT_RATE)
     tail = -2 * edges["runs"]["main"]["v"][0] * 1e3 - responses.main[-1]
     figures_out = {
         "eye_height_mv": result["eye_height_mv"],
@@ -179,16 +185,19 @@ def run(header, netlist, run_dir, vdd, duty=0.45):
         "trip_a": trained["trip_a"],
         "trip_b": trained["trip_b"],
         "evenodd_ps": trained["evenodd_ps"],
-        "energy_pj_per_bit": total,
-        **{f"energy_{name}_pj_per_bit": value for name, value in by_block.items()},
         "pda_eye_height_mv": result["pda_eye_height_mv"],
         "sv_eye_height_mv": sv["eye_height_mv"],
         "sv_errors": sv["errors"],
         "sample_delay_ps": result["delay_ps"],
-        "clock_load_error_ps": real["high_ps"] - high,
         "response_tail_mv": tail,
         "model_cpu_s": sum(cpu.steps.values()),
     }
+    if real is not None:
+        by_block, total = budget.energy_pj_per_bit(block_currents(real, edges, post), vdd,
+                                                   BIT_RATE)
+        figures_out["energy_pj_per_bit"] = total
+        figures_out.update({f"energy_{name}_pj_per_bit": value for name, value in by_block.items()})
+        figures_out["clock_load_error_ps"] = real["high_ps"] - high
     return {
         "figures": figures_out,
         "setting": setting,

@@ -10,6 +10,7 @@ module tx_logic #(
   parameter logic        MANUAL        = 1'b0,
   parameter logic        SKIP_CAL      = 1'b0,
   parameter logic        AUTOSTART     = 1'b0,
+  parameter logic        ENABLES_ON    = 1'b0,
   parameter logic [15:0] T_SETTLE      = 16'd320,
   parameter logic [15:0] T_CAL         = 16'd8192,
   parameter logic [15:0] T_CLK         = 16'd64,
@@ -137,6 +138,7 @@ module tx_logic #(
 
   tx_sequencer #(
     .AUTOSTART     (AUTOSTART),
+    .ENABLES_ON    (ENABLES_ON),
     .SER_RST_DELAY (SER_RST_DELAY)
   ) sequencer (
     .clk           (clk_word),

@@ -5,6 +5,7 @@
 
 module tx_sequencer #(
   parameter logic       AUTOSTART     = 1'b0,
+  parameter logic       ENABLES_ON    = 1'b0,
   parameter logic [7:0] SER_RST_DELAY = 8'd4,
   parameter logic [7:0] DRV_SETTLE    = 8'd16
 ) (
@@ -43,14 +44,17 @@ module tx_sequencer #(
   // ---------------------------------------------------------------------------
 `ifdef SYNTHESIS
   localparam logic       autostart_init     = AUTOSTART;
+  localparam logic       enables_on_init    = ENABLES_ON;
   localparam logic [7:0] ser_rst_delay_init = SER_RST_DELAY;
 `else
   logic       autostart_init     = AUTOSTART;
+  logic       enables_on_init    = ENABLES_ON;
   logic [7:0] ser_rst_delay_init = SER_RST_DELAY;
   logic [7:0] plusarg;
 
   initial begin
     if ($value$plusargs("autostart=%d", plusarg))     autostart_init     = plusarg[0];
+    if ($value$plusargs("enables_on=%d", plusarg))    enables_on_init    = plusarg[0];
     if ($value$plusargs("ser_rst_delay=%d", plusarg)) ser_rst_delay_init = plusarg[7:0];
   end
 `endif
@@ -66,14 +70,17 @@ module tx_sequencer #(
   assign count_next = count + 16'd1;
   assign go         = start || pending;
 
+  // With ENABLES_ON the clock buffer and the driver are on through reset, so a
+  // lane starts at its operating point. The sequence then runs from CLOCK_ON
+  // as after a start, and en_drv falls only for a calibration.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      state    <= IDLE;
-      pending  <= autostart_init;
+      state    <= enables_on_init ? CLOCK_ON : IDLE;
+      pending  <= autostart_init && !enables_on_init;
       count    <= 16'd0;
-      en_clk   <= 1'b0;
+      en_clk   <= enables_on_init;
       ser_rst  <= 1'b1;
-      en_drv   <= 1'b0;
+      en_drv   <= enables_on_init;
       ready    <= 1'b0;
       dcc_fail <= 1'b0;
       timeout  <= 1'b0;
@@ -109,7 +116,8 @@ module tx_sequencer #(
               state  <= DRIVE_ON;
               en_drv <= 1'b1;
             end else begin
-              state <= CALIBRATE;
+              state  <= CALIBRATE;
+              en_drv <= 1'b0;
             end
           end else if (count_next >= t_clk) begin
             state   <= TIMED_OUT;

@@ -261,3 +261,39 @@ def test_table_marks_misses_and_errors():
     text = crossed.table(results, ["a", "b", "c"], limits, {"mux": Bench()})
     assert "| mux.errors | <= 0 | 0 | error | not run |" in text
     assert "| mux.extra | <= 3 | 5 (miss) | error | not run |" in text
+
+
+# ---- deck text ---------------------------------------------------------------
+
+DECK = "title\nR1 a 0 1k\n.control\nshell $ROOT/benches/ngspice_cpu.sh\necho $ROOTED $root\n.endc\n.end\n"
+
+
+def test_root_spelled_out(tmp_path):
+    text = crossed.spelled_out(DECK, tmp_path)
+    assert f"shell {tmp_path}/benches/ngspice_cpu.sh\n" in text
+    assert "echo $ROOTED $root\n" in text
+
+
+def test_written_run_names_no_root_variable(tmp_path):
+    run = crossed.Run(tmp_path / "run", DECK)
+    crossed.write_run(run, crossed.corner("slow_cold_fast_rc"))
+    text = (tmp_path / "run" / "run.sp").read_text()
+    assert f"shell {crossed.ROOT}/benches/ngspice_cpu.sh\n" in text
+    assert "$ROOT/" not in text
+    assert text.startswith("title\n* slow_cold_fast_rc")
+
+
+def test_project_decks_reach_the_cpu_script(tmp_path):
+    c = crossed.corner("slow_cold_fast_rc")
+    shells = 0
+    for name in ("mux", "driver", "return_loss", "detector"):
+        bench = crossed.benches(crossed.config_limits())[name]
+        for run in bench.runs(tmp_path / name):
+            crossed.write_run(run, c)
+            text = (run.folder / "run.sp").read_text()
+            assert "$ROOT" not in text
+            for line in text.splitlines():
+                if line.startswith("shell "):
+                    assert Path(line.split()[1]).is_file()
+                    shells += 1
+    assert shells == 4

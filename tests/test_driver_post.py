@@ -17,17 +17,18 @@ SPEC.loader.exec_module(driver_post)
 from txmeas import MeasureError  # noqa: E402
 
 UI = 400e-12
-STOP = 10.8e-9
+STOP = 9.2e-9
 RAMP = 80e-12
+EDGE = 4.4e-9
 
 
 def levels(t, delay):
-    """The bench pattern 0000011111 as +-1, edges delay after each bit boundary."""
+    """The bench pattern as +-1, first rising at one UI, edges delay after each bit boundary."""
     first = int(np.floor((t.min() - delay) / UI)) - 2
     last = int(np.ceil((t.max() - delay) / UI)) + 2
     knots, values = [], []
     for n in range(first, last):
-        level = 1.0 if n % 10 >= 5 else -1.0
+        level = 1.0 if 1 <= n % 10 <= 5 else -1.0
         start = n * UI + delay
         knots += [start + RAMP / 2, start + UI - RAMP / 2]
         values += [level, level]
@@ -57,7 +58,7 @@ def write_codes(folder, main=0.2, delay=150e-12):
 
 def test_delay_known_answer():
     t, v = two_tap(0.2, 0.0, delay=137e-12)
-    assert driver_post.output_delay(t, v, 4e-9) == pytest.approx(137e-12, abs=2e-12)
+    assert driver_post.output_delay(t, v, EDGE) == pytest.approx(137e-12, abs=2e-12)
 
 
 def test_delay_with_post_tap():
@@ -65,7 +66,7 @@ def test_delay_with_post_tap():
     # of its half width, 18 ps earlier here.
     t, v = two_tap(0.2, 0.09, delay=211e-12)
     expected = 211e-12 - 0.09 / 0.2 * RAMP / 2
-    assert driver_post.output_delay(t, v, 4e-9) == pytest.approx(expected, abs=2e-12)
+    assert driver_post.output_delay(t, v, EDGE) == pytest.approx(expected, abs=2e-12)
 
 
 def test_delay_needs_two_crossings():
@@ -78,7 +79,7 @@ def test_delay_rejects_scattered_crossings():
     t = np.linspace(0.0, STOP, 2561)
     v = np.sin(2 * np.pi * t / 1.3e-9)
     with pytest.raises(MeasureError):
-        driver_post.output_delay(t, v, 4e-9)
+        driver_post.output_delay(t, v, EDGE)
 
 
 # ----------------------------------------------------------------------------
@@ -89,7 +90,7 @@ def test_steady_amplitude_known_answer():
     # Transition bits reach 0.25 V, steady bits 0.15 V
     t, v = two_tap(0.2, 0.05, delay=150e-12)
     pattern = driver_post.PATTERN * 2
-    amplitude = driver_post.steady_amplitude(t, v, 2e-9 + 150e-12 + UI / 2, UI, pattern)
+    amplitude = driver_post.steady_amplitude(t, v, driver_post.LEAD + 150e-12 + UI / 2, UI, pattern)
     assert amplitude == pytest.approx(0.15, abs=1e-6)
 
 
@@ -153,9 +154,17 @@ def test_main_fails_on_garbled_file(tmp_path, monkeypatch):
 
 def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     write_codes(tmp_path)
+    (tmp_path / "ngspice_cpu.txt").write_text("pid = 4242\nutime_ticks = 1234\nstime_ticks = 66\nclk_tck = 100\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert driver_post.main() == 0
     printed = capsys.readouterr().out
     for name in ("deemph_max_db", "deemph_zero_db", "deemph_step_max_db",
                  "deemph_step_min_db", "vlow_min_v", "amplitude_mv"):
         assert f"{name} = " in printed
+    assert "cpu_s = 13.00\n" in printed
+
+
+def test_main_fails_without_cpu_time(tmp_path, monkeypatch):
+    write_codes(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert driver_post.main() != 0

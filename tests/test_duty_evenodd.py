@@ -155,3 +155,31 @@ def test_stopped_clock_fails():
     t = np.arange(0.0, 5e-9, STEP)
     with pytest.raises(MeasureError):
         evenodd.tap_even_odd(t, np.zeros_like(t), np.full_like(t, 1.2), 1.2, 0.0, t[-1])
+
+
+# ---- start of the pattern --------------------------------------------------
+
+@pytest.mark.parametrize("idle_bits", [3, 9])
+def test_pattern_start_after_the_idle_line(idle_bits):
+    # one start-up pulse, the line held low, then 1010
+    t, v = pattern(0.0, delay=130e-12, bits=[1, 0] + [0] * idle_bits + [1, 0] * 8)
+    start = 130e-12 + (2 + idle_bits) * UI
+    assert evenodd.pattern_start(t, v, UI, t[-1]) == pytest.approx(start, abs=0.2e-12)
+
+
+def test_pattern_start_ignores_later_slips():
+    # a slip after before does not move the start
+    t, v = pattern(0.0, delay=1.3e-9, bits=[1, 0] * 4 + [1, 1, 0] + [1, 0] * 4)
+    assert evenodd.pattern_start(t, v, UI, 1.3e-9 + 7.5 * UI) == pytest.approx(1.3e-9, abs=0.2e-12)
+    assert evenodd.pattern_start(t, v, UI, t[-1]) > 1.3e-9 + 8 * UI
+
+
+def test_pattern_start_without_idle_is_the_first_crossing():
+    t, v = pattern(0.0, delay=130e-12)
+    assert evenodd.pattern_start(t, v, UI, t[-1]) == pytest.approx(130e-12, abs=0.2e-12)
+
+
+def test_pattern_start_flat_fails():
+    t = np.arange(0.0, 5e-9, STEP)
+    with pytest.raises(MeasureError):
+        evenodd.pattern_start(t, np.full_like(t, -0.3), UI, t[-1])

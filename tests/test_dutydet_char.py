@@ -4,6 +4,7 @@
 
 import math
 import random
+import shutil
 import sys
 from pathlib import Path
 
@@ -18,6 +19,8 @@ from model.dutydet_char import CharError  # noqa: E402
 
 VDD = 1.2
 PERIOD = 800e-12
+
+needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not found")
 
 
 # ----------------------------------------------------------------------------
@@ -245,3 +248,50 @@ def test_characterise_without_header_fails(tmp_path):
     netlist.write_text(".subckt dutydet a b c d e f g\n.ends\n")
     with pytest.raises(CharError):
         char.characterise(tmp_path / "missing.spice", netlist, tmp_path / "run", 1.2)
+
+
+# ----------------------------------------------------------------------------
+# Comparator searches on a stand-in detector
+# ----------------------------------------------------------------------------
+
+STAND_IN_MODELS = """* stand-in devices for the synchroniser input
+.param vdd=1.2
+.subckt sg13_lv_pmos d g s b w=1u l=1u ng=1
+Cg g s 1f
+.ends
+.subckt sg13_lv_nmos d g s b w=1u l=1u ng=1
+Cg g s 1f
+.ends
+"""
+
+
+def stand_in(tmp_path, trip_mv, low_v, high_v, output="v(vdd)"):
+    """Files for a detector that decides high above trip_mv inside a common-mode window."""
+    header = tmp_path / "header.spice"
+    header.write_text(STAND_IN_MODELS)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(
+        ".subckt dutydet ckp ckn det_clk det_swap det_out vdd vss\n"
+        f"Bdec det_out vss V = ((v(ckp) - v(ckn)) > {trip_mv * 1e-3:g}) && "
+        f"((v(ckp) + v(ckn)) > {2 * low_v:g}) && ((v(ckp) + v(ckn)) < {2 * high_v:g})"
+        f" ? {output} : 0\n"
+        "Rdec det_out vss 1meg\n"
+        ".ends\n")
+    return header, netlist
+
+
+@needs_ngspice
+@pytest.mark.parametrize("trip_mv, low_v, high_v", [(7.0, 0.30, 1.00), (-11.0, 0.45, 0.90)])
+def test_comparator_searches_known(tmp_path, trip_mv, low_v, high_v):
+    header, netlist = stand_in(tmp_path, trip_mv, low_v, high_v)
+    offset, cm_low, cm_high = char._comparator(tmp_path / "run", header, netlist, VDD)
+    assert offset == pytest.approx(trip_mv, abs=2 * char.OFFSET_SPAN_MV / 2 ** char.BISECTIONS)
+    assert cm_low == pytest.approx(low_v, abs=0.005)
+    assert cm_high == pytest.approx(high_v, abs=0.005)
+
+
+@needs_ngspice
+def test_comparator_without_a_logic_level_fails(tmp_path):
+    header, netlist = stand_in(tmp_path, 7.0, 0.30, 1.00, output="0.5 * v(vdd)")
+    with pytest.raises(CharError):
+        char._comparator(tmp_path / "run", header, netlist, VDD)

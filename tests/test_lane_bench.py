@@ -105,10 +105,149 @@ def test_en_drv_that_never_rises_or_rises_twice_fails():
 
 # ---- run length ----
 
-def test_run_holds_the_bring_up_and_two_prbs7_periods():
+def test_lane_run_holds_the_first_word_and_two_prbs7_periods():
     args = lane.parse_args([])
     ui = 1.0 / args.rate
-    bring_up = lane.BRING_UP_CYCLES * 16 * ui
-    spare = lane.stop_time(args) - lane.RESET_RELEASE - bring_up - lane.SETTLE
+    spare = lane.stop_time(args) - lane.FIRST_WORD_MAX
     assert spare >= 254 * ui
     assert spare < (254 + 127) * ui
+
+
+def test_bring_up_run_ends_after_ready():
+    args = lane.parse_args(["--bring-up"])
+    word = 16 / args.rate
+    ready = lane.RESET_RELEASE + (lane.BRING_UP_CYCLES + lane.DRV_SETTLE) * word
+    assert ready < lane.stop_time(args) <= ready + 4 * word
+
+
+def test_bring_up_takes_no_codes_model_or_bench_words():
+    for extra in (["--codes", "9", "54"], ["--model-only"], ["--bench-words", "--codes", "9", "54"]):
+        with pytest.raises(SystemExit):
+            lane.parse_args(["--bring-up"] + extra)
+
+
+# ---- reset levels at the operating point ----
+
+def test_reset_levels_hold_the_codes_and_the_reset_word():
+    levels = lane.reset_levels(9, 54, enables_on=True)
+    assert set(levels) == set(lane.LOGIC_OUTPUTS)
+    assert [levels[f"post{k}"] for k in range(4)] == [1, 0, 0, 1]
+    assert [levels[f"dcc{k}"] for k in range(5)] == [1, 1, 0, 1, 1]
+    assert levels["dcc_half"] == 0
+    assert [levels[f"w{k}"] for k in range(8)] == [1, 0, 1, 0, 1, 0, 1, 0]
+    assert (levels["rst"], levels["en_clk"], levels["en_drv"]) == (1, 1, 1)
+    assert lane.reset_levels(9, 55, enables_on=False)["en_drv"] == 0
+    assert lane.reset_levels(9, 55, enables_on=False)["dcc_half"] == 1
+
+
+def test_operating_point_deck_holds_the_driver_enable_and_the_codes():
+    lines = lane.logic_sources(VDD, 400e-12, lane.reset_levels(9, 54, enables_on=True))
+    ic = [line for line in lines if line.startswith(".ic ")]
+    assert len(ic) == 1
+    assert f"v(en_drv)={VDD}" in ic[0] and "v(post1)=0.0" in ic[0]
+    assert ic[0].count("v(") == 11
+    assert "v(en_clk)" not in ic[0] and "v(rst)" not in ic[0]
+    assert not any(line.startswith(".ic") for line in lane.logic_sources(VDD, 400e-12))
+
+
+# ---- logic kept running ----
+
+def running(stop=100e-9, extra=None):
+    t = np.linspace(0.0, stop, 1001)
+    data = {"t": t, "en_drv": np.full_like(t, VDD), "dcc_fail": np.zeros_like(t),
+            "timeout": np.zeros_like(t)}
+    data.update(extra or {})
+    return data
+
+
+def test_driver_on_throughout_passes_and_a_dip_before_the_first_output_is_ignored():
+    lane.logic_running(running(), VDD)
+    data = running()
+    data["en_drv"][1] = 0.0
+    lane.logic_running(data, VDD)
+
+
+def test_en_drv_falling_later_or_a_fault_fails():
+    data = running()
+    data["en_drv"][500:510] = 0.0
+    with pytest.raises(MeasureError):
+        lane.logic_running(data, VDD)
+    t = np.linspace(0.0, 100e-9, 1001)
+    for name in ("timeout", "dcc_fail"):
+        with pytest.raises(MeasureError):
+            lane.logic_running(running(extra={name: np.where(t > 50e-9, VDD, 0.0)}), VDD)
+
+
+def test_ser_rst_falls_once():
+    t = np.linspace(0.0, 100e-9, 1001)
+    assert lane.ser_release({"t": t, "rst": np.where(t < 20e-9, VDD, 0.0)}, VDD) == \
+        pytest.approx(20e-9, abs=0.2e-9)
+    with pytest.raises(MeasureError):
+        lane.ser_release({"t": t, "rst": np.full_like(t, VDD)}, VDD)
+    twice = np.where((t < 20e-9) | ((t > 40e-9) & (t < 60e-9)), VDD, 0.0)
+    with pytest.raises(MeasureError):
+        lane.ser_release({"t": t, "rst": twice}, VDD)
+
+
+# ---- bring-up figures ----
+
+def bring_up(en_clk=20e-9, ck312=40e-9, en_drv=110e-9, settle_tau=4e-9, ready=212e-9, stop=240e-9):
+    t = np.linspace(0.0, stop, 24001)
+    current = np.where(t >= en_drv, 8e-3 * (1 - np.exp(-np.clip(t - en_drv, 0, None) / settle_tau)),
+                       0.0)
+    return {
+        "t": t,
+        "en_clk": np.where(t >= en_clk, VDD, 0.0),
+        "ck312": np.where((t >= ck312) & (np.mod(t - ck312, 3.2e-9) < 1.6e-9), VDD, 0.0),
+        "en_drv": np.where(t >= en_drv, VDD, 0.0),
+        "ready": np.where(t >= ready, VDD, 0.0),
+        "dcc_fail": np.zeros_like(t),
+        "timeout": np.zeros_like(t),
+        "i_drv": -current,
+    }
+
+
+def window_settle_ns(tau_ns):
+    """End of the first window whose mean of 1 - exp(-x/tau) is within 2 % of 1."""
+    window = lane.DRIVER_WINDOW * 1e9
+    start = -tau_ns * np.log(lane.DRIVER_TOLERANCE * window / tau_ns
+                             / (1 - np.exp(-window / tau_ns)))
+    return start + window
+
+
+def test_bring_up_known_times():
+    found = lane.measure_bring_up(bring_up(), VDD)
+    assert found["en_clk_ns"] == pytest.approx(20.0, abs=0.05)
+    assert found["en_clk_to_ck312_ns"] == pytest.approx(20.0, abs=0.05)
+    assert found["en_drv_ns"] == pytest.approx(110.0, abs=0.05)
+    assert found["en_drv_to_ready_ns"] == pytest.approx(102.0, abs=0.05)
+    # within one step of the window search, a tenth of a window
+    assert found["en_drv_to_settled_ns"] == pytest.approx(window_settle_ns(4.0), abs=1.0)
+    assert found["ready_margin_ns"] == pytest.approx(102.0 - found["en_drv_to_settled_ns"], abs=0.05)
+
+
+def test_slower_driver_leaves_less_margin_in_either_order():
+    fast = lane.measure_bring_up(bring_up(settle_tau=2e-9), VDD)
+    slow = lane.measure_bring_up(bring_up(settle_tau=8e-9), VDD)
+    assert slow["en_drv_to_settled_ns"] - fast["en_drv_to_settled_ns"] == \
+        pytest.approx(window_settle_ns(8.0) - window_settle_ns(2.0), abs=1.5)
+    assert slow["ready_margin_ns"] < fast["ready_margin_ns"]
+
+
+def test_ready_before_the_driver_settles_gives_a_negative_margin():
+    found = lane.measure_bring_up(bring_up(settle_tau=8e-9, ready=140e-9), VDD)
+    assert found["ready_margin_ns"] == pytest.approx(30.0 - window_settle_ns(8.0), abs=1.0)
+    assert found["ready_margin_ns"] < 0
+
+
+def test_bring_up_without_ck312_ready_or_with_a_fault_fails():
+    data = bring_up()
+    data["ck312"] = np.zeros_like(data["t"])
+    with pytest.raises(MeasureError):
+        lane.measure_bring_up(data, VDD)
+    with pytest.raises(MeasureError):
+        lane.measure_bring_up(bring_up(ready=1.0), VDD)
+    data = bring_up()
+    data["timeout"] = np.where(data["t"] > 150e-9, VDD, 0.0)
+    with pytest.raises(MeasureError):
+        lane.measure_bring_up(data, VDD)

@@ -128,6 +128,96 @@ def test_subcircuits_stay_apart():
     assert (before, after) == (2, 2)
 
 
+# ---- check of the merged netlist ----------------------------------------------
+
+X0_GROUP = "pair: sg13_lv_nmos d/s outn,tail g inp b vss l=130n"
+X2_GROUP = "pair: sg13_lv_nmos d/s outp,tail g inn b vss l=130n"
+X7_GROUP = "pair: sg13_lv_pmos d/s outp,vdd g vdd b vdd l=1u"
+
+
+def spoiled(old, new):
+    text = merged_case()[0]
+    assert text.count(old) == 1
+    return merger.check_merge(CASE.read_text(), text.replace(old, new))
+
+
+def test_check_passes_on_case():
+    assert merger.check_merge(CASE.read_text(), merged_case()[0]) == []
+
+
+@pytest.mark.parametrize("old, new, group, merged, magic", [
+    ("X0 outn inp tail vss sg13_lv_nmos w=2u", "X0 outn inp tail vss sg13_lv_nmos w=2.1u",
+     X0_GROUP, "7.3u", "7u"),
+    ("X0 outn inp tail vss sg13_lv_nmos w=2u", "X0 outn inp tail vss sg13_lv_nmos w=1.9u",
+     X0_GROUP, "6.7u", "7u"),
+    ("w=1u l=0.13u m=1", "w=1.05u l=0.13u m=1", X0_GROUP, "7.05u", "7u"),
+    ("w=0.15u l=1u m=1", "w=0.14u l=1u m=1", X7_GROUP, "140n", "150n"),
+    ("w=2u l=0.13u m=2", "w=2u l=0.13u m=3", X2_GROUP, "6u", "4u"),
+])
+def test_check_finds_changed_width(old, new, group, merged, magic):
+    problems = spoiled(old, new)
+    assert problems == [f"{group}: total width {merged} against Magic's {magic}"]
+
+
+def test_check_finds_dropped_capacitor():
+    problems = spoiled("Cw1 tail vss 4.5e-15\n", "")
+    assert problems == ["pair: capacitor dropped: Cw1 tail vss 4.5e-15"]
+
+
+def test_check_finds_changed_capacitor():
+    problems = spoiled("Cw0 outp outn 1.2e-15", "Cw0 outp outn 1.3e-15")
+    assert problems == ["pair: capacitor dropped: Cw0 outp outn 1.2e-15"]
+
+
+def test_check_finds_missing_group():
+    problems = spoiled("X2 outp inn tail vss", "* X2 outp inn tail vss")
+    assert problems == [f"{X2_GROUP}: missing from the merged netlist"]
+
+
+def test_check_finds_device_on_other_net():
+    problems = spoiled("X2 outp inn tail vss", "X2 outp inp tail vss")
+    assert problems == [f"{X2_GROUP}: missing from the merged netlist",
+                        "pair: sg13_lv_nmos d/s outp,tail g inp b vss l=130n: "
+                        "not in Magic's netlist"]
+
+
+def test_check_keeps_groups_of_subcircuits_apart():
+    magic = CASE.read_text()
+    moved = magic.replace(".subckt pair", ".subckt other")
+    assert merger.check_merge(magic, merged_case()[0].replace(".subckt pair", ".subckt other"))
+    assert merger.check_merge(moved, merged_case()[0])
+
+
+@pytest.mark.parametrize("old, new", [
+    ("w=2u l=0.13u m=2", "w= l=0.13u m=2"),
+    ("w=2u l=0.13u m=2", "w=2u l=0.13u m=two"),
+    ("w=2u l=0.13u m=2", "w=2u l=0.13u m=-2"),
+    ("X2 outp inn tail vss", "X2 outp inn tail"),
+])
+def test_check_refuses_garbled_device(old, new):
+    with pytest.raises(merger.NetlistError):
+        spoiled(old, new)
+
+
+@pytest.mark.parametrize("bad, says", [
+    ("X0 outn inp tail vss sg13_lv_nmos w=2u l=0.13u m=2", X0_GROUP),
+    ("X0 outn inp tail vss sg13_lv_nmos w=2u l=0.13u m=3 broken=", "garbled parameter"),
+])
+def test_command_line_refuses_bad_merge(tmp_path, monkeypatch, bad, says):
+    good = merged_case()[0]
+    monkeypatch.setattr(merger, "merge_netlist",
+                        lambda text: (good.replace(good.splitlines()[2].split(" ad=")[0], bad),
+                                      7, 4))
+    target = tmp_path / "merged.spice"
+    target.write_text("stale\n")
+    with pytest.raises(SystemExit) as stop:
+        merger.main([str(CASE), str(target)])
+    assert stop.value.code != 0
+    assert f"merge_fingers: {CASE}:" in str(stop.value.code)
+    assert says in str(stop.value.code)
+    assert not target.exists()
+
+
 # ---- bad input ---------------------------------------------------------------
 
 @pytest.mark.parametrize("line", [

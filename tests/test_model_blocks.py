@@ -94,6 +94,53 @@ def test_high_times_missing_cycles_fail():
         blocks.high_times(t, v, 0.6, 0.0, t[-1], 3)
 
 
+def pulse_train(high_from, high, period=800e-12, cycles=6, edge=40e-12, low=0.0, top=1.2):
+    """A clock that is high for high seconds from high_from in every period."""
+    t, v = [0.0], [low]
+    for k in range(cycles):
+        start = high_from + k * period
+        t += [start - edge / 2, start + edge / 2, start + high - edge / 2, start + high + edge / 2]
+        v += [low, top, top, low]
+    t.append(cycles * period + high_from)
+    v.append(low)
+    return np.array(t), np.array(v)
+
+
+def clock_pair(period=800e-12):
+    """ckp high for 380 ps from 400 ps, ckn low for 390 ps from 395 ps, on one time grid."""
+    t = np.linspace(0.0, 4.8e-9, 48001)
+    tp, vp = pulse_train(400e-12, 380e-12, period)
+    tn, vn = pulse_train(395e-12, 390e-12, period)
+    return t, np.interp(t, tp, vp), 1.2 - np.interp(t, tn, vn)
+
+
+def test_setting_pulses_known():
+    t, ckp, ckn = clock_pair()
+    high_p, high_n = blocks.setting_pulses(t, ckp, ckn, 0.6, 800e-12, 1800e-12)
+    assert high_p == pytest.approx(380e-12, abs=1e-15)
+    assert high_n == pytest.approx(410e-12, abs=1e-15)
+
+
+def test_setting_pulses_swapped_pins_differ():
+    t, ckp, ckn = clock_pair()
+    high_p, high_n = blocks.setting_pulses(t, ckn, ckp, 0.6, 800e-12, 2100e-12)
+    assert high_p == pytest.approx(410e-12, abs=1e-15)
+    assert high_n == pytest.approx(380e-12, abs=1e-15)
+
+
+def test_setting_pulses_past_the_next_change_fail():
+    t, ckp, ckn = clock_pair()
+    with pytest.raises(BlockError):
+        blocks.setting_pulses(t, ckp, ckn, 0.6, 800e-12, 1500e-12)
+
+
+def test_measured_cycle_ends_before_the_next_code_change():
+    for index in range(blocks.SETTINGS):
+        _, measure_from = blocks.setting_window(index)
+        assert blocks.code_change(index) < measure_from
+        assert blocks.code_change(index + 1) > measure_from + blocks.MEASURE_CYCLES * blocks.PERIOD
+
+
 def test_mean_current():
     t = np.linspace(0, 1e-9, 11)
     assert blocks.mean_current(t, np.full(11, -3e-3)) == pytest.approx(3e-3)

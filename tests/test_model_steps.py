@@ -193,6 +193,22 @@ def test_run_gives_every_figure(tmp_path, bench, monkeypatch):
     assert params.read_cursors(result["cursors_path"])["post_code"] == post
 
 
+def test_run_without_the_real_load_keeps_the_codes_and_eye(tmp_path, bench, monkeypatch):
+    monkeypatch.setattr(sim, "datapath", lambda exe, p, c, d, bits, setting: {
+        "eye_height_mv": cursor_eye(c, prbs.prbs7(bits)), "errors": 0, "bits": bits})
+    whole = steps.run("h", "n", tmp_path / "whole", 1.2)["figures"]
+
+    def no_run(*args):
+        raise AssertionError("the real-load run was started")
+
+    monkeypatch.setattr(blocks, "real_load", no_run)
+    short = steps.run("h", "n", tmp_path / "short", 1.2, real_load=False)["figures"]
+    assert not any(name.startswith("energy_") for name in short)
+    assert "clock_load_error_ps" not in short
+    for name in ("eye_height_mv", "eye_width_ui", "dcc_code", "post_code", "ber_log10"):
+        assert short[name] == pytest.approx(whole[name])
+
+
 def test_run_fails_when_the_sv_eye_disagrees(tmp_path, bench, monkeypatch):
     monkeypatch.setattr(sim, "datapath", lambda exe, p, c, d, bits, setting: {
         "eye_height_mv": cursor_eye(c, prbs.prbs7(bits)) + 5.0, "errors": 0, "bits": bits})

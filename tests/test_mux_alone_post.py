@@ -216,11 +216,22 @@ def test_missing_file_fails(tmp_path):
 def test_script_prints_figures(tmp_path):
     t, columns = bench({("main4", sample_half(FALL_EDGE)): -0.5})
     write(tmp_path / mux_alone_post.WAVE, t, columns)
+    (tmp_path / "ngspice_cpu.txt").write_text("pid = 4242\nutime_ticks = 1234\nstime_ticks = 66\nclk_tck = 100\n")
     result = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True,
                             env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
     assert result.returncode == 0, result.stderr
     assert "swing_min_v = 0.5\n" in result.stdout
     assert "swing_min_post_v = 0.65\n" in result.stdout
+    assert "cpu_s = 13\n" in result.stdout
+
+
+def test_script_fails_without_cpu_time(tmp_path):
+    t, columns = bench({})
+    write(tmp_path / mux_alone_post.WAVE, t, columns)
+    result = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True,
+                            env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+    assert result.returncode != 0
+    assert "swing_min_v" not in result.stdout
 
 
 def test_script_fails_without_wave(tmp_path):

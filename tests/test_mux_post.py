@@ -21,7 +21,7 @@ from txmeas import MeasureError  # noqa: E402
 
 VDD = 1.2
 STEP = 10e-12
-STOP = 52e-9
+STOP = mux_post.START + 52e-9
 LATENCY = 12
 DELAY = 60e-12
 PRE_DELAY = 70e-12
@@ -48,6 +48,10 @@ def stream(t, bits, first, swing, period=mux_post.UI):
     value = np.zeros_like(t)
     value[valid] = np.array(bits)[index[valid]]
     return VDD - swing * (1 - value), VDD - swing * value
+
+
+def reset(t, release=mux_post.RELEASE):
+    return np.where(t < release, VDD, 0.0)
 
 
 def ck312(t):
@@ -79,7 +83,7 @@ def wave_table(main_lag=LATENCY, post_extra=1, swing=0.65, held=None, flip=None,
     pre-driver output towards zero at that bit boundary. kicks maps a column
     to (time, height) above VDD.
     """
-    t = np.arange(0.0, STOP + STEP / 2, STEP)
+    t = np.arange(mux_post.START, STOP + STEP / 2, STEP)
     sent = mux_post.word_bits(mux_post.WORDS)
     if flip is not None:
         sent = list(sent)
@@ -87,7 +91,7 @@ def wave_table(main_lag=LATENCY, post_extra=1, swing=0.65, held=None, flip=None,
     start = mux_post.RELEASE + DELAY
     main = [0] * main_lag + sent
     post = [0] * (main_lag + post_extra) + sent
-    columns = {"ckp": clock(t), "ck312": ck312(t), "rst": np.zeros_like(t),
+    columns = {"ckp": clock(t), "ck312": ck312(t), "rst": reset(t),
                "vsrc": np.full_like(t, 0.3), "vddm": np.full_like(t, VDD)}
     for bit in range(8):
         columns[f"w{bit}"] = word_trace(t, bit)
@@ -341,17 +345,19 @@ def test_measure_handover_dips(tmp_path, order):
 def test_measure_kick(tmp_path, order):
     latch = mux_post.latch_name("post", 4, "n")
     # main_n is the high side while the main stream holds zeros
-    kicks = {latch: (14.0e-9, 0.12), "main_n": (15.0e-9, 0.03),
-             mux_post.latch_name("main", 1, "p"): (5.0e-9, 0.4)}
+    at = mux_post.START
+    kicks = {latch: (at + 14.0e-9, 0.12), "main_n": (at + 15.0e-9, 0.03),
+             mux_post.latch_name("main", 1, "p"): (at + 5.0e-9, 0.4)}
     if order:
-        kicks[latch], kicks["main_n"] = (14.0e-9, 0.03), (15.0e-9, 0.12)
+        kicks[latch], kicks["main_n"] = (at + 14.0e-9, 0.03), (at + 15.0e-9, 0.12)
     t, columns = wave_table(kicks=kicks)
     write_wave(tmp_path / mux_post.WAVE, t, columns)
     assert mux_post.measure(tmp_path / mux_post.WAVE)["kick_v"] == pytest.approx(0.12, abs=1e-6)
 
 
 def test_measure_kick_against_the_mux_supply(tmp_path):
-    t, columns = wave_table(kicks={mux_post.latch_name("post", 2, "p"): (20e-9, 0.1)})
+    t, columns = wave_table(kicks={mux_post.latch_name("post", 2, "p"):
+                                   (mux_post.START + 20e-9, 0.1)})
     columns["vddm"] = np.full_like(t, VDD - 0.05)
     write_wave(tmp_path / mux_post.WAVE, t, columns)
     assert mux_post.measure(tmp_path / mux_post.WAVE)["kick_v"] == pytest.approx(0.15, abs=1e-6)
@@ -409,6 +415,16 @@ def test_measure_load_edge_near_a_word_change_fails(tmp_path):
         mux_post.measure(tmp_path / mux_post.WAVE)
 
 
+@pytest.mark.parametrize("release", [4.2e-9, mux_post.RELEASE + 0.8e-9, None])
+def test_measure_reset_release_elsewhere_fails(tmp_path, release):
+    # A deck without its preamble, one released a cycle late, and one never released
+    t, columns = wave_table()
+    columns["rst"] = reset(t, np.inf if release is None else release)
+    write_wave(tmp_path / mux_post.WAVE, t, columns)
+    with pytest.raises(MeasureError, match="rst falls"):
+        mux_post.measure(tmp_path / mux_post.WAVE)
+
+
 def test_measure_missing_column_fails(tmp_path):
     t, columns = wave_table()
     names = mux_post.wave_names()[:-1]
@@ -431,3 +447,28 @@ def test_script_fails_on_garbled_wave(tmp_path):
     result = subprocess.run([sys.executable, str(SCRIPT)], cwd=tmp_path, env=env,
                             capture_output=True, text=True)
     assert result.returncode != 0
+
+
+CPU_TEXT = "pid = 4242\nutime_ticks = 31234\nstime_ticks = 66\nclk_tck = 100\n"
+
+
+def test_main_prints_figures_and_cpu_time(tmp_path, monkeypatch, capsys):
+    t, columns = wave_table()
+    write_wave(tmp_path / mux_post.WAVE, t, columns)
+    (tmp_path / "ngspice_cpu.txt").write_text(CPU_TEXT)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert mux_post.main() == 0
+    printed = capsys.readouterr().out
+    for name in ("swing_min_v", "held_min_v", "errors", "post_offset_bits", "kick_v"):
+        assert f"{name} = " in printed
+    assert printed.endswith("cpu_s = 313.00\n")
+
+
+@pytest.mark.parametrize("text", [None, "pid = 4242\nutime_ticks = 31234\n"])
+def test_main_fails_without_cpu_time(tmp_path, monkeypatch, text):
+    t, columns = wave_table()
+    write_wave(tmp_path / mux_post.WAVE, t, columns)
+    if text is not None:
+        (tmp_path / "ngspice_cpu.txt").write_text(text)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert mux_post.main() != 0

@@ -168,10 +168,19 @@ def sources(deck_text):
     return "\n".join(lines) + "\n"
 
 
+def spelled_out(deck_text, root=ROOT):
+    """The deck with $ROOT replaced by the project root, as signoff writes it.
+
+    ngspice reads $ROOT in a control line as one of its own variables, which
+    is never set, so the path must be in the text.
+    """
+    return re.sub(r"\$ROOT\b", lambda _: str(root), deck_text)
+
+
 def write_run(run, c):
     run.folder.mkdir(parents=True, exist_ok=True)
     (run.folder / "sources.txt").write_text(sources(run.deck))
-    lines = run.deck.splitlines()
+    lines = spelled_out(run.deck).splitlines()
     (run.folder / "run.sp").write_text(lines[0] + "\n" + header(c) + "\n".join(lines[1:]) + "\n")
     (run.folder / ".spiceinit").write_text(spiceinit())
     for name, text in run.files.items():

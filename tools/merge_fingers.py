@@ -15,9 +15,16 @@ The fingers go into m and not ng because the kit scales the outer fringe
 capacitance (cfrw) by 1/ng. Four 2 um fingers as ng=4 have about a quarter
 less gate capacitance than the four single fingers Magic writes, while m=4
 gives the same currents and charges to every digit.
+
+The merged text is checked against Magic's before it is written. Every group
+of devices with the same model, drain and source nets (either order), gate,
+bulk and l must keep its total width (w times m, summed), and every capacitor
+line must be kept. A netlist that fails is not written, and a stale one is
+removed.
 """
 import re
 import sys
+from collections import Counter
 from pathlib import Path
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
@@ -73,6 +80,20 @@ def logical_lines(text):
         else:
             lines.append(raw.rstrip())
     return lines
+
+
+def scoped_lines(text):
+    """Each logical line with the subcircuit it stands in."""
+    scope = ""
+    for line in logical_lines(text):
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            if len(words) < 2:
+                raise NetlistError(".subckt with no name")
+            scope = words[1]
+        yield scope, line
+        if words and words[0].lower() == ".ends":
+            scope = ""
 
 
 def mos_device(line):
@@ -147,18 +168,9 @@ def merge(devices):
 
 def merge_netlist(text):
     """The netlist with its fingers merged, and the device counts before and after."""
-    lines = logical_lines(text)
     groups = {}
     slots = []
-    scope = ""
-    for line in lines:
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            if len(words) < 2:
-                raise NetlistError(".subckt with no name")
-            scope = words[1]
-        elif words and words[0].lower() == ".ends":
-            scope = ""
+    for scope, line in scoped_lines(text):
         device = mos_device(line)
         if device is None:
             slots.append(line)
@@ -177,6 +189,60 @@ def merge_netlist(text):
 
 
 # ============================================================================
+# Check
+# ============================================================================
+
+def total_widths(text):
+    """Summed w times m of each group of model, nets and l."""
+    totals = {}
+    for scope, line in scoped_lines(text):
+        device = mos_device(line)
+        if device is None:
+            continue
+        drain, gate, source, bulk = device["nodes"]
+        params = device["params"]
+        multiplier = value(params.get("m", "1"))
+        if multiplier <= 0:
+            raise NetlistError(f"{device['name']}: m is not positive")
+        group = (scope, device["model"], tuple(sorted((drain, source))), gate, bulk,
+                 round(value(params["l"]) * 1e15))
+        totals[group] = totals.get(group, 0.0) + value(params["w"]) * multiplier
+    return totals
+
+
+def capacitors(text):
+    """Every capacitor line, by subcircuit, with its count."""
+    return Counter((scope, " ".join(line.split())) for scope, line in scoped_lines(text)
+                   if line.strip()[:1].lower() == "c")
+
+
+def group_name(group):
+    scope, model, (first, second), gate, bulk, length = group
+    return (f"{scope or 'top level'}: {model} d/s {first},{second} g {gate} b {bulk} "
+            f"l={spice_number(length * 1e-15)}")
+
+
+def check_merge(extracted, merged):
+    """Differences between Magic's netlist and the merged one, an empty list if none."""
+    problems = []
+    before, after = total_widths(extracted), total_widths(merged)
+    for group in sorted(set(before) | set(after), key=group_name):
+        if group not in after:
+            problems.append(f"{group_name(group)}: missing from the merged netlist")
+        elif group not in before:
+            problems.append(f"{group_name(group)}: not in Magic's netlist")
+        elif abs(after[group] - before[group]) > 1e-9 * before[group]:
+            problems.append(f"{group_name(group)}: total width {spice_number(after[group])} "
+                            f"against Magic's {spice_number(before[group])}")
+
+    kept = capacitors(merged)
+    for (scope, line), count in sorted(capacitors(extracted).items()):
+        if kept[(scope, line)] < count:
+            problems.append(f"{scope or 'top level'}: capacitor dropped: {line}")
+    return problems
+
+
+# ============================================================================
 # Main
 # ============================================================================
 
@@ -186,10 +252,15 @@ def main(argv):
     source, target = Path(argv[0]), Path(argv[1])
     if not source.is_file():
         raise SystemExit(f"merge_fingers: {source} not found")
+    extracted = source.read_text()
     try:
-        text, before, after = merge_netlist(source.read_text())
+        text, before, after = merge_netlist(extracted)
+        problems = check_merge(extracted, text)
     except NetlistError as error:
-        raise SystemExit(f"merge_fingers: {source}: {error}")
+        problems = [str(error)]
+    if problems:
+        target.unlink(missing_ok=True)
+        raise SystemExit("\n".join(f"merge_fingers: {source}: {problem}" for problem in problems))
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(text)
     print(f"merge_fingers: {before} fingers into {after} devices, wrote {target}")

@@ -67,6 +67,24 @@ def pattern_even_odd(t, v, ui, start, end, even_high=True, least_cycles=4):
     return float(np.mean(even[:cycles]) - np.mean(odd[:cycles])), cycles
 
 
+def pattern_start(t, v, ui, before):
+    """First crossing of the unbroken pattern that runs up to before, in s.
+
+    The pattern starts where the last interval outside the UI band ends, so
+    an idle line ahead of the data is skipped. With no such interval it
+    starts at the first crossing.
+    """
+    ui = positive(ui, "ui")
+    before = real(before, "before")
+    times, _ = crossings(t, v)
+    times = times[times <= before]
+    if times.size < 2:
+        raise MeasureError(f"{times.size} crossings before {before:.6g} s, no pattern")
+    widths = np.diff(times)
+    broken = np.nonzero((widths < UI_BAND[0] * ui) | (widths > UI_BAND[1] * ui))[0]
+    return float(times[broken[-1] + 1] if broken.size else times[0])
+
+
 # ----------------------------------------------------------------------------
 # Clock pair at the detector tap
 # ----------------------------------------------------------------------------
