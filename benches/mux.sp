@@ -104,8 +104,8 @@ XLPN dpost_n vss cparasitic c=30f                              ; driver post pai
 * Run
 * ============================================================================
 
-* Sparse reorders the matrix again and again at ss and -40 C, where the run
-* then takes several times as long. KLU takes the same time points.
+* KLU, because Sparse keeps reordering the matrix at ss and -40 C. Both
+* solvers give the same figures to every printed digit.
 .option klu
 
 * Only the time after the preamble is stored.

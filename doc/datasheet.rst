@@ -314,7 +314,9 @@ before. It then waits up to T_CLK cycles for ck312. Unless skip_cal is set,
 the duty loop follows within T_CAL cycles. The sequencer then raises en_drv
 and, 16 clk_word cycles later, ready, because the driver's tails take tens of
 nanoseconds to reach their current. A time-out leaves en_drv low with timeout
-set, and a failed calibration leaves en_drv low with dcc_fail set.
+set, and a failed calibration leaves en_drv low with dcc_fail set. With the
+ENABLES_ON parameter set, en_clk and en_drv are high through reset and the
+sequence starts in CLOCK_ON, so a lane can start at its operating point.
 
 The duty loop searches the 64-level DCC setting by binary search, first with
 the detector's inputs straight (swap state A) and then swapped (B). Every
@@ -837,8 +839,6 @@ or remain as margins to watch.
 * At 3.0 Gb/s the pre-driver's edges take 0.57 to 0.59 UI, and it is the
   stage that would close first at a higher rate. The duty loop trains at the
   rate it runs, and a fixed setting from 2.5 Gb/s over-corrects at 3.0 Gb/s.
-* The mux bench at slow starts measuring while the vsrc loop still settles,
-  so its figures move by up to 6 % with the latches' starting state.
 * The figures of this datasheet come from the CI run named in section 8 and
   not from a release run (``signoff run signoff/tx.toml --release``), which
   has not been made on this tree.

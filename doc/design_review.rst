@@ -270,3 +270,84 @@ finding below was checked against the plan, and the plan now carries the fix.
      - signoff tx, row model_agreement, at every corner. The lane
        prints its even/odd difference at the pad beside the one the model
        assumes at the same setting (evenodd_lane_ps, model_evenodd_ps).
+
+4. Review of the second release's plan
+======================================
+
+The first release was run again whole on a clean clone, and a reviewer with
+no part in the plan read the plan for the second release (run time,
+three-tap FFE, energy, jitter) by reading and arithmetic with that run's
+logs. Each finding below was checked against the logs and the netlists, and
+the plan now carries the fix. Findings whose part is not built yet are
+listed with the run that will cover them.
+
+.. list-table:: Findings of the fourth review
+   :header-rows: 1
+   :widths: 6 10 34 26 24
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R4-1
+     - serious
+     - Cutting the lane's bring-up alone leaves CI near 300 CPU minutes,
+       over 120 minutes on a machine with 2 cores.
+     - The budget is CPU minutes over the whole of CI (at most 200), built
+       from measured figures. The lane starts at its operating point, and
+       the model steps, the duty bench and the faults' benches are cut.
+     - Every simulating bench prints cpu_s, and ``.ci/run`` prints the CPU
+       minutes of each phase and of the whole run (README section 14,
+       CI_RUN_PLACEHOLDER).
+   * - R4-2
+     - serious
+     - One .noise run of the clock path at one DC point reads near zero
+       jitter.
+     - Each stage at its own crossing, integrated to ten times its
+       bandwidth and divided by its slope.
+     - Not covered yet: the jitter benches are not built.
+   * - R4-3
+     - serious
+     - The energy levers cannot reach 7 pJ/bit.
+     - Target at most 8 pJ/bit, pre-path mirrors gated, Im about 5.45 mA.
+     - Not covered yet: the energy change is not made.
+   * - R4-4
+     - serious
+     - A third core on the shared first clock stage changes every core's
+       hand-over overlap.
+     - Each core gets its own first clock stage behind one gating stage.
+     - Not covered yet: the three-tap FFE is not built (signoff/pending,
+       ffe_pre_core).
+   * - R4-5
+     - minor
+     - The bring-up bench ran at typical and slow_cold only, short of
+       125 °C.
+     - typical, slow and slow_cold.
+     - signoff tx, row bring_up_ready_after_settled at typical, slow and
+       slow_cold, from the bring-up bench on transistors with the MUX
+       extracted (CI_RUN_PLACEHOLDER).
+   * - R4-6
+     - minor
+     - en_pre taken combinationally from pre ≠ 0 can glitch on a code
+       change.
+     - en_pre from a flop on clk_word.
+     - Not covered yet: the pre code is not in the logic (signoff/pending,
+       ffe_pre_logic).
+   * - R4-7
+     - minor
+     - The driver's worst low level was figured with 50 ohm terminations.
+     - Corrected to 0.78 V at slow_cold with the wcs rppd.
+     - Not covered yet: the pre DAC is not built (signoff/pending,
+       ffe_pre_dac).
+   * - R4-8
+     - minor
+     - Halving the latch current doubles the RC of the latch outputs.
+     - Checked at slow_cold on the extracted cores.
+     - Not covered yet: the latch current is unchanged.
+   * - R4-9
+     - minor
+     - A change of en_pre steps the vsrc load by about 0.7 mA.
+     - A pre change is taken only while en_drv is low.
+     - Not covered yet: the pre code is not in the logic (signoff/pending,
+       ffe_pre_logic).

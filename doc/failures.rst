@@ -1204,11 +1204,39 @@ Every figure in this section is from the schematic netlists, run by
 :Cause: Magic's netlist solves to latches balanced at 0.892 V on both sides
         and the merged one to resolved latches, and the vsrc loop is still
         settling when the bench starts measuring at 12 ns.
-:Fix: Not made. From the same operating point both netlists give the same
-      figures to every digit. The bench should start from a defined latch
-      state or measure later.
-:Run: ``signoff sim`` of the mux bench at slow with both netlists, and again
-      from Magic's operating point.
+:Fix: The bench starts every latch pair and both MUX outputs resolved to
+      zeros (.ic) and measures after a 48 ns preamble under reset, in which
+      the vsrc loop settles (note 10.7). At slow the figures from resolved
+      and from inverted latches are equal to every printed digit, and from
+      balanced latches (.nodeset at 0.89 V, the old operating point) they
+      lie within 0.12 % (held level 0.642255 against 0.642935 V, dip
+      21.6483 against 21.6222 %).
+:Run: ``signoff sim`` of the mux bench at slow from resolved, inverted and
+      balanced starting states.
+
+10.7 Mux bench measured before the vsrc loop settled
+----------------------------------------------------
+
+:Symptom: With every latch started resolved and the clocks running under
+          reset, the latch level at slow still fell by 32 mV over the first
+          60 ns while vsrc rose from 0.131 to 0.151 V. The old window from
+          12 ns gave least swing 0.6085 V, held level 0.6276 V and dip
+          24.6 % from balanced latches, against 0.6202 V, 0.6429 V and
+          21.6 % once settled.
+:Cause: At the operating point the clocks stand still, and the vsrc sink
+        gate sits about 30 mV higher than with them running (0.790 against
+        0.760 V at slow). When the clocks start, vsrc drops about 20 mV from
+        resolved latches, or rises about 40 mV as balanced latches resolve.
+        The loop then settles with a time constant of about 17 ns at slow,
+        9 ns at slow_cold and 4 ns at fast_hot.
+:Fix: A 48 ns preamble under reset, with the wave stored from its end,
+      after .ic on every latch pair. At slow, vsrc is within 1 mV and the
+      latch level within 0.8 mV of settled when measuring starts. KLU keeps
+      a corner at 453 to 488 CPU s (641 s at slow with Sparse, same
+      figures).
+:Run: ngspice of the deck with rst held for 120 ns at slow, slow_cold and
+      fast_hot; ``signoff sim`` of the mux bench at slow, slow_cold and
+      typical, and at slow with Sparse.
 
 11. Run time
 ============
@@ -1240,6 +1268,133 @@ Every figure in this section is from the schematic netlists, run by
         to go back in time.
 :Fix: The step stays capped at 20 ps, now written in the tran line.
 :Run: lane at typical with fixed codes.
+
+11.3 Lane operating point fails with the clock buffer on at slow_cold
+---------------------------------------------------------------------
+
+:Symptom: The lane started at its operating point stopped at slow_cold with
+          "Transient op failed, timestep too small" after dynamic and true
+          gmin stepping and source stepping had failed, with singular-matrix
+          warnings on the serialiser's clock nets.
+:Cause: The operating point was solved with every logic pin held at its
+        reset level, so the clock buffer was on with a static input while
+        the serialiser was held in reset. With en_clk alone or rst alone left
+        low, or with only the driver's enable and the codes held, it
+        converged at the first attempt.
+:Fix: The operating point holds only en_drv and the codes at their reset
+      levels. en_clk and rst start low, as the logic's outputs do, and reach
+      their reset levels 70 ps later, before the bench clock's first edge.
+:Run: ``signoff sim signoff/tx.toml lane --corner slow_cold`` on a copy of
+      the tree, then the three operating points by hand from that deck.
+
+11.4 Logic pins at time zero in co-simulation
+---------------------------------------------
+
+:Symptom: With rst_n low from time zero the logic reset at Icarus' time
+          zero, but en_drv and the codes were still 0 V in the operating
+          point and rose only 20 to 200 ps later.
+:Cause: d_cosim hands its outputs to the bridges as events after time zero,
+        so the operating point sees every output at its initial level. A
+        d_cosim delay of 0 did not change this.
+:Fix: The lane deck holds the driver's enable and the codes at their reset
+      levels with ``.ic``. They dip for about 60 ps at time zero until the
+      logic's first outputs arrive, which moves the driver current by at
+      most 0.8 mA for 0.2 ns. The settle check of the driver current covers
+      it, and the current is within 2 % 15 ns into the run, 20 ns before the
+      first PRBS7 bit reaches the far end.
+:Run: a d_cosim deck of tx_logic alone, and the lane at typical with codes 9
+      and 54 (schematic MUX).
+
+11.5 DCC table took a ckn pulse during the code change
+------------------------------------------------------
+
+:Symptom: At slow_cold the table's entries for settings 33 to 63 were up to
+          0.43 ps off the same waveform timed on the next ckn pulse.
+:Cause: The table timed the first ckn pulse after the measured cycle began.
+        At slow_cold the clock path of the upper settings is slower than
+        0.41 ns, so that pulse began on an input edge 0.21 ns after the code
+        change, before it had settled.
+:Fix: Each setting is timed from the ckp high and ckn low pulses of the
+      measured cycle's first two input edges, 0.65 ns after the code change,
+      and both must end before the next change. A setting takes two periods
+      in place of three, and the table starts after 15 periods in place of 3
+      because the clock path's delay drifts for about 10 ns after the
+      operating point (setting 0 read 0.5 ps high at slow with 3).
+:Run: model bench at slow_cold, the table measured both ways, and
+      three-setting tables with 3, 15 and 30 start periods at slow,
+      slow_cold and fast.
+
+11.6 Duty windows opened on a settling edge at slow_cold
+--------------------------------------------------------
+
+:Symptom: With the duty bench's three transistor runs joined into one, the
+          first output edge 1.2 ns after a step of the DCC code or of the
+          input duty was up to 0.23 ps from its settled place at slow_cold,
+          and trimmed_45_ps read 0.746 ps against 0.805 ps with a longer
+          wait.
+:Cause: 1.2 ns is shorter than the clock path's settling after a large step
+        at slow_cold.
+:Fix: Each change is followed by 1.6 ns before its window, after which every
+      edge was within 0.02 ps, and the bench fails if the word reaches the
+      driver output less than a period before the first window.
+:Run: ``signoff sim signoff/tx.toml duty --corner slow_cold``, before and
+      after.
+
+11.7 Detector filter drifts through the duty run
+------------------------------------------------
+
+:Symptom: The 55 % figures of the one-run duty bench differ by 0.10 to
+          0.21 ps from a separate 55 % run, with each window flat to 0.03 ps.
+:Cause: The operating point is solved with the clock stopped, so the
+        detector's filter capacitors start at 0 V and vdd and charge toward
+        the clock's mean with a 238 to 285 ns time constant, and the 52 kohm
+        filter loads ckp and ckn (vfp 0.016, 0.063 and 0.10 V at 9.6, 36 and
+        58 ns at slow_cold).
+:Fix: Not made. An initial condition on the filter outputs at the clock's
+      mean would measure the lane as trained.
+:Run: the duty deck at slow_cold with the filter outputs written out.
+
+11.8 Detector residual read before the kickback settles
+-------------------------------------------------------
+
+:Symptom: At slow_cold the chopped residual of mismatch sample 1, bisected to
+          0.0002 mV at each strobe, is 0.100, 0.011, -0.044, -0.071 and
+          -0.074 mV at strobes 2, 3, 4, 6 and 10. At typical the third and
+          sixth strobes agree to 0.0003 mV.
+:Cause: The kickback reservoir capacitors recharge through the swap gates
+        with a time constant of about 5 ns (9.9 kohm, 0.49 pF) against a
+        6.4 ns low phase, so the third strobe is not yet settled at
+        slow_cold.
+:Fix: Not made for the row. The bench reads the third strobe, and the worst
+      of 20 samples (0.128 mV) is 23 times below the 3 mV limit.
+:Run: hand runs of the detector deck at typical and slow_cold, read at 21,
+      32.5, 44, 69.5 and 120.6 ns.
+
+11.9 Raw detector trip depends on the time step at slow_cold
+------------------------------------------------------------
+
+:Symptom: The swap-A trip of sample 1 at slow_cold is -3.9982, -4.0195 and
+          -4.0236 mV with 50, 25 and 100 ps maximum steps, while the residual
+          stays between 0.0106 and 0.0114 mV.
+:Cause: The error in the comparator's simulated regeneration is common to
+        both swap states, so chopping cancels it.
+:Fix: The step stays at 50 ps. raw_mv is known to about 0.02 mV at
+      slow_cold.
+:Run: hand bisections of sample 1 at slow_cold, both swap states, three
+      steps.
+
+11.10 Decks run outside signoff stop on $ROOT
+---------------------------------------------
+
+:Symptom: Decks written by ``tools/crossed.py`` stopped at their last line
+          (``shell $ROOT/benches/ngspice_cpu.sh``) with "ROOT: no such
+          variable", and their post scripts failed for want of
+          ngspice_cpu.txt.
+:Cause: signoff writes the project's root into a deck, while plain ngspice
+        takes $ROOT for a variable of its own.
+:Fix: ``tools/crossed.py`` writes the project's root into the deck before
+      the run.
+:Run: the detector deck through ``tools/crossed.py`` at slow_cold_fast_rc.
 
 12. Logic flow
 ==============

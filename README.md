@@ -143,6 +143,7 @@ Each parameter of tx_logic gives the reset value of a register field or of the s
 | POST, DCC_SETTING | 10, 32 | CODES |
 | MANUAL, SKIP_CAL | 0, 0 | CTRL.manual, CTRL.skip_cal |
 | AUTOSTART | 0 | one start after reset release |
+| ENABLES_ON | 0 | en_clk and en_drv high through reset, the sequence then runs from CLOCK_ON |
 | T_SETTLE, T_CAL, T_CLK | 320, 8192, 64 | the time registers |
 | OFFSET_MAX | 8 | OFFSET_MAX |
 | SER_RST_DELAY | 4 | clk_word cycles from en_clk to the ser_rst release |
@@ -164,7 +165,7 @@ A write to CTRL loads all of its fields, so start must be written together with 
 
 ### 5.1 Bring-up sequence
 
-The sequencer starts on CTRL.start, or once after reset release when AUTOSTART is 1. It raises en_clk and releases ser_rst SER_RST_DELAY clk_word cycles later, because the serialiser's reset holds its dividers and ck312 cannot run before. It then waits up to T_CLK cycles for ck312, seen from clk_word through a synchroniser on ck312/8. Unless skip_cal is set the duty loop follows, within T_CAL cycles. The sequencer then raises en_drv and, 16 clk_word cycles later, ready, because the driver's tails take tens of nanoseconds to reach their current. A time-out leaves en_drv low with timeout set, and a failed calibration leaves en_drv low with dcc_fail set. The state codes read in STATUS[7:4] are listed below.
+The sequencer starts on CTRL.start, or once after reset release when AUTOSTART is 1. It raises en_clk and releases ser_rst SER_RST_DELAY clk_word cycles later, because the serialiser's reset holds its dividers and ck312 cannot run before. It then waits up to T_CLK cycles for ck312, seen from clk_word through a synchroniser on ck312/8. Unless skip_cal is set the duty loop follows, within T_CAL cycles. The sequencer then raises en_drv and, 16 clk_word cycles later, ready, because the driver's tails take tens of nanoseconds to reach their current. A time-out leaves en_drv low with timeout set, and a failed calibration leaves en_drv low with dcc_fail set. With ENABLES_ON set, en_clk and en_drv are already high during reset and the sequencer leaves reset in CLOCK_ON, so a lane that starts at its operating point keeps its clock buffer and driver on through the serialiser's reset release (en_drv falls only for a calibration). The state codes read in STATUS[7:4] are listed below.
 
 | Code | State | en_clk | ser_rst | en_drv | ready | busy |
 |---|---|---|---|---|---|---|
