@@ -347,11 +347,15 @@ def deck_text(args, header, netlist, vdd, t_stop, top, codes):
         "* Sparse 1.3 reorders the matrix again and again at slow_cold, where the",
         "* lane ran past an hour. KLU takes the same points and two thirds of the time.",
         ".option klu",
+        ".option noinit",
         "",
         ".control",
         "set num_threads=1",
-        # The step stays capped at 20 ps. At 40 ps the steps rejected after an
-        # event sent Icarus back in time ("time reversal" in its VPI shim).
+        # Only the written vectors are kept. Saving every node held 400 MB for 300 UI.
+        "save " + " ".join(vectors),
+        # The step stays capped at 20 ps. At 40 ps the far end moved by up to
+        # 2.4 mV at the UI centres, and with the d_cosim delay under the cap the
+        # steps rejected after an event sent Icarus back in time.
         f"tran {step} {t_stop} 0 {step}",
         "rusage all",
         "wrdata lane_wave.txt " + " ".join(vectors),
@@ -539,19 +543,18 @@ def compare_window(args, data, vdd, t_stop):
         return settled, settled, {}
 
     # The lane starts at its operating point, so bits are compared from the
-    # first PRBS7 bit at the far end, and the driver current must have
-    # settled by then.
+    # first PRBS7 bit at the far end, or from the settled time of the driver
+    # current if that is later. The serialiser's start from the reset word
+    # moves the driver current by about 2 % while its output common mode
+    # follows the data, so the current can settle up to about 20 ns later.
     logic_running(data, vdd)
     far = data["farp"] - data["farn"]
     late = compared_bits(args, t, far, t_stop - (PRBS7_PERIOD + 4) * ui, t_stop, PRBS7_PERIOD)
-    arrival, path = first_word_arrival(data, late, vdd, ui)
+    arrival, _ = first_word_arrival(data, late, vdd, ui)
     settled = driver_settled(data, 0.0)
-    if settled > arrival - ui / 2:
-        raise MeasureError(f"the driver current settles at {settled * 1e9:.2f} ns, after the "
-                           f"first PRBS7 bit reaches the far end at {arrival * 1e9:.2f} ns")
     extra = {"first_word_ns": arrival * 1e9,
              "ser_release_to_far_ns": (arrival - ser_release(data, vdd)) * 1e9}
-    return arrival - ui / 2, settled, extra
+    return max(arrival - ui / 2, settled), settled, extra
 
 
 def ser_release(data, vdd):

@@ -20,6 +20,7 @@ CASES_DIR = ROOT / "tests" / "cases"
 # label, testbench case, parameter set, plusargs
 CASES = (
     ("bringup",             "bringup",             "typical",             {}),
+    ("enables_on",          "enables_on",          "typical",             {"enables_on": 1, "skip_cal": 1}),
     ("no_converge",         "no_converge",         "out_of_range",        {}),
     ("offset_max",          "offset_max",          "offset40",            {}),
     ("stuck_low",           "stuck_low",           "typical",             {"det_stuck": 0}),

@@ -31,6 +31,7 @@ BUILDS = (
 CONFIGURATIONS = (
     ("defaults", ()),
     ("lane", ("+autostart=1", "+skip_cal=1", "+manual=1")),
+    ("lane_operating_point", ("+enables_on=1", "+skip_cal=1", "+manual=1", "+ser_rst_delay=1")),
 )
 
 RESULT = re.compile(r"(unknown_outputs|reset_checks)\s*=\s*(\S*)")

@@ -251,3 +251,17 @@ def test_bring_up_without_ck312_ready_or_with_a_fault_fails():
     data["timeout"] = np.where(data["t"] > 150e-9, VDD, 0.0)
     with pytest.raises(MeasureError):
         lane.measure_bring_up(data, VDD)
+
+
+# ---- saved vectors ----
+
+@pytest.mark.parametrize("extra", [[], ["--bench-words"], ["--behavioural", "--local", "typical"]])
+def test_deck_saves_exactly_the_written_vectors(extra):
+    args = lane.parse_args(["--codes", "9", "57", *extra])
+    deck, _ = lane.deck_text(args, Path("h"), Path("n"), VDD, 1e-7, Path("t"), (9, 57))
+    lines = deck.splitlines()
+    saved = [line.split()[1:] for line in lines if line.startswith("save ")]
+    written = [line.split()[2:] for line in lines if line.startswith("wrdata ")]
+    assert len(saved) == 1 and saved == written
+    assert lines.index(next(line for line in lines if line.startswith("save "))) \
+        < lines.index(next(line for line in lines if line.startswith("tran ")))

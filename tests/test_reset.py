@@ -85,7 +85,7 @@ def rtl_copy(folder):
 def test_design_has_no_unknown_output(tmp_path):
     total = reset_bench.measure(ROOT / "rtl", tmp_path / "run")
     assert total["unknown_outputs"] == 0
-    assert total["reset_checks"] == 2 * 144 + 2 * 143
+    assert total["reset_checks"] == 3 * 144 + 3 * 143
 
 
 def test_word_without_reset_value_is_caught(tmp_path):
@@ -98,7 +98,7 @@ def test_word_without_reset_value_is_caught(tmp_path):
     source.write_text(text.replace(line, "    end else begin"))
 
     total = reset_bench.measure(rtl, tmp_path / "run")
-    assert total["unknown_outputs"] == 4 * 8
+    assert total["unknown_outputs"] == 6 * 8
 
 
 def test_ck312_reset_needing_an_edge_of_rst_n_is_caught(tmp_path):
@@ -112,7 +112,7 @@ def test_ck312_reset_needing_an_edge_of_rst_n_is_caught(tmp_path):
     source.write_text(text.replace(line, "    .arst_n (rst_n && !ser_rst),"))
 
     total = reset_bench.measure(rtl, tmp_path / "run")
-    assert total["unknown_outputs"] == 2 * 8
+    assert total["unknown_outputs"] == 3 * 8
 
 
 def test_failed_compile_exits_nonzero(tmp_path, capsys):

@@ -296,6 +296,31 @@ module logic_tb;
     check_calibration(0);
   endtask
 
+  // The lane's operating-point start: en_clk and en_drv are reset values, so
+  // the driver must stay on from reset through the serialiser's release.
+  task automatic case_enables_on;
+    integer dropped;
+    real    release_time;
+    reset_logic();
+    release_time = $realtime;
+    check(en_clk === 1'b1 && en_drv === 1'b1 && ser_rst === 1'b1 && ready === 1'b0,
+          "clock buffer and driver on and ser_rst held at reset release");
+    cycles  = 0;
+    dropped = 0;
+    while (!(ready === 1'b1 || dcc_fail === 1'b1 || timeout === 1'b1) && cycles < MAX_CYCLES) begin
+      @(posedge clk_word);
+      if (en_clk !== 1'b1 || en_drv !== 1'b1) dropped++;
+      cycles++;
+    end
+    $display("  ready after %0d clk_word cycles", cycles);
+    check(dropped == 0, "en_clk and en_drv stay high until ready");
+    check(ready === 1'b1 && dcc_fail === 1'b0 && timeout === 1'b0, "ready without a fault");
+    check(ck312_early == 0, "no ck312 edge before ser_rst release");
+    check(ser_rst_time - release_time > 3.5 * word_period && ser_rst_time - release_time < 7.5 * word_period,
+          $sformatf("ser_rst released %0.1f cycles after reset", (ser_rst_time - release_time) / word_period));
+    check(first_ck312_time > ser_rst_time, "ck312 starts after ser_rst release");
+  endtask
+
   task automatic case_stopped_clock(input real stop_p, input real stop_n);
     reset_logic();
     start(0, 0);
@@ -410,6 +435,7 @@ module logic_tb;
     $display("case %s", name);
 
     if      (name == "bringup")             case_bringup();
+    else if (name == "enables_on")          case_enables_on();
     else if (name == "no_converge")         case_failure(0, "dcc_fail");
     else if (name == "offset_max")          case_failure(0, "dcc_fail");
     else if (name == "stuck_low")           case_failure(0, "dcc_fail");

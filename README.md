@@ -323,10 +323,11 @@ The channel is the project's own model (`channel/`), two uncoupled 50 ohm lines 
 | Bench | Kind | What it runs |
 |---|---|---|
 | model | command, every corner | the model steps of section 7 (block simulations, the logic's calibration on the model, the budget) |
-| lane | command, every corner | the model steps again, then the transistor lane with tx_logic in d_cosim and the model's codes preset, PRBS7 through pads and channel, and the comparison with the model |
-| duty | command, every corner | the logic's DCC setting on the model at 45 % and 55 % input, then clock input to driver output on transistors at that setting, its two neighbours and mid-scale, and 50 % input for the distortion after the detector's tap |
+| lane | command, every corner | the model steps again (without the real-load run, which gives only the model's energy), then the transistor lane from its operating point with tx_logic in d_cosim, the model's codes and the enables as reset values (ENABLES_ON), PRBS7 through pads and channel from the first word that reaches the far end, and the comparison with the model |
+| bring_up | command, typical, slow and slow_cold | the same lane from reset with the real sequencer, the logic's reset codes and calibration skipped, until ready has risen: en_clk to the first ck312 edge, en_drv to the driver current within 2 % of its final value, and ready against that time |
+| duty | command, every corner | the logic's DCC setting on the model at 45 % and 55 % input, then one transistor run from clock input to driver output in which the input duty and the setting change at period boundaries: 50 % input at mid-scale for the distortion after the detector's tap, then 45 % and 55 % input each at the trained setting, its two neighbours and mid-scale |
 | detector | deck, typical and slow_cold with 20 mismatch samples | the detector's trip in both swap states by bisection within the run |
-| driver, return_loss, mux | deck, every corner | de-emphasis over every post code, return loss, MUX swing, errors, hand-over dip and kick (extracted MUX) |
+| driver, return_loss, mux | deck, every corner | de-emphasis over every post code, return loss, MUX swing, errors, hand-over dip and kick (extracted MUX, latches started resolved and measured after a 48 ns preamble under reset in which the vsrc loop settles) |
 | mux_alone (signoff/mux.toml) | deck, every corner | the extracted MUX alone on PRBS7, fed through the serialiser's output impedance and the clock buffer's, loaded by the pre-drivers |
 | channel | command, no corners | channel loss and the pulse against the FFT of S21 |
 | logic | command, no corners | the self-checking logic bench around the model |
