@@ -328,7 +328,7 @@ two trips more than OFFSET_MAX apart, sets dcc_fail. A calibration makes 12
 decisions and takes about 3,930 clk_word cycles (25 µs) at the reset values.
 
 The picture below shows the search on the model at typical, with the real
-logic and the detector's parameters from the model bench of the CI run of commit 01cc89f on a clean clone
+logic and the detector's parameters from the model bench of the CI run of commit abcd6a3 on a clean clone
 (``tools/plot_training.py``).
 
 .. image:: img/training_trace.png
@@ -380,7 +380,7 @@ kit's KLayout deck (main and extra rules) and matches its schematic in LVS
 (156 devices, 17 ports). Every lane corner simulates its extracted netlist
 (capacitance only). The other blocks are schematics with estimated wire
 loads and junction areas. The figures below are from
-``signoff run signoff/mux.toml`` of the CI run of commit 01cc89f on a clean clone (extracted layout).
+``signoff run signoff/mux.toml`` of the CI run of commit abcd6a3 on a clean clone (extracted layout).
 
 .. list-table:: MUX layout
    :header-rows: 1
@@ -404,13 +404,13 @@ loads and junction areas. The figures below are from
 ---------------------------
 
 The table below holds every row of the specification and the project's own
-MUX rows, printed by ``tools/results_table.py --rst`` from the CI run of commit 01cc89f on a clean clone. Lane
+MUX rows, printed by ``tools/results_table.py --rst`` from the CI run of commit abcd6a3 on a clean clone. Lane
 figures come from the transistor lane with the MUX extracted and the other
 blocks as schematics, rows marked model are the model's estimates at the
 corner, and the logic rows come from Icarus and the flow. The lane runs the
 real logic in d_cosim with the codes that the logic and the model found at
-the same corner and a 45 % input duty. It compares 291 to 399 PRBS7 bits at the
-far-end pad, two periods and more so that every pattern meets both
+the same corner and a 45 % input duty. It starts at its operating point and compares 279 to 280 PRBS7 bits at
+the far-end pad, two periods and more so that every pattern meets both
 half-rate paths. That proves no error rate, and ngspice's devices are silent
 in transient.
 
@@ -433,32 +433,32 @@ in transient.
      - 0
    * - Bits compared (lane)
      - at least 254
-     - 363
-     - 294
-     - 291
-     - 365
-     - 399
+     - 280
+     - 279
+     - 279
+     - 280
+     - 280
    * - Far-end eye height at the model's post code (lane)
      - at least 80 mV
-     - 183.9 mV
-     - 169.8 mV
-     - 171.3 mV
-     - 194.4 mV
-     - 189.0 mV
+     - 181.7 mV
+     - 167.8 mV
+     - 169.4 mV
+     - 193.4 mV
+     - 185.5 mV
    * - Far-end eye width at the model's post code (lane)
      - at least 0.55 UI
-     - 0.921 UI
-     - 0.918 UI
-     - 0.923 UI
-     - 0.921 UI
-     - 0.923 UI
+     - 0.905 UI
+     - 0.906 UI
+     - 0.908 UI
+     - 0.915 UI
+     - 0.899 UI
    * - Model eye height against the lane's, same bits (lane)
      - within 20 %
-     - 1.0 %
-     - 1.0 %
-     - 1.3 %
-     - 1.2 %
-     - 1.5 %
+     - 2.1 %
+     - 2.1 %
+     - 0.2 %
+     - 1.6 %
+     - 3.3 %
    * - Post code and DCC setting from the model (lane)
      -
      - 9, 54
@@ -466,20 +466,34 @@ in transient.
      - 9, 52
      - 9, 57
      - 9, 54
+   * - First PRBS7 bit at the far end, from the operating point (lane)
+     -
+     - 35.9 ns
+     - 36.0 ns
+     - 36.0 ns
+     - 35.8 ns
+     - 35.8 ns
+   * - Driver current within 2 % from the operating point (lane)
+     -
+     - 13.4 ns
+     - 33.6 ns
+     - 34.6 ns
+     - 0.0 ns
+     - 11.5 ns
    * - Slice energy, clock buffer and far-end termination included (lane)
      - at most 24 pJ/bit at typical
      - 10.98 pJ/bit
      - 9.48 pJ/bit
-     - 9.40 pJ/bit
+     - 9.41 pJ/bit
      - 12.62 pJ/bit
-     - 12.62 pJ/bit
+     - 12.63 pJ/bit
    * - Far-end eye height, estimate (model)
      - at least 80 mV
-     - 186.6 mV
-     - 172.2 mV
-     - 169.3 mV
-     - 198.2 mV
-     - 193.7 mV
+     - 186.4 mV
+     - 172.0 mV
+     - 169.1 mV
+     - 198.0 mV
+     - 193.3 mV
    * - Far-end eye width, estimate (model)
      - at least 0.55 UI
      - 0.924 UI
@@ -497,15 +511,15 @@ in transient.
    * - Even/odd difference after trim, 55 % input (duty)
      - at most 20 ps
      - 1.3 ps
+     - 3.6 ps
      - 3.7 ps
-     - 3.9 ps
-     - 1.5 ps
-     - 1.8 ps
+     - 1.6 ps
+     - 1.9 ps
    * - Chopped detector residual, worst of 20 samples (detector)
      - at most 3 mV
      - 0.01 mV
      -
-     - 0.12 mV
+     - 0.13 mV
      -
      -
    * - De-emphasis at code 15 (driver)
@@ -532,10 +546,31 @@ in transient.
    * - Least de-emphasis step (driver)
      - at least 0 dB
      - 0.57 dB
-     - 0.58 dB
+     - 0.57 dB
      - 0.58 dB
      - 0.56 dB
      - 0.56 dB
+   * - en_clk to the first ck312 edge, from reset (bring_up)
+     -
+     - 28.1 ns
+     - 28.3 ns
+     - 28.2 ns
+     -
+     -
+   * - en_drv to the driver current within 2 % (bring_up)
+     -
+     - 36.5 ns
+     - 25.0 ns
+     - 65.3 ns
+     -
+     -
+   * - Driver settled before ready, margin (bring_up)
+     - at least 0 ns
+     - 65.9 ns
+     - 77.4 ns
+     - 37.1 ns
+     -
+     -
    * - Differential return loss to 1.25 GHz (return_loss)
      - at least 12 dB
      - 24.0 dB
@@ -546,22 +581,22 @@ in transient.
    * - Least MUX swing per side (mux)
      - at least 0.55 V
      - 0.632 V
-     - 0.609 V
-     - 0.641 V
+     - 0.620 V
+     - 0.645 V
      - 0.620 V
      - 0.603 V
    * - Greatest MUX swing per side (mux)
      - at most 0.75 V
      - 0.669 V
-     - 0.681 V
-     - 0.696 V
+     - 0.687 V
+     - 0.698 V
      - 0.641 V
      - 0.634 V
    * - MUX held level after five equal bits (mux)
      - at least 0.55 V
-     - 0.642 V
-     - 0.628 V
      - 0.643 V
+     - 0.643 V
+     - 0.652 V
      - 0.623 V
      - 0.610 V
    * - MUX errors (mux)
@@ -580,9 +615,9 @@ in transient.
      - 1
    * - MUX output dip at a hand-over between equal bits (mux)
      - at most 50 %
-     - 24.4 %
-     - 24.6 %
-     - 30.9 %
+     - 23.8 %
+     - 21.6 %
+     - 28.1 %
      - 25.3 %
      - 21.4 %
    * - Pre-driver output dip at the same hand-over (mux)
@@ -595,7 +630,7 @@ in transient.
    * - Latch output above vdd (mux)
      - at most 0.39 V
      - 0.124 V
-     - 0.117 V
+     - 0.115 V
      - 0.133 V
      - 0.126 V
      - 0.123 V
@@ -608,7 +643,7 @@ in transient.
      -
    * - Logic bench failures and cases (logic, model)
      - 0 of at least 6
-     - 0 of 29
+     - 0 of 30
      -
      -
      -
@@ -636,21 +671,21 @@ in transient.
      -
    * - Setup slack at the slow corner (flow)
      - at least 0 ns
-     - 0.118 ns
+     - 0.213 ns
      -
      -
      -
      -
    * - Hold slack at the slow corner (flow)
      - at least 0 ns
-     - 0.203 ns
+     - 0.214 ns
      -
      -
      -
      -
    * - Setup slack at the fast corner (flow)
      - at least 0 ns
-     - 0.790 ns
+     - 0.780 ns
      -
      -
      -
@@ -697,10 +732,9 @@ bench-fed words. The lane3g0 bench drives the serialiser's word pins from a
 PRBS7 source in the bench, runs the clock at 1.5 GHz and fixes the post code
 at 9 and the DCC setting at 51, because the model and the duty loop are
 built for 2.5 Gb/s and setting 55 from 2.5 Gb/s over-corrects a 1.5 GHz
-clock. In ``signoff sim signoff/tx.toml lane3g0 --corner typical`` of commit
-8efeb70 it compared 326 bits at the far-end pad without
-error, with an eye of 144.1 mV and 0.854 UI, at
-9.28 pJ/bit (transistor lane, MUX extracted). At this rate the
+clock. In the CI run of commit abcd6a3 it compared 326 bits at the far-end
+pad without error, with an eye of 144.1 mV and 0.854 UI, at 9.28 pJ/bit
+(transistor lane, MUX extracted). At this rate the
 pre-driver's edges take 0.57 to 0.59 UI, so it is the stage that would close
 first at a higher rate.
 
@@ -714,7 +748,7 @@ slice, and the clock input takes no current from the lane's supplies,
 because it is DC-coupled into 100 Ω across the pair with its centre tap
 decoupled to vss. The slice takes 10.98 pJ/bit at typical, under the
 specification's 24 pJ/bit and its 14 pJ/bit stretch. The energy of each
-supply domain at every corner, from the CI run of commit 01cc89f on a clean clone (transistor lane, MUX
+supply domain at every corner, from the CI run of commit abcd6a3 on a clean clone (transistor lane, MUX
 extracted), is given below.
 
 .. list-table::
@@ -757,23 +791,23 @@ extracted), is given below.
      - 1.86
      - 1.85
    * - driver and pads (vdd_drv)
-     - 2.51
-     - 2.06
-     - 2.01
-     - 3.05
-     - 3.06
+     - 2.50
+     - 2.05
+     - 2.00
+     - 3.04
+     - 3.04
    * - far-end termination, the driver current's share (vddrx)
-     - 2.34
-     - 2.13
-     - 2.04
-     - 2.56
-     - 2.60
+     - 2.35
+     - 2.14
+     - 2.05
+     - 2.58
+     - 2.63
    * - slice
      - 10.98
      - 9.48
-     - 9.40
+     - 9.41
      - 12.62
-     - 12.62
+     - 12.63
 
 Before the clock input was terminated across the pair, its 50 Ω
 terminations to vdd drew the host clock's common-mode current from vdd_clk,
@@ -795,8 +829,8 @@ duty error is left after trim.
 
 The lane bench runs the transistors with exactly these codes and compares
 the model's eye with its own over the same compared bits. Over the corners the model's eye
-lies within 1.0 to 1.5 % of the lane's (row model_agreement, within 20 %). The
-model's BER estimate is -374 to -510 in log10 over the corners, with 2 ps rms of
+lies within 0.2 to 3.3 % of the lane's (row model_agreement, within 20 %). The
+model's BER estimate is -372 to -512 in log10 over the corners, with 2 ps rms of
 random jitter and 2 mV rms of input-referred noise assumed.
 
 The known limits of the model are these. The edge responses superpose
@@ -824,8 +858,9 @@ flow). The logic has 2015 cells after synthesis and a core of 42,555 µm² at
 12. Open points
 ===============
 
-Every row of the specification is met in the run of section 8, and no item
-stands open in the sign-off's pending list. The points below were not run
+Every row of the first release is met in the run of section 8. The
+pending list holds the four pre-shoot rows and the parts of the three-tap
+FFE, which is not built yet, and the CI run time. The points below were not run
 or remain as margins to watch.
 
 * The lane and the duty bench were run at the five sign-off corners only.
@@ -842,4 +877,8 @@ or remain as margins to watch.
 * The figures of this datasheet come from the CI run named in section 8 and
   not from a release run (``signoff run signoff/tx.toml --release``), which
   has not been made on this tree.
-* The whole sign-off takes 59 minutes on 8 cores against an aim of 30.
+* The whole of CI takes 293.1 CPU minutes and 57.6 minutes on 8 cores
+  (CI of commit abcd6a3), against a budget of 200 CPU minutes and the
+  specification's aim of 30 minutes. A machine with 2 cores would need
+  about 150 minutes, over the 120 that CI is given. The README's run-time
+  section says where the CPU goes.

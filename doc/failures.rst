@@ -1396,6 +1396,69 @@ Every figure in this section is from the schematic netlists, run by
       the run.
 :Run: the detector deck through ``tools/crossed.py`` at slow_cold_fast_rc.
 
+11.11 Driver current moves when the serialiser starts
+-----------------------------------------------------
+
+:Symptom: In the lane started at its operating point the driver current was
+          within 2 % 13 ns into the run at typical, but only at 33.6 and
+          34.6 ns at slow and slow_cold, 1.4 to 2.4 ns before the first
+          PRBS7 bit reached the far end.
+:Cause: The window means of the vdd_drv current and of the sum of vdd_drv
+        and the far-end termination fall by about 2 % when the serialiser
+        leaves reset and sends the 1010 reset word (16 ns), and recover over
+        the next 10 to 20 ns while the outputs' common mode follows the data.
+        It is the data's start, not the tails' wake-up.
+:Fix: The lane compares from the first PRBS7 bit at the far end or from the
+      driver current's settled time, whichever is later, and the run holds
+      16 spare bits and 4 ns beyond the latest first bit seen, so that 254
+      bits stay in reach.
+:Run: ``signoff sim signoff/tx.toml lane --corner slow_cold`` on a copy of
+      the tree, and the lane at typical with codes 9 and 54, read window by
+      window.
+
+11.12 Lane time step limited by accuracy as well as by Icarus
+-------------------------------------------------------------
+
+:Symptom: With the step capped at 40 ps and the d_cosim delay raised to
+          40 ps the lane ran without time reversal, but the far-end voltage
+          at the UI centres moved by up to 2.4 mV and the lane clock by up to
+          4 ps. With no cap it moved by 4.6 mV.
+:Cause: d_cosim withdraws an accepted step only when Icarus answers more
+        than its delay before the step's end, so a delay no smaller than the
+        cap avoids the time reversal of note 11.2. What is left is the
+        trapezoidal rule's error at the larger steps, which trtol 7 accepts.
+:Fix: None. The step stays capped at 20 ps, which is itself within 1.7 mV of
+      a 10 ps run.
+:Run: 300 UI cuts of the fast lane and bench-word decks with codes 9 and
+      57, at caps of 10, 20, 40 and 400 ps.
+
+11.13 Model's real-load currents not settled
+--------------------------------------------
+
+:Symptom: The MUX supply current of the model's real-load run, averaged over
+          one ck312 period, rises from 6.15 mA (5.4 to 8.6 ns) to 6.39 mA
+          (8.6 to 11.8 ns) and is still rising 0.7 % per 0.8 ns at the end
+          of the run.
+:Cause: The run starts from an operating point with the clock static. The
+        node that settles slowly was not found.
+:Fix: Not made. The model's vdd_mux energy is read before the current
+      settles (3.16 pJ/bit in the lane at typical against the model's own
+      figure).
+:Run: model bench at typical, real_load.txt read period by period.
+
+11.14 Late comparator decision near the detector's trip
+-------------------------------------------------------
+
+:Symptom: With the model's comparator trial cut from 20 to 15 ns, the offset
+          search at slow_cold read an input of 0 mV as low where the 20 ns
+          trial reads it high.
+:Cause: Near the trip at slow_cold the decision on the second strobe
+        (13.8 ns) resolves after 15 ns. Until then det_out still shows the
+        first strobe's decision.
+:Fix: The trial keeps 20 ns. Nothing checks that the second decision has
+      resolved by then.
+:Run: the model's comparator deck alone at slow_cold, 15 and 20 ns trials.
+
 12. Logic flow
 ==============
 

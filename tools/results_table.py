@@ -15,6 +15,14 @@ from pathlib import Path
 
 CORNERS = ("typical", "slow", "slow_cold", "fast", "fast_hot")
 
+# Rows judged at some corners only; the other cells stay empty.
+SOME_CORNERS = {
+    "detector_offset": ("typical", "slow_cold"),
+    "bring_up_ready_after_settled": ("typical", "slow", "slow_cold"),
+    "bring_up:en_clk_to_ck312_ns": ("typical", "slow", "slow_cold"),
+    "bring_up:en_drv_to_settled_ns": ("typical", "slow", "slow_cold"),
+}
+
 ROWS = [
     ("PRBS7 errors at the far-end pad, 2.5 Gb/s (lane)", "0", "lane:errors", "{:.0f}"),
     ("Bits compared (lane)", "at least 254", "lane:bits", "{:.0f}"),
@@ -25,6 +33,10 @@ ROWS = [
     ("Model eye height against the lane's, same bits (lane)", "within 20 %", "lane:model_error_pct",
      "{:.1f} %"),
     ("Post code and DCC setting from the model (lane)", "", "lane:codes", "{}"),
+    ("First PRBS7 bit at the far end, from the operating point (lane)", "", "lane:first_word_ns",
+     "{:.1f} ns"),
+    ("Driver current within 2 % from the operating point (lane)", "", "lane:settled_ns",
+     "{:.1f} ns"),
     ("Slice energy, clock buffer and far-end termination included (lane)",
      "at most 24 pJ/bit at typical", "lane:energy_pj_per_bit", "{:.2f} pJ/bit"),
     ("Far-end eye height, estimate (model)", "at least 80 mV", "model:eye_height_mv", "{:.1f} mV"),
@@ -37,6 +49,12 @@ ROWS = [
     ("De-emphasis at code 0 (driver)", "within 0.5 dB", "deemph_zero", "{:.2f} dB"),
     ("Largest de-emphasis step (driver)", "at most 1 dB", "deemph_step", "{:.2f} dB"),
     ("Least de-emphasis step (driver)", "at least 0 dB", "deemph_monotonic", "{:.2f} dB"),
+    ("en_clk to the first ck312 edge, from reset (bring_up)", "", "bring_up:en_clk_to_ck312_ns",
+     "{:.1f} ns"),
+    ("en_drv to the driver current within 2 % (bring_up)", "", "bring_up:en_drv_to_settled_ns",
+     "{:.1f} ns"),
+    ("Driver settled before ready, margin (bring_up)", "at least 0 ns",
+     "bring_up_ready_after_settled", "{:.1f} ns"),
     ("Differential return loss to 1.25 GHz (return_loss)", "at least 12 dB", "return_loss", "{:.1f} dB"),
     ("Least MUX swing per side (mux)", "at least 0.55 V", "mux_swing_min", "{:.3f} V"),
     ("Greatest MUX swing per side (mux)", "at most 0.75 V", "mux_swing_max", "{:.3f} V"),
@@ -118,6 +136,8 @@ def main(argv):
             values[(row["row"], row["where"])] = float(row["value"])
     lanes = {corner: bench_figures(run_dir, "lane", corner) for corner in CORNERS}
     models = {corner: bench_figures(run_dir, "model", corner) for corner in CORNERS}
+    bring_ups = {corner: bench_figures(run_dir, "bring_up", corner)
+                 for corner in SOME_CORNERS["bring_up_ready_after_settled"]}
 
     lines = []
     for title, limit, key, form in ROWS:
@@ -129,13 +149,15 @@ def main(argv):
                     raise SystemExit(f"results_table: no codes at {corner}")
                 cells.append(f"{lane['post_code']:.0f}, {lane['dcc_code']:.0f}")
                 continue
+            if key in SOME_CORNERS and corner not in SOME_CORNERS[key]:
+                cells.append("")
+                continue
             if key.startswith("lane:"):
                 value = lanes[corner].get(key[5:])
             elif key.startswith("model:"):
                 value = models[corner].get(key[6:])
-            elif key == "detector_offset" and corner not in ("typical", "slow_cold"):
-                cells.append("")
-                continue
+            elif key.startswith("bring_up:"):
+                value = bring_ups[corner].get(key[9:])
             else:
                 value = worst(values, key, corner)
             if value is None:

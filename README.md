@@ -26,43 +26,48 @@ hostside-cml-tx is a 2.5 Gb/s NRZ current-mode transmitter lane for the host-sid
 
 ## 2. Results
 
-The table below holds the figures of the lane and its benches, printed by `tools/results_table.py` from the sign-off run `signoff run signoff/tx.toml` that CI (`.ci/run`) made on a clean clone of commit 01cc89f, which took 59 minutes on 8 cores. Lane, duty and mux figures come from the transistor netlists with the MUX extracted from its layout (capacitance only) and the other blocks as schematics with estimated wire loads and junction areas. Rows marked model are the model's estimates at the corner, and the flow rows come from the routed logic. The lane runs the real logic in d_cosim with the post code and DCC setting that the logic and the model found at the same corner, and a 45 % input duty. Its figures come from 291 to 399 compared PRBS7 bits at the far-end pad (two periods and more, every pattern on both half-rate paths), which proves no error rate. ngspice's devices are silent in transient, so no noise is included. The model's BER estimate (ber_log10, a stretch row) is -374 to -510 over the corners with an assumed 2 ps rms of random jitter and 2 mV rms of input-referred noise. It says only that the eye is far from that noise, not that such a rate was shown.
+The table below holds the figures of the lane and its benches, printed by `tools/results_table.py` from the sign-off run `signoff run signoff/tx.toml` that CI (`.ci/run`) made on a clean clone of commit abcd6a3, which took 57.6 minutes and 293.1 CPU minutes on 8 cores (section 14). Lane, bring-up, duty and mux figures come from the transistor netlists with the MUX extracted from its layout (capacitance only) and the other blocks as schematics with estimated wire loads and junction areas. Rows marked model are the model's estimates at the corner, and the flow rows come from the routed logic. The lane starts at its operating point and runs the real logic in d_cosim with the post code and DCC setting that the logic and the model found at the same corner, and a 45 % input duty. Its figures come from 279 to 280 compared PRBS7 bits at the far-end pad (two periods and more, every pattern on both half-rate paths), from the first PRBS7 bit that reaches the far end, which proves no error rate. The lane's eye reads 1.0 to 3.5 mV below the first release's, which compared from 147 ns on, and the model's error is 0.2 to 3.3 % against 1.0 to 1.5 %. The first compared bits follow the reset word and the 1010 word that the serialiser sends before the first PRBS7 word, which the model's PRBS7 history does not hold. That is the likely cause, and it was not checked by a separate run. ngspice's devices are silent in transient, so no noise is included. The model's BER estimate (ber_log10, a stretch row) is -372 to -512 over the corners with an assumed 2 ps rms of random jitter and 2 mV rms of input-referred noise. It says only that the eye is far from that noise, not that such a rate was shown.
 
 | Row | Limit | typical | slow | slow_cold | fast | fast_hot |
 |---|---|---|---|---|---|---|
 | PRBS7 errors at the far-end pad, 2.5 Gb/s (lane) | 0 | 0 | 0 | 0 | 0 | 0 |
-| Bits compared (lane) | at least 254 | 363 | 294 | 291 | 365 | 399 |
-| Far-end eye height at the model's post code (lane) | at least 80 mV | 183.9 mV | 169.8 mV | 171.3 mV | 194.4 mV | 189.0 mV |
-| Far-end eye width at the model's post code (lane) | at least 0.55 UI | 0.921 UI | 0.918 UI | 0.923 UI | 0.921 UI | 0.923 UI |
-| Model eye height against the lane's, same bits (lane) | within 20 % | 1.0 % | 1.0 % | 1.3 % | 1.2 % | 1.5 % |
+| Bits compared (lane) | at least 254 | 280 | 279 | 279 | 280 | 280 |
+| Far-end eye height at the model's post code (lane) | at least 80 mV | 181.7 mV | 167.8 mV | 169.4 mV | 193.4 mV | 185.5 mV |
+| Far-end eye width at the model's post code (lane) | at least 0.55 UI | 0.905 UI | 0.906 UI | 0.908 UI | 0.915 UI | 0.899 UI |
+| Model eye height against the lane's, same bits (lane) | within 20 % | 2.1 % | 2.1 % | 0.2 % | 1.6 % | 3.3 % |
 | Post code and DCC setting from the model (lane) |  | 9, 54 | 9, 50 | 9, 52 | 9, 57 | 9, 54 |
-| Slice energy, clock buffer and far-end termination included (lane) | at most 24 pJ/bit at typical | 10.98 pJ/bit | 9.48 pJ/bit | 9.40 pJ/bit | 12.62 pJ/bit | 12.62 pJ/bit |
-| Far-end eye height, estimate (model) | at least 80 mV | 186.6 mV | 172.2 mV | 169.3 mV | 198.2 mV | 193.7 mV |
+| First PRBS7 bit at the far end, from the operating point (lane) |  | 35.9 ns | 36.0 ns | 36.0 ns | 35.8 ns | 35.8 ns |
+| Driver current within 2 % from the operating point (lane) |  | 13.4 ns | 33.6 ns | 34.6 ns | 0.0 ns | 11.5 ns |
+| Slice energy, clock buffer and far-end termination included (lane) | at most 24 pJ/bit at typical | 10.98 pJ/bit | 9.48 pJ/bit | 9.41 pJ/bit | 12.62 pJ/bit | 12.63 pJ/bit |
+| Far-end eye height, estimate (model) | at least 80 mV | 186.4 mV | 172.0 mV | 169.1 mV | 198.0 mV | 193.3 mV |
 | Far-end eye width, estimate (model) | at least 0.55 UI | 0.924 UI | 0.917 UI | 0.924 UI | 0.926 UI | 0.923 UI |
 | Even/odd difference after trim, 45 % input (duty) | at most 20 ps | 1.4 ps | 0.9 ps | 0.8 ps | 1.8 ps | 0.5 ps |
-| Even/odd difference after trim, 55 % input (duty) | at most 20 ps | 1.3 ps | 3.7 ps | 3.9 ps | 1.5 ps | 1.8 ps |
-| Chopped detector residual, worst of 20 samples (detector) | at most 3 mV | 0.01 mV |  | 0.12 mV |  |  |
+| Even/odd difference after trim, 55 % input (duty) | at most 20 ps | 1.3 ps | 3.6 ps | 3.7 ps | 1.6 ps | 1.9 ps |
+| Chopped detector residual, worst of 20 samples (detector) | at most 3 mV | 0.01 mV |  | 0.13 mV |  |  |
 | De-emphasis at code 15 (driver) | at least 6 dB | 8.79 dB | 8.71 dB | 9.12 dB | 8.71 dB | 8.53 dB |
 | De-emphasis at code 0 (driver) | within 0.5 dB | -0.08 dB | -0.23 dB | -0.07 dB | -0.04 dB | -0.18 dB |
 | Largest de-emphasis step (driver) | at most 1 dB | 0.66 dB | 0.64 dB | 0.69 dB | 0.65 dB | 0.62 dB |
-| Least de-emphasis step (driver) | at least 0 dB | 0.57 dB | 0.58 dB | 0.58 dB | 0.56 dB | 0.56 dB |
+| Least de-emphasis step (driver) | at least 0 dB | 0.57 dB | 0.57 dB | 0.58 dB | 0.56 dB | 0.56 dB |
+| en_clk to the first ck312 edge, from reset (bring_up) |  | 28.1 ns | 28.3 ns | 28.2 ns |  |  |
+| en_drv to the driver current within 2 % (bring_up) |  | 36.5 ns | 25.0 ns | 65.3 ns |  |  |
+| Driver settled before ready, margin (bring_up) | at least 0 ns | 65.9 ns | 77.4 ns | 37.1 ns |  |  |
 | Differential return loss to 1.25 GHz (return_loss) | at least 12 dB | 24.0 dB | 22.0 dB | 22.5 dB | 21.6 dB | 21.4 dB |
-| Least MUX swing per side (mux) | at least 0.55 V | 0.632 V | 0.609 V | 0.641 V | 0.620 V | 0.603 V |
-| Greatest MUX swing per side (mux) | at most 0.75 V | 0.669 V | 0.681 V | 0.696 V | 0.641 V | 0.634 V |
-| MUX held level after five equal bits (mux) | at least 0.55 V | 0.642 V | 0.628 V | 0.643 V | 0.623 V | 0.610 V |
+| Least MUX swing per side (mux) | at least 0.55 V | 0.632 V | 0.620 V | 0.645 V | 0.620 V | 0.603 V |
+| Greatest MUX swing per side (mux) | at most 0.75 V | 0.669 V | 0.687 V | 0.698 V | 0.641 V | 0.634 V |
+| MUX held level after five equal bits (mux) | at least 0.55 V | 0.643 V | 0.643 V | 0.652 V | 0.623 V | 0.610 V |
 | MUX errors (mux) | 0 | 0 | 0 | 0 | 0 | 0 |
 | Post-core offset (mux) | exactly 1 bit | 1 | 1 | 1 | 1 | 1 |
-| MUX output dip at a hand-over between equal bits (mux) | at most 50 % | 24.4 % | 24.6 % | 30.9 % | 25.3 % | 21.4 % |
+| MUX output dip at a hand-over between equal bits (mux) | at most 50 % | 23.8 % | 21.6 % | 28.1 % | 25.3 % | 21.4 % |
 | Pre-driver output dip at the same hand-over (mux) | at most 5 % | 0.39 % | 0.45 % | 0.35 % | 0.44 % | 0.33 % |
-| Latch output above vdd (mux) | at most 0.39 V | 0.124 V | 0.117 V | 0.133 V | 0.126 V | 0.123 V |
+| Latch output above vdd (mux) | at most 0.39 V | 0.124 V | 0.115 V | 0.133 V | 0.126 V | 0.123 V |
 | Channel loss at 1.25 GHz (channel, model) | 9 to 9.5 dB | 9.25 dB |  |  |  |  |
-| Logic bench failures and cases (logic, model) | 0 of at least 6 | 0 of 29 |  |  |  |  |
+| Logic bench failures and cases (logic, model) | 0 of at least 6 | 0 of 30 |  |  |  |  |
 | Unknown logic outputs after reset (reset, Icarus) | 0 | 0 |  |  |  |  |
 | Detailed-route violations of the logic (flow) | 0 | 0 |  |  |  |  |
 | Timing derate, early and late (flow) | at least 5 % | 5 % |  |  |  |  |
-| Setup slack at the slow corner (flow) | at least 0 ns | 0.118 ns |  |  |  |  |
-| Hold slack at the slow corner (flow) | at least 0 ns | 0.203 ns |  |  |  |  |
-| Setup slack at the fast corner (flow) | at least 0 ns | 0.790 ns |  |  |  |  |
+| Setup slack at the slow corner (flow) | at least 0 ns | 0.213 ns |  |  |  |  |
+| Hold slack at the slow corner (flow) | at least 0 ns | 0.214 ns |  |  |  |  |
+| Setup slack at the fast corner (flow) | at least 0 ns | 0.780 ns |  |  |  |  |
 | Hold slack at the fast corner (flow) | at least 0 ns | 0.053 ns |  |  |  |  |
 
 | Domain (lane, pJ/bit) | typical | slow | slow_cold | fast | fast_hot |
@@ -72,11 +77,11 @@ The table below holds the figures of the lane and its benches, printed by `tools
 | serialiser and dividers (vdd_ser) | 0.24 | 0.21 | 0.21 | 0.27 | 0.28 |
 | MUX cores and their 24 clock drivers (vdd_mux) | 3.16 | 2.72 | 2.79 | 3.60 | 3.54 |
 | pre-drivers (vdd_pre) | 1.61 | 1.36 | 1.36 | 1.86 | 1.85 |
-| driver and pads (vdd_drv) | 2.51 | 2.06 | 2.01 | 3.05 | 3.06 |
-| far-end termination, the driver current's share (vddrx) | 2.34 | 2.13 | 2.04 | 2.56 | 2.60 |
-| slice | 10.98 | 9.48 | 9.40 | 12.62 | 12.62 |
+| driver and pads (vdd_drv) | 2.50 | 2.05 | 2.00 | 3.04 | 3.04 |
+| far-end termination, the driver current's share (vddrx) | 2.35 | 2.14 | 2.05 | 2.58 | 2.63 |
+| slice | 10.98 | 9.48 | 9.41 | 12.62 | 12.63 |
 
-The slice takes 10.98 pJ/bit at typical, under the 14 pJ/bit stretch. The energy by supply domain at every corner is in the second table. The clock input is DC-coupled into 100 ohm across the pair, so the host clock's current no longer flows in vdd_clk (design review R3-10). At 3.0 Gb/s on bench-fed words (lane3g0, typical, codes 9 and 51) the bench stopped in that run, because the later settled time of the lane's comparison fell after its first PRBS7 bit, which it then required. It now compares from the settled time at the PRBS7 phase that it finds, as the lane with the logic does. In `signoff sim signoff/tx.toml lane3g0 --corner typical` of commit 8efeb70 (MUX extracted) the lane compared 326 bits without error, with an eye of 144.1 mV and 0.854 UI and 9.28 pJ/bit.
+The slice takes 10.98 pJ/bit at typical, under the 14 pJ/bit stretch. The energy by supply domain at every corner is in the second table. The clock input is DC-coupled into 100 ohm across the pair, so the host clock's current does not flow in vdd_clk (design review R3-10). At 3.0 Gb/s on bench-fed words (lane3g0, typical, codes 9 and 51) the same CI run compared 326 bits without error, with an eye of 144.1 mV and 0.854 UI and 9.28 pJ/bit (MUX extracted). From reset, the bring-up bench on the same transistors starts ck312 28.1 to 28.3 ns after en_clk, and the driver current comes within 2 % of its final value 25.0 to 65.3 ns after en_drv, 37.1 ns or more before ready rises at typical, slow and slow_cold.
 
 The far-end eyes at every corner below are from the same run (`tools/plot_eye.py`).
 
@@ -86,14 +91,14 @@ The far-end eyes at every corner below are from the same run (`tools/plot_eye.py
 
 The project needs ngspice 45, Icarus Verilog 13, Verilator 5, Yosys with read_slang, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 with the packages of `requirements.txt`, and `signoff`, the sign-off tool of this team. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is on the pending list (`signoff/pending`).
 
-On a fresh machine each of the two commands below installs the Python packages first. The first runs the model steps and then the transistor lane at typical (about 20 minutes of one core) and prints the figures of both. The second runs the lint, the unit tests and then `signoff run` on every configuration in `signoff/` (about 59 minutes on 8 cores, most of it the lane on the extracted MUX).
+On a fresh machine each of the two commands below installs the Python packages first. The first runs the model steps and then the transistor lane at typical (about 13 minutes of one core) and prints the figures of both. The second runs the lint, the unit tests and then `signoff run` on every configuration in `signoff/` (about 58 minutes and 293 CPU minutes on 8 cores, section 14).
 
 ```
 make lane CORNER=typical
 make test
 ```
 
-`make layout` draws the MUX into `build/layout/mux.gds` and `make extract` writes its extracted netlist with merged fingers (section 8.1), both of which `make test` does before sign-off. `make flow` runs the logic through the stock OpenROAD flow (section 5.3). The project also needs OpenROAD with its ORFS flow scripts in `$FLOW_HOME` and KLayout. Other targets are `make sim-BENCH CORNER=...` for one bench at one corner (benches: lane, lane3g0, model, duty, detector, driver, return_loss, mux, channel, logic, reset, flow), `make lint` for the logic's lint and latch check, `make crossed` for the block benches at the crossed corners (section 11, about 70 minutes on two processes), `make lane-behavioural` for the lane with behavioural blocks, and `make plots` for the pictures, drawn from a whole sign-off run (`RUN=build/signoff/tx` by default).
+`make layout` draws the MUX into `build/layout/mux.gds` and `make extract` writes its extracted netlist with merged fingers (section 8.1), both of which `make test` does before sign-off. `make flow` runs the logic through the stock OpenROAD flow (section 5.3). The project also needs OpenROAD with its ORFS flow scripts in `$FLOW_HOME` and KLayout. Other targets are `make sim-BENCH CORNER=...` for one bench at one corner (benches: lane, bring_up, lane3g0, model, duty, detector, driver, return_loss, mux, channel, logic, reset, flow), `make lint` for the logic's lint and latch check, `make crossed` for the block benches at the crossed corners (section 11, about 70 minutes on two processes), `make lane-behavioural` for the lane with behavioural blocks, and `make plots` for the pictures, drawn from a whole sign-off run (`RUN=build/signoff/tx` by default).
 
 ## 4. Cells
 
@@ -191,20 +196,20 @@ The picture above shows the search on the model at typical (`tools/plot_training
 
 tx_logic goes through the kit's stock OpenROAD flow by one script, `flow/run.sh` (`make flow`), with `flow/config.mk` and the constraints in `flow/tx_logic.sdc`. The flow repairs and reports two corners together, slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) from the platform's Liberty, and a 5 % derate applies to cells and nets, early and late. clk_word (6.4 ns) and ck312 (3.2 ns) are asynchronous groups, because data passes between them only through the gearbox's Gray-pointer FIFO and synchronisers. The host ports get 40 % of the clk_word period from the mean clock arrival. word8 is constrained against the falling edge of ck312 at the port, where the serialiser loads it, with 0.30 ns of setup and 0.15 ns of hold. The serialiser's capture flops need 1.5 ps and 39 to 119 ps over the corners on their window testbench, so both bounds leave margin. The kit's fanout limit of 8 binds the clock tree, which is built with clusters of 8 and a buffer every 50 µm. A script after the final report (`flow/corners.tcl`) writes the worst setup and hold paths at each corner, because the stock reports give only the worse of the two.
 
-The flow bench runs the script into its own folder and reads the figures below from the flow's reports. They are from the flow bench of the CI run of commit 01cc89f (routed layout, OpenRCX parasitics), and a `signoff sim` of the bench gave the same figures. The flow takes about 10 minutes on two cores and gives the same databases on every run.
+The flow bench runs the script into its own folder and reads the figures below from the flow's reports. They are from the flow bench of the CI run of commit abcd6a3 (routed layout, OpenRCX parasitics). The flow takes about 10 minutes on two cores and gives the same databases on every run.
 
 | Figure | Value | Limit |
 |---|---|---|
 | Detailed-route violations | 0 | 0 |
 | Derate, early and late | 5 % | at least 5 % |
-| Setup slack, slow | 0.118 ns | at least 0 |
-| Hold slack, slow | 0.204 ns | at least 0 |
-| Setup slack, fast | 0.790 ns | at least 0 |
+| Setup slack, slow | 0.213 ns | at least 0 |
+| Hold slack, slow | 0.214 ns | at least 0 |
+| Setup slack, fast | 0.780 ns | at least 0 |
 | Hold slack, fast | 0.053 ns | at least 0 |
-| Cells after synthesis | 2015 | |
-| Core area at 47 % utilisation | 42,555 µm² | |
+| Cells after synthesis | 1939 | |
+| Cell area after synthesis | 35,838 µm² | |
 
-The tightest path is a setup path within the ck312 domain, from the gearbox's write-pointer synchroniser to its data register. word8 keeps 0.24 ns of setup slack at slow and at least 1.75 ns of hold slack.
+The tightest setup path at slow runs from a word8 register of the pattern source to its port, where the serialiser loads it, with 0.213 ns to spare.
 
 ## 6. Duty detector
 
@@ -275,7 +280,7 @@ Each MUX latch is the source-clocked latch of the transformer-coupled five-latch
 
 Both MUX cores and their clock buffers are drawn by `layout/mux.py`, which `make layout` runs in KLayout. It places the kit's PCells (sg13_lv_nmos, sg13_lv_pmos, rppd, ptap1, ntap1) and wires them with explicit Metal1 to Metal4 shapes and vias. The clock driver, the latch and the selector are each drawn once and reused through the hierarchy of the schematic (mux_ckdrv, mux_latch, mux_select, mux_core, mux). The post core is the main core mirrored about the shared vsrc rail, and the clock buffers form a column at the left edge. The cka and ckb tracks run on Metal4 with vsrc between them. The GDS is written under `build/` and never committed. Every port and the latch outputs that the mux bench probes (xmain.l1p to xpost.l5n) are labelled on metal in the top cell.
 
-The figures below are from `signoff run signoff/mux.toml` on this layout in the CI run of commit 01cc89f (SIGNOFF PASS), with the bias cell of section 11. DRC is run with the kit's KLayout deck, main and extra rules, and LVS matches the extracted layout against `circuits/mux.sp`, which no longer holds estimated wire loads.
+The figures below are from `signoff run signoff/mux.toml` on this layout in the CI run of commit abcd6a3 (SIGNOFF PASS), with the bias cell of section 11. DRC is run with the kit's KLayout deck, main and extra rules, and LVS matches the extracted layout against `circuits/mux.sp`, which no longer holds estimated wire loads.
 
 | Figure | Value |
 |---|---|
@@ -296,7 +301,7 @@ The clock nets carry more than the schematic once estimated, as the table below 
 | latch output l2, the long feed to the selector | 14.4 and 12.9 fF | 5 fF |
 | MUX outputs, to the block edge | 4.3 and 3.8 fF | 10 fF |
 
-About a third of each latch output is the PCell's own strip-to-strip coupling. Every lane corner and the mux bench simulate the extracted cores (capacitance only). Magic writes each finger as a device of its own (394 in all), and device evaluation dominates the lane's run time, so `make extract` merges the parallel fingers of Magic's netlist into 108 devices with a multiplier (`tools/merge_fingers.py`) and keeps every capacitor. The configurations sign off on that netlist. It matches the schematic in LVS, and the mux_alone bench gives the same figures on both netlists to every printed digit at typical and slow. The fingers are merged with m and not ng, because the kit's model divides a fringe capacitance by ng, which took 23 % of the gate capacitance away. The fault fault_layout leaves out the via between a hold pair's gate riser and the opposite output bus in a copy of the script, and LVS must fail on it.
+About a third of each latch output is the PCell's own strip-to-strip coupling. Every lane corner and the mux bench simulate the extracted cores (capacitance only). Magic writes each finger as a device of its own (394 in all), and device evaluation dominates the lane's run time, so `make extract` merges the parallel fingers of Magic's netlist into 108 devices with a multiplier (`tools/merge_fingers.py`) and keeps every capacitor. It checks its output on every run and fails unless each group of model, terminals and length keeps Magic's total width and every capacitor of Magic's netlist is still there. The configurations sign off on that netlist. It matches the schematic in LVS, and the mux_alone bench gives the same figures on both netlists to every printed digit at typical and slow. The fingers are merged with m and not ng, because the kit's model divides a fringe capacitance by ng, which took 23 % of the gate capacitance away. The fault fault_layout leaves out the via between a hold pair's gate riser and the opposite output bus in a copy of the script, and LVS must fail on it.
 
 ![MUX layout](doc/img/mux_layout.png)
 
@@ -389,5 +394,64 @@ The points below depart from the plan's figures. Each was measured on the schema
 | Lane run with the logic in d_cosim | about 450 bits | about 730 UI, for the logic's bring-up and 64 ns for the driver to settle, most of it the channel's dielectric branches charging when the driver's common mode steps on |
 | Driver pair overdrive at slow_cold | about 0.2 V | 0.33 V, with the tail keeping 0.27 V |
 | Pre-driver 10-90 % edges | well under one UI | 0.51 to 0.58 UI |
-| CI run time | about 30 minutes | 59 minutes on 8 cores for commit 01cc89f: 43 for the sign-off benches, where each lane corner takes about 20 CPU minutes after the model steps, and 13 for the three faults, which run the model and driver benches again at every corner |
+| CI run time | about 30 minutes, at most 200 CPU minutes | 57.6 minutes and 293.1 CPU minutes on 8 cores for commit abcd6a3 (section 14) |
 
+## 14. Run time
+
+CI is budgeted in CPU minutes summed over the whole run, because a later run may get a machine with 2 cores and CI is given 120 minutes. The budget is 200 CPU minutes, which is 100 minutes on 2 cores and about 30 on 8. Every simulating bench prints its own CPU seconds as the figure cpu_s: a command bench from the accounting of itself and the children it waited for, and a deck from the ngspice process's own user and system time, which the deck's last line writes through `benches/ngspice_cpu.sh` (ngspice 45 reports wall time under `rusage`). `.ci/run` runs `make test` through `tools/cpu_run.py`, which prints the CPU and wall minutes of each phase and of the whole process tree, measured by the kernel and not summed by hand.
+
+The phases of the CI run of commit abcd6a3 on a clean clone (8 cores, empty HOME) are listed below.
+
+| Phase | CPU minutes | Wall minutes |
+|---|---:|---:|
+| setup, channel, extract, lint | 0.3 | 0.3 |
+| unit tests (937) | 1.7 | 1.6 |
+| `signoff run signoff/mux.toml` | 3.5 | 0.8 |
+| `signoff run signoff/tx.toml` | 287.6 | 55.0 |
+| whole run | 293.1 | 57.6 |
+
+The benches of the same run are listed below (`tools/cpu_table.py`), summed over corners and mismatch samples, with the faults' reruns apart.
+
+| Bench | Runs | CPU minutes | Share |
+|---|---:|---:|---:|
+| lane, with the model steps it runs first | 5 | 66.0 | 23 % |
+| duty | 5 | 50.8 | 17 % |
+| bring_up | 3 | 41.0 | 14 % |
+| mux | 5 | 36.7 | 13 % |
+| model, fault_circuit_model | 5 | 21.8 | 7 % |
+| model | 5 | 21.4 | 7 % |
+| flow | 1 | 15.3 | 5 % |
+| detector (20 samples at typical and at slow_cold) | 40 | 14.8 | 5 % |
+| lane3g0 | 1 | 9.6 | 3 % |
+| driver, and driver under fault_circuit_driver | 10 | 8.7 | 3 % |
+| mux_alone (signoff/mux.toml) | 5 | 2.7 | 1 % |
+| logic, reset, channel, return_loss, fault_logic | 9 | 0.5 | 0 % |
+
+The whole run took 293.1 CPU minutes, against 346 for the first release's CI (commit a8a2b86), so the 200-minute budget is missed by 93 minutes and stands in `signoff/pending`. The changes below were made, each measured on the bench named, and the table after them holds what was tried and not kept.
+
+| Change | Measured effect |
+|---|---|
+| The lane starts at its operating point: tx_logic's ENABLES_ON keeps en_clk and en_drv high through reset, SER_RST_DELAY is 1, the driver's enable and the codes are held at their reset levels for the operating point, and bits are compared from the first PRBS7 bit at the far end (35.8 to 36.0 ns) or from the driver current's settled time if later (0 to 34.6 ns) | 370 UI in place of 732, the lane bench 729 to 915 CPU s a corner with its model steps, against 1,069 to 1,367 s of transient alone (lane, every corner) |
+| The lane leaves out the model's real-load run, which gives only the model's energy and the table's load error | about 80 s a corner (model steps 182.5 s at typical in the lane) |
+| The DCC table times each setting in two periods in place of three, the edge responses run with a 10 ps step, the detector's clock decks with a 20 ps step and its comparator trials by alter in place of reset (failure note 11.5) | model steps 320 to 330 down to 244 to 263 CPU s a corner, figures within 0.2 mV and 0.05 ps (model bench at typical and slow_cold) |
+| The duty bench's three transistor runs are one run, in which the input duty and the setting change at period boundaries (failure note 11.6) | 769 down to 592 to 620 CPU s a corner, figures within 0.21 ps (duty bench at typical and slow_cold) |
+| The driver bench steps at most 10 ps in place of 2 ps, with its first edge one UI in | 251 down to 51 to 54 CPU s a corner, figures within 0.001 dB, and the same again under fault_circuit_driver |
+| The detector bisects swap state B around minus swap state A's trip, with no end trials, and ends each trial 3.9 ns after the third strobe | 19 trials a sample in place of 30, 708 to 787 down to 448 to 452 CPU s for 20 samples, raw offsets equal and residuals within 0.004 mV |
+| The mux bench starts from resolved latches after a 48 ns preamble, with KLU (failure notes 10.6, 10.7) | 324 up to 432 to 451 CPU s a corner, the price of figures that no longer depend on the starting state |
+| The bring-up bench is added at typical, slow and slow_cold | 790 to 848 CPU s a corner |
+
+The lane's cost per UI was studied on a 300 UI cut of the fast lane deck (extracted MUX, codes 9 and 57): 1.66 CPU s a UI, 8,558 accepted and 600 rejected time points, 37,036 Newton iterations of 13.4 ms on 4,546 equations, 86 % of it device evaluation and about 59 % of it the serialiser's 616 transistors (a trial with the serialiser doubled). The attempts below changed the deck alone, and none was kept for CPU, because each moved the far-end voltage at the UI centres by more than 0.5 mV or saved nothing. Note that the 20 ps step is itself within 1.7 mV of a 10 ps run.
+
+| Attempt | CPU a UI | Far end at the UI centres | Kept |
+|---|---:|---|---|
+| baseline, trapezoidal, 20 ps cap, KLU | 1.66 s | | |
+| Gear integration | 1.97 s | 0.82 mV off | no |
+| 40 ps cap with a 40 ps d_cosim delay, which avoids Icarus' time reversal | 1.35 s | 2.4 mV off (bench-word deck) | no |
+| no step cap | 2.01 s (bench-word deck) | 4.6 mV off | no |
+| `.option bypass=1` (ngspice's OSDI devices have no bypass) | 1.80 s | 0.005 mV | no |
+| `interp` output | same solve | MUX output 6.9 mV off | no |
+| bench clock as a B source without breakpoints | 1.86 s (bench-word deck, 1.98 s base) | 1.48 mV off | no |
+| channel replaced by two resistors (diagnostic) | time points 8,524 against 8,558 | | the channel costs about 1 % |
+| `save` of the written vectors and `.option noinit` | within the run-to-run spread | identical | yes, for memory (394 to 100 MB) |
+
+The rest goes mostly to four places: the serialiser's share of every lane-sized run (lane, bring-up, duty and lane3g0, about 80 CPU minutes in all), the model steps that the lane, the duty bench and fault_circuit_model each run again because benches share no results (about 60), the bring-up's 580 UI from reset at three corners (41), and the mux bench's preamble (about 10).
