@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from txmeas import MeasureError
+from txmeas import MeasureError, prbs
 
 ROOT = Path(__file__).resolve().parent.parent
 VDD = 1.2
@@ -23,6 +23,17 @@ def load_lane():
 
 
 lane = load_lane()
+
+
+def load_synthetic():
+    spec = importlib.util.spec_from_file_location("lane_synthetic",
+                                                  ROOT / "tests" / "test_lane_compare.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+synthetic = load_synthetic()
 
 # lane pin names of the wrapper's vector fields, widest bit first
 FIELD_PINS = {
@@ -265,3 +276,75 @@ def test_deck_saves_exactly_the_written_vectors(extra):
     assert len(saved) == 1 and saved == written
     assert lines.index(next(line for line in lines if line.startswith("save "))) \
         < lines.index(next(line for line in lines if line.startswith("tran ")))
+
+
+# ---- compare window of the lane from its operating point ----
+
+def operating_point_lane(preamble=40, settle_tau=None, drop_en_drv=False):
+    """Clock, MUX tap, far end and pins of a lane that sends `preamble`
+    alternating bits, then three PRBS7 periods, with the far end PATH behind
+    the tap. The driver current is steady, or settles with settle_tau."""
+    ui = synthetic.UI
+    bits = [k % 2 for k in range(preamble)] + prbs.prbs7(127) * 3
+    edges = synthetic.boundaries(len(bits) + 1, 400e-12)
+    t = np.arange(0.0, edges[-1] + synthetic.PATH + ui, synthetic.STEP)
+    tap = synthetic.nrz(t, bits, edges + synthetic.TAP_DELAY)
+    far = synthetic.nrz(t, bits, edges + synthetic.TAP_DELAY + synthetic.PATH)
+    current = np.full_like(t, -5e-3)
+    if settle_tau is not None:
+        current = -5e-3 * (1 - 0.5 * np.exp(-t / settle_tau))
+    data = {
+        "t": t, "ckp": synthetic.square(t, edges),
+        "main_p": 0.9 + tap / 2, "main_n": 0.9 - tap / 2,
+        "farp": 1.1 + far / 2, "farn": 1.1 - far / 2,
+        "en_drv": np.full_like(t, VDD), "dcc_fail": np.zeros_like(t),
+        "timeout": np.zeros_like(t), "rst": np.where(t < 5e-9, VDD, 0.0),
+        "i_drv": current,
+    }
+    if drop_en_drv:
+        data["en_drv"][len(t) // 2] = 0.0
+    first_far_centre = (edges[preamble] + edges[preamble + 1]) / 2 + synthetic.TAP_DELAY \
+        + synthetic.PATH
+    return data, first_far_centre
+
+
+def test_window_opens_at_the_first_prbs7_bit_with_a_steady_driver():
+    data, first = operating_point_lane()
+    args = lane.parse_args([])
+    start, settled, extra = lane.compare_window(args, data, VDD, data["t"][-1])
+    assert settled == pytest.approx(0.0)
+    assert extra["first_word_ns"] == pytest.approx(first * 1e9, abs=0.03)
+    assert start == pytest.approx(first - 200e-12, abs=30e-12)
+    assert extra["ser_release_to_far_ns"] == pytest.approx(first * 1e9 - 5.0, abs=0.05)
+
+
+def test_window_opens_later_when_the_driver_settles_after_the_first_bit():
+    early, first = operating_point_lane()
+    late, _ = operating_point_lane(settle_tau=8e-9)
+    args = lane.parse_args([])
+    start_early, _, _ = lane.compare_window(args, early, VDD, early["t"][-1])
+    start_late, settled, extra = lane.compare_window(args, late, VDD, late["t"][-1])
+    assert settled > first
+    assert start_late == pytest.approx(settled)
+    assert start_late > start_early
+    assert extra["first_word_ns"] == pytest.approx(first * 1e9, abs=0.03)
+
+
+def test_window_with_a_longer_preamble_moves_by_its_length():
+    short, first_short = operating_point_lane(preamble=40)
+    longer, first_long = operating_point_lane(preamble=60)
+    args = lane.parse_args([])
+    start_short, _, _ = lane.compare_window(args, short, VDD, short["t"][-1])
+    start_long, _, _ = lane.compare_window(args, longer, VDD, longer["t"][-1])
+    assert start_long - start_short == pytest.approx(20 * 400e-12, abs=30e-12)
+
+
+def test_window_fails_on_a_dropped_enable_or_a_tap_without_prbs7():
+    args = lane.parse_args([])
+    data, _ = operating_point_lane(drop_en_drv=True)
+    with pytest.raises(MeasureError):
+        lane.compare_window(args, data, VDD, data["t"][-1])
+    data, _ = operating_point_lane()
+    data["main_p"], data["main_n"] = data["main_n"], data["main_p"]
+    with pytest.raises(MeasureError):
+        lane.compare_window(args, data, VDD, data["t"][-1])

@@ -390,8 +390,8 @@ The points below depart from the plan's figures. Each was measured on the schema
 | Duty error common to ckp and ckn, which the detector cannot see | not budgeted | up to 13 ps at slow. The driver output follows the differential figure within 2 ps, so it does not reach the output (duty bench) |
 | Distortion after the detector's tap at 50 % input | at most 8 ps | 0.4 to 1.2 ps with the 1010 pattern into the bench receiver's 50 ohm (duty bench) |
 | Filter time constant of the detector | at least 150 ns | 192 to 294 ns, so T_SETTLE is 320 clk_word cycles (detector characterisation) |
-| Driver settling after en_drv | not budgeted | 16 to 23 ns to 2 % of the final current, set by the mirror diode's 100 µA charging the tail gate (driver enable bench). ready follows en_drv by 16 clk_word cycles |
-| Lane run with the logic in d_cosim | about 450 bits | about 730 UI, for the logic's bring-up and 64 ns for the driver to settle, most of it the channel's dielectric branches charging when the driver's common mode steps on |
+| Driver settling after en_drv | not budgeted | 16 to 23 ns to 2 % of the final current, set by the mirror diode's 100 µA charging the tail gate (driver enable bench). ready follows en_drv by 16 clk_word cycles. In the lane from reset the vdd_drv current comes within 2 % of its final value 25.0 to 65.3 ns after en_drv (bring-up bench, CI of abcd6a3), most of it, as in the first release's lane, the channel's dielectric branches charging as the outputs' common mode steps down |
+| Lane run with the logic in d_cosim | about 300 UI from the operating point | 370 UI (148 ns), because the first PRBS7 word reaches the far end 36 ns into the run: 13.9 ns to the ser_rst release through the reset synchroniser, 2.5 ns to the first ck312 edge and 12.8 ns through the ck312 reset and pattern synchronisers before the first PRBS7 word, then 6.6 ns through serialiser, MUX, pre-driver, driver and channel (lane at typical, schematic MUX) |
 | Driver pair overdrive at slow_cold | about 0.2 V | 0.33 V, with the tail keeping 0.27 V |
 | Pre-driver 10-90 % edges | well under one UI | 0.51 to 0.58 UI |
 | CI run time | about 30 minutes, at most 200 CPU minutes | 57.6 minutes and 293.1 CPU minutes on 8 cores for commit abcd6a3 (section 14) |
