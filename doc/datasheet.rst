@@ -878,7 +878,8 @@ or remain as margins to watch.
   not from a release run (``signoff run signoff/tx.toml --release``), which
   has not been made on this tree.
 * The whole of CI takes 293.1 CPU minutes and 57.6 minutes on 8 cores
-  (CI of commit abcd6a3), against a budget of 200 CPU minutes and the
-  specification's aim of 30 minutes. A machine with 2 cores would need
-  about 150 minutes, over the 120 that CI is given. The README's run-time
+  (CI of commit abcd6a3), and 272.6 and 54.9 in a second run of the same
+  code, against a budget of 200 CPU minutes and the specification's aim of
+  30 minutes. A machine with 2 cores would need about 140 to 150 minutes,
+  over the 120 that CI is given. The README's run-time
   section says where the CPU goes.

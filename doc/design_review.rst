@@ -299,8 +299,9 @@ listed with the run that will cover them.
        the model steps, the duty bench and the faults' benches are cut.
      - Every simulating bench prints cpu_s, and ``.ci/run`` prints the CPU
        minutes of each phase and of the whole run (README section 14). The
-       CI run of commit abcd6a3 took 293.1 CPU minutes against 346 for the
-       first release, so the 200 are missed and stand in the pending list.
+       CI run of commit abcd6a3 took 293.1 CPU minutes, and a second run of
+       the same code 272.6, against 346 for the first release, so the 200
+       are missed and stand in the pending list.
    * - R4-2
      - serious
      - One .noise run of the clock path at one DC point reads near zero

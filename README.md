@@ -394,7 +394,7 @@ The points below depart from the plan's figures. Each was measured on the schema
 | Lane run with the logic in d_cosim | about 300 UI from the operating point | 370 UI (148 ns), because the first PRBS7 word reaches the far end 36 ns into the run: 13.9 ns to the ser_rst release through the reset synchroniser, 2.5 ns to the first ck312 edge and 12.8 ns through the ck312 reset and pattern synchronisers before the first PRBS7 word, then 6.6 ns through serialiser, MUX, pre-driver, driver and channel (lane at typical, schematic MUX) |
 | Driver pair overdrive at slow_cold | about 0.2 V | 0.33 V, with the tail keeping 0.27 V |
 | Pre-driver 10-90 % edges | well under one UI | 0.51 to 0.58 UI |
-| CI run time | about 30 minutes, at most 200 CPU minutes | 57.6 minutes and 293.1 CPU minutes on 8 cores for commit abcd6a3 (section 14) |
+| CI run time | about 30 minutes, at most 200 CPU minutes | 57.6 minutes and 293.1 CPU minutes on 8 cores for commit abcd6a3, 54.9 and 272.6 in a second run of the same code (section 14) |
 
 ## 14. Run time
 
@@ -427,7 +427,7 @@ The benches of the same run are listed below (`tools/cpu_table.py`), summed over
 | mux_alone (signoff/mux.toml) | 5 | 2.7 | 1 % |
 | logic, reset, channel, return_loss, fault_logic | 9 | 0.5 | 0 % |
 
-The whole run took 293.1 CPU minutes, against 346 for the first release's CI (commit a8a2b86), so the 200-minute budget is missed by 93 minutes and stands in `signoff/pending`. The changes below were made, each measured on the bench named, and the table after them holds what was tried and not kept.
+The whole run took 293.1 CPU minutes, against 346 for the first release's CI (commit a8a2b86). A second clean-clone CI run of the same code (commit 26dcb7f, which changed documents only) gave every figure equal and took 272.6 CPU minutes and 54.9 minutes, so the same work varies by about 7 % from run to run on this machine. The 200-minute budget is missed by 73 to 93 minutes and stands in `signoff/pending`. The changes below were made, each measured on the bench named, and the table after them holds what was tried and not kept.
 
 | Change | Measured effect |
 |---|---|
