@@ -230,7 +230,7 @@ The detector bench drives the inputs with DC levels at vdd/2 ± dv/2 through 30 
 
 ## 7. Model
 
-The model is a real-number SystemVerilog model of the lane around the real tx_logic (`model/tx_model.sv`, Icarus), with a short Python budget (`model/budget.py`). Its parameters come only from block simulations that the bench runs at its own corner (`model/blocks.py`, `model/dutydet_char.py`), and nothing passes between benches, so the lane bench runs the same steps again. Every figure of the model is an estimate.
+The model is a real-number SystemVerilog model of the lane around the real tx_logic (`model/tx_model.sv`, Icarus), with a short Python budget (`model/budget.py`). Its parameters come only from block simulations that the bench runs at its own corner (`model/blocks.py`, `model/dutydet_char.py`), and nothing passes between benches, so the lane bench runs the same steps again, all but the real-load run, whose currents and load error only the model bench prints. Every figure of the model is an estimate.
 
 The steps at a corner are listed below.
 
