@@ -18,7 +18,7 @@ Vbias  vdd_bias 0 {vdd}
 
 * ---- bias cell, 100 uA reference ----
 Iref   vdd_bias iref 100u
-Xbias  iref ib_clk ib_pre_m ib_pre_p ib_drv_m ib_drv_p vsrc vdd_bias 0 bias
+Xbias  iref 0 ib_clk ib_pre_m ib_pre_p ib_pre_c ib_drv_m ib_drv_p ib_drv_c vsrc vdd_bias 0 bias
 * unused outputs end in 6 kohm, near a load diode's 0.6 V
 Rclk   ib_clk 0 6k
 Ven    en 0 {vdd}

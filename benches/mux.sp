@@ -64,7 +64,7 @@ Rw7 w7_s w7 100
 * Cells
 * ============================================================================
 
-Xbias iref ib_clk ib_pre_m ib_pre_p ib_drv_m ib_drv_p vsrc vdd vss bias
+Xbias iref vss ib_clk ib_pre_m ib_pre_p ib_pre_c ib_drv_m ib_drv_p ib_drv_c vsrc vdd vss bias
 Xser  ckp ckn rst w0 w1 w2 w3 w4 w5 w6 w7 ck312 mf mfb ms msb pf pfb ps psb vdd vss serialiser
 Xmux  ckp ckn vsrc mf mfb ms msb pf pfb ps psb main_p main_n post_p post_n vddm vss mux
 Xprem main_p main_n ib_pre_m en_drv dmain_p dmain_n vdd vss predriver

@@ -88,7 +88,7 @@ Rpsb fstb_s psb 940
 * Cells
 * ============================================================================
 
-Xbias iref ib_clk ib_pre_m ib_pre_p ib_drv_m ib_drv_p vsrc vdd vss bias
+Xbias iref vss ib_clk ib_pre_m ib_pre_p ib_pre_c ib_drv_m ib_drv_p ib_drv_c vsrc vdd vss bias
 Xmux  ckp ckn vsrc mf mfb ms msb pf pfb ps psb main_p main_n post_p post_n vdd vss mux
 Xprem main_p main_n ib_pre_m en_drv dmain_p dmain_n vdd vss predriver
 Xprep post_p post_n ib_pre_p en_drv dpost_p dpost_n vdd vss predriver

@@ -9,7 +9,7 @@ return loss bench: driver and pads, ac from 10 MHz to 5 GHz
 * ---- supply and bias ----
 Vsup   vdd 0 {vdd}
 Iref   vdd iref 100u
-Xbias  iref ib_clk ib_pre_m ib_pre_p ib_drv_m ib_drv_p vsrc vdd 0 bias
+Xbias  iref 0 ib_clk ib_pre_m ib_pre_p ib_pre_c ib_drv_m ib_drv_p ib_drv_c vsrc vdd 0 bias
 * unused outputs end in 6 kohm, near a load diode's 0.6 V
 Rclk   ib_clk 0 6k
 Rprem  ib_pre_m 0 6k

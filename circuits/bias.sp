@@ -2,7 +2,7 @@
 * bias.sp    current mirrors and the MUX replica rail
 * ----------------------------------------------------------------------------
 
-.subckt bias iref ib_clk ib_pre_m ib_pre_p ib_drv_m ib_drv_p vsrc vdd vss
+.subckt bias iref en_pre ib_clk ib_pre_m ib_pre_p ib_pre_c ib_drv_m ib_drv_p ib_drv_c vsrc vdd vss
 
 * ============================================================================
 * Current mirrors
@@ -22,6 +22,19 @@ XPPRM ib_pre_m pdiode vdd vdd sg13_lv_pmos w=20u l=2u ng=5  ; five units
 XPPRP ib_pre_p pdiode vdd vdd sg13_lv_pmos w=20u l=2u ng=5  ; five units
 XPDRM ib_drv_m pdiode vdd vdd sg13_lv_pmos w=20u l=2u ng=5  ; five units
 XPDRP ib_drv_p pdiode vdd vdd sg13_lv_pmos w=20u l=2u ng=5  ; five units
+
+* ---- pre-cursor outputs, gated by en_pre ----
+* With en_pre low the two mirror gates are parted from pdiode and pulled to
+* vdd, so the pre tap's pre-driver and DAC diodes get no current. Closing the
+* pass gate shares about 0.6 pF of gate with pdiode and bumps every mirror,
+* which is why en_pre may change only while the driver is disabled.
+XIPC1 en_prb   en_pre vdd vdd sg13_lv_pmos w=1u l=0.13u        ; inverter
+XIPC2 en_prb   en_pre vss vss sg13_lv_nmos w=0.5u l=0.13u      ; inverter
+XTPC1 pdiode   en_pre gpc vss sg13_lv_nmos w=2u l=0.13u        ; pass gate, no DC current
+XTPC2 pdiode   en_prb gpc vdd sg13_lv_pmos w=2u l=0.13u        ; pass gate, no DC current
+XUPC  gpc      en_pre vdd vdd sg13_lv_pmos w=1u l=0.13u        ; holds both mirrors off
+XPPRC ib_pre_c gpc    vdd vdd sg13_lv_pmos w=20u l=2u ng=5     ; five units, pre-cursor pre-driver
+XPDRC ib_drv_c gpc    vdd vdd sg13_lv_pmos w=20u l=2u ng=5     ; five units, pre-cursor DAC
 
 * ============================================================================
 * MUX replica rail

@@ -10,7 +10,7 @@
 * The ib mirror outputs of bias stay on vdd_bias.
 
 * bias
-xbias iref ib_clk ib_pre_m ib_pre_p ib_drv_m ib_drv_p vsrc vdd_bias vss bias
+xbias iref vss ib_clk ib_pre_m ib_pre_p ib_pre_c ib_drv_m ib_drv_p ib_drv_c vsrc vdd_bias vss bias
 
 * clock
 xclk ckin_p ckin_n ib_clk en_clk dcc0 dcc1 dcc2 dcc3 dcc4 dcc_half ckp ckn vdd_clk vss clkbuf
