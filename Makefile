@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CORNER  ?= typical
 SIGNOFF ?= signoff
 
-.PHONY: all setup channel layout extract test unit signoff lane lane-behavioural sim-% plots clean
+.PHONY: all setup channel layout extract test unit signoff lane lane-codes lane-behavioural sim-% plots clean
 
 all: channel
 
@@ -110,6 +110,22 @@ flow:
 
 lane: setup extract
 	$(SIGNOFF) sim signoff/tx.toml lane --corner $(CORNER)
+
+# The lane on the extracted MUX at the model's pick and at two post codes on
+# either side of it, outside CI. The runs share the model steps of the corner.
+CODES_CORNER  ?= slow
+CODES_OFFSETS ?= -2 -1 0 1 2
+
+lane-codes: extract
+	@for offset in $(CODES_OFFSETS); do \
+	  $(PYTHON) benches/lane.py --local $(CODES_CORNER) --extracted --post-offset $$offset \
+	    --folder lane-codes$$offset > build/lane-codes$$offset.log 2>&1 & \
+	done; status=0; for job in $$(jobs -p); do wait $$job || status=1; done; \
+	for offset in $(CODES_OFFSETS); do \
+	  echo "---- post offset $$offset"; \
+	  grep -E '^(pre_code|post_code|errors|bits|eye_height_mv|model_eye_mv|model_error_pct)\b' \
+	    build/lane-codes$$offset.log || status=1; \
+	done; exit $$status
 
 lane-behavioural:
 	$(PYTHON) benches/lane.py --local $(CORNER) --behavioural

@@ -259,7 +259,7 @@ def deck_text(plan, header, netlist, vdd):
         f"Rdsw  low_src det_swap {SOURCE_OHMS}",
         "Cdet  det_out 0 5f",
         "",
-        "* ---- word and post-tap code ----",
+        "* ---- word and tap codes ----",
         f"Vhigh high_src 0 {vdd}",
     ]
     for k in range(8):
@@ -268,6 +268,11 @@ def deck_text(plan, header, netlist, vdd):
     for k in range(4):
         source = "high_src" if (POST_CODE >> k) & 1 else "low_src"
         lines.append(f"Rpost{k} {source} post{k} {SOURCE_OHMS}")
+
+    # pre-cursor tap off
+    lines.append(f"Renp  low_src en_pre {SOURCE_OHMS}")
+    for k in range(3):
+        lines.append(f"Rpre{k}  low_src pre{k} {SOURCE_OHMS}")
 
     # The run starts at mid-scale. The operating point failed at slow_cold
     # with some settings, and the one at mid-scale converges at every corner.
@@ -281,8 +286,8 @@ def deck_text(plan, header, netlist, vdd):
         "",
         "* ---- lane and bench receiver ----",
         f"Xlane ckin_p ckin_n iref rst {words} ck312",
-        "+ dcc0 dcc1 dcc2 dcc3 dcc4 dcc_half en_clk en_drv post0 post1 post2 post3",
-        "+ det_clk det_swap det_out outp outn " + " ".join(f"vdd_{d}" for d in DOMAINS) + " 0 tx_lane",
+        "+ dcc0 dcc1 dcc2 dcc3 dcc4 dcc_half en_clk en_drv en_pre post0 post1 post2 post3",
+        "+ pre0 pre1 pre2 det_clk det_swap det_out outp outn " + " ".join(f"vdd_{d}" for d in DOMAINS) + " 0 tx_lane",
         "Cck312 ck312 0 20f",
         "Rrxp outp vddrx 50",
         "Rrxn outn vddrx 50",

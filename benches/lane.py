@@ -48,7 +48,8 @@ BRIDGE_EDGE      = 50e-12     # s, dac_bridge ramps, 0 to 100 %
 PIN_LOAD         = 10e-15     # F, logic input pins on the lane side
 TAP_PATH_MAX     = 10e-9      # s, MUX output to far end, well under one PRBS7 repeat
 RESET_WORD       = 0x55       # word8 while the ck312 domain is in reset
-RESET_CODES      = (10, 32)   # tx_logic's POST and DCC_SETTING reset values
+RESET_CODES      = (10, 32, 0)  # tx_logic's POST, DCC_SETTING and PRE reset values
+PRE_MIN_TYPICAL  = 2          # least pre code of the second lane run, so the pre path carries data
 LOGIC_FIRST_OUTPUT = BRIDGE_DELAY + BRIDGE_EDGE + 100e-12  # s, the pins follow the logic from here on
 
 # behavioural lane, bench-fed words
@@ -60,7 +61,7 @@ BEHAVIOURAL_SETTLE = 20e-9    # s, after the serialiser's reset release
 LOG_FAILURES = ("error", "fatal", "doanalyses", "aborted", "timestep too small",
                 "could not find", "unknown subckt", "no such", "not a valid", "ignored")
 
-MODEL_FIGURES = ("eye_height_mv", "eye_width_ui", "ber_log10", "dcc_code", "post_code")
+MODEL_FIGURES = ("eye_height_mv", "eye_width_ui", "ber_log10", "dcc_code", "post_code", "pre_code")
 
 DOMAINS = ("bias", "clk", "ser", "mux", "pre", "drv")
 CELLS = ("bias", "clkbuf", "dutydet", "serialiser", "mux", "predriver", "driver", "pad")
@@ -71,10 +72,12 @@ LOGIC_OUTPUTS = (tuple(f"w{k}" for k in range(7, -1, -1))
                  + ("rst", "en_clk", "en_drv")
                  + tuple(f"dcc{k}" for k in range(4, -1, -1)) + ("dcc_half",)
                  + tuple(f"post{k}" for k in range(3, -1, -1))
+                 + ("en_pre",) + tuple(f"pre{k}" for k in range(2, -1, -1))
                  + ("det_clk", "det_swap", "ready", "dcc_fail", "timeout"))
 STATUS_PINS = ("ready", "dcc_fail", "timeout")
 OPERATING_PINS = (("en_drv",) + tuple(f"dcc{k}" for k in range(4, -1, -1)) + ("dcc_half",)
-                  + tuple(f"post{k}" for k in range(3, -1, -1)))
+                  + tuple(f"post{k}" for k in range(3, -1, -1))
+                  + ("en_pre",) + tuple(f"pre{k}" for k in range(2, -1, -1)))
 
 
 def parse_args(argv):
@@ -85,6 +88,14 @@ def parse_args(argv):
     parser.add_argument("--duty", type=float, default=0.45, help="input clock duty")
     parser.add_argument("--codes", type=int, nargs=2, metavar=("POST", "SETTING"),
                         help="skip the model and preset these codes; no comparison is printed")
+    parser.add_argument("--pre", type=int, default=0, help="pre code with --codes")
+    parser.add_argument("--pre-min", type=int, metavar="CODE",
+                        help="the model's best (pre, post) pair with pre at least CODE")
+    parser.add_argument("--post-offset", type=int, default=0, metavar="STEPS",
+                        help="the model's codes with the post code moved by STEPS")
+    parser.add_argument("--folder", help="with --local, the run folder's name under build/")
+    parser.add_argument("--extracted", action="store_true",
+                        help="with --local, the extracted MUX of make extract")
     parser.add_argument("--bits", type=int, help="bits simulated, sized from the bring-up if absent")
     parser.add_argument("--channel", default=str(ROOT / "channel" / "channel.sp"),
                         help="channel subcircuit file")
@@ -104,6 +115,11 @@ def parse_args(argv):
         parser.error("--behavioural needs --local")
     if args.bench_words and (args.behavioural or args.model_only or not args.codes):
         parser.error("--bench-words needs --codes, and runs neither the model nor the behavioural top")
+    if (args.pre_min is not None or args.post_offset) and (args.codes or args.model_only
+                                                            or args.bring_up or args.bench_words):
+        parser.error("--pre-min and --post-offset take their codes from the model")
+    if (args.folder or args.extracted) and not args.local:
+        parser.error("--folder and --extracted need --local")
     if args.behavioural and args.model_only:
         parser.error("the model needs the transistor cells, not the behavioural top")
     return args
@@ -114,12 +130,26 @@ def parse_args(argv):
 # ============================================================================
 
 def model_steps(header, netlist, run_dir, vdd, duty, real_load):
-    from model import steps
+    """The model steps at this corner, or the result of another bench that ran
+    the same steps on the same sources. A run with the real-load step serves
+    a bench that needs none, not the other way round."""
+    from model import cache, steps
+
+    settings = {"vdd": vdd, "duty": duty, "corner": os.environ.get("SIGNOFF_CORNER", "")}
+    files = (header, netlist)
+    full = cache.key(ROOT, {**settings, "real_load": True}, files)
+    wanted = full if real_load else cache.key(ROOT, {**settings, "real_load": False}, files)
+    also = () if real_load else (full,)
+
+    def compute(folder):
+        return steps.run(header, netlist, folder, vdd, duty=duty, real_load=real_load)
 
     try:
-        result = steps.run(header, netlist, run_dir / "model", vdd, duty=duty, real_load=real_load)
+        result, hit = cache.run(ROOT / "build" / "model_cache", wanted, run_dir / "model",
+                                compute, also)
     except Exception as error:  # every failure of a step ends the bench non-zero
         raise SystemExit(f"lane: model steps: {type(error).__name__}: {error}") from None
+    figures.emit("model_cached", int(hit))
     found = result.get("figures") if isinstance(result, dict) else None
     if not isinstance(found, dict):
         raise SystemExit("lane: the model steps returned no figures")
@@ -133,7 +163,18 @@ def model_steps(header, netlist, run_dir, vdd, duty, real_load):
     return result
 
 
-def model_eye_mv(model, compared, first_parity):
+def pre_min_codes(model, least):
+    """Codes of the model's best (pre, post) pair with pre at least `least`."""
+    from model import steps
+
+    try:
+        pre, post = steps.best_pair(model, least)
+    except Exception as error:  # a model failure must not pass as a missing figure
+        raise SystemExit(f"lane: best pair with pre >= {least}: {type(error).__name__}: {error}")
+    return (int(post), int(model["setting"]), int(pre))
+
+
+def model_eye_mv(model, compared, first_parity, codes):
     """Model eye over the compared bits, with the PRBS7 bits ahead of them as history."""
     from model import steps
 
@@ -141,8 +182,8 @@ def model_eye_mv(model, compared, first_parity):
         raise MeasureError(f"{len(compared)} compared bits hold no whole PRBS7 period")
     history = compared[:PRBS7_PERIOD] * 2
     try:
-        return steps.model_eye(model, compared, first_parity, int(model["post"]),
-                               int(model["setting"]), history=history)
+        return steps.model_eye(model, compared, first_parity, int(codes[0]), int(codes[1]),
+                               history=history, pre=int(codes[2]))
     except Exception as error:  # a model failure must not pass as a missing figure
         raise MeasureError(f"model eye: {type(error).__name__}: {error}") from None
 
@@ -169,7 +210,7 @@ def bench_clock(vdd, ui, duty):
     ]
 
 
-def reset_levels(post, setting, enables_on):
+def reset_levels(post, setting, pre, enables_on):
     """Level of each logic output pin while tx_logic is in reset."""
     levels = {f"w{k}": (RESET_WORD >> k) & 1 for k in range(8)}
     levels.update({"rst": 1, "en_clk": int(enables_on), "en_drv": int(enables_on),
@@ -177,6 +218,8 @@ def reset_levels(post, setting, enables_on):
                    "ready": 0, "dcc_fail": 0, "timeout": 0})
     levels.update({f"dcc{k}": (setting >> (k + 1)) & 1 for k in range(5)})
     levels.update({f"post{k}": (post >> k) & 1 for k in range(4)})
+    levels.update({f"pre{k}": (pre >> k) & 1 for k in range(3)})
+    levels["en_pre"] = int(enables_on and pre != 0)
     return levels
 
 
@@ -257,9 +300,10 @@ def word_sources(vdd):
     return lines
 
 
-def static_sources(vdd, post, setting):
+def static_sources(vdd, post, setting, pre):
     dcc_bits = [(setting >> (k + 1)) & 1 for k in range(5)]
     post_bits = [(post >> k) & 1 for k in range(4)]
+    pre_bits = [(pre >> k) & 1 for k in range(3)]
     lines = [
         "",
         "* serialiser reset and static controls",
@@ -276,6 +320,8 @@ def static_sources(vdd, post, setting):
     lines += [f"Vdcc{k} dcc{k} 0 {level(bit, vdd)}" for k, bit in enumerate(dcc_bits)]
     lines.append(f"Vdcch dcc_half 0 {level(setting & 1, vdd)}")
     lines += [f"Vpost{k} post{k} 0 {level(bit, vdd)}" for k, bit in enumerate(post_bits)]
+    lines += [f"Vpre{k}  pre{k} 0 {level(bit, vdd)}" for k, bit in enumerate(pre_bits)]
+    lines.append(f"Venp  en_pre 0 {level(pre != 0, vdd)}")
     return lines
 
 
@@ -331,8 +377,8 @@ def deck_text(args, header, netlist, vdd, t_stop, top, codes):
         "",
         "* lane, channel and bench receiver",
         f"Xlane ckin_p ckin_n iref rst {words} ck312",
-        "+ dcc0 dcc1 dcc2 dcc3 dcc4 dcc_half en_clk en_drv post0 post1 post2 post3",
-        "+ det_clk det_swap det_out",
+        "+ dcc0 dcc1 dcc2 dcc3 dcc4 dcc_half en_clk en_drv en_pre post0 post1 post2 post3",
+        "+ pre0 pre1 pre2 det_clk det_swap det_out",
         "+ outp outn " + " ".join(f"vdd_{domain}" for domain in DOMAINS) + " 0 tx_lane",
         "Xchan outp outn farp farn channel",
         "Rrxp farp vddrx 50",
@@ -369,11 +415,12 @@ def deck_text(args, header, netlist, vdd, t_stop, top, codes):
 # Runs
 # ============================================================================
 
-def compile_logic(run_dir, post, setting, bring_up=False):
+def compile_logic(run_dir, post, setting, pre, bring_up=False):
     """tx_logic with the codes preset and calibration skipped. For the lane the
     clock buffer and the driver are on through reset; for the bring-up the
     sequencer starts them after reset as on a chip."""
-    presets = {"PATTERN": 1, "MANUAL": 1, "SKIP_CAL": 1, "POST": post, "DCC_SETTING": setting}
+    presets = {"PATTERN": 1, "MANUAL": 1, "SKIP_CAL": 1, "POST": post, "DCC_SETTING": setting,
+               "PRE": pre}
     if bring_up:
         presets.update({"AUTOSTART": 1, "ENABLES_ON": 0})
     else:
@@ -481,7 +528,7 @@ def first_word_arrival(data, found, vdd, ui):
     return first_bit + parity["path_delay"], parity["path_delay"]
 
 
-def path_figures(data, found, pad, vdd, ui, model):
+def path_figures(data, found, pad, vdd, ui, model, codes):
     t = data["t"]
     tap = data["main_p"] - data["main_n"]
     far = data["farp"] - data["farn"]
@@ -502,7 +549,7 @@ def path_figures(data, found, pad, vdd, ui, model):
                                         far_parity["parity"]) * 1e12,
     }
     if model is not None:
-        model_eye = model_eye_mv(model, found["compared"], far_parity["parity"])
+        model_eye = model_eye_mv(model, found["compared"], far_parity["parity"], codes)
         results["model_eye_mv"] = model_eye
         results["model_error_pct"] = link.model_error_pct(model_eye, found["eye_height"] * 1e3)
         if "evenodd_ps" in model["figures"]:
@@ -600,16 +647,18 @@ def measure(args, run_dir, vdd, t_stop, names, model, codes):
         "out_low_min_v": low,
         "post_code": codes[0],
         "dcc_code": codes[1],
+        "pre_code": codes[2],
         **extra,
     }
     if not args.behavioural:
         pad = compared_bits(args, t, pad_v, start, t_stop)
-        results.update(path_figures(data, found, pad, vdd, ui, model))
+        results.update(path_figures(data, found, pad, vdd, ui, model, codes))
 
     np.savez_compressed(run_dir / "lane_eye.npz", t=t[span], far=far[span],
                         centre=first, ui=ui, bits=found["bits"], errors=found["errors"],
                         height=found["eye_height"], width=found["eye_width_ui"],
                         rate=args.rate, post=codes[0], dcc=codes[1] >> 1, setting=codes[1],
+                        pre=codes[2],
                         corner=os.environ.get("SIGNOFF_CORNER", args.local or ""),
                         behavioural=args.behavioural)
     return results
@@ -659,8 +708,10 @@ def main(argv):
         folder = "lane-behavioural" if args.behavioural else "lane"
         folder = "lane-words" if args.bench_words else folder
         folder = "bring-up" if args.bring_up else folder
+        folder = args.folder or folder
         cells = [] if args.behavioural else CELLS
-        header, netlist, run_dir, vdd = signoff_env.local(folder, args.local, cells)
+        extracted = {"mux": ROOT / "build" / "extracted" / "mux_merged.spice"} if args.extracted else None
+        header, netlist, run_dir, vdd = signoff_env.local(folder, args.local, cells, extracted)
     else:
         header, netlist, run_dir, vdd = signoff_env.read("lane")
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -668,11 +719,11 @@ def main(argv):
     # model steps at the corner
     model = None
     if args.behavioural:
-        codes = tuple(args.codes) if args.codes else RESET_CODES
+        codes = (*args.codes, args.pre) if args.codes else RESET_CODES
     elif args.bring_up:
         codes = RESET_CODES
     elif args.codes:
-        codes = tuple(args.codes)
+        codes = (*args.codes, args.pre)
     else:
         # The lane takes the codes and the model's eye from the steps, and
         # leaves out the real-load run, which gives only the model's energy.
@@ -682,9 +733,13 @@ def main(argv):
                 figures.emit(name, value)
             cpu.emit()
             return 0
-        codes = (int(model["post"]), int(model["setting"]))
-    if not (0 <= codes[0] <= 15 and 0 <= codes[1] <= 63):
-        raise SystemExit(f"lane: codes post {codes[0]}, setting {codes[1]} out of range")
+        codes = (int(model["post"]), int(model["setting"]), int(model["pre"]))
+        if args.pre_min is not None:
+            codes = pre_min_codes(model, args.pre_min)
+        codes = (codes[0] + args.post_offset, *codes[1:])
+    if not (0 <= codes[0] <= 15 and 0 <= codes[1] <= 63 and 0 <= codes[2] <= 7):
+        raise SystemExit(f"lane: codes post {codes[0]}, setting {codes[1]}, pre {codes[2]} "
+                         "out of range")
 
     # lane with its logic
     top = ROOT / "circuits" / "tx_lane.sp"

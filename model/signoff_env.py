@@ -31,10 +31,11 @@ def read(bench):
             Path(os.environ["SIGNOFF_DIR"]), vdd)
 
 
-def local(bench, corner, cells):
+def local(bench, corner, cells, extracted=None):
     """The same four for a run outside signoff, in build/BENCH/CORNER.
 
     With no cells the netlist is a stub, for a top that holds them all.
+    `extracted` maps a cell to the netlist that replaces its schematic.
     """
     sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
     from corner import corner_header, spiceinit
@@ -46,7 +47,12 @@ def local(bench, corner, cells):
     header.write_text(header_text)
     netlist = run_dir / "cells.spice"
     if cells:
-        netlist.write_text("".join((ROOT / "circuits" / f"{cell}.sp").read_text() for cell in cells))
+        sources = [Path((extracted or {}).get(cell, ROOT / "circuits" / f"{cell}.sp"))
+                   for cell in cells]
+        missing = [str(path) for path in sources if not path.is_file()]
+        if missing:
+            raise SystemExit(f"{bench}: no netlist {', '.join(missing)}")
+        netlist.write_text("".join(path.read_text() for path in sources))
     else:
         netlist.write_text("* behavioural top holds every cell\n")
     (run_dir / ".spiceinit").write_text(spiceinit())

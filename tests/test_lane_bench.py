@@ -140,23 +140,27 @@ def test_bring_up_takes_no_codes_model_or_bench_words():
 # ---- reset levels at the operating point ----
 
 def test_reset_levels_hold_the_codes_and_the_reset_word():
-    levels = lane.reset_levels(9, 54, enables_on=True)
+    levels = lane.reset_levels(9, 54, 5, enables_on=True)
     assert set(levels) == set(lane.LOGIC_OUTPUTS)
     assert [levels[f"post{k}"] for k in range(4)] == [1, 0, 0, 1]
     assert [levels[f"dcc{k}"] for k in range(5)] == [1, 1, 0, 1, 1]
     assert levels["dcc_half"] == 0
+    assert [levels[f"pre{k}"] for k in range(3)] == [1, 0, 1] and levels["en_pre"] == 1
     assert [levels[f"w{k}"] for k in range(8)] == [1, 0, 1, 0, 1, 0, 1, 0]
     assert (levels["rst"], levels["en_clk"], levels["en_drv"]) == (1, 1, 1)
-    assert lane.reset_levels(9, 55, enables_on=False)["en_drv"] == 0
-    assert lane.reset_levels(9, 55, enables_on=False)["dcc_half"] == 1
+    assert lane.reset_levels(9, 55, 5, enables_on=False)["en_drv"] == 0
+    assert lane.reset_levels(9, 55, 5, enables_on=False)["en_pre"] == 0
+    assert lane.reset_levels(9, 55, 0, enables_on=False)["dcc_half"] == 1
+    assert lane.reset_levels(9, 55, 0, enables_on=True)["en_pre"] == 0
 
 
 def test_operating_point_deck_holds_the_driver_enable_and_the_codes():
-    lines = lane.logic_sources(VDD, 400e-12, lane.reset_levels(9, 54, enables_on=True))
+    lines = lane.logic_sources(VDD, 400e-12, lane.reset_levels(9, 54, 2, enables_on=True))
     ic = [line for line in lines if line.startswith(".ic ")]
     assert len(ic) == 1
     assert f"v(en_drv)={VDD}" in ic[0] and "v(post1)=0.0" in ic[0]
-    assert ic[0].count("v(") == 11
+    assert f"v(en_pre)={VDD}" in ic[0] and f"v(pre1)={VDD}" in ic[0] and "v(pre0)=0.0" in ic[0]
+    assert ic[0].count("v(") == 15
     assert "v(en_clk)" not in ic[0] and "v(rst)" not in ic[0]
     assert not any(line.startswith(".ic") for line in lane.logic_sources(VDD, 400e-12))
 
@@ -269,7 +273,7 @@ def test_bring_up_without_ck312_ready_or_with_a_fault_fails():
 @pytest.mark.parametrize("extra", [[], ["--bench-words"], ["--behavioural", "--local", "typical"]])
 def test_deck_saves_exactly_the_written_vectors(extra):
     args = lane.parse_args(["--codes", "9", "57", *extra])
-    deck, _ = lane.deck_text(args, Path("h"), Path("n"), VDD, 1e-7, Path("t"), (9, 57))
+    deck, _ = lane.deck_text(args, Path("h"), Path("n"), VDD, 1e-7, Path("t"), (9, 57, 0))
     lines = deck.splitlines()
     saved = [line.split()[1:] for line in lines if line.startswith("save ")]
     written = [line.split()[2:] for line in lines if line.startswith("wrdata ")]

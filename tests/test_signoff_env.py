@@ -83,3 +83,16 @@ def test_local_run_folder(monkeypatch, tmp_path):
     assert netlist.read_text() == "* mux\n"
     assert ".temp 125" in header.read_text()
     assert (run_dir / ".spiceinit").is_file()
+
+
+def test_local_extracted_netlist_replaces_the_schematic(monkeypatch, tmp_path):
+    monkeypatch.setattr(signoff_env, "ROOT", tmp_path)
+    (tmp_path / "circuits").mkdir()
+    (tmp_path / "circuits" / "mux.sp").write_text("* mux schematic\n")
+    (tmp_path / "circuits" / "bias.sp").write_text("* bias\n")
+    extracted = tmp_path / "mux_merged.spice"
+    extracted.write_text("* mux extracted\n")
+    _, netlist, _, _ = signoff_env.local("lane", "typical", ["bias", "mux"], {"mux": extracted})
+    assert netlist.read_text() == "* bias\n* mux extracted\n"
+    with pytest.raises(SystemExit, match="no netlist"):
+        signoff_env.local("lane", "typical", ["bias", "mux"], {"mux": tmp_path / "absent.spice"})
