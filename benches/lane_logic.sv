@@ -6,6 +6,7 @@
 module lane_logic #(
   parameter logic [1:0] PATTERN     = 2'd1,
   parameter logic [3:0] POST        = 4'd10,
+  parameter logic [2:0] PRE         = 3'd0,
   parameter logic [5:0] DCC_SETTING = 6'd32,
   parameter logic       MANUAL      = 1'b1,
   parameter logic       SKIP_CAL    = 1'b1,
@@ -14,7 +15,7 @@ module lane_logic #(
   parameter logic [7:0] SER_RST_DELAY = 8'd4
 ) (
   input  logic [3:0]  pins_in,
-  output logic [25:0] pins_out
+  output logic [29:0] pins_out
 );
 
   // d_cosim hands the first net of a vector to its most significant bit, so
@@ -33,16 +34,18 @@ module lane_logic #(
   logic        ser_rst;
   logic        en_clk;
   logic        en_drv;
+  logic        en_pre;
   logic [4:0]  dcc;
   logic        dcc_half;
   logic [3:0]  post;
+  logic [2:0]  pre;
   logic        det_clk;
   logic        det_swap;
   logic        ready;
   logic        dcc_fail;
   logic        timeout;
 
-  assign pins_out = {word8, ser_rst, en_clk, en_drv, dcc, dcc_half, post,
+  assign pins_out = {word8, ser_rst, en_clk, en_drv, en_pre, dcc, dcc_half, post, pre,
                      det_clk, det_swap, ready, dcc_fail, timeout};
 
   // ---- logic, APB idle and host word unused
@@ -52,6 +55,7 @@ module lane_logic #(
   tx_logic #(
     .PATTERN     (PATTERN),
     .POST        (POST),
+    .PRE         (PRE),
     .DCC_SETTING (DCC_SETTING),
     .MANUAL      (MANUAL),
     .SKIP_CAL    (SKIP_CAL),
@@ -74,9 +78,11 @@ module lane_logic #(
     .ser_rst  (ser_rst),
     .en_clk   (en_clk),
     .en_drv   (en_drv),
+    .en_pre   (en_pre),
     .dcc      (dcc),
     .dcc_half (dcc_half),
     .post     (post),
+    .pre      (pre),
     .det_clk  (det_clk),
     .det_swap (det_swap),
     .det_out  (det_out),

@@ -63,6 +63,11 @@ CASES += (
     ("prbs15",              "prbs15",              "typical",             {}),
     ("alternate",           "alternate",           "typical",             {}),
     ("registers",           "registers",           "typical",             {}),
+    ("pre_step",            "pre_step",            "typical",             {}),
+    ("pre_held",            "pre_held",            "typical",             {}),
+    ("pre_plusarg",         "pre_plusarg",         "typical",             {"pre": 5, "enables_on": 1, "skip_cal": 1}),
+    ("pre_plusarg_start",   "pre_plusarg_start",   "typical",             {"pre": 5}),
+    ("pre_parameter",       "pre_parameter",       "typical",             {}),
 )
 
 COUNT = re.compile(r"^(checks|failed_checks|assertions) = (\d+)$", re.MULTILINE)

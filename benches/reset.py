@@ -31,7 +31,8 @@ BUILDS = (
 CONFIGURATIONS = (
     ("defaults", ()),
     ("lane", ("+autostart=1", "+skip_cal=1", "+manual=1")),
-    ("lane_operating_point", ("+enables_on=1", "+skip_cal=1", "+manual=1", "+ser_rst_delay=1")),
+    ("lane_operating_point", ("+enables_on=1", "+skip_cal=1", "+manual=1", "+ser_rst_delay=1",
+                              "+pre=2")),
 )
 
 RESULT = re.compile(r"(unknown_outputs|reset_checks)\s*=\s*(\S*)")

@@ -19,9 +19,11 @@ module tx_model (
   output wire        ser_rst,
   output wire        en_clk,
   output wire        en_drv,
+  output wire        en_pre,
   output wire [4:0]  dcc,
   output wire        dcc_half,
   output wire [3:0]  post,
+  output wire [2:0]  pre,
   output wire        det_clk,
   output wire        det_swap,
   output reg         det_out,
@@ -469,9 +471,11 @@ module tx_model (
     .ser_rst  (ser_rst),
     .en_clk   (en_clk),
     .en_drv   (en_drv),
+    .en_pre   (en_pre),
     .dcc      (dcc),
     .dcc_half (dcc_half),
     .post     (post),
+    .pre      (pre),
     .det_clk  (det_clk),
     .det_swap (det_swap),
     .det_out  (det_out),
@@ -520,13 +524,29 @@ module tx_model (
     if (rst_n !== 1'b1) reset_cycles = 0;
     else if (reset_cycles < 4) reset_cycles++;
     else begin
-      assert (^{dcc, dcc_half, post, det_swap, det_clk, en_clk, en_drv, ser_rst} !== 1'bx)
+      assert (^{dcc, dcc_half, post, pre, det_swap, det_clk, en_clk, en_drv, en_pre, ser_rst} !== 1'bx)
       else report("code or enable unknown");
       assert (^{ready, dcc_fail, timeout} !== 1'bx)
       else report("status unknown");
       assert (!(en_drv === 1'b1 && en_clk !== 1'b1))
       else report("en_drv high with the clock stopped");
     end
+  end
+
+  // Pre-cursor tap. A change of pre seen at one edge was made by the edge
+  // before, which found en_drv at en_drv_seen.
+  reg [2:0] pre_seen;
+  reg       en_drv_seen;
+
+  always @(posedge clk_word) begin
+    if (rst_n === 1'b1 && reset_cycles >= 4) begin
+      assert (en_pre === (en_drv === 1'b1 && pre !== 3'd0))
+      else report($sformatf("en_pre %b with en_drv %b and pre %0d", en_pre, en_drv, pre));
+      assert (pre === pre_seen || en_drv_seen === 1'b0)
+      else report($sformatf("pre changed from %0d to %0d with en_drv high", pre_seen, pre));
+    end
+    pre_seen    = pre;
+    en_drv_seen = en_drv;
   end
 
   // Settle wait, at least T_SETTLE and at least six filter time constants.

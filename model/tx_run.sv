@@ -12,10 +12,11 @@ module tx_run;
   wire [5:0]  paddr;
   wire [15:0] pwdata;
   wire [7:0]  word8;
-  wire        ser_rst, en_clk, en_drv, det_clk, det_swap, det_out;
+  wire        ser_rst, en_clk, en_drv, en_pre, det_clk, det_swap, det_out;
   wire [4:0]  dcc;
   wire        dcc_half;
   wire [3:0]  post;
+  wire [2:0]  pre;
   wire        ready, dcc_fail, timeout;
   reg         rst_n;
 
@@ -35,9 +36,11 @@ module tx_run;
     .ser_rst  (ser_rst),
     .en_clk   (en_clk),
     .en_drv   (en_drv),
+    .en_pre   (en_pre),
     .dcc      (dcc),
     .dcc_half (dcc_half),
     .post     (post),
+    .pre      (pre),
     .det_clk  (det_clk),
     .det_swap (det_swap),
     .det_out  (det_out),

@@ -6,6 +6,7 @@
 module tx_logic #(
   parameter logic [1:0]  PATTERN       = 2'd0,
   parameter logic [3:0]  POST          = 4'd10,
+  parameter logic [2:0]  PRE           = 3'd0,
   parameter logic [5:0]  DCC_SETTING   = 6'd32,
   parameter logic        MANUAL        = 1'b0,
   parameter logic        SKIP_CAL      = 1'b0,
@@ -34,10 +35,12 @@ module tx_logic #(
   output logic        ser_rst,
   output logic        en_clk,
   output logic        en_drv,
+  output logic        en_pre,
 
   output logic [4:0]  dcc,
   output logic        dcc_half,
   output logic [3:0]  post,
+  output logic [2:0]  pre,
   output logic        det_clk,
   output logic        det_swap,
   input  logic        det_out,
@@ -70,6 +73,8 @@ module tx_logic #(
   logic [5:0]  trip_a;
   logic [5:0]  trip_b;
   logic [7:0]  fifo_data;
+  logic        pre_write;
+  logic [2:0]  pre_data;
 
   // ---------------------------------------------------------------------------
   // Resets
@@ -117,6 +122,8 @@ module tx_logic #(
     .pattern     (pattern),
     .skip_cal    (skip_cal),
     .post        (post),
+    .pre_write   (pre_write),
+    .pre_data    (pre_data),
     .setting     (setting),
     .t_settle    (t_settle),
     .t_cal       (t_cal),
@@ -127,6 +134,7 @@ module tx_logic #(
     .dcc_fail    (dcc_fail),
     .timeout     (timeout),
     .state       (state),
+    .pre         (pre),
     .trip_a      (trip_a),
     .trip_b      (trip_b),
     .cal_active  (cal_active),
@@ -139,7 +147,8 @@ module tx_logic #(
   tx_sequencer #(
     .AUTOSTART     (AUTOSTART),
     .ENABLES_ON    (ENABLES_ON),
-    .SER_RST_DELAY (SER_RST_DELAY)
+    .SER_RST_DELAY (SER_RST_DELAY),
+    .PRE           (PRE)
   ) sequencer (
     .clk           (clk_word),
     .rst_n         (rst_word_n),
@@ -150,9 +159,13 @@ module tx_logic #(
     .clock_running (clock_running),
     .cal_done      (cal_done),
     .cal_fail      (cal_fail),
+    .pre_write     (pre_write),
+    .pre_data      (pre_data),
     .en_clk        (en_clk),
     .ser_rst       (ser_rst),
     .en_drv        (en_drv),
+    .pre           (pre),
+    .en_pre        (en_pre),
     .ready         (ready),
     .busy          (busy),
     .dcc_fail      (dcc_fail),

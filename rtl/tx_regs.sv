@@ -29,6 +29,8 @@ module tx_regs #(
   output logic [1:0]  pattern,
   output logic        skip_cal,
   output logic [3:0]  post,
+  output logic        pre_write,
+  output logic [2:0]  pre_data,
   output logic [5:0]  setting,
   output logic [15:0] t_settle,
   output logic [15:0] t_cal,
@@ -40,6 +42,7 @@ module tx_regs #(
   input  logic        dcc_fail,
   input  logic        timeout,
   input  logic [3:0]  state,
+  input  logic [2:0]  pre,
   input  logic [5:0]  trip_a,
   input  logic [5:0]  trip_b,
   input  logic        cal_active,
@@ -99,8 +102,10 @@ module tx_regs #(
   logic write;
   logic manual;
 
-  assign write  = psel && penable && pwrite;
-  assign pready = 1'b1;
+  assign write     = psel && penable && pwrite;
+  assign pready    = 1'b1;
+  assign pre_write = write && paddr == ADDRESS_CODES && manual;
+  assign pre_data  = pwdata[12:10];
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -147,12 +152,13 @@ module tx_regs #(
   // Reads
   // ---------------------------------------------------------------------------
   // prdata is loaded in the setup phase and held through the access phase.
+  // CODES reads the pre code in use, which lags a write made with en_drv high.
   logic [15:0] read_value;
 
   always_comb
     case (paddr)
       ADDRESS_CTRL:       read_value = {11'd0, manual, skip_cal, pattern, 1'b0};
-      ADDRESS_CODES:      read_value = {6'd0, setting, post};
+      ADDRESS_CODES:      read_value = {3'd0, pre, setting, post};
       ADDRESS_STATUS:     read_value = {8'd0, state, timeout, dcc_fail, busy, ready};
       ADDRESS_TRIPS:      read_value = {4'd0, trip_b, trip_a};
       ADDRESS_T_SETTLE:   read_value = t_settle;

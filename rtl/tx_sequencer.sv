@@ -7,7 +7,8 @@ module tx_sequencer #(
   parameter logic       AUTOSTART     = 1'b0,
   parameter logic       ENABLES_ON    = 1'b0,
   parameter logic [7:0] SER_RST_DELAY = 8'd4,
-  parameter logic [7:0] DRV_SETTLE    = 8'd16
+  parameter logic [7:0] DRV_SETTLE    = 8'd16,
+  parameter logic [2:0] PRE           = 3'd0
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -18,9 +19,13 @@ module tx_sequencer #(
   input  logic        clock_running,
   input  logic        cal_done,
   input  logic        cal_fail,
+  input  logic        pre_write,
+  input  logic [2:0]  pre_data,
   output logic        en_clk,
   output logic        ser_rst,
   output logic        en_drv,
+  output logic [2:0]  pre,
+  output logic        en_pre,
   output logic        ready,
   output logic        busy,
   output logic        dcc_fail,
@@ -46,16 +51,19 @@ module tx_sequencer #(
   localparam logic       autostart_init     = AUTOSTART;
   localparam logic       enables_on_init    = ENABLES_ON;
   localparam logic [7:0] ser_rst_delay_init = SER_RST_DELAY;
+  localparam logic [2:0] pre_init           = PRE;
 `else
   logic       autostart_init     = AUTOSTART;
   logic       enables_on_init    = ENABLES_ON;
   logic [7:0] ser_rst_delay_init = SER_RST_DELAY;
+  logic [2:0] pre_init           = PRE;
   logic [7:0] plusarg;
 
   initial begin
     if ($value$plusargs("autostart=%d", plusarg))     autostart_init     = plusarg[0];
     if ($value$plusargs("enables_on=%d", plusarg))    enables_on_init    = plusarg[0];
     if ($value$plusargs("ser_rst_delay=%d", plusarg)) ser_rst_delay_init = plusarg[7:0];
+    if ($value$plusargs("pre=%d", plusarg))           pre_init           = plusarg[2:0];
   end
 `endif
 
@@ -66,9 +74,14 @@ module tx_sequencer #(
   logic [15:0] count;
   logic [15:0] count_next;
   logic        go;
+  logic [2:0]  pre_held;
+  logic [2:0]  pre_next;
+  logic        pre_on;
 
   assign count_next = count + 16'd1;
   assign go         = start || pending;
+  assign pre_next   = en_drv ? pre : pre_held;
+  assign pre_on     = pre_next != 3'd0;
 
   // With ENABLES_ON the clock buffer and the driver are on through reset, so a
   // lane starts at its operating point. The sequence then runs from CLOCK_ON
@@ -81,6 +94,7 @@ module tx_sequencer #(
       en_clk   <= enables_on_init;
       ser_rst  <= 1'b1;
       en_drv   <= enables_on_init;
+      en_pre   <= enables_on_init && pre_init != 3'd0;
       ready    <= 1'b0;
       dcc_fail <= 1'b0;
       timeout  <= 1'b0;
@@ -96,6 +110,7 @@ module tx_sequencer #(
             en_clk   <= 1'b1;
             ser_rst  <= 1'b1;
             en_drv   <= 1'b0;
+            en_pre   <= 1'b0;
             ready    <= 1'b0;
             dcc_fail <= 1'b0;
             timeout  <= 1'b0;
@@ -115,9 +130,11 @@ module tx_sequencer #(
             if (skip_cal) begin
               state  <= DRIVE_ON;
               en_drv <= 1'b1;
+              en_pre <= pre_on;
             end else begin
               state  <= CALIBRATE;
               en_drv <= 1'b0;
+              en_pre <= 1'b0;
             end
           end else if (count_next >= t_clk) begin
             state   <= TIMED_OUT;
@@ -133,6 +150,7 @@ module tx_sequencer #(
               state  <= DRIVE_ON;
               count  <= 16'd0;
               en_drv <= 1'b1;
+              en_pre <= pre_on;
             end
           end else if (count_next >= t_cal) begin
             state   <= TIMED_OUT;
@@ -149,6 +167,23 @@ module tx_sequencer #(
 
         default: state <= IDLE;
       endcase
+    end
+
+  // ---------------------------------------------------------------------------
+  // Pre-cursor code
+  // ---------------------------------------------------------------------------
+  // Switching the pre tap steps the vsrc load by about 0.7 mA, so a new pre
+  // code is held while en_drv is high and taken once en_drv is low. en_pre
+  // is set with en_drv above from the code the two will run with, so it
+  // changes only with en_drv and never on a code change.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      pre_held <= pre_init;
+      pre      <= pre_init;
+    end else begin
+      if (pre_write)
+        pre_held <= pre_data;
+      pre <= pre_next;
     end
 
   assign busy        = (state == CLOCK_ON) || (state == CLOCK_WAIT) || (state == CALIBRATE) ||

@@ -101,6 +101,21 @@ def test_word_without_reset_value_is_caught(tmp_path):
     assert total["unknown_outputs"] == 6 * 8
 
 
+def test_pre_without_reset_value_is_caught(tmp_path):
+    # The pre code in use loses its reset value, so its three bits are unknown
+    # through reset everywhere. With the driver on from reset no edge loads
+    # it, and CODES reads the unknown code in both builds.
+    rtl = rtl_copy(tmp_path)
+    source = rtl / "tx_sequencer.sv"
+    text = source.read_text()
+    line = "      pre      <= pre_init;\n"
+    assert text.count(line) == 1
+    source.write_text(text.replace(line, ""))
+
+    total = reset_bench.measure(rtl, tmp_path / "run")
+    assert total["unknown_outputs"] == 6 * 3 + 2 * 3
+
+
 def test_ck312_reset_needing_an_edge_of_rst_n_is_caught(tmp_path):
     # The ck312 domain reset taken from rst_n as well holds no edge after time
     # 0 when rst_n starts low, so word8 stays unknown in the level build alone

@@ -25,10 +25,11 @@ module logic_tb;
   wire [5:0]  paddr;
   wire [15:0] pwdata;
   wire [7:0]  word8;
-  wire        ser_rst, en_clk, en_drv, det_clk, det_swap, det_out;
+  wire        ser_rst, en_clk, en_drv, en_pre, det_clk, det_swap, det_out;
   wire [4:0]  dcc;
   wire        dcc_half;
   wire [3:0]  post;
+  wire [2:0]  pre;
   wire        ready, dcc_fail, timeout;
   reg         rst_n;
   reg  [15:0] word16;
@@ -51,9 +52,11 @@ module logic_tb;
     .ser_rst  (ser_rst),
     .en_clk   (en_clk),
     .en_drv   (en_drv),
+    .en_pre   (en_pre),
     .dcc      (dcc),
     .dcc_half (dcc_half),
     .post     (post),
+    .pre      (pre),
     .det_clk  (det_clk),
     .det_swap (det_swap),
     .det_out  (det_out),
@@ -71,6 +74,56 @@ module logic_tb;
     .pwdata  (pwdata),
     .prdata  (prdata)
   );
+
+  // ==========================================================================
+  // Reset values by parameter
+  // ==========================================================================
+  // Two more copies of the logic with PRE set, one with the enables on
+  // through reset. Their ck312 never runs, so they end in a time-out.
+  genvar enables;
+  generate
+    for (enables = 0; enables < 2; enables++) begin : parameter_logic
+      wire [15:0] prdata;
+      wire [7:0]  word8;
+      wire [4:0]  dcc;
+      wire [3:0]  post;
+      wire [2:0]  pre;
+      wire        pready, ser_rst, en_clk, en_drv, en_pre, dcc_half;
+      wire        det_clk, det_swap, ready, dcc_fail, timeout;
+
+      tx_logic #(
+        .PRE        (3'd6),
+        .ENABLES_ON (enables[0])
+      ) logic_top (
+        .clk_word (clk_word),
+        .rst_n    (rst_n),
+        .word16   (16'h0000),
+        .psel     (1'b0),
+        .penable  (1'b0),
+        .pwrite   (1'b0),
+        .paddr    (6'd0),
+        .pwdata   (16'h0000),
+        .prdata   (prdata),
+        .pready   (pready),
+        .ck312    (1'b0),
+        .word8    (word8),
+        .ser_rst  (ser_rst),
+        .en_clk   (en_clk),
+        .en_drv   (en_drv),
+        .en_pre   (en_pre),
+        .dcc      (dcc),
+        .dcc_half (dcc_half),
+        .post     (post),
+        .pre      (pre),
+        .det_clk  (det_clk),
+        .det_swap (det_swap),
+        .det_out  (1'b0),
+        .ready    (ready),
+        .dcc_fail (dcc_fail),
+        .timeout  (timeout)
+      );
+    end
+  endgenerate
 
   // ==========================================================================
   // Checks
@@ -122,6 +175,43 @@ module logic_tb;
     if (first_ck312_time < 0.0) first_ck312_time = $realtime;
   end
 
+  // Pre-cursor enable. Every value change is counted, so a glitch of zero
+  // width counts as two edges.
+  integer en_pre_edges, en_drv_edges, pre_changes;
+  real    en_pre_time, en_drv_time, en_drv_fall_time, en_drv_rise_time, pre_time;
+
+  task automatic clear_edges;
+    en_pre_edges = 0;
+    en_drv_edges = 0;
+    pre_changes  = 0;
+  endtask
+
+  initial begin
+    clear_edges();
+    en_pre_time      = -1.0;
+    en_drv_time      = -1.0;
+    en_drv_fall_time = -1.0;
+    en_drv_rise_time = -1.0;
+    pre_time         = -1.0;
+  end
+
+  always @(en_pre) begin
+    en_pre_edges++;
+    en_pre_time = $realtime;
+  end
+
+  always @(en_drv) begin
+    en_drv_edges++;
+    en_drv_time = $realtime;
+    if (en_drv === 1'b0) en_drv_fall_time = $realtime;
+    if (en_drv === 1'b1) en_drv_rise_time = $realtime;
+  end
+
+  always @(pre) begin
+    pre_changes++;
+    pre_time = $realtime;
+  end
+
   // Host words carry an ascending byte count, low byte first
   reg [7:0] next_byte;
 
@@ -157,6 +247,33 @@ module logic_tb;
 
   task automatic start(input bit skip_cal, input bit manual, input [1:0] pattern = 2'd0);
     host.write(CTRL, {11'd0, manual, skip_cal, pattern, 1'b1});
+  endtask
+
+  // A start from RUNNING, once ready has fallen
+  task automatic restart(input [15:0] control, output integer cycles);
+    integer waited;
+    host.write(CTRL, control);
+    waited = 0;
+    while (ready !== 1'b0 && waited < 8) begin
+      @(posedge clk_word);
+      waited++;
+    end
+    check(ready === 1'b0, "ready falls on a new start");
+    wait_end(cycles);
+  endtask
+
+  // New pre code with the setting and post code in use kept
+  task automatic write_pre(input [2:0] code);
+    reg [15:0] value;
+    host.read(CODES, value);
+    host.write(CODES, {3'd0, code, value[9:0]});
+  endtask
+
+  task automatic check_codes_pre(input [2:0] code);
+    reg [15:0] value;
+    host.read(CODES, value);
+    check(value[12:10] == code && value[15:13] == 3'd0,
+          $sformatf("CODES reads pre %0d (%04h)", code, value));
   endtask
 
   // Calibration result against the trips of a settled detector
@@ -420,6 +537,145 @@ module logic_tb;
     check(value[3:0] == 4'b0001, $sformatf("STATUS %04h", value));
   endtask
 
+  // Pre code changes through 1 to 2 and back, and to 0. A code written while
+  // the driver runs waits for the next start, and en_pre moves only with
+  // en_drv.
+  task automatic step_pre(input [2:0] from_code, input [2:0] to_code);
+    integer edges;
+    real    last_edge;
+    edges = (from_code != 3'd0) + (to_code != 3'd0);
+    clear_edges();
+    write_pre(to_code);
+    repeat (40) @(posedge clk_word);
+    check(pre == from_code && en_pre === (from_code != 3'd0) && en_pre_edges == 0 && pre_changes == 0,
+          $sformatf("pre %0d held at %0d with en_drv high, en_pre steady", to_code, from_code));
+    check_codes_pre(from_code);
+
+    restart(16'h0019, cycles);
+    check(ready === 1'b1 && en_drv === 1'b1, "ready and en_drv high after the start");
+    check(pre == to_code && en_pre === (to_code != 3'd0),
+          $sformatf("pre %0d and en_pre %b in use", pre, en_pre));
+    last_edge = (to_code != 3'd0) ? en_drv_rise_time : en_drv_fall_time;
+    check(en_drv_edges == 2 && en_pre_edges == edges && en_pre_time == last_edge,
+          $sformatf("en_pre %0d edges with en_drv's %0d, the last at %0.1f ns with en_drv's",
+                    en_pre_edges, en_drv_edges, en_pre_time / 1000.0));
+    check(pre_changes == 1 && pre_time > en_drv_fall_time && pre_time <= en_drv_rise_time,
+          "pre changed once, while en_drv was low");
+    check_codes_pre(to_code);
+  endtask
+
+  task automatic case_pre_step;
+    reset_logic();
+    clear_edges();
+    host.write(CTRL, 16'h0010);
+
+    // idle, en_drv low
+    write_pre(3'd1);
+    repeat (2) @(posedge clk_word);
+    check(pre == 3'd1, "pre 1 taken at once with en_drv low");
+    write_pre(3'd2);
+    repeat (2) @(posedge clk_word);
+    check(pre == 3'd2, "pre 2 taken at once with en_drv low");
+    write_pre(3'd1);
+    repeat (2) @(posedge clk_word);
+    check(pre == 3'd1 && en_pre === 1'b0 && en_pre_edges == 0, "en_pre low through 1, 2, 1 while idle");
+
+    clear_edges();
+    host.write(CTRL, 16'h0019);
+    wait_end(cycles);
+    check(ready === 1'b1 && pre == 3'd1 && en_pre === 1'b1, "ready with pre 1 and en_pre high");
+    check(en_pre_edges == 1 && en_drv_edges == 1 && en_pre_time == en_drv_time,
+          "en_pre rose once, with en_drv");
+
+    step_pre(3'd1, 3'd2);
+    step_pre(3'd2, 3'd1);
+    step_pre(3'd1, 3'd0);
+    step_pre(3'd0, 3'd2);
+  endtask
+
+  // A write during a run is taken when the next calibration lowers en_drv
+  task automatic case_pre_held;
+    integer i, moved;
+    reset_logic();
+    host.write(CTRL, 16'h0011);
+    wait_end(cycles);
+    check(ready === 1'b1 && pre == 3'd0 && en_pre === 1'b0, "ready after calibration, pre 0, en_pre low");
+
+    clear_edges();
+    write_pre(3'd3);
+    moved = 0;
+    for (i = 0; i < 200; i++) begin
+      @(posedge clk_word);
+      if (pre != 3'd0 || en_pre !== 1'b0) moved++;
+    end
+    check(moved == 0 && pre_changes == 0 && en_pre_edges == 0,
+          "pre and en_pre unchanged for 200 cycles after a write with en_drv high");
+    check_codes_pre(3'd0);
+
+    restart(16'h0011, cycles);
+    $display("  calibration took %0d clk_word cycles", cycles);
+    check(pre_changes == 1 && pre_time > en_drv_fall_time && pre_time - en_drv_fall_time < 2.5 * word_period,
+          $sformatf("pre taken %0.1f ns after en_drv fell", (pre_time - en_drv_fall_time) / 1000.0));
+    check(pre == 3'd3 && en_pre === 1'b1 && en_pre_edges == 1 && en_pre_time == en_drv_rise_time,
+          "en_pre rose with en_drv at the end of the calibration");
+    check_codes_pre(3'd3);
+    check_calibration(0);
+  endtask
+
+  // +pre=5 with the lane's operating-point start
+  task automatic case_pre_plusarg;
+    integer dropped;
+    reset_logic();
+    check(pre == 3'd5 && en_pre === 1'b1 && en_drv === 1'b1, "pre 5 and en_pre high at reset release");
+    cycles  = 0;
+    dropped = 0;
+    while (!(ready === 1'b1 || dcc_fail === 1'b1 || timeout === 1'b1) && cycles < MAX_CYCLES) begin
+      @(posedge clk_word);
+      if (en_pre !== 1'b1 || pre != 3'd5) dropped++;
+      cycles++;
+    end
+    check(ready === 1'b1 && dropped == 0, "pre 5 and en_pre high until ready");
+    check_codes_pre(3'd5);
+  endtask
+
+  // +pre=5 from reset with the driver off, then a start without manual mode
+  task automatic case_pre_plusarg_start;
+    reset_logic();
+    check(pre == 3'd5 && en_pre === 1'b0 && en_drv === 1'b0, "pre 5 and en_pre low at reset release");
+    repeat (4) @(posedge clk_word);
+    check_codes_pre(3'd5);
+    clear_edges();
+    start(1, 0);
+    wait_end(cycles);
+    check(ready === 1'b1 && pre == 3'd5 && en_pre === 1'b1, "ready with pre 5 and en_pre high");
+    check(en_pre_edges == 1 && en_pre_time == en_drv_rise_time, "en_pre rose with en_drv");
+
+    write_pre(3'd2);
+    restart(16'h0009, cycles);
+    check(ready === 1'b1 && pre == 3'd5, "CODES write ignored without manual");
+  endtask
+
+  // Reset values by parameter, during reset and after release
+  task automatic check_parameter_outputs(input string when);
+    check(parameter_logic[1].pre == 3'd6 && parameter_logic[1].en_pre === 1'b1
+          && parameter_logic[1].en_drv === 1'b1,
+          $sformatf("PRE 6 with ENABLES_ON: pre 6, en_pre and en_drv high %s", when));
+    check(parameter_logic[0].pre == 3'd6 && parameter_logic[0].en_pre === 1'b0
+          && parameter_logic[0].en_drv === 1'b0,
+          $sformatf("PRE 6 alone: pre 6, en_pre and en_drv low %s", when));
+    check(pre == 3'd0 && en_pre === 1'b0, $sformatf("default PRE: pre 0, en_pre low %s", when));
+  endtask
+
+  task automatic case_pre_parameter;
+    rst_n = 0;
+    repeat (4) @(posedge clk_word);
+    check_parameter_outputs("in reset");
+    #100 rst_n = 1;
+    repeat (20) @(posedge clk_word);
+    check_parameter_outputs("after release");
+    check_codes_pre(3'd0);
+  endtask
+
   // ==========================================================================
   // Case selection
   // ==========================================================================
@@ -457,6 +713,11 @@ module logic_tb;
     else if (name == "prbs15")              case_pattern(2);
     else if (name == "alternate")           case_pattern(3);
     else if (name == "registers")           case_registers();
+    else if (name == "pre_step")            case_pre_step();
+    else if (name == "pre_held")            case_pre_held();
+    else if (name == "pre_plusarg")         case_pre_plusarg();
+    else if (name == "pre_plusarg_start")   case_pre_plusarg_start();
+    else if (name == "pre_parameter")       case_pre_parameter();
     else $fatal(1, "logic_tb: unknown case %s", name);
 
     finish_case();

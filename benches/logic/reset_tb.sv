@@ -10,7 +10,7 @@ module reset_tb;
   localparam int PERIOD       = 6400;
   localparam int RESET_CHECKS = 16;
   localparam int RUN_CHECKS   = 96;
-  localparam int PORTS        = 14;
+  localparam int PORTS        = 16;
 
   logic        clk_word = 1'b0;
 `ifdef LEVEL_RESET
@@ -35,9 +35,11 @@ module reset_tb;
   wire         ser_rst;
   wire         en_clk;
   wire         en_drv;
+  wire         en_pre;
   wire  [4:0]  dcc;
   wire         dcc_half;
   wire  [3:0]  post;
+  wire  [2:0]  pre;
   wire         det_clk;
   wire         det_swap;
   wire         ready;
@@ -77,7 +79,9 @@ module reset_tb;
       10:      return "pready";
       11:      return "ready";
       12:      return "dcc_fail";
-      default: return "timeout";
+      13:      return "timeout";
+      14:      return "en_pre";
+      default: return "pre";
     endcase
   endfunction
 
@@ -96,6 +100,8 @@ module reset_tb;
     unknown[11] |= unknown_bits({15'd0, ready}, 1);
     unknown[12] |= unknown_bits({15'd0, dcc_fail}, 1);
     unknown[13] |= unknown_bits({15'd0, timeout}, 1);
+    unknown[14] |= unknown_bits({15'd0, en_pre}, 1);
+    unknown[15] |= unknown_bits({13'd0, pre}, 3);
     checks++;
   endtask
 
