@@ -69,10 +69,10 @@ CELLS = ("bias", "clkbuf", "dutydet", "serialiser", "mux", "predriver", "driver"
 # Logic pins in the order of lane_logic's vectors, most significant bit first
 LOGIC_INPUTS = ("clk_word", "rst_n", "ck312", "det_out")
 LOGIC_OUTPUTS = (tuple(f"w{k}" for k in range(7, -1, -1))
-                 + ("rst", "en_clk", "en_drv")
+                 + ("rst", "en_clk", "en_drv", "en_pre")
                  + tuple(f"dcc{k}" for k in range(4, -1, -1)) + ("dcc_half",)
                  + tuple(f"post{k}" for k in range(3, -1, -1))
-                 + ("en_pre",) + tuple(f"pre{k}" for k in range(2, -1, -1))
+                 + tuple(f"pre{k}" for k in range(2, -1, -1))
                  + ("det_clk", "det_swap", "ready", "dcc_fail", "timeout"))
 STATUS_PINS = ("ready", "dcc_fail", "timeout")
 OPERATING_PINS = (("en_drv",) + tuple(f"dcc{k}" for k in range(4, -1, -1)) + ("dcc_half",)

@@ -41,6 +41,7 @@ FIELD_PINS = {
     "ser_rst": ["rst"],
     "dcc": [f"dcc{k}" for k in range(4, -1, -1)],
     "post": [f"post{k}" for k in range(3, -1, -1)],
+    "pre": [f"pre{k}" for k in range(2, -1, -1)],
 }
 
 
@@ -65,13 +66,13 @@ def test_deck_outputs_follow_the_wrapper_vector():
     for field in concatenation("pins_out"):
         pins += FIELD_PINS.get(field, [field])
     assert list(lane.LOGIC_OUTPUTS) == pins
-    assert len(pins) == 26
+    assert len(pins) == 30
 
 
 def test_vector_widths_match_the_pin_lists():
     text = (ROOT / "benches" / "lane_logic.sv").read_text()
     assert re.search(r"input\s+logic\s+\[3:0\]\s+pins_in", text)
-    assert re.search(r"output\s+logic\s+\[25:0\]\s+pins_out", text)
+    assert re.search(r"output\s+logic\s+\[29:0\]\s+pins_out", text)
 
 
 # ---- logic start-up ----
