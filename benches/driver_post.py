@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# driver_post.py    de-emphasis, levels and amplitude of the driver bench
+# driver_post.py    de-emphasis, pre-shoot, levels and currents of the driver bench
 # ----------------------------------------------------------------------------
 
+import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -13,6 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from txmeas import MeasureError, cpu, deemph, eye, figures, wave  # noqa: E402
+from txmeas.errors import bit_list, positive, real, trace, vector, within  # noqa: E402
 
 UI = 400e-12
 PATTERN = [1] * 5 + [0] * 5
@@ -20,7 +23,14 @@ EDGE_SPACING = 5 * UI
 LEAD = 400e-12  # first data edge, the deck's lead
 PERIODS = 2
 CODES = 16
+PRE_CODES = 8
+BIT_RATE = 2.5e9
 NAMES = ["vdiff", "outp", "outn"]
+POINT_FILE = "pre_points.txt"
+SUPPLY_FILE = "pre_supply.txt"
+OFF_PARTS = ("predriver", "dac", "mirror")
+SUPPLY_PARTS = ("predriver", "driver", "bias")
+VALUE_LINE = re.compile(r"([a-z0-9_]+) = (\S+)")
 
 
 # ----------------------------------------------------------------------------
@@ -68,24 +78,138 @@ def least_level(t, outp, outn, t_from):
 
 
 # ----------------------------------------------------------------------------
+# Pre-shoot, operating points and supply currents
+# ----------------------------------------------------------------------------
+
+def preshoot_from_wave(t, v, t_first, ui, pattern):
+    """Pre-shoot of a differential waveform driven with a known bit pattern.
+
+    Bit k of pattern is sampled at t_first + k*ui. The pre-shoot level is the
+    mean |v| at the last bit before each change, the steady level the mean |v|
+    at the bits whose neighbours both equal them.
+    """
+    t, v = trace(t, v)
+    t_first = real(t_first, "t_first")
+    ui = positive(ui, "ui")
+    pattern = bit_list(pattern, "pattern", least=3)
+
+    # Bit positions of both levels
+    before = [k for k in range(len(pattern) - 1) if pattern[k + 1] != pattern[k]]
+    steady = [k for k in range(1, len(pattern) - 1)
+              if pattern[k - 1] == pattern[k] == pattern[k + 1]]
+    if not before:
+        raise MeasureError("pattern holds no transition")
+    if not steady:
+        raise MeasureError("pattern holds no bit inside a run of three")
+
+    # Levels at the bit centres
+    centres = t_first + ui * np.arange(len(pattern))
+    within(centres, t, "bit centres")
+    level = np.abs(np.interp(centres, t, v))
+    return deemph.deemphasis_db(level[before].mean(), level[steady].mean())
+
+
+def code_steps(db_by_code, codes):
+    """(max_db, zero_db, step_max_db, step_min_db) over codes 0..codes-1."""
+    db = vector(db_by_code, "db_by_code")
+    if db.size != codes:
+        raise MeasureError(f"{db.size} values, expected one for each of {codes} codes")
+    step = np.diff(db)
+    return float(db[-1]), float(db[0]), float(step.max()), float(step.min())
+
+
+def read_values(path, names):
+    """The named values of a file of "name = number" lines, each given once."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        match = VALUE_LINE.fullmatch(line.strip())
+        if not match:
+            raise MeasureError(f"{path.name} line {number} is not 'name = number': {line!r}")
+        name, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise MeasureError(f"{path.name} line {number}: {text!r} is not a number") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{path.name} line {number}: {name} is not finite")
+        if name in values:
+            raise MeasureError(f"{path.name} gives {name} twice")
+        values[name] = value
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError(f"{path.name} lacks {', '.join(missing)}")
+    return {name: values[name] for name in names}
+
+
+def off_percent(points):
+    """Off current of each gated part of the pre path against its on current."""
+    result = {}
+    for part in OFF_PARTS:
+        on = positive(points[f"on_{part}_ma"], f"on_{part}_ma")
+        off = real(points[f"off_{part}_ma"], f"off_{part}_ma")
+        result[part] = 100.0 * abs(off) / on
+    return result
+
+
+def pre_energy(supply, vdd, bit_rate=BIT_RATE):
+    """Energy per bit that pre codes 1 and up add to code 0, in pJ."""
+    vdd = positive(vdd, "vdd")
+    total = [sum(real(supply[f"pre{code}_{part}_ma"], f"pre{code}_{part}_ma")
+                 for part in SUPPLY_PARTS)
+             for code in range(PRE_CODES)]
+    return [(total[code] - total[0]) * 1e-3 * vdd / bit_rate * 1e12
+            for code in range(1, PRE_CODES)]
+
+
+# ----------------------------------------------------------------------------
 # Bench figures
 # ----------------------------------------------------------------------------
 
+def wave_start(data):
+    t, v = data["t"], data["vdiff"]
+    return t, v, LEAD + output_delay(t, v, LEAD) + UI / 2
+
+
 def measure(folder):
+    folder = Path(folder)
     pattern = PATTERN * PERIODS
+
+    # ---- post sweep, pre tap off ----
     db_by_code = []
     for code in range(CODES):
         data = wave.read_wrdata(folder / f"wave_code{code:02d}.txt", NAMES)
-        t, v = data["t"], data["vdiff"]
-        t_first = LEAD + output_delay(t, v, LEAD) + UI / 2
+        t, v, t_first = wave_start(data)
         db_by_code.append(deemph.deemph_from_wave(t, v, t_first, UI, pattern))
         if code == 0:
             amplitude = steady_amplitude(t, v, t_first, UI, pattern)
+            pre_db_by_code = [preshoot_from_wave(t, v, t_first, UI, pattern)]
         if code == CODES - 1:
             vlow = least_level(t, data["outp"], data["outn"], LEAD)
 
+    # ---- pre sweep, post tap at code 0 ----
+    for code in range(1, PRE_CODES):
+        data = wave.read_wrdata(folder / f"wave_pre{code}.txt", NAMES)
+        t, v, t_first = wave_start(data)
+        pre_db_by_code.append(preshoot_from_wave(t, v, t_first, UI, pattern))
+
+    # ---- operating points and supply currents ----
+    point_names = ["pre_post_outp_v", "pre_post_outn_v"]
+    point_names += [f"{state}_{part}_ma" for state in ("on", "off") for part in OFF_PARTS]
+    points = read_values(folder / POINT_FILE, point_names)
+    supply_names = ["vdd_v"] + [f"pre{code}_{part}_ma"
+                                for code in range(PRE_CODES) for part in SUPPLY_PARTS]
+    supply = read_values(folder / SUPPLY_FILE, supply_names)
+    off = off_percent(points)
+    energy = pre_energy(supply, supply["vdd_v"])
+
     max_db, zero_db, step_max, step_min = deemph.steps(db_by_code)
-    return {
+    pre_max, pre_zero, pre_step_max, pre_step_min = code_steps(pre_db_by_code, PRE_CODES)
+    results = {
         "deemph_max_db": max_db,
         "deemph_zero_db": zero_db,
         "deemph_step_max_db": step_max,
@@ -93,7 +217,18 @@ def measure(folder):
         "deemph_code10_db": db_by_code[10],
         "vlow_min_v": vlow,
         "amplitude_mv": amplitude * 1e3,
+        "preshoot_max_db": pre_max,
+        "preshoot_zero_db": pre_zero,
+        "preshoot_step_max_db": pre_step_max,
+        "preshoot_step_min_db": pre_step_min,
+        "vlow_pre_post_v": min(points["pre_post_outp_v"], points["pre_post_outn_v"]),
     }
+    for part in OFF_PARTS:
+        results[f"pre_off_{part}_pct"] = off[part]
+    results["pre_off_pct"] = max(off.values())
+    for code, value in enumerate(energy, 1):
+        results[f"pre_energy_code{code}_pj"] = value
+    return results
 
 
 def main():

@@ -14,6 +14,7 @@ Xbias  iref 0 ib_clk ib_pre_m ib_pre_p ib_pre_c ib_drv_m ib_drv_p ib_drv_c vsrc 
 Rclk   ib_clk 0 6k
 Rprem  ib_pre_m 0 6k
 Rprep  ib_pre_p 0 6k
+Rprec  ib_pre_c 0 6k
 Ven    en 0 {vdd}
 
 * ---- post code 10 ----
@@ -32,7 +33,10 @@ Vpp    pp 0 {vdd}
 Vpn    pn 0 {vdd-swing}
 
 * ---- driver and pads ----
-Xdrv   mp mn pp pn ib_drv_m ib_drv_p en c0 c1 c2 c3 outp outn vdd 0 driver
+* The pre tap is off (en_pre low, code 0), and the disabled pre-driver's
+* loads hold both pre gates at vdd.
+Xdrv   mp mn pp pn vdd vdd ib_drv_m ib_drv_p ib_drv_c en 0 c0 c1 c2 c3 0 0 0
++      outp outn vdd 0 driver
 Xpad   outp outn vdd 0 pad
 
 * ---- differential test current ----

@@ -37,8 +37,14 @@ def levels(t, delay):
 
 def two_tap(main, post, delay=150e-12, step=5e-12):
     """Main tap less the post tap one UI later, as the driver sums them."""
+    return three_tap(main, post, 0.0, delay, step)
+
+
+def three_tap(main, post, pre, delay=150e-12, step=5e-12):
+    """Main tap less the post tap one UI later and the pre tap one UI earlier."""
     t = np.arange(0.0, STOP + step / 2, step)
-    return t, main * levels(t, delay) - post * levels(t, delay + UI)
+    v = main * levels(t, delay) - post * levels(t, delay + UI) - pre * levels(t, delay - UI)
+    return t, v
 
 
 def write_wave(path, t, vdiff, common=1.0):
@@ -46,10 +52,39 @@ def write_wave(path, t, vdiff, common=1.0):
     np.savetxt(path, table, fmt="%.10e")
 
 
+def write_points(folder, outp=1.2, outn=0.78, on=(1.7, 1.75, 0.2), off=(1e-5, 3e-5, 1e-7)):
+    lines = [f"pre_post_outp_v = {outp}", f"pre_post_outn_v = {outn}"]
+    for state, values in (("on", on), ("off", off)):
+        for part, value in zip(driver_post.OFF_PARTS, values):
+            lines.append(f"{state}_{part}_ma = {value:.6g}")
+    (folder / driver_post.POINT_FILE).write_text("\n".join(lines) + "\n")
+
+
+def write_supply(folder, vdd=1.2, added_ma_per_code=0.5):
+    # The pre-driver and the mirrors switch on with code 1, the DAC adds per code
+    lines = [f"vdd_v = {vdd}"]
+    for code in range(8):
+        predriver = 1.7 if code else 0.0
+        bias = 1.35 if code else 1.15
+        driver = 10.0 + added_ma_per_code * code
+        lines += [f"pre{code}_predriver_ma = {predriver}", f"pre{code}_driver_ma = {driver}",
+                  f"pre{code}_bias_ma = {bias}"]
+    (folder / driver_post.SUPPLY_FILE).write_text("\n".join(lines) + "\n")
+
+
 def write_codes(folder, main=0.2, delay=150e-12):
     for code in range(16):
         t, v = two_tap(main, main * code / 32, delay)
         write_wave(folder / f"wave_code{code:02d}.txt", t, v)
+    for code in range(1, 8):
+        t, v = three_tap(main, 0.0, main * code / 32, delay)
+        write_wave(folder / f"wave_pre{code}.txt", t, v)
+    write_points(folder)
+    write_supply(folder)
+
+
+def preshoot(code):
+    return 20 * math.log10((1 + code / 32) / (1 - code / 32))
 
 
 # ----------------------------------------------------------------------------
@@ -120,6 +155,121 @@ def test_least_level_skips_start_up():
 
 
 # ----------------------------------------------------------------------------
+# Pre-shoot
+# ----------------------------------------------------------------------------
+
+def start(delay=150e-12):
+    return driver_post.LEAD + delay + UI / 2
+
+
+def test_preshoot_known_answer():
+    t, v = three_tap(0.2, 0.0, 0.2 * 5 / 32)
+    pattern = driver_post.PATTERN * 2
+    assert driver_post.preshoot_from_wave(t, v, start(), UI, pattern) == pytest.approx(
+        preshoot(5), abs=0.005)
+
+
+def test_preshoot_reads_the_bit_before_the_edge():
+    # A post tap of the same size raises the bit after the edge, not the bit
+    # before it, so it shows no pre-shoot.
+    t, v = three_tap(0.2, 0.2 * 5 / 32, 0.0)
+    pattern = driver_post.PATTERN * 2
+    assert driver_post.preshoot_from_wave(t, v, start(), UI, pattern) == pytest.approx(0.0, abs=0.005)
+
+
+def test_preshoot_sign():
+    # A pre tap that adds the next bit lowers the level before each edge
+    t, v = three_tap(0.2, 0.0, -0.2 * 5 / 32)
+    pattern = driver_post.PATTERN * 2
+    assert driver_post.preshoot_from_wave(t, v, start(), UI, pattern) == pytest.approx(
+        -preshoot(5), abs=0.005)
+
+
+def test_preshoot_needs_a_run_of_three():
+    t, v = three_tap(0.2, 0.0, 0.0)
+    with pytest.raises(MeasureError):
+        driver_post.preshoot_from_wave(t, v, start(), UI, [0, 0, 1, 1, 0, 0, 1, 1])
+
+
+def test_preshoot_needs_samples_over_the_pattern():
+    t, v = three_tap(0.2, 0.0, 0.02)
+    with pytest.raises(MeasureError):
+        driver_post.preshoot_from_wave(t, v, start() + 2e-9, UI, driver_post.PATTERN * 2)
+
+
+def test_code_steps_picks_in_both_orders():
+    rising = [0.0, 0.9, 1.2, 1.5, 1.8, 2.1, 2.4, 2.5]
+    assert driver_post.code_steps(rising, 8) == pytest.approx((2.5, 0.0, 0.9, 0.1))
+    falling = [0.0, 0.1, 0.4, 0.7, 1.0, 1.3, 1.6, 2.5]
+    assert driver_post.code_steps(falling, 8) == pytest.approx((2.5, 0.0, 0.9, 0.1))
+
+
+def test_code_steps_negative_where_not_monotonic():
+    db = [0.0, 0.5, 1.0, 1.5, 1.2, 1.7, 2.2, 2.7]
+    assert driver_post.code_steps(db, 8)[3] == pytest.approx(-0.3)
+
+
+def test_code_steps_needs_every_code():
+    with pytest.raises(MeasureError):
+        driver_post.code_steps([0.0, 0.5, 1.0], 8)
+
+
+# ----------------------------------------------------------------------------
+# Operating points and supply currents
+# ----------------------------------------------------------------------------
+
+def test_read_values(tmp_path):
+    path = tmp_path / "values.txt"
+    path.write_text("a_v = 1.5\n\nb_ma = -2.5E-05\n")
+    assert driver_post.read_values(path, ["b_ma", "a_v"]) == {"b_ma": -2.5e-5, "a_v": 1.5}
+
+
+@pytest.mark.parametrize("text", [
+    "a_v = 1.5\n",
+    "a_v = 1.5\nb_ma = $&b_ma\n",
+    "a_v = 1.5\nb_ma = nan\n",
+    "a_v = 1.5\nb_ma 2\n",
+    "a_v = 1.5\nb_ma = 2\nb_ma = 3\n",
+])
+def test_read_values_rejects(tmp_path, text):
+    path = tmp_path / "values.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        driver_post.read_values(path, ["a_v", "b_ma"])
+
+
+def test_read_values_missing_file(tmp_path):
+    with pytest.raises(MeasureError):
+        driver_post.read_values(tmp_path / "none.txt", ["a_v"])
+
+
+def test_off_percent_known_answer():
+    points = {"on_predriver_ma": 2.0, "off_predriver_ma": 0.01,
+              "on_dac_ma": 1.75, "off_dac_ma": -0.0035,
+              "on_mirror_ma": 0.2, "off_mirror_ma": 0.0}
+    assert driver_post.off_percent(points) == pytest.approx(
+        {"predriver": 0.5, "dac": 0.2, "mirror": 0.0})
+
+
+def test_off_percent_needs_an_on_current():
+    points = {"on_predriver_ma": 0.0, "off_predriver_ma": 0.0,
+              "on_dac_ma": 1.75, "off_dac_ma": 0.0,
+              "on_mirror_ma": 0.2, "off_mirror_ma": 0.0}
+    with pytest.raises(MeasureError):
+        driver_post.off_percent(points)
+
+
+def test_pre_energy_known_answer():
+    # 1 mA more at 1.2 V and 2.5 Gb/s is 0.48 pJ a bit
+    supply = {}
+    for code in range(8):
+        supply.update({f"pre{code}_predriver_ma": 0.0, f"pre{code}_bias_ma": 1.0,
+                       f"pre{code}_driver_ma": 10.0 + code})
+    energy = driver_post.pre_energy(supply, 1.2)
+    assert energy == pytest.approx([0.48 * code for code in range(1, 8)])
+
+
+# ----------------------------------------------------------------------------
 # Whole bench
 # ----------------------------------------------------------------------------
 
@@ -136,6 +286,52 @@ def test_measure_known_answer(tmp_path):
     assert results["deemph_step_max_db"] == pytest.approx(step_last, abs=0.01)
     assert results["amplitude_mv"] == pytest.approx(200.0, abs=0.1)
     assert results["vlow_min_v"] == pytest.approx(1.0 - 0.2 * (1 + 15 / 32) / 2, abs=1e-4)
+
+    assert results["preshoot_max_db"] == pytest.approx(preshoot(7), abs=0.01)
+    assert results["preshoot_zero_db"] == pytest.approx(0.0, abs=0.01)
+    assert results["preshoot_step_min_db"] == pytest.approx(preshoot(1), abs=0.01)
+    assert results["preshoot_step_max_db"] == pytest.approx(preshoot(7) - preshoot(6), abs=0.01)
+    assert results["vlow_pre_post_v"] == pytest.approx(0.78)
+    assert results["pre_off_predriver_pct"] == pytest.approx(1e-5 / 1.7 * 100)
+    assert results["pre_off_pct"] == pytest.approx(3e-5 / 1.75 * 100)
+    # Code 1 adds the pre-driver, the mirrors and one LSB: 2.4 mA
+    assert results["pre_energy_code1_pj"] == pytest.approx(2.4 * 1.2 * 0.4)
+    assert results["pre_energy_code7_pj"] == pytest.approx(5.4 * 1.2 * 0.4)
+
+
+@pytest.mark.parametrize("outp, outn", [(0.78, 1.2), (1.2, 0.78)])
+def test_measure_low_level_either_output(tmp_path, outp, outn):
+    write_codes(tmp_path)
+    write_points(tmp_path, outp=outp, outn=outn)
+    assert driver_post.measure(tmp_path)["vlow_pre_post_v"] == pytest.approx(0.78)
+
+
+def test_measure_worst_off_part_in_either_place(tmp_path):
+    write_codes(tmp_path)
+    write_points(tmp_path, off=(0.017, 1e-5, 1e-7))
+    assert driver_post.measure(tmp_path)["pre_off_pct"] == pytest.approx(1.0)
+    write_points(tmp_path, off=(1e-5, 1e-7, 0.002))
+    assert driver_post.measure(tmp_path)["pre_off_pct"] == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("name", ["wave_pre4.txt", "pre_points.txt", "pre_supply.txt"])
+def test_main_fails_on_missing_pre_file(tmp_path, monkeypatch, name):
+    write_codes(tmp_path)
+    (tmp_path / "ngspice_cpu.txt").write_text("pid = 4242\nutime_ticks = 1234\nstime_ticks = 66\nclk_tck = 100\n")
+    (tmp_path / name).unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert driver_post.main() != 0
+
+
+def test_main_fails_on_unexpanded_value(tmp_path, monkeypatch):
+    # A failed meas leaves its vector undefined, so ngspice echoes the name
+    write_codes(tmp_path)
+    (tmp_path / "ngspice_cpu.txt").write_text("pid = 4242\nutime_ticks = 1234\nstime_ticks = 66\nclk_tck = 100\n")
+    text = (tmp_path / "pre_supply.txt").read_text()
+    assert "pre3_driver_ma = 11.5\n" in text
+    (tmp_path / "pre_supply.txt").write_text(text.replace("pre3_driver_ma = 11.5", "pre3_driver_ma = $&drv_ma"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert driver_post.main() != 0
 
 
 def test_main_fails_on_missing_file(tmp_path, monkeypatch):
@@ -159,7 +355,9 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     assert driver_post.main() == 0
     printed = capsys.readouterr().out
     for name in ("deemph_max_db", "deemph_zero_db", "deemph_step_max_db",
-                 "deemph_step_min_db", "vlow_min_v", "amplitude_mv"):
+                 "deemph_step_min_db", "vlow_min_v", "amplitude_mv", "preshoot_max_db",
+                 "preshoot_zero_db", "preshoot_step_max_db", "preshoot_step_min_db",
+                 "vlow_pre_post_v", "pre_off_pct", "pre_energy_code7_pj"):
         assert f"{name} = " in printed
     assert "cpu_s = 13.00\n" in printed
 

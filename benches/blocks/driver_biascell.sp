@@ -24,7 +24,9 @@ Vgl    g_lo 0 {vdd-0.5}
 
 Xprem  in_hi in_lo pm en om_p om_n vdd 0 predriver
 Xprep  in_hi in_lo pp en op_p op_n vdd 0 predriver
-Xdrv   g_hi g_lo g_lo g_hi dm dp en code code code code outp outn vdd 0 driver
+* pre tap off, its gates at the disabled pre-driver's vdd
+Xdrv   g_hi g_lo g_lo g_hi vdd vdd dm dp ib_drv_c en 0 code code code code 0 0 0
++      outp outn vdd 0 driver
 Rfp    outp vdd 50
 Rfn    outn vdd 50
 

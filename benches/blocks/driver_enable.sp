@@ -33,7 +33,9 @@ Vpn    in_pn 0 {vdd}
 * ---- cells and far end -----------------------------------------------------
 Xprem  in_mp in_mn ib_pre_m en mp mn vdd_pre 0 predriver
 Xprep  in_pp in_pn ib_pre_p en pp pn vdd_pre 0 predriver
-Xdrv   mp mn pp pn ib_drv_m ib_drv_p en code code code code outp outn vdd_drv 0 driver
+* pre tap off, its gates at the disabled pre-driver's supply
+Xdrv   mp mn pp pn vdd_pre vdd_pre ib_drv_m ib_drv_p ib_drv_c en 0 code code code code 0 0 0
++      outp outn vdd_drv 0 driver
 Xpad   outp outn vdd_far 0 pad
 Rfp    outp vdd_far 50
 Rfn    outn vdd_far 50

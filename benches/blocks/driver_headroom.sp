@@ -21,7 +21,8 @@ Vmn   mn 0 {vdd-swing}
 Vpp   pp 0 {vdd-swing}
 Vpn   pn 0 {vdd}
 
-Xd    mp mn pp pn ibm ibp en c0 c1 c2 c3 outp outn vdd 0 driver
+* pre tap off at code 0, its bias input at vss as the gated mirror leaves it
+Xd    mp mn pp pn vdd vdd ibm ibp 0 en 0 c0 c1 c2 c3 0 0 0 outp outn vdd 0 driver
 Xpad  outp outn vdd 0 pad
 Rfp   outp vdd 50
 Rfn   outn vdd 50
