@@ -187,6 +187,7 @@ def measure(folder):
         db_by_code.append(deemph.deemph_from_wave(t, v, t_first, UI, pattern))
         if code == 0:
             amplitude = steady_amplitude(t, v, t_first, UI, pattern)
+            # Pre code 0 is this run, with en_pre low as the logic sets it
             pre_db_by_code = [preshoot_from_wave(t, v, t_first, UI, pattern)]
         if code == CODES - 1:
             vlow = least_level(t, data["outp"], data["outn"], LEAD)

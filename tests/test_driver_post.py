@@ -324,12 +324,12 @@ def test_main_fails_on_missing_pre_file(tmp_path, monkeypatch, name):
 
 
 def test_main_fails_on_unexpanded_value(tmp_path, monkeypatch):
-    # A failed meas leaves its vector undefined, so ngspice echoes the name
+    # A failed meas leaves its vector undefined, and ngspice echoes nothing for it
     write_codes(tmp_path)
     (tmp_path / "ngspice_cpu.txt").write_text("pid = 4242\nutime_ticks = 1234\nstime_ticks = 66\nclk_tck = 100\n")
     text = (tmp_path / "pre_supply.txt").read_text()
     assert "pre3_driver_ma = 11.5\n" in text
-    (tmp_path / "pre_supply.txt").write_text(text.replace("pre3_driver_ma = 11.5", "pre3_driver_ma = $&drv_ma"))
+    (tmp_path / "pre_supply.txt").write_text(text.replace("pre3_driver_ma = 11.5", "pre3_driver_ma = "))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert driver_post.main() != 0
 
