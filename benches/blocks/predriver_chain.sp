@@ -26,7 +26,7 @@ Rpn    src_pn in_pn 600
 
 Xprem  in_mp in_mn ib_pre_m en mp mn vdd 0 predriver
 Xprep  in_pp in_pn ib_pre_p en pp pn vdd 0 predriver
-Xdrv   mp mn pp pn ib_drv_m ib_drv_p en code code code code outp outn vdd 0 driver
+Xdrv   mp mn pp pn vdd vdd ib_drv_m ib_drv_p 0 en 0 code code code code 0 0 0 outp outn vdd 0 driver
 Xpad   outp outn vdd 0 pad
 Rfp    outp vdd 50
 Rfn    outn vdd 50

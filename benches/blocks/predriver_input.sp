@@ -26,7 +26,7 @@ Vgh    g_hi 0 dc {vdd} ac 1
 Vgl    g_lo 0 {vdd-0.5}
 Vpp    pp 0 {vdd}
 Vpn    pn 0 {vdd-0.5}
-Xd     g_hi g_lo pp pn ib_drv_m ib_drv_p en code code code code outp outn vdd 0 driver
+Xd     g_hi g_lo pp pn vdd vdd ib_drv_m ib_drv_p 0 en 0 code code code code 0 0 0 outp outn vdd 0 driver
 Rfp    outp vdd 50
 Rfn    outn vdd 50
 
