@@ -37,10 +37,14 @@ def ramp(time, moments, values, start):
 
 
 def bench(words=WORDS, delay=None, skew=None, ck312_edge=2, ck312_delay=120e-12,
-          post_lag=1, order=range(8), supply=0.9e-3, pin_ff=20.0, plan=None, need=(40, 10)):
-    delay = {"mf": 120e-12, "ms": 120e-12, "pf": 120e-12, "ps": 120e-12} | (delay or {})
-    skew = {"mf": 5e-12, "ms": 5e-12, "pf": 5e-12, "ps": 5e-12} | (skew or {})
-    cycles = 4 * len(plan if plan else words) + 12
+          lags=None, order=range(8), supply=0.9e-3, pin_ff=20.0, plan=None, need=(40, 10),
+          rank=None):
+    names = list(check.STREAMS)
+    delay = dict.fromkeys(names, 120e-12) | (delay or {})
+    skew = dict.fromkeys(names, 5e-12) | (skew or {})
+    lags = {name: lag for name, (_, _, lag) in check.STREAMS.items()} | (lags or {})
+    rank = dict.fromkeys(check.RANK, 100e-12) | (rank or {})
+    cycles = 4 * len(plan if plan else words) + 14
     edges = FIRST + PERIOD * np.arange(cycles)
     time = np.arange(0, edges[-1] + PERIOD, STEP)
     data = {"time": time, "v(vdd)": np.full_like(time, VDD)}
@@ -71,19 +75,24 @@ def bench(words=WORDS, delay=None, skew=None, ck312_edge=2, ck312_delay=120e-12,
                 values += [(background >> bit) & 1, (word >> bit) & 1, (background >> bit) & 1]
             data[f"v(w{bit})"] = ramp(time, moments, values, 0)
 
-    # streams, out three edges after the ck312 fall
-    streams = {name: np.zeros(cycles, dtype=int) for name in ("mf", "ms", "pf", "ps")}
+    # streams, cs three edges after the ck312 fall and the others by their lag
+    streams = {name: np.zeros(cycles, dtype=int) for name in names}
     for j, word in enumerate(words):
         load = first + 2 + 4 * j + 3
-        for cycle in range(4):
-            if load + cycle < cycles:
-                streams["mf"][load + cycle] = (word >> order[2 * cycle]) & 1
-                streams["ms"][load + cycle] = (word >> order[2 * cycle + 1]) & 1
-    streams["ps"] = streams["mf"].copy()
-    streams["pf"][post_lag:] = streams["ms"][:cycles - post_lag]
+        for name, (_, parity, _) in check.STREAMS.items():
+            for cycle in range(4):
+                if load + cycle + lags[name] < cycles:
+                    streams[name][load + cycle + lags[name]] = (word >> order[2 * cycle + parity]) & 1
     for name, bits in streams.items():
         data[f"v({name})"] = ramp(time, edges + delay[name], bits, 0)
         data[f"v({name}b)"] = ramp(time, edges + delay[name] + skew[name], 1 - bits, 1)
+
+    # output flop inputs, one edge ahead of the streams they feed
+    feeds = {"e0": "cs", "e0d": "mf", "o0": "ms", "o0d": "pf"}
+    for node, name in feeds.items():
+        ahead = np.append(streams[name][1:], 0)
+        data[f"v(xdut.{node})"] = ramp(time, edges + rank[node], ahead, 0)
+        data[f"v(xdut.{node}b)"] = ramp(time, edges + rank[node + "b"], 1 - ahead, 1)
 
     # currents: supply with a ck312 ripple, one pin charge per clock edge
     data["i(vdd)"] = -supply * (1 + 0.3 * np.sin(2 * np.pi * time / (4 * PERIOD)))
@@ -121,6 +130,18 @@ def test_known_timing(nominal):
     assert nominal["ck312_first_edge"] == 2
     assert nominal["ck312_delay_ps"] == pytest.approx(120, abs=2)
     assert nominal["ck312_fall_delay_ps"] == pytest.approx(120, abs=2)
+    assert nominal["out_spread_max_ps"] == pytest.approx(5, abs=1)
+
+
+def test_known_relations(nominal):
+    assert nominal["pre_lead_bits"] == 1
+    assert nominal["post_lag_bits"] == 1
+    assert nominal["zero_cycles"] == 5
+
+
+def test_known_rank_margins(nominal):
+    assert nominal["rank_setup_min_ps"] == pytest.approx(700, abs=2)
+    assert nominal["rank_hold_min_ps"] == pytest.approx(100, abs=2)
 
 
 def test_known_setup_hold(nominal):
@@ -143,17 +164,27 @@ def test_third_edge_reported():
 # Worst cases in both orders
 # ============================================================================
 
-@pytest.mark.parametrize("fast, slow", [("mf", "ms"), ("ms", "mf"), ("ps", "pf"), ("pf", "ps")])
+@pytest.mark.parametrize("fast, slow", [("mf", "ms"), ("ms", "mf"), ("ps", "pf"), ("pf", "ps"),
+                                        ("cs", "cf"), ("cf", "cs"), ("pf", "cs"), ("cs", "pf")])
 def test_delay_extremes(fast, slow):
     figures = check.analyse(bench(delay={fast: 90e-12, slow: 200e-12}), WORDS)
     assert figures["clk_to_out_min_ps"] == pytest.approx(90, abs=2)
     assert figures["clk_to_out_max_ps"] == pytest.approx(200, abs=2)
+    assert figures["out_spread_max_ps"] == pytest.approx(115, abs=2)
 
 
 @pytest.mark.parametrize("first, second", [(4e-12, -11e-12), (-11e-12, 4e-12)])
 def test_skew_worst_either_sign(first, second):
-    figures = check.analyse(bench(skew={"mf": first, "ms": second}), WORDS)
+    figures = check.analyse(bench(skew={"mf": first, "cs": second}), WORDS)
     assert figures["pair_skew_max_ps"] == pytest.approx(11, abs=1)
+
+
+@pytest.mark.parametrize("late", ["e0", "o0db"])
+@pytest.mark.parametrize("early", ["o0d", "e0b"])
+def test_rank_margins_worst_either_node(late, early):
+    figures = check.analyse(bench(rank={late: 260e-12, early: 60e-12}), WORDS)
+    assert figures["rank_setup_min_ps"] == pytest.approx(540, abs=2)
+    assert figures["rank_hold_min_ps"] == pytest.approx(60, abs=2)
 
 
 # ============================================================================
@@ -187,6 +218,11 @@ def test_window_out_of_order_fails():
         check.analyse_window(data, plan)
 
 
+def test_window_cores_disagree_fails():
+    with pytest.raises(check.CheckError, match="cores disagree"):
+        check.analyse_window(bench(plan=PLAN, need=(40, 10), lags={"cs": 1}), PLAN)
+
+
 def test_window_short_run_fails():
     with pytest.raises(check.CheckError, match="falling edges"):
         check.analyse_window(bench(plan=PLAN[:8], need=(40, 10)), PLAN)
@@ -206,14 +242,46 @@ def test_swapped_streams_fail():
         check.analyse(bench(order=[1, 0, 3, 2, 5, 4, 7, 6]), WORDS)
 
 
-@pytest.mark.parametrize("lag", [0, 2])
-def test_post_mapping_fails(lag):
-    with pytest.raises(check.CheckError, match="pf wrong"):
-        check.analyse(bench(post_lag=lag), WORDS)
+@pytest.mark.parametrize("name, lag", [("pf", 1), ("pf", 3), ("ps", 0), ("ps", 2), ("mf", 0),
+                                       ("ms", 2), ("cf", 0), ("cf", 2), ("cs", 1)])
+def test_stream_mapping_fails(name, lag):
+    with pytest.raises(check.CheckError, match=f"{name} wrong"):
+        check.analyse(bench(lags={name: lag}), WORDS)
+
+
+def test_pre_and_post_swapped_fail():
+    lags = {"cf": 2, "cs": 1, "pf": 1, "ps": 0}
+    with pytest.raises(check.CheckError, match="wrong"):
+        check.analyse(bench(lags=lags), WORDS)
+
+
+def test_stream_not_cleared_fails():
+    data = bench()
+    pulse = ramp(data["time"], [FIRST + 6 * PERIOD + 100e-12, FIRST + 7 * PERIOD + 100e-12], [1, 0], 0)
+    data["v(pf)"] += pulse
+    data["v(pfb)"] -= pulse
+    with pytest.raises(check.CheckError, match="pf is not zero"):
+        check.analyse(data, WORDS)
+
+
+def test_bit_shift_known_answer():
+    bits = np.array(serialiser_words.prbs7_bits(40))
+    assert check.bit_shift(bits[1:], bits[:-1]) == 1
+    assert check.bit_shift(bits[:-1], bits[1:]) == -1
+    assert check.bit_shift(bits[2:], bits[:-2]) == 2
+    assert check.bit_shift(bits, bits) == 0
+
+
+def test_bit_shift_without_one_answer_fails():
+    with pytest.raises(check.CheckError, match="exactly one"):
+        check.bit_shift(np.zeros(40, dtype=int), np.zeros(40, dtype=int))
+    bits = np.array(serialiser_words.prbs7_bits(40))
+    with pytest.raises(check.CheckError, match="exactly one"):
+        check.bit_shift(bits, 1 - bits)
 
 
 def test_falling_edge_launch_fails():
-    late = {name: 520e-12 for name in ("mf", "ms", "pf", "ps")}
+    late = dict.fromkeys(check.STREAMS, 520e-12)
     with pytest.raises(check.CheckError):
         check.analyse(bench(delay=late), WORDS)
 
@@ -223,10 +291,11 @@ def test_wrong_words_fail():
         check.analyse(bench(), [0x00, 0x20, 0x01] + WORDS[3:])
 
 
-def test_equal_complement_fails():
+@pytest.mark.parametrize("name", ["mf", "cs", "pf"])
+def test_equal_complement_fails(name):
     data = bench()
-    data["v(mfb)"] = data["v(mf)"].copy()
-    with pytest.raises(check.CheckError, match="mfb"):
+    data[f"v({name}b)"] = data[f"v({name})"].copy()
+    with pytest.raises(check.CheckError, match=f"{name}b"):
         check.analyse(data, WORDS)
 
 
@@ -260,11 +329,12 @@ def test_bench_words_pass(tmp_path):
     assert check.main(["check", str(write(bench(words=words), tmp_path / "full.dat"))]) == 0
 
 
-def test_missing_column_fails(tmp_path):
+@pytest.mark.parametrize("column", ["v(psb)", "v(csb)", "v(xdut.o0d)"])
+def test_missing_column_fails(tmp_path, column):
     path = write(bench(), tmp_path / "full.dat")
     lines = path.read_text().splitlines()
     header = lines[0].split()
-    drop = header.index("v(psb)")
+    drop = header.index(column)
     kept = [" ".join(x for i, x in enumerate(line.split()) if i != drop) for line in lines]
     path.write_text("\n".join(kept) + "\n")
     with pytest.raises(check.CheckError, match="lacks"):

@@ -19,15 +19,25 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from serialiser_words import LONG_PS, bench_words, window_plan  # noqa: E402
 
-PAIRS   = (("mf", "mfb"), ("ms", "msb"), ("pf", "pfb"), ("ps", "psb"))
+# stream: (core, bit parity, ckp cycles behind cs)
+STREAMS = {"mf": ("main", 0, 1), "ms": ("main", 1, 1),
+           "pf": ("post", 1, 2), "ps": ("post", 0, 1),
+           "cf": ("pre",  1, 1), "cs": ("pre",  0, 0)}
+CORES   = {"pre": ("cf", "cs"), "main": ("mf", "ms"), "post": ("pf", "ps")}
+LAST    = max(lag for _, _, lag in STREAMS.values())
+PAIRS   = tuple((name, name + "b") for name in STREAMS)
+RANK    = ("e0", "e0b", "e0d", "e0db", "o0", "o0b", "o0d", "o0db")
 COLUMNS = (["time", "v(vdd)", "v(ckp)", "v(ckn)", "v(rst)", "v(ck312)"]
            + [f"v({name})" for pair in PAIRS for name in pair]
            + [f"v(w{bit})" for bit in range(8)]
+           + [f"v(xdut.{name})" for name in RANK]
            + ["i(vdd)", "i(vckp)", "i(vckn)"])
 RESET_COLUMNS = ["time", "v(vdd)", "v(ckp)", "v(rst)", "v(ck312)"]
 
-LOAD_EDGES   = 3      # ckp edges from the one that drops ck312 to the first bit
+LOAD_EDGES   = 3      # ckp edges from the one that drops ck312 to the first bit on cs
 SAMPLE_PHASE = 0.55   # output sample point, fraction of a ckp period after the edge
+FLUSH_EDGES  = 5      # ckp edges from the start until the streams hold the cleared word
+MAX_SHIFT    = 3      # bits tried either way for the core relations
 PAIR_WINDOW  = 100e-12
 HIGH, LOW    = 0.8, 0.2
 LEAST_PHASE  = 1.4e-9   # shortest ck312 high or low time after the release
@@ -120,6 +130,48 @@ def level(data, name, t, vdd):
     raise CheckError(f"{name} at {value:.3f} V at {t * 1e9:.3f} ns, neither high nor low")
 
 
+def stream_samples(data, times, vdd):
+    """Levels of every stream at the given times, each checked against its complement."""
+    samples = {}
+    for true, complement in PAIRS:
+        levels = np.array([level(data, f"v({true})", t, vdd) for t in times], dtype=int)
+        opposite = np.array([level(data, f"v({complement})", t, vdd) for t in times], dtype=int)
+        clash = np.nonzero(levels == opposite)[0]
+        if len(clash):
+            raise CheckError(f"{complement} equals {true} at {times[clash[0]] * 1e9:.3f} ns")
+        samples[true] = levels
+    return samples
+
+
+def bit_shift(leading, lagging):
+    """The one shift d with lagging[n] == leading[n - d] over the overlap."""
+    matches = []
+    for shift in range(-MAX_SHIFT, MAX_SHIFT + 1):
+        if shift >= 0:
+            a, b = leading[:len(leading) - shift], lagging[shift:]
+        else:
+            a, b = leading[-shift:], lagging[:len(lagging) + shift]
+        if len(a) > 2 * MAX_SHIFT and np.array_equal(a, b):
+            matches.append(shift)
+    if len(matches) != 1:
+        raise CheckError(f"core streams match at shifts {matches}, not at exactly one")
+    return matches[0]
+
+
+def output_spread(data, edges, half, release):
+    """Largest spread of the output crossings that follow one ckp edge."""
+    times = [[] for _ in edges]
+    for true, complement in PAIRS:
+        for name in (true, complement):
+            for t in crossings(data["time"], data[f"v({name})"], half, 0):
+                if t > release:
+                    times[last_before(edges, t)].append(t)
+    spreads = [max(group) - min(group) for group in times if len(group) > 1]
+    if not spreads:
+        raise CheckError("no ckp edge moves two outputs")
+    return max(spreads)
+
+
 # ============================================================================
 # Analysis
 # ============================================================================
@@ -160,28 +212,50 @@ def analyse(data, words=None):
     figures["word_setup_ps"] = min(setups) * 1e12
     figures["word_hold_ps"] = min(holds) * 1e12
 
-    # bit order and post mapping
+    # every stream against the words sent
+    last = len(edges) - 1
+    while edges[last] + SAMPLE_PHASE * period > time[-1]:
+        last -= 1
+    first_load = last_before(edges, falls[0]) + LOAD_EDGES
+    samples = stream_samples(data, edges[FLUSH_EDGES:last + 1] + SAMPLE_PHASE * period, vdd)
     checked = 0
-    for word, fall in zip(captured, falls):
+    for index, (word, fall) in enumerate(zip(captured, falls)):
         load_edge = last_before(edges, fall) + LOAD_EDGES
-        if load_edge + 4 >= len(edges):
+        if load_edge != first_load + 4 * index:
+            raise CheckError(f"word 0x{word:02x} loads on ckp edge {load_edge}, not {first_load + 4 * index}")
+        if load_edge + 3 + LAST > last:
             break
-        for cycle in range(4):
-            sample = edges[load_edge + cycle] + SAMPLE_PHASE * period
-            previous = edges[load_edge + cycle - 1] + SAMPLE_PHASE * period
-            got = {name: level(data, f"v({name})", sample, vdd) for pair in PAIRS for name in pair}
-            expect = {"mf": (word >> (2 * cycle)) & 1, "ms": (word >> (2 * cycle + 1)) & 1}
-            expect["ps"] = expect["mf"]
-            expect["pf"] = level(data, "v(ms)", previous, vdd)
-            for true, complement in PAIRS:
-                if got[true] != expect[true]:
-                    raise CheckError(f"{true} wrong in cycle {cycle} of word 0x{word:02x} at {sample * 1e9:.3f} ns")
-                if got[complement] == got[true]:
-                    raise CheckError(f"{complement} equals {true} at {sample * 1e9:.3f} ns")
+        for name, (_, parity, lag) in STREAMS.items():
+            for cycle in range(4):
+                edge = load_edge + cycle + lag
+                if samples[name][edge - FLUSH_EDGES] != (word >> (2 * cycle + parity)) & 1:
+                    sample = edges[edge] + SAMPLE_PHASE * period
+                    raise CheckError(f"{name} wrong in cycle {cycle} of word 0x{word:02x} at {sample * 1e9:.3f} ns")
         checked += 1
     if checked < len(words):
         raise CheckError(f"only {checked} of {len(words)} words reached the outputs")
     figures["words_checked"] = checked
+
+    # cleared word from the flush to each stream's first bit
+    zero_cycles = []
+    for name, (_, _, lag) in STREAMS.items():
+        before = samples[name][:first_load + lag - FLUSH_EDGES]
+        if len(before) == 0:
+            raise CheckError(f"{name} has no cycle before the first word")
+        if np.any(before):
+            raise CheckError(f"{name} is not zero before the first word")
+        zero_cycles.append(len(before))
+    figures["zero_cycles"] = min(zero_cycles)
+
+    # one-bit relations between the cores
+    end = first_load + 4 * checked - FLUSH_EDGES
+    serial = {core: np.ravel(np.column_stack([samples[first][:end], samples[second][:end]]))
+              for core, (first, second) in CORES.items()}
+    figures["pre_lead_bits"] = bit_shift(serial["pre"], serial["main"])
+    figures["post_lag_bits"] = bit_shift(serial["main"], serial["post"])
+    for name in ("pre_lead_bits", "post_lag_bits"):
+        if figures[name] != 1:
+            raise CheckError(f"{name} is {figures[name]}, not 1")
 
     # clock-to-output and pair skew
     delays, skews = [], []
@@ -205,6 +279,20 @@ def analyse(data, words=None):
     figures["clk_to_out_min_ps"] = min(delays) * 1e12
     figures["clk_to_out_max_ps"] = max(delays) * 1e12
     figures["pair_skew_max_ps"] = max(abs(s) for s in skews) * 1e12
+    figures["out_spread_max_ps"] = output_spread(data, edges, half, release) * 1e12
+
+    # data at the output flop inputs against ckp
+    setups, holds = [], []
+    for name in RANK:
+        moves = crossings(time, data[f"v(xdut.{name})"], half, 0)
+        moves = moves[(moves > edges[FLUSH_EDGES]) & (moves < edges[-1])]
+        if len(moves) == 0:
+            raise CheckError(f"{name} never moves")
+        following = np.searchsorted(edges, moves)
+        setups += list(edges[following] - moves)
+        holds += list(moves - edges[following - 1])
+    figures["rank_setup_min_ps"] = min(setups) * 1e12
+    figures["rank_hold_min_ps"] = min(holds) * 1e12
 
     # supply current over whole ck312 periods carrying words
     start, stop = falls[1], falls[-1]
@@ -253,14 +341,20 @@ def analyse_window(data, plan=None):
     sweeps = {}
     for (word, background, setup, hold), fall in zip(plan, falls):
         load_edge = last_before(edges, fall) + LOAD_EDGES
-        if load_edge + 4 >= len(edges):
+        final = load_edge + 3 + LAST
+        if final >= len(edges) or edges[final] + SAMPLE_PHASE * period > data["time"][-1]:
             raise CheckError("the run ends before the last word leaves")
-        got = 0
-        for cycle in range(4):
-            sample = edges[load_edge + cycle] + SAMPLE_PHASE * period
-            for offset, name in ((0, "v(mf)"), (1, "v(ms)")):
-                if np.interp(sample, data["time"], data[name]) > vdd / 2:
-                    got |= 1 << (2 * cycle + offset)
+        loaded = {}
+        for name, (core, parity, lag) in STREAMS.items():
+            for cycle in range(4):
+                sample = edges[load_edge + cycle + lag] + SAMPLE_PHASE * period
+                if np.interp(sample, data["time"], data[f"v({name})"]) > vdd / 2:
+                    loaded[core] = loaded.get(core, 0) | 1 << (2 * cycle + parity)
+                else:
+                    loaded.setdefault(core, 0)
+        if len(set(loaded.values())) != 1:
+            raise CheckError(f"the cores disagree on the word after the ck312 fall at {fall * 1e9:.3f} ns")
+        got = loaded["main"]
         for kind, planned in (("setup", setup), ("hold", hold)):
             if planned != LONG_PS:
                 target = fall - planned * 1e-12 if kind == "setup" else fall + planned * 1e-12

@@ -31,18 +31,22 @@ Vw6 w6 0 0
 Vw7 w7 0 0
 
 * ---- device under test ----
-Xdut ckp ckn rst w0 w1 w2 w3 w4 w5 w6 w7 ck312 mf mfb ms msb pf pfb ps psb vdd 0 serialiser
+Xdut ckp ckn rst w0 w1 w2 w3 w4 w5 w6 w7 ck312 mf mfb ms msb pf pfb ps psb cf cfb cs csb vdd 0 serialiser
 
 * ---- loads ----
-XL1 mf  0 cparasitic c=15f
-XL2 mfb 0 cparasitic c=15f
-XL3 ms  0 cparasitic c=15f
-XL4 msb 0 cparasitic c=15f
-XL5 pf  0 cparasitic c=15f
-XL6 pfb 0 cparasitic c=15f
-XL7 ps  0 cparasitic c=15f
-XL8 psb 0 cparasitic c=15f
-XL9 ck312 0 cparasitic c=20f
+XL1  mf    0 cparasitic c=15f
+XL2  mfb   0 cparasitic c=15f
+XL3  ms    0 cparasitic c=15f
+XL4  msb   0 cparasitic c=15f
+XL5  pf    0 cparasitic c=15f
+XL6  pfb   0 cparasitic c=15f
+XL7  ps    0 cparasitic c=15f
+XL8  psb   0 cparasitic c=15f
+XL9  cf    0 cparasitic c=15f
+XL10 cfb   0 cparasitic c=15f
+XL11 cs    0 cparasitic c=15f
+XL12 csb   0 cparasitic c=15f
+XL13 ck312 0 cparasitic c=20f
 
 .control
 set wr_singlescale

@@ -22,27 +22,31 @@ Vrst srst 0 PWL(0 {vdd} 2.98n {vdd} 3.02n 0)
 Rrst srst rst 200
 
 * ---- device under test ----
-Xdut ckp ckn rst w0 w1 w2 w3 w4 w5 w6 w7 ck312 mf mfb ms msb pf pfb ps psb vdd 0 serialiser
+Xdut ckp ckn rst w0 w1 w2 w3 w4 w5 w6 w7 ck312 mf mfb ms msb pf pfb ps psb cf cfb cs csb vdd 0 serialiser
 
 * ---- loads ----
 * mux latch inputs, 15 fF each, and the logic's ck312 input
-XL1 mf  0 cparasitic c=15f
-XL2 mfb 0 cparasitic c=15f
-XL3 ms  0 cparasitic c=15f
-XL4 msb 0 cparasitic c=15f
-XL5 pf  0 cparasitic c=15f
-XL6 pfb 0 cparasitic c=15f
-XL7 ps  0 cparasitic c=15f
-XL8 psb 0 cparasitic c=15f
-XL9 ck312 0 cparasitic c=20f
+XL1  mf    0 cparasitic c=15f
+XL2  mfb   0 cparasitic c=15f
+XL3  ms    0 cparasitic c=15f
+XL4  msb   0 cparasitic c=15f
+XL5  pf    0 cparasitic c=15f
+XL6  pfb   0 cparasitic c=15f
+XL7  ps    0 cparasitic c=15f
+XL8  psb   0 cparasitic c=15f
+XL9  cf    0 cparasitic c=15f
+XL10 cfb   0 cparasitic c=15f
+XL11 cs    0 cparasitic c=15f
+XL12 csb   0 cparasitic c=15f
+XL13 ck312 0 cparasitic c=20f
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(ckp) v(ckn) v(rst) v(ck312) v(mf) v(mfb) v(ms) v(msb) v(pf) v(pfb) v(ps) v(psb) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7) i(vdd) i(vckp) i(vckn)
+save v(vdd) v(ckp) v(ckn) v(rst) v(ck312) v(mf) v(mfb) v(ms) v(msb) v(pf) v(pfb) v(ps) v(psb) v(cf) v(cfb) v(cs) v(csb) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7) v(xdut.e0) v(xdut.e0b) v(xdut.e0d) v(xdut.e0db) v(xdut.o0) v(xdut.o0b) v(xdut.o0d) v(xdut.o0db) i(vdd) i(vckp) i(vckn)
 option numdgt=7
-tran 1p 77.3n 0 10p
-wrdata serialiser_tb.dat v(vdd) v(ckp) v(ckn) v(rst) v(ck312) v(mf) v(mfb) v(ms) v(msb) v(pf) v(pfb) v(ps) v(psb) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7) i(vdd) i(vckp) i(vckn)
+tran 1p 78.9n 0 10p
+wrdata serialiser_tb.dat v(vdd) v(ckp) v(ckn) v(rst) v(ck312) v(mf) v(mfb) v(ms) v(msb) v(pf) v(pfb) v(ps) v(psb) v(cf) v(cfb) v(cs) v(csb) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7) v(xdut.e0) v(xdut.e0b) v(xdut.e0d) v(xdut.e0db) v(xdut.o0) v(xdut.o0b) v(xdut.o0d) v(xdut.o0db) i(vdd) i(vckp) i(vckn)
 quit
 .endc
 
