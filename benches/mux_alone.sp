@@ -1,4 +1,4 @@
-mux_alone bench: both MUX cores on PRBS7 streams, bias and pre-driver loads
+mux_alone bench: three MUX cores on PRBS7 streams, bias and pre-driver loads
 * ----------------------------------------------------------------------------
 * mux_alone.sp    MUX cores alone, latch swing on PRBS7
 * ----------------------------------------------------------------------------
@@ -15,6 +15,7 @@ Vdd  vdd    0 {vdd}
 Vss  vss    0 0
 Iref vdd    iref 100u
 Ven  en_drv 0 {vdd}
+Vpre en_pre 0 {vdd}
 
 * ---- clock, 1.25 GHz from the clock buffer ----
 * The MUX pins take the clock buffer's CMOS outputs, so the clock swings rail
@@ -33,11 +34,13 @@ Rckn ckn_s ckn 100
 * sources back into its gates is not understated. Its edges into one latch
 * input are 40 ps rising and 35 ps falling (20-80 %) at typical, and these
 * ramps give 40 and 34 ps at the MUX pins. Every stream changes 100 ps after
-* ckp rises. The bits are prbs7(72) from state 0x7F, two to a cycle, and
-* the post core's first stream is the main core's second, one cycle late.
+* ckp rises. The bits are prbs7(72) from state 0x7F, two to a cycle. The
+* post core takes (late, first) and runs one bit behind the main core, the
+* pre core takes (second, next) and runs one bit ahead.
 *   first  (bit 2k)    000100100110110101101111011000110100
 *   second (bit 2k+1)  000000100000110000101000111100100010
 *   late   (bit 2k-1)  000000010000011000010100011110010001
+*   next   (bit 2k+2)  001001001101101011011110110001101000
 Vfst  fst_s  0 PWL(0 0 2.71n 0 2.77n {vdd} 3.51n {vdd} 3.57n 0 5.11n 0 5.17n {vdd}
 + 5.91n {vdd} 5.97n 0 7.51n 0 7.57n {vdd} 9.11n {vdd} 9.17n 0 9.91n 0 9.97n {vdd}
 + 11.51n {vdd} 11.57n 0 12.31n 0 12.37n {vdd} 13.11n {vdd} 13.17n 0
@@ -73,8 +76,24 @@ Vlatb latb_s 0 PWL(0 {vdd} 5.91n {vdd} 5.97n 0 6.71n 0 6.77n {vdd}
 + 20.31n {vdd} 20.37n 0 23.51n 0 23.57n {vdd} 25.11n {vdd} 25.17n 0
 + 25.91n 0 25.97n {vdd} 28.31n {vdd} 28.37n 0)
 
+Vnxt  nxt_s  0 PWL(0 0 1.91n 0 1.97n {vdd} 2.71n {vdd} 2.77n 0 4.31n 0 4.37n {vdd}
++ 5.11n {vdd} 5.17n 0 6.71n 0 6.77n {vdd} 8.31n {vdd} 8.37n 0 9.11n 0 9.17n {vdd}
++ 10.71n {vdd} 10.77n 0 11.51n 0 11.57n {vdd} 12.31n {vdd} 12.37n 0
++ 13.11n 0 13.17n {vdd} 14.71n {vdd} 14.77n 0 15.51n 0 15.57n {vdd}
++ 18.71n {vdd} 18.77n 0 19.51n 0 19.57n {vdd} 21.11n {vdd} 21.17n 0
++ 23.51n 0 23.57n {vdd} 25.11n {vdd} 25.17n 0 25.91n 0 25.97n {vdd}
++ 26.71n {vdd} 26.77n 0)
+Vnxtb nxtb_s 0 PWL(0 {vdd} 1.91n {vdd} 1.97n 0 2.71n 0 2.77n {vdd} 4.31n {vdd} 4.37n 0
++ 5.11n 0 5.17n {vdd} 6.71n {vdd} 6.77n 0 8.31n 0 8.37n {vdd} 9.11n {vdd} 9.17n 0
++ 10.71n 0 10.77n {vdd} 11.51n {vdd} 11.57n 0 12.31n 0 12.37n {vdd}
++ 13.11n {vdd} 13.17n 0 14.71n 0 14.77n {vdd} 15.51n {vdd} 15.57n 0
++ 18.71n 0 18.77n {vdd} 19.51n {vdd} 19.57n 0 21.11n 0 21.17n {vdd}
++ 23.51n {vdd} 23.57n 0 25.11n 0 25.17n {vdd} 25.91n {vdd} 25.97n 0
++ 26.71n 0 26.77n {vdd})
+
 * ---- source resistance ----
-* ps and psb carry the same bits as mf and mfb from flops of their own.
+* ps and psb carry the same bits as mf and mfb, and cf and cfb the same as
+* ms and msb, from flops of their own.
 Rmf  fst_s  mf  940
 Rmfb fstb_s mfb 940
 Rms  snd_s  ms  940
@@ -83,25 +102,34 @@ Rpf  lat_s  pf  940
 Rpfb latb_s pfb 940
 Rps  fst_s  ps  940
 Rpsb fstb_s psb 940
+Rcf  snd_s  cf  940
+Rcfb sndb_s cfb 940
+Rcs  nxt_s  cs  940
+Rcsb nxtb_s csb 940
 
 * ============================================================================
 * Cells
 * ============================================================================
 
-Xbias iref vss ib_clk ib_pre_m ib_pre_p ib_pre_c ib_drv_m ib_drv_p ib_drv_c vsrc vdd vss bias
-Xmux  ckp ckn vsrc mf mfb ms msb pf pfb ps psb main_p main_n post_p post_n vdd vss mux
+Xbias iref en_pre ib_clk ib_pre_m ib_pre_p ib_pre_c ib_drv_m ib_drv_p ib_drv_c vsrc vdd vss bias
+Xmux  ckp ckn vsrc en_pre mf mfb ms msb pf pfb ps psb cf cfb cs csb
++ main_p main_n post_p post_n pre_p pre_n vdd vdd vss mux
 Xprem main_p main_n ib_pre_m en_drv dmain_p dmain_n vdd vss predriver
 Xprep post_p post_n ib_pre_p en_drv dpost_p dpost_n vdd vss predriver
+Xprec pre_p  pre_n  ib_pre_c en_pre dpre_p  dpre_n  vdd vss predriver
 
 * ---- loads ----
 * The pre-drivers are the MUX's load. Their outputs carry the driver gates.
 XLCK ib_clk   ib_clk   vss vss sg13_lv_nmos w=4u l=0.5u ng=2  ; clkbuf bias diode
 XLDM ib_drv_m ib_drv_m vss vss sg13_lv_nmos w=4u l=0.5u ng=2  ; driver bias diode
 XLDP ib_drv_p ib_drv_p vss vss sg13_lv_nmos w=4u l=0.5u ng=2  ; driver bias diode
+XLDC ib_drv_c ib_drv_c vss vss sg13_lv_nmos w=4u l=0.5u ng=2  ; driver bias diode
 XLMP dmain_p vss cparasitic c=30f                              ; driver main pair gate
 XLMN dmain_n vss cparasitic c=30f                              ; driver main pair gate
 XLPP dpost_p vss cparasitic c=30f                              ; driver post pair gate
 XLPN dpost_n vss cparasitic c=30f                              ; driver post pair gate
+XLCP dpre_p  vss cparasitic c=30f                              ; driver pre pair gate
+XLCN dpre_n  vss cparasitic c=30f                              ; driver pre pair gate
 
 * ============================================================================
 * Run
@@ -126,8 +154,15 @@ let post3 = v(xmux.xpost.l3p) - v(xmux.xpost.l3n)
 let post4 = v(xmux.xpost.l4p) - v(xmux.xpost.l4n)
 let post5 = v(xmux.xpost.l5p) - v(xmux.xpost.l5n)
 let postout = v(post_p) - v(post_n)
+let pre1 = v(xmux.xpre.l1p) - v(xmux.xpre.l1n)
+let pre2 = v(xmux.xpre.l2p) - v(xmux.xpre.l2n)
+let pre3 = v(xmux.xpre.l3p) - v(xmux.xpre.l3n)
+let pre4 = v(xmux.xpre.l4p) - v(xmux.xpre.l4n)
+let pre5 = v(xmux.xpre.l5p) - v(xmux.xpre.l5n)
+let preout = v(pre_p) - v(pre_n)
 wrdata mux_alone_wave.txt v(ckp) main1 main2 main3 main4 main5 mainout
 + post1 post2 post3 post4 post5 postout
++ pre1 pre2 pre3 pre4 pre5 preout
 
 * ---- CPU time of this run, for the post script ----
 shell $ROOT/benches/ngspice_cpu.sh

@@ -29,7 +29,7 @@ RUN    = 4                 # least run of equal decisions that each output must 
 # Latches 1, 3 and 5 hold while ckp is low and latches 2 and 4 while it is
 # high, so each is sampled at the end of its hold phase. The selector's bit
 # ends at every ckp edge.
-CORES = ("main", "post")
+CORES = ("main", "post", "pre")
 STAGES = {"1": ("rise",), "2": ("fall",), "3": ("rise",), "4": ("fall",), "5": ("rise",),
           "out": ("rise", "fall")}
 
@@ -114,6 +114,7 @@ def measure(path):
         "swing_min_v": min(swing.values()),
         "swing_min_main_v": swing["main"],
         "swing_min_post_v": swing["post"],
+        "swing_min_pre_v": swing["pre"],
     }
 
 

@@ -96,6 +96,7 @@ def test_clean_levels(tmp_path):
     assert figures["swing_min_v"] == pytest.approx(HIGH, abs=1e-6)
     assert figures["swing_min_main_v"] == pytest.approx(HIGH, abs=1e-6)
     assert figures["swing_min_post_v"] == pytest.approx(HIGH, abs=1e-6)
+    assert figures["swing_min_pre_v"] == pytest.approx(HIGH, abs=1e-6)
 
 
 def test_low_side_magnitude(tmp_path):
@@ -135,13 +136,23 @@ def test_start_up_is_ignored(tmp_path):
 # ============================================================================
 
 
-@pytest.mark.parametrize("main, post", [(0.44, 0.58), (0.58, 0.44)])
-def test_worst_core(tmp_path, main, post):
+@pytest.mark.parametrize("main, post, pre", [(0.44, 0.58, 0.61), (0.58, 0.44, 0.61),
+                                            (0.61, 0.58, 0.44), (0.44, 0.61, 0.58)])
+def test_worst_core(tmp_path, main, post, pre):
     figures = run(tmp_path, {("main2", sample_half(FALL_EDGE)): main,
-                             ("post5", sample_half(RISE_EDGE)): -post})
+                             ("post5", sample_half(RISE_EDGE)): -post,
+                             ("preout", sample_half(FALL_EDGE)): pre})
     assert figures["swing_min_main_v"] == pytest.approx(main, abs=1e-6)
     assert figures["swing_min_post_v"] == pytest.approx(post, abs=1e-6)
-    assert figures["swing_min_v"] == pytest.approx(min(main, post), abs=1e-6)
+    assert figures["swing_min_pre_v"] == pytest.approx(pre, abs=1e-6)
+    assert figures["swing_min_v"] == pytest.approx(min(main, post, pre), abs=1e-6)
+
+
+def test_pre_core_latch(tmp_path):
+    figures = run(tmp_path, {("pre3", sample_half(RISE_EDGE)): 0.39})
+    assert figures["swing_min_pre_v"] == pytest.approx(0.39, abs=1e-6)
+    assert figures["swing_min_main_v"] == pytest.approx(HIGH, abs=1e-6)
+    assert figures["swing_min_v"] == pytest.approx(0.39, abs=1e-6)
 
 
 @pytest.mark.parametrize("high, low", [(0.51, 0.63), (0.63, 0.51)])
