@@ -1,4 +1,4 @@
-mux bench: serialiser, both MUX cores, pre-drivers and bias on a short PRBS7
+mux bench: serialiser, three MUX cores, pre-drivers and bias on a short PRBS7
 * ----------------------------------------------------------------------------
 * mux.sp    MUX cores on serialised PRBS7 words
 * ----------------------------------------------------------------------------
@@ -12,11 +12,14 @@ mux bench: serialiser, both MUX cores, pre-drivers and bias on a short PRBS7
 * ============================================================================
 
 * ---- supplies and reference, the MUX on its own supply ----
-Vdd  vdd 0 {vdd}
+* vddc carries the pre core and its clock buffer alone.
+Vdd  vdd  0 {vdd}
 Vddm vddm 0 {vdd}
-Vss  vss 0 0
-Iref vdd iref 100u
+Vddc vddc 0 {vdd}
+Vss  vss  0 0
+Iref vdd  iref 100u
 Ven  en_drv 0 {vdd}
+Vpre en_pre 0 {vdd}
 
 * ---- clocks, 1.25 GHz CMOS through 30 ohm ----
 Vckp ckp_s 0 PULSE(0 {vdd} 0 40p 40p 360p 800p)
@@ -64,26 +67,32 @@ Rw7 w7_s w7 100
 * Cells
 * ============================================================================
 
-Xbias iref vss ib_clk ib_pre_m ib_pre_p ib_pre_c ib_drv_m ib_drv_p ib_drv_c vsrc vdd vss bias
-Xser  ckp ckn rst w0 w1 w2 w3 w4 w5 w6 w7 ck312 mf mfb ms msb pf pfb ps psb vdd vss serialiser
-Xmux  ckp ckn vsrc mf mfb ms msb pf pfb ps psb main_p main_n post_p post_n vddm vss mux
+Xbias iref en_pre ib_clk ib_pre_m ib_pre_p ib_pre_c ib_drv_m ib_drv_p ib_drv_c vsrc vdd vss bias
+Xser  ckp ckn rst w0 w1 w2 w3 w4 w5 w6 w7 ck312 mf mfb ms msb pf pfb ps psb cf cfb cs csb
++ vdd vss serialiser
+Xmux  ckp ckn vsrc en_pre mf mfb ms msb pf pfb ps psb cf cfb cs csb
++ main_p main_n post_p post_n pre_p pre_n vddm vddc vss mux
 Xprem main_p main_n ib_pre_m en_drv dmain_p dmain_n vdd vss predriver
 Xprep post_p post_n ib_pre_p en_drv dpost_p dpost_n vdd vss predriver
+Xprec pre_p  pre_n  ib_pre_c en_pre dpre_p  dpre_n  vdd vss predriver
 
 * ---- loads ----
 XLCK ib_clk   ib_clk   vss vss sg13_lv_nmos w=4u l=0.5u ng=2  ; clkbuf bias diode
 XLDM ib_drv_m ib_drv_m vss vss sg13_lv_nmos w=4u l=0.5u ng=2  ; driver bias diode
 XLDP ib_drv_p ib_drv_p vss vss sg13_lv_nmos w=4u l=0.5u ng=2  ; driver bias diode
+XLDC ib_drv_c ib_drv_c vss vss sg13_lv_nmos w=4u l=0.5u ng=2  ; driver bias diode
 XL312 ck312 vss cparasitic c=20f                               ; logic clock input
 XLMP dmain_p vss cparasitic c=30f                              ; driver main pair gate
 XLMN dmain_n vss cparasitic c=30f                              ; driver main pair gate
 XLPP dpost_p vss cparasitic c=30f                              ; driver post pair gate
 XLPN dpost_n vss cparasitic c=30f                              ; driver post pair gate
+XLCP dpre_p  vss cparasitic c=30f                              ; driver pre pair gate
+XLCN dpre_n  vss cparasitic c=30f                              ; driver pre pair gate
 
 * ============================================================================
 * Starting state
 * ============================================================================
-* Every latch pair and both MUX outputs start resolved to the zeros that the
+* Every latch pair and every MUX output start resolved to the zeros that the
 * serialiser sends under reset. Left free, the operating point can solve to
 * latches balanced at about 0.89 V on both sides, and the figures then depend
 * on which solution the solver finds.
@@ -97,8 +106,14 @@ XLPN dpost_n vss cparasitic c=30f                              ; driver post pai
 .ic v(xmux.xpost.l3p)={vdd-0.6} v(xmux.xpost.l3n)={vdd}
 .ic v(xmux.xpost.l4p)={vdd-0.6} v(xmux.xpost.l4n)={vdd}
 .ic v(xmux.xpost.l5p)={vdd-0.6} v(xmux.xpost.l5n)={vdd}
+.ic v(xmux.xpre.l1p)={vdd-0.6} v(xmux.xpre.l1n)={vdd}
+.ic v(xmux.xpre.l2p)={vdd-0.6} v(xmux.xpre.l2n)={vdd}
+.ic v(xmux.xpre.l3p)={vdd-0.6} v(xmux.xpre.l3n)={vdd}
+.ic v(xmux.xpre.l4p)={vdd-0.6} v(xmux.xpre.l4n)={vdd}
+.ic v(xmux.xpre.l5p)={vdd-0.6} v(xmux.xpre.l5n)={vdd}
 .ic v(main_p)={vdd-0.6} v(main_n)={vdd}
 .ic v(post_p)={vdd-0.6} v(post_n)={vdd}
+.ic v(pre_p)={vdd-0.6}  v(pre_n)={vdd}
 
 * ============================================================================
 * Run
@@ -108,28 +123,61 @@ XLPN dpost_n vss cparasitic c=30f                              ; driver post pai
 * solvers give the same figures to every printed digit.
 .option klu
 
-* Only the time after the preamble is stored.
-.tran 10p {start+53n} {start}
+* ---- en_pre high, then en_pre low ----
+* Both analyses start from the operating point with their own preamble,
+* because a step of en_pre moves the vsrc load by about 0.7 mA and the loop
+* would need about as long to settle again. The second analysis stops 36 ns
+* after the preamble, when the lone 1 and the first 27 PRBS7 bits have
+* passed the pre-drivers, to save about a sixth of its CPU time.
+.param stop_high={start+53n}
+.param stop_low={start+36n}
+.csparam stop_high={stop_high}
+.csparam stop_low={stop_low}
+
 .control
-run
-wrdata mux_wave.txt v(ckp) v(ck312) v(rst) v(vsrc) v(vddm)
+let steady = start + 12n
+
+tran 10p $&stop_high $&start
+let last = stop_high - 1n
+meas tran vsrc_min min v(vsrc) from=$&steady to=$&last
+meas tran vsrc_max max v(vsrc) from=$&steady to=$&last
+let imux = -i(Vddm)
+meas tran imux_a avg imux from=$&steady to=$&last
+let ipre = -i(vddc)
+wrdata mux_wave.txt v(ckp) v(ck312) v(rst) v(vsrc) v(vddm) v(vddc) ipre
 + v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7)
-+ v(main_p) v(main_n) v(post_p) v(post_n)
-+ v(dmain_p) v(dmain_n) v(dpost_p) v(dpost_n)
++ v(main_p) v(main_n) v(post_p) v(post_n) v(pre_p) v(pre_n)
++ v(dmain_p) v(dmain_n) v(dpost_p) v(dpost_n) v(dpre_p) v(dpre_n)
++ v(xmux.cka_m) v(xmux.ckb_m) v(xmux.cka_p) v(xmux.ckb_p) v(xmux.cka_c) v(xmux.ckb_c)
 + v(xmux.xmain.l1p) v(xmux.xmain.l1n) v(xmux.xmain.l2p) v(xmux.xmain.l2n)
 + v(xmux.xmain.l3p) v(xmux.xmain.l3n) v(xmux.xmain.l4p) v(xmux.xmain.l4n)
 + v(xmux.xmain.l5p) v(xmux.xmain.l5n)
 + v(xmux.xpost.l1p) v(xmux.xpost.l1n) v(xmux.xpost.l2p) v(xmux.xpost.l2n)
 + v(xmux.xpost.l3p) v(xmux.xpost.l3n) v(xmux.xpost.l4p) v(xmux.xpost.l4n)
 + v(xmux.xpost.l5p) v(xmux.xpost.l5n)
-let steady = start + 12n
-let last = start + 52n
-meas tran vsrc_min min v(vsrc) from=$&steady to=$&last
-meas tran vsrc_max max v(vsrc) from=$&steady to=$&last
-let imux = -i(Vddm)
-meas tran imux_a avg imux from=$&steady to=$&last
++ v(xmux.xpre.l1p) v(xmux.xpre.l1n) v(xmux.xpre.l2p) v(xmux.xpre.l2n)
++ v(xmux.xpre.l3p) v(xmux.xpre.l3n) v(xmux.xpre.l4p) v(xmux.xpre.l4n)
++ v(xmux.xpre.l5p) v(xmux.xpre.l5n)
 
-* ---- CPU time of this run, for the post script ----
+alter vpre dc=0
+tran 10p $&stop_low $&start
+let ipre = -i(vddc)
+wrdata mux_low_wave.txt v(ckp) v(ck312) v(rst) v(vsrc) v(vddm) v(vddc) ipre
++ v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7)
++ v(main_p) v(main_n) v(post_p) v(post_n) v(pre_p) v(pre_n)
++ v(dmain_p) v(dmain_n) v(dpost_p) v(dpost_n) v(dpre_p) v(dpre_n)
++ v(xmux.cka_m) v(xmux.ckb_m) v(xmux.cka_p) v(xmux.ckb_p) v(xmux.cka_c) v(xmux.ckb_c)
++ v(xmux.xmain.l1p) v(xmux.xmain.l1n) v(xmux.xmain.l2p) v(xmux.xmain.l2n)
++ v(xmux.xmain.l3p) v(xmux.xmain.l3n) v(xmux.xmain.l4p) v(xmux.xmain.l4n)
++ v(xmux.xmain.l5p) v(xmux.xmain.l5n)
++ v(xmux.xpost.l1p) v(xmux.xpost.l1n) v(xmux.xpost.l2p) v(xmux.xpost.l2n)
++ v(xmux.xpost.l3p) v(xmux.xpost.l3n) v(xmux.xpost.l4p) v(xmux.xpost.l4n)
++ v(xmux.xpost.l5p) v(xmux.xpost.l5n)
++ v(xmux.xpre.l1p) v(xmux.xpre.l1n) v(xmux.xpre.l2p) v(xmux.xpre.l2n)
++ v(xmux.xpre.l3p) v(xmux.xpre.l3n) v(xmux.xpre.l4p) v(xmux.xpre.l4n)
++ v(xmux.xpre.l5p) v(xmux.xpre.l5n)
+
+* ---- CPU time of both runs, for the post script ----
 shell $ROOT/benches/ngspice_cpu.sh
 .endc
 .end

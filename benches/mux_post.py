@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# mux_post.py    MUX swing, errors, hand-over dips and clock kick
+# mux_post.py    MUX swing, errors, hand-overs and pre core gating
 # ----------------------------------------------------------------------------
 
 import os
@@ -22,7 +22,6 @@ from txmeas.wave import read_wrdata  # noqa: E402
 # Bench facts
 # ============================================================================
 
-WAVE        = "mux_wave.txt"
 UI          = 400e-12
 PERIOD      = 2 * UI
 
@@ -40,10 +39,17 @@ RELEASE     = START + 4.2e-9
 RELEASE_TOL = 0.1e-9
 STEADY      = START + 12e-9
 
+# One analysis with en_pre high and a shorter one with en_pre low, in which
+# the pre core is gated off and only main and post run
+CORES = ("main", "post", "pre")
+CASES = {
+    "high": ("mux_wave.txt",     ("main", "post", "pre")),
+    "low":  ("mux_low_wave.txt", ("main", "post")),
+}
+
 # Latch outputs are sampled at the end of their hold phase. Latches 1, 3 and
 # 5 hold while ckp is low, latches 2 and 4 while ckp is high. Samples sit
 # EARLY before the ckp edge, inside the cell's own clock delay.
-CORES          = ("main", "post")
 LATCH_HOLD_END = {1: "rise", 2: "fall", 3: "rise", 4: "fall", 5: "rise"}
 EARLY          = 20e-12
 
@@ -56,15 +62,33 @@ MAX_LAG     = 40
 LEAST_HANDOVERS = 8
 LONGEST_DELAY   = UI / 2
 
+# Clock hand-over thresholds: mid-rail, and where the clock drivers conduct
+DRIVER_ON   = 0.9
+
+# A gated core's clocks must stay below this, well under the drivers' threshold
+GATED_CLOCK = 0.1
+
+# The pre core's supply current with en_pre high must at least reach this
+LEAST_ON_CURRENT = 0.5e-3
+
+SUPPLY = {"main": "vddm", "post": "vddm", "pre": "vddc"}
+CLOCK_SUFFIX = {"main": "m", "post": "p", "pre": "c"}
+
 
 def latch_name(core, latch, side):
     return f"xmux.x{core}.l{latch}{side}"
 
 
+def clock_name(core, phase):
+    return f"xmux.ck{phase}_{CLOCK_SUFFIX[core]}"
+
+
 def wave_names():
-    names = ["ckp", "ck312", "rst", "vsrc", "vddm"] + [f"w{bit}" for bit in range(8)]
-    names += ["main_p", "main_n", "post_p", "post_n"]
-    names += ["dmain_p", "dmain_n", "dpost_p", "dpost_n"]
+    names = ["ckp", "ck312", "rst", "vsrc", "vddm", "vddc", "ipre"]
+    names += [f"w{bit}" for bit in range(8)]
+    names += [f"{core}_{side}" for core in CORES for side in "pn"]
+    names += [f"d{core}_{side}" for core in CORES for side in "pn"]
+    names += [clock_name(core, phase) for core in CORES for phase in "ab"]
     for core in CORES:
         for latch in range(1, 6):
             names += [latch_name(core, latch, "p"), latch_name(core, latch, "n")]
@@ -211,14 +235,18 @@ def worst_dip(series):
     return worst_v, worst_pct
 
 
-def stage_delay(t, before, after, t_from, longest=LONGEST_DELAY):
-    """Median time from each zero crossing of before to the next of after in the same sense."""
+def stage_delay(t, before, after, t_from, longest=LONGEST_DELAY, shortest=0.0):
+    """Median time from each zero crossing of before to the next of after in the same sense.
+
+    Only crossings of after from shortest to longest behind the one of
+    before are paired.
+    """
     delays = []
     for rising in (True, False):
         starts = edges(t, before, 0.0, rising)
         ends = edges(t, after, 0.0, rising)
         for start in starts[starts > t_from]:
-            following = ends[(ends >= start) & (ends < start + longest)]
+            following = ends[(ends >= start + shortest) & (ends < start + longest)]
             if len(following):
                 delays.append(following[0] - start)
     if len(delays) < LEAST_HANDOVERS:
@@ -227,18 +255,63 @@ def stage_delay(t, before, after, t_from, longest=LONGEST_DELAY):
 
 
 def kick(t, outputs, supply, t_from):
-    """Highest excursion of any output above the supply from t_from on."""
+    """Highest excursion of any output above its supply from t_from on.
+
+    supply is one trace for every output, or a list with one for each.
+    """
     keep = t >= t_from
     if not np.any(keep) or not outputs:
         raise MeasureError("no output samples to judge the kick")
-    return max(float(np.max(output[keep] - supply[keep])) for output in outputs)
+    supplies = supply if isinstance(supply, list) else [supply] * len(outputs)
+    if len(supplies) != len(outputs):
+        raise MeasureError("kick needs one supply for each output")
+    return max(float(np.max(output[keep] - rail[keep]))
+               for output, rail in zip(outputs, supplies))
+
+
+def overlap(t, cka, ckb, threshold, t_from):
+    """Mean time for which both clocks of a core sit above threshold at a hand-over, s.
+
+    At each hand-over one clock rises and the other falls. The overlap runs
+    from the rising clock's crossing to the falling one's, and is negative
+    where both sit below threshold for a moment.
+    """
+    times = []
+    for rising, falling in ((cka, ckb), (ckb, cka)):
+        if np.max(rising) < threshold or np.min(falling) > threshold:
+            raise MeasureError(f"a clock does not cross {threshold:g} V")
+        ups = edges(t, rising, threshold, True)
+        downs = edges(t, falling, threshold, False)
+        for up in ups[ups > t_from]:
+            near = downs[np.abs(downs - up) < UI / 2]
+            if len(near) == 1:
+                times.append(near[0] - up)
+    if len(times) < LEAST_HANDOVERS:
+        raise MeasureError(f"only {len(times)} clock hand-overs at {threshold:g} V")
+    return float(np.mean(times))
+
+
+def mean_current(t, current, t_from):
+    """Time average of current from t_from to the end of the wave, A."""
+    keep = t >= t_from
+    if np.count_nonzero(keep) < 2:
+        raise MeasureError("no current samples to average")
+    return float(np.trapezoid(current[keep], t[keep]) / (t[keep][-1] - t[keep][0]))
+
+
+def farthest(values, target):
+    """The value farthest from target, the first on ties."""
+    values = list(values)
+    if not values:
+        raise MeasureError("no values to compare")
+    return max(values, key=lambda value: abs(value - target))
 
 
 # ============================================================================
-# Main
+# One analysis
 # ============================================================================
 
-def measure(path):
+def measure_case(path, cores):
     names = wave_names()
     wave = read_wrdata(path, names)
     t = wave["t"]
@@ -272,40 +345,43 @@ def measure(path):
 
     # Swing and held level of every latch and selector output
     series = {}
-    for core in CORES:
+    for core in cores:
         for latch, phase in LATCH_HOLD_END.items():
             p, n = wave[latch_name(core, latch, "p")], wave[latch_name(core, latch, "n")]
             series[f"{core}.l{latch}"] = levels(t, p, n, ends[phase])
     bit_ends = np.sort(np.concatenate([rises, falls])) - EARLY
     bit_ends = bit_ends[bit_ends < t[-1]]
-    for core in CORES:
+    for core in cores:
         diff = levels(t, wave[f"{core}_p"], wave[f"{core}_n"], bit_ends)
         series[f"{core}.out"] = diff[bit_ends > STEADY]
     least, greatest, held = swing_figures(series)
+    core_held = {core: swing_figures({name: diff for name, diff in series.items()
+                                      if name.startswith(core + ".")})[2]
+                 for core in cores}
 
     # Bit streams from the release on
     first = bit_ends[bit_ends > RELEASE][0]
     count = int(np.sum(bit_ends >= first))
     streams = {}
-    for core in CORES:
+    for core in cores:
         diff = wave[f"{core}_p"] - wave[f"{core}_n"]
         streams[core] = sample(t, diff, first, UI, count)
 
-    # Errors after the latency, and the post core's offset at the lone 1
+    # Errors after the latency, and each core's lone 1 where its latency puts it
     errors = 0
     lags = {}
-    for core in CORES:
+    for core in cores:
         lags[core], wrong, _ = align(streams[core], sent, MAX_LAG)
         errors += wrong
-    lone = {core: lone_one(streams[core]) for core in CORES}
-    for core in CORES:
+    lone = {core: lone_one(streams[core]) for core in cores}
+    for core in cores:
         if lone[core] - lags[core] != lone_one(sent):
             raise MeasureError(f"the {core} core's lone 1 is not where its latency puts it")
 
     # Dips at hand-overs between equal bits, at the MUX and pre-driver outputs
     handovers = bit_ends[bit_ends > STEADY]
     mux_dips, pre_dips = {}, {}
-    for core in CORES:
+    for core in cores:
         diff = wave[f"{core}_p"] - wave[f"{core}_n"]
         pre = wave[f"d{core}_p"] - wave[f"d{core}_n"]
         mux_dips[core] = handover_dips(t, diff, handovers)
@@ -314,13 +390,16 @@ def measure(path):
     dip_v, dip_pct = worst_dip(mux_dips)
     pre_dip_v, pre_dip_pct = worst_dip(pre_dips)
 
-    # Latch and selector outputs above the MUX supply
-    outputs = [wave[latch_name(core, latch, side)]
-               for core in CORES for latch in range(1, 6) for side in "pn"]
-    outputs += [wave[f"{core}_{side}"] for core in CORES for side in "pn"]
-    kick_v = kick(t, outputs, wave["vddm"], STEADY)
+    # Latch and selector outputs above their own supply
+    outputs, supplies = [], []
+    for core in cores:
+        nodes = [latch_name(core, latch, side) for latch in range(1, 6) for side in "pn"]
+        nodes += [f"{core}_{side}" for side in "pn"]
+        outputs += [wave[node] for node in nodes]
+        supplies += [wave[SUPPLY[core]]] * len(nodes)
+    kick_v = kick(t, outputs, supplies, STEADY)
 
-    return {
+    result = {
         "swing_min_v": least,
         "swing_max_v": greatest,
         "held_min_v": held,
@@ -334,11 +413,86 @@ def measure(path):
         "kick_v": kick_v,
     }
 
+    # Per core: clock overlap, held level and dip
+    for core in cores:
+        cka, ckb = wave[clock_name(core, "a")], wave[clock_name(core, "b")]
+        supply = float(np.median(wave[SUPPLY[core]]))
+        result[f"{core}_overlap_mid_ps"] = 1e12 * overlap(t, cka, ckb, supply / 2, STEADY)
+        result[f"{core}_overlap_09_ps"] = 1e12 * overlap(t, cka, ckb, DRIVER_ON, STEADY)
+        result[f"{core}_held_v"] = core_held[core]
+        settled, dips = mux_dips[core]
+        result[f"{core}_mux_dip_pct"] = float(np.max(100.0 * dips / settled))
+
+    # The pre core one bit ahead of main, and how far ahead in time
+    if "pre" in cores:
+        offset = lone["main"] - lone["pre"]
+        main = wave["main_p"] - wave["main_n"]
+        pre = wave["pre_p"] - wave["pre_n"]
+        result["pre_offset_bits"] = offset
+        result["pre_lead_ps"] = 1e12 * stage_delay(t, pre, main, STEADY,
+                                                   longest=(offset + 0.5) * UI,
+                                                   shortest=(offset - 0.5) * UI)
+
+    # Gated cores: clocks held low
+    for core in CORES:
+        if core not in cores:
+            keep = t >= STEADY
+            peak = max(float(np.max(wave[clock_name(core, phase)][keep])) for phase in "ab")
+            result[f"{core}_clock_peak_v"] = peak
+
+    result["ipre_a"] = mean_current(t, wave["ipre"], STEADY)
+    return result
+
+
+# ============================================================================
+# Both analyses
+# ============================================================================
+
+# Figures of the locked rows, each the worse of the two analyses
+WORST_LOW  = ("swing_min_v", "held_min_v")
+WORST_HIGH = ("swing_max_v", "handover_dip_v", "handover_dip_pct", "pre_dip_v",
+              "pre_dip_pct", "kick_v")
+EXACT      = {"post_offset_bits": 1}
+
+
+def combine(cases):
+    """Row figures over both analyses, then each analysis's own figures."""
+    high, low = cases["high"], cases["low"]
+    result = {}
+    for name in WORST_LOW:
+        result[name] = min(high[name], low[name])
+    for name in WORST_HIGH:
+        result[name] = max(high[name], low[name])
+    result["errors"] = high["errors"] + low["errors"]
+    for name, target in EXACT.items():
+        result[name] = farthest([high[name], low[name]], target)
+    result["pre_offset_bits"] = high["pre_offset_bits"]
+
+    # The gated pre core's supply current against its running current
+    if high["ipre_a"] < LEAST_ON_CURRENT:
+        raise MeasureError(f"the pre core draws {high['ipre_a']:g} A with en_pre high")
+    result["pre_off_current_pct"] = 100.0 * low["ipre_a"] / high["ipre_a"]
+
+    for case, values in cases.items():
+        for name, value in values.items():
+            result[f"{case}_{name}"] = value
+    return result
+
+
+def measure(folder):
+    folder = Path(folder)
+    cases = {case: measure_case(folder / wave, cores) for case, (wave, cores) in CASES.items()}
+    return combine(cases)
+
+
+# ============================================================================
+# Main
+# ============================================================================
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        results = measure(folder / WAVE)
+        results = measure(folder)
         for name, value in results.items():
             figures.emit(name, value)
         cpu.emit_ngspice(folder)

@@ -31,6 +31,12 @@ PRE_SWING = 0.5
 # 32, so boundaries 25 to 28 are hand-overs between equal bits after STEADY.
 QUIET = 26
 
+# Clock edges of cka and ckb, 0 to VDD in RAMP, the rising one LEAD ahead
+RAMP = 40e-12
+LEAD = 22e-12
+ON_CURRENT = 2.5e-3
+OFF_CURRENT = 1e-6
+
 
 # ----------------------------------------------------------------------------
 # Synthetic bench waveform
@@ -39,6 +45,15 @@ QUIET = 26
 def clock(t):
     phase = np.mod(t, mux_post.PERIOD)
     return np.where(phase < mux_post.UI, VDD, 0.0)
+
+
+def core_clock(t, late, lead=LEAD, ramp=RAMP):
+    """cka (late=False) or ckb (late=True), each rising lead before the other falls."""
+    shifted = t - (mux_post.UI if late else 0.0)
+    phase = np.mod(shifted + lead, mux_post.PERIOD) - lead
+    rise = np.clip((phase + lead) / ramp, 0.0, 1.0)
+    fall = np.clip(1.0 - (phase - mux_post.UI) / ramp, 0.0, 1.0)
+    return VDD * np.minimum(rise, fall)
 
 
 def stream(t, bits, first, swing, period=mux_post.UI):
@@ -75,13 +90,16 @@ def dip(t, p, n, centre, depth, width=40e-12):
     return np.where(low, p + bump, p), np.where(low, n, n + bump)
 
 
-def wave_table(main_lag=LATENCY, post_extra=1, swing=0.65, held=None, flip=None,
-               dips=None, pre_dips=None, kicks=None):
+def wave_table(case="high", main_lag=LATENCY, post_extra=1, pre_extra=-1, swing=0.65,
+               held=None, flip=None, dips=None, pre_dips=None, kicks=None, swings=None,
+               lead=LEAD, pre_skew=0.0, current=None):
     """Columns in the order of mux_post.wave_names(), scale per vector.
 
-    dips and pre_dips map a core to (boundary, depth) and drop the MUX or
-    pre-driver output towards zero at that bit boundary. kicks maps a column
-    to (time, height) above VDD.
+    With case "low" the pre core is gated: its clocks sit at 0, its latches
+    and outputs at VDD. dips and pre_dips map a core to (boundary, depth) and
+    drop the MUX or pre-driver output towards zero at that bit boundary.
+    kicks maps a column to (time, height) above VDD. swings maps a core to
+    its own swing, lead a core to its clock lead.
     """
     t = np.arange(mux_post.START, STOP + STEP / 2, STEP)
     sent = mux_post.word_bits(mux_post.WORDS)
@@ -89,16 +107,35 @@ def wave_table(main_lag=LATENCY, post_extra=1, swing=0.65, held=None, flip=None,
         sent = list(sent)
         sent[flip] ^= 1
     start = mux_post.RELEASE + DELAY
-    main = [0] * main_lag + sent
-    post = [0] * (main_lag + post_extra) + sent
+    bits = {"main": [0] * main_lag + sent,
+            "post": [0] * (main_lag + post_extra) + sent,
+            "pre": [0] * (main_lag + pre_extra) + sent}
+    skew = {"main": 0.0, "post": 0.0, "pre": pre_skew}
+    running = mux_post.CASES[case][1]
+    swings = swings or {}
+    leads = lead if isinstance(lead, dict) else {core: lead for core in mux_post.CORES}
     columns = {"ckp": clock(t), "ck312": ck312(t), "rst": reset(t),
-               "vsrc": np.full_like(t, 0.3), "vddm": np.full_like(t, VDD)}
+               "vsrc": np.full_like(t, 0.3), "vddm": np.full_like(t, VDD),
+               "vddc": np.full_like(t, VDD)}
+    if current is None:
+        current = ON_CURRENT if case == "high" else OFF_CURRENT
+    columns["ipre"] = np.full_like(t, current)
     for bit in range(8):
         columns[f"w{bit}"] = word_trace(t, bit)
-    columns["main_p"], columns["main_n"] = stream(t, main, start, swing)
-    columns["post_p"], columns["post_n"] = stream(t, post, start, swing)
-    columns["dmain_p"], columns["dmain_n"] = stream(t, main, start + PRE_DELAY, PRE_SWING)
-    columns["dpost_p"], columns["dpost_n"] = stream(t, post, start + PRE_DELAY, PRE_SWING)
+    for core in mux_post.CORES:
+        level = swings.get(core, swing)
+        if core in running:
+            columns[f"{core}_p"], columns[f"{core}_n"] = stream(
+                t, bits[core], start + skew[core], level)
+            columns[f"d{core}_p"], columns[f"d{core}_n"] = stream(
+                t, bits[core], start + skew[core] + PRE_DELAY, PRE_SWING)
+            columns[mux_post.clock_name(core, "a")] = core_clock(t, False, leads[core])
+            columns[mux_post.clock_name(core, "b")] = core_clock(t, True, leads[core])
+        else:
+            for name in (f"{core}_p", f"{core}_n", f"d{core}_p", f"d{core}_n"):
+                columns[name] = np.full_like(t, VDD)
+            for phase in "ab":
+                columns[mux_post.clock_name(core, phase)] = np.zeros_like(t)
     for core, (boundary, depth) in (dips or {}).items():
         centre = start + boundary * mux_post.UI
         columns[f"{core}_p"], columns[f"{core}_n"] = dip(
@@ -109,8 +146,12 @@ def wave_table(main_lag=LATENCY, post_extra=1, swing=0.65, held=None, flip=None,
             t, columns[f"d{core}_p"], columns[f"d{core}_n"], centre, depth)
     for core in mux_post.CORES:
         for latch in range(1, 6):
+            if core not in running:
+                for side in "pn":
+                    columns[mux_post.latch_name(core, latch, side)] = np.full_like(t, VDD)
+                continue
             pattern = [1, 0, 0, 1, 1, 1, 1, 1, 1, 0] * 20
-            p, n = stream(t, pattern, DELAY, swing, mux_post.PERIOD)
+            p, n = stream(t, pattern, DELAY, swings.get(core, swing), mux_post.PERIOD)
             if held is not None:
                 # Shrink the level once the run of equal bits is long
                 index = np.floor((t - DELAY) / mux_post.PERIOD).astype(int) % 10
@@ -130,6 +171,22 @@ def write_wave(path, t, columns, names=None):
     names = mux_post.wave_names() if names is None else names
     table = np.column_stack([x for name in names for x in (t, columns[name])])
     np.savetxt(path, table, fmt="%.9e")
+
+
+def write_case(folder, case="high", **options):
+    t, columns = wave_table(case, **options)
+    write_wave(Path(folder) / mux_post.CASES[case][0], t, columns)
+
+
+def write_bench(folder, high=None, low=None):
+    write_case(folder, "high", **(high or {}))
+    write_case(folder, "low", **(low or {}))
+
+
+def measure_case(folder, case="high", **options):
+    write_case(folder, case, **options)
+    return mux_post.measure_case(Path(folder) / mux_post.CASES[case][0],
+                                 mux_post.CASES[case][1])
 
 
 # ----------------------------------------------------------------------------
@@ -313,36 +370,138 @@ def test_kick_without_samples_fails():
 # Whole bench
 # ----------------------------------------------------------------------------
 
-def test_measure_known_answer(tmp_path):
-    t, columns = wave_table()
-    write_wave(tmp_path / mux_post.WAVE, t, columns)
-    figures = mux_post.measure(tmp_path / mux_post.WAVE)
+def test_overlap_known_answer():
+    t = np.arange(0.0, 20e-9, 1e-12)
+    cka, ckb = core_clock(t, False), core_clock(t, True)
+    assert mux_post.overlap(t, cka, ckb, VDD / 2, 1e-9) == pytest.approx(LEAD, abs=0.5e-12)
+    # At 0.9 V the rising clock crosses late and the falling one early
+    assert mux_post.overlap(t, cka, ckb, 0.9, 1e-9) == pytest.approx(LEAD - RAMP / 2, abs=0.5e-12)
+
+
+def test_overlap_gap_is_negative():
+    t = np.arange(0.0, 20e-9, 1e-12)
+    cka, ckb = core_clock(t, False, lead=-15e-12), core_clock(t, True, lead=-15e-12)
+    assert mux_post.overlap(t, cka, ckb, VDD / 2, 1e-9) == pytest.approx(-15e-12, abs=0.5e-12)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_overlap_averages_both_hand_overs(order):
+    # cka rises 30 ps before ckb falls, ckb rises 10 ps before cka falls
+    t = np.arange(0.0, 20e-9, 1e-12)
+    cka = core_clock(t, False, lead=30e-12)
+    ckb = core_clock(t, True, lead=10e-12)
+    if order:
+        cka, ckb = ckb, cka
+    assert mux_post.overlap(t, cka, ckb, VDD / 2, 1e-9) == pytest.approx(20e-12, abs=0.5e-12)
+
+
+def test_overlap_stopped_clock_fails():
+    t = np.arange(0.0, 20e-9, 1e-12)
+    with pytest.raises(MeasureError):
+        mux_post.overlap(t, core_clock(t, False), np.zeros_like(t), VDD / 2, 1e-9)
+    with pytest.raises(MeasureError):
+        mux_post.overlap(t, core_clock(t, False), core_clock(t, True), VDD / 2, 19e-9)
+
+
+def test_mean_current_known_answer():
+    t = np.linspace(0.0, 10e-9, 1001)
+    current = np.where(t < 5e-9, 0.0, 2e-3)
+    assert mux_post.mean_current(t, current, 5e-9) == pytest.approx(2e-3)
+    assert mux_post.mean_current(t, current, 0.0) == pytest.approx(1e-3, rel=1e-2)
+    with pytest.raises(MeasureError):
+        mux_post.mean_current(t, current, 11e-9)
+
+
+@pytest.mark.parametrize("values, target, answer", [
+    ([1, 2], 1, 2), ([2, 1], 1, 2), ([1, 0], 1, 0), ([1, 1], 1, 1), ([0, 3], 1, 3)])
+def test_farthest_in_either_order(values, target, answer):
+    assert mux_post.farthest(values, target) == answer
+
+
+def test_farthest_empty_fails():
+    with pytest.raises(MeasureError):
+        mux_post.farthest([], 1)
+
+
+# ----------------------------------------------------------------------------
+# One analysis
+# ----------------------------------------------------------------------------
+
+def test_case_known_answer(tmp_path):
+    figures = measure_case(tmp_path)
     assert figures["swing_min_v"] == pytest.approx(0.65, abs=1e-6)
     assert figures["swing_max_v"] == pytest.approx(0.65, abs=1e-6)
     assert figures["held_min_v"] == pytest.approx(0.65, abs=1e-6)
     assert figures["errors"] == 0
     assert figures["post_offset_bits"] == 1
+    assert figures["pre_offset_bits"] == 1
+    assert figures["pre_lead_ps"] == pytest.approx(400.0, abs=1.0)
     assert figures["handover_dip_v"] == pytest.approx(0.0, abs=1e-6)
     assert figures["pre_dip_v"] == pytest.approx(0.0, abs=1e-6)
     assert figures["kick_v"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["ipre_a"] == pytest.approx(ON_CURRENT)
+    for core in mux_post.CORES:
+        assert figures[f"{core}_overlap_mid_ps"] == pytest.approx(1e12 * LEAD, abs=0.5)
+        assert figures[f"{core}_overlap_09_ps"] == pytest.approx(1e12 * (LEAD - RAMP / 2), abs=0.5)
+        assert figures[f"{core}_held_v"] == pytest.approx(0.65, abs=1e-6)
+        assert figures[f"{core}_mux_dip_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_case_low_leaves_the_pre_core_out(tmp_path):
+    figures = measure_case(tmp_path, "low")
+    assert figures["post_offset_bits"] == 1
+    assert figures["pre_clock_peak_v"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["ipre_a"] == pytest.approx(OFF_CURRENT)
+    assert "pre_offset_bits" not in figures
+    assert "pre_overlap_mid_ps" not in figures
+
+
+def test_case_low_reads_a_running_pre_clock(tmp_path):
+    t, columns = wave_table("low")
+    columns[mux_post.clock_name("pre", "b")] = core_clock(t, True)
+    write_wave(tmp_path / mux_post.CASES["low"][0], t, columns)
+    figures = mux_post.measure_case(tmp_path / mux_post.CASES["low"][0], ("main", "post"))
+    assert figures["pre_clock_peak_v"] == pytest.approx(VDD, abs=1e-6)
+
+
+@pytest.mark.parametrize("lead", [{"main": 22e-12, "post": 30e-12, "pre": 14e-12},
+                                  {"main": 14e-12, "post": 22e-12, "pre": 30e-12}])
+def test_case_overlap_per_core(tmp_path, lead):
+    figures = measure_case(tmp_path, lead=lead)
+    for core, value in lead.items():
+        assert figures[f"{core}_overlap_mid_ps"] == pytest.approx(1e12 * value, abs=0.5)
+
+
+@pytest.mark.parametrize("pre_extra, offset", [(-1, 1), (0, 0), (-2, 2), (1, -1)])
+def test_case_pre_offset(tmp_path, pre_extra, offset):
+    figures = measure_case(tmp_path, pre_extra=pre_extra)
+    assert figures["pre_offset_bits"] == offset
+    assert figures["pre_lead_ps"] == pytest.approx(1e12 * offset * mux_post.UI, abs=1.0)
+
+
+@pytest.mark.parametrize("skew", [30e-12, -30e-12])
+def test_case_pre_lead_follows_its_skew(tmp_path, skew):
+    # A pre stream that leaves later leads main by less
+    figures = measure_case(tmp_path, pre_skew=skew)
+    assert figures["pre_lead_ps"] == pytest.approx(1e12 * (mux_post.UI - skew), abs=1.0)
 
 
 @pytest.mark.parametrize("order", [0, 1])
-def test_measure_handover_dips(tmp_path, order):
-    cores = ["main", "post"] if order == 0 else ["post", "main"]
-    dips = {cores[0]: (QUIET, 0.1), cores[1]: (QUIET + 1, 0.13)}
-    pre_dips = {cores[0]: (QUIET, 0.04), cores[1]: (QUIET + 1, 0.02)}
-    t, columns = wave_table(dips=dips, pre_dips=pre_dips)
-    write_wave(tmp_path / mux_post.WAVE, t, columns)
-    figures = mux_post.measure(tmp_path / mux_post.WAVE)
+def test_case_handover_dips(tmp_path, order):
+    cores = ["main", "pre"] if order == 0 else ["pre", "main"]
+    dips = {cores[0]: (QUIET, 0.1), cores[1]: (QUIET - 1, 0.13)}
+    pre_dips = {cores[0]: (QUIET, 0.04), cores[1]: (QUIET - 1, 0.02)}
+    figures = measure_case(tmp_path, dips=dips, pre_dips=pre_dips)
     assert figures["handover_dip_v"] == pytest.approx(0.13, abs=2e-3)
     assert figures["handover_dip_pct"] == pytest.approx(100 * 0.13 / 0.65, abs=0.3)
     assert figures["pre_dip_v"] == pytest.approx(0.04, abs=2e-3)
     assert figures["pre_dip_pct"] == pytest.approx(100 * 0.04 / PRE_SWING, abs=0.3)
+    assert figures[f"{cores[1]}_mux_dip_pct"] == pytest.approx(100 * 0.13 / 0.65, abs=0.3)
+    assert figures[f"{cores[0]}_mux_dip_pct"] == pytest.approx(100 * 0.1 / 0.65, abs=0.3)
 
 
 @pytest.mark.parametrize("order", [0, 1])
-def test_measure_kick(tmp_path, order):
+def test_case_kick(tmp_path, order):
     latch = mux_post.latch_name("post", 4, "n")
     # main_n is the high side while the main stream holds zeros
     at = mux_post.START
@@ -350,87 +509,183 @@ def test_measure_kick(tmp_path, order):
              mux_post.latch_name("main", 1, "p"): (at + 5.0e-9, 0.4)}
     if order:
         kicks[latch], kicks["main_n"] = (at + 14.0e-9, 0.03), (at + 15.0e-9, 0.12)
-    t, columns = wave_table(kicks=kicks)
-    write_wave(tmp_path / mux_post.WAVE, t, columns)
-    assert mux_post.measure(tmp_path / mux_post.WAVE)["kick_v"] == pytest.approx(0.12, abs=1e-6)
+    assert measure_case(tmp_path, kicks=kicks)["kick_v"] == pytest.approx(0.12, abs=1e-6)
 
 
-def test_measure_kick_against_the_mux_supply(tmp_path):
-    t, columns = wave_table(kicks={mux_post.latch_name("post", 2, "p"):
+@pytest.mark.parametrize("supply, core, kick", [("vddm", "post", 0.15), ("vddc", "pre", 0.15),
+                                                ("vddc", "post", 0.1), ("vddm", "pre", 0.1)])
+def test_case_kick_against_each_core_supply(tmp_path, supply, core, kick):
+    t, columns = wave_table(kicks={mux_post.latch_name(core, 2, "p"):
                                    (mux_post.START + 20e-9, 0.1)})
-    columns["vddm"] = np.full_like(t, VDD - 0.05)
-    write_wave(tmp_path / mux_post.WAVE, t, columns)
-    assert mux_post.measure(tmp_path / mux_post.WAVE)["kick_v"] == pytest.approx(0.15, abs=1e-6)
+    columns[supply] = np.full_like(t, VDD - 0.05)
+    path = tmp_path / mux_post.CASES["high"][0]
+    write_wave(path, t, columns)
+    figures = mux_post.measure_case(path, mux_post.CORES)
+    assert figures["kick_v"] == pytest.approx(kick, abs=1e-6)
 
 
-def test_measure_predriver_stuck_fails(tmp_path):
+def test_case_predriver_stuck_fails(tmp_path):
     t, columns = wave_table()
-    columns["dpost_p"] = columns["dpost_n"] = np.full_like(t, VDD)
-    write_wave(tmp_path / mux_post.WAVE, t, columns)
+    columns["dpre_p"] = columns["dpre_n"] = np.full_like(t, VDD)
+    write_wave(tmp_path / mux_post.CASES["high"][0], t, columns)
     with pytest.raises(MeasureError):
-        mux_post.measure(tmp_path / mux_post.WAVE)
+        mux_post.measure_case(tmp_path / mux_post.CASES["high"][0], mux_post.CORES)
 
 
-def test_measure_post_two_late(tmp_path):
-    t, columns = wave_table(post_extra=2)
-    write_wave(tmp_path / mux_post.WAVE, t, columns)
-    assert mux_post.measure(tmp_path / mux_post.WAVE)["post_offset_bits"] == 2
+def test_case_stopped_pre_clock_fails(tmp_path):
+    t, columns = wave_table()
+    columns[mux_post.clock_name("pre", "a")] = np.zeros_like(t)
+    write_wave(tmp_path / mux_post.CASES["high"][0], t, columns)
+    with pytest.raises(MeasureError):
+        mux_post.measure_case(tmp_path / mux_post.CASES["high"][0], mux_post.CORES)
 
 
-def test_measure_post_early(tmp_path):
-    t, columns = wave_table(post_extra=0)
-    write_wave(tmp_path / mux_post.WAVE, t, columns)
-    assert mux_post.measure(tmp_path / mux_post.WAVE)["post_offset_bits"] == 0
+@pytest.mark.parametrize("post_extra", [0, 2])
+def test_case_post_offset(tmp_path, post_extra):
+    assert measure_case(tmp_path, post_extra=post_extra)["post_offset_bits"] == post_extra
 
 
-def test_measure_counts_a_wrong_bit(tmp_path):
-    t, columns = wave_table(flip=60)
-    write_wave(tmp_path / mux_post.WAVE, t, columns)
-    # The flipped bit reaches both cores
-    assert mux_post.measure(tmp_path / mux_post.WAVE)["errors"] == 2
+def test_case_counts_a_wrong_bit(tmp_path):
+    # The flipped bit reaches all three cores
+    assert measure_case(tmp_path, flip=60)["errors"] == 3
+    assert measure_case(tmp_path, "low", flip=60)["errors"] == 2
 
 
-def test_measure_finds_the_clamped_held_level(tmp_path):
-    t, columns = wave_table(held=0.5)
-    write_wave(tmp_path / mux_post.WAVE, t, columns)
-    figures = mux_post.measure(tmp_path / mux_post.WAVE)
+def test_case_finds_the_clamped_held_level(tmp_path):
+    figures = measure_case(tmp_path, held=0.5)
     assert figures["held_min_v"] == pytest.approx(0.5, abs=1e-6)
     assert figures["swing_min_v"] == pytest.approx(0.5, abs=1e-6)
     assert figures["swing_max_v"] == pytest.approx(0.65, abs=1e-6)
 
 
-def test_measure_wrong_words_fail(tmp_path):
+@pytest.mark.parametrize("swings", [{"main": 0.60, "post": 0.65, "pre": 0.70},
+                                    {"main": 0.70, "post": 0.65, "pre": 0.60}])
+def test_case_held_level_per_core(tmp_path, swings):
+    figures = measure_case(tmp_path, swings=swings)
+    for core, swing in swings.items():
+        assert figures[f"{core}_held_v"] == pytest.approx(swing, abs=1e-6)
+    assert figures["swing_min_v"] == pytest.approx(0.60, abs=1e-6)
+    assert figures["swing_max_v"] == pytest.approx(0.70, abs=1e-6)
+
+
+def test_case_wrong_words_fail(tmp_path):
     t, columns = wave_table()
     columns["w3"] = np.zeros_like(t)
-    write_wave(tmp_path / mux_post.WAVE, t, columns)
+    write_wave(tmp_path / mux_post.CASES["high"][0], t, columns)
     with pytest.raises(MeasureError):
-        mux_post.measure(tmp_path / mux_post.WAVE)
+        mux_post.measure_case(tmp_path / mux_post.CASES["high"][0], mux_post.CORES)
 
 
-def test_measure_load_edge_near_a_word_change_fails(tmp_path):
+def test_case_load_edge_near_a_word_change_fails(tmp_path):
     t, columns = wave_table()
     columns["ck312"] = ck312(t - 1.5e-9)
-    write_wave(tmp_path / mux_post.WAVE, t, columns)
+    write_wave(tmp_path / mux_post.CASES["high"][0], t, columns)
     with pytest.raises(MeasureError):
-        mux_post.measure(tmp_path / mux_post.WAVE)
+        mux_post.measure_case(tmp_path / mux_post.CASES["high"][0], mux_post.CORES)
 
 
 @pytest.mark.parametrize("release", [4.2e-9, mux_post.RELEASE + 0.8e-9, None])
-def test_measure_reset_release_elsewhere_fails(tmp_path, release):
+def test_case_reset_release_elsewhere_fails(tmp_path, release):
     # A deck without its preamble, one released a cycle late, and one never released
     t, columns = wave_table()
     columns["rst"] = reset(t, np.inf if release is None else release)
-    write_wave(tmp_path / mux_post.WAVE, t, columns)
+    write_wave(tmp_path / mux_post.CASES["high"][0], t, columns)
     with pytest.raises(MeasureError, match="rst falls"):
-        mux_post.measure(tmp_path / mux_post.WAVE)
+        mux_post.measure_case(tmp_path / mux_post.CASES["high"][0], mux_post.CORES)
 
 
-def test_measure_missing_column_fails(tmp_path):
+def test_case_missing_column_fails(tmp_path):
     t, columns = wave_table()
     names = mux_post.wave_names()[:-1]
-    write_wave(tmp_path / mux_post.WAVE, t, columns, names)
+    write_wave(tmp_path / mux_post.CASES["high"][0], t, columns, names)
     with pytest.raises(MeasureError):
-        mux_post.measure(tmp_path / mux_post.WAVE)
+        mux_post.measure_case(tmp_path / mux_post.CASES["high"][0], mux_post.CORES)
+
+
+# ----------------------------------------------------------------------------
+# Both analyses
+# ----------------------------------------------------------------------------
+
+def test_measure_known_answer(tmp_path):
+    write_bench(tmp_path)
+    figures = mux_post.measure(tmp_path)
+    assert figures["swing_min_v"] == pytest.approx(0.65, abs=1e-6)
+    assert figures["errors"] == 0
+    assert figures["post_offset_bits"] == 1
+    assert figures["pre_offset_bits"] == 1
+    assert figures["pre_off_current_pct"] == pytest.approx(100 * OFF_CURRENT / ON_CURRENT)
+    assert figures["low_pre_clock_peak_v"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["high_pre_overlap_mid_ps"] == pytest.approx(1e12 * LEAD, abs=0.5)
+    assert figures["low_main_overlap_09_ps"] == pytest.approx(1e12 * (LEAD - RAMP / 2), abs=0.5)
+    assert "low_pre_overlap_mid_ps" not in figures
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_measure_worst_of_both_analyses(tmp_path, order):
+    weak = {"swing": 0.58, "held": 0.56, "kicks": {"post_n": (mux_post.START + 15e-9, 0.2)}}
+    strong = {"swing": 0.70, "kicks": {"main_n": (mux_post.START + 15e-9, 0.05)}}
+    high, low = (weak, strong) if order == 0 else (strong, weak)
+    write_bench(tmp_path, high, low)
+    figures = mux_post.measure(tmp_path)
+    assert figures["swing_min_v"] == pytest.approx(0.56, abs=1e-6)
+    assert figures["held_min_v"] == pytest.approx(0.56, abs=1e-6)
+    assert figures["swing_max_v"] == pytest.approx(0.70, abs=1e-6)
+    assert figures["kick_v"] == pytest.approx(0.2, abs=1e-6)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_measure_deepest_dip_of_both_analyses(tmp_path, order):
+    deep = {"dips": {"post": (QUIET, 0.13)}, "pre_dips": {"main": (QUIET, 0.04)}}
+    shallow = {"dips": {"main": (QUIET, 0.05)}, "pre_dips": {"post": (QUIET, 0.01)}}
+    high, low = (deep, shallow) if order == 0 else (shallow, deep)
+    write_bench(tmp_path, high, low)
+    figures = mux_post.measure(tmp_path)
+    assert figures["handover_dip_pct"] == pytest.approx(100 * 0.13 / 0.65, abs=0.3)
+    assert figures["pre_dip_pct"] == pytest.approx(100 * 0.04 / PRE_SWING, abs=0.3)
+
+
+@pytest.mark.parametrize("high, low, offset", [(1, 2, 2), (2, 1, 2), (1, 0, 0), (0, 1, 0)])
+def test_measure_post_offset_of_both_analyses(tmp_path, high, low, offset):
+    write_bench(tmp_path, {"post_extra": high}, {"post_extra": low})
+    assert mux_post.measure(tmp_path)["post_offset_bits"] == offset
+
+
+def test_measure_adds_errors_of_both_analyses(tmp_path):
+    write_bench(tmp_path, {"flip": 60}, {"flip": 61})
+    figures = mux_post.measure(tmp_path)
+    assert figures["errors"] == 5
+    assert figures["high_errors"] == 3
+    assert figures["low_errors"] == 2
+
+
+@pytest.mark.parametrize("off", [1e-6, 5e-5])
+def test_measure_off_current(tmp_path, off):
+    write_bench(tmp_path, {"current": 2e-3}, {"current": off})
+    assert mux_post.measure(tmp_path)["pre_off_current_pct"] == pytest.approx(100 * off / 2e-3)
+
+
+def test_measure_pre_core_not_running_fails(tmp_path):
+    write_bench(tmp_path, {"current": 1e-5})
+    with pytest.raises(MeasureError):
+        mux_post.measure(tmp_path)
+
+
+@pytest.mark.parametrize("case", ["high", "low"])
+def test_measure_missing_analysis_fails(tmp_path, case):
+    write_bench(tmp_path)
+    (tmp_path / mux_post.CASES[case][0]).unlink()
+    with pytest.raises(MeasureError):
+        mux_post.measure(tmp_path)
+
+
+def test_measure_short_low_analysis_fails(tmp_path):
+    write_bench(tmp_path)
+    t, columns = wave_table("low")
+    keep = t < mux_post.STEADY + 10 * mux_post.PERIOD
+    write_wave(tmp_path / mux_post.CASES["low"][0], t[keep],
+               {name: column[keep] for name, column in columns.items()})
+    with pytest.raises(MeasureError):
+        mux_post.measure(tmp_path)
 
 
 def test_script_fails_without_wave(tmp_path):
@@ -442,32 +697,35 @@ def test_script_fails_without_wave(tmp_path):
 
 
 def test_script_fails_on_garbled_wave(tmp_path):
-    (tmp_path / mux_post.WAVE).write_text("0 1 2\n1e-9 nan 3\n")
+    write_bench(tmp_path)
+    (tmp_path / mux_post.CASES["low"][0]).write_text("0 1 2\n1e-9 nan 3\n")
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
     result = subprocess.run([sys.executable, str(SCRIPT)], cwd=tmp_path, env=env,
                             capture_output=True, text=True)
     assert result.returncode != 0
+    assert "=" not in result.stdout
 
 
 CPU_TEXT = "pid = 4242\nutime_ticks = 31234\nstime_ticks = 66\nclk_tck = 100\n"
 
 
 def test_main_prints_figures_and_cpu_time(tmp_path, monkeypatch, capsys):
-    t, columns = wave_table()
-    write_wave(tmp_path / mux_post.WAVE, t, columns)
+    write_bench(tmp_path)
     (tmp_path / "ngspice_cpu.txt").write_text(CPU_TEXT)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert mux_post.main() == 0
     printed = capsys.readouterr().out
-    for name in ("swing_min_v", "held_min_v", "errors", "post_offset_bits", "kick_v"):
-        assert f"{name} = " in printed
+    for name in ("swing_min_v", "held_min_v", "errors", "post_offset_bits", "kick_v",
+                 "pre_offset_bits", "pre_off_current_pct", "high_pre_lead_ps",
+                 "high_main_overlap_mid_ps", "low_post_overlap_09_ps", "low_main_held_v",
+                 "high_pre_mux_dip_pct"):
+        assert f"\n{name} = " in "\n" + printed
     assert printed.endswith("cpu_s = 313.00\n")
 
 
 @pytest.mark.parametrize("text", [None, "pid = 4242\nutime_ticks = 31234\n"])
 def test_main_fails_without_cpu_time(tmp_path, monkeypatch, text):
-    t, columns = wave_table()
-    write_wave(tmp_path / mux_post.WAVE, t, columns)
+    write_bench(tmp_path)
     if text is not None:
         (tmp_path / "ngspice_cpu.txt").write_text(text)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))

@@ -8,13 +8,16 @@ mux dev deck: charge drawn by each clock pin per edge
 * ---- supplies and bias ----
 Vdd  vdd 0 {vdd}
 Vss  vss 0 0
+Vpre en_pre 0 {vdd}
 Iref vdd iref 100u
-Xbias iref vss ib_clk ib_pre_m ib_pre_p ib_pre_c ib_drv_m ib_drv_p ib_drv_c vsrc vdd vss bias
+Xbias iref en_pre ib_clk ib_pre_m ib_pre_p ib_pre_c ib_drv_m ib_drv_p ib_drv_c vsrc vdd vss bias
 XLC  ib_clk   ib_clk   0 0 sg13_lv_nmos w=4u l=0.5u ng=2
 XLPM ib_pre_m ib_pre_m 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
 XLPP ib_pre_p ib_pre_p 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
+XLPC ib_pre_c ib_pre_c 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
 XLDM ib_drv_m ib_drv_m 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
 XLDP ib_drv_p ib_drv_p 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
+XLDC ib_drv_c ib_drv_c 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
 
 * ---- clocks straight from ideal sources, so their current is the pin's ----
 Vckp ckp 0 PULSE(0 {vdd} 1n 40p 40p 360p 800p)
@@ -29,12 +32,19 @@ Vpf pf 0 0
 Vpfb pfb 0 {vdd}
 Vps ps 0 {vdd}
 Vpsb psb 0 0
+Vcf cf 0 {vdd}
+Vcfb cfb 0 0
+Vcs cs 0 0
+Vcsb csb 0 {vdd}
 
-Xdut ckp ckn vsrc mf mfb ms msb pf pfb ps psb main_p main_n post_p post_n vdd vss mux
+Xdut ckp ckn vsrc en_pre mf mfb ms msb pf pfb ps psb cf cfb cs csb
++ main_p main_n post_p post_n pre_p pre_n vdd vdd vss mux
 XLMP main_p 0 cparasitic c=20f
 XLMN main_n 0 cparasitic c=20f
 XLPP post_p 0 cparasitic c=20f
 XLPN post_n 0 cparasitic c=20f
+XLCP pre_p  0 cparasitic c=20f
+XLCN pre_n  0 cparasitic c=20f
 
 .tran 1p 5n
 .control

@@ -1,6 +1,6 @@
-mux dev deck: both cores on bench streams with the bias cell
+mux dev deck: three cores on bench streams with the bias cell
 * ----------------------------------------------------------------------------
-* mux_core.sp    both MUX cores on bench-fed streams
+* mux_core.sp    three MUX cores on bench-fed streams
 * ----------------------------------------------------------------------------
 .include circuits/mux.sp
 .include circuits/bias.sp
@@ -9,6 +9,7 @@ mux dev deck: both cores on bench streams with the bias cell
 * ---- supplies ----
 Vdd vdd 0 {vdd}
 Vss vss 0 0
+Vpre en_pre 0 {vdd}
 Iref vdd iref 100u
 
 * ---- clocks, 1.25 GHz through 30 ohm ----
@@ -34,21 +35,31 @@ Rpf  pf_s  pf  200
 Rpfb pfb_s pfb 200
 Rps  ps_s  ps  200
 Rpsb psb_s psb 200
+* the pre core takes the post streams, whose mapping it shares
+Rcf  pf_s  cf  200
+Rcfb pfb_s cfb 200
+Rcs  ps_s  cs  200
+Rcsb psb_s csb 200
 
 * ---- device under test ----
-Xbias iref vss ib_clk ib_pre_m ib_pre_p ib_pre_c ib_drv_m ib_drv_p ib_drv_c vsrc vdd vss bias
+Xbias iref en_pre ib_clk ib_pre_m ib_pre_p ib_pre_c ib_drv_m ib_drv_p ib_drv_c vsrc vdd vss bias
 XLC  ib_clk   ib_clk   0 0 sg13_lv_nmos w=4u l=0.5u ng=2
 XLPM ib_pre_m ib_pre_m 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
 XLPP ib_pre_p ib_pre_p 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
+XLPC ib_pre_c ib_pre_c 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
 XLDM ib_drv_m ib_drv_m 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
 XLDP ib_drv_p ib_drv_p 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
-Xdut ckp ckn vsrc mf mfb ms msb pf pfb ps psb main_p main_n post_p post_n vdd vss mux
+XLDC ib_drv_c ib_drv_c 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
+Xdut ckp ckn vsrc en_pre mf mfb ms msb pf pfb ps psb cf cfb cs csb
++ main_p main_n post_p post_n pre_p pre_n vdd vdd vss mux
 
 * ---- pre-driver input estimate ----
 XLMP main_p 0 cparasitic c=20f
 XLMN main_n 0 cparasitic c=20f
 XLPP post_p 0 cparasitic c=20f
 XLPN post_n 0 cparasitic c=20f
+XLCP pre_p  0 cparasitic c=20f
+XLCN pre_n  0 cparasitic c=20f
 
 .tran 2p {tstop}
 .control
