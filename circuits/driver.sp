@@ -1,19 +1,21 @@
 * ----------------------------------------------------------------------------
-* driver.sp    two-tap CML output driver with post-tap DAC
+* driver.sp    three-tap CML output driver with post and pre DACs
 * ----------------------------------------------------------------------------
-* The main pair sinks 8 mA and the cross-connected post pair a 4-bit binary
-* DAC with a 250 uA LSB (Imain/32), so the post tap subtracts the previous
-* bit. Each DAC switch is scaled with its branch and the post diode carries
-* a replica switch, so every switch drops the same voltage and the branch
-* ratios hold. Both diodes are narrowed by 3 % because the tails run at a
-* lower drain voltage than the diodes and would otherwise sink 3 % less.
+* The main pair sinks 8 mA. The cross-connected post and pre pairs sink
+* binary DACs of 4 and 3 bits with a 250 uA LSB (Imain/32), so they subtract
+* the previous and the next bit. Each DAC switch is scaled with its branch
+* and each DAC diode carries a replica switch, so every switch drops the same
+* voltage and the branch ratios hold. The diodes are narrowed by 3 % because
+* the tails run at a lower drain voltage than the diodes and would otherwise
+* sink 3 % less.
 
-.subckt driver main_p main_n post_p post_n ib_main ib_post en_drv post0 post1 post2 post3 outp outn vdd vss
+.subckt driver main_p main_n post_p post_n pre_p pre_n ib_main ib_post ib_pre en_drv en_pre
++ post0 post1 post2 post3 pre0 pre1 pre2 outp outn vdd vss
 
 * ---- back-terminations ----
 * 260 ohm/sq over 3.58/20 squares plus 3.5 ohm of heads is 50 ohm at typical
-XRP   outp    vdd     vss  rppd w=20u l=3.58u                     ; 50 ohm, carries up to 12 mA
-XRN   outn    vdd     vss  rppd w=20u l=3.58u                     ; 50 ohm, carries up to 12 mA
+XRP   outp    vdd     vss  rppd w=20u l=3.58u                     ; 50 ohm, carries up to 13.5 mA
+XRN   outn    vdd     vss  rppd w=20u l=3.58u                     ; 50 ohm, carries up to 13.5 mA
 
 * ---- enable ----
 * The tail gates sit near mid-rail at slow_cold, where both halves of a
@@ -51,6 +53,29 @@ XMS0  s0      post0   vss  vss  sg13_lv_nmos w=5u l=0.13u         ; 2.5 x replic
 XMS1  s1      post1   vss  vss  sg13_lv_nmos w=10u l=0.13u ng=2   ; 5 x replica
 XMS2  s2      post2   vss  vss  sg13_lv_nmos w=20u l=0.13u ng=4   ; 10 x replica
 XMS3  s3      post3   vss  vss  sg13_lv_nmos w=40u l=0.13u ng=8   ; 20 x replica
+
+* ---- pre tap, cross-connected ----
+XMCP  outp    pre_p   tc   vss  sg13_lv_nmos w=24u l=0.13u ng=6   ; half the post pair for 1.75 mA
+XMCN  outn    pre_n   tc   vss  sg13_lv_nmos w=24u l=0.13u ng=6   ; half the post pair for 1.75 mA
+
+* ---- pre DAC bias ----
+* The pre DAC takes en_pre through its own inverter, so the pre tap can stay
+* off while the other two taps run.
+XMIC1 en_pc   en_pre  vdd  vdd  sg13_lv_pmos w=2u l=0.13u         ; inverter, drives 11 um of gate
+XMIC2 en_pc   en_pre  vss  vss  sg13_lv_nmos w=1u l=0.13u         ; inverter, drives 11 um of gate
+XMBC  ib_pre  ib_pre  src  vss  sg13_lv_nmos w=7.75u l=0.5u ng=4  ; diode, 100 uA at 13 uA/um
+XMSRC src     vdd     vss  vss  sg13_lv_nmos w=2u l=0.13u         ; replica of the branch switches
+XMGC1 ib_pre  en_pre  nbc  vss  sg13_lv_nmos w=10u l=0.13u        ; pass gate, 14 um of DAC per um
+XMGC2 ib_pre  en_pc   nbc  vdd  sg13_lv_pmos w=10u l=0.13u        ; pass gate, 14 um of DAC per um
+XMGC3 nbc     en_pc   vss  vss  sg13_lv_nmos w=1u l=0.13u         ; holds the DAC off
+
+* ---- pre DAC branches ----
+XMDC0 tc      nbc     sc0  vss  sg13_lv_nmos w=20u l=0.5u ng=10   ; 250 uA, LSB
+XMDC1 tc      nbc     sc1  vss  sg13_lv_nmos w=40u l=0.5u ng=20   ; 500 uA
+XMDC2 tc      nbc     sc2  vss  sg13_lv_nmos w=80u l=0.5u ng=40   ; 1 mA, MSB
+XMSC0 sc0     pre0    vss  vss  sg13_lv_nmos w=5u l=0.13u         ; 2.5 x replica
+XMSC1 sc1     pre1    vss  vss  sg13_lv_nmos w=10u l=0.13u ng=2   ; 5 x replica
+XMSC2 sc2     pre2    vss  vss  sg13_lv_nmos w=20u l=0.13u ng=4   ; 10 x replica
 
 * ---- route to the pads ----
 XWP   outp    vss     cparasitic c=20f                            ; 200 um wide route to the pad

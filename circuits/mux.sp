@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* mux.sp    two source-clocked five-latch 2:1 MUX cores
+* mux.sp    three source-clocked five-latch 2:1 MUX cores
 * ----------------------------------------------------------------------------
 
 * ============================================================================
@@ -82,33 +82,54 @@ XSEL l2p l2n l5p l5n qp qn cka ckb vsrc vdd vss mux_select
 .ends mux_core
 
 * ============================================================================
+* Clock buffers
+* ============================================================================
+
+* ---- gated two-stage buffer of one core ----
+* cka follows ckp and ckb follows ckn while en is high. With en low both are
+* held low, so every clock driver of the core is off and the core draws no
+* current. The drivers switch near vsrc + Vth, well above mid-rail, so equal
+* edges would let go of one source node before the other is caught and bump
+* the outputs. The NAND therefore falls a little faster than it rises, which
+* gives the hand-over overlap. More overlap lets latch 5 go on sensing after
+* latch 4 has opened, which breaks the held level at slow_cold.
+* The enable device is the lower one of each NMOS stack, so the clock input
+* switches the device at the output node.
+.subckt mux_clock ckp ckn en cka ckb vdd vss
+* first stage, ckp side
+XMPA ckp_b ckp  sp  vss sg13_lv_nmos w=8u  l=0.13u ng=4  ; two in series, fall as today's 4 um
+XMPE sp    en   vss vss sg13_lv_nmos w=8u  l=0.13u ng=4  ; as XMPA
+XPPA ckp_b ckp  vdd vdd sg13_lv_pmos w=6u  l=0.13u ng=3  ; rise a little slower than the fall
+XPPE ckp_b en   vdd vdd sg13_lv_pmos w=6u  l=0.13u ng=3  ; as XPPA, holds ckp_b high with en low
+* first stage, ckn side
+XMNA ckn_b ckn  sn  vss sg13_lv_nmos w=8u  l=0.13u ng=4  ; two in series, fall as today's 4 um
+XMNE sn    en   vss vss sg13_lv_nmos w=8u  l=0.13u ng=4  ; as XMNA
+XPNA ckn_b ckn  vdd vdd sg13_lv_pmos w=6u  l=0.13u ng=3  ; rise a little slower than the fall
+XPNE ckn_b en   vdd vdd sg13_lv_pmos w=6u  l=0.13u ng=3  ; as XPNA, holds ckn_b high with en low
+* second stage
+XMA  cka   ckp_b vss vss sg13_lv_nmos w=10u l=0.13u ng=5  ; fall a little slower than the rise
+XPA  cka   ckp_b vdd vdd sg13_lv_pmos w=14u l=0.13u ng=7  ; 100 fF of driver gates in 30 ps
+XMB  ckb   ckn_b vss vss sg13_lv_nmos w=10u l=0.13u ng=5  ; fall a little slower than the rise
+XPB  ckb   ckn_b vdd vdd sg13_lv_pmos w=14u l=0.13u ng=7  ; 100 fF of driver gates in 30 ps
+.ends mux_clock
+
+* ============================================================================
 * MUX
 * ============================================================================
 
-.subckt mux ckp ckn vsrc mf mfb ms msb pf pfb ps psb main_p main_n post_p post_n vdd vss
+* The pre core and its clock buffer run from vddc alone, so its current can
+* be read apart from the other two.
+.subckt mux ckp ckn vsrc en_pre mf mfb ms msb pf pfb ps psb cf cfb cs csb
++ main_p main_n post_p post_n pre_p pre_n vdd vddc vss
 
 * ---- clock buffers ----
-* Two stages from each clock pin, so cka follows ckp and ckb follows ckn. The
-* drivers switch near vsrc + Vth, well above mid-rail, so equal edges would
-* let go of one source node before the other is caught and bump the outputs.
-* The first stage therefore falls a little faster than it rises, for about
-* 15 ps of overlap. More overlap lets latch 5 go on sensing after latch 4 has
-* opened, which breaks the held level at slow_cold.
-XMPI ckp_b ckp vss vss sg13_lv_nmos w=4u  l=0.13u ng=2  ; fast fall, 15 fF pin load
-XPPI ckp_b ckp vdd vdd sg13_lv_pmos w=6u  l=0.13u ng=3  ; rise a little slower than the fall
-XMNI ckn_b ckn vss vss sg13_lv_nmos w=4u  l=0.13u ng=2  ; fast fall, 15 fF pin load
-XPNI ckn_b ckn vdd vdd sg13_lv_pmos w=6u  l=0.13u ng=3  ; rise a little slower than the fall
-XMAM cka_m ckp_b vss vss sg13_lv_nmos w=10u l=0.13u ng=5  ; fall a little slower than the rise
-XPAM cka_m ckp_b vdd vdd sg13_lv_pmos w=14u l=0.13u ng=7  ; 100 fF of driver gates in 30 ps
-XMBM ckb_m ckn_b vss vss sg13_lv_nmos w=10u l=0.13u ng=5  ; fall a little slower than the rise
-XPBM ckb_m ckn_b vdd vdd sg13_lv_pmos w=14u l=0.13u ng=7  ; 100 fF of driver gates in 30 ps
-XMAP cka_p ckp_b vss vss sg13_lv_nmos w=10u l=0.13u ng=5  ; fall a little slower than the rise
-XPAP cka_p ckp_b vdd vdd sg13_lv_pmos w=14u l=0.13u ng=7  ; 100 fF of driver gates in 30 ps
-XMBP ckb_p ckn_b vss vss sg13_lv_nmos w=10u l=0.13u ng=5  ; fall a little slower than the rise
-XPBP ckb_p ckn_b vdd vdd sg13_lv_pmos w=14u l=0.13u ng=7  ; 100 fF of driver gates in 30 ps
+XCKM  ckp ckn vdd    cka_m ckb_m vdd  vss mux_clock
+XCKP  ckp ckn vdd    cka_p ckb_p vdd  vss mux_clock
+XCKC  ckp ckn en_pre cka_c ckb_c vddc vss mux_clock
 
 * ---- cores ----
-XMAIN mf mfb ms msb main_p main_n cka_m ckb_m vsrc vdd vss mux_core
-XPOST pf pfb ps psb post_p post_n cka_p ckb_p vsrc vdd vss mux_core
+XMAIN mf mfb ms msb main_p main_n cka_m ckb_m vsrc vdd  vss mux_core
+XPOST pf pfb ps psb post_p post_n cka_p ckb_p vsrc vdd  vss mux_core
+XPRE  cf cfb cs csb pre_p  pre_n  cka_c ckb_c vsrc vddc vss mux_core
 
 .ends mux
