@@ -60,7 +60,8 @@ BEHAVIOURAL_SETTLE = 20e-9    # s, after the serialiser's reset release
 LOG_FAILURES = ("error", "fatal", "doanalyses", "aborted", "timestep too small",
                 "could not find", "unknown subckt", "no such", "not a valid", "ignored")
 
-MODEL_FIGURES = ("eye_height_mv", "eye_width_ui", "ber_log10", "dcc_code", "post_code")
+MODEL_FIGURES = ("eye_height_mv", "eye_width_ui", "ber_log10", "dcc_code", "pre_code",
+                 "post_code")
 
 DOMAINS = ("bias", "clk", "ser", "mux", "pre", "drv")
 CELLS = ("bias", "clkbuf", "dutydet", "serialiser", "mux", "predriver", "driver", "pad")
@@ -127,7 +128,7 @@ def model_steps(header, netlist, run_dir, vdd, duty, real_load):
     missing = [name for name in needed if name not in found]
     if missing:
         raise SystemExit(f"lane: the model steps gave no {', '.join(missing)}")
-    for key in ("post", "setting"):
+    for key in ("pre", "post", "setting"):
         if not isinstance(result.get(key), (int, np.integer)):
             raise SystemExit(f"lane: the model steps gave no integer {key}")
     return result
@@ -142,7 +143,7 @@ def model_eye_mv(model, compared, first_parity):
     history = compared[:PRBS7_PERIOD] * 2
     try:
         return steps.model_eye(model, compared, first_parity, int(model["post"]),
-                               int(model["setting"]), history=history)
+                               int(model["setting"]), history=history, pre=int(model["pre"]))
     except Exception as error:  # a model failure must not pass as a missing figure
         raise MeasureError(f"model eye: {type(error).__name__}: {error}") from None
 

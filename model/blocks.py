@@ -193,17 +193,19 @@ def detector_load(netlist):
     ]
 
 
-def bias_lines(vdd, domains):
+def bias_lines(vdd, domains, en_pre="0"):
     return [
         "* ---- supplies and bias ----",
         *[f"V{domain:<5} vdd_{domain} 0 {vdd}" for domain in domains],
         "Iref  vdd_bias iref 100u",
-        "Xbias iref 0 ib_clk ib_pre_m ib_pre_p ib_pre_c ib_drv_m ib_drv_p ib_drv_c vsrc vdd_bias 0 bias",
+        f"Xbias iref {en_pre} ib_clk ib_pre_m ib_pre_p ib_pre_c ib_drv_m ib_drv_p ib_drv_c vsrc vdd_bias 0 bias",
         "* bias outputs of the other blocks end in their load diodes",
         "XLPM  ib_pre_m ib_pre_m 0 0 sg13_lv_nmos w=4u l=0.5u ng=2",
         "XLPP  ib_pre_p ib_pre_p 0 0 sg13_lv_nmos w=4u l=0.5u ng=2",
         "XLDM  ib_drv_m ib_drv_m 0 0 sg13_lv_nmos w=4u l=0.5u ng=2",
         "XLDP  ib_drv_p ib_drv_p 0 0 sg13_lv_nmos w=4u l=0.5u ng=2",
+        "XLPC  ib_pre_c ib_pre_c 0 0 sg13_lv_nmos w=4u l=0.5u ng=2",
+        "XLDC  ib_drv_c ib_drv_c 0 0 sg13_lv_nmos w=4u l=0.5u ng=2",
     ]
 
 
@@ -312,13 +314,19 @@ def mean_current(t, i):
 # Clock path with the real load, one setting
 # ============================================================================
 
+REAL_DOMAINS = ("bias", "clk", "ser", "mux", "muxc")
+
+
 def real_load_deck(header, netlist, vdd, duty, setting):
+    # en_pre is high so that vdd_muxc reads the pre core and the bias holds
+    # the gated mirrors; the steps take both out again at pre code 0.
     lines = deck_head("clkbuf with serialiser, MUX and detector as its load, one DCC setting",
                       header, netlist)
-    lines += ["", *bias_lines(vdd, ("bias", "clk", "ser", "mux")), "",
+    lines += ["", *bias_lines(vdd, REAL_DOMAINS, "en_pre"), "",
               *clock_sources(vdd, duty), "",
               "* ---- controls and a fixed word ----",
               *control_pin("en", "en_clk", [(0.0, vdd)]),
+              *control_pin("enp", "en_pre", [(0.0, vdd)]),
               *control_pin("rst", "rst", [(0.0, vdd), (CHECK_RELEASE, vdd),
                                           (CHECK_RELEASE + EDGE, 0.0)])]
     # The operating point is found at mid-scale and the setting applied at
@@ -334,8 +342,10 @@ def real_load_deck(header, netlist, vdd, duty, setting):
         "",
         "* ---- clock buffer and its next stages ----",
         "Xclk ckin_p ckin_n ib_clk en_clk dcc0 dcc1 dcc2 dcc3 dcc4 dcc_half ckp ckn vdd_clk 0 clkbuf",
-        "Xser ckp ckn rst w0 w1 w2 w3 w4 w5 w6 w7 ck312 mf mfb ms msb pf pfb ps psb vdd_ser 0 serialiser",
-        "Xmux ckp ckn vsrc mf mfb ms msb pf pfb ps psb main_p main_n post_p post_n vdd_mux 0 mux",
+        "Xser ckp ckn rst w0 w1 w2 w3 w4 w5 w6 w7 ck312 mf mfb ms msb pf pfb ps psb cf cfb cs csb",
+        "+    vdd_ser 0 serialiser",
+        "Xmux ckp ckn vsrc en_pre mf mfb ms msb pf pfb ps psb cf cfb cs csb",
+        "+    main_p main_n post_p post_n pre_p pre_n vdd_mux vdd_muxc 0 mux",
         *detector_load(netlist),
         "XL312 ck312 0 cparasitic c=20f",
         "* pre-driver input pairs, 5 fF gates and wire",
@@ -343,13 +353,15 @@ def real_load_deck(header, netlist, vdd, duty, setting):
         "XLMN main_n 0 cparasitic c=8f",
         "XLQP post_p 0 cparasitic c=8f",
         "XLQN post_n 0 cparasitic c=8f",
+        "XLCP pre_p 0 cparasitic c=8f",
+        "XLCN pre_n 0 cparasitic c=8f",
         "",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         f"tran 2p {CHECK_STOP:.6g} 0 {TABLE_STEP:.6g}",
         "wrdata real_load.txt v(ckp) v(ckn) v(main_p) v(main_n) "
-        + " ".join(f"i(V{domain})" for domain in ("bias", "clk", "ser", "mux")),
+        + " ".join(f"i(V{domain})" for domain in REAL_DOMAINS),
         "rusage all",
         ".endc",
         ".end",
@@ -366,7 +378,7 @@ def real_load(header, netlist, run_dir, vdd, duty, setting=CHECK_SETTING):
     """High times and supply currents of the clock path with its real next stages."""
     run_deck(run_dir, "real_load", real_load_deck(header, netlist, vdd, duty, setting))
     data = read_wave(Path(run_dir) / "real_load.txt",
-                     ["ckp", "ckn", "main_p", "main_n", "i_bias", "i_clk", "i_ser", "i_mux"])
+                     ["ckp", "ckn", "main_p", "main_n", *(f"i_{domain}" for domain in REAL_DOMAINS)])
     t = data["t"]
     cycles = int(round((CHECK_STOP - CHECK_FROM) / PERIOD)) - 1
     highs = {node: float(high_times(t, data[node], vdd / 2, CHECK_FROM, CHECK_STOP,
@@ -382,7 +394,7 @@ def real_load(header, netlist, run_dir, vdd, duty, setting=CHECK_SETTING):
                          f"{CHECK_FROM * 1e9:.1f} ns, expected about {expected:.0f}")
 
     currents = {domain: mean_current(t[window], data[f"i_{domain}"][window])
-                for domain in ("bias", "clk", "ser", "mux")}
+                for domain in REAL_DOMAINS}
     return {"setting": setting, "ckp_high_ps": highs["ckp"], "ckn_high_ps": highs["ckn"],
             "high_ps": differential_high(highs["ckp"], highs["ckn"]),
             "currents": currents, "detector": has_subckt(netlist, "dutydet")}
@@ -409,9 +421,95 @@ def mux_source(name, net_p, net_n, vdd, step):
     ]
 
 
-RESPONSE_RUNS = (("main", RESPONSE_START, None, 0),
-                 ("post0", None, RESPONSE_START, 0),
-                 ("post1", None, RESPONSE_START, 1))
+def mux_level(name, net_p, net_n, vdd, state):
+    """The same pair held low or high by the voltage of node state (0 or 1), for DC sweeps."""
+    low = vdd - MUX_SWING
+    return [
+        f"B{name}p {net_p}_src 0 V={low}+v({state})*{MUX_SWING}",
+        f"B{name}n {net_n}_src 0 V={vdd}-v({state})*{MUX_SWING}",
+        f"XR{name}p {net_p}_src {net_p} 0 rppd w=1u l=5u",
+        f"XR{name}n {net_n}_src {net_n} 0 rppd w=1u l=5u",
+    ]
+
+
+# name, stepped input, post code, pre code, en_pre
+RESPONSE_RUNS = (("main",  "main", 0, 0, 0),
+                 ("post0", "post", 0, 0, 0),
+                 ("post1", "post", 1, 0, 0),
+                 ("pre0",  "pre",  0, 0, 1),
+                 ("pre1",  "pre",  0, 1, 1))
+
+# A tap's edge slows as its code rises, which scaling the LSB's step misses.
+# Its step at the MSB alone and at full scale is followed for SHAPE_SPAN only,
+# because past that it differs from the LSB's step in size alone, and the DC
+# sweep gives the size.
+SHAPE_RUNS = (("post8",  "post", 8,  0, 0),
+              ("post15", "post", 15, 0, 0),
+              ("pre4",   "pre",  0,  4, 1),
+              ("pre7",   "pre",  0,  7, 1))
+SHAPE_SPAN = 6e-9           # s, after the edge
+INPUTS = {"main": ("m", "in_mp", "in_mn"), "post": ("q", "in_qp", "in_qn"),
+          "pre": ("c", "in_cp", "in_cn")}
+POST_BITS = 4
+PRE_BITS  = 3
+
+
+def code_params(post, pre, en_pre):
+    """alterparam values of the DAC bits and en_pre."""
+    values = {f"post_b{k}": (post >> k) & 1 for k in range(POST_BITS)}
+    values.update({f"pre_b{k}": (pre >> k) & 1 for k in range(PRE_BITS)})
+    values["en_pre_on"] = en_pre
+    return values
+
+
+def code_controls(vdd):
+    """DAC bits and en_pre, each set by a parameter."""
+    lines = [f"Ven_pre en_pre_src 0 {{en_pre_on*{vdd}}}"]
+    for tap, count in (("post", POST_BITS), ("pre", PRE_BITS)):
+        lines += [f"V{tap}{k} {tap}{k}_src 0 {{{tap}_b{k}*{vdd}}}" for k in range(count)]
+    return lines
+
+
+def transmitter_lines(vdd, sources, controls):
+    """Bias, controls, pre-drivers, driver, pads, channel and bench receiver."""
+    lines = [
+        "* ---- supplies and bias ----",
+        *[f"V{domain:<5} vdd_{domain} 0 {vdd}" for domain in ("bias", "pre", "drv")],
+        f"Vrx   vddrx 0 {vdd}",
+        "Iref  vdd_bias iref 100u",
+        "Xbias iref en_pre ib_clk ib_pre_m ib_pre_p ib_pre_c ib_drv_m ib_drv_p ib_drv_c vsrc vdd_bias 0 bias",
+        "XLCK  ib_clk ib_clk 0 0 sg13_lv_nmos w=4u l=0.5u ng=2",
+        "",
+        "* ---- MUX-like sources ----",
+        *sources,
+        "",
+        "* ---- controls, DAC bits and en_pre ----",
+        *control_pin("en", "en_drv", [(0.0, vdd)]),
+        *controls,
+        f"Ren_pre en_pre_src en_pre {CONTROL_OHMS}",
+    ]
+    for tap, count in (("post", POST_BITS), ("pre", PRE_BITS)):
+        lines += [f"R{tap}{k} {tap}{k}_src {tap}{k} {CONTROL_OHMS}" for k in range(count)]
+    lines += [
+        "",
+        "* ---- transmitter, channel and bench receiver ----",
+        "Xprem in_mp in_mn ib_pre_m en_drv dmain_p dmain_n vdd_pre 0 predriver",
+        "Xprep in_qp in_qn ib_pre_p en_drv dpost_p dpost_n vdd_pre 0 predriver",
+        "Xprec in_cp in_cn ib_pre_c en_pre dpre_p dpre_n vdd_pre 0 predriver",
+        "Xdrv  dmain_p dmain_n dpost_p dpost_n dpre_p dpre_n ib_drv_m ib_drv_p ib_drv_c",
+        "+     en_drv en_pre post0 post1 post2 post3 pre0 pre1 pre2 outp outn vdd_drv 0 driver",
+        "Xpad  outp outn vdd_drv 0 pad",
+        "Xchan outp outn farp farn channel",
+        "Rrxp  farp vddrx 50",
+        "Rrxn  farn vddrx 50",
+        "Crxp  farp 0 200f",
+        "Crxn  farn 0 200f",
+    ]
+    return lines
+
+
+def alter_lines(values):
+    return [f"alterparam {name}={value}" for name, value in values.items()]
 
 
 def response_deck(header, netlist, vdd):
@@ -419,52 +517,26 @@ def response_deck(header, netlist, vdd):
     never = 10 * stop
     lines = deck_head("pre-drivers, driver, pads, channel and bench receiver, edge responses",
                       header, netlist, [LANE_TOP, CHANNEL])
+    first = {f"step_{tap}": never for tap in INPUTS} | code_params(0, 0, 0)
     lines += [
-        f".param step_main={never} step_post={never} post_code=0",
+        ".param " + " ".join(f"{name}={value}" for name, value in first.items()),
         "",
-        "* ---- supplies and bias ----",
-        *[f"V{domain:<5} vdd_{domain} 0 {vdd}" for domain in ("bias", "pre", "drv")],
-        f"Vrx   vddrx 0 {vdd}",
-        "Iref  vdd_bias iref 100u",
-        "Xbias iref 0 ib_clk ib_pre_m ib_pre_p ib_pre_c ib_drv_m ib_drv_p ib_drv_c vsrc vdd_bias 0 bias",
-        "XLCK  ib_clk ib_clk 0 0 sg13_lv_nmos w=4u l=0.5u ng=2",
-        "",
-        "* ---- MUX-like sources ----",
-        *mux_source("m", "in_mp", "in_mn", vdd, "step_main"),
-        *mux_source("q", "in_qp", "in_qn", vdd, "step_post"),
-        "",
-        "* ---- controls, post code 0 or 1 ----",
-        *control_pin("en", "en_drv", [(0.0, vdd)]),
-        f"Vpost0 post0_src 0 {{post_code*{vdd}}}",
-        f"Rpost0 post0_src post0 {CONTROL_OHMS}",
-    ]
-    for k in range(1, 4):
-        lines += control_pin(f"post{k}", f"post{k}", [(0.0, 0.0)])
-    lines += [
-        "",
-        "* ---- transmitter, channel and bench receiver ----",
-        "Xprem in_mp in_mn ib_pre_m en_drv dmain_p dmain_n vdd_pre 0 predriver",
-        "Xprep in_qp in_qn ib_pre_p en_drv dpost_p dpost_n vdd_pre 0 predriver",
-        "Xdrv  dmain_p dmain_n dpost_p dpost_n ib_drv_m ib_drv_p en_drv post0 post1 post2 post3",
-        "+     outp outn vdd_drv 0 driver",
-        "Xpad  outp outn vdd_drv 0 pad",
-        "Xchan outp outn farp farn channel",
-        "Rrxp  farp vddrx 50",
-        "Rrxn  farn vddrx 50",
-        "Crxp  farp 0 200f",
-        "Crxn  farn 0 200f",
+        *transmitter_lines(vdd, [line for tap, (name, net_p, net_n) in INPUTS.items()
+                                 for line in mux_source(name, net_p, net_n, vdd, f"step_{tap}")],
+                           code_controls(vdd)),
         "",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
     ]
-    for name, main, post, code in RESPONSE_RUNS:
+    runs = [(run, stop) for run in RESPONSE_RUNS]
+    runs += [(run, RESPONSE_START + SHAPE_SPAN) for run in SHAPE_RUNS]
+    for (name, stepped, post, pre, en_pre), end in runs:
+        steps = {f"step_{tap}": RESPONSE_START if tap == stepped else never for tap in INPUTS}
         lines += [
-            f"alterparam step_main={main if main is not None else never}",
-            f"alterparam step_post={post if post is not None else never}",
-            f"alterparam post_code={code}",
+            *alter_lines(steps | code_params(post, pre, en_pre)),
             "reset",
-            f"tran 2p {stop:.6g} 0 {RESPONSE_STEP:.6g}",
+            f"tran 2p {end:.6g} 0 {RESPONSE_STEP:.6g}",
             f"wrdata response_{name}.txt v(farp) v(farn) i(Vbias) i(Vpre) i(Vdrv) i(Vrx)",
             "rusage all",
             "destroy all",
@@ -477,7 +549,7 @@ def edge_responses(header, netlist, run_dir, vdd):
     """Far-end step responses (t, differential V) of each run and the supply currents, A."""
     run_deck(run_dir, "response", response_deck(header, netlist, vdd))
     runs = {}
-    for name, _, _, _ in RESPONSE_RUNS:
+    for name, *_ in RESPONSE_RUNS + SHAPE_RUNS:
         data = read_wave(Path(run_dir) / f"response_{name}.txt",
                          ["farp", "farn", "i_bias", "i_pre", "i_drv", "i_rx"])
         t = data["t"]
@@ -488,3 +560,78 @@ def edge_responses(header, netlist, run_dir, vdd):
                          for domain in ("bias", "pre", "drv", "rx")},
         }
     return {"edge": RESPONSE_START, "runs": runs}
+
+
+# ============================================================================
+# DAC steps at every code
+# ============================================================================
+
+# tap, codes, en_pre
+GAIN_TAPS    = (("post", 16, 0), ("pre", 8, 1))
+GAIN_COLUMNS = ("farp", "farn", "i_bias", "i_pre", "i_drv", "i_rx")
+
+
+def gain_deck(header, netlist, vdd):
+    # The codes and input states are swept by dc, because each separate
+    # operating point needed gmin stepping (2.6 s a point at typical), while a
+    # sweep point starts from the one before.
+    lines = deck_head("pre-drivers, driver, pads, channel and bench receiver, DAC steps",
+                      header, netlist, [LANE_TOP, CHANNEL])
+    controls = ["Ven_pre en_pre_src 0 0"]
+    for tap, count in (("post", POST_BITS), ("pre", PRE_BITS)):
+        controls += [f"Vcode_{tap} code_{tap} 0 0", f"Vstate_{tap} state_{tap} 0 0"]
+        # bit k of the code, with half a code of margin against rounding
+        controls += [f"B{tap}{k} {tap}{k}_src 0 V={vdd}*(floor((v(code_{tap})+0.5)/{2 ** k})"
+                     f"-2*floor((v(code_{tap})+0.5)/{2 ** (k + 1)}))" for k in range(count)]
+    sources = ["Vstate_main state_main 0 0"]
+    for tap, (name, net_p, net_n) in INPUTS.items():
+        sources += mux_level(name, net_p, net_n, vdd, f"state_{tap}")
+    lines += [
+        "",
+        *transmitter_lines(vdd, sources, controls),
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+    ]
+    for tap, codes, en_pre in GAIN_TAPS:
+        lines += [
+            f"alter Ven_pre dc={en_pre * vdd:.6g}",
+            f"dc Vcode_{tap} 0 {codes - 1} 1 Vstate_{tap} 0 1 1",
+            f"wrdata dac_gain_{tap}.txt v(farp) v(farn) i(Vbias) i(Vpre) i(Vdrv) i(Vrx)",
+            "destroy all",
+        ]
+    lines += ["rusage all", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def dac_gains(header, netlist, run_dir, vdd):
+    """Each DAC's far-end step at every code over its step at code 1, and the supply currents.
+
+    The step at a code is the far-end differential with the tap's input high
+    less that with it low, the main input low. The currents are the mean of
+    both states at each code, A.
+    """
+    run_deck(run_dir, "dac_gain", gain_deck(header, netlist, vdd))
+    result = {}
+    for tap, codes, _ in GAIN_TAPS:
+        path = Path(run_dir) / f"dac_gain_{tap}.txt"
+        try:
+            rows = np.loadtxt(path, ndmin=2)
+        except (OSError, ValueError) as error:
+            raise BlockError(f"cannot read {path}: {error}") from None
+        if rows.shape != (2 * codes, len(GAIN_COLUMNS) + 1) or not np.all(np.isfinite(rows)):
+            raise BlockError(f"{path} holds {rows.shape} values, expected "
+                             f"{2 * codes} rows of {len(GAIN_COLUMNS) + 1}")
+        if np.abs(rows[:, 0] - np.tile(np.arange(codes), 2)).max() > 1e-6:
+            raise BlockError(f"{path} does not hold codes 0..{codes - 1} twice in order")
+        low = dict(zip(GAIN_COLUMNS, rows[:codes, 1:].T))
+        high = dict(zip(GAIN_COLUMNS, rows[codes:, 1:].T))
+        steps = (high["farp"] - high["farn"]) - (low["farp"] - low["farn"])
+        lsb = steps[1] - steps[0]
+        if not abs(lsb) > 1e-6:
+            raise BlockError(f"{tap} DAC step at code 1 is {lsb * 1e3:.4g} mV over code 0")
+        currents = [{domain: float(abs(high[f"i_{domain}"][code] + low[f"i_{domain}"][code]) / 2)
+                     for domain in ("bias", "pre", "drv", "rx")} for code in range(codes)]
+        result[tap] = {"step_v": steps, "gain": (steps - steps[0]) / lsb, "currents": currents}
+    return result

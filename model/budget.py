@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# budget.py    eye, post code, BER estimate and energy from edge responses
+# budget.py    eye, FFE codes, BER estimate and energy from edge responses
 # ----------------------------------------------------------------------------
 import math
 
@@ -19,6 +19,7 @@ NOISE_MV         = 2.0   # rms, input-referred noise of the retimer's receiver, 
 PERIOD_PS     = 800.0
 PRBS7_BITS    = 254      # two periods, every pattern on both half-rate paths
 POST_CODES    = range(16)
+PRE_CODES     = range(8)
 GRID_PS       = 1.0
 CURSOR_COUNT  = 60
 FUTURE_BITS   = 16       # past the last bit, for its sampling delay and precursors
@@ -35,45 +36,127 @@ class BudgetError(ValueError):
 class Responses:
     """Far-end differential step responses on a uniform grid from the source edge, mV.
 
-    main is the main tap's 0 to 1 step, feed the post input's step at code 0
-    and lsb what one post LSB adds to it, of the sign the line shows. Each
-    holds its last value beyond the grid.
+    main is the main tap's 0 to 1 step. feed and lsb are the post input's
+    step at code 0 and what one post LSB adds to it, of the sign the line
+    shows, and pre_feed and pre_lsb the same for the pre input with en_pre
+    high. pre_feed is left out at pre code 0, where en_pre is low.
+
+    A tap at code c adds gain[c] times a step of one LSB's size, where
+    post_gain and pre_gain hold the DAC's measured step at each code over
+    its step at code 1. That step keeps the LSB's shape unless shapes are
+    given: post_shapes and pre_shapes map a code above 1 to the tap's step
+    at that code over its gain, and the shape between two measured codes is
+    interpolated linearly in the code. Each response holds its last value
+    beyond the grid.
     """
 
-    def __init__(self, step_ps, main, feed, lsb):
+    NAMES = ("main", "feed", "lsb", "pre_feed", "pre_lsb")
+
+    def __init__(self, step_ps, main, feed, lsb, pre_feed=None, pre_lsb=None,
+                 post_gain=None, pre_gain=None, post_shapes=None, pre_shapes=None):
         self.step_ps = float(step_ps)
         if not self.step_ps > 0:
             raise BudgetError("response grid step must be positive")
-        arrays = []
-        for name, values in (("main", main), ("feed", feed), ("lsb", lsb)):
+        zero = np.zeros(np.asarray(main).shape)
+        given = {"main": main, "feed": feed, "lsb": lsb,
+                 "pre_feed": zero if pre_feed is None else pre_feed,
+                 "pre_lsb": zero if pre_lsb is None else pre_lsb}
+        for tap, shapes, codes in (("post", post_shapes, len(POST_CODES)),
+                                   ("pre", pre_shapes, len(PRE_CODES))):
+            for code, shape in sorted((shapes or {}).items()):
+                if isinstance(code, bool) or not isinstance(code, (int, np.integer)) \
+                        or not 1 < code < codes:
+                    raise BudgetError(f"{tap} shape at code {code!r} is not between 2 and "
+                                      f"{codes - 1}")
+                given[f"{tap}_at_{int(code)}"] = shape
+        self.arrays = {}
+        for name, values in given.items():
             values = np.asarray(values, dtype=float)
             if values.ndim != 1 or values.size < 16 or not np.all(np.isfinite(values)):
                 raise BudgetError(f"{name} response is not a finite 1-D array of 16 points or more")
-            arrays.append(values)
-        if len({a.size for a in arrays}) != 1:
-            raise BudgetError("main, feed and lsb responses differ in length")
-        self.main, self.feed, self.lsb = arrays
+            self.arrays[name] = values
+        if len({a.size for a in self.arrays.values()}) != 1:
+            raise BudgetError("the responses differ in length")
+        self.main, self.feed, self.lsb, self.pre_feed, self.pre_lsb = (
+            self.arrays[name] for name in self.NAMES)
         if abs(self.main[0]) > 1e-3 * max(abs(self.main[-1]), 1e-9):
             raise BudgetError("main response does not start from zero")
         if not self.main[-1] > 0:
             raise BudgetError("main response does not step upwards")
+        self.post_gain = dac_gain("post", post_gain, len(POST_CODES))
+        self.pre_gain = dac_gain("pre", pre_gain, len(PRE_CODES))
+        self.knots = {"post": [(1, "lsb")], "pre": [(1, "pre_lsb")]}
+        for name in self.arrays:
+            for tap in ("post", "pre"):
+                if name.startswith(f"{tap}_at_"):
+                    self.knots[tap].append((int(name.rsplit("_", 1)[1]), name))
+        for tap in self.knots:
+            self.knots[tap].sort()
         self.span_ps = self.step_ps * (self.main.size - 1)
 
-    def step(self, which, post=0):
+    def stream(self, name):
+        """The stream that drives an array: main, post (bit n - 1) or pre (bit n + 1)."""
+        if name == "main":
+            return "main"
+        return "pre" if name.startswith("pre") else "post"
+
+    def terms(self, tap, code):
+        """(array name, weight) pairs whose sum is the tap's step at the code."""
+        if tap == "post":
+            codes, gain, feed = POST_CODES, self.post_gain, [("feed", 1.0)]
+        elif tap == "pre":
+            codes, gain, feed = PRE_CODES, self.pre_gain, [("pre_feed", float(code != 0))]
+        else:
+            raise BudgetError(f"no tap {tap!r}")
+        if code not in codes:
+            raise BudgetError(f"{tap} code {code!r} outside 0..{len(codes) - 1}")
+        if code == 0:
+            return feed
+        knots = self.knots[tap]
+        if code >= knots[-1][0]:
+            below = above = knots[-1]
+        else:
+            index = max(i for i, (at, _) in enumerate(knots) if at <= code)
+            below, above = knots[index], knots[index + 1]
+        if below == above:
+            return feed + [(below[1], gain[code])]
+        weight = (code - below[0]) / (above[0] - below[0])
+        return feed + [(below[1], gain[code] * (1 - weight)), (above[1], gain[code] * weight)]
+
+    def step(self, which, code=0):
         if which == "main":
             return self.main
-        return self.feed + post * self.lsb
+        return sum(weight * self.arrays[name] for name, weight in self.terms(which, code))
+
+    def shapes(self, tap):
+        return {at: self.arrays[name] for at, name in self.knots[tap] if at > 1}
 
     def save(self, path):
-        np.savez(path, step_ps=self.step_ps, main=self.main, feed=self.feed, lsb=self.lsb)
+        np.savez(path, step_ps=self.step_ps, post_gain=self.post_gain, pre_gain=self.pre_gain,
+                 **self.arrays)
 
     @classmethod
     def load(cls, path):
         try:
             with np.load(path) as data:
-                return cls(float(data["step_ps"]), data["main"], data["feed"], data["lsb"])
+                shapes = {tap: {int(name.rsplit("_", 1)[1]): data[name] for name in data.files
+                                if name.startswith(f"{tap}_at_")} for tap in ("post", "pre")}
+                return cls(float(data["step_ps"]), *(data[name] for name in cls.NAMES),
+                           data["post_gain"], data["pre_gain"], shapes["post"], shapes["pre"])
         except (OSError, KeyError, ValueError) as error:
             raise BudgetError(f"cannot read edge responses {path}: {error}") from None
+
+
+def dac_gain(name, gain, codes):
+    """A DAC's step at each code over its step at code 1, linear when not given."""
+    if gain is None:
+        return np.arange(float(codes))
+    gain = np.asarray(gain, dtype=float)
+    if gain.shape != (codes,) or not np.all(np.isfinite(gain)):
+        raise BudgetError(f"{name} DAC gain is not {codes} finite values")
+    if gain[0] != 0.0 or abs(gain[1] - 1.0) > 1e-9:
+        raise BudgetError(f"{name} DAC gain does not start 0, 1")
+    return gain
 
 
 def step_from_wave(t, v, edge, step_ps=GRID_PS):
@@ -103,14 +186,16 @@ def ui_widths(count, first_parity, high_ps, period_ps=PERIOD_PS):
 
 
 def superpose(responses, bits, first_parity, post, high_ps, period_ps=PERIOD_PS,
-              history=None, future=None):
+              history=None, future=None, pre=0):
     """Far-end waveform of bits, mV on a grid from the first bit's UI start.
 
     Each bit adds its level (b - 1/2) times a pulse of its own UI width, made
-    of two edge responses. The post stream carries bit n - 1 in the slot of
-    bit n. Bits before the first come from history and bits after the last
-    from future, or else from bits repeated, as in a periodic pattern. The
-    grid runs FUTURE_BITS past the last bit, so late bits can be sampled.
+    of two edge responses. The post stream carries bit n - 1 and the pre
+    stream bit n + 1 in the slot of bit n. Bits before the first come from
+    history and bits after the last from future, or else from bits repeated,
+    as in a periodic pattern. The grid runs FUTURE_BITS past the last bit, so
+    late bits can be sampled. The parts come back apart, so that other codes
+    can be summed without a second pass.
     """
     bits = bit_list(bits, "bits", least=2)
     if first_parity not in (0, 1):
@@ -137,11 +222,9 @@ def superpose(responses, bits, first_parity, post, high_ps, period_ps=PERIOD_PS,
 
     end = starts[len(history) + len(bits)] + (len(future) - 1) * period_ps / 2
     grid = np.arange(0.0, end + GRID_PS / 2, GRID_PS)
-    main = np.zeros(grid.size)
-    feed = np.zeros(grid.size)
-    lsb = np.zeros(grid.size)
+    parts = {name: np.zeros(grid.size) for name in responses.arrays}
     tau = np.arange(responses.main.size) * responses.step_ps
-    post_bits = [every[0]] + every[:-1]
+    streams = {"main": every, "post": [every[0]] + every[:-1], "pre": every[1:] + [every[-1]]}
     for index, (start, width) in enumerate(zip(starts, widths)):
         if start > end:
             break
@@ -150,12 +233,22 @@ def superpose(responses, bits, first_parity, post, high_ps, period_ps=PERIOD_PS,
         if hi <= lo:
             continue
         local = grid[lo:hi] - start
-        for target, step, level in ((main, responses.main, every[index]),
-                                    (feed, responses.feed, post_bits[index]),
-                                    (lsb, responses.lsb, post_bits[index])):
+        for name, step in responses.arrays.items():
             pulse = np.interp(local, tau, step) - np.interp(local - width, tau, step, left=0.0)
-            target[lo:hi] += (level - 0.5) * pulse
-    return grid, main + feed + post * lsb, (main, feed, lsb)
+            parts[name][lo:hi] += (streams[responses.stream(name)][index] - 0.5) * pulse
+    return grid, combine(responses, parts, pre, post), parts
+
+
+def combine(responses, parts, pre, post):
+    """Far-end waveform at the codes from the parts that superpose returns.
+
+    en_pre is low at pre code 0, so the pre tap's feed-through is gone too.
+    """
+    total = parts["main"].copy()
+    for tap, code in (("post", post), ("pre", pre)):
+        for name, weight in responses.terms(tap, code):
+            total += weight * parts[name]
+    return total
 
 
 def sample_times(count, delay_ps, period_ps=PERIOD_PS):
@@ -182,15 +275,31 @@ def eye_at(grid, v, bits, delay_ps, period_ps=PERIOD_PS):
     return float(samples[bits == 1].min() - samples[bits == 0].max()), samples
 
 
-def best_delay(grid, v, bits, peak_ps, period_ps=PERIOD_PS):
-    """Sampling delay from the first UI start that opens the eye most, ps."""
+def eye_heights(grid, v, bits, delays, period_ps=PERIOD_PS):
+    """eye_at's height at each of an array of delays, in one pass."""
+    bits = np.asarray(bits)
+    if not bits.any() or bits.all():
+        raise BudgetError("eye height needs both 1 and 0 bits")
+    times = np.asarray(delays, dtype=float)[:, None] + np.arange(bits.size) * (period_ps / 2)
+    samples = np.interp(times.ravel(), grid, v).reshape(times.shape)
+    return samples[:, bits == 1].min(axis=1) - samples[:, bits == 0].max(axis=1)
+
+
+def delay_range(grid, bits, peak_ps, period_ps=PERIOD_PS):
+    """Sampling delays within half a UI of the pulse peak that fit the waveform, ps."""
     ui = period_ps / 2
     last = grid[-1] - (len(bits) - 1) * ui
     delays = np.arange(peak_ps - ui / 2, peak_ps + ui / 2, GRID_PS)
     delays = delays[(delays >= 0) & (delays <= last)]
     if delays.size == 0:
         raise BudgetError("no sampling delay fits inside the waveform")
-    heights = [eye_at(grid, v, bits, delay, period_ps)[0] for delay in delays]
+    return delays
+
+
+def best_delay(grid, v, bits, peak_ps, period_ps=PERIOD_PS):
+    """Sampling delay from the first UI start that opens the eye most, ps."""
+    delays = delay_range(grid, bits, peak_ps, period_ps)
+    heights = eye_heights(grid, v, bits, delays, period_ps)
     best = int(np.argmax(heights))
     return float(delays[best]), float(heights[best])
 
@@ -245,7 +354,7 @@ def ber_log10(grid, v, bits, delay_ps, period_ps=PERIOD_PS,
 
 
 def bathtub(responses, high_ps, post, offsets_ps, period_ps=PERIOD_PS,
-            jitter_ps=RANDOM_JITTER_PS, noise_mv=NOISE_MV):
+            jitter_ps=RANDOM_JITTER_PS, noise_mv=NOISE_MV, pre=0):
     """log10 BER estimate of two PRBS7 periods at each offset from the best delay, ps."""
     if post not in POST_CODES:
         raise BudgetError(f"post code {post!r} outside 0..15")
@@ -253,7 +362,7 @@ def bathtub(responses, high_ps, post, offsets_ps, period_ps=PERIOD_PS,
     if offsets.ndim != 1 or offsets.size == 0 or not np.all(np.isfinite(offsets)):
         raise BudgetError("bathtub offsets must be a finite 1-D list")
     bits = prbs.prbs7(PRBS7_BITS)
-    grid, v, _ = superpose(responses, bits, 0, post, high_ps, period_ps)
+    grid, v, _ = superpose(responses, bits, 0, post, high_ps, period_ps, pre=pre)
     centre, _ = best_delay(grid, v, bits, main_peak(responses, high_ps), period_ps)
     last = grid[-1] - (len(bits) - 1) * period_ps / 2
     delays = centre + offsets
@@ -267,18 +376,29 @@ def bathtub(responses, high_ps, post, offsets_ps, period_ps=PERIOD_PS,
 # Cursors for the model's data path
 # ============================================================================
 
-def cursors(responses, high_ps, delay_ps, period_ps=PERIOD_PS, count=CURSOR_COUNT):
+def cursors(responses, high_ps, delay_ps, period_ps=PERIOD_PS, count=CURSOR_COUNT,
+            pre=0, post=None):
     """Cursors in mV for a +-1 symbol, by the launching data bit's parity.
 
     Bit n is sampled at n UI + delay on a grid that starts at an even UI. The
     post tap of data bit n is the post stream's pulse in slot n + 1, so it
     sits under the data bit's own parity and k. The code-independent part of
     the post stream (feed-through at code 0) is folded into the main cursors.
+    The post cursors are per code at the given post code, so that the code
+    times them gives the tap's measured step there. The pre tap of data bit n
+    is the pre stream's pulse in slot n - 1 at the given pre code, and pre
+    cursor k is its part in sample n + k - 1.
     """
+    if pre not in PRE_CODES:
+        raise BudgetError(f"pre code {pre!r} outside 0..7")
+    if post is not None and post not in POST_CODES:
+        raise BudgetError(f"post code {post!r} outside 0..15")
     ui = period_ps / 2
     tau = np.arange(responses.main.size) * responses.step_ps
     widths = {0: high_ps, 1: period_ps - high_ps}
     start_shift = {0: 0.0, 1: ui - high_ps}
+    post_step = (responses.step("post", post) - responses.feed) / post if post else responses.lsb
+    pre_step = responses.step("pre", pre)
 
     def pulse(step, width, at):
         return float(np.interp(at, tau, step, left=0.0) -
@@ -287,27 +407,35 @@ def cursors(responses, high_ps, delay_ps, period_ps=PERIOD_PS, count=CURSOR_COUN
     result = {}
     for parity, name in ((0, "even"), (1, "odd")):
         other = 1 - parity
-        main_list, post_list = [], []
+        main_list, post_list, pre_list = [], [], []
         for k in range(count):
             at = k * ui + delay_ps + start_shift[parity]
             at_post = (k - 1) * ui + delay_ps + start_shift[other]
+            at_pre = k * ui + delay_ps + start_shift[other]
             main_value = pulse(responses.main, widths[parity], at)
             main_value += pulse(responses.feed, widths[other], at_post)
             main_list.append(main_value / 2)
-            post_list.append(pulse(responses.lsb, widths[other], at_post) / 2)
+            post_list.append(pulse(post_step, widths[other], at_post) / 2)
+            pre_list.append(pulse(pre_step, widths[other], at_pre) / 2)
         result[f"main_{name}"] = main_list
         result[f"post_{name}"] = post_list
+        result[f"pre_{name}"] = pre_list
     return result
 
 
 def peak_distortion_mv(cursor_lists, post):
     """Worst-case eye from the cursors: every other cursor against the main one, mV."""
+    count = len(cursor_lists["main_even"])
     worst = None
-    for parity, name in ((0, "even"), (1, "odd")):
+    for parity in (0, 1):
         total = 0.0
-        for k in range(len(cursor_lists["main_even"])):
+        for k in range(-1, count):
             launch = ("even", "odd")[(parity + k) % 2]
-            weight = cursor_lists[f"main_{launch}"][k] + post * cursor_lists[f"post_{launch}"][k]
+            pre_list = cursor_lists.get(f"pre_{launch}", ())
+            weight = pre_list[k + 1] if k + 1 < len(pre_list) else 0.0
+            if k >= 0:
+                weight += (cursor_lists[f"main_{launch}"][k]
+                           + post * cursor_lists[f"post_{launch}"][k])
             total += weight if k == 0 else -abs(weight)
         worst = total if worst is None else min(worst, total)
     return 2 * worst
@@ -317,27 +445,63 @@ def peak_distortion_mv(cursor_lists, post):
 # Budget
 # ============================================================================
 
-def run(responses, high_ps, period_ps=PERIOD_PS, codes=POST_CODES):
-    """PRBS7 eye at every post code, the best code, and its figures."""
+def code_energy(pre, post):
+    """Stand-in energy order when no currents are given: DAC LSBs, pre path last."""
+    return (pre != 0, pre + post)
+
+
+def best_pair(heights, energy=None, least_pre=0):
+    """The (pre, post) pair of greatest eye height, the lower energy on a tie.
+
+    energy maps a pair, or pre and post given apart, to a value that orders
+    the pairs' supply energy.
+    """
+    if energy is None:
+        energy = code_energy
+    pairs = [pair for pair in heights if pair[0] >= least_pre]
+    if not pairs:
+        raise BudgetError(f"no (pre, post) pair with pre at least {least_pre}")
+    for pair in pairs:
+        if not math.isfinite(heights[pair]):
+            raise BudgetError(f"eye height at {pair} is {heights[pair]!r}")
+    cost = energy.get if isinstance(energy, dict) else lambda pair: energy(*pair)
+    return min(pairs, key=lambda pair: (-heights[pair], cost(pair)))
+
+
+def search(responses, high_ps, period_ps=PERIOD_PS, pre_codes=PRE_CODES, post_codes=POST_CODES):
+    """PRBS7 eye height and best delay of every (pre, post) pair, mV and ps."""
     bits = prbs.prbs7(PRBS7_BITS)
     peak = main_peak(responses, high_ps)
-    grid, _, (main, feed, lsb) = superpose(responses, bits, 0, 0, high_ps, period_ps)
-    heights = {}
-    delays = {}
-    for code in codes:
-        delays[code], heights[code] = best_delay(grid, main + feed + code * lsb, bits, peak,
-                                                 period_ps)
-    post = max(codes, key=lambda code: (heights[code], -code))
-    v = main + feed + post * lsb
-    delay = delays[post]
-    found = cursors(responses, high_ps, delay, period_ps)
+    grid, _, parts = superpose(responses, bits, 0, 0, high_ps, period_ps)
+    delays = delay_range(grid, bits, peak, period_ps)
+    heights, best = {}, {}
+    for pre in pre_codes:
+        for post in post_codes:
+            found = eye_heights(grid, combine(responses, parts, pre, post), bits, delays,
+                                period_ps)
+            index = int(np.argmax(found))
+            heights[(pre, post)] = float(found[index])
+            best[(pre, post)] = float(delays[index])
+    return bits, grid, parts, heights, best
+
+
+def run(responses, high_ps, period_ps=PERIOD_PS, codes=POST_CODES, pre_codes=PRE_CODES,
+        energy=None):
+    """PRBS7 eye at every (pre, post) pair, the best pair, and its figures."""
+    bits, grid, parts, heights, delays = search(responses, high_ps, period_ps, pre_codes, codes)
+    pre, post = best_pair(heights, energy)
+    v = combine(responses, parts, pre, post)
+    delay = delays[(pre, post)]
+    found = cursors(responses, high_ps, delay, period_ps, pre=pre, post=post)
     return {
+        "pre_code": pre,
         "post_code": post,
-        "eye_height_mv": heights[post],
+        "eye_height_mv": heights[(pre, post)],
         "eye_width_ui": eye_width_ui(grid, v, bits, delay, period_ps),
         "ber_log10": ber_log10(grid, v, bits, delay, period_ps),
         "delay_ps": delay,
         "heights": heights,
+        "delays": delays,
         "evenodd_ps": 2 * high_ps - period_ps,
         "cursors": found,
         "pda_eye_height_mv": peak_distortion_mv(found, post),
@@ -345,12 +509,15 @@ def run(responses, high_ps, period_ps=PERIOD_PS, codes=POST_CODES):
 
 
 def model_eye(responses, bits, first_parity, post, high_ps, period_ps=PERIOD_PS,
-              phase="centre", history=None):
+              phase="centre", history=None, pre=0):
     """Eye height over exactly these bits, mV, sampled by the lane's rule or at the best delay."""
     if post not in POST_CODES:
         raise BudgetError(f"post code {post!r} outside 0..15")
+    if pre not in PRE_CODES:
+        raise BudgetError(f"pre code {pre!r} outside 0..7")
     bits = bit_list(bits, "bits", least=8)
-    grid, v, _ = superpose(responses, bits, first_parity, post, high_ps, period_ps, history)
+    grid, v, _ = superpose(responses, bits, first_parity, post, high_ps, period_ps, history,
+                           pre=pre)
     peak = main_peak(responses, high_ps if first_parity == 0 else period_ps - high_ps)
     if phase == "best":
         return best_delay(grid, v, bits, peak, period_ps)[1]

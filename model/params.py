@@ -5,7 +5,8 @@ import math
 from pathlib import Path
 
 SETTINGS = 64
-PARITIES = ("even", "odd")
+PARITIES     = ("even", "odd")
+CURSOR_KINDS = ("main", "post", "pre")
 
 SCALAR_KEYS = ("vdd", "period_ps", "input_duty")
 DETECTOR_KEYS = ("det_gain_mv_per_ps", "det_offset_mv", "det_tau_ns", "det_ripple_mv",
@@ -83,13 +84,16 @@ def read_cursors(path):
     count = whole(path, "cursor_count", pairs["cursor_count"])
     if count < 1:
         raise ParamsError(f"{path}: cursor_count {count} is below 1")
-    keys = ("cursor_count", "post_code") + cursor_keys(count)
+    keys = ("cursor_count", "post_code", "pre_code") + cursor_keys(count)
     exact_keys(path, pairs, keys)
     post_code = whole(path, "post_code", pairs["post_code"])
     if not 0 <= post_code <= 15:
         raise ParamsError(f"{path}: post_code {post_code} outside 0..15")
-    cursors = {"cursor_count": count, "post_code": post_code}
-    for kind in ("main", "post"):
+    pre_code = whole(path, "pre_code", pairs["pre_code"])
+    if not 0 <= pre_code <= 7:
+        raise ParamsError(f"{path}: pre_code {pre_code} outside 0..7")
+    cursors = {"cursor_count": count, "post_code": post_code, "pre_code": pre_code}
+    for kind in CURSOR_KINDS:
         for parity in PARITIES:
             cursors[f"{kind}_{parity}"] = [
                 number(path, f"{kind}_{parity}_{k}", pairs[f"{kind}_{parity}_{k}"])
@@ -98,7 +102,7 @@ def read_cursors(path):
 
 
 def cursor_keys(count):
-    return tuple(f"{kind}_{parity}_{k}" for kind in ("main", "post")
+    return tuple(f"{kind}_{parity}_{k}" for kind in CURSOR_KINDS
                  for parity in PARITIES for k in range(count))
 
 
@@ -144,11 +148,13 @@ def write_params(path, values, notes=()):
     return Path(path)
 
 
-def write_cursors(path, post_code, cursors, notes=()):
-    """cursors maps main_even, main_odd, post_even, post_odd to lists of mV."""
+def write_cursors(path, post_code, cursors, notes=(), pre_code=0):
+    """cursors maps main, post and pre lists of each parity (main_even ...) to mV."""
     if isinstance(post_code, bool) or not isinstance(post_code, int) or not 0 <= post_code <= 15:
         raise ParamsError(f"post_code {post_code!r} outside 0..15")
-    names = ("main_even", "main_odd", "post_even", "post_odd")
+    if isinstance(pre_code, bool) or not isinstance(pre_code, int) or not 0 <= pre_code <= 7:
+        raise ParamsError(f"pre_code {pre_code!r} outside 0..7")
+    names = tuple(f"{kind}_{parity}" for kind in CURSOR_KINDS for parity in PARITIES)
     if sorted(cursors) != sorted(names):
         raise ParamsError(f"cursor lists {sorted(cursors)} are not {list(names)}")
     count = len(cursors["main_even"])
@@ -156,7 +162,8 @@ def write_cursors(path, post_code, cursors, notes=()):
         raise ParamsError("cursor lists are empty or of unequal length")
     width = len(f"main_even_{count - 1}")
     lines = [f"# {note}" for note in notes]
-    lines += [f"{'cursor_count':<{width}}  {count}", f"{'post_code':<{width}}  {post_code}"]
+    lines += [f"{'cursor_count':<{width}}  {count}", f"{'post_code':<{width}}  {post_code}",
+              f"{'pre_code':<{width}}  {pre_code}"]
     for name in names:
         for k, value in enumerate(cursors[name]):
             if not math.isfinite(value):

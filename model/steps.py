@@ -19,9 +19,16 @@ CELLS      = ("bias", "clkbuf", "dutydet", "serialiser", "mux", "predriver", "dr
 TRAIN_SEED = 1
 STATE_FILE = "model_responses.npz"
 
-# The SV data path sums the same cursors, cut after 60 bits and without
-# pre-cursors, so it must land within a few tenths of a millivolt.
+# The SV data path sums the same cursors, cut after 60 bits and without the
+# line's own pre-cursors, so it must land within a few tenths of a millivolt.
 SV_AGREEMENT_MV = 2.0
+
+# least pre code of the pair that the lane also runs at typical
+LEAST_PRE = 2
+
+# greatest gap, as a fraction of the LSB's step, where an upper code's short
+# run joins the LSB's step
+SHAPE_JOIN = 0.02
 
 
 class StepsError(RuntimeError):
@@ -108,27 +115,94 @@ def train_dcc(header, netlist, run_dir, vdd, duty, detector=None, cpu=None):
 # Model bench
 # ============================================================================
 
-def responses_from_runs(edges):
+def responses_from_runs(edges, gains=None):
+    """Edge responses, with each DAC's measured step and shape at its codes when gains are given."""
     runs = edges["runs"]
     edge = edges["edge"]
-    main = budget.step_from_wave(runs["main"]["t"], runs["main"]["v"], edge)
-    feed = budget.step_from_wave(runs["post0"]["t"], runs["post0"]["v"], edge)
-    code1 = budget.step_from_wave(runs["post1"]["t"], runs["post1"]["v"], edge)
-    return budget.Responses(budget.GRID_PS, main, feed, code1 - feed)
+    found = {name: budget.step_from_wave(runs[name]["t"], runs[name]["v"], edge)
+             for name in ("main", "post0", "post1", "pre0", "pre1")}
+    feeds = {"post": found["post0"], "pre": found["pre0"]}
+    lsbs = {"post": found["post1"] - found["post0"], "pre": found["pre1"] - found["pre0"]}
+    if gains is None:
+        return budget.Responses(budget.GRID_PS, found["main"], feeds["post"], lsbs["post"],
+                                feeds["pre"], lsbs["pre"])
+
+    shapes = {"post": {}, "pre": {}}
+    for tap in shapes:
+        # the DC sweep and the edge runs must see the LSB step the same way round
+        step = gains[tap]["step_v"]
+        if not (step[1] - step[0]) * lsbs[tap][-1] > 0:
+            raise StepsError(f"{tap} LSB steps {lsbs[tap][-1]:.3g} mV at the edge's end but "
+                             f"{(step[1] - step[0]) * 1e3:.3g} mV in the DC sweep")
+    for name, tap, post, pre, _ in blocks.SHAPE_RUNS:
+        code = post if tap == "post" else pre
+        short = budget.step_from_wave(runs[name]["t"], runs[name]["v"], edge)
+        shapes[tap][code] = spliced_shape(name, short, feeds[tap], lsbs[tap],
+                                          gains[tap]["gain"][code])
+    return budget.Responses(budget.GRID_PS, found["main"], feeds["post"], lsbs["post"],
+                            feeds["pre"], lsbs["pre"], gains["post"]["gain"],
+                            gains["pre"]["gain"], shapes["post"], shapes["pre"])
 
 
-def block_currents(real, edges, post):
-    """Supply current of each block at the post code, A."""
+def spliced_shape(name, short, feed, lsb, gain):
+    """A tap's short step at one code over its gain, carried on by the LSB's step.
+
+    At the join the two must agree within SHAPE_JOIN of the LSB's value, or
+    the short run ended before the edge had passed.
+    """
+    count = short.size
+    if count < 16 or count >= lsb.size:
+        raise StepsError(f"{name} holds {count} points against the LSB's {lsb.size}")
+    shape = lsb.copy()
+    shape[:count] = (short - feed[:count]) / gain
+    join = abs(shape[count - 1] - lsb[count - 1])
+    if not join <= SHAPE_JOIN * abs(lsb[count - 1]):
+        raise StepsError(f"{name} over its gain ends {join:.3g} mV from the LSB's step")
+    return shape
+
+
+def tap_currents(edges, gains, pre, post):
+    """Supply currents of the pre-drivers, driver, receiver and bias at the codes, A.
+
+    The runs at code 0 give the base. The DC sweep gives each DAC's change
+    with its code, and the pre tap's pre-driver, the gated mirrors and the
+    pre DAC count only when pre is not 0, where en_pre is high.
+    """
     runs = edges["runs"]
-    code0, code1 = runs["post0"]["currents"], runs["post1"]["currents"]
+    base, pre_on = runs["main"]["currents"], runs["pre0"]["currents"]
+    post_dc, pre_dc = gains["post"]["currents"], gains["pre"]["currents"]
+    found = {}
+    for domain in ("bias", "pre", "drv", "rx"):
+        value = base[domain] + post_dc[post][domain] - post_dc[0][domain]
+        if pre:
+            value += pre_on[domain] - base[domain] + pre_dc[pre][domain] - pre_dc[0][domain]
+        found[domain] = value
+    return found
+
+
+def energy_order(edges, gains):
+    """Supply current of the taps at every (pre, post) pair, A, which breaks eye ties."""
+    return {(pre, post): sum(tap_currents(edges, gains, pre, post).values())
+            for pre in budget.PRE_CODES for post in budget.POST_CODES}
+
+
+def block_currents(real, edges, gains, pre, post):
+    """Supply current of each block at the codes, A.
+
+    The real-load run has en_pre high, so its bias current holds the gated
+    mirrors and vdd_muxc the pre core, and both are left out at pre code 0.
+    """
+    taps = tap_currents(edges, gains, pre, post)
+    runs = edges["runs"]
+    mirrors = runs["pre0"]["currents"]["bias"] - runs["main"]["currents"]["bias"]
     return {
-        "bias": real["currents"]["bias"],
+        "bias": real["currents"]["bias"] - (0.0 if pre else mirrors),
         "clk": real["currents"]["clk"],
         "ser": real["currents"]["ser"],
-        "mux": real["currents"]["mux"],
-        "pre": runs["main"]["currents"]["pre"],
-        "drv": code0["drv"] + post * (code1["drv"] - code0["drv"]),
-        "rx": code0["rx"] + post * (code1["rx"] - code0["rx"]),
+        "mux": real["currents"]["mux"] + (real["currents"]["muxc"] if pre else 0.0),
+        "pre": taps["pre"],
+        "drv": taps["drv"],
+        "rx": taps["rx"],
     }
 
 
@@ -155,16 +229,22 @@ def run(header, netlist, run_dir, vdd, duty=0.45, real_load=True):
         cpu.lap("real_load")
     edges = blocks.edge_responses(header, netlist, run_dir, vdd)
     cpu.lap("responses")
-    responses = responses_from_runs(edges)
+    gains = blocks.dac_gains(header, netlist, run_dir, vdd)
+    cpu.lap("dac_gains")
+    responses = responses_from_runs(edges, gains)
     responses.save(run_dir / STATE_FILE)
 
-    result = budget.run(responses, high, PERIOD_PS)
+    order = energy_order(edges, gains)
+    result = budget.run(responses, high, PERIOD_PS, energy=order)
+    pre, post = result["pre_code"], result["post_code"]
+    second = budget.best_pair(result["heights"], order, LEAST_PRE)
     cpu.lap("budget")
-    post = result["post_code"]
     cursors_path = params.write_cursors(
         run_dir / "model_cursors.txt", post, result["cursors"],
         notes=(f"far-end cursors, mV for a +-1 symbol, DCC setting {setting}, "
-               f"sampled {result['delay_ps']:.0f} ps after an even UI start",))
+               f"sampled {result['delay_ps']:.0f} ps after an even UI start",
+               f"pre cursors at pre code {pre}, post cursors per code at post code {post}"),
+        pre_code=pre)
     sv = sim.datapath(trained["exe"], trained["params_path"], cursors_path, run_dir,
                       bits=budget.PRBS7_BITS, setting=setting)
     cpu.lap("datapath")
@@ -181,7 +261,11 @@ def run(header, netlist, run_dir, vdd, duty=0.45, real_load=True):
         "ber_rj_ps": budget.RANDOM_JITTER_PS,
         "ber_noise_mv": budget.NOISE_MV,
         "dcc_code": setting,
+        "pre_code": pre,
         "post_code": post,
+        "pre2_pre_code": second[0],
+        "pre2_post_code": second[1],
+        "pre2_eye_height_mv": result["heights"][second],
         "trip_a": trained["trip_a"],
         "trip_b": trained["trip_b"],
         "evenodd_ps": trained["evenodd_ps"],
@@ -193,14 +277,15 @@ def run(header, netlist, run_dir, vdd, duty=0.45, real_load=True):
         "model_cpu_s": sum(cpu.steps.values()),
     }
     if real is not None:
-        by_block, total = budget.energy_pj_per_bit(block_currents(real, edges, post), vdd,
-                                                   BIT_RATE)
+        by_block, total = budget.energy_pj_per_bit(block_currents(real, edges, gains, pre, post),
+                                                   vdd, BIT_RATE)
         figures_out["energy_pj_per_bit"] = total
         figures_out.update({f"energy_{name}_pj_per_bit": value for name, value in by_block.items()})
         figures_out["clock_load_error_ps"] = real["high_ps"] - high
     return {
         "figures": figures_out,
         "setting": setting,
+        "pre": pre,
         "post": post,
         "params_path": trained["params_path"],
         "cursors_path": cursors_path,
@@ -208,10 +293,21 @@ def run(header, netlist, run_dir, vdd, duty=0.45, real_load=True):
         "high_ps": high,
         "table": trained["table"],
         "heights": result["heights"],
+        "energy_order": order,
     }
 
 
-def model_eye(state, bits, first_parity, post, setting, phase="centre", history=None):
+def pair_with_pre(state, least=LEAST_PRE):
+    """The best (pre, post) pair with pre at least least, and its eye height in mV.
+
+    state is the dict that run() returns. A tie goes to the lower supply
+    current, as in the model's own pick.
+    """
+    pair = budget.best_pair(state["heights"], state["energy_order"], least)
+    return pair[0], pair[1], state["heights"][pair]
+
+
+def model_eye(state, bits, first_parity, post, setting, phase="centre", history=None, pre=0):
     """Model eye height in mV over exactly these far-end bits, a model estimate.
 
     state is the dict that run() returns or the run folder it worked in. By
@@ -229,7 +325,7 @@ def model_eye(state, bits, first_parity, post, setting, phase="centre", history=
     if isinstance(setting, bool) or not isinstance(setting, int) or not 0 <= setting < len(table):
         raise StepsError(f"DCC setting {setting!r} outside 0..63")
     return budget.model_eye(responses, bits, first_parity, post, table[setting], PERIOD_PS,
-                            phase, history)
+                            phase, history, pre)
 
 
 # ============================================================================

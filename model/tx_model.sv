@@ -44,9 +44,12 @@ module tx_model (
   real det_cm_min_v, det_cm_max_v, det_stop_p_v, det_stop_n_v;
 
   // Cursors from model_cursors.txt, even parity is the ckp-high UI
-  integer cursor_count, cursor_post_code;
+  // pre_cursor[p][k] is the pre tap of a bit of parity p in the sample k - 1
+  // bits after it, at the file's fixed pre code
+  integer cursor_count, cursor_post_code, cursor_pre_code;
   real    main_cursor [0:1][0:MAX_CURSOR-1];
   real    post_cursor [0:1][0:MAX_CURSOR-1];
+  real    pre_cursor  [0:1][0:MAX_CURSOR-1];
   reg     cursors_loaded;
 
   // Bench knobs
@@ -153,26 +156,31 @@ module tx_model (
     real    value;
     integer seen_main [0:1][0:MAX_CURSOR-1];
     integer seen_post [0:1][0:MAX_CURSOR-1];
+    integer seen_pre  [0:1][0:MAX_CURSOR-1];
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "model error: cannot open cursors file %s", path);
     cursor_count = -1;
     cursor_post_code = -1;
+    cursor_pre_code = -1;
     for (parity = 0; parity < 2; parity++) begin
       for (index = 0; index < MAX_CURSOR; index++) begin
         seen_main[parity][index]   = 0;
         seen_post[parity][index]   = 0;
+        seen_pre[parity][index]    = 0;
         main_cursor[parity][index] = 0.0;
         post_cursor[parity][index] = 0.0;
+        pre_cursor[parity][index]  = 0.0;
       end
     end
 
     while ($fgets(line, fd) > 0) begin
       split_line(line, found_line, name, value);
       if (!found_line) continue;
-      if (name == "cursor_count" || name == "post_code") begin
+      if (name == "cursor_count" || name == "post_code" || name == "pre_code") begin
         if (value != $rtoi(value)) $fatal(1, "model error: %s = %g is not a whole number", name, value);
-        if (name == "cursor_count") cursor_count = $rtoi(value);
-        else                        cursor_post_code = $rtoi(value);
+        if (name == "cursor_count")   cursor_count = $rtoi(value);
+        else if (name == "post_code") cursor_post_code = $rtoi(value);
+        else                          cursor_pre_code = $rtoi(value);
         continue;
       end
       for (parity = 0; parity < 2; parity++) begin
@@ -188,6 +196,12 @@ module tx_model (
           post_cursor[parity][index] = value;
           seen_post[parity][index]++;
         end
+        count = $sscanf(name, parity ? "pre_odd_%d%s" : "pre_even_%d%s", index, extra);
+        if (count == 1) begin
+          if (index < 0 || index >= MAX_CURSOR) $fatal(1, "model error: %s out of range", name);
+          pre_cursor[parity][index] = value;
+          seen_pre[parity][index]++;
+        end
       end
     end
     $fclose(fd);
@@ -196,9 +210,12 @@ module tx_model (
       $fatal(1, "model error: cursors file %s has no valid cursor_count", path);
     if (cursor_post_code < 0 || cursor_post_code > 15)
       $fatal(1, "model error: cursors file %s has no valid post_code", path);
+    if (cursor_pre_code < 0 || cursor_pre_code > 7)
+      $fatal(1, "model error: cursors file %s has no valid pre_code", path);
     for (parity = 0; parity < 2; parity++)
       for (index = 0; index < MAX_CURSOR; index++)
-        if (seen_main[parity][index] != (index < cursor_count) || seen_post[parity][index] != (index < cursor_count))
+        if (seen_main[parity][index] != (index < cursor_count) || seen_post[parity][index] != (index < cursor_count)
+            || seen_pre[parity][index] != (index < cursor_count))
           $fatal(1, "model error: cursors file %s does not hold cursors 0..%0d once each",
                  path, cursor_count - 1);
     cursors_loaded = 1;
@@ -422,11 +439,13 @@ module tx_model (
       parity = (n - k) % 2;
       cursor = main_cursor[parity][k] + bit_post[n - k] * post_cursor[parity][k];
       sum    = sum + (bit_value[n - k] ? cursor : -cursor);
+      parity = (n + 1 - k) % 2;
+      sum    = sum + (bit_value[n + 1 - k] ? pre_cursor[parity][k] : -pre_cursor[parity][k]);
     end
     return sum;
   endfunction
 
-  // Eye over the first `bits` samples whose whole history was collected
+  // Eye over the first `bits` samples whose whole history and next bit were collected
   task automatic eye(input integer bits, output real height_mv, output integer errors,
                      output integer counted);
     integer n;
@@ -435,7 +454,7 @@ module tx_model (
     greatest_zero = -1.0e9;
     errors        = 0;
     counted       = 0;
-    for (n = cursor_count - 1; n < bit_count && counted < bits; n++) begin
+    for (n = cursor_count - 1; n + 1 < bit_count && counted < bits; n++) begin
       sample = far_end_mv(n);
       if (bit_value[n]) begin
         if (sample < least_one) least_one = sample;

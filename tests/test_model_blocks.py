@@ -157,14 +157,112 @@ def test_decks_name_every_block_and_one_thread(tmp_path):
     netlist.write_text(".subckt dutydet ckp ckn det_clk det_swap det_out vdd vss\n.ends\n")
     decks = [blocks.clkbuf_table_deck(header, netlist, 1.2, 0.45),
              blocks.real_load_deck(header, netlist, 1.2, 0.45, 32),
-             blocks.response_deck(header, netlist, 1.2)]
+             blocks.response_deck(header, netlist, 1.2),
+             blocks.gain_deck(header, netlist, 1.2)]
     for text in decks:
         assert "set num_threads=1" in text
         assert f".include {header}" in text and f".include {netlist}" in text
         assert not text.startswith(".")
     assert "clkbuf" in decks[0] and "dutydet" in decks[0]
     assert "serialiser" in decks[1] and " mux" in decks[1]
-    assert "channel" in decks[2] and "predriver" in decks[2]
+    for text in decks[2:]:
+        assert "channel" in text and "predriver" in text
+
+
+def joined(text):
+    return text.replace("\n+", " ")
+
+
+def test_decks_use_the_three_tap_ports(tmp_path):
+    header, netlist = tmp_path / "h.spice", tmp_path / "n.spice"
+    netlist.write_text("* none\n")
+    real = joined(blocks.real_load_deck(header, netlist, 1.2, 0.45, 32))
+    serialiser = [line for line in real.splitlines() if line.startswith("Xser")][0].split()
+    assert len(serialiser) == 28
+    assert serialiser[-7:] == ["cf", "cfb", "cs", "csb", "vdd_ser", "0", "serialiser"]
+    mux = [line for line in real.splitlines() if line.startswith("Xmux")][0].split()
+    assert len(mux) == 27
+    assert mux[4] == "en_pre" and mux[-4:] == ["vdd_mux", "vdd_muxc", "0", "mux"]
+    for text in (blocks.response_deck(header, netlist, 1.2), blocks.gain_deck(header, netlist, 1.2)):
+        text = joined(text)
+        driver = [line for line in text.splitlines() if line.startswith("Xdrv")][0].split()
+        assert len(driver) == 24 and driver[-1] == "driver"
+        assert driver[5:13] == ["dpre_p", "dpre_n", "ib_drv_m", "ib_drv_p", "ib_drv_c",
+                                "en_drv", "en_pre", "post0"]
+        assert "Xprec in_cp in_cn ib_pre_c en_pre dpre_p dpre_n vdd_pre 0 predriver" in text
+        assert "Xbias iref en_pre ib_clk" in text
+
+
+def test_response_runs_step_each_input_once():
+    stepped = [run[1] for run in blocks.RESPONSE_RUNS]
+    assert stepped == ["main", "post", "post", "pre", "pre"]
+    # the pre tap is measured with en_pre high, main and post with it low
+    assert [run[4] for run in blocks.RESPONSE_RUNS] == [0, 0, 0, 1, 1]
+    assert blocks.code_params(9, 5, 1) == {"post_b0": 1, "post_b1": 0, "post_b2": 0,
+                                           "post_b3": 1, "pre_b0": 1, "pre_b1": 0,
+                                           "pre_b2": 1, "en_pre_on": 1}
+
+
+# ---- DAC steps from the DC sweep ----
+
+GAIN = {"post": [0.0, 1.0, 1.98, 2.94, 3.89, 4.83, 5.77, 6.69, 7.6, 8.51, 9.41, 10.3, 11.17,
+                 12.03, 12.88, 13.72],
+        "pre": [0.0, 1.0, 1.97, 2.92, 3.86, 4.78, 5.69, 6.58]}
+
+
+def sweep_rows(tap, swap=False):
+    """Rows as wrdata writes them: code, farp, farn, i_bias, i_pre, i_drv, i_rx."""
+    rows = []
+    for state in (1, 0) if swap else (0, 1):
+        for code, gain in enumerate(GAIN[tap]):
+            # 0.1 mV of feed-through, 13 mV an LSB, downwards when the input is high
+            differential = (0.0001 - 0.013 * gain) * (1 if state else -1) / 2
+            drv = -(4e-3 + 0.13e-3 * code) - 1e-6 * state
+            rows.append([code, 1.1 + differential / 2, 1.1 - differential / 2,
+                         -1.2e-3, -3.4e-3, drv, -3.9e-3])
+    return rows
+
+
+def stand_in_sweep(monkeypatch, change=None):
+    def run(run_dir, name, text):
+        for tap in ("post", "pre"):
+            rows = sweep_rows(tap)
+            if change:
+                rows = change(tap, rows)
+            np.savetxt(run_dir / f"dac_gain_{tap}.txt", rows)
+        return run_dir / "dac_gain.log"
+
+    monkeypatch.setattr(blocks, "run_deck", run)
+
+
+def test_dac_gains_from_the_sweep(tmp_path, monkeypatch):
+    stand_in_sweep(monkeypatch)
+    found = blocks.dac_gains("h", "n", tmp_path, 1.2)
+    for tap in ("post", "pre"):
+        assert found[tap]["gain"] == pytest.approx(GAIN[tap], abs=1e-9)
+        assert found[tap]["step_v"][1] - found[tap]["step_v"][0] == pytest.approx(-0.013)
+        assert found[tap]["currents"][3]["drv"] == pytest.approx(4.39e-3 + 0.5e-6)
+        assert found[tap]["currents"][0]["rx"] == pytest.approx(3.9e-3)
+
+
+def test_dac_gains_with_the_states_swapped_change_sign(tmp_path, monkeypatch):
+    stand_in_sweep(monkeypatch, lambda tap, rows: sweep_rows(tap, swap=True))
+    found = blocks.dac_gains("h", "n", tmp_path, 1.2)
+    assert found["post"]["step_v"][1] - found["post"]["step_v"][0] == pytest.approx(0.013)
+    assert found["post"]["gain"] == pytest.approx(GAIN["post"], abs=1e-9)
+
+
+@pytest.mark.parametrize("change", [
+    lambda tap, rows: rows[:-1],                                        # a point short
+    lambda tap, rows: [row[:-1] for row in rows],                       # a column short
+    lambda tap, rows: rows[1:] + rows[:1],                              # codes out of order
+    lambda tap, rows: [[float("nan")] + row[1:] for row in rows],       # not a number
+    lambda tap, rows: [[row[0], 1.1, 1.1] + row[3:] for row in rows],   # no step at all
+])
+def test_garbled_sweep_fails(tmp_path, monkeypatch, change):
+    stand_in_sweep(monkeypatch, change)
+    with pytest.raises(BlockError):
+        blocks.dac_gains("h", "n", tmp_path, 1.2)
 
 
 def test_mux_source_levels():

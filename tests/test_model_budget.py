@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_model_budget.py    superposition, post code, BER and energy
+# test_model_budget.py    superposition, FFE codes, BER and energy
 # ----------------------------------------------------------------------------
 import math
 import os
@@ -14,6 +14,11 @@ sys.path.insert(0, ROOT)
 from model import budget  # noqa: E402
 from model.budget import BudgetError  # noqa: E402
 from txmeas import MeasureError, prbs  # noqa: E402
+
+# DAC steps at each code over the step at code 1, compressed at the top
+POST_GAIN = [0.0, 1.0, 1.98, 2.94, 3.89, 4.83, 5.77, 6.69, 7.6, 8.51, 9.41, 10.3, 11.17,
+             12.03, 12.88, 13.72]
+PRE_GAIN = [0.0, 1.0, 1.97, 2.92, 3.86, 4.78, 5.69, 6.58]
 
 # ---- single-pole channel ----
 # A step of AMPLITUDE through one pole TAU, no delay. Within a bit the line
@@ -126,7 +131,7 @@ def test_eye_width_of_a_clean_line_is_one_ui_less_duty_error():
 # ----------------------------------------------------------------------------
 
 def cursor_samples(cursors, bits, post):
-    """sample_n = sum_k a_(n-k) (main_p_k + post * post_p_k), a = +-1, p the parity of n - k."""
+    """sample_n = sum_k a_(n-k) (main_p_k + post * post_p_k) + a_(n+1-k) pre_p_k, a = +-1."""
     count = len(cursors["main_even"])
     samples = []
     for n in range(len(bits)):
@@ -136,6 +141,9 @@ def cursor_samples(cursors, bits, post):
             parity = "even" if (n - k) % 2 == 0 else "odd"
             weight = cursors[f"main_{parity}"][k] + post * cursors[f"post_{parity}"][k]
             total += (1 if bits[index] else -1) * weight
+            index = (n + 1 - k) % len(bits)
+            parity = "even" if (n + 1 - k) % 2 == 0 else "odd"
+            total += (1 if bits[index] else -1) * cursors[f"pre_{parity}"][k]
         samples.append(total)
     return np.array(samples)
 
@@ -156,6 +164,27 @@ def test_cursors_match_superposition(post):
     grid, v, _ = budget.superpose(responses, BITS, 0, post, high)
     _, samples = budget.eye_at(grid, v, BITS, delay)
     cursors = budget.cursors(responses, high, delay, count=40)
+    assert cursor_samples(cursors, BITS, post) == pytest.approx(samples, abs=0.05)
+
+
+def shaped_responses():
+    """Single pole with compressed DACs whose upper codes are slower."""
+    t = np.arange(SPAN + 1.0)
+    shape = 1 - np.exp(-t / TAU)
+    slower = 1 - np.exp(-t / (1.3 * TAU))
+    return budget.Responses(1.0, AMPLITUDE * shape, 0.8 * shape, -12.0 * shape,
+                            0.5 * shape, -9.0 * shape, POST_GAIN, PRE_GAIN,
+                            {8: -12.0 * slower, 15: -12.0 * slower ** 1.2},
+                            {4: -9.0 * slower})
+
+
+@pytest.mark.parametrize("pre, post", [(0, 7), (3, 0), (5, 11), (7, 15)])
+def test_cursors_match_superposition_with_pre_and_gains(pre, post):
+    high, delay = 370.0, 365.0
+    responses = shaped_responses()
+    grid, v, _ = budget.superpose(responses, BITS, 0, post, high, pre=pre)
+    _, samples = budget.eye_at(grid, v, BITS, delay)
+    cursors = budget.cursors(responses, high, delay, count=40, pre=pre, post=post)
     assert cursor_samples(cursors, BITS, post) == pytest.approx(samples, abs=0.05)
 
 
@@ -187,7 +216,9 @@ def test_post_code_is_the_best_eye():
     # one LSB of 12 mV: the best code cancels most of the first post-cursor
     result = budget.run(single_pole(tau=300.0, post_lsb=-12.0), 400.0)
     assert result["eye_height_mv"] == max(result["heights"].values())
-    assert result["post_code"] == max(result["heights"], key=result["heights"].get)
+    pair = max(result["heights"], key=result["heights"].get)
+    assert (result["pre_code"], result["post_code"]) == pair
+    assert result["pre_code"] == 0
     assert 3 <= result["post_code"] <= 15
 
 
@@ -197,7 +228,7 @@ def test_post_code_choice_both_ways():
     strong = budget.run(single_pole(tau=300.0, post_lsb=-40.0), 400.0)
     assert weak["post_code"] == 15
     assert strong["post_code"] <= 3
-    assert strong["heights"][strong["post_code"]] > strong["heights"][15]
+    assert strong["heights"][(0, strong["post_code"])] > strong["heights"][(0, 15)]
 
 
 def test_no_post_helps_a_clean_line():
@@ -336,3 +367,200 @@ def test_bathtub_refuses_bad_input():
         budget.bathtub(responses, 400.0, 0, [float("nan")])
     with pytest.raises(BudgetError):
         budget.bathtub(responses, 400.0, 0, [-1e6])
+
+
+# ----------------------------------------------------------------------------
+# (pre, post) search
+# ----------------------------------------------------------------------------
+
+# Pulses that are flat over whole UIs, so every cursor is one number. The main
+# pulse holds MAIN_PULSE in the UI before its peak, at the peak and after it.
+# An LSB of a tap is the main pulse times its ratio. The post tap of bit n
+# lands one UI later and the pre tap one UI earlier, so the cursors of bit n
+# at offsets -2..2 are sums of these, and the PRBS7 eye is the cursor at 0
+# less the magnitudes of the other four.
+MAIN_PULSE = (8.0, 100.0, 24.0)   # mV
+FIR_DELAY = 100.0                 # ps
+FIR_RAMP = 20.0                   # ps
+
+
+def flat_step(pulse, ratio=1.0, span=4000):
+    t = np.arange(span + 1.0)
+    level = np.zeros_like(t)
+    total = 0.0
+    for j, value in enumerate(pulse):
+        start = FIR_DELAY + j * 400.0
+        level += ratio * value * np.clip((t - start) / FIR_RAMP, 0.0, 1.0)
+        total += value
+    return level
+
+
+def fir_responses(post_ratio, pre_ratio):
+    zero = np.zeros(4001)
+    return budget.Responses(1.0, flat_step(MAIN_PULSE), zero, flat_step(MAIN_PULSE, post_ratio),
+                            zero, flat_step(MAIN_PULSE, pre_ratio))
+
+
+def fir_eye(post_ratio, pre_ratio, pre, post):
+    m = MAIN_PULSE
+    q, r = post * post_ratio, pre * pre_ratio
+    taps = {-2: r * m[0], -1: m[0] + r * m[1], 0: m[1] + r * m[2] + q * m[0],
+            1: m[2] + q * m[1], 2: q * m[2]}
+    return taps[0] - sum(abs(value) for k, value in taps.items() if k != 0)
+
+
+@pytest.mark.parametrize("post_ratio, pre_ratio, expected",
+                         [(-0.02, -0.028, (3, 12)), (-0.048, -0.08, (1, 5))])
+def test_search_finds_the_known_best_pair(post_ratio, pre_ratio, expected):
+    result = budget.run(fir_responses(post_ratio, pre_ratio), 400.0)
+    hand = {(pre, post): fir_eye(post_ratio, pre_ratio, pre, post)
+            for pre in range(8) for post in range(16)}
+    assert max(hand, key=hand.get) == expected
+    assert (result["pre_code"], result["post_code"]) == expected
+    assert result["eye_height_mv"] == pytest.approx(hand[expected], abs=0.01)
+    assert result["heights"][(0, 0)] == pytest.approx(hand[(0, 0)], abs=0.01)
+    assert result["heights"][(7, 15)] == pytest.approx(hand[(7, 15)], abs=0.01)
+
+
+def test_pre_stream_leads_the_data():
+    # bit n's pre pulse must land one UI before its main pulse, not after it
+    ratio = -0.12
+    responses = fir_responses(0.0, ratio)
+    grid, v, _ = budget.superpose(responses, BITS, 0, 0, 400.0, pre=1)
+    delay, height = budget.best_delay(grid, v, BITS, budget.main_peak(responses, 400.0))
+    _, samples = budget.eye_at(grid, v, BITS, delay)
+    m = MAIN_PULSE
+    taps = {-2: ratio * m[0], -1: m[0] + ratio * m[1], 0: m[1] + ratio * m[2], 1: m[2]}
+    count = len(BITS)
+    hand = [sum(value * (BITS[(n - k) % count] - 0.5) for k, value in taps.items())
+            for n in range(count)]
+    assert samples == pytest.approx(hand, abs=0.01)
+    assert height == pytest.approx(fir_eye(0.0, ratio, 1, 0), abs=0.01)
+
+
+def test_best_pair_with_a_least_pre():
+    heights = {(0, 9): 170.0, (1, 9): 168.0, (2, 8): 165.0, (3, 9): 166.0}
+    assert budget.best_pair(heights) == (0, 9)
+    assert budget.best_pair(heights, least_pre=2) == (3, 9)
+    heights[(2, 8)] = 167.0
+    assert budget.best_pair(heights, least_pre=2) == (2, 8)
+    with pytest.raises(BudgetError):
+        budget.best_pair(heights, least_pre=4)
+
+
+def test_tie_goes_to_the_lower_energy_both_ways():
+    # a pre tap with no response leaves every pre row equal
+    responses = fir_responses(-0.02, 0.0)
+    plain = budget.run(responses, 400.0)
+    assert (plain["pre_code"], plain["post_code"]) == (0, 12)
+    favour = budget.run(responses, 400.0, energy=lambda pre, post: abs(pre - 4) + post)
+    assert (favour["pre_code"], favour["post_code"]) == (4, 12)
+    table = {(pre, post): 10.0 - pre + post for pre in range(8) for post in range(16)}
+    assert budget.best_pair(plain["heights"], table) == (7, 12)
+    table = {(pre, post): 10.0 + pre + post for pre in range(8) for post in range(16)}
+    assert budget.best_pair(plain["heights"], table) == (0, 12)
+
+
+def test_pre_feed_only_while_the_pre_tap_is_on():
+    t = np.arange(SPAN + 1.0)
+    shape = 1 - np.exp(-t / TAU)
+    zero = 0 * shape
+    responses = budget.Responses(1.0, AMPLITUDE * shape, zero, zero, 30.0 * shape, zero)
+    bare = budget.Responses(1.0, AMPLITUDE * shape, zero, zero)
+    _, off, _ = budget.superpose(responses, BITS, 0, 0, 400.0, pre=0)
+    _, clean, _ = budget.superpose(bare, BITS, 0, 0, 400.0)
+    _, on, _ = budget.superpose(responses, BITS, 0, 0, 400.0, pre=1)
+    assert np.array_equal(off, clean)
+    assert np.abs(on - clean).max() > 10.0
+
+
+def test_measured_gain_replaces_the_code():
+    t = np.arange(SPAN + 1.0)
+    shape = 1 - np.exp(-t / TAU)
+    gained = budget.Responses(1.0, AMPLITUDE * shape, 0.8 * shape, -12.0 * shape,
+                              post_gain=POST_GAIN, pre_gain=PRE_GAIN)
+    for post in (1, 6, 15):
+        scaled = single_pole(post_lsb=-12.0 * POST_GAIN[post] / post, feed=0.8)
+        _, v, _ = budget.superpose(gained, BITS, 0, post, 400.0)
+        _, expected, _ = budget.superpose(scaled, BITS, 0, post, 400.0)
+        assert v == pytest.approx(expected, abs=1e-9)
+    _, linear, _ = budget.superpose(single_pole(post_lsb=-12.0, feed=0.8), BITS, 0, 15, 400.0)
+    assert np.abs(v - linear).max() > 1.0
+
+
+def test_garbled_gains_and_pre_responses_fail(tmp_path):
+    t = np.arange(100.0)
+    with pytest.raises(BudgetError):
+        budget.Responses(1.0, t, t * 0, t * 0, post_gain=POST_GAIN[:15])
+    with pytest.raises(BudgetError):
+        budget.Responses(1.0, t, t * 0, t * 0, pre_gain=[0.0, 1.0] + [float("nan")] * 6)
+    with pytest.raises(BudgetError):
+        budget.Responses(1.0, t, t * 0, t * 0, post_gain=[0.0, 1.1] + POST_GAIN[2:])
+    with pytest.raises(BudgetError):
+        budget.Responses(1.0, t, t * 0, t * 0, pre_lsb=t[:60])
+    with pytest.raises(BudgetError):
+        budget.run(single_pole(), 400.0, pre_codes=[])
+    np.savez(tmp_path / "two_taps.npz", step_ps=1.0, main=t, feed=t * 0, lsb=t * 0)
+    with pytest.raises(BudgetError):
+        budget.Responses.load(tmp_path / "two_taps.npz")
+    with pytest.raises(BudgetError):
+        budget.model_eye(single_pole(), BITS, 0, 5, 400.0, pre=8)
+
+
+def test_saved_pre_responses_and_gains_round_trip(tmp_path):
+    t = np.arange(100.0)
+    responses = budget.Responses(1.0, t, 0.1 * t, -0.2 * t, 0.05 * t, -0.3 * t,
+                                 POST_GAIN, PRE_GAIN)
+    responses.save(tmp_path / "r.npz")
+    again = budget.Responses.load(tmp_path / "r.npz")
+    assert np.array_equal(again.pre_lsb, responses.pre_lsb)
+    assert np.array_equal(again.post_gain, responses.post_gain)
+    assert np.array_equal(again.pre_gain, responses.pre_gain)
+
+
+# ----------------------------------------------------------------------------
+# Shapes at upper codes
+# ----------------------------------------------------------------------------
+
+def test_shape_between_measured_codes_is_linear_in_the_code():
+    responses = shaped_responses()
+    lsb, at8, at15 = responses.lsb, responses.shapes("post")[8], responses.shapes("post")[15]
+    step = responses.step("post", 4)
+    assert step == pytest.approx(responses.feed + POST_GAIN[4] * (4 / 7 * lsb + 3 / 7 * at8))
+    step = responses.step("post", 13)
+    assert step == pytest.approx(responses.feed + POST_GAIN[13] * (2 / 7 * at8 + 5 / 7 * at15))
+    assert responses.step("post", 15) == pytest.approx(responses.feed + POST_GAIN[15] * at15)
+    # above the last measured code the pre tap keeps that code's shape
+    pre_at4 = responses.shapes("pre")[4]
+    assert responses.step("pre", 6) == pytest.approx(responses.pre_feed + PRE_GAIN[6] * pre_at4)
+    assert responses.step("pre", 0) == pytest.approx(0 * pre_at4)
+
+
+def test_shapes_move_the_eye_against_code():
+    shaped = shaped_responses()
+    plain = budget.Responses(1.0, shaped.main, shaped.feed, shaped.lsb, shaped.pre_feed,
+                             shaped.pre_lsb, POST_GAIN, PRE_GAIN)
+    _, v, _ = budget.superpose(shaped, BITS, 0, 15, 400.0)
+    _, w, _ = budget.superpose(plain, BITS, 0, 15, 400.0)
+    assert np.abs(v - w).max() > 1.0
+    _, v, _ = budget.superpose(shaped, BITS, 0, 1, 400.0)
+    _, w, _ = budget.superpose(plain, BITS, 0, 1, 400.0)
+    assert v == pytest.approx(w, abs=1e-9)
+
+
+def test_garbled_shapes_fail(tmp_path):
+    t = np.arange(100.0)
+    for post_shapes in ({1: t}, {16: t}, {8: t[:60]}, {8: t * np.nan}, {"8": t}):
+        with pytest.raises(BudgetError):
+            budget.Responses(1.0, t, t * 0, t * 0, post_shapes=post_shapes)
+    with pytest.raises(BudgetError):
+        budget.Responses(1.0, t, t * 0, t * 0, pre_shapes={8: t})
+
+
+def test_saved_shapes_round_trip(tmp_path):
+    responses = shaped_responses()
+    responses.save(tmp_path / "r.npz")
+    again = budget.Responses.load(tmp_path / "r.npz")
+    assert sorted(again.shapes("post")) == [8, 15]
+    assert np.array_equal(again.shapes("pre")[4], responses.shapes("pre")[4])
+    assert np.array_equal(again.step("post", 11), responses.step("post", 11))

@@ -103,26 +103,30 @@ CURSORS = {
     "main_odd": [90.0, 35.0, 11.0],
     "post_even": [0.0, -4.0, -1.0],
     "post_odd": [-0.1, -3.5, -0.9],
+    "pre_even": [-6.0, 1.5, 0.2],
+    "pre_odd": [-5.5, 1.2, 0.1],
 }
 
 
 def test_cursor_round_trip(tmp_path):
-    path = params.write_cursors(tmp_path / "c.txt", 9, CURSORS)
+    path = params.write_cursors(tmp_path / "c.txt", 9, CURSORS, pre_code=3)
     read = params.read_cursors(path)
     assert read["cursor_count"] == 3
     assert read["post_code"] == 9
+    assert read["pre_code"] == 3
     for name, values in CURSORS.items():
         assert read[name] == pytest.approx(values)
 
 
 def test_cursor_known_text(tmp_path):
     path = tmp_path / "c.txt"
-    lines = ["cursor_count 2", "post_code 10"]
-    lines += [f"{kind}_{parity}_{k} {k + 1}" for kind in ("main", "post")
-              for parity in ("even", "odd") for k in range(2)]
+    lines = ["cursor_count 2", "post_code 10", "pre_code 2"]
+    lines += [f"{kind}_{parity}_{k} {k + 1 + 10 * (kind == 'pre')}"
+              for kind in ("main", "post", "pre") for parity in ("even", "odd") for k in range(2)]
     path.write_text("\n".join(lines) + "\n")
     read = params.read_cursors(path)
     assert read["post_odd"] == [1.0, 2.0]
+    assert read["pre_even"] == [11.0, 12.0]
 
 
 @pytest.mark.parametrize("key, line", [
@@ -131,6 +135,8 @@ def test_cursor_known_text(tmp_path):
     ("post_code", "post_code 9.5"),         # not an integer
     ("main_odd_1", "main_odd_1"),           # no value
     ("post_even_2", "post_even_3 -1"),      # wrong index
+    ("pre_code", "pre_code 8"),             # out of range
+    ("pre_odd_0", "# pre_odd_0 -5.5"),      # missing
 ])
 def test_cursor_garbled_fails(tmp_path, key, line):
     path = params.write_cursors(tmp_path / "c.txt", 9, CURSORS)
@@ -147,3 +153,8 @@ def test_cursor_write_refuses_unequal_lists(tmp_path):
     bad = dict(CURSORS, post_odd=[0.0, 1.0])
     with pytest.raises(ParamsError):
         params.write_cursors(tmp_path / "c.txt", 9, bad)
+    with pytest.raises(ParamsError):
+        params.write_cursors(tmp_path / "c.txt", 9, CURSORS, pre_code=8)
+    two_taps = {name: values for name, values in CURSORS.items() if not name.startswith("pre")}
+    with pytest.raises(ParamsError):
+        params.write_cursors(tmp_path / "c.txt", 9, two_taps)

@@ -101,19 +101,23 @@ def image(tmp_path_factory):
     return sim.build(tmp_path_factory.mktemp("model"))
 
 
-def write_cursors(path, post_code=4):
+NO_PRE = {"even": (0.0, 0.0, 0.0), "odd": (0.0, 0.0, 0.0)}
+
+
+def write_cursors(path, post_code=4, pre=NO_PRE):
     main = {"even": (100.0, 20.0, 5.0), "odd": (90.0, 25.0, 4.0)}
     post = {"even": (0.0, -3.0, 0.0), "odd": (0.0, -2.5, 0.0)}
-    lines = ["cursor_count 3", f"post_code {post_code}"]
+    lines = ["cursor_count 3", f"post_code {post_code}", "pre_code 2"]
     for parity in ("even", "odd"):
         for k in range(3):
             lines.append(f"main_{parity}_{k} {main[parity][k]}")
             lines.append(f"post_{parity}_{k} {post[parity][k]}")
+            lines.append(f"pre_{parity}_{k} {pre[parity][k]}")
     path.write_text("\n".join(lines) + "\n")
     return main, post
 
 
-def reference_eye(main, post, post_code, count=254):
+def reference_eye(main, post, post_code, count=254, pre=NO_PRE):
     bits = prbs.prbs7(count + 8)
     ones, zeros = [], []
     for n in range(2, 2 + count):
@@ -122,6 +126,8 @@ def reference_eye(main, post, post_code, count=254):
             parity = "even" if (n - k) % 2 == 0 else "odd"
             cursor = main[parity][k] + post_code * post[parity][k]
             sample += cursor if bits[n - k] else -cursor
+            parity = "even" if (n + 1 - k) % 2 == 0 else "odd"
+            sample += pre[parity][k] if bits[n + 1 - k] else -pre[parity][k]
         (ones if bits[n] else zeros).append(sample)
     return min(ones) - max(zeros)
 
@@ -143,6 +149,18 @@ def test_datapath_eye(image, tmp_path):
     result = sim.datapath(image, TYPICAL, tmp_path / "cursors.txt", tmp_path)
     assert result["eye_height_mv"] == pytest.approx(reference_eye(main, post, 4), abs=1e-3)
     assert result["errors"] == 0 and result["bits"] == 254
+
+
+def test_datapath_eye_with_a_pre_tap(image, tmp_path):
+    # the pre tap takes the next bit: read against the bit before, the eye
+    # would differ by several mV
+    pre = {"even": (-7.0, 1.0, 0.0), "odd": (-6.0, 1.5, 0.0)}
+    main, post = write_cursors(tmp_path / "cursors.txt", post_code=4, pre=pre)
+    result = sim.datapath(image, TYPICAL, tmp_path / "cursors.txt", tmp_path)
+    expected = reference_eye(main, post, 4, pre=pre)
+    assert result["eye_height_mv"] == pytest.approx(expected, abs=1e-3)
+    assert abs(expected - reference_eye(main, post, 4)) > 5.0
+    assert result["errors"] == 0
 
 
 def test_missing_params_key_fails(image, tmp_path):

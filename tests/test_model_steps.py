@@ -80,6 +80,22 @@ def test_detector_without_a_key_fails(tmp_path, monkeypatch):
 # Edge responses and currents
 # ----------------------------------------------------------------------------
 
+POST_GAIN = np.array([0.0, 1.0, 1.98, 2.94, 3.89, 4.83, 5.77, 6.69, 7.6, 8.51, 9.41, 10.3,
+                      11.17, 12.03, 12.88, 13.72])
+PRE_GAIN = np.array([0.0, 1.0, 1.97, 2.92, 3.86, 4.78, 5.69, 6.58])
+
+
+def stand_in_gains(lsb_sign=-1.0):
+    """DC sweep with 0.13 mA of DAC current a code on drv and rx."""
+    def currents(codes):
+        return [{"bias": 0.0, "pre": 0.0, "drv": 1e-3 + 0.13e-3 * code,
+                 "rx": 2e-3 + 0.13e-3 * code} for code in range(codes)]
+    return {"post": {"step_v": lsb_sign * 0.013 * POST_GAIN, "gain": POST_GAIN,
+                     "currents": currents(16)},
+            "pre": {"step_v": lsb_sign * 0.013 * PRE_GAIN, "gain": PRE_GAIN,
+                    "currents": currents(8)}}
+
+
 def stand_in_edges():
     t = np.arange(0.0, 6e-9, 1e-12)
     edge = 1e-9
@@ -91,27 +107,87 @@ def stand_in_edges():
                   "currents": {"bias": 0.9e-3, "pre": 3.4e-3, "drv": 4.0e-3, "rx": 3.9e-3}},
         "post1": {"t": t, "v": -0.184 - 0.011 * shape,
                   "currents": {"bias": 0.9e-3, "pre": 3.4e-3, "drv": 4.13e-3, "rx": 4.03e-3}},
+        "pre0": {"t": t, "v": -0.19 + 0.002 * shape,
+                 "currents": {"bias": 1.1e-3, "pre": 5.0e-3, "drv": 4.0e-3, "rx": 3.9e-3}},
+        "pre1": {"t": t, "v": -0.185 - 0.008 * shape,
+                 "currents": {"bias": 1.1e-3, "pre": 5.0e-3, "drv": 4.13e-3, "rx": 4.03e-3}},
     }
+    # upper codes: the LSB's size times the gain, on a slower edge, followed 2 ns
+    short = t[t <= 3e-9]
+    slow = np.where(short > edge, 1 - np.exp(-(short - edge) / 200e-12), 0.0)
+    for name, feed, lsb, gain in (("post8", 0.001, -0.012, POST_GAIN[8]),
+                                  ("post15", 0.001, -0.012, POST_GAIN[15]),
+                                  ("pre4", 0.002, -0.010, PRE_GAIN[4]),
+                                  ("pre7", 0.002, -0.010, PRE_GAIN[7])):
+        runs[name] = {"t": short, "v": -0.19 + (feed + gain * lsb) * slow,
+                      "currents": {"bias": 0.0, "pre": 0.0, "drv": 0.0, "rx": 0.0}}
     return {"edge": edge, "runs": runs}
 
 
 def test_responses_from_runs():
-    responses = steps.responses_from_runs(stand_in_edges())
+    responses = steps.responses_from_runs(stand_in_edges(), stand_in_gains())
     assert responses.main[-1] == pytest.approx(380.0, rel=1e-3)
     assert responses.feed[-1] == pytest.approx(1.0, rel=1e-3)
     # code 1 less code 0
     assert responses.lsb[-1] == pytest.approx(-12.0, rel=1e-3)
+    assert responses.pre_feed[-1] == pytest.approx(2.0, rel=1e-3)
+    assert responses.pre_lsb[-1] == pytest.approx(-10.0, rel=1e-3)
     assert responses.main[0] == pytest.approx(0.0, abs=1e-9)
+    assert np.array_equal(responses.post_gain, POST_GAIN)
+    assert np.array_equal(responses.pre_gain, PRE_GAIN)
+    assert np.array_equal(steps.responses_from_runs(stand_in_edges()).post_gain, np.arange(16.0))
+    # the upper codes keep their own edge for 2 ns, then the LSB's step
+    slow, fast = 1 - np.exp(-100 / 200), 1 - np.exp(-100 / 150)
+    shape = responses.shapes("post")[15]
+    assert shape[100] == pytest.approx(((1.0 - 12.0 * POST_GAIN[15]) * slow - fast)
+                                       / POST_GAIN[15], rel=1e-3)
+    assert shape[3000] == pytest.approx(responses.lsb[3000])
+    assert sorted(responses.shapes("pre")) == [4, 7]
+    # at a measured code the step is that run's own
+    assert responses.step("post", 8)[100] == pytest.approx((1.0 - 12.0 * POST_GAIN[8]) * slow,
+                                                           rel=1e-3)
 
 
-@pytest.mark.parametrize("post, drv, rx", [(0, 4.0e-3, 3.9e-3), (10, 5.3e-3, 5.2e-3)])
-def test_block_currents_at_the_post_code(post, drv, rx):
-    real = {"currents": {"bias": 1e-3, "clk": 9e-3, "ser": 0.6e-3, "mux": 6.9e-3}}
-    currents = steps.block_currents(real, stand_in_edges(), post)
+def test_a_short_run_that_ends_on_the_edge_fails():
+    edges = stand_in_edges()
+    run = edges["runs"]["post15"]
+    keep = run["t"] <= 1.3e-9
+    edges["runs"]["post15"] = {**run, "t": run["t"][keep], "v": run["v"][keep]}
+    with pytest.raises(steps.StepsError, match="post15"):
+        steps.responses_from_runs(edges, stand_in_gains())
+
+
+def test_responses_refuse_a_dc_step_of_the_other_sign():
+    with pytest.raises(steps.StepsError, match="post LSB"):
+        steps.responses_from_runs(stand_in_edges(), stand_in_gains(lsb_sign=1.0))
+
+
+REAL = {"currents": {"bias": 1.3e-3, "clk": 9e-3, "ser": 0.6e-3, "mux": 6.9e-3, "muxc": 3.2e-3}}
+
+
+@pytest.mark.parametrize("pre, post, drv, rx, pre_drivers, bias, mux", [
+    (0, 0, 4.0e-3, 3.9e-3, 3.4e-3, 1.1e-3, 6.9e-3),
+    (0, 10, 5.3e-3, 5.2e-3, 3.4e-3, 1.1e-3, 6.9e-3),
+    (3, 0, 4.39e-3, 4.29e-3, 5.0e-3, 1.3e-3, 10.1e-3),
+    (3, 10, 5.69e-3, 5.59e-3, 5.0e-3, 1.3e-3, 10.1e-3),
+])
+def test_block_currents_at_the_codes(pre, post, drv, rx, pre_drivers, bias, mux):
+    currents = steps.block_currents(REAL, stand_in_edges(), stand_in_gains(), pre, post)
     assert currents["drv"] == pytest.approx(drv)
     assert currents["rx"] == pytest.approx(rx)
+    assert currents["pre"] == pytest.approx(pre_drivers)
+    assert currents["bias"] == pytest.approx(bias)
+    assert currents["mux"] == pytest.approx(mux)
     assert currents["clk"] == 9e-3
-    assert currents["pre"] == 3.4e-3
+
+
+def test_energy_order_counts_the_pre_path_once_on():
+    order = steps.energy_order(stand_in_edges(), stand_in_gains())
+    assert len(order) == 128
+    # en_pre adds 0.2 mA of mirrors and 1.6 mA of pre-driver before any DAC code
+    assert order[(1, 0)] - order[(0, 0)] == pytest.approx(1.8e-3 + 0.26e-3)
+    assert order[(0, 5)] < order[(1, 5)] < order[(2, 5)]
+    assert order[(0, 5)] < order[(0, 6)]
 
 
 # ----------------------------------------------------------------------------
@@ -119,7 +195,7 @@ def test_block_currents_at_the_post_code(post, drv, rx):
 # ----------------------------------------------------------------------------
 
 def test_model_eye_from_state_and_folder(tmp_path):
-    responses = steps.responses_from_runs(stand_in_edges())
+    responses = steps.responses_from_runs(stand_in_edges(), stand_in_gains())
     state = {"responses": responses, "table": {"high_ps": TABLE}}
     bits = prbs.prbs7(254)
     direct = budget.model_eye(responses, bits, 1, 3, TABLE[40])
@@ -131,6 +207,9 @@ def test_model_eye_from_state_and_folder(tmp_path):
     responses.save(tmp_path / steps.STATE_FILE)
     assert steps.model_eye(tmp_path, bits, 1, 3, 40) == pytest.approx(direct)
     assert steps.model_eye(str(tmp_path), bits, 1, 3, 48) != pytest.approx(direct)
+    with_pre = budget.model_eye(responses, bits, 1, 3, TABLE[40], pre=4)
+    assert steps.model_eye(state, bits, 1, 3, 40, pre=4) == pytest.approx(with_pre)
+    assert with_pre != pytest.approx(direct)
 
 
 def test_model_eye_bad_setting_or_folder_fails(tmp_path):
@@ -157,6 +236,8 @@ def cursor_eye(cursors_path, bits):
             parity = "even" if (n - k) % 2 == 0 else "odd"
             weight = read[f"main_{parity}"][k] + post * read[f"post_{parity}"][k]
             total += (1 if bits[(n - k) % len(bits)] else -1) * weight
+            parity = "even" if (n + 1 - k) % 2 == 0 else "odd"
+            total += (1 if bits[(n + 1 - k) % len(bits)] else -1) * read[f"pre_{parity}"][k]
         samples.append(total)
     samples = np.array(samples)
     ones = np.array(bits) == 1
@@ -165,11 +246,11 @@ def cursor_eye(cursors_path, bits):
 
 @pytest.fixture
 def bench(stand_ins, monkeypatch):
-    real = {"ckp_high_ps": 400.1, "ckn_high_ps": 399.9, "high_ps": 400.1,
-            "currents": {"bias": 1e-3, "clk": 9e-3, "ser": 0.6e-3, "mux": 6.9e-3}}
+    real = {"ckp_high_ps": 400.1, "ckn_high_ps": 399.9, "high_ps": 400.1, **REAL}
     monkeypatch.setattr(steps, "detector_parameters", lambda *a: dict(DETECTOR))
     monkeypatch.setattr(blocks, "real_load", lambda *a: real)
     monkeypatch.setattr(blocks, "edge_responses", lambda *a: stand_in_edges())
+    monkeypatch.setattr(blocks, "dac_gains", lambda *a: stand_in_gains())
 
 
 def test_run_gives_every_figure(tmp_path, bench, monkeypatch):
@@ -177,20 +258,28 @@ def test_run_gives_every_figure(tmp_path, bench, monkeypatch):
         "eye_height_mv": cursor_eye(c, prbs.prbs7(bits)), "errors": 0, "bits": bits})
     result = steps.run("h", "n", tmp_path, 1.2)
     found = result["figures"]
-    for name in ("eye_height_mv", "eye_width_ui", "ber_log10", "dcc_code", "post_code",
+    for name in ("eye_height_mv", "eye_width_ui", "ber_log10", "dcc_code", "pre_code",
+                 "post_code", "pre2_pre_code", "pre2_post_code", "pre2_eye_height_mv",
                  "energy_pj_per_bit", "trip_a", "trip_b", "evenodd_ps", "ber_rj_ps",
                  "ber_noise_mv", "sv_eye_height_mv"):
         assert name in found
     assert found["dcc_code"] == 48
     assert found["sv_eye_height_mv"] == pytest.approx(found["eye_height_mv"], abs=0.5)
     assert found["clock_load_error_ps"] == pytest.approx(0.1)
-    post = found["post_code"]
-    drv = (4.0e-3 + post * 0.13e-3) * 1.2 / 2.5e9 * 1e12
-    assert found["energy_drv_pj_per_bit"] == pytest.approx(drv)
+    pre, post = found["pre_code"], found["post_code"]
+    assert result["heights"][(pre, post)] == max(result["heights"].values())
+    assert found["pre2_pre_code"] >= 2
+    second = (found["pre2_pre_code"], found["pre2_post_code"])
+    assert found["pre2_eye_height_mv"] == max(height for pair, height in result["heights"].items()
+                                              if pair[0] >= 2)
+    assert steps.pair_with_pre(result) == (*second, found["pre2_eye_height_mv"])
+    currents = steps.block_currents(REAL, stand_in_edges(), stand_in_gains(), pre, post)
+    assert found["energy_drv_pj_per_bit"] == pytest.approx(currents["drv"] * 1.2 / 2.5e9 * 1e12)
     total = sum(value for name, value in found.items()
                 if name.startswith("energy_") and name != "energy_pj_per_bit")
     assert found["energy_pj_per_bit"] == pytest.approx(total)
     assert params.read_cursors(result["cursors_path"])["post_code"] == post
+    assert params.read_cursors(result["cursors_path"])["pre_code"] == pre
 
 
 def test_run_without_the_real_load_keeps_the_codes_and_eye(tmp_path, bench, monkeypatch):
@@ -205,7 +294,8 @@ def test_run_without_the_real_load_keeps_the_codes_and_eye(tmp_path, bench, monk
     short = steps.run("h", "n", tmp_path / "short", 1.2, real_load=False)["figures"]
     assert not any(name.startswith("energy_") for name in short)
     assert "clock_load_error_ps" not in short
-    for name in ("eye_height_mv", "eye_width_ui", "dcc_code", "post_code", "ber_log10"):
+    for name in ("eye_height_mv", "eye_width_ui", "dcc_code", "pre_code", "post_code",
+                 "pre2_post_code", "ber_log10"):
         assert short[name] == pytest.approx(whole[name])
 
 
