@@ -93,24 +93,27 @@ XSEL l2p l2n l5p l5n qp qn cka ckb vsrc vdd vss mux_select
 * the outputs. The NAND therefore falls a little faster than it rises, which
 * gives the hand-over overlap. More overlap lets latch 5 go on sensing after
 * latch 4 has opened, which breaks the held level at slow_cold.
+* Each NAND drives one second stage, half the load of the shared first stage
+* it replaces, so its PMOS is 5 % narrower than that stage's to keep the
+* overlap at mid-rail where it was (20 ps at typical on the mux_alone bench).
 * The enable device is the lower one of each NMOS stack, so the clock input
 * switches the device at the output node.
 .subckt mux_clock ckp ckn en cka ckb vdd vss
 * first stage, ckp side
-XMPA ckp_b ckp  sp  vss sg13_lv_nmos w=8u  l=0.13u ng=4  ; two in series, fall as today's 4 um
-XMPE sp    en   vss vss sg13_lv_nmos w=8u  l=0.13u ng=4  ; as XMPA
-XPPA ckp_b ckp  vdd vdd sg13_lv_pmos w=6u  l=0.13u ng=3  ; rise a little slower than the fall
-XPPE ckp_b en   vdd vdd sg13_lv_pmos w=6u  l=0.13u ng=3  ; as XPPA, holds ckp_b high with en low
+XMPA ckp_b ckp   sp  vss sg13_lv_nmos w=8u   l=0.13u ng=4  ; two in series fall as one 4 um device
+XMPE sp    en    vss vss sg13_lv_nmos w=8u   l=0.13u ng=4  ; as XMPA
+XPPA ckp_b ckp   vdd vdd sg13_lv_pmos w=5.7u l=0.13u ng=3  ; slower rise, 20 ps overlap at mid-rail
+XPPE ckp_b en    vdd vdd sg13_lv_pmos w=5.7u l=0.13u ng=3  ; as XPPA, holds ckp_b high with en low
 * first stage, ckn side
-XMNA ckn_b ckn  sn  vss sg13_lv_nmos w=8u  l=0.13u ng=4  ; two in series, fall as today's 4 um
-XMNE sn    en   vss vss sg13_lv_nmos w=8u  l=0.13u ng=4  ; as XMNA
-XPNA ckn_b ckn  vdd vdd sg13_lv_pmos w=6u  l=0.13u ng=3  ; rise a little slower than the fall
-XPNE ckn_b en   vdd vdd sg13_lv_pmos w=6u  l=0.13u ng=3  ; as XPNA, holds ckn_b high with en low
+XMNA ckn_b ckn   sn  vss sg13_lv_nmos w=8u   l=0.13u ng=4  ; two in series fall as one 4 um device
+XMNE sn    en    vss vss sg13_lv_nmos w=8u   l=0.13u ng=4  ; as XMNA
+XPNA ckn_b ckn   vdd vdd sg13_lv_pmos w=5.7u l=0.13u ng=3  ; slower rise, 20 ps overlap at mid-rail
+XPNE ckn_b en    vdd vdd sg13_lv_pmos w=5.7u l=0.13u ng=3  ; as XPNA, holds ckn_b high with en low
 * second stage
-XMA  cka   ckp_b vss vss sg13_lv_nmos w=10u l=0.13u ng=5  ; fall a little slower than the rise
-XPA  cka   ckp_b vdd vdd sg13_lv_pmos w=14u l=0.13u ng=7  ; 100 fF of driver gates in 30 ps
-XMB  ckb   ckn_b vss vss sg13_lv_nmos w=10u l=0.13u ng=5  ; fall a little slower than the rise
-XPB  ckb   ckn_b vdd vdd sg13_lv_pmos w=14u l=0.13u ng=7  ; 100 fF of driver gates in 30 ps
+XMA  cka   ckp_b vss vss sg13_lv_nmos w=10u  l=0.13u ng=5  ; fall a little slower than the rise
+XPA  cka   ckp_b vdd vdd sg13_lv_pmos w=14u  l=0.13u ng=7  ; 100 fF of driver gates in 30 ps
+XMB  ckb   ckn_b vss vss sg13_lv_nmos w=10u  l=0.13u ng=5  ; fall a little slower than the rise
+XPB  ckb   ckn_b vdd vdd sg13_lv_pmos w=14u  l=0.13u ng=7  ; 100 fF of driver gates in 30 ps
 .ends mux_clock
 
 * ============================================================================

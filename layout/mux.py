@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# mux.py    layout of the two MUX cores and clock buffers
+# mux.py    layout of the three MUX cores and clock buffers
 # ----------------------------------------------------------------------------
 import os
 import sys
@@ -24,15 +24,11 @@ LOAD   = {"w": "1u",    "l": "5u"}                  # XRLP, XRLN
 DEGEN  = {"w": "2u",    "l": "0.8u"}                # XRS, XRH, XRA, XRB
 TAP    = {"w": "1u",    "l": "1u"}
 
-# ---- clock buffers, nmos and pmos of each inverter ----
-BUFFERS = {
-    "pi": ({"w": "4u",  "l": "0.13u", "ng": "2"}, {"w": "6u",  "l": "0.13u", "ng": "3"}),   # XMPI XPPI
-    "ni": ({"w": "4u",  "l": "0.13u", "ng": "2"}, {"w": "6u",  "l": "0.13u", "ng": "3"}),   # XMNI XPNI
-    "am": ({"w": "10u", "l": "0.13u", "ng": "5"}, {"w": "14u", "l": "0.13u", "ng": "7"}),   # XMAM XPAM
-    "bm": ({"w": "10u", "l": "0.13u", "ng": "5"}, {"w": "14u", "l": "0.13u", "ng": "7"}),   # XMBM XPBM
-    "ap": ({"w": "10u", "l": "0.13u", "ng": "5"}, {"w": "14u", "l": "0.13u", "ng": "7"}),   # XMAP XPAP
-    "bp": ({"w": "10u", "l": "0.13u", "ng": "5"}, {"w": "14u", "l": "0.13u", "ng": "7"}),   # XMBP XPBP
-}
+# ---- clock buffer of each core, mux_clock ----
+NAND_N   = {"w": "8u",   "l": "0.13u", "ng": "4"}    # XMPA XMPE XMNA XMNE
+NAND_P   = {"w": "5.7u", "l": "0.13u", "ng": "3"}   # XPPA XPPE XPNA XPNE
+SECOND_N = {"w": "10u",  "l": "0.13u", "ng": "5"}    # XMA XMB
+SECOND_P = {"w": "14u",  "l": "0.13u", "ng": "7"}    # XPA XPB
 
 # ============================================================================
 # Floor plan, um
@@ -69,15 +65,22 @@ KEEPER_Y  = -1.0
 TIE_Y     = -2.4
 
 # ---- clock buffer column, left of the cores ----
-BUF_P     = -8.6            # left edge of every buffer pmos
-BUF_ROWS  = ("pi", "am", "bm", "ap", "bp", "ni")
-BUF_TOP   = 1.94
-BUF_STEP  = 5.0
-BUF_OUT   = {"am": -2.8, "ap": -2.8, "bm": -3.4, "bp": -3.4}
-BUF_IN    = {"pi": -14.2, "ni": -13.0}
-RAIL_VDD  = (-16.1, -15.5)
-RAIL_VSS  = (-17.1, -16.5)
+# Each core has its own buffer cell, placed with the core's transform, so cka
+# and ckb are drawn alike for all three. The cell's rails and ckp and ckn
+# spines end on the seams and join those of the next cell. A supply rail runs
+# on each side of each spine, so ckp and ckn see equal loads and do not couple.
+BUF_P     = -8.6            # left edge of each second-stage pmos
+BUF_ROWS  = {"a": -1.6, "b": -7.2}
+BUF_OUT   = {"a": -2.8, "b": -3.4}
+NAND_GAP  = 1.3             # NAND pmos to second-stage nmos
+SPINES    = {"a": -28.3, "b": -26.7}        # ckp and ckn
+RAILS_VDD = ((-29.4, -28.8), (-26.2, -25.6))
+RAIL_VSS  = (-27.8, -27.2)
+EDGE      = RAILS_VDD[0][0]
+EN_Y      = -4.07           # en_pre strap, between the two rows
 MIRROR_Y  = -10.5           # the post core is the main core mirrored here
+SEAM      = 7.0             # and the pre core is mirrored here
+FRAMES    = {"main": 0.0, "post": 2 * MIRROR_Y, "pre": 2 * SEAM}
 
 # ============================================================================
 # Drawing helpers
@@ -380,133 +383,214 @@ def make_core(latch, select, clock_x):
 # Clock buffers
 # ============================================================================
 
-def inverter(cell, name, y):
-    """nmos right-aligned to the gap, pmos from BUF_P, one gate contact between."""
-    nsize, psize = BUFFERS[name]
-    nwidth = 0.3 + PITCH * int(nsize["ng"])
-    n = Mos(cell, "nmos", nsize, BUF_P - 1.0 - nwidth, y, None)
-    p = Mos(cell, "pmos", psize, BUF_P, y, None)
+def supply_ties(cell, device, y, kind):
+    """Sources down to the row's vss or vdd strap, with the well or substrate tie."""
+    if kind == "vss":
+        box(cell, "m1", device.source[0], y - 1.6, device.source[2], device.source[3])
+        place(cell, pcell("ptap1", TAP), device.left, y - 1.7)
+        strap = (y - 1.25, y - 0.95)
+    else:
+        box(cell, "m1", device.source[0], y - 2.07, device.source[2], device.source[3])
+        strap = (y - 1.85, y - 1.55)
+    via_array(cell, "via1", device.source[0], strap[0] - 0.05, device.source[2], strap[1] + 0.05)
+
+
+def clock_row(cell, y, spine, track, riser):
+    """NAND first stage and inverter second stage of one clock phase."""
+    nand_width = 0.3 + PITCH * int(NAND_N["ng"])
+    pmos_width = 0.3 + PITCH * int(NAND_P["ng"])
+    second_width = 0.3 + PITCH * int(SECOND_N["ng"])
+
+    # ---- second stage ----
+    n = Mos(cell, "nmos", SECOND_N, BUF_P - 1.0 - second_width, y, None)
+    p = Mos(cell, "pmos", SECOND_P, BUF_P, y, None)
     box(cell, "poly", n.right - 0.4, y - 0.49, p.left + 0.4, y - 0.16)
     gate = (BUF_P - 0.5, y - 0.34)
     gate_contact(cell, *gate)
     box(cell, "m1", n.drain[0], n.drain[1], p.right + 0.3, n.drain[3])
+    supply_ties(cell, n, y, "vss")
+    supply_ties(cell, p, y, "vdd")
 
-    # ---- supplies and ties ----
-    vss, vdd = (y - 1.25, y - 0.95), (y - 1.85, y - 1.55)
-    box(cell, "m1", n.source[0], y - 1.6, n.source[2], n.source[3])
-    place(cell, pcell("ptap1", TAP), n.left, y - 1.7)
-    box(cell, "m2", RAIL_VSS[0], vss[0], n.source[2], vss[1])
-    via_array(cell, "via1", n.source[0], vss[0] - 0.05, n.source[2], vss[1] + 0.05)
-    box(cell, "m1", p.source[0], y - 2.07, p.source[2], p.source[3])
-    place(cell, pcell("ntap1", TAP), p.right - 1.0, y - 2.1)
-    box(cell, "m2", RAIL_VDD[0], vdd[0], p.source[2], vdd[1])
-    via_array(cell, "via1", p.source[0], vdd[0] - 0.05, p.source[2], vdd[1] + 0.05)
-    via_array(cell, "via2", RAIL_VSS[0], vss[0] - 0.05, RAIL_VSS[1], vss[1] + 0.05)
-    via_array(cell, "via2", RAIL_VDD[0], vdd[0] - 0.05, RAIL_VDD[1], vdd[1] + 0.05)
-    return n, p, gate
+    # The tie stays inside the buried layer that the deck grows from the wide
+    # well, because one at the well's corner leaves a notch under 1 um (NBL.a).
+    place(cell, pcell("ntap1", TAP), p.left + 1.0, y - 2.1)
+
+    # ---- NAND, enable device at the bottom of the stack ----
+    p_enable_x = n.left - NAND_GAP - pmos_width
+    p_clock_x = p_enable_x - 0.7 - pmos_width
+    n_clock_x = p_clock_x - 1.0 - nand_width
+    n_enable_x = n_clock_x - 0.45 - nand_width
+    n_enable = Mos(cell, "nmos", NAND_N, n_enable_x, y, "left")
+    n_clock = Mos(cell, "nmos", NAND_N, n_clock_x, y, None)
+    p_clock = Mos(cell, "pmos", NAND_P, p_clock_x, y, None)
+    p_enable = Mos(cell, "pmos", NAND_P, p_enable_x, y, "right")
+    supply_ties(cell, n_enable, y, "vss")
+    supply_ties(cell, p_clock, y, "vdd")
+    supply_ties(cell, p_enable, y, "vdd")
+    place(cell, pcell("ntap1", TAP), p_enable.right - 1.0, y - 2.1)
+    box(cell, "nwell", p_clock.left - 0.5, y - 2.34, p_enable.right + 0.7, y + 2.5)
+
+    # ---- stack node between the two nmos ----
+    strap = n_enable.right + 0.15
+    box(cell, "m1", n_enable.drain[0], n_enable.drain[1], n_clock.left + 0.23, n_enable.drain[3])
+    box(cell, "m1", strap, n_clock.source[1], n_clock.left + 0.23, n_enable.drain[3])
+
+    # ---- output, drains joined and on to the second stage ----
+    box(cell, "m1", n_clock.drain[0], n_clock.drain[1], p_enable.drain[2], n_clock.drain[3])
+    out_x = p_clock.right + 0.35
+    out_y = mid((n_clock.drain[1], n_clock.drain[3]))
+    m1_to_m2(cell, out_x, out_y)
+    box(cell, "m2", out_x - 0.15, gate[1] - 0.15, out_x + 0.15, out_y)
+    box(cell, "m2", out_x - 0.15, gate[1] - 0.15, gate[0] + 0.16, gate[1] + 0.15)
+    cut(cell, "via1", *gate)
+
+    # ---- clock input, from its spine to the gate between the stacks ----
+    clock = (n_clock.right + 0.5, y - 0.34)
+    box(cell, "poly", n_clock.right - 0.4, y - 0.49, p_clock.left + 0.4, y - 0.16)
+    gate_contact(cell, *clock)
+    box(cell, "m2", spine - 0.19, clock[1] - 0.15, clock[0] + 0.16, clock[1] + 0.15)
+    cut(cell, "via1", *clock)
+    box(cell, "m2", spine - 0.19, clock[1] - 0.19, spine + 0.19, clock[1] + 0.19)
+    cut(cell, "via2", spine, clock[1])
+
+    # ---- enable, a Metal1 loop over the NAND from one end gate to the other ----
+    left, right = n_enable.pad[0], p_enable.pad[0]
+    top = n_clock.drain[3] + 0.25
+    box(cell, "m1", left - 0.16, y - 0.5, left + 0.16, top + 0.3)
+    box(cell, "m1", left - 0.16, top, right + 0.16, top + 0.3)
+    box(cell, "m1", right - 0.16, y - 0.5, right + 0.16, top + 0.3)
+    enable = (left, y + 1.0)
+    m1_to_m2(cell, *enable)
+    cut(cell, "via2", *enable)
+    box(cell, "m3", left - 0.19, enable[1] - 0.19, left + 0.19, enable[1] + 0.19)
+
+    # ---- supply straps out to the rails ----
+    for strap_y, rails, device in (((y - 1.25, y - 0.95), (RAIL_VSS,), n),
+                                   ((y - 1.85, y - 1.55), RAILS_VDD, p)):
+        box(cell, "m2", rails[0][0], strap_y[0], device.source[2], strap_y[1])
+        for rail in rails:
+            via_array(cell, "via2", rail[0], strap_y[0] - 0.05, rail[1], strap_y[1] + 0.05)
+
+    # ---- second stage out to the core's clock track ----
+    drive_y = mid((p.drain[1], p.drain[3]))
+    m1_to_m2(cell, p.right + 0.1, drive_y)
+    box(cell, "m2", p.right - 0.06, drive_y - 0.15, riser + 0.15, drive_y + 0.15)
+    cut(cell, "via2", riser, drive_y)
+    low, high = sorted((drive_y, mid(track)))
+    box(cell, "m3", riser - 0.15, low - 0.15, riser + 0.15, high + 0.15)
+    cut(cell, "via3", riser, mid(track))
+    box(cell, "m4", riser - 0.15, track[0], 0, track[1])
+    return enable
 
 
-def make_buffers(cell):
-    rows = {}
-    for i, name in enumerate(BUF_ROWS):
-        rows[name] = inverter(cell, name, BUF_TOP - BUF_STEP * i)
-    top = BUF_TOP + 2.5
-    bottom = BUF_TOP - BUF_STEP * (len(BUF_ROWS) - 1) - 2.34
+def make_clock(track_end):
+    cell = layout.create_cell("mux_clock")
+    tracks = {"a": CKA, "b": CKB}
+    enables = {}
+    for phase, y in BUF_ROWS.items():
+        enables[phase] = clock_row(cell, y, SPINES[phase], tracks[phase], BUF_OUT[phase])
+    top = max(BUF_ROWS.values()) + 2.5
+    bottom = min(BUF_ROWS.values()) - 2.34
     box(cell, "nwell", BUF_P - 0.5, bottom, BUF_P + 4.5, top)
 
-    # ---- first stage: pins on the left, outputs up and down the spines ----
-    spines = {"pi": ("am", "ap"), "ni": ("bm", "bp")}
-    for name, pin in (("pi", "ckp"), ("ni", "ckn")):
-        n, p, gate = rows[name]
-        spine = BUF_IN[name]
-        box(cell, "m2", RAIL_VSS[0] - 0.4, gate[1] - 0.15, gate[0] + 0.16, gate[1] + 0.15)
-        cut(cell, "via1", *gate)
-        label(cell, "m2", pin, RAIL_VSS[0] - 0.2, gate[1])
-        out_y = mid((n.drain[1], n.drain[3]))
-        m1_to_m2(cell, n.drain[0] + 0.2, out_y)
-        box(cell, "m2", spine - 0.15, out_y - 0.15, n.drain[0] + 0.36, out_y + 0.15)
-        ends = [out_y]
-        for load in spines[name]:
-            _, _, load_gate = rows[load]
-            m1_to_m2(cell, *load_gate)
-            box(cell, "m2", spine - 0.15, load_gate[1] - 0.15, load_gate[0], load_gate[1] + 0.15)
-            ends.append(load_gate[1])
-        jog(cell, spine, max(ends), min(ends))
-        for y in ends[1:]:
-            cut(cell, "via2", spine, y)
+    # ---- enable joined between the two rows ----
+    x = enables["a"][0]
+    box(cell, "m3", x - 0.15, enables["b"][1], x + 0.15, enables["a"][1])
 
-    # ---- second stage: outputs to the clock tracks of both cores ----
-    tracks = {"am": CKA, "bm": CKB,
-              "ap": mirror_span(CKA), "bp": mirror_span(CKB)}
-    for name, track in tracks.items():
-        n, p, gate = rows[name]
-        x = BUF_OUT[name]
-        out_y = mid((p.drain[1], p.drain[3]))
-        m1_to_m2(cell, p.right + 0.1, out_y)
-        box(cell, "m2", p.right - 0.06, out_y - 0.15, x + 0.15, out_y + 0.15)
-        cut(cell, "via2", x, out_y)
-        box(cell, "m3", x - 0.15, min(out_y, mid(track)) - 0.15, x + 0.15, max(out_y, mid(track)) + 0.15)
-        cut(cell, "via3", x, mid(track))
-        box(cell, "m4", x - 0.15, track[0], 0, track[1])
-    return rows
+    # ---- rails and clock spines, running from seam to seam ----
+    box(cell, "m3", RAIL_VSS[0], MIRROR_Y, RAIL_VSS[1], VSS[1])
+    for rail in RAILS_VDD:
+        box(cell, "m3", rail[0], MIRROR_Y, rail[1], VDD[1])
+    for x in SPINES.values():
+        box(cell, "m3", x - 0.15, MIRROR_Y, x + 0.15, SEAM)
+    for span, rails in ((VDD, RAILS_VDD), (VSS, (RAIL_VSS,))):
+        box(cell, "m2", rails[0][0], span[0], 0, span[1])
+        for rail in rails:
+            via_array(cell, "via2", rail[0], span[0], rail[1], span[1])
 
-
-def mirror_span(span):
-    return (2 * MIRROR_Y - span[1], 2 * MIRROR_Y - span[0])
+    # ---- shield beyond the ckb track ----
+    # The main and post ckb tracks face each other across the mirror line and
+    # the pre track faces the block edge. A vss line at the same distance from
+    # each keeps the three ckb loads equal and the two facing tracks apart.
+    box(cell, "m4", RAIL_VSS[0], MIRROR_Y - 0.1, track_end, MIRROR_Y + 0.1)
+    box(cell, "m4", RAIL_VSS[0], MIRROR_Y - 0.1, RAIL_VSS[1], MIRROR_Y + 0.45)
+    cut(cell, "via3", mid(RAIL_VSS), MIRROR_Y + 0.25)
+    return cell, enables["a"]
 
 
 # ============================================================================
 # Top cell
 # ============================================================================
 
+def frame_y(name, y):
+    """A y of the main core's frame, in the frame of the core given."""
+    return y if name == "main" else FRAMES[name] - y
+
+
+def frame_box(cell, name, layer, x1, y1, x2, y2):
+    box(cell, layer, x1, frame_y(name, y1), x2, frame_y(name, y2))
+
+
 def make_mux():
     ckdrv = make_ckdrv()
     latch, clock_x = make_stage("mux_latch", ckdrv, True)
     select, _ = make_stage("mux_select", ckdrv, False)
     core = make_core(latch, select, clock_x)
+    clock, enable = make_clock(5 * CELL + max(clock_x) + 0.2)
     top = layout.create_cell("mux")
-    place(top, core, 0, 0)
-    place(top, core, 0, 2 * MIRROR_Y, mirror=True)
-    make_buffers(top)
+    for name in FRAMES:
+        mirrored = name != "main"
+        place(top, core, 0, FRAMES[name], mirror=mirrored)
+        place(top, clock, 0, FRAMES[name], mirror=mirrored)
 
-    # ---- supplies to the buffer column ----
-    for span, rail in ((VDD, RAIL_VDD), (VSS, RAIL_VSS)):
-        for y1, y2 in (span, mirror_span(span)):
-            box(top, "m2", rail[0], y1, 0, y2)
-            via_array(top, "via2", rail[0], y1, rail[1], y2)
-        box(top, "m3", rail[0], mirror_span(span)[0], rail[1], span[1])
+    # ---- enables: main and post tied to vdd, pre to its port ----
+    x, y = enable
+    for name in ("main", "post"):
+        frame_box(top, name, "m3", x - 0.15, y, x + 0.15, mid(VDD) + 0.25)
+        cut(top, "via2", x, frame_y(name, mid(VDD)))
+    enable_y = frame_y("pre", EN_Y)
+    box(top, "m2", EDGE - 0.4, enable_y - 0.15, x + 0.19, enable_y + 0.15)
+    box(top, "m2", x - 0.19, enable_y - 0.19, x + 0.19, enable_y + 0.19)
+    cut(top, "via2", x, enable_y)
 
-    # ---- vsrc rails of the two cores joined at both ends ----
-    low, high = mirror_span(VSRC)[0], VSRC[1]
-    box(top, "m3", 6 * CELL - 0.6, low, 6 * CELL, high)
+    # ---- vsrc rails of the three cores joined at both ends ----
+    # The right-hand join runs on Metal4, because on Metal3 it would cross the
+    # vdd and vddc rails at the end of the selectors.
+    spans = [(frame_y(name, VSRC[0]), frame_y(name, VSRC[1])) for name in FRAMES]
+    low, high = min(min(s) for s in spans), max(max(s) for s in spans)
     box(top, "m3", -1.2, low, -0.6, high)
-    for y1, y2 in (VSRC, mirror_span(VSRC)):
-        box(top, "m3", -1.2, y1, 0, y2)
+    box(top, "m4", 6 * CELL - 0.6, low, 6 * CELL, high)
+    for y1, y2 in spans:
+        box(top, "m3", -1.2, min(y1, y2), 0, max(y1, y2))
+        via_array(top, "via3", 6 * CELL - 0.6, min(y1, y2), 6 * CELL, max(y1, y2))
 
     # ---- ports ----
     end = 5 * CELL + 12.8
-    pins = {
-        "mf": (-0.8, mid(IN_P)), "mfb": (-0.8, mid(IN_N)),
-        "ms": (-0.8, mid(FEED_P)), "msb": (-0.8, mid(FEED_N)),
-        "main_p": (end, mid(OUT_P)), "main_n": (end, mid(OUT_N)),
-    }
-    for name, (x, y) in list(pins.items()):
-        post = {"mf": "pf", "mfb": "pfb", "ms": "ps", "msb": "psb",
-                "main_p": "post_p", "main_n": "post_n"}[name]
-        pins[post] = (x, 2 * MIRROR_Y - y)
+    streams = {"main": ("mf", "mfb", "ms", "msb"), "post": ("pf", "pfb", "ps", "psb"),
+               "pre": ("cf", "cfb", "cs", "csb")}
+    pins = {}
+    for name, (fp, fn, sp, sn) in streams.items():
+        pins[fp] = (-0.8, frame_y(name, mid(IN_P)))
+        pins[fn] = (-0.8, frame_y(name, mid(IN_N)))
+        pins[sp] = (-0.8, frame_y(name, mid(FEED_P)))
+        pins[sn] = (-0.8, frame_y(name, mid(FEED_N)))
+        pins[f"{name}_p"] = (end, frame_y(name, mid(OUT_P)))
+        pins[f"{name}_n"] = (end, frame_y(name, mid(OUT_N)))
+    pins["ckp"] = (SPINES["a"], BUF_ROWS["a"] - 0.34)
+    pins["ckn"] = (SPINES["b"], BUF_ROWS["b"] - 0.34)
+    pins["en_pre"] = (EDGE - 0.2, enable_y)
     pins["vdd"] = (1.0, mid(VDD))
+    pins["vddc"] = (1.0, frame_y("pre", mid(VDD)))
     pins["vss"] = (1.0, mid(VSS))
     pins["vsrc"] = (1.0, mid(VSRC))
     for name, (x, y) in pins.items():
         label(top, "m2", name, x, y)
 
     # ---- latch outputs probed by the bench ----
-    for core_name, flip in (("xmain", False), ("xpost", True)):
+    for name in FRAMES:
         for k in range(5):
             for side, span in (("p", OUT_P), ("n", OUT_N)):
-                y = mid(span)
-                label(top, "m2", f"{core_name}.l{k + 1}{side}", k * CELL + 9.0,
-                      2 * MIRROR_Y - y if flip else y)
+                label(top, "m2", f"x{name}.l{k + 1}{side}", k * CELL + 9.0, frame_y(name, mid(span)))
     return top
 
 
@@ -517,7 +601,8 @@ def main():
     options.gds2_write_timestamps = False
     layout.write(OUTPUT, options)
     size = top.dbbox()
-    print(f"wrote {os.path.relpath(OUTPUT)}: {top.name}, {size.width():.2f} x {size.height():.2f} um")
+    print(f"wrote {os.path.relpath(OUTPUT)}: {top.name}, {size.width():.2f} x {size.height():.2f} um, "
+          f"{size.width() * size.height():.1f} um2")
 
 
 main()
