@@ -133,7 +133,7 @@ XM4  pm  b   vdd vdd sg13_lv_pmos w=1.0u  l=0.13u ng=1  ; two in series
 * Serialiser
 * ============================================================================
 
-.subckt serialiser ckp ckn rst w0 w1 w2 w3 w4 w5 w6 w7 ck312 mf mfb ms msb pf pfb ps psb vdd vss
+.subckt serialiser ckp ckn rst w0 w1 w2 w3 w4 w5 w6 w7 ck312 mf mfb ms msb pf pfb ps psb cf cfb cs csb vdd vss
 
 * ---- clock input ----
 * Each pin drives one inverter, so ck follows ckp and ckb follows ckn with the
@@ -142,8 +142,8 @@ XMC1 ckb ckp vss vss sg13_lv_nmos w=4.0u l=0.13u ng=4  ; under 40 fF pin load, 7
 XMC2 ckb ckp vdd vdd sg13_lv_pmos w=8.0u l=0.13u ng=4  ; matches XMC1
 XMC3 ck  ckn vss vss sg13_lv_nmos w=4.0u l=0.13u ng=4  ; under 40 fF pin load, 70 fF tree in 30 ps
 XMC4 ck  ckn vdd vdd sg13_lv_pmos w=8.0u l=0.13u ng=4  ; matches XMC3
-XWC1 ck  vss cparasitic c=15f  ; clock spine estimate
-XWC2 ckb vss cparasitic c=15f  ; clock spine estimate
+XWC1 ck  vss cparasitic c=19f  ; clock spine estimate, 27 flops
+XWC2 ckb vss cparasitic c=19f  ; clock spine estimate, 27 flops
 
 * ---- reset synchroniser ----
 * rst clears both stages at once. The first stage takes the release on a ckp
@@ -224,41 +224,66 @@ XE1  de1  ck ckb e1 vdd vss serialiser_dff
 XAE0 c0 load e1 loadb ne0 vdd vss serialiser_aoi22
 XIE0 ne0  de0 vdd vss serialiser_inv
 XE0  de0  ck ckb e0 vdd vss serialiser_dff
-XIE  e0   e0b vdd vss serialiser_invx2  ; two output flop masters
+XIE  e0   e0b vdd vss serialiser_invx2  ; one output flop master, kept at XIED's size
 
 * ---- odd shift register ----
-XO3  c7   ck ckb o3 vdd vss serialiser_dff
-XAO2 c5 load o3 loadb no2 vdd vss serialiser_aoi22
+* The odd bits leave one cycle behind the even bits. The load multiplexers sit
+* one stage higher than in the even register and the bottom stage only shifts,
+* so the lag costs no flop. XO3 takes c5 on the load edge and c7 on the next
+* edge, when the capture register still holds the same word.
+XAO3 c5 load c7 loadb no3 vdd vss serialiser_aoi22
+XIO3 no3  do3 vdd vss serialiser_inv
+XO3  do3  ck ckb o3 vdd vss serialiser_dff
+XAO2 c3 load o3 loadb no2 vdd vss serialiser_aoi22
 XIO2 no2  do2 vdd vss serialiser_inv
 XO2  do2  ck ckb o2 vdd vss serialiser_dff
-XAO1 c3 load o2 loadb no1 vdd vss serialiser_aoi22
+XAO1 c1 load o2 loadb no1 vdd vss serialiser_aoi22
 XIO1 no1  do1 vdd vss serialiser_inv
 XO1  do1  ck ckb o1 vdd vss serialiser_dff
-XAO0 c1 load o1 loadb no0 vdd vss serialiser_aoi22
-XIO0 no0  do0 vdd vss serialiser_inv
-XO0  do0  ck ckb o0 vdd vss serialiser_dff
-XIO  o0   o0b vdd vss serialiser_invx2  ; matches XIE
+XO0  o1   ck ckb o0 vdd vss serialiser_dff
+XIO  o0   o0b vdd vss serialiser_invx2  ; two output flop masters
+
+* ---- one-cycle delays ----
+* e0 carries f[k+1] and o0 carries s[k] in cycle k, so one more even tap and
+* one more odd tap complete the three cores. A plain shift register stage is
+* enough for each, because it drives no more than two output flop masters and
+* an inverter.
+XED  e0   ck ckb e0d vdd vss serialiser_dff    ; f[k] for mf and ps
+XIED e0d  e0db vdd vss serialiser_invx2        ; as XIE
+XOD  o0   ck ckb o0d vdd vss serialiser_dff    ; s[k-1] for pf
+XIOD o0d  o0db vdd vss serialiser_invx2        ; as XIO, one master only
 
 * ---- output flops ----
 * Each complement comes from its own flop fed with the inverted data, so true
-* and complement leave on the same clock path. The extra retiming rank keeps
-* the load multiplexers out of the output flops' setup path, so a word reaches
-* mf on the third ckp edge after the ck312 falling edge.
-XFMF  e0  ck ckb mf  vdd vss serialiser_dffo
-XFMFB e0b ck ckb mfb vdd vss serialiser_dffo
-XFMS  o0  ck ckb ms  vdd vss serialiser_dffo
-XFMSB o0b ck ckb msb vdd vss serialiser_dffo
-XFPS  e0  ck ckb ps  vdd vss serialiser_dffo
-XFPSB e0b ck ckb psb vdd vss serialiser_dffo
-XFPF  ms  ck ckb pf  vdd vss serialiser_dffo
-XFPFB msb ck ckb pfb vdd vss serialiser_dffo
-XWO1  mf  vss cparasitic c=3f  ; route to the mux
-XWO2  mfb vss cparasitic c=3f  ; route to the mux
-XWO3  ms  vss cparasitic c=3f  ; route to the mux
-XWO4  msb vss cparasitic c=3f  ; route to the mux
-XWO5  pf  vss cparasitic c=3f  ; route to the mux
-XWO6  pfb vss cparasitic c=3f  ; route to the mux
-XWO7  ps  vss cparasitic c=3f  ; route to the mux
-XWO8  psb vss cparasitic c=3f  ; route to the mux
+* and complement leave on the same clock path. Every output flop drives its
+* own stream and nothing else, so the twelve streams see equal loads and the
+* three cores get aligned data. Only flops feed the output rank, which keeps
+* the load multiplexers out of its setup path. A word reaches cs on the third
+* ckp edge after the ck312 falling edge and mf on the fourth. Twelve flops are
+* the least that give every stream and complement its own.
+XFCF  o0   ck ckb cf  vdd vss serialiser_dffo  ; pre, s[k-1]
+XFCFB o0b  ck ckb cfb vdd vss serialiser_dffo
+XFCS  e0   ck ckb cs  vdd vss serialiser_dffo  ; pre, f[k]
+XFCSB e0b  ck ckb csb vdd vss serialiser_dffo
+XFMF  e0d  ck ckb mf  vdd vss serialiser_dffo  ; main, f[k-1]
+XFMFB e0db ck ckb mfb vdd vss serialiser_dffo
+XFMS  o0   ck ckb ms  vdd vss serialiser_dffo  ; main, s[k-1]
+XFMSB o0b  ck ckb msb vdd vss serialiser_dffo
+XFPF  o0d  ck ckb pf  vdd vss serialiser_dffo  ; post, s[k-2]
+XFPFB o0db ck ckb pfb vdd vss serialiser_dffo
+XFPS  e0d  ck ckb ps  vdd vss serialiser_dffo  ; post, f[k-1]
+XFPSB e0db ck ckb psb vdd vss serialiser_dffo
+XWO1  cf  vss cparasitic c=3f  ; route to the mux
+XWO2  cfb vss cparasitic c=3f  ; route to the mux
+XWO3  cs  vss cparasitic c=3f  ; route to the mux
+XWO4  csb vss cparasitic c=3f  ; route to the mux
+XWO5  mf  vss cparasitic c=3f  ; route to the mux
+XWO6  mfb vss cparasitic c=3f  ; route to the mux
+XWO7  ms  vss cparasitic c=3f  ; route to the mux
+XWO8  msb vss cparasitic c=3f  ; route to the mux
+XWO9  pf  vss cparasitic c=3f  ; route to the mux
+XWO10 pfb vss cparasitic c=3f  ; route to the mux
+XWO11 ps  vss cparasitic c=3f  ; route to the mux
+XWO12 psb vss cparasitic c=3f  ; route to the mux
 
 .ends serialiser
