@@ -441,13 +441,13 @@ RESPONSE_RUNS = (("main",  "main", 0, 0, 0),
 
 # A tap's edge slows as its code rises, which scaling the LSB's step misses.
 # Its step at the MSB alone and at full scale is followed for SHAPE_SPAN only,
-# because past that it differs from the LSB's step in size alone, and the DC
-# sweep gives the size.
+# because past that it differs from the LSB's step in size alone (0.15 % at
+# slow), and the DC sweep gives the size.
 SHAPE_RUNS = (("post8",  "post", 8,  0, 0),
               ("post15", "post", 15, 0, 0),
               ("pre4",   "pre",  0,  4, 1),
               ("pre7",   "pre",  0,  7, 1))
-SHAPE_SPAN = 6e-9           # s, after the edge
+SHAPE_SPAN = 4e-9           # s, after the edge
 INPUTS = {"main": ("m", "in_mp", "in_mn"), "post": ("q", "in_qp", "in_qn"),
           "pre": ("c", "in_cp", "in_cn")}
 POST_BITS = 4
