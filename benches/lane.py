@@ -61,7 +61,8 @@ BEHAVIOURAL_SETTLE = 20e-9    # s, after the serialiser's reset release
 LOG_FAILURES = ("error", "fatal", "doanalyses", "aborted", "timestep too small",
                 "could not find", "unknown subckt", "no such", "not a valid", "ignored")
 
-MODEL_FIGURES = ("eye_height_mv", "eye_width_ui", "ber_log10", "dcc_code", "post_code", "pre_code")
+MODEL_FIGURES = ("eye_height_mv", "eye_width_ui", "ber_log10", "dcc_code", "pre_code",
+                 "post_code")
 
 DOMAINS = ("bias", "clk", "ser", "mux", "pre", "drv")
 CELLS = ("bias", "clkbuf", "dutydet", "serialiser", "mux", "predriver", "driver", "pad")
@@ -157,7 +158,7 @@ def model_steps(header, netlist, run_dir, vdd, duty, real_load):
     missing = [name for name in needed if name not in found]
     if missing:
         raise SystemExit(f"lane: the model steps gave no {', '.join(missing)}")
-    for key in ("post", "setting"):
+    for key in ("pre", "post", "setting"):
         if not isinstance(result.get(key), (int, np.integer)):
             raise SystemExit(f"lane: the model steps gave no integer {key}")
     return result
@@ -168,7 +169,7 @@ def pre_min_codes(model, least):
     from model import steps
 
     try:
-        pre, post = steps.best_pair(model, least)
+        pre, post, _ = steps.pair_with_pre(model, least)
     except Exception as error:  # a model failure must not pass as a missing figure
         raise SystemExit(f"lane: best pair with pre >= {least}: {type(error).__name__}: {error}")
     return (int(post), int(model["setting"]), int(pre))
