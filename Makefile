@@ -27,9 +27,9 @@ KLAYOUT_TECH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 layout:
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/mux.py
 
-# Magic writes the MUX as 394 single fingers, and device evaluation dominates
+# Magic writes the MUX as 660 single fingers, and device evaluation dominates
 # the lane's run time, so the MUX is signed off on the same netlist with its
-# parallel fingers merged into 108 devices.
+# parallel fingers merged into 180 devices.
 # The configurations name the merged netlist, so Magic's own is taken with a
 # copy of mux.toml that leaves the extracted key out.
 extract: layout

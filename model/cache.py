@@ -45,15 +45,23 @@ def source_files(root):
     return found
 
 
+def spice_lines(path):
+    """A netlist's content without its comment lines, which name the bench."""
+    lines = Path(path).read_bytes().splitlines(keepends=True)
+    return b"".join(line for line in lines if not line.lstrip().startswith(b"*"))
+
+
 def key(root, settings, files=()):
-    """Hex digest of the settings (name, value pairs), the named files and
-    every source file under root, each file by its name relative to root
-    and its content."""
+    """Hex digest of the settings (name, value pairs), the named netlists
+    without their comments, and every source file under root, each file by
+    its name relative to root and its content."""
     root = Path(root)
     digest = hashlib.sha256()
     for name, value in sorted(settings.items()):
         digest.update(f"{name}={value!r}\n".encode())
-    for path in list(files) + source_files(root):
+    for path in files:
+        digest.update(spice_lines(path))
+    for path in source_files(root):
         path = Path(path)
         try:
             label = str(path.resolve().relative_to(root.resolve()))

@@ -47,12 +47,14 @@ def test_key_follows_settings_and_every_source_file(tmp_path):
     assert first != cache.key(root, {"vdd": 1.2, "real_load": False})
 
 
-def test_key_follows_the_named_files(tmp_path):
+def test_key_follows_the_named_netlists_but_not_their_comments(tmp_path):
     root = tree(tmp_path / "a")
     netlist = tmp_path / "cells.spice"
-    netlist.write_text("slow\n")
+    netlist.write_text("* The cells of bench lane\n.lib models mos_ss\n")
     slow = cache.key(root, {}, (netlist,))
-    netlist.write_text("fast\n")
+    netlist.write_text("* The cells of bench lane_pre2\n.lib models mos_ss\n")
+    assert slow == cache.key(root, {}, (netlist,))
+    netlist.write_text("* The cells of bench lane\n.lib models mos_ff\n")
     assert slow != cache.key(root, {}, (netlist,))
 
 
