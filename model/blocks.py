@@ -172,11 +172,26 @@ def replica_load(pin):
         f"XRS{pin}N rs_{pin} {pin} 0 0 sg13_lv_nmos w=4.0u l=0.13u ng=4",
         f"XRS{pin}P rs_{pin} {pin} vdd_load vdd_load sg13_lv_pmos w=8.0u l=0.13u ng=4",
         f"XRS{pin}C rs_{pin} 0 cparasitic c=50f",
-        f"* MUX clock input on {pin}, pin wire, spine and two second-stage inverters",
-        f"XRM{pin}W {pin} 0 cparasitic c=5f",
-        f"XRM{pin}N rm_{pin} {pin} 0 0 sg13_lv_nmos w=4u l=0.13u ng=2",
-        f"XRM{pin}P rm_{pin} {pin} vdd_load vdd_load sg13_lv_pmos w=6u l=0.13u ng=3",
-        f"XRM{pin}C rm_{pin} 0 cparasitic c=80f",
+        f"* MUX clock input on {pin}, the extracted pin wire and three gated first stages",
+        f"XRM{pin}W {pin} 0 cparasitic c=23f",
+        *[line for core in ("m", "p", "c") for line in mux_nand(pin, core)],
+    ]
+
+
+def mux_nand(pin, core):
+    """One core's first clock stage, enabled, with its second stage lumped.
+
+    The pre core's stage is enabled as well, because the table is built
+    before the pre code is known. The real-load run has the drawn MUX with
+    en_pre high.
+    """
+    out, mid = f"rm{core}_{pin}", f"rs{core}_{pin}"
+    return [
+        f"XRM{pin}{core}N {out} {pin} {mid} 0 sg13_lv_nmos w=8u l=0.13u ng=4",
+        f"XRM{pin}{core}E {mid} vdd_load 0 0 sg13_lv_nmos w=8u l=0.13u ng=4",
+        f"XRM{pin}{core}P {out} {pin} vdd_load vdd_load sg13_lv_pmos w=5.7u l=0.13u ng=3",
+        f"XRM{pin}{core}Q {out} vdd_load vdd_load vdd_load sg13_lv_pmos w=5.7u l=0.13u ng=3",
+        f"XRM{pin}{core}C {out} 0 cparasitic c=40f",
     ]
 
 
