@@ -28,12 +28,16 @@ XLPM ib_pre_m ib_pre_m 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
 XLPP ib_pre_p ib_pre_p 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
 XLDM ib_drv_m ib_drv_m 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
 XLDP ib_drv_p ib_drv_p 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
+XLPC ib_pre_c ib_pre_c 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
+XLDC ib_drv_c ib_drv_c 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
 
 * ---- load step into vsrc, 1 mA, 50 ps edges ----
 Istep 0 vsrc PULSE(0 1m 100n 50p 50p 100n 400n)
 
-Xbias iref vss ib_clk ib_pre_m ib_pre_p ib_pre_c ib_drv_m ib_drv_p ib_drv_c vsrc vdd vss bias
-Xdut ckp ckn vsrc mf mfb ms msb pf pfb ps psb main_p main_n post_p post_n vdd vss mux
+* all three cores on, the heaviest vsrc load
+Xbias iref vdd ib_clk ib_pre_m ib_pre_p ib_pre_c ib_drv_m ib_drv_p ib_drv_c vsrc vdd vss bias
+Xdut ckp ckn vsrc vdd mf mfb ms msb pf pfb ps psb pf pfb ps psb
++ main_p main_n post_p post_n pre_p pre_n vdd vdd vss mux
 
 .control
 op
