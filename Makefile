@@ -117,10 +117,10 @@ CODES_CORNER  ?= slow
 CODES_OFFSETS ?= -2 -1 0 1 2
 
 lane-codes: extract
-	@for offset in $(CODES_OFFSETS); do \
+	@pids=""; for offset in $(CODES_OFFSETS); do \
 	  $(PYTHON) benches/lane.py --local $(CODES_CORNER) --extracted --post-offset $$offset \
-	    --folder lane-codes$$offset > build/lane-codes$$offset.log 2>&1 & \
-	done; status=0; for job in $$(jobs -p); do wait $$job || status=1; done; \
+	    --folder lane-codes$$offset > build/lane-codes$$offset.log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for offset in $(CODES_OFFSETS); do \
 	  echo "---- post offset $$offset"; \
 	  grep -E '^(pre_code|post_code|errors|bits|eye_height_mv|model_eye_mv|model_error_pct)\b' \
