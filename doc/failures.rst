@@ -1510,3 +1510,113 @@ Every figure in this section is from the schematic netlists, run by
       its logic trains the duty at that rate.
 :Run: lane3g0 at typical with settings 55 and 51, and the clock buffer
       bench at a 667 ps period.
+
+14. Three-tap FFE
+=================
+
+14.1 Gated clock stages left less hand-over overlap
+---------------------------------------------------
+
+:Symptom: With each core on its own NAND of the old first stage's strength
+          (two 8 µm NMOS in series, 6 µm PMOS), cka and ckb overlapped by
+          18.0 ps at mid-rail against 20.5 ps for the shared inverter
+          (typical, schematic).
+:Cause: Each NAND drives one second stage, half the load of the shared
+        stage, so its rise gained on its fall.
+:Fix: NAND PMOS from 6 to 5.7 µm. The mid-rail overlap is 20.1, 28.4 and
+      14.4 ps at typical, slow_cold and fast_hot (20.5, 29.8 and 11.4
+      before), and the gap at 0.9 V 9.4, 16.4 and 6.9 ps (13.8, 22.9 and
+      13.6 before).
+:Run: mux_alone with cka and ckb written out, schematic MUX, at typical,
+      slow_cold and fast_hot.
+
+14.2 Well tie notch under the generated buried layer
+----------------------------------------------------
+
+:Symptom: Six NBL.a markers (nBuLay narrower than 1 µm) at the second-stage
+          ntaps of the new clock buffers.
+:Cause: The DRC deck grows an nBuLay from wide NWell (shrunk by 1.5 µm, then
+        grown by 0.5 µm). An ntap1 at the corner of that region stuck out of
+        it and left a strip 0.61 µm wide.
+:Fix: The tie sits under the middle of the PMOS, inside the generated
+      region.
+:Run: ``signoff run signoff/mux.toml --only drc,lvs``.
+
+14.3 Wide Metal1 spacing after the NAND resize
+----------------------------------------------
+
+:Symptom: Twelve M1.e markers (0.22 µm needed) between the NAND enable loop
+          and the drain join once the NAND PMOS went to 5.7 µm.
+:Cause: The 1.9 µm fingers lower the PMOS drain bar, and with the join it
+        forms a Metal1 line 0.38 µm wide, which counts as wide and needs
+        0.22 µm against the 0.20 µm drawn.
+:Fix: The loop moved up by 0.05 µm.
+:Run: The same command.
+
+14.4 Unequal clock loads between the three cores
+------------------------------------------------
+
+:Symptom: In the first three-core extraction ckb of the pre core carried
+          22.2 fF against 23.7 fF on main and post, ckp and ckn coupled
+          5.6 fF to each other, and ckp carried 21.1 fF against 17.8 fF on
+          ckn.
+:Cause: The main and post ckb tracks face each other across the mirror line
+        (3.5 fF between them), while the pre track faces the block edge. The
+        ckp and ckn spines ran side by side, and ckp ran beside the vdd
+        rail.
+:Fix: A Metal4 vss shield at the mirror line and at the pre core's edge
+      gives ckb 28.10, 28.10 and 27.88 fF. A supply rail runs on each side
+      of each spine (vdd, ckp, vss, ckn, vdd), which gives ckp 22.83 fF and
+      ckn 22.24 fF with 0.12 fF between them.
+:Run: make extract before and after, with trial mirror offsets of 0.5 and
+      1.0 µm.
+
+14.5 Model eye falling faster than the DAC past its pick
+--------------------------------------------------------
+
+:Symptom: At slow the model's eye against post code, built from the LSB's
+          step times the code, peaked at code 9 (172.0 mV) and fell to
+          145.9 mV at code 15. The post tap's own edge run at each code,
+          superposed the same way, peaked at code 10 (177.1 mV) and gave
+          158.1 mV at code 15.
+:Cause: The post DAC's step at code 15 is 13.73 LSB, 8.5 % short of linear,
+        and the far-end edge of the upper codes is slower than the LSB's.
+:Fix: A DC sweep gives each DAC's step at every code, and short edge runs at
+      post codes 8 and 15 and pre codes 4 and 7 give the shape, interpolated
+      in the code between measured codes. The model follows the per-code
+      runs within 0.2 mV.
+:Run: Model steps and 14 per-code post edge runs at slow, pre-drivers and
+      driver as schematics, with the channel model.
+
+14.6 One operating point per DAC code
+-------------------------------------
+
+:Symptom: 48 separate operating points of the pre-driver, driver and channel
+          took 127 CPU s at typical.
+:Cause: Each point needed dynamic gmin stepping, about 2.6 s a point.
+:Fix: The code and the input state are swept by one dc command with the DAC
+      bits from B sources, so each point starts from the one before. It
+      takes 8 s and gives the same steps to four digits.
+:Run: The DAC step deck at typical.
+
+14.7 Model steps computed again by every bench
+----------------------------------------------
+
+:Symptom: The lane and lane_pre2 benches at typical each ran the model steps
+          (about 300 CPU s) although both asked for the same steps.
+:Cause: The steps are shared through a key of their inputs, and the cell
+        netlist that signoff writes for a bench opens with a comment naming
+        the bench.
+:Fix: The key takes the netlists without their comment lines.
+:Run: ``signoff sim signoff/tx.toml lane`` and ``lane_pre2`` at typical,
+      started together.
+
+14.8 lane-codes returned before its lane runs
+---------------------------------------------
+
+:Symptom: make lane-codes printed no figures and failed within a minute,
+          while its five lane runs went on in the background.
+:Cause: The recipe's shell (dash) lists no jobs to ``jobs -p``, so nothing
+        was waited for.
+:Fix: The recipe keeps each run's process id and waits for each.
+:Run: make lane-codes CODES_CORNER=slow.
