@@ -1620,3 +1620,15 @@ Every figure in this section is from the schematic netlists, run by
         was waited for.
 :Fix: The recipe keeps each run's process id and waits for each.
 :Run: make lane-codes CODES_CORNER=slow.
+
+14.9 Duty windows opened before the word arrived
+------------------------------------------------
+
+:Symptom: The duty bench stopped at typical: the 1010 word reached the
+          output at 9.12 ns, less than a period ahead of the first
+          measurement window at 9.6 ns.
+:Cause: The six-stream serialiser sends the main tap one ckp cycle later
+        than the two-stream one did.
+:Fix: The first window opens at 10.4 ns, one period later, which keeps
+      every window at the same clock phase.
+:Run: ``signoff sim signoff/tx.toml duty --corner typical``.
