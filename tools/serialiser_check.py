@@ -20,18 +20,18 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from serialiser_words import LONG_PS, bench_words, window_plan  # noqa: E402
 
 # stream: (core, bit parity, ckp cycles behind cs)
-STREAMS = {"mf": ("main", 0, 1), "ms": ("main", 1, 1),
-           "pf": ("post", 1, 2), "ps": ("post", 0, 1),
-           "cf": ("pre",  1, 1), "cs": ("pre",  0, 0)}
-CORES   = {"pre": ("cf", "cs"), "main": ("mf", "ms"), "post": ("pf", "ps")}
-LAST    = max(lag for _, _, lag in STREAMS.values())
-PAIRS   = tuple((name, name + "b") for name in STREAMS)
-RANK    = ("e0", "e0b", "e0d", "e0db", "o0", "o0b", "o0d", "o0db")
-COLUMNS = (["time", "v(vdd)", "v(ckp)", "v(ckn)", "v(rst)", "v(ck312)"]
-           + [f"v({name})" for pair in PAIRS for name in pair]
-           + [f"v(w{bit})" for bit in range(8)]
-           + [f"v(xdut.{name})" for name in RANK]
-           + ["i(vdd)", "i(vckp)", "i(vckn)"])
+STREAMS  = {"mf": ("main", 0, 1), "ms": ("main", 1, 1),
+            "pf": ("post", 1, 2), "ps": ("post", 0, 1),
+            "cf": ("pre",  1, 1), "cs": ("pre",  0, 0)}
+CORES    = {"pre": ("cf", "cs"), "main": ("mf", "ms"), "post": ("pf", "ps")}
+LAST_LAG = max(lag for _, _, lag in STREAMS.values())
+PAIRS    = tuple((name, name + "b") for name in STREAMS)
+RANK     = ("e0", "e0b", "e0d", "e0db", "o0", "o0b", "o0d", "o0db")
+COLUMNS  = (["time", "v(vdd)", "v(ckp)", "v(ckn)", "v(rst)", "v(ck312)"]
+            + [f"v({name})" for pair in PAIRS for name in pair]
+            + [f"v(w{bit})" for bit in range(8)]
+            + [f"v(xdut.{name})" for name in RANK]
+            + ["i(vdd)", "i(vckp)", "i(vckn)"])
 RESET_COLUMNS = ["time", "v(vdd)", "v(ckp)", "v(rst)", "v(ck312)"]
 
 LOAD_EDGES   = 3      # ckp edges from the one that drops ck312 to the first bit on cs
@@ -223,7 +223,7 @@ def analyse(data, words=None):
         load_edge = last_before(edges, fall) + LOAD_EDGES
         if load_edge != first_load + 4 * index:
             raise CheckError(f"word 0x{word:02x} loads on ckp edge {load_edge}, not {first_load + 4 * index}")
-        if load_edge + 3 + LAST > last:
+        if load_edge + 3 + LAST_LAG > last:
             break
         for name, (_, parity, lag) in STREAMS.items():
             for cycle in range(4):
@@ -341,7 +341,7 @@ def analyse_window(data, plan=None):
     sweeps = {}
     for (word, background, setup, hold), fall in zip(plan, falls):
         load_edge = last_before(edges, fall) + LOAD_EDGES
-        final = load_edge + 3 + LAST
+        final = load_edge + 3 + LAST_LAG
         if final >= len(edges) or edges[final] + SAMPLE_PHASE * period > data["time"][-1]:
             raise CheckError("the run ends before the last word leaves")
         loaded = {}
