@@ -1,23 +1,23 @@
 # hostside-cml-tx
 
-hostside-cml-tx is a 2.5 Gb/s NRZ current-mode transmitter lane for the host-side ports of a network switch chip, driving a retimer on the same board. It is built in IHP SG13G2 from the 1.2 V thin-oxide devices alone and is designed for low energy per bit. The lane is half rate. The SystemVerilog logic turns 16-bit host words at 156.25 MHz into 8-bit words at 312.5 MHz for a static-CMOS 8:2 serialiser, which feeds two source-clocked five-latch 2:1 MUX cores (main and post tap). Each core is followed by a tapered CML pre-driver, and a two-tap CML driver with 50 ohm rppd back-terminations drives the pads. A 1.25 GHz CML clock from the bench is buffered, duty-corrected and converted to CMOS in the lane. The lane trains itself: a chopped duty loop in the logic trims the clock's duty through a duty detector, and a real-number model of the lane, fed by block simulations at the corner, picks the de-emphasis code.
+hostside-cml-tx is a 2.5 Gb/s NRZ current-mode transmitter lane for the host-side ports of a network switch chip, driving a retimer on the same board. It is built in IHP SG13G2 from the 1.2 V thin-oxide devices alone and is designed for low energy per bit. The lane is half rate. The SystemVerilog logic turns 16-bit host words at 156.25 MHz into 8-bit words at 312.5 MHz for a static-CMOS 8:2 serialiser, which feeds three source-clocked five-latch 2:1 MUX cores (pre, main and post tap). Each core is followed by a tapered CML pre-driver, and a three-tap CML driver (FFE with one pre-cursor and one post-cursor tap) with 50 ohm rppd back-terminations drives the pads. A 1.25 GHz CML clock from the bench is buffered, duty-corrected and converted to CMOS in the lane. The lane trains itself: a chopped duty loop in the logic trims the clock's duty through a duty detector, and a real-number model of the lane, fed by block simulations at the corner, picks the pre-cursor and post-cursor codes.
 
 ## 1. Block diagram
 
 ```
  word16 156.25 MHz   +---------------------------------------+
- ------------------->| tx_logic: gearbox 16:8, PRBS7/15,     |-- post[3:0], dcc[4:0], dcc_half, en_clk, en_drv
+ ------------------->| tx_logic: gearbox 16:8, PRBS7/15,     |-- pre[2:0], post[3:0], dcc[4:0], dcc_half, en_clk, en_drv, en_pre
  APB --------------->| registers, sequencer, chopped duty loop|-- det_clk, det_swap
                      +---------------------------------------+<- det_out
                           | word8 312.5 MHz      ^ ck312
                           v                      |
-               +------------------------+  mf ms pf ps   +-----------+  main  +-----------+
- ck_in 1.25 GHz| serialiser 8:2, /2 /4, |--------------->| mux:      |------->| predriver |--+
- 100 ohm, 45 % | post-tap mapping       |  1.25 Gb/s     | two source|  CML   | main      |  |  +--------+ pads    channel     bench
-   |           +------------------------+  CMOS          | -clocked  |------->| predriver |--+->| driver |--o=================o--> receiver
-   v                ^ ckp ckn                            | 5-latch   |  post  | post      |     | 2 taps |  200 fF  9.25 dB     50 ohm, 200 fF
- +---------+        |                                    | cores     |        +-----------+     +--------+
- | clkbuf  |--------+----------------------------------->|           |              ^               ^ post[3:0]
+               +------------------------+ cf cs mf ms    +-----------+  pre   +-----------+
+ ck_in 1.25 GHz| serialiser 8:2, /2 /4, |  pf ps         | mux:      |------->| predriver |--+
+ 100 ohm, 45 % | pre/main/post mapping  |--------------->| three     |  main  | x3        |  |  +--------+ pads    channel     bench
+   |           +------------------------+  1.25 Gb/s     | source-   |------->| (pre one  |--+->| driver |--o=================o--> receiver
+   v                ^ ckp ckn              CMOS          | clocked   |  post  | gated by  |     | 3 taps |  200 fF  9.25 dB     50 ohm, 200 fF
+ +---------+        |                                    | cores     |------->| en_pre)   |     +--------+
+ | clkbuf  |--------+----------------------------------->|           |        +-----------+          ^ pre[2:0], post[3:0]
  | DCC 6 b |  ckp ckn (CMOS)       +----------+          +-----------+              |               |
  +---------+----------------------->| dutydet  |--> det_out  ^ vsrc            ib_pre_*        ib_drv_*
       ^ ib_clk                      +----------+             |                     |               |
@@ -106,14 +106,43 @@ Each cell is a hand-written SPICE subcircuit in `circuits/`. `tx_lane.sp` only w
 
 | Cell | Function | Signal ports |
 |---|---|---|
-| serialiser | static-CMOS 8:2 serialiser, /2 and /4 dividers, post-tap mapping | ckp ckn rst w0..w7 ck312 mf mfb ms msb pf pfb ps psb |
+| serialiser | static-CMOS 8:2 serialiser, /2 and /4 dividers, six streams for the pre, main and post cores | ckp ckn rst w0..w7 ck312 mf mfb ms msb pf pfb ps psb cf cfb cs csb |
 | clkbuf | DC-coupled CML input terminated 100 ohm across the pair with a decoupled centre tap, CML buffer with a 5-bit current-injection DCC and a half-step cell (64 settings), CML-to-CMOS | ckin_p ckin_n ib en_clk dcc0..dcc4 dcc_half ckp ckn |
 | dutydet | rppd/cap_cmim low-pass of ckp and ckn, input swap, StrongARM with an output latch | ckp ckn det_clk det_swap det_out |
-| mux | both source-clocked five-latch 2:1 MUX cores with their 24 clock drivers, drawn (section 8.1) | ckp ckn vsrc mf mfb ms msb pf pfb ps psb main_p main_n post_p post_n |
-| predriver | three-stage tapered CML chain, fan-out 1.5 | in_p in_n ib en_drv out_p out_n |
-| driver | main pair, cross-connected post pair with a 4-bit DAC (LSB Imain/32), rppd 50 ohm terminations | main_p main_n post_p post_n ib_main ib_post en_drv post0..post3 outp outn |
+| mux | three source-clocked five-latch 2:1 MUX cores with their 36 clock drivers and a NAND-gated clock buffer each, the pre core on its own supply pin vddc, drawn (section 8.1) | ckp ckn vsrc en_pre mf mfb ms msb pf pfb ps psb cf cfb cs csb main_p main_n post_p post_n pre_p pre_n |
+| predriver | three-stage tapered CML chain, fan-out 1.5, one instance a tap (the pre tap's enabled by en_pre) | in_p in_n ib en_drv out_p out_n |
+| driver | main pair, cross-connected post pair with a 4-bit DAC and pre pair with a 3-bit DAC (both LSB Imain/32, replica switches), rppd 50 ohm terminations | main_p main_n post_p post_n pre_p pre_n ib_main ib_post ib_pre en_drv en_pre post0..post3 pre0..pre2 outp outn |
 | pad | kit ESD diodes and the estimated pad metal, 200 fF per side | pad_p pad_n |
-| bias | iref mirrors (100 uA to each block) and the MUX replica rail vsrc | iref ib_clk ib_pre_m ib_pre_p ib_drv_m ib_drv_p vsrc |
+| bias | iref mirrors (100 uA to each block, the pre tap's two gated by en_pre) and the MUX replica rail vsrc | iref en_pre ib_clk ib_pre_m ib_pre_p ib_pre_c ib_drv_m ib_drv_p ib_drv_c vsrc |
+
+### 4.1 Serialiser
+
+The serialiser is a static-CMOS 8:2 serialiser of 716 transistors. A two-bit counter on ckp divides the 1.25 GHz clock by four to make ck312. The capture register takes word8 on the falling edge of ck312, and two 4-bit shift registers load it two ckp cycles later and shift out one even bit f[k] = b[2k] and one odd bit s[k] = b[2k+1] in each 1.25 GHz cycle k. The odd register has its load multiplexers one stage higher than the even register, so its output lags by one cycle without an extra flop. One delay flop behind each register and a rank of twelve output flops give the three MUX cores their streams. Each complement comes from its own flop fed with the inverted data, and every output flop drives its own stream and nothing else, so the twelve outputs have the same load and the same clock path. The streams of cycle k are listed below.
+
+| Core | First-out stream | Second-out stream | Serial bits |
+|---|---|---|---|
+| pre | cf = s[k−1] | cs = f[k] | b[2k−1], b[2k] |
+| main | mf = f[k−1] | ms = s[k−1] | b[2k−2], b[2k−1] |
+| post | pf = s[k−2] | ps = f[k−1] | b[2k−3], b[2k−2] |
+
+The pre core's serial stream therefore leads the main core's by one bit and the post core's lags it by one bit. A word reaches cs on the third ckp rising edge after the edge that drops ck312 and mf on the fourth, one cycle later than in the two-tap serialiser. While rst is high the load strobe stays high and the cleared capture register is loaded on every edge, so every stream carries zeros.
+
+`tools/serialiser_run CORNER` runs the serialiser's block bench (three fixed words, 16 PRBS7 words and two zero words, 15 fF on every stream) and its capture window sweep, and `tools/serialiser_check.py` compares every bit of all six streams with the words sent, checks each complement, checks that every stream is zero before its first word, and derives the shift between the cores' streams on its own. It fails on a wrong bit, a level between 20 % and 80 % of the supply, a shift other than one bit, or an output that moves more than half a ckp period after its edge. `tools/serialiser_reset_run CORNER` checks the start of ck312 at eight release phases and two time steps. The schematic's figures from those runs (commit f199e5c) are listed below.
+
+| Figure | typical | slow | slow_cold | fast | fast_hot |
+|---|---:|---:|---:|---:|---:|
+| words checked, six streams each | 21 | 21 | 21 | 21 | 21 |
+| pre lead, post lag (bits) | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
+| clock to output (ps) | 147 to 149 | 207 to 212 | 201 to 209 | 107 to 108 | 109 to 113 |
+| true and complement skew (ps) | 1.6 | 5.7 | 8.0 | 0.9 | 4.1 |
+| output rank setup, least (ps) | 595 | 506 | 509 | 654 | 646 |
+| output rank hold, least (ps) | 136 | 193 | 188 | 99 | 105 |
+| word setup needed (ps) | 1.5 | 1.6 | 0.7 | 1.6 | 1.3 |
+| word hold needed (ps) | 78 | 118 | 119 | 38 | 78 |
+| ck312 start edge over 16 release cases | 3 | 3 to 4 | 3 to 4 | 3 | 3 |
+| supply current (mA) | 0.57 | 0.54 | 0.54 | 0.60 | 0.62 |
+
+The fourth start edge at slow and slow_cold comes from one release phase inside the synchroniser's setup window (failure note 2.6). The streams are shown to be zero from the fifth ckp edge on, because the benches release rst after four edges.
 
 ## 5. Logic
 
@@ -134,8 +163,10 @@ The ports of tx_logic are listed in the following table.
 | word8 | 8 | out | ck312 | serialiser word, bit 0 sent first |
 | ser_rst | 1 | out | clk_word | serialiser reset, active high |
 | en_clk, en_drv | 1 each | out | clk_word | clock buffer and driver enables |
+| en_pre | 1 | out | clk_word | pre tap enable, en_drv and pre ≠ 0, from a flop that moves only with en_drv |
 | dcc, dcc_half | 5, 1 | out | clk_word | DCC setting s, dcc = s[5:1], dcc_half = s[0] |
 | post | 4 | out | clk_word | post-tap code |
+| pre | 3 | out | clk_word | pre-tap code |
 | det_clk, det_swap | 1 each | out | clk_word | detector strobe (clk_word/2 while calibrating, low otherwise) and input swap |
 | det_out | 1 | in | async | detector decision |
 | ready, dcc_fail, timeout | 1 each | out | clk_word | status, also in STATUS |
@@ -145,10 +176,10 @@ Each parameter of tx_logic gives the reset value of a register field or of the s
 | Parameter | Default | Sets |
 |---|---|---|
 | PATTERN | 0 | CTRL.pattern |
-| POST, DCC_SETTING | 10, 32 | CODES |
+| POST, DCC_SETTING, PRE | 10, 32, 0 | CODES |
 | MANUAL, SKIP_CAL | 0, 0 | CTRL.manual, CTRL.skip_cal |
 | AUTOSTART | 0 | one start after reset release |
-| ENABLES_ON | 0 | en_clk and en_drv high through reset, the sequence then runs from CLOCK_ON |
+| ENABLES_ON | 0 | en_clk and en_drv (and en_pre with PRE ≠ 0) high through reset, the sequence then runs from CLOCK_ON |
 | T_SETTLE, T_CAL, T_CLK | 320, 8192, 64 | the time registers |
 | OFFSET_MAX | 8 | OFFSET_MAX |
 | SER_RST_DELAY | 4 | clk_word cycles from en_clk to the ser_rst release |
@@ -158,7 +189,7 @@ The registers are 16 bits wide at byte addresses. Unused bits read as zero.
 | Address | Register | Access | Fields |
 |---|---|---|---|
 | 0x00 | CTRL | R/W | [0] start (write 1, reads 0), [2:1] pattern (0 host data, 1 PRBS7, 2 PRBS15, 3 1010), [3] skip_cal, [4] manual |
-| 0x04 | CODES | R/W | [3:0] post, [9:4] DCC setting. Written in manual mode, always reads back the codes on the pins |
+| 0x04 | CODES | R/W | [3:0] post, [9:4] DCC setting, [12:10] pre. Written in manual mode, always reads back the codes on the pins |
 | 0x08 | STATUS | RO | [0] ready, [1] busy, [2] dcc_fail, [3] timeout, [7:4] sequencer state |
 | 0x0C | TRIPS | RO | [5:0] trip in swap state A, [11:6] trip in swap state B, in half steps |
 | 0x10 | T_SETTLE | R/W | detector settling wait, clk_word cycles |
@@ -167,6 +198,8 @@ The registers are 16 bits wide at byte addresses. Unused bits read as zero.
 | 0x1C | OFFSET_MAX | R/W | [5:0] largest allowed difference of the two trips, half steps |
 
 A write to CTRL loads all of its fields, so start must be written together with the wanted pattern, skip_cal and manual. A start is ignored while STATUS.busy is set.
+
+Switching the pre tap on or off steps the vsrc load by about 0.7 mA and changes the bias mirrors' load, so it is not hitless (design review R4-9). A pre code written while en_drv is high is therefore held, and it reaches the pre pins on the first clk_word edge at which en_drv is low. A write made while en_drv is low is taken on the next edge. A running lane takes a new pre code by a write of CODES followed by a start (with skip_cal set to avoid a new calibration). Until the code is taken, CODES.pre reads back the code in use. en_pre changes only on the clk_word edge on which en_drv changes, so a code change through 1 to 2 cannot glitch it (R4-6).
 
 ### 5.1 Bring-up sequence
 
@@ -230,26 +263,27 @@ The detector bench drives the inputs with DC levels at vdd/2 ± dv/2 through 30 
 
 ## 7. Model
 
-The model is a real-number SystemVerilog model of the lane around the real tx_logic (`model/tx_model.sv`, Icarus), with a short Python budget (`model/budget.py`). Its parameters come only from block simulations that the bench runs at its own corner (`model/blocks.py`, `model/dutydet_char.py`), and nothing passes between benches, so the lane bench runs the same steps again, all but the real-load run, whose currents and load error only the model bench prints. Every figure of the model is an estimate.
+The model is a real-number SystemVerilog model of the lane around the real tx_logic (`model/tx_model.sv`, Icarus), with a short Python budget (`model/budget.py`). Its parameters come only from block simulations run at the bench's own corner (`model/blocks.py`, `model/dutydet_char.py`). The lane benches need the same steps, all but the real-load run, whose currents and load error only the model bench prints. A bench therefore takes the steps of an earlier bench in the same run when their inputs are the same (`model/cache.py`): the entry's key is a hash of the corner header, the cell netlist without its comments, the bench settings and every source file, so a patched copy of the tree or any other change computes them afresh. A result with the real-load run serves a bench that needs none, and a bench that asks while another computes the same key waits for it. Every figure of the model is an estimate.
 
 The steps at a corner are listed below.
 
 | Step | Circuit (schematic, at the corner) | Gives |
 |---|---|---|
-| clock buffer table | clkbuf and bias with copies of the first clock inverters of the serialiser and MUX as its load, all 64 settings in one stepped run at the input duty | the differential high time (ckp high less ckn high, halved, as the detector and the MUX see it) at every setting |
+| clock buffer table | clkbuf and bias with copies of the first clock stages of the serialiser and of the three MUX cores as its load, all 64 settings in one stepped run at the input duty | the differential high time (ckp high less ckn high, halved, as the detector and the MUX see it) at every setting |
 | detector | dutydet alone, four short runs | gain, raw offset, time constant, ripple, input common-mode range, stopped levels |
 | calibration | the SV model with the real logic from reset (AUTOSTART) | the DCC setting and both trips |
-| real load | clkbuf, serialiser, both MUX cores, dutydet and bias at that setting | the table's load error (under 0.2 ps) and the block currents |
-| edge responses | both pre-drivers, driver, pads, channel and bench receiver, driven by a MUX-like source | far-end step of the main tap, of the post tap per LSB and its code-0 feed-through |
-| budget | Python | post code, eye, energy by block, BER estimate |
+| real load | clkbuf, serialiser, the three MUX cores (en_pre high, the pre core on its own supply), dutydet and bias at that setting | the table's load error (under 0.3 ps) and the block currents |
+| edge responses | the three pre-drivers, driver, pads, channel and bench receiver, driven by a MUX-like source | far-end step of the main tap, of the post and pre taps per LSB with their code-0 feed-through, and short edge runs at post codes 8 and 15 and pre codes 4 and 7 |
+| DAC steps | the same circuit, one DC sweep of every code of both DACs | each DAC's step and current at every code |
+| budget | Python | pre and post codes, eye, energy by block, BER estimate |
 
 The model's clock path turns the input duty and the DCC setting into ckp and ckn high times from the table. Its detector is a first-order filter per phase that starts from the stopped clock's levels, with the measured ripple added before the swap (so chopping keeps it, as in the circuit), the raw offset, the input common-mode range and a sign-only decision on each det_clk edge. Its ck312 runs only after ser_rst is released. Assertions hold the codes and status free of unknowns, en_drv low while en_clk is low, a wait of at least T_SETTLE and six time constants before every decision, and the gearbox FIFO free of overflow and underflow.
 
-The data path places each bit's edge response at its own UI start, with even UIs (ckp high) as long as the table's high time at the setting and odd UIs the rest of the period, because one response for every bit over-reads the eye whenever even and odd UIs differ. For each post code the budget superposes two PRBS7 periods (254 bits, every pattern on both half-rate paths), sweeps the sampling delay in 1 ps steps and takes the eye height as the least 1 less the greatest 0. The code with the highest eye is chosen. The eye width is one UI less the peak-to-peak spread of the zero crossings. The SV data path sums the same responses as cursors over the same bits as a check, and the bench fails when the two eyes differ by more than 2 mV. The BER estimate averages the Gaussian tail of each sample's margin with 2 ps rms of random jitter (the bench clock source and clock buffer) and 2 mV rms of input-referred noise (the retimer's front end), both assumed, since ngspice's transient is noiseless. The energy is each block's supply current times vdd over 2.5 Gb/s, with the far-end termination's share of the driver current counted with the slice.
+The data path places each bit's edge response at its own UI start, with even UIs (ckp high) as long as the table's high time at the setting and odd UIs the rest of the period, because one response for every bit over-reads the eye whenever even and odd UIs differ. The pre tap's stream carries bit n + 1 in the slot of bit n and the post tap's bit n − 1. For each of the 8 × 16 (pre, post) pairs the budget superposes two PRBS7 periods (254 bits, every pattern on both half-rate paths), sweeps the sampling delay in 1 ps steps and takes the eye height as the least 1 less the greatest 0. The pair with the highest eye is chosen, and a tie goes to the pair with the lower supply current of the taps' own blocks. The currents of the pre tap's pre-driver, DAC and gated mirrors count only when the pre code is not 0. The best pair with pre at 2 or more is printed as well (model.pre2_*), for the second lane run. The eye width is one UI less the peak-to-peak spread of the zero crossings. The SV data path sums the same responses as cursors over the same bits as a check, and the bench fails when the two eyes differ by more than 2 mV. The BER estimate averages the Gaussian tail of each sample's margin with 2 ps rms of random jitter (the bench clock source and clock buffer) and 2 mV rms of input-referred noise (the retimer's front end), both assumed, since ngspice's transient is noiseless. The energy is each block's supply current times vdd over 2.5 Gb/s, with the far-end termination's share of the driver current counted with the slice.
 
-The known limits of the model are these. The edge responses superpose exactly only for a linear path, and the pre-drivers limit. The post DAC is taken as linear in the code. The responses are held at their value after 23 ns, about 10 to 12 mV short of the settled step. The MUX is replaced by a source with its swing, levels and load resistance, so the MUX's own even/odd distortion is not in the model.
+The known limits of the model are these. The edge responses superpose exactly only for a linear path, and the pre-drivers limit. Each DAC's step at a code comes from the DC sweep, and its edge shape is interpolated in the code between the measured codes (failure note 14.5). The responses are held at their value after 23 ns, about 10 to 12 mV short of the settled step. The MUX is replaced by a source with its swing, levels and load resistance, so the MUX's own even/odd distortion is not in the model.
 
-The logic bench (`benches/logic.py`, 29 cases) closes the logic's loops around the model with typed-in parameter sets (`tests/cases/model_params_*.txt`). The cases are listed below.
+The logic bench (`benches/logic.py`, 35 cases) closes the logic's loops around the model with typed-in parameter sets (`tests/cases/model_params_*.txt`). The cases are listed below.
 
 | Case | Checks |
 |---|---|
@@ -263,6 +297,11 @@ The logic bench (`benches/logic.py`, 29 cases) closes the logic's loops around t
 | gearbox, eight phases | host data in order through the FIFO at eight clk_word to ck312 phases |
 | prbs7, prbs15, alternate | the patterns against a reference built from the recurrence, and 1010 |
 | registers | read-back, manual codes, CODES ignored outside manual mode |
+| enables_on | ENABLES_ON from reset: en_clk and en_drv high through reset, ck312 held until the ser_rst release |
+| pre_step | the pre code stepped 1 to 2, 2 to 1, 1 to 0 and 0 to 2, idle and running: every new code held while en_drv is high and taken after a restart, every en_pre edge counted and on an en_drv edge |
+| pre_held | a pre write after calibration leaves pre and en_pre unchanged for 200 cycles, and the next calibration takes it 6.4 ns after en_drv falls |
+| pre_plusarg, pre_plusarg_start | +pre=5 with and without +enables_on: pre and en_pre from reset, or en_pre rising with en_drv |
+| pre_parameter | PRE = 6 in reset and after release, with and without ENABLES_ON, and the default 0 |
 
 
 ## 8. Source-clocked MUX
@@ -278,7 +317,7 @@ Each MUX latch is the source-clocked latch of the transformer-coupled five-latch
 
 ### 8.1 Layout
 
-Both MUX cores and their clock buffers are drawn by `layout/mux.py`, which `make layout` runs in KLayout. It places the kit's PCells (sg13_lv_nmos, sg13_lv_pmos, rppd, ptap1, ntap1) and wires them with explicit Metal1 to Metal4 shapes and vias. The clock driver, the latch and the selector are each drawn once and reused through the hierarchy of the schematic (mux_ckdrv, mux_latch, mux_select, mux_core, mux). The post core is the main core mirrored about the shared vsrc rail, and the clock buffers form a column at the left edge. The cka and ckb tracks run on Metal4 with vsrc between them. The GDS is written under `build/` and never committed. Every port and the latch outputs that the mux bench probes (xmain.l1p to xpost.l5n) are labelled on metal in the top cell.
+The three MUX cores and their clock buffers are drawn by `layout/mux.py`, which `make layout` runs in KLayout. It places the kit's PCells (sg13_lv_nmos, sg13_lv_pmos, rppd, ptap1, ntap1) and wires them with explicit Metal1 to Metal4 shapes and vias. The clock driver, the latch and the selector are each drawn once and reused through the hierarchy of the schematic (mux_ckdrv, mux_latch, mux_select, mux_core, mux). From top to bottom the cores are pre, main and post. The post core is the main core mirrored about the shared vsrc rail, and the pre core is the main core mirrored about the shared vss rail. Each core has its own clock buffer (a NAND per phase, enabled by vdd for main and post and by en_pre for pre, then the second stage), drawn once and placed with its core's transform, so cka and ckb are drawn alike for every core. The pre core, its buffer and its well ties run from their own vddc rail. The cka and ckb tracks run on Metal4 with vsrc between them, and a vss shield beside every ckb track and a supply rail on each side of the ckp and ckn spines keep the three cores' clock loads equal. The three vsrc rails are joined at both ends. The GDS is written under `build/` and never committed. Every port and the latch outputs that the mux bench probes (xmain.l1p to xpre.l5n) are labelled on metal in the top cell.
 
 The figures below are from `signoff run signoff/mux.toml` on this layout in the CI run of commit abcd6a3 (SIGNOFF PASS), with the bias cell of section 11. DRC is run with the kit's KLayout deck, main and extra rules, and LVS matches the extracted layout against `circuits/mux.sp`, which no longer holds estimated wire loads.
 
