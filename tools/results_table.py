@@ -26,13 +26,13 @@ SOME_CORNERS = {
 ROWS = [
     ("PRBS7 errors at the far-end pad, 2.5 Gb/s (lane)", "0", "lane:errors", "{:.0f}"),
     ("Bits compared (lane)", "at least 254", "lane:bits", "{:.0f}"),
-    ("Far-end eye height at the model's post code (lane)", "at least 80 mV", "lane:eye_height_mv",
+    ("Far-end eye height at the model's codes (lane)", "at least 80 mV", "lane:eye_height_mv",
      "{:.1f} mV"),
-    ("Far-end eye width at the model's post code (lane)", "at least 0.55 UI", "lane:eye_width_ui",
+    ("Far-end eye width at the model's codes (lane)", "at least 0.55 UI", "lane:eye_width_ui",
      "{:.3f} UI"),
     ("Model eye height against the lane's, same bits (lane)", "within 20 %", "lane:model_error_pct",
      "{:.1f} %"),
-    ("Post code and DCC setting from the model (lane)", "", "lane:codes", "{}"),
+    ("Pre code, post code and DCC setting from the model (lane)", "", "lane:codes", "{}"),
     ("First PRBS7 bit at the far end, from the operating point (lane)", "", "lane:first_word_ns",
      "{:.1f} ns"),
     ("Driver current within 2 % from the operating point (lane)", "", "lane:settled_ns",
@@ -49,6 +49,14 @@ ROWS = [
     ("De-emphasis at code 0 (driver)", "within 0.5 dB", "deemph_zero", "{:.2f} dB"),
     ("Largest de-emphasis step (driver)", "at most 1 dB", "deemph_step", "{:.2f} dB"),
     ("Least de-emphasis step (driver)", "at least 0 dB", "deemph_monotonic", "{:.2f} dB"),
+    ("Pre-shoot at code 7, post code 0 (driver)", "at least 3 dB", "preshoot_range", "{:.2f} dB"),
+    ("Pre-shoot at code 0 (driver)", "within 0.5 dB", "preshoot_zero", "{:.2f} dB"),
+    ("Largest pre-shoot step (driver)", "at most 1 dB", "preshoot_step", "{:.2f} dB"),
+    ("Least pre-shoot step (driver)", "at least 0 dB", "preshoot_monotonic", "{:.2f} dB"),
+    ("Output low level, pre 7 and post 15 on one side (driver)", "at least 0.60 V",
+     "driver_headroom_three_taps", "{:.3f} V"),
+    ("Pre tap's pre-driver, DAC and mirrors with en_pre low, worst (driver)", "at most 1 %",
+     "driver_pre_off", "{:.3f} %"),
     ("en_clk to the first ck312 edge, from reset (bring_up)", "", "bring_up:en_clk_to_ck312_ns",
      "{:.1f} ns"),
     ("en_drv to the driver current within 2 % (bring_up)", "", "bring_up:en_drv_to_settled_ns",
@@ -61,6 +69,9 @@ ROWS = [
     ("MUX held level after five equal bits (mux)", "at least 0.55 V", "mux_held", "{:.3f} V"),
     ("MUX errors (mux)", "0", "mux_errors", "{:.0f}"),
     ("Post-core offset (mux)", "exactly 1 bit", "mux_post_offset", "{:.0f}"),
+    ("Pre-core lead (mux)", "exactly 1 bit", "mux_pre_offset", "{:.0f}"),
+    ("Pre core's vddc current with en_pre low (mux)", "at most 1 %", "mux_pre_off_current",
+     "{:.4f} %"),
     ("MUX output dip at a hand-over between equal bits (mux)", "at most 50 %", "mux_handover_dip",
      "{:.1f} %"),
     ("Pre-driver output dip at the same hand-over (mux)", "at most 5 %", "mux_handover_dip_predriver",
@@ -70,6 +81,11 @@ ROWS = [
 
 # Rows judged at one corner only; the rest of their line stays empty.
 SINGLE = [
+    ("PRBS7 errors with pre at 2 or more (lane_pre2)", "0", "lane_pre2_errors", "{:.0f}"),
+    ("Bits compared with pre at 2 or more (lane_pre2)", "at least 254", "lane_pre2_bits", "{:.0f}"),
+    ("Pre code of that run (lane_pre2)", "at least 2", "lane_pre2_code", "{:.0f}"),
+    ("Model eye against the lane's with pre at 2 or more (lane_pre2)", "within 20 %",
+     "lane_pre2_model", "{:.1f} %"),
     ("Channel loss at 1.25 GHz (channel, model)", "9 to 9.5 dB", "channel_loss", "{:.2f} dB"),
     ("Logic bench failures and cases (logic, model)", "0 of at least 6", "logic", "{}"),
     ("Unknown logic outputs after reset (reset, Icarus)", "0", "reset_unknowns", "{:.0f}"),
@@ -86,7 +102,7 @@ DOMAINS = [
     ("bias, replica and detector (vdd_bias)", "energy_bias_pj_per_bit"),
     ("clock buffer, DCC and CML-to-CMOS (vdd_clk)", "energy_clk_pj_per_bit"),
     ("serialiser and dividers (vdd_ser)", "energy_ser_pj_per_bit"),
-    ("MUX cores and their 24 clock drivers (vdd_mux)", "energy_mux_pj_per_bit"),
+    ("MUX cores and their clock buffers and drivers (vdd_mux)", "energy_mux_pj_per_bit"),
     ("pre-drivers (vdd_pre)", "energy_pre_pj_per_bit"),
     ("driver and pads (vdd_drv)", "energy_drv_pj_per_bit"),
     ("far-end termination, the driver current's share (vddrx)", "energy_rx_pj_per_bit"),
@@ -145,9 +161,10 @@ def main(argv):
         for corner in CORNERS:
             if key == "lane:codes":
                 lane = lanes[corner]
-                if "post_code" not in lane or "dcc_code" not in lane:
+                if any(name not in lane for name in ("pre_code", "post_code", "dcc_code")):
                     raise SystemExit(f"results_table: no codes at {corner}")
-                cells.append(f"{lane['post_code']:.0f}, {lane['dcc_code']:.0f}")
+                cells.append(f"{lane['pre_code']:.0f}, {lane['post_code']:.0f}, "
+                             f"{lane['dcc_code']:.0f}")
                 continue
             if key in SOME_CORNERS and corner not in SOME_CORNERS[key]:
                 cells.append("")
