@@ -98,7 +98,7 @@ make lane CORNER=typical
 make test
 ```
 
-`make layout` draws the MUX into `build/layout/mux.gds` and `make extract` writes its extracted netlist with merged fingers (section 8.1), both of which `make test` does before sign-off. `make flow` runs the logic through the stock OpenROAD flow (section 5.3). The project also needs OpenROAD with its ORFS flow scripts in `$FLOW_HOME` and KLayout. Other targets are `make sim-BENCH CORNER=...` for one bench at one corner (benches: lane, bring_up, lane3g0, model, duty, detector, driver, return_loss, mux, channel, logic, reset, flow), `make lint` for the logic's lint and latch check, `make crossed` for the block benches at the crossed corners (section 11, about 70 minutes on two processes), `make lane-behavioural` for the lane with behavioural blocks, and `make plots` for the pictures, drawn from a whole sign-off run (`RUN=build/signoff/tx` by default).
+`make layout` draws the MUX into `build/layout/mux.gds` and `make extract` writes its extracted netlist with merged fingers (section 8.1), both of which `make test` does before sign-off. `make flow` runs the logic through the stock OpenROAD flow (section 5.3). The project also needs OpenROAD with its ORFS flow scripts in `$FLOW_HOME` and KLayout. Other targets are `make sim-BENCH CORNER=...` for one bench at one corner (benches: lane, lane_pre2, bring_up, lane3g0, model, duty, detector, driver, return_loss, mux, channel, logic, reset, flow), `make lint` for the logic's lint and latch check, `make lane-codes` for the lane at the model's post code and two codes either side of it (section 7), `make crossed` for the block benches at the crossed corners (section 11, about 70 minutes on two processes), `make lane-behavioural` for the lane with behavioural blocks, and `make plots` for the pictures, drawn from a whole sign-off run (`RUN=build/signoff/tx` by default).
 
 ## 4. Cells
 
@@ -283,6 +283,16 @@ The data path places each bit's edge response at its own UI start, with even UIs
 
 The known limits of the model are these. The edge responses superpose exactly only for a linear path, and the pre-drivers limit. Each DAC's step at a code comes from the DC sweep, and its edge shape is interpolated in the code between the measured codes (failure note 14.5). The responses are held at their value after 23 ns, about 10 to 12 mV short of the settled step. The MUX is replaced by a source with its swing, levels and load resistance, so the MUX's own even/odd distortion is not in the model.
 
+`make lane-codes` (outside CI) checks the model's eye against post code on transistors. It runs the lane at one corner (CODES_CORNER, slow by default) on the extracted MUX with the logic in d_cosim, at the model's pick and at two post codes either side of it, and prints each lane's eye beside the model's over the same bits. The run on commit 6ec38b9 at slow is listed below. The model picked pre 0 and post 10 there, and the transistors' eye is also highest at post 10. The model reads 1.5 to 1.9 % above the lanes at every code, so its eye against code follows theirs. Each lane compared 277 bits without error. Before the DAC was measured at every code, the model picked post 9 at slow (failure note 14.5).
+
+| Post code | Lane eye | Model eye, same bits | Model error |
+|---|---|---|---|
+| 8 | 158.6 mV | 161.6 mV | 1.9 % |
+| 9 | 167.7 mV | 170.1 mV | 1.5 % |
+| 10 (pick) | 173.9 mV | 176.9 mV | 1.7 % |
+| 11 | 171.7 mV | 174.7 mV | 1.8 % |
+| 12 | 169.2 mV | 172.4 mV | 1.9 % |
+
 The logic bench (`benches/logic.py`, 35 cases) closes the logic's loops around the model with typed-in parameter sets (`tests/cases/model_params_*.txt`). The cases are listed below.
 
 | Case | Checks |
@@ -362,16 +372,17 @@ The channel is the project's own model (`channel/`), two uncoupled 50 ohm lines 
 
 ## 10. Sign-off
 
-`signoff/tx.toml` is the lane's configuration (kind models), and `signoff/mux.toml` (kind analog) holds the drawn MUX to DRC, LVS and one row of the project's own on the MUX alone. It includes `signoff/tx.limits.toml`, an equal copy of the locked limits, and adds rows of the project's own on the MUX swing, held level, errors and post-tap offset, and a row asking for 254 compared bits in the lane so that every PRBS7 pattern meets both half-rate paths. Its benches are listed below.
+`signoff/tx.toml` is the lane's configuration (kind models), and `signoff/mux.toml` (kind analog) holds the drawn MUX to DRC, LVS and one row of the project's own on the MUX alone. It includes `signoff/tx.limits.toml`, an equal copy of the locked limits, and adds rows of the project's own on the MUX swing, held level, errors, hand-over dip and kick, the post core's lag and the pre core's lead, the pre core's current with en_pre low, the driver's low level with all three taps on one side and the pre tap's off currents, the bring-up margin, the lane run with pre at 2 or more, and a row asking for 254 compared bits in the lane so that every PRBS7 pattern meets both half-rate paths. Its benches are listed below.
 
 | Bench | Kind | What it runs |
 |---|---|---|
 | model | command, every corner | the model steps of section 7 (block simulations, the logic's calibration on the model, the budget) |
-| lane | command, every corner | the model steps again (without the real-load run, which gives only the model's energy), then the transistor lane from its operating point with tx_logic in d_cosim, the model's codes and the enables as reset values (ENABLES_ON), PRBS7 through pads and channel from the first word that reaches the far end, and the comparison with the model |
+| lane | command, every corner | the model steps (without the real-load run, which gives only the model's energy, and taken from the model bench when it ran them first), then the transistor lane from its operating point with tx_logic in d_cosim, the model's codes and the enables as reset values (ENABLES_ON), PRBS7 through pads and channel from the first word that reaches the far end, and the comparison with the model |
+| lane_pre2 | command, typical | the same lane at the model's best (pre, post) pair with pre at 2 or more, so the pre path carries data on transistors whatever the model picks |
 | bring_up | command, typical, slow and slow_cold | the same lane from reset with the real sequencer, the logic's reset codes and calibration skipped, until ready has risen: en_clk to the first ck312 edge, en_drv to the driver current within 2 % of its final value, and ready against that time |
 | duty | command, every corner | the logic's DCC setting on the model at 45 % and 55 % input, then one transistor run from clock input to driver output in which the input duty and the setting change at period boundaries: 50 % input at mid-scale for the distortion after the detector's tap, then 45 % and 55 % input each at the trained setting, its two neighbours and mid-scale |
 | detector | deck, typical and slow_cold with 20 mismatch samples | the detector's trip in both swap states by bisection within the run |
-| driver, return_loss, mux | deck, every corner | de-emphasis over every post code, return loss, MUX swing, errors, hand-over dip and kick (extracted MUX, latches started resolved and measured after a 48 ns preamble under reset in which the vsrc loop settles) |
+| driver, return_loss, mux | deck, every corner | de-emphasis over every post code and pre-shoot over every pre code, the three-tap low level and the pre tap's off currents; return loss; MUX swing, errors, core offsets, hand-over overlap, dip and kick for each core, once with en_pre high and once, shorter, with en_pre low (extracted MUX, latches started resolved and measured after a 48 ns preamble under reset in which the vsrc loop settles) |
 | mux_alone (signoff/mux.toml) | deck, every corner | the extracted MUX alone on PRBS7, fed through the serialiser's output impedance and the clock buffer's, loaded by the pre-drivers |
 | channel | command, no corners | channel loss and the pulse against the FFT of S21 |
 | logic | command, no corners | the self-checking logic bench around the model |
@@ -433,6 +444,12 @@ The points below depart from the plan's figures. Each was measured on the schema
 | Lane run with the logic in d_cosim | about 300 UI from the operating point | 370 UI (148 ns), because the first PRBS7 word reaches the far end 36 ns into the run: 13.9 ns to the ser_rst release through the reset synchroniser, 2.5 ns to the first ck312 edge and 12.8 ns through the ck312 reset and pattern synchronisers before the first PRBS7 word, then 6.6 ns through serialiser, MUX, pre-driver, driver and channel (lane at typical, schematic MUX) |
 | Driver pair overdrive at slow_cold | about 0.2 V | 0.33 V, with the tail keeping 0.27 V |
 | Pre-driver 10-90 % edges | well under one UI | 0.51 to 0.58 UI |
+| Pre-shoot per code, post code 0 | about 0.54 dB a code, 3.9 dB at code 7 | 0.53 to 0.60 dB a code, 3.83 to 4.00 dB at code 7 (driver bench, every corner) |
+| Driver low level with pre 7 and post 15 on one side at slow_cold | about 0.78 V | 0.832 V static, because the tail currents at slow_cold are about 12 % short of 8 mA. The pre pair keeps 0.53 V of drain against 0.25 V needed and the largest pre DAC branch 0.27 V against 0.17 V (driver bench and an operating point at slow_cold) |
+| vsrc load step when en_pre changes | about 0.7 mA | the pre core draws 3.1 to 3.6 mA from vddc with en_pre high, its latches and its clock buffer together (mux bench, every corner), so the step is about five times the plan's. The vsrc rows hold with all three cores on, and the logic changes en_pre only while en_drv is low (R4-9) |
+| Load of the MUX on each clock pin | not budgeted | 86 fC per edge against 21 fC for the two-core MUX (mux_clkload block bench at typical), from three NAND inputs of the former first stage's strength (R4-4) |
+| Driver wake-up with the pre tap on | not budgeted | at slow_cold the driver current settled in 29.1 ns against 20.1 ns without the pre tap, set by the bias cell's gated mirror (one driver operating-point run, not a bench). The bring-up bench runs the reset code pre 0 and was not run with the pre tap on |
+| A ck312 time-out with ENABLES_ON | en_drv low with timeout set | en_clk, en_drv and en_pre stay high (one Icarus run). The sequencer's CLOCK_WAIT time-out sets timeout and leaves the enables as they are, which is low in every sequence but the first one after a reset with ENABLES_ON, the setting that the lane bench's operating point uses. No logic-bench case covers it |
 | CI run time | about 30 minutes, at most 200 CPU minutes | 57.6 minutes and 293.1 CPU minutes on 8 cores for commit abcd6a3, 54.9 and 272.6 in a second run of the same code (section 14) |
 
 ## 14. Run time
