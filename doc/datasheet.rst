@@ -14,16 +14,18 @@ host-side ports of a network switch chip, driving a retimer on the same
 board. It is built in IHP SG13G2 from the 1.2 V thin-oxide devices alone and
 is designed for low energy per bit. The lane is half rate. Its logic turns
 16-bit host words at 156.25 MHz into 8-bit words at 312.5 MHz for a
-static-CMOS 8:2 serialiser, which feeds two source-clocked five-latch 2:1 MUX
-cores, one for the main tap and one for the post tap. Each core drives a
-tapered CML pre-driver, and a two-tap CML driver with 50 Ω rppd
+static-CMOS 8:2 serialiser, which feeds three source-clocked five-latch 2:1
+MUX cores, one each for the pre-cursor, main and post-cursor taps. Each core
+drives a tapered CML pre-driver, and a three-tap CML driver (a feed-forward
+equaliser with one pre-cursor and one post-cursor tap) with 50 Ω rppd
 back-terminations drives the pads. A 1.25 GHz differential clock is
 buffered, duty-corrected and converted to CMOS inside the lane.
 
 The lane trains itself. After reset the logic starts the clock, trims its
 duty through an on-chip duty detector with a chopped binary search, and then
-enables the driver. The de-emphasis code is chosen by a real-number model of
-the lane whose parameters come from block simulations at the corner.
+enables the driver. The pre-cursor and post-cursor codes are chosen by a
+real-number model of the lane whose parameters come from block simulations
+at the corner.
 
 The main figures at typical are listed below. Section 8 gives every corner.
 
@@ -40,6 +42,8 @@ The main figures at typical are listed below. Section 8 gives every corner.
      - −40 to 125 °C
    * - De-emphasis
      - one post tap, 16 codes, 0 to 8.8 dB
+   * - Pre-shoot
+     - one pre tap, 8 codes, 0 to 3.9 dB
    * - Energy, slice at typical
      - 10.98 pJ/bit
    * - MUX area (drawn)
@@ -56,17 +60,17 @@ pin for each block.
 ::
 
     word16 156.25 MHz   +----------------------------------------+
-    ------------------->| tx_logic: gearbox 16:8, PRBS7/15,      |-- post[3:0] dcc[4:0] dcc_half
-    APB --------------->| registers, sequencer, chopped duty loop|-- en_clk en_drv det_clk det_swap
+    ------------------->| tx_logic: gearbox 16:8, PRBS7/15,      |-- pre[2:0] post[3:0] dcc[4:0] dcc_half
+    APB --------------->| registers, sequencer, chopped duty loop|-- en_clk en_drv en_pre det_clk det_swap
                         +----------------------------------------+<- det_out
                              | word8 312.5 MHz      ^ ck312
                              v                      |
-                  +------------------------+  mf ms pf ps  +-----------+ main +-----------+
-    ckin 1.25 GHz | serialiser 8:2, /2 /4, |-------------->| mux: two  |----->| predriver |--+
-    100 ohm       | post-tap mapping       |  1.25 Gb/s    | source-   |      | main      |  |  +--------+  pads
-      |           +------------------------+  CMOS         | clocked   |----->| predriver |--+->| driver |--o== channel
-      v                ^ ckp ckn                           | 5-latch   | post | post      |     | 2 taps |
-    +---------+        |                                   | cores     |      +-----------+     +--------+
+                  +------------------------+ cf cs mf ms   +-----------+ pre  +-----------+
+    ckin 1.25 GHz | serialiser 8:2, /2 /4, | pf ps         | mux:      |----->| predriver |--+
+    100 ohm       | pre/main/post mapping  |-------------->| three     | main | x3, pre   |  |  +--------+  pads
+      |           +------------------------+  1.25 Gb/s    | source-   |----->| one gated |--+->| driver |--o== channel
+      v                ^ ckp ckn              CMOS         | clocked   | post | by en_pre |     | 3 taps |
+    +---------+        |                                   | cores     |----->|           |     +--------+
     | clkbuf  |--------+---------------------------------->|           |           ^                ^
     | DCC 6 b |  ckp ckn (CMOS)      +---------+           +-----------+           |                |
     +---------+--------------------->| dutydet |--> det_out     ^ vsrc        ib_pre_*          ib_drv_*
@@ -109,6 +113,10 @@ section 3.2.
    * - post0 to post3, en_drv
      - in
      - post-tap code and driver enable
+   * - pre0 to pre2, en_pre
+     - in
+     - pre-tap code and its enable (pre core, pre-driver, pre DAC and their
+       bias mirrors)
    * - det_clk, det_swap, det_out
      - in, in, out
      - duty detector strobe, input swap and decision
@@ -170,11 +178,18 @@ ports are listed below.
      - out
      - clk_word
      - serialiser reset, clock buffer and driver enables
-   * - dcc, dcc_half, post
-     - 5, 1, 4
+   * - en_pre
+     - 1
      - out
      - clk_word
-     - DCC setting s (dcc = s[5:1], dcc_half = s[0]) and post-tap code
+     - pre tap enable, en_drv and pre ≠ 0, from a flop that changes only
+       with en_drv
+   * - dcc, dcc_half, post, pre
+     - 5, 1, 4, 3
+     - out
+     - clk_word
+     - DCC setting s (dcc = s[5:1], dcc_half = s[0]), post-tap and pre-tap
+       codes
    * - det_clk, det_swap
      - 1 each
      - out
@@ -213,8 +228,9 @@ together with the wanted pattern, skip_cal and manual.
    * - 0x04
      - CODES
      - R/W
-     - [3:0] post, [9:4] DCC setting, written in manual mode, reads the codes
-       on the pins
+     - [3:0] post (reset POST, 10), [9:4] DCC setting (reset DCC_SETTING,
+       32), [12:10] pre (reset PRE, 0), written in manual mode, reads the
+       codes on the pins
    * - 0x08
      - STATUS
      - RO
@@ -239,6 +255,14 @@ together with the wanted pattern, skip_cal and manual.
      - OFFSET_MAX
      - R/W
      - [5:0] largest allowed difference of the two trips, half steps (reset 8)
+
+Switching the pre tap on or off steps the vsrc load by the pre core's
+current (3.1 to 3.6 mA) and is not hitless. A pre code written while en_drv
+is high is therefore held, and it is taken on the first clk_word edge at
+which en_drv is low. A write made while en_drv is low is taken on the next
+edge. To apply a new pre code to a running lane, CODES is written and then
+CTRL is written with start and skip_cal set. Until the code is taken,
+CODES.pre reads back the code in use.
 
 4. Operating conditions
 =======================
@@ -365,8 +389,16 @@ departures from the reference are listed below with their reasons.
    * - Channels of 0.13 µm in the pairs, longer in the mirrors.
      - The kit has no low-threshold device.
 
+The three cores are identical, and each has its own clock buffer: a
+two-input NAND per clock phase, whose second input is the core's enable,
+followed by an inverter that drives the core's 12 clock drivers. The main and
+post enables are tied high and the pre core's is en_pre, so every core sees
+the same delay from the clock pins. With en_pre low the pre core's clocks
+are held low, all of its drivers are off and the core draws only leakage
+from its own supply pin vddc, which the lane ties to vdd_mux.
+
 The drivers conduct fully only near the top of the clock swing, so both
-selector source nodes float for about 12 ps at each hand-over. The MUX output
+selector source nodes float for a short gap at each hand-over. The MUX output
 dips between two equal bits, and the pre-driver filters the dip to under
 0.5 % of its swing. Section 8 bounds the dip at both outputs and the kick
 above vdd.
