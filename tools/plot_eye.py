@@ -45,7 +45,8 @@ def draw(axes, folder):
     view = netlist_view(folder, bool(data["behavioural"]))
     axes.set_title(f"{str(data['corner'])}, {view}, {int(data['bits'])} bits PRBS7\n"
                    f"height {float(data['height']) * 1e3:.0f} mV, width {float(data['width']):.2f} UI, "
-                   f"post code {int(data['post'])}, errors {int(data['errors'])}", fontsize=7)
+                   f"pre {int(data['pre'])}, post {int(data['post'])}, "
+                   f"errors {int(data['errors'])}", fontsize=7)
     axes.set_xlabel("time (ps)", fontsize=7)
     axes.set_ylabel("differential (mV)", fontsize=7)
     axes.tick_params(labelsize=6)

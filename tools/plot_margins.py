@@ -27,7 +27,7 @@ FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
 def run_codes(folder):
-    """Trained DCC setting and chosen post code printed by a model run."""
+    """Trained DCC setting and chosen pre and post codes printed by a model run."""
     log = Path(folder) / "command.log"
     if not log.is_file():
         raise SystemExit(f"plot_margins: {log} not found")
@@ -37,20 +37,21 @@ def run_codes(folder):
         if match:
             found[match.group(1)] = match.group(2)
     try:
-        return int(found["dcc_code"]), int(found["post_code"])
+        return int(found["dcc_code"]), int(found["pre_code"]), int(found["post_code"])
     except (KeyError, ValueError):
-        raise SystemExit(f"plot_margins: {log} gives no dcc_code and post_code") from None
+        raise SystemExit(f"plot_margins: {log} gives no dcc_code, pre_code and post_code") from None
 
 
 def corner_margins(folder):
-    setting, post = run_codes(folder)
+    setting, pre, post = run_codes(folder)
     model_dir = Path(folder) / "model"
     responses = budget.Responses.load(model_dir / "model_responses.npz")
     values = params.read_params(model_dir / "model_params.txt")
     high = values[f"dcc_high_ps_{setting}"]
     scan = budget.run(responses, high)
-    _, tub = budget.bathtub(responses, high, post, OFFSETS_PS)
-    return post, scan["heights"], tub
+    _, tub = budget.bathtub(responses, high, post, OFFSETS_PS, pre=pre)
+    heights = {code: scan["heights"][(pre, code)] for code in budget.POST_CODES}
+    return pre, post, heights, tub
 
 
 def main(argv):
@@ -66,16 +67,16 @@ def main(argv):
 
     for folder in argv[2:]:
         corner = Path(folder).name
-        post, heights, tub = corner_margins(folder)
+        pre, post, heights, tub = corner_margins(folder)
         codes = sorted(heights)
         left.plot(codes, [heights[code] for code in codes], marker=".", linewidth=1, label=corner)
         right.plot(OFFSETS_PS / ui, np.maximum(tub, -40), linewidth=1,
-                   label=f"{corner}, post {post}")
+                   label=f"{corner}, pre {pre}, post {post}")
 
     left.axhline(EYE_LIMIT_MV, color="k", linestyle="--", linewidth=0.8)
     left.set_xlabel("post code", fontsize=8)
     left.set_ylabel("PRBS7 eye height (mV)", fontsize=8)
-    left.set_title("Eye against post code (model)", fontsize=8)
+    left.set_title("Eye against post code at the chosen pre code (model)", fontsize=8)
     right.axhline(-12, color="k", linestyle="--", linewidth=0.8)
     right.set_xlabel("sampling offset from the best phase (UI)", fontsize=8)
     right.set_ylabel("log10 BER estimate", fontsize=8)
