@@ -325,6 +325,8 @@ Each MUX latch is the source-clocked latch of the transformer-coupled five-latch
 | The drivers' pull-up is a 5 uA PMOS | A strong pull-up lifts the idle source node above cut-off, and the off pair then conducts backwards and clamps the held level at fast_hot. |
 | Channels of 0.13 um in the pairs, longer in mirrors | The kit has no low-threshold device. |
 
+The MUX holds three identical cores, one each for the pre, main and post taps. Each core has its own clock buffer (`mux_clock`): a two-input NAND per clock phase, whose second input is the core's enable, and an inverter that drives the core's cka or ckb. The main and post enables are tied to vdd and the pre core's is en_pre, so the three cores see the same delay from ckp and ckn, and the shared pins see three equal NAND inputs (design review R4-4). With en_pre low the pre core's cka and ckb are held low, all 12 of its clock drivers are off, and the core draws only leakage. The pre core, its clock buffer and its keepers run from their own pin vddc, which the lane ties to vdd_mux, so the mux bench can read the pre core's current. Each NAND drives one second stage, half the load of the former shared first stage, so its PMOS is 5 % narrower to keep the mid-rail overlap where it was (failure note 14.1).
+
 ### 8.1 Layout
 
 The three MUX cores and their clock buffers are drawn by `layout/mux.py`, which `make layout` runs in KLayout. It places the kit's PCells (sg13_lv_nmos, sg13_lv_pmos, rppd, ptap1, ntap1) and wires them with explicit Metal1 to Metal4 shapes and vias. The clock driver, the latch and the selector are each drawn once and reused through the hierarchy of the schematic (mux_ckdrv, mux_latch, mux_select, mux_core, mux). From top to bottom the cores are pre, main and post. The post core is the main core mirrored about the shared vsrc rail, and the pre core is the main core mirrored about the shared vss rail. Each core has its own clock buffer (a NAND per phase, enabled by vdd for main and post and by en_pre for pre, then the second stage), drawn once and placed with its core's transform, so cka and ckb are drawn alike for every core. The pre core, its buffer and its well ties run from their own vddc rail. The cka and ckb tracks run on Metal4 with vsrc between them, and a vss shield beside every ckb track and a supply rail on each side of the ckp and ckn spines keep the three cores' clock loads equal. The three vsrc rails are joined at both ends. The GDS is written under `build/` and never committed. Every port and the latch outputs that the mux bench probes (xmain.l1p to xpre.l5n) are labelled on metal in the top cell.
