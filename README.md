@@ -331,28 +331,34 @@ The MUX holds three identical cores, one each for the pre, main and post taps. E
 
 The three MUX cores and their clock buffers are drawn by `layout/mux.py`, which `make layout` runs in KLayout. It places the kit's PCells (sg13_lv_nmos, sg13_lv_pmos, rppd, ptap1, ntap1) and wires them with explicit Metal1 to Metal4 shapes and vias. The clock driver, the latch and the selector are each drawn once and reused through the hierarchy of the schematic (mux_ckdrv, mux_latch, mux_select, mux_core, mux). From top to bottom the cores are pre, main and post. The post core is the main core mirrored about the shared vsrc rail, and the pre core is the main core mirrored about the shared vss rail. Each core has its own clock buffer (a NAND per phase, enabled by vdd for main and post and by en_pre for pre, then the second stage), drawn once and placed with its core's transform, so cka and ckb are drawn alike for every core. The pre core, its buffer and its well ties run from their own vddc rail. The cka and ckb tracks run on Metal4 with vsrc between them, and a vss shield beside every ckb track and a supply rail on each side of the ckp and ckn spines keep the three cores' clock loads equal. The three vsrc rails are joined at both ends. The GDS is written under `build/` and never committed. Every port and the latch outputs that the mux bench probes (xmain.l1p to xpre.l5n) are labelled on metal in the top cell.
 
-The figures below are from `signoff run signoff/mux.toml` on this layout in the CI run of commit abcd6a3 (SIGNOFF PASS), with the bias cell of section 11. DRC is run with the kit's KLayout deck, main and extra rules, and LVS matches the extracted layout against `circuits/mux.sp`, which no longer holds estimated wire loads.
+The figures below are from `signoff run signoff/mux.toml` on this layout in the CI run of commit 22e95ff (SIGNOFF PASS), with the bias cell of section 11. DRC is run with the kit's KLayout deck, main and extra rules, and LVS matches the extracted layout against `circuits/mux.sp`, which no longer holds estimated wire loads.
 
 | Figure | Value |
 |---|---|
-| Area | 3595.2 µm² (99.70 × 36.06 µm) |
-| Extracted wiring capacitance, all nets | 468.0 fF |
+| Area | 5950.6 µm² (112.00 × 53.13 µm), 3595.2 µm² with two cores |
+| Extracted wiring capacitance, all nets | 826.6 fF |
 | DRC markers | 0 |
-| LVS | match, 156 devices and 17 ports |
-| Least latch swing per side, MUX alone on PRBS7 (extracted) | 0.588 V at slow, 0.613 V at slow_cold, 0.602 to 0.630 V at the other corners (at least 0.55 V) |
+| LVS | match, 252 devices and 25 ports |
+| Least latch swing per side, MUX alone on PRBS7 (extracted) | 0.577 V at slow, 0.643 V at slow_cold, 0.595 to 0.615 V at the other corners (at least 0.55 V) |
 
-The clock nets carry more than the schematic once estimated, as the table below shows (extraction of the same run).
+The clock nets of the three cores carry nearly equal loads, as the table below shows. Each figure sums every extracted capacitor on the net in the netlist that `make extract` wrote for the layout of commit 417e69d, the layout of the CI run (a one-off sum, not a committed tool).
+
+| Net | main | post | pre |
+|---|---|---|---|
+| cka | 19.52 fF | 19.37 fF | 19.52 fF |
+| ckb | 28.10 fF | 28.10 fF | 27.88 fF |
+| first-stage output, ckp side | 7.74 fF | 7.74 fF | 7.73 fF |
+| first-stage output, ckn side | 7.82 fF | 7.82 fF | 7.82 fF |
+
+The shared pins carry 22.83 fF (ckp) and 22.24 fF (ckn) with 0.12 fF between them, en_pre 11.07 fF and vsrc 125.7 fF, and the probed latch nets and MUX outputs of the three cores agree within 0.03 fF. The two-core layout's latch and output nets, extracted in the CI run of commit abcd6a3, are listed below against the schematic's former estimates.
 
 | Net | Extracted | Former estimate |
 |---|---|---|
-| cka_m, cka_p | 19.3 to 19.9 fF | 10 fF |
-| ckb_m, ckb_p | 23.7 to 24.3 fF | 10 fF |
-| ckp_b, ckn_b | 9.8 and 8.9 fF | 10 fF |
 | latch outputs l1, l3, l4, l5 | 8.0 and 6.4 fF | 5 fF |
 | latch output l2, the long feed to the selector | 14.4 and 12.9 fF | 5 fF |
 | MUX outputs, to the block edge | 4.3 and 3.8 fF | 10 fF |
 
-About a third of each latch output is the PCell's own strip-to-strip coupling. Every lane corner and the mux bench simulate the extracted cores (capacitance only). Magic writes each finger as a device of its own (394 in all), and device evaluation dominates the lane's run time, so `make extract` merges the parallel fingers of Magic's netlist into 108 devices with a multiplier (`tools/merge_fingers.py`) and keeps every capacitor. It checks its output on every run and fails unless each group of model, terminals and length keeps Magic's total width and every capacitor of Magic's netlist is still there. The configurations sign off on that netlist. It matches the schematic in LVS, and the mux_alone bench gives the same figures on both netlists to every printed digit at typical and slow. The fingers are merged with m and not ng, because the kit's model divides a fringe capacitance by ng, which took 23 % of the gate capacitance away. The fault fault_layout leaves out the via between a hold pair's gate riser and the opposite output bus in a copy of the script, and LVS must fail on it.
+About a third of each latch output is the PCell's own strip-to-strip coupling. Every lane corner and the mux bench simulate the extracted cores (capacitance only). Magic writes each finger as a device of its own (660 in all), and device evaluation dominates the lane's run time, so `make extract` merges the parallel fingers of Magic's netlist into 180 devices with a multiplier (`tools/merge_fingers.py`) and keeps every capacitor. It checks its output on every run and fails unless each group of model, terminals and length keeps Magic's total width and every capacitor of Magic's netlist is still there. The configurations sign off on that netlist. It matches the schematic in LVS, and the mux_alone bench gives the same figures on both netlists to every printed digit at typical and slow. The fingers are merged with m and not ng, because the kit's model divides a fringe capacitance by ng, which took 23 % of the gate capacitance away. The fault fault_layout leaves out the via between a hold pair's gate riser and the opposite output bus in a copy of the script, and LVS must fail on it.
 
 ![MUX layout](doc/img/mux_layout.png)
 
