@@ -47,7 +47,7 @@ The main figures at typical are listed below. Section 8 gives every corner.
    * - Energy, slice at typical
      - 10.98 pJ/bit
    * - MUX area (drawn)
-     - 3595.2 µm²
+     - 5950.6 µm²
 
 2. Block diagram
 ================
@@ -406,13 +406,15 @@ above vdd.
 7. Layout and area
 ==================
 
-The MUX, with both cores and the clock buffers that drive them, is drawn by
-``layout/mux.py`` in KLayout from the kit's PCells. It is DRC clean in the
-kit's KLayout deck (main and extra rules) and matches its schematic in LVS
-(156 devices, 17 ports). Every lane corner simulates its extracted netlist
+The MUX, with its three cores and the clock buffers that drive them, is
+drawn by ``layout/mux.py`` in KLayout from the kit's PCells. From top to
+bottom the cores are pre, main and post, the pre core on its own vddc rail.
+It is DRC clean in the kit's KLayout deck (main and extra rules) and matches
+its schematic in LVS (252 devices, 25 ports). Every lane corner simulates its extracted netlist
 (capacitance only). The other blocks are schematics with estimated wire
 loads and junction areas. The figures below are from
-``signoff run signoff/mux.toml`` of the CI run of commit abcd6a3 on a clean clone (extracted layout).
+``signoff run signoff/mux.toml`` of the CI run of commit 22e95ff on a clean
+clone (extracted layout).
 
 .. list-table:: MUX layout
    :header-rows: 1
@@ -420,11 +422,12 @@ loads and junction areas. The figures below are from
    * - Figure
      - Value
    * - Area
-     - 3595.2 µm² (99.70 × 36.06 µm)
+     - 5950.6 µm² (112.00 × 53.13 µm)
    * - Extracted wiring capacitance, all nets
-     - 468.0 fF
+     - 826.6 fF
    * - Least latch swing per side, MUX alone on PRBS7
-     - 0.630 V at typical, 0.588 V at slow, 0.613 V at slow_cold, 0.617 V at fast, 0.602 V at fast_hot (at least 0.55 V)
+     - 0.605 V at typical, 0.577 V at slow, 0.643 V at slow_cold, 0.615 V
+       at fast, 0.595 V at fast_hot (at least 0.55 V)
 
 .. image:: img/mux_layout.png
    :alt: MUX layout
