@@ -364,7 +364,19 @@ About a third of each latch output is the PCell's own strip-to-strip coupling. E
 
 ### 8.2 Hand-over dip and clock kick
 
-The clock drivers conduct fully only near the top of the clock swing, about 0.9 V. The buffers overlap by 22 to 24 ps at mid-rail, but at 0.9 V this leaves a gap of about 12 ps in which both selector source nodes rise together. The MUX output therefore dips between two equal bits, and the latch outputs rise above vdd while a source node floats. The highest kick is at latches 1 and 3, where a serialiser data edge lands at the hand-over. Runs with ideal clocks in place of the second buffer stage showed that the dip follows the overlap at 0.9 V and nothing else. A narrower first-stage PMOS halved the dip at slow_cold but cost 15 mV of least swing and did not change the dip at the pre-driver's output, so it was not adopted. The pre-driver filters the dip to under 0.5 % of its swing. Three rows of the project's own bound these effects, as listed below.
+The clock drivers conduct fully only near the top of the clock swing, about 0.9 V. The buffers' cka and ckb overlap at mid-rail, but at 0.9 V this leaves a gap in which both selector source nodes rise together. The MUX output therefore dips between two equal bits, and the latch outputs rise above vdd while a source node floats. The highest kick is at latches 1 and 3, where a serialiser data edge lands at the hand-over. Runs with ideal clocks in place of the second buffer stage showed that the dip follows the overlap at 0.9 V and nothing else. A narrower first-stage PMOS halved the dip at slow_cold but cost 15 mV of least swing and did not change the dip at the pre-driver's output, so it was not adopted. The pre-driver filters the dip to under 0.5 % of its swing. The mux bench prints, for each core, the overlap of cka and ckb at mid-rail and at 0.9 V (a negative overlap is a gap), averaged over both hand-overs, with the held level and the MUX output's dip. The figures of the CI run of commit 22e95ff with en_pre high are listed below (extracted MUX). With en_pre low the main and post cores' overlaps move by under 0.1 ps, their held level rises by 4 to 9 mV and their dip falls by 0.8 to 2.8 points.
+
+| Corner | Overlap at mid-rail, main, post, pre | Overlap at 0.9 V, main, post, pre | Held level, least of the three | Dip, worst of the three | Pre core's lead on main |
+|---|---|---|---|---|---|
+| typical | 17.80, 17.82, 17.81 ps | −15.50, −15.47, −15.49 ps | 0.631 V | 22.2 % | 397.9 ps |
+| slow | 25.42, 25.45, 25.44 ps | −34.58, −34.58, −34.62 ps | 0.638 V | 19.4 % | 397.4 ps |
+| slow_cold | 26.54, 26.56, 26.56 ps | −24.98, −24.94, −24.98 ps | 0.656 V | 27.3 % | 397.8 ps |
+| fast | 11.05, 11.06, 11.05 ps | −8.69, −8.66, −8.68 ps | 0.618 V | 22.2 % | 398.4 ps |
+| fast_hot | 10.55, 10.56, 10.56 ps | −12.73, −12.72, −12.73 ps | 0.600 V | 18.2 % | 398.2 ps |
+
+The three cores agree within 0.07 ps at every corner, so the gated NANDs keep them aligned (R4-4). The pre core's stream leads the main core's by one UI less 1.6 to 2.6 ps. The two-core MUX's held level was up to 12 mV higher (0.643 against 0.631 V at typical and 0.610 against 0.600 V at fast_hot, CI of abcd6a3), which agrees in direction with the rise seen when the pre core is gated off.
+
+Three rows of the project's own bound these effects, as listed below.
 
 | Row | Bound | Reason |
 |---|---|---|
