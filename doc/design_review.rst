@@ -319,8 +319,13 @@ listed with the run that will cover them.
      - A third core on the shared first clock stage changes every core's
        hand-over overlap.
      - Each core gets its own first clock stage behind one gating stage.
-     - Not covered yet: the three-tap FFE is not built (signoff/pending,
-       ffe_pre_core).
+     - signoff tx, mux bench at every corner with en_pre high and low
+       (extracted MUX, CI of commit 22e95ff). The three cores' overlaps
+       agree within 0.07 ps at every corner: 10.55 to 26.56 ps at mid-rail
+       and a gap of 8.66 to 34.62 ps at 0.9 V. Held level at least 0.600 V,
+       dip at most 27.3 %, pre core's lead on main 397.4 to 398.4 ps, rows
+       mux_swing_min to mux_pre_offset met. The per-core figures are in
+       README section 8.2.
    * - R4-5
      - minor
      - The bring-up bench ran at typical and slow_cold only, short of
@@ -335,14 +340,19 @@ listed with the run that will cover them.
      - en_pre taken combinationally from pre ≠ 0 can glitch on a code
        change.
      - en_pre from a flop on clk_word.
-     - Not covered yet: the pre code is not in the logic (signoff/pending,
-       ffe_pre_logic).
+     - signoff tx, logic bench case pre_step (CI of commit 22e95ff, 35
+       cases, 0 failures): the pre code stepped 1 to 2, 2 to 1, 1 to 0 and
+       0 to 2 with every edge of en_pre counted and required to fall on an
+       edge of en_drv.
    * - R4-7
      - minor
      - The driver's worst low level was figured with 50 ohm terminations.
      - Corrected to 0.78 V at slow_cold with the wcs rppd.
-     - Not covered yet: the pre DAC is not built (signoff/pending,
-       ffe_pre_dac).
+     - signoff tx, driver bench at every corner, row
+       driver_headroom_three_taps (at least 0.60 V). With pre 7 and post 15
+       on one side the static low level is 0.832 V at slow_cold and 0.823
+       to 0.912 V over the corners (CI of commit 22e95ff), above the plan's
+       0.78 V because the tails at slow_cold run about 12 % short of 8 mA.
    * - R4-8
      - minor
      - Halving the latch current doubles the RC of the latch outputs.
@@ -352,5 +362,9 @@ listed with the run that will cover them.
      - minor
      - A change of en_pre steps the vsrc load by about 0.7 mA.
      - A pre change is taken only while en_drv is low.
-     - Not covered yet: the pre code is not in the logic (signoff/pending,
-       ffe_pre_logic).
+     - signoff tx, logic bench cases pre_step and pre_held (CI of commit
+       22e95ff): a pre code written while en_drv is high is held, and taken
+       on the first clk_word edge with en_drv low. The register description
+       in the datasheet (section 3.3) states the rule. The step is larger
+       than the plan's: the pre core draws 3.1 to 3.6 mA from vddc with
+       en_pre high (mux bench).
