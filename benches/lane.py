@@ -518,13 +518,16 @@ def first_word_arrival(data, found, vdd, ui):
 
     The first word leaves the serialiser a few ns after ser_rst falls, so its
     first bit is found on the MUX output and carried to the far end by the
-    delay measured on a later, all-PRBS7 stretch of the run.
+    delay measured on a later, all-PRBS7 stretch of the run. The MUX output is
+    read from the release on, because the clock buffer starts with en_clk and
+    its first edges can be irregular while the serialiser is still in reset.
     """
     t = data["t"]
     tap = data["main_p"] - data["main_n"]
     parity = link.launch_parity(t, data["ckp"], tap, ui, found["first_centre"],
                                 found["compared"], vdd / 2, TAP_PATH_MAX)
-    samples, tapped, _, _ = link.tap_bits(t, data["ckp"], tap, ui, vdd / 2, RUN_RELEASE, t[-1])
+    release = ser_release(data, vdd)
+    samples, tapped, _, _ = link.tap_bits(t, data["ckp"], tap, ui, vdd / 2, release, t[-1])
     first_bit = link.first_copy(samples, tapped, prbs.prbs7(PRBS7_PERIOD))
     return first_bit + parity["path_delay"], parity["path_delay"]
 
@@ -726,9 +729,10 @@ def main(argv):
     elif args.codes:
         codes = (*args.codes, args.pre)
     else:
-        # The lane takes the codes and the model's eye from the steps, and
-        # leaves out the real-load run, which gives only the model's energy.
-        model = model_steps(header, netlist, run_dir, vdd, args.duty, real_load=args.model_only)
+        # The lane takes the codes and the model's eye from the steps. It asks
+        # for the model bench's whole steps, the real-load run included, so the
+        # benches of one corner run them once between them.
+        model = model_steps(header, netlist, run_dir, vdd, args.duty, real_load=True)
         if args.model_only:
             for name, value in model["figures"].items():
                 figures.emit(name, value)

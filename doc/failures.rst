@@ -1632,3 +1632,36 @@ Every figure in this section is from the schematic netlists, run by
 :Fix: The first window opens at 10.4 ns, one period later, which keeps
       every window at the same clock phase.
 :Run: ``signoff sim signoff/tx.toml duty --corner typical``.
+
+14.10 Irregular clock start read as the lane's clock
+----------------------------------------------------
+
+:Symptom: The lane at fast_hot stopped with "clock half periods 9.31e-11..
+          5.73e-10 s are far from one UI" (CI of commit 22e95ff).
+:Cause: The lane starts with en_clk low at the operating point, and the
+        clock buffer's first edges after en_clk rises came 100 ps to 560 ps
+        apart until 8.5 ns at fast_hot. The bench read the MUX output with
+        the clock from 0.6 ns on, while the serialiser was still in reset.
+        The first release's lane passed the same check at fast_hot. The
+        clock pins now carry three MUX clock stages, which is the likely
+        difference; no separate run checked it.
+:Fix: The first PRBS7 word is looked for from the serialiser's reset
+      release on (13.9 ns). Measured again from the kept waveform of that
+      run: 0 errors in 278 bits, eye 191.6 mV, model within 2.9 %.
+:Run: Lane at fast_hot in the CI run of commit 22e95ff, and its waveform
+      measured again.
+
+14.11 Model steps shared only when benches ran one after another
+----------------------------------------------------------------
+
+:Symptom: In the CI run of commit 22e95ff every lane computed its own model
+          steps (model_cached = 0 at every corner). Only lane_pre2 took the
+          typical lane's.
+:Cause: signoff runs the lane and model benches of a corner at the same
+        time. The lanes asked for the steps without the real-load run and
+        the model bench for the whole steps, which are different entries,
+        so neither waited for the other.
+:Fix: The lanes ask for the whole steps, so the first bench of a corner to
+      take the entry's lock computes them and the other waits.
+:Run: The CI run of commit 22e95ff (command logs of lane, lane_pre2 and
+      model).

@@ -285,7 +285,7 @@ def test_deck_saves_exactly_the_written_vectors(extra):
 
 # ---- compare window of the lane from its operating point ----
 
-def operating_point_lane(preamble=40, settle_tau=None, drop_en_drv=False):
+def operating_point_lane(preamble=40, settle_tau=None, drop_en_drv=False, clock_start=None):
     """Clock, MUX tap, far end and pins of a lane that sends `preamble`
     alternating bits, then three PRBS7 periods, with the far end PATH behind
     the tap. The driver current is steady, or settles with settle_tau."""
@@ -308,6 +308,11 @@ def operating_point_lane(preamble=40, settle_tau=None, drop_en_drv=False):
     }
     if drop_en_drv:
         data["en_drv"][len(t) // 2] = 0.0
+    if clock_start is not None:
+        # clock buffer starting: a 60 ps pulse, then a 560 ps low
+        data["ckp"][(t >= clock_start) & (t < clock_start + 40e-12)] = 0.0
+        data["ckp"][(t >= clock_start + 40e-12) & (t < clock_start + 100e-12)] = VDD
+        data["ckp"][(t >= clock_start + 100e-12) & (t < clock_start + 660e-12)] = 0.0
     first_far_centre = (edges[preamble] + edges[preamble + 1]) / 2 + synthetic.TAP_DELAY \
         + synthetic.PATH
     return data, first_far_centre
@@ -353,3 +358,16 @@ def test_window_fails_on_a_dropped_enable_or_a_tap_without_prbs7():
     data["main_p"], data["main_n"] = data["main_n"], data["main_p"]
     with pytest.raises(MeasureError):
         lane.compare_window(args, data, VDD, data["t"][-1])
+
+
+def test_irregular_clock_start_before_the_release_is_not_read():
+    args = lane.parse_args([])
+    clean, first = operating_point_lane()
+    early, _ = operating_point_lane(clock_start=2e-9)
+    _, _, extra_clean = lane.compare_window(args, clean, VDD, clean["t"][-1])
+    _, _, extra_early = lane.compare_window(args, early, VDD, early["t"][-1])
+    assert extra_early["first_word_ns"] == pytest.approx(extra_clean["first_word_ns"], abs=1e-6)
+    assert extra_early["first_word_ns"] == pytest.approx(first * 1e9, abs=0.03)
+    late, _ = operating_point_lane(clock_start=8e-9)
+    with pytest.raises(MeasureError, match="half periods"):
+        lane.compare_window(args, late, VDD, late["t"][-1])

@@ -263,7 +263,7 @@ The detector bench drives the inputs with DC levels at vdd/2 ± dv/2 through 30 
 
 ## 7. Model
 
-The model is a real-number SystemVerilog model of the lane around the real tx_logic (`model/tx_model.sv`, Icarus), with a short Python budget (`model/budget.py`). Its parameters come only from block simulations run at the bench's own corner (`model/blocks.py`, `model/dutydet_char.py`). The lane benches need the same steps, all but the real-load run, whose currents and load error only the model bench prints. A bench therefore takes the steps of an earlier bench in the same run when their inputs are the same (`model/cache.py`): the entry's key is a hash of the corner header, the cell netlist without its comments, the bench settings and every source file, so a patched copy of the tree or any other change computes them afresh. A result with the real-load run serves a bench that needs none, and a bench that asks while another computes the same key waits for it. Every figure of the model is an estimate.
+The model is a real-number SystemVerilog model of the lane around the real tx_logic (`model/tx_model.sv`, Icarus), with a short Python budget (`model/budget.py`). Its parameters come only from block simulations run at the bench's own corner (`model/blocks.py`, `model/dutydet_char.py`). The lane benches need the same steps. A bench therefore takes the steps of another bench in the same run when their inputs are the same (`model/cache.py`): the entry's key is a hash of the corner header, the cell netlist without its comments, the bench settings and every source file, so a patched copy of the tree or any other change computes them afresh. A bench that asks while another computes the same key waits for it. The lanes ask for the whole steps, the real-load run included, although they print none of its figures, so that the model bench and the lanes of a corner run the steps once between them. Every figure of the model is an estimate.
 
 The steps at a corner are listed below.
 
@@ -397,7 +397,7 @@ The channel is the project's own model (`channel/`), two uncoupled 50 ohm lines 
 | Bench | Kind | What it runs |
 |---|---|---|
 | model | command, every corner | the model steps of section 7 (block simulations, the logic's calibration on the model, the budget) |
-| lane | command, every corner | the model steps (without the real-load run, which gives only the model's energy, and taken from the model bench when it ran them first), then the transistor lane from its operating point with tx_logic in d_cosim, the model's codes and the enables as reset values (ENABLES_ON), PRBS7 through pads and channel from the first word that reaches the far end, and the comparison with the model |
+| lane | command, every corner | the model steps (shared with the model bench of the same corner), then the transistor lane from its operating point with tx_logic in d_cosim, the model's codes and the enables as reset values (ENABLES_ON), PRBS7 through pads and channel from the first word that reaches the far end, and the comparison with the model |
 | lane_pre2 | command, typical | the same lane at the model's best (pre, post) pair with pre at 2 or more, so the pre path carries data on transistors whatever the model picks |
 | bring_up | command, typical, slow and slow_cold | the same lane from reset with the real sequencer, the logic's reset codes and calibration skipped, until ready has risen: en_clk to the first ck312 edge, en_drv to the driver current within 2 % of its final value, and ready against that time |
 | duty | command, every corner | the logic's DCC setting on the model at 45 % and 55 % input, then one transistor run from clock input to driver output in which the input duty and the setting change at period boundaries: 50 % input at mid-scale for the distortion after the detector's tap, then 45 % and 55 % input each at the trained setting, its two neighbours and mid-scale |
