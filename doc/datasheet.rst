@@ -855,10 +855,12 @@ The model is a real-number SystemVerilog model of the lane around the real
 tx_logic, with a short Python budget. Its parameters come only from block
 simulations at its own corner: the clock buffer's high time at all 64 DCC
 settings, the detector's gain, offset, time constant and ripple, the block
-currents, and the far-end step responses of the main tap and of one post-tap
-LSB through pre-driver, driver, pads and channel. The logic runs its real
-calibration on the model, which gives the DCC setting, and the budget picks
-the post code with the highest PRBS7 eye. The data path places each bit's
+currents, the far-end step responses of the main tap and of one LSB of the
+post and pre taps through pre-driver, driver, pads and channel, each DAC's
+step at every code from one DC sweep, and the edge shape at the upper codes.
+The logic runs its real calibration on the model, which gives the DCC
+setting, and the budget searches the 8 × 16 (pre, post) grid for the pair
+with the highest PRBS7 eye, the lower supply current on a tie. The data path places each bit's
 response at its own UI start, because even and odd UIs differ by whatever
 duty error is left after trim.
 
@@ -869,8 +871,8 @@ model's BER estimate is -372 to -512 in log10 over the corners, with 2 ps rms of
 random jitter and 2 mV rms of input-referred noise assumed.
 
 The known limits of the model are these. The edge responses superpose
-exactly only for a linear path, and the pre-drivers limit. The post DAC is
-taken as linear in the code. The MUX is replaced by a source with its swing,
+exactly only for a linear path, and the pre-drivers limit. Each DAC's edge
+shape is interpolated in the code between the measured codes. The MUX is replaced by a source with its swing,
 levels and load resistance, so its own even/odd distortion is not in the
 model.
 
@@ -893,11 +895,16 @@ flow). The logic has 2015 cells after synthesis and a core of 42,555 µm² at
 12. Open points
 ===============
 
-Every row of the first release is met in the run of section 8. The
-pending list holds the four pre-shoot rows and the parts of the three-tap
-FFE, which is not built yet, and the CI run time. The points below were not run
-or remain as margins to watch.
+Every row of the specification and of the project is met in the run of
+section 8, the four pre-shoot rows included. The pending list holds the CI
+run time alone. The points below were not run or remain as margins to
+watch.
 
+* The model picks pre code 0 at every corner on this channel, so the lanes
+  at the model's codes carry no pre tap. The pre path carries data on
+  transistors in one lane at typical with pre 2 and post 8 (lane_pre2).
+* A pre code is taken only while en_drv is low, so a running lane needs a
+  restart with skip_cal to change it.
 * The lane and the duty bench were run at the five sign-off corners only.
   The block benches were also run at six crossings of process, supply,
   temperature and the passive devices, and the MUX and bias benches were run
