@@ -413,7 +413,7 @@ It is DRC clean in the kit's KLayout deck (main and extra rules) and matches
 its schematic in LVS (252 devices, 25 ports). Every lane corner simulates its extracted netlist
 (capacitance only). The other blocks are schematics with estimated wire
 loads and junction areas. The figures below are from
-``signoff run signoff/mux.toml`` of the CI run of commit 22e95ff on a clean
+``signoff run signoff/mux.toml`` of the CI run of commit 73ec8ac on a clean
 clone (extracted layout).
 
 .. list-table:: MUX layout
@@ -439,13 +439,14 @@ clone (extracted layout).
 ---------------------------
 
 The table below holds every row of the specification and the project's own
-MUX rows, printed by ``tools/results_table.py --rst`` from the CI run of commit abcd6a3 on a clean clone. Lane
+rows, printed by ``tools/results_table.py --rst`` from the CI run of commit
+73ec8ac on a clean clone. Lane
 figures come from the transistor lane with the MUX extracted and the other
 blocks as schematics, rows marked model are the model's estimates at the
 corner, and the logic rows come from Icarus and the flow. The lane runs the
 real logic in d_cosim with the codes that the logic and the model found at
-the same corner and a 45 % input duty. It starts at its operating point and compares 279 to 280 PRBS7 bits at
-the far-end pad, two periods and more so that every pattern meets both
+the same corner and a 45 % input duty. It starts at its operating point and
+compares 277 to 278 PRBS7 bits at the far-end pad, two periods and more so that every pattern meets both
 half-rate paths. That proves no error rate, and ngspice's devices are silent
 in transient.
 
@@ -468,88 +469,88 @@ in transient.
      - 0
    * - Bits compared (lane)
      - at least 254
-     - 280
-     - 279
-     - 279
-     - 280
-     - 280
-   * - Far-end eye height at the model's post code (lane)
+     - 278
+     - 277
+     - 277
+     - 278
+     - 278
+   * - Far-end eye height at the model's codes (lane)
      - at least 80 mV
-     - 181.7 mV
-     - 167.8 mV
-     - 169.4 mV
-     - 193.4 mV
-     - 185.5 mV
-   * - Far-end eye width at the model's post code (lane)
+     - 186.7 mV
+     - 173.9 mV
+     - 170.9 mV
+     - 198.9 mV
+     - 191.6 mV
+   * - Far-end eye width at the model's codes (lane)
      - at least 0.55 UI
-     - 0.905 UI
-     - 0.906 UI
-     - 0.908 UI
-     - 0.915 UI
-     - 0.899 UI
+     - 0.904 UI
+     - 0.903 UI
+     - 0.904 UI
+     - 0.912 UI
+     - 0.895 UI
    * - Model eye height against the lane's, same bits (lane)
      - within 20 %
-     - 2.1 %
-     - 2.1 %
-     - 0.2 %
-     - 1.6 %
-     - 3.3 %
-   * - Post code and DCC setting from the model (lane)
+     - 1.7 %
+     - 1.7 %
+     - 1.0 %
+     - 1.1 %
+     - 2.9 %
+   * - Pre code, post code and DCC setting from the model (lane)
      -
-     - 9, 54
-     - 9, 50
-     - 9, 52
-     - 9, 57
-     - 9, 54
+     - 0, 10, 54
+     - 0, 10, 50
+     - 0, 10, 52
+     - 0, 10, 57
+     - 0, 10, 54
    * - First PRBS7 bit at the far end, from the operating point (lane)
      -
-     - 35.9 ns
-     - 36.0 ns
-     - 36.0 ns
-     - 35.8 ns
-     - 35.8 ns
+     - 36.7 ns
+     - 36.8 ns
+     - 36.8 ns
+     - 36.6 ns
+     - 36.6 ns
    * - Driver current within 2 % from the operating point (lane)
      -
-     - 13.4 ns
-     - 33.6 ns
+     - 32.6 ns
      - 34.6 ns
+     - 35.5 ns
      - 0.0 ns
      - 11.5 ns
    * - Slice energy, clock buffer and far-end termination included (lane)
      - at most 24 pJ/bit at typical
-     - 10.98 pJ/bit
-     - 9.48 pJ/bit
-     - 9.41 pJ/bit
-     - 12.62 pJ/bit
-     - 12.63 pJ/bit
+     - 11.35 pJ/bit
+     - 9.83 pJ/bit
+     - 9.75 pJ/bit
+     - 13.03 pJ/bit
+     - 13.04 pJ/bit
    * - Far-end eye height, estimate (model)
      - at least 80 mV
-     - 186.4 mV
-     - 172.0 mV
-     - 169.1 mV
-     - 198.0 mV
-     - 193.3 mV
+     - 190.1 mV
+     - 177.1 mV
+     - 173.2 mV
+     - 201.1 mV
+     - 197.6 mV
    * - Far-end eye width, estimate (model)
      - at least 0.55 UI
      - 0.924 UI
-     - 0.917 UI
-     - 0.924 UI
+     - 0.918 UI
+     - 0.922 UI
      - 0.926 UI
-     - 0.923 UI
+     - 0.922 UI
    * - Even/odd difference after trim, 45 % input (duty)
      - at most 20 ps
-     - 1.4 ps
-     - 0.9 ps
-     - 0.8 ps
-     - 1.8 ps
-     - 0.5 ps
+     - 3.9 ps
+     - 2.4 ps
+     - 4.4 ps
+     - 3.5 ps
+     - 2.5 ps
    * - Even/odd difference after trim, 55 % input (duty)
      - at most 20 ps
-     - 1.3 ps
-     - 3.6 ps
-     - 3.7 ps
-     - 1.6 ps
-     - 1.9 ps
+     - 4.4 ps
+     - 0.7 ps
+     - 0.4 ps
+     - 3.2 ps
+     - 3.9 ps
    * - Chopped detector residual, worst of 20 samples (detector)
      - at most 3 mV
      - 0.01 mV
@@ -585,55 +586,97 @@ in transient.
      - 0.58 dB
      - 0.56 dB
      - 0.56 dB
+   * - Pre-shoot at code 7, post code 0 (driver)
+     - at least 3 dB
+     - 3.89 dB
+     - 3.94 dB
+     - 4.00 dB
+     - 3.83 dB
+     - 3.84 dB
+   * - Pre-shoot at code 0 (driver)
+     - within 0.5 dB
+     - -0.01 dB
+     - -0.01 dB
+     - -0.01 dB
+     - -0.01 dB
+     - -0.01 dB
+   * - Largest pre-shoot step (driver)
+     - at most 1 dB
+     - 0.58 dB
+     - 0.59 dB
+     - 0.60 dB
+     - 0.57 dB
+     - 0.57 dB
+   * - Least pre-shoot step (driver)
+     - at least 0 dB
+     - 0.55 dB
+     - 0.54 dB
+     - 0.56 dB
+     - 0.54 dB
+     - 0.53 dB
+   * - Output low level, pre 7 and post 15 on one side (driver)
+     - at least 0.60 V
+     - 0.867 V
+     - 0.823 V
+     - 0.832 V
+     - 0.911 V
+     - 0.912 V
+   * - Pre tap's pre-driver, DAC and mirrors with en_pre low, worst (driver)
+     - at most 1 %
+     - 0.002 %
+     - 0.029 %
+     - 0.000 %
+     - 0.000 %
+     - 0.303 %
    * - en_clk to the first ck312 edge, from reset (bring_up)
      -
      - 28.1 ns
      - 28.3 ns
-     - 28.2 ns
+     - 28.3 ns
      -
      -
    * - en_drv to the driver current within 2 % (bring_up)
      -
-     - 36.5 ns
+     - 34.6 ns
      - 25.0 ns
-     - 65.3 ns
+     - 66.2 ns
      -
      -
    * - Driver settled before ready, margin (bring_up)
      - at least 0 ns
-     - 65.9 ns
+     - 67.8 ns
      - 77.4 ns
-     - 37.1 ns
+     - 36.1 ns
      -
      -
    * - Differential return loss to 1.25 GHz (return_loss)
      - at least 12 dB
-     - 24.0 dB
-     - 22.0 dB
-     - 22.5 dB
-     - 21.6 dB
+     - 23.6 dB
+     - 21.8 dB
+     - 22.2 dB
      - 21.4 dB
+     - 20.8 dB
    * - Least MUX swing per side (mux)
      - at least 0.55 V
-     - 0.632 V
-     - 0.620 V
-     - 0.645 V
-     - 0.620 V
-     - 0.603 V
+     - 0.626 V
+     - 0.621 V
+     - 0.649 V
+     - 0.615 V
+     - 0.595 V
    * - Greatest MUX swing per side (mux)
      - at most 0.75 V
-     - 0.669 V
-     - 0.687 V
-     - 0.698 V
-     - 0.641 V
-     - 0.634 V
+     - 0.673 V
+     - 0.693 V
+     - 0.704 V
+     - 0.643 V
+     - 0.637 V
    * - MUX held level after five equal bits (mux)
      - at least 0.55 V
-     - 0.643 V
-     - 0.643 V
-     - 0.652 V
-     - 0.623 V
-     - 0.610 V
+     - 0.631 V
+     - 0.638 V
+     - 0.656 V
+     - 0.618 V
+     - 0.600 V
    * - MUX errors (mux)
      - 0
      - 0
@@ -648,27 +691,69 @@ in transient.
      - 1
      - 1
      - 1
+   * - Pre-core lead (mux)
+     - exactly 1 bit
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - Pre core's vddc current with en_pre low (mux)
+     - at most 1 %
+     - 0.0009 %
+     - 0.0012 %
+     - 0.0001 %
+     - 0.0013 %
+     - 0.0146 %
    * - MUX output dip at a hand-over between equal bits (mux)
      - at most 50 %
-     - 23.8 %
-     - 21.6 %
-     - 28.1 %
-     - 25.3 %
-     - 21.4 %
+     - 22.2 %
+     - 19.4 %
+     - 27.3 %
+     - 22.2 %
+     - 18.2 %
    * - Pre-driver output dip at the same hand-over (mux)
      - at most 5 %
-     - 0.39 %
-     - 0.45 %
-     - 0.35 %
+     - 0.40 %
+     - 0.49 %
+     - 0.36 %
      - 0.44 %
-     - 0.33 %
+     - 0.34 %
    * - Latch output above vdd (mux)
      - at most 0.39 V
+     - 0.129 V
+     - 0.114 V
      - 0.124 V
-     - 0.115 V
-     - 0.133 V
-     - 0.126 V
+     - 0.142 V
      - 0.123 V
+   * - PRBS7 errors with pre at 2 or more (lane_pre2)
+     - 0
+     - 0
+     -
+     -
+     -
+     -
+   * - Bits compared with pre at 2 or more (lane_pre2)
+     - at least 254
+     - 278
+     -
+     -
+     -
+     -
+   * - Pre code of that run (lane_pre2)
+     - at least 2
+     - 2
+     -
+     -
+     -
+     -
+   * - Model eye against the lane's with pre at 2 or more (lane_pre2)
+     - within 20 %
+     - 0.0 %
+     -
+     -
+     -
+     -
    * - Channel loss at 1.25 GHz (channel, model)
      - 9 to 9.5 dB
      - 9.25 dB
@@ -678,7 +763,7 @@ in transient.
      -
    * - Logic bench failures and cases (logic, model)
      - 0 of at least 6
-     - 0 of 30
+     - 0 of 35
      -
      -
      -
@@ -706,28 +791,28 @@ in transient.
      -
    * - Setup slack at the slow corner (flow)
      - at least 0 ns
-     - 0.213 ns
+     - 0.236 ns
      -
      -
      -
      -
    * - Hold slack at the slow corner (flow)
      - at least 0 ns
-     - 0.214 ns
+     - 0.215 ns
      -
      -
      -
      -
    * - Setup slack at the fast corner (flow)
      - at least 0 ns
-     - 0.780 ns
+     - 0.788 ns
      -
      -
      -
      -
    * - Hold slack at the fast corner (flow)
      - at least 0 ns
-     - 0.053 ns
+     - 0.054 ns
      -
      -
      -
@@ -765,11 +850,11 @@ or compliance is claimed. Its loss is shown below (``channel/plot_loss.py``).
 The stretch row asks for error-free PRBS7 at 3.0 Gb/s at typical with
 bench-fed words. The lane3g0 bench drives the serialiser's word pins from a
 PRBS7 source in the bench, runs the clock at 1.5 GHz and fixes the post code
-at 9 and the DCC setting at 51, because the model and the duty loop are
-built for 2.5 Gb/s and setting 55 from 2.5 Gb/s over-corrects a 1.5 GHz
-clock. In the CI run of commit abcd6a3 it compared 326 bits at the far-end
-pad without error, with an eye of 144.1 mV and 0.854 UI, at 9.28 pJ/bit
-(transistor lane, MUX extracted). At this rate the
+at 9, the pre code at 0 and the DCC setting at 51, because the model and the
+duty loop are built for 2.5 Gb/s and setting 55 from 2.5 Gb/s over-corrects
+a 1.5 GHz clock. In the CI run of commit 73ec8ac it compared 326 bits at the
+far-end pad without error, with an eye of 144.0 mV and 0.858 UI, at
+9.52 pJ/bit (transistor lane, MUX extracted). At this rate the
 pre-driver's edges take 0.57 to 0.59 UI, so it is the stage that would close
 first at a higher rate.
 
@@ -781,9 +866,10 @@ bit rate, read from the lane's own supply sources over the compared bits.
 The far-end termination's share of the driver current is counted with the
 slice, and the clock input takes no current from the lane's supplies,
 because it is DC-coupled into 100 Ω across the pair with its centre tap
-decoupled to vss. The slice takes 10.98 pJ/bit at typical, under the
-specification's 24 pJ/bit and its 14 pJ/bit stretch. The energy of each
-supply domain at every corner, from the CI run of commit abcd6a3 on a clean clone (transistor lane, MUX
+decoupled to vss. The slice takes 11.35 pJ/bit at typical at the model's
+codes (pre 0, post 10), under the specification's 24 pJ/bit and its
+14 pJ/bit stretch. The energy of each supply domain at every corner, from
+the CI run of commit 73ec8ac on a clean clone (transistor lane, MUX
 extracted), is given below.
 
 .. list-table::
@@ -802,47 +888,53 @@ extracted), is given below.
      - 0.61
      - 0.60
    * - clock buffer, DCC and CML-to-CMOS (vdd_clk)
-     - 0.57
-     - 0.50
-     - 0.48
      - 0.66
-     - 0.69
+     - 0.57
+     - 0.56
+     - 0.76
+     - 0.78
    * - serialiser and dividers (vdd_ser)
-     - 0.24
-     - 0.21
-     - 0.21
+     - 0.30
      - 0.27
-     - 0.28
-   * - MUX cores and their 24 clock drivers (vdd_mux)
-     - 3.16
-     - 2.72
-     - 2.79
-     - 3.60
-     - 3.54
+     - 0.27
+     - 0.34
+     - 0.36
+   * - MUX cores and their clock buffers and drivers (vdd_mux)
+     - 3.26
+     - 2.83
+     - 2.90
+     - 3.70
+     - 3.65
    * - pre-drivers (vdd_pre)
-     - 1.61
+     - 1.60
      - 1.36
      - 1.36
      - 1.86
      - 1.85
    * - driver and pads (vdd_drv)
-     - 2.50
+     - 2.56
+     - 2.10
      - 2.05
-     - 2.00
-     - 3.04
-     - 3.04
+     - 3.11
+     - 3.11
    * - far-end termination, the driver current's share (vddrx)
-     - 2.35
-     - 2.14
-     - 2.05
-     - 2.58
-     - 2.63
+     - 2.41
+     - 2.19
+     - 2.10
+     - 2.65
+     - 2.69
    * - slice
-     - 10.98
-     - 9.48
-     - 9.41
-     - 12.62
-     - 12.63
+     - 11.35
+     - 9.83
+     - 9.75
+     - 13.03
+     - 13.04
+
+With the pre tap on (pre 2, post 8, lane_pre2 at typical) the slice takes
+13.87 pJ/bit. The pre core adds 1.59 pJ/bit on vdd_mux, its pre-driver
+0.80 pJ/bit and the gated bias mirrors 0.10 pJ/bit. With en_pre low the pre
+core draws at most 0.015 % of its current with en_pre high (mux bench), and
+the pre-driver, pre DAC and mirrors at most 0.30 % (driver bench, fast_hot).
 
 Before the clock input was terminated across the pair, its 50 Ω
 terminations to vdd drew the host clock's common-mode current from vdd_clk,
@@ -865,10 +957,12 @@ response at its own UI start, because even and odd UIs differ by whatever
 duty error is left after trim.
 
 The lane bench runs the transistors with exactly these codes and compares
-the model's eye with its own over the same compared bits. Over the corners the model's eye
-lies within 0.2 to 3.3 % of the lane's (row model_agreement, within 20 %). The
-model's BER estimate is -372 to -512 in log10 over the corners, with 2 ps rms of
-random jitter and 2 mV rms of input-referred noise assumed.
+the model's eye with its own over the same compared bits. Over the corners
+the model's eye lies within 1.0 to 2.9 % of the lane's (row
+model_agreement, within 20 %), and within 0.05 % in the lane at pre 2 and
+post 8. The model's BER estimate is -386 to -513 in log10 over the corners,
+with 2 ps rms of random jitter and 2 mV rms of input-referred noise
+assumed.
 
 The known limits of the model are these. The edge responses superpose
 exactly only for a linear path, and the pre-drivers limit. Each DAC's edge
@@ -919,9 +1013,9 @@ watch.
 * The figures of this datasheet come from the CI run named in section 8 and
   not from a release run (``signoff run signoff/tx.toml --release``), which
   has not been made on this tree.
-* The whole of CI takes 293.1 CPU minutes and 57.6 minutes on 8 cores
-  (CI of commit abcd6a3), and 272.6 and 54.9 in a second run of the same
-  code, against a budget of 200 CPU minutes and the specification's aim of
-  30 minutes. A machine with 2 cores would need about 140 to 150 minutes,
-  over the 120 that CI is given. The README's run-time
+* The whole of CI takes 402.0 CPU minutes and 75.2 minutes on 8 cores
+  (CI of commit 73ec8ac), and 360.2 and 65.5 in the first run of the
+  three-tap lane (commit 22e95ff), against a budget of 200 CPU minutes and
+  the specification's aim of 30 minutes. A machine with 2 cores would need
+  about 180 to 200 minutes, over the 120 that CI is given. The README's run-time
   section says where the CPU goes.

@@ -320,7 +320,7 @@ listed with the run that will cover them.
        hand-over overlap.
      - Each core gets its own first clock stage behind one gating stage.
      - signoff tx, mux bench at every corner with en_pre high and low
-       (extracted MUX, CI of commit 22e95ff). The three cores' overlaps
+       (extracted MUX, CI of commit 73ec8ac). The three cores' overlaps
        agree within 0.07 ps at every corner: 10.55 to 26.56 ps at mid-rail
        and a gap of 8.66 to 34.62 ps at 0.9 V. Held level at least 0.600 V,
        dip at most 27.3 %, pre core's lead on main 397.4 to 398.4 ps, rows
@@ -340,7 +340,7 @@ listed with the run that will cover them.
      - en_pre taken combinationally from pre ≠ 0 can glitch on a code
        change.
      - en_pre from a flop on clk_word.
-     - signoff tx, logic bench case pre_step (CI of commit 22e95ff, 35
+     - signoff tx, logic bench case pre_step (CI of commit 73ec8ac, 35
        cases, 0 failures): the pre code stepped 1 to 2, 2 to 1, 1 to 0 and
        0 to 2 with every edge of en_pre counted and required to fall on an
        edge of en_drv.
@@ -351,7 +351,7 @@ listed with the run that will cover them.
      - signoff tx, driver bench at every corner, row
        driver_headroom_three_taps (at least 0.60 V). With pre 7 and post 15
        on one side the static low level is 0.832 V at slow_cold and 0.823
-       to 0.912 V over the corners (CI of commit 22e95ff), above the plan's
+       to 0.912 V over the corners (CI of commit 73ec8ac), above the plan's
        0.78 V because the tails at slow_cold run about 12 % short of 8 mA.
    * - R4-8
      - minor

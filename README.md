@@ -26,62 +26,74 @@ hostside-cml-tx is a 2.5 Gb/s NRZ current-mode transmitter lane for the host-sid
 
 ## 2. Results
 
-The table below holds the figures of the lane and its benches, printed by `tools/results_table.py` from the sign-off run `signoff run signoff/tx.toml` that CI (`.ci/run`) made on a clean clone of commit abcd6a3, which took 57.6 minutes and 293.1 CPU minutes on 8 cores (section 14). Lane, bring-up, duty and mux figures come from the transistor netlists with the MUX extracted from its layout (capacitance only) and the other blocks as schematics with estimated wire loads and junction areas. Rows marked model are the model's estimates at the corner, and the flow rows come from the routed logic. The lane starts at its operating point and runs the real logic in d_cosim with the post code and DCC setting that the logic and the model found at the same corner, and a 45 % input duty. Its figures come from 279 to 280 compared PRBS7 bits at the far-end pad (two periods and more, every pattern on both half-rate paths), from the first PRBS7 bit that reaches the far end, which proves no error rate. The lane's eye reads 1.0 to 3.5 mV below the first release's, which compared from 147 ns on, and the model's error is 0.2 to 3.3 % against 1.0 to 1.5 %. The first compared bits follow the reset word and the 1010 word that the serialiser sends before the first PRBS7 word, which the model's PRBS7 history does not hold. That is the likely cause, and it was not checked by a separate run. ngspice's devices are silent in transient, so no noise is included. The model's BER estimate (ber_log10, a stretch row) is -372 to -512 over the corners with an assumed 2 ps rms of random jitter and 2 mV rms of input-referred noise. It says only that the eye is far from that noise, not that such a rate was shown.
+The table below holds the figures of the lane and its benches, printed by `tools/results_table.py` from the sign-off run `signoff run signoff/tx.toml` that CI (`.ci/run`) made on a clean clone of commit 73ec8ac, which took 75.2 minutes and 402.0 CPU minutes on 8 cores (section 14). Lane, bring-up, duty and mux figures come from the transistor netlists with the MUX extracted from its layout (capacitance only) and the other blocks as schematics with estimated wire loads and junction areas. Rows marked model are the model's estimates at the corner, and the flow rows come from the routed logic. The lane starts at its operating point and runs the real logic in d_cosim with the pre code, post code and DCC setting that the logic and the model found at the same corner, and a 45 % input duty. The model picks pre code 0 and post code 10 at every corner on this channel, so a second lane at typical (lane_pre2) runs the best pair of the model's grid with pre at 2 or more, pre 2 and post 8. The lanes' figures come from 277 to 278 compared PRBS7 bits at the far-end pad (two periods and more, every pattern on both half-rate paths), from the first PRBS7 bit that reaches the far end, which proves no error rate. ngspice's devices are silent in transient, so no noise is included. The model's BER estimate (ber_log10, a stretch row) is -386 to -513 over the corners with an assumed 2 ps rms of random jitter and 2 mV rms of input-referred noise. It says only that the eye is far from that noise, not that such a rate was shown.
 
 | Row | Limit | typical | slow | slow_cold | fast | fast_hot |
 |---|---|---|---|---|---|---|
 | PRBS7 errors at the far-end pad, 2.5 Gb/s (lane) | 0 | 0 | 0 | 0 | 0 | 0 |
-| Bits compared (lane) | at least 254 | 280 | 279 | 279 | 280 | 280 |
-| Far-end eye height at the model's post code (lane) | at least 80 mV | 181.7 mV | 167.8 mV | 169.4 mV | 193.4 mV | 185.5 mV |
-| Far-end eye width at the model's post code (lane) | at least 0.55 UI | 0.905 UI | 0.906 UI | 0.908 UI | 0.915 UI | 0.899 UI |
-| Model eye height against the lane's, same bits (lane) | within 20 % | 2.1 % | 2.1 % | 0.2 % | 1.6 % | 3.3 % |
-| Post code and DCC setting from the model (lane) |  | 9, 54 | 9, 50 | 9, 52 | 9, 57 | 9, 54 |
-| First PRBS7 bit at the far end, from the operating point (lane) |  | 35.9 ns | 36.0 ns | 36.0 ns | 35.8 ns | 35.8 ns |
-| Driver current within 2 % from the operating point (lane) |  | 13.4 ns | 33.6 ns | 34.6 ns | 0.0 ns | 11.5 ns |
-| Slice energy, clock buffer and far-end termination included (lane) | at most 24 pJ/bit at typical | 10.98 pJ/bit | 9.48 pJ/bit | 9.41 pJ/bit | 12.62 pJ/bit | 12.63 pJ/bit |
-| Far-end eye height, estimate (model) | at least 80 mV | 186.4 mV | 172.0 mV | 169.1 mV | 198.0 mV | 193.3 mV |
-| Far-end eye width, estimate (model) | at least 0.55 UI | 0.924 UI | 0.917 UI | 0.924 UI | 0.926 UI | 0.923 UI |
-| Even/odd difference after trim, 45 % input (duty) | at most 20 ps | 1.4 ps | 0.9 ps | 0.8 ps | 1.8 ps | 0.5 ps |
-| Even/odd difference after trim, 55 % input (duty) | at most 20 ps | 1.3 ps | 3.6 ps | 3.7 ps | 1.6 ps | 1.9 ps |
+| Bits compared (lane) | at least 254 | 278 | 277 | 277 | 278 | 278 |
+| Far-end eye height at the model's codes (lane) | at least 80 mV | 186.7 mV | 173.9 mV | 170.9 mV | 198.9 mV | 191.6 mV |
+| Far-end eye width at the model's codes (lane) | at least 0.55 UI | 0.904 UI | 0.903 UI | 0.904 UI | 0.912 UI | 0.895 UI |
+| Model eye height against the lane's, same bits (lane) | within 20 % | 1.7 % | 1.7 % | 1.0 % | 1.1 % | 2.9 % |
+| Pre code, post code and DCC setting from the model (lane) |  | 0, 10, 54 | 0, 10, 50 | 0, 10, 52 | 0, 10, 57 | 0, 10, 54 |
+| First PRBS7 bit at the far end, from the operating point (lane) |  | 36.7 ns | 36.8 ns | 36.8 ns | 36.6 ns | 36.6 ns |
+| Driver current within 2 % from the operating point (lane) |  | 32.6 ns | 34.6 ns | 35.5 ns | 0.0 ns | 11.5 ns |
+| Slice energy, clock buffer and far-end termination included (lane) | at most 24 pJ/bit at typical | 11.35 pJ/bit | 9.83 pJ/bit | 9.75 pJ/bit | 13.03 pJ/bit | 13.04 pJ/bit |
+| Far-end eye height, estimate (model) | at least 80 mV | 190.1 mV | 177.1 mV | 173.2 mV | 201.1 mV | 197.6 mV |
+| Far-end eye width, estimate (model) | at least 0.55 UI | 0.924 UI | 0.918 UI | 0.922 UI | 0.926 UI | 0.922 UI |
+| Even/odd difference after trim, 45 % input (duty) | at most 20 ps | 3.9 ps | 2.4 ps | 4.4 ps | 3.5 ps | 2.5 ps |
+| Even/odd difference after trim, 55 % input (duty) | at most 20 ps | 4.4 ps | 0.7 ps | 0.4 ps | 3.2 ps | 3.9 ps |
 | Chopped detector residual, worst of 20 samples (detector) | at most 3 mV | 0.01 mV |  | 0.13 mV |  |  |
 | De-emphasis at code 15 (driver) | at least 6 dB | 8.79 dB | 8.71 dB | 9.12 dB | 8.71 dB | 8.53 dB |
 | De-emphasis at code 0 (driver) | within 0.5 dB | -0.08 dB | -0.23 dB | -0.07 dB | -0.04 dB | -0.18 dB |
 | Largest de-emphasis step (driver) | at most 1 dB | 0.66 dB | 0.64 dB | 0.69 dB | 0.65 dB | 0.62 dB |
 | Least de-emphasis step (driver) | at least 0 dB | 0.57 dB | 0.57 dB | 0.58 dB | 0.56 dB | 0.56 dB |
-| en_clk to the first ck312 edge, from reset (bring_up) |  | 28.1 ns | 28.3 ns | 28.2 ns |  |  |
-| en_drv to the driver current within 2 % (bring_up) |  | 36.5 ns | 25.0 ns | 65.3 ns |  |  |
-| Driver settled before ready, margin (bring_up) | at least 0 ns | 65.9 ns | 77.4 ns | 37.1 ns |  |  |
-| Differential return loss to 1.25 GHz (return_loss) | at least 12 dB | 24.0 dB | 22.0 dB | 22.5 dB | 21.6 dB | 21.4 dB |
-| Least MUX swing per side (mux) | at least 0.55 V | 0.632 V | 0.620 V | 0.645 V | 0.620 V | 0.603 V |
-| Greatest MUX swing per side (mux) | at most 0.75 V | 0.669 V | 0.687 V | 0.698 V | 0.641 V | 0.634 V |
-| MUX held level after five equal bits (mux) | at least 0.55 V | 0.643 V | 0.643 V | 0.652 V | 0.623 V | 0.610 V |
+| Pre-shoot at code 7, post code 0 (driver) | at least 3 dB | 3.89 dB | 3.94 dB | 4.00 dB | 3.83 dB | 3.84 dB |
+| Pre-shoot at code 0 (driver) | within 0.5 dB | -0.01 dB | -0.01 dB | -0.01 dB | -0.01 dB | -0.01 dB |
+| Largest pre-shoot step (driver) | at most 1 dB | 0.58 dB | 0.59 dB | 0.60 dB | 0.57 dB | 0.57 dB |
+| Least pre-shoot step (driver) | at least 0 dB | 0.55 dB | 0.54 dB | 0.56 dB | 0.54 dB | 0.53 dB |
+| Output low level, pre 7 and post 15 on one side (driver) | at least 0.60 V | 0.867 V | 0.823 V | 0.832 V | 0.911 V | 0.912 V |
+| Pre tap's pre-driver, DAC and mirrors with en_pre low, worst (driver) | at most 1 % | 0.002 % | 0.029 % | 0.000 % | 0.000 % | 0.303 % |
+| en_clk to the first ck312 edge, from reset (bring_up) |  | 28.1 ns | 28.3 ns | 28.3 ns |  |  |
+| en_drv to the driver current within 2 % (bring_up) |  | 34.6 ns | 25.0 ns | 66.2 ns |  |  |
+| Driver settled before ready, margin (bring_up) | at least 0 ns | 67.8 ns | 77.4 ns | 36.1 ns |  |  |
+| Differential return loss to 1.25 GHz (return_loss) | at least 12 dB | 23.6 dB | 21.8 dB | 22.2 dB | 21.4 dB | 20.8 dB |
+| Least MUX swing per side (mux) | at least 0.55 V | 0.626 V | 0.621 V | 0.649 V | 0.615 V | 0.595 V |
+| Greatest MUX swing per side (mux) | at most 0.75 V | 0.673 V | 0.693 V | 0.704 V | 0.643 V | 0.637 V |
+| MUX held level after five equal bits (mux) | at least 0.55 V | 0.631 V | 0.638 V | 0.656 V | 0.618 V | 0.600 V |
 | MUX errors (mux) | 0 | 0 | 0 | 0 | 0 | 0 |
 | Post-core offset (mux) | exactly 1 bit | 1 | 1 | 1 | 1 | 1 |
-| MUX output dip at a hand-over between equal bits (mux) | at most 50 % | 23.8 % | 21.6 % | 28.1 % | 25.3 % | 21.4 % |
-| Pre-driver output dip at the same hand-over (mux) | at most 5 % | 0.39 % | 0.45 % | 0.35 % | 0.44 % | 0.33 % |
-| Latch output above vdd (mux) | at most 0.39 V | 0.124 V | 0.115 V | 0.133 V | 0.126 V | 0.123 V |
+| Pre-core lead (mux) | exactly 1 bit | 1 | 1 | 1 | 1 | 1 |
+| Pre core's vddc current with en_pre low (mux) | at most 1 % | 0.0009 % | 0.0012 % | 0.0001 % | 0.0013 % | 0.0146 % |
+| MUX output dip at a hand-over between equal bits (mux) | at most 50 % | 22.2 % | 19.4 % | 27.3 % | 22.2 % | 18.2 % |
+| Pre-driver output dip at the same hand-over (mux) | at most 5 % | 0.40 % | 0.49 % | 0.36 % | 0.44 % | 0.34 % |
+| Latch output above vdd (mux) | at most 0.39 V | 0.129 V | 0.114 V | 0.124 V | 0.142 V | 0.123 V |
+| PRBS7 errors with pre at 2 or more (lane_pre2) | 0 | 0 |  |  |  |  |
+| Bits compared with pre at 2 or more (lane_pre2) | at least 254 | 278 |  |  |  |  |
+| Pre code of that run (lane_pre2) | at least 2 | 2 |  |  |  |  |
+| Model eye against the lane's with pre at 2 or more (lane_pre2) | within 20 % | 0.0 % |  |  |  |  |
 | Channel loss at 1.25 GHz (channel, model) | 9 to 9.5 dB | 9.25 dB |  |  |  |  |
-| Logic bench failures and cases (logic, model) | 0 of at least 6 | 0 of 30 |  |  |  |  |
+| Logic bench failures and cases (logic, model) | 0 of at least 6 | 0 of 35 |  |  |  |  |
 | Unknown logic outputs after reset (reset, Icarus) | 0 | 0 |  |  |  |  |
 | Detailed-route violations of the logic (flow) | 0 | 0 |  |  |  |  |
 | Timing derate, early and late (flow) | at least 5 % | 5 % |  |  |  |  |
-| Setup slack at the slow corner (flow) | at least 0 ns | 0.213 ns |  |  |  |  |
-| Hold slack at the slow corner (flow) | at least 0 ns | 0.214 ns |  |  |  |  |
-| Setup slack at the fast corner (flow) | at least 0 ns | 0.780 ns |  |  |  |  |
-| Hold slack at the fast corner (flow) | at least 0 ns | 0.053 ns |  |  |  |  |
+| Setup slack at the slow corner (flow) | at least 0 ns | 0.236 ns |  |  |  |  |
+| Hold slack at the slow corner (flow) | at least 0 ns | 0.215 ns |  |  |  |  |
+| Setup slack at the fast corner (flow) | at least 0 ns | 0.788 ns |  |  |  |  |
+| Hold slack at the fast corner (flow) | at least 0 ns | 0.054 ns |  |  |  |  |
 
 | Domain (lane, pJ/bit) | typical | slow | slow_cold | fast | fast_hot |
 |---|---|---|---|---|---|
 | bias, replica and detector (vdd_bias) | 0.55 | 0.50 | 0.51 | 0.61 | 0.60 |
-| clock buffer, DCC and CML-to-CMOS (vdd_clk) | 0.57 | 0.50 | 0.48 | 0.66 | 0.69 |
-| serialiser and dividers (vdd_ser) | 0.24 | 0.21 | 0.21 | 0.27 | 0.28 |
-| MUX cores and their 24 clock drivers (vdd_mux) | 3.16 | 2.72 | 2.79 | 3.60 | 3.54 |
-| pre-drivers (vdd_pre) | 1.61 | 1.36 | 1.36 | 1.86 | 1.85 |
-| driver and pads (vdd_drv) | 2.50 | 2.05 | 2.00 | 3.04 | 3.04 |
-| far-end termination, the driver current's share (vddrx) | 2.35 | 2.14 | 2.05 | 2.58 | 2.63 |
-| slice | 10.98 | 9.48 | 9.41 | 12.62 | 12.63 |
+| clock buffer, DCC and CML-to-CMOS (vdd_clk) | 0.66 | 0.57 | 0.56 | 0.76 | 0.78 |
+| serialiser and dividers (vdd_ser) | 0.30 | 0.27 | 0.27 | 0.34 | 0.36 |
+| MUX cores and their clock buffers and drivers (vdd_mux) | 3.26 | 2.83 | 2.90 | 3.70 | 3.65 |
+| pre-drivers (vdd_pre) | 1.60 | 1.36 | 1.36 | 1.86 | 1.85 |
+| driver and pads (vdd_drv) | 2.56 | 2.10 | 2.05 | 3.11 | 3.11 |
+| far-end termination, the driver current's share (vddrx) | 2.41 | 2.19 | 2.10 | 2.65 | 2.69 |
+| slice | 11.35 | 9.83 | 9.75 | 13.03 | 13.04 |
 
-The slice takes 10.98 pJ/bit at typical, under the 14 pJ/bit stretch. The energy by supply domain at every corner is in the second table. The clock input is DC-coupled into 100 ohm across the pair, so the host clock's current does not flow in vdd_clk (design review R3-10). At 3.0 Gb/s on bench-fed words (lane3g0, typical, codes 9 and 51) the same CI run compared 326 bits without error, with an eye of 144.1 mV and 0.854 UI and 9.28 pJ/bit (MUX extracted). From reset, the bring-up bench on the same transistors starts ck312 28.1 to 28.3 ns after en_clk, and the driver current comes within 2 % of its final value 25.0 to 65.3 ns after en_drv, 37.1 ns or more before ready rises at typical, slow and slow_cold.
+The slice takes 11.35 pJ/bit at typical at the model's codes (pre 0, post 10), under the 14 pJ/bit stretch, against 10.98 pJ/bit for the two-tap lane. The energy by supply domain at every corner is in the second table. With the pre tap on (lane_pre2, pre 2 and post 8) the slice takes 13.87 pJ/bit at typical: the pre core adds 1.59 pJ/bit on vdd_mux (about 3.3 mA), its pre-driver 0.80 pJ/bit and the gated mirrors 0.10 pJ/bit. With en_pre low the pre core draws at most 0.015 % of its current (mux bench) and the pre-driver, pre DAC and mirrors at most 0.30 % (driver bench, fast_hot). The clock input is DC-coupled into 100 ohm across the pair, so the host clock's current does not flow in vdd_clk (design review R3-10). At 3.0 Gb/s on bench-fed words (lane3g0, typical, pre 0, post 9, setting 51) the same CI run compared 326 bits without error, with an eye of 144.0 mV and 0.858 UI and 9.52 pJ/bit (MUX extracted). From reset, the bring-up bench on the same transistors starts ck312 28.1 to 28.3 ns after en_clk, and the driver current comes within 2 % of its final value 25.0 to 66.2 ns after en_drv, 36.1 ns or more before ready rises at typical, slow and slow_cold.
 
 The far-end eyes at every corner below are from the same run (`tools/plot_eye.py`).
 
@@ -229,20 +241,20 @@ The picture above shows the search on the model at typical (`tools/plot_training
 
 tx_logic goes through the kit's stock OpenROAD flow by one script, `flow/run.sh` (`make flow`), with `flow/config.mk` and the constraints in `flow/tx_logic.sdc`. The flow repairs and reports two corners together, slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) from the platform's Liberty, and a 5 % derate applies to cells and nets, early and late. clk_word (6.4 ns) and ck312 (3.2 ns) are asynchronous groups, because data passes between them only through the gearbox's Gray-pointer FIFO and synchronisers. The host ports get 40 % of the clk_word period from the mean clock arrival. word8 is constrained against the falling edge of ck312 at the port, where the serialiser loads it, with 0.30 ns of setup and 0.15 ns of hold. The serialiser's capture flops need 1.5 ps and 39 to 119 ps over the corners on their window testbench, so both bounds leave margin. The kit's fanout limit of 8 binds the clock tree, which is built with clusters of 8 and a buffer every 50 µm. A script after the final report (`flow/corners.tcl`) writes the worst setup and hold paths at each corner, because the stock reports give only the worse of the two.
 
-The flow bench runs the script into its own folder and reads the figures below from the flow's reports. They are from the flow bench of the CI run of commit abcd6a3 (routed layout, OpenRCX parasitics). The flow takes about 10 minutes on two cores and gives the same databases on every run.
+The flow bench runs the script into its own folder and reads the figures below from the flow's reports. They are from the flow bench of the CI run of commit 73ec8ac (routed layout, OpenRCX parasitics), except the cell count and area after synthesis, which are from the CI run of commit abcd6a3, before the pre code was added. The flow takes about 10 minutes on two cores and gives the same databases on every run.
 
 | Figure | Value | Limit |
 |---|---|---|
 | Detailed-route violations | 0 | 0 |
 | Derate, early and late | 5 % | at least 5 % |
-| Setup slack, slow | 0.213 ns | at least 0 |
-| Hold slack, slow | 0.214 ns | at least 0 |
-| Setup slack, fast | 0.780 ns | at least 0 |
-| Hold slack, fast | 0.053 ns | at least 0 |
+| Setup slack, slow | 0.236 ns | at least 0 |
+| Hold slack, slow | 0.215 ns | at least 0 |
+| Setup slack, fast | 0.788 ns | at least 0 |
+| Hold slack, fast | 0.054 ns | at least 0 |
 | Cells after synthesis | 1939 | |
 | Cell area after synthesis | 35,838 µm² | |
 
-The tightest setup path at slow runs from a word8 register of the pattern source to its port, where the serialiser loads it, with 0.213 ns to spare.
+In the CI run of commit abcd6a3 the tightest setup path at slow ran from a word8 register of the pattern source to its port, where the serialiser loads it. The path of the run of commit 73ec8ac was not read.
 
 ## 6. Duty detector
 
@@ -331,7 +343,7 @@ The MUX holds three identical cores, one each for the pre, main and post taps. E
 
 The three MUX cores and their clock buffers are drawn by `layout/mux.py`, which `make layout` runs in KLayout. It places the kit's PCells (sg13_lv_nmos, sg13_lv_pmos, rppd, ptap1, ntap1) and wires them with explicit Metal1 to Metal4 shapes and vias. The clock driver, the latch and the selector are each drawn once and reused through the hierarchy of the schematic (mux_ckdrv, mux_latch, mux_select, mux_core, mux). From top to bottom the cores are pre, main and post. The post core is the main core mirrored about the shared vsrc rail, and the pre core is the main core mirrored about the shared vss rail. Each core has its own clock buffer (a NAND per phase, enabled by vdd for main and post and by en_pre for pre, then the second stage), drawn once and placed with its core's transform, so cka and ckb are drawn alike for every core. The pre core, its buffer and its well ties run from their own vddc rail. The cka and ckb tracks run on Metal4 with vsrc between them, and a vss shield beside every ckb track and a supply rail on each side of the ckp and ckn spines keep the three cores' clock loads equal. The three vsrc rails are joined at both ends. The GDS is written under `build/` and never committed. Every port and the latch outputs that the mux bench probes (xmain.l1p to xpre.l5n) are labelled on metal in the top cell.
 
-The figures below are from `signoff run signoff/mux.toml` on this layout in the CI run of commit 22e95ff (SIGNOFF PASS), with the bias cell of section 11. DRC is run with the kit's KLayout deck, main and extra rules, and LVS matches the extracted layout against `circuits/mux.sp`, which no longer holds estimated wire loads.
+The figures below are from `signoff run signoff/mux.toml` on this layout in the CI run of commit 73ec8ac (SIGNOFF PASS), with the bias cell of section 11. DRC is run with the kit's KLayout deck, main and extra rules, and LVS matches the extracted layout against `circuits/mux.sp`, which no longer holds estimated wire loads.
 
 | Figure | Value |
 |---|---|
@@ -364,7 +376,7 @@ About a third of each latch output is the PCell's own strip-to-strip coupling. E
 
 ### 8.2 Hand-over dip and clock kick
 
-The clock drivers conduct fully only near the top of the clock swing, about 0.9 V. The buffers' cka and ckb overlap at mid-rail, but at 0.9 V this leaves a gap in which both selector source nodes rise together. The MUX output therefore dips between two equal bits, and the latch outputs rise above vdd while a source node floats. The highest kick is at latches 1 and 3, where a serialiser data edge lands at the hand-over. Runs with ideal clocks in place of the second buffer stage showed that the dip follows the overlap at 0.9 V and nothing else. A narrower first-stage PMOS halved the dip at slow_cold but cost 15 mV of least swing and did not change the dip at the pre-driver's output, so it was not adopted. The pre-driver filters the dip to under 0.5 % of its swing. The mux bench prints, for each core, the overlap of cka and ckb at mid-rail and at 0.9 V (a negative overlap is a gap), averaged over both hand-overs, with the held level and the MUX output's dip. The figures of the CI run of commit 22e95ff with en_pre high are listed below (extracted MUX). With en_pre low the main and post cores' overlaps move by under 0.1 ps, their held level rises by 4 to 9 mV and their dip falls by 0.8 to 2.8 points.
+The clock drivers conduct fully only near the top of the clock swing, about 0.9 V. The buffers' cka and ckb overlap at mid-rail, but at 0.9 V this leaves a gap in which both selector source nodes rise together. The MUX output therefore dips between two equal bits, and the latch outputs rise above vdd while a source node floats. The highest kick is at latches 1 and 3, where a serialiser data edge lands at the hand-over. Runs with ideal clocks in place of the second buffer stage showed that the dip follows the overlap at 0.9 V and nothing else. A narrower first-stage PMOS halved the dip at slow_cold but cost 15 mV of least swing and did not change the dip at the pre-driver's output, so it was not adopted. The pre-driver filters the dip to under 0.5 % of its swing. The mux bench prints, for each core, the overlap of cka and ckb at mid-rail and at 0.9 V (a negative overlap is a gap), averaged over both hand-overs, with the held level and the MUX output's dip. The figures of the CI run of commit 73ec8ac with en_pre high are listed below (extracted MUX). With en_pre low the main and post cores' overlaps move by under 0.1 ps, their held level rises by 4 to 9 mV and their dip falls by 0.8 to 2.8 points.
 
 | Corner | Overlap at mid-rail, main, post, pre | Overlap at 0.9 V, main, post, pre | Held level, least of the three | Dip, worst of the three | Pre core's lead on main |
 |---|---|---|---|---|---|
@@ -458,9 +470,9 @@ The points below depart from the plan's figures. Each was measured on the schema
 | DCC range at the fast corner | about ±6 % of duty | 6.14 % after the DAC unit was cut to 0.72 of a diode finger (clock buffer block bench) |
 | DCC half step near the trim points at the slow corner | about 5.3 ps of even/odd difference | 5.05 ps (clock buffer block bench) |
 | Duty error common to ckp and ckn, which the detector cannot see | not budgeted | up to 13 ps at slow. The driver output follows the differential figure within 2 ps, so it does not reach the output (duty bench) |
-| Distortion after the detector's tap at 50 % input | at most 8 ps | 0.4 to 1.2 ps with the 1010 pattern into the bench receiver's 50 ohm (duty bench) |
+| Distortion after the detector's tap at 50 % input | at most 8 ps | 3.3 to 5.8 ps with the 1010 pattern into the bench receiver's 50 ohm (duty bench, CI of commit 73ec8ac), against 0.4 to 1.2 ps with the two-core MUX. The clock pins now carry three MUX clock stages, which is the likely cause; no separate run checked it |
 | Filter time constant of the detector | at least 150 ns | 192 to 294 ns, so T_SETTLE is 320 clk_word cycles (detector characterisation) |
-| Driver settling after en_drv | not budgeted | 16 to 23 ns to 2 % of the final current, set by the mirror diode's 100 µA charging the tail gate (driver enable bench). ready follows en_drv by 16 clk_word cycles. In the lane from reset the vdd_drv current comes within 2 % of its final value 25.0 to 65.3 ns after en_drv (bring-up bench, CI of abcd6a3), most of it, as in the first release's lane, the channel's dielectric branches charging as the outputs' common mode steps down |
+| Driver settling after en_drv | not budgeted | 16 to 23 ns to 2 % of the final current, set by the mirror diode's 100 µA charging the tail gate (driver enable bench). ready follows en_drv by 16 clk_word cycles. In the lane from reset the vdd_drv current comes within 2 % of its final value 25.0 to 65.3 ns after en_drv (bring-up bench, CI of abcd6a3), most of it, as in the first release's lane, the channel's dielectric branches charging as the outputs' common mode steps down. With the three-tap driver it is 25.0 to 66.2 ns (CI of commit 73ec8ac) |
 | Lane run with the logic in d_cosim | about 300 UI from the operating point | 370 UI (148 ns), because the first PRBS7 word reaches the far end 36 ns into the run: 13.9 ns to the ser_rst release through the reset synchroniser, 2.5 ns to the first ck312 edge and 12.8 ns through the ck312 reset and pattern synchronisers before the first PRBS7 word, then 6.6 ns through serialiser, MUX, pre-driver, driver and channel (lane at typical, schematic MUX) |
 | Driver pair overdrive at slow_cold | about 0.2 V | 0.33 V, with the tail keeping 0.27 V |
 | Pre-driver 10-90 % edges | well under one UI | 0.51 to 0.58 UI |
@@ -470,40 +482,40 @@ The points below depart from the plan's figures. Each was measured on the schema
 | Load of the MUX on each clock pin | not budgeted | 86 fC per edge against 21 fC for the two-core MUX (mux_clkload block bench at typical), from three NAND inputs of the former first stage's strength (R4-4) |
 | Driver wake-up with the pre tap on | not budgeted | at slow_cold the driver current settled in 29.1 ns against 20.1 ns without the pre tap, set by the bias cell's gated mirror (one driver operating-point run, not a bench). The bring-up bench runs the reset code pre 0 and was not run with the pre tap on |
 | A ck312 time-out with ENABLES_ON | en_drv low with timeout set | en_clk, en_drv and en_pre stay high (one Icarus run). The sequencer's CLOCK_WAIT time-out sets timeout and leaves the enables as they are, which is low in every sequence but the first one after a reset with ENABLES_ON, the setting that the lane bench's operating point uses. No logic-bench case covers it |
-| CI run time | about 30 minutes, at most 200 CPU minutes | 57.6 minutes and 293.1 CPU minutes on 8 cores for commit abcd6a3, 54.9 and 272.6 in a second run of the same code (section 14) |
+| CI run time | about 30 minutes, at most 200 CPU minutes | 75.2 minutes and 402.0 CPU minutes on 8 cores for commit 73ec8ac with the three-tap FFE, 65.5 and 360.2 for commit 22e95ff, whose lanes ran the model steps again, and 57.6 and 293.1 for the two-tap lane of commit abcd6a3 (section 14) |
 
 ## 14. Run time
 
 CI is budgeted in CPU minutes summed over the whole run, because a later run may get a machine with 2 cores and CI is given 120 minutes. The budget is 200 CPU minutes, which is 100 minutes on 2 cores and about 30 on 8. Every simulating bench prints its own CPU seconds as the figure cpu_s: a command bench from the accounting of itself and the children it waited for, and a deck from the ngspice process's own user and system time, which the deck's last line writes through `benches/ngspice_cpu.sh` (ngspice 45 reports wall time under `rusage`). `.ci/run` runs `make test` through `tools/cpu_run.py`, which prints the CPU and wall minutes of each phase and of the whole process tree, measured by the kernel and not summed by hand.
 
-The phases of the CI run of commit abcd6a3 on a clean clone (8 cores, empty HOME) are listed below.
+The phases of the CI run of commit 73ec8ac on a clean clone (8 cores, empty HOME) are listed below.
 
 | Phase | CPU minutes | Wall minutes |
 |---|---:|---:|
-| setup, channel, extract, lint | 0.3 | 0.3 |
-| unit tests (937) | 1.7 | 1.6 |
-| `signoff run signoff/mux.toml` | 3.5 | 0.8 |
-| `signoff run signoff/tx.toml` | 287.6 | 55.0 |
-| whole run | 293.1 | 57.6 |
+| setup, channel, extract, lint | 0.4 | 0.3 |
+| unit tests | 3.5 | 3.4 |
+| `signoff run signoff/mux.toml` | 6.8 | 1.5 |
+| `signoff run signoff/tx.toml` | 391.4 | 70.0 |
+| whole run | 402.0 | 75.2 |
 
 The benches of the same run are listed below (`tools/cpu_table.py`), summed over corners and mismatch samples, with the faults' reruns apart.
 
 | Bench | Runs | CPU minutes | Share |
 |---|---:|---:|---:|
-| lane, with the model steps it runs first | 5 | 66.0 | 23 % |
-| duty | 5 | 50.8 | 17 % |
-| bring_up | 3 | 41.0 | 14 % |
-| mux | 5 | 36.7 | 13 % |
-| model, fault_circuit_model | 5 | 21.8 | 7 % |
-| model | 5 | 21.4 | 7 % |
-| flow | 1 | 15.3 | 5 % |
-| detector (20 samples at typical and at slow_cold) | 40 | 14.8 | 5 % |
-| lane3g0 | 1 | 9.6 | 3 % |
-| driver, and driver under fault_circuit_driver | 10 | 8.7 | 3 % |
-| mux_alone (signoff/mux.toml) | 5 | 2.7 | 1 % |
-| logic, reset, channel, return_loss, fault_logic | 9 | 0.5 | 0 % |
+| lane, with the model steps where it ran them | 5 | 78.2 | 20 % |
+| mux (three cores, en_pre high and low) | 5 | 84.1 | 22 % |
+| duty | 5 | 57.1 | 15 % |
+| bring_up | 3 | 55.4 | 14 % |
+| model, fault_circuit_model | 5 | 26.7 | 7 % |
+| model, steps shared with the lanes | 5 | 17.4 | 4 % |
+| flow | 1 | 16.1 | 4 % |
+| detector (20 samples at typical and at slow_cold) | 40 | 13.0 | 3 % |
+| lane_pre2 | 1 | 12.3 | 3 % |
+| lane3g0 | 1 | 11.7 | 3 % |
+| driver, and driver under fault_circuit_driver | 10 | 17.2 | 4 % |
+| logic, reset, channel, return_loss, fault_logic | 9 | 0.7 | 0 % |
 
-The whole run took 293.1 CPU minutes, against 346 for the first release's CI (commit a8a2b86). A second clean-clone CI run of the same code (commit 26dcb7f, which changed documents only) gave every figure equal and took 272.6 CPU minutes and 54.9 minutes, so the same work varies by about 7 % from run to run on this machine. The 200-minute budget is missed by 73 to 93 minutes and stands in `signoff/pending`. The changes below were made, each measured on the bench named, and the table after them holds what was tried and not kept.
+The whole run took 402.0 CPU minutes and 75.2 minutes on 8 cores. The first release's CI took 346 (commit a8a2b86), the two-tap lane of the previous release 272.6 to 293.1 (commits abcd6a3 and 26dcb7f), and the first CI run of the three-tap lane 360.2 (commit 22e95ff), whose lanes ran their own model steps. The 200-minute budget is missed and stands in `signoff/pending`. Every bench of that run but the model bench, whose steps the lanes now share, took 12 to 36 % more CPU than the same bench in the run of commit 22e95ff, so the run-to-run spread on this machine is wide. The three-tap FFE itself added about 70 to 110 CPU minutes: a third core in every lane-sized run, the mux bench's three cores and its second analysis with en_pre low, lane_pre2 and the longer driver bench and model steps. The changes below were made, each measured on the bench named, and the table after them holds what was tried and not kept.
 
 | Change | Measured effect |
 |---|---|
@@ -515,6 +527,12 @@ The whole run took 293.1 CPU minutes, against 346 for the first release's CI (co
 | The detector bisects swap state B around minus swap state A's trip, with no end trials, and ends each trial 3.9 ns after the third strobe | 19 trials a sample in place of 30, 708 to 787 down to 448 to 452 CPU s for 20 samples, raw offsets equal and residuals within 0.004 mV |
 | The mux bench starts from resolved latches after a 48 ns preamble, with KLU (failure notes 10.6, 10.7) | 324 up to 432 to 451 CPU s a corner, the price of figures that no longer depend on the starting state |
 | The bring-up bench is added at typical, slow and slow_cold | 790 to 848 CPU s a corner |
+| The three-tap FFE: a third MUX core and its clock buffer, six serialiser streams (716 transistors against 616), a third pre-driver and the pre DAC in every lane-sized run | lane 713 to 771 CPU s a corner where it took the model bench's steps and 1,143 to 1,302 where it ran them, the serialiser's block bench 16 % slower (CI of commit 73ec8ac and the serialiser's check at typical) |
+| The mux bench runs three cores, then a shorter second analysis with en_pre low | 432 to 451 up to 858 to 922 CPU s a corner (CI of commit 22e95ff, the same bench as in 73ec8ac) |
+| The driver bench adds a pre sweep (codes 1 to 7) and three operating points | 51 to 54 up to 71 to 82 CPU s a corner (CI of commit 22e95ff, the same bench as in 73ec8ac) |
+| The model steps add the pre tap's edge runs, four upper-code edge runs and one DC sweep of both DACs | about 60 CPU s a corner at typical and 27 at slow (model bench runs at those corners, each added run timed) |
+| The lane benches and the model bench of a corner share one run of the model steps (`model/cache.py`, failure notes 14.7 and 14.11) | the steps run once a corner in place of twice or three times: in the CI run of commit 73ec8ac six of the eleven benches that need them (five lanes, five model benches, lane_pre2) took them from another, against one in the run of commit 22e95ff |
+| The lane at pre 2 or more (lane_pre2) is added at typical | 592 CPU s with the steps taken from the typical lane (CI of commit 22e95ff) |
 
 The lane's cost per UI was studied on a 300 UI cut of the fast lane deck (extracted MUX, codes 9 and 57): 1.66 CPU s a UI, 8,558 accepted and 600 rejected time points, 37,036 Newton iterations of 13.4 ms on 4,546 equations, 86 % of it device evaluation and about 59 % of it the serialiser's 616 transistors (a trial with the serialiser doubled). The attempts below changed the deck alone, and none was kept for CPU, because each moved the far-end voltage at the UI centres by more than 0.5 mV or saved nothing. Note that the 20 ps step is itself within 1.7 mV of a 10 ps run.
 
@@ -530,4 +548,4 @@ The lane's cost per UI was studied on a 300 UI cut of the fast lane deck (extrac
 | channel replaced by two resistors (diagnostic) | time points 8,524 against 8,558 | | the channel costs about 1 % |
 | `save` of the written vectors and `.option noinit` | within the run-to-run spread | identical | yes, for memory (394 to 100 MB) |
 
-The rest goes mostly to four places: the serialiser's share of every lane-sized run (lane, bring-up, duty and lane3g0, about 80 CPU minutes in all), the model steps that the lane, the duty bench and fault_circuit_model each run again because benches share no results (about 60), the bring-up's 580 UI from reset at three corners (41), and the mux bench's preamble (about 10).
+The rest goes mostly to four places: the serialiser's share of every lane-sized run (lane, lane_pre2, bring-up, duty and lane3g0), the mux bench with three cores and two analyses (84 CPU minutes), the bring-up's 580 UI from reset at three corners (55), and the duty bench (57) and fault_circuit_model (27), which run model steps of their own. A machine with 2 cores would need about 200 minutes, over the 120 that CI is given.
