@@ -45,7 +45,7 @@ The main figures at typical are listed below. Section 8 gives every corner.
    * - Pre-shoot
      - one pre tap, 8 codes, 0 to 3.9 dB
    * - Energy, slice at typical
-     - 10.98 pJ/bit
+     - 11.35 pJ/bit at the model's codes (13.87 with pre 2, post 8)
    * - MUX area (drawn)
      - 5950.6 µm²
 
