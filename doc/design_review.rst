@@ -300,8 +300,10 @@ listed with the run that will cover them.
      - Every simulating bench prints cpu_s, and ``.ci/run`` prints the CPU
        minutes of each phase and of the whole run (README section 14). The
        CI run of commit abcd6a3 took 293.1 CPU minutes, and a second run of
-       the same code 272.6, against 346 for the first release, so the 200
-       are missed and stand in the pending list.
+       the same code 272.6, against 346 for the first release. With the
+       three-tap FFE the CI run of commit 73ec8ac took 402.0 (360.2 for
+       commit 22e95ff), so the 200 are missed and stand in the pending
+       list.
    * - R4-2
      - serious
      - One .noise run of the clock path at one DC point reads near zero
