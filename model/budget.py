@@ -9,12 +9,8 @@ from txmeas import eye, link, prbs
 from txmeas.errors import MeasureError, bit_list
 
 # ============================================================================
-# Assumptions of the BER estimate
+# Settings
 # ============================================================================
-
-# ngspice transient is noiseless, so both are assumed, never measured.
-RANDOM_JITTER_PS = 2.0   # rms, bench clock source and clock buffer, twice a clean 1.25 GHz PLL
-NOISE_MV         = 2.0   # rms, input-referred noise of the retimer's receiver, differential
 
 PERIOD_PS     = 800.0
 PRBS7_BITS    = 254      # two periods, every pattern on both half-rate paths
@@ -337,9 +333,17 @@ def log10_q(x):
     return (-x * x / 2 - math.log(x * math.sqrt(2 * math.pi))) / math.log(10)
 
 
-def ber_log10(grid, v, bits, delay_ps, period_ps=PERIOD_PS,
-              jitter_ps=RANDOM_JITTER_PS, noise_mv=NOISE_MV):
+def check_spread(jitter_ps, noise_mv):
+    """Random jitter (ps rms) and noise (mV rms) of an estimate, both measured."""
+    for name, value in (("jitter", jitter_ps), ("noise", noise_mv)):
+        if isinstance(value, bool) or not isinstance(value, (int, float, np.floating)) \
+                or not math.isfinite(value) or value <= 0:
+            raise BudgetError(f"{name} of the BER estimate is {value!r}, not a positive number")
+
+
+def ber_log10(grid, v, bits, delay_ps, *, jitter_ps, noise_mv, period_ps=PERIOD_PS):
     """log10 of the mean error probability of the bits at the delay, a model estimate."""
+    check_spread(jitter_ps, noise_mv)
     times = sample_times(len(bits), delay_ps, period_ps)
     samples = np.interp(times, grid, v)
     slopes = np.gradient(v, grid)
@@ -353,9 +357,10 @@ def ber_log10(grid, v, bits, delay_ps, period_ps=PERIOD_PS,
     return top + math.log10(sum(10 ** (term - top) for term in terms) / len(terms))
 
 
-def bathtub(responses, high_ps, post, offsets_ps, period_ps=PERIOD_PS,
-            jitter_ps=RANDOM_JITTER_PS, noise_mv=NOISE_MV, pre=0):
+def bathtub(responses, high_ps, post, offsets_ps, *, jitter_ps, noise_mv, pre=0,
+            period_ps=PERIOD_PS):
     """log10 BER estimate of two PRBS7 periods at each offset from the best delay, ps."""
+    check_spread(jitter_ps, noise_mv)
     if post not in POST_CODES:
         raise BudgetError(f"post code {post!r} outside 0..15")
     offsets = np.asarray(offsets_ps, dtype=float)
@@ -368,7 +373,8 @@ def bathtub(responses, high_ps, post, offsets_ps, period_ps=PERIOD_PS,
     delays = centre + offsets
     if delays.min() < 0 or delays.max() > last:
         raise BudgetError("bathtub offsets run outside the waveform")
-    values = [ber_log10(grid, v, bits, delay, period_ps, jitter_ps, noise_mv) for delay in delays]
+    values = [ber_log10(grid, v, bits, delay, jitter_ps=jitter_ps, noise_mv=noise_mv,
+                        period_ps=period_ps) for delay in delays]
     return centre, np.asarray(values)
 
 
@@ -498,7 +504,6 @@ def run(responses, high_ps, period_ps=PERIOD_PS, codes=POST_CODES, pre_codes=PRE
         "post_code": post,
         "eye_height_mv": heights[(pre, post)],
         "eye_width_ui": eye_width_ui(grid, v, bits, delay, period_ps),
-        "ber_log10": ber_log10(grid, v, bits, delay, period_ps),
         "delay_ps": delay,
         "heights": heights,
         "delays": delays,

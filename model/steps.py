@@ -2,6 +2,7 @@
 # steps.py    model bench: block runs, SV training, budget
 # ----------------------------------------------------------------------------
 import argparse
+import math
 import resource
 import sys
 from pathlib import Path
@@ -206,6 +207,29 @@ def block_currents(real, edges, gains, pre, post):
     }
 
 
+def measured_spread(header, netlist, run_dir, vdd, setting, pre, post, cpu):
+    """Random jitter of the clock path and far-end noise at the picked codes.
+
+    Both come from the schematic at this corner, the jitter by stage at the
+    trained setting and the noise by .noise through the channel.
+    """
+    from model import jitter, outnoise
+
+    folders = {name: Path(run_dir) / name for name in ("jitter", "noise")}
+    for folder in folders.values():
+        folder.mkdir(parents=True, exist_ok=True)
+    clock = jitter.clock_jitter(header, netlist, folders["jitter"], vdd, setting)
+    cpu.lap("jitter")
+    far = outnoise.far_end_noise(header, netlist, folders["noise"], vdd, pre, post)
+    cpu.lap("noise")
+    spread = {"rj_ps": clock.get("rj_ps"), "noise_mv": far.get("noise_mv")}
+    for name, value in spread.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not math.isfinite(value) or value <= 0:
+            raise StepsError(f"the measured {name} is {value!r}, not a positive number")
+    return spread
+
+
 def run(header, netlist, run_dir, vdd, duty=0.45, real_load=True):
     """Block simulations, calibration on the model and the budget at one corner.
 
@@ -239,6 +263,10 @@ def run(header, netlist, run_dir, vdd, duty=0.45, real_load=True):
     pre, post = result["pre_code"], result["post_code"]
     second = budget.best_pair(result["heights"], order, LEAST_PRE)
     cpu.lap("budget")
+
+    spread = measured_spread(header, netlist, run_dir, vdd, setting, pre, post, cpu)
+    _, tub = budget.bathtub(responses, high, post, [0.0], jitter_ps=spread["rj_ps"],
+                            noise_mv=spread["noise_mv"], pre=pre, period_ps=PERIOD_PS)
     cursors_path = params.write_cursors(
         run_dir / "model_cursors.txt", post, result["cursors"],
         notes=(f"far-end cursors, mV for a +-1 symbol, DCC setting {setting}, "
@@ -257,9 +285,9 @@ def run(header, netlist, run_dir, vdd, duty=0.45, real_load=True):
     figures_out = {
         "eye_height_mv": result["eye_height_mv"],
         "eye_width_ui": result["eye_width_ui"],
-        "ber_log10": result["ber_log10"],
-        "ber_rj_ps": budget.RANDOM_JITTER_PS,
-        "ber_noise_mv": budget.NOISE_MV,
+        "ber_log10": float(tub[0]),
+        "ber_rj_ps": spread["rj_ps"],
+        "ber_noise_mv": spread["noise_mv"],
         "dcc_code": setting,
         "pre_code": pre,
         "post_code": post,
@@ -334,7 +362,8 @@ def model_eye(state, bits, first_parity, post, setting, phase="centre", history=
 
 def print_figures(result):
     print("# model estimates: block simulations at the corner, the logic calibrated on the "
-          "SV model, and the PRBS7 superposition; the BER assumes the stated jitter and noise",
+          "SV model, and the PRBS7 superposition; the BER estimate takes the random jitter "
+          "and noise measured on the schematic at the corner (ber_rj_ps, ber_noise_mv)",
           flush=True)
     for name, value in result["figures"].items():
         figures.emit(name, value)

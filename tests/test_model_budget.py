@@ -15,6 +15,8 @@ from model import budget  # noqa: E402
 from model.budget import BudgetError  # noqa: E402
 from txmeas import MeasureError, prbs  # noqa: E402
 
+SPREAD = {"jitter_ps": 2.0, "noise_mv": 2.0}
+
 # DAC steps at each code over the step at code 1, compressed at the top
 POST_GAIN = [0.0, 1.0, 1.98, 2.94, 3.89, 4.83, 5.77, 6.69, 7.6, 8.51, 9.41, 10.3, 11.17,
              12.03, 12.88, 13.72]
@@ -340,17 +342,17 @@ def test_model_eye_by_lane_rule_and_best():
 
 def test_bathtub_centre_matches_the_flat_eye():
     responses = single_pole(tau=5.0)
-    centre, values = budget.bathtub(responses, 400.0, 0, [0.0])
+    centre, values = budget.bathtub(responses, 400.0, 0, [0.0], **SPREAD)
     # a settled +-200 mV line against 2 mV of noise: Q(100), exactly
     assert values[0] == pytest.approx(budget.log10_q(100.0), rel=1e-3)
-    _, doubled = budget.bathtub(responses, 400.0, 0, [0.0], noise_mv=4.0)
+    _, doubled = budget.bathtub(responses, 400.0, 0, [0.0], jitter_ps=2.0, noise_mv=4.0)
     assert doubled[0] == pytest.approx(budget.log10_q(50.0), rel=1e-3)
 
 
 def test_bathtub_walls_rise_towards_both_edges():
     responses = single_pole(tau=20.0)
     offsets = np.arange(-180.0, 181.0, 20.0)
-    centre, values = budget.bathtub(responses, 400.0, 0, offsets)
+    centre, values = budget.bathtub(responses, 400.0, 0, offsets, **SPREAD)
     middle = int(np.argmin(values))
     assert values[0] > values[middle] and values[-1] > values[middle]
     assert np.all(np.diff(values[:middle + 1]) <= 1e-9)
@@ -360,13 +362,39 @@ def test_bathtub_walls_rise_towards_both_edges():
 def test_bathtub_refuses_bad_input():
     responses = single_pole()
     with pytest.raises(BudgetError):
-        budget.bathtub(responses, 400.0, 16, [0.0])
+        budget.bathtub(responses, 400.0, 16, [0.0], **SPREAD)
     with pytest.raises(BudgetError):
-        budget.bathtub(responses, 400.0, 0, [])
+        budget.bathtub(responses, 400.0, 0, [], **SPREAD)
     with pytest.raises(BudgetError):
-        budget.bathtub(responses, 400.0, 0, [float("nan")])
+        budget.bathtub(responses, 400.0, 0, [float("nan")], **SPREAD)
     with pytest.raises(BudgetError):
-        budget.bathtub(responses, 400.0, 0, [-1e6])
+        budget.bathtub(responses, 400.0, 0, [-1e6], **SPREAD)
+
+
+def test_estimate_refuses_a_missing_or_bad_spread():
+    responses = single_pole()
+    with pytest.raises(TypeError):
+        budget.bathtub(responses, 400.0, 0, [0.0])
+    for jitter, noise in ((0.0, 2.0), (2.0, -1.0), (float("nan"), 2.0), (2.0, None),
+                          (True, 2.0), ("2", 2.0)):
+        with pytest.raises(BudgetError):
+            budget.bathtub(responses, 400.0, 0, [0.0], jitter_ps=jitter, noise_mv=noise)
+    grid = np.arange(0.0, 2000.0)
+    with pytest.raises(BudgetError):
+        budget.ber_log10(grid, np.full(grid.size, 14.0), [1], 100.0, jitter_ps=2.0, noise_mv=0.0)
+
+
+def test_jitter_and_noise_are_not_swapped():
+    # flat eye: the noise alone counts; a steep slope: the jitter dominates
+    grid = np.arange(0.0, 20000.0)
+    flat = np.full(grid.size, 14.0)
+    assert budget.ber_log10(grid, flat, [1], 100.0, jitter_ps=50.0, noise_mv=2.0) == \
+        pytest.approx(budget.log10_q(7.0), abs=1e-3)
+    steep = 14.0 + (grid - 100.0) * 1.0
+    assert budget.ber_log10(grid, steep, [1], 100.0, jitter_ps=2.0, noise_mv=0.01) == \
+        pytest.approx(budget.log10_q(7.0), abs=1e-2)
+    assert budget.ber_log10(grid, steep, [1], 100.0, jitter_ps=4.0, noise_mv=0.01) == \
+        pytest.approx(budget.log10_q(3.5), abs=1e-2)
 
 
 # ----------------------------------------------------------------------------

@@ -3,6 +3,8 @@
 # ----------------------------------------------------------------------------
 import os
 import sys
+import types
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -251,6 +253,7 @@ def bench(stand_ins, monkeypatch):
     monkeypatch.setattr(blocks, "real_load", lambda *a: real)
     monkeypatch.setattr(blocks, "edge_responses", lambda *a: stand_in_edges())
     monkeypatch.setattr(blocks, "dac_gains", lambda *a: stand_in_gains())
+    monkeypatch.setattr(steps, "measured_spread", lambda *a: dict(SPREAD))
 
 
 def test_run_gives_every_figure(tmp_path, bench, monkeypatch):
@@ -264,6 +267,7 @@ def test_run_gives_every_figure(tmp_path, bench, monkeypatch):
                  "ber_noise_mv", "sv_eye_height_mv"):
         assert name in found
     assert found["dcc_code"] == 48
+    assert (found["ber_rj_ps"], found["ber_noise_mv"]) == (SPREAD["rj_ps"], SPREAD["noise_mv"])
     assert found["sv_eye_height_mv"] == pytest.approx(found["eye_height_mv"], abs=0.5)
     assert found["clock_load_error_ps"] == pytest.approx(0.1)
     pre, post = found["pre_code"], found["post_code"]
@@ -312,3 +316,56 @@ def test_run_fails_when_calibration_fails(tmp_path, bench, monkeypatch):
         "ready": False, "cycles": 2400})
     with pytest.raises(steps.StepsError, match="dcc_fail=True"):
         steps.run("h", "n", tmp_path, 1.2)
+
+
+# ----------------------------------------------------------------------------
+# Measured jitter and noise
+# ----------------------------------------------------------------------------
+
+SPREAD = {"rj_ps": 0.7, "noise_mv": 0.4}
+
+
+def stand_in_spread(monkeypatch, rj, noise):
+    """Fake jitter and noise modules that record what they were asked."""
+    asked = {}
+
+    def clock_jitter(header, netlist, folder, vdd, setting):
+        asked["jitter"] = (Path(folder).name, setting)
+        return {"rj_ps": rj, "rj_clkbuf_ps": rj}
+
+    def far_end_noise(header, netlist, folder, vdd, pre, post):
+        asked["noise"] = (Path(folder).name, pre, post)
+        return {"noise_mv": noise, "tx_noise_mv": noise}
+
+    monkeypatch.setitem(sys.modules, "model.jitter", types.SimpleNamespace(clock_jitter=clock_jitter))
+    monkeypatch.setitem(sys.modules, "model.outnoise",
+                        types.SimpleNamespace(far_end_noise=far_end_noise))
+    monkeypatch.delattr("model.jitter", raising=False)
+    monkeypatch.delattr("model.outnoise", raising=False)
+    return asked
+
+
+def test_spread_is_taken_at_the_setting_and_codes(tmp_path, monkeypatch):
+    asked = stand_in_spread(monkeypatch, 0.7, 0.4)
+    found = steps.measured_spread("h", "n", tmp_path, 1.2, 51, 2, 9, steps.CpuLog())
+    assert found == {"rj_ps": 0.7, "noise_mv": 0.4}
+    assert asked == {"jitter": ("jitter", 51), "noise": ("noise", 2, 9)}
+
+
+@pytest.mark.parametrize("rj, noise", [(0.0, 0.4), (0.7, None), (float("nan"), 0.4),
+                                       (0.7, -0.4), ("0.7", 0.4)])
+def test_missing_or_bad_spread_fails(tmp_path, monkeypatch, rj, noise):
+    stand_in_spread(monkeypatch, rj, noise)
+    with pytest.raises(steps.StepsError, match="measured"):
+        steps.measured_spread("h", "n", tmp_path, 1.2, 51, 0, 10, steps.CpuLog())
+
+
+def test_estimate_follows_the_measured_spread(tmp_path, bench, monkeypatch):
+    monkeypatch.setattr(sim, "datapath", lambda exe, p, c, d, bits, setting: {
+        "eye_height_mv": cursor_eye(c, prbs.prbs7(bits)), "errors": 0, "bits": bits})
+    quiet = steps.run("h", "n", tmp_path / "quiet", 1.2)["figures"]
+    monkeypatch.setattr(steps, "measured_spread", lambda *a: {"rj_ps": 0.7, "noise_mv": 4.0})
+    noisy = steps.run("h", "n", tmp_path / "noisy", 1.2)["figures"]
+    assert noisy["ber_noise_mv"] == 4.0
+    assert noisy["ber_log10"] > quiet["ber_log10"] + 1.0
+    assert noisy["eye_height_mv"] == pytest.approx(quiet["eye_height_mv"])

@@ -26,8 +26,8 @@ OFFSETS_PS = np.arange(-200.0, 200.5, 2.0)
 FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
-def run_codes(folder):
-    """Trained DCC setting and chosen pre and post codes printed by a model run."""
+def run_figures(folder):
+    """Trained DCC setting, chosen codes and measured spread printed by a model run."""
     log = Path(folder) / "command.log"
     if not log.is_file():
         raise SystemExit(f"plot_margins: {log} not found")
@@ -37,21 +37,24 @@ def run_codes(folder):
         if match:
             found[match.group(1)] = match.group(2)
     try:
-        return int(found["dcc_code"]), int(found["pre_code"]), int(found["post_code"])
+        return (int(found["dcc_code"]), int(found["pre_code"]), int(found["post_code"]),
+                float(found["ber_rj_ps"]), float(found["ber_noise_mv"]))
     except (KeyError, ValueError):
-        raise SystemExit(f"plot_margins: {log} gives no dcc_code, pre_code and post_code") from None
+        raise SystemExit(f"plot_margins: {log} gives no dcc_code, pre_code, post_code, "
+                         "ber_rj_ps and ber_noise_mv") from None
 
 
 def corner_margins(folder):
-    setting, pre, post = run_codes(folder)
+    setting, pre, post, jitter, noise = run_figures(folder)
     model_dir = Path(folder) / "model"
     responses = budget.Responses.load(model_dir / "model_responses.npz")
     values = params.read_params(model_dir / "model_params.txt")
     high = values[f"dcc_high_ps_{setting}"]
     scan = budget.run(responses, high)
-    _, tub = budget.bathtub(responses, high, post, OFFSETS_PS, pre=pre)
+    _, tub = budget.bathtub(responses, high, post, OFFSETS_PS, jitter_ps=jitter,
+                            noise_mv=noise, pre=pre)
     heights = {code: scan["heights"][(pre, code)] for code in budget.POST_CODES}
-    return pre, post, heights, tub
+    return pre, post, heights, tub, jitter, noise
 
 
 def main(argv):
@@ -67,11 +70,12 @@ def main(argv):
 
     for folder in argv[2:]:
         corner = Path(folder).name
-        pre, post, heights, tub = corner_margins(folder)
+        pre, post, heights, tub, jitter, noise = corner_margins(folder)
         codes = sorted(heights)
         left.plot(codes, [heights[code] for code in codes], marker=".", linewidth=1, label=corner)
         right.plot(OFFSETS_PS / ui, np.maximum(tub, -40), linewidth=1,
-                   label=f"{corner}, pre {pre}, post {post}")
+                   label=f"{corner}, pre {pre}, post {post}, "
+                         f"{jitter:.2f} ps, {noise:.2f} mV")
 
     left.axhline(EYE_LIMIT_MV, color="k", linestyle="--", linewidth=0.8)
     left.set_xlabel("post code", fontsize=8)
@@ -81,8 +85,7 @@ def main(argv):
     right.set_xlabel("sampling offset from the best phase (UI)", fontsize=8)
     right.set_ylabel("log10 BER estimate", fontsize=8)
     right.set_ylim(-40, 0)
-    right.set_title(f"Bathtub (model estimate, {budget.RANDOM_JITTER_PS:g} ps RJ, "
-                    f"{budget.NOISE_MV:g} mV noise rms)", fontsize=8)
+    right.set_title("Bathtub (model estimate, measured RJ and noise rms)", fontsize=8)
     for axes in (left, right):
         axes.tick_params(labelsize=7)
         axes.grid(alpha=0.3)
