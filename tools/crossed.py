@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# crossed.py    block benches at crossed corners beside their limits
+# crossed.py    block, lane and duty benches at crossed corners
 # ----------------------------------------------------------------------------
 import argparse
 import hashlib
@@ -8,6 +8,7 @@ import json
 import math
 import os
 import re
+import shlex
 import signal
 import subprocess
 import sys
@@ -25,6 +26,7 @@ RUNS    = ROOT / "build" / "crossed"
 CONFIGS = (ROOT / "signoff" / "tx.limits.toml", ROOT / "signoff" / "tx.toml")
 MINUTES = 30
 JOBS    = 2
+MOST_JOBS = 8
 
 
 class CrossedError(Exception):
@@ -215,11 +217,100 @@ def log_error(folder):
     return None
 
 
+# ---- command runs ------------------------------------------------------------
+# A command bench is given what signoff gives it: the corner's header, the
+# bench's cells as one netlist, its run folder and the corner's settings.
+# Its stdout must hold figures only.
+
+OUTPUT = "output.txt"
+STATUS = "status.txt"
+THREADS = ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS")
+
+
+@dataclass
+class CommandRun:
+    folder: Path
+    command: list
+    netlists: list
+    minutes: float
+
+
+def corner_environment(c, folder):
+    return {"SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": c["name"], "SIGNOFF_PROCESS": c["process"],
+            "SIGNOFF_VDD": str(c["vdd"]), "SIGNOFF_TEMP": str(c["temp"]), "SIGNOFF_RES": c["res"],
+            "SIGNOFF_CAP": c["cap"], "SIGNOFF_HBT": c["hbt"], "SIGNOFF_SEED": ""}
+
+
+def command_environment(run, c, base=None):
+    environment = dict(os.environ if base is None else base)
+    environment.setdefault("PDK", "ihp-sg13g2")
+    environment.update(corner_environment(c, run.folder))
+    environment.update({"SIGNOFF_HEADER": str(run.folder / "header.spice"),
+                        "SIGNOFF_NETLIST": str(run.folder / "cells.spice"),
+                        "SPICE_USERINIT_DIR": str(run.folder)})
+    environment.update({name: "1" for name in THREADS})
+    return environment
+
+
+def write_command_run(run, c):
+    missing = [str(path) for path in run.netlists if not Path(path).is_file()]
+    if missing:
+        raise CrossedError(f"no netlist {', '.join(missing)}")
+    run.folder.mkdir(parents=True, exist_ok=True)
+    for name in (OUTPUT, STATUS):
+        (run.folder / name).unlink(missing_ok=True)
+    (run.folder / "header.spice").write_text(header(c))
+    (run.folder / "cells.spice").write_text("".join(Path(path).read_text() for path in run.netlists))
+    (run.folder / ".spiceinit").write_text(spiceinit())
+    lines = [f"{hashlib.sha256(Path(path).read_bytes()).hexdigest()[:16]}  {path}" for path in run.netlists]
+    (run.folder / "sources.txt").write_text(shlex.join(run.command) + "\n" + "\n".join(lines) + "\n")
+
+
+def execute(run, c):
+    """One command in its own folder; returns an error text or None."""
+    try:
+        write_command_run(run, c)
+    except (CrossedError, OSError) as problem:
+        return str(problem)
+    with open(run.folder / OUTPUT, "w") as output, open(run.folder / "command.log", "w") as log:
+        try:
+            process = subprocess.Popen(run.command, cwd=ROOT, env=command_environment(run, c),
+                                       stdout=output, stderr=log, start_new_session=True)
+        except OSError as problem:
+            status = f"{run.command[0]} did not start ({problem})"
+        else:
+            try:
+                code = process.wait(timeout=60 * run.minutes)
+                status = f"exit {code}"
+            except subprocess.TimeoutExpired:
+                os.killpg(process.pid, signal.SIGKILL)
+                process.wait()
+                status = f"ran over {run.minutes:g} minutes"
+    (run.folder / STATUS).write_text(status + "\n")
+    return command_error(run.folder)
+
+
+def command_error(folder):
+    path = folder / STATUS
+    if not path.is_file():
+        return "no exit status"
+    status = path.read_text().strip()
+    if status == "exit 0":
+        return None
+    tail = ""
+    log = folder / "command.log"
+    if log.is_file():
+        lines = log.read_text(errors="replace").strip().splitlines()
+        tail = f": {lines[-1][-300:]}" if lines else ""
+    return f"command {status}{tail}"
+
+
+def start(run, c):
+    return execute(run, c) if isinstance(run, CommandRun) else simulate(run, c)
+
+
 def post_script(script, folder, c):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_CORNER=c["name"],
-                       SIGNOFF_PROCESS=c["process"], SIGNOFF_VDD=str(c["vdd"]),
-                       SIGNOFF_TEMP=str(c["temp"]), SIGNOFF_RES=c["res"], SIGNOFF_CAP=c["cap"],
-                       SIGNOFF_HBT=c["hbt"], SIGNOFF_SEED="")
+    environment = dict(os.environ, **corner_environment(c, folder))
     result = subprocess.run([sys.executable, str(ROOT / script)], cwd=ROOT, env=environment,
                             capture_output=True, text=True, timeout=600)
     (folder / "post.log").write_text(result.stdout + result.stderr)
@@ -433,8 +524,76 @@ class BiasBench:
         return bias_figures(log_values((folders[0] / "run.log").read_text(errors="replace"), BIAS_VALUES))
 
 
+# ---- lane and duty ---------------------------------------------------------
+# The command benches of the configuration, with its cells, extracted where
+# the cell has an extracted netlist, as signoff simulates them. Only the
+# figures below are judged, because the energy rows hold at typical alone.
+
+LANE_JUDGED = ("errors", "bits", "eye_height_mv", "eye_width_ui", "model_error_pct")
+LANE_SHOWN  = ("energy_pj_per_bit",)
+DUTY_JUDGED = ("trimmed_45_ps", "trimmed_55_ps")
+
+
+def configured_bench(name, config=CONFIGS[1], root=ROOT):
+    """Command, cell netlists and minutes of a command bench of the configuration."""
+    text = tomllib.loads(Path(config).read_text())
+    found = [entry for entry in text.get("bench", []) if entry.get("name") == name]
+    if len(found) != 1:
+        raise CrossedError(f"{config} holds {len(found)} benches named {name}")
+    entry = found[0]
+    if not entry.get("command"):
+        raise CrossedError(f"bench {name} has no command")
+    cells = {cell["name"]: cell for cell in text.get("cell", [])}
+    netlists = []
+    for cell in entry.get("cell", []):
+        if cell not in cells:
+            raise CrossedError(f"bench {name} lists cell {cell}, which the configuration lacks")
+        netlist = cells[cell].get("extracted") or cells[cell].get("schematic")
+        if not netlist:
+            raise CrossedError(f"cell {cell} has no netlist")
+        netlists.append(Path(root) / netlist)
+    if not netlists:
+        raise CrossedError(f"bench {name} lists no cells")
+    return shlex.split(entry["command"]), netlists, float(entry.get("minutes", MINUTES))
+
+
+class CommandBench:
+    """A command bench of the configuration, given the crossing's header and cells."""
+
+    def __init__(self, name, judged, shown=(), config=CONFIGS[1]):
+        self.name, self.judged, self.shown, self.config = name, judged, shown, config
+        self.own_limits = {}
+
+    def present(self):
+        try:
+            command, netlists, _ = configured_bench(self.name, self.config)
+        except (CrossedError, OSError, tomllib.TOMLDecodeError):
+            return False
+        script = next((part for part in command if part.endswith(".py")), None)
+        return all(path.is_file() for path in netlists) and (script is None or (ROOT / script).is_file())
+
+    def runs(self, folder):
+        command, netlists, minutes = configured_bench(self.name, self.config)
+        return [CommandRun(folder, command, netlists, minutes)]
+
+    def run_error(self, folder):
+        return command_error(folder)
+
+    def measure(self, folders, c):
+        path = folders[0] / OUTPUT
+        if not path.is_file():
+            raise CrossedError(f"{self.name} printed nothing")
+        figures = parse_figures(path.read_text(errors="replace"), f"{self.name} output")
+        missing = [name for name in self.judged + self.shown if name not in figures]
+        if missing:
+            raise CrossedError(f"{self.name} printed no {', '.join(missing)}")
+        return figures
+
+
 def benches(limits):
     return {
+        "lane":             CommandBench("lane", LANE_JUDGED, LANE_SHOWN),
+        "duty":             CommandBench("duty", DUTY_JUDGED),
         "mux":              DeckBench("mux", "benches/mux.sp", "benches/mux_post.py"),
         "driver":           DeckBench("driver", "benches/driver.sp", "benches/driver_post.py"),
         "return_loss":      DeckBench("return_loss", "benches/return_loss.sp", "benches/return_loss_post.py"),
@@ -452,9 +611,10 @@ def benches(limits):
 def rows_for(bench, figures, limits):
     """(figure, least, most) rows of one bench: its limited figures first."""
     rows = []
+    judged = getattr(bench, "judged", None)
     for figure, entries in limits.items():
         prefix, _, name = figure.partition(".")
-        if prefix == bench.name:
+        if prefix == bench.name and (judged is None or name in judged):
             for _, least, most in entries:
                 rows.append((name, least, most))
     for name, (least, most) in bench.own_limits.items():
@@ -492,6 +652,19 @@ def judged(bench, result, limits):
         elif outcome == "missed":
             problems.append(f"{bench_name}.{name} = {value:.4g} against {limit_text(least, most)}")
     return problems
+
+
+def energy_lines(results, names):
+    """The lane's energy per bit at each crossing, shown and not judged."""
+    lines = []
+    for name in names:
+        result = results.get((name, "lane"))
+        if result is None:
+            continue
+        value = result.get("figures", {}).get("energy_pj_per_bit")
+        shown = "not measured" if value is None else f"{value:.3f} pJ/bit"
+        lines.append(f"Lane energy at {name}: {shown}")
+    return "\n" + "\n".join(lines) + "\n" if lines else ""
 
 
 def table(results, names, limits, bench_map):
@@ -549,9 +722,13 @@ def remeasure(names, chosen):
         c = corner(name)
         for bench in chosen:
             folders = [run.folder for run in bench.runs(RUNS / name / bench.name)]
-            if not all((folder / "run.log").is_file() for folder in folders):
+            run_error = getattr(bench, "run_error", log_error)
+            if isinstance(bench, CommandBench):
+                if not all((folder / STATUS).is_file() for folder in folders):
+                    continue
+            elif not all((folder / "run.log").is_file() for folder in folders):
                 continue
-            errors = [error for error in map(log_error, folders) if error]
+            errors = [error for error in map(run_error, folders) if error]
             results[(name, bench.name)] = finish(name, c, bench, folders, errors)
     return results
 
@@ -567,12 +744,18 @@ def run_all(names, chosen, jobs):
                 results[(name, bench.name)] = {"error": "bench files absent"}
                 continue
             folder = RUNS / name / bench.name
-            runs = bench.runs(folder)
+            try:
+                runs = bench.runs(folder)
+            except CrossedError as problem:
+                results[(name, bench.name)] = {"error": str(problem)}
+                continue
             pending[(name, bench.name)] = [len(runs), [], [run.folder for run in runs]]
             work += [(name, c, bench, run) for run in runs]
 
+    # The command benches take longest, so they start first
+    work.sort(key=lambda item: not isinstance(item[3], CommandRun))
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {pool.submit(simulate, run, c): (name, c, bench) for name, c, bench, run in work}
+        futures = {pool.submit(start, run, c): (name, c, bench) for name, c, bench, run in work}
         for future in as_completed(futures):
             name, c, bench = futures[future]
             entry = pending[(name, bench.name)]
@@ -596,10 +779,11 @@ def stored(names, chosen):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Block benches at the crossed corners.")
+    parser = argparse.ArgumentParser(description="Block, lane and duty benches at the crossed corners.")
     parser.add_argument("--corner", action="append", help="crossed or locked corner (default: every crossed one)")
     parser.add_argument("--bench", action="append", help="bench name (default: all)")
-    parser.add_argument("--jobs", type=int, default=JOBS, choices=(1, 2))
+    parser.add_argument("--jobs", type=int, default=JOBS, choices=range(1, MOST_JOBS + 1),
+                        metavar=f"1..{MOST_JOBS}", help="runs at once, one thread each")
     parser.add_argument("--table-only", action="store_true", help="judge the stored results, run nothing")
     parser.add_argument("--remeasure", action="store_true", help="measure the stored runs again, run nothing")
     args = parser.parse_args(argv)
@@ -625,6 +809,7 @@ def main(argv=None):
 
     text = table(results, names, limits, shown)
     problems = verdicts(results, names, limits, shown)
+    text += energy_lines(results, names)
     text += "\n"
     for name in names:
         text += f"- {name}: " + ("; ".join(problems[name]) or "all rows met") + "\n"
