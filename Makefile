@@ -92,12 +92,15 @@ lint:
 	@echo "lint: clean"
 
 # ---- crossed corners ----------------------------------------------------------
-# Block benches at supply, temperature and passive crossings, outside CI.
+# Block, lane and duty benches at supply, temperature and passive crossings,
+# outside CI. Each job is one single-threaded run (make crossed JOBS=8).
+
+JOBS ?= 2
 
 .PHONY: crossed
 
 crossed:
-	$(PYTHON) tools/crossed.py
+	$(PYTHON) tools/crossed.py --jobs $(JOBS)
 
 # ---- logic flow --------------------------------------------------------------
 

@@ -6,8 +6,10 @@ from pathlib import Path
 
 import pytest
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 import crossed  # noqa: E402
+from model import signoff_env  # noqa: E402
 
 MUX_OUTPUT = """swing_min_v = 0.662503
 swing_max_v = 0.693246
@@ -297,3 +299,207 @@ def test_project_decks_reach_the_cpu_script(tmp_path):
                     assert Path(line.split()[1]).is_file()
                     shells += 1
     assert shells == 4
+
+
+# ---- command benches -----------------------------------------------------------
+
+LANE_OUTPUT = """model_cached = 0
+errors = 0
+bits = 262
+eye_height_mv = 131.5
+eye_width_ui = 0.712
+model_error_pct = 6.25
+energy_pj_per_bit = 17.84
+cpu_s = 1021.40
+"""
+
+MARGIN = {"lane.eye_height_mv": [("eye_height", 80, None), ("eye_height_margin", 110, None)],
+          "lane.errors": [("prbs7_corners", None, 0)],
+          "lane.energy_pj_per_bit": [("energy", None, 24)]}
+
+
+def lane_bench(config=crossed.CONFIGS[1]):
+    return crossed.CommandBench("lane", crossed.LANE_JUDGED, crossed.LANE_SHOWN, config)
+
+
+def config(tmp_path, command, cells=("alpha", "beta"), minutes=None):
+    netlists = {}
+    for cell in ("alpha", "beta"):
+        netlists[cell] = tmp_path / f"{cell}.sp"
+        netlists[cell].write_text(f".subckt {cell} a b\nR1 a b 1k\n.ends\n")
+    extracted = tmp_path / "beta_extracted.spice"
+    extracted.write_text(".subckt beta a b\nR1 a b 1.1k\n.ends\n")
+    text = (f'[[cell]]\nname = "alpha"\nschematic = "{netlists["alpha"]}"\n'
+            f'[[cell]]\nname = "beta"\nschematic = "{netlists["beta"]}"\n'
+            f'layout = "beta.gds"\nextracted = "{extracted}"\n'
+            f'[[bench]]\nname = "lane"\ncommand = "{command}"\n'
+            f'cell = [{", ".join(repr(cell).replace(chr(39), chr(34)) for cell in cells)}]\n')
+    if minutes is not None:
+        text += f"minutes = {minutes}\n"
+    path = tmp_path / "tx.toml"
+    path.write_text(text)
+    return path
+
+
+def command(tmp_path, body):
+    path = tmp_path / "bench.py"
+    path.write_text("import os, sys, time\n" + body)
+    return f"{sys.executable} {path}"
+
+
+def run_bench(bench, folder, c=CORNER):
+    (run,) = bench.runs(folder)
+    errors = [error for error in [crossed.start(run, c)] if error]
+    return crossed.finish("trial", c, bench, [run.folder], errors)
+
+
+@pytest.fixture
+def runs(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossed, "RUNS", tmp_path / "runs")
+    (tmp_path / "runs" / "trial" / "lane").mkdir(parents=True)
+    return tmp_path / "runs" / "trial" / "lane"
+
+
+def test_cells_taken_from_the_configuration(tmp_path):
+    path = config(tmp_path, "python3 bench.py", cells=("beta", "alpha"), minutes=60)
+    argv, netlists, minutes = crossed.configured_bench("lane", path)
+    assert argv == ["python3", "bench.py"]
+    assert netlists == [tmp_path / "beta_extracted.spice", tmp_path / "alpha.sp"]
+    assert minutes == 60
+
+
+def test_project_lane_simulates_the_extracted_mux():
+    for name in ("lane", "duty"):
+        argv, netlists, _ = crossed.configured_bench(name)
+        assert argv[1] == f"benches/{name}.py"
+        assert crossed.ROOT / "build" / "extracted" / "mux_merged.spice" in netlists
+        assert crossed.ROOT / "circuits" / "mux.sp" not in netlists
+        assert len(netlists) == 8
+
+
+@pytest.mark.parametrize("text", ['[[bench]]\nname = "lane"\ncommand = "x"\ncell = ["nokit"]\n',
+                                  '[[bench]]\nname = "lane"\ncell = []\n',
+                                  '[[bench]]\nname = "duty"\ncommand = "x"\n'])
+def test_bad_bench_entry_fails(tmp_path, text):
+    path = tmp_path / "tx.toml"
+    path.write_text(text)
+    with pytest.raises(crossed.CrossedError):
+        crossed.configured_bench("lane", path)
+
+
+def test_environment_and_netlist_written(tmp_path, monkeypatch):
+    _, netlists, _ = crossed.configured_bench("lane", config(tmp_path, "x"))
+    run = crossed.CommandRun(tmp_path / "run", ["true"], netlists, 60)
+    c = crossed.corner("slow_cold_fast_rc")
+    crossed.write_command_run(run, c)
+    environment = crossed.command_environment(run, c, base={"PATH": "/bin"})
+    assert environment["SIGNOFF_DIR"] == str(run.folder)
+    assert environment["SIGNOFF_VDD"] == "1.14"
+    assert environment["SIGNOFF_CORNER"] == "slow_cold_fast_rc"
+    assert environment["SPICE_USERINIT_DIR"] == str(run.folder)
+    assert environment["OMP_NUM_THREADS"] == "1"
+    for name in list(environment):
+        monkeypatch.setenv(name, environment[name])
+    header, netlist, folder, vdd = signoff_env.read("lane")
+    assert (folder, vdd) == (run.folder, 1.14)
+    assert "mos_ss" in header.read_text() and "res_bcs" in header.read_text()
+    assert ".temp -40" in header.read_text()
+    text = netlist.read_text()
+    assert text.index("R1 a b 1k") < text.index("R1 a b 1.1k")
+    assert "num_threads=1" in (run.folder / ".spiceinit").read_text()
+
+
+def test_absent_netlist_fails(tmp_path):
+    run = crossed.CommandRun(tmp_path / "run", ["true"], [tmp_path / "nokit.sp"], 60)
+    assert "no netlist" in crossed.execute(run, CORNER)
+
+
+def test_known_figures_judged(tmp_path, runs):
+    body = ("assert os.path.isfile(os.environ['SIGNOFF_NETLIST'])\n"
+            "assert os.path.isdir(os.environ['SIGNOFF_DIR'])\n"
+            f"sys.stdout.write({LANE_OUTPUT!r})\n"
+            "print('run_vdd = ' + os.environ['SIGNOFF_VDD'])\n")
+    bench = lane_bench(config(tmp_path, command(tmp_path, body)))
+    result = run_bench(bench, runs)
+    assert result["figures"]["eye_height_mv"] == pytest.approx(131.5)
+    assert result["figures"]["bits"] == 262
+    assert result["figures"]["run_vdd"] == pytest.approx(1.14)
+    assert crossed.judged(bench, result, MARGIN) == []
+    assert "Lane energy at trial: 17.840 pJ/bit" in crossed.energy_lines({("trial", "lane"): result}, ["trial"])
+
+
+def test_energy_is_shown_and_not_judged():
+    result = {"figures": crossed.parse_figures(LANE_OUTPUT.replace("17.84", "31.2"))}
+    assert crossed.judged(lane_bench(), result, MARGIN) == []
+    text = crossed.table({("a", "lane"): result}, ["a"], MARGIN, {"lane": lane_bench()})
+    assert "| lane.energy_pj_per_bit | - | 31.2 |" in text
+
+
+@pytest.mark.parametrize("body, reason", [
+    (f"sys.stdout.write({LANE_OUTPUT!r})\nprint('lane: eye closed')\n", "not a figure"),
+    (f"sys.stdout.write({LANE_OUTPUT!r})\nprint('eye_height_mv = 1e400')\n", "finite"),
+    (f"sys.stdout.write({LANE_OUTPUT!r})\nsys.exit('lane: ngspice exited 1')\n", "exit 1"),
+    (f"sys.stdout.write({LANE_OUTPUT.replace('bits = 262', '')!r})\n", "printed no bits"),
+    ("pass\n", "printed no errors"),
+])
+def test_bad_command_fails(tmp_path, runs, body, reason):
+    bench = lane_bench(config(tmp_path, command(tmp_path, body)))
+    result = run_bench(bench, runs)
+    assert reason in result["error"]
+    assert crossed.judged(bench, result, MARGIN)[0].startswith("lane did not complete")
+
+
+def test_command_over_time_fails(tmp_path, runs):
+    body = f"sys.stdout.write({LANE_OUTPUT!r})\nsys.stdout.flush()\ntime.sleep(30)\n"
+    bench = lane_bench(config(tmp_path, command(tmp_path, body), minutes=0.02))
+    begin = __import__("time").monotonic()
+    result = run_bench(bench, runs)
+    assert __import__("time").monotonic() - begin < 20
+    assert "ran over 0.02 minutes" in result["error"]
+    assert crossed.command_error(runs) == "command ran over 0.02 minutes"
+
+
+def test_status_absent_fails(tmp_path):
+    assert crossed.command_error(tmp_path) == "no exit status"
+
+
+@pytest.mark.parametrize("rows", [MARGIN["lane.eye_height_mv"], MARGIN["lane.eye_height_mv"][::-1]])
+def test_eye_rows_in_either_order(rows):
+    limits = {"lane.eye_height_mv": rows}
+    figures = crossed.parse_figures(LANE_OUTPUT)
+    assert crossed.judged(lane_bench(), {"figures": figures}, limits) == []
+    figures["eye_height_mv"] = 95.0
+    assert crossed.judged(lane_bench(), {"figures": figures}, limits) == [
+        "lane.eye_height_mv = 95 against >= 110"]
+    figures["eye_height_mv"] = 70.0
+    assert sorted(crossed.judged(lane_bench(), {"figures": figures}, limits)) == [
+        "lane.eye_height_mv = 70 against >= 110", "lane.eye_height_mv = 70 against >= 80"]
+
+
+@pytest.mark.parametrize("order", [(14.0, 25.0), (25.0, 14.0)])
+def test_duty_worst_side_caught(order):
+    bench = crossed.CommandBench("duty", crossed.DUTY_JUDGED)
+    limits = {"duty.trimmed_45_ps": [("duty_trim_45", None, 20)],
+              "duty.trimmed_55_ps": [("duty_trim_55", None, 20)]}
+    figures = {"trimmed_45_ps": order[0], "trimmed_55_ps": order[1], "cpu_s": 600.0}
+    problems = crossed.judged(bench, {"figures": figures}, limits)
+    worse = "45" if order[0] > order[1] else "55"
+    assert problems == [f"duty.trimmed_{worse}_ps = 25 against <= 20"]
+
+
+def test_project_rows_of_lane_and_duty():
+    limits = crossed.config_limits()
+    lane = crossed.rows_for(lane_bench(), {}, limits)
+    assert ("eye_height_mv", 80, None) in lane and ("bits", 254, None) in lane
+    assert not [row for row in lane if row[0] == "energy_pj_per_bit"]
+    duty = crossed.rows_for(crossed.CommandBench("duty", crossed.DUTY_JUDGED), {}, limits)
+    assert ("trimmed_45_ps", None, 20) in duty and ("trimmed_55_ps", None, 20) in duty
+
+
+def test_jobs_allow_eight_and_no_more(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossed, "RUNS", tmp_path)
+    assert crossed.main(["--jobs", "8", "--table-only", "--corner", "slow_cold_fast_rc",
+                         "--bench", "lane", "--bench", "duty"]) == 1
+    assert "lane not run; duty not run" in (tmp_path / "table.md").read_text()
+    with pytest.raises(SystemExit):
+        crossed.main(["--jobs", "9", "--table-only"])

@@ -22,10 +22,10 @@ sys.path.insert(0, str(ROOT / "tools"))
 
 from corner import header_text, spiceinit  # noqa: E402
 
-RUNS    = ROOT / "build" / "crossed"
-CONFIGS = (ROOT / "signoff" / "tx.limits.toml", ROOT / "signoff" / "tx.toml")
-MINUTES = 30
-JOBS    = 2
+RUNS      = ROOT / "build" / "crossed"
+CONFIGS   = (ROOT / "signoff" / "tx.limits.toml", ROOT / "signoff" / "tx.toml")
+MINUTES   = 30
+JOBS      = 2
 MOST_JOBS = 8
 
 
@@ -222,8 +222,8 @@ def log_error(folder):
 # bench's cells as one netlist, its run folder and the corner's settings.
 # Its stdout must hold figures only.
 
-OUTPUT = "output.txt"
-STATUS = "status.txt"
+OUTPUT  = "output.txt"
+STATUS  = "status.txt"
 THREADS = ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS")
 
 

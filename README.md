@@ -437,6 +437,17 @@ The five locked corners move process, supply, temperature and the passive device
 | fast_cold_slow_rc | ff | 1.26 V | -40 °C | wcs |
 | fast_hot_slow_rc | ff | 1.14 V | 125 °C | wcs |
 
+`make crossed` runs the benches listed below at every crossing, with a model header that the runner writes for each. At most JOBS runs go at once, each on one thread (two by default, `make crossed JOBS=8` on eight cores), and `--bench` and `--corner` pick a part of the set.
+
+| Bench | Kind | Cells | Judged |
+|---|---|---|---|
+| mux, driver, return_loss, detector | sign-off deck and post script | schematic | every row of the configuration on the bench |
+| clkbuf, serialiser_reset, bias_step | deck of benches/blocks | schematic | the runner's own limits, and the MUX swing window for the bias step |
+| lane | command of the configuration, model steps first | the configuration's, MUX extracted | errors, bits, eye height and width, model agreement |
+| duty | command of the configuration, model steps first | the configuration's, MUX extracted | trimmed even/odd difference at 45 % and 55 % input |
+
+The lane and the duty bench are given what signoff gives a command bench: the crossing's header, the netlist of the cells that the configuration lists for the bench (the extracted netlist wherever a cell has one), the run folder and the supply. A command that exits non-zero, prints a line that is not a figure, leaves out a judged figure or runs over its minutes in the configuration (60 for the lane, 45 for duty) fails at that crossing. Every row of the configuration on a judged figure applies, including those limited to other corners. The lane's energy per bit is printed below the table and is not judged, because the energy rows hold at typical alone.
+
 The benches were mux, driver, return_loss, the clock buffer at eleven DCC settings and both input duties, the serialiser's reset at eight release phases, the bias cell's vsrc step, and the detector without mismatch. In the first run every de-emphasis, return loss, DCC range and step, serialiser and detector figure met its limit at every crossing, and no MUX bit error occurred. The MUX swing missed its window at three crossings (least 0.519 V, greatest 0.787 V), because the replica rail forced its current from iref, so the swing followed the rppd sheet resistance, and the vsrc loop undershot a 1 mA step by 11.2 % at fast_cold_slow_rc (failure notes, sections 9.1 and 9.2).
 
 The bias cell now forces a replica current of 40 µA from iref plus a diode voltage over an rppd, so the current rises where the sheet resistance falls, and the replica's sink copies its mirror at any drain voltage (failure notes, section 9.6). The mux and bias step benches were run again at the crossings with that cell (`tools/crossed.py --bench mux --bench bias_step`, on a copy of this tree, schematic), and every row was met, as listed below.
