@@ -503,3 +503,12 @@ def test_jobs_allow_eight_and_no_more(tmp_path, monkeypatch):
     assert "lane not run; duty not run" in (tmp_path / "table.md").read_text()
     with pytest.raises(SystemExit):
         crossed.main(["--jobs", "9", "--table-only"])
+
+
+def test_equal_rows_shown_once():
+    limits = {"lane.errors": [("prbs7_typical", None, 0), ("prbs7_corners", None, 0)],
+              "lane.bits": [("prbs7_bits", 127, None), ("prbs7_bits_both_paths", 254, None)]}
+    rows = crossed.rows_for(lane_bench(), {}, limits)
+    assert rows == [("errors", None, 0), ("bits", 127, None), ("bits", 254, None)]
+    figures = crossed.parse_figures(LANE_OUTPUT.replace("bits = 262", "bits = 200"))
+    assert crossed.judged(lane_bench(), {"figures": figures}, limits) == ["lane.bits = 200 against >= 254"]

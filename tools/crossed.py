@@ -616,7 +616,8 @@ def rows_for(bench, figures, limits):
         prefix, _, name = figure.partition(".")
         if prefix == bench.name and (judged is None or name in judged):
             for _, least, most in entries:
-                rows.append((name, least, most))
+                if (name, least, most) not in rows:
+                    rows.append((name, least, most))
     for name, (least, most) in bench.own_limits.items():
         rows.append((name, least, most))
     limited = {row[0] for row in rows}
