@@ -2,8 +2,8 @@
 * pad.sp    output pad pair with kit ESD diodes
 * ----------------------------------------------------------------------------
 * The kit's bondpad model is empty, so the pad metal is an estimated load.
-* Both diodes of a side hold 53 fF at 1.05 V, the output's mean level at
-* typical with code 10, and the pad estimate makes up the 200 fF.
+* Both diodes of a side hold 53 fF at 1.05 V, a little below the output's
+* mean level at typical, and the pad estimate makes up the 200 fF.
 
 .subckt pad pad_p pad_n vdd vss
 
