@@ -39,12 +39,15 @@ RELEASE     = START + 4.2e-9
 RELEASE_TOL = 0.1e-9
 STEADY      = START + 12e-9
 
-# One analysis with en_pre high and a shorter one with en_pre low, in which
-# the pre core is gated off and only main and post run
-CORES = ("main", "post", "pre")
-CASES = {
-    "high": ("mux_wave.txt",     ("main", "post", "pre")),
-    "low":  ("mux_low_wave.txt", ("main", "post")),
+# One run holds a window with en_pre high and a shorter one with en_pre low,
+# in which the pre core is gated off and only main and post run. Each window
+# repeats the reset release and the words, so it is measured on times counted
+# from START as the first window is.
+WAVE        = "mux_wave.txt"
+CORES       = ("main", "post", "pre")
+CASES       = {
+    "high": (START,          53e-9, ("main", "post", "pre")),
+    "low":  (START + 76.8e-9, 36e-9, ("main", "post")),
 }
 
 # Latch outputs are sampled at the end of their hold phase. Latches 1, 3 and
@@ -308,15 +311,31 @@ def farthest(values, target):
 
 
 # ============================================================================
-# One analysis
+# One window
 # ============================================================================
 
+def window(wave, begin, length):
+    """The part of wave from begin to begin + length, its time moved to START."""
+    t = wave["t"]
+    if t[-1] < begin + length - 1e-15:
+        raise MeasureError(f"the wave ends at {t[-1]:g} s, before its window "
+                           f"{begin:g} to {begin + length:g} s")
+    keep = (t >= begin - 1e-15) & (t <= begin + length + 1e-15)
+    if np.count_nonzero(keep) < 2:
+        raise MeasureError(f"no samples from {begin:g} to {begin + length:g} s")
+    part = {name: values[keep] for name, values in wave.items()}
+    part["t"] = part["t"] - (begin - START)
+    return part
+
+
 def measure_case(path, cores):
-    names = wave_names()
-    wave = read_wrdata(path, names)
+    return measure_window(read_wrdata(path, wave_names()), cores)
+
+
+def measure_window(wave, cores):
     t = wave["t"]
     if t[-1] < STEADY + 20 * PERIOD:
-        raise MeasureError(f"{path} ends at {t[-1]:g} s, too short")
+        raise MeasureError(f"the window ends at {t[-1]:g} s, too short")
 
     # Reset release where the bench facts put it
     released = edges(t, wave["rst"], 0.5 * np.max(wave["rst"]), False)
@@ -445,10 +464,10 @@ def measure_case(path, cores):
 
 
 # ============================================================================
-# Both analyses
+# Both windows
 # ============================================================================
 
-# Figures of the locked rows, each the worse of the two analyses
+# Figures of the locked rows, each the worse of the two windows
 WORST_LOW  = ("swing_min_v", "held_min_v")
 WORST_HIGH = ("swing_max_v", "handover_dip_v", "handover_dip_pct", "pre_dip_v",
               "pre_dip_pct", "kick_v")
@@ -456,7 +475,7 @@ EXACT      = {"post_offset_bits": 1}
 
 
 def combine(cases):
-    """Row figures over both analyses, then each analysis's own figures."""
+    """Row figures over both windows, then each window's own figures."""
     high, low = cases["high"], cases["low"]
     result = {}
     for name in WORST_LOW:
@@ -480,8 +499,9 @@ def combine(cases):
 
 
 def measure(folder):
-    folder = Path(folder)
-    cases = {case: measure_case(folder / wave, cores) for case, (wave, cores) in CASES.items()}
+    wave = read_wrdata(Path(folder) / WAVE, wave_names())
+    cases = {case: measure_window(window(wave, begin, length), cores)
+             for case, (begin, length, cores) in CASES.items()}
     return combine(cases)
 
 
