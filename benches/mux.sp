@@ -19,7 +19,7 @@ Vddc vddc 0 {vdd}
 Vss  vss  0 0
 Iref vdd  iref 100u
 Ven  en_drv 0 {vdd}
-Vpre en_pre 0 PWL(0 {vdd} 53n {vdd} 53.1n 0) td={start}
+Vpre en_pre 0 {vdd}
 
 * ---- clocks, 1.25 GHz CMOS through 30 ohm ----
 Vckp ckp_s 0 PULSE(0 {vdd} 0 40p 40p 360p 800p)
@@ -35,21 +35,8 @@ Rckn ckn_s ckn 30
 .param start=48n
 .csparam start={start}
 
-* ---- en_pre high, then en_pre low, in one run ----
-* The en_pre-high window is 53 ns long. At its end rst is asserted again and
-* en_pre falls, which takes the pre core's clock drivers off vsrc. The
-* en_pre-low window starts 76.8 ns after the preamble, a whole number of
-* ck312 periods, so its reset release, words and clock phase repeat those of
-* the first window. The 23.8 ns under reset plus the 12 ns to the first
-* measured bit give the vsrc loop time to settle from the load step.
-.param low_start={start+76.8n}
-.param stop_high={start+53n}
-.param stop_low={low_start+36n}
-.csparam stop_high={stop_high}
-.csparam stop_low={stop_low}
-
-* ---- reset, released mid-cycle at 4.2 ns in each window ----
-Vrst rst_s 0 PWL(0 {vdd} 4.2n {vdd} 4.25n 0 53n 0 53.05n {vdd} 81n {vdd} 81.05n 0) td={start}
+* ---- reset, released mid-cycle at 4.2 ns ----
+Vrst rst_s 0 PWL(0 {vdd} 4.2n {vdd} 4.25n 0) td={start}
 Rrst rst_s rst 100
 
 * ---- words ----
@@ -59,23 +46,14 @@ Rrst rst_s rst 100
 * on the falling edge 1.0 to 1.3 ns later. The post script reads the words
 * back at the load edges and checks them against its own list.
 * words 0x00 0x00 0x10 0x00 0x40 0x30 0x14 0x4F 0x34 0x57 0xBE 0x70 0x00
-Vw0 w0_s w0_r PWL(0 0 29.6n 0 29.65n {vdd} 32.8n {vdd} 32.85n 0 36n 0 36.05n {vdd} 39.2n {vdd} 39.25n 0) td={start}
-Vw1 w1_s w1_r PWL(0 0 29.6n 0 29.65n {vdd} 32.8n {vdd} 32.85n 0 36n 0 36.05n {vdd} 42.4n {vdd} 42.45n 0) td={start}
-Vw2 w2_s w2_r PWL(0 0 26.4n 0 26.45n {vdd} 42.4n {vdd} 42.45n 0) td={start}
-Vw3 w3_s w3_r PWL(0 0 29.6n 0 29.65n {vdd} 32.8n {vdd} 32.85n 0 39.2n 0 39.25n {vdd} 42.4n {vdd} 42.45n 0) td={start}
-Vw4 w4_s w4_r PWL(0 0 13.6n 0 13.65n {vdd} 16.8n {vdd} 16.85n 0 23.2n 0 23.25n {vdd} 29.6n {vdd} 29.65n 0 32.8n 0 32.85n {vdd} 45.6n {vdd} 45.65n 0) td={start}
-Vw5 w5_s w5_r PWL(0 0 23.2n 0 23.25n {vdd} 26.4n {vdd} 26.45n 0 32.8n 0 32.85n {vdd} 36n {vdd} 36.05n 0 39.2n 0 39.25n {vdd} 45.6n {vdd} 45.65n 0) td={start}
-Vw6 w6_s w6_r PWL(0 0 20n 0 20.05n {vdd} 23.2n {vdd} 23.25n 0 29.6n 0 29.65n {vdd} 32.8n {vdd} 32.85n 0 36n 0 36.05n {vdd} 39.2n {vdd} 39.25n 0 42.4n 0 42.45n {vdd} 45.6n {vdd} 45.65n 0) td={start}
-Vw7 w7_s w7_r PWL(0 0 39.2n 0 39.25n {vdd} 42.4n {vdd} 42.45n 0) td={start}
-* the same words again for the en_pre-low window
-Vr0 w0_r 0 PWL(0 0 29.6n 0 29.65n {vdd} 32.8n {vdd} 32.85n 0 36n 0 36.05n {vdd} 39.2n {vdd} 39.25n 0) td={low_start}
-Vr1 w1_r 0 PWL(0 0 29.6n 0 29.65n {vdd} 32.8n {vdd} 32.85n 0 36n 0 36.05n {vdd} 42.4n {vdd} 42.45n 0) td={low_start}
-Vr2 w2_r 0 PWL(0 0 26.4n 0 26.45n {vdd} 42.4n {vdd} 42.45n 0) td={low_start}
-Vr3 w3_r 0 PWL(0 0 29.6n 0 29.65n {vdd} 32.8n {vdd} 32.85n 0 39.2n 0 39.25n {vdd} 42.4n {vdd} 42.45n 0) td={low_start}
-Vr4 w4_r 0 PWL(0 0 13.6n 0 13.65n {vdd} 16.8n {vdd} 16.85n 0 23.2n 0 23.25n {vdd} 29.6n {vdd} 29.65n 0 32.8n 0 32.85n {vdd} 45.6n {vdd} 45.65n 0) td={low_start}
-Vr5 w5_r 0 PWL(0 0 23.2n 0 23.25n {vdd} 26.4n {vdd} 26.45n 0 32.8n 0 32.85n {vdd} 36n {vdd} 36.05n 0 39.2n 0 39.25n {vdd} 45.6n {vdd} 45.65n 0) td={low_start}
-Vr6 w6_r 0 PWL(0 0 20n 0 20.05n {vdd} 23.2n {vdd} 23.25n 0 29.6n 0 29.65n {vdd} 32.8n {vdd} 32.85n 0 36n 0 36.05n {vdd} 39.2n {vdd} 39.25n 0 42.4n 0 42.45n {vdd} 45.6n {vdd} 45.65n 0) td={low_start}
-Vr7 w7_r 0 PWL(0 0 39.2n 0 39.25n {vdd} 42.4n {vdd} 42.45n 0) td={low_start}
+Vw0 w0_s 0 PWL(0 0 29.6n 0 29.65n {vdd} 32.8n {vdd} 32.85n 0 36n 0 36.05n {vdd} 39.2n {vdd} 39.25n 0) td={start}
+Vw1 w1_s 0 PWL(0 0 29.6n 0 29.65n {vdd} 32.8n {vdd} 32.85n 0 36n 0 36.05n {vdd} 42.4n {vdd} 42.45n 0) td={start}
+Vw2 w2_s 0 PWL(0 0 26.4n 0 26.45n {vdd} 42.4n {vdd} 42.45n 0) td={start}
+Vw3 w3_s 0 PWL(0 0 29.6n 0 29.65n {vdd} 32.8n {vdd} 32.85n 0 39.2n 0 39.25n {vdd} 42.4n {vdd} 42.45n 0) td={start}
+Vw4 w4_s 0 PWL(0 0 13.6n 0 13.65n {vdd} 16.8n {vdd} 16.85n 0 23.2n 0 23.25n {vdd} 29.6n {vdd} 29.65n 0 32.8n 0 32.85n {vdd} 45.6n {vdd} 45.65n 0) td={start}
+Vw5 w5_s 0 PWL(0 0 23.2n 0 23.25n {vdd} 26.4n {vdd} 26.45n 0 32.8n 0 32.85n {vdd} 36n {vdd} 36.05n 0 39.2n 0 39.25n {vdd} 45.6n {vdd} 45.65n 0) td={start}
+Vw6 w6_s 0 PWL(0 0 20n 0 20.05n {vdd} 23.2n {vdd} 23.25n 0 29.6n 0 29.65n {vdd} 32.8n {vdd} 32.85n 0 36n 0 36.05n {vdd} 39.2n {vdd} 39.25n 0 42.4n 0 42.45n {vdd} 45.6n {vdd} 45.65n 0) td={start}
+Vw7 w7_s 0 PWL(0 0 39.2n 0 39.25n {vdd} 42.4n {vdd} 42.45n 0) td={start}
 Rw0 w0_s w0 100
 Rw1 w1_s w1 100
 Rw2 w2_s w2 100
@@ -145,10 +123,21 @@ XLCN dpre_n  vss cparasitic c=30f                              ; driver pre pair
 * solvers give the same figures to every printed digit.
 .option klu
 
+* ---- en_pre high, then en_pre low ----
+* Both analyses start from the operating point with their own preamble,
+* because a step of en_pre moves the vsrc load by about 0.7 mA and the loop
+* would need about as long to settle again. The second analysis stops 36 ns
+* after the preamble, when the lone 1 and the first 27 PRBS7 bits have
+* passed the pre-drivers, to save about a sixth of its CPU time.
+.param stop_high={start+53n}
+.param stop_low={start+36n}
+.csparam stop_high={stop_high}
+.csparam stop_low={stop_low}
+
 .control
 let steady = start + 12n
 
-tran 10p $&stop_low $&start
+tran 10p $&stop_high $&start
 let last = stop_high - 1n
 meas tran vsrc_min min v(vsrc) from=$&steady to=$&last
 meas tran vsrc_max max v(vsrc) from=$&steady to=$&last
@@ -170,7 +159,25 @@ wrdata mux_wave.txt v(ckp) v(ck312) v(rst) v(vsrc) v(vddm) v(vddc) ipre
 + v(xmux.xpre.l3p) v(xmux.xpre.l3n) v(xmux.xpre.l4p) v(xmux.xpre.l4n)
 + v(xmux.xpre.l5p) v(xmux.xpre.l5n)
 
-* ---- CPU time of the run, for the post script ----
+alter vpre dc=0
+tran 10p $&stop_low $&start
+let ipre = -i(vddc)
+wrdata mux_low_wave.txt v(ckp) v(ck312) v(rst) v(vsrc) v(vddm) v(vddc) ipre
++ v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7)
++ v(main_p) v(main_n) v(post_p) v(post_n) v(pre_p) v(pre_n)
++ v(dmain_p) v(dmain_n) v(dpost_p) v(dpost_n) v(dpre_p) v(dpre_n)
++ v(xmux.cka_m) v(xmux.ckb_m) v(xmux.cka_p) v(xmux.ckb_p) v(xmux.cka_c) v(xmux.ckb_c)
++ v(xmux.xmain.l1p) v(xmux.xmain.l1n) v(xmux.xmain.l2p) v(xmux.xmain.l2n)
++ v(xmux.xmain.l3p) v(xmux.xmain.l3n) v(xmux.xmain.l4p) v(xmux.xmain.l4n)
++ v(xmux.xmain.l5p) v(xmux.xmain.l5n)
++ v(xmux.xpost.l1p) v(xmux.xpost.l1n) v(xmux.xpost.l2p) v(xmux.xpost.l2n)
++ v(xmux.xpost.l3p) v(xmux.xpost.l3n) v(xmux.xpost.l4p) v(xmux.xpost.l4n)
++ v(xmux.xpost.l5p) v(xmux.xpost.l5n)
++ v(xmux.xpre.l1p) v(xmux.xpre.l1n) v(xmux.xpre.l2p) v(xmux.xpre.l2n)
++ v(xmux.xpre.l3p) v(xmux.xpre.l3n) v(xmux.xpre.l4p) v(xmux.xpre.l4n)
++ v(xmux.xpre.l5p) v(xmux.xpre.l5n)
+
+* ---- CPU time of both runs, for the post script ----
 shell $ROOT/benches/ngspice_cpu.sh
 .endc
 .end

@@ -39,15 +39,12 @@ RELEASE     = START + 4.2e-9
 RELEASE_TOL = 0.1e-9
 STEADY      = START + 12e-9
 
-# One run holds a window with en_pre high and a shorter one with en_pre low,
-# in which the pre core is gated off and only main and post run. Each window
-# repeats the reset release and the words, so it is measured on times counted
-# from START as the first window is.
-WAVE        = "mux_wave.txt"
-CORES       = ("main", "post", "pre")
-CASES       = {
-    "high": (START,          53e-9, ("main", "post", "pre")),
-    "low":  (START + 76.8e-9, 36e-9, ("main", "post")),
+# One analysis with en_pre high and a shorter one with en_pre low, in which
+# the pre core is gated off and only main and post run
+CORES = ("main", "post", "pre")
+CASES = {
+    "high": ("mux_wave.txt",     ("main", "post", "pre")),
+    "low":  ("mux_low_wave.txt", ("main", "post")),
 }
 
 # Latch outputs are sampled at the end of their hold phase. Latches 1, 3 and
@@ -311,31 +308,15 @@ def farthest(values, target):
 
 
 # ============================================================================
-# One window
+# One analysis
 # ============================================================================
 
-def window(wave, begin, length):
-    """The part of wave from begin to begin + length, its time moved to START."""
-    t = wave["t"]
-    if t[-1] < begin + length - 1e-15:
-        raise MeasureError(f"the wave ends at {t[-1]:g} s, before its window "
-                           f"{begin:g} to {begin + length:g} s")
-    keep = (t >= begin - 1e-15) & (t <= begin + length + 1e-15)
-    if np.count_nonzero(keep) < 2:
-        raise MeasureError(f"no samples from {begin:g} to {begin + length:g} s")
-    part = {name: values[keep] for name, values in wave.items()}
-    part["t"] = part["t"] - (begin - START)
-    return part
-
-
 def measure_case(path, cores):
-    return measure_window(read_wrdata(path, wave_names()), cores)
-
-
-def measure_window(wave, cores):
+    names = wave_names()
+    wave = read_wrdata(path, names)
     t = wave["t"]
     if t[-1] < STEADY + 20 * PERIOD:
-        raise MeasureError(f"the window ends at {t[-1]:g} s, too short")
+        raise MeasureError(f"{path} ends at {t[-1]:g} s, too short")
 
     # Reset release where the bench facts put it
     released = edges(t, wave["rst"], 0.5 * np.max(wave["rst"]), False)
@@ -464,10 +445,10 @@ def measure_window(wave, cores):
 
 
 # ============================================================================
-# Both windows
+# Both analyses
 # ============================================================================
 
-# Figures of the locked rows, each the worse of the two windows
+# Figures of the locked rows, each the worse of the two analyses
 WORST_LOW  = ("swing_min_v", "held_min_v")
 WORST_HIGH = ("swing_max_v", "handover_dip_v", "handover_dip_pct", "pre_dip_v",
               "pre_dip_pct", "kick_v")
@@ -475,7 +456,7 @@ EXACT      = {"post_offset_bits": 1}
 
 
 def combine(cases):
-    """Row figures over both windows, then each window's own figures."""
+    """Row figures over both analyses, then each analysis's own figures."""
     high, low = cases["high"], cases["low"]
     result = {}
     for name in WORST_LOW:
@@ -499,9 +480,8 @@ def combine(cases):
 
 
 def measure(folder):
-    wave = read_wrdata(Path(folder) / WAVE, wave_names())
-    cases = {case: measure_window(window(wave, begin, length), cores)
-             for case, (begin, length, cores) in CASES.items()}
+    folder = Path(folder)
+    cases = {case: measure_case(folder / wave, cores) for case, (wave, cores) in CASES.items()}
     return combine(cases)
 
 

@@ -111,7 +111,7 @@ def wave_table(case="high", main_lag=LATENCY, post_extra=1, pre_extra=-1, swing=
             "post": [0] * (main_lag + post_extra) + sent,
             "pre": [0] * (main_lag + pre_extra) + sent}
     skew = {"main": 0.0, "post": 0.0, "pre": pre_skew}
-    running = mux_post.CASES[case][2]
+    running = mux_post.CASES[case][1]
     swings = swings or {}
     leads = lead if isinstance(lead, dict) else {core: lead for core in mux_post.CORES}
     columns = {"ckp": clock(t), "ck312": ck312(t), "rst": reset(t),
@@ -173,35 +173,20 @@ def write_wave(path, t, columns, names=None):
     np.savetxt(path, table, fmt="%.9e")
 
 
-def case_file(folder, case):
-    return Path(folder) / f"{case}.txt"
-
-
 def write_case(folder, case="high", **options):
     t, columns = wave_table(case, **options)
-    write_wave(case_file(folder, case), t, columns)
+    write_wave(Path(folder) / mux_post.CASES[case][0], t, columns)
 
 
-def bench_table(high=None, low=None, low_shift=0.0):
-    """Both windows in one run, each moved to its own start, as the deck writes them."""
-    parts = []
-    for case, options in (("high", high), ("low", low)):
-        t, columns = wave_table(case, **(options or {}))
-        begin = mux_post.CASES[case][0] + (low_shift if case == "low" else 0.0)
-        parts.append((t + begin - mux_post.START, columns))
-    t = np.concatenate([part[0] for part in parts])
-    columns = {name: np.concatenate([part[1][name] for part in parts]) for name in parts[0][1]}
-    return t, columns
-
-
-def write_bench(folder, high=None, low=None, low_shift=0.0):
-    t, columns = bench_table(high, low, low_shift)
-    write_wave(Path(folder) / mux_post.WAVE, t, columns)
+def write_bench(folder, high=None, low=None):
+    write_case(folder, "high", **(high or {}))
+    write_case(folder, "low", **(low or {}))
 
 
 def measure_case(folder, case="high", **options):
     write_case(folder, case, **options)
-    return mux_post.measure_case(case_file(folder, case), mux_post.CASES[case][2])
+    return mux_post.measure_case(Path(folder) / mux_post.CASES[case][0],
+                                 mux_post.CASES[case][1])
 
 
 # ----------------------------------------------------------------------------
@@ -474,8 +459,8 @@ def test_case_low_leaves_the_pre_core_out(tmp_path):
 def test_case_low_reads_a_running_pre_clock(tmp_path):
     t, columns = wave_table("low")
     columns[mux_post.clock_name("pre", "b")] = core_clock(t, True)
-    write_wave(case_file(tmp_path, "low"), t, columns)
-    figures = mux_post.measure_case(case_file(tmp_path, "low"), ("main", "post"))
+    write_wave(tmp_path / mux_post.CASES["low"][0], t, columns)
+    figures = mux_post.measure_case(tmp_path / mux_post.CASES["low"][0], ("main", "post"))
     assert figures["pre_clock_peak_v"] == pytest.approx(VDD, abs=1e-6)
 
 
@@ -533,7 +518,7 @@ def test_case_kick_against_each_core_supply(tmp_path, supply, core, kick):
     t, columns = wave_table(kicks={mux_post.latch_name(core, 2, "p"):
                                    (mux_post.START + 20e-9, 0.1)})
     columns[supply] = np.full_like(t, VDD - 0.05)
-    path = case_file(tmp_path, "high")
+    path = tmp_path / mux_post.CASES["high"][0]
     write_wave(path, t, columns)
     figures = mux_post.measure_case(path, mux_post.CORES)
     assert figures["kick_v"] == pytest.approx(kick, abs=1e-6)
@@ -542,17 +527,17 @@ def test_case_kick_against_each_core_supply(tmp_path, supply, core, kick):
 def test_case_predriver_stuck_fails(tmp_path):
     t, columns = wave_table()
     columns["dpre_p"] = columns["dpre_n"] = np.full_like(t, VDD)
-    write_wave(case_file(tmp_path, "high"), t, columns)
+    write_wave(tmp_path / mux_post.CASES["high"][0], t, columns)
     with pytest.raises(MeasureError):
-        mux_post.measure_case(case_file(tmp_path, "high"), mux_post.CORES)
+        mux_post.measure_case(tmp_path / mux_post.CASES["high"][0], mux_post.CORES)
 
 
 def test_case_stopped_pre_clock_fails(tmp_path):
     t, columns = wave_table()
     columns[mux_post.clock_name("pre", "a")] = np.zeros_like(t)
-    write_wave(case_file(tmp_path, "high"), t, columns)
+    write_wave(tmp_path / mux_post.CASES["high"][0], t, columns)
     with pytest.raises(MeasureError):
-        mux_post.measure_case(case_file(tmp_path, "high"), mux_post.CORES)
+        mux_post.measure_case(tmp_path / mux_post.CASES["high"][0], mux_post.CORES)
 
 
 @pytest.mark.parametrize("post_extra", [0, 2])
@@ -586,17 +571,17 @@ def test_case_held_level_per_core(tmp_path, swings):
 def test_case_wrong_words_fail(tmp_path):
     t, columns = wave_table()
     columns["w3"] = np.zeros_like(t)
-    write_wave(case_file(tmp_path, "high"), t, columns)
+    write_wave(tmp_path / mux_post.CASES["high"][0], t, columns)
     with pytest.raises(MeasureError):
-        mux_post.measure_case(case_file(tmp_path, "high"), mux_post.CORES)
+        mux_post.measure_case(tmp_path / mux_post.CASES["high"][0], mux_post.CORES)
 
 
 def test_case_load_edge_near_a_word_change_fails(tmp_path):
     t, columns = wave_table()
     columns["ck312"] = ck312(t - 1.5e-9)
-    write_wave(case_file(tmp_path, "high"), t, columns)
+    write_wave(tmp_path / mux_post.CASES["high"][0], t, columns)
     with pytest.raises(MeasureError):
-        mux_post.measure_case(case_file(tmp_path, "high"), mux_post.CORES)
+        mux_post.measure_case(tmp_path / mux_post.CASES["high"][0], mux_post.CORES)
 
 
 @pytest.mark.parametrize("release", [4.2e-9, mux_post.RELEASE + 0.8e-9, None])
@@ -604,17 +589,17 @@ def test_case_reset_release_elsewhere_fails(tmp_path, release):
     # A deck without its preamble, one released a cycle late, and one never released
     t, columns = wave_table()
     columns["rst"] = reset(t, np.inf if release is None else release)
-    write_wave(case_file(tmp_path, "high"), t, columns)
+    write_wave(tmp_path / mux_post.CASES["high"][0], t, columns)
     with pytest.raises(MeasureError, match="rst falls"):
-        mux_post.measure_case(case_file(tmp_path, "high"), mux_post.CORES)
+        mux_post.measure_case(tmp_path / mux_post.CASES["high"][0], mux_post.CORES)
 
 
 def test_case_missing_column_fails(tmp_path):
     t, columns = wave_table()
     names = mux_post.wave_names()[:-1]
-    write_wave(case_file(tmp_path, "high"), t, columns, names)
+    write_wave(tmp_path / mux_post.CASES["high"][0], t, columns, names)
     with pytest.raises(MeasureError):
-        mux_post.measure_case(case_file(tmp_path, "high"), mux_post.CORES)
+        mux_post.measure_case(tmp_path / mux_post.CASES["high"][0], mux_post.CORES)
 
 
 # ----------------------------------------------------------------------------
@@ -685,48 +670,22 @@ def test_measure_pre_core_not_running_fails(tmp_path):
         mux_post.measure(tmp_path)
 
 
-def test_measure_missing_wave_fails(tmp_path):
+@pytest.mark.parametrize("case", ["high", "low"])
+def test_measure_missing_analysis_fails(tmp_path, case):
+    write_bench(tmp_path)
+    (tmp_path / mux_post.CASES[case][0]).unlink()
     with pytest.raises(MeasureError):
         mux_post.measure(tmp_path)
 
 
-@pytest.mark.parametrize("keep", ["high", "low"])
-def test_measure_missing_window_fails(tmp_path, keep):
-    t, columns = bench_table()
-    if keep == "high":
-        inside = t <= mux_post.CASES["high"][0] + mux_post.CASES["high"][1] + 1e-12
-    else:
-        inside = t >= mux_post.CASES["low"][0] - 1e-12
-    write_wave(tmp_path / mux_post.WAVE, t[inside],
-               {name: column[inside] for name, column in columns.items()})
-    with pytest.raises(MeasureError):
-        mux_post.measure(tmp_path)
-
-
-def test_measure_short_low_window_fails(tmp_path):
-    t, columns = bench_table()
-    keep = t < mux_post.CASES["low"][0] + mux_post.STEADY - mux_post.START + 10 * mux_post.PERIOD
-    write_wave(tmp_path / mux_post.WAVE, t[keep],
+def test_measure_short_low_analysis_fails(tmp_path):
+    write_bench(tmp_path)
+    t, columns = wave_table("low")
+    keep = t < mux_post.STEADY + 10 * mux_post.PERIOD
+    write_wave(tmp_path / mux_post.CASES["low"][0], t[keep],
                {name: column[keep] for name, column in columns.items()})
     with pytest.raises(MeasureError):
         mux_post.measure(tmp_path)
-
-
-def test_measure_low_window_a_cycle_late_fails(tmp_path):
-    write_bench(tmp_path, low_shift=mux_post.PERIOD)
-    with pytest.raises(MeasureError, match="rst falls"):
-        mux_post.measure(tmp_path)
-
-
-def test_window_moves_time_to_start():
-    t = mux_post.START + 0.4e-9 * np.arange(500)
-    wave = {"t": t, "x": np.arange(len(t), dtype=float)}
-    begin = mux_post.CASES["low"][0]
-    part = mux_post.window(wave, begin, 36e-9)
-    assert part["t"][0] == pytest.approx(mux_post.START, abs=1e-15)
-    assert part["t"][-1] == pytest.approx(mux_post.START + 36e-9, abs=1e-15)
-    assert part["x"][0] == 192
-    assert len(part["x"]) == 91
 
 
 def test_script_fails_without_wave(tmp_path):
@@ -738,7 +697,8 @@ def test_script_fails_without_wave(tmp_path):
 
 
 def test_script_fails_on_garbled_wave(tmp_path):
-    (tmp_path / mux_post.WAVE).write_text("0 1 2\n1e-9 nan 3\n")
+    write_bench(tmp_path)
+    (tmp_path / mux_post.CASES["low"][0]).write_text("0 1 2\n1e-9 nan 3\n")
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
     result = subprocess.run([sys.executable, str(SCRIPT)], cwd=tmp_path, env=env,
                             capture_output=True, text=True)
