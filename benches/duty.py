@@ -3,6 +3,7 @@
 # duty.py    trimmed even/odd UI difference at the driver output
 # ----------------------------------------------------------------------------
 import argparse
+import importlib.util
 import subprocess
 import sys
 import time
@@ -106,18 +107,48 @@ def detector_ripple_ps(found, run_dir):
     return abs(params["det_ripple_mv"]) / params["det_gain_mv_per_ps"]
 
 
+def lane_bench():
+    """benches/lane.py as a module, for the model steps that it shares."""
+    spec = importlib.util.spec_from_file_location("lane", ROOT / "benches" / "lane.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def detector_of(params_path):
+    """The detector values of a model parameter file."""
+    from model import params
+    values = read_params(params_path)
+    missing = [key for key in params.DETECTOR_KEYS if key not in values]
+    if missing:
+        raise BenchError(f"{params_path} gives no {', '.join(missing)}")
+    return {key: values[key] for key in params.DETECTOR_KEYS}
+
+
 def model_settings(header, netlist, run_dir, vdd, usage):
     try:
         from model import steps
     except ImportError as error:
         raise BenchError(f"the model cannot be imported ({error})") from None
-    settings, ripple, detector = {}, [], None
-    for duty in DUTIES:
+
+    # The 45 % training is the first step of the lane's and the model bench's
+    # whole steps at this corner, so it is taken from their shared entry.
+    # The steps fail on dcc_fail or timeout.
+    mark = cpu.process_seconds()
+    shared = lane_bench().model_steps(header, netlist, run_dir, vdd, DUTIES[0], real_load=True)
+    usage.add("model_45_steps", cpu.process_seconds() - mark)
+    setting = int(shared["setting"])
+    if not 1 <= setting <= 62:
+        raise BenchError(f"the model's setting at 45 % input is {setting}, at an end")
+    settings = {DUTIES[0]: setting}
+    detector = detector_of(shared["params_path"])
+    ripple = [detector_ripple_ps({"params_path": shared["params_path"]}, run_dir)]
+
+    # 55 % input, its own training on the same detector
+    for duty in DUTIES[1:]:
         tag = f"{round(duty * 100)}"
         folder = run_dir / f"model_{tag}"
         folder.mkdir(parents=True, exist_ok=True)
-
-        # one detector characterisation serves both duties
         log = steps.CpuLog()
         try:
             found = steps.train_dcc(header, netlist, folder, vdd, duty, detector=detector, cpu=log)
@@ -125,7 +156,6 @@ def model_settings(header, netlist, run_dir, vdd, usage):
             raise BenchError(f"the model's training at {tag} % input failed: {error}") from None
         for step, seconds in log.steps.items():
             usage.add(f"model_{tag}_{step}", seconds)
-        detector = found.get("detector") or detector
         for flag in ("dcc_fail", "timeout"):
             if found.get(flag):
                 raise BenchError(f"the logic set {flag} on the model at {tag} % input")

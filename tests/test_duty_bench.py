@@ -284,3 +284,64 @@ def test_cpu_parts_add_up(tmp_path):
     assert float(rows["transistors"]) == pytest.approx(320.0)
     assert float(rows["rest"]) == pytest.approx(5.0)
     assert float(rows["total"]) == pytest.approx(415.0)
+
+
+# ---- model settings --------------------------------------------------------
+
+DETECTOR = {"det_gain_mv_per_ps": 0.25, "det_offset_mv": -1.5, "det_tau_ns": 40.0,
+            "det_ripple_mv": 0.3, "det_cm_min_v": 0.5, "det_cm_max_v": 0.7,
+            "det_stop_p_v": 0.1, "det_stop_n_v": 1.1}
+
+
+class SharedSteps:
+    """Stands in for the lane's model steps and records what was asked."""
+
+    def __init__(self, params_path, setting):
+        self.params_path, self.setting, self.calls = params_path, setting, []
+
+    def model_steps(self, header, netlist, run_dir, vdd, duty_in, real_load):
+        self.calls.append((duty_in, real_load))
+        return {"setting": self.setting, "params_path": self.params_path}
+
+
+def shared_setup(tmp_path, monkeypatch, setting45=41, setting55=22, detector=DETECTOR):
+    from model import steps
+    params = tmp_path / "model_params.txt"
+    params.write_text("".join(f"{name} {value}\n" for name, value in detector.items()))
+    shared = SharedSteps(params, setting45)
+    trainings = []
+
+    def train_dcc(header, netlist, folder, vdd, duty_in, detector=None, cpu=None):
+        trainings.append((duty_in, detector))
+        return {"setting": setting55, "detector": detector}
+
+    monkeypatch.setattr(duty, "lane_bench", lambda: shared)
+    monkeypatch.setattr(steps, "train_dcc", train_dcc)
+    return shared, trainings
+
+
+def test_45_training_comes_from_the_shared_steps(tmp_path, monkeypatch):
+    shared, trainings = shared_setup(tmp_path, monkeypatch)
+    settings, ripple = duty.model_settings("h", "n", tmp_path, 1.2, duty.CpuParts())
+    assert settings == {0.45: 41, 0.55: 22}
+    assert shared.calls == [(0.45, True)]
+    assert trainings == [(0.55, DETECTOR)]
+    assert ripple == pytest.approx(1.2)
+
+
+@pytest.mark.parametrize("setting45, setting55", [(0, 22), (63, 22), (41, 0), (41, 63)])
+def test_model_setting_at_an_end_fails(tmp_path, monkeypatch, setting45, setting55):
+    shared_setup(tmp_path, monkeypatch, setting45, setting55)
+    with pytest.raises(duty.BenchError):
+        duty.model_settings("h", "n", tmp_path, 1.2, duty.CpuParts())
+
+
+def test_shared_steps_without_detector_fail(tmp_path, monkeypatch):
+    partial = {name: value for name, value in DETECTOR.items() if name != "det_tau_ns"}
+    shared_setup(tmp_path, monkeypatch, detector=partial)
+    with pytest.raises(duty.BenchError):
+        duty.model_settings("h", "n", tmp_path, 1.2, duty.CpuParts())
+
+
+def test_lane_bench_shares_its_model_steps():
+    assert callable(duty.lane_bench().model_steps)
