@@ -130,6 +130,13 @@ lane-codes: extract
 lane-behavioural:
 	$(PYTHON) benches/lane.py --local $(CORNER) --behavioural
 
+# The clock path's stage-by-stage jitter sum against a seeded transient of
+# the path with every stage's noise in it, 1,000 edges, outside CI.
+.PHONY: jitter-check
+
+jitter-check: extract
+	$(PYTHON) benches/jitter_check.py --corner typical
+
 sim-%: extract
 	$(SIGNOFF) sim signoff/tx.toml $* --corner $(CORNER)
 
