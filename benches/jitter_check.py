@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------------
 import argparse
 import math
+import pickle
 import subprocess
 import sys
 from pathlib import Path
@@ -16,22 +17,21 @@ from model import blocks, signoff_env  # noqa: E402
 from txmeas import cpu, figures, wave  # noqa: E402
 from txmeas.errors import MeasureError  # noqa: E402
 
-EDGES   = 1000            # edges of each direction at the end of the chain
+EDGES   = 1000            # edges at the end of the chain, half of them rising
+# The reference run keeps every random source with its sigma at zero, so its
+# time steps break at the same instants and its edge spread is the
+# simulator's own.
 ENDPOINT = "xmain_xl1_ks"  # source node of the main core's first latch
 STEP    = 10e-12          # s, largest time step of the long runs
 
 
-def run_pair(run_dir, decks):
-    """Run the noisy and the clean deck side by side, one thread each."""
-    running = []
+def run_decks(run_dir, decks):
+    """Run the decks one after the other, one thread each."""
     for name, text in decks.items():
         (run_dir / f"{name}.sp").write_text(text)
-        log = open(run_dir / f"{name}.log", "w")
-        running.append((name, log, subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=run_dir,
-                                                    stdout=log, stderr=subprocess.STDOUT)))
-    for name, log, process in running:
-        code = process.wait()
-        log.close()
+        with open(run_dir / f"{name}.log", "w") as log:
+            code = subprocess.call(["ngspice", "-b", f"{name}.sp"], cwd=run_dir, stdout=log,
+                                   stderr=subprocess.STDOUT)
         text = (run_dir / f"{name}.log").read_text(errors="replace").lower()
         if code != 0 or any(marker in text for marker in blocks.LOG_FAILURES):
             raise SystemExit(f"jitter_check: {name} failed, see {run_dir / name}.log")
@@ -45,6 +45,10 @@ def main(argv):
     parser.add_argument("--corner", default="typical")
     parser.add_argument("--setting", type=int, help="DCC setting in place of the model's")
     parser.add_argument("--edges", type=int, default=EDGES)
+    parser.add_argument("--floor-only", action="store_true",
+                        help="with --reuse, run the reference deck alone beside the last noisy run")
+    parser.add_argument("--reuse", action="store_true",
+                        help="take the stage results of the last run in the same folder")
     args = parser.parse_args(argv)
     extracted = {"mux": ROOT / "build" / "extracted" / "mux_merged.spice"}
     header, netlist, run_dir, vdd = signoff_env.local("jitter-check", args.corner, CELLS,
@@ -57,11 +61,18 @@ def main(argv):
     figures.emit("dcc_code", setting)
 
     # stages one by one
-    try:
-        result = jitter.clock_jitter(header, netlist, run_dir / "stages", vdd, setting,
-                                     en_pre=int(pre != 0), duty=DUTY)
-    except MeasureError as error:
-        raise SystemExit(f"jitter_check: {error}")
+    saved = run_dir / "stages.pickle"
+    if args.reuse and saved.is_file():
+        result = pickle.loads(saved.read_bytes())
+        if result["setting"] != setting:
+            raise SystemExit(f"jitter_check: saved stages are at setting {result['setting']}")
+    else:
+        try:
+            result = jitter.clock_jitter(header, netlist, run_dir / "stages", vdd, setting,
+                                         en_pre=int(pre != 0), duty=DUTY)
+        except MeasureError as error:
+            raise SystemExit(f"jitter_check: {error}")
+        saved.write_bytes(pickle.dumps(result))
     for name, value in result["figures"].items():
         figures.emit(name, value)
 
@@ -70,31 +81,35 @@ def main(argv):
     for name, (ts, sigma) in inject.items():
         figures.emit(f"inject_{name}_mv", sigma * 1e3)
         figures.emit(f"inject_{name}_hold_ps", ts * 1e12)
-    cycles = math.ceil(args.edges) + 2
-    stop = jitter.TRAN_FROM + cycles * blocks.PERIOD
+    silent = {name: (ts, 0.0) for name, (ts, _) in inject.items()}
+    count = args.edges // 2
+    stop = jitter.TRAN_FROM + (count + 2) * blocks.PERIOD
     decks = {}
-    for name, noisy in (("noisy", True), ("clean", False)):
-        cells = jitter.write_cells(run_dir, netlist, inject if noisy else None,
-                                   f"cells_{name}.spice")
+    for name, sources in (("noisy", inject), ("floor", silent)):
+        cells = jitter.write_cells(run_dir, netlist, sources, f"cells_{name}.spice")
         decks[name] = jitter.slope_deck(header, netlist, cells, vdd, setting, int(pre != 0), DUTY,
                                         stop=stop, probes=(ENDPOINT,), name=name, step=STEP,
-                                        input_noise=inject["input"] if noisy else None)
-    run_pair(run_dir, decks)
+                                        input_noise=sources["input"])
+    if args.floor_only:
+        decks.pop("noisy")
+    if args.floor_only and not (args.reuse and (run_dir / "noisy.txt").is_file()):
+        raise SystemExit("jitter_check: --floor-only needs --reuse and an earlier noisy run")
+    run_decks(run_dir, decks)
 
     spread = {}
     for name in decks:
         data = wave.read_wrdata(run_dir / f"{name}.txt", [ENDPOINT])
         level = result["edges"][ENDPOINT][0]
         rising, falling = jitter.edge_times(data["t"], data[ENDPOINT], level, jitter.TRAN_FROM)
-        if min(rising.size, falling.size) < args.edges:
+        if min(rising.size, falling.size) < count:
             raise SystemExit(f"jitter_check: {name} run gave {rising.size} rising and "
-                             f"{falling.size} falling edges, expected {args.edges}")
-        spread[name] = [jitter.tie_rms(times[:args.edges]) for times in (rising, falling)]
+                             f"{falling.size} falling edges, expected {count} of each")
+        spread[name] = [jitter.tie_rms(times[:count]) for times in (rising, falling)]
         figures.emit(f"tie_{name}_rise_ps", spread[name][0] * 1e12)
         figures.emit(f"tie_{name}_fall_ps", spread[name][1] * 1e12)
     for index, edge in enumerate(("rise", "fall")):
-        noisy, clean = spread["noisy"][index], spread["clean"][index]
-        rj = math.sqrt(max(noisy ** 2 - clean ** 2, 0.0))
+        noisy, floor = spread["noisy"][index], spread["floor"][index]
+        rj = math.sqrt(max(noisy ** 2 - floor ** 2, 0.0))
         figures.emit(f"rj_transient_{edge}_ps", rj * 1e12)
         figures.emit(f"rj_transient_{edge}_over_sum", rj * 1e12 / result["figures"]["rj_ps"])
     figures.emit("edges", args.edges)

@@ -276,3 +276,41 @@ def test_stage_devices():
 def test_netlist_garbled(text):
     with pytest.raises(JitterError):
         jitter.flatten(jitter.subckts(text), "a")
+
+
+# ============================================================================
+# Transient check
+# ============================================================================
+
+def test_tie_rms_of_alternate_offsets():
+    period, offset = 800e-12, 0.3e-12
+    times = np.arange(1000) * period + 5e-9 + offset * (-1.0) ** np.arange(1000)
+    assert jitter.tie_rms(times) / offset == pytest.approx(1, rel=1e-3)
+    assert jitter.tie_rms(np.arange(1000) * period) < 1e-18
+
+
+@pytest.mark.parametrize("times", [np.arange(5) * 1e-9, np.array([1.0, 2.0, 2.0] * 5),
+                                   np.append(np.arange(20) * 1e-9, np.nan)])
+def test_tie_rms_refuses(times):
+    with pytest.raises(JitterError):
+        jitter.tie_rms(times)
+
+
+def test_injection_of_a_flat_stage():
+    f = np.logspace(6, 12, 121)
+    inoise = np.full(f.size, 2e-9)
+    onoise = inoise * 4 / np.sqrt(1 + (f / 1e9) ** 2)
+    ts, sigma = jitter.injection(f, onoise, inoise, 1e10)
+    assert ts / 5e-11 == pytest.approx(1, rel=1e-9)
+    # white input density 4e-18 V^2/Hz held for ts: sigma^2 = density / (2 ts)
+    assert sigma / math.sqrt(4e-18 * 1e10) == pytest.approx(1, rel=1e-6)
+
+
+@pytest.mark.parametrize("rise, fall", [(2e10, 5e10), (5e10, 2e10)])
+def test_edge_times_by_direction(rise, fall):
+    period = 1 / rise + 1 / fall
+    t, v = triangle(rise, fall, period=period)
+    rising, falling = jitter.edge_times(t, v, 0.5, 0.0)
+    assert rising.size == 6 and falling.size == 6
+    assert (rising[1] - rising[0]) / period == pytest.approx(1, rel=1e-3)
+    assert (falling[0] - rising[0]) / (0.5 / rise + 0.5 / fall) == pytest.approx(1, rel=1e-2)
