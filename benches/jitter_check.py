@@ -3,7 +3,6 @@
 # jitter_check.py    stage jitter sum against a noisy transient
 # ----------------------------------------------------------------------------
 import argparse
-import math
 import pickle
 import subprocess
 import sys
@@ -12,6 +11,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
+
+import numpy as np  # noqa: E402
 
 from model import blocks, signoff_env  # noqa: E402
 from txmeas import cpu, figures, wave  # noqa: E402
@@ -37,6 +38,36 @@ def run_decks(run_dir, decks):
             raise SystemExit(f"jitter_check: {name} failed, see {run_dir / name}.log")
 
 
+def compare(run_dir, result, count):
+    """Edge spread of both runs, and the spread that the random sources add.
+
+    Both runs break their time steps at the same instants, so the simulator's
+    own error and the path's slow settling after the start are the same edge
+    for edge, and the difference of the two runs' edge times is the injected
+    noise alone.
+    """
+    from model import jitter
+
+    level = result["edges"][ENDPOINT][0]
+    edges = {}
+    for name in ("noisy", "floor"):
+        data = wave.read_wrdata(run_dir / f"{name}.txt", [ENDPOINT])
+        rising, falling = jitter.edge_times(data["t"], data[ENDPOINT], level, jitter.TRAN_FROM)
+        if min(rising.size, falling.size) < count:
+            raise SystemExit(f"jitter_check: {name} run gave {rising.size} rising and "
+                             f"{falling.size} falling edges, expected {count} of each")
+        edges[name] = (rising[:count], falling[:count])
+        figures.emit(f"tie_{name}_rise_ps", jitter.tie_rms(rising[:count]) * 1e12)
+        figures.emit(f"tie_{name}_fall_ps", jitter.tie_rms(falling[:count]) * 1e12)
+    for index, edge in enumerate(("rise", "fall")):
+        shift = edges["noisy"][index] - edges["floor"][index]
+        if np.max(np.abs(shift)) > blocks.PERIOD / 8:
+            raise SystemExit(f"jitter_check: {edge} edges of the two runs do not pair up")
+        rj = jitter.tie_rms(np.arange(count) * blocks.PERIOD + shift)
+        figures.emit(f"rj_transient_{edge}_ps", rj * 1e12)
+        figures.emit(f"rj_transient_{edge}_over_sum", rj * 1e12 / result["figures"]["rj_ps"])
+
+
 def main(argv):
     from jitter import CELLS, DUTY, model_steps
     from model import jitter
@@ -47,6 +78,8 @@ def main(argv):
     parser.add_argument("--edges", type=int, default=EDGES)
     parser.add_argument("--floor-only", action="store_true",
                         help="with --reuse, run the reference deck alone beside the last noisy run")
+    parser.add_argument("--measure-only", action="store_true",
+                        help="with --reuse, measure the last noisy and reference runs again")
     parser.add_argument("--reuse", action="store_true",
                         help="take the stage results of the last run in the same folder")
     args = parser.parse_args(argv)
@@ -92,26 +125,14 @@ def main(argv):
                                         input_noise=sources["input"])
     if args.floor_only:
         decks.pop("noisy")
-    if args.floor_only and not (args.reuse and (run_dir / "noisy.txt").is_file()):
-        raise SystemExit("jitter_check: --floor-only needs --reuse and an earlier noisy run")
-    run_decks(run_dir, decks)
+    if (args.floor_only or args.measure_only) and not (args.reuse
+                                                       and (run_dir / "noisy.txt").is_file()):
+        raise SystemExit("jitter_check: --floor-only and --measure-only need --reuse and "
+                         "an earlier noisy run")
+    if not args.measure_only:
+        run_decks(run_dir, decks)
 
-    spread = {}
-    for name in decks:
-        data = wave.read_wrdata(run_dir / f"{name}.txt", [ENDPOINT])
-        level = result["edges"][ENDPOINT][0]
-        rising, falling = jitter.edge_times(data["t"], data[ENDPOINT], level, jitter.TRAN_FROM)
-        if min(rising.size, falling.size) < count:
-            raise SystemExit(f"jitter_check: {name} run gave {rising.size} rising and "
-                             f"{falling.size} falling edges, expected {count} of each")
-        spread[name] = [jitter.tie_rms(times[:count]) for times in (rising, falling)]
-        figures.emit(f"tie_{name}_rise_ps", spread[name][0] * 1e12)
-        figures.emit(f"tie_{name}_fall_ps", spread[name][1] * 1e12)
-    for index, edge in enumerate(("rise", "fall")):
-        noisy, floor = spread["noisy"][index], spread["floor"][index]
-        rj = math.sqrt(max(noisy ** 2 - floor ** 2, 0.0))
-        figures.emit(f"rj_transient_{edge}_ps", rj * 1e12)
-        figures.emit(f"rj_transient_{edge}_over_sum", rj * 1e12 / result["figures"]["rj_ps"])
+    compare(run_dir, result, count)
     figures.emit("edges", args.edges)
     cpu.emit()
     return 0
