@@ -1,0 +1,142 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# jitter_check.py    stage jitter sum against a noisy transient
+# ----------------------------------------------------------------------------
+import argparse
+import pickle
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import numpy as np  # noqa: E402
+
+from model import blocks, signoff_env  # noqa: E402
+from txmeas import cpu, figures, wave  # noqa: E402
+from txmeas.errors import MeasureError  # noqa: E402
+
+EDGES   = 1000            # edges at the end of the chain, half of them rising
+# The reference run keeps every random source with its sigma at zero, so its
+# time steps break at the same instants and its edge spread is the
+# simulator's own.
+ENDPOINT = "xmain_xl1_ks"  # source node of the main core's first latch
+STEP    = 10e-12          # s, largest time step of the long runs
+
+
+def run_decks(run_dir, decks):
+    """Run the decks one after the other, one thread each."""
+    for name, text in decks.items():
+        (run_dir / f"{name}.sp").write_text(text)
+        with open(run_dir / f"{name}.log", "w") as log:
+            code = subprocess.call(["ngspice", "-b", f"{name}.sp"], cwd=run_dir, stdout=log,
+                                   stderr=subprocess.STDOUT)
+        text = (run_dir / f"{name}.log").read_text(errors="replace").lower()
+        if code != 0 or any(marker in text for marker in blocks.LOG_FAILURES):
+            raise SystemExit(f"jitter_check: {name} failed, see {run_dir / name}.log")
+
+
+def compare(run_dir, result, count):
+    """Edge spread of both runs, and the spread that the random sources add.
+
+    Both runs break their time steps at the same instants, so the simulator's
+    own error and the path's slow settling after the start are the same edge
+    for edge, and the difference of the two runs' edge times is the injected
+    noise alone.
+    """
+    from model import jitter
+
+    level = result["edges"][ENDPOINT][0]
+    edges = {}
+    for name in ("noisy", "floor"):
+        data = wave.read_wrdata(run_dir / f"{name}.txt", [ENDPOINT])
+        rising, falling = jitter.edge_times(data["t"], data[ENDPOINT], level, jitter.TRAN_FROM)
+        if min(rising.size, falling.size) < count:
+            raise SystemExit(f"jitter_check: {name} run gave {rising.size} rising and "
+                             f"{falling.size} falling edges, expected {count} of each")
+        edges[name] = (rising[:count], falling[:count])
+        figures.emit(f"tie_{name}_rise_ps", jitter.tie_rms(rising[:count]) * 1e12)
+        figures.emit(f"tie_{name}_fall_ps", jitter.tie_rms(falling[:count]) * 1e12)
+    for index, edge in enumerate(("rise", "fall")):
+        shift = edges["noisy"][index] - edges["floor"][index]
+        if np.max(np.abs(shift)) > blocks.PERIOD / 8:
+            raise SystemExit(f"jitter_check: {edge} edges of the two runs do not pair up")
+        rj = jitter.tie_rms(np.arange(count) * blocks.PERIOD + shift)
+        figures.emit(f"rj_transient_{edge}_ps", rj * 1e12)
+        figures.emit(f"rj_transient_{edge}_over_sum", rj * 1e12 / result["figures"]["rj_ps"])
+
+
+def main(argv):
+    from jitter import CELLS, DUTY, model_steps
+    from model import jitter
+
+    parser = argparse.ArgumentParser(description="stage jitter sum against a noisy transient")
+    parser.add_argument("--corner", default="typical")
+    parser.add_argument("--setting", type=int, help="DCC setting in place of the model's")
+    parser.add_argument("--edges", type=int, default=EDGES)
+    parser.add_argument("--floor-only", action="store_true",
+                        help="with --reuse, run the reference deck alone beside the last noisy run")
+    parser.add_argument("--measure-only", action="store_true",
+                        help="with --reuse, measure the last noisy and reference runs again")
+    parser.add_argument("--reuse", action="store_true",
+                        help="take the stage results of the last run in the same folder")
+    args = parser.parse_args(argv)
+    extracted = {"mux": ROOT / "build" / "extracted" / "mux_merged.spice"}
+    header, netlist, run_dir, vdd = signoff_env.local("jitter-check", args.corner, CELLS,
+                                                      extracted)
+    if args.setting is None:
+        model = model_steps(header, netlist, run_dir, vdd)
+        setting, pre = model["setting"], model["pre"]
+    else:
+        setting, pre = args.setting, 0
+    figures.emit("dcc_code", setting)
+
+    # stages one by one
+    saved = run_dir / "stages.pickle"
+    if args.reuse and saved.is_file():
+        result = pickle.loads(saved.read_bytes())
+        if result["setting"] != setting:
+            raise SystemExit(f"jitter_check: saved stages are at setting {result['setting']}")
+    else:
+        try:
+            result = jitter.clock_jitter(header, netlist, run_dir / "stages", vdd, setting,
+                                         en_pre=int(pre != 0), duty=DUTY)
+        except MeasureError as error:
+            raise SystemExit(f"jitter_check: {error}")
+        saved.write_bytes(pickle.dumps(result))
+    for name, value in result["figures"].items():
+        figures.emit(name, value)
+
+    # the chain with every stage's noise, and without
+    inject = {name: stage["injection"] for name, stage in result["stages"].items()}
+    for name, (ts, sigma) in inject.items():
+        figures.emit(f"inject_{name}_mv", sigma * 1e3)
+        figures.emit(f"inject_{name}_hold_ps", ts * 1e12)
+    silent = {name: (ts, 0.0) for name, (ts, _) in inject.items()}
+    count = args.edges // 2
+    stop = jitter.TRAN_FROM + (count + 2) * blocks.PERIOD
+    decks = {}
+    for name, sources in (("noisy", inject), ("floor", silent)):
+        cells = jitter.write_cells(run_dir, netlist, sources, f"cells_{name}.spice")
+        decks[name] = jitter.slope_deck(header, netlist, cells, vdd, setting, int(pre != 0), DUTY,
+                                        stop=stop, probes=(ENDPOINT,), name=name, step=STEP,
+                                        input_noise=sources["input"])
+    if args.floor_only:
+        decks.pop("noisy")
+    if (args.floor_only or args.measure_only) and not (args.reuse
+                                                       and (run_dir / "noisy.txt").is_file()):
+        raise SystemExit("jitter_check: --floor-only and --measure-only need --reuse and "
+                         "an earlier noisy run")
+    if not args.measure_only:
+        run_decks(run_dir, decks)
+
+    compare(run_dir, result, count)
+    figures.emit("edges", args.edges)
+    cpu.emit()
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
