@@ -1,0 +1,256 @@
+# ----------------------------------------------------------------------------
+# test_outnoise.py    output noise and supply sensitivity arithmetic
+# ----------------------------------------------------------------------------
+import math
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import outnoise  # noqa: E402
+from txmeas.errors import MeasureError  # noqa: E402
+
+KELVIN = 300.15
+needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
+
+
+def noise_run(folder, body, start, stop):
+    deck = "\n".join([
+        "noise arithmetic check",
+        *body,
+        ".temp 27",
+        ".control",
+        "set num_threads=1",
+        "set filetype=ascii",
+        f"noise v(out) Vin dec 20 {start:g} {stop:g} 1",
+        "setplot noise1",
+        "write check.raw all",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    outnoise.run_ngspice(folder, "check", deck)
+    return outnoise.read_noise_plot(folder / "check.raw")
+
+
+# ---- integration ----
+
+def test_integral_exact_for_power_laws():
+    f = np.logspace(6, 9, 61)
+    assert outnoise.integrate_psd(f, 1e-18 * np.ones_like(f)) == pytest.approx(1e-18 * (1e9 - 1e6))
+    assert outnoise.integrate_psd(f, 1e-18 * (1e6 / f) ** 2) == pytest.approx(1e-18 * 1e6 * (1 - 1e-3))
+    assert outnoise.integrate_psd(f, 1e-18 * (1e6 / f)) == pytest.approx(1e-18 * 1e6 * math.log(1e3))
+
+
+def test_integral_of_one_pole():
+    pole = 1e9
+    f = np.logspace(3, 15, 241)
+    psd = 1e-18 / (1 + (f / pole) ** 2)
+    exact = 1e-18 * pole * (math.atan(f[-1] / pole) - math.atan(f[0] / pole))
+    assert outnoise.integrate_psd(f, psd) == pytest.approx(exact, rel=1e-3)
+
+
+def test_integral_refuses_bad_vectors():
+    f = np.logspace(6, 9, 10)
+    with pytest.raises(MeasureError):
+        outnoise.integrate_psd(f[::-1], np.ones(10))
+    with pytest.raises(MeasureError):
+        outnoise.integrate_psd(f, -np.ones(10))
+    with pytest.raises(MeasureError):
+        outnoise.integrate_psd(f, np.ones(9))
+
+
+@needs_ngspice
+def test_resistor_into_capacitor_gives_kt_over_c(tmp_path):
+    # 1 kohm and 1 pF, pole at 159 MHz, band four decades either side
+    f, vectors = noise_run(tmp_path, ["Vin in 0 0 ac 1", "R1 in out 1k", "C1 out 0 1p"], 1e4, 1e13)
+    total, groups = outnoise.noise_shares(f, vectors)
+    expected = math.sqrt(outnoise.BOLTZMANN * KELVIN / 1e-12)
+    assert total == pytest.approx(expected, rel=0.01)
+    assert groups == {"bench": pytest.approx(total)}
+    rms, last_decade = outnoise.band_figures(f, vectors["onoise_spectrum"])
+    assert rms == pytest.approx(total)
+    assert last_decade < 0.1
+
+
+@needs_ngspice
+def test_matched_fifty_ohms_share_the_density(tmp_path):
+    body = ["Vin in 0 0 ac 1", "Rsrc in out 50", "Rrxp out 0 50", "Rquiet out 0 1meg noisy=0"]
+    f, vectors = noise_run(tmp_path, body, 1e6, 1e9)
+    load = 1 / (1 / 50 + 1 / 1e6)
+    expected = math.sqrt(4 * outnoise.BOLTZMANN * KELVIN * 50 * load ** 2 / (50 + load) ** 2 * 2)
+    expected_source = math.sqrt(4 * outnoise.BOLTZMANN * KELVIN * 50) * load / (50 + load)
+    assert vectors["onoise_spectrum"] == pytest.approx(np.full(f.size, expected), rel=1e-3)
+    total, groups = outnoise.noise_shares(f, vectors)
+    assert set(groups) == {"bench", "far_end"}
+    band = math.sqrt(f[-1] - f[0])
+    assert groups["far_end"] == pytest.approx(expected_source * band, rel=1e-3)
+    assert groups["bench"] == pytest.approx(expected_source * band, rel=1e-3)
+    assert total == pytest.approx(expected * band, rel=1e-3)
+
+
+def test_groups_by_instance_path():
+    assert outnoise.group_of("r.xdrv.xrp.rr1") == "back_termination"
+    assert outnoise.group_of("n.xdrv.xmmt.nsg13_lv_nmos") == "driver"
+    assert outnoise.group_of("n.xprec.xm1t.nsg13_lv_nmos") == "predriver"
+    assert outnoise.group_of("rrxn") == "far_end"
+    assert outnoise.group_of("r.xchan.rpa1dc") == "channel"
+    assert outnoise.group_of("rsrc") == "bench"
+
+
+def test_device_totals_drop_their_sources():
+    vectors = {"onoise_spectrum": np.array([5.0]), "onoise_r1": np.array([3.0]),
+               "onoise_r1_thermal": np.array([3.0]), "onoise_r1_1overf": np.array([0.0]),
+               "onoise_r2": np.array([4.0])}
+    assert sorted(outnoise.device_totals(vectors)) == ["r1", "r2"]
+
+
+def test_shares_that_miss_the_total_fail():
+    f = np.logspace(6, 8, 5)
+    vectors = {"frequency": f, "onoise_spectrum": np.full(5, 5.0), "onoise_r1": np.full(5, 3.0)}
+    with pytest.raises(MeasureError):
+        outnoise.noise_shares(f, vectors)
+
+
+# ---- ngspice output ----
+
+def test_missing_raw_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        outnoise.read_noise_plot(tmp_path / "none.raw")
+
+
+def raw_text(points=3, values=None):
+    lines = ["Title: t", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             "No. Variables: 2", f"No. Points: {points}", "Variables:",
+             "\t0\tfrequency\tfrequency grid=3", "\t1\tonoise_spectrum\tvoltage-density", "Values:"]
+    for k in range(points):
+        lines += [f" {k}\t{10 ** (6 + k):e}", f"\t{(values or [1e-9] * points)[k]}", ""]
+    return "\n".join(lines) + "\n"
+
+
+def test_raw_reads_and_refuses_garbled(tmp_path):
+    path = tmp_path / "n.raw"
+    path.write_text(raw_text())
+    f, vectors = outnoise.read_noise_plot(path)
+    assert f == pytest.approx([1e6, 1e7, 1e8])
+    assert vectors["onoise_spectrum"] == pytest.approx([1e-9] * 3)
+
+    path.write_text(raw_text()[:-30])
+    with pytest.raises(MeasureError):
+        outnoise.read_noise_plot(path)
+    path.write_text(raw_text(values=["1e-9", "nan", "1e-9"]))
+    with pytest.raises(MeasureError):
+        outnoise.read_noise_plot(path)
+    path.write_text(raw_text(values=["1e-9", "x", "1e-9"]))
+    with pytest.raises(MeasureError):
+        outnoise.read_noise_plot(path)
+    path.write_text(raw_text().replace("Noise Spectral Density Curves", "Integrated Noise"))
+    with pytest.raises(MeasureError):
+        outnoise.read_noise_plot(path)
+
+
+@needs_ngspice
+def test_failed_ngspice_run_fails(tmp_path):
+    deck = "bad\nXbad a b nosuchcell\nR1 a 0 1k\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(MeasureError):
+        outnoise.run_ngspice(tmp_path, "bad", deck)
+
+
+# ---- crossings and supply slopes ----
+
+PERIOD = 0.8e-9
+
+
+def wave(delay_rise, delay_fall, stop=8e-9, step=1e-12):
+    """Clock and a 1010 far end whose rising and falling crossings trail the
+    clock's by the given delays."""
+    t = np.arange(0, stop, step)
+    clock = np.sin(2 * np.pi * t / PERIOD)
+    rise, fall = delay_rise % PERIOD, (PERIOD / 2 + delay_fall) % PERIOD
+    since_rise, since_fall = np.mod(t - rise, PERIOD), np.mod(t - fall, PERIOD)
+    to_rise, to_fall = PERIOD - since_rise, PERIOD - since_fall
+    high = since_rise < since_fall
+
+    # linear ramps of 20 ps either side of each edge, flat between
+    ramp = 20e-12
+    far = np.where(high, np.minimum.reduce([np.ones_like(t), since_rise / ramp, to_fall / ramp]),
+                   -np.minimum.reduce([np.ones_like(t), since_fall / ramp, to_rise / ramp]))
+    return t, clock, far
+
+
+def delays_of(delay_rise, delay_fall):
+    t, clock, far = wave(delay_rise, delay_fall)
+    ck = outnoise.crossings(t, clock, 1e-9, 7.5e-9)
+    fe = outnoise.crossings(t, far, 2e-9, 7.5e-9)
+    return outnoise.path_delays(ck, fe, PERIOD)
+
+
+def test_crossings_interpolate_and_tell_the_sense():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    times, senses = outnoise.crossings(t, np.array([-1.0, 3.0, 1.0, -1.0]), 0, 3)
+    assert times == pytest.approx([0.25, 2.5])
+    assert list(senses) == [1, -1]
+
+
+def test_path_delays_by_sense():
+    found = delays_of(0.731e-9, 0.752e-9)
+    assert found[1] == pytest.approx(np.full(found[1].size, 0.731e-9), abs=0.02e-12)
+    assert found[-1] == pytest.approx(np.full(found[-1].size, 0.752e-9), abs=0.02e-12)
+
+
+@pytest.mark.parametrize("shift", [3e-12, -3e-12])
+def test_slope_has_the_sign_of_the_shift(shift):
+    nominal = delays_of(0.731e-9, 0.752e-9)
+    up = delays_of(0.731e-9 + shift, 0.752e-9 + shift / 2)
+    down = delays_of(0.731e-9 - shift, 0.752e-9 - shift / 2)
+    found, drift = outnoise.slopes({0: nominal, 1: up, -1: down}, 10.0, PERIOD)
+    assert drift < 0.05
+    assert found[1] == pytest.approx((shift * 1e11, shift * 1e11), abs=1e-3)
+    assert found[-1] == pytest.approx((shift * 0.5e11, shift * 0.5e11), abs=1e-3)
+
+
+def test_shift_wraps_across_the_period():
+    nominal = np.full(6, 0.799e-9)
+    moved = np.full(6, 0.002e-9)
+    assert outnoise.delay_shift(nominal, moved, PERIOD)[0] == pytest.approx(3e-12)
+    assert outnoise.delay_shift(moved, nominal, PERIOD)[0] == pytest.approx(-3e-12)
+
+
+def test_shift_that_still_moves_fails():
+    nominal = np.full(6, 0.7e-9)
+    moved = nominal + np.array([1, 1, 1, 3, 3, 3]) * 1e-12
+    with pytest.raises(MeasureError):
+        outnoise.delay_shift(nominal, moved, PERIOD)
+    with pytest.raises(MeasureError):
+        outnoise.delay_shift(nominal, moved[:5], PERIOD)
+
+
+def test_dj_takes_the_worse_sense_and_both_supplies():
+    clk = {1: (0.3, 0.3), -1: (-0.1, -0.1)}
+    mux = {1: (-0.2, -0.2), -1: (0.05, 0.05)}
+    assert outnoise.supply_dj(clk, mux, 10.0) == pytest.approx(2 * 10 * 0.5)
+    assert outnoise.supply_dj(mux, clk, 10.0) == pytest.approx(2 * 10 * 0.5)
+
+
+def test_wave_file_read_and_garbled(tmp_path):
+    t, clock, far = wave(0.731e-9, 0.752e-9)
+    path = tmp_path / "supply_wave.txt"
+    half = clock / 2
+    table = np.column_stack([t, 1 + half, t, 1 - half, t, 1 + far / 2, t, 1 - far / 2])
+    np.savetxt(path, table)
+    read_t, read_clock, read_far = outnoise.read_wave(path)
+    assert read_clock == pytest.approx(clock, abs=1e-9)
+    assert read_far == pytest.approx(far, abs=1e-9)
+
+    path.write_text(path.read_text().replace("e", "x", 5))
+    with pytest.raises(MeasureError):
+        outnoise.read_wave(path)
+    np.savetxt(path, table[:, :6])
+    with pytest.raises(MeasureError):
+        outnoise.read_wave(path)
+    with pytest.raises(MeasureError):
+        outnoise.read_wave(tmp_path / "none.txt")
