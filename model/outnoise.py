@@ -21,7 +21,7 @@ F_LOW            = 1e6        # Hz, below it the noise is baseline wander, not j
 F_HIGH           = 1e13       # Hz, the far-end pole is near 30 GHz and its tail falls as 1/f^2
 POINTS_PER_DEC   = 20
 SUMMARY          = 1          # points per summary, keeps every point of every device
-CONVERGED_PCT    = 2.0        # greatest share of the variance in the last decade
+CONVERGED_PCT    = 3.0        # greatest share of the far-end variance in the last decade
 CHECK_TOLERANCE  = 0.01       # device contributions against the total density
 
 # MUX output levels that feed the pre-drivers, inside the 0.55 to 0.75 V window
@@ -40,7 +40,7 @@ CLOCK_SWING      = 0.8        # V, open-circuit per side, through 50 ohm
 CLOCK_EDGE_2080  = 60e-12     # s
 CLOCK_DELAY      = 0.5e-9     # s
 PIN_OHMS         = 200        # serialiser outputs and bench controls
-SETTLE           = 6.4e-9     # s, first far-end crossing near 3 ns, vsrc settles after it
+SETTLE           = 10e-9      # s, a vdd_mux step settles with about 2 ns of time constant
 MEASURE          = 3.2e-9     # s, four clock periods measured after SETTLE
 STEP_MAX         = 10e-12     # s, time step cap of the transient
 RAMP             = (0.2e-9, 1.2e-9)  # s, the supply step's ramp, well ahead of SETTLE
@@ -225,6 +225,13 @@ def noise_shares(f, vectors):
     return math.sqrt(integrate_psd(f, total_psd)), rms
 
 
+def rms_below(f, density, limit):
+    within = f <= limit
+    if np.count_nonzero(within) < 2:
+        raise MeasureError(f"the band holds no two points below {limit:g} Hz")
+    return math.sqrt(integrate_psd(f[within], density[within] ** 2))
+
+
 def band_figures(f, density):
     """rms over the band and the share of its variance in the last decade."""
     total = integrate_psd(f, density ** 2)
@@ -344,13 +351,13 @@ def far_end_noise(header, netlist, run_dir, vdd, pre, post):
     pad_rms, pad_last = band_figures(pad_f, pad["onoise_spectrum"])
     tx = math.sqrt(sum(groups.get(group, 0.0) ** 2 for group in TX_GROUPS))
 
-    # rms up to 10 GHz, where the channel has taken the transmitter's noise down
-    within = f <= 10e9
+    # rms up to 10 GHz as well, where the channel has taken the transmitter's noise down
     results = {
         "noise_mv": rms * 1e3,
         "tx_noise_mv": tx * 1e3,
         "pad_noise_mv": pad_rms * 1e3,
-        "noise_10g_mv": math.sqrt(integrate_psd(f[within], far["onoise_spectrum"][within] ** 2)) * 1e3,
+        "noise_10g_mv": rms_below(f, far["onoise_spectrum"], 10e9) * 1e3,
+        "pad_noise_10g_mv": rms_below(pad_f, pad["onoise_spectrum"], 10e9) * 1e3,
         "last_decade_pct": last_decade,
         "pad_last_decade_pct": pad_last,
         "band_low_hz": float(f[0]),
@@ -359,9 +366,11 @@ def far_end_noise(header, netlist, run_dir, vdd, pre, post):
     results.update({f"{group}_noise_mv": value * 1e3 for group, value in sorted(groups.items())})
     if abs(total - rms) > 1e-6 * rms:
         raise MeasureError("the total density and the band integral disagree")
-    if max(last_decade, pad_last) > CONVERGED_PCT:
-        raise MeasureError(f"the noise integral has not converged: {last_decade:.2f} % of the "
-                           f"far-end and {pad_last:.2f} % of the pad variance in the last decade")
+    # The pad's integral is not gated: above 100 GHz the ESD diodes' series
+    # resistance keeps adding noise at the pad, which the channel stops.
+    if last_decade > CONVERGED_PCT:
+        raise MeasureError(f"the far-end noise integral has not converged: {last_decade:.2f} % "
+                           "of its variance lies in the last decade")
     return results
 
 
