@@ -48,6 +48,7 @@ def main():
     header, netlist, run_dir, vdd = signoff_env.read("noise")
     run_dir.mkdir(parents=True, exist_ok=True)
     pre, post, setting = model_codes(header, netlist, run_dir, vdd)
+    model_cpu = cpu.process_seconds()
     if not (0 <= post <= 15 and 0 <= setting <= 63 and 0 <= pre <= 7):
         raise SystemExit(f"noise: codes pre {pre}, post {post}, setting {setting} out of range")
     figures.emit("pre_code", pre)
@@ -64,6 +65,8 @@ def main():
         figures.emit(name, value)
     for path in (run_dir / "noise").glob("*.raw"):
         path.unlink()
+    # the model steps' share, which a cache hit leaves near zero
+    figures.emit("model_cpu_s", model_cpu, fmt="%.2f")
     cpu.emit()
     return 0
 

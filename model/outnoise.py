@@ -40,10 +40,10 @@ CLOCK_SWING      = 0.8        # V, open-circuit per side, through 50 ohm
 CLOCK_EDGE_2080  = 60e-12     # s
 CLOCK_DELAY      = 0.5e-9     # s
 PIN_OHMS         = 200        # serialiser outputs and bench controls
-SETTLE           = 10e-9      # s, a vdd_mux step settles with about 2 ns of time constant
+SETTLE           = 10e-9      # s, the delay settles with about 2 ns of time constant
 MEASURE          = 3.2e-9     # s, four clock periods measured after SETTLE
 STEP_MAX         = 10e-12     # s, time step cap of the transient
-RAMP             = (0.2e-9, 1.2e-9)  # s, the supply step's ramp, well ahead of SETTLE
+EN_CLK_RISE      = (0.1e-9, 0.15e-9)  # s, en_clk ramp, ahead of the first clock edge
 DRIFT_MAX        = 1e-12      # s, change of a supply's delay shift from the first to the second half
 
 FAR_END_OHMS     = 50
@@ -363,7 +363,7 @@ def far_end_noise(header, netlist, run_dir, vdd, pre, post):
         "band_low_hz": float(f[0]),
         "band_high_hz": float(f[-1]),
     }
-    results.update({f"{group}_noise_mv": value * 1e3 for group, value in sorted(groups.items())})
+    results.update({f"share_{group}_mv": value * 1e3 for group, value in sorted(groups.items())})
     if abs(total - rms) > 1e-6 * rms:
         raise MeasureError("the total density and the band integral disagree")
     # The pad's integral is not gated: above 100 GHz the ESD diodes' series
@@ -499,11 +499,6 @@ def mux_inputs(vdd):
     return lines
 
 
-def supply_ramp(vdd, step_mv):
-    start, end = RAMP
-    return f"PWL(0 {vdd} {start} {vdd} {end} {vdd + step_mv * 1e-3})"
-
-
 def supply_deck(header, netlist, vdd, setting, pre, post, clk_mv, mux_mv, channel=CHANNEL):
     dcc_bits = [(setting >> (k + 1)) & 1 for k in range(5)]
     stop = SETTLE + MEASURE
@@ -515,10 +510,8 @@ def supply_deck(header, netlist, vdd, setting, pre, post, clk_mv, mux_mv, channe
         "",
         "* supplies",
         *[f"V{name:<5} vdd_{name} 0 {vdd}" for name in ("bias", "pre", "drv")],
-        "* The stepped supply moves after the operating point, so every run",
-        "* starts from the nominal run's solution, which converges.",
-        f"Vclk   vdd_clk 0 {supply_ramp(vdd, clk_mv)}",
-        f"Vmux   vdd_mux 0 {supply_ramp(vdd, mux_mv)}",
+        f"Vclk   vdd_clk 0 {vdd + clk_mv * 1e-3}",
+        f"Vmux   vdd_mux 0 {vdd + mux_mv * 1e-3}",
         f"Vrx    vddrx 0 {vdd}",
         "Iref   vdd_bias iref 100u",
         "",
@@ -528,7 +521,10 @@ def supply_deck(header, netlist, vdd, setting, pre, post, clk_mv, mux_mv, channe
         *code_sources(vdd, post, pre),
         *[f"Vdcc{k} dcc{k} 0 {level(bit, vdd)}" for k, bit in enumerate(dcc_bits)],
         f"Vdcch dcc_half 0 {level(setting & 1, vdd)}",
-        f"Ven   en_src 0 {vdd}",
+        "* en_clk is low at the operating point as in the lane. With the clock",
+        "* buffer on, the static clock leaves the MUX latches at a point that",
+        "* only source stepping finds at typical and nothing finds at slow_cold.",
+        f"Ven   en_src 0 PWL(0 0 {EN_CLK_RISE[0]} 0 {EN_CLK_RISE[1]} {vdd})",
         f"Renc  en_src en_clk {PIN_OHMS}",
         "Vdet  det_low 0 0",
         f"Rdetc det_low det_clk {PIN_OHMS}",
