@@ -40,8 +40,8 @@ CLOCK_SWING      = 0.8        # V, open-circuit per side, through 50 ohm
 CLOCK_EDGE_2080  = 60e-12     # s
 CLOCK_DELAY      = 0.5e-9     # s
 PIN_OHMS         = 200        # serialiser outputs and bench controls
-SETTLE           = 10e-9      # s, the delay settles with about 2 ns of time constant
-MEASURE          = 3.2e-9     # s, four clock periods measured after SETTLE
+SETTLE           = 16e-9      # s, the clock buffer wakes from en_clk with about 1.5 ns of time constant at slow_cold
+MEASURE          = 3.6e-9     # s, four crossings of each sense or more after SETTLE
 STEP_MAX         = 10e-12     # s, time step cap of the transient
 EN_CLK_RISE      = (0.1e-9, 0.15e-9)  # s, en_clk ramp, ahead of the first clock edge
 DRIFT_MAX        = 1e-12      # s, change of a supply's delay shift from the first to the second half
@@ -398,8 +398,8 @@ def path_delays(clock, far, period):
     """Delay of each far-end crossing from the latest clock crossing of the
     same sense before it, modulo one clock period.
 
-    Both are (times, senses) pairs; the result holds the delays of rising
-    and of falling far-end crossings apart.
+    Both are (times, senses) pairs; the result holds (times, delays) of the
+    rising and of the falling far-end crossings apart.
     """
     found = {}
     for sense in (1, -1):
@@ -414,20 +414,29 @@ def path_delays(clock, far, period):
         if fe.size < 2:
             raise MeasureError("no far-end crossing after the first clock crossing")
         latest = ck[np.searchsorted(ck, fe, side="right") - 1]
-        found[sense] = np.mod(fe - latest, period)
+        found[sense] = (fe, np.mod(fe - latest, period))
     return found
 
 
-def delay_shift(nominal, moved, period):
+def delay_shift(nominal, moved, period, window):
     """Mean change of the delays, crossing by crossing, wrapped into half a
-    period either way. The change must hold from the first half of the
-    window to the second, so a chain still settling differently in the two
-    runs fails."""
-    nominal = np.asarray(nominal, dtype=float)
-    moved = np.asarray(moved, dtype=float)
-    if nominal.shape != moved.shape or nominal.size < 4:
-        raise MeasureError(f"{moved.size} crossings against {nominal.size} of the nominal run")
-    shifts = (moved - nominal + period / 2) % period - period / 2
+    period either way.
+
+    Each nominal crossing inside window is paired with the moved run's
+    crossing nearest in time. The change must hold from the first half of
+    the window to the second, so a chain still settling differently in the
+    two runs fails.
+    """
+    times, nominal = (np.asarray(part, dtype=float) for part in nominal)
+    moved_times, moved = (np.asarray(part, dtype=float) for part in moved)
+    inside = (times >= window[0]) & (times <= window[1])
+    times, nominal = times[inside], nominal[inside]
+    if nominal.size < 4 or moved.size < 1:
+        raise MeasureError(f"{nominal.size} nominal crossings in the window, at least 4 needed")
+    nearest = np.abs(moved_times[None, :] - times[:, None]).argmin(axis=1)
+    if np.any(np.abs(moved_times[nearest] - times) > period / 4):
+        raise MeasureError("a nominal crossing has no crossing of the moved run near it")
+    shifts = (moved[nearest] - nominal + period / 2) % period - period / 2
     half = shifts.size // 2
     drift = abs(float(np.mean(shifts[half:]) - np.mean(shifts[:half])))
     if drift > DRIFT_MAX:
@@ -435,13 +444,13 @@ def delay_shift(nominal, moved, period):
     return float(np.mean(shifts)), drift
 
 
-def slopes(delays, step_mv, period):
+def slopes(delays, step_mv, period, window):
     """ps/mV of each sense from the delays at -step, nominal and +step (keys
     -1, 0, 1), and the worst drift of a shift inside the window in ps."""
     found, worst = {}, 0.0
     for sense in (1, -1):
-        up, drift_up = delay_shift(delays[0][sense], delays[1][sense], period)
-        down, drift_down = delay_shift(delays[0][sense], delays[-1][sense], period)
+        up, drift_up = delay_shift(delays[0][sense], delays[1][sense], period, window)
+        down, drift_down = delay_shift(delays[0][sense], delays[-1][sense], period, window)
         found[sense] = (up * 1e12 / step_mv, -down * 1e12 / step_mv)
         worst = max(worst, drift_up * 1e12, drift_down * 1e12)
     return found, worst
@@ -581,12 +590,9 @@ def chain_delays(path):
     period = 2 / RATE
     if t[-1] < SETTLE + MEASURE - period:
         raise MeasureError(f"{path} ends at {t[-1] * 1e9:.2f} ns")
-    start = SETTLE - period
-    ck = crossings(t, clock, start, t[-1])
-    fe = crossings(t, far, SETTLE, t[-1])
-    delays = path_delays(ck, fe, period)
-
-    return delays
+    ck = crossings(t, clock, SETTLE - 2 * period, t[-1])
+    fe = crossings(t, far, SETTLE - period / 2, t[-1])
+    return path_delays(ck, fe, period)
 
 
 def supply_sensitivity(header, netlist, run_dir, vdd, setting, pre, post):
@@ -604,10 +610,11 @@ def supply_sensitivity(header, netlist, run_dir, vdd, setting, pre, post):
                                                   clk_mv, mux_mv))
         delays[name] = chain_delays(folder / "supply_wave.txt")
 
+    window = (SETTLE, SETTLE + MEASURE - period / 4)
     clk, clk_drift = slopes({0: delays["nominal"], 1: delays["clk_up"], -1: delays["clk_down"]},
-                            STEP_MV, period)
+                            STEP_MV, period, window)
     mux, mux_drift = slopes({0: delays["nominal"], 1: delays["mux_up"], -1: delays["mux_down"]},
-                            STEP_MV, period)
+                            STEP_MV, period, window)
     linearity = max(mismatch_pct(pair) for pair in list(clk.values()) + list(mux.values()))
     results = {
         "clk_ps_per_mv": 0.5 * (central(clk[1]) + central(clk[-1])),
@@ -621,7 +628,7 @@ def supply_sensitivity(header, netlist, run_dir, vdd, setting, pre, post):
         "ripple_mv": RIPPLE_MV,
         "supply_dj_ps": supply_dj(clk, mux, RIPPLE_MV),
         "step_mv": STEP_MV,
-        "far_phase_rise_ps": float(np.mean(delays["nominal"][1])) * 1e12,
-        "far_phase_fall_ps": float(np.mean(delays["nominal"][-1])) * 1e12,
+        "far_phase_rise_ps": float(np.mean(delays["nominal"][1][1])) * 1e12,
+        "far_phase_fall_ps": float(np.mean(delays["nominal"][-1][1])) * 1e12,
     }
     return results

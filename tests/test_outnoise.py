@@ -163,6 +163,7 @@ def test_failed_ngspice_run_fails(tmp_path):
 # ---- crossings and supply slopes ----
 
 PERIOD = 0.8e-9
+WINDOW = (2e-9, 7.5e-9)
 
 
 def wave(delay_rise, delay_fall, stop=8e-9, step=1e-12):
@@ -198,8 +199,9 @@ def test_crossings_interpolate_and_tell_the_sense():
 
 def test_path_delays_by_sense():
     found = delays_of(0.731e-9, 0.752e-9)
-    assert found[1] == pytest.approx(np.full(found[1].size, 0.731e-9), abs=0.02e-12)
-    assert found[-1] == pytest.approx(np.full(found[-1].size, 0.752e-9), abs=0.02e-12)
+    assert found[1][1] == pytest.approx(np.full(found[1][1].size, 0.731e-9), abs=0.02e-12)
+    assert found[-1][1] == pytest.approx(np.full(found[-1][1].size, 0.752e-9), abs=0.02e-12)
+    assert np.all(np.diff(found[1][0]) == pytest.approx(PERIOD))
 
 
 @pytest.mark.parametrize("shift", [3e-12, -3e-12])
@@ -207,26 +209,37 @@ def test_slope_has_the_sign_of_the_shift(shift):
     nominal = delays_of(0.731e-9, 0.752e-9)
     up = delays_of(0.731e-9 + shift, 0.752e-9 + shift / 2)
     down = delays_of(0.731e-9 - shift, 0.752e-9 - shift / 2)
-    found, drift = outnoise.slopes({0: nominal, 1: up, -1: down}, 10.0, PERIOD)
+    found, drift = outnoise.slopes({0: nominal, 1: up, -1: down}, 10.0, PERIOD, WINDOW)
     assert drift < 0.05
     assert found[1] == pytest.approx((shift * 1e11, shift * 1e11), abs=1e-3)
     assert found[-1] == pytest.approx((shift * 0.5e11, shift * 0.5e11), abs=1e-3)
 
 
 def test_shift_wraps_across_the_period():
-    nominal = np.full(6, 0.799e-9)
-    moved = np.full(6, 0.002e-9)
-    assert outnoise.delay_shift(nominal, moved, PERIOD)[0] == pytest.approx(3e-12)
-    assert outnoise.delay_shift(moved, nominal, PERIOD)[0] == pytest.approx(-3e-12)
+    times = 3e-9 + PERIOD * np.arange(6)
+    nominal = (times, np.full(6, 0.799e-9))
+    moved = (times + 3e-12, np.full(6, 0.002e-9))
+    assert outnoise.delay_shift(nominal, moved, PERIOD, WINDOW)[0] == pytest.approx(3e-12)
+    assert outnoise.delay_shift(moved, nominal, PERIOD, WINDOW)[0] == pytest.approx(-3e-12)
 
 
-def test_shift_that_still_moves_fails():
-    nominal = np.full(6, 0.7e-9)
-    moved = nominal + np.array([1, 1, 1, 3, 3, 3]) * 1e-12
+def test_shift_pairs_by_time_and_ignores_extra_crossings():
+    times = 3e-9 + PERIOD * np.arange(6)
+    nominal = (times, np.full(6, 0.7e-9))
+    moved = (np.concatenate([[times[0] - PERIOD], times]), np.full(7, 0.702e-9))
+    assert outnoise.delay_shift(nominal, moved, PERIOD, WINDOW)[0] == pytest.approx(2e-12)
+
+
+def test_shift_that_still_moves_or_lacks_crossings_fails():
+    times = 3e-9 + PERIOD * np.arange(6)
+    nominal = (times, np.full(6, 0.7e-9))
+    moved = (times, nominal[1] + np.array([1, 1, 1, 3, 3, 3]) * 1e-12)
     with pytest.raises(MeasureError):
-        outnoise.delay_shift(nominal, moved, PERIOD)
+        outnoise.delay_shift(nominal, moved, PERIOD, WINDOW)
     with pytest.raises(MeasureError):
-        outnoise.delay_shift(nominal, moved[:5], PERIOD)
+        outnoise.delay_shift(nominal, (times[:3], nominal[1][:3]), PERIOD, WINDOW)
+    with pytest.raises(MeasureError):
+        outnoise.delay_shift((times[:3], nominal[1][:3]), nominal, PERIOD, WINDOW)
 
 
 def test_dj_takes_the_worse_sense_and_both_supplies():
