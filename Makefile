@@ -140,6 +140,20 @@ lane-behavioural:
 jitter-check: extract
 	$(PYTHON) benches/jitter_check.py --corner typical
 
+# The path delay against vdd_clk and vdd_mux at the five corners, outside
+# CI: five transients a corner beside the noise that CI prints.
+SUPPLY_CORNERS ?= typical slow slow_cold fast fast_hot
+
+.PHONY: supply
+
+supply: extract
+	@mkdir -p build/supply; pids=""; for corner in $(SUPPLY_CORNERS); do \
+	  $(PYTHON) benches/noise.py --local $$corner --supply > build/supply/$$corner.txt 2>&1 & \
+	  pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in $(SUPPLY_CORNERS); do echo "---- $$corner"; cat build/supply/$$corner.txt; done; \
+	exit $$status
+
 sim-%: extract
 	$(SIGNOFF) sim signoff/tx.toml $* --corner $(CORNER)
 

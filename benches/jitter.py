@@ -3,7 +3,6 @@
 # jitter.py    random jitter of the clock path at the trained setting
 # ----------------------------------------------------------------------------
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -18,29 +17,6 @@ CELLS = ("bias", "clkbuf", "dutydet", "serialiser", "mux", "predriver", "driver"
 DUTY  = 0.45    # the lane's input duty, so the model steps are the lane's
 
 
-def model_steps(header, netlist, run_dir, vdd):
-    """The lane's model steps at this corner, from the shared result when the
-    lane or the model bench of the corner ran first."""
-    from model import cache, steps
-
-    settings = {"vdd": vdd, "duty": DUTY, "corner": os.environ.get("SIGNOFF_CORNER", ""),
-                "real_load": True}
-    key = cache.key(ROOT, settings, (header, netlist))
-
-    def compute(folder):
-        return steps.run(header, netlist, folder, vdd, duty=DUTY, real_load=True)
-
-    try:
-        result, hit = cache.run(ROOT / "build" / "model_cache", key, run_dir / "model", compute)
-    except Exception as error:  # every failure of a step ends the bench non-zero
-        raise SystemExit(f"jitter: model steps: {type(error).__name__}: {error}") from None
-    figures.emit("model_cached", int(hit))
-    for name in ("setting", "pre"):
-        if not isinstance(result.get(name), int):
-            raise SystemExit(f"jitter: the model steps gave no integer {name}")
-    return result
-
-
 def main(argv):
     parser = argparse.ArgumentParser(description="clock path random jitter, stage by stage")
     parser.add_argument("--local", metavar="CORNER", help="run outside signoff at this corner")
@@ -53,24 +29,30 @@ def main(argv):
         header, netlist, run_dir, vdd = signoff_env.read("jitter")
     run_dir.mkdir(parents=True, exist_ok=True)
 
+    # the model steps measure the jitter at their own setting for the BER estimate
     if args.setting is None:
-        model = model_steps(header, netlist, run_dir, vdd)
-        setting, pre = model["setting"], model["pre"]
-    else:
-        setting, pre = args.setting, 0
-    if not 0 <= setting <= 63:
-        raise SystemExit(f"jitter: DCC setting {setting} out of range")
-    figures.emit("dcc_code", setting)
+        from model import steps
+        model = steps.shared(header, netlist, run_dir, vdd, DUTY, True, "jitter")
+        figures.emit("dcc_code", model["setting"])
+        found = model.get("jitter")
+        if not isinstance(found, dict) or "rj_ps" not in found:
+            raise SystemExit("jitter: the model steps hold no jitter figures")
+        for name, value in found.items():
+            figures.emit(name, value)
+        cpu.emit()
+        return 0
 
+    if not 0 <= args.setting <= 63:
+        raise SystemExit(f"jitter: DCC setting {args.setting} out of range")
+    figures.emit("dcc_code", args.setting)
     from model import jitter
     try:
-        result = jitter.clock_jitter(header, netlist, run_dir / "jitter", vdd, setting,
-                                     en_pre=int(pre != 0), duty=DUTY)
-        for name, value in result["figures"].items():
-            figures.emit(name, value)
+        result = jitter.clock_jitter(header, netlist, run_dir / "jitter", vdd, args.setting,
+                                     en_pre=0, duty=DUTY)
     except MeasureError as error:
-        print(f"jitter: {error}", file=sys.stderr)
-        return 2
+        raise SystemExit(f"jitter: {error}") from None
+    for name, value in result["figures"].items():
+        figures.emit(name, value)
     cpu.emit()
     return 0
 

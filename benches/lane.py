@@ -131,37 +131,11 @@ def parse_args(argv):
 # ============================================================================
 
 def model_steps(header, netlist, run_dir, vdd, duty, real_load):
-    """The model steps at this corner, or the result of another bench that ran
-    the same steps on the same sources. A run with the real-load step serves
-    a bench that needs none, not the other way round."""
-    from model import cache, steps
+    """The model steps at this corner, shared with the other benches of the corner."""
+    from model import steps
 
-    settings = {"vdd": vdd, "duty": duty, "corner": os.environ.get("SIGNOFF_CORNER", "")}
-    files = (header, netlist)
-    full = cache.key(ROOT, {**settings, "real_load": True}, files)
-    wanted = full if real_load else cache.key(ROOT, {**settings, "real_load": False}, files)
-    also = () if real_load else (full,)
-
-    def compute(folder):
-        return steps.run(header, netlist, folder, vdd, duty=duty, real_load=real_load)
-
-    try:
-        result, hit = cache.run(ROOT / "build" / "model_cache", wanted, run_dir / "model",
-                                compute, also)
-    except Exception as error:  # every failure of a step ends the bench non-zero
-        raise SystemExit(f"lane: model steps: {type(error).__name__}: {error}") from None
-    figures.emit("model_cached", int(hit))
-    found = result.get("figures") if isinstance(result, dict) else None
-    if not isinstance(found, dict):
-        raise SystemExit("lane: the model steps returned no figures")
     needed = MODEL_FIGURES + (("energy_pj_per_bit",) if real_load else ())
-    missing = [name for name in needed if name not in found]
-    if missing:
-        raise SystemExit(f"lane: the model steps gave no {', '.join(missing)}")
-    for key in ("pre", "post", "setting"):
-        if not isinstance(result.get(key), (int, np.integer)):
-            raise SystemExit(f"lane: the model steps gave no integer {key}")
-    return result
+    return steps.shared(header, netlist, run_dir, vdd, duty, real_load, "lane", needed)
 
 
 def pre_min_codes(model, least):

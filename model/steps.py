@@ -207,27 +207,32 @@ def block_currents(real, edges, gains, pre, post):
     }
 
 
-def measured_spread(header, netlist, run_dir, vdd, setting, pre, post, cpu):
+def measured_spread(header, netlist, run_dir, vdd, setting, pre, post, duty, cpu):
     """Random jitter of the clock path and far-end noise at the picked codes.
 
     Both come from the schematic at this corner, the jitter by stage at the
-    trained setting and the noise by .noise through the channel.
+    trained setting and the noise by .noise through the channel. Returns the
+    two figures of the estimate and every figure of both runs.
     """
     from model import jitter, outnoise
 
     folders = {name: Path(run_dir) / name for name in ("jitter", "noise")}
     for folder in folders.values():
         folder.mkdir(parents=True, exist_ok=True)
-    clock = jitter.clock_jitter(header, netlist, folders["jitter"], vdd, setting)
+    clock = jitter.clock_jitter(header, netlist, folders["jitter"], vdd, setting,
+                                en_pre=int(pre != 0), duty=duty)
     cpu.lap("jitter")
     far = outnoise.far_end_noise(header, netlist, folders["noise"], vdd, pre, post)
     cpu.lap("noise")
-    spread = {"rj_ps": clock.get("rj_ps"), "noise_mv": far.get("noise_mv")}
+    clock_figures = clock.get("figures") if isinstance(clock, dict) else None
+    if not isinstance(clock_figures, dict) or not isinstance(far, dict):
+        raise StepsError("the jitter or noise run returned no figures")
+    spread = {"rj_ps": clock_figures.get("rj_ps"), "noise_mv": far.get("noise_mv")}
     for name, value in spread.items():
         if isinstance(value, bool) or not isinstance(value, (int, float)) \
                 or not math.isfinite(value) or value <= 0:
             raise StepsError(f"the measured {name} is {value!r}, not a positive number")
-    return spread
+    return {**spread, "jitter": dict(clock_figures), "noise": dict(far)}
 
 
 def run(header, netlist, run_dir, vdd, duty=0.45, real_load=True):
@@ -264,7 +269,7 @@ def run(header, netlist, run_dir, vdd, duty=0.45, real_load=True):
     second = budget.best_pair(result["heights"], order, LEAST_PRE)
     cpu.lap("budget")
 
-    spread = measured_spread(header, netlist, run_dir, vdd, setting, pre, post, cpu)
+    spread = measured_spread(header, netlist, run_dir, vdd, setting, pre, post, duty, cpu)
     _, tub = budget.bathtub(responses, high, post, [0.0], jitter_ps=spread["rj_ps"],
                             noise_mv=spread["noise_mv"], pre=pre, period_ps=PERIOD_PS)
     cursors_path = params.write_cursors(
@@ -322,7 +327,47 @@ def run(header, netlist, run_dir, vdd, duty=0.45, real_load=True):
         "table": trained["table"],
         "heights": result["heights"],
         "energy_order": order,
+        "jitter": spread["jitter"],
+        "noise": spread["noise"],
     }
+
+
+def shared(header, netlist, run_dir, vdd, duty=0.45, real_load=True, bench="model",
+           needed=()):
+    """The model steps at this corner, or the result of another bench that ran
+    the same steps on the same sources. A run with the real-load step serves
+    a bench that needs none, not the other way round."""
+    import os
+
+    import numpy as np
+
+    from model import cache
+
+    settings = {"vdd": vdd, "duty": duty, "corner": os.environ.get("SIGNOFF_CORNER", "")}
+    files = (header, netlist)
+    full = cache.key(ROOT, {**settings, "real_load": True}, files)
+    wanted = full if real_load else cache.key(ROOT, {**settings, "real_load": False}, files)
+    also = () if real_load else (full,)
+
+    def compute(folder):
+        return run(header, netlist, folder, vdd, duty=duty, real_load=real_load)
+
+    try:
+        result, hit = cache.run(ROOT / "build" / "model_cache", wanted, Path(run_dir) / "model",
+                                compute, also)
+    except Exception as error:  # every failure of a step ends the bench non-zero
+        raise SystemExit(f"{bench}: model steps: {type(error).__name__}: {error}") from None
+    figures.emit("model_cached", int(hit))
+    found = result.get("figures") if isinstance(result, dict) else None
+    if not isinstance(found, dict):
+        raise SystemExit(f"{bench}: the model steps returned no figures")
+    missing = [name for name in needed if name not in found]
+    if missing:
+        raise SystemExit(f"{bench}: the model steps gave no {', '.join(missing)}")
+    for key in ("pre", "post", "setting"):
+        if not isinstance(result.get(key), (int, np.integer)):
+            raise SystemExit(f"{bench}: the model steps gave no integer {key}")
+    return result
 
 
 def pair_with_pre(state, least=LEAST_PRE):

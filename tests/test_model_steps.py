@@ -253,7 +253,9 @@ def bench(stand_ins, monkeypatch):
     monkeypatch.setattr(blocks, "real_load", lambda *a: real)
     monkeypatch.setattr(blocks, "edge_responses", lambda *a: stand_in_edges())
     monkeypatch.setattr(blocks, "dac_gains", lambda *a: stand_in_gains())
-    monkeypatch.setattr(steps, "measured_spread", lambda *a: dict(SPREAD))
+    monkeypatch.setattr(steps, "measured_spread",
+                        lambda *a: {**SPREAD, "jitter": {"rj_ps": SPREAD["rj_ps"]},
+                                    "noise": {"noise_mv": SPREAD["noise_mv"]}})
 
 
 def test_run_gives_every_figure(tmp_path, bench, monkeypatch):
@@ -329,9 +331,9 @@ def stand_in_spread(monkeypatch, rj, noise):
     """Fake jitter and noise modules that record what they were asked."""
     asked = {}
 
-    def clock_jitter(header, netlist, folder, vdd, setting):
-        asked["jitter"] = (Path(folder).name, setting)
-        return {"rj_ps": rj, "rj_clkbuf_ps": rj}
+    def clock_jitter(header, netlist, folder, vdd, setting, en_pre=0, duty=0.45):
+        asked["jitter"] = (Path(folder).name, setting, en_pre, duty)
+        return {"figures": {"rj_ps": rj, "rj_input_ps": rj}}
 
     def far_end_noise(header, netlist, folder, vdd, pre, post):
         asked["noise"] = (Path(folder).name, pre, post)
@@ -347,9 +349,14 @@ def stand_in_spread(monkeypatch, rj, noise):
 
 def test_spread_is_taken_at_the_setting_and_codes(tmp_path, monkeypatch):
     asked = stand_in_spread(monkeypatch, 0.7, 0.4)
-    found = steps.measured_spread("h", "n", tmp_path, 1.2, 51, 2, 9, steps.CpuLog())
-    assert found == {"rj_ps": 0.7, "noise_mv": 0.4}
-    assert asked == {"jitter": ("jitter", 51), "noise": ("noise", 2, 9)}
+    found = steps.measured_spread("h", "n", tmp_path, 1.2, 51, 2, 9, 0.45, steps.CpuLog())
+    assert (found["rj_ps"], found["noise_mv"]) == (0.7, 0.4)
+    assert found["jitter"] == {"rj_ps": 0.7, "rj_input_ps": 0.7}
+    assert found["noise"] == {"noise_mv": 0.4, "tx_noise_mv": 0.4}
+    assert asked == {"jitter": ("jitter", 51, 1, 0.45), "noise": ("noise", 2, 9)}
+    stand_in_spread(monkeypatch, 0.7, 0.4)
+    assert steps.measured_spread("h", "n", tmp_path, 1.2, 51, 0, 9, 0.55,
+                                 steps.CpuLog())["rj_ps"] == 0.7
 
 
 @pytest.mark.parametrize("rj, noise", [(0.0, 0.4), (0.7, None), (float("nan"), 0.4),
@@ -357,14 +364,15 @@ def test_spread_is_taken_at_the_setting_and_codes(tmp_path, monkeypatch):
 def test_missing_or_bad_spread_fails(tmp_path, monkeypatch, rj, noise):
     stand_in_spread(monkeypatch, rj, noise)
     with pytest.raises(steps.StepsError, match="measured"):
-        steps.measured_spread("h", "n", tmp_path, 1.2, 51, 0, 10, steps.CpuLog())
+        steps.measured_spread("h", "n", tmp_path, 1.2, 51, 0, 10, 0.45, steps.CpuLog())
 
 
 def test_estimate_follows_the_measured_spread(tmp_path, bench, monkeypatch):
     monkeypatch.setattr(sim, "datapath", lambda exe, p, c, d, bits, setting: {
         "eye_height_mv": cursor_eye(c, prbs.prbs7(bits)), "errors": 0, "bits": bits})
     quiet = steps.run("h", "n", tmp_path / "quiet", 1.2)["figures"]
-    monkeypatch.setattr(steps, "measured_spread", lambda *a: {"rj_ps": 0.7, "noise_mv": 4.0})
+    monkeypatch.setattr(steps, "measured_spread", lambda *a: {"rj_ps": 0.7, "noise_mv": 4.0,
+                                                               "jitter": {}, "noise": {}})
     noisy = steps.run("h", "n", tmp_path / "noisy", 1.2)["figures"]
     assert noisy["ber_noise_mv"] == 4.0
     assert noisy["ber_log10"] > quiet["ber_log10"] + 1.0
