@@ -27,15 +27,22 @@ STEP    = 10e-12          # s, largest time step of the long runs
 
 
 def run_decks(run_dir, decks):
-    """Run the decks one after the other, one thread each."""
+    """Run the decks side by side, one thread each, and wait for both."""
+    running = {}
     for name, text in decks.items():
         (run_dir / f"{name}.sp").write_text(text)
-        with open(run_dir / f"{name}.log", "w") as log:
-            code = subprocess.call(["ngspice", "-b", f"{name}.sp"], cwd=run_dir, stdout=log,
-                                   stderr=subprocess.STDOUT)
+        log = open(run_dir / f"{name}.log", "w")
+        running[name] = (subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=run_dir,
+                                          stdout=log, stderr=subprocess.STDOUT), log)
+    failed = []
+    for name, (process, log) in running.items():
+        code = process.wait()
+        log.close()
         text = (run_dir / f"{name}.log").read_text(errors="replace").lower()
         if code != 0 or any(marker in text for marker in blocks.LOG_FAILURES):
-            raise SystemExit(f"jitter_check: {name} failed, see {run_dir / name}.log")
+            failed.append(name)
+    if failed:
+        raise SystemExit(f"jitter_check: {', '.join(failed)} failed, see the logs in {run_dir}")
 
 
 def compare(run_dir, result, count):
@@ -69,8 +76,8 @@ def compare(run_dir, result, count):
 
 
 def main(argv):
-    from jitter import CELLS, DUTY, model_steps
-    from model import jitter
+    from jitter import CELLS, DUTY
+    from model import jitter, steps
 
     parser = argparse.ArgumentParser(description="stage jitter sum against a noisy transient")
     parser.add_argument("--corner", default="typical")
@@ -87,7 +94,7 @@ def main(argv):
     header, netlist, run_dir, vdd = signoff_env.local("jitter-check", args.corner, CELLS,
                                                       extracted)
     if args.setting is None:
-        model = model_steps(header, netlist, run_dir, vdd)
+        model = steps.shared(header, netlist, run_dir, vdd, DUTY, True, "jitter_check")
         setting, pre = model["setting"], model["pre"]
     else:
         setting, pre = args.setting, 0
