@@ -41,6 +41,12 @@ ROWS = [
      "at most 24 pJ/bit at typical", "lane:energy_pj_per_bit", "{:.2f} pJ/bit"),
     ("Far-end eye height, estimate (model)", "at least 80 mV", "model:eye_height_mv", "{:.1f} mV"),
     ("Far-end eye width, estimate (model)", "at least 0.55 UI", "model:eye_width_ui", "{:.3f} UI"),
+    ("Random jitter of the clock path, stage sum (jitter)", "", "jitter:rj_ps", "{:.3f} ps"),
+    ("Far-end noise, 1 MHz to 10 THz (noise)", "", "noise:noise_mv", "{:.3f} mV"),
+    ("Pre-drivers', driver's and back-terminations' share of it (noise)", "", "noise:tx_noise_mv",
+     "{:.3f} mV"),
+    ("BER estimate with that jitter and noise, log10 (model)", "at most -12", "model:ber_log10",
+     "{:.0f}"),
     ("Even/odd difference after trim, 45 % input (duty)", "at most 20 ps", "duty_trim_45", "{:.1f} ps"),
     ("Even/odd difference after trim, 55 % input (duty)", "at most 20 ps", "duty_trim_55", "{:.1f} ps"),
     ("Chopped detector residual, worst of 20 samples (detector)", "at most 3 mV", "detector_offset",
@@ -155,6 +161,7 @@ def main(argv):
     bring_ups = {corner: bench_figures(run_dir, "bring_up", corner)
                  for corner in SOME_CORNERS["bring_up_ready_after_settled"]}
 
+    others = {}
     lines = []
     for title, limit, key, form in ROWS:
         cells = []
@@ -175,6 +182,11 @@ def main(argv):
                 value = models[corner].get(key[6:])
             elif key.startswith("bring_up:"):
                 value = bring_ups[corner].get(key[9:])
+            elif ":" in key:
+                bench, name = key.split(":", 1)
+                if (bench, corner) not in others:
+                    others[(bench, corner)] = bench_figures(run_dir, bench, corner)
+                value = others[(bench, corner)].get(name)
             else:
                 value = worst(values, key, corner)
             if value is None:
