@@ -40,20 +40,22 @@ XPDRC ib_drv_c gpc    vdd vdd sg13_lv_pmos w=20u l=2u ng=5     ; five units, pre
 * MUX replica rail
 * ============================================================================
 
-* ---- replica latch half, quarter scale ----
+* ---- replica latch half, half scale ----
 * One side of an active latch pair with its load, degeneration and driver, all
-* at a quarter of the width or four times the resistance. Its current is
-* forced by XMRI, so vrep settles where a latch carries four times that.
-XRR1  vdd  rr1  vss rppd w=1u l=5u                      ; four latch loads in series
-XRR2  rr1  rr2  vss rppd w=1u l=5u                      ; four latch loads in series
-XRR3  rr2  rr3  vss rppd w=1u l=5u                      ; four latch loads in series
-XRR4  rr3  rdrn vss rppd w=1u l=5u                      ; four latch loads in series
-XMRP  rdrn vdd  rsrc vss sg13_lv_nmos w=2u l=0.13u ng=1 ; quarter of a pair device
-XRD1  rsrc rd1  vss rppd w=2u l=0.8u                    ; four degenerations in series
-XRD2  rd1  rd2  vss rppd w=2u l=0.8u                    ; four degenerations in series
-XRD3  rd2  rd3  vss rppd w=2u l=0.8u                    ; four degenerations in series
-XRD4  rd3  rdrv vss rppd w=2u l=0.8u                    ; four degenerations in series
-XMRS  rdrv vdd  vrep vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ; quarter of a driver NMOS
+* at half the width or twice the resistance. Its current is forced by XMRI,
+* so vrep settles where a latch carries twice that. The devices keep the
+* latch's finger width, because a 1 um finger carries about 9 % less than a
+* 2 um one at the same bias.
+XRR1  vdd  rr1  vss rppd w=1u l=5u                      ; two latch loads in series
+XRR2  rr1  rr2  vss rppd w=1u l=5u                      ; two latch loads in series
+XRR3  rr2  rr3  vss rppd w=1u l=5u                      ; two latch loads in series
+XRR4  rr3  rdrn vss rppd w=1u l=5u                      ; two latch loads in series
+XMRP  rdrn vdd  rsrc vss sg13_lv_nmos w=2u l=0.13u ng=2 ; half of a pair device, its 1 um fingers
+XRD1  rsrc rd1  vss rppd w=2u l=0.8u                    ; two degenerations in series
+XRD2  rd1  rd2  vss rppd w=2u l=0.8u                    ; two degenerations in series
+XRD3  rd2  rd3  vss rppd w=2u l=0.8u                    ; two degenerations in series
+XRD4  rd3  rdrv vss rppd w=2u l=0.8u                    ; two degenerations in series
+XMRS  rdrv vdd  vrep vss sg13_lv_nmos w=2.5u l=0.13u ng=2 ; half of a driver NMOS, fingers near its 1 um
 XCR   vrep vss cap_cmim w=10u l=10u                      ; holds vrep against follower kick
 
 * ---- replica current ----
@@ -110,8 +112,10 @@ XPLB  sgate oda    vdd  vdd sg13_lv_pmos w=8u l=1u ng=2    ; mirror load
 * The sink width puts its gate near the mirror diode's level at both
 * slow_cold and fast_hot, which keeps the amplifier's systematic offset
 * within about 12 mV. A wider sink leaves vsrc 25 mV low at fast_hot.
-XMSK  vsrc  sgate  vss  vss sg13_lv_nmos w=110u l=0.13u ng=22 ; 7 mA at 0.15 V of drain
-XCD   vsrc  vss cap_cmim w=80u l=80u                     ; 9.6 pF, edge charge of 24 drivers
+* Sink and decoupling were halved with the latch current, so the sink runs
+* at the same current density and the vsrc pole stays where it was.
+XMSK  vsrc  sgate  vss  vss sg13_lv_nmos w=55u l=0.13u ng=11 ; 3.5 mA at 0.15 V of drain, half of 7 mA
+XCD   vsrc  vss cap_cmim w=56.6u l=56.6u                 ; 4.8 pF, edge charge of 24 half-size drivers
 XCC   sgate vss cap_cmim w=30u l=30u                     ; 1.35 pF, dominant pole, 5 % undershoot at ff -40 C wcs
 
 .ends bias

@@ -12,8 +12,8 @@
 * a strong pull-up would lift it further, where the off pair conducts backwards
 * into its low output and clamps the held swing.
 .subckt mux_ckdrv ph out vsrc vdd vss
-XMN out ph  vsrc vss sg13_lv_nmos w=10u  l=0.13u ng=5  ; about 120 ohm on, less than Rdeg
-XMP out ph  vdd  vdd sg13_lv_pmos w=0.15u l=1u  ng=1  ; 5 uA keeper, 1 % of the pair current
+XMN out ph  vsrc vss sg13_lv_nmos w=5u   l=0.13u ng=5  ; about 240 ohm on, less than Rdeg, half the pair current
+XMP out ph  vdd  vdd sg13_lv_pmos w=0.15u l=1u  ng=1  ; 5 uA keeper, 2 % of the pair current
 .ends mux_ckdrv
 
 * ============================================================================
@@ -23,17 +23,17 @@ XMP out ph  vdd  vdd sg13_lv_pmos w=0.15u l=1u  ng=1  ; 5 uA keeper, 1 % of the 
 * ---- source-clocked latch, transparent while phs is high ----
 .subckt mux_latch dp dn qp qn phs phh vsrc vdd vss
 * loads
-XRLP vdd qp  vss rppd w=1u l=5u                        ; 1.35 kohm, 0.65 V at 0.48 mA
-XRLN vdd qn  vss rppd w=1u l=5u                        ; 1.35 kohm, 0.65 V at 0.48 mA
+XRLP vdd qp  vss rppd w=0.5u l=5u                      ; 2.7 kohm, 0.65 V at 0.24 mA
+XRLN vdd qn  vss rppd w=0.5u l=5u                      ; 2.7 kohm, 0.65 V at 0.24 mA
 * sense pair
-XM1  qn  dp  ss  vss sg13_lv_nmos w=8u l=0.13u ng=4    ; 0.5 mA with the source 0.3 to 0.45 V
-XM2  qp  dn  ss  vss sg13_lv_nmos w=8u l=0.13u ng=4    ; 0.5 mA with the source 0.3 to 0.45 V
+XM1  qn  dp  ss  vss sg13_lv_nmos w=4u l=0.13u ng=4    ; 0.25 mA with the source 0.3 to 0.45 V
+XM2  qp  dn  ss  vss sg13_lv_nmos w=4u l=0.13u ng=4    ; 0.25 mA with the source 0.3 to 0.45 V
 * hold pair
-XM3  qn  qp  sh  vss sg13_lv_nmos w=8u l=0.13u ng=4    ; same current as the sense pair
-XM4  qp  qn  sh  vss sg13_lv_nmos w=8u l=0.13u ng=4    ; same current as the sense pair
+XM3  qn  qp  sh  vss sg13_lv_nmos w=4u l=0.13u ng=4    ; same current as the sense pair
+XM4  qp  qn  sh  vss sg13_lv_nmos w=4u l=0.13u ng=4    ; same current as the sense pair
 * degeneration
-XRS  ss  ks  vss rppd w=2u l=0.8u                      ; about 140 ohm, sets the current with vsrc
-XRH  sh  kh  vss rppd w=2u l=0.8u                      ; about 140 ohm, sets the current with vsrc
+XRS  ss  ks  vss rppd w=1u l=0.8u                      ; about 280 ohm, sets the current with vsrc
+XRH  sh  kh  vss rppd w=1u l=0.8u                      ; about 280 ohm, sets the current with vsrc
 * clock drivers
 XDS  phs ks  vsrc vdd vss mux_ckdrv
 XDH  phh kh  vsrc vdd vss mux_ckdrv
@@ -42,17 +42,17 @@ XDH  phh kh  vsrc vdd vss mux_ckdrv
 * ---- source-clocked selector, a while pha is high, b while phb is high ----
 .subckt mux_select ap an bp bn qp qn pha phb vsrc vdd vss
 * loads
-XRLP vdd qp  vss rppd w=1u l=5u                        ; 1.35 kohm, 0.65 V at 0.48 mA
-XRLN vdd qn  vss rppd w=1u l=5u                        ; 1.35 kohm, 0.65 V at 0.48 mA
+XRLP vdd qp  vss rppd w=0.5u l=5u                      ; 2.7 kohm, 0.65 V at 0.24 mA
+XRLN vdd qn  vss rppd w=0.5u l=5u                      ; 2.7 kohm, 0.65 V at 0.24 mA
 * data pair a
-XM1  qn  ap  sa  vss sg13_lv_nmos w=8u l=0.13u ng=4    ; as the latch sense pair
-XM2  qp  an  sa  vss sg13_lv_nmos w=8u l=0.13u ng=4    ; as the latch sense pair
+XM1  qn  ap  sa  vss sg13_lv_nmos w=4u l=0.13u ng=4    ; as the latch sense pair
+XM2  qp  an  sa  vss sg13_lv_nmos w=4u l=0.13u ng=4    ; as the latch sense pair
 * data pair b
-XM3  qn  bp  sb  vss sg13_lv_nmos w=8u l=0.13u ng=4    ; as the latch sense pair
-XM4  qp  bn  sb  vss sg13_lv_nmos w=8u l=0.13u ng=4    ; as the latch sense pair
+XM3  qn  bp  sb  vss sg13_lv_nmos w=4u l=0.13u ng=4    ; as the latch sense pair
+XM4  qp  bn  sb  vss sg13_lv_nmos w=4u l=0.13u ng=4    ; as the latch sense pair
 * degeneration
-XRA  sa  ka  vss rppd w=2u l=0.8u                      ; about 140 ohm, sets the current with vsrc
-XRB  sb  kb  vss rppd w=2u l=0.8u                      ; about 140 ohm, sets the current with vsrc
+XRA  sa  ka  vss rppd w=1u l=0.8u                      ; about 280 ohm, sets the current with vsrc
+XRB  sb  kb  vss rppd w=1u l=0.8u                      ; about 280 ohm, sets the current with vsrc
 * clock drivers
 XDA  pha ka  vsrc vdd vss mux_ckdrv
 XDB  phb kb  vsrc vdd vss mux_ckdrv
@@ -93,27 +93,27 @@ XSEL l2p l2n l5p l5n qp qn cka ckb vsrc vdd vss mux_select
 * the outputs. The NAND therefore falls a little faster than it rises, which
 * gives the hand-over overlap. More overlap lets latch 5 go on sensing after
 * latch 4 has opened, which breaks the held level at slow_cold.
-* Each NAND drives one second stage, half the load of the shared first stage
-* it replaces, so its PMOS is 5 % narrower than that stage's to keep the
-* overlap at mid-rail where it was (20 ps at typical on the mux_alone bench).
+* Both stages are sized for the half-width clock drivers. Halving them as
+* well cut the overlap at mid-rail by 2 ps, so the NAND PMOS is 5 % narrower
+* than half, to keep it at about 20 ps at typical.
 * The enable device is the lower one of each NMOS stack, so the clock input
 * switches the device at the output node.
 .subckt mux_clock ckp ckn en cka ckb vdd vss
 * first stage, ckp side
-XMPA ckp_b ckp   sp  vss sg13_lv_nmos w=8u   l=0.13u ng=4  ; two in series fall as one 4 um device
-XMPE sp    en    vss vss sg13_lv_nmos w=8u   l=0.13u ng=4  ; as XMPA
-XPPA ckp_b ckp   vdd vdd sg13_lv_pmos w=5.7u l=0.13u ng=3  ; slower rise, 20 ps overlap at mid-rail
-XPPE ckp_b en    vdd vdd sg13_lv_pmos w=5.7u l=0.13u ng=3  ; as XPPA, holds ckp_b high with en low
+XMPA ckp_b ckp   sp  vss sg13_lv_nmos w=4u   l=0.13u ng=4  ; two in series fall as one 2 um device, half load
+XMPE sp    en    vss vss sg13_lv_nmos w=4u   l=0.13u ng=4  ; as XMPA
+XPPA ckp_b ckp   vdd vdd sg13_lv_pmos w=2.7u  l=0.13u ng=3 ; slower rise, 20 ps overlap at mid-rail
+XPPE ckp_b en    vdd vdd sg13_lv_pmos w=2.7u  l=0.13u ng=3 ; as XPPA, holds ckp_b high with en low
 * first stage, ckn side
-XMNA ckn_b ckn   sn  vss sg13_lv_nmos w=8u   l=0.13u ng=4  ; two in series fall as one 4 um device
-XMNE sn    en    vss vss sg13_lv_nmos w=8u   l=0.13u ng=4  ; as XMNA
-XPNA ckn_b ckn   vdd vdd sg13_lv_pmos w=5.7u l=0.13u ng=3  ; slower rise, 20 ps overlap at mid-rail
-XPNE ckn_b en    vdd vdd sg13_lv_pmos w=5.7u l=0.13u ng=3  ; as XPNA, holds ckn_b high with en low
+XMNA ckn_b ckn   sn  vss sg13_lv_nmos w=4u   l=0.13u ng=4  ; two in series fall as one 2 um device, half load
+XMNE sn    en    vss vss sg13_lv_nmos w=4u   l=0.13u ng=4  ; as XMNA
+XPNA ckn_b ckn   vdd vdd sg13_lv_pmos w=2.7u  l=0.13u ng=3 ; slower rise, 20 ps overlap at mid-rail
+XPNE ckn_b en    vdd vdd sg13_lv_pmos w=2.7u  l=0.13u ng=3 ; as XPNA, holds ckn_b high with en low
 * second stage
-XMA  cka   ckp_b vss vss sg13_lv_nmos w=10u  l=0.13u ng=5  ; fall a little slower than the rise
-XPA  cka   ckp_b vdd vdd sg13_lv_pmos w=14u  l=0.13u ng=7  ; 100 fF of driver gates in 30 ps
-XMB  ckb   ckn_b vss vss sg13_lv_nmos w=10u  l=0.13u ng=5  ; fall a little slower than the rise
-XPB  ckb   ckn_b vdd vdd sg13_lv_pmos w=14u  l=0.13u ng=7  ; 100 fF of driver gates in 30 ps
+XMA  cka   ckp_b vss vss sg13_lv_nmos w=5u   l=0.13u ng=5  ; fall a little slower than the rise
+XPA  cka   ckp_b vdd vdd sg13_lv_pmos w=7u   l=0.13u ng=7  ; 50 fF of driver gates in 30 ps
+XMB  ckb   ckn_b vss vss sg13_lv_nmos w=5u   l=0.13u ng=5  ; fall a little slower than the rise
+XPB  ckb   ckn_b vdd vdd sg13_lv_pmos w=7u   l=0.13u ng=7  ; 50 fF of driver gates in 30 ps
 .ends mux_clock
 
 * ============================================================================

@@ -17,18 +17,18 @@ OUTPUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build",
 # Device sizes
 # ============================================================================
 
-DRIVER = {"w": "10u",   "l": "0.13u", "ng": "5"}    # mux_ckdrv XMN
+DRIVER = {"w": "5u",    "l": "0.13u", "ng": "5"}    # mux_ckdrv XMN
 KEEPER = {"w": "0.15u", "l": "1u",    "ng": "1"}    # mux_ckdrv XMP
-PAIR   = {"w": "8u",    "l": "0.13u", "ng": "4"}    # XM1 to XM4
-LOAD   = {"w": "1u",    "l": "5u"}                  # XRLP, XRLN
-DEGEN  = {"w": "2u",    "l": "0.8u"}                # XRS, XRH, XRA, XRB
+PAIR   = {"w": "4u",    "l": "0.13u", "ng": "4"}    # XM1 to XM4
+LOAD   = {"w": "0.5u",  "l": "5u"}                  # XRLP, XRLN
+DEGEN  = {"w": "1u",    "l": "0.8u"}                # XRS, XRH, XRA, XRB
 TAP    = {"w": "1u",    "l": "1u"}
 
 # ---- clock buffer of each core, mux_clock ----
-NAND_N   = {"w": "8u",   "l": "0.13u", "ng": "4"}    # XMPA XMPE XMNA XMNE
-NAND_P   = {"w": "5.7u", "l": "0.13u", "ng": "3"}   # XPPA XPPE XPNA XPNE
-SECOND_N = {"w": "10u",  "l": "0.13u", "ng": "5"}    # XMA XMB
-SECOND_P = {"w": "14u",  "l": "0.13u", "ng": "7"}    # XPA XPB
+NAND_N   = {"w": "4u",    "l": "0.13u", "ng": "4"}   # XMPA XMPE XMNA XMNE
+NAND_P   = {"w": "2.7u",  "l": "0.13u", "ng": "3"}   # XPPA XPPE XPNA XPNE
+SECOND_N = {"w": "5u",    "l": "0.13u", "ng": "5"}   # XMA XMB
+SECOND_P = {"w": "7u",    "l": "0.13u", "ng": "7"}   # XPA XPB
 
 # ============================================================================
 # Floor plan, um
@@ -163,6 +163,11 @@ def mid(span):
     return (span[0] + span[1]) / 2
 
 
+def finger(size):
+    """Finger width of a MOS, or the width of a resistor, in um."""
+    return float(size["w"].rstrip("u")) / int(size.get("ng", "1"))
+
+
 class Mos:
     """A kit MOS cell with its drains joined on top and its sources below.
 
@@ -246,11 +251,11 @@ def stack(cell, centre, ckdrv):
     left = centre - 2.19
     a = Mos(cell, "nmos", PAIR, left, 0, "left")
     b = Mos(cell, "nmos", PAIR, left + 2.04, 0, "right")
-    place(cell, pcell("rppd", DEGEN), centre - 1.0, DEGEN_Y)
+    place(cell, pcell("rppd", DEGEN), centre - finger(DEGEN) / 2, DEGEN_Y)
     box(cell, "m1", centre - 0.98, DEGEN_Y + 0.93, centre + 0.98, -0.67)
     drive_x = centre - 1.9
     place(cell, ckdrv, drive_x, DRIVER_Y)
-    box(cell, "m1", centre - 0.98, DRIVER_Y + 2.18, centre + 0.98, DEGEN_Y - 0.13)
+    box(cell, "m1", centre - 0.98, DRIVER_Y + finger(DRIVER) + 0.18, centre + 0.98, DEGEN_Y - 0.13)
     tie = drive_x + KEEPER_X + 0.15
     box(cell, "m3", tie - 0.15, DRIVER_Y + TIE_Y + 0.31, tie + 0.15, VDD[0] + 0.3)
     return a, b, drive_x - 0.38
@@ -263,10 +268,13 @@ def make_stage(name, ckdrv, latch):
     right_p, right_n, clock_right = stack(cell, STACKS[1], ckdrv)
 
     # ---- loads, vdd heads outside and output heads at the centre ----
+    # The bodies lie on LOAD_Y, so a narrower load keeps its heads on the
+    # output straps below.
+    load_width = finger(LOAD)
     for body in LOADS:
-        place(cell, pcell("rppd", LOAD), body, LOAD_Y + 1.0, rotation=3)
+        place(cell, pcell("rppd", LOAD), body, LOAD_Y + load_width, rotation=3)
     for layer in ("psd", "extb"):
-        box(cell, layer, LOADS[0] + 5.56, LOAD_Y - 0.18, LOADS[1] - 0.56, LOAD_Y + 1.18)
+        box(cell, layer, LOADS[0] + 5.56, LOAD_Y - 0.18, LOADS[1] - 0.56, LOAD_Y + load_width + 0.18)
     for head in (LOADS[0] - 0.43, LOADS[1] + 5.13):
         box(cell, "m1", head, LOAD_Y + 0.02, head + 0.3, VDD[1])
         cut(cell, "via1", head + 0.15, VDD[0] + 0.25)
@@ -279,6 +287,7 @@ def make_stage(name, ckdrv, latch):
     box(cell, "m2", left_p.drain[0], OUT_P[0], BODY, OUT_P[1])
     box(cell, "m2", left_n.drain[0], OUT_N[0], BODY, OUT_N[1])
     for device in (left_n, right_n):
+        box(cell, "m1", device.drain[0], device.drain[1], device.drain[2], max(device.drain[3], OUT_N[1]))
         for dx in (-0.24, 0.24):
             cut(cell, "via1", device.drain_mid() + dx, mid(OUT_N))
     for device in (left_p, right_p):
