@@ -1665,3 +1665,226 @@ Every figure in this section is from the schematic netlists, run by
       take the entry's lock computes them and the other waits.
 :Run: The CI run of commit 22e95ff (command logs of lane, lane_pre2 and
       model).
+
+15. Energy, jitter and noise
+============================
+
+15.1 Latch swing low with half-width pairs on 1 µm fingers
+-----------------------------------------------------------
+
+:Symptom: With every latch device halved and the replica rail left as it
+          was, the held level fell from 0.677 to 0.629 V and the greatest
+          swing from 0.708 to 0.679 V at slow_cold (0.648 to 0.615 V held at
+          typical), with vsrc unchanged, so the latch current was about 5 %
+          short of half.
+:Cause: The pairs were halved by finger width (four fingers of 1 µm) while
+        the replica kept 2 µm fingers. At the same bias a 1 µm finger
+        carries about 9 % less current per µm.
+:Fix: The replica pair and driver have fingers of the latch's width (XMRP
+      2 µm in two fingers, XMRS 2.5 µm in two). The held level is 0.642 V
+      at typical and 0.659 V at slow_cold (0.643 and 0.673 V before the
+      current was halved).
+:Run: ``signoff sim signoff/tx.toml mux``, schematic MUX, at typical and
+      slow_cold, before and after, and an operating-point deck of both
+      finger widths.
+
+15.2 Hand-over overlap short after the clock stages were halved
+----------------------------------------------------------------
+
+:Symptom: With the NAND and second stage halved with the clock drivers, the
+          mid-rail overlap of cka and ckb fell from 20.0 to 18.0 ps at
+          typical and from 28.3 to 25.7 ps at slow_cold on all three cores,
+          and the hand-over dip rose from 15.2 to 20.8 % at typical and
+          from 17.2 to 26.8 % at slow_cold.
+:Cause: Not isolated. The halved stages keep their width ratios, but the
+        keeper, the clock source and the NAND's own drain load do not scale
+        with them.
+:Fix: NAND PMOS 2.7 µm in place of a straight half (2.85 µm), which slows
+      its rise. The overlap is 20.5 ps at typical and 29.2 ps at slow_cold
+      on every core, and the dip 16.4 and 19.5 %.
+:Run: ``signoff sim signoff/tx.toml mux``, schematic MUX, at typical and
+      slow_cold.
+
+15.3 Driver fault patches no longer applied
+-------------------------------------------
+
+:Symptom: ``git apply --check`` refused both driver fault patches once the
+          driver was scaled to a 5.46 mA main tap.
+:Cause: Each patch carries three lines of context, and those lines (main
+        pass gates, post DAC branches and switches, pre pair) had new
+        widths.
+:Fix: Both patches were made again on the new driver with the same faults.
+:Run: ``git apply --check``, and the driver bench at typical on a copy with
+      the crossed post bits: deemph_monotonic -4.03 dB and deemph_step
+      2.94 dB, both missed as meant.
+
+15.4 One-run mux bench off at slow
+----------------------------------
+
+:Symptom: With en_pre falling at the end of the en_pre-high window and the
+          en_pre-low window opened 23.8 ns later in the same run, the
+          figures at typical and slow_cold held within 0.55 mV, but at slow
+          swing_max_v moved by 6.8 mV, low_held_min_v by 4.1 mV and
+          low_handover_dip_pct by 0.62 %.
+:Cause: The pre core's clock drivers leave vsrc at the step, which drops it
+        by about 80 mV at typical and 50 mV at slow. At slow the loop
+        settles so slowly that vsrc was still 10 mV low at the first
+        measured bit.
+:Fix: Not adopted. The bench keeps two analyses, each with its own
+      preamble, because a gap long enough at slow leaves no saving.
+:Run: The mux bench at typical and slow_cold, and its decks at slow by
+      hand, before and after (852.1 to 654.9, 891.1 to 689.2 and 866.8 to
+      732.7 CPU s), old MUX, extracted.
+
+15.5 Stage noise runs of the whole clock path found no operating point
+----------------------------------------------------------------------
+
+:Symptom: The input stage's operating point and noise deck ran 445 CPU s
+          and ended with "Transient op failed, timestep too small"
+          (typical).
+:Cause: With the clock input at its crossing every stage of the chain and
+        the serialiser's 700 clock-driven devices sit near their trip
+        point, and Sparse (needed because KLU breaks .noise) spent 72,000
+        gmin and source steps on it.
+:Fix: The stage decks keep only the devices that ckp and ckn drive (the
+      serialiser's clock inverters and the MUX's clock stages), the bench
+      clock rests 0.4 V apart for every stage but the input stage, and the
+      whole MUX is kept only for the three MUX stages. A stage takes 2 to
+      25 s.
+:Run: ``benches/jitter.py --local typical``.
+
+15.6 Noise plot numbered after the DC sweeps
+--------------------------------------------
+
+:Symptom: "no such plot named noise1" in every stage deck that swept its
+          input first, so no noise table was written.
+:Cause: ngspice numbers plots across analysis types, so after two sweeps and
+        an operating point the spectra are in a later plot.
+:Fix: The deck takes the spectrum plot with ``setplot previous`` right
+      after the noise analysis.
+:Run: The converter stage's deck at typical.
+
+15.7 Floating MUX outputs in the cut-down stage decks
+-----------------------------------------------------
+
+:Symptom: "singular matrix: check node pre_n" and a failed operating point
+          once the MUX was cut to its clock stages (typical).
+:Cause: The MUX outputs and ck312 then carried only their load capacitors.
+:Fix: Those nodes are held through the bench's 200 ohm control pins
+      whenever the cut-down cells are used.
+:Run: The mux_nand stage's deck at typical.
+
+15.8 Unit test tolerances that passed anything
+----------------------------------------------
+
+:Symptom: The CML stage test passed with its output density 2.3 times the
+          hand value.
+:Cause: pytest.approx keeps an absolute tolerance of 1e-12, larger than any
+        density in V²/Hz or jitter in seconds, and the density was read at
+        1 MHz, inside the devices' flicker noise.
+:Fix: Every small figure is compared as a ratio to its hand value, and the
+      white density is read at 50 MHz, above the flicker corner and far
+      below the 800 MHz pole.
+:Run: ``tests/test_jitter.py``, first version.
+
+15.9 Two local runs in one folder
+---------------------------------
+
+:Symptom: "Mismatch of .subckt ... .ends statements" in a stage deck that
+          had run cleanly before.
+:Cause: A second local run rewrote the shared header and cell netlist while
+        the first run's ngspice was reading them.
+:Fix: One local run a folder. The check script writes both long decks
+      before either starts.
+:Run: Two ``benches/jitter.py --local typical`` runs at once.
+
+15.10 Transient check buried under its own edge spread
+------------------------------------------------------
+
+:Symptom: The seeded transient of the clock path showed 0.91 ps (rising)
+          and 1.10 ps (falling) rms of edge-time spread over 100 edges, 2.2
+          to 2.6 times the 0.42 ps stage sum, and a reference run with every
+          random source at zero sigma showed the same 0.91 and 1.15 ps.
+:Cause: The path's delay is still settling by about 5 ps over the first
+        edges, and the 10 ps time step adds its own error, so the reference
+        spread was not noise. A reference without the sources stepped
+        differently from the noisy run and could not cancel it.
+:Fix: The reference keeps every source at zero sigma, so both runs step at
+      the same instants, and the injected jitter is taken from the
+      difference of the two runs' paired edge times.
+:Run: ``benches/jitter_check.py`` at typical, setting 54, old MUX.
+
+15.11 Stage sum above the noisy transient
+-----------------------------------------
+
+:Symptom: Over 200 edges at typical the seeded transient gives 0.186 ps
+          (rising) and 0.129 ps (falling) of injected jitter against the
+          0.417 ps stage sum, 0.45 and 0.31 of it, with about ±7 % of
+          statistical uncertainty.
+:Cause: Not isolated stage by stage. The likely cause is that .noise holds
+        each high-gain CMOS stage at its crossing for good, so its noise
+        builds up over its small-signal bandwidth (22 to 530 MHz), while in
+        an edge the stage passes the crossing within its edge time.
+:Fix: None in the circuit. The stage sum is kept as the figure that the BER
+      estimate takes, which errs high.
+:Run: ``benches/jitter_check.py --corner typical --edges 200``, old MUX and
+      8 mA driver.
+
+15.12 Noise analysis stopped at its operating point
+---------------------------------------------------
+
+:Symptom: The first output-noise deck solved ``op``, but the ``noise``
+          command that followed ended with "Too many iterations without
+          convergence" and wrote no plot.
+:Cause: The noise analysis solves its own operating point with the default
+        iteration limit, and this circuit needs dynamic gmin stepping.
+:Fix: ``.option itl1=1000`` in the noise deck.
+:Run: The noise deck of ``model/outnoise.py`` at typical.
+
+15.13 Device noise missing from the noise plot
+----------------------------------------------
+
+:Symptom: The noise plot held only the total density, so no share of the
+          transmitter or of the far-end termination could be formed.
+:Cause: ngspice keeps each device's density only when the noise command
+        gives a points-per-summary count, and keeps only the summary points.
+:Fix: A count of 1, so every frequency point carries every device. The
+      groups' densities are checked against the total within 1 %.
+:Run: The same deck.
+
+15.14 Noise integral not converged at 1 THz
+-------------------------------------------
+
+:Symptom: 14.4 % of the far-end variance lay in the last decade of a band
+          ending at 1 THz (typical).
+:Cause: The far-end termination and the 200 fF beside it form a pole near
+        30 GHz, above which the variance converges slowly, as kT/C does.
+:Fix: The band runs to 10 THz, and the run fails when more than 3 % of the
+      variance lies in the last decade.
+:Run: The same deck.
+
+15.15 Supply-step runs lost their operating point
+-------------------------------------------------
+
+:Symptom: The clock-path transient with vdd_mux 10 mV high failed its
+          operating point ("Transient op failed, timestep too small") at
+          typical, while the nominal and vdd_clk runs converged.
+:Cause: With the clock held static the MUX latches and the detector sit at
+        an operating point that is hard to find, and a different supply
+        moved the solver onto a path that failed.
+:Fix: en_clk is low at the operating point and rises at 0.1 ns, as in the
+      lane, and each supply step is solved at DC.
+:Run: The supply decks at typical.
+
+15.16 Path delay still settling inside the window
+-------------------------------------------------
+
+:Symptom: With crossings measured from 4.4 ns the falling far-end crossings
+          of the vdd_mux step still moved by 3.5 ps against the nominal
+          run's.
+:Cause: A vdd_mux step changes the MUX current that the vsrc rail carries,
+        so the rail and the falling edges settle over several nanoseconds.
+:Fix: Crossings are measured later, the drift of each shift from the first
+      half of the window to the second is printed, and the run fails above
+      1 ps.
+:Run: The supply decks at typical.
