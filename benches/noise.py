@@ -51,6 +51,13 @@ def main(argv):
         for name, value in supply.items():
             figures.emit(name, value)
     cpu.emit()
+
+    # the figures are printed first, so a failed run still shows its best values
+    if args.supply:
+        try:
+            outnoise.check_linearity(supply["linearity_pct"])
+        except MeasureError as error:
+            raise SystemExit(f"noise: {error}") from None
     return 0
 
 

@@ -2,6 +2,7 @@
 # outnoise.py    far-end output noise and supply sensitivity
 # ----------------------------------------------------------------------------
 import math
+import re
 import subprocess
 from pathlib import Path
 
@@ -31,7 +32,7 @@ MUX_OHMS         = 1000       # source impedance of the MUX outputs, noiseless
 # supply step and ripple
 STEP_MV          = 10.0
 RIPPLE_MV        = 10.0       # peak, on vdd_clk and on vdd_mux alike
-LINEARITY_PCT    = 20.0       # worst mismatch of the +step and -step slopes
+LINEARITY_PCT    = 20.0       # worst mismatch of the +step and -step slopes, the bench fails above it
 
 # transient of the clock path
 RATE             = 2.5e9
@@ -40,7 +41,7 @@ CLOCK_SWING      = 0.8        # V, open-circuit per side, through 50 ohm
 CLOCK_EDGE_2080  = 60e-12     # s
 CLOCK_DELAY      = 0.5e-9     # s
 PIN_OHMS         = 200        # serialiser outputs and bench controls
-SETTLE           = 16e-9      # s, after en_clk the delay settles with about 1.5 ns of time constant at slow_cold
+SETTLE           = 60e-9      # s, the clock starts 8 ns after en_clk at slow_cold and vsrc settles with 17 ns at slow
 MEASURE          = 3.6e-9     # s, four crossings of each sense or more after SETTLE
 STEP_MAX         = 10e-12     # s, time step cap of the transient
 EN_CLK_RISE      = (0.1e-9, 0.15e-9)  # s, en_clk ramp, ahead of the first clock edge
@@ -467,12 +468,21 @@ def mismatch_pct(pair):
     return 100 * abs(pair[0] - pair[1]) / abs(mean)
 
 
+def check_linearity(linearity_pct):
+    """Fail when the +step and -step slopes of a sense disagree by more than
+    LINEARITY_PCT, which means a run left the nominal run's operating state."""
+    if not math.isfinite(linearity_pct) or linearity_pct > LINEARITY_PCT:
+        raise MeasureError(f"the +{STEP_MV:g} and -{STEP_MV:g} mV slopes differ by "
+                           f"{linearity_pct:.1f} %, above {LINEARITY_PCT:g} %")
+
+
 def supply_dj(clk_slopes, mux_slopes, ripple_mv):
     """Peak-to-peak crossing spread from ripple_mv peak on each supply.
 
     The ripple is taken as slow against the path delay and in the worst phase
     of the two supplies, so each crossing moves by the sum of the magnitudes,
-    and the sense that moves most sets the spread.
+    and the sense that moves most sets the spread. Each sense keeps its own
+    slopes, so a duty change that the supply makes is counted in full.
     """
     worst = max(abs(central(clk_slopes[sense])) + abs(central(mux_slopes[sense]))
                 for sense in (1, -1))
@@ -497,14 +507,55 @@ def bench_clock(vdd):
     ]
 
 
+# serialiser outputs held so that the main core sends 1010 and the post and
+# pre cores its neighbours, each the opposite bit
+HELD_BITS = {"mf": 1, "ms": 0, "pf": 0, "ps": 1, "cf": 0, "cs": 1}
+CORES     = (("main", "mf", "ms"), ("post", "pf", "ps"), ("pre", "cf", "cs"))
+
+
 def mux_inputs(vdd):
-    """Serialiser outputs held so that the main core sends 1010 and the post
-    and pre cores its neighbours, each the opposite bit."""
-    held = {"mf": 1, "ms": 0, "pf": 0, "ps": 1, "cf": 0, "cs": 1}
     lines = ["Vser1 ser_high 0 " + str(vdd), "Vser0 ser_low 0 0"]
-    for name, bit in held.items():
+    for name, bit in HELD_BITS.items():
         true, false = ("ser_high", "ser_low") if bit else ("ser_low", "ser_high")
         lines += [f"R{name}  {true} {name} {PIN_OHMS}", f"R{name}b {false} {name}b {PIN_OHMS}"]
+    return lines
+
+
+def latch_separator(netlist):
+    """'.' for the MUX schematic's nested cores, '_' for the flat extracted cell."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    text = path.read_text(errors="replace").lower()
+    nested = re.search(r"^\s*\.subckt\s+mux_core\b", text, re.MULTILINE) is not None
+    flat = re.search(r"\bxmain_l1p\b", text) is not None
+    if nested == flat:
+        raise MeasureError(f"{path} holds {'both' if flat else 'neither'} of the MUX "
+                           "schematic's cores and the extracted cell's latch nets")
+    return "." if nested else "_"
+
+
+def starting_state(netlist, vdd, pre):
+    """.ic lines that start every clocked MUX latch and output resolved to its held bit.
+
+    With en_clk low at the operating point, ckb stands high, so latches 1, 3
+    and 5 hold, 2 and 4 follow them and the selector passes latch 5. The pre
+    core is clocked only with a pre code, and without one its nets sit at vdd.
+    """
+    separator = latch_separator(netlist)
+    low = vdd - MUX_SWING
+    lines = []
+    for core, first, second in CORES:
+        if core == "pre" and not pre:
+            continue
+        bits = {1: HELD_BITS[first], 2: HELD_BITS[first]}
+        bits.update({k: HELD_BITS[second] for k in (3, 4, 5)})
+        for latch, bit in bits.items():
+            node = f"xmux.x{core}{separator}l{latch}"
+            high_side, low_side = ("p", "n") if bit else ("n", "p")
+            lines.append(f".ic v({node}{high_side})={vdd:g} v({node}{low_side})={low:g}")
+        high_side, low_side = ("p", "n") if HELD_BITS[second] else ("n", "p")
+        lines.append(f".ic v({core}_{high_side})={vdd:g} v({core}_{low_side})={low:g}")
     return lines
 
 
@@ -542,6 +593,14 @@ def supply_deck(header, netlist, vdd, setting, pre, post, clk_mv, mux_mv, channe
         "",
         "* serialiser outputs, static",
         *mux_inputs(vdd),
+        "",
+        "* Every clocked latch starts resolved to its held bit. Left free, the",
+        "* operating point puts some or all of them at a balanced point near",
+        "* 0.9 V, which one run leaves at once and another only at the first",
+        "* clock edge. Each then starts a different vsrc transient, and at",
+        "* slow_cold its remainder moved the far end's rising and falling",
+        "* crossings 10 to 20 ps apart in opposite directions.",
+        *starting_state(netlist, vdd, pre),
         "",
         "* clock buffer, its detector load, MUX and bias as in tx_lane",
         "xbias iref en_pre ib_clk ib_pre_m ib_pre_p ib_pre_c ib_drv_m ib_drv_p ib_drv_c vsrc vdd_bias 0 bias",

@@ -267,3 +267,94 @@ def test_wave_file_read_and_garbled(tmp_path):
         outnoise.read_wave(path)
     with pytest.raises(MeasureError):
         outnoise.read_wave(tmp_path / "none.txt")
+
+
+# ---- starting state and linearity ----
+
+def netlist_file(folder, text):
+    path = folder / "cells.spice"
+    path.write_text(text)
+    return path
+
+
+EXTRACTED = ".subckt mux ckp ckn vsrc\nX0 xmain_l2n xmain_l1p xmain_xl2_ss vss sg13_lv_nmos\n.ends\n"
+SCHEMATIC = ".subckt mux_core fp fn sp sn qp qn cka ckb vsrc vdd vss\n.ends mux_core\n"
+
+
+def ic_levels(lines):
+    levels = {}
+    for line in lines:
+        assert line.startswith(".ic ")
+        for part in line.split()[1:]:
+            name, _, value = part.partition("=")
+            levels[name[2:-1]] = float(value)
+    return levels
+
+
+@pytest.mark.parametrize("text, separator", [(EXTRACTED, "_"), (SCHEMATIC, ".")])
+def test_latches_start_at_their_held_bits(tmp_path, text, separator):
+    levels = ic_levels(outnoise.starting_state(netlist_file(tmp_path, text), 1.2, 0))
+    main, post = f"xmux.xmain{separator}", f"xmux.xpost{separator}"
+    # main core first-out high, second-out low, the post core the opposite
+    for latch in (1, 2):
+        assert levels[f"{main}l{latch}p"] == pytest.approx(1.2)
+        assert levels[f"{main}l{latch}n"] == pytest.approx(0.6)
+        assert levels[f"{post}l{latch}p"] == pytest.approx(0.6)
+    for latch in (3, 4, 5):
+        assert levels[f"{main}l{latch}n"] == pytest.approx(1.2)
+        assert levels[f"{main}l{latch}p"] == pytest.approx(0.6)
+        assert levels[f"{post}l{latch}p"] == pytest.approx(1.2)
+    # the selector passes latch 5 while ckb stands high
+    assert levels["main_n"] > levels["main_p"]
+    assert levels["post_p"] > levels["post_n"]
+    assert not any("xpre" in name or name.startswith("pre_") for name in levels)
+    assert len(levels) == 2 * 2 * 6
+
+
+def test_pre_core_starts_resolved_only_when_clocked(tmp_path):
+    levels = ic_levels(outnoise.starting_state(netlist_file(tmp_path, EXTRACTED), 1.2, 3))
+    assert levels["xmux.xpre_l1n"] == pytest.approx(1.2)
+    assert levels["xmux.xpre_l5p"] == pytest.approx(1.2)
+    assert levels["pre_p"] == pytest.approx(1.2)
+    assert len(levels) == 3 * 2 * 6
+
+
+def test_starting_state_needs_a_known_mux_netlist(tmp_path):
+    with pytest.raises(MeasureError):
+        outnoise.starting_state(tmp_path / "none.spice", 1.2, 0)
+    with pytest.raises(MeasureError):
+        outnoise.starting_state(netlist_file(tmp_path, "* nokit cells\n.subckt other a b\n.ends\n"),
+                                1.2, 0)
+    with pytest.raises(MeasureError):
+        outnoise.starting_state(netlist_file(tmp_path, EXTRACTED + SCHEMATIC), 1.2, 0)
+
+
+def test_supply_deck_starts_resolved_and_runs_past_the_settling(tmp_path):
+    netlist = netlist_file(tmp_path, EXTRACTED)
+    deck = outnoise.supply_deck(tmp_path / "header.spice", netlist, 1.2, 33, 0, 10, 10.0, 0.0)
+    assert ".ic v(xmux.xmain_l1p)=1.2 v(xmux.xmain_l1n)=0.6" in deck
+    assert "Vclk   vdd_clk 0 1.21" in deck
+    assert f"tran {outnoise.STEP_MAX} {outnoise.SETTLE + outnoise.MEASURE}" in deck
+    assert outnoise.SETTLE >= 48e-9
+
+
+def test_linearity_gate():
+    outnoise.check_linearity(outnoise.mismatch_pct((0.30, 0.33)))
+    outnoise.check_linearity(outnoise.mismatch_pct((-0.30, -0.33)))
+    assert outnoise.mismatch_pct((0.30, 0.33)) == pytest.approx(outnoise.mismatch_pct((0.33, 0.30)))
+    for bad in (outnoise.mismatch_pct((0.20, 0.30)), outnoise.mismatch_pct((0.30, -0.30)),
+                math.inf, math.nan):
+        with pytest.raises(MeasureError):
+            outnoise.check_linearity(bad)
+
+
+def test_run_in_another_state_fails_linearity():
+    # the +step run moves rising and falling crossings apart, the -step run does not
+    nominal = delays_of(0.731e-9, 0.752e-9)
+    up = delays_of(0.731e-9 + 14e-12, 0.752e-9 - 21e-12)
+    down = delays_of(0.731e-9 - 1e-12, 0.752e-9 - 1e-12)
+    found, _ = outnoise.slopes({0: nominal, 1: up, -1: down}, 10.0, PERIOD, WINDOW)
+    linearity = max(outnoise.mismatch_pct(pair) for pair in found.values())
+    assert linearity == pytest.approx(220, abs=0.1)
+    with pytest.raises(MeasureError):
+        outnoise.check_linearity(linearity)
