@@ -536,11 +536,13 @@ def latch_separator(netlist):
 
 
 def starting_state(netlist, vdd, pre):
-    """.ic lines that start every clocked MUX latch and output resolved to its held bit.
+    """.ic lines that start every clocked MUX latch resolved to its held bit.
 
     With en_clk low at the operating point, ckb stands high, so latches 1, 3
-    and 5 hold, 2 and 4 follow them and the selector passes latch 5. The pre
-    core is clocked only with a pre code, and without one its nets sit at vdd.
+    and 5 hold, 2 and 4 follow them and the selector passes latch 5. The
+    outputs are left to the selector, because forcing them too stopped the
+    operating point at slow_cold with vdd_mux 10 mV low. The pre core is
+    clocked only with a pre code, and without one its nets sit at vdd.
     """
     separator = latch_separator(netlist)
     low = vdd - MUX_SWING
@@ -554,8 +556,6 @@ def starting_state(netlist, vdd, pre):
             node = f"xmux.x{core}{separator}l{latch}"
             high_side, low_side = ("p", "n") if bit else ("n", "p")
             lines.append(f".ic v({node}{high_side})={vdd:g} v({node}{low_side})={low:g}")
-        high_side, low_side = ("p", "n") if HELD_BITS[second] else ("n", "p")
-        lines.append(f".ic v({core}_{high_side})={vdd:g} v({core}_{low_side})={low:g}")
     return lines
 
 

@@ -304,19 +304,16 @@ def test_latches_start_at_their_held_bits(tmp_path, text, separator):
         assert levels[f"{main}l{latch}n"] == pytest.approx(1.2)
         assert levels[f"{main}l{latch}p"] == pytest.approx(0.6)
         assert levels[f"{post}l{latch}p"] == pytest.approx(1.2)
-    # the selector passes latch 5 while ckb stands high
-    assert levels["main_n"] > levels["main_p"]
-    assert levels["post_p"] > levels["post_n"]
-    assert not any("xpre" in name or name.startswith("pre_") for name in levels)
-    assert len(levels) == 2 * 2 * 6
+    assert not any("xpre" in name or not name.startswith("xmux.") for name in levels)
+    assert len(levels) == 2 * 2 * 5
 
 
 def test_pre_core_starts_resolved_only_when_clocked(tmp_path):
     levels = ic_levels(outnoise.starting_state(netlist_file(tmp_path, EXTRACTED), 1.2, 3))
     assert levels["xmux.xpre_l1n"] == pytest.approx(1.2)
     assert levels["xmux.xpre_l5p"] == pytest.approx(1.2)
-    assert levels["pre_p"] == pytest.approx(1.2)
-    assert len(levels) == 3 * 2 * 6
+    assert levels["xmux.xpre_l2p"] == pytest.approx(0.6)
+    assert len(levels) == 3 * 2 * 5
 
 
 def test_starting_state_needs_a_known_mux_netlist(tmp_path):
