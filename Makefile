@@ -141,7 +141,8 @@ jitter-check: extract
 	$(PYTHON) benches/jitter_check.py --corner typical
 
 # The path delay against vdd_clk and vdd_mux at the five corners, outside
-# CI: five transients a corner beside the noise that CI prints.
+# CI: five transients of 63.6 ns a corner beside the noise that CI prints,
+# 21 to 24 CPU minutes a corner where it runs its own model steps.
 SUPPLY_CORNERS ?= typical slow slow_cold fast fast_hot
 
 .PHONY: supply
