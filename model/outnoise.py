@@ -45,6 +45,7 @@ SETTLE           = 60e-9      # s, the clock starts 8 ns after en_clk at slow_co
 MEASURE          = 3.6e-9     # s, four crossings of each sense or more after SETTLE
 STEP_MAX         = 10e-12     # s, time step cap of the transient
 EN_CLK_RISE      = (0.1e-9, 0.15e-9)  # s, en_clk ramp, ahead of the first clock edge
+STEP_RAMP        = (0.2e-9, 1.2e-9)   # s, a supply step ramps in here, long before the window
 DRIFT_MAX        = 1e-12      # s, change of a supply's delay shift from the first to the second half
 
 FAR_END_OHMS     = 50
@@ -559,6 +560,14 @@ def starting_state(netlist, vdd, pre):
     return lines
 
 
+def stepped_supply(vdd, step_mv):
+    """A supply source value: vdd, or a ramp from vdd to vdd plus the step."""
+    if step_mv == 0:
+        return f"{vdd}"
+    return (f"PWL(0 {vdd} {STEP_RAMP[0]} {vdd} {STEP_RAMP[1]} "
+            f"{vdd + step_mv * 1e-3:.6g})")
+
+
 def supply_deck(header, netlist, vdd, setting, pre, post, clk_mv, mux_mv, channel=CHANNEL):
     dcc_bits = [(setting >> (k + 1)) & 1 for k in range(5)]
     stop = SETTLE + MEASURE
@@ -570,8 +579,10 @@ def supply_deck(header, netlist, vdd, setting, pre, post, clk_mv, mux_mv, channe
         "",
         "* supplies",
         *[f"V{name:<5} vdd_{name} 0 {vdd}" for name in ("bias", "pre", "drv")],
-        f"Vclk   vdd_clk 0 {vdd + clk_mv * 1e-3}",
-        f"Vmux   vdd_mux 0 {vdd + mux_mv * 1e-3}",
+        "* A step starts from the nominal supply, so every run solves the same",
+        "* operating point. Stepped at DC, the vdd_mux runs at slow_cold found none.",
+        f"Vclk   vdd_clk 0 {stepped_supply(vdd, clk_mv)}",
+        f"Vmux   vdd_mux 0 {stepped_supply(vdd, mux_mv)}",
         f"Vrx    vddrx 0 {vdd}",
         "Iref   vdd_bias iref 100u",
         "",

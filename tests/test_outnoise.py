@@ -330,7 +330,11 @@ def test_supply_deck_starts_resolved_and_runs_past_the_settling(tmp_path):
     netlist = netlist_file(tmp_path, EXTRACTED)
     deck = outnoise.supply_deck(tmp_path / "header.spice", netlist, 1.2, 33, 0, 10, 10.0, 0.0)
     assert ".ic v(xmux.xmain_l1p)=1.2 v(xmux.xmain_l1n)=0.6" in deck
-    assert "Vclk   vdd_clk 0 1.21" in deck
+    assert "Vclk   vdd_clk 0 PWL(0 1.2 2e-10 1.2 1.2e-09 1.21)" in deck
+    assert "Vmux   vdd_mux 0 1.2\n" in deck
+    down = outnoise.supply_deck(tmp_path / "header.spice", netlist, 1.2, 33, 0, 10, 0.0, -10.0)
+    assert "Vmux   vdd_mux 0 PWL(0 1.2 2e-10 1.2 1.2e-09 1.19)" in down
+    assert outnoise.STEP_RAMP[1] < outnoise.SETTLE / 10
     assert f"tran {outnoise.STEP_MAX} {outnoise.SETTLE + outnoise.MEASURE}" in deck
     assert outnoise.SETTLE >= 48e-9
 
