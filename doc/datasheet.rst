@@ -41,11 +41,15 @@ The main figures at typical are listed below. Section 8 gives every corner.
    * - Temperature
      - −40 to 125 °C
    * - De-emphasis
-     - one post tap, 16 codes, 0 to 8.8 dB
+     - one post tap, 16 codes, 0 to 8.7 dB
    * - Pre-shoot
      - one pre tap, 8 codes, 0 to 3.9 dB
    * - Energy, slice at typical
-     - 11.35 pJ/bit at the model's codes (13.87 with pre 2, post 8)
+     - 7.61 pJ/bit at the model's codes
+   * - Far-end eye, worst corner
+     - 116.6 mV at slow_cold
+   * - Clock path random jitter
+     - 0.36 to 0.65 ps rms, stage sum (section 10)
    * - MUX area (drawn)
      - 5950.6 µm²
 
@@ -257,7 +261,7 @@ together with the wanted pattern, skip_cal and manual.
      - [5:0] largest allowed difference of the two trips, half steps (reset 8)
 
 Switching the pre tap on or off steps the vsrc load by the pre core's
-current (3.1 to 3.6 mA) and is not hitless. A pre code written while en_drv
+current (1.69 mA at typical) and is not hitless. A pre code written while en_drv
 is high is therefore held, and it is taken on the first clk_word edge at
 which en_drv is low. A write made while en_drv is low is taken on the next
 edge. To apply a new pre code to a running lane, CODES is written and then
@@ -379,7 +383,7 @@ departures from the reference are listed below with their reasons.
    * - Each balun secondary is replaced by a CMOS clock driver that sinks the
        source node through an rppd degeneration resistor.
      - The kit has no transformer.
-   * - The drivers' low rail vsrc comes from a quarter-scale replica latch
+   * - The drivers' low rail vsrc comes from a half-scale replica latch
        half in the bias cell, regulated by an error amplifier.
      - Without a tail the latch current follows supply and threshold. The
        replica holds the swing to 0.6 to 0.7 V per side at every corner.
@@ -395,7 +399,9 @@ followed by an inverter that drives the core's 12 clock drivers. The main and
 post enables are tied high and the pre core's is en_pre, so every core sees
 the same delay from the clock pins. With en_pre low the pre core's clocks
 are held low, all of its drivers are off and the core draws only leakage
-from its own supply pin vddc, which the lane ties to vdd_mux.
+from its own supply pin vddc, which the lane ties to vdd_mux. Each latch
+carries about 0.25 mA into 2.7 kΩ rppd loads, which keeps the 0.55 to
+0.75 V swing window at half the first release's current.
 
 The drivers conduct fully only near the top of the clock swing, so both
 selector source nodes float for a short gap at each hand-over. The MUX output
@@ -413,7 +419,7 @@ It is DRC clean in the kit's KLayout deck (main and extra rules) and matches
 its schematic in LVS (252 devices, 25 ports). Every lane corner simulates its extracted netlist
 (capacitance only). The other blocks are schematics with estimated wire
 loads and junction areas. The figures below are from
-``signoff run signoff/mux.toml`` of the CI run of commit 73ec8ac on a clean
+``signoff run signoff/mux.toml`` of the CI run of commit c83ef27 on a clean
 clone (extracted layout).
 
 .. list-table:: MUX layout
@@ -424,10 +430,10 @@ clone (extracted layout).
    * - Area
      - 5950.6 µm² (112.00 × 53.13 µm)
    * - Extracted wiring capacitance, all nets
-     - 826.6 fF
+     - 727.8 fF
    * - Least latch swing per side, MUX alone on PRBS7
-     - 0.605 V at typical, 0.577 V at slow, 0.643 V at slow_cold, 0.615 V
-       at fast, 0.595 V at fast_hot (at least 0.55 V)
+     - 0.610 V at typical, 0.557 V at slow, 0.610 V at slow_cold, 0.593 V
+       at fast, 0.583 V at fast_hot (at least 0.55 V)
 
 .. image:: img/mux_layout.png
    :alt: MUX layout
@@ -440,7 +446,7 @@ clone (extracted layout).
 
 The table below holds every row of the specification and the project's own
 rows, printed by ``tools/results_table.py --rst`` from the CI run of commit
-73ec8ac on a clean clone. Lane
+c83ef27 on a clean clone. Lane
 figures come from the transistor lane with the MUX extracted and the other
 blocks as schematics, rows marked model are the model's estimates at the
 corner, and the logic rows come from Icarus and the flow. The lane runs the
@@ -475,26 +481,26 @@ in transient.
      - 278
      - 278
    * - Far-end eye height at the model's codes (lane)
-     - at least 80 mV
-     - 186.7 mV
-     - 173.9 mV
-     - 170.9 mV
-     - 198.9 mV
-     - 191.6 mV
+     - at least 80 mV, 110 mV own row
+     - 127.3 mV
+     - 117.9 mV
+     - 116.6 mV
+     - 135.8 mV
+     - 133.2 mV
    * - Far-end eye width at the model's codes (lane)
      - at least 0.55 UI
-     - 0.904 UI
-     - 0.903 UI
-     - 0.904 UI
+     - 0.900 UI
+     - 0.896 UI
+     - 0.899 UI
      - 0.912 UI
-     - 0.895 UI
+     - 0.911 UI
    * - Model eye height against the lane's, same bits (lane)
      - within 20 %
-     - 1.7 %
-     - 1.7 %
+     - 1.9 %
+     - 2.2 %
      - 1.0 %
      - 1.1 %
-     - 2.9 %
+     - 1.3 %
    * - Pre code, post code and DCC setting from the model (lane)
      -
      - 0, 10, 54
@@ -511,46 +517,67 @@ in transient.
      - 36.6 ns
    * - Driver current within 2 % from the operating point (lane)
      -
+     - 12.5 ns
      - 32.6 ns
-     - 34.6 ns
-     - 35.5 ns
+     - 33.6 ns
      - 0.0 ns
-     - 11.5 ns
+     - 0.0 ns
    * - Slice energy, clock buffer and far-end termination included (lane)
      - at most 24 pJ/bit at typical
-     - 11.35 pJ/bit
-     - 9.83 pJ/bit
-     - 9.75 pJ/bit
-     - 13.03 pJ/bit
-     - 13.04 pJ/bit
+     - 7.61 pJ/bit
+     - 6.58 pJ/bit
+     - 6.51 pJ/bit
+     - 8.75 pJ/bit
+     - 8.78 pJ/bit
    * - Far-end eye height, estimate (model)
      - at least 80 mV
-     - 190.1 mV
-     - 177.1 mV
-     - 173.2 mV
-     - 201.1 mV
-     - 197.6 mV
+     - 129.7 mV
+     - 120.7 mV
+     - 118.0 mV
+     - 137.3 mV
+     - 135.1 mV
    * - Far-end eye width, estimate (model)
      - at least 0.55 UI
      - 0.924 UI
      - 0.918 UI
      - 0.922 UI
-     - 0.926 UI
+     - 0.925 UI
      - 0.922 UI
+   * - Random jitter of the clock path, stage sum (model steps, schematic)
+     -
+     - 0.426 ps
+     - 0.548 ps
+     - 0.646 ps
+     - 0.356 ps
+     - 0.467 ps
+   * - Far-end noise, 1 MHz to 10 THz (model steps, schematic)
+     -
+     - 0.213 mV
+     - 0.242 mV
+     - 0.189 mV
+     - 0.190 mV
+     - 0.244 mV
+   * - BER estimate with that jitter and noise, log10 (model)
+     - at most -12
+     - -17739
+     - -12128
+     - -14965
+     - -24810
+     - -14842
    * - Even/odd difference after trim, 45 % input (duty)
      - at most 20 ps
-     - 3.9 ps
-     - 2.4 ps
-     - 4.4 ps
-     - 3.5 ps
-     - 2.5 ps
+     - 8.5 ps
+     - 8.5 ps
+     - 10.8 ps
+     - 7.4 ps
+     - 5.9 ps
    * - Even/odd difference after trim, 55 % input (duty)
      - at most 20 ps
-     - 4.4 ps
-     - 0.7 ps
-     - 0.4 ps
-     - 3.2 ps
-     - 3.9 ps
+     - 9.2 ps
+     - 6.1 ps
+     - 6.4 ps
+     - 7.2 ps
+     - 7.2 ps
    * - Chopped detector residual, worst of 20 samples (detector)
      - at most 3 mV
      - 0.01 mV
@@ -560,45 +587,45 @@ in transient.
      -
    * - De-emphasis at code 15 (driver)
      - at least 6 dB
-     - 8.79 dB
-     - 8.71 dB
-     - 9.12 dB
-     - 8.71 dB
-     - 8.53 dB
+     - 8.74 dB
+     - 8.64 dB
+     - 9.02 dB
+     - 8.68 dB
+     - 8.52 dB
    * - De-emphasis at code 0 (driver)
      - within 0.5 dB
-     - -0.08 dB
+     - -0.07 dB
      - -0.23 dB
      - -0.07 dB
-     - -0.04 dB
-     - -0.18 dB
+     - -0.03 dB
+     - -0.17 dB
    * - Largest de-emphasis step (driver)
      - at most 1 dB
-     - 0.66 dB
-     - 0.64 dB
-     - 0.69 dB
      - 0.65 dB
+     - 0.63 dB
+     - 0.68 dB
+     - 0.64 dB
      - 0.62 dB
    * - Least de-emphasis step (driver)
      - at least 0 dB
-     - 0.57 dB
+     - 0.56 dB
      - 0.57 dB
      - 0.58 dB
-     - 0.56 dB
+     - 0.55 dB
      - 0.56 dB
    * - Pre-shoot at code 7, post code 0 (driver)
      - at least 3 dB
-     - 3.89 dB
-     - 3.94 dB
-     - 4.00 dB
+     - 3.86 dB
+     - 3.91 dB
+     - 3.96 dB
+     - 3.81 dB
      - 3.83 dB
-     - 3.84 dB
    * - Pre-shoot at code 0 (driver)
      - within 0.5 dB
+     - -0.02 dB
      - -0.01 dB
-     - -0.01 dB
-     - -0.01 dB
-     - -0.01 dB
+     - -0.02 dB
+     - -0.02 dB
      - -0.01 dB
    * - Largest pre-shoot step (driver)
      - at most 1 dB
@@ -606,28 +633,28 @@ in transient.
      - 0.59 dB
      - 0.60 dB
      - 0.57 dB
-     - 0.57 dB
+     - 0.58 dB
    * - Least pre-shoot step (driver)
      - at least 0 dB
-     - 0.55 dB
+     - 0.54 dB
      - 0.54 dB
      - 0.56 dB
      - 0.54 dB
      - 0.53 dB
    * - Output low level, pre 7 and post 15 on one side (driver)
      - at least 0.60 V
-     - 0.867 V
-     - 0.823 V
-     - 0.832 V
-     - 0.911 V
-     - 0.912 V
+     - 0.973 V
+     - 0.924 V
+     - 0.931 V
+     - 1.023 V
+     - 1.022 V
    * - Pre tap's pre-driver, DAC and mirrors with en_pre low, worst (driver)
      - at most 1 %
      - 0.002 %
      - 0.029 %
      - 0.000 %
      - 0.000 %
-     - 0.303 %
+     - 0.304 %
    * - en_clk to the first ck312 edge, from reset (bring_up)
      -
      - 28.1 ns
@@ -638,45 +665,45 @@ in transient.
    * - en_drv to the driver current within 2 % (bring_up)
      -
      - 34.6 ns
-     - 25.0 ns
-     - 66.2 ns
+     - 37.4 ns
+     - 37.4 ns
      -
      -
    * - Driver settled before ready, margin (bring_up)
      - at least 0 ns
      - 67.8 ns
-     - 77.4 ns
-     - 36.1 ns
+     - 64.9 ns
+     - 64.9 ns
      -
      -
    * - Differential return loss to 1.25 GHz (return_loss)
      - at least 12 dB
-     - 23.6 dB
-     - 21.8 dB
-     - 22.2 dB
-     - 21.4 dB
-     - 20.8 dB
+     - 24.6 dB
+     - 22.1 dB
+     - 22.7 dB
+     - 22.3 dB
+     - 22.5 dB
    * - Least MUX swing per side (mux)
      - at least 0.55 V
-     - 0.626 V
-     - 0.621 V
-     - 0.649 V
-     - 0.615 V
-     - 0.595 V
+     - 0.611 V
+     - 0.596 V
+     - 0.613 V
+     - 0.593 V
+     - 0.585 V
    * - Greatest MUX swing per side (mux)
      - at most 0.75 V
-     - 0.673 V
-     - 0.693 V
-     - 0.704 V
-     - 0.643 V
-     - 0.637 V
+     - 0.661 V
+     - 0.671 V
+     - 0.706 V
+     - 0.640 V
+     - 0.625 V
    * - MUX held level after five equal bits (mux)
      - at least 0.55 V
-     - 0.631 V
-     - 0.638 V
-     - 0.656 V
-     - 0.618 V
-     - 0.600 V
+     - 0.617 V
+     - 0.613 V
+     - 0.621 V
+     - 0.597 V
+     - 0.596 V
    * - MUX errors (mux)
      - 0
      - 0
@@ -700,32 +727,32 @@ in transient.
      - 1
    * - Pre core's vddc current with en_pre low (mux)
      - at most 1 %
-     - 0.0009 %
-     - 0.0012 %
-     - 0.0001 %
-     - 0.0013 %
-     - 0.0146 %
+     - 0.0003 %
+     - 0.0006 %
+     - -0.0003 %
+     - 0.0007 %
+     - 0.0142 %
    * - MUX output dip at a hand-over between equal bits (mux)
      - at most 50 %
-     - 22.2 %
-     - 19.4 %
-     - 27.3 %
-     - 22.2 %
-     - 18.2 %
+     - 27.7 %
+     - 25.9 %
+     - 33.3 %
+     - 27.0 %
+     - 21.3 %
    * - Pre-driver output dip at the same hand-over (mux)
      - at most 5 %
-     - 0.40 %
-     - 0.49 %
-     - 0.36 %
-     - 0.44 %
-     - 0.34 %
+     - 0.32 %
+     - 0.45 %
+     - 0.30 %
+     - 0.47 %
+     - 0.28 %
    * - Latch output above vdd (mux)
      - at most 0.39 V
-     - 0.129 V
-     - 0.114 V
-     - 0.124 V
-     - 0.142 V
-     - 0.123 V
+     - 0.121 V
+     - 0.108 V
+     - 0.117 V
+     - 0.125 V
+     - 0.116 V
    * - PRBS7 errors with pre at 2 or more (lane_pre2)
      - 0
      - 0
@@ -749,7 +776,7 @@ in transient.
      -
    * - Model eye against the lane's with pre at 2 or more (lane_pre2)
      - within 20 %
-     - 0.0 %
+     - 1.2 %
      -
      -
      -
@@ -830,9 +857,10 @@ below.
 
 The model's eye against the post code and its bathtub at the chosen code are
 shown below, from the model bench of the same run at every corner
-(``tools/plot_margins.py``). The bathtub is an estimate that assumes 2 ps rms
-of random jitter and 2 mV rms of input-referred noise. It says how far the
-eye lies from that noise, not that such an error rate was shown.
+(``tools/plot_margins.py``). The bathtub is an estimate with the random
+jitter of the clock path and the far-end noise that the model steps measured
+at each corner (section 10), named in the legend. It says how far the eye
+lies from that noise, not that such an error rate was shown.
 
 .. image:: img/margins.png
    :alt: eye against post code and bathtub estimate
@@ -852,11 +880,11 @@ bench-fed words. The lane3g0 bench drives the serialiser's word pins from a
 PRBS7 source in the bench, runs the clock at 1.5 GHz and fixes the post code
 at 9, the pre code at 0 and the DCC setting at 51, because the model and the
 duty loop are built for 2.5 Gb/s and setting 55 from 2.5 Gb/s over-corrects
-a 1.5 GHz clock. In the CI run of commit 73ec8ac it compared 326 bits at the
-far-end pad without error, with an eye of 144.0 mV and 0.858 UI, at
-9.52 pJ/bit (transistor lane, MUX extracted). At this rate the
-pre-driver's edges take 0.57 to 0.59 UI, so it is the stage that would close
-first at a higher rate.
+a 1.5 GHz clock. In the CI run of commit c83ef27 it compared 329 bits at the
+far-end pad without error, with an eye of 93.7 mV and 0.841 UI, at
+6.41 pJ/bit (transistor lane, MUX extracted). With the first release's
+pre-driver its edges took 0.57 to 0.59 UI at this rate, so it is the stage
+that would close first at a higher rate.
 
 9. Energy
 =========
@@ -866,11 +894,14 @@ bit rate, read from the lane's own supply sources over the compared bits.
 The far-end termination's share of the driver current is counted with the
 slice, and the clock input takes no current from the lane's supplies,
 because it is DC-coupled into 100 Ω across the pair with its centre tap
-decoupled to vss. The slice takes 11.35 pJ/bit at typical at the model's
+decoupled to vss. The slice takes 7.61 pJ/bit at typical at the model's
 codes (pre 0, post 10), under the specification's 24 pJ/bit and its
-14 pJ/bit stretch. The energy of each supply domain at every corner, from
-the CI run of commit 73ec8ac on a clean clone (transistor lane, MUX
-extracted), is given below.
+14 pJ/bit stretch, with the main tap at 5.46 mA, both DACs scaled with it,
+the pre-drivers sized to the smaller pairs and the MUX latches at half the
+first release's current. It took 11.35 pJ/bit before. The far-end eye is
+116.6 to 135.8 mV over the corners, over the project's own 110 mV row. The
+energy of each supply domain at every corner, from the CI run of commit
+c83ef27 on a clean clone (transistor lane, MUX extracted), is given below.
 
 .. list-table::
    :header-rows: 1
@@ -888,53 +919,54 @@ extracted), is given below.
      - 0.61
      - 0.60
    * - clock buffer, DCC and CML-to-CMOS (vdd_clk)
-     - 0.66
-     - 0.57
-     - 0.56
-     - 0.76
-     - 0.78
+     - 0.62
+     - 0.54
+     - 0.52
+     - 0.71
+     - 0.74
    * - serialiser and dividers (vdd_ser)
-     - 0.30
-     - 0.27
-     - 0.27
+     - 0.29
+     - 0.26
+     - 0.26
+     - 0.33
      - 0.34
-     - 0.36
    * - MUX cores and their clock buffers and drivers (vdd_mux)
-     - 3.26
-     - 2.83
-     - 2.90
-     - 3.70
-     - 3.65
+     - 1.67
+     - 1.43
+     - 1.47
+     - 1.90
+     - 1.87
    * - pre-drivers (vdd_pre)
-     - 1.60
-     - 1.36
-     - 1.36
-     - 1.86
-     - 1.85
+     - 1.10
+     - 0.93
+     - 0.93
+     - 1.27
+     - 1.27
    * - driver and pads (vdd_drv)
-     - 2.56
-     - 2.10
-     - 2.05
-     - 3.11
-     - 3.11
+     - 1.74
+     - 1.43
+     - 1.39
+     - 2.12
+     - 2.12
    * - far-end termination, the driver current's share (vddrx)
-     - 2.41
-     - 2.19
-     - 2.10
-     - 2.65
-     - 2.69
+     - 1.64
+     - 1.49
+     - 1.43
+     - 1.80
+     - 1.84
    * - slice
-     - 11.35
-     - 9.83
-     - 9.75
-     - 13.03
-     - 13.04
+     - 7.61
+     - 6.58
+     - 6.51
+     - 8.75
+     - 8.78
 
 With the pre tap on (pre 2, post 8, lane_pre2 at typical) the slice takes
-13.87 pJ/bit. The pre core adds 1.59 pJ/bit on vdd_mux, its pre-driver
-0.80 pJ/bit and the gated bias mirrors 0.10 pJ/bit. With en_pre low the pre
-core draws at most 0.015 % of its current with en_pre high (mux bench), and
-the pre-driver, pre DAC and mirrors at most 0.30 % (driver bench, fast_hot).
+9.09 pJ/bit and the eye is 110.1 mV. The pre core adds 0.81 pJ/bit on
+vdd_mux, its pre-driver 0.55 pJ/bit and the gated bias mirrors 0.10 pJ/bit.
+With en_pre low the pre core draws at most 0.015 % of its current with
+en_pre high (mux bench), and the pre-driver, pre DAC and mirrors at most
+0.30 % (driver bench, fast_hot).
 
 Before the clock input was terminated across the pair, its 50 Ω
 terminations to vdd drew the host clock's common-mode current from vdd_clk,
@@ -958,11 +990,61 @@ duty error is left after trim.
 
 The lane bench runs the transistors with exactly these codes and compares
 the model's eye with its own over the same compared bits. Over the corners
-the model's eye lies within 1.0 to 2.9 % of the lane's (row
-model_agreement, within 20 %), and within 0.05 % in the lane at pre 2 and
-post 8. The model's BER estimate is -386 to -513 in log10 over the corners,
-with 2 ps rms of random jitter and 2 mV rms of input-referred noise
-assumed.
+the model's eye lies within 1.0 to 2.2 % of the lane's (row
+model_agreement, within 20 %), and within 1.2 % in the lane at pre 2 and
+post 8.
+
+The BER estimate takes the random jitter and noise that the model steps
+measure on the schematic at each corner, because ngspice's transient is
+noiseless. Each clock stage, from the input termination to one MUX clock
+driver, is held at its own crossing, its .noise is integrated to ten times
+its bandwidth and divided by its slope in a transient at the trained
+setting, and the stages add in quadrature. The far-end noise is one .noise
+run of pre-drivers, driver, pads, channel and termination at the picked
+codes. The figures of the CI run of commit c83ef27 are listed below.
+
+.. list-table:: Jitter, noise and BER estimate (model steps, schematic)
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - slow_cold
+     - fast
+     - fast_hot
+   * - Clock path random jitter, stage sum
+     - 0.426 ps
+     - 0.548 ps
+     - 0.646 ps
+     - 0.356 ps
+     - 0.467 ps
+   * - Far-end noise, 1 MHz to 10 THz
+     - 0.213 mV
+     - 0.242 mV
+     - 0.189 mV
+     - 0.190 mV
+     - 0.244 mV
+   * - Transmitter's share of the far-end noise
+     - 0.047 mV
+     - 0.045 mV
+     - 0.048 mV
+     - 0.047 mV
+     - 0.048 mV
+   * - BER estimate, log10
+     - −17739
+     - −12128
+     - −14965
+     - −24810
+     - −14842
+
+A seeded transient of the clock path at typical over 1,000 edges, with
+each stage's noise injected as a white source, gave 0.18 ps on rising and
+0.13 ps on falling edges, so the stage sum reads high by 2 to 3 times and
+the estimate errs on the safe side. The bench clock's own jitter is zero
+and a host clock's jitter adds to these figures. The delay from the clock
+input to the far-end crossing moves by 0.14 to 0.61 ps/mV against vdd_clk and
+vdd_mux, so 10 mV of slow ripple on both supplies gives 6.5 to 21.6 ps peak-to-peak of
+deterministic jitter (README section 7.1, outside CI).
 
 The known limits of the model are these. The edge responses superpose
 exactly only for a linear path, and the pre-drivers limit. Each DAC's edge
@@ -990,32 +1072,44 @@ flow). The logic has 2015 cells after synthesis and a core of 42,555 µm² at
 ===============
 
 Every row of the specification and of the project is met in the run of
-section 8, the four pre-shoot rows included. The pending list holds the CI
-run time alone. The points below were not run or remain as margins to
-watch.
+section 8. The pending list holds the CI run time and the plan's budget for
+the distortion after the detector's tap. The points below were not run or
+remain as margins to watch.
 
 * The model picks pre code 0 at every corner on this channel, so the lanes
   at the model's codes carry no pre tap. The pre path carries data on
   transistors in one lane at typical with pre 2 and post 8 (lane_pre2).
 * A pre code is taken only while en_drv is low, so a running lane needs a
   restart with skip_cal to change it.
-* The lane and the duty bench were run at the five sign-off corners only.
-  The block benches were also run at six crossings of process, supply,
-  temperature and the passive devices, and the MUX and bias benches were run
-  there again after the last bias change. Skewed device corners (sf, fs)
-  were not run.
+* ``make crossed`` ran every block bench and the lane and duty bench at six
+  crossings of process, supply, temperature and the passive devices after
+  the energy cut. Every row of the specification was met there. The lane's
+  eye is 100.6 and 104.4 mV at the two crossings of slow devices with the
+  low-resistance rppd and 1.14 V, under the project's own 110 mV margin,
+  and the runner could not judge the vsrc step at fast_cold_slow_rc (README
+  section 11). Skewed device corners (sf, fs) were not run.
+* The clock path's delay moves by up to 0.61 ps/mV on vdd_clk at slow_cold,
+  so 10 mV of ripple on vdd_clk and vdd_mux gives up to 21.6 ps peak to
+  peak of deterministic jitter. vdd_clk needs a quiet supply.
 * Each lane corner compares a few hundred bits, which proves no error rate.
   ngspice's transient is noiseless, so the BER figures are the model's
-  estimates with 2 ps rms of random jitter and 2 mV rms of noise assumed.
+  estimates with the clock path's random jitter and the far-end noise
+  measured by small-signal runs at each corner. They leave out the
+  receiver's own noise and the host clock's jitter.
+* The even/odd distortion after the detector's tap is 6.6 to 12.1 ps at
+  50 % input, over the plan's 8 ps at typical, slow and slow_cold, since the
+  latch load resistance was doubled. The duty rows (at most 20 ps after
+  trim) hold at 5.9 to 10.8 ps.
 * At 3.0 Gb/s the pre-driver's edges take 0.57 to 0.59 UI, and it is the
   stage that would close first at a higher rate. The duty loop trains at the
   rate it runs, and a fixed setting from 2.5 Gb/s over-corrects at 3.0 Gb/s.
 * The figures of this datasheet come from the CI run named in section 8 and
   not from a release run (``signoff run signoff/tx.toml --release``), which
   has not been made on this tree.
-* The whole of CI takes 402.0 CPU minutes and 75.2 minutes on 8 cores
-  (CI of commit 73ec8ac), and 360.2 and 65.5 in the first run of the
-  three-tap lane (commit 22e95ff), against a budget of 200 CPU minutes and
+* The whole of CI takes 348.4 CPU minutes (CI of commit c83ef27, on 8
+  cores shared with other runs), against a budget of 200 CPU minutes and
   the specification's aim of 30 minutes. A machine with 2 cores would need
-  about 180 to 200 minutes, over the 120 that CI is given. The README's run-time
+  about 175 minutes, over the 120 that CI is given. The README's run-time
   section says where the CPU goes.
+* The least MUX swing of the MUX alone at slow is 0.557 V against the
+  0.55 V row, with the latches at half current on the extracted cores.

@@ -302,7 +302,8 @@ listed with the run that will cover them.
        CI run of commit abcd6a3 took 293.1 CPU minutes, and a second run of
        the same code 272.6, against 346 for the first release. With the
        three-tap FFE the CI run of commit 73ec8ac took 402.0 (360.2 for
-       commit 22e95ff), so the 200 are missed and stand in the pending
+       commit 22e95ff), and after the energy cut the CI run of commit
+       c83ef27 took 348.4, so the 200 are missed and stand in the pending
        list.
    * - R4-2
      - serious
@@ -310,12 +311,30 @@ listed with the run that will cover them.
        jitter.
      - Each stage at its own crossing, integrated to ten times its
        bandwidth and divided by its slope.
-     - Not covered yet: the jitter benches are not built.
+     - Model steps at every corner (``model/jitter.py``), CI run of commit
+       c83ef27: nine stages from the input termination to one clock
+       driver, 0.356 to 0.646 ps rms in quadrature, which the BER estimate
+       takes (ber_rj_ps). The method's test on a resistively loaded CML
+       stage is ``tests/test_jitter.py``. The seeded trrandom transient of
+       the clock path at typical over 1,000 edges (``make jitter-check``,
+       commit b3a2289) gives 0.184 and 0.131 ps on rising and falling edges
+       against the sum's 0.426 ps, so the stage sum reads high by 2 to 3
+       times and the estimate errs on the safe side (README section 7.1,
+       failure note 15.11).
    * - R4-3
      - serious
      - The energy levers cannot reach 7 pJ/bit.
      - Target at most 8 pJ/bit, pre-path mirrors gated, Im about 5.45 mA.
-     - Not covered yet: the energy change is not made.
+     - signoff tx, CI run of commit c83ef27 (MUX extracted): the slice
+       takes 7.61 pJ/bit at typical at the model's codes with Im 5.46 mA,
+       the MUX latches at half current and the clock stages halved, and
+       the eye is 116.6 to 135.8 mV over the corners, so the project's row
+       eye_height_margin (at least 110 mV) is met. The energy by supply
+       domain is in README section 2. Before the sizing, the clock stages
+       took 0.475 pJ/bit of vdd_mux's 3.23 at typical, and 0.248 of 1.63
+       after (``benches/blocks/mux_clock_share.sp``, schematic, with the
+       clock buffers on a supply of their own and the latch current
+       flowing).
    * - R4-4
      - serious
      - A third core on the shared first clock stage changes every core's
@@ -359,7 +378,15 @@ listed with the run that will cover them.
      - minor
      - Halving the latch current doubles the RC of the latch outputs.
      - Checked at slow_cold on the extracted cores.
-     - Not covered yet: the latch current is unchanged.
+     - signoff tx, mux bench at every corner on the extracted cores, CI run
+       of commit c83ef27. The latch outputs carry 5.4 to 13.6 fF of
+       extracted wire with 2.7 kohm loads. At slow_cold no bit is in error.
+       There the extracted cores' swing and held level are about 36 mV
+       below the schematic's and the hand-over dip about 4 points higher
+       (mux bench on both netlists with the circuits of the CI run), and
+       every row holds: least swing 0.585 V over the corners (at least 0.55 V),
+       greatest 0.706 V at slow_cold (at most 0.75 V), held level 0.596 V
+       or more, dip 33.3 % at slow_cold (at most 50 %).
    * - R4-9
      - minor
      - A change of en_pre steps the vsrc load by about 0.7 mA.

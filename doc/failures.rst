@@ -1888,3 +1888,62 @@ Every figure in this section is from the schematic netlists, run by
       half of the window to the second is printed, and the run fails above
       1 ps.
 :Run: The supply decks at typical.
+
+15.17 Supply-step runs started from different MUX latch states
+--------------------------------------------------------------
+
+:Symptom: At slow_cold the vdd_mux +10 mV run moved the far end's rising
+          crossings by +13.8 ps and its falling ones by −21.0 ps against the
+          nominal run, while the −10 mV run moved both by a few ps, so the
+          two slopes disagreed by hundreds of percent and the shift drifted
+          by 2.1 to 2.6 ps inside the 16 to 19.6 ns window.
+:Cause: With en_clk low at the operating point, ckb stands high and the MUX
+        latches have no input to follow. The nominal run's operating point
+        put every main and post latch at a balanced point (0.91 V both
+        sides), which resolved on its own 2 ns in and lifted vsrc by 60 mV,
+        while the +10 mV run solved to resolved latches. The clock starts
+        about 8 ns after en_clk at slow_cold, as ib_clk ramps, so the two
+        vsrc transients were still 6 mV apart at 16 to 20 ns.
+:Fix: Every clocked latch starts resolved to its held bit (``.ic``, node
+      names from the MUX netlist in use), the window starts at 60 ns, and
+      the run fails when the +10 and −10 mV slopes of an edge differ by more
+      than 20 %.
+:Run: The supply decks at slow_cold with every node saved, setting 52,
+      post 10, extracted MUX of commit 5416a0f.
+
+15.18 vdd_mux steps at slow_cold without an operating point
+------------------------------------------------------------
+
+:Symptom: With the latches started resolved, the slow_cold runs with vdd_mux
+          stepped at DC found no operating point: gmin and source stepping
+          failed, then "Timestep too small". With the MUX outputs forced as
+          well, the −10 mV run failed the same way.
+:Cause: The stepped supply was solved at DC, and at slow_cold that
+        operating point is fragile. Forcing the MUX outputs fought the
+        selector.
+:Fix: The MUX outputs are left free, and every run solves the nominal
+      supply's operating point, after which the stepped supply ramps to its
+      value between 0.2 and 1.2 ns, long before the 60 ns window. At
+      slow_cold the five runs then finished with 5.2 % between the two
+      slopes and 0.003 ps of drift.
+:Run: ``benches/noise.py --local slow_cold --supply`` on commits 8ec426e
+      (failed) and 465b4d6.
+
+15.19 Distortion after the detector's tap doubled with the latch load
+----------------------------------------------------------------------
+
+:Symptom: The even/odd difference at the driver output with the detector's
+          tap trimmed to zero rose to 6.6 to 12.1 ps at 50 % input, against
+          3.3 to 5.8 ps before the latch current was halved and the plan's
+          8 ps. The duty rows (at most 20 ps after trim) hold at 5.9 to
+          10.8 ps.
+:Cause: Not isolated. The likely cause is the latch load resistance,
+        doubled to 2.7 kohm, on the unequal wires of the two half-rate
+        paths: latch 2's long feed to the selector carries 13.6 fF and latch
+        5's output 7.0 fF, so the first-out path lags the second-out path by
+        about twice the RC difference it had before, and the detector, which
+        taps ckp and ckn ahead of the MUX, cannot see it.
+:Fix: None yet. Equal wire on the two paths (a matching length on latch 5's
+      output or a shorter feed from latch 2) would be the first trial.
+:Run: The duty bench at every corner in the CI run of commit c83ef27
+      (after_tap_ps), against the CI run of commit 73ec8ac.

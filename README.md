@@ -26,52 +26,55 @@ hostside-cml-tx is a 2.5 Gb/s NRZ current-mode transmitter lane for the host-sid
 
 ## 2. Results
 
-The table below holds the figures of the lane and its benches, printed by `tools/results_table.py` from the sign-off run `signoff run signoff/tx.toml` that CI (`.ci/run`) made on a clean clone of commit 73ec8ac, which took 75.2 minutes and 402.0 CPU minutes on 8 cores (section 14). Lane, bring-up, duty and mux figures come from the transistor netlists with the MUX extracted from its layout (capacitance only) and the other blocks as schematics with estimated wire loads and junction areas. Rows marked model are the model's estimates at the corner, and the flow rows come from the routed logic. The lane starts at its operating point and runs the real logic in d_cosim with the pre code, post code and DCC setting that the logic and the model found at the same corner, and a 45 % input duty. The model picks pre code 0 and post code 10 at every corner on this channel, so a second lane at typical (lane_pre2) runs the best pair of the model's grid with pre at 2 or more, pre 2 and post 8. The lanes' figures come from 277 to 278 compared PRBS7 bits at the far-end pad (two periods and more, every pattern on both half-rate paths), from the first PRBS7 bit that reaches the far end, which proves no error rate. ngspice's devices are silent in transient, so no noise is included. The model's BER estimate (ber_log10, a stretch row) is -386 to -513 over the corners with an assumed 2 ps rms of random jitter and 2 mV rms of input-referred noise. It says only that the eye is far from that noise, not that such a rate was shown.
+The table below holds the figures of the lane and its benches, printed by `tools/results_table.py` from the sign-off run `signoff run signoff/tx.toml` that CI (`.ci/run`) made on a clean clone of commit c83ef27, which took 114.9 minutes and 348.4 CPU minutes on 8 cores shared with other runs (section 14). Lane, bring-up, duty and mux figures come from the transistor netlists with the MUX extracted from its layout (capacitance only) and the other blocks as schematics with estimated wire loads and junction areas. Rows marked model are the model's estimates at the corner, and the flow rows come from the routed logic. The lane starts at its operating point and runs the real logic in d_cosim with the pre code, post code and DCC setting that the logic and the model found at the same corner, and a 45 % input duty. The model picks pre code 0 and post code 10 at every corner on this channel, so a second lane at typical (lane_pre2) runs the best pair of the model's grid with pre at 2 or more, pre 2 and post 8. The lanes' figures come from 277 to 278 compared PRBS7 bits at the far-end pad (two periods and more, every pattern on both half-rate paths), from the first PRBS7 bit that reaches the far end, which proves no error rate. ngspice's devices are silent in transient, so no noise is included in the lanes. The model's BER estimate (ber_log10, a stretch row) is -12128 to -24810 over the corners, with the random jitter of the clock path (0.356 to 0.646 ps rms) and the far-end noise (0.189 to 0.244 mV rms) that the model steps measured on the schematic at each corner (section 7.1). It says only that the eye is far from that noise, not that such a rate was shown, and it leaves out the receiver's own noise and the host clock's jitter.
 
 | Row | Limit | typical | slow | slow_cold | fast | fast_hot |
 |---|---|---|---|---|---|---|
 | PRBS7 errors at the far-end pad, 2.5 Gb/s (lane) | 0 | 0 | 0 | 0 | 0 | 0 |
 | Bits compared (lane) | at least 254 | 278 | 277 | 277 | 278 | 278 |
-| Far-end eye height at the model's codes (lane) | at least 80 mV | 186.7 mV | 173.9 mV | 170.9 mV | 198.9 mV | 191.6 mV |
-| Far-end eye width at the model's codes (lane) | at least 0.55 UI | 0.904 UI | 0.903 UI | 0.904 UI | 0.912 UI | 0.895 UI |
-| Model eye height against the lane's, same bits (lane) | within 20 % | 1.7 % | 1.7 % | 1.0 % | 1.1 % | 2.9 % |
+| Far-end eye height at the model's codes (lane) | at least 80 mV, 110 mV own row | 127.3 mV | 117.9 mV | 116.6 mV | 135.8 mV | 133.2 mV |
+| Far-end eye width at the model's codes (lane) | at least 0.55 UI | 0.900 UI | 0.896 UI | 0.899 UI | 0.912 UI | 0.911 UI |
+| Model eye height against the lane's, same bits (lane) | within 20 % | 1.9 % | 2.2 % | 1.0 % | 1.1 % | 1.3 % |
 | Pre code, post code and DCC setting from the model (lane) |  | 0, 10, 54 | 0, 10, 50 | 0, 10, 52 | 0, 10, 57 | 0, 10, 54 |
 | First PRBS7 bit at the far end, from the operating point (lane) |  | 36.7 ns | 36.8 ns | 36.8 ns | 36.6 ns | 36.6 ns |
-| Driver current within 2 % from the operating point (lane) |  | 32.6 ns | 34.6 ns | 35.5 ns | 0.0 ns | 11.5 ns |
-| Slice energy, clock buffer and far-end termination included (lane) | at most 24 pJ/bit at typical | 11.35 pJ/bit | 9.83 pJ/bit | 9.75 pJ/bit | 13.03 pJ/bit | 13.04 pJ/bit |
-| Far-end eye height, estimate (model) | at least 80 mV | 190.1 mV | 177.1 mV | 173.2 mV | 201.1 mV | 197.6 mV |
-| Far-end eye width, estimate (model) | at least 0.55 UI | 0.924 UI | 0.918 UI | 0.922 UI | 0.926 UI | 0.922 UI |
-| Even/odd difference after trim, 45 % input (duty) | at most 20 ps | 3.9 ps | 2.4 ps | 4.4 ps | 3.5 ps | 2.5 ps |
-| Even/odd difference after trim, 55 % input (duty) | at most 20 ps | 4.4 ps | 0.7 ps | 0.4 ps | 3.2 ps | 3.9 ps |
+| Driver current within 2 % from the operating point (lane) |  | 12.5 ns | 32.6 ns | 33.6 ns | 0.0 ns | 0.0 ns |
+| Slice energy, clock buffer and far-end termination included (lane) | at most 24 pJ/bit at typical | 7.61 pJ/bit | 6.58 pJ/bit | 6.51 pJ/bit | 8.75 pJ/bit | 8.78 pJ/bit |
+| Far-end eye height, estimate (model) | at least 80 mV | 129.7 mV | 120.7 mV | 118.0 mV | 137.3 mV | 135.1 mV |
+| Far-end eye width, estimate (model) | at least 0.55 UI | 0.924 UI | 0.918 UI | 0.922 UI | 0.925 UI | 0.922 UI |
+| Random jitter of the clock path, stage sum (model steps, schematic) |  | 0.426 ps | 0.548 ps | 0.646 ps | 0.356 ps | 0.467 ps |
+| Far-end noise, 1 MHz to 10 THz (model steps, schematic) |  | 0.213 mV | 0.242 mV | 0.189 mV | 0.190 mV | 0.244 mV |
+| BER estimate with that jitter and noise, log10 (model) | at most -12 | -17739 | -12128 | -14965 | -24810 | -14842 |
+| Even/odd difference after trim, 45 % input (duty) | at most 20 ps | 8.5 ps | 8.5 ps | 10.8 ps | 7.4 ps | 5.9 ps |
+| Even/odd difference after trim, 55 % input (duty) | at most 20 ps | 9.2 ps | 6.1 ps | 6.4 ps | 7.2 ps | 7.2 ps |
 | Chopped detector residual, worst of 20 samples (detector) | at most 3 mV | 0.01 mV |  | 0.13 mV |  |  |
-| De-emphasis at code 15 (driver) | at least 6 dB | 8.79 dB | 8.71 dB | 9.12 dB | 8.71 dB | 8.53 dB |
-| De-emphasis at code 0 (driver) | within 0.5 dB | -0.08 dB | -0.23 dB | -0.07 dB | -0.04 dB | -0.18 dB |
-| Largest de-emphasis step (driver) | at most 1 dB | 0.66 dB | 0.64 dB | 0.69 dB | 0.65 dB | 0.62 dB |
-| Least de-emphasis step (driver) | at least 0 dB | 0.57 dB | 0.57 dB | 0.58 dB | 0.56 dB | 0.56 dB |
-| Pre-shoot at code 7, post code 0 (driver) | at least 3 dB | 3.89 dB | 3.94 dB | 4.00 dB | 3.83 dB | 3.84 dB |
-| Pre-shoot at code 0 (driver) | within 0.5 dB | -0.01 dB | -0.01 dB | -0.01 dB | -0.01 dB | -0.01 dB |
-| Largest pre-shoot step (driver) | at most 1 dB | 0.58 dB | 0.59 dB | 0.60 dB | 0.57 dB | 0.57 dB |
-| Least pre-shoot step (driver) | at least 0 dB | 0.55 dB | 0.54 dB | 0.56 dB | 0.54 dB | 0.53 dB |
-| Output low level, pre 7 and post 15 on one side (driver) | at least 0.60 V | 0.867 V | 0.823 V | 0.832 V | 0.911 V | 0.912 V |
-| Pre tap's pre-driver, DAC and mirrors with en_pre low, worst (driver) | at most 1 % | 0.002 % | 0.029 % | 0.000 % | 0.000 % | 0.303 % |
+| De-emphasis at code 15 (driver) | at least 6 dB | 8.74 dB | 8.64 dB | 9.02 dB | 8.68 dB | 8.52 dB |
+| De-emphasis at code 0 (driver) | within 0.5 dB | -0.07 dB | -0.23 dB | -0.07 dB | -0.03 dB | -0.17 dB |
+| Largest de-emphasis step (driver) | at most 1 dB | 0.65 dB | 0.63 dB | 0.68 dB | 0.64 dB | 0.62 dB |
+| Least de-emphasis step (driver) | at least 0 dB | 0.56 dB | 0.57 dB | 0.58 dB | 0.55 dB | 0.56 dB |
+| Pre-shoot at code 7, post code 0 (driver) | at least 3 dB | 3.86 dB | 3.91 dB | 3.96 dB | 3.81 dB | 3.83 dB |
+| Pre-shoot at code 0 (driver) | within 0.5 dB | -0.02 dB | -0.01 dB | -0.02 dB | -0.02 dB | -0.01 dB |
+| Largest pre-shoot step (driver) | at most 1 dB | 0.58 dB | 0.59 dB | 0.60 dB | 0.57 dB | 0.58 dB |
+| Least pre-shoot step (driver) | at least 0 dB | 0.54 dB | 0.54 dB | 0.56 dB | 0.54 dB | 0.53 dB |
+| Output low level, pre 7 and post 15 on one side (driver) | at least 0.60 V | 0.973 V | 0.924 V | 0.931 V | 1.023 V | 1.022 V |
+| Pre tap's pre-driver, DAC and mirrors with en_pre low, worst (driver) | at most 1 % | 0.002 % | 0.029 % | 0.000 % | 0.000 % | 0.304 % |
 | en_clk to the first ck312 edge, from reset (bring_up) |  | 28.1 ns | 28.3 ns | 28.3 ns |  |  |
-| en_drv to the driver current within 2 % (bring_up) |  | 34.6 ns | 25.0 ns | 66.2 ns |  |  |
-| Driver settled before ready, margin (bring_up) | at least 0 ns | 67.8 ns | 77.4 ns | 36.1 ns |  |  |
-| Differential return loss to 1.25 GHz (return_loss) | at least 12 dB | 23.6 dB | 21.8 dB | 22.2 dB | 21.4 dB | 20.8 dB |
-| Least MUX swing per side (mux) | at least 0.55 V | 0.626 V | 0.621 V | 0.649 V | 0.615 V | 0.595 V |
-| Greatest MUX swing per side (mux) | at most 0.75 V | 0.673 V | 0.693 V | 0.704 V | 0.643 V | 0.637 V |
-| MUX held level after five equal bits (mux) | at least 0.55 V | 0.631 V | 0.638 V | 0.656 V | 0.618 V | 0.600 V |
+| en_drv to the driver current within 2 % (bring_up) |  | 34.6 ns | 37.4 ns | 37.4 ns |  |  |
+| Driver settled before ready, margin (bring_up) | at least 0 ns | 67.8 ns | 64.9 ns | 64.9 ns |  |  |
+| Differential return loss to 1.25 GHz (return_loss) | at least 12 dB | 24.6 dB | 22.1 dB | 22.7 dB | 22.3 dB | 22.5 dB |
+| Least MUX swing per side (mux) | at least 0.55 V | 0.611 V | 0.596 V | 0.613 V | 0.593 V | 0.585 V |
+| Greatest MUX swing per side (mux) | at most 0.75 V | 0.661 V | 0.671 V | 0.706 V | 0.640 V | 0.625 V |
+| MUX held level after five equal bits (mux) | at least 0.55 V | 0.617 V | 0.613 V | 0.621 V | 0.597 V | 0.596 V |
 | MUX errors (mux) | 0 | 0 | 0 | 0 | 0 | 0 |
 | Post-core offset (mux) | exactly 1 bit | 1 | 1 | 1 | 1 | 1 |
 | Pre-core lead (mux) | exactly 1 bit | 1 | 1 | 1 | 1 | 1 |
-| Pre core's vddc current with en_pre low (mux) | at most 1 % | 0.0009 % | 0.0012 % | 0.0001 % | 0.0013 % | 0.0146 % |
-| MUX output dip at a hand-over between equal bits (mux) | at most 50 % | 22.2 % | 19.4 % | 27.3 % | 22.2 % | 18.2 % |
-| Pre-driver output dip at the same hand-over (mux) | at most 5 % | 0.40 % | 0.49 % | 0.36 % | 0.44 % | 0.34 % |
-| Latch output above vdd (mux) | at most 0.39 V | 0.129 V | 0.114 V | 0.124 V | 0.142 V | 0.123 V |
+| Pre core's vddc current with en_pre low (mux) | at most 1 % | 0.0003 % | 0.0006 % | -0.0003 % | 0.0007 % | 0.0142 % |
+| MUX output dip at a hand-over between equal bits (mux) | at most 50 % | 27.7 % | 25.9 % | 33.3 % | 27.0 % | 21.3 % |
+| Pre-driver output dip at the same hand-over (mux) | at most 5 % | 0.32 % | 0.45 % | 0.30 % | 0.47 % | 0.28 % |
+| Latch output above vdd (mux) | at most 0.39 V | 0.121 V | 0.108 V | 0.117 V | 0.125 V | 0.116 V |
 | PRBS7 errors with pre at 2 or more (lane_pre2) | 0 | 0 |  |  |  |  |
 | Bits compared with pre at 2 or more (lane_pre2) | at least 254 | 278 |  |  |  |  |
 | Pre code of that run (lane_pre2) | at least 2 | 2 |  |  |  |  |
-| Model eye against the lane's with pre at 2 or more (lane_pre2) | within 20 % | 0.0 % |  |  |  |  |
+| Model eye against the lane's with pre at 2 or more (lane_pre2) | within 20 % | 1.2 % |  |  |  |  |
 | Channel loss at 1.25 GHz (channel, model) | 9 to 9.5 dB | 9.25 dB |  |  |  |  |
 | Logic bench failures and cases (logic, model) | 0 of at least 6 | 0 of 35 |  |  |  |  |
 | Unknown logic outputs after reset (reset, Icarus) | 0 | 0 |  |  |  |  |
@@ -85,15 +88,15 @@ The table below holds the figures of the lane and its benches, printed by `tools
 | Domain (lane, pJ/bit) | typical | slow | slow_cold | fast | fast_hot |
 |---|---|---|---|---|---|
 | bias, replica and detector (vdd_bias) | 0.55 | 0.50 | 0.51 | 0.61 | 0.60 |
-| clock buffer, DCC and CML-to-CMOS (vdd_clk) | 0.66 | 0.57 | 0.56 | 0.76 | 0.78 |
-| serialiser and dividers (vdd_ser) | 0.30 | 0.27 | 0.27 | 0.34 | 0.36 |
-| MUX cores and their clock buffers and drivers (vdd_mux) | 3.26 | 2.83 | 2.90 | 3.70 | 3.65 |
-| pre-drivers (vdd_pre) | 1.60 | 1.36 | 1.36 | 1.86 | 1.85 |
-| driver and pads (vdd_drv) | 2.56 | 2.10 | 2.05 | 3.11 | 3.11 |
-| far-end termination, the driver current's share (vddrx) | 2.41 | 2.19 | 2.10 | 2.65 | 2.69 |
-| slice | 11.35 | 9.83 | 9.75 | 13.03 | 13.04 |
+| clock buffer, DCC and CML-to-CMOS (vdd_clk) | 0.62 | 0.54 | 0.52 | 0.71 | 0.74 |
+| serialiser and dividers (vdd_ser) | 0.29 | 0.26 | 0.26 | 0.33 | 0.34 |
+| MUX cores and their clock buffers and drivers (vdd_mux) | 1.67 | 1.43 | 1.47 | 1.90 | 1.87 |
+| pre-drivers (vdd_pre) | 1.10 | 0.93 | 0.93 | 1.27 | 1.27 |
+| driver and pads (vdd_drv) | 1.74 | 1.43 | 1.39 | 2.12 | 2.12 |
+| far-end termination, the driver current's share (vddrx) | 1.64 | 1.49 | 1.43 | 1.80 | 1.84 |
+| slice | 7.61 | 6.58 | 6.51 | 8.75 | 8.78 |
 
-The slice takes 11.35 pJ/bit at typical at the model's codes (pre 0, post 10), under the 14 pJ/bit stretch, against 10.98 pJ/bit for the two-tap lane. The energy by supply domain at every corner is in the second table. With the pre tap on (lane_pre2, pre 2 and post 8) the slice takes 13.87 pJ/bit at typical: the pre core adds 1.59 pJ/bit on vdd_mux (about 3.3 mA), its pre-driver 0.80 pJ/bit and the gated mirrors 0.10 pJ/bit. With en_pre low the pre core draws at most 0.015 % of its current (mux bench) and the pre-driver, pre DAC and mirrors at most 0.30 % (driver bench, fast_hot). The clock input is DC-coupled into 100 ohm across the pair, so the host clock's current does not flow in vdd_clk (design review R3-10). At 3.0 Gb/s on bench-fed words (lane3g0, typical, pre 0, post 9, setting 51) the same CI run compared 326 bits without error, with an eye of 144.0 mV and 0.858 UI and 9.52 pJ/bit (MUX extracted). From reset, the bring-up bench on the same transistors starts ck312 28.1 to 28.3 ns after en_clk, and the driver current comes within 2 % of its final value 25.0 to 66.2 ns after en_drv, 36.1 ns or more before ready rises at typical, slow and slow_cold.
+The slice takes 7.61 pJ/bit at typical at the model's codes (pre 0, post 10), under the 8 pJ/bit aim of the energy plan and the 14 pJ/bit stretch, against 11.35 pJ/bit before the energy cut (CI of commit 73ec8ac). The main tap runs 5.46 mA in place of 8 mA with both DACs scaled with it, the pre-drivers are sized to the smaller pairs, and the MUX latches carry half their former current into twice the load resistance with their clock stages halved. The far-end eye is 116.6 to 135.8 mV over the corners, so the project's own row of 110 mV (30 mV over the eye row, for the crossed corners and the model's spread) is met. The energy by supply domain at every corner is in the second table. With the pre tap on (lane_pre2, pre 2 and post 8) the slice takes 9.09 pJ/bit at typical with an eye of 110.1 mV: the pre core adds 0.81 pJ/bit on vdd_mux, its pre-driver 0.55 pJ/bit and the gated mirrors 0.10 pJ/bit. With en_pre low the pre core draws at most 0.015 % of its current (mux bench) and the pre-driver, pre DAC and mirrors at most 0.30 % (driver bench, fast_hot). The clock input is DC-coupled into 100 ohm across the pair, so the host clock's current does not flow in vdd_clk (design review R3-10). At 3.0 Gb/s on bench-fed words (lane3g0, typical, pre 0, post 9, setting 51) the same CI run compared 329 bits without error, with an eye of 93.7 mV and 0.841 UI and 6.41 pJ/bit (MUX extracted). From reset, the bring-up bench on the same transistors starts ck312 28.1 to 28.3 ns after en_clk, and the driver current comes within 2 % of its final value 34.6 to 37.4 ns after en_drv, 64.9 ns or more before ready rises at typical, slow and slow_cold.
 
 The far-end eyes at every corner below are from the same run (`tools/plot_eye.py`).
 
@@ -287,11 +290,13 @@ The steps at a corner are listed below.
 | real load | clkbuf, serialiser, the three MUX cores (en_pre high, the pre core on its own supply), dutydet and bias at that setting | the table's load error (under 0.3 ps) and the block currents |
 | edge responses | the three pre-drivers, driver, pads, channel and bench receiver, driven by a MUX-like source | far-end step of the main tap, of the post and pre taps per LSB with their code-0 feed-through, and short edge runs at post codes 8 and 15 and pre codes 4 and 7 |
 | DAC steps | the same circuit, one DC sweep of every code of both DACs | each DAC's step and current at every code |
+| random jitter | each clock stage from the input termination to one MUX clock driver, held at its own crossing, at the trained setting (section 7.1) | the clock path's random jitter, stage by stage |
+| output noise | the three pre-drivers, driver, pads, channel and far-end termination at the picked codes, static data (section 7.1) | far-end noise and the transmitter's share of it |
 | budget | Python | pre and post codes, eye, energy by block, BER estimate |
 
 The model's clock path turns the input duty and the DCC setting into ckp and ckn high times from the table. Its detector is a first-order filter per phase that starts from the stopped clock's levels, with the measured ripple added before the swap (so chopping keeps it, as in the circuit), the raw offset, the input common-mode range and a sign-only decision on each det_clk edge. Its ck312 runs only after ser_rst is released. Assertions hold the codes and status free of unknowns, en_drv low while en_clk is low, a wait of at least T_SETTLE and six time constants before every decision, and the gearbox FIFO free of overflow and underflow.
 
-The data path places each bit's edge response at its own UI start, with even UIs (ckp high) as long as the table's high time at the setting and odd UIs the rest of the period, because one response for every bit over-reads the eye whenever even and odd UIs differ. The pre tap's stream carries bit n + 1 in the slot of bit n and the post tap's bit n − 1. For each of the 8 × 16 (pre, post) pairs the budget superposes two PRBS7 periods (254 bits, every pattern on both half-rate paths), sweeps the sampling delay in 1 ps steps and takes the eye height as the least 1 less the greatest 0. The pair with the highest eye is chosen, and a tie goes to the pair with the lower supply current of the taps' own blocks. The currents of the pre tap's pre-driver, DAC and gated mirrors count only when the pre code is not 0. The best pair with pre at 2 or more is printed as well (model.pre2_*), for the second lane run. The eye width is one UI less the peak-to-peak spread of the zero crossings. The SV data path sums the same responses as cursors over the same bits as a check, and the bench fails when the two eyes differ by more than 2 mV. The BER estimate averages the Gaussian tail of each sample's margin with 2 ps rms of random jitter (the bench clock source and clock buffer) and 2 mV rms of input-referred noise (the retimer's front end), both assumed, since ngspice's transient is noiseless. The energy is each block's supply current times vdd over 2.5 Gb/s, with the far-end termination's share of the driver current counted with the slice.
+The data path places each bit's edge response at its own UI start, with even UIs (ckp high) as long as the table's high time at the setting and odd UIs the rest of the period, because one response for every bit over-reads the eye whenever even and odd UIs differ. The pre tap's stream carries bit n + 1 in the slot of bit n and the post tap's bit n − 1. For each of the 8 × 16 (pre, post) pairs the budget superposes two PRBS7 periods (254 bits, every pattern on both half-rate paths), sweeps the sampling delay in 1 ps steps and takes the eye height as the least 1 less the greatest 0. The pair with the highest eye is chosen, and a tie goes to the pair with the lower supply current of the taps' own blocks. The currents of the pre tap's pre-driver, DAC and gated mirrors count only when the pre code is not 0. The best pair with pre at 2 or more is printed as well (model.pre2_*), for the second lane run. The eye width is one UI less the peak-to-peak spread of the zero crossings. The SV data path sums the same responses as cursors over the same bits as a check, and the bench fails when the two eyes differ by more than 2 mV. The BER estimate averages the Gaussian tail of each sample's margin with the clock path's random jitter, through the slope at the sample, and the far-end noise, both measured on the schematic at the corner (section 7.1) and printed beside it (ber_rj_ps, ber_noise_mv). It stays an estimate: the receiver's own noise and the host clock's jitter are not in it. The energy is each block's supply current times vdd over 2.5 Gb/s, with the far-end termination's share of the driver current counted with the slice.
 
 The known limits of the model are these. The edge responses superpose exactly only for a linear path, and the pre-drivers limit. Each DAC's step at a code comes from the DC sweep, and its edge shape is interpolated in the code between the measured codes (failure note 14.5). The responses are held at their value after 23 ns, about 10 to 12 mV short of the settled step. The MUX is replaced by a source with its swing, levels and load resistance, so the MUX's own even/odd distortion is not in the model.
 
@@ -326,6 +331,55 @@ The logic bench (`benches/logic.py`, 35 cases) closes the logic's loops around t
 | pre_parameter | PRE = 6 in reset and after release, with and without ENABLES_ON, and the default 0 |
 
 
+### 7.1 Jitter, noise and supply
+
+ngspice's devices are silent in transient, so the random jitter and the noise that the BER estimate takes are measured by small-signal runs, stage by stage, inside the model steps of every corner (`model/jitter.py`, `model/outnoise.py`). One .noise run of the whole clock path would read near zero, because behind the first high-gain stage the chain rests at a rail (design review R4-2). Each stage is therefore held at its own crossing instead: a DC sweep finds the input at which its output sits at the crossing level of the transient, the other inputs rest at their own crossing levels, and .noise (Sparse, without KLU) is integrated to ten times the stage's own bandwidth. The rms noise is divided by the slower of the stage's two output slopes at the crossing, taken from a transient of the real clock through clkbuf, the whole extracted MUX and the detector at the trained setting. The stages, from the input termination with its 50 ohm source to one clock driver of the main core's first latch, add in quadrature. The bench's clock is an ideal pulse through 50 ohm, so its own jitter is zero and is printed apart (rj_bench_clock_ps). A host clock's jitter adds to these figures.
+
+The jitter of each stage in the CI run of commit c83ef27 is listed below in fs rms (schematic stages with the MUX extracted, pre 0, post 10 and the trained setting at every corner). The figures were read from the model steps that the run kept (a one-off read, not a committed tool), and the model bench printed each total as ber_rj_ps.
+
+| Stage | typical | slow | slow_cold | fast | fast_hot |
+|---|---|---|---|---|---|
+| input termination and CML buffer | 113 | 133 | 103 | 100 | 132 |
+| CML-to-CMOS converter | 336 | 396 | 322 | 287 | 367 |
+| clkbuf enable gate | 158 | 242 | 153 | 117 | 174 |
+| clkbuf inverters 2, 3 and 4 | 102, 39, 27 | 164, 63, 45 | 121, 42, 25 | 64, 27, 17 | 91, 44, 29 |
+| MUX clock NAND and second stage | 60, 65 | 100, 104 | 66, 74 | 39, 42 | 57, 55 |
+| one clock driver | 100 | 117 | 503 | 109 | 136 |
+| clock path, quadrature sum | 426 | 548 | 646 | 356 | 467 |
+
+The converter dominates: 2.8 mV rms at its output over 11 GHz against a slope of 8.3 mV/ps at typical. At slow_cold the clock driver reads 0.50 ps against 0.10 to 0.14 ps elsewhere, because its small-signal bandwidth at the held point is 4.8 GHz there against 30 to 50 MHz at the other corners. This was not looked into further, and the sum keeps it.
+
+The method was tested in two ways. A resistively loaded CML stage with a long-channel pair is checked against hand figures in `tests/test_jitter.py` (bandwidth within 10 %, white density 8kTR(1 + γgmR) within 25 %, jitter within 20 %). The sum was also set against a seeded transient of the clock path alone at typical (`make jitter-check`): each stage's noise, as a white trrandom source of the density and band that its .noise run gave, at its input, and a second run with every source at zero sigma, so that both runs step alike and the difference of their paired edge times is the injected jitter alone. Over 1,000 edges (commit b3a2289, the circuits of the CI run, 6,130 CPU s) the transient gives 0.184 ps on rising and 0.131 ps on falling edges against the sum's 0.426 ps, 0.43 and 0.31 of it (failure note 15.11). The stage sum therefore reads high by a factor of 2 to 3, most likely because .noise holds each high-gain stage at its crossing for good while an edge passes it within its edge time. The estimate takes the sum, which errs on the safe side.
+
+The output noise is one .noise run of the three pre-drivers, driver, pads, channel and the far-end termination (50 ohm and 200 fF a side) at the picked codes, with the data held static and the MUX outputs fed through noiseless 1 kohm at their levels, so the MUX's own noise is not included. It is integrated from 1 MHz to 10 THz and the run fails when more than 3 % of the variance lies in the last decade. The figures of the same CI run are listed below in mV rms, differential.
+
+| Figure | typical | slow | slow_cold | fast | fast_hot |
+|---|---|---|---|---|---|
+| far end, the estimate's noise | 0.213 | 0.242 | 0.189 | 0.190 | 0.244 |
+| far end, to 10 GHz | 0.109 | 0.118 | 0.099 | 0.101 | 0.121 |
+| pre-drivers, driver and back-terminations at the far end | 0.047 | 0.045 | 0.048 | 0.047 | 0.048 |
+| far-end termination | 0.155 | 0.178 | 0.137 | 0.137 | 0.178 |
+| channel | 0.128 | 0.148 | 0.113 | 0.113 | 0.148 |
+| bias mirrors | 0.042 | 0.037 | 0.036 | 0.042 | 0.044 |
+| at the pads | 0.237 | 0.256 | 0.205 | 0.222 | 0.279 |
+
+The far end's own termination and the channel's loss make up most of it, and the transmitter adds under 0.05 mV. The pad figure is printed but not gated, because the ESD diodes' series resistance keeps adding noise up to about 1 THz there, which the channel stops.
+
+The supply sensitivity is measured outside CI (`make supply`, five transients a corner). The bench clock drives the clock buffer at the trained setting, the MUX runs on static serialiser outputs, which give 1010 at its output, and the pre-drivers, driver, pads, channel and far end follow. Each run starts from the nominal supply with every clocked latch resolved to its held bit, so every run solves the same operating point (failure notes 15.17 and 15.18), and vdd_clk or vdd_mux then ramps by ±10 mV before the clock starts. The far-end crossings from 60 ns on are timed against the clock input's, and the delay's slope is the central difference of the two steps. The run fails when the +10 and −10 mV slopes of an edge differ by more than 20 % or a shift drifts by more than 1 ps inside the window. The deterministic jitter is that of a slow 10 mV peak ripple on both supplies at once in the worst phase, 2 × 10 mV × (|clk slope| + |mux slope|), each edge with its own slopes and the worse edge taken. The figures are listed below.
+
+Every figure below comes from `make supply` on commit 465b4d6 (extracted MUX, other blocks as schematics, pre 0, post 10 and the trained setting at every corner), in ps of delay per mV of supply and ps peak-to-peak.
+
+| Figure | typical | slow | slow_cold | fast | fast_hot |
+|---|---|---|---|---|---|
+| vdd_clk, both edges | −0.308 | −0.501 | −0.605 | −0.188 | −0.140 |
+| vdd_clk, rising and falling | −0.250, −0.365 | −0.424, −0.578 | −0.496, −0.714 | −0.154, −0.222 | −0.112, −0.168 |
+| vdd_mux, both edges | −0.230 | −0.285 | −0.351 | −0.189 | −0.152 |
+| vdd_mux, rising and falling | −0.223, −0.237 | −0.277, −0.294 | −0.338, −0.363 | −0.180, −0.197 | −0.148, −0.157 |
+| +10 against −10 mV slope | 6.4 % | 5.6 % | 5.2 % | 4.0 % | 5.5 % |
+| deterministic jitter, 10 mV ripple on both | 12.1 | 17.4 | 21.6 | 8.4 | 6.5 |
+
+A higher supply shortens the path at every corner. The vdd_clk falling edges move about 1.5 times as far as the rising ones in both steps, so the supply also moves the far end's duty, by about 0.12 ps/mV at typical, and the deterministic jitter counts each edge with its own slopes. A corner took 1,190 to 1,340 CPU s with its model steps.
+
 ## 8. Source-clocked MUX
 
 Each MUX latch is the source-clocked latch of the transformer-coupled five-latch MUX (G. Rubiya and S. Vyshnavi, "Transformer-Coupled (TC) Technique for the 2:1 Mux and the 1:2 Demux To serialize-and-Deserialize (Serdes) High-Speed Data Sequence", IJIRSET vol. 6 no. 9, 2017, sections III and IV). The sense pair and the hold pair have separate source nodes and there is no clock pair and no tail. The departures from that reference are listed below.
@@ -333,36 +387,36 @@ Each MUX latch is the source-clocked latch of the transformer-coupled five-latch
 | Departure | Reason |
 |---|---|
 | Each balun secondary is replaced by a CMOS clock driver that sinks the source node through an rppd degeneration resistor | The kit has no transformer. |
-| The drivers' low rail vsrc comes from a quarter-scale replica latch half in the bias cell, regulated by an error amplifier | Without a tail the latch current follows supply and threshold. The replica holds the swing to 0.6 to 0.7 V per side at every corner. |
+| The drivers' low rail vsrc comes from a half-scale replica latch half in the bias cell, regulated by an error amplifier | Without a tail the latch current follows supply and threshold. The replica holds the swing to 0.6 to 0.7 V per side at every corner. |
 | The drivers' pull-up is a 5 uA PMOS | A strong pull-up lifts the idle source node above cut-off, and the off pair then conducts backwards and clamps the held level at fast_hot. |
 | Channels of 0.13 um in the pairs, longer in mirrors | The kit has no low-threshold device. |
 
-The MUX holds three identical cores, one each for the pre, main and post taps. Each core has its own clock buffer (`mux_clock`): a two-input NAND per clock phase, whose second input is the core's enable, and an inverter that drives the core's cka or ckb. The main and post enables are tied to vdd and the pre core's is en_pre, so the three cores see the same delay from ckp and ckn, and the shared pins see three equal NAND inputs (design review R4-4). With en_pre low the pre core's cka and ckb are held low, all 12 of its clock drivers are off, and the core draws only leakage. The pre core, its clock buffer and its keepers run from their own pin vddc, which the lane ties to vdd_mux, so the mux bench can read the pre core's current. Each NAND drives one second stage, half the load of the former shared first stage, so its PMOS is 5 % narrower to keep the mid-rail overlap where it was (failure note 14.1).
+The MUX holds three identical cores, one each for the pre, main and post taps. Each core has its own clock buffer (`mux_clock`): a two-input NAND per clock phase, whose second input is the core's enable, and an inverter that drives the core's cka or ckb. The main and post enables are tied to vdd and the pre core's is en_pre, so the three cores see the same delay from ckp and ckn, and the shared pins see three equal NAND inputs (design review R4-4). With en_pre low the pre core's cka and ckb are held low, all 12 of its clock drivers are off, and the core draws only leakage. The pre core, its clock buffer and its keepers run from their own pin vddc, which the lane ties to vdd_mux, so the mux bench can read the pre core's current. Each latch carries about 0.25 mA into 2.7 kohm loads, half the current of the first release into twice the resistance, so the swing window is kept and the latches take half the energy. The clock drivers and both stages of every clock buffer are halved with them. The NAND PMOS is 2.7 µm, a little under half, so the mid-rail overlap stays where it was (failure notes 14.1 and 15.2).
 
 ### 8.1 Layout
 
 The three MUX cores and their clock buffers are drawn by `layout/mux.py`, which `make layout` runs in KLayout. It places the kit's PCells (sg13_lv_nmos, sg13_lv_pmos, rppd, ptap1, ntap1) and wires them with explicit Metal1 to Metal4 shapes and vias. The clock driver, the latch and the selector are each drawn once and reused through the hierarchy of the schematic (mux_ckdrv, mux_latch, mux_select, mux_core, mux). From top to bottom the cores are pre, main and post. The post core is the main core mirrored about the shared vsrc rail, and the pre core is the main core mirrored about the shared vss rail. Each core has its own clock buffer (a NAND per phase, enabled by vdd for main and post and by en_pre for pre, then the second stage), drawn once and placed with its core's transform, so cka and ckb are drawn alike for every core. The pre core, its buffer and its well ties run from their own vddc rail. The cka and ckb tracks run on Metal4 with vsrc between them, and a vss shield beside every ckb track and a supply rail on each side of the ckp and ckn spines keep the three cores' clock loads equal. The three vsrc rails are joined at both ends. The GDS is written under `build/` and never committed. Every port and the latch outputs that the mux bench probes (xmain.l1p to xpre.l5n) are labelled on metal in the top cell.
 
-The figures below are from `signoff run signoff/mux.toml` on this layout in the CI run of commit 73ec8ac (SIGNOFF PASS), with the bias cell of section 11. DRC is run with the kit's KLayout deck, main and extra rules, and LVS matches the extracted layout against `circuits/mux.sp`, which no longer holds estimated wire loads.
+The figures below are from `signoff run signoff/mux.toml` on this layout in the CI run of commit c83ef27 (SIGNOFF PASS), with the latches at half the first release's current and the bias cell of section 11. DRC is run with the kit's KLayout deck, main and extra rules, and LVS matches the extracted layout against `circuits/mux.sp`, which no longer holds estimated wire loads.
 
 | Figure | Value |
 |---|---|
 | Area | 5950.6 µm² (112.00 × 53.13 µm), 3595.2 µm² with two cores |
-| Extracted wiring capacitance, all nets | 826.6 fF |
+| Extracted wiring capacitance, all nets | 727.8 fF (826.6 fF at the first release's latch current) |
 | DRC markers | 0 |
 | LVS | match, 252 devices and 25 ports |
-| Least latch swing per side, MUX alone on PRBS7 (extracted) | 0.577 V at slow, 0.643 V at slow_cold, 0.595 to 0.615 V at the other corners (at least 0.55 V) |
+| Least latch swing per side, MUX alone on PRBS7 (extracted) | 0.557 V at slow, 0.610 V at typical and slow_cold, 0.593 V at fast and 0.583 V at fast_hot (at least 0.55 V) |
 
-The clock nets of the three cores carry nearly equal loads, as the table below shows. Each figure sums every extracted capacitor on the net in the netlist that `make extract` wrote for the layout of commit 417e69d, the layout of the CI run (a one-off sum, not a committed tool).
+The clock nets of the three cores carry nearly equal loads, as the table below shows. Each figure sums every extracted capacitor on the net in the netlist that `make extract` wrote for the layout of commit c83ef27, the layout of the CI run (a one-off sum, not a committed tool).
 
 | Net | main | post | pre |
 |---|---|---|---|
-| cka | 19.52 fF | 19.37 fF | 19.52 fF |
-| ckb | 28.10 fF | 28.10 fF | 27.88 fF |
-| first-stage output, ckp side | 7.74 fF | 7.74 fF | 7.73 fF |
-| first-stage output, ckn side | 7.82 fF | 7.82 fF | 7.82 fF |
+| cka | 17.16 fF | 17.03 fF | 17.16 fF |
+| ckb | 25.67 fF | 25.67 fF | 25.45 fF |
+| first-stage output, ckp side | 6.10 fF | 6.10 fF | 6.10 fF |
+| first-stage output, ckn side | 6.15 fF | 6.15 fF | 6.15 fF |
 
-The shared pins carry 22.83 fF (ckp) and 22.24 fF (ckn) with 0.12 fF between them, en_pre 11.07 fF and vsrc 125.7 fF, and the probed latch nets and MUX outputs of the three cores agree within 0.03 fF. The two-core layout's latch and output nets, extracted in the CI run of commit abcd6a3, are listed below against the schematic's former estimates.
+The shared pins carry 22.32 fF (ckp) and 21.71 fF (ckn), en_pre 9.80 fF and vsrc 103.4 fF, and the probed latch nets of the three cores agree within 0.03 fF. Latch 2's long feed to the selector carries 13.6 fF and the other latch outputs 7.0 fF. The two-core layout's latch and output nets, extracted in the CI run of commit abcd6a3, are listed below against the schematic's former estimates.
 
 | Net | Extracted | Former estimate |
 |---|---|---|
@@ -376,17 +430,17 @@ About a third of each latch output is the PCell's own strip-to-strip coupling. E
 
 ### 8.2 Hand-over dip and clock kick
 
-The clock drivers conduct fully only near the top of the clock swing, about 0.9 V. The buffers' cka and ckb overlap at mid-rail, but at 0.9 V this leaves a gap in which both selector source nodes rise together. The MUX output therefore dips between two equal bits, and the latch outputs rise above vdd while a source node floats. The highest kick is at latches 1 and 3, where a serialiser data edge lands at the hand-over. Runs with ideal clocks in place of the second buffer stage showed that the dip follows the overlap at 0.9 V and nothing else. A narrower first-stage PMOS halved the dip at slow_cold but cost 15 mV of least swing and did not change the dip at the pre-driver's output, so it was not adopted. The pre-driver filters the dip to under 0.5 % of its swing. The mux bench prints, for each core, the overlap of cka and ckb at mid-rail and at 0.9 V (a negative overlap is a gap), averaged over both hand-overs, with the held level and the MUX output's dip. The figures of the CI run of commit 73ec8ac with en_pre high are listed below (extracted MUX). With en_pre low the main and post cores' overlaps move by under 0.1 ps, their held level rises by 4 to 9 mV and their dip falls by 0.8 to 2.8 points.
+The clock drivers conduct fully only near the top of the clock swing, about 0.9 V. The buffers' cka and ckb overlap at mid-rail, but at 0.9 V this leaves a gap in which both selector source nodes rise together. The MUX output therefore dips between two equal bits, and the latch outputs rise above vdd while a source node floats. The highest kick is at latches 1 and 3, where a serialiser data edge lands at the hand-over. Runs with ideal clocks in place of the second buffer stage showed that the dip follows the overlap at 0.9 V and nothing else. A narrower first-stage PMOS halved the dip at slow_cold but cost 15 mV of least swing and did not change the dip at the pre-driver's output, so it was not adopted. The pre-driver filters the dip to under 0.5 % of its swing. The mux bench prints, for each core, the overlap of cka and ckb at mid-rail and at 0.9 V (a negative overlap is a gap), averaged over both hand-overs, with the held level and the MUX output's dip. The figures of the CI run of commit c83ef27 with en_pre high are listed below (extracted MUX, latches at half the first release's current). With en_pre low the main and post cores' overlaps move by under 0.07 ps, their held level rises by 6 to 12 mV and their dip falls by 0.6 to 2.2 points.
 
 | Corner | Overlap at mid-rail, main, post, pre | Overlap at 0.9 V, main, post, pre | Held level, least of the three | Dip, worst of the three | Pre core's lead on main |
 |---|---|---|---|---|---|
-| typical | 17.80, 17.82, 17.81 ps | −15.50, −15.47, −15.49 ps | 0.631 V | 22.2 % | 397.9 ps |
-| slow | 25.42, 25.45, 25.44 ps | −34.58, −34.58, −34.62 ps | 0.638 V | 19.4 % | 397.4 ps |
-| slow_cold | 26.54, 26.56, 26.56 ps | −24.98, −24.94, −24.98 ps | 0.656 V | 27.3 % | 397.8 ps |
-| fast | 11.05, 11.06, 11.05 ps | −8.69, −8.66, −8.68 ps | 0.618 V | 22.2 % | 398.4 ps |
-| fast_hot | 10.55, 10.56, 10.56 ps | −12.73, −12.72, −12.73 ps | 0.600 V | 18.2 % | 398.2 ps |
+| typical | 19.75, 19.77, 19.77 ps | −20.39, −20.35, −20.39 ps | 0.617 V | 27.7 % | 395.7 ps |
+| slow | 28.03, 28.06, 28.06 ps | −43.36, −43.33, −43.40 ps | 0.613 V | 25.9 % | 394.8 ps |
+| slow_cold | 29.42, 29.44, 29.44 ps | −32.59, −32.51, −32.59 ps | 0.621 V | 33.3 % | 394.8 ps |
+| fast | 12.13, 12.14, 12.14 ps | −11.48, −11.46, −11.48 ps | 0.597 V | 27.0 % | 396.8 ps |
+| fast_hot | 11.70, 11.72, 11.71 ps | −16.13, −16.10, −16.13 ps | 0.596 V | 21.3 % | 396.8 ps |
 
-The three cores agree within 0.07 ps at every corner, so the gated NANDs keep them aligned (R4-4). The pre core's stream leads the main core's by one UI less 1.6 to 2.6 ps. The two-core MUX's held level was up to 12 mV higher (0.643 against 0.631 V at typical and 0.610 against 0.600 V at fast_hot, CI of abcd6a3), which agrees in direction with the rise seen when the pre core is gated off.
+The three cores agree within 0.08 ps at every corner, so the gated NANDs keep them aligned (R4-4). The pre core's stream leads the main core's by one UI less 3.2 to 5.2 ps. Against the first release's latch current (CI of commit 73ec8ac) the held level is 4 to 35 mV lower and the dip up to 6.5 points higher, because each latch output now charges its extracted wire through twice the load resistance (R4-8). The pre-driver still filters the dip to under 0.5 % of its swing.
 
 Three rows of the project's own bound these effects, as listed below.
 
@@ -461,8 +515,24 @@ The bias cell now forces a replica current of 40 µA from iref plus a diode volt
 | fast_cold_slow_rc | 0.671, 0.692 V | 4.7 % |
 | fast_hot_slow_rc | 0.629, 0.662 V | -0.5 % |
 
-The swing window is 0.55 to 0.75 V and the runner allows 10 % of undershoot. The undershoot is the dip below the final level after the peak, as a share of the lift, so a negative figure means that vsrc stayed above its final level. The driver, return_loss, clock buffer, serialiser and detector benches were not run again at the crossings after the bias cell and the clock input's termination changed, and the lane and the duty bench were never run there. Skewed device corners (sf, fs) were not run.
+The swing window is 0.55 to 0.75 V and the runner allows 10 % of undershoot. The undershoot is the dip below the final level after the peak, as a share of the lift, so a negative figure means that vsrc stayed above its final level. After the energy cut (main tap 5.46 mA, MUX latches at half current), `make crossed JOBS=6` ran every bench above and the lane and the duty bench at all six crossings, on commit 465b4d6 (the circuits of the CI run of commit c83ef27, MUX extracted for mux, lane and duty, schematic for the rest). It shared the machine with the CI run and `make supply`. Its figures are listed below.
 
+| Figure (limit) | fast_hot_low_vdd | slow_cold_high_vdd | slow_cold_fast_rc | slow_hot_fast_rc | fast_cold_slow_rc | fast_hot_slow_rc |
+|---|---|---|---|---|---|---|
+| lane errors in 277 to 278 bits (0) | 0 | 0 | 0 | 0 | 0 | 0 |
+| lane eye height (80 mV, own row 110 mV) | 121.9 mV | 129.0 mV | 104.4 mV | 100.6 mV | 147.2 mV | 135.1 mV |
+| lane eye width (0.55 UI) | 0.907 UI | 0.903 UI | 0.900 UI | 0.888 UI | 0.909 UI | 0.887 UI |
+| model against lane (20 %) | 1.8 % | 1.1 % | 1.0 % | 2.2 % | 1.6 % | 3.6 % |
+| lane energy | 7.44 pJ/bit | 7.86 pJ/bit | 6.59 pJ/bit | 6.71 pJ/bit | 8.57 pJ/bit | 7.29 pJ/bit |
+| duty after trim, 45 and 55 % (20 ps) | 5.5, 3.4 ps | 7.5, 8.3 ps | 11.1, 6.2 ps | 10.7, 9.4 ps | 6.0, 4.2 ps | 7.1, 5.2 ps |
+| least and greatest MUX swing (0.55 to 0.75 V) | 0.584, 0.609 V | 0.688, 0.734 V | 0.614, 0.655 V | 0.578, 0.619 V | 0.658, 0.691 V | 0.626, 0.656 V |
+| MUX held level (0.55 V) | 0.587 V | 0.695 V | 0.618 V | 0.584 V | 0.662 V | 0.631 V |
+| MUX dip (50 %) | 14.4 % | 18.4 % | 30.9 % | 23.2 % | 12.8 % | 10.1 % |
+| de-emphasis and pre-shoot at the top code (6 and 3 dB) | 8.56, 3.87 dB | 8.88, 3.89 dB | 9.04, 3.99 dB | 8.76, 4.00 dB | 8.62, 3.79 dB | 8.50, 3.81 dB |
+| return loss (12 dB) | 22.6 dB | 22.7 dB | 22.5 dB | 22.8 dB | 22.8 dB | 22.3 dB |
+| vsrc undershoot after a 1 mA step (10 %) | −3.5 % | −0.4 % | −8.1 % | −15.1 % | not judged | −3.7 % |
+
+Every row of the specification was met at every crossing, and the MUX made no bit error. Two misses were found and are listed in `signoff/pending`. At slow_cold_fast_rc and slow_hot_fast_rc, where the slow devices meet the low-resistance rppd and 1.14 V, the lane's eye is 104.4 and 100.6 mV, under the project's own 110 mV row that the energy cut was sized for, though 20 mV or more over the specification's 80 mV. A main current about 10 % higher would restore it, at an estimated 0.35 pJ/bit. At fast_cold_slow_rc the runner counted the vsrc step bench as failed, because its operating point needed source stepping after gmin stepping failed and the runner fails any log that holds "failed". The same run's output, measured by the runner's own measure function, gives 0.12 % of undershoot and 0.679 V of swing, and that is not counted as a pass. Skewed device corners (sf, fs) were not run.
 
 ## 12. Documents
 
@@ -481,52 +551,52 @@ The points below depart from the plan's figures. Each was measured on the schema
 | DCC range at the fast corner | about ±6 % of duty | 6.14 % after the DAC unit was cut to 0.72 of a diode finger (clock buffer block bench) |
 | DCC half step near the trim points at the slow corner | about 5.3 ps of even/odd difference | 5.05 ps (clock buffer block bench) |
 | Duty error common to ckp and ckn, which the detector cannot see | not budgeted | up to 13 ps at slow. The driver output follows the differential figure within 2 ps, so it does not reach the output (duty bench) |
-| Distortion after the detector's tap at 50 % input | at most 8 ps | 3.3 to 5.8 ps with the 1010 pattern into the bench receiver's 50 ohm (duty bench, CI of commit 73ec8ac), against 0.4 to 1.2 ps with the two-core MUX. The clock pins now carry three MUX clock stages, which is the likely cause; no separate run checked it |
+| Distortion after the detector's tap at 50 % input | at most 8 ps | 6.6 to 12.1 ps with the 1010 pattern into the bench receiver's 50 ohm (duty bench, CI of commit c83ef27), over the plan's figure at typical, slow and slow_cold, against 3.3 to 5.8 ps before the latch current was halved (CI of commit 73ec8ac) and 0.4 to 1.2 ps with the two-core MUX. The likely cause is the latch load resistance, doubled to 2.7 kohm, on the unequal wires of the two half-rate paths (13.6 fF on latch 2's long feed to the selector, 7.0 fF on latch 5), which no separate run has checked (failure note 15.19). The duty rows, at most 20 ps after trim, hold at 5.9 to 10.8 ps |
 | Filter time constant of the detector | at least 150 ns | 192 to 294 ns, so T_SETTLE is 320 clk_word cycles (detector characterisation) |
-| Driver settling after en_drv | not budgeted | 16 to 23 ns to 2 % of the final current, set by the mirror diode's 100 µA charging the tail gate (driver enable bench). ready follows en_drv by 16 clk_word cycles. In the lane from reset the vdd_drv current comes within 2 % of its final value 25.0 to 65.3 ns after en_drv (bring-up bench, CI of abcd6a3), most of it, as in the first release's lane, the channel's dielectric branches charging as the outputs' common mode steps down. With the three-tap driver it is 25.0 to 66.2 ns (CI of commit 73ec8ac) |
+| Driver settling after en_drv | not budgeted | 16 to 23 ns to 2 % of the final current, set by the mirror diode's 100 µA charging the tail gate (driver enable bench). ready follows en_drv by 16 clk_word cycles. In the lane from reset the vdd_drv current comes within 2 % of its final value 25.0 to 65.3 ns after en_drv (bring-up bench, CI of abcd6a3), most of it, as in the first release's lane, the channel's dielectric branches charging as the outputs' common mode steps down. With the three-tap driver it was 25.0 to 66.2 ns (CI of commit 73ec8ac), and with the 5.46 mA driver it is 34.6 to 37.4 ns (CI of commit c83ef27) |
 | Lane run with the logic in d_cosim | about 300 UI from the operating point | 370 UI (148 ns), because the first PRBS7 word reaches the far end 36 ns into the run: 13.9 ns to the ser_rst release through the reset synchroniser, 2.5 ns to the first ck312 edge and 12.8 ns through the ck312 reset and pattern synchronisers before the first PRBS7 word, then 6.6 ns through serialiser, MUX, pre-driver, driver and channel (lane at typical, schematic MUX) |
-| Driver pair overdrive at slow_cold | about 0.2 V | 0.33 V, with the tail keeping 0.27 V |
+| Driver pair overdrive at slow_cold | about 0.2 V | 0.33 V, with the tail keeping 0.27 V (8 mA driver; the 5.46 mA driver keeps the current density of every pair and tail) |
 | Pre-driver 10-90 % edges | well under one UI | 0.51 to 0.58 UI |
-| Pre-shoot per code, post code 0 | about 0.54 dB a code, 3.9 dB at code 7 | 0.53 to 0.60 dB a code, 3.83 to 4.00 dB at code 7 (driver bench, every corner) |
-| Driver low level with pre 7 and post 15 on one side at slow_cold | about 0.78 V | 0.832 V static, because the tail currents at slow_cold are about 12 % short of 8 mA. The pre pair keeps 0.53 V of drain against 0.25 V needed and the largest pre DAC branch 0.27 V against 0.17 V (driver bench and an operating point at slow_cold) |
-| vsrc load step when en_pre changes | about 0.7 mA | the pre core draws 3.1 to 3.6 mA from vddc with en_pre high, its latches and its clock buffer together (mux bench, every corner), so the step is about five times the plan's. The vsrc rows hold with all three cores on, and the logic changes en_pre only while en_drv is low (R4-9) |
-| Load of the MUX on each clock pin | not budgeted | 86 fC per edge against 21 fC for the two-core MUX (mux_clkload block bench at typical), from three NAND inputs of the former first stage's strength (R4-4) |
-| Driver wake-up with the pre tap on | not budgeted | at slow_cold the driver current settled in 29.1 ns against 20.1 ns without the pre tap, set by the bias cell's gated mirror (one driver operating-point run, not a bench). The bring-up bench runs the reset code pre 0 and was not run with the pre tap on |
+| Pre-shoot per code, post code 0 | about 0.54 dB a code, 3.9 dB at code 7 | 0.53 to 0.60 dB a code, 3.81 to 3.96 dB at code 7 (driver bench, every corner, CI of commit c83ef27) |
+| Driver low level with pre 7 and post 15 on one side at slow_cold | about 0.78 V | 0.832 V static with the 8 mA driver, because the tail currents at slow_cold are about 12 % short of 8 mA (driver bench and an operating point at slow_cold, CI of commit 73ec8ac). With the 5.46 mA driver it is 0.931 V at slow_cold and 0.924 to 1.023 V over the corners (CI of commit c83ef27) |
+| vsrc load step when en_pre changes | about 0.7 mA | the pre core draws 3.1 to 3.6 mA from vddc with en_pre high with the first release's latch current (mux bench, every corner, CI of commit 73ec8ac), and 1.69 mA at typical with the latch current halved (mux bench, schematic MUX), so the step is still more than twice the plan's. The vsrc rows hold with all three cores on, and the logic changes en_pre only while en_drv is low (R4-9) |
+| Load of the MUX on each clock pin | not budgeted | 86 fC per edge against 21 fC for the two-core MUX (mux_clkload block bench at typical), from three NAND inputs of the former first stage's strength (R4-4). The NANDs are now half that size, and the block bench was not run again |
+| Driver wake-up with the pre tap on | not budgeted | at slow_cold the 8 mA driver's current settled in 29.1 ns against 20.1 ns without the pre tap, set by the bias cell's gated mirror (one driver operating-point run, not a bench). The 5.46 mA driver settles in 14.5 ns without the pre tap (driver enable block bench at slow_cold), and was not run with it. The bring-up bench runs the reset code pre 0 |
 | A ck312 time-out with ENABLES_ON | en_drv low with timeout set | en_clk, en_drv and en_pre stay high (one Icarus run). The sequencer's CLOCK_WAIT time-out sets timeout and leaves the enables as they are, which is low in every sequence but the first one after a reset with ENABLES_ON, the setting that the lane bench's operating point uses. No logic-bench case covers it |
-| CI run time | about 30 minutes, at most 200 CPU minutes | 75.2 minutes and 402.0 CPU minutes on 8 cores for commit 73ec8ac with the three-tap FFE, 65.5 and 360.2 for commit 22e95ff, whose lanes ran the model steps again, and 57.6 and 293.1 for the two-tap lane of commit abcd6a3 (section 14) |
+| CI run time | about 30 minutes, at most 200 CPU minutes | 348.4 CPU minutes for commit c83ef27 after the energy cut (114.9 minutes on 8 cores shared with other runs), 402.0 and 75.2 minutes for commit 73ec8ac with the three-tap FFE, 360.2 for commit 22e95ff, and 293.1 for the two-tap lane of commit abcd6a3 (section 14) |
 
 ## 14. Run time
 
 CI is budgeted in CPU minutes summed over the whole run, because a later run may get a machine with 2 cores and CI is given 120 minutes. The budget is 200 CPU minutes, which is 100 minutes on 2 cores and about 30 on 8. Every simulating bench prints its own CPU seconds as the figure cpu_s: a command bench from the accounting of itself and the children it waited for, and a deck from the ngspice process's own user and system time, which the deck's last line writes through `benches/ngspice_cpu.sh` (ngspice 45 reports wall time under `rusage`). `.ci/run` runs `make test` through `tools/cpu_run.py`, which prints the CPU and wall minutes of each phase and of the whole process tree, measured by the kernel and not summed by hand.
 
-The phases of the CI run of commit 73ec8ac on a clean clone (8 cores, empty HOME) are listed below.
+The phases of the CI run of commit c83ef27 on a clean clone (8 cores, empty HOME) are listed below. The `make crossed` and `make supply` runs of section 11 and section 7.1 shared the 8 cores with it for most of its length, so its wall time is long and its CPU minutes may read a little high.
 
 | Phase | CPU minutes | Wall minutes |
 |---|---:|---:|
-| setup, channel, extract, lint | 0.4 | 0.3 |
-| unit tests | 3.5 | 3.4 |
-| `signoff run signoff/mux.toml` | 6.8 | 1.5 |
-| `signoff run signoff/tx.toml` | 391.4 | 70.0 |
-| whole run | 402.0 | 75.2 |
+| setup, channel, extract, lint | 0.3 | 0.4 |
+| unit tests | 3.7 | 3.8 |
+| `signoff run signoff/mux.toml` | 7.2 | 2.7 |
+| `signoff run signoff/tx.toml` | 337.2 | 108.0 |
+| whole run | 348.4 | 114.9 |
 
 The benches of the same run are listed below (`tools/cpu_table.py`), summed over corners and mismatch samples, with the faults' reruns apart.
 
 | Bench | Runs | CPU minutes | Share |
 |---|---:|---:|---:|
-| lane, with the model steps where it ran them | 5 | 78.2 | 20 % |
-| mux (three cores, en_pre high and low) | 5 | 84.1 | 22 % |
-| duty | 5 | 57.1 | 15 % |
-| bring_up | 3 | 55.4 | 14 % |
-| model, fault_circuit_model | 5 | 26.7 | 7 % |
-| model, steps shared with the lanes | 5 | 17.4 | 4 % |
-| flow | 1 | 16.1 | 4 % |
-| detector (20 samples at typical and at slow_cold) | 40 | 13.0 | 3 % |
-| lane_pre2 | 1 | 12.3 | 3 % |
-| lane3g0 | 1 | 11.7 | 3 % |
-| driver, and driver under fault_circuit_driver | 10 | 17.2 | 4 % |
-| logic, reset, channel, return_loss, fault_logic | 9 | 0.7 | 0 % |
+| lane, with the model steps, jitter and noise of every corner | 5 | 93.8 | 27 % |
+| mux (three cores, en_pre high and low) | 5 | 66.6 | 19 % |
+| bring_up | 3 | 41.4 | 12 % |
+| duty, its 45 % training from the shared steps | 5 | 37.6 | 11 % |
+| model, fault_circuit_model | 5 | 36.1 | 10 % |
+| flow | 1 | 13.6 | 4 % |
+| detector (20 samples at typical and at slow_cold) | 40 | 10.6 | 3 % |
+| lane_pre2 | 1 | 10.3 | 3 % |
+| lane3g0 | 1 | 10.0 | 3 % |
+| driver, and driver under fault_circuit_driver | 10 | 15.1 | 4 % |
+| model, steps taken from the lanes | 5 | 0.0 | 0 % |
+| logic, reset, channel, return_loss, fault_logic | 9 | 0.6 | 0 % |
 
-The whole run took 402.0 CPU minutes and 75.2 minutes on 8 cores. The first release's CI took 346 (commit a8a2b86), the two-tap lane of the previous release 272.6 to 293.1 (commits abcd6a3 and 26dcb7f), and the first CI run of the three-tap lane 360.2 (commit 22e95ff), whose lanes ran their own model steps. The 200-minute budget is missed and stands in `signoff/pending`. Every bench of that run but the model bench, whose steps the lanes now share, took 12 to 36 % more CPU than the same bench in the run of commit 22e95ff, so the run-to-run spread on this machine is wide. The three-tap FFE itself added about 70 to 110 CPU minutes: a third core in every lane-sized run, the mux bench's three cores and its second analysis with en_pre low, lane_pre2 and the longer driver bench and model steps. The changes below were made, each measured on the bench named, and the table after them holds what was tried and not kept.
+The whole run took 348.4 CPU minutes and 114.9 minutes on 8 cores that it shared with other runs. The first release's CI took 346 (commit a8a2b86), the two-tap lane 272.6 to 293.1 (commits abcd6a3 and 26dcb7f), and the three-tap lane 360.2 and 402.0 (commits 22e95ff and 73ec8ac). The 200-minute budget is still missed and stands in `signoff/pending`. Against the run of commit 73ec8ac the duty bench took 19.5 CPU minutes less, most of it the 45 % training that it now shares, and the mux and bring-up benches took 17.5 and 14.0 less, which the energy changes do not explain and which lies within the run-to-run spread seen before. The jitter and noise runs added about 2 CPU minutes a corner to the model steps, once in the lanes and once under fault_circuit_model. The changes below were made, each measured on the bench named, and the table after them holds what was tried and not kept.
 
 | Change | Measured effect |
 |---|---|
@@ -544,6 +614,9 @@ The whole run took 402.0 CPU minutes and 75.2 minutes on 8 cores. The first rele
 | The model steps add the pre tap's edge runs, four upper-code edge runs and one DC sweep of both DACs | about 60 CPU s a corner at typical and 27 at slow (model bench runs at those corners, each added run timed) |
 | The lane benches and the model bench of a corner share one run of the model steps (`model/cache.py`, failure notes 14.7 and 14.11) | the steps run once a corner in place of twice or three times: in the CI run of commit 73ec8ac six of the eleven benches that need them (five lanes, five model benches, lane_pre2) took them from another, against one in the run of commit 22e95ff |
 | The lane at pre 2 or more (lane_pre2) is added at typical | 592 CPU s with the steps taken from the typical lane (CI of commit 22e95ff) |
+| The duty bench takes its 45 % training from the model steps that the lanes and the model bench of the corner share, and trains only at 55 % on its own | 116 to 139 CPU s a corner less, every duty figure equal to every printed digit (duty bench at typical and slow_cold) |
+| The model steps measure the clock path's random jitter stage by stage and the far-end noise at the picked codes, for the BER estimate | 111 to 146 CPU s a corner for the jitter and about 9 s for the noise (model steps of the CI run of commit c83ef27), once a corner and again under fault_circuit_model |
+| Not kept: the mux bench with one preamble, en_pre falling inside the run and the en_pre-low windows opened 23.8 ns after the step | 852 down to 655 CPU s at typical with every figure within 3 µV, but at slow vsrc was still 10 mV low at the first measured bit and the greatest swing moved by 6.8 mV (failure note 15.4) |
 
 The lane's cost per UI was studied on a 300 UI cut of the fast lane deck (extracted MUX, codes 9 and 57): 1.66 CPU s a UI, 8,558 accepted and 600 rejected time points, 37,036 Newton iterations of 13.4 ms on 4,546 equations, 86 % of it device evaluation and about 59 % of it the serialiser's 616 transistors (a trial with the serialiser doubled). The attempts below changed the deck alone, and none was kept for CPU, because each moved the far-end voltage at the UI centres by more than 0.5 mV or saved nothing. Note that the 20 ps step is itself within 1.7 mV of a 10 ps run.
 
@@ -559,4 +632,4 @@ The lane's cost per UI was studied on a 300 UI cut of the fast lane deck (extrac
 | channel replaced by two resistors (diagnostic) | time points 8,524 against 8,558 | | the channel costs about 1 % |
 | `save` of the written vectors and `.option noinit` | within the run-to-run spread | identical | yes, for memory (394 to 100 MB) |
 
-The rest goes mostly to four places: the serialiser's share of every lane-sized run (lane, lane_pre2, bring-up, duty and lane3g0), the mux bench with three cores and two analyses (84 CPU minutes), the bring-up's 580 UI from reset at three corners (55), and the duty bench (57) and fault_circuit_model (27), which run model steps of their own. A machine with 2 cores would need about 200 minutes, over the 120 that CI is given.
+The rest goes mostly to four places: the serialiser's share of every lane-sized run (lane, lane_pre2, bring-up, duty and lane3g0), the mux bench with three cores and two analyses (67 CPU minutes), the bring-up's 580 UI from reset at three corners (41), and the model steps that fault_circuit_model runs again at every corner on its patched driver (36). A machine with 2 cores would need about 175 minutes, over the 120 that CI is given.
