@@ -244,7 +244,7 @@ The picture above shows the search on the model at typical (`tools/plot_training
 
 tx_logic goes through the kit's stock OpenROAD flow by one script, `flow/run.sh` (`make flow`), with `flow/config.mk` and the constraints in `flow/tx_logic.sdc`. The flow repairs and reports two corners together, slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) from the platform's Liberty, and a 5 % derate applies to cells and nets, early and late. clk_word (6.4 ns) and ck312 (3.2 ns) are asynchronous groups, because data passes between them only through the gearbox's Gray-pointer FIFO and synchronisers. The host ports get 40 % of the clk_word period from the mean clock arrival. word8 is constrained against the falling edge of ck312 at the port, where the serialiser loads it, with 0.30 ns of setup and 0.15 ns of hold. The serialiser's capture flops need 1.5 ps and 39 to 119 ps over the corners on their window testbench, so both bounds leave margin. The kit's fanout limit of 8 binds the clock tree, which is built with clusters of 8 and a buffer every 50 µm. A script after the final report (`flow/corners.tcl`) writes the worst setup and hold paths at each corner, because the stock reports give only the worse of the two.
 
-The flow bench runs the script into its own folder and reads the figures below from the flow's reports. They are from the flow bench of the CI run of commit 73ec8ac (routed layout, OpenRCX parasitics), except the cell count and area after synthesis, which are from the CI run of commit abcd6a3, before the pre code was added. The flow takes about 10 minutes on two cores and gives the same databases on every run.
+The flow bench runs the script into its own folder and reads the figures below from the flow's reports. They are from the flow bench of the CI run of commit c83ef27 (routed layout, OpenRCX parasitics), except the cell count and area after synthesis, which are from the CI run of commit abcd6a3, before the pre code was added. The flow takes about 10 minutes on two cores and gives the same databases on every run.
 
 | Figure | Value | Limit |
 |---|---|---|
@@ -333,7 +333,7 @@ The logic bench (`benches/logic.py`, 35 cases) closes the logic's loops around t
 
 ### 7.1 Jitter, noise and supply
 
-ngspice's devices are silent in transient, so the random jitter and the noise that the BER estimate takes are measured by small-signal runs, stage by stage, inside the model steps of every corner (`model/jitter.py`, `model/outnoise.py`). One .noise run of the whole clock path would read near zero, because behind the first high-gain stage the chain rests at a rail (design review R4-2). Each stage is therefore held at its own crossing instead: a DC sweep finds the input at which its output sits at the crossing level of the transient, the other inputs rest at their own crossing levels, and .noise (Sparse, without KLU) is integrated to ten times the stage's own bandwidth. The rms noise is divided by the slower of the stage's two output slopes at the crossing, taken from a transient of the real clock through clkbuf, the whole extracted MUX and the detector at the trained setting. The stages, from the input termination with its 50 ohm source to one clock driver of the main core's first latch, add in quadrature. The bench's clock is an ideal pulse through 50 ohm, so its own jitter is zero and is printed apart (rj_bench_clock_ps). A host clock's jitter adds to these figures.
+ngspice's devices are silent in transient, so the random jitter and the noise that the BER estimate takes are measured by small-signal runs, stage by stage, inside the model steps of every corner (`model/jitter.py`, `model/outnoise.py`). One .noise run of the whole clock path would read near zero, because behind the first high-gain stage the chain rests at a rail (design review R4-2). Each stage is therefore held at its own crossing instead: a DC sweep finds the input at which its output sits at the crossing level of the transient, the other inputs rest at their own crossing levels, and .noise (Sparse, without KLU) is integrated to ten times the stage's own bandwidth. The rms noise is divided by the slower of the stage's two output slopes at the crossing, taken from a transient of the real clock through clkbuf, the whole extracted MUX and the detector at the trained setting. The stages, from the input termination with its 50 ohm source to one clock driver of the main core's first latch, add in quadrature. The bench's clock is an ideal pulse through 50 ohm, so its own jitter is zero and is printed apart (rj_bench_clock_ps). A host clock's jitter adds to these figures. The jitter and noise benches of `signoff/tx.toml` print every figure of these runs from the shared model steps (`signoff sim signoff/tx.toml jitter --corner CORNER`). `signoff run` leaves them out because no row uses them, so in CI the totals come from the model bench (ber_rj_ps, ber_noise_mv) and are judged through the BER row.
 
 The jitter of each stage in the CI run of commit c83ef27 is listed below in fs rms (schematic stages with the MUX extracted, pre 0, post 10 and the trained setting at every corner). The figures were read from the model steps that the run kept (a one-off read, not a committed tool), and the model bench printed each total as ber_rj_ps.
 
