@@ -3,7 +3,6 @@
 # duty.py    trimmed even/odd UI difference at the driver output
 # ----------------------------------------------------------------------------
 import argparse
-import importlib.util
 import subprocess
 import sys
 import time
@@ -107,14 +106,6 @@ def detector_ripple_ps(found, run_dir):
     return abs(params["det_ripple_mv"]) / params["det_gain_mv_per_ps"]
 
 
-def lane_bench():
-    """benches/lane.py as a module, for the model steps that it shares."""
-    spec = importlib.util.spec_from_file_location("lane", ROOT / "benches" / "lane.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 def detector_of(params_path):
     """The detector values of a model parameter file."""
     from model import params
@@ -126,26 +117,18 @@ def detector_of(params_path):
 
 
 def model_settings(header, netlist, run_dir, vdd, usage):
+    """The logic's DCC setting on the model at each input duty, and the detector ripple in ps.
+
+    The 45 % run characterises the detector, and the 55 % run trains on the
+    values that the 45 % run wrote.
+    """
     try:
         from model import steps
     except ImportError as error:
         raise BenchError(f"the model cannot be imported ({error})") from None
 
-    # The 45 % training is the first step of the lane's and the model bench's
-    # whole steps at this corner, so it is taken from their shared entry.
-    # The steps fail on dcc_fail or timeout.
-    mark = cpu.process_seconds()
-    shared = lane_bench().model_steps(header, netlist, run_dir, vdd, DUTIES[0], real_load=True)
-    usage.add("model_45_steps", cpu.process_seconds() - mark)
-    setting = int(shared["setting"])
-    if not 1 <= setting <= 62:
-        raise BenchError(f"the model's setting at 45 % input is {setting}, at an end")
-    settings = {DUTIES[0]: setting}
-    detector = detector_of(shared["params_path"])
-    ripple = [detector_ripple_ps({"params_path": shared["params_path"]}, run_dir)]
-
-    # 55 % input, its own training on the same detector
-    for duty in DUTIES[1:]:
+    settings, detector, ripple = {}, None, None
+    for duty in DUTIES:
         tag = f"{round(duty * 100)}"
         folder = run_dir / f"model_{tag}"
         folder.mkdir(parents=True, exist_ok=True)
@@ -166,8 +149,12 @@ def model_settings(header, netlist, run_dir, vdd, usage):
         if not 1 <= setting <= 62:
             raise BenchError(f"the model's setting at {tag} % input is {setting}, at an end")
         settings[duty] = setting
-        ripple.append(detector_ripple_ps(found, folder))
-    return settings, max(ripple)
+        if detector is None:
+            if not found.get("params_path"):
+                raise BenchError(f"the model's training at {tag} % input wrote no parameters")
+            detector = detector_of(found["params_path"])
+            ripple = detector_ripple_ps(detector, folder)
+    return settings, ripple
 
 
 # ============================================================================

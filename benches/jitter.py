@@ -14,7 +14,7 @@ from txmeas import cpu, figures  # noqa: E402
 from txmeas.errors import MeasureError  # noqa: E402
 
 CELLS = ("bias", "clkbuf", "dutydet", "serialiser", "mux", "predriver", "driver", "pad")
-DUTY  = 0.45    # the lane's input duty, so the model steps are the lane's
+DUTY  = 0.45    # the lane's input duty, so the codes are the lane's
 
 
 def main(argv):
@@ -29,10 +29,10 @@ def main(argv):
         header, netlist, run_dir, vdd = signoff_env.read("jitter")
     run_dir.mkdir(parents=True, exist_ok=True)
 
-    # the model steps measure the jitter at their own setting for the BER estimate
+    # model codes, with the jitter at the trained setting
     if args.setting is None:
         from model import steps
-        model = steps.shared(header, netlist, run_dir, vdd, DUTY, True, "jitter")
+        model = steps.bench_run("jitter", header, netlist, run_dir, vdd, DUTY, ("jitter",))
         figures.emit("dcc_code", model["setting"])
         found = model.get("jitter")
         if not isinstance(found, dict) or "rj_ps" not in found:

@@ -94,7 +94,7 @@ def main(argv):
     header, netlist, run_dir, vdd = signoff_env.local("jitter-check", args.corner, CELLS,
                                                       extracted)
     if args.setting is None:
-        model = steps.shared(header, netlist, run_dir, vdd, DUTY, True, "jitter_check")
+        model = steps.bench_run("jitter_check", header, netlist, run_dir, vdd, DUTY, ())
         setting, pre = model["setting"], model["pre"]
     else:
         setting, pre = args.setting, 0

@@ -61,8 +61,10 @@ BEHAVIOURAL_SETTLE = 20e-9    # s, after the serialiser's reset release
 LOG_FAILURES = ("error", "fatal", "doanalyses", "aborted", "timestep too small",
                 "could not find", "unknown subckt", "no such", "not a valid", "ignored")
 
-MODEL_FIGURES = ("eye_height_mv", "eye_width_ui", "ber_log10", "dcc_code", "pre_code",
-                 "post_code")
+LANE_MODEL_FIGURES = ("eye_height_mv", "eye_width_ui", "dcc_code", "pre_code", "post_code",
+                      "evenodd_ps", "model_cpu_s")
+MODEL_FIGURES = LANE_MODEL_FIGURES + ("ber_log10", "ber_rj_ps", "ber_noise_mv",
+                                      "sv_eye_height_mv", "energy_pj_per_bit")
 
 DOMAINS = ("bias", "clk", "ser", "mux", "pre", "drv")
 CELLS = ("bias", "clkbuf", "dutydet", "serialiser", "mux", "predriver", "driver", "pad")
@@ -130,12 +132,19 @@ def parse_args(argv):
 # Model steps
 # ============================================================================
 
-def model_steps(header, netlist, run_dir, vdd, duty, real_load):
-    """The model steps at this corner, shared with the other benches of the corner."""
+def model_steps(header, netlist, run_dir, vdd, duty, model_bench=False):
+    """The model steps at this corner, in this bench's own run folder.
+
+    A lane needs only the codes and the model's eye. The real-load, jitter,
+    noise and SV data path steps feed figures that only the model bench
+    prints, so the lanes leave them out.
+    """
     from model import steps
 
-    needed = MODEL_FIGURES + (("energy_pj_per_bit",) if real_load else ())
-    return steps.shared(header, netlist, run_dir, vdd, duty, real_load, "lane", needed)
+    if model_bench:
+        return steps.bench_run("model", header, netlist, run_dir, vdd, duty,
+                               steps.OPTIONAL_PARTS, MODEL_FIGURES)
+    return steps.bench_run("lane", header, netlist, run_dir, vdd, duty, (), LANE_MODEL_FIGURES)
 
 
 def pre_min_codes(model, least):
@@ -703,15 +712,14 @@ def main(argv):
     elif args.codes:
         codes = (*args.codes, args.pre)
     else:
-        # The lane takes the codes and the model's eye from the steps. It asks
-        # for the model bench's whole steps, the real-load run included, so the
-        # benches of one corner run them once between them.
-        model = model_steps(header, netlist, run_dir, vdd, args.duty, real_load=True)
+        model = model_steps(header, netlist, run_dir, vdd, args.duty, args.model_only)
         if args.model_only:
             for name, value in model["figures"].items():
                 figures.emit(name, value)
             cpu.emit()
             return 0
+        for name, value in model["cpu"].items():
+            figures.emit(name, value)
         codes = (int(model["post"]), int(model["setting"]), int(model["pre"]))
         if args.pre_min is not None:
             codes = pre_min_codes(model, args.pre_min)

@@ -14,7 +14,7 @@ from txmeas import cpu, figures  # noqa: E402
 from txmeas.errors import MeasureError  # noqa: E402
 
 CELLS = ("serialiser", "clkbuf", "dutydet", "mux", "predriver", "driver", "pad", "bias")
-DUTY  = 0.45    # the lane's input duty, so the model steps are the lane's
+DUTY  = 0.45    # the lane's input duty, so the codes are the lane's
 
 
 def main(argv):
@@ -30,8 +30,8 @@ def main(argv):
         header, netlist, run_dir, vdd = signoff_env.read("noise")
     run_dir.mkdir(parents=True, exist_ok=True)
 
-    # the model steps run the noise at their own codes for the BER estimate
-    model = steps.shared(header, netlist, run_dir, vdd, DUTY, True, "noise")
+    # model codes, with the far-end noise at them
+    model = steps.bench_run("noise", header, netlist, run_dir, vdd, DUTY, ("noise",))
     pre, post, setting = int(model["pre"]), int(model["post"]), int(model["setting"])
     figures.emit("pre_code", pre)
     figures.emit("post_code", post)

@@ -31,6 +31,9 @@ LEAST_PRE = 2
 # run joins the LSB's step
 SHAPE_JOIN = 0.02
 
+# steps that the codes and the eye do not need, all run by the model bench
+OPTIONAL_PARTS = ("real_load", "jitter", "noise", "datapath")
+
 
 class StepsError(RuntimeError):
     """A model step failed, or the calibration on the model did not finish."""
@@ -207,42 +210,72 @@ def block_currents(real, edges, gains, pre, post):
     }
 
 
-def measured_spread(header, netlist, run_dir, vdd, setting, pre, post, duty, cpu):
+def positive(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) \
+            or not math.isfinite(value) or value <= 0:
+        raise StepsError(f"the measured {name} is {value!r}, not a positive number")
+    return value
+
+
+def measured_spread(header, netlist, run_dir, vdd, setting, pre, post, duty, cpu,
+                    parts=("jitter", "noise")):
     """Random jitter of the clock path and far-end noise at the picked codes.
 
     Both come from the schematic at this corner, the jitter by stage at the
     trained setting and the noise by .noise through the channel. Returns the
-    two figures of the estimate and every figure of both runs.
+    figure of each part asked for and every figure of its run.
     """
     from model import jitter, outnoise
 
-    folders = {name: Path(run_dir) / name for name in ("jitter", "noise")}
-    for folder in folders.values():
+    found = {}
+    if "jitter" in parts:
+        folder = Path(run_dir) / "jitter"
         folder.mkdir(parents=True, exist_ok=True)
-    clock = jitter.clock_jitter(header, netlist, folders["jitter"], vdd, setting,
-                                en_pre=int(pre != 0), duty=duty)
-    cpu.lap("jitter")
-    far = outnoise.far_end_noise(header, netlist, folders["noise"], vdd, pre, post)
-    cpu.lap("noise")
-    clock_figures = clock.get("figures") if isinstance(clock, dict) else None
-    if not isinstance(clock_figures, dict) or not isinstance(far, dict):
-        raise StepsError("the jitter or noise run returned no figures")
-    spread = {"rj_ps": clock_figures.get("rj_ps"), "noise_mv": far.get("noise_mv")}
-    for name, value in spread.items():
-        if isinstance(value, bool) or not isinstance(value, (int, float)) \
-                or not math.isfinite(value) or value <= 0:
-            raise StepsError(f"the measured {name} is {value!r}, not a positive number")
-    return {**spread, "jitter": dict(clock_figures), "noise": dict(far)}
+        clock = jitter.clock_jitter(header, netlist, folder, vdd, setting,
+                                    en_pre=int(pre != 0), duty=duty)
+        cpu.lap("jitter")
+        clock_figures = clock.get("figures") if isinstance(clock, dict) else None
+        if not isinstance(clock_figures, dict):
+            raise StepsError("the jitter run returned no figures")
+        found["rj_ps"] = positive("rj_ps", clock_figures.get("rj_ps"))
+        found["jitter"] = dict(clock_figures)
+    if "noise" in parts:
+        folder = Path(run_dir) / "noise"
+        folder.mkdir(parents=True, exist_ok=True)
+        far = outnoise.far_end_noise(header, netlist, folder, vdd, pre, post)
+        cpu.lap("noise")
+        if not isinstance(far, dict):
+            raise StepsError("the noise run returned no figures")
+        found["noise_mv"] = positive("noise_mv", far.get("noise_mv"))
+        found["noise"] = dict(far)
+    return found
 
 
-def run(header, netlist, run_dir, vdd, duty=0.45, real_load=True):
+def check_parts(parts):
+    unknown = sorted(set(parts) - set(OPTIONAL_PARTS))
+    if unknown:
+        raise StepsError(f"no optional model step {', '.join(unknown)}")
+    return set(parts)
+
+
+def cpu_figures(cpu):
+    """CPU seconds of the steps, in all and by step."""
+    found = {"model_cpu_s": sum(cpu.steps.values())}
+    found.update({f"model_cpu_{name}_s": seconds for name, seconds in cpu.steps.items()})
+    return found
+
+
+def run(header, netlist, run_dir, vdd, duty=0.45, parts=OPTIONAL_PARTS):
     """Block simulations, calibration on the model and the budget at one corner.
 
-    Without real_load the clock path is not run with its real next stages, so
-    the energy and the table's load error are not printed. Nothing else
-    depends on that run.
+    The training, the edge responses, the DAC gains and the budget's pick
+    always run. parts names the optional steps: the clock path with its real
+    next stages (energy and the table's load error), the random jitter and
+    the far-end noise (the BER estimate needs both), and the SV data path.
+    Neither the codes nor the eye depend on them.
     """
     from model import sim
+    parts = check_parts(parts)
     cpu = CpuLog()
     run_dir = Path(run_dir)
     trained = train_dcc(header, netlist, run_dir, vdd, duty, cpu=cpu)
@@ -253,7 +286,7 @@ def run(header, netlist, run_dir, vdd, duty=0.45, real_load=True):
     high = trained["high_ps"]
 
     real = None
-    if real_load:
+    if "real_load" in parts:
         real = blocks.real_load(header, netlist, run_dir, vdd, duty, setting)
         cpu.lap("real_load")
     edges = blocks.edge_responses(header, netlist, run_dir, vdd)
@@ -269,20 +302,23 @@ def run(header, netlist, run_dir, vdd, duty=0.45, real_load=True):
     second = budget.best_pair(result["heights"], order, LEAST_PRE)
     cpu.lap("budget")
 
-    spread = measured_spread(header, netlist, run_dir, vdd, setting, pre, post, duty, cpu)
-    _, tub = budget.bathtub(responses, high, post, [0.0], jitter_ps=spread["rj_ps"],
-                            noise_mv=spread["noise_mv"], pre=pre, period_ps=PERIOD_PS)
+    spread = {}
+    if parts & {"jitter", "noise"}:
+        spread = measured_spread(header, netlist, run_dir, vdd, setting, pre, post, duty, cpu,
+                                 tuple(name for name in ("jitter", "noise") if name in parts))
     cursors_path = params.write_cursors(
         run_dir / "model_cursors.txt", post, result["cursors"],
         notes=(f"far-end cursors, mV for a +-1 symbol, DCC setting {setting}, "
                f"sampled {result['delay_ps']:.0f} ps after an even UI start",
                f"pre cursors at pre code {pre}, post cursors per code at post code {post}"),
         pre_code=pre)
-    sv = sim.datapath(trained["exe"], trained["params_path"], cursors_path, run_dir,
-                      bits=budget.PRBS7_BITS, setting=setting)
-    cpu.lap("datapath")
+    sv = None
+    if "datapath" in parts:
+        sv = sim.datapath(trained["exe"], trained["params_path"], cursors_path, run_dir,
+                          bits=budget.PRBS7_BITS, setting=setting)
+        cpu.lap("datapath")
     cpu.write(run_dir / "model_cpu.txt")
-    if abs(sv["eye_height_mv"] - result["eye_height_mv"]) > SV_AGREEMENT_MV:
+    if sv is not None and abs(sv["eye_height_mv"] - result["eye_height_mv"]) > SV_AGREEMENT_MV:
         raise StepsError(f"SV data path eye {sv['eye_height_mv']:.2f} mV against the budget's "
                          f"{result['eye_height_mv']:.2f} mV over the same bits")
 
@@ -290,9 +326,13 @@ def run(header, netlist, run_dir, vdd, duty=0.45, real_load=True):
     figures_out = {
         "eye_height_mv": result["eye_height_mv"],
         "eye_width_ui": result["eye_width_ui"],
-        "ber_log10": float(tub[0]),
-        "ber_rj_ps": spread["rj_ps"],
-        "ber_noise_mv": spread["noise_mv"],
+    }
+    if {"jitter", "noise"} <= parts:
+        _, tub = budget.bathtub(responses, high, post, [0.0], jitter_ps=spread["rj_ps"],
+                                noise_mv=spread["noise_mv"], pre=pre, period_ps=PERIOD_PS)
+        figures_out.update(ber_log10=float(tub[0]), ber_rj_ps=spread["rj_ps"],
+                           ber_noise_mv=spread["noise_mv"])
+    figures_out.update({
         "dcc_code": setting,
         "pre_code": pre,
         "post_code": post,
@@ -303,12 +343,14 @@ def run(header, netlist, run_dir, vdd, duty=0.45, real_load=True):
         "trip_b": trained["trip_b"],
         "evenodd_ps": trained["evenodd_ps"],
         "pda_eye_height_mv": result["pda_eye_height_mv"],
-        "sv_eye_height_mv": sv["eye_height_mv"],
-        "sv_errors": sv["errors"],
+    })
+    if sv is not None:
+        figures_out.update(sv_eye_height_mv=sv["eye_height_mv"], sv_errors=sv["errors"])
+    figures_out.update({
         "sample_delay_ps": result["delay_ps"],
         "response_tail_mv": tail,
-        "model_cpu_s": sum(cpu.steps.values()),
-    }
+        **cpu_figures(cpu),
+    })
     if real is not None:
         by_block, total = budget.energy_pj_per_bit(block_currents(real, edges, gains, pre, post),
                                                    vdd, BIT_RATE)
@@ -327,37 +369,21 @@ def run(header, netlist, run_dir, vdd, duty=0.45, real_load=True):
         "table": trained["table"],
         "heights": result["heights"],
         "energy_order": order,
-        "jitter": spread["jitter"],
-        "noise": spread["noise"],
+        "jitter": spread.get("jitter"),
+        "noise": spread.get("noise"),
+        "cpu": cpu_figures(cpu),
     }
 
 
-def shared(header, netlist, run_dir, vdd, duty=0.45, real_load=True, bench="model",
-           needed=()):
-    """The model steps at this corner, or the result of another bench that ran
-    the same steps on the same sources. A run with the real-load step serves
-    a bench that needs none, not the other way round."""
-    import os
-
+def bench_run(bench, header, netlist, run_dir, vdd, duty=0.45, parts=OPTIONAL_PARTS,
+              needed=()):
+    """run() for one bench, in the model folder of that bench's run folder."""
     import numpy as np
 
-    from model import cache
-
-    settings = {"vdd": vdd, "duty": duty, "corner": os.environ.get("SIGNOFF_CORNER", "")}
-    files = (header, netlist)
-    full = cache.key(ROOT, {**settings, "real_load": True}, files)
-    wanted = full if real_load else cache.key(ROOT, {**settings, "real_load": False}, files)
-    also = () if real_load else (full,)
-
-    def compute(folder):
-        return run(header, netlist, folder, vdd, duty=duty, real_load=real_load)
-
     try:
-        result, hit = cache.run(ROOT / "build" / "model_cache", wanted, Path(run_dir) / "model",
-                                compute, also)
+        result = run(header, netlist, Path(run_dir) / "model", vdd, duty=duty, parts=parts)
     except Exception as error:  # every failure of a step ends the bench non-zero
         raise SystemExit(f"{bench}: model steps: {type(error).__name__}: {error}") from None
-    figures.emit("model_cached", int(hit))
     found = result.get("figures") if isinstance(result, dict) else None
     if not isinstance(found, dict):
         raise SystemExit(f"{bench}: the model steps returned no figures")

@@ -303,7 +303,8 @@ def test_project_decks_reach_the_cpu_script(tmp_path):
 
 # ---- command benches -----------------------------------------------------------
 
-LANE_OUTPUT = """model_cached = 0
+LANE_OUTPUT = """model_cpu_s = 94.31
+model_cpu_table_s = 44.52
 errors = 0
 bits = 262
 eye_height_mv = 131.5

@@ -293,55 +293,54 @@ DETECTOR = {"det_gain_mv_per_ps": 0.25, "det_offset_mv": -1.5, "det_tau_ns": 40.
             "det_stop_p_v": 0.1, "det_stop_n_v": 1.1}
 
 
-class SharedSteps:
-    """Stands in for the lane's model steps and records what was asked."""
-
-    def __init__(self, params_path, setting):
-        self.params_path, self.setting, self.calls = params_path, setting, []
-
-    def model_steps(self, header, netlist, run_dir, vdd, duty_in, real_load):
-        self.calls.append((duty_in, real_load))
-        return {"setting": self.setting, "params_path": self.params_path}
-
-
-def shared_setup(tmp_path, monkeypatch, setting45=41, setting55=22, detector=DETECTOR):
+def training_setup(tmp_path, monkeypatch, setting45=41, setting55=22, characterised=DETECTOR):
+    """Stand-in training: the 45 % run characterises the detector and writes it."""
     from model import steps
-    params = tmp_path / "model_params.txt"
-    params.write_text("".join(f"{name} {value}\n" for name, value in detector.items()))
-    shared = SharedSteps(params, setting45)
+    settings = {0.45: setting45, 0.55: setting55}
     trainings = []
 
     def train_dcc(header, netlist, folder, vdd, duty_in, detector=None, cpu=None):
         trainings.append((duty_in, detector))
-        return {"setting": setting55, "detector": detector}
+        written = characterised if detector is None else detector
+        params_path = Path(folder) / "model_params.txt"
+        params_path.write_text("".join(f"{name} {value}\n" for name, value in written.items()))
+        cpu.steps["training"] = 1.5
+        return {"setting": settings[duty_in], "params_path": params_path,
+                "detector": written, "dcc_fail": False, "timeout": False, "ready": True}
 
-    monkeypatch.setattr(duty, "lane_bench", lambda: shared)
     monkeypatch.setattr(steps, "train_dcc", train_dcc)
-    return shared, trainings
+    return trainings
 
 
-def test_45_training_comes_from_the_shared_steps(tmp_path, monkeypatch):
-    shared, trainings = shared_setup(tmp_path, monkeypatch)
-    settings, ripple = duty.model_settings("h", "n", tmp_path, 1.2, duty.CpuParts())
+def test_each_duty_trains_on_its_own_in_this_run(tmp_path, monkeypatch):
+    trainings = training_setup(tmp_path, monkeypatch)
+    usage = duty.CpuParts()
+    settings, ripple = duty.model_settings("h", "n", tmp_path, 1.2, usage)
     assert settings == {0.45: 41, 0.55: 22}
-    assert shared.calls == [(0.45, True)]
-    assert trainings == [(0.55, DETECTOR)]
+    assert trainings == [(0.45, None), (0.55, DETECTOR)]
     assert ripple == pytest.approx(1.2)
+    assert usage.parts == {"model_45_training": 1.5, "model_55_training": 1.5}
+    assert (tmp_path / "model_45" / "model_params.txt").is_file()
+    assert (tmp_path / "model_55" / "model_params.txt").is_file()
 
 
 @pytest.mark.parametrize("setting45, setting55", [(0, 22), (63, 22), (41, 0), (41, 63)])
 def test_model_setting_at_an_end_fails(tmp_path, monkeypatch, setting45, setting55):
-    shared_setup(tmp_path, monkeypatch, setting45, setting55)
+    training_setup(tmp_path, monkeypatch, setting45, setting55)
     with pytest.raises(duty.BenchError):
         duty.model_settings("h", "n", tmp_path, 1.2, duty.CpuParts())
 
 
-def test_shared_steps_without_detector_fail(tmp_path, monkeypatch):
+def test_training_without_detector_fails(tmp_path, monkeypatch):
     partial = {name: value for name, value in DETECTOR.items() if name != "det_tau_ns"}
-    shared_setup(tmp_path, monkeypatch, detector=partial)
+    training_setup(tmp_path, monkeypatch, characterised=partial)
     with pytest.raises(duty.BenchError):
         duty.model_settings("h", "n", tmp_path, 1.2, duty.CpuParts())
 
 
-def test_lane_bench_shares_its_model_steps():
-    assert callable(duty.lane_bench().model_steps)
+@pytest.mark.parametrize("flag", ["dcc_fail", "timeout"])
+def test_training_that_sets_a_fault_fails(tmp_path, monkeypatch, flag):
+    from model import steps
+    monkeypatch.setattr(steps, "train_dcc", lambda *a, **k: {"setting": 41, flag: True})
+    with pytest.raises(duty.BenchError, match=flag):
+        duty.model_settings("h", "n", tmp_path, 1.2, duty.CpuParts())

@@ -297,12 +297,18 @@ def test_run_without_the_real_load_keeps_the_codes_and_eye(tmp_path, bench, monk
         raise AssertionError("the real-load run was started")
 
     monkeypatch.setattr(blocks, "real_load", no_run)
-    short = steps.run("h", "n", tmp_path / "short", 1.2, real_load=False)["figures"]
+    short = steps.run("h", "n", tmp_path / "short", 1.2,
+                      parts=("jitter", "noise", "datapath"))["figures"]
     assert not any(name.startswith("energy_") for name in short)
     assert "clock_load_error_ps" not in short
     for name in ("eye_height_mv", "eye_width_ui", "dcc_code", "pre_code", "post_code",
                  "pre2_post_code", "ber_log10"):
         assert short[name] == pytest.approx(whole[name])
+
+
+def test_an_unknown_part_fails(tmp_path, bench):
+    with pytest.raises(steps.StepsError, match="real_loads"):
+        steps.run("h", "n", tmp_path, 1.2, parts=("real_loads",))
 
 
 def test_run_fails_when_the_sv_eye_disagrees(tmp_path, bench, monkeypatch):
@@ -377,3 +383,76 @@ def test_estimate_follows_the_measured_spread(tmp_path, bench, monkeypatch):
     assert noisy["ber_noise_mv"] == 4.0
     assert noisy["ber_log10"] > quiet["ber_log10"] + 1.0
     assert noisy["eye_height_mv"] == pytest.approx(quiet["eye_height_mv"])
+
+
+# ----------------------------------------------------------------------------
+# Steps of the lane and of the model bench
+# ----------------------------------------------------------------------------
+
+def lane_bench():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("lane_for_steps",
+                                                  Path(ROOT) / "benches" / "lane.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.fixture
+def optional_steps(stand_ins, monkeypatch):
+    """Block stand-ins, with every optional step recorded or made to fail."""
+    ran = []
+    fail = {"on": False}
+
+    def step(name, value):
+        def stand_in(*args, **keywords):
+            if fail["on"]:
+                raise AssertionError(f"the {name} step was started")
+            ran.append(name)
+            return value
+        return stand_in
+
+    real = {"ckp_high_ps": 400.1, "ckn_high_ps": 399.9, "high_ps": 400.1, **REAL}
+    monkeypatch.setattr(steps, "detector_parameters", lambda *a: dict(DETECTOR))
+    monkeypatch.setattr(blocks, "edge_responses", lambda *a: stand_in_edges())
+    monkeypatch.setattr(blocks, "dac_gains", lambda *a: stand_in_gains())
+    monkeypatch.setattr(blocks, "real_load", step("real_load", real))
+    monkeypatch.setitem(sys.modules, "model.jitter", types.SimpleNamespace(
+        clock_jitter=step("jitter", {"figures": {"rj_ps": 0.7}})))
+    monkeypatch.setitem(sys.modules, "model.outnoise", types.SimpleNamespace(
+        far_end_noise=step("noise", {"noise_mv": 0.4})))
+    monkeypatch.delattr("model.jitter", raising=False)
+    monkeypatch.delattr("model.outnoise", raising=False)
+    monkeypatch.setattr(sim, "datapath", step("datapath", None))
+    return ran, fail
+
+
+def test_lane_runs_no_optional_step(tmp_path, optional_steps):
+    ran, fail = optional_steps
+    fail["on"] = True
+    model = lane_bench().model_steps("h", "n", tmp_path, 1.2, 0.45)
+    assert ran == []
+    found = model["figures"]
+    assert model["setting"] == 48
+    assert (model["pre"], model["post"]) == (found["pre_code"], found["post_code"])
+    for name in ("ber_log10", "ber_rj_ps", "ber_noise_mv", "energy_pj_per_bit",
+                 "sv_eye_height_mv", "model_cpu_real_load_s", "model_cpu_jitter_s"):
+        assert name not in found
+    assert model["cpu"]["model_cpu_s"] == found["model_cpu_s"]
+    assert set(model["cpu"]) >= {"model_cpu_table_s", "model_cpu_responses_s",
+                                 "model_cpu_budget_s"}
+    assert (tmp_path / "model" / "model_cpu.txt").is_file()
+
+
+def test_model_bench_runs_every_optional_step(tmp_path, optional_steps, monkeypatch):
+    ran, _ = optional_steps
+    monkeypatch.setattr(sim, "datapath", lambda exe, p, c, d, bits, setting: (
+        ran.append("datapath") or {"eye_height_mv": cursor_eye(c, prbs.prbs7(bits)),
+                                   "errors": 0, "bits": bits}))
+    model = lane_bench().model_steps("h", "n", tmp_path, 1.2, 0.45, model_bench=True)
+    assert ran == ["real_load", "jitter", "noise", "datapath"]
+    found = model["figures"]
+    assert (found["ber_rj_ps"], found["ber_noise_mv"]) == (0.7, 0.4)
+    for name in ("ber_log10", "energy_pj_per_bit", "sv_eye_height_mv", "model_cpu_jitter_s",
+                 "model_cpu_real_load_s"):
+        assert name in found
