@@ -26,17 +26,21 @@ KLAYOUT_TECH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 layout:
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/mux.py
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/driver.py
 
-# Magic writes the MUX as 660 single fingers, and device evaluation dominates
-# the lane's run time, so the MUX is signed off on the same netlist with its
-# parallel fingers merged into 180 devices.
-# The configurations name the merged netlist, so Magic's own is taken with a
-# copy of mux.toml that leaves the extracted key out.
+# Magic writes the MUX as 660 single fingers and the driver as 541, and device
+# evaluation dominates the lane's run time, so both blocks are signed off on
+# the same netlists with their parallel fingers merged (180 and 40 devices).
+# The configurations name the merged netlists, so Magic's own are taken with
+# copies of mux.toml and driver.toml that leave the extracted key out.
 extract: layout
 	mkdir -p build/extracted
 	sed '/^extracted *=/d' signoff/mux.toml > build/extracted/mux_magic.toml
 	$(SIGNOFF) extract build/extracted/mux_magic.toml mux
 	$(PYTHON) tools/merge_fingers.py build/extracted/mux.spice build/extracted/mux_merged.spice
+	sed '/^extracted *=/d' signoff/driver.toml > build/extracted/driver_magic.toml
+	$(SIGNOFF) extract build/extracted/driver_magic.toml driver
+	$(PYTHON) tools/merge_fingers.py build/extracted/driver.spice build/extracted/driver_merged.spice
 
 # ---- checks ------------------------------------------------------------------
 
@@ -170,6 +174,8 @@ plots: layout
 	  doc/img/training_trace.png
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r tools/plot_layout.py \
 	  -rd gds=build/layout/mux.gds -rd png=doc/img/mux_layout.png
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r tools/plot_layout.py \
+	  -rd gds=build/layout/driver.gds -rd png=doc/img/driver_layout.png
 
 clean:
 	rm -rf build

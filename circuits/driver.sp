@@ -79,8 +79,4 @@ XMSC0 sc0     pre0    vss  vss  sg13_lv_nmos w=3.41u l=0.13u      ; 1.71 x repli
 XMSC1 sc1     pre1    vss  vss  sg13_lv_nmos w=6.82u l=0.13u ng=2 ; 3.41 x replica
 XMSC2 sc2     pre2    vss  vss  sg13_lv_nmos w=13.64u l=0.13u ng=4 ; 6.82 x replica
 
-* ---- route to the pads ----
-XWP   outp    vss     cparasitic c=20f                            ; 200 um wide route to the pad
-XWN   outn    vss     cparasitic c=20f                            ; 200 um wide route to the pad
-
 .ends driver

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# plot_layout.py    PNG of the drawn MUX
+# plot_layout.py    PNG of a drawn block
 # ----------------------------------------------------------------------------
 # Run as: klayout -zz -r tools/plot_layout.py -rd gds=GDS -rd png=PNG
 import os
