@@ -76,6 +76,10 @@ Rfn    outn vdd_far 50
 .control
 set num_threads=1
 let vhigh = @vsup[dc]
+* Vectors made before the first analysis sit in the const plot, so these
+* two outlive destroy all.
+let on_supply_ma = 0
+let off_supply_ma = 0
 set ext = .txt
 
 * ============================================================================
@@ -100,8 +104,11 @@ echo "pre_post_outn_v = $&outn_v" >> pre_points.txt
 destroy all
 
 * ---- pre path on and off, post code 0 ----
-* The pre DAC's current is read in its pair, because the driver's supply
-* also carries the main tail.
+* The drawn driver's devices carry no schematic names, so the pre DAC's
+* current is taken from the driver and far-end supplies: pre code 7 against
+* pre code 0 with en_pre low, where the DAC's switches are open. Those
+* supplies are printed to 12 digits, because echo keeps six and the
+* difference is tens of nA on 6 mA.
 alter vc0 dc = 0
 alter vc1 dc = 0
 alter vc2 dc = 0
@@ -109,14 +116,26 @@ alter vc3 dc = 0
 foreach state on off
   op
   let predriver_ma = -i(vprc) * 1000
-  let dac_ma = (@n.xdrv.xmcp.nsg13_lv_nmos[ids] + @n.xdrv.xmcn.nsg13_lv_nmos[ids]) * 1000
   let mirror_ma = (i(vmpc) + i(vmdc)) * 1000
+  let {$state}_supply_ma = -(i(vdrv) + i(vfar)) * 1000
   echo "{$state}_predriver_ma = $&predriver_ma" >> pre_points.txt
-  echo "{$state}_dac_ma = $&dac_ma" >> pre_points.txt
   echo "{$state}_mirror_ma = $&mirror_ma" >> pre_points.txt
   destroy all
   alter venp dc = 0
 end
+
+* ---- pre code 0, en_pre low ----
+alter vk0 dc = 0
+alter vk1 dc = 0
+alter vk2 dc = 0
+op
+let base_supply_ma = -(i(vdrv) + i(vfar)) * 1000
+set numdgt = 12
+print on_supply_ma >> pre_points.txt
+print off_supply_ma >> pre_points.txt
+print base_supply_ma >> pre_points.txt
+unset numdgt
+destroy all
 
 * ============================================================================
 * Post sweep, pre tap off

@@ -29,6 +29,8 @@ NAMES = ["vdiff", "outp", "outn"]
 POINT_FILE = "pre_points.txt"
 SUPPLY_FILE = "pre_supply.txt"
 OFF_PARTS = ("predriver", "dac", "mirror")
+SENSED_PARTS = ("predriver", "mirror")
+SUPPLY_STATES = ("on", "off", "base")
 SUPPLY_PARTS = ("predriver", "driver", "bias")
 VALUE_LINE = re.compile(r"([a-z0-9_]+) = (\S+)")
 
@@ -146,12 +148,27 @@ def read_values(path, names):
     return {name: values[name] for name in names}
 
 
+def dac_currents(points):
+    """Pre DAC current with en_pre high and low, from the driver's supply.
+
+    Both states run pre code 7, and the base state pre code 0 with en_pre
+    low, where the DAC's switches are open. A drawn driver's devices cannot
+    be read by name, so the DAC's current is the supply current above the
+    base state's.
+    """
+    base = positive(points["base_supply_ma"], "base_supply_ma")
+    return {state: real(points[f"{state}_supply_ma"], f"{state}_supply_ma") - base
+            for state in ("on", "off")}
+
+
 def off_percent(points):
     """Off current of each gated part of the pre path against its on current."""
+    dac = dac_currents(points)
+    currents = dict(points, on_dac_ma=dac["on"], off_dac_ma=dac["off"])
     result = {}
     for part in OFF_PARTS:
-        on = positive(points[f"on_{part}_ma"], f"on_{part}_ma")
-        off = real(points[f"off_{part}_ma"], f"off_{part}_ma")
+        on = positive(currents[f"on_{part}_ma"], f"on_{part}_ma")
+        off = real(currents[f"off_{part}_ma"], f"off_{part}_ma")
         result[part] = 100.0 * abs(off) / on
     return result
 
@@ -200,7 +217,8 @@ def measure(folder):
 
     # ---- operating points and supply currents ----
     point_names = ["pre_post_outp_v", "pre_post_outn_v"]
-    point_names += [f"{state}_{part}_ma" for state in ("on", "off") for part in OFF_PARTS]
+    point_names += [f"{state}_{part}_ma" for state in ("on", "off") for part in SENSED_PARTS]
+    point_names += [f"{state}_supply_ma" for state in SUPPLY_STATES]
     points = read_values(folder / POINT_FILE, point_names)
     supply_names = ["vdd_v"] + [f"pre{code}_{part}_ma"
                                 for code in range(PRE_CODES) for part in SUPPLY_PARTS]
@@ -223,6 +241,7 @@ def measure(folder):
         "preshoot_step_max_db": pre_step_max,
         "preshoot_step_min_db": pre_step_min,
         "vlow_pre_post_v": min(points["pre_post_outp_v"], points["pre_post_outn_v"]),
+        "pre_dac_on_ma": dac_currents(points)["on"],
     }
     for part in OFF_PARTS:
         results[f"pre_off_{part}_pct"] = off[part]

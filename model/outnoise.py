@@ -56,9 +56,10 @@ BOLTZMANN        = 1.380649e-23
 LOG_FAILURES = ("error", "fatal", "doanalyses", "aborted", "timestep too small",
                 "could not find", "unknown subckt", "no such", "not a valid", "ignored")
 
-# Contributors by instance path; the first match wins
+# Contributors by instance path; the first match wins. The drawn driver's
+# devices are renumbered in its extracted netlist, so its back-terminations
+# are counted with the rest of the driver.
 GROUPS = (
-    ("back_termination", ("xdrv.xrp", "xdrv.xrn")),
     ("driver",           ("xdrv",)),
     ("predriver",        ("xprem", "xprep", "xprec")),
     ("bias",             ("xbias",)),
@@ -66,7 +67,7 @@ GROUPS = (
     ("channel",          ("xchan",)),
     ("far_end",          ("rrxp", "rrxn")),
 )
-TX_GROUPS = ("predriver", "driver", "back_termination")
+TX_GROUPS = ("predriver", "driver")
 
 
 # ============================================================================

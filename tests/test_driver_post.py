@@ -52,11 +52,15 @@ def write_wave(path, t, vdiff, common=1.0):
     np.savetxt(path, table, fmt="%.10e")
 
 
-def write_points(folder, outp=1.2, outn=0.78, on=(1.7, 1.75, 0.2), off=(1e-5, 3e-5, 1e-7)):
+def write_points(folder, outp=1.2, outn=0.78, on=(1.7, 1.75, 0.2), off=(1e-5, 3e-5, 1e-7),
+                 base=5.38):
+    """Points file as the deck prints it: the DAC's on and off currents ride on the base supply."""
     lines = [f"pre_post_outp_v = {outp}", f"pre_post_outn_v = {outn}"]
-    for state, values in (("on", on), ("off", off)):
-        for part, value in zip(driver_post.OFF_PARTS, values):
-            lines.append(f"{state}_{part}_ma = {value:.6g}")
+    for state, (predriver, dac, mirror) in (("on", on), ("off", off)):
+        lines += [f"{state}_predriver_ma = {predriver:.6g}", f"{state}_mirror_ma = {mirror:.6g}"]
+    for state, dac in (("on", on[1]), ("off", off[1])):
+        lines.append(f"{state}_supply_ma = {base + dac:.12e}")
+    lines.append(f"base_supply_ma = {base:.12e}")
     (folder / driver_post.POINT_FILE).write_text("\n".join(lines) + "\n")
 
 
@@ -224,6 +228,14 @@ def test_read_values(tmp_path):
     assert driver_post.read_values(path, ["b_ma", "a_v"]) == {"b_ma": -2.5e-5, "a_v": 1.5}
 
 
+def test_read_values_keeps_twelve_digits(tmp_path):
+    # ngspice's print with numdgt = 12, which the supply differences need
+    path = tmp_path / "values.txt"
+    path.write_text("on_supply_ma = 5.382754184321e+00\nbase_supply_ma = 5.382730123457e+00\n")
+    values = driver_post.read_values(path, ["on_supply_ma", "base_supply_ma"])
+    assert values["on_supply_ma"] - values["base_supply_ma"] == pytest.approx(2.4060864e-5, rel=1e-6)
+
+
 @pytest.mark.parametrize("text", [
     "a_v = 1.5\n",
     "a_v = 1.5\nb_ma = $&b_ma\n",
@@ -243,20 +255,51 @@ def test_read_values_missing_file(tmp_path):
         driver_post.read_values(tmp_path / "none.txt", ["a_v"])
 
 
+def off_points(on_supply=7.13, off_supply=5.380035, base=5.38, predriver=(2.0, 0.01),
+               mirror=(0.2, 0.0)):
+    return {"on_predriver_ma": predriver[0], "off_predriver_ma": predriver[1],
+            "on_mirror_ma": mirror[0], "off_mirror_ma": mirror[1],
+            "on_supply_ma": on_supply, "off_supply_ma": off_supply, "base_supply_ma": base}
+
+
+def test_dac_currents_known_answer():
+    dac = driver_post.dac_currents(off_points())
+    assert dac["on"] == pytest.approx(1.75, rel=1e-9)
+    assert dac["off"] == pytest.approx(3.5e-5, rel=1e-6)
+
+
+def test_dac_currents_keep_the_sign():
+    # A leak below the base state's reads negative, and off_percent takes its size
+    assert driver_post.dac_currents(off_points(off_supply=5.3799965))["off"] == pytest.approx(
+        -3.5e-6, rel=1e-6)
+
+
 def test_off_percent_known_answer():
-    points = {"on_predriver_ma": 2.0, "off_predriver_ma": 0.01,
-              "on_dac_ma": 1.75, "off_dac_ma": -0.0035,
-              "on_mirror_ma": 0.2, "off_mirror_ma": 0.0}
-    assert driver_post.off_percent(points) == pytest.approx(
-        {"predriver": 0.5, "dac": 0.2, "mirror": 0.0})
+    assert driver_post.off_percent(off_points()) == pytest.approx(
+        {"predriver": 0.5, "dac": 0.002, "mirror": 0.0})
+
+
+def test_off_percent_negative_leak_counts():
+    assert driver_post.off_percent(off_points(off_supply=5.3799965))["dac"] == pytest.approx(
+        0.0002, rel=1e-6)
 
 
 def test_off_percent_needs_an_on_current():
-    points = {"on_predriver_ma": 0.0, "off_predriver_ma": 0.0,
-              "on_dac_ma": 1.75, "off_dac_ma": 0.0,
-              "on_mirror_ma": 0.2, "off_mirror_ma": 0.0}
     with pytest.raises(MeasureError):
-        driver_post.off_percent(points)
+        driver_post.off_percent(off_points(predriver=(0.0, 0.0)))
+
+
+def test_off_percent_needs_the_dac_on():
+    # Supplies of the on state no higher than the base state's: the DAC never ran
+    with pytest.raises(MeasureError):
+        driver_post.off_percent(off_points(on_supply=5.38))
+    with pytest.raises(MeasureError):
+        driver_post.off_percent(off_points(on_supply=5.2))
+
+
+def test_off_percent_needs_a_base_supply():
+    with pytest.raises(MeasureError):
+        driver_post.off_percent(off_points(base=0.0))
 
 
 def test_pre_energy_known_answer():
@@ -293,7 +336,8 @@ def test_measure_known_answer(tmp_path):
     assert results["preshoot_step_max_db"] == pytest.approx(preshoot(7) - preshoot(6), abs=0.01)
     assert results["vlow_pre_post_v"] == pytest.approx(0.78)
     assert results["pre_off_predriver_pct"] == pytest.approx(1e-5 / 1.7 * 100)
-    assert results["pre_off_pct"] == pytest.approx(3e-5 / 1.75 * 100)
+    assert results["pre_off_pct"] == pytest.approx(3e-5 / 1.75 * 100, rel=1e-6)
+    assert results["pre_dac_on_ma"] == pytest.approx(1.75, rel=1e-9)
     # Code 1 adds the pre-driver, the mirrors and one LSB: 2.4 mA
     assert results["pre_energy_code1_pj"] == pytest.approx(2.4 * 1.2 * 0.4)
     assert results["pre_energy_code7_pj"] == pytest.approx(5.4 * 1.2 * 0.4)
@@ -310,6 +354,8 @@ def test_measure_worst_off_part_in_either_place(tmp_path):
     write_codes(tmp_path)
     write_points(tmp_path, off=(0.017, 1e-5, 1e-7))
     assert driver_post.measure(tmp_path)["pre_off_pct"] == pytest.approx(1.0)
+    write_points(tmp_path, off=(1e-5, 0.0175, 1e-7))
+    assert driver_post.measure(tmp_path)["pre_off_pct"] == pytest.approx(1.0, rel=1e-6)
     write_points(tmp_path, off=(1e-5, 1e-7, 0.002))
     assert driver_post.measure(tmp_path)["pre_off_pct"] == pytest.approx(1.0)
 
@@ -330,6 +376,17 @@ def test_main_fails_on_unexpanded_value(tmp_path, monkeypatch):
     text = (tmp_path / "pre_supply.txt").read_text()
     assert "pre3_driver_ma = 11.5\n" in text
     (tmp_path / "pre_supply.txt").write_text(text.replace("pre3_driver_ma = 11.5", "pre3_driver_ma = "))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert driver_post.main() != 0
+
+
+@pytest.mark.parametrize("line", ["base_supply_ma", "off_supply_ma"])
+def test_main_fails_without_a_supply_state(tmp_path, monkeypatch, line):
+    write_codes(tmp_path)
+    (tmp_path / "ngspice_cpu.txt").write_text("pid = 4242\nutime_ticks = 1234\nstime_ticks = 66\nclk_tck = 100\n")
+    path = tmp_path / driver_post.POINT_FILE
+    kept = [text for text in path.read_text().splitlines() if not text.startswith(line)]
+    path.write_text("\n".join(kept) + "\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert driver_post.main() != 0
 

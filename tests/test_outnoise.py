@@ -94,7 +94,7 @@ def test_matched_fifty_ohms_share_the_density(tmp_path):
 
 
 def test_groups_by_instance_path():
-    assert outnoise.group_of("r.xdrv.xrp.rr1") == "back_termination"
+    assert outnoise.group_of("r.xdrv.xrp.rr1") == "driver"
     assert outnoise.group_of("n.xdrv.xmmt.nsg13_lv_nmos") == "driver"
     assert outnoise.group_of("n.xprec.xm1t.nsg13_lv_nmos") == "predriver"
     assert outnoise.group_of("rrxn") == "far_end"
