@@ -3,7 +3,9 @@
 # ----------------------------------------------------------------------------
 
 import importlib.util
+import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -168,3 +170,87 @@ def test_garbled_table_fails(tmp_path, text):
     log.write_text(text)
     with pytest.raises(cpu_run.TableError):
         cpu_run.read_phases(log)
+
+
+# ---- yardstick -----------------------------------------------------------------
+
+LANE_RUN = ROOT / "tests" / "cases" / "cpu_runs" / "tx"
+SUMMARY = re.compile(r"took (\S+) CPU minutes in \S+ minutes of wall time, against a budget of "
+                     r"200 CPU minutes, (\S+) times the typical lane's (\S+) CPU s\n\Z")
+SIGNING = "import pathlib, sys\npathlib.Path({report!r}).touch()\n" + BURN + "sys.exit({status})\n"
+
+
+@pytest.fixture
+def lane_run(tmp_path):
+    run = tmp_path / "tx"
+    shutil.copytree(LANE_RUN, run)
+    os.utime(run / "report.json", (1e9, 1e9))
+    return run
+
+
+def lane_log(run):
+    return run / "spec" / "lane" / "typical" / "command.log"
+
+
+def signing(run, seconds=0.0, status=0):
+    """A command that rewrites the run's report, as signoff does inside make test."""
+    return python(SIGNING.format(report=str(run / "report.json"), seconds=seconds, status=status))
+
+
+def test_summary_known_answer():
+    line = cpu_run.summary("make test", 155.9 * 60, 58.0 * 60, 200, 293.0)
+    assert line == ("cpu: make test took 155.9 CPU minutes in 58.0 minutes of wall time, "
+                    "against a budget of 200 CPU minutes, 31.9 times the typical lane's 293.0 CPU s")
+
+
+def test_ratio_of_a_measured_run(lane_run):
+    lane_log(lane_run).write_text("cpu_s = 0.30\n")
+    result = tool("--budget", "200", "--lane", str(lane_run), "--", *signing(lane_run, 0.6))
+    assert result.returncode == 0, result.stderr
+    match = SUMMARY.search(result.stdout)
+    assert match
+    assert float(match[3]) == 0.3
+    assert 1.8 < float(match[2]) < 2.9
+
+
+def test_ratio_missing_report_fails(lane_run):
+    (lane_run / "report.json").unlink()
+    result = tool("--budget", "200", "--lane", str(lane_run), "--", "true")
+    assert result.returncode == 1
+    assert "ratio to the typical lane's CPU could not be read" in result.stderr
+    assert "report.json" in result.stderr
+    assert result.stdout.splitlines()[-1].endswith("against a budget of 200 CPU minutes")
+
+
+def test_ratio_garbled_value_fails(lane_run):
+    lane_log(lane_run).write_text("cpu_s = 29e.1\n")
+    result = tool("--budget", "200", "--lane", str(lane_run), "--", *signing(lane_run))
+    assert result.returncode == 1
+    assert "could not be read" in result.stderr and "cpu_s" in result.stderr
+    assert "times the typical lane" not in result.stdout
+
+
+def test_ratio_of_an_earlier_run_fails(lane_run):
+    result = tool("--lane", str(lane_run), "--", "true")
+    assert result.returncode == 1
+    assert "older than this run" in result.stderr
+
+
+def test_unread_ratio_keeps_the_command_status(lane_run):
+    (lane_run / "report.json").unlink()
+    result = tool("--budget", "200", "--lane", str(lane_run), "--", sys.executable, "-c",
+                  "import sys; sys.exit(2)")
+    assert result.returncode == 2
+    assert "ratio to the typical lane's CPU could not be read" in result.stderr
+    assert "CPU minutes in" in result.stdout
+
+
+def test_ratio_after_a_failed_command_is_printed(lane_run):
+    result = tool("--lane", str(lane_run), "--", *signing(lane_run, status=3))
+    assert result.returncode == 3
+    assert "times the typical lane's 1200.5 CPU s" in result.stdout
+
+
+@pytest.mark.parametrize("budget", ["0", "-200", "nan", "many"])
+def test_bad_budget_fails(budget):
+    assert tool("--budget", budget, "--", "true").returncode != 0

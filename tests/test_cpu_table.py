@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import importlib.util
+import os
 import shutil
 import subprocess
 import sys
@@ -108,3 +109,48 @@ def test_run_without_benches_fails(runs):
     shutil.rmtree(runs / "mux" / "spec")
     with pytest.raises(cpu_table.TableError, match="no bench runs"):
         cpu_table.table([runs / "mux"])
+
+
+# ---- typical lane --------------------------------------------------------------
+
+def test_lane_known_answer():
+    assert cpu_table.lane_seconds(CASES / "tx") == pytest.approx(1200.5)
+
+
+def test_lane_not_taken_from_another_corner(runs):
+    shutil.copytree(runs / "tx" / "spec" / "lane" / "typical", runs / "tx" / "spec" / "lane" / "slow")
+    (runs / "tx" / "spec" / "lane" / "slow" / "command.log").write_text("cpu_s = 500.25\n")
+    assert cpu_table.lane_seconds(runs / "tx") == pytest.approx(1200.5)
+
+
+def test_lane_missing_report_fails(runs):
+    (runs / "tx" / "report.json").unlink()
+    with pytest.raises(cpu_table.TableError, match="report.json"):
+        cpu_table.lane_seconds(runs / "tx")
+
+
+def test_lane_missing_folder_fails(runs):
+    shutil.rmtree(runs / "tx" / "spec" / "lane")
+    with pytest.raises(cpu_table.TableError, match="no lane at typical"):
+        cpu_table.lane_seconds(runs / "tx")
+
+
+def test_lane_missing_figure_fails(runs):
+    (runs / "tx" / "spec" / "lane" / "typical" / "command.log").write_text("errors = 0\n")
+    with pytest.raises(cpu_table.TableError, match="no cpu_s"):
+        cpu_table.lane_seconds(runs / "tx")
+
+
+@pytest.mark.parametrize("line", ["cpu_s = 12OO.5", "cpu_s = inf", "cpu_s = -1200.5", "cpu_s = 0"])
+def test_lane_garbled_figure_fails(runs, line):
+    (runs / "tx" / "spec" / "lane" / "typical" / "command.log").write_text(line + "\n")
+    with pytest.raises(cpu_table.TableError, match="cpu_s"):
+        cpu_table.lane_seconds(runs / "tx")
+
+
+def test_lane_of_an_earlier_run_fails(runs):
+    report = runs / "tx" / "report.json"
+    os.utime(report, (1e9, 1e9))
+    with pytest.raises(cpu_table.TableError, match="older"):
+        cpu_table.lane_seconds(runs / "tx", since=2e9)
+    assert cpu_table.lane_seconds(runs / "tx", since=1e9) == pytest.approx(1200.5)

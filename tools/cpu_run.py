@@ -13,8 +13,13 @@ import sys
 import time
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import cpu_table  # noqa: E402
+
 PHASE = re.compile(r"[A-Za-z0-9_.-]+")
 MISSING_COMMAND = 127
+CLOCK_SLACK = 2.0
 
 
 class TableError(Exception):
@@ -89,6 +94,18 @@ def phase_table(phases):
     return "\n".join(lines) + "\n"
 
 
+# ---- whole run ---------------------------------------------------------------
+
+def summary(label, cpu_seconds, wall_seconds, budget_minutes=None, lane_seconds=None):
+    text = (f"cpu: {label} took {cpu_seconds / 60:.1f} CPU minutes "
+            f"in {wall_seconds / 60:.1f} minutes of wall time")
+    if budget_minutes is not None:
+        text += f", against a budget of {budget_minutes:g} CPU minutes"
+    if lane_seconds is not None:
+        text += f", {cpu_seconds / lane_seconds:.1f} times the typical lane's {lane_seconds:.1f} CPU s"
+    return text
+
+
 # ---- main --------------------------------------------------------------------
 
 def parse(argv):
@@ -96,6 +113,9 @@ def parse(argv):
     parser.add_argument("--log", type=Path, help="phase log to append to")
     parser.add_argument("--phase", help="phase name for the log")
     parser.add_argument("--table", type=Path, help="phase log to print after the command")
+    parser.add_argument("--budget", type=float, metavar="MINUTES", help="CPU minutes the run may take")
+    parser.add_argument("--lane", type=Path, metavar="RUN",
+                        help="sign-off run whose typical lane's CPU is the yardstick")
     parser.add_argument("command", nargs=argparse.REMAINDER)
     args = parser.parse_args(argv)
     if args.command[:1] == ["--"]:
@@ -106,12 +126,17 @@ def parse(argv):
         parser.error("--log and --phase go together")
     if args.phase is not None and not PHASE.fullmatch(args.phase):
         parser.error(f"phase {args.phase!r} is not one word of letters, digits, _ . -")
+    if args.budget is not None and not 0.0 < args.budget < 1e6:
+        parser.error(f"budget {args.budget:g} is no number of CPU minutes")
     return args
 
 
 def main(argv=None):
     args = parse(sys.argv[1:] if argv is None else argv)
     label = shlex.join(args.command)
+
+    # Some file systems keep modification times in whole or even seconds
+    start = time.time() - CLOCK_SLACK
     try:
         code, cpu_seconds, wall_seconds = run(args.command)
     except OSError as error:
@@ -126,8 +151,15 @@ def main(argv=None):
         except TableError as error:
             print(f"cpu: {error}", file=sys.stderr)
             code = code or 1
-    print(f"cpu: {label} took {cpu_seconds / 60:.1f} CPU minutes "
-          f"in {wall_seconds / 60:.1f} minutes of wall time", flush=True)
+    lane_seconds = None
+    if args.lane is not None:
+        try:
+            lane_seconds = cpu_table.lane_seconds(args.lane, since=start)
+        except (cpu_table.TableError, OSError) as error:
+            print(f"cpu: the ratio to the typical lane's CPU could not be read: {error}",
+                  file=sys.stderr, flush=True)
+            code = code or 1
+    print(summary(label, cpu_seconds, wall_seconds, args.budget, lane_seconds), flush=True)
     return code
 
 

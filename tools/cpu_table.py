@@ -11,6 +11,7 @@ import sys
 from pathlib import Path
 
 RUNS = (Path("build/signoff/tx"), Path("build/signoff/mux"))
+LANE = Path("spec/lane/typical")
 RUN_LOGS = ("run.log", "command.log")
 FIGURE_LOGS = ("post.log", "command.log")
 CPU_LINE = re.compile(r"cpu_s\s*=\s*(.*)")
@@ -78,6 +79,26 @@ def bench_runs(run):
         group = "/".join(parts[:index])
         found.setdefault((group, parts[index + 1]), []).append(run_seconds(folder))
     return found
+
+
+def lane_seconds(run, since=None):
+    """cpu_s of the lane at typical in a finished sign-off run.
+
+    A report older than since belongs to an earlier run, whose lane ran on
+    other circuits or another machine.
+    """
+    report_name(run)
+    if since is not None and (run / "report.json").stat().st_mtime < since:
+        raise TableError(f"{run / 'report.json'} is older than this run")
+    folder = run / LANE
+    if not folder.is_dir():
+        raise TableError(f"{folder} is missing, so {run} ran no lane at typical")
+    seconds = run_seconds(folder)
+    if seconds is None:
+        raise TableError(f"{folder} printed no cpu_s")
+    if seconds == 0.0:
+        raise TableError(f"{folder}: cpu_s is 0")
+    return seconds
 
 
 # ---- table -------------------------------------------------------------------

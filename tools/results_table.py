@@ -18,9 +18,9 @@ CORNERS = ("typical", "slow", "slow_cold", "fast", "fast_hot")
 # Rows judged at some corners only; the other cells stay empty.
 SOME_CORNERS = {
     "detector_offset": ("typical", "slow_cold"),
-    "bring_up_ready_after_settled": ("typical", "slow", "slow_cold"),
-    "bring_up:en_clk_to_ck312_ns": ("typical", "slow", "slow_cold"),
-    "bring_up:en_drv_to_settled_ns": ("typical", "slow", "slow_cold"),
+    "bring_up_ready_after_settled": ("slow", "slow_cold"),
+    "bring_up:en_clk_to_ck312_ns": ("slow", "slow_cold"),
+    "bring_up:en_drv_to_settled_ns": ("slow", "slow_cold"),
 }
 
 ROWS = [
@@ -69,6 +69,10 @@ ROWS = [
      "{:.1f} ns"),
     ("Driver settled before ready, margin (bring_up)", "at least 0 ns",
      "bring_up_ready_after_settled", "{:.1f} ns"),
+    ("en_drv to the driver block's current within 2 %, worse of pre 0 and pre 7 (driver_wake)", "",
+     "driver_wake:wake_ns", "{:.1f} ns"),
+    ("Driver block settled before ready, margin (driver_wake)", "at least 0 ns",
+     "driver_wake_margin", "{:.1f} ns"),
     ("Differential return loss to 1.25 GHz (return_loss)", "at least 12 dB", "return_loss", "{:.1f} dB"),
     ("Least MUX swing per side (mux)", "at least 0.55 V", "mux_swing_min", "{:.3f} V"),
     ("Greatest MUX swing per side (mux)", "at most 0.75 V", "mux_swing_max", "{:.3f} V"),
@@ -117,9 +121,13 @@ DOMAINS = [
 
 
 def bench_figures(run_dir, bench, corner):
-    log = run_dir / "spec" / bench / corner / "command.log"
+    """Figures that a command bench, or a deck's post script, printed at a corner."""
+    folder = run_dir / "spec" / bench / corner
+    log = folder / "command.log"
     if not log.is_file():
-        raise SystemExit(f"results_table: {log} not found")
+        log = folder / "post.log"
+    if not log.is_file():
+        raise SystemExit(f"results_table: no command.log or post.log in {folder}")
     figures = {}
     for line in log.read_text().splitlines():
         match = re.fullmatch(r"([a-z0-9_]+) = (\S+)", line.strip())

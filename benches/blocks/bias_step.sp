@@ -39,12 +39,44 @@ Xbias iref vdd ib_clk ib_pre_m ib_pre_p ib_pre_c ib_drv_m ib_drv_p ib_drv_c vsrc
 Xdut ckp ckn vsrc vdd mf mfb ms msb pf pfb ps psb pf pfb ps psb
 + main_p main_n post_p post_n pre_p pre_n vdd vdd vss mux
 
+* ---- starting state ----
+* With the clocks static, latches 2 and 4 of every core hold with no history.
+* Left free, the operating point leaves them balanced or resolved either way,
+* and at fast_cold_slow_rc gmin stepping fails on them. They start resolved to
+* the bits that latches 1 and 3 pass on, as after one clock cycle.
+.ic v(xdut.xmain.l2p)={vdd} v(xdut.xmain.l2n)={vdd-0.6} v(xdut.xmain.l4p)={vdd-0.6} v(xdut.xmain.l4n)={vdd}
+.ic v(xdut.xpost.l2p)={vdd} v(xdut.xpost.l2n)={vdd-0.6} v(xdut.xpost.l4p)={vdd-0.6} v(xdut.xpost.l4n)={vdd}
+.ic v(xdut.xpre.l2p)={vdd}  v(xdut.xpre.l2n)={vdd-0.6}  v(xdut.xpre.l4p)={vdd-0.6}  v(xdut.xpre.l4n)={vdd}
+
 .control
-op
-print v(vsrc) v(xbias.vrep) v(xbias.sgate) v(main_p)-v(main_n) v(xdut.xmain.l1p)-v(xdut.xmain.l1n)
-print @n.xbias.xmsk.nsg13_lv_nmos[ids] v(iref) v(xbias.pdiode) v(ib_clk) v(ib_drv_p)
-print @n.xlc.nsg13_lv_nmos[ids] @n.xlpm.nsg13_lv_nmos[ids] @n.xlpp.nsg13_lv_nmos[ids] @n.xldm.nsg13_lv_nmos[ids] @n.xldp.nsg13_lv_nmos[ids]
+save all
+foreach device xbias.xmsk xlc xlpm xlpp xldm xldp
+  save @n.{$device}.nsg13_lv_nmos[ids]
+end
 tran 20p 300n
+
+* ---- static levels, 1 ns before the load step ----
+* ngspice holds .ic nodes only in a transient's operating point, so the levels
+* come from the transient. They keep the names that op and print would give
+* them, which the crossed-corner runner reads.
+foreach node vsrc xbias.vrep xbias.sgate iref xbias.pdiode ib_clk ib_drv_p
+  meas tran level find v($node) at=99n
+  echo "v($node) = $&level"
+end
+foreach device xbias.xmsk xlc xlpm xlpp xldm xldp
+  meas tran current find @n.{$device}.nsg13_lv_nmos[ids] at=99n
+  echo "@n.{$device}.nsg13_lv_nmos[ids] = $&current"
+end
+meas tran main_high find v(main_p) at=99n
+meas tran main_low  find v(main_n) at=99n
+meas tran sense_high find v(xdut.xmain.l1p) at=99n
+meas tran sense_low  find v(xdut.xmain.l1n) at=99n
+let main = main_high - main_low
+let sense = sense_high - sense_low
+echo "v(main_p)-v(main_n) = $&main"
+echo "v(xdut.xmain.l1p)-v(xdut.xmain.l1n) = $&sense"
+
+* ---- load step ----
 * settling of a 1 mA step on and off; ringing shows as an undershoot after the peak
 meas tran vbefore find v(vsrc) at=99n
 meas tran vpeak   max  v(vsrc) from=100n to=110n
