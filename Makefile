@@ -118,8 +118,9 @@ flow:
 lane: setup extract
 	$(SIGNOFF) sim signoff/tx.toml lane --corner $(CORNER)
 
-# The lane on the extracted MUX at the model's pick and at two post codes on
-# either side of it, outside CI. The runs share the model steps of the corner.
+# The lane on the extracted MUX and driver at the model's pick and at two
+# post codes on either side of it, outside CI. Each run takes its own model
+# steps.
 CODES_CORNER  ?= slow
 CODES_OFFSETS ?= -2 -1 0 1 2
 

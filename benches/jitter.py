@@ -23,8 +23,8 @@ def main(argv):
     parser.add_argument("--setting", type=int, help="DCC setting in place of the model's")
     args = parser.parse_args(argv)
     if args.local:
-        extracted = {"mux": ROOT / "build" / "extracted" / "mux_merged.spice"}
-        header, netlist, run_dir, vdd = signoff_env.local("jitter", args.local, CELLS, extracted)
+        header, netlist, run_dir, vdd = signoff_env.local("jitter", args.local, CELLS,
+                                                           signoff_env.EXTRACTED)
     else:
         header, netlist, run_dir, vdd = signoff_env.read("jitter")
     run_dir.mkdir(parents=True, exist_ok=True)

@@ -3,7 +3,6 @@
 # jitter_check.py    stage jitter sum against a noisy transient
 # ----------------------------------------------------------------------------
 import argparse
-import pickle
 import subprocess
 import sys
 from pathlib import Path
@@ -83,16 +82,9 @@ def main(argv):
     parser.add_argument("--corner", default="typical")
     parser.add_argument("--setting", type=int, help="DCC setting in place of the model's")
     parser.add_argument("--edges", type=int, default=EDGES)
-    parser.add_argument("--floor-only", action="store_true",
-                        help="with --reuse, run the reference deck alone beside the last noisy run")
-    parser.add_argument("--measure-only", action="store_true",
-                        help="with --reuse, measure the last noisy and reference runs again")
-    parser.add_argument("--reuse", action="store_true",
-                        help="take the stage results of the last run in the same folder")
     args = parser.parse_args(argv)
-    extracted = {"mux": ROOT / "build" / "extracted" / "mux_merged.spice"}
     header, netlist, run_dir, vdd = signoff_env.local("jitter-check", args.corner, CELLS,
-                                                      extracted)
+                                                      signoff_env.EXTRACTED)
     if args.setting is None:
         model = steps.bench_run("jitter_check", header, netlist, run_dir, vdd, DUTY, ())
         setting, pre = model["setting"], model["pre"]
@@ -101,18 +93,11 @@ def main(argv):
     figures.emit("dcc_code", setting)
 
     # stages one by one
-    saved = run_dir / "stages.pickle"
-    if args.reuse and saved.is_file():
-        result = pickle.loads(saved.read_bytes())
-        if result["setting"] != setting:
-            raise SystemExit(f"jitter_check: saved stages are at setting {result['setting']}")
-    else:
-        try:
-            result = jitter.clock_jitter(header, netlist, run_dir / "stages", vdd, setting,
-                                         en_pre=int(pre != 0), duty=DUTY)
-        except MeasureError as error:
-            raise SystemExit(f"jitter_check: {error}")
-        saved.write_bytes(pickle.dumps(result))
+    try:
+        result = jitter.clock_jitter(header, netlist, run_dir / "stages", vdd, setting,
+                                     en_pre=int(pre != 0), duty=DUTY)
+    except MeasureError as error:
+        raise SystemExit(f"jitter_check: {error}")
     for name, value in result["figures"].items():
         figures.emit(name, value)
 
@@ -130,14 +115,7 @@ def main(argv):
         decks[name] = jitter.slope_deck(header, netlist, cells, vdd, setting, int(pre != 0), DUTY,
                                         stop=stop, probes=(ENDPOINT,), name=name, step=STEP,
                                         input_noise=sources["input"])
-    if args.floor_only:
-        decks.pop("noisy")
-    if (args.floor_only or args.measure_only) and not (args.reuse
-                                                       and (run_dir / "noisy.txt").is_file()):
-        raise SystemExit("jitter_check: --floor-only and --measure-only need --reuse and "
-                         "an earlier noisy run")
-    if not args.measure_only:
-        run_decks(run_dir, decks)
+    run_decks(run_dir, decks)
 
     compare(run_dir, result, count)
     figures.emit("edges", args.edges)

@@ -697,7 +697,7 @@ def main(argv):
         folder = "bring-up" if args.bring_up else folder
         folder = args.folder or folder
         cells = [] if args.behavioural else CELLS
-        extracted = {"mux": ROOT / "build" / "extracted" / "mux_merged.spice"} if args.extracted else None
+        extracted = signoff_env.EXTRACTED if args.extracted else None
         header, netlist, run_dir, vdd = signoff_env.local(folder, args.local, cells, extracted)
     else:
         header, netlist, run_dir, vdd = signoff_env.read("lane")

@@ -24,8 +24,8 @@ def main(argv):
                         help="also step vdd_clk and vdd_mux for the path delay (five transients)")
     args = parser.parse_args(argv)
     if args.local:
-        extracted = {"mux": ROOT / "build" / "extracted" / "mux_merged.spice"}
-        header, netlist, run_dir, vdd = signoff_env.local("noise", args.local, CELLS, extracted)
+        header, netlist, run_dir, vdd = signoff_env.local("noise", args.local, CELLS,
+                                                           signoff_env.EXTRACTED)
     else:
         header, netlist, run_dir, vdd = signoff_env.read("noise")
     run_dir.mkdir(parents=True, exist_ok=True)

@@ -8,6 +8,12 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 
+# Drawn cells, as `make extract` leaves them, for runs outside signoff
+EXTRACTED = {
+    "mux":    ROOT / "build" / "extracted" / "mux_merged.spice",
+    "driver": ROOT / "build" / "extracted" / "driver_merged.spice",
+}
+
 NEEDED = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
 FILES  = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST")
 

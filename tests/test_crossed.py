@@ -499,11 +499,15 @@ def test_project_rows_of_lane_and_duty():
 
 def test_jobs_allow_eight_and_no_more(tmp_path, monkeypatch):
     monkeypatch.setattr(crossed, "RUNS", tmp_path)
-    assert crossed.main(["--jobs", "8", "--table-only", "--corner", "slow_cold_fast_rc",
+    asked = []
+    monkeypatch.setattr(crossed, "run_all", lambda names, chosen, jobs: asked.append(jobs) or {})
+    assert crossed.main(["--jobs", "8", "--corner", "slow_cold_fast_rc",
                          "--bench", "lane", "--bench", "duty"]) == 1
+    assert asked == [8]
     assert "lane not run; duty not run" in (tmp_path / "table.md").read_text()
     with pytest.raises(SystemExit):
-        crossed.main(["--jobs", "9", "--table-only"])
+        crossed.main(["--jobs", "9"])
+    assert asked == [8]
 
 
 def test_equal_rows_shown_once():

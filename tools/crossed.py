@@ -716,24 +716,6 @@ def finish(name, c, bench, folders, errors):
     return result
 
 
-def remeasure(names, chosen):
-    """Measure the stored runs again, after a change to a measurement."""
-    results = {}
-    for name in names:
-        c = corner(name)
-        for bench in chosen:
-            folders = [run.folder for run in bench.runs(RUNS / name / bench.name)]
-            run_error = getattr(bench, "run_error", log_error)
-            if isinstance(bench, CommandBench):
-                if not all((folder / STATUS).is_file() for folder in folders):
-                    continue
-            elif not all((folder / "run.log").is_file() for folder in folders):
-                continue
-            errors = [error for error in map(run_error, folders) if error]
-            results[(name, bench.name)] = finish(name, c, bench, folders, errors)
-    return results
-
-
 def run_all(names, chosen, jobs):
     """Every run of every chosen bench at every corner, at most `jobs` at once."""
     pending, results = {}, {}
@@ -769,24 +751,12 @@ def run_all(names, chosen, jobs):
     return results
 
 
-def stored(names, chosen):
-    results = {}
-    for name in names:
-        for bench in chosen:
-            path = result_path(name, bench.name)
-            if path.is_file():
-                results[(name, bench.name)] = json.loads(path.read_text())
-    return results
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Block, lane and duty benches at the crossed corners.")
     parser.add_argument("--corner", action="append", help="crossed or locked corner (default: every crossed one)")
     parser.add_argument("--bench", action="append", help="bench name (default: all)")
     parser.add_argument("--jobs", type=int, default=JOBS, choices=range(1, MOST_JOBS + 1),
                         metavar=f"1..{MOST_JOBS}", help="runs at once, one thread each")
-    parser.add_argument("--table-only", action="store_true", help="judge the stored results, run nothing")
-    parser.add_argument("--remeasure", action="store_true", help="measure the stored runs again, run nothing")
     args = parser.parse_args(argv)
 
     limits = config_limits()
@@ -801,12 +771,7 @@ def main(argv=None):
     shown = {bench.name: bench for bench in chosen}
 
     RUNS.mkdir(parents=True, exist_ok=True)
-    if args.table_only:
-        results = stored(names, chosen)
-    elif args.remeasure:
-        results = remeasure(names, chosen)
-    else:
-        results = run_all(names, chosen, args.jobs)
+    results = run_all(names, chosen, args.jobs)
 
     text = table(results, names, limits, shown)
     problems = verdicts(results, names, limits, shown)
