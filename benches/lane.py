@@ -36,7 +36,10 @@ BRING_UP_CYCLES  = 18         # clk_word cycles from rst_n release to en_drv, wi
 DRV_SETTLE       = 16         # clk_word cycles from en_drv to ready in the sequencer
 READY_SPARE      = 2          # clk_word cycles run after ready
 SETTLE_MIN       = 5e-9       # s, bench words: at least this, for the channel's delay
-DRIVER_WINDOW    = 9.6e-9     # s, three clk_word periods, averages the data out of the current
+# The driver's supply current falls with the transition density of the data.
+# Over 24-bit windows of PRBS7 that spreads it by 2.4 % at slow_cold on the
+# drawn driver, over the 2 % tolerance. 48-bit windows hold it to 0.8 %.
+DRIVER_WINDOW    = 19.2e-9    # s, six clk_word periods
 DRIVER_TOLERANCE = 0.02       # driver current against its final mean
 DRIVER_TAIL      = 38.4e-9    # s, the final mean is taken over this end of the run
 MIN_COMPARED     = 254        # two PRBS7 periods, so every pattern meets both half-rate paths

@@ -52,6 +52,8 @@ The main figures at typical are listed below. Section 8 gives every corner.
      - 0.36 to 0.65 ps rms, stage sum (section 10)
    * - MUX area (drawn)
      - 5950.6 µm²
+   * - Driver area (drawn)
+     - 15,342 µm²
 
 2. Block diagram
 ================
@@ -416,9 +418,15 @@ The MUX, with its three cores and the clock buffers that drive them, is
 drawn by ``layout/mux.py`` in KLayout from the kit's PCells. From top to
 bottom the cores are pre, main and post, the pre core on its own vddc rail.
 It is DRC clean in the kit's KLayout deck (main and extra rules) and matches
-its schematic in LVS (252 devices, 25 ports). Every lane corner simulates its extracted netlist
-(capacitance only). The other blocks are schematics with estimated wire
-loads and junction areas. The figures below are from
+its schematic in LVS (252 devices, 25 ports). The driver is drawn by
+``layout/driver.py`` in the same way. Its main tail is a common-centroid
+array around its mirror diode, each DAC is one row of unit fingers with its
+branches and diode on one centroid and a dummy at each end, and the outn
+and outp halves are mirror images from pair to pad with each termination
+beside its pad end. It is DRC clean and matches its schematic in LVS (41
+devices after merging, 22 ports). Every lane corner simulates both
+extracted netlists (capacitance only). The other blocks are schematics with
+estimated wire loads and junction areas. The figures below are from
 ``signoff run signoff/mux.toml`` of the CI run of commit c83ef27 on a clean
 clone (extracted layout).
 
@@ -437,6 +445,26 @@ clone (extracted layout).
 
 .. image:: img/mux_layout.png
    :alt: MUX layout
+
+The driver's figures below are from ``signoff run signoff/driver.toml`` of
+the CI run of commit 51b8bfb on a clean clone (extracted layout, the pad
+cell as a schematic).
+
+.. list-table:: Driver layout
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Area
+     - 15,342 µm² (158.0 × 97.1 µm)
+   * - Extracted wiring capacitance, all nets
+     - 1,300 fF, of which 26.8 fF on each output
+   * - Differential return loss to 1.25 GHz, driver alone with the pad cell
+     - 24.1 dB at typical, 21.9 dB at slow, 22.5 dB at slow_cold, 21.9 dB
+       at fast, 22.0 dB at fast_hot (at least 12 dB)
+
+.. image:: img/driver_layout.png
+   :alt: Driver layout
 
 8. Electrical characteristics
 =============================

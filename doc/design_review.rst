@@ -397,3 +397,81 @@ listed with the run that will cover them.
        in the datasheet (section 3.3) states the rule. The step is larger
        than the plan's: the pre core draws 3.1 to 3.6 mA from vddc with
        en_pre high (mux bench).
+
+5. Review of the third release's plan
+=====================================
+
+The second release was run again whole on a clean clone (CI of commit
+e91e20b, 155.9 CPU minutes and 32.7 minutes on 8 unshared cores), and a
+reviewer with no part in the plan read the specification and the plan's
+third release (the driver drawn, least-energy training, the clock path
+drawn, run time without shared model steps) against the circuits, benches,
+faults and logs. Each finding was checked against the files named, and the
+plan now carries the fix. Findings whose part is not built yet say which
+part they wait for.
+
+.. list-table:: Findings of the fifth review
+   :header-rows: 1
+   :widths: 6 10 34 26 24
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R5-1
+     - serious
+     - Once the driver has its layout key its devices are renumbered, so
+       the driver bench's probe of a pre-pair device voids the run at
+       every corner, and both circuit faults patch a schematic that is no
+       longer simulated.
+     - No bench reads a device inside a drawn block. The pre DAC's current
+       is a difference of supply currents between pre codes and en_pre
+       states. Both circuit faults move to the bias cell, which stays a
+       schematic, as one mirror unit written where five belong.
+     - signoff tx, driver bench at every corner on the extracted driver,
+       and fault_circuit_model (model_eye_height) and fault_circuit_driver
+       (deemph_range) caught with the driver drawn, CI of commit 51b8bfb
+       (README section 2). A patched copy at typical gave a model eye of
+       31.1 mV and a de-emphasis of 1.71 dB at code 15 on the extracted
+       driver. Failure note 16.4.
+   * - R5-2
+     - serious
+     - The clock buffer's centre-tap capacitor is one cap_cmim of
+       6,400 µm², over the kit's largest MIM device (rule MIM.g), so a
+       drawn clock buffer fails DRC.
+     - Two devices of 80 × 40 µm, with the rule named beside them.
+     - Not covered yet. It waits for the drawn clock buffer.
+   * - R5-3
+     - serious
+     - A pick target of the 110 mV row plus the model's stated error cannot
+       be known at pick time, and where no swing code reaches it the pick
+       is undefined and the model bench would crash.
+     - A fixed target of 115 mV printed with the pick, and the top swing
+       code with its best (pre, post) pair where none reaches it.
+     - Not covered yet. It waits for the swing code and the least-energy
+       pick.
+   * - R5-4
+     - serious
+     - The bring-up from reset at slow_cold alone leaves 125 °C without a
+       transistor bring-up.
+     - The bring-up runs at slow and slow_cold, typical drops out, and the
+       driver's wake-up is measured at every corner on a driver block bench
+       against the sequencer's wait.
+     - signoff tx, bring_up at slow and slow_cold (row
+       bring_up_ready_after_settled) and driver_wake at every corner (row
+       driver_wake_margin, at least 0 ns), CI of commit 51b8bfb (README
+       section 2).
+   * - R5-5
+     - serious
+     - Without shared steps the CPU budget absorbs neither the model steps
+       of every bench nor the swing codes.
+     - The lanes run only the steps that their codes and comparison need
+       (training, edge responses, DAC steps, pick), and the real-load,
+       jitter and noise steps are the model bench's alone. Edge responses
+       at the end swing codes only, once the swing code exists.
+     - Each lane bench prints the CPU of its own model steps
+       (model_cpu_s), and ``.ci/run`` prints the whole run's CPU minutes
+       and their ratio to the typical lane's, CI of commit 51b8bfb on a
+       clean clone with nothing else running (README section 14). The
+       swing codes are not built yet.

@@ -1610,6 +1610,8 @@ Every figure in this section is from the schematic netlists, run by
 :Fix: The key takes the netlists without their comment lines.
 :Run: ``signoff sim signoff/tx.toml lane`` and ``lane_pre2`` at typical,
       started together.
+:Since: The shared steps were taken out in the third release. Every bench
+        now runs its own steps in its own folder (chapter 16).
 
 14.8 lane-codes returned before its lane runs
 ---------------------------------------------
@@ -1665,6 +1667,8 @@ Every figure in this section is from the schematic netlists, run by
       take the entry's lock computes them and the other waits.
 :Run: The CI run of commit 22e95ff (command logs of lane, lane_pre2 and
       model).
+:Since: The shared steps were taken out in the third release, and the lanes
+        now ask for the training, edge responses, DAC steps and pick alone.
 
 15. Energy, jitter and noise
 ============================
@@ -1947,3 +1951,125 @@ Every figure in this section is from the schematic netlists, run by
       output or a shorter feed from latch 2) would be the first trial.
 :Run: The duty bench at every corner in the CI run of commit c83ef27
       (after_tap_ps), against the CI run of commit 73ec8ac.
+
+16. Driver drawn, every bench on its own runs
+=============================================
+
+16.1 First DRC of the drawn driver
+----------------------------------
+
+:Symptom: ``signoff run signoff/driver.toml --only drc`` failed eight rules
+          on the first drawing of the driver.
+:Cause: Well-tie cuts overlapped the switch source cuts, via pads left
+        notches, cuts stood past the ends of their tracks, one cluster's vss
+        track ran 0.05 um from a tail's vss track, and one code line was
+        under the least Metal3 area.
+:Fix: Cuts moved, strips widened, tracks extended, the clusters moved
+      apart, and every control line given a least length. The next run was
+      clean.
+:Run: ``signoff run signoff/driver.toml --only drc`` while the driver was
+      drawn, then the whole configuration.
+
+16.2 LVS refused the driver's schematic
+---------------------------------------
+
+:Symptom: LVS of the drawn driver stopped on the schematic before any
+          match.
+:Cause: The schematic still held the route estimates XWP and XWN, which
+        are ideal capacitors, and LVS fails on ideal elements.
+:Fix: The layout was matched against a copy without them, and once it
+      matched the estimates left ``circuits/driver.sp``, because the drawn
+      route replaces them (26.8 fF a side against the 20 fF estimate).
+:Run: ``signoff run signoff/driver.toml --only lvs``.
+
+16.3 A sign-off run on a stale extracted netlist
+------------------------------------------------
+
+:Symptom: The driver configuration passed with an extracted netlist whose
+          net names still showed the termination where it was drawn before
+          the last layout change.
+:Cause: ``make layout`` had been run after the change, but not
+        ``make extract``, and the pex check asks only that the named
+        netlist matches the schematic and holds at least half of Magic's
+        capacitance.
+:Fix: ``make extract`` after every layout change, and the configuration
+      run again whole. ``make test`` always extracts before sign-off.
+:Run: ``signoff run signoff/driver.toml`` while the driver was drawn.
+
+16.4 Inner-device probe voids the driver bench on the drawn driver
+------------------------------------------------------------------
+
+:Symptom: Design review R5-1 showed that the driver bench's pre-DAC
+          current, read as ``@n.xdrv.xmcp.nsg13_lv_nmos[ids]``, names a
+          device that the extracted netlist no longer has (its devices are
+          renumbered X0, X1 and so on), which voids the run at every corner.
+:Cause: The bench read a device inside a block that is now drawn.
+:Fix: The pre DAC's current is the driver and far-end supply at pre 7
+      (en_pre high, then low) less the same supply at pre 0 with en_pre low,
+      printed to 12 digits. Against the device probe on the schematic the
+      on current agrees within 0.3 % and pre_off within 2 % of its value
+      (0.00201 % at typical, 0.299 % at fast_hot).
+:Run: The driver bench at typical and fast_hot on the schematic with both
+      readings side by side, then at typical on the extracted driver.
+
+16.5 Back-termination noise lost its group on the drawn driver
+--------------------------------------------------------------
+
+:Symptom: On the extracted driver the output-noise run printed no
+          share_back_termination_mv.
+:Cause: The noise groups matched the terminations by their schematic
+        names (xdrv.xrp, xdrv.xrn), which the extracted netlist renames.
+:Fix: The terminations are counted with the rest of the driver, so the
+      noise groups read no device inside the drawn block by name. The
+      transmitter's total is unchanged.
+:Run: The model bench at typical on the extracted driver.
+
+16.6 vsrc step bench without an operating point at one crossing
+---------------------------------------------------------------
+
+:Symptom: ``make crossed`` counted the vsrc step bench
+          (``benches/blocks/bias_step.sp``) at fast_cold_slow_rc as failed:
+          dynamic and true gmin stepping failed, and source stepping found
+          the point. The output itself gave 0.12 % undershoot and 0.679 V of
+          swing.
+:Cause: The bench holds the clocks still, so latches 2 and 4 of every core
+        hold with no history. Each is a bistable loop with a gain of about
+        6 at that crossing, steered only by the leakage of its off pair. The
+        operating point solved them balanced (1.9 uV apart), and at other
+        crossings resolved them either way by chance. The bias cell alone,
+        the MUX alone with vsrc held, and the deck with the hold pairs wired
+        as diodes each converged by gmin stepping. A .nodeset is lost once
+        gmin stepping starts at 1 mS a node.
+:Fix: .ic on the held latches, set to the bits that latches 1 and 3 pass
+      on, as in the MUX bench (note 10.6). ngspice's standalone op ignores
+      .ic, so the static levels are read in the transient 1 ns before the
+      load step. Every crossing now converges by dynamic gmin stepping. At
+      slow_cold, slow_cold_high_vdd and slow_hot_fast_rc, where the old
+      point was balanced, the replica offset reads up to 5 mV higher,
+      because resolved latches load vsrc more.
+:Run: ``python3 tools/crossed.py --bench bias_step --jobs 3`` on commit
+      3714029: every row met at all six crossings, 0.677 V of swing and
+      0.08 % undershoot at fast_cold_slow_rc.
+
+16.7 Driver current read as unsettled at slow_cold on the drawn driver
+----------------------------------------------------------------------
+
+:Symptom: The lane and the bring-up bench at slow_cold stopped with "v does
+          not settle before the tail" in the CI run of commit 51b8bfb, the
+          first with the driver extracted. Every other corner passed.
+:Cause: The driver's supply current falls with the transition density of
+        the data, because the shared tail node dips at every transition
+        (window means against transitions in the window correlate at
+        -0.87). Over the 9.6 ns (24-bit) windows of the settle search that
+        spread the current by 2.4 % at slow_cold, so a window in the last
+        38.4 ns read 2.03 % off the final mean. On the schematic driver the
+        same spread stayed just under the 2 % tolerance.
+:Fix: The settle search averages over 19.2 ns (six clk_word periods, 48
+      bits), which holds the data's spread to 0.8 % at slow_cold. The
+      tolerance stays 2 %, and the longer window can only move the
+      settled time later on a rising current. On the kept waveforms of
+      slow_cold the lane's driver current settles at 36.5 ns, ahead of
+      the first PRBS7 bit, and the bring-up's 32.6 ns after en_drv.
+:Run: The CI run of commit 51b8bfb, then ``benches/lane.py --local
+      slow_cold --extracted --keep`` with and without ``--bring-up``, the
+      kept waveforms measured with windows of 9.6 to 25.6 ns.

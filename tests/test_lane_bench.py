@@ -238,7 +238,8 @@ def test_bring_up_known_times():
     assert found["en_drv_ns"] == pytest.approx(110.0, abs=0.05)
     assert found["en_drv_to_ready_ns"] == pytest.approx(102.0, abs=0.05)
     # within one step of the window search, a tenth of a window
-    assert found["en_drv_to_settled_ns"] == pytest.approx(window_settle_ns(4.0), abs=1.0)
+    assert found["en_drv_to_settled_ns"] == pytest.approx(window_settle_ns(4.0),
+                                                          abs=lane.DRIVER_WINDOW * 1e9 / 10)
     assert found["ready_margin_ns"] == pytest.approx(102.0 - found["en_drv_to_settled_ns"], abs=0.05)
 
 
@@ -252,7 +253,8 @@ def test_slower_driver_leaves_less_margin_in_either_order():
 
 def test_ready_before_the_driver_settles_gives_a_negative_margin():
     found = lane.measure_bring_up(bring_up(settle_tau=8e-9, ready=140e-9), VDD)
-    assert found["ready_margin_ns"] == pytest.approx(30.0 - window_settle_ns(8.0), abs=1.0)
+    assert found["ready_margin_ns"] == pytest.approx(30.0 - window_settle_ns(8.0),
+                                                     abs=lane.DRIVER_WINDOW * 1e9 / 10)
     assert found["ready_margin_ns"] < 0
 
 

@@ -22,10 +22,14 @@ def netlist_view(folder, behavioural):
     if behavioural:
         return "behavioural lane"
     cells = Path(folder) / "cells.spice"
+    drawn = []
     if cells.is_file():
         for line in cells.read_text().splitlines():
-            if line.startswith("* mux") and "extracted" in line:
-                return "lane, extracted MUX"
+            for cell, name in (("mux", "MUX"), ("driver", "driver")):
+                if line.startswith(f"* {cell},") and "extracted" in line:
+                    drawn.append(name)
+    if drawn:
+        return "lane, extracted " + " and ".join(drawn)
     return "schematic lane"
 
 

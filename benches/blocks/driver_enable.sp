@@ -3,6 +3,8 @@ driver enable: disabled currents and supply settling after en_drv
 * driver_enable.sp    driver and pre-driver disabled state and wake-up
 * ----------------------------------------------------------------------------
 .include circuits/predriver.sp
+* The schematic driver, not the extracted one, because the deck probes
+* devices and nets inside it.
 .include circuits/driver.sp
 .include circuits/pad.sp
 .include circuits/bias.sp

@@ -126,7 +126,7 @@ Each cell is a hand-written SPICE subcircuit in `circuits/`. `tx_lane.sp` only w
 | dutydet | rppd/cap_cmim low-pass of ckp and ckn, input swap, StrongARM with an output latch | ckp ckn det_clk det_swap det_out |
 | mux | three source-clocked five-latch 2:1 MUX cores with their 36 clock drivers and a NAND-gated clock buffer each, the pre core on its own supply pin vddc, drawn (section 8.1) | ckp ckn vsrc en_pre mf mfb ms msb pf pfb ps psb cf cfb cs csb main_p main_n post_p post_n pre_p pre_n |
 | predriver | three-stage tapered CML chain, fan-out 1.5, one instance a tap (the pre tap's enabled by en_pre) | in_p in_n ib en_drv out_p out_n |
-| driver | main pair, cross-connected post pair with a 4-bit DAC and pre pair with a 3-bit DAC (both LSB Imain/32, replica switches), rppd 50 ohm terminations | main_p main_n post_p post_n pre_p pre_n ib_main ib_post ib_pre en_drv en_pre post0..post3 pre0..pre2 outp outn |
+| driver | main pair, cross-connected post pair with a 4-bit DAC and pre pair with a 3-bit DAC (both LSB Imain/32, replica switches), rppd 50 ohm terminations, drawn (section 4.2) | main_p main_n post_p post_n pre_p pre_n ib_main ib_post ib_pre en_drv en_pre post0..post3 pre0..pre2 outp outn |
 | pad | kit ESD diodes and the estimated pad metal, 200 fF per side | pad_p pad_n |
 | bias | iref mirrors (100 uA to each block, the pre tap's two gated by en_pre) and the MUX replica rail vsrc | iref en_pre ib_clk ib_pre_m ib_pre_p ib_pre_c ib_drv_m ib_drv_p ib_drv_c vsrc |
 
@@ -158,6 +158,22 @@ The pre core's serial stream therefore leads the main core's by one bit and the 
 | supply current (mA) | 0.57 | 0.54 | 0.54 | 0.60 | 0.62 |
 
 The fourth start edge at slow and slow_cold comes from one release phase inside the synchroniser's setup window (failure note 2.6). The streams are shown to be zero from the fifth ckp edge on, because the benches release rst after four edges.
+
+### 4.2 Driver layout
+
+The driver is drawn by `layout/driver.py` in KLayout from the kit's PCells (sg13_lv_nmos, sg13_lv_pmos, rppd, ptap1, ntap1), with the helpers that it shares with `layout/mux.py` (boxes, cut arrays, PCell placement) in `layout/draw.py`. The main, post and pre pairs sit on the block's axis under the two rppd back-terminations, and the outn half (pairs, drain plate, Metal4 route and termination) is drawn once and mirrored for outp, so both outputs see the same wire. Each output leaves on Metal4 at the top edge, where the pad cell's opening is, with the termination beside that end. The main tail is four rows of 56 unit fingers (1.95 um, L 0.5 um) with the four fingers of its mirror diode at the centre of the two middle rows, so the tail and its diode share one centroid. Each DAC is one row of the same unit fingers in which every branch and the diode take mirrored places about the row's centre, with a dummy at each end, and each branch's source track widens with its weight, so every branch sees the same drop along its track. The switches and replica switches sit below their DAC, and the enable gates and inverters left of the arrays. Supply straps on Metal2 and Metal3 carry the 10.6 mA of the top swing code of the third release's plan. Extraction gives capacitance only, so their drop is estimated by hand in the script: about 2.5 mV on vdd to a termination and up to 10 mV on vss from the tails to the pin, which costs the tails headroom but not their ratio, because each diode shares the vss of its own row.
+
+The figures below are from `signoff run signoff/driver.toml` in the CI run of commit 51b8bfb on a clean clone (SIGNOFF PASS). DRC is run with the kit's KLayout deck, and LVS matches the extracted layout to `circuits/driver.sp`, from which the 20 fF route estimates of each output were removed because the drawn route replaces them. `make extract` writes Magic's 541 fingers as 40 devices (`tools/merge_fingers.py`), and every bench of `signoff/tx.toml` that lists the driver simulates that netlist.
+
+| Figure | Value |
+|---|---|
+| Area | 15,342 um2 (158.0 × 97.1 um) |
+| LVS | match, 41 devices and 22 ports (16 shorted dummies dropped) |
+| Extracted wiring capacitance, all nets | 1,300 fF |
+| Extracted wire on outp and on outn | 26.8 fF each (20 fF estimated before) |
+| Differential return loss to 1.25 GHz, driver alone with the pad cell (driver_alone) | 24.1 dB at typical, 21.8 to 24.1 dB over the corners (at least 12 dB) |
+
+![driver layout](doc/img/driver_layout.png)
 
 ## 5. Logic
 
@@ -278,7 +294,7 @@ The detector bench drives the inputs with DC levels at vdd/2 ± dv/2 through 30 
 
 ## 7. Model
 
-The model is a real-number SystemVerilog model of the lane around the real tx_logic (`model/tx_model.sv`, Icarus), with a short Python budget (`model/budget.py`). Its parameters come only from block simulations run at the bench's own corner (`model/blocks.py`, `model/dutydet_char.py`). The lane benches need the same steps. A bench therefore takes the steps of another bench in the same run when their inputs are the same (`model/cache.py`): the entry's key is a hash of the corner header, the cell netlist without its comments, the bench settings and every source file, so a patched copy of the tree or any other change computes them afresh. A bench that asks while another computes the same key waits for it. The lanes ask for the whole steps, the real-load run included, although they print none of its figures, so that the model bench and the lanes of a corner run the steps once between them. Every figure of the model is an estimate.
+The model is a real-number SystemVerilog model of the lane around the real tx_logic (`model/tx_model.sv`, Icarus), with a short Python budget (`model/budget.py`). Its parameters come only from block simulations run at the bench's own corner (`model/blocks.py`, `model/dutydet_char.py`). Every bench that needs the model's codes runs its own steps in its own run folder, and no bench takes a result from another bench or from an earlier run. The lanes run only what their codes and their comparison need (the clock buffer table, the detector, the calibration, the edge responses, the DAC steps and the pick), and the real-load run, the random jitter, the output noise and the SV data path check are the model bench's alone (design review R5-5). Each bench prints the CPU seconds of its own steps, in all and by step (model_cpu_s, model_cpu_STEP_s). The duty bench runs the clock buffer table, the detector and the calibration, at 45 % and at 55 % input. Every figure of the model is an estimate.
 
 The steps at a corner are listed below.
 
@@ -333,7 +349,7 @@ The logic bench (`benches/logic.py`, 35 cases) closes the logic's loops around t
 
 ### 7.1 Jitter, noise and supply
 
-ngspice's devices are silent in transient, so the random jitter and the noise that the BER estimate takes are measured by small-signal runs, stage by stage, inside the model steps of every corner (`model/jitter.py`, `model/outnoise.py`). One .noise run of the whole clock path would read near zero, because behind the first high-gain stage the chain rests at a rail (design review R4-2). Each stage is therefore held at its own crossing instead: a DC sweep finds the input at which its output sits at the crossing level of the transient, the other inputs rest at their own crossing levels, and .noise (Sparse, without KLU) is integrated to ten times the stage's own bandwidth. The rms noise is divided by the slower of the stage's two output slopes at the crossing, taken from a transient of the real clock through clkbuf, the whole extracted MUX and the detector at the trained setting. The stages, from the input termination with its 50 ohm source to one clock driver of the main core's first latch, add in quadrature. The bench's clock is an ideal pulse through 50 ohm, so its own jitter is zero and is printed apart (rj_bench_clock_ps). A host clock's jitter adds to these figures. The jitter and noise benches of `signoff/tx.toml` print every figure of these runs from the shared model steps (`signoff sim signoff/tx.toml jitter --corner CORNER`). `signoff run` leaves them out because no row uses them, so in CI the totals come from the model bench (ber_rj_ps, ber_noise_mv) and are judged through the BER row.
+ngspice's devices are silent in transient, so the random jitter and the noise that the BER estimate takes are measured by small-signal runs, stage by stage, inside the model steps of every corner (`model/jitter.py`, `model/outnoise.py`). One .noise run of the whole clock path would read near zero, because behind the first high-gain stage the chain rests at a rail (design review R4-2). Each stage is therefore held at its own crossing instead: a DC sweep finds the input at which its output sits at the crossing level of the transient, the other inputs rest at their own crossing levels, and .noise (Sparse, without KLU) is integrated to ten times the stage's own bandwidth. The rms noise is divided by the slower of the stage's two output slopes at the crossing, taken from a transient of the real clock through clkbuf, the whole extracted MUX and the detector at the trained setting. The stages, from the input termination with its 50 ohm source to one clock driver of the main core's first latch, add in quadrature. The bench's clock is an ideal pulse through 50 ohm, so its own jitter is zero and is printed apart (rj_bench_clock_ps). A host clock's jitter adds to these figures. The jitter and noise benches of `signoff/tx.toml` run their own model steps and print every figure of these runs (`signoff sim signoff/tx.toml jitter --corner CORNER`). `signoff run` leaves them out because no row uses them, so in CI the totals come from the model bench (ber_rj_ps, ber_noise_mv) and are judged through the BER row.
 
 The jitter of each stage in the CI run of commit c83ef27 is listed below in fs rms (schematic stages with the MUX extracted, pre 0, post 10 and the trained setting at every corner). The figures were read from the model steps that the run kept (a one-off read, not a committed tool), and the model bench printed each total as ber_rj_ps.
 
@@ -458,25 +474,27 @@ The channel is the project's own model (`channel/`), two uncoupled 50 ohm lines 
 
 ## 10. Sign-off
 
-`signoff/tx.toml` is the lane's configuration (kind models), and `signoff/mux.toml` (kind analog) holds the drawn MUX to DRC, LVS and one row of the project's own on the MUX alone. It includes `signoff/tx.limits.toml`, an equal copy of the locked limits, and adds rows of the project's own on the MUX swing, held level, errors, hand-over dip and kick, the post core's lag and the pre core's lead, the pre core's current with en_pre low, the driver's low level with all three taps on one side and the pre tap's off currents, the bring-up margin, the lane run with pre at 2 or more, and a row asking for 254 compared bits in the lane so that every PRBS7 pattern meets both half-rate paths. Its benches are listed below.
+`signoff/tx.toml` is the lane's configuration (kind models). `signoff/mux.toml` and `signoff/driver.toml` (kind analog) hold the drawn MUX and the drawn driver to DRC, LVS and one locked row each on the block alone: the least latch swing of the MUX on PRBS7, and the driver's differential return loss with the pad cell beside it. `signoff/clkbuf.limits.toml` and `signoff/dutydet.limits.toml` are copies of the locked limits of the clock buffer and the detector, which bind once those blocks are drawn and have configurations of their own. It includes `signoff/tx.limits.toml`, an equal copy of the locked limits, and adds rows of the project's own on the MUX swing, held level, errors, hand-over dip and kick, the post core's lag and the pre core's lead, the pre core's current with en_pre low, the driver's low level with all three taps on one side and the pre tap's off currents, the bring-up margin, the driver block's wake-up margin at every corner, the lane run with pre at 2 or more, and a row asking for 254 compared bits in the lane so that every PRBS7 pattern meets both half-rate paths. Its benches are listed below.
 
 | Bench | Kind | What it runs |
 |---|---|---|
 | model | command, every corner | the model steps of section 7 (block simulations, the logic's calibration on the model, the budget) |
-| lane | command, every corner | the model steps (shared with the model bench of the same corner), then the transistor lane from its operating point with tx_logic in d_cosim, the model's codes and the enables as reset values (ENABLES_ON), PRBS7 through pads and channel from the first word that reaches the far end, and the comparison with the model |
+| lane | command, every corner | its own model steps (training, edge responses, DAC steps and the pick, without the real-load, jitter and noise steps that only the model bench prints), then the transistor lane from its operating point with tx_logic in d_cosim, the model's codes and the enables as reset values (ENABLES_ON), PRBS7 through pads and channel from the first word that reaches the far end, and the comparison with the model |
 | lane_pre2 | command, typical | the same lane at the model's best (pre, post) pair with pre at 2 or more, so the pre path carries data on transistors whatever the model picks |
-| bring_up | command, typical, slow and slow_cold | the same lane from reset with the real sequencer, the logic's reset codes and calibration skipped, until ready has risen: en_clk to the first ck312 edge, en_drv to the driver current within 2 % of its final value, and ready against that time |
+| bring_up | command, slow and slow_cold | the same lane from reset with the real sequencer, the logic's reset codes and calibration skipped, until ready has risen: en_clk to the first ck312 edge, en_drv to the driver current within 2 % of its final value, and ready against that time |
 | duty | command, every corner | the logic's DCC setting on the model at 45 % and 55 % input, then one transistor run from clock input to driver output in which the input duty and the setting change at period boundaries: 50 % input at mid-scale for the distortion after the detector's tap, then 45 % and 55 % input each at the trained setting, its two neighbours and mid-scale |
 | detector | deck, typical and slow_cold with 20 mismatch samples | the detector's trip in both swap states by bisection within the run |
-| driver, return_loss, mux | deck, every corner | de-emphasis over every post code and pre-shoot over every pre code, the three-tap low level and the pre tap's off currents; return loss; MUX swing, errors, core offsets, hand-over overlap, dip and kick for each core, once with en_pre high and once, shorter, with en_pre low (extracted MUX, latches started resolved and measured after a 48 ns preamble under reset in which the vsrc loop settles) |
+| driver_wake | deck, every corner | bias cell, the three pre-drivers, driver, pads and far-end loads from a real en_drv edge, with the pre tap off and at pre 7: the time until the driver's and pre-drivers' supply currents are within 2 % of their final values, against the sequencer's 16 clk_word cycles from en_drv to ready |
+| driver, return_loss, mux | deck, every corner | de-emphasis over every post code and pre-shoot over every pre code, the three-tap low level and the pre tap's off currents from differences of supply currents; return loss; MUX swing, errors, core offsets, hand-over overlap, dip and kick for each core, once with en_pre high and once, shorter, with en_pre low (extracted MUX, latches started resolved and measured after a 48 ns preamble under reset in which the vsrc loop settles) |
 | mux_alone (signoff/mux.toml) | deck, every corner | the extracted MUX alone on PRBS7, fed through the serialiser's output impedance and the clock buffer's, loaded by the pre-drivers |
+| driver_alone (signoff/driver.toml) | deck, every corner | the return-loss deck on the extracted driver, with the pad and bias cells as schematics |
 | channel | command, no corners | channel loss and the pulse against the FFT of S21 |
 | logic | command, no corners | the self-checking logic bench around the model |
 | reset | command, no corners | the four-state reset test in Icarus with ck312 held still |
 | flow | command, no corners | `flow/run.sh`, the stock OpenROAD flow on tx_logic at the slow and fast corners, and its route and timing reports |
 | lane3g0 | command, typical | the transistor lane at 3.0 Gb/s on bench-fed PRBS7 words with fixed codes (stretch) |
 
-The mux cell carries its layout key, so every bench that lists it simulates the extracted cores. The faults are patches that signoff applies to a copy of the project, and each must make a row fail. fault_logic plants a rounding slip in the duty loop (the final setting taken as (tA + tB) / 2 rounded down), which the logic bench must catch. fault_circuit_model writes the driver's main-tap mirror diode with four times its width, as if the finger width had been typed for the total, so the main tap's current falls fourfold and the model's eye height falls to 28 to 51 mV. fault_circuit_driver crosses post2 and post3 at the post DAC's switches, so the de-emphasis falls by about 4 dB from code 7 to code 8 and the driver bench's least step goes negative. fault_layout, in `signoff/mux.toml`, leaves a via out of the MUX layout, which LVS must catch. CI (`.ci/run`) installs what it uses and runs `make test`. Every row or part not met yet is in `signoff/pending` with its reason.
+The mux and driver cells carry their layout keys, so every bench that lists them simulates the extracted blocks, and no bench reads a device inside either by name, because the extracted netlists number their devices afresh (design review R5-1). The faults are patches that signoff applies to a copy of the project, and each must make a row fail. fault_logic plants a rounding slip in the duty loop (the final setting taken as (tA + tB) / 2 rounded down), which the logic bench must catch. Both circuit faults sit in the bias cell, which stays a schematic, because a patch to a drawn block's schematic no longer changes what is simulated. fault_circuit_model writes the main tap's mirror output as one unit where five belong, so the main tap's current falls to about a fifth and the model's eye row fails. fault_circuit_driver does the same to the post tap's mirror output, so the de-emphasis at code 15 falls to about 1.7 dB and the driver bench's de-emphasis range row fails. fault_layout in `signoff/mux.toml` leaves a via out of the MUX layout, and fault_layout in `signoff/driver.toml` leaves the MSB switch of both DACs off its branch (its drain lanes cross the source track without cuts), and LVS must catch each. CI (`.ci/run`) installs what it uses and runs `make test`. Every row or part not met yet is in `signoff/pending` with its reason.
 
 ## 11. Crossed corners
 
@@ -532,7 +550,7 @@ The swing window is 0.55 to 0.75 V and the runner allows 10 % of undershoot. The
 | return loss (12 dB) | 22.6 dB | 22.7 dB | 22.5 dB | 22.8 dB | 22.8 dB | 22.3 dB |
 | vsrc undershoot after a 1 mA step (10 %) | −3.5 % | −0.4 % | −8.1 % | −15.1 % | not judged | −3.7 % |
 
-Every row of the specification was met at every crossing, and the MUX made no bit error. Two misses were found and are listed in `signoff/pending`. At slow_cold_fast_rc and slow_hot_fast_rc, where the slow devices meet the low-resistance rppd and 1.14 V, the lane's eye is 104.4 and 100.6 mV, under the project's own 110 mV row that the energy cut was sized for, though 20 mV or more over the specification's 80 mV. A main current about 10 % higher would restore it, at an estimated 0.35 pJ/bit. At fast_cold_slow_rc the runner counted the vsrc step bench as failed, because its operating point needed source stepping after gmin stepping failed and the runner fails any log that holds "failed". The same run's output, measured by the runner's own measure function, gives 0.12 % of undershoot and 0.679 V of swing, and that is not counted as a pass. Skewed device corners (sf, fs) were not run.
+Every row of the specification was met at every crossing, and the MUX made no bit error. Two misses were found and are listed in `signoff/pending`. At slow_cold_fast_rc and slow_hot_fast_rc, where the slow devices meet the low-resistance rppd and 1.14 V, the lane's eye is 104.4 and 100.6 mV, under the project's own 110 mV row that the energy cut was sized for, though 20 mV or more over the specification's 80 mV. A main current about 10 % higher would restore it, at an estimated 0.35 pJ/bit. At fast_cold_slow_rc the runner counted the vsrc step bench as failed, because its operating point needed source stepping after gmin stepping failed and the runner fails any log that holds "failed". The bench held latches 2 and 4 of every core with no history, and the operating point found them balanced (failure note 16.6). The bench now starts them resolved, as the mux bench does, and `tools/crossed.py --bench bias_step --jobs 3` on commit 3714029 met every row at all six crossings by plain gmin stepping, with 0.08 % of undershoot and 0.677 V of swing at fast_cold_slow_rc. Skewed device corners (sf, fs) were not run.
 
 ## 12. Documents
 
