@@ -2,6 +2,8 @@ driver headroom: levels and tail drop with static inputs
 * ----------------------------------------------------------------------------
 * driver_headroom.sp    driver levels and tail headroom, static inputs
 * ----------------------------------------------------------------------------
+* The schematic driver, not the extracted one, because the deck probes
+* devices inside it.
 .include circuits/driver.sp
 .include circuits/pad.sp
 .param swing=0.5
