@@ -35,7 +35,6 @@ FIRST_WORD_MAX   = 40e-9      # s, latest first PRBS7 bit at the far end that th
 BRING_UP_CYCLES  = 18         # clk_word cycles from rst_n release to en_drv, with one spare
 DRV_SETTLE       = 16         # clk_word cycles from en_drv to ready in the sequencer
 READY_SPARE      = 2          # clk_word cycles run after ready
-SETTLE_MIN       = 5e-9       # s, bench words: at least this, for the channel's delay
 # The driver's supply current falls with the transition density of the data.
 # Over 24-bit windows of PRBS7 that spreads it by 2.4 % at slow_cold on the
 # drawn driver, over the 2 % tolerance. 48-bit windows hold it to 0.8 %.
@@ -499,20 +498,20 @@ def logic_running(data, vdd):
         raise MeasureError("en_drv fell during the run")
 
 
-def first_word_arrival(data, found, vdd, ui):
+def first_word_arrival(data, found, vdd, ui, release):
     """Far-end time of the first PRBS7 bit, and the measured path from the MUX output.
 
-    The first word leaves the serialiser a few ns after ser_rst falls, so its
-    first bit is found on the MUX output and carried to the far end by the
-    delay measured on a later, all-PRBS7 stretch of the run. The MUX output is
-    read from the release on, because the clock buffer starts with en_clk and
-    its first edges can be irregular while the serialiser is still in reset.
+    The first word leaves the serialiser a few ns after its rst falls at
+    release, so its first bit is found on the MUX output and carried to the
+    far end by the delay measured on a later, all-PRBS7 stretch of the run.
+    The MUX output is read from the release on, because the clock buffer
+    starts with en_clk and its first edges can be irregular while the
+    serialiser is still in reset.
     """
     t = data["t"]
     tap = data["main_p"] - data["main_n"]
     parity = link.launch_parity(t, data["ckp"], tap, ui, found["first_centre"],
                                 found["compared"], vdd / 2, TAP_PATH_MAX)
-    release = ser_release(data, vdd)
     samples, tapped, _, _ = link.tap_bits(t, data["ckp"], tap, ui, vdd / 2, release, t[-1])
     first_bit = link.first_copy(samples, tapped, prbs.prbs7(PRBS7_PERIOD))
     return first_bit + parity["path_delay"], parity["path_delay"]
@@ -575,22 +574,23 @@ def compare_window(args, data, vdd, t_stop):
     t = data["t"]
     if args.behavioural:
         return RESET_RELEASE + BEHAVIOURAL_SETTLE, RESET_RELEASE + BEHAVIOURAL_SETTLE, {}
-    if args.bench_words:
-        settled = max(driver_settled(data, 0.0), SETTLE_MIN)
-        return settled, settled, {}
-
     # The lane starts at its operating point, so bits are compared from the
     # first PRBS7 bit at the far end, or from the settled time of the driver
     # current if that is later. The serialiser's start from the reset word
     # moves the driver current by about 2 % while its output common mode
     # follows the data, so the current can settle up to about 20 ns later.
-    logic_running(data, vdd)
+    # The bench's words open with a 1010 preamble, which is not compared.
+    if args.bench_words:
+        release = RESET_RELEASE
+    else:
+        logic_running(data, vdd)
+        release = ser_release(data, vdd)
     far = data["farp"] - data["farn"]
     late = compared_bits(args, t, far, t_stop - (PRBS7_PERIOD + 4) * ui, t_stop, PRBS7_PERIOD)
-    arrival, _ = first_word_arrival(data, late, vdd, ui)
+    arrival, _ = first_word_arrival(data, late, vdd, ui, release)
     settled = driver_settled(data, 0.0)
     extra = {"first_word_ns": arrival * 1e9,
-             "ser_release_to_far_ns": (arrival - ser_release(data, vdd)) * 1e9}
+             "ser_release_to_far_ns": (arrival - release) * 1e9}
     return max(arrival - ui / 2, settled), settled, extra
 
 

@@ -2073,3 +2073,24 @@ Every figure in this section is from the schematic netlists, run by
 :Run: The CI run of commit 51b8bfb, then ``benches/lane.py --local
       slow_cold --extracted --keep`` with and without ``--bring-up``, the
       kept waveforms measured with windows of 9.6 to 25.6 ns.
+
+16.8 3.0 Gb/s lane compared the far end before its first bit
+-------------------------------------------------------------
+
+:Symptom: The stretch lane at 3.0 Gb/s on bench-fed words (lane3g0) stopped
+          with "no crossing near the edges of bit 1" in the CI run of commit
+          5c186b6, after the settle search was widened (note 16.7). Its
+          rows gate nothing, so the run still signed off.
+:Cause: On bench words the comparison opened at the driver current's
+        settled time, at least 5 ns. With 9.6 ns windows that time fell
+        after the first bit reached the far end only because the data's
+        start moved the current. With 19.2 ns windows the current read as
+        settled from 0 ns, so the comparison opened at 5 ns, while the far
+        end still sat at its operating point until 11.1 ns.
+:Fix: The bench-word lane finds its first PRBS7 bit as the logic lane does,
+      on the MUX output from the serialiser's release on, carried to the far
+      end by the measured path delay, and compares from there or from the
+      driver's settled time if later. Measured again on the kept waveform of
+      that run: first bit at 11.08 ns, 334 bits without error, eye 87.4 mV.
+:Run: The CI run of commit 5c186b6 (lane3g0 at typical), and its waveform
+      measured again.

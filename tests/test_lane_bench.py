@@ -373,3 +373,46 @@ def test_irregular_clock_start_before_the_release_is_not_read():
     late, _ = operating_point_lane(clock_start=8e-9)
     with pytest.raises(MeasureError, match="half periods"):
         lane.compare_window(args, late, VDD, late["t"][-1])
+
+
+# ---- compare window of the lane on bench words ----
+
+BENCH_WORDS = ["--bench-words", "--codes", "9", "51"]
+
+
+def bench_word_lane(preamble=40):
+    """The same lane with the bench's words, which has no rst probe and
+    releases the serialiser at RESET_RELEASE."""
+    data, first = operating_point_lane(preamble=preamble)
+    for name in ("rst", "en_drv", "dcc_fail", "timeout"):
+        del data[name]
+    return data, first
+
+
+def test_bench_words_window_opens_at_the_first_prbs7_bit_after_the_preamble():
+    data, first = bench_word_lane()
+    args = lane.parse_args(BENCH_WORDS)
+    start, settled, extra = lane.compare_window(args, data, VDD, data["t"][-1])
+    assert settled == pytest.approx(0.0)
+    assert extra["first_word_ns"] == pytest.approx(first * 1e9, abs=0.03)
+    assert start == pytest.approx(first - 200e-12, abs=30e-12)
+    release = lane.RESET_RELEASE * 1e9
+    assert extra["ser_release_to_far_ns"] == pytest.approx(first * 1e9 - release, abs=0.05)
+
+
+def test_bench_words_window_moves_with_the_preamble():
+    args = lane.parse_args(BENCH_WORDS)
+    short, first_short = bench_word_lane(preamble=40)
+    longer, first_long = bench_word_lane(preamble=80)
+    start_short, _, _ = lane.compare_window(args, short, VDD, short["t"][-1])
+    start_long, _, _ = lane.compare_window(args, longer, VDD, longer["t"][-1])
+    assert start_long - start_short == pytest.approx(40 * 400e-12, abs=30e-12)
+    assert start_long == pytest.approx(first_long - 200e-12, abs=30e-12)
+
+
+def test_bench_words_window_fails_without_prbs7_on_the_tap():
+    args = lane.parse_args(BENCH_WORDS)
+    data, _ = bench_word_lane()
+    data["main_p"], data["main_n"] = data["main_n"], data["main_p"]
+    with pytest.raises(MeasureError):
+        lane.compare_window(args, data, VDD, data["t"][-1])
