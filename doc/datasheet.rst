@@ -47,7 +47,7 @@ The main figures at typical are listed below. Section 8 gives every corner.
    * - Energy, slice at typical
      - 7.61 pJ/bit at the model's codes
    * - Far-end eye, worst corner
-     - 116.6 mV at slow_cold
+     - 115.5 mV at slow
    * - Clock path random jitter
      - 0.36 to 0.65 ps rms, stage sum (section 10)
    * - MUX area (drawn)
@@ -342,8 +342,11 @@ set. It raises en_clk and releases ser_rst four clk_word cycles later,
 because the serialiser's reset holds its dividers and ck312 cannot run
 before. It then waits up to T_CLK cycles for ck312. Unless skip_cal is set,
 the duty loop follows within T_CAL cycles. The sequencer then raises en_drv
-and, 16 clk_word cycles later, ready, because the driver's tails take tens of
-nanoseconds to reach their current. A time-out leaves en_drv low with timeout
+and, 16 clk_word cycles (102.4 ns) later, ready, because the driver's tails
+take tens of nanoseconds to reach their current. The drawn driver block
+settles within 2 % in 25.7 to 33.2 ns over the corners (driver_wake, CI of
+commit 051a116), and the whole lane from reset in 32.6 ns at slow and
+slow_cold (bring_up). A time-out leaves en_drv low with timeout
 set, and a failed calibration leaves en_drv low with dcc_fail set. With the
 ENABLES_ON parameter set, en_clk and en_drv are high through reset and the
 sequence starts in CLOCK_ON, so a lane can start at its operating point.
@@ -427,7 +430,7 @@ beside its pad end. It is DRC clean and matches its schematic in LVS (41
 devices after merging, 22 ports). Every lane corner simulates both
 extracted netlists (capacitance only). The other blocks are schematics with
 estimated wire loads and junction areas. The figures below are from
-``signoff run signoff/mux.toml`` of the CI run of commit c83ef27 on a clean
+``signoff run signoff/mux.toml`` of the CI run of commit 051a116 on a clean
 clone (extracted layout).
 
 .. list-table:: MUX layout
@@ -447,7 +450,7 @@ clone (extracted layout).
    :alt: MUX layout
 
 The driver's figures below are from ``signoff run signoff/driver.toml`` of
-the CI run of commit 51b8bfb on a clean clone (extracted layout, the pad
+the CI run of commit 051a116 on a clean clone (extracted layout, the pad
 cell as a schematic).
 
 .. list-table:: Driver layout
@@ -460,7 +463,7 @@ cell as a schematic).
    * - Extracted wiring capacitance, all nets
      - 1,300 fF, of which 26.8 fF on each output
    * - Differential return loss to 1.25 GHz, driver alone with the pad cell
-     - 24.1 dB at typical, 21.9 dB at slow, 22.5 dB at slow_cold, 21.9 dB
+     - 24.1 dB at typical, 21.8 dB at slow, 22.5 dB at slow_cold, 21.9 dB
        at fast, 22.0 dB at fast_hot (at least 12 dB)
 
 .. image:: img/driver_layout.png
@@ -474,18 +477,81 @@ cell as a schematic).
 
 The table below holds every row of the specification and the project's own
 rows, printed by ``tools/results_table.py --rst`` from the CI run of commit
-c83ef27 on a clean clone. Lane
-figures come from the transistor lane with the MUX extracted and the other
-blocks as schematics, rows marked model are the model's estimates at the
-corner, and the logic rows come from Icarus and the flow. The lane runs the
-real logic in d_cosim with the codes that the logic and the model found at
-the same corner and a 45 % input duty. It starts at its operating point and
-compares 277 to 278 PRBS7 bits at the far-end pad, two periods and more so that every pattern meets both
+051a116 on a clean clone with nothing else running. Lane, bring-up, duty,
+driver and mux figures come from the transistors with the MUX and the
+driver extracted and the other blocks as schematics, rows marked model are
+the model's estimates at the corner, and the logic rows come from Icarus and
+the flow. The lane runs the real logic in d_cosim with the codes that the
+logic and the model found at the same corner and a 45 % input duty. It
+starts at its operating point and compares 277 to 278 PRBS7 bits at the
+far-end pad, two periods and more so that every pattern meets both
 half-rate paths. That proves no error rate, and ngspice's devices are silent
 in transient.
 
 .. list-table::
    :header-rows: 1
+
+8.2 Eyes, margins and channel
+-----------------------------
+
+The far-end eyes of the lane at every corner, from the same run
+(``tools/plot_eye.py``, transistor lane with the MUX and the driver
+extracted), are shown
+below.
+
+.. image:: img/lane_eyes.png
+   :alt: far-end eyes at every corner
+
+The model's eye against the post code and its bathtub at the chosen code are
+shown below, from the model bench of the same run at every corner
+(``tools/plot_margins.py``). The bathtub is an estimate with the random
+jitter of the clock path and the far-end noise that the model steps measured
+at each corner (section 10), named in the legend. It says how far the eye
+lies from that noise, not that such an error rate was shown.
+
+.. image:: img/margins.png
+   :alt: eye against post code and bathtub estimate
+
+The channel is the project's own model of an 8 mm switch package trace,
+250 mm of stripline and a 5 mm retimer package trace. No standard's channel
+or compliance is claimed. Its loss is shown below (``channel/plot_loss.py``).
+
+.. image:: img/channel_loss.png
+   :alt: channel insertion loss
+
+8.3 3.0 Gb/s
+------------
+
+The stretch row asks for error-free PRBS7 at 3.0 Gb/s at typical with
+bench-fed words. The lane3g0 bench drives the serialiser's word pins from a
+PRBS7 source in the bench, runs the clock at 1.5 GHz and fixes the post code
+at 9, the pre code at 0 and the DCC setting at 51, because the model and the
+duty loop are built for 2.5 Gb/s and setting 55 from 2.5 Gb/s over-corrects
+a 1.5 GHz clock. In the CI run of commit 051a116 it compared 334 bits at the
+far-end pad without error, with an eye of 87.4 mV and 0.804 UI, at
+6.40 pJ/bit (transistor lane, MUX and driver extracted). It compares from
+the first PRBS7 bit that reaches the far end, after the bench's preamble. With the first release's
+pre-driver its edges took 0.57 to 0.59 UI at this rate, so it is the stage
+that would close first at a higher rate.
+
+9. Energy
+=========
+
+The energy per bit is each block's supply current times its supply over the
+bit rate, read from the lane's own supply sources over the compared bits.
+The far-end termination's share of the driver current is counted with the
+slice, and the clock input takes no current from the lane's supplies,
+because it is DC-coupled into 100 Ω across the pair with its centre tap
+decoupled to vss. The slice takes 7.61 pJ/bit at typical at the model's
+codes (pre 0, post 10), under the specification's 24 pJ/bit and its
+14 pJ/bit stretch, with the main tap at 5.46 mA, both DACs scaled with it,
+the pre-drivers sized to the smaller pairs and the MUX latches at half the
+first release's current. It took 11.35 pJ/bit before. The far-end eye is
+115.5 to 134.0 mV over the corners, over the project's own 110 mV row. The
+energy of each supply domain at every corner, from the CI run of commit
+051a116 on a clean clone (transistor lane, MUX and driver extracted), is
+given below. Against the schematic driver the drawn one moves the slice by
+at most 0.09 pJ/bit at any corner.
 
    * - Row
      - Limit
@@ -510,67 +576,67 @@ in transient.
      - 278
    * - Far-end eye height at the model's codes (lane)
      - at least 80 mV, 110 mV own row
-     - 127.3 mV
-     - 117.9 mV
-     - 116.6 mV
-     - 135.8 mV
-     - 133.2 mV
+     - 124.7 mV
+     - 115.5 mV
+     - 115.7 mV
+     - 134.0 mV
+     - 129.2 mV
    * - Far-end eye width at the model's codes (lane)
      - at least 0.55 UI
-     - 0.900 UI
-     - 0.896 UI
-     - 0.899 UI
-     - 0.912 UI
-     - 0.911 UI
+     - 0.903 UI
+     - 0.898 UI
+     - 0.904 UI
+     - 0.914 UI
+     - 0.904 UI
    * - Model eye height against the lane's, same bits (lane)
      - within 20 %
      - 1.9 %
-     - 2.2 %
-     - 1.0 %
-     - 1.1 %
-     - 1.3 %
+     - 0.9 %
+     - 0.3 %
+     - 0.9 %
+     - 1.7 %
    * - Pre code, post code and DCC setting from the model (lane)
      -
      - 0, 10, 54
-     - 0, 10, 50
+     - 0, 11, 50
      - 0, 10, 52
      - 0, 10, 57
-     - 0, 10, 54
+     - 0, 11, 54
    * - First PRBS7 bit at the far end, from the operating point (lane)
      -
      - 36.7 ns
-     - 36.8 ns
+     - 36.9 ns
      - 36.8 ns
      - 36.6 ns
      - 36.6 ns
    * - Driver current within 2 % from the operating point (lane)
      -
-     - 12.5 ns
-     - 32.6 ns
-     - 33.6 ns
+     - 23.0 ns
+     - 23.0 ns
+     - 36.5 ns
      - 0.0 ns
      - 0.0 ns
    * - Slice energy, clock buffer and far-end termination included (lane)
      - at most 24 pJ/bit at typical
      - 7.61 pJ/bit
-     - 6.58 pJ/bit
+     - 6.64 pJ/bit
      - 6.51 pJ/bit
-     - 8.75 pJ/bit
-     - 8.78 pJ/bit
+     - 8.74 pJ/bit
+     - 8.87 pJ/bit
    * - Far-end eye height, estimate (model)
      - at least 80 mV
-     - 129.7 mV
-     - 120.7 mV
-     - 118.0 mV
-     - 137.3 mV
-     - 135.1 mV
+     - 127.3 mV
+     - 117.8 mV
+     - 115.3 mV
+     - 135.5 mV
+     - 132.3 mV
    * - Far-end eye width, estimate (model)
      - at least 0.55 UI
      - 0.924 UI
-     - 0.918 UI
-     - 0.922 UI
-     - 0.925 UI
-     - 0.922 UI
+     - 0.910 UI
+     - 0.921 UI
+     - 0.926 UI
+     - 0.916 UI
    * - Random jitter of the clock path, stage sum (model steps, schematic)
      -
      - 0.426 ps
@@ -578,33 +644,33 @@ in transient.
      - 0.646 ps
      - 0.356 ps
      - 0.467 ps
-   * - Far-end noise, 1 MHz to 10 THz (model steps, schematic)
+   * - Far-end noise, 1 MHz to 10 THz (model steps, driver extracted)
      -
-     - 0.213 mV
-     - 0.242 mV
+     - 0.212 mV
+     - 0.241 mV
+     - 0.188 mV
      - 0.189 mV
-     - 0.190 mV
-     - 0.244 mV
+     - 0.243 mV
    * - BER estimate with that jitter and noise, log10 (model)
      - at most -12
-     - -17739
-     - -12128
-     - -14965
-     - -24810
-     - -14842
+     - -17614
+     - -10832
+     - -15559
+     - -24756
+     - -13749
    * - Even/odd difference after trim, 45 % input (duty)
      - at most 20 ps
+     - 8.9 ps
      - 8.5 ps
-     - 8.5 ps
-     - 10.8 ps
-     - 7.4 ps
+     - 10.7 ps
+     - 7.2 ps
      - 5.9 ps
    * - Even/odd difference after trim, 55 % input (duty)
      - at most 20 ps
-     - 9.2 ps
-     - 6.1 ps
+     - 9.6 ps
+     - 6.0 ps
      - 6.4 ps
-     - 7.2 ps
+     - 7.1 ps
      - 7.2 ps
    * - Chopped detector residual, worst of 20 samples (detector)
      - at most 3 mV
@@ -615,23 +681,23 @@ in transient.
      -
    * - De-emphasis at code 15 (driver)
      - at least 6 dB
-     - 8.74 dB
-     - 8.64 dB
-     - 9.02 dB
-     - 8.68 dB
-     - 8.52 dB
+     - 8.55 dB
+     - 8.35 dB
+     - 8.77 dB
+     - 8.53 dB
+     - 8.33 dB
    * - De-emphasis at code 0 (driver)
      - within 0.5 dB
-     - -0.07 dB
-     - -0.23 dB
-     - -0.07 dB
-     - -0.03 dB
-     - -0.17 dB
+     - -0.20 dB
+     - -0.46 dB
+     - -0.24 dB
+     - -0.12 dB
+     - -0.31 dB
    * - Largest de-emphasis step (driver)
      - at most 1 dB
-     - 0.65 dB
+     - 0.64 dB
      - 0.63 dB
-     - 0.68 dB
+     - 0.67 dB
      - 0.64 dB
      - 0.62 dB
    * - Least de-emphasis step (driver)
@@ -643,35 +709,35 @@ in transient.
      - 0.56 dB
    * - Pre-shoot at code 7, post code 0 (driver)
      - at least 3 dB
-     - 3.86 dB
-     - 3.91 dB
-     - 3.96 dB
-     - 3.81 dB
-     - 3.83 dB
+     - 3.84 dB
+     - 3.90 dB
+     - 3.94 dB
+     - 3.78 dB
+     - 3.82 dB
    * - Pre-shoot at code 0 (driver)
      - within 0.5 dB
-     - -0.02 dB
+     - -0.01 dB
+     - 0.00 dB
      - -0.01 dB
      - -0.02 dB
-     - -0.02 dB
-     - -0.01 dB
+     - 0.00 dB
    * - Largest pre-shoot step (driver)
      - at most 1 dB
      - 0.58 dB
-     - 0.59 dB
+     - 0.60 dB
      - 0.60 dB
      - 0.57 dB
      - 0.58 dB
    * - Least pre-shoot step (driver)
      - at least 0 dB
      - 0.54 dB
-     - 0.54 dB
-     - 0.56 dB
-     - 0.54 dB
+     - 0.53 dB
+     - 0.55 dB
+     - 0.53 dB
      - 0.53 dB
    * - Output low level, pre 7 and post 15 on one side (driver)
      - at least 0.60 V
-     - 0.973 V
+     - 0.974 V
      - 0.924 V
      - 0.931 V
      - 1.023 V
@@ -682,35 +748,49 @@ in transient.
      - 0.029 %
      - 0.000 %
      - 0.000 %
-     - 0.304 %
+     - 0.299 %
    * - en_clk to the first ck312 edge, from reset (bring_up)
      -
-     - 28.1 ns
+     -
      - 28.3 ns
      - 28.3 ns
      -
      -
    * - en_drv to the driver current within 2 % (bring_up)
      -
-     - 34.6 ns
-     - 37.4 ns
-     - 37.4 ns
+     -
+     - 32.6 ns
+     - 32.6 ns
      -
      -
    * - Driver settled before ready, margin (bring_up)
      - at least 0 ns
-     - 67.8 ns
-     - 64.9 ns
-     - 64.9 ns
+     -
+     - 69.7 ns
+     - 69.7 ns
      -
      -
+   * - en_drv to the driver block's current within 2 %, worse of pre 0 and pre 7 (driver_wake)
+     -
+     - 28.7 ns
+     - 33.2 ns
+     - 32.3 ns
+     - 25.7 ns
+     - 31.8 ns
+   * - Driver block settled before ready, margin (driver_wake)
+     - at least 0 ns
+     - 73.7 ns
+     - 69.2 ns
+     - 70.1 ns
+     - 76.7 ns
+     - 70.6 ns
    * - Differential return loss to 1.25 GHz (return_loss)
      - at least 12 dB
-     - 24.6 dB
-     - 22.1 dB
-     - 22.7 dB
-     - 22.3 dB
+     - 24.1 dB
+     - 21.8 dB
      - 22.5 dB
+     - 21.9 dB
+     - 22.0 dB
    * - Least MUX swing per side (mux)
      - at least 0.55 V
      - 0.611 V
@@ -804,7 +884,7 @@ in transient.
      -
    * - Model eye against the lane's with pre at 2 or more (lane_pre2)
      - within 20 %
-     - 1.2 %
+     - 1.3 %
      -
      -
      -
@@ -873,64 +953,6 @@ in transient.
      -
      -
 
-8.2 Eyes, margins and channel
------------------------------
-
-The far-end eyes of the lane at every corner, from the same run
-(``tools/plot_eye.py``, transistor lane with the extracted MUX), are shown
-below.
-
-.. image:: img/lane_eyes.png
-   :alt: far-end eyes at every corner
-
-The model's eye against the post code and its bathtub at the chosen code are
-shown below, from the model bench of the same run at every corner
-(``tools/plot_margins.py``). The bathtub is an estimate with the random
-jitter of the clock path and the far-end noise that the model steps measured
-at each corner (section 10), named in the legend. It says how far the eye
-lies from that noise, not that such an error rate was shown.
-
-.. image:: img/margins.png
-   :alt: eye against post code and bathtub estimate
-
-The channel is the project's own model of an 8 mm switch package trace,
-250 mm of stripline and a 5 mm retimer package trace. No standard's channel
-or compliance is claimed. Its loss is shown below (``channel/plot_loss.py``).
-
-.. image:: img/channel_loss.png
-   :alt: channel insertion loss
-
-8.3 3.0 Gb/s
-------------
-
-The stretch row asks for error-free PRBS7 at 3.0 Gb/s at typical with
-bench-fed words. The lane3g0 bench drives the serialiser's word pins from a
-PRBS7 source in the bench, runs the clock at 1.5 GHz and fixes the post code
-at 9, the pre code at 0 and the DCC setting at 51, because the model and the
-duty loop are built for 2.5 Gb/s and setting 55 from 2.5 Gb/s over-corrects
-a 1.5 GHz clock. In the CI run of commit c83ef27 it compared 329 bits at the
-far-end pad without error, with an eye of 93.7 mV and 0.841 UI, at
-6.41 pJ/bit (transistor lane, MUX extracted). With the first release's
-pre-driver its edges took 0.57 to 0.59 UI at this rate, so it is the stage
-that would close first at a higher rate.
-
-9. Energy
-=========
-
-The energy per bit is each block's supply current times its supply over the
-bit rate, read from the lane's own supply sources over the compared bits.
-The far-end termination's share of the driver current is counted with the
-slice, and the clock input takes no current from the lane's supplies,
-because it is DC-coupled into 100 Ω across the pair with its centre tap
-decoupled to vss. The slice takes 7.61 pJ/bit at typical at the model's
-codes (pre 0, post 10), under the specification's 24 pJ/bit and its
-14 pJ/bit stretch, with the main tap at 5.46 mA, both DACs scaled with it,
-the pre-drivers sized to the smaller pairs and the MUX latches at half the
-first release's current. It took 11.35 pJ/bit before. The far-end eye is
-116.6 to 135.8 mV over the corners, over the project's own 110 mV row. The
-energy of each supply domain at every corner, from the CI run of commit
-c83ef27 on a clean clone (transistor lane, MUX extracted), is given below.
-
 .. list-table::
    :header-rows: 1
 
@@ -972,25 +994,25 @@ c83ef27 on a clean clone (transistor lane, MUX extracted), is given below.
      - 1.27
    * - driver and pads (vdd_drv)
      - 1.74
-     - 1.43
+     - 1.46
      - 1.39
-     - 2.12
-     - 2.12
+     - 2.11
+     - 2.17
    * - far-end termination, the driver current's share (vddrx)
      - 1.64
-     - 1.49
+     - 1.52
      - 1.43
      - 1.80
-     - 1.84
+     - 1.87
    * - slice
      - 7.61
-     - 6.58
+     - 6.64
      - 6.51
-     - 8.75
-     - 8.78
+     - 8.74
+     - 8.87
 
-With the pre tap on (pre 2, post 8, lane_pre2 at typical) the slice takes
-9.09 pJ/bit and the eye is 110.1 mV. The pre core adds 0.81 pJ/bit on
+With the pre tap on (pre 2, post 9, lane_pre2 at typical) the slice takes
+9.16 pJ/bit and the eye is 113.1 mV. The pre core adds 0.81 pJ/bit on
 vdd_mux, its pre-driver 0.55 pJ/bit and the gated bias mirrors 0.10 pJ/bit.
 With en_pre low the pre core draws at most 0.015 % of its current with
 en_pre high (mux bench), and the pre-driver, pre DAC and mirrors at most
@@ -1018,20 +1040,23 @@ duty error is left after trim.
 
 The lane bench runs the transistors with exactly these codes and compares
 the model's eye with its own over the same compared bits. Over the corners
-the model's eye lies within 1.0 to 2.2 % of the lane's (row
-model_agreement, within 20 %), and within 1.2 % in the lane at pre 2 and
-post 8.
+the model's eye lies within 0.3 to 1.9 % of the lane's (row
+model_agreement, within 20 %), and within 1.3 % in the lane at pre 2 and
+post 9 (CI of commit 051a116, MUX and driver extracted).
 
 The BER estimate takes the random jitter and noise that the model steps
-measure on the schematic at each corner, because ngspice's transient is
-noiseless. Each clock stage, from the input termination to one MUX clock
+measure at each corner, because ngspice's transient is noiseless. Each clock stage, from the input termination to one MUX clock
 driver, is held at its own crossing, its .noise is integrated to ten times
 its bandwidth and divided by its slope in a transient at the trained
 setting, and the stages add in quadrature. The far-end noise is one .noise
 run of pre-drivers, driver, pads, channel and termination at the picked
-codes. The figures of the CI run of commit c83ef27 are listed below.
+codes. The figures of the CI run of commit 051a116 are listed below, the
+clock stages on their schematics and the far-end noise with the driver
+extracted. The transmitter's share comes from the CI run of commit c83ef27
+on the schematic driver, because the extracted driver's terminations are
+counted with the rest of it and the shares by group were not printed.
 
-.. list-table:: Jitter, noise and BER estimate (model steps, schematic)
+.. list-table:: Jitter, noise and BER estimate (model steps)
    :header-rows: 1
 
    * - Figure
@@ -1047,23 +1072,23 @@ codes. The figures of the CI run of commit c83ef27 are listed below.
      - 0.356 ps
      - 0.467 ps
    * - Far-end noise, 1 MHz to 10 THz
-     - 0.213 mV
-     - 0.242 mV
+     - 0.212 mV
+     - 0.241 mV
+     - 0.188 mV
      - 0.189 mV
-     - 0.190 mV
-     - 0.244 mV
-   * - Transmitter's share of the far-end noise
+     - 0.243 mV
+   * - Transmitter's share of the far-end noise, schematic driver
      - 0.047 mV
      - 0.045 mV
      - 0.048 mV
      - 0.047 mV
      - 0.048 mV
    * - BER estimate, log10
-     - −17739
-     - −12128
-     - −14965
-     - −24810
-     - −14842
+     - −17614
+     - −10832
+     - −15559
+     - −24756
+     - −13749
 
 A seeded transient of the clock path at typical over 1,000 edges, with
 each stage's noise injected as a white source, gave 0.18 ps on rising and
@@ -1100,22 +1125,25 @@ flow). The logic has 2015 cells after synthesis and a core of 42,555 µm² at
 ===============
 
 Every row of the specification and of the project is met in the run of
-section 8. The pending list holds the CI run time and the plan's budget for
-the distortion after the detector's tap. The points below were not run or
+section 8. The pending list holds the plan's budget for the distortion
+after the detector's tap, the project's 110 mV eye at two crossed corners,
+and the clock buffer and detector, which are not drawn yet. The points below were not run or
 remain as margins to watch.
 
 * The model picks pre code 0 at every corner on this channel, so the lanes
   at the model's codes carry no pre tap. The pre path carries data on
-  transistors in one lane at typical with pre 2 and post 8 (lane_pre2).
+  transistors in one lane at typical with pre 2 and post 9 (lane_pre2).
 * A pre code is taken only while en_drv is low, so a running lane needs a
   restart with skip_cal to change it.
 * ``make crossed`` ran every block bench and the lane and duty bench at six
   crossings of process, supply, temperature and the passive devices after
   the energy cut. Every row of the specification was met there. The lane's
   eye is 100.6 and 104.4 mV at the two crossings of slow devices with the
-  low-resistance rppd and 1.14 V, under the project's own 110 mV margin,
-  and the runner could not judge the vsrc step at fast_cold_slow_rc (README
-  section 11). Skewed device corners (sf, fs) were not run.
+  low-resistance rppd and 1.14 V, under the project's own 110 mV margin.
+  The vsrc step bench now starts its held latches resolved and meets its
+  rows at every crossing (README section 11). The lane and duty bench were
+  not run at the crossings again with the driver drawn. Skewed device
+  corners (sf, fs) were not run.
 * The clock path's delay moves by up to 0.61 ps/mV on vdd_clk at slow_cold,
   so 10 mV of ripple on vdd_clk and vdd_mux gives up to 21.6 ps peak to
   peak of deterministic jitter. vdd_clk needs a quiet supply.
@@ -1124,20 +1152,24 @@ remain as margins to watch.
   estimates with the clock path's random jitter and the far-end noise
   measured by small-signal runs at each corner. They leave out the
   receiver's own noise and the host clock's jitter.
-* The even/odd distortion after the detector's tap is 6.6 to 12.1 ps at
+* The even/odd distortion after the detector's tap is 6.9 to 11.9 ps at
   50 % input, over the plan's 8 ps at typical, slow and slow_cold, since the
   latch load resistance was doubled. The duty rows (at most 20 ps after
-  trim) hold at 5.9 to 10.8 ps.
+  trim) hold at 5.9 to 10.7 ps.
+* The de-emphasis at code 0 is −0.46 dB at slow on the drawn driver,
+  0.04 dB inside its ±0.5 dB row, against −0.23 dB on the schematic driver.
+  The likely cause is the drawn route's extra capacitance on top of the
+  slow pre-driver edges, and no separate run has isolated it.
 * At 3.0 Gb/s the pre-driver's edges take 0.57 to 0.59 UI, and it is the
   stage that would close first at a higher rate. The duty loop trains at the
   rate it runs, and a fixed setting from 2.5 Gb/s over-corrects at 3.0 Gb/s.
 * The figures of this datasheet come from the CI run named in section 8 and
   not from a release run (``signoff run signoff/tx.toml --release``), which
   has not been made on this tree.
-* The whole of CI takes 348.4 CPU minutes (CI of commit c83ef27, on 8
-  cores shared with other runs), against a budget of 200 CPU minutes and
-  the specification's aim of 30 minutes. A machine with 2 cores would need
-  about 175 minutes, over the 120 that CI is given. The README's run-time
+* The whole of CI takes 183.6 CPU minutes and 35.5 minutes on 8 unshared
+  cores (CI of commit 051a116), within the budget of 200 CPU minutes but
+  over the specification's aim of 30 minutes. A machine with 2 cores would
+  need about 92 minutes of the 120 that CI is given. The README's run-time
   section says where the CPU goes.
 * The least MUX swing of the MUX alone at slow is 0.557 V against the
   0.55 V row, with the latches at half current on the extracted cores.

@@ -431,10 +431,10 @@ part they wait for.
        schematic, as one mirror unit written where five belong.
      - signoff tx, driver bench at every corner on the extracted driver,
        and fault_circuit_model (model_eye_height) and fault_circuit_driver
-       (deemph_range) caught with the driver drawn, CI of commit 51b8bfb
-       (README section 2). A patched copy at typical gave a model eye of
-       31.1 mV and a de-emphasis of 1.71 dB at code 15 on the extracted
-       driver. Failure note 16.4.
+       (deemph_range) caught at every corner with the driver drawn, CI of
+       commit 051a116 (faults 3 of 3). A patched copy at typical gave a
+       model eye of 31.1 mV and a de-emphasis of 1.71 dB at code 15 on the
+       extracted driver. Failure note 16.4.
    * - R5-2
      - serious
      - The clock buffer's centre-tap capacitor is one cap_cmim of
@@ -459,9 +459,9 @@ part they wait for.
        driver's wake-up is measured at every corner on a driver block bench
        against the sequencer's wait.
      - signoff tx, bring_up at slow and slow_cold (row
-       bring_up_ready_after_settled) and driver_wake at every corner (row
-       driver_wake_margin, at least 0 ns), CI of commit 51b8bfb (README
-       section 2).
+       bring_up_ready_after_settled, 69.7 ns of margin at both) and
+       driver_wake at every corner (row driver_wake_margin, at least 0 ns:
+       69.2 to 76.7 ns), CI of commit 051a116 (README section 2).
    * - R5-5
      - serious
      - Without shared steps the CPU budget absorbs neither the model steps
@@ -471,7 +471,9 @@ part they wait for.
        jitter and noise steps are the model bench's alone. Edge responses
        at the end swing codes only, once the swing code exists.
      - Each lane bench prints the CPU of its own model steps
-       (model_cpu_s), and ``.ci/run`` prints the whole run's CPU minutes
-       and their ratio to the typical lane's, CI of commit 51b8bfb on a
-       clean clone with nothing else running (README section 14). The
-       swing codes are not built yet.
+       (model_cpu_s, 88 to 103 CPU s a corner against 169 to 216 in the
+       model bench), and ``.ci/run`` prints the whole run's CPU minutes and
+       their ratio to the typical lane's: 183.6 CPU minutes, 27.3 times
+       the typical lane's 403.9 CPU s, CI of commit 051a116 on a clean
+       clone with nothing else running (README section 14). The swing
+       codes are not built yet.

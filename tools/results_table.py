@@ -43,7 +43,7 @@ ROWS = [
     ("Far-end eye width, estimate (model)", "at least 0.55 UI", "model:eye_width_ui", "{:.3f} UI"),
     ("Random jitter of the clock path, stage sum (model steps, schematic)", "",
      "model:ber_rj_ps", "{:.3f} ps"),
-    ("Far-end noise, 1 MHz to 10 THz (model steps, schematic)", "", "model:ber_noise_mv",
+    ("Far-end noise, 1 MHz to 10 THz (model steps, driver extracted)", "", "model:ber_noise_mv",
      "{:.3f} mV"),
     ("BER estimate with that jitter and noise, log10 (model)", "at most -12", "model:ber_log10",
      "{:.0f}"),

@@ -26,41 +26,43 @@ hostside-cml-tx is a 2.5 Gb/s NRZ current-mode transmitter lane for the host-sid
 
 ## 2. Results
 
-The table below holds the figures of the lane and its benches, printed by `tools/results_table.py` from the sign-off run `signoff run signoff/tx.toml` that CI (`.ci/run`) made on a clean clone of commit c83ef27, which took 114.9 minutes and 348.4 CPU minutes on 8 cores shared with other runs (section 14). Lane, bring-up, duty and mux figures come from the transistor netlists with the MUX extracted from its layout (capacitance only) and the other blocks as schematics with estimated wire loads and junction areas. Rows marked model are the model's estimates at the corner, and the flow rows come from the routed logic. The lane starts at its operating point and runs the real logic in d_cosim with the pre code, post code and DCC setting that the logic and the model found at the same corner, and a 45 % input duty. The model picks pre code 0 and post code 10 at every corner on this channel, so a second lane at typical (lane_pre2) runs the best pair of the model's grid with pre at 2 or more, pre 2 and post 8. The lanes' figures come from 277 to 278 compared PRBS7 bits at the far-end pad (two periods and more, every pattern on both half-rate paths), from the first PRBS7 bit that reaches the far end, which proves no error rate. ngspice's devices are silent in transient, so no noise is included in the lanes. The model's BER estimate (ber_log10, a stretch row) is -12128 to -24810 over the corners, with the random jitter of the clock path (0.356 to 0.646 ps rms) and the far-end noise (0.189 to 0.244 mV rms) that the model steps measured on the schematic at each corner (section 7.1). It says only that the eye is far from that noise, not that such a rate was shown, and it leaves out the receiver's own noise and the host clock's jitter.
+The table below holds the figures of the lane and its benches, printed by `tools/results_table.py` from the sign-off run `signoff run signoff/tx.toml` that CI (`.ci/run`) made on a clean clone of commit 051a116 with nothing else running on the machine, which took 35.5 minutes and 183.6 CPU minutes on 8 cores, 27.3 times the typical lane's 403.9 CPU s (section 14). Lane, bring-up, duty, driver and mux figures come from the transistor netlists with the MUX and the driver extracted from their layouts (capacitance only) and the other blocks as schematics with estimated wire loads and junction areas. Rows marked model are the model's estimates at the corner, and the flow rows come from the routed logic. The lane starts at its operating point and runs the real logic in d_cosim with the pre code, post code and DCC setting that the logic and the model found at the same corner, and a 45 % input duty. The model picks pre code 0 and post code 10 or 11 on this channel, so a second lane at typical (lane_pre2) runs the best pair of the model's grid with pre at 2 or more, pre 2 and post 9. The lanes' figures come from 277 to 278 compared PRBS7 bits at the far-end pad (two periods and more, every pattern on both half-rate paths), from the first PRBS7 bit that reaches the far end, which proves no error rate. ngspice's devices are silent in transient, so no noise is included in the lanes. The model's BER estimate (ber_log10, a stretch row) is -10832 to -24756 over the corners, with the random jitter of the clock path (0.356 to 0.646 ps rms) and the far-end noise (0.188 to 0.243 mV rms) that the model steps measured at each corner (section 7.1). It says only that the eye is far from that noise, not that such a rate was shown, and it leaves out the receiver's own noise and the host clock's jitter.
 
 | Row | Limit | typical | slow | slow_cold | fast | fast_hot |
 |---|---|---|---|---|---|---|
 | PRBS7 errors at the far-end pad, 2.5 Gb/s (lane) | 0 | 0 | 0 | 0 | 0 | 0 |
 | Bits compared (lane) | at least 254 | 278 | 277 | 277 | 278 | 278 |
-| Far-end eye height at the model's codes (lane) | at least 80 mV, 110 mV own row | 127.3 mV | 117.9 mV | 116.6 mV | 135.8 mV | 133.2 mV |
-| Far-end eye width at the model's codes (lane) | at least 0.55 UI | 0.900 UI | 0.896 UI | 0.899 UI | 0.912 UI | 0.911 UI |
-| Model eye height against the lane's, same bits (lane) | within 20 % | 1.9 % | 2.2 % | 1.0 % | 1.1 % | 1.3 % |
-| Pre code, post code and DCC setting from the model (lane) |  | 0, 10, 54 | 0, 10, 50 | 0, 10, 52 | 0, 10, 57 | 0, 10, 54 |
-| First PRBS7 bit at the far end, from the operating point (lane) |  | 36.7 ns | 36.8 ns | 36.8 ns | 36.6 ns | 36.6 ns |
-| Driver current within 2 % from the operating point (lane) |  | 12.5 ns | 32.6 ns | 33.6 ns | 0.0 ns | 0.0 ns |
-| Slice energy, clock buffer and far-end termination included (lane) | at most 24 pJ/bit at typical | 7.61 pJ/bit | 6.58 pJ/bit | 6.51 pJ/bit | 8.75 pJ/bit | 8.78 pJ/bit |
-| Far-end eye height, estimate (model) | at least 80 mV | 129.7 mV | 120.7 mV | 118.0 mV | 137.3 mV | 135.1 mV |
-| Far-end eye width, estimate (model) | at least 0.55 UI | 0.924 UI | 0.918 UI | 0.922 UI | 0.925 UI | 0.922 UI |
+| Far-end eye height at the model's codes (lane) | at least 80 mV, 110 mV own row | 124.7 mV | 115.5 mV | 115.7 mV | 134.0 mV | 129.2 mV |
+| Far-end eye width at the model's codes (lane) | at least 0.55 UI | 0.903 UI | 0.898 UI | 0.904 UI | 0.914 UI | 0.904 UI |
+| Model eye height against the lane's, same bits (lane) | within 20 % | 1.9 % | 0.9 % | 0.3 % | 0.9 % | 1.7 % |
+| Pre code, post code and DCC setting from the model (lane) |  | 0, 10, 54 | 0, 11, 50 | 0, 10, 52 | 0, 10, 57 | 0, 11, 54 |
+| First PRBS7 bit at the far end, from the operating point (lane) |  | 36.7 ns | 36.9 ns | 36.8 ns | 36.6 ns | 36.6 ns |
+| Driver current within 2 % from the operating point (lane) |  | 23.0 ns | 23.0 ns | 36.5 ns | 0.0 ns | 0.0 ns |
+| Slice energy, clock buffer and far-end termination included (lane) | at most 24 pJ/bit at typical | 7.61 pJ/bit | 6.64 pJ/bit | 6.51 pJ/bit | 8.74 pJ/bit | 8.87 pJ/bit |
+| Far-end eye height, estimate (model) | at least 80 mV | 127.3 mV | 117.8 mV | 115.3 mV | 135.5 mV | 132.3 mV |
+| Far-end eye width, estimate (model) | at least 0.55 UI | 0.924 UI | 0.910 UI | 0.921 UI | 0.926 UI | 0.916 UI |
 | Random jitter of the clock path, stage sum (model steps, schematic) |  | 0.426 ps | 0.548 ps | 0.646 ps | 0.356 ps | 0.467 ps |
-| Far-end noise, 1 MHz to 10 THz (model steps, schematic) |  | 0.213 mV | 0.242 mV | 0.189 mV | 0.190 mV | 0.244 mV |
-| BER estimate with that jitter and noise, log10 (model) | at most -12 | -17739 | -12128 | -14965 | -24810 | -14842 |
-| Even/odd difference after trim, 45 % input (duty) | at most 20 ps | 8.5 ps | 8.5 ps | 10.8 ps | 7.4 ps | 5.9 ps |
-| Even/odd difference after trim, 55 % input (duty) | at most 20 ps | 9.2 ps | 6.1 ps | 6.4 ps | 7.2 ps | 7.2 ps |
+| Far-end noise, 1 MHz to 10 THz (model steps, driver extracted) |  | 0.212 mV | 0.241 mV | 0.188 mV | 0.189 mV | 0.243 mV |
+| BER estimate with that jitter and noise, log10 (model) | at most -12 | -17614 | -10832 | -15559 | -24756 | -13749 |
+| Even/odd difference after trim, 45 % input (duty) | at most 20 ps | 8.9 ps | 8.5 ps | 10.7 ps | 7.2 ps | 5.9 ps |
+| Even/odd difference after trim, 55 % input (duty) | at most 20 ps | 9.6 ps | 6.0 ps | 6.4 ps | 7.1 ps | 7.2 ps |
 | Chopped detector residual, worst of 20 samples (detector) | at most 3 mV | 0.01 mV |  | 0.13 mV |  |  |
-| De-emphasis at code 15 (driver) | at least 6 dB | 8.74 dB | 8.64 dB | 9.02 dB | 8.68 dB | 8.52 dB |
-| De-emphasis at code 0 (driver) | within 0.5 dB | -0.07 dB | -0.23 dB | -0.07 dB | -0.03 dB | -0.17 dB |
-| Largest de-emphasis step (driver) | at most 1 dB | 0.65 dB | 0.63 dB | 0.68 dB | 0.64 dB | 0.62 dB |
+| De-emphasis at code 15 (driver) | at least 6 dB | 8.55 dB | 8.35 dB | 8.77 dB | 8.53 dB | 8.33 dB |
+| De-emphasis at code 0 (driver) | within 0.5 dB | -0.20 dB | -0.46 dB | -0.24 dB | -0.12 dB | -0.31 dB |
+| Largest de-emphasis step (driver) | at most 1 dB | 0.64 dB | 0.63 dB | 0.67 dB | 0.64 dB | 0.62 dB |
 | Least de-emphasis step (driver) | at least 0 dB | 0.56 dB | 0.57 dB | 0.58 dB | 0.55 dB | 0.56 dB |
-| Pre-shoot at code 7, post code 0 (driver) | at least 3 dB | 3.86 dB | 3.91 dB | 3.96 dB | 3.81 dB | 3.83 dB |
-| Pre-shoot at code 0 (driver) | within 0.5 dB | -0.02 dB | -0.01 dB | -0.02 dB | -0.02 dB | -0.01 dB |
-| Largest pre-shoot step (driver) | at most 1 dB | 0.58 dB | 0.59 dB | 0.60 dB | 0.57 dB | 0.58 dB |
-| Least pre-shoot step (driver) | at least 0 dB | 0.54 dB | 0.54 dB | 0.56 dB | 0.54 dB | 0.53 dB |
-| Output low level, pre 7 and post 15 on one side (driver) | at least 0.60 V | 0.973 V | 0.924 V | 0.931 V | 1.023 V | 1.022 V |
-| Pre tap's pre-driver, DAC and mirrors with en_pre low, worst (driver) | at most 1 % | 0.002 % | 0.029 % | 0.000 % | 0.000 % | 0.304 % |
-| en_clk to the first ck312 edge, from reset (bring_up) |  | 28.1 ns | 28.3 ns | 28.3 ns |  |  |
-| en_drv to the driver current within 2 % (bring_up) |  | 34.6 ns | 37.4 ns | 37.4 ns |  |  |
-| Driver settled before ready, margin (bring_up) | at least 0 ns | 67.8 ns | 64.9 ns | 64.9 ns |  |  |
-| Differential return loss to 1.25 GHz (return_loss) | at least 12 dB | 24.6 dB | 22.1 dB | 22.7 dB | 22.3 dB | 22.5 dB |
+| Pre-shoot at code 7, post code 0 (driver) | at least 3 dB | 3.84 dB | 3.90 dB | 3.94 dB | 3.78 dB | 3.82 dB |
+| Pre-shoot at code 0 (driver) | within 0.5 dB | -0.01 dB | 0.00 dB | -0.01 dB | -0.02 dB | 0.00 dB |
+| Largest pre-shoot step (driver) | at most 1 dB | 0.58 dB | 0.60 dB | 0.60 dB | 0.57 dB | 0.58 dB |
+| Least pre-shoot step (driver) | at least 0 dB | 0.54 dB | 0.53 dB | 0.55 dB | 0.53 dB | 0.53 dB |
+| Output low level, pre 7 and post 15 on one side (driver) | at least 0.60 V | 0.974 V | 0.924 V | 0.931 V | 1.023 V | 1.022 V |
+| Pre tap's pre-driver, DAC and mirrors with en_pre low, worst (driver) | at most 1 % | 0.002 % | 0.029 % | 0.000 % | 0.000 % | 0.299 % |
+| en_clk to the first ck312 edge, from reset (bring_up) |  |  | 28.3 ns | 28.3 ns |  |  |
+| en_drv to the driver current within 2 % (bring_up) |  |  | 32.6 ns | 32.6 ns |  |  |
+| Driver settled before ready, margin (bring_up) | at least 0 ns |  | 69.7 ns | 69.7 ns |  |  |
+| en_drv to the driver block's current within 2 %, worse of pre 0 and pre 7 (driver_wake) |  | 28.7 ns | 33.2 ns | 32.3 ns | 25.7 ns | 31.8 ns |
+| Driver block settled before ready, margin (driver_wake) | at least 0 ns | 73.7 ns | 69.2 ns | 70.1 ns | 76.7 ns | 70.6 ns |
+| Differential return loss to 1.25 GHz (return_loss) | at least 12 dB | 24.1 dB | 21.8 dB | 22.5 dB | 21.9 dB | 22.0 dB |
 | Least MUX swing per side (mux) | at least 0.55 V | 0.611 V | 0.596 V | 0.613 V | 0.593 V | 0.585 V |
 | Greatest MUX swing per side (mux) | at most 0.75 V | 0.661 V | 0.671 V | 0.706 V | 0.640 V | 0.625 V |
 | MUX held level after five equal bits (mux) | at least 0.55 V | 0.617 V | 0.613 V | 0.621 V | 0.597 V | 0.596 V |
@@ -74,7 +76,7 @@ The table below holds the figures of the lane and its benches, printed by `tools
 | PRBS7 errors with pre at 2 or more (lane_pre2) | 0 | 0 |  |  |  |  |
 | Bits compared with pre at 2 or more (lane_pre2) | at least 254 | 278 |  |  |  |  |
 | Pre code of that run (lane_pre2) | at least 2 | 2 |  |  |  |  |
-| Model eye against the lane's with pre at 2 or more (lane_pre2) | within 20 % | 1.2 % |  |  |  |  |
+| Model eye against the lane's with pre at 2 or more (lane_pre2) | within 20 % | 1.3 % |  |  |  |  |
 | Channel loss at 1.25 GHz (channel, model) | 9 to 9.5 dB | 9.25 dB |  |  |  |  |
 | Logic bench failures and cases (logic, model) | 0 of at least 6 | 0 of 35 |  |  |  |  |
 | Unknown logic outputs after reset (reset, Icarus) | 0 | 0 |  |  |  |  |
@@ -92,28 +94,51 @@ The table below holds the figures of the lane and its benches, printed by `tools
 | serialiser and dividers (vdd_ser) | 0.29 | 0.26 | 0.26 | 0.33 | 0.34 |
 | MUX cores and their clock buffers and drivers (vdd_mux) | 1.67 | 1.43 | 1.47 | 1.90 | 1.87 |
 | pre-drivers (vdd_pre) | 1.10 | 0.93 | 0.93 | 1.27 | 1.27 |
-| driver and pads (vdd_drv) | 1.74 | 1.43 | 1.39 | 2.12 | 2.12 |
-| far-end termination, the driver current's share (vddrx) | 1.64 | 1.49 | 1.43 | 1.80 | 1.84 |
-| slice | 7.61 | 6.58 | 6.51 | 8.75 | 8.78 |
+| driver and pads (vdd_drv) | 1.74 | 1.46 | 1.39 | 2.11 | 2.17 |
+| far-end termination, the driver current's share (vddrx) | 1.64 | 1.52 | 1.43 | 1.80 | 1.87 |
+| slice | 7.61 | 6.64 | 6.51 | 8.74 | 8.87 |
 
-The slice takes 7.61 pJ/bit at typical at the model's codes (pre 0, post 10), under the 8 pJ/bit aim of the energy plan and the 14 pJ/bit stretch, against 11.35 pJ/bit before the energy cut (CI of commit 73ec8ac). The main tap runs 5.46 mA in place of 8 mA with both DACs scaled with it, the pre-drivers are sized to the smaller pairs, and the MUX latches carry half their former current into twice the load resistance with their clock stages halved. The far-end eye is 116.6 to 135.8 mV over the corners, so the project's own row of 110 mV (30 mV over the eye row, for the crossed corners and the model's spread) is met. The energy by supply domain at every corner is in the second table. With the pre tap on (lane_pre2, pre 2 and post 8) the slice takes 9.09 pJ/bit at typical with an eye of 110.1 mV: the pre core adds 0.81 pJ/bit on vdd_mux, its pre-driver 0.55 pJ/bit and the gated mirrors 0.10 pJ/bit. With en_pre low the pre core draws at most 0.015 % of its current (mux bench) and the pre-driver, pre DAC and mirrors at most 0.30 % (driver bench, fast_hot). The clock input is DC-coupled into 100 ohm across the pair, so the host clock's current does not flow in vdd_clk (design review R3-10). At 3.0 Gb/s on bench-fed words (lane3g0, typical, pre 0, post 9, setting 51) the same CI run compared 329 bits without error, with an eye of 93.7 mV and 0.841 UI and 6.41 pJ/bit (MUX extracted). From reset, the bring-up bench on the same transistors starts ck312 28.1 to 28.3 ns after en_clk, and the driver current comes within 2 % of its final value 34.6 to 37.4 ns after en_drv, 64.9 ns or more before ready rises at typical, slow and slow_cold.
+The slice takes 7.61 pJ/bit at typical at the model's codes (pre 0, post 10), under the 8 pJ/bit aim of the energy plan and the 14 pJ/bit stretch, against 11.35 pJ/bit before the energy cut (CI of commit 73ec8ac). The main tap runs 5.46 mA in place of 8 mA with both DACs scaled with it, the pre-drivers are sized to the smaller pairs, and the MUX latches carry half their former current into twice the load resistance with their clock stages halved. The far-end eye is 115.5 to 134.0 mV over the corners on the drawn driver, so the project's own row of 110 mV (30 mV over the eye row, for the crossed corners and the model's spread) is met, with 5.5 mV to spare at slow. The energy by supply domain at every corner is in the second table. With the pre tap on (lane_pre2, pre 2 and post 9) the slice takes 9.16 pJ/bit at typical with an eye of 113.1 mV: the pre core adds 0.81 pJ/bit on vdd_mux, its pre-driver 0.55 pJ/bit and the gated mirrors 0.10 pJ/bit. With en_pre low the pre core draws at most 0.015 % of its current (mux bench) and the pre-driver, pre DAC and mirrors at most 0.30 % (driver bench, fast_hot). The clock input is DC-coupled into 100 ohm across the pair, so the host clock's current does not flow in vdd_clk (design review R3-10). At 3.0 Gb/s on bench-fed words (lane3g0, typical, pre 0, post 9, setting 51) the same CI run compared 334 bits without error, with an eye of 87.4 mV and 0.804 UI and 6.40 pJ/bit (MUX and driver extracted). From reset, the bring-up bench on the same transistors at slow and slow_cold starts ck312 28.3 ns after en_clk, and the driver current comes within 2 % of its final value 32.6 ns after en_drv, 69.7 ns before ready rises. On the driver block bench (driver_wake) the driver and pre-drivers settle 25.7 to 33.2 ns after en_drv at every corner, the pre tap on being the slower case, which leaves at least 69.2 ns of the sequencer's 102.4 ns wait.
 
 The far-end eyes at every corner below are from the same run (`tools/plot_eye.py`).
 
 ![far-end eyes](doc/img/lane_eyes.png)
 
+### 2.1 Schematic and drawn driver
+
+The table below puts the driver's figures as a schematic, with its estimated 20 fF of route on each output (CI of commit c83ef27, MUX extracted), beside those of the drawn driver (CI of commit 051a116, MUX and driver extracted). Nothing else in the circuits changed between the two runs, and the model steps of the later run give the earlier figures to every printed digit when the driver is a schematic (model and lane benches at typical, run before and after the shared steps were taken out).
+
+| Figure | Driver | typical | slow | slow_cold | fast | fast_hot |
+|---|---|---|---|---|---|---|
+| Far-end eye height (lane) | schematic | 127.3 mV | 117.9 mV | 116.6 mV | 135.8 mV | 133.2 mV |
+| | drawn | 124.7 mV | 115.5 mV | 115.7 mV | 134.0 mV | 129.2 mV |
+| Pre and post code from the model (lane) | schematic | 0, 10 | 0, 10 | 0, 10 | 0, 10 | 0, 10 |
+| | drawn | 0, 10 | 0, 11 | 0, 10 | 0, 10 | 0, 11 |
+| Slice energy (lane) | schematic | 7.61 pJ/bit | 6.58 pJ/bit | 6.51 pJ/bit | 8.75 pJ/bit | 8.78 pJ/bit |
+| | drawn | 7.61 pJ/bit | 6.64 pJ/bit | 6.51 pJ/bit | 8.74 pJ/bit | 8.87 pJ/bit |
+| Differential return loss to 1.25 GHz (return_loss) | schematic | 24.6 dB | 22.1 dB | 22.7 dB | 22.3 dB | 22.5 dB |
+| | drawn | 24.1 dB | 21.8 dB | 22.5 dB | 21.9 dB | 22.0 dB |
+| De-emphasis at code 15 (driver) | schematic | 8.74 dB | 8.64 dB | 9.02 dB | 8.68 dB | 8.52 dB |
+| | drawn | 8.55 dB | 8.35 dB | 8.77 dB | 8.53 dB | 8.33 dB |
+| De-emphasis at code 0 (driver) | schematic | -0.07 dB | -0.23 dB | -0.07 dB | -0.03 dB | -0.17 dB |
+| | drawn | -0.20 dB | -0.46 dB | -0.24 dB | -0.12 dB | -0.31 dB |
+| Largest and least de-emphasis step (driver) | schematic | 0.65, 0.56 dB | 0.63, 0.57 dB | 0.68, 0.58 dB | 0.64, 0.55 dB | 0.62, 0.56 dB |
+| | drawn | 0.64, 0.56 dB | 0.63, 0.57 dB | 0.67, 0.58 dB | 0.64, 0.55 dB | 0.62, 0.56 dB |
+
+The drawn route carries 26.8 fF on each output against the 20 fF estimate, so the return loss falls by 0.2 to 0.5 dB and the de-emphasis at code 15 by 0.15 to 0.29 dB. The far-end eye falls by 0.9 to 4.0 mV, and at slow and fast_hot the model now picks post 11. The energy moves by at most 0.09 pJ/bit. The de-emphasis steps are unchanged within 0.01 dB, because the DAC branches are matched rows. The de-emphasis at code 0 moves by 0.09 to 0.23 dB, to -0.46 dB at slow, which leaves 0.04 dB inside its ±0.5 dB row, the least margin of any driver row. It compares the first bit after a change with the last bit of a run of three or more, so an output edge that has not settled by the bit's centre reads as negative de-emphasis. The likely cause is the drawn route's extra 6.8 fF on each output on top of the slow corner's slower pre-driver edges, and no separate run has isolated it.
+
 ## 3. Getting started
 
 The project needs ngspice 45, Icarus Verilog 13, Verilator 5, Yosys with read_slang, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 with the packages of `requirements.txt`, and `signoff`, the sign-off tool of this team. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is on the pending list (`signoff/pending`).
 
-On a fresh machine each of the two commands below installs the Python packages first. The first runs the model steps and then the transistor lane at typical (about 13 minutes of one core) and prints the figures of both. The second runs the lint, the unit tests and then `signoff run` on every configuration in `signoff/` (about 58 minutes and 293 CPU minutes on 8 cores, section 14).
+On a fresh machine each of the two commands below installs the Python packages first. The first draws and extracts the MUX and the driver, runs the lane's model steps and then the transistor lane at typical (about 7 minutes of one core, 404 CPU s in the CI run of commit 051a116) and prints the figures of both. The second runs the lint, the unit tests and then `signoff run` on every configuration in `signoff/` (35.5 minutes and 183.6 CPU minutes on 8 cores with nothing else running, CI of commit 051a116, section 14).
 
 ```
 make lane CORNER=typical
 make test
 ```
 
-`make layout` draws the MUX into `build/layout/mux.gds` and `make extract` writes its extracted netlist with merged fingers (section 8.1), both of which `make test` does before sign-off. `make flow` runs the logic through the stock OpenROAD flow (section 5.3). The project also needs OpenROAD with its ORFS flow scripts in `$FLOW_HOME` and KLayout. Other targets are `make sim-BENCH CORNER=...` for one bench at one corner (benches: lane, lane_pre2, bring_up, lane3g0, model, duty, detector, driver, return_loss, mux, channel, logic, reset, flow), `make lint` for the logic's lint and latch check, `make lane-codes` for the lane at the model's post code and two codes either side of it (section 7), `make crossed` for the block benches at the crossed corners (section 11, about 70 minutes on two processes), `make lane-behavioural` for the lane with behavioural blocks, and `make plots` for the pictures, drawn from a whole sign-off run (`RUN=build/signoff/tx` by default).
+`make layout` draws the MUX and the driver into `build/layout/mux.gds` and `build/layout/driver.gds`, and `make extract` writes their extracted netlists with merged fingers (sections 4.2 and 8.1), both of which `make test` does before sign-off. `make flow` runs the logic through the stock OpenROAD flow (section 5.3). The project also needs OpenROAD with its ORFS flow scripts in `$FLOW_HOME` and KLayout. Other targets are `make sim-BENCH CORNER=...` for one bench at one corner (benches: lane, lane_pre2, bring_up, lane3g0, model, duty, detector, driver, driver_wake, return_loss, mux, channel, logic, reset, flow), `make lint` for the logic's lint and latch check, `make lane-codes` for the lane at the model's post code and two codes either side of it (section 7), `make crossed` for the block benches at the crossed corners (section 11, about 70 minutes on two processes), `make lane-behavioural` for the lane with behavioural blocks, and `make plots` for the pictures, drawn from a whole sign-off run (`RUN=build/signoff/tx` by default).
 
 ## 4. Cells
 
@@ -163,7 +188,7 @@ The fourth start edge at slow and slow_cold comes from one release phase inside 
 
 The driver is drawn by `layout/driver.py` in KLayout from the kit's PCells (sg13_lv_nmos, sg13_lv_pmos, rppd, ptap1, ntap1), with the helpers that it shares with `layout/mux.py` (boxes, cut arrays, PCell placement) in `layout/draw.py`. The main, post and pre pairs sit on the block's axis under the two rppd back-terminations, and the outn half (pairs, drain plate, Metal4 route and termination) is drawn once and mirrored for outp, so both outputs see the same wire. Each output leaves on Metal4 at the top edge, where the pad cell's opening is, with the termination beside that end. The main tail is four rows of 56 unit fingers (1.95 um, L 0.5 um) with the four fingers of its mirror diode at the centre of the two middle rows, so the tail and its diode share one centroid. Each DAC is one row of the same unit fingers in which every branch and the diode take mirrored places about the row's centre, with a dummy at each end, and each branch's source track widens with its weight, so every branch sees the same drop along its track. The switches and replica switches sit below their DAC, and the enable gates and inverters left of the arrays. Supply straps on Metal2 and Metal3 carry the 10.6 mA of the top swing code of the third release's plan. Extraction gives capacitance only, so their drop is estimated by hand in the script: about 2.5 mV on vdd to a termination and up to 10 mV on vss from the tails to the pin, which costs the tails headroom but not their ratio, because each diode shares the vss of its own row.
 
-The figures below are from `signoff run signoff/driver.toml` in the CI run of commit 51b8bfb on a clean clone (SIGNOFF PASS). DRC is run with the kit's KLayout deck, and LVS matches the extracted layout to `circuits/driver.sp`, from which the 20 fF route estimates of each output were removed because the drawn route replaces them. `make extract` writes Magic's 541 fingers as 40 devices (`tools/merge_fingers.py`), and every bench of `signoff/tx.toml` that lists the driver simulates that netlist.
+The figures below are from `signoff run signoff/driver.toml` in the CI run of commit 051a116 on a clean clone (SIGNOFF PASS). DRC is run with the kit's KLayout deck, and LVS matches the extracted layout to `circuits/driver.sp`, from which the 20 fF route estimates of each output were removed because the drawn route replaces them. `make extract` writes Magic's 541 fingers as 40 devices (`tools/merge_fingers.py`), and every bench of `signoff/tx.toml` that lists the driver simulates that netlist.
 
 | Figure | Value |
 |---|---|
@@ -298,7 +323,7 @@ The model is a real-number SystemVerilog model of the lane around the real tx_lo
 
 The steps at a corner are listed below.
 
-| Step | Circuit (schematic, at the corner) | Gives |
+| Step | Circuit at the corner (MUX and driver extracted wherever they stand, the other cells as schematics) | Gives |
 |---|---|---|
 | clock buffer table | clkbuf and bias with copies of the first clock stages of the serialiser and of the three MUX cores as its load, all 64 settings in one stepped run at the input duty | the differential high time (ckp high less ckn high, halved, as the detector and the MUX see it) at every setting |
 | detector | dutydet alone, four short runs | gain, raw offset, time constant, ripple, input common-mode range, stopped levels |
@@ -312,7 +337,7 @@ The steps at a corner are listed below.
 
 The model's clock path turns the input duty and the DCC setting into ckp and ckn high times from the table. Its detector is a first-order filter per phase that starts from the stopped clock's levels, with the measured ripple added before the swap (so chopping keeps it, as in the circuit), the raw offset, the input common-mode range and a sign-only decision on each det_clk edge. Its ck312 runs only after ser_rst is released. Assertions hold the codes and status free of unknowns, en_drv low while en_clk is low, a wait of at least T_SETTLE and six time constants before every decision, and the gearbox FIFO free of overflow and underflow.
 
-The data path places each bit's edge response at its own UI start, with even UIs (ckp high) as long as the table's high time at the setting and odd UIs the rest of the period, because one response for every bit over-reads the eye whenever even and odd UIs differ. The pre tap's stream carries bit n + 1 in the slot of bit n and the post tap's bit n − 1. For each of the 8 × 16 (pre, post) pairs the budget superposes two PRBS7 periods (254 bits, every pattern on both half-rate paths), sweeps the sampling delay in 1 ps steps and takes the eye height as the least 1 less the greatest 0. The pair with the highest eye is chosen, and a tie goes to the pair with the lower supply current of the taps' own blocks. The currents of the pre tap's pre-driver, DAC and gated mirrors count only when the pre code is not 0. The best pair with pre at 2 or more is printed as well (model.pre2_*), for the second lane run. The eye width is one UI less the peak-to-peak spread of the zero crossings. The SV data path sums the same responses as cursors over the same bits as a check, and the bench fails when the two eyes differ by more than 2 mV. The BER estimate averages the Gaussian tail of each sample's margin with the clock path's random jitter, through the slope at the sample, and the far-end noise, both measured on the schematic at the corner (section 7.1) and printed beside it (ber_rj_ps, ber_noise_mv). It stays an estimate: the receiver's own noise and the host clock's jitter are not in it. The energy is each block's supply current times vdd over 2.5 Gb/s, with the far-end termination's share of the driver current counted with the slice.
+The data path places each bit's edge response at its own UI start, with even UIs (ckp high) as long as the table's high time at the setting and odd UIs the rest of the period, because one response for every bit over-reads the eye whenever even and odd UIs differ. The pre tap's stream carries bit n + 1 in the slot of bit n and the post tap's bit n − 1. For each of the 8 × 16 (pre, post) pairs the budget superposes two PRBS7 periods (254 bits, every pattern on both half-rate paths), sweeps the sampling delay in 1 ps steps and takes the eye height as the least 1 less the greatest 0. The pair with the highest eye is chosen, and a tie goes to the pair with the lower supply current of the taps' own blocks. The currents of the pre tap's pre-driver, DAC and gated mirrors count only when the pre code is not 0. The best pair with pre at 2 or more is printed as well (model.pre2_*), for the second lane run. The eye width is one UI less the peak-to-peak spread of the zero crossings. The SV data path sums the same responses as cursors over the same bits as a check, and the bench fails when the two eyes differ by more than 2 mV. The BER estimate averages the Gaussian tail of each sample's margin with the clock path's random jitter, through the slope at the sample, and the far-end noise, both measured at the corner, the clock path on its schematic and the output noise with the driver extracted (section 7.1) and printed beside it (ber_rj_ps, ber_noise_mv). It stays an estimate: the receiver's own noise and the host clock's jitter are not in it. The energy is each block's supply current times vdd over 2.5 Gb/s, with the far-end termination's share of the driver current counted with the slice.
 
 The known limits of the model are these. The edge responses superpose exactly only for a linear path, and the pre-drivers limit. Each DAC's step at a code comes from the DC sweep, and its edge shape is interpolated in the code between the measured codes (failure note 14.5). The responses are held at their value after 23 ns, about 10 to 12 mV short of the settled step. The MUX is replaced by a source with its swing, levels and load resistance, so the MUX's own even/odd distortion is not in the model.
 
@@ -367,13 +392,13 @@ The converter dominates: 2.8 mV rms at its output over 11 GHz against a slope of
 
 The method was tested in two ways. A resistively loaded CML stage with a long-channel pair is checked against hand figures in `tests/test_jitter.py` (bandwidth within 10 %, white density 8kTR(1 + γgmR) within 25 %, jitter within 20 %). The sum was also set against a seeded transient of the clock path alone at typical (`make jitter-check`): each stage's noise, as a white trrandom source of the density and band that its .noise run gave, at its input, and a second run with every source at zero sigma, so that both runs step alike and the difference of their paired edge times is the injected jitter alone. Over 1,000 edges (commit b3a2289, the circuits of the CI run, 6,130 CPU s) the transient gives 0.184 ps on rising and 0.131 ps on falling edges against the sum's 0.426 ps, 0.43 and 0.31 of it (failure note 15.11). The stage sum therefore reads high by a factor of 2 to 3, most likely because .noise holds each high-gain stage at its crossing for good while an edge passes it within its edge time. The estimate takes the sum, which errs on the safe side.
 
-The output noise is one .noise run of the three pre-drivers, driver, pads, channel and the far-end termination (50 ohm and 200 fF a side) at the picked codes, with the data held static and the MUX outputs fed through noiseless 1 kohm at their levels, so the MUX's own noise is not included. It is integrated from 1 MHz to 10 THz and the run fails when more than 3 % of the variance lies in the last decade. The figures of the same CI run are listed below in mV rms, differential.
+The output noise is one .noise run of the three pre-drivers, driver, pads, channel and the far-end termination (50 ohm and 200 fF a side) at the picked codes, with the data held static and the MUX outputs fed through noiseless 1 kohm at their levels, so the MUX's own noise is not included. It is integrated from 1 MHz to 10 THz and the run fails when more than 3 % of the variance lies in the last decade. The figures of the CI run of commit c83ef27, on the schematic driver, are listed below in mV rms, differential. On the drawn driver (CI of commit 051a116) the estimate's noise is 0.212, 0.241, 0.188, 0.189 and 0.243 mV at the same corners, and the back-terminations are counted with the driver, because the extracted netlist renames them (failure note 16.5). The shares by group were not printed in that run.
 
 | Figure | typical | slow | slow_cold | fast | fast_hot |
 |---|---|---|---|---|---|
 | far end, the estimate's noise | 0.213 | 0.242 | 0.189 | 0.190 | 0.244 |
 | far end, to 10 GHz | 0.109 | 0.118 | 0.099 | 0.101 | 0.121 |
-| pre-drivers, driver and back-terminations at the far end | 0.047 | 0.045 | 0.048 | 0.047 | 0.048 |
+| pre-drivers, driver and back-terminations at the far end (schematic driver) | 0.047 | 0.045 | 0.048 | 0.047 | 0.048 |
 | far-end termination | 0.155 | 0.178 | 0.137 | 0.137 | 0.178 |
 | channel | 0.128 | 0.148 | 0.113 | 0.113 | 0.148 |
 | bias mirrors | 0.042 | 0.037 | 0.036 | 0.042 | 0.044 |
@@ -515,8 +540,8 @@ The five locked corners move process, supply, temperature and the passive device
 |---|---|---|---|
 | mux, driver, return_loss, detector | sign-off deck and post script | schematic | every row of the configuration on the bench |
 | clkbuf, serialiser_reset, bias_step | deck of benches/blocks | schematic | the runner's own limits, and the MUX swing window for the bias step |
-| lane | command of the configuration, model steps first | the configuration's, MUX extracted | errors, bits, eye height and width, model agreement |
-| duty | command of the configuration, model steps first | the configuration's, MUX extracted | trimmed even/odd difference at 45 % and 55 % input |
+| lane | command of the configuration, model steps first | the configuration's, MUX and driver extracted since the driver was drawn | errors, bits, eye height and width, model agreement |
+| duty | command of the configuration, model steps first | the configuration's, MUX and driver extracted since the driver was drawn | trimmed even/odd difference at 45 % and 55 % input |
 
 The lane and the duty bench are given what signoff gives a command bench: the crossing's header, the netlist of the cells that the configuration lists for the bench (the extracted netlist wherever a cell has one), the run folder and the supply. A command that exits non-zero, prints a line that is not a figure, leaves out a judged figure or runs over its minutes in the configuration (60 for the lane, 45 for duty) fails at that crossing. Every row of the configuration on a judged figure applies, including those limited to other corners. The lane's energy per bit is printed below the table and is not judged, because the energy rows hold at typical alone.
 
@@ -569,9 +594,9 @@ The points below depart from the plan's figures. Each was measured on the schema
 | DCC range at the fast corner | about ±6 % of duty | 6.14 % after the DAC unit was cut to 0.72 of a diode finger (clock buffer block bench) |
 | DCC half step near the trim points at the slow corner | about 5.3 ps of even/odd difference | 5.05 ps (clock buffer block bench) |
 | Duty error common to ckp and ckn, which the detector cannot see | not budgeted | up to 13 ps at slow. The driver output follows the differential figure within 2 ps, so it does not reach the output (duty bench) |
-| Distortion after the detector's tap at 50 % input | at most 8 ps | 6.6 to 12.1 ps with the 1010 pattern into the bench receiver's 50 ohm (duty bench, CI of commit c83ef27), over the plan's figure at typical, slow and slow_cold, against 3.3 to 5.8 ps before the latch current was halved (CI of commit 73ec8ac) and 0.4 to 1.2 ps with the two-core MUX. The likely cause is the latch load resistance, doubled to 2.7 kohm, on the unequal wires of the two half-rate paths (13.6 fF on latch 2's long feed to the selector, 7.0 fF on latch 5), which no separate run has checked (failure note 15.19). The duty rows, at most 20 ps after trim, hold at 5.9 to 10.8 ps |
+| Distortion after the detector's tap at 50 % input | at most 8 ps | 6.9 to 11.9 ps with the 1010 pattern into the bench receiver's 50 ohm on the drawn driver (duty bench, CI of commit 051a116), 6.6 to 12.1 ps on the schematic driver (CI of commit c83ef27), over the plan's figure at typical, slow and slow_cold, against 3.3 to 5.8 ps before the latch current was halved (CI of commit 73ec8ac) and 0.4 to 1.2 ps with the two-core MUX. The likely cause is the latch load resistance, doubled to 2.7 kohm, on the unequal wires of the two half-rate paths (13.6 fF on latch 2's long feed to the selector, 7.0 fF on latch 5), which no separate run has checked (failure note 15.19). The duty rows, at most 20 ps after trim, hold at 5.9 to 10.7 ps on the drawn driver |
 | Filter time constant of the detector | at least 150 ns | 192 to 294 ns, so T_SETTLE is 320 clk_word cycles (detector characterisation) |
-| Driver settling after en_drv | not budgeted | 16 to 23 ns to 2 % of the final current, set by the mirror diode's 100 µA charging the tail gate (driver enable bench). ready follows en_drv by 16 clk_word cycles. In the lane from reset the vdd_drv current comes within 2 % of its final value 25.0 to 65.3 ns after en_drv (bring-up bench, CI of abcd6a3), most of it, as in the first release's lane, the channel's dielectric branches charging as the outputs' common mode steps down. With the three-tap driver it was 25.0 to 66.2 ns (CI of commit 73ec8ac), and with the 5.46 mA driver it is 34.6 to 37.4 ns (CI of commit c83ef27) |
+| Driver settling after en_drv | not budgeted | 16 to 23 ns to 2 % of the final current, set by the mirror diode's 100 µA charging the tail gate (driver enable bench). ready follows en_drv by 16 clk_word cycles. In the lane from reset the vdd_drv current comes within 2 % of its final value 25.0 to 65.3 ns after en_drv (bring-up bench, CI of abcd6a3), most of it, as in the first release's lane, the channel's dielectric branches charging as the outputs' common mode steps down. With the three-tap driver it was 25.0 to 66.2 ns (CI of commit 73ec8ac), with the 5.46 mA driver 34.6 to 37.4 ns (CI of commit c83ef27), and on the drawn driver 32.6 ns at slow and slow_cold, read over 19.2 ns windows (CI of commit 051a116, failure note 16.7). The driver block alone (driver_wake, static data, every corner) settles in 25.7 to 33.2 ns |
 | Lane run with the logic in d_cosim | about 300 UI from the operating point | 370 UI (148 ns), because the first PRBS7 word reaches the far end 36 ns into the run: 13.9 ns to the ser_rst release through the reset synchroniser, 2.5 ns to the first ck312 edge and 12.8 ns through the ck312 reset and pattern synchronisers before the first PRBS7 word, then 6.6 ns through serialiser, MUX, pre-driver, driver and channel (lane at typical, schematic MUX) |
 | Driver pair overdrive at slow_cold | about 0.2 V | 0.33 V, with the tail keeping 0.27 V (8 mA driver; the 5.46 mA driver keeps the current density of every pair and tail) |
 | Pre-driver 10-90 % edges | well under one UI | 0.51 to 0.58 UI |
@@ -581,40 +606,45 @@ The points below depart from the plan's figures. Each was measured on the schema
 | Load of the MUX on each clock pin | not budgeted | 86 fC per edge against 21 fC for the two-core MUX (mux_clkload block bench at typical), from three NAND inputs of the former first stage's strength (R4-4). The NANDs are now half that size, and the block bench was not run again |
 | Driver wake-up with the pre tap on | not budgeted | at slow_cold the 8 mA driver's current settled in 29.1 ns against 20.1 ns without the pre tap, set by the bias cell's gated mirror (one driver operating-point run, not a bench). The 5.46 mA driver settles in 14.5 ns without the pre tap (driver enable block bench at slow_cold), and was not run with it. The bring-up bench runs the reset code pre 0 |
 | A ck312 time-out with ENABLES_ON | en_drv low with timeout set | en_clk, en_drv and en_pre stay high (one Icarus run). The sequencer's CLOCK_WAIT time-out sets timeout and leaves the enables as they are, which is low in every sequence but the first one after a reset with ENABLES_ON, the setting that the lane bench's operating point uses. No logic-bench case covers it |
-| CI run time | about 30 minutes, at most 200 CPU minutes | 348.4 CPU minutes for commit c83ef27 after the energy cut (114.9 minutes on 8 cores shared with other runs), 402.0 and 75.2 minutes for commit 73ec8ac with the three-tap FFE, 360.2 for commit 22e95ff, and 293.1 for the two-tap lane of commit abcd6a3 (section 14) |
+| CI run time | about 30 minutes, at most 200 CPU minutes | 183.6 CPU minutes and 35.5 minutes on 8 unshared cores for commit 051a116 with the driver drawn and no shared model steps, 27.3 times the typical lane's CPU (section 14). Earlier runs missed the budget: 348.4 CPU minutes for commit c83ef27 on cores shared with other runs, and 402.0 for commit 73ec8ac |
 
 ## 14. Run time
 
 CI is budgeted in CPU minutes summed over the whole run, because a later run may get a machine with 2 cores and CI is given 120 minutes. The budget is 200 CPU minutes, which is 100 minutes on 2 cores and about 30 on 8. Every simulating bench prints its own CPU seconds as the figure cpu_s: a command bench from the accounting of itself and the children it waited for, and a deck from the ngspice process's own user and system time, which the deck's last line writes through `benches/ngspice_cpu.sh` (ngspice 45 reports wall time under `rusage`). `.ci/run` runs `make test` through `tools/cpu_run.py`, which prints the CPU and wall minutes of each phase and of the whole process tree, measured by the kernel and not summed by hand.
 
-The phases of the CI run of commit c83ef27 on a clean clone (8 cores, empty HOME) are listed below. The `make crossed` and `make supply` runs of section 11 and section 7.1 shared the 8 cores with it for most of its length, so its wall time is long and its CPU minutes may read a little high.
+`.ci/run` gives `tools/cpu_run.py` the budget and the lane's run folder, so its last line also gives the ratio of the whole run's CPU minutes to the typical lane's CPU seconds. That ratio is the yardstick that a slower or shared machine does not move, and `.ci/run` fails plainly when the lane's figure cannot be read. A run on a machine shared with other runs reads 2.3 to 2.6 times high, so every figure below comes from a clean clone with nothing else running.
+
+The phases of the CI run of commit 051a116 on a clean clone (8 cores, empty HOME, nothing else running) are listed below.
 
 | Phase | CPU minutes | Wall minutes |
 |---|---:|---:|
-| setup, channel, extract, lint | 0.3 | 0.4 |
-| unit tests | 3.7 | 3.8 |
-| `signoff run signoff/mux.toml` | 7.2 | 2.7 |
-| `signoff run signoff/tx.toml` | 337.2 | 108.0 |
-| whole run | 348.4 | 114.9 |
+| setup, channel, extract, lint | 0.2 | 0.2 |
+| unit tests | 1.6 | 1.6 |
+| `signoff run signoff/driver.toml` | 0.5 | 0.2 |
+| `signoff run signoff/mux.toml` | 3.0 | 0.8 |
+| `signoff run signoff/tx.toml` | 178.2 | 32.6 |
+| whole run | 183.6 | 35.5 |
 
 The benches of the same run are listed below (`tools/cpu_table.py`), summed over corners and mismatch samples, with the faults' reruns apart.
 
 | Bench | Runs | CPU minutes | Share |
 |---|---:|---:|---:|
-| lane, with the model steps, jitter and noise of every corner | 5 | 93.8 | 27 % |
-| mux (three cores, en_pre high and low) | 5 | 66.6 | 19 % |
-| bring_up | 3 | 41.4 | 12 % |
-| duty, its 45 % training from the shared steps | 5 | 37.6 | 11 % |
-| model, fault_circuit_model | 5 | 36.1 | 10 % |
-| flow | 1 | 13.6 | 4 % |
-| detector (20 samples at typical and at slow_cold) | 40 | 10.6 | 3 % |
-| lane_pre2 | 1 | 10.3 | 3 % |
-| lane3g0 | 1 | 10.0 | 3 % |
-| driver, and driver under fault_circuit_driver | 10 | 15.1 | 4 % |
-| model, steps taken from the lanes | 5 | 0.0 | 0 % |
-| logic, reset, channel, return_loss, fault_logic | 9 | 0.6 | 0 % |
+| mux (three cores, en_pre high and low) | 5 | 38.0 | 21 % |
+| lane, each with its own model steps (88 to 103 CPU s of its 400 to 504) | 5 | 36.4 | 20 % |
+| duty, with its own training at 45 % and 55 % | 5 | 23.8 | 13 % |
+| model under fault_circuit_model | 5 | 16.1 | 9 % |
+| model, with the real-load, jitter and noise steps | 5 | 15.8 | 9 % |
+| bring_up, slow and slow_cold | 2 | 15.8 | 9 % |
+| driver, and driver under fault_circuit_driver | 10 | 7.0 | 4 % |
+| lane_pre2 | 1 | 6.7 | 4 % |
+| flow | 1 | 5.8 | 3 % |
+| detector (20 samples at typical and at slow_cold) | 40 | 5.6 | 3 % |
+| lane3g0 | 1 | 5.0 | 3 % |
+| mux_alone (`signoff/mux.toml`) | 5 | 2.6 | 1 % |
+| driver_wake | 5 | 1.2 | 1 % |
+| logic, reset, channel, return_loss, fault_logic | 9 | 0.3 | 0 % |
 
-The whole run took 348.4 CPU minutes and 114.9 minutes on 8 cores that it shared with other runs. The first release's CI took 346 (commit a8a2b86), the two-tap lane 272.6 to 293.1 (commits abcd6a3 and 26dcb7f), and the three-tap lane 360.2 and 402.0 (commits 22e95ff and 73ec8ac). The 200-minute budget is still missed and stands in `signoff/pending`. Against the run of commit 73ec8ac the duty bench took 19.5 CPU minutes less, most of it the 45 % training that it now shares, and the mux and bring-up benches took 17.5 and 14.0 less, which the energy changes do not explain and which lies within the run-to-run spread seen before. The jitter and noise runs added about 2 CPU minutes a corner to the model steps, once in the lanes and once under fault_circuit_model. The changes below were made, each measured on the bench named, and the table after them holds what was tried and not kept.
+The whole run took 183.6 CPU minutes and 35.5 minutes on 8 cores, 27.3 times the typical lane's 403.9 CPU s, which meets the 200-minute budget and would take about 92 minutes on 2 cores. The run before it, of commit 5c186b6, took 190.7 CPU minutes with the same benches (25.6 times its typical lane's 447.9 CPU s), so the spread from run to run is about 4 % on the whole and 11 % on one lane. Against the run of commit e91e20b (155.9 CPU minutes, with the shared steps), every bench that needs the model's codes now runs its own steps: the lanes their 88 to 103 CPU s without the real-load, jitter and noise steps, the model bench the whole 169 to 216, and the duty bench two trainings of its own. The bring-up no longer runs at typical, and the driver block bench (driver_wake) and the drawn driver's configuration add 1.7 CPU minutes. The extracted driver (40 devices, 203 capacitors) costs the lanes little beside the MUX's 180 devices. The first release's CI took 346 CPU minutes (commit a8a2b86), the two-tap lane 272.6 to 293.1, the three-tap lane 360.2 and 402.0, and the energy cut 348.4 on shared cores (commit c83ef27). The changes below were made, each measured on the bench named, and the table after them holds what was tried and not kept.
 
 | Change | Measured effect |
 |---|---|
@@ -630,9 +660,10 @@ The whole run took 348.4 CPU minutes and 114.9 minutes on 8 cores that it shared
 | The mux bench runs three cores, then a shorter second analysis with en_pre low | 432 to 451 up to 858 to 922 CPU s a corner (CI of commit 22e95ff, the same bench as in 73ec8ac) |
 | The driver bench adds a pre sweep (codes 1 to 7) and three operating points | 51 to 54 up to 71 to 82 CPU s a corner (CI of commit 22e95ff, the same bench as in 73ec8ac) |
 | The model steps add the pre tap's edge runs, four upper-code edge runs and one DC sweep of both DACs | about 60 CPU s a corner at typical and 27 at slow (model bench runs at those corners, each added run timed) |
-| The lane benches and the model bench of a corner share one run of the model steps (`model/cache.py`, failure notes 14.7 and 14.11) | the steps run once a corner in place of twice or three times: in the CI run of commit 73ec8ac six of the eleven benches that need them (five lanes, five model benches, lane_pre2) took them from another, against one in the run of commit 22e95ff |
+| The lane benches and the model bench of a corner shared one run of the model steps (failure notes 14.7 and 14.11), until the third release took the sharing out | the steps ran once a corner in place of twice or three times. Without it every bench runs its own, and the lanes leave out the real-load, jitter, noise and SV data path steps: 88 to 103 CPU s a corner in a lane against 169 to 216 in the model bench (CI of commit 051a116) |
 | The lane at pre 2 or more (lane_pre2) is added at typical | 592 CPU s with the steps taken from the typical lane (CI of commit 22e95ff) |
 | The duty bench takes its 45 % training from the model steps that the lanes and the model bench of the corner share, and trains only at 55 % on its own | 116 to 139 CPU s a corner less, every duty figure equal to every printed digit (duty bench at typical and slow_cold) |
+| The bring-up from reset runs at slow and slow_cold only, and the driver's wake-up at every corner on a driver block bench (driver_wake) | bring_up 474.8 CPU s a corner at two corners in place of three, driver_wake 14 CPU s a corner (CI of commit 051a116) |
 | The model steps measure the clock path's random jitter stage by stage and the far-end noise at the picked codes, for the BER estimate | 111 to 146 CPU s a corner for the jitter and about 9 s for the noise (model steps of the CI run of commit c83ef27), once a corner and again under fault_circuit_model |
 | Not kept: the mux bench with one preamble, en_pre falling inside the run and the en_pre-low windows opened 23.8 ns after the step | 852 down to 655 CPU s at typical with every figure within 3 µV, but at slow vsrc was still 10 mV low at the first measured bit and the greatest swing moved by 6.8 mV (failure note 15.4) |
 
@@ -650,4 +681,4 @@ The lane's cost per UI was studied on a 300 UI cut of the fast lane deck (extrac
 | channel replaced by two resistors (diagnostic) | time points 8,524 against 8,558 | | the channel costs about 1 % |
 | `save` of the written vectors and `.option noinit` | within the run-to-run spread | identical | yes, for memory (394 to 100 MB) |
 
-The rest goes mostly to four places: the serialiser's share of every lane-sized run (lane, lane_pre2, bring-up, duty and lane3g0), the mux bench with three cores and two analyses (67 CPU minutes), the bring-up's 580 UI from reset at three corners (41), and the model steps that fault_circuit_model runs again at every corner on its patched driver (36). A machine with 2 cores would need about 175 minutes, over the 120 that CI is given.
+The rest goes mostly to four places: the serialiser's share of every lane-sized run (lane, lane_pre2, bring-up, duty and lane3g0), the mux bench with three cores and two analyses (38 CPU minutes), the model bench and its rerun under fault_circuit_model (32), and the bring-up's 580 UI from reset at two corners (16). The budget holds with about 16 CPU minutes to spare, which the swing codes and the drawn clock path of the third release's plan must fit in.
