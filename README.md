@@ -186,7 +186,7 @@ The fourth start edge at slow and slow_cold comes from one release phase inside 
 
 ### 4.2 Driver layout
 
-The driver is drawn by `layout/driver.py` in KLayout from the kit's PCells (sg13_lv_nmos, sg13_lv_pmos, rppd, ptap1, ntap1), with the helpers that it shares with `layout/mux.py` (boxes, cut arrays, PCell placement) in `layout/draw.py`. The main, post and pre pairs sit on the block's axis under the two rppd back-terminations, and the outn half (pairs, drain plate, Metal4 route and termination) is drawn once and mirrored for outp, so both outputs see the same wire. Each output leaves on Metal4 at the top edge, where the pad cell's opening is, with the termination beside that end. The main tail is four rows of 56 unit fingers (1.95 um, L 0.5 um) with the four fingers of its mirror diode at the centre of the two middle rows, so the tail and its diode share one centroid. Each DAC is one row of the same unit fingers in which every branch and the diode take mirrored places about the row's centre, with a dummy at each end, and each branch's source track widens with its weight, so every branch sees the same drop along its track. The switches and replica switches sit below their DAC, and the enable gates and inverters left of the arrays. Supply straps on Metal2 and Metal3 carry the 10.6 mA of the top swing code of the third release's plan. Extraction gives capacitance only, so their drop is estimated by hand in the script: about 2.5 mV on vdd to a termination and up to 10 mV on vss from the tails to the pin, which costs the tails headroom but not their ratio, because each diode shares the vss of its own row.
+The driver is drawn by `layout/driver.py` in KLayout from the kit's PCells (sg13_lv_nmos, sg13_lv_pmos, rppd, ptap1, ntap1), with the helpers that it shares with `layout/mux.py` (boxes, cut arrays, PCell placement) in `layout/draw.py`. The main, post and pre pairs sit on the block's axis under the two rppd back-terminations, and the outn half (pairs, drain plate, Metal4 route and termination) is drawn once and mirrored for outp, so both outputs see the same wire. Each output leaves on Metal4 at the top edge, where the pad cell's opening is, with the termination beside that end. The main tail is four rows of 56 unit fingers (1.95 um, L 0.5 um) with the four fingers of its mirror diode at the centre of the two middle rows, so the tail and its diode share one centroid. Each DAC is one row of the same unit fingers in which every branch and the diode take mirrored places about the row's centre, with a dummy at each end, and each branch's source track widens with its weight, so every branch sees the same drop along its track. The switches and replica switches sit below their DAC, and the enable gates and inverters left of the arrays. Supply straps on Metal2 and Metal3 are sized for 10.6 mA, the driver's current at the top of the swing range planned for it. Extraction gives capacitance only, so their drop is estimated by hand in the script: about 2.5 mV on vdd to a termination and up to 10 mV on vss from the tails to the pin, which costs the tails headroom but not their ratio, because each diode shares the vss of its own row.
 
 The figures below are from `signoff run signoff/driver.toml` in the CI run of commit 051a116 on a clean clone (SIGNOFF PASS). DRC is run with the kit's KLayout deck, and LVS matches the extracted layout to `circuits/driver.sp`, from which the 20 fF route estimates of each output were removed because the drawn route replaces them. `make extract` writes Magic's 541 fingers as 40 devices (`tools/merge_fingers.py`), and every bench of `signoff/tx.toml` that lists the driver simulates that netlist.
 
