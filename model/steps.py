@@ -221,9 +221,9 @@ def measured_spread(header, netlist, run_dir, vdd, setting, pre, post, duty, cpu
                     parts=("jitter", "noise")):
     """Random jitter of the clock path and far-end noise at the picked codes.
 
-    Both come from the schematic at this corner, the jitter by stage at the
-    trained setting and the noise by .noise through the channel. Returns the
-    figure of each part asked for and every figure of its run.
+    Both come from the netlists of this corner's run, the jitter by stage at
+    the trained setting and the noise by .noise through the channel. Returns
+    the figure of each part asked for and every figure of its run.
     """
     from model import jitter, outnoise
 
