@@ -644,7 +644,7 @@ The benches of the same run are listed below (`tools/cpu_table.py`), summed over
 | driver_wake | 5 | 1.2 | 1 % |
 | logic, reset, channel, return_loss, fault_logic | 9 | 0.3 | 0 % |
 
-The whole run took 183.6 CPU minutes and 35.5 minutes on 8 cores, 27.3 times the typical lane's 403.9 CPU s, which meets the 200-minute budget and would take about 92 minutes on 2 cores. The run before it, of commit 5c186b6, took 190.7 CPU minutes with the same benches (25.6 times its typical lane's 447.9 CPU s), so the spread from run to run is about 4 % on the whole and 11 % on one lane. Against the run of commit e91e20b (155.9 CPU minutes, with the shared steps), every bench that needs the model's codes now runs its own steps: the lanes their 88 to 103 CPU s without the real-load, jitter and noise steps, the model bench the whole 169 to 216, and the duty bench two trainings of its own. The bring-up no longer runs at typical, and the driver block bench (driver_wake) and the drawn driver's configuration add 1.7 CPU minutes. The extracted driver (40 devices, 203 capacitors) costs the lanes little beside the MUX's 180 devices. The first release's CI took 346 CPU minutes (commit a8a2b86), the two-tap lane 272.6 to 293.1, the three-tap lane 360.2 and 402.0, and the energy cut 348.4 on shared cores (commit c83ef27). The changes below were made, each measured on the bench named, and the table after them holds what was tried and not kept.
+The whole run took 183.6 CPU minutes and 35.5 minutes on 8 cores, 27.3 times the typical lane's 403.9 CPU s, which meets the 200-minute budget and would take about 92 minutes on 2 cores. The run before it, of commit 5c186b6, took 190.7 CPU minutes with the same benches (25.6 times its typical lane's 447.9 CPU s), so the spread from run to run is about 4 % on the whole and 11 % on one lane. A whole CI run of commit a7ef147, which changed only documents, pictures and a table label, gave every figure of the results table again in 186.8 CPU minutes and 36.7 minutes, 26.6 times its typical lane's 420.6 CPU s. Against the run of commit e91e20b (155.9 CPU minutes, with the shared steps), every bench that needs the model's codes now runs its own steps: the lanes their 88 to 103 CPU s without the real-load, jitter and noise steps, the model bench the whole 169 to 216, and the duty bench two trainings of its own. The bring-up no longer runs at typical, and the driver block bench (driver_wake) and the drawn driver's configuration add 1.7 CPU minutes. The extracted driver (40 devices, 203 capacitors) costs the lanes little beside the MUX's 180 devices. The first release's CI took 346 CPU minutes (commit a8a2b86), the two-tap lane 272.6 to 293.1, the three-tap lane 360.2 and 402.0, and the energy cut 348.4 on shared cores (commit c83ef27). The changes below were made, each measured on the bench named, and the table after them holds what was tried and not kept.
 
 | Change | Measured effect |
 |---|---|
