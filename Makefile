@@ -160,6 +160,20 @@ supply: extract
 	for corner in $(SUPPLY_CORNERS); do echo "---- $$corner"; cat build/supply/$$corner.txt; done; \
 	exit $$status
 
+# The model's swing codes between 0 and 15, interpolated, against whole
+# transistor runs at codes 4, 8 and 11, outside CI. It reads the extracted
+# netlists that make extract leaves and writes build/swing_check/CORNER.
+SWING_CORNERS ?= typical slow_cold
+
+.PHONY: swing-check
+
+swing-check:
+	@mkdir -p build; pids=""; for corner in $(SWING_CORNERS); do \
+	  $(PYTHON) model/steps.py --local $$corner --swing-check > build/swing_check_$$corner.log 2>&1 & \
+	  pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in $(SWING_CORNERS); do cat build/swing_check_$$corner.log; echo; done; exit $$status
+
 sim-%: extract
 	$(SIGNOFF) sim signoff/tx.toml $* --corner $(CORNER)
 

@@ -32,6 +32,10 @@ OFF_PARTS = ("predriver", "dac", "mirror")
 SENSED_PARTS = ("predriver", "mirror")
 SUPPLY_STATES = ("on", "off", "base")
 SUPPLY_PARTS = ("predriver", "driver", "bias")
+SWING_CODES = 16
+RESET_SWING = 11
+SWING_FILE = "swing_main.txt"
+SWING_NAMES = ["i_drv", "i_far", "vdd_far", "outp", "outn"]
 VALUE_LINE = re.compile(r"([a-z0-9_]+) = (\S+)")
 
 
@@ -184,6 +188,63 @@ def pre_energy(supply, vdd, bit_rate=BIT_RATE):
 
 
 # ----------------------------------------------------------------------------
+# Swing code
+# ----------------------------------------------------------------------------
+
+def read_sweep(path, names, codes=SWING_CODES):
+    """Columns of a dc sweep over codes 0..codes-1, in that order."""
+    data = wave.read_wrdata(path, names)
+    code = data.pop("t")
+    if code.size != codes or np.abs(code - np.arange(codes)).max() > 1e-6:
+        raise MeasureError(f"{Path(path).name} does not hold codes 0..{codes - 1} in order")
+    return data
+
+
+def main_tap(data):
+    """Main-tap current (A), off-side share and output level at every swing code.
+
+    The main pair steers into outn, so the load drops below the far-end
+    supply give the share of the tail that the off side still carries.
+    """
+    current = -(data["i_drv"] + data["i_far"])
+    on = data["vdd_far"] - data["outn"]
+    off = data["vdd_far"] - data["outp"]
+    if not np.all(current > 0.0):
+        raise MeasureError("the main tap draws no current at some swing code")
+    if not np.all(on > off):
+        raise MeasureError("outn is not the lower output at every swing code")
+    return current, off / (on + off), on - off
+
+
+def swing_figures(main, deemph_by_swing, reset=RESET_SWING):
+    """Main-tap current over the swing code, and post code 15 de-emphasis at the codes run.
+
+    deemph_by_swing maps swing codes to de-emphasis in dB, and must hold
+    both end codes.
+    """
+    current, share, level = main_tap(main)
+    last = current.size - 1
+    missing = [code for code in (0, last) if code not in deemph_by_swing]
+    if missing:
+        raise MeasureError(f"no de-emphasis at swing code {missing[0]}")
+    db = vector(list(deemph_by_swing.values()), "deemph_by_swing", least=2)
+    rise = np.diff(current)
+    return {
+        "swing_main_code0_ma": current[0] * 1e3,
+        f"swing_main_code{last}_ma": current[-1] * 1e3,
+        "swing_current_rise_min_ua": rise.min() * 1e6,
+        "swing_current_rise_max_ua": rise.max() * 1e6,
+        "swing_step_max_pct": 100.0 * rise.max() / current[reset],
+        "swing_off_share_max_pct": 100.0 * share.max(),
+        "swing_main_code0_mv": level[0] * 1e3,
+        f"swing_main_code{last}_mv": level[-1] * 1e3,
+        "deemph15_swing0_db": deemph_by_swing[0],
+        f"deemph15_swing{last}_db": deemph_by_swing[last],
+        "deemph15_spread_db": float(db.max() - db.min()),
+    }
+
+
+# ----------------------------------------------------------------------------
 # Bench figures
 # ----------------------------------------------------------------------------
 
@@ -209,6 +270,12 @@ def measure(folder):
         if code == CODES - 1:
             vlow = least_level(t, data["outp"], data["outn"], LEAD)
 
+    # ---- post code 15 at the end swing codes, code 11 from the sweep ----
+    deemph_by_swing = {RESET_SWING: db_by_code[-1]}
+    for swing in (0, SWING_CODES - 1):
+        t, v, t_first = wave_start(wave.read_wrdata(folder / f"wave_swing{swing:02d}.txt", NAMES))
+        deemph_by_swing[swing] = deemph.deemph_from_wave(t, v, t_first, UI, pattern)
+
     # ---- pre sweep, post tap at code 0 ----
     for code in range(1, PRE_CODES):
         data = wave.read_wrdata(folder / f"wave_pre{code}.txt", NAMES)
@@ -225,6 +292,7 @@ def measure(folder):
     supply = read_values(folder / SUPPLY_FILE, supply_names)
     off = off_percent(points)
     energy = pre_energy(supply, supply["vdd_v"])
+    main_sweep = read_sweep(folder / SWING_FILE, SWING_NAMES)
 
     max_db, zero_db, step_max, step_min = deemph.steps(db_by_code)
     pre_max, pre_zero, pre_step_max, pre_step_min = code_steps(pre_db_by_code, PRE_CODES)
@@ -248,6 +316,7 @@ def measure(folder):
     results["pre_off_pct"] = max(off.values())
     for code, value in enumerate(energy, 1):
         results[f"pre_energy_code{code}_pj"] = value
+    results.update(swing_figures(main_sweep, deemph_by_swing))
     return results
 
 

@@ -17,9 +17,11 @@ Vpre   vdd_pre  0 {vdd}
 Vdrv   vdd_drv  0 {vdd}
 Vfar   vdd_far  0 {vdd}
 
-* ---- bias cell, 100 uA reference ----
+* ---- bias cell, 100 uA reference, swing code 0 ----
+* The swing DACs charge the driver's tail gates, whose size does not follow
+* the code, so the least code wakes slowest (31 against 20 ns at pre 0, slow).
 Iref   vdd_bias iref 100u
-Xbias  iref en_pre ib_clk ib_pre_m ib_pre_p ib_pre_c ib_drv_m ib_drv_p ib_drv_c vsrc vdd_bias 0 bias
+Xbias  iref en_pre 0 0 0 0 ib_clk ib_pre_m ib_pre_p ib_pre_c ib_drv_m ib_drv_p ib_drv_c vsrc vdd_bias 0 bias
 * clock buffer mirror ends in 6 kohm, near a load diode's 0.6 V
 Rclk   ib_clk 0 6k
 

@@ -27,6 +27,7 @@ SOURCE_OHMS = 200          # word and control pins
 CONTROL_EDGE = 100e-12     # s, 0-100 % ramp of a DCC bit
 WORD = 0x55                # 1010, bit 0 first
 POST_CODE = 10
+SWING_CODE = 11            # the logic's reset code, nearest the second release's 100 uA
 MID = 32
 FIRST_WINDOW = 10.4e-9     # s, at least a period after the word reaches the output
 MEASURE = 4e-9             # s, one window, five periods
@@ -40,6 +41,10 @@ DUTIES = (0.45, 0.55)
 # edge 1.2 ns later by up to 0.23 ps, and 1.6 ns later by under 0.02 ps.
 # SEGMENT is then seven periods, so every change meets the clock at the same
 # phase, where a duty change reaches a falling edge at once.
+
+# The swing code scales the driver's tails alone. The even/odd difference
+# comes from the clock path, which the code does not bias, so the bench
+# keeps the logic's reset code and trains no swing.
 
 # With this word the output is high while ckp is high, so the high UIs are
 # the even ones. check_parity fails the run if that ever stops holding.
@@ -285,6 +290,9 @@ def deck_text(plan, header, netlist, vdd):
     for k in range(4):
         source = "high_src" if (POST_CODE >> k) & 1 else "low_src"
         lines.append(f"Rpost{k} {source} post{k} {SOURCE_OHMS}")
+    for k in range(4):
+        source = "high_src" if (SWING_CODE >> k) & 1 else "low_src"
+        lines.append(f"Rswing{k} {source} swing{k} {SOURCE_OHMS}")
 
     # pre-cursor tap off
     lines.append(f"Renp  low_src en_pre {SOURCE_OHMS}")
@@ -304,7 +312,8 @@ def deck_text(plan, header, netlist, vdd):
         "* ---- lane and bench receiver ----",
         f"Xlane ckin_p ckin_n iref rst {words} ck312",
         "+ dcc0 dcc1 dcc2 dcc3 dcc4 dcc_half en_clk en_drv en_pre post0 post1 post2 post3",
-        "+ pre0 pre1 pre2 det_clk det_swap det_out outp outn " + " ".join(f"vdd_{d}" for d in DOMAINS) + " 0 tx_lane",
+        "+ pre0 pre1 pre2 swing0 swing1 swing2 swing3 det_clk det_swap det_out outp outn",
+        "+ " + " ".join(f"vdd_{d}" for d in DOMAINS) + " 0 tx_lane",
         "Cck312 ck312 0 20f",
         "Rrxp outp vddrx 50",
         "Rrxn outn vddrx 50",

@@ -50,7 +50,7 @@ BRIDGE_EDGE      = 50e-12     # s, dac_bridge ramps, 0 to 100 %
 PIN_LOAD         = 10e-15     # F, logic input pins on the lane side
 TAP_PATH_MAX     = 10e-9      # s, MUX output to far end, well under one PRBS7 repeat
 RESET_WORD       = 0x55       # word8 while the ck312 domain is in reset
-RESET_CODES      = (10, 32, 0)  # tx_logic's POST, DCC_SETTING and PRE reset values
+RESET_CODES      = (10, 32, 0, 11)  # tx_logic's POST, DCC_SETTING, PRE and SWING reset values
 PRE_MIN_TYPICAL  = 2          # least pre code of the second lane run, so the pre path carries data
 LOGIC_FIRST_OUTPUT = BRIDGE_DELAY + BRIDGE_EDGE + 100e-12  # s, the pins follow the logic from here on
 
@@ -64,25 +64,29 @@ LOG_FAILURES = ("error", "fatal", "doanalyses", "aborted", "timestep too small",
                 "could not find", "unknown subckt", "no such", "not a valid", "ignored")
 
 LANE_MODEL_FIGURES = ("eye_height_mv", "eye_width_ui", "dcc_code", "pre_code", "post_code",
-                      "evenodd_ps", "model_cpu_s")
+                      "swing_code", "target_eye_mv", "evenodd_ps", "model_cpu_s")
 MODEL_FIGURES = LANE_MODEL_FIGURES + ("ber_log10", "ber_rj_ps", "ber_noise_mv",
                                       "sv_eye_height_mv", "energy_pj_per_bit")
 
 DOMAINS = ("bias", "clk", "ser", "mux", "pre", "drv")
 CELLS = ("bias", "clkbuf", "dutydet", "serialiser", "mux", "predriver", "driver", "pad")
 
-# Logic pins in the order of lane_logic's vectors, most significant bit first
+# Logic pins in the order of lane_logic's vectors, most significant bit first.
+# d_cosim with Icarus stalls on a vector wider than 32 bits, so the swing
+# code comes on a second output vector after pins_out.
 LOGIC_INPUTS = ("clk_word", "rst_n", "ck312", "det_out")
 LOGIC_OUTPUTS = (tuple(f"w{k}" for k in range(7, -1, -1))
                  + ("rst", "en_clk", "en_drv", "en_pre")
                  + tuple(f"dcc{k}" for k in range(4, -1, -1)) + ("dcc_half",)
                  + tuple(f"post{k}" for k in range(3, -1, -1))
                  + tuple(f"pre{k}" for k in range(2, -1, -1))
-                 + ("det_clk", "det_swap", "ready", "dcc_fail", "timeout"))
+                 + ("det_clk", "det_swap", "ready", "dcc_fail", "timeout")
+                 + tuple(f"swing{k}" for k in range(3, -1, -1)))
 STATUS_PINS = ("ready", "dcc_fail", "timeout")
 OPERATING_PINS = (("en_drv",) + tuple(f"dcc{k}" for k in range(4, -1, -1)) + ("dcc_half",)
                   + tuple(f"post{k}" for k in range(3, -1, -1))
-                  + ("en_pre",) + tuple(f"pre{k}" for k in range(2, -1, -1)))
+                  + ("en_pre",) + tuple(f"pre{k}" for k in range(2, -1, -1))
+                  + tuple(f"swing{k}" for k in range(3, -1, -1)))
 
 
 def parse_args(argv):
@@ -93,17 +97,20 @@ def parse_args(argv):
     parser.add_argument("--duty", type=float, default=0.45, help="input clock duty")
     parser.add_argument("--codes", type=int, nargs=2, metavar=("POST", "SETTING"),
                         help="skip the model and preset these codes; no comparison is printed")
-    parser.add_argument("--pre", type=int, default=0, help="pre code with --codes")
+    parser.add_argument("--pre", type=int, help="pre code with --codes, 0 by default")
+    parser.add_argument("--swing", type=int,
+                        help="swing code with --codes, the logic's reset code by default")
     parser.add_argument("--pre-min", type=int, metavar="CODE",
-                        help="the model's best (pre, post) pair with pre at least CODE")
+                        help="the model's best codes with pre at least CODE, at their own swing")
     parser.add_argument("--post-offset", type=int, default=0, metavar="STEPS",
                         help="the model's codes with the post code moved by STEPS")
     parser.add_argument("--folder", help="with --local, the run folder's name under build/")
     parser.add_argument("--extracted", action="store_true",
                         help="with --local, the extracted MUX of make extract")
     parser.add_argument("--bits", type=int, help="bits simulated, sized from the bring-up if absent")
-    parser.add_argument("--channel", default=str(ROOT / "channel" / "channel.sp"),
-                        help="channel subcircuit file")
+    parser.add_argument("--channel", type=lambda text: Path(text).resolve(),
+                        default=ROOT / "channel" / "channel.sp",
+                        help="channel subcircuit file, for the model's training and the lane")
     parser.add_argument("--keep", action="store_true", help="keep the waveform file")
     parser.add_argument("--local", metavar="CORNER",
                         help="run outside signoff at this locked corner, in build/lane/CORNER")
@@ -125,6 +132,8 @@ def parse_args(argv):
         parser.error("--pre-min and --post-offset take their codes from the model")
     if (args.folder or args.extracted) and not args.local:
         parser.error("--folder and --extracted need --local")
+    if (args.pre is not None or args.swing is not None) and not args.codes:
+        parser.error("--pre and --swing go with --codes")
     if args.behavioural and args.model_only:
         parser.error("the model needs the transistor cells, not the behavioural top")
     return args
@@ -134,30 +143,44 @@ def parse_args(argv):
 # Model steps
 # ============================================================================
 
-def model_steps(header, netlist, run_dir, vdd, duty, model_bench=False):
+def model_steps(header, netlist, run_dir, vdd, duty, model_bench=False, channel=None):
     """The model steps at this corner, in this bench's own run folder.
 
     A lane needs only the codes and the model's eye. The real-load, jitter,
     noise and SV data path steps feed figures that only the model bench
-    prints, so the lanes leave them out.
+    prints, so the lanes leave them out. The model trains on the channel
+    that the lane runs.
     """
     from model import steps
 
+    options = {} if channel is None else {"channel": Path(channel)}
     if model_bench:
         return steps.bench_run("model", header, netlist, run_dir, vdd, duty,
-                               steps.OPTIONAL_PARTS, MODEL_FIGURES)
-    return steps.bench_run("lane", header, netlist, run_dir, vdd, duty, (), LANE_MODEL_FIGURES)
+                               steps.OPTIONAL_PARTS, MODEL_FIGURES, **options)
+    return steps.bench_run("lane", header, netlist, run_dir, vdd, duty, (), LANE_MODEL_FIGURES,
+                           **options)
+
+
+def model_codes(model):
+    """(post, setting, pre, swing) of the model's pick; each must be an integer."""
+    codes = []
+    for key in ("post", "setting", "pre", "swing"):
+        value = model.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, np.integer)):
+            raise SystemExit(f"lane: the model steps gave no integer {key}")
+        codes.append(int(value))
+    return tuple(codes)
 
 
 def pre_min_codes(model, least):
-    """Codes of the model's best (pre, post) pair with pre at least `least`."""
+    """Codes of the model's best (swing, pre, post) with pre at least `least`."""
     from model import steps
 
     try:
-        pre, post, _ = steps.pair_with_pre(model, least)
+        swing, pre, post, _ = steps.pair_with_pre(model, least)
     except Exception as error:  # a model failure must not pass as a missing figure
         raise SystemExit(f"lane: best pair with pre >= {least}: {type(error).__name__}: {error}")
-    return (int(post), int(model["setting"]), int(pre))
+    return (int(post), int(model["setting"]), int(pre), int(swing))
 
 
 def model_eye_mv(model, compared, first_parity, codes):
@@ -169,9 +192,27 @@ def model_eye_mv(model, compared, first_parity, codes):
     history = compared[:PRBS7_PERIOD] * 2
     try:
         return steps.model_eye(model, compared, first_parity, int(codes[0]), int(codes[1]),
-                               history=history, pre=int(codes[2]))
+                               history=history, pre=int(codes[2]), swing=int(codes[3]))
     except Exception as error:  # a model failure must not pass as a missing figure
         raise MeasureError(f"model eye: {type(error).__name__}: {error}") from None
+
+
+def given_codes(args):
+    """(post, setting, pre, swing) of --codes, --pre and --swing."""
+    pre = 0 if args.pre is None else args.pre
+    swing = RESET_CODES[3] if args.swing is None else args.swing
+    return (*args.codes, pre, swing)
+
+
+def check_codes(codes):
+    """Fail unless (post, setting, pre, swing) are all in range."""
+    names = ("post", "setting", "pre", "swing")
+    tops = (15, 63, 7, 15)
+    if len(codes) != len(names):
+        raise SystemExit(f"lane: {len(codes)} codes, expected {', '.join(names)}")
+    for name, code, top in zip(names, codes, tops):
+        if not 0 <= code <= top:
+            raise SystemExit(f"lane: {name} code {code} outside 0..{top}")
 
 
 # ============================================================================
@@ -196,7 +237,7 @@ def bench_clock(vdd, ui, duty):
     ]
 
 
-def reset_levels(post, setting, pre, enables_on):
+def reset_levels(post, setting, pre, swing, enables_on):
     """Level of each logic output pin while tx_logic is in reset."""
     levels = {f"w{k}": (RESET_WORD >> k) & 1 for k in range(8)}
     levels.update({"rst": 1, "en_clk": int(enables_on), "en_drv": int(enables_on),
@@ -205,6 +246,7 @@ def reset_levels(post, setting, pre, enables_on):
     levels.update({f"dcc{k}": (setting >> (k + 1)) & 1 for k in range(5)})
     levels.update({f"post{k}": (post >> k) & 1 for k in range(4)})
     levels.update({f"pre{k}": (pre >> k) & 1 for k in range(3)})
+    levels.update({f"swing{k}": (swing >> k) & 1 for k in range(4)})
     levels["en_pre"] = int(enables_on and pre != 0)
     return levels
 
@@ -286,10 +328,11 @@ def word_sources(vdd):
     return lines
 
 
-def static_sources(vdd, post, setting, pre):
+def static_sources(vdd, post, setting, pre, swing):
     dcc_bits = [(setting >> (k + 1)) & 1 for k in range(5)]
     post_bits = [(post >> k) & 1 for k in range(4)]
     pre_bits = [(pre >> k) & 1 for k in range(3)]
+    swing_bits = [(swing >> k) & 1 for k in range(4)]
     lines = [
         "",
         "* serialiser reset and static controls",
@@ -307,6 +350,7 @@ def static_sources(vdd, post, setting, pre):
     lines.append(f"Vdcch dcc_half 0 {level(setting & 1, vdd)}")
     lines += [f"Vpost{k} post{k} 0 {level(bit, vdd)}" for k, bit in enumerate(post_bits)]
     lines += [f"Vpre{k}  pre{k} 0 {level(bit, vdd)}" for k, bit in enumerate(pre_bits)]
+    lines += [f"Vswing{k} swing{k} 0 {level(bit, vdd)}" for k, bit in enumerate(swing_bits)]
     lines.append(f"Venp  en_pre 0 {level(pre != 0, vdd)}")
     return lines
 
@@ -364,7 +408,7 @@ def deck_text(args, header, netlist, vdd, t_stop, top, codes):
         "* lane, channel and bench receiver",
         f"Xlane ckin_p ckin_n iref rst {words} ck312",
         "+ dcc0 dcc1 dcc2 dcc3 dcc4 dcc_half en_clk en_drv en_pre post0 post1 post2 post3",
-        "+ pre0 pre1 pre2 det_clk det_swap det_out",
+        "+ pre0 pre1 pre2 swing0 swing1 swing2 swing3 det_clk det_swap det_out",
         "+ outp outn " + " ".join(f"vdd_{domain}" for domain in DOMAINS) + " 0 tx_lane",
         "Xchan outp outn farp farn channel",
         "Rrxp farp vddrx 50",
@@ -401,12 +445,12 @@ def deck_text(args, header, netlist, vdd, t_stop, top, codes):
 # Runs
 # ============================================================================
 
-def compile_logic(run_dir, post, setting, pre, bring_up=False):
+def compile_logic(run_dir, post, setting, pre, swing, bring_up=False):
     """tx_logic with the codes preset and calibration skipped. For the lane the
     clock buffer and the driver are on through reset; for the bring-up the
     sequencer starts them after reset as on a chip."""
     presets = {"PATTERN": 1, "MANUAL": 1, "SKIP_CAL": 1, "POST": post, "DCC_SETTING": setting,
-               "PRE": pre}
+               "PRE": pre, "SWING": swing}
     if bring_up:
         presets.update({"AUTOSTART": 1, "ENABLES_ON": 0})
     else:
@@ -638,6 +682,7 @@ def measure(args, run_dir, vdd, t_stop, names, model, codes):
         "post_code": codes[0],
         "dcc_code": codes[1],
         "pre_code": codes[2],
+        "swing_code": codes[3],
         **extra,
     }
     if not args.behavioural:
@@ -648,7 +693,7 @@ def measure(args, run_dir, vdd, t_stop, names, model, codes):
                         centre=first, ui=ui, bits=found["bits"], errors=found["errors"],
                         height=found["eye_height"], width=found["eye_width_ui"],
                         rate=args.rate, post=codes[0], dcc=codes[1] >> 1, setting=codes[1],
-                        pre=codes[2],
+                        pre=codes[2], swing=codes[3],
                         corner=os.environ.get("SIGNOFF_CORNER", args.local or ""),
                         behavioural=args.behavioural)
     return results
@@ -709,13 +754,13 @@ def main(argv):
     # model steps at the corner
     model = None
     if args.behavioural:
-        codes = (*args.codes, args.pre) if args.codes else RESET_CODES
+        codes = given_codes(args) if args.codes else RESET_CODES
     elif args.bring_up:
         codes = RESET_CODES
     elif args.codes:
-        codes = (*args.codes, args.pre)
+        codes = given_codes(args)
     else:
-        model = model_steps(header, netlist, run_dir, vdd, args.duty, args.model_only)
+        model = model_steps(header, netlist, run_dir, vdd, args.duty, args.model_only, args.channel)
         if args.model_only:
             for name, value in model["figures"].items():
                 figures.emit(name, value)
@@ -723,13 +768,12 @@ def main(argv):
             return 0
         for name, value in model["cpu"].items():
             figures.emit(name, value)
-        codes = (int(model["post"]), int(model["setting"]), int(model["pre"]))
+        figures.emit("target_eye_mv", model["figures"]["target_eye_mv"])
+        codes = model_codes(model)
         if args.pre_min is not None:
             codes = pre_min_codes(model, args.pre_min)
         codes = (codes[0] + args.post_offset, *codes[1:])
-    if not (0 <= codes[0] <= 15 and 0 <= codes[1] <= 63 and 0 <= codes[2] <= 7):
-        raise SystemExit(f"lane: codes post {codes[0]}, setting {codes[1]}, pre {codes[2]} "
-                         "out of range")
+    check_codes(codes)
 
     # lane with its logic
     top = ROOT / "circuits" / "tx_lane.sp"

@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// lane_logic.sv    tx_logic on one vector each way for d_cosim
+// lane_logic.sv    tx_logic on pin vectors for d_cosim
 // ----------------------------------------------------------------------------
 `timescale 1ps/1ps
 
@@ -7,6 +7,7 @@ module lane_logic #(
   parameter logic [1:0] PATTERN     = 2'd1,
   parameter logic [3:0] POST        = 4'd10,
   parameter logic [2:0] PRE         = 3'd0,
+  parameter logic [3:0] SWING       = 4'd11,
   parameter logic [5:0] DCC_SETTING = 6'd32,
   parameter logic       MANUAL      = 1'b1,
   parameter logic       SKIP_CAL    = 1'b1,
@@ -15,7 +16,8 @@ module lane_logic #(
   parameter logic [7:0] SER_RST_DELAY = 8'd4
 ) (
   input  logic [3:0]  pins_in,
-  output logic [29:0] pins_out
+  output logic [29:0] pins_out,
+  output logic [3:0]  swing_out
 );
 
   // d_cosim hands the first net of a vector to its most significant bit, so
@@ -39,14 +41,18 @@ module lane_logic #(
   logic        dcc_half;
   logic [3:0]  post;
   logic [2:0]  pre;
+  logic [3:0]  swing;
   logic        det_clk;
   logic        det_swap;
   logic        ready;
   logic        dcc_fail;
   logic        timeout;
 
-  assign pins_out = {word8, ser_rst, en_clk, en_drv, en_pre, dcc, dcc_half, post, pre,
-                     det_clk, det_swap, ready, dcc_fail, timeout};
+  // d_cosim with Icarus stalls on a vector wider than 32 bits, so the swing
+  // code has a vector of its own
+  assign pins_out  = {word8, ser_rst, en_clk, en_drv, en_pre, dcc, dcc_half, post, pre,
+                      det_clk, det_swap, ready, dcc_fail, timeout};
+  assign swing_out = swing;
 
   // ---- logic, APB idle and host word unused
   logic [15:0] prdata;
@@ -56,6 +62,7 @@ module lane_logic #(
     .PATTERN     (PATTERN),
     .POST        (POST),
     .PRE         (PRE),
+    .SWING       (SWING),
     .DCC_SETTING (DCC_SETTING),
     .MANUAL      (MANUAL),
     .SKIP_CAL    (SKIP_CAL),
@@ -83,6 +90,7 @@ module lane_logic #(
     .dcc_half (dcc_half),
     .post     (post),
     .pre      (pre),
+    .swing    (swing),
     .det_clk  (det_clk),
     .det_swap (det_swap),
     .det_out  (det_out),

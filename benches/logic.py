@@ -68,6 +68,10 @@ CASES += (
     ("pre_plusarg",         "pre_plusarg",         "typical",             {"pre": 5, "enables_on": 1, "skip_cal": 1}),
     ("pre_plusarg_start",   "pre_plusarg_start",   "typical",             {"pre": 5}),
     ("pre_parameter",       "pre_parameter",       "typical",             {}),
+    ("swing_codes",         "swing_codes",         "typical",             {}),
+    ("swing_held",          "swing_held",          "typical",             {}),
+    ("swing_plusarg",       "swing_plusarg",       "typical",             {"swing": 5, "enables_on": 1, "skip_cal": 1}),
+    ("swing_parameter",     "swing_parameter",     "typical",             {}),
 )
 
 COUNT = re.compile(r"^(checks|failed_checks|assertions) = (\d+)$", re.MULTILINE)

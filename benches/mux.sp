@@ -28,15 +28,17 @@ Rckp ckp_s ckp 30
 Rckn ckn_s ckn 30
 
 * ---- preamble ----
-* The clocks run under reset for 48 ns before anything else happens. From the
-* operating point, where the clocks stand still, the vsrc loop settles with a
-* time constant of about 17 ns to its level with the clocks running, and the
-* latch swing follows it. Every later time is counted from the preamble's end.
-.param start=48n
+* The clocks run under reset for ten cycles before anything else happens,
+* from the vsrc loop's settled state (see Starting state). Every later time is
+* counted from the preamble's end, so the preamble must stay a whole number of
+* cycles, or the release and the words move against ckp. hold keeps reset and
+* words back during the settling runs.
+.param start=8n
+.param hold=1u
 .csparam start={start}
 
 * ---- reset, released mid-cycle at 4.2 ns ----
-Vrst rst_s 0 PWL(0 {vdd} 4.2n {vdd} 4.25n 0) td={start}
+Vrst rst_s 0 PWL(0 {vdd} 4.2n {vdd} 4.25n 0) td={start+hold}
 Rrst rst_s rst 100
 
 * ---- words ----
@@ -46,14 +48,14 @@ Rrst rst_s rst 100
 * on the falling edge 1.0 to 1.3 ns later. The post script reads the words
 * back at the load edges and checks them against its own list.
 * words 0x00 0x00 0x10 0x00 0x40 0x30 0x14 0x4F 0x34 0x57 0xBE 0x70 0x00
-Vw0 w0_s 0 PWL(0 0 29.6n 0 29.65n {vdd} 32.8n {vdd} 32.85n 0 36n 0 36.05n {vdd} 39.2n {vdd} 39.25n 0) td={start}
-Vw1 w1_s 0 PWL(0 0 29.6n 0 29.65n {vdd} 32.8n {vdd} 32.85n 0 36n 0 36.05n {vdd} 42.4n {vdd} 42.45n 0) td={start}
-Vw2 w2_s 0 PWL(0 0 26.4n 0 26.45n {vdd} 42.4n {vdd} 42.45n 0) td={start}
-Vw3 w3_s 0 PWL(0 0 29.6n 0 29.65n {vdd} 32.8n {vdd} 32.85n 0 39.2n 0 39.25n {vdd} 42.4n {vdd} 42.45n 0) td={start}
-Vw4 w4_s 0 PWL(0 0 13.6n 0 13.65n {vdd} 16.8n {vdd} 16.85n 0 23.2n 0 23.25n {vdd} 29.6n {vdd} 29.65n 0 32.8n 0 32.85n {vdd} 45.6n {vdd} 45.65n 0) td={start}
-Vw5 w5_s 0 PWL(0 0 23.2n 0 23.25n {vdd} 26.4n {vdd} 26.45n 0 32.8n 0 32.85n {vdd} 36n {vdd} 36.05n 0 39.2n 0 39.25n {vdd} 45.6n {vdd} 45.65n 0) td={start}
-Vw6 w6_s 0 PWL(0 0 20n 0 20.05n {vdd} 23.2n {vdd} 23.25n 0 29.6n 0 29.65n {vdd} 32.8n {vdd} 32.85n 0 36n 0 36.05n {vdd} 39.2n {vdd} 39.25n 0 42.4n 0 42.45n {vdd} 45.6n {vdd} 45.65n 0) td={start}
-Vw7 w7_s 0 PWL(0 0 39.2n 0 39.25n {vdd} 42.4n {vdd} 42.45n 0) td={start}
+Vw0 w0_s 0 PWL(0 0 29.6n 0 29.65n {vdd} 32.8n {vdd} 32.85n 0 36n 0 36.05n {vdd} 39.2n {vdd} 39.25n 0) td={start+hold}
+Vw1 w1_s 0 PWL(0 0 29.6n 0 29.65n {vdd} 32.8n {vdd} 32.85n 0 36n 0 36.05n {vdd} 42.4n {vdd} 42.45n 0) td={start+hold}
+Vw2 w2_s 0 PWL(0 0 26.4n 0 26.45n {vdd} 42.4n {vdd} 42.45n 0) td={start+hold}
+Vw3 w3_s 0 PWL(0 0 29.6n 0 29.65n {vdd} 32.8n {vdd} 32.85n 0 39.2n 0 39.25n {vdd} 42.4n {vdd} 42.45n 0) td={start+hold}
+Vw4 w4_s 0 PWL(0 0 13.6n 0 13.65n {vdd} 16.8n {vdd} 16.85n 0 23.2n 0 23.25n {vdd} 29.6n {vdd} 29.65n 0 32.8n 0 32.85n {vdd} 45.6n {vdd} 45.65n 0) td={start+hold}
+Vw5 w5_s 0 PWL(0 0 23.2n 0 23.25n {vdd} 26.4n {vdd} 26.45n 0 32.8n 0 32.85n {vdd} 36n {vdd} 36.05n 0 39.2n 0 39.25n {vdd} 45.6n {vdd} 45.65n 0) td={start+hold}
+Vw6 w6_s 0 PWL(0 0 20n 0 20.05n {vdd} 23.2n {vdd} 23.25n 0 29.6n 0 29.65n {vdd} 32.8n {vdd} 32.85n 0 36n 0 36.05n {vdd} 39.2n {vdd} 39.25n 0 42.4n 0 42.45n {vdd} 45.6n {vdd} 45.65n 0) td={start+hold}
+Vw7 w7_s 0 PWL(0 0 39.2n 0 39.25n {vdd} 42.4n {vdd} 42.45n 0) td={start+hold}
 Rw0 w0_s w0 100
 Rw1 w1_s w1 100
 Rw2 w2_s w2 100
@@ -67,7 +69,7 @@ Rw7 w7_s w7 100
 * Cells
 * ============================================================================
 
-Xbias iref en_pre ib_clk ib_pre_m ib_pre_p ib_pre_c ib_drv_m ib_drv_p ib_drv_c vsrc vdd vss bias
+Xbias iref en_pre vdd vdd vss vdd ib_clk ib_pre_m ib_pre_p ib_pre_c ib_drv_m ib_drv_p ib_drv_c vsrc vdd vss bias
 Xser  ckp ckn rst w0 w1 w2 w3 w4 w5 w6 w7 ck312 mf mfb ms msb pf pfb ps psb cf cfb cs csb
 + vdd vss serialiser
 Xmux  ckp ckn vsrc en_pre mf mfb ms msb pf pfb ps psb cf cfb cs csb
@@ -115,6 +117,16 @@ XLCN dpre_n  vss cparasitic c=30f                              ; driver pre pair
 .ic v(post_p)={vdd-0.6} v(post_n)={vdd}
 .ic v(pre_p)={vdd-0.6}  v(pre_n)={vdd}
 
+* ---- vsrc loop ----
+* From the operating point, where the clocks stand still, the vsrc loop needs
+* about 60 ns at slow_cold (time constant 15 ns) to reach its level with the
+* clocks running. Each measured analysis therefore starts with sgate and vsrc
+* held at the level that a settling run of its own en_pre state ends on.
+.param settled=0 sgate_start=0 vsrc_start=0
+.if (settled == 1)
+.ic v(xbias.sgate)={sgate_start} v(vsrc)={vsrc_start}
+.endif
+
 * ============================================================================
 * Run
 * ============================================================================
@@ -123,12 +135,21 @@ XLCN dpre_n  vss cparasitic c=30f                              ; driver pre pair
 * solvers give the same figures to every printed digit.
 .option klu
 
+* ---- settling runs ----
+* 48 ns under reset for each en_pre state, averaged over the last four clock
+* cycles. The step is left to the truncation error there, at about 55 % of
+* the CPU of the 10 ps cap. sgate then starts within 1.3 mV of the level that
+* the 10 ps analyses settle to, against 21 to 28 mV from the operating point,
+* and the preamble and the 12 ns before the first measured bit settle the
+* rest.
+.param settle=48n
+.param settle_from={settle-3.2n}
+.csparam settle={settle}
+.csparam settle_from={settle_from}
+
 * ---- en_pre high, then en_pre low ----
-* Both analyses start from the operating point with their own preamble,
-* because a step of en_pre moves the vsrc load by about 0.7 mA and the loop
-* would need about as long to settle again. The second analysis stops 36 ns
-* after the preamble, when the lone 1 and the first 27 PRBS7 bits have
-* passed the pre-drivers, to save about a sixth of its CPU time.
+* The second analysis stops 36 ns after the preamble, when the lone 1 and
+* the first 27 PRBS7 bits have passed the pre-drivers.
 .param stop_high={start+53n}
 .param stop_low={start+36n}
 .csparam stop_high={stop_high}
@@ -137,6 +158,26 @@ XLCN dpre_n  vss cparasitic c=30f                              ; driver pre pair
 .control
 let steady = start + 12n
 
+* ---- settling runs ----
+tran 40p $&settle $&settle_from
+meas tran sgate_settled_high avg v(xbias.sgate) from=$&settle_from to=$&settle
+meas tran vsrc_settled_high avg v(vsrc) from=$&settle_from to=$&settle
+set sgate_high = "$&sgate_settled_high"
+set vsrc_high = "$&vsrc_settled_high"
+
+alter vpre dc=0
+tran 40p $&settle $&settle_from
+meas tran sgate_settled_low avg v(xbias.sgate) from=$&settle_from to=$&settle
+meas tran vsrc_settled_low avg v(vsrc) from=$&settle_from to=$&settle
+set sgate_low = "$&sgate_settled_low"
+set vsrc_low = "$&vsrc_settled_low"
+
+* ---- en_pre high ----
+alterparam hold=0
+alterparam settled=1
+alterparam sgate_start=$sgate_high
+alterparam vsrc_start=$vsrc_high
+reset
 tran 10p $&stop_high $&start
 let last = stop_high - 1n
 meas tran vsrc_min min v(vsrc) from=$&steady to=$&last
@@ -159,6 +200,11 @@ wrdata mux_wave.txt v(ckp) v(ck312) v(rst) v(vsrc) v(vddm) v(vddc) ipre
 + v(xmux.xpre.l3p) v(xmux.xpre.l3n) v(xmux.xpre.l4p) v(xmux.xpre.l4n)
 + v(xmux.xpre.l5p) v(xmux.xpre.l5n)
 
+* ---- en_pre low ----
+* reset reloads the deck, so vpre is altered after it
+alterparam sgate_start=$sgate_low
+alterparam vsrc_start=$vsrc_low
+reset
 alter vpre dc=0
 tran 10p $&stop_low $&start
 let ipre = -i(vddc)

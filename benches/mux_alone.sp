@@ -111,7 +111,7 @@ Rcsb nxtb_s csb 940
 * Cells
 * ============================================================================
 
-Xbias iref en_pre ib_clk ib_pre_m ib_pre_p ib_pre_c ib_drv_m ib_drv_p ib_drv_c vsrc vdd vss bias
+Xbias iref en_pre vdd vdd vss vdd ib_clk ib_pre_m ib_pre_p ib_pre_c ib_drv_m ib_drv_p ib_drv_c vsrc vdd vss bias
 Xmux  ckp ckn vsrc en_pre mf mfb ms msb pf pfb ps psb cf cfb cs csb
 + main_p main_n post_p post_n pre_p pre_n vdd vdd vss mux
 Xprem main_p main_n ib_pre_m en_drv dmain_p dmain_n vdd vss predriver

@@ -26,7 +26,7 @@ UI          = 400e-12
 PERIOD      = 2 * UI
 
 # The deck runs the clocks under reset for START and stores the wave from then on
-START       = 48e-9
+START       = 8e-9
 
 # Words as the deck drives them, a lone 1 in a field of zeros and then PRBS7
 WORDS       = [0x00, 0x00, 0x10, 0x00] + pack_words(prbs7(64)) + [0x00]

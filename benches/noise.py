@@ -33,9 +33,11 @@ def main(argv):
     # model codes, with the far-end noise at them
     model = steps.bench_run("noise", header, netlist, run_dir, vdd, DUTY, ("noise",))
     pre, post, setting = int(model["pre"]), int(model["post"]), int(model["setting"])
+    swing = int(model["swing"])
     figures.emit("pre_code", pre)
     figures.emit("post_code", post)
     figures.emit("dcc_code", setting)
+    figures.emit("swing_code", swing)
     found = model.get("noise")
     if not isinstance(found, dict) or "noise_mv" not in found:
         raise SystemExit("noise: the model steps hold no noise figures")
@@ -45,7 +47,7 @@ def main(argv):
     if args.supply:
         try:
             supply = outnoise.supply_sensitivity(header, netlist, run_dir / "supply", vdd,
-                                                 setting, pre, post)
+                                                 setting, pre, post, swing=swing)
         except MeasureError as error:
             raise SystemExit(f"noise: {error}") from None
         for name, value in supply.items():

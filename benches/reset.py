@@ -32,11 +32,13 @@ CONFIGURATIONS = (
     ("defaults", ()),
     ("lane", ("+autostart=1", "+skip_cal=1", "+manual=1")),
     ("lane_operating_point", ("+enables_on=1", "+skip_cal=1", "+manual=1", "+ser_rst_delay=1",
-                              "+pre=2")),
+                              "+pre=2", "+swing=5")),
 )
 
-RESULT = re.compile(r"(unknown_outputs|reset_checks)\s*=\s*(\S*)")
+RESULTS = ("unknown_outputs", "wrong_values", "reset_checks")
+RESULT = re.compile(r"(unknown_outputs|wrong_values|reset_checks)\s*=\s*(\S*)")
 UNKNOWN_BIT = re.compile(r"unknown: [a-z0-9_]+\[\d+\]")
+WRONG_VALUE = re.compile(r"wrong: [a-z0-9_]+")
 
 
 class ResetError(RuntimeError):
@@ -48,13 +50,16 @@ class ResetError(RuntimeError):
 # ----------------------------------------------------------------------------
 
 def parse(text):
-    """Read unknown_outputs and reset_checks from one bench run."""
+    """Read unknown_outputs, wrong_values and reset_checks from one bench run."""
     values = {}
-    listed = 0
+    listed = {"unknown_outputs": 0, "wrong_values": 0}
     for line in text.splitlines():
         line = line.strip()
         if UNKNOWN_BIT.fullmatch(line):
-            listed += 1
+            listed["unknown_outputs"] += 1
+            continue
+        if WRONG_VALUE.fullmatch(line):
+            listed["wrong_values"] += 1
             continue
         match = RESULT.match(line)
         if not match:
@@ -66,15 +71,16 @@ def parse(text):
             raise ResetError(f"{name} printed twice")
         values[name] = int(value)
 
-    for name in ("unknown_outputs", "reset_checks"):
+    for name in RESULTS:
         if name not in values:
             raise ResetError(f"no {name} line in the bench output")
     if values["reset_checks"] == 0:
         raise ResetError("the bench made no checks")
 
-    # Each unknown bit is also listed by name
-    if listed != values["unknown_outputs"]:
-        raise ResetError(f"unknown_outputs = {values['unknown_outputs']} but {listed} bits listed")
+    # Each unknown bit and each wrong value is also listed by name
+    for name, count in listed.items():
+        if count != values[name]:
+            raise ResetError(f"{name} = {values[name]} but {count} listed")
     return values
 
 
@@ -111,16 +117,17 @@ def compile_bench(rtl, work, build, defines):
 
 
 def measure(rtl, work):
-    """Unknown output bits and checks, summed over every build and configuration."""
+    """Unknown output bits, wrong reset values and checks, summed over every build
+    and configuration."""
     work.mkdir(parents=True, exist_ok=True)
-    total = {"unknown_outputs": 0, "reset_checks": 0}
+    total = dict.fromkeys(RESULTS, 0)
     for build, defines in BUILDS:
         executable = compile_bench(rtl, work, build, defines)
         for name, plusargs in CONFIGURATIONS:
             output = run(["vvp", "-n", str(executable), *plusargs], work / f"reset_{build}_{name}.log")
             values = parse(output)
             for line in output.splitlines():
-                if UNKNOWN_BIT.fullmatch(line.strip()):
+                if UNKNOWN_BIT.fullmatch(line.strip()) or WRONG_VALUE.fullmatch(line.strip()):
                     print(f"reset: {build} {name}: {line.strip()}", file=sys.stderr)
             for key in total:
                 total[key] += values[key]
@@ -140,8 +147,8 @@ def main(argv=None):
         print(f"reset: {error}", file=sys.stderr)
         return 1
 
-    figures.emit("unknown_outputs", total["unknown_outputs"], "%d")
-    figures.emit("reset_checks", total["reset_checks"], "%d")
+    for name in RESULTS:
+        figures.emit(name, total[name], "%d")
     cpu.emit()
     return 0
 

@@ -14,6 +14,7 @@ from txmeas import wave  # noqa: E402
 from txmeas.errors import MeasureError  # noqa: E402
 
 CHANNEL = ROOT / "channel" / "channel.sp"
+SHORT   = ROOT / "channel" / "short.sp"
 
 # ----------------------------------------------------------------------------
 # Stimulus and analyses
@@ -30,10 +31,14 @@ LOSS_POINTS   = 200           # a decade
 LOSS_START    = 10e6          # Hz
 LOSS_STOP     = 10e9          # Hz
 PULSE_DF      = 5e6           # Hz, ac lin step from 0 Hz
-PULSE_FMAX    = 20e9          # Hz
+PULSE_FMAX    = 40e9          # Hz
 TRAN_STEP     = 1e-12         # s, also the largest step
 TRAN_STOP     = 8e-9          # s
 FFT_STEP      = 0.5e-12       # s, inverse FFT time grid
+
+# The short channel passes enough above 20 GHz that a sweep cut there put
+# its inverse FFT 0.06 % and 1 ps off the transient pulse. Cut at 40 GHz,
+# both channels agree to a few parts in 1e5 and 0.1 ps.
 
 FILES = {"loss": "loss_ac.txt", "pulse_ac": "pulse_ac.txt", "pulse_tran": "pulse_tran.txt"}
 

@@ -1,10 +1,12 @@
 * ----------------------------------------------------------------------------
 * predriver.sp    three-stage tapered CML pre-driver
 * ----------------------------------------------------------------------------
-* Stage currents step by about 1.5 (0.25, 0.40, 0.58 mA) at 0.5 V per side.
-* Every tail mirrors the 100 uA of ib at 25 uA/um with L = 0.5 um. en_drv
-* low parts the tail gates from the diode and grounds them, so the rppd
-* loads pull every output to vdd.
+* Stage currents step by about 1.5 (0.25, 0.40, 0.58 mA) at 0.5 V per side
+* with ib at 100 uA. ib follows half of the swing code's span (79 to 109 uA
+* at typical), so the swing keeps pace with the driver pair's tail. Every
+* tail mirrors ib at 25 uA/um with L = 0.5 um. en_drv low parts the tail
+* gates from the diode and grounds them, so the rppd loads pull every output
+* to vdd.
 
 .subckt predriver in_p in_n ib en_drv out_p out_n vdd vss
 

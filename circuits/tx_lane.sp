@@ -4,13 +4,13 @@
 
 .subckt tx_lane ckin_p ckin_n iref rst w0 w1 w2 w3 w4 w5 w6 w7 ck312
 + dcc0 dcc1 dcc2 dcc3 dcc4 dcc_half en_clk en_drv en_pre post0 post1 post2 post3 pre0 pre1 pre2
-+ det_clk det_swap det_out outp outn vdd_bias vdd_clk vdd_ser vdd_mux vdd_pre vdd_drv vss
++ swing0 swing1 swing2 swing3 det_clk det_swap det_out outp outn vdd_bias vdd_clk vdd_ser vdd_mux vdd_pre vdd_drv vss
 
 * Each block has its own supply pin, so a bench can read the energy by block.
 * The ib mirror outputs of bias stay on vdd_bias.
 
 * bias
-xbias iref en_pre ib_clk ib_pre_m ib_pre_p ib_pre_c ib_drv_m ib_drv_p ib_drv_c vsrc vdd_bias vss bias
+xbias iref en_pre swing0 swing1 swing2 swing3 ib_clk ib_pre_m ib_pre_p ib_pre_c ib_drv_m ib_drv_p ib_drv_c vsrc vdd_bias vss bias
 
 * clock
 xclk ckin_p ckin_n ib_clk en_clk dcc0 dcc1 dcc2 dcc3 dcc4 dcc_half ckp ckn vdd_clk vss clkbuf

@@ -2094,3 +2094,42 @@ Every figure in this section is from the schematic netlists, run by
       that run: first bit at 11.08 ns, 334 bits without error, eye 87.4 mV.
 :Run: The CI run of commit 5c186b6 (lane3g0 at typical), and its waveform
       measured again.
+
+17. Least-energy training
+=========================
+
+17.1 Narrow swing fingers sank a corner-dependent share
+-------------------------------------------------------
+
+:Symptom: The first swing DAC, NMOS fingers of 1.8u/2u copying the bias
+          cell's 8u/2u reference diode, gave 39.2 to 87.8 uA over codes 0 to
+          15 at typical against 48.9 to 116 uA by design, and 32.9 to 73.7
+          uA at slow_cold. The old mirror chain gave 94 to 104 uA over the
+          corners.
+:Cause: The fingers were narrower than the diode they copied, so the
+        narrow-width shift of the threshold did not cancel in the ratio, and
+        it moves with the corner.
+:Fix: Every finger keeps the width of the diode it copies.
+:Run: A DC sweep of the swing code on the bias cell alone into three driver
+      load diodes (a development deck), at typical, slow_cold and fast_hot.
+
+17.2 NMOS swing DAC compressed at the top code
+----------------------------------------------
+
+:Symptom: With matched 2u/2u NMOS fingers feeding one shared PMOS diode, the
+          code 15 current was 99.8 uA at slow and 111.7 uA at typical
+          against 116 uA by design, and code 0 read 50.3 uA, so the steps
+          shrank toward the top. The top code then barely passed the second
+          release's current at the slow corners, where the swing is needed.
+:Cause: The DAC's drains sat at the PMOS diode's gate, 0.39 to 0.49 V, which
+        falls as the code raises the current, while the reference diode's
+        drain sat at its own gate voltage. The drain difference grew with
+        the code.
+:Fix: The DAC moved to the PMOS side. A PMOS diode of nine 1u/2u fingers
+      carries 40 uA from the reference, and each of the three driver
+      outputs is a switched array of the same fingers, drains at the driver
+      diodes' 0.42 to 0.49 V. The same sweep gave 49.0 to 115.7 uA at
+      typical, 46.3 to 109.1 uA at slow and slow_cold and 52.0 to 123.0 uA
+      at fast, with equal steps within 0.1 uA. The corner spread is the old
+      mirror chain's.
+:Run: The same development deck at all five locked corners.

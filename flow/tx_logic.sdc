@@ -11,7 +11,7 @@ set serialiser_hold  0.15
 
 set host_inputs  [get_ports {word16[*] psel penable pwrite paddr[*] pwdata[*]}]
 set host_outputs [get_ports {prdata[*] ser_rst en_clk en_drv en_pre dcc[*] dcc_half post[*] \
-                             pre[*] det_clk det_swap ready dcc_fail timeout}]
+                             pre[*] swing[*] det_clk det_swap ready dcc_fail timeout}]
 set async_inputs [get_ports {rst_n det_out}]
 
 # ---- clocks ------------------------------------------------------------------

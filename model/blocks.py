@@ -48,6 +48,13 @@ RESPONSE_SPAN   = 23e-9     # s, each edge is followed this long
 RESPONSE_START  = 1e-9      # s, first edge
 RESPONSE_STEP   = 10e-12    # s, largest time step, eye within 0.25 mV of a 2.5 ps run
 
+# swing code of the three driver mirror outputs
+SWING_BITS      = 4
+SWING_CODES     = range(16)
+SWING_ENDS      = (0, 15)   # measured, the codes between are interpolated
+SHARE_CODES     = (0, 5, 10, 15)  # main step in the DC sweep, lines between
+RESET_SWING     = 11        # the logic's reset value, for decks where the swing does not matter
+
 # ngspice skips a bad element line with a warning ending in "ignored" and
 # still exits 0, so that warning fails the run as an error does.
 LOG_FAILURES = ("error", "fatal", "doanalyses", "aborted", "timestep too small",
@@ -208,12 +215,30 @@ def detector_load(netlist):
     ]
 
 
-def bias_lines(vdd, domains, en_pre="0"):
+def swing_pins(swing):
+    """The bias cell's swing0..swing3, each tied to vdd_bias or 0 for a fixed code."""
+    check_swing(swing)
+    return " ".join("vdd_bias" if (swing >> k) & 1 else "0" for k in range(SWING_BITS))
+
+
+def check_swing(swing):
+    if isinstance(swing, bool) or not isinstance(swing, (int, np.integer)) \
+            or swing not in SWING_CODES:
+        raise BlockError(f"swing code {swing!r} outside 0..15")
+
+
+def bias_lines(vdd, domains, en_pre="0", swing=RESET_SWING, supplies=None):
+    """Supplies, reference and bias cell. supplies maps a domain to its source value."""
+    supplies = supplies or {}
+    unknown = sorted(set(supplies) - set(domains))
+    if unknown:
+        raise BlockError(f"no supply domain {', '.join(unknown)}")
     return [
         "* ---- supplies and bias ----",
-        *[f"V{domain:<5} vdd_{domain} 0 {vdd}" for domain in domains],
+        *[f"V{domain:<5} vdd_{domain} 0 {supplies.get(domain, vdd)}" for domain in domains],
         "Iref  vdd_bias iref 100u",
-        f"Xbias iref {en_pre} ib_clk ib_pre_m ib_pre_p ib_pre_c ib_drv_m ib_drv_p ib_drv_c vsrc vdd_bias 0 bias",
+        f"Xbias iref {en_pre} {swing_pins(swing)} ib_clk ib_pre_m ib_pre_p ib_pre_c ib_drv_m "
+        "ib_drv_p ib_drv_c vsrc vdd_bias 0 bias",
         "* bias outputs of the other blocks end in their load diodes",
         "XLPM  ib_pre_m ib_pre_m 0 0 sg13_lv_nmos w=4u l=0.5u ng=2",
         "XLPP  ib_pre_p ib_pre_p 0 0 sg13_lv_nmos w=4u l=0.5u ng=2",
@@ -332,12 +357,12 @@ def mean_current(t, i):
 REAL_DOMAINS = ("bias", "clk", "ser", "mux", "muxc")
 
 
-def real_load_deck(header, netlist, vdd, duty, setting):
+def real_load_deck(header, netlist, vdd, duty, setting, swing=RESET_SWING):
     # en_pre is high so that vdd_muxc reads the pre core and the bias holds
     # the gated mirrors; the steps take both out again at pre code 0.
     lines = deck_head("clkbuf with serialiser, MUX and detector as its load, one DCC setting",
                       header, netlist)
-    lines += ["", *bias_lines(vdd, REAL_DOMAINS, "en_pre"), "",
+    lines += ["", *bias_lines(vdd, REAL_DOMAINS, "en_pre", swing), "",
               *clock_sources(vdd, duty), "",
               "* ---- controls and a fixed word ----",
               *control_pin("en", "en_clk", [(0.0, vdd)]),
@@ -389,9 +414,9 @@ def has_subckt(netlist, name):
     return f".subckt {name} " in text
 
 
-def real_load(header, netlist, run_dir, vdd, duty, setting=CHECK_SETTING):
+def real_load(header, netlist, run_dir, vdd, duty, setting=CHECK_SETTING, swing=RESET_SWING):
     """High times and supply currents of the clock path with its real next stages."""
-    run_deck(run_dir, "real_load", real_load_deck(header, netlist, vdd, duty, setting))
+    run_deck(run_dir, "real_load", real_load_deck(header, netlist, vdd, duty, setting, swing))
     data = read_wave(Path(run_dir) / "real_load.txt",
                      ["ckp", "ckn", "main_p", "main_n", *(f"i_{domain}" for domain in REAL_DOMAINS)])
     t = data["t"]
@@ -410,8 +435,8 @@ def real_load(header, netlist, run_dir, vdd, duty, setting=CHECK_SETTING):
 
     currents = {domain: mean_current(t[window], data[f"i_{domain}"][window])
                 for domain in REAL_DOMAINS}
-    return {"setting": setting, "ckp_high_ps": highs["ckp"], "ckn_high_ps": highs["ckn"],
-            "high_ps": differential_high(highs["ckp"], highs["ckn"]),
+    return {"setting": setting, "swing": swing, "ckp_high_ps": highs["ckp"],
+            "ckn_high_ps": highs["ckn"], "high_ps": differential_high(highs["ckp"], highs["ckn"]),
             "currents": currents, "detector": has_subckt(netlist, "dutydet")}
 
 
@@ -467,20 +492,24 @@ INPUTS = {"main": ("m", "in_mp", "in_mn"), "post": ("q", "in_qp", "in_qn"),
           "pre": ("c", "in_cp", "in_cn")}
 POST_BITS = 4
 PRE_BITS  = 3
+RESPONSE_COLUMNS = ("farp", "farn", "i_bias", "i_pre", "i_drv", "i_rx")
+DOMAINS = ("bias", "pre", "drv", "rx")
 
 
-def code_params(post, pre, en_pre):
-    """alterparam values of the DAC bits and en_pre."""
+def code_params(post, pre, en_pre, swing=RESET_SWING):
+    """alterparam values of the DAC bits, en_pre and the swing bits."""
+    check_swing(swing)
     values = {f"post_b{k}": (post >> k) & 1 for k in range(POST_BITS)}
     values.update({f"pre_b{k}": (pre >> k) & 1 for k in range(PRE_BITS)})
     values["en_pre_on"] = en_pre
+    values.update({f"swing_b{k}": (swing >> k) & 1 for k in range(SWING_BITS)})
     return values
 
 
 def code_controls(vdd):
-    """DAC bits and en_pre, each set by a parameter."""
+    """DAC bits, en_pre and swing bits, each set by a parameter."""
     lines = [f"Ven_pre en_pre_src 0 {{en_pre_on*{vdd}}}"]
-    for tap, count in (("post", POST_BITS), ("pre", PRE_BITS)):
+    for tap, count in (("post", POST_BITS), ("pre", PRE_BITS), ("swing", SWING_BITS)):
         lines += [f"V{tap}{k} {tap}{k}_src 0 {{{tap}_b{k}*{vdd}}}" for k in range(count)]
     return lines
 
@@ -492,18 +521,19 @@ def transmitter_lines(vdd, sources, controls):
         *[f"V{domain:<5} vdd_{domain} 0 {vdd}" for domain in ("bias", "pre", "drv")],
         f"Vrx   vddrx 0 {vdd}",
         "Iref  vdd_bias iref 100u",
-        "Xbias iref en_pre ib_clk ib_pre_m ib_pre_p ib_pre_c ib_drv_m ib_drv_p ib_drv_c vsrc vdd_bias 0 bias",
+        "Xbias iref en_pre swing0 swing1 swing2 swing3 ib_clk ib_pre_m ib_pre_p ib_pre_c",
+        "+     ib_drv_m ib_drv_p ib_drv_c vsrc vdd_bias 0 bias",
         "XLCK  ib_clk ib_clk 0 0 sg13_lv_nmos w=4u l=0.5u ng=2",
         "",
         "* ---- MUX-like sources ----",
         *sources,
         "",
-        "* ---- controls, DAC bits and en_pre ----",
+        "* ---- controls, DAC bits, en_pre and swing ----",
         *control_pin("en", "en_drv", [(0.0, vdd)]),
         *controls,
         f"Ren_pre en_pre_src en_pre {CONTROL_OHMS}",
     ]
-    for tap, count in (("post", POST_BITS), ("pre", PRE_BITS)):
+    for tap, count in (("post", POST_BITS), ("pre", PRE_BITS), ("swing", SWING_BITS)):
         lines += [f"R{tap}{k} {tap}{k}_src {tap}{k} {CONTROL_OHMS}" for k in range(count)]
     lines += [
         "",
@@ -527,11 +557,43 @@ def alter_lines(values):
     return [f"alterparam {name}={value}" for name, value in values.items()]
 
 
-def response_deck(header, netlist, vdd):
+def check_channel(channel):
+    if not Path(channel).is_file():
+        raise BlockError(f"no channel file {channel}")
+    return Path(channel)
+
+
+def response_plan(swings=SWING_ENDS, full=False):
+    """Every edge run as (name, stepped input, post, pre, en_pre, swing, stop time).
+
+    The main step is followed for RESPONSE_SPAN at each swing code, and
+    every other run for SHAPE_SPAN only, unless full, because past that a
+    step differs from the main step of its swing code in size alone and
+    the DC sweep gives the size.
+    """
+    swings = list(swings)
+    for swing in swings:
+        check_swing(swing)
+    if not swings or len(set(swings)) != len(swings):
+        raise BlockError(f"swing codes {swings} are empty or repeated")
+    plan = []
+    for swing in swings:
+        for run in RESPONSE_RUNS:
+            span = RESPONSE_SPAN if full or run[0] == "main" else SHAPE_SPAN
+            plan.append((*run, swing, RESPONSE_START + span))
+        plan += [(*run, swing, RESPONSE_START + SHAPE_SPAN) for run in SHAPE_RUNS]
+    return plan
+
+
+def response_file(name, swing):
+    return f"response_{name}_s{swing}.txt"
+
+
+def response_deck(header, netlist, vdd, swings=SWING_ENDS, full=False, channel=CHANNEL):
     stop = RESPONSE_START + RESPONSE_SPAN
     never = 10 * stop
     lines = deck_head("pre-drivers, driver, pads, channel and bench receiver, edge responses",
-                      header, netlist, [LANE_TOP, CHANNEL])
+                      header, netlist, [LANE_TOP, check_channel(channel)])
     first = {f"step_{tap}": never for tap in INPUTS} | code_params(0, 0, 0)
     lines += [
         ".param " + " ".join(f"{name}={value}" for name, value in first.items()),
@@ -544,15 +606,13 @@ def response_deck(header, netlist, vdd):
         "set num_threads=1",
         "set wr_singlescale",
     ]
-    runs = [(run, stop) for run in RESPONSE_RUNS]
-    runs += [(run, RESPONSE_START + SHAPE_SPAN) for run in SHAPE_RUNS]
-    for (name, stepped, post, pre, en_pre), end in runs:
+    for name, stepped, post, pre, en_pre, swing, end in response_plan(swings, full):
         steps = {f"step_{tap}": RESPONSE_START if tap == stepped else never for tap in INPUTS}
         lines += [
-            *alter_lines(steps | code_params(post, pre, en_pre)),
+            *alter_lines(steps | code_params(post, pre, en_pre, swing)),
             "reset",
             f"tran 2p {end:.6g} 0 {RESPONSE_STEP:.6g}",
-            f"wrdata response_{name}.txt v(farp) v(farn) i(Vbias) i(Vpre) i(Vdrv) i(Vrx)",
+            f"wrdata {response_file(name, swing)} v(farp) v(farn) i(Vbias) i(Vpre) i(Vdrv) i(Vrx)",
             "rusage all",
             "destroy all",
         ]
@@ -560,21 +620,25 @@ def response_deck(header, netlist, vdd):
     return "\n".join(lines) + "\n"
 
 
-def edge_responses(header, netlist, run_dir, vdd):
-    """Far-end step responses (t, differential V) of each run and the supply currents, A."""
-    run_deck(run_dir, "response", response_deck(header, netlist, vdd))
-    runs = {}
-    for name, *_ in RESPONSE_RUNS + SHAPE_RUNS:
-        data = read_wave(Path(run_dir) / f"response_{name}.txt",
-                         ["farp", "farn", "i_bias", "i_pre", "i_drv", "i_rx"])
+def edge_responses(header, netlist, run_dir, vdd, swings=SWING_ENDS, full=False,
+                   channel=CHANNEL):
+    """Far-end step responses (t, differential V) and supply currents (A) by swing code.
+
+    Returns the edge time, whether every run was followed as long as the
+    main step, and each run's record under runs[swing][name].
+    """
+    plan = response_plan(swings, full)
+    run_deck(run_dir, "response", response_deck(header, netlist, vdd, swings, full, channel))
+    runs = {swing: {} for swing in swings}
+    for name, _, _, _, _, swing, _ in plan:
+        data = read_wave(Path(run_dir) / response_file(name, swing), list(RESPONSE_COLUMNS))
         t = data["t"]
-        runs[name] = {
+        runs[swing][name] = {
             "t": t,
             "v": data["farp"] - data["farn"],
-            "currents": {domain: mean_current(t, data[f"i_{domain}"])
-                         for domain in ("bias", "pre", "drv", "rx")},
+            "currents": {domain: mean_current(t, data[f"i_{domain}"]) for domain in DOMAINS},
         }
-    return {"edge": RESPONSE_START, "runs": runs}
+    return {"edge": RESPONSE_START, "full": bool(full), "runs": runs}
 
 
 # ============================================================================
@@ -586,18 +650,25 @@ GAIN_TAPS    = (("post", 16, 0), ("pre", 8, 1))
 GAIN_COLUMNS = ("farp", "farn", "i_bias", "i_pre", "i_drv", "i_rx")
 
 
-def gain_deck(header, netlist, vdd):
+def gain_file(tap, swing):
+    return f"dac_gain_{tap}_s{swing}.txt"
+
+
+def gain_deck(header, netlist, vdd, swings=SWING_ENDS, channel=CHANNEL):
     # The codes and input states are swept by dc, because each separate
     # operating point needed gmin stepping (2.6 s a point at typical), while a
     # sweep point starts from the one before.
+    for swing in swings:
+        check_swing(swing)
     lines = deck_head("pre-drivers, driver, pads, channel and bench receiver, DAC steps",
-                      header, netlist, [LANE_TOP, CHANNEL])
+                      header, netlist, [LANE_TOP, check_channel(channel)])
     controls = ["Ven_pre en_pre_src 0 0"]
-    for tap, count in (("post", POST_BITS), ("pre", PRE_BITS)):
-        controls += [f"Vcode_{tap} code_{tap} 0 0", f"Vstate_{tap} state_{tap} 0 0"]
+    for tap, count in (("post", POST_BITS), ("pre", PRE_BITS), ("swing", SWING_BITS)):
+        controls += [f"Vcode_{tap} code_{tap} 0 0"]
         # bit k of the code, with half a code of margin against rounding
         controls += [f"B{tap}{k} {tap}{k}_src 0 V={vdd}*(floor((v(code_{tap})+0.5)/{2 ** k})"
                      f"-2*floor((v(code_{tap})+0.5)/{2 ** (k + 1)}))" for k in range(count)]
+    controls += [f"Vstate_{tap} state_{tap} 0 0" for tap, _, _ in GAIN_TAPS]
     sources = ["Vstate_main state_main 0 0"]
     for tap, (name, net_p, net_n) in INPUTS.items():
         sources += mux_level(name, net_p, net_n, vdd, f"state_{tap}")
@@ -609,44 +680,83 @@ def gain_deck(header, netlist, vdd):
         "set num_threads=1",
         "set wr_singlescale",
     ]
-    for tap, codes, en_pre in GAIN_TAPS:
-        lines += [
-            f"alter Ven_pre dc={en_pre * vdd:.6g}",
-            f"dc Vcode_{tap} 0 {codes - 1} 1 Vstate_{tap} 0 1 1",
-            f"wrdata dac_gain_{tap}.txt v(farp) v(farn) i(Vbias) i(Vpre) i(Vdrv) i(Vrx)",
-            "destroy all",
-        ]
-    lines += ["rusage all", ".endc", ".end"]
+    columns = "v(farp) v(farn) i(Vbias) i(Vpre) i(Vdrv) i(Vrx)"
+    for swing in swings:
+        lines.append(f"alter Vcode_swing dc={swing}")
+        for tap, codes, en_pre in GAIN_TAPS:
+            lines += [
+                f"alter Ven_pre dc={en_pre * vdd:.6g}",
+                f"dc Vcode_{tap} 0 {codes - 1} 1 Vstate_{tap} 0 1 1",
+                f"wrdata {gain_file(tap, swing)} {columns}",
+                "destroy all",
+            ]
+    # The main input's state is the inner sweep here, because each step of the
+    # swing code costs hundreds of iterations. For the same reason only every
+    # fifth code is swept: all 16 took 22 of the deck's 30 CPU s at slow_cold,
+    # and lines between codes 0, 5, 10 and 15 stay within 0.11 % of them.
+    share_step = SHARE_CODES[1] - SHARE_CODES[0]
+    lines += [
+        "alter Ven_pre dc=0",
+        f"dc Vstate_main 0 1 1 Vcode_swing {SHARE_CODES[0]} {SHARE_CODES[-1]} {share_step}",
+        f"wrdata {gain_file('main', 'all')} {columns}",
+        "destroy all",
+        "rusage all", ".endc", ".end",
+    ]
     return "\n".join(lines) + "\n"
 
 
-def dac_gains(header, netlist, run_dir, vdd):
-    """Each DAC's far-end step at every code over its step at code 1, and the supply currents.
+def sweep_rows(path, rows_expected, codes):
+    """Rows of one wrdata file of a DC sweep, checked for its size and its sweep values."""
+    path = Path(path)
+    try:
+        rows = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BlockError(f"cannot read {path}: {error}") from None
+    if rows.shape != (rows_expected, len(GAIN_COLUMNS) + 1) or not np.all(np.isfinite(rows)):
+        raise BlockError(f"{path} holds {rows.shape} values, expected "
+                         f"{rows_expected} rows of {len(GAIN_COLUMNS) + 1}")
+    if np.abs(rows[:, 0] - codes).max() > 1e-6:
+        raise BlockError(f"{path} does not hold the swept values {list(codes)} in order")
+    return rows
+
+
+def dac_gains(header, netlist, run_dir, vdd, swings=SWING_ENDS, channel=CHANNEL):
+    """Each DAC's far-end step at every code over its step at code 1, at each swing
+    code given, and the main tap's far-end step at every swing code.
 
     The step at a code is the far-end differential with the tap's input high
     less that with it low, the main input low. The currents are the mean of
-    both states at each code, A.
+    both states at each code, A. The main tap's steps, both DACs at code 0,
+    give each swing code's share of the way from the bottom code to the top,
+    by which the responses between two measured codes are interpolated.
     """
-    run_deck(run_dir, "dac_gain", gain_deck(header, netlist, vdd))
-    result = {}
-    for tap, codes, _ in GAIN_TAPS:
-        path = Path(run_dir) / f"dac_gain_{tap}.txt"
-        try:
-            rows = np.loadtxt(path, ndmin=2)
-        except (OSError, ValueError) as error:
-            raise BlockError(f"cannot read {path}: {error}") from None
-        if rows.shape != (2 * codes, len(GAIN_COLUMNS) + 1) or not np.all(np.isfinite(rows)):
-            raise BlockError(f"{path} holds {rows.shape} values, expected "
-                             f"{2 * codes} rows of {len(GAIN_COLUMNS) + 1}")
-        if np.abs(rows[:, 0] - np.tile(np.arange(codes), 2)).max() > 1e-6:
-            raise BlockError(f"{path} does not hold codes 0..{codes - 1} twice in order")
-        low = dict(zip(GAIN_COLUMNS, rows[:codes, 1:].T))
-        high = dict(zip(GAIN_COLUMNS, rows[codes:, 1:].T))
-        steps = (high["farp"] - high["farn"]) - (low["farp"] - low["farn"])
-        lsb = steps[1] - steps[0]
-        if not abs(lsb) > 1e-6:
-            raise BlockError(f"{tap} DAC step at code 1 is {lsb * 1e3:.4g} mV over code 0")
-        currents = [{domain: float(abs(high[f"i_{domain}"][code] + low[f"i_{domain}"][code]) / 2)
-                     for domain in ("bias", "pre", "drv", "rx")} for code in range(codes)]
-        result[tap] = {"step_v": steps, "gain": (steps - steps[0]) / lsb, "currents": currents}
-    return result
+    run_deck(run_dir, "dac_gain", gain_deck(header, netlist, vdd, swings, channel))
+    ends = {}
+    for swing in swings:
+        found = {}
+        for tap, codes, _ in GAIN_TAPS:
+            path = Path(run_dir) / gain_file(tap, swing)
+            rows = sweep_rows(path, 2 * codes, np.tile(np.arange(codes), 2))
+            low = dict(zip(GAIN_COLUMNS, rows[:codes, 1:].T))
+            high = dict(zip(GAIN_COLUMNS, rows[codes:, 1:].T))
+            steps = (high["farp"] - high["farn"]) - (low["farp"] - low["farn"])
+            lsb = steps[1] - steps[0]
+            if not abs(lsb) > 1e-6:
+                raise BlockError(f"{tap} DAC step at code 1 is {lsb * 1e3:.4g} mV over code 0 "
+                                 f"at swing code {swing}")
+            currents = [{domain: float(abs(high[f"i_{domain}"][code]
+                                           + low[f"i_{domain}"][code]) / 2)
+                         for domain in DOMAINS} for code in range(codes)]
+            found[tap] = {"step_v": steps, "gain": (steps - steps[0]) / lsb,
+                          "currents": currents}
+        ends[swing] = found
+
+    count = len(SHARE_CODES)
+    rows = sweep_rows(Path(run_dir) / gain_file("main", "all"), 2 * count, np.tile([0, 1], count))
+    low = dict(zip(GAIN_COLUMNS, rows[0::2, 1:].T))
+    high = dict(zip(GAIN_COLUMNS, rows[1::2, 1:].T))
+    main = (high["farp"] - high["farn"]) - (low["farp"] - low["farn"])
+    if not np.all(main > 1e-3):
+        raise BlockError(f"main tap steps {np.round(main * 1e3, 3).tolist()} mV at swing "
+                         f"codes {list(SHARE_CODES)}, not all positive")
+    return {"ends": ends, "main_step_v": np.interp(SWING_CODES, SHARE_CODES, main)}

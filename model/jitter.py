@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import blocks
+from model import blocks, outnoise
 from txmeas import eye, wave
 from txmeas.errors import MeasureError
 
@@ -279,10 +279,19 @@ STREAMS = ("mf", "ms", "pf", "ps", "cf", "cs")
 
 
 def chain_lines(netlist, vdd, setting, en_pre, dcc_points=None, serialiser="serialiser",
-                mux="mux_probe"):
-    """Bias, controls, clock buffer and its real next stages, serialiser in reset."""
+                mux="mux_probe", held=None, supplies=None):
+    """Bias, controls, clock buffer and its real next stages, serialiser in reset.
+
+    held maps a stream to the bit it is held at when the serialiser is its
+    clock input stage alone (0 for every stream when not given), and
+    supplies a domain to its source value.
+    """
     pins = ("dcc0", "dcc1", "dcc2", "dcc3", "dcc4", "dcc_half")
-    lines = [*blocks.bias_lines(vdd, blocks.REAL_DOMAINS, "en_pre"), "",
+    held = held or {}
+    unknown = sorted(set(held) - set(STREAMS))
+    if unknown:
+        raise JitterError(f"no stream {', '.join(unknown)}")
+    lines = [*blocks.bias_lines(vdd, blocks.REAL_DOMAINS, "en_pre", supplies=supplies), "",
              "* ---- controls, serialiser held in reset ----",
              *blocks.control_pin("en", "en_clk", [(0.0, vdd)]),
              *blocks.control_pin("enp", "en_pre", [(0.0, vdd * en_pre)]),
@@ -297,8 +306,9 @@ def chain_lines(netlist, vdd, setting, en_pre, dcc_points=None, serialiser="seri
         # the clock input stage alone drives no stream, so the streams are held
         lines += blocks.control_pin("c312", "ck312", [(0.0, 0.0)])
         for stream in STREAMS:
-            lines += blocks.control_pin(stream, stream, [(0.0, 0.0)])
-            lines += blocks.control_pin(stream + "b", stream + "b", [(0.0, vdd)])
+            bit = held.get(stream, 0)
+            lines += blocks.control_pin(stream, stream, [(0.0, vdd * bit)])
+            lines += blocks.control_pin(stream + "b", stream + "b", [(0.0, vdd * (1 - bit))])
     if mux != "mux_probe":
         # the MUX's clock input stages alone drive no output
         for k, net in enumerate(("main_p", "main_n", "post_p", "post_n", "pre_p", "pre_n")):
@@ -663,3 +673,94 @@ def tie_rms(times):
     index = np.arange(times.size)
     slope, offset = np.polyfit(index, times, 1)
     return float(np.sqrt(np.mean((times - (offset + slope * index)) ** 2)))
+
+
+# ============================================================================
+# Supply sensitivity
+# ============================================================================
+# The delay from the clock input to the main MUX output, which sends 1010
+# from held streams, is taken at the trained setting as it is, with vdd_clk
+# 10 mV higher, and with vdd_mux and vddc 10 mV higher. Each step ramps in
+# over the first 1.2 ns, so every run solves the nominal operating point.
+# The window closes 5 ns after the step, before the MUX rail has settled,
+# and the pre-drivers are not in the path, so the vdd_mux figure reads 20 to
+# 40 % under the settled far-end figures of make supply. The vdd_clk figure
+# agrees with them within 3 %.
+
+SUPPLY_STEP_MV  = 10.0
+SUPPLY_STOP     = 6.4e-9    # s
+SUPPLY_FROM     = 2.9e-9    # s, four crossings of each sense follow at every corner
+SUPPLY_PROBES   = ("ckin_p", "ckin_n", "main_p", "main_n")
+SUPPLY_TSTEP    = 10e-12    # s, largest time step
+SUPPLY_CASES    = {"nominal": (), "clk": ("clk",), "mux": ("mux", "muxc")}
+
+
+def supply_deck(header, netlist, cells, vdd, setting, en_pre, duty, stepped=(), name="supply"):
+    pins = blocks.setting_bits(blocks.MID_SETTING), blocks.setting_bits(setting)
+    points = [[(0.0, vdd * start), (blocks.SETTING_AT, vdd * start),
+               (blocks.SETTING_AT + blocks.EDGE, vdd * bit)] for start, bit in zip(*pins)]
+    supplies = {domain: outnoise.stepped_supply(vdd, SUPPLY_STEP_MV) for domain in stepped}
+    lines = head("clock input to main MUX output, 1010 from held streams", header, netlist,
+                 cells, "klu")
+    lines += [*blocks.clock_sources(vdd, duty), "",
+              *chain_lines(netlist, vdd, setting, en_pre, points, "serialiser_load",
+                           held=outnoise.HELD_BITS, supplies=supplies), "",
+              ".control", "set num_threads=1", "set wr_singlescale",
+              f"tran 1p {SUPPLY_STOP:.6g} 0 {SUPPLY_TSTEP:.6g}",
+              f"wrdata {name}.txt " + " ".join(f"v({node})" for node in SUPPLY_PROBES),
+              "rusage all", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def mux_delays(path):
+    """Delays from the clock input's crossings to the main MUX output's, by sense."""
+    data = wave.read_wrdata(path, list(SUPPLY_PROBES))
+    t = data["t"]
+    clock = outnoise.crossings(t, data["ckin_p"] - data["ckin_n"], blocks.CLOCK_DELAY, t[-1])
+    mux = outnoise.crossings(t, data["main_p"] - data["main_n"], SUPPLY_FROM - blocks.PERIOD / 2,
+                             t[-1])
+    return outnoise.path_delays(clock, mux, blocks.PERIOD)
+
+
+def supply_slopes(header, netlist, run_dir, vdd, setting, en_pre=0, duty=0.45):
+    """Delay of the clock path against vdd_clk and vdd_mux, ps/mV, and the DJ of a ripple."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    start = child_cpu()
+    cells = write_cells(run_dir, netlist, name="supply_cells.spice")
+    delays = {}
+    for case, stepped in SUPPLY_CASES.items():
+        name = f"supply_{case}"
+        (run_dir / f"{name}.txt").unlink(missing_ok=True)
+        run_deck(run_dir, name, supply_deck(header, netlist, cells, vdd, setting, en_pre, duty,
+                                            stepped, name))
+        try:
+            delays[case] = mux_delays(run_dir / f"{name}.txt")
+        except MeasureError as error:
+            raise JitterError(f"{name}: {error}") from None
+
+    window = (SUPPLY_FROM, SUPPLY_STOP)
+    found, drift = {}, 0.0
+    for case in ("clk", "mux"):
+        found[case] = {}
+        for sense in (1, -1):
+            try:
+                shift, moved = outnoise.delay_shift(delays["nominal"][sense], delays[case][sense],
+                                                    blocks.PERIOD, window)
+            except MeasureError as error:
+                raise JitterError(f"supply_{case}: {error}") from None
+            slope = shift * 1e12 / SUPPLY_STEP_MV
+            found[case][sense] = (slope, slope)
+            drift = max(drift, moved * 1e12)
+    return {
+        "clk_ps_per_mv": 0.5 * sum(found["clk"][sense][0] for sense in (1, -1)),
+        "mux_ps_per_mv": 0.5 * sum(found["mux"][sense][0] for sense in (1, -1)),
+        "clk_rise_ps_per_mv": found["clk"][1][0],
+        "clk_fall_ps_per_mv": found["clk"][-1][0],
+        "mux_rise_ps_per_mv": found["mux"][1][0],
+        "mux_fall_ps_per_mv": found["mux"][-1][0],
+        "shift_drift_ps": drift,
+        "ripple_mv": outnoise.RIPPLE_MV,
+        "supply_dj_ps": outnoise.supply_dj(found["clk"], found["mux"], outnoise.RIPPLE_MV),
+        "supply_cpu_s": child_cpu() - start,
+    }

@@ -8,10 +8,10 @@ from pathlib import Path
 
 import numpy as np
 
+from model import blocks
 from txmeas.errors import MeasureError
 
-ROOT = Path(__file__).resolve().parents[1]
-CHANNEL = ROOT / "channel" / "channel.sp"
+CHANNEL = blocks.CHANNEL
 
 # ============================================================================
 # Settings
@@ -30,8 +30,11 @@ MUX_SWING        = 0.60       # V per side
 MUX_OHMS         = 1000       # source impedance of the MUX outputs, noiseless
 
 # supply step and ripple
+# The specification bounds the supplies to 5 % and states no ripple. The BER
+# estimate assumes a slow ripple of 10 mV peak on vdd_clk and vdd_mux alike,
+# under 1 % of vdd, for a decoupled supply.
 STEP_MV          = 10.0
-RIPPLE_MV        = 10.0       # peak, on vdd_clk and on vdd_mux alike
+RIPPLE_MV        = 10.0       # peak
 LINEARITY_PCT    = 20.0       # worst mismatch of the +step and -step slopes, the bench fails above it
 
 # transient of the clock path
@@ -279,7 +282,12 @@ def driver_chain():
     ]
 
 
-def noise_deck(header, netlist, vdd, pre, post, channel=CHANNEL):
+def bias_instance(swing):
+    return (f"xbias iref en_pre {blocks.swing_pins(swing)} ib_clk ib_pre_m ib_pre_p ib_pre_c "
+            "ib_drv_m ib_drv_p ib_drv_c vsrc vdd_bias 0 bias")
+
+
+def noise_deck(header, netlist, vdd, pre, post, channel=CHANNEL, swing=blocks.RESET_SWING):
     high, low = vdd, vdd - MUX_SWING
     decades = math.log10(F_HIGH / F_LOW)
     lines = [
@@ -304,7 +312,7 @@ def noise_deck(header, netlist, vdd, pre, post, channel=CHANNEL):
         *code_sources(vdd, post, pre),
         "",
         "* bias, with the MUX rail and the clock mirror unloaded",
-        "xbias iref en_pre ib_clk ib_pre_m ib_pre_p ib_pre_c ib_drv_m ib_drv_p ib_drv_c vsrc vdd_bias 0 bias",
+        bias_instance(swing),
         "",
         *driver_chain(),
         "",
@@ -340,12 +348,13 @@ def read_noise_plot(path):
     return vectors["frequency"], vectors
 
 
-def far_end_noise(header, netlist, run_dir, vdd, pre, post):
+def far_end_noise(header, netlist, run_dir, vdd, pre, post, swing=blocks.RESET_SWING,
+                  channel=CHANNEL):
     """Differential rms noise at the far end and at the pads, static data, in mV."""
     run_dir = Path(run_dir)
     for name in ("noise_far.raw", "noise_pad.raw"):
         (run_dir / name).unlink(missing_ok=True)
-    run_ngspice(run_dir, "noise", noise_deck(header, netlist, vdd, pre, post))
+    run_ngspice(run_dir, "noise", noise_deck(header, netlist, vdd, pre, post, channel, swing))
 
     f, far = read_noise_plot(run_dir / "noise_far.raw")
     total, groups = noise_shares(f, far)
@@ -569,7 +578,8 @@ def stepped_supply(vdd, step_mv):
             f"{vdd + step_mv * 1e-3:.6g})")
 
 
-def supply_deck(header, netlist, vdd, setting, pre, post, clk_mv, mux_mv, channel=CHANNEL):
+def supply_deck(header, netlist, vdd, setting, pre, post, clk_mv, mux_mv, channel=CHANNEL,
+                swing=blocks.RESET_SWING):
     dcc_bits = [(setting >> (k + 1)) & 1 for k in range(5)]
     stop = SETTLE + MEASURE
     lines = [
@@ -615,7 +625,7 @@ def supply_deck(header, netlist, vdd, setting, pre, post, clk_mv, mux_mv, channe
         *starting_state(netlist, vdd, pre),
         "",
         "* clock buffer, its detector load, MUX and bias as in tx_lane",
-        "xbias iref en_pre ib_clk ib_pre_m ib_pre_p ib_pre_c ib_drv_m ib_drv_p ib_drv_c vsrc vdd_bias 0 bias",
+        bias_instance(swing),
         "xclk ckin_p ckin_n ib_clk en_clk dcc0 dcc1 dcc2 dcc3 dcc4 dcc_half ckp ckn vdd_clk 0 clkbuf",
         "xdet ckp ckn det_clk det_swap det_out vdd_bias 0 dutydet",
         "xmux ckp ckn vsrc en_pre mf mfb ms msb pf pfb ps psb cf cfb cs csb main_p main_n post_p post_n",
@@ -666,7 +676,8 @@ def chain_delays(path):
     return path_delays(ck, fe, period)
 
 
-def supply_sensitivity(header, netlist, run_dir, vdd, setting, pre, post):
+def supply_sensitivity(header, netlist, run_dir, vdd, setting, pre, post,
+                       swing=blocks.RESET_SWING, channel=CHANNEL):
     """Clock-to-far-end delay against vdd_clk and vdd_mux, and the DJ of a ripple."""
     run_dir = Path(run_dir)
     period = 2 / RATE
@@ -678,7 +689,7 @@ def supply_sensitivity(header, netlist, run_dir, vdd, setting, pre, post):
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "supply_wave.txt").unlink(missing_ok=True)
         run_ngspice(folder, "supply", supply_deck(header, netlist, vdd, setting, pre, post,
-                                                  clk_mv, mux_mv))
+                                                  clk_mv, mux_mv, channel, swing))
         delays[name] = chain_delays(folder / "supply_wave.txt")
 
     window = (SETTLE, SETTLE + MEASURE - period / 4)

@@ -24,6 +24,7 @@ module tx_model (
   output wire        dcc_half,
   output wire [3:0]  post,
   output wire [2:0]  pre,
+  output wire [3:0]  swing,
   output wire        det_clk,
   output wire        det_swap,
   output reg         det_out,
@@ -495,6 +496,7 @@ module tx_model (
     .dcc_half (dcc_half),
     .post     (post),
     .pre      (pre),
+    .swing    (swing),
     .det_clk  (det_clk),
     .det_swap (det_swap),
     .det_out  (det_out),
@@ -543,7 +545,7 @@ module tx_model (
     if (rst_n !== 1'b1) reset_cycles = 0;
     else if (reset_cycles < 4) reset_cycles++;
     else begin
-      assert (^{dcc, dcc_half, post, pre, det_swap, det_clk, en_clk, en_drv, en_pre, ser_rst} !== 1'bx)
+      assert (^{dcc, dcc_half, post, pre, swing, det_swap, det_clk, en_clk, en_drv, en_pre, ser_rst} !== 1'bx)
       else report("code or enable unknown");
       assert (^{ready, dcc_fail, timeout} !== 1'bx)
       else report("status unknown");
@@ -552,9 +554,10 @@ module tx_model (
     end
   end
 
-  // Pre-cursor tap. A change of pre seen at one edge was made by the edge
-  // before, which found en_drv at en_drv_seen.
+  // Pre-cursor tap and swing. A change of code seen at one edge was made by
+  // the edge before, which found en_drv at en_drv_seen.
   reg [2:0] pre_seen;
+  reg [3:0] swing_seen;
   reg       en_drv_seen;
 
   always @(posedge clk_word) begin
@@ -563,8 +566,11 @@ module tx_model (
       else report($sformatf("en_pre %b with en_drv %b and pre %0d", en_pre, en_drv, pre));
       assert (pre === pre_seen || en_drv_seen === 1'b0)
       else report($sformatf("pre changed from %0d to %0d with en_drv high", pre_seen, pre));
+      assert (swing === swing_seen || en_drv_seen === 1'b0)
+      else report($sformatf("swing changed from %0d to %0d with en_drv high", swing_seen, swing));
     end
     pre_seen    = pre;
+    swing_seen  = swing;
     en_drv_seen = en_drv;
   end
 

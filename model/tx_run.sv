@@ -17,6 +17,7 @@ module tx_run;
   wire        dcc_half;
   wire [3:0]  post;
   wire [2:0]  pre;
+  wire [3:0]  swing;
   wire        ready, dcc_fail, timeout;
   reg         rst_n;
 
@@ -41,6 +42,7 @@ module tx_run;
     .dcc_half (dcc_half),
     .post     (post),
     .pre      (pre),
+    .swing    (swing),
     .det_clk  (det_clk),
     .det_swap (det_swap),
     .det_out  (det_out),
@@ -116,6 +118,7 @@ module tx_run;
     if (counted < bits) $fatal(1, "model error: %0d of %0d bits collected", counted, bits);
 
     $display("post = %0d", post);
+    $display("swing = %0d", swing);
     $display("eye_height_mv = %0.4f", height_mv);
     $display("errors = %0d", errors);
     $display("bits = %0d", counted);

@@ -7,6 +7,7 @@ module tx_logic #(
   parameter logic [1:0]  PATTERN       = 2'd0,
   parameter logic [3:0]  POST          = 4'd10,
   parameter logic [2:0]  PRE           = 3'd0,
+  parameter logic [3:0]  SWING         = 4'd11,
   parameter logic [5:0]  DCC_SETTING   = 6'd32,
   parameter logic        MANUAL        = 1'b0,
   parameter logic        SKIP_CAL      = 1'b0,
@@ -41,6 +42,7 @@ module tx_logic #(
   output logic        dcc_half,
   output logic [3:0]  post,
   output logic [2:0]  pre,
+  output logic [3:0]  swing,
   output logic        det_clk,
   output logic        det_swap,
   input  logic        det_out,
@@ -75,6 +77,8 @@ module tx_logic #(
   logic [7:0]  fifo_data;
   logic        pre_write;
   logic [2:0]  pre_data;
+  logic        swing_write;
+  logic [3:0]  swing_data;
 
   // ---------------------------------------------------------------------------
   // Resets
@@ -124,6 +128,8 @@ module tx_logic #(
     .post        (post),
     .pre_write   (pre_write),
     .pre_data    (pre_data),
+    .swing_write (swing_write),
+    .swing_data  (swing_data),
     .setting     (setting),
     .t_settle    (t_settle),
     .t_cal       (t_cal),
@@ -135,6 +141,7 @@ module tx_logic #(
     .timeout     (timeout),
     .state       (state),
     .pre         (pre),
+    .swing       (swing),
     .trip_a      (trip_a),
     .trip_b      (trip_b),
     .cal_active  (cal_active),
@@ -148,7 +155,8 @@ module tx_logic #(
     .AUTOSTART     (AUTOSTART),
     .ENABLES_ON    (ENABLES_ON),
     .SER_RST_DELAY (SER_RST_DELAY),
-    .PRE           (PRE)
+    .PRE           (PRE),
+    .SWING         (SWING)
   ) sequencer (
     .clk           (clk_word),
     .rst_n         (rst_word_n),
@@ -161,11 +169,14 @@ module tx_logic #(
     .cal_fail      (cal_fail),
     .pre_write     (pre_write),
     .pre_data      (pre_data),
+    .swing_write   (swing_write),
+    .swing_data    (swing_data),
     .en_clk        (en_clk),
     .ser_rst       (ser_rst),
     .en_drv        (en_drv),
     .pre           (pre),
     .en_pre        (en_pre),
+    .swing         (swing),
     .ready         (ready),
     .busy          (busy),
     .dcc_fail      (dcc_fail),

@@ -31,6 +31,8 @@ module tx_regs #(
   output logic [3:0]  post,
   output logic        pre_write,
   output logic [2:0]  pre_data,
+  output logic        swing_write,
+  output logic [3:0]  swing_data,
   output logic [5:0]  setting,
   output logic [15:0] t_settle,
   output logic [15:0] t_cal,
@@ -43,6 +45,7 @@ module tx_regs #(
   input  logic        timeout,
   input  logic [3:0]  state,
   input  logic [2:0]  pre,
+  input  logic [3:0]  swing,
   input  logic [5:0]  trip_a,
   input  logic [5:0]  trip_b,
   input  logic        cal_active,
@@ -57,6 +60,7 @@ module tx_regs #(
   localparam logic [5:0] ADDRESS_T_CAL      = 6'h14;
   localparam logic [5:0] ADDRESS_T_CLK      = 6'h18;
   localparam logic [5:0] ADDRESS_OFFSET_MAX = 6'h1C;
+  localparam logic [5:0] ADDRESS_SWING      = 6'h20;
 
   // ---------------------------------------------------------------------------
   // Reset values
@@ -107,6 +111,10 @@ module tx_regs #(
   assign pre_write = write && paddr == ADDRESS_CODES && manual;
   assign pre_data  = pwdata[12:10];
 
+  // SWING is written in any mode, since no loop of the logic owns it
+  assign swing_write = write && paddr == ADDRESS_SWING;
+  assign swing_data  = pwdata[3:0];
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       start      <= 1'b0;
@@ -152,7 +160,8 @@ module tx_regs #(
   // Reads
   // ---------------------------------------------------------------------------
   // prdata is loaded in the setup phase and held through the access phase.
-  // CODES reads the pre code in use, which lags a write made with en_drv high.
+  // CODES and SWING read the pre and swing codes in use, which lag a write
+  // made with en_drv high.
   logic [15:0] read_value;
 
   always_comb
@@ -165,6 +174,7 @@ module tx_regs #(
       ADDRESS_T_CAL:      read_value = t_cal;
       ADDRESS_T_CLK:      read_value = t_clk;
       ADDRESS_OFFSET_MAX: read_value = {10'd0, offset_max};
+      ADDRESS_SWING:      read_value = {12'd0, swing};
       default:            read_value = 16'd0;
     endcase
 

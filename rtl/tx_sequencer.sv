@@ -8,7 +8,8 @@ module tx_sequencer #(
   parameter logic       ENABLES_ON    = 1'b0,
   parameter logic [7:0] SER_RST_DELAY = 8'd4,
   parameter logic [7:0] DRV_SETTLE    = 8'd16,
-  parameter logic [2:0] PRE           = 3'd0
+  parameter logic [2:0] PRE           = 3'd0,
+  parameter logic [3:0] SWING         = 4'd11
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -21,11 +22,14 @@ module tx_sequencer #(
   input  logic        cal_fail,
   input  logic        pre_write,
   input  logic [2:0]  pre_data,
+  input  logic        swing_write,
+  input  logic [3:0]  swing_data,
   output logic        en_clk,
   output logic        ser_rst,
   output logic        en_drv,
   output logic [2:0]  pre,
   output logic        en_pre,
+  output logic [3:0]  swing,
   output logic        ready,
   output logic        busy,
   output logic        dcc_fail,
@@ -52,11 +56,13 @@ module tx_sequencer #(
   localparam logic       enables_on_init    = ENABLES_ON;
   localparam logic [7:0] ser_rst_delay_init = SER_RST_DELAY;
   localparam logic [2:0] pre_init           = PRE;
+  localparam logic [3:0] swing_init         = SWING;
 `else
   logic       autostart_init     = AUTOSTART;
   logic       enables_on_init    = ENABLES_ON;
   logic [7:0] ser_rst_delay_init = SER_RST_DELAY;
   logic [2:0] pre_init           = PRE;
+  logic [3:0] swing_init         = SWING;
   logic [7:0] plusarg;
 
   initial begin
@@ -64,6 +70,7 @@ module tx_sequencer #(
     if ($value$plusargs("enables_on=%d", plusarg))    enables_on_init    = plusarg[0];
     if ($value$plusargs("ser_rst_delay=%d", plusarg)) ser_rst_delay_init = plusarg[7:0];
     if ($value$plusargs("pre=%d", plusarg))           pre_init           = plusarg[2:0];
+    if ($value$plusargs("swing=%d", plusarg))         swing_init         = plusarg[3:0];
   end
 `endif
 
@@ -77,6 +84,7 @@ module tx_sequencer #(
   logic [2:0]  pre_held;
   logic [2:0]  pre_next;
   logic        pre_on;
+  logic [3:0]  swing_held;
 
   assign count_next = count + 16'd1;
   assign go         = start || pending;
@@ -184,6 +192,22 @@ module tx_sequencer #(
       if (pre_write)
         pre_held <= pre_data;
       pre <= pre_next;
+    end
+
+  // ---------------------------------------------------------------------------
+  // Swing code
+  // ---------------------------------------------------------------------------
+  // A swing change moves the driver's three tail mirrors together and is not
+  // hitless, so a new code is held and taken as the pre code is.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      swing_held <= swing_init;
+      swing      <= swing_init;
+    end else begin
+      if (swing_write)
+        swing_held <= swing_data;
+      if (!en_drv)
+        swing <= swing_held;
     end
 
   assign busy        = (state == CLOCK_ON) || (state == CLOCK_WAIT) || (state == CALIBRATE) ||

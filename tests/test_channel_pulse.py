@@ -23,6 +23,13 @@ def channel_run(tmp_path_factory):
     return run_dir
 
 
+@pytest.fixture(scope="module")
+def short_run(tmp_path_factory):
+    run_dir = tmp_path_factory.mktemp("short_pulse")
+    decks.run(run_dir, decks.deck_text(decks.SHORT, loss=False))
+    return run_dir
+
+
 def copy_run(source, target):
     for name in (decks.FILES["pulse_ac"], decks.FILES["pulse_tran"]):
         shutil.copy(source / name, target / name)
@@ -40,6 +47,18 @@ def test_transient_pulse_matches_inverse_fft(channel_run):
     # A lossy channel spreads the pulse: a main cursor and decaying post-cursors
     assert 0 < tran["post"][2] < tran["post"][1] < tran["post"][0] < tran["peak"] < 0.5
     assert tran["t_peak"] > decks.PULSE_DELAY + 1.5e-9
+
+
+def test_short_channel_pulse_matches_inverse_fft(short_run, channel_run):
+    error, cursor, time_error, tran, _ = decks.compare_pulse(short_run)
+    assert error <= response.PULSE_TOLERANCE, f"{cursor} differs by {error:.2%} of the peak"
+    assert time_error <= response.PEAK_TIME_TOLERANCE
+
+    # Less loss: a higher peak, smaller post-cursors, and the delay of 170 mm less stripline
+    _, _, _, long_tran, _ = decks.compare_pulse(channel_run)
+    assert tran["peak"] > 1.3 * long_tran["peak"]
+    assert tran["post"][0] < 0.5 * long_tran["post"][0]
+    assert long_tran["t_peak"] - tran["t_peak"] == pytest.approx(1.15e-9, abs=0.1e-9)
 
 
 def rewrite_transient(run_dir, change):

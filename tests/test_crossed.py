@@ -311,6 +311,7 @@ eye_height_mv = 131.5
 eye_width_ui = 0.712
 model_error_pct = 6.25
 energy_pj_per_bit = 17.84
+swing_code = 9
 cpu_s = 1021.40
 """
 
@@ -426,7 +427,8 @@ def test_known_figures_judged(tmp_path, runs):
     assert result["figures"]["bits"] == 262
     assert result["figures"]["run_vdd"] == pytest.approx(1.14)
     assert crossed.judged(bench, result, MARGIN) == []
-    assert "Lane energy at trial: 17.840 pJ/bit" in crossed.energy_lines({("trial", "lane"): result}, ["trial"])
+    assert "Lane energy at trial: 17.840 pJ/bit at swing code 9" in \
+        crossed.energy_lines({("trial", "lane"): result}, ["trial"])
 
 
 def test_energy_is_shown_and_not_judged():
@@ -434,6 +436,17 @@ def test_energy_is_shown_and_not_judged():
     assert crossed.judged(lane_bench(), result, MARGIN) == []
     text = crossed.table({("a", "lane"): result}, ["a"], MARGIN, {"lane": lane_bench()})
     assert "| lane.energy_pj_per_bit | - | 31.2 |" in text
+    assert "| lane.swing_code | - | 9 |" in text
+
+
+def test_each_crossing_shows_its_own_swing():
+    results = {(name, "lane"): {"figures": crossed.parse_figures(
+        LANE_OUTPUT.replace("swing_code = 9", f"swing_code = {code}"))}
+        for name, code in (("a", 15), ("b", 6))}
+    text = crossed.energy_lines(results, ["a", "b"])
+    assert "Lane energy at a: 17.840 pJ/bit at swing code 15" in text
+    assert "Lane energy at b: 17.840 pJ/bit at swing code 6" in text
+    assert "not measured" in crossed.energy_lines({("c", "lane"): {"error": "x"}}, ["c"])
 
 
 @pytest.mark.parametrize("body, reason", [
@@ -441,6 +454,7 @@ def test_energy_is_shown_and_not_judged():
     (f"sys.stdout.write({LANE_OUTPUT!r})\nprint('eye_height_mv = 1e400')\n", "finite"),
     (f"sys.stdout.write({LANE_OUTPUT!r})\nsys.exit('lane: ngspice exited 1')\n", "exit 1"),
     (f"sys.stdout.write({LANE_OUTPUT.replace('bits = 262', '')!r})\n", "printed no bits"),
+    (f"sys.stdout.write({LANE_OUTPUT.replace('swing_code = 9', '')!r})\n", "printed no swing_code"),
     ("pass\n", "printed no errors"),
 ])
 def test_bad_command_fails(tmp_path, runs, body, reason):

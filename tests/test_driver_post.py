@@ -76,19 +76,45 @@ def write_supply(folder, vdd=1.2, added_ma_per_code=0.5):
     (folder / driver_post.SUPPLY_FILE).write_text("\n".join(lines) + "\n")
 
 
-def write_codes(folder, main=0.2, delay=150e-12):
+def swing_currents(first=2.85e-3, step=220e-6):
+    """Main-tap current at every swing code, one step short at code 3 and one long at code 13."""
+    current = first + step * np.arange(16)
+    current[3:] -= 5e-6
+    current[13:] += 16e-6
+    return current
+
+
+def write_sweep(folder, current=None, share=0.003, vdd=1.2, load=25.0, codes=None):
+    """Swing sweep file as wrdata writes it, each vector beside its own copy of the code."""
+    current = swing_currents() if current is None else np.asarray(current)
+    codes = np.arange(current.size) if codes is None else np.asarray(codes, dtype=float)
+    columns = [-current * 0.4, -current * 0.6, np.full(current.size, vdd),
+               vdd - share * current * load, vdd - (1 - share) * current * load]
+    table = np.column_stack([part for column in columns for part in (codes, column)])
+    np.savetxt(folder / driver_post.SWING_FILE, table, fmt="%.12e")
+
+
+def write_codes(folder, main=0.2, delay=150e-12, swing_post=(15.3, 14.6)):
     for code in range(16):
         t, v = two_tap(main, main * code / 32, delay)
         write_wave(folder / f"wave_code{code:02d}.txt", t, v)
     for code in range(1, 8):
         t, v = three_tap(main, 0.0, main * code / 32, delay)
         write_wave(folder / f"wave_pre{code}.txt", t, v)
+    for swing, post in zip((0, 15), swing_post):
+        t, v = two_tap(main, main * post / 32, delay)
+        write_wave(folder / f"wave_swing{swing:02d}.txt", t, v)
     write_points(folder)
     write_supply(folder)
+    write_sweep(folder)
 
 
 def preshoot(code):
     return 20 * math.log10((1 + code / 32) / (1 - code / 32))
+
+
+def deemphasis(post):
+    return preshoot(post)
 
 
 # ----------------------------------------------------------------------------
@@ -313,6 +339,103 @@ def test_pre_energy_known_answer():
 
 
 # ----------------------------------------------------------------------------
+# Swing code
+# ----------------------------------------------------------------------------
+
+def test_read_sweep_known_answer(tmp_path):
+    write_sweep(tmp_path)
+    data = driver_post.read_sweep(tmp_path / driver_post.SWING_FILE, driver_post.SWING_NAMES)
+    assert sorted(data) == sorted(driver_post.SWING_NAMES)
+    assert -(data["i_drv"] + data["i_far"]) == pytest.approx(swing_currents(), rel=1e-9)
+
+
+@pytest.mark.parametrize("codes", [np.arange(15), np.arange(1, 17), np.arange(15, -1, -1)])
+def test_read_sweep_needs_every_code_in_order(tmp_path, codes):
+    write_sweep(tmp_path, current=swing_currents()[:codes.size], codes=codes)
+    with pytest.raises(MeasureError):
+        driver_post.read_sweep(tmp_path / driver_post.SWING_FILE, driver_post.SWING_NAMES)
+
+
+def test_read_sweep_missing_file(tmp_path):
+    with pytest.raises(MeasureError):
+        driver_post.read_sweep(tmp_path / driver_post.SWING_FILE, driver_post.SWING_NAMES)
+
+
+def sweep(current=None, share=0.003, vdd=1.2, load=25.0):
+    current = swing_currents() if current is None else np.asarray(current)
+    return {"i_drv": -current * 0.4, "i_far": -current * 0.6, "vdd_far": np.full(current.size, vdd),
+            "outp": vdd - share * current * load, "outn": vdd - (1 - share) * current * load}
+
+
+def test_main_tap_known_answer():
+    current, share, level = driver_post.main_tap(sweep(share=0.02))
+    assert current == pytest.approx(swing_currents(), rel=1e-12)
+    assert share == pytest.approx(np.full(16, 0.02))
+    assert level == pytest.approx(0.96 * swing_currents() * 25.0)
+
+
+def test_main_tap_rejects_swapped_outputs():
+    data = sweep()
+    data["outp"], data["outn"] = data["outn"], data["outp"]
+    with pytest.raises(MeasureError):
+        driver_post.main_tap(data)
+
+
+def test_main_tap_needs_current():
+    data = sweep()
+    data["i_far"][5] = -data["i_drv"][5]
+    with pytest.raises(MeasureError):
+        driver_post.main_tap(data)
+
+
+def test_swing_figures_known_answer():
+    results = driver_post.swing_figures(sweep(share=0.004), {0: 8.7, 11: 8.6, 15: 8.4})
+    current = swing_currents()
+    assert results["swing_main_code0_ma"] == pytest.approx(2.85)
+    assert results["swing_main_code15_ma"] == pytest.approx(current[15] * 1e3)
+    assert results["swing_current_rise_min_ua"] == pytest.approx(215.0)
+    assert results["swing_current_rise_max_ua"] == pytest.approx(236.0)
+    assert results["swing_step_max_pct"] == pytest.approx(100 * 236e-6 / current[11])
+    assert results["swing_off_share_max_pct"] == pytest.approx(0.4)
+    assert results["swing_main_code0_mv"] == pytest.approx(0.992 * 2.85e-3 * 25.0 * 1e3)
+    assert results["deemph15_swing0_db"] == pytest.approx(8.7)
+    assert results["deemph15_swing15_db"] == pytest.approx(8.4)
+    assert results["deemph15_spread_db"] == pytest.approx(0.3)
+
+
+def test_swing_figures_pick_in_both_orders():
+    # Steps of 215 and 236 uA, first at low codes, then at high codes
+    current = swing_currents()
+    reversed_steps = np.concatenate(([current[0]], current[0] + np.cumsum(np.diff(current)[::-1])))
+    for values in (current, reversed_steps):
+        results = driver_post.swing_figures(sweep(current=values), {0: 8.5, 15: 8.9})
+        assert results["swing_current_rise_min_ua"] == pytest.approx(215.0)
+        assert results["swing_current_rise_max_ua"] == pytest.approx(236.0)
+    rising = driver_post.swing_figures(sweep(), {0: 8.5, 11: 8.8, 15: 8.9})
+    falling = driver_post.swing_figures(sweep(), {0: 8.9, 11: 8.6, 15: 8.5})
+    assert rising["deemph15_spread_db"] == pytest.approx(0.4)
+    assert falling["deemph15_spread_db"] == pytest.approx(0.4)
+
+
+def test_swing_figures_middle_code_counts_in_the_spread():
+    results = driver_post.swing_figures(sweep(), {0: 8.5, 11: 9.1, 15: 8.6})
+    assert results["deemph15_spread_db"] == pytest.approx(0.6)
+
+
+def test_swing_figures_falling_current_reads_negative():
+    current = swing_currents()
+    current[8:] -= 300e-6
+    results = driver_post.swing_figures(sweep(current=current), {0: 8.5, 15: 8.6})
+    assert results["swing_current_rise_min_ua"] == pytest.approx(-80.0)
+
+
+@pytest.mark.parametrize("deemph", [{0: 8.5, 11: 8.6}, {11: 8.6, 15: 8.7}])
+def test_swing_figures_need_both_end_codes(deemph):
+    with pytest.raises(MeasureError):
+        driver_post.swing_figures(sweep(), deemph)
+
+
+# ----------------------------------------------------------------------------
 # Whole bench
 # ----------------------------------------------------------------------------
 
@@ -342,6 +465,20 @@ def test_measure_known_answer(tmp_path):
     assert results["pre_energy_code1_pj"] == pytest.approx(2.4 * 1.2 * 0.4)
     assert results["pre_energy_code7_pj"] == pytest.approx(5.4 * 1.2 * 0.4)
 
+    # Swing sweep, and post code 15 at swing codes 0 and 15 with code 11 from the post sweep
+    assert results["swing_current_rise_min_ua"] == pytest.approx(215.0, rel=1e-6)
+    assert results["swing_off_share_max_pct"] == pytest.approx(0.3, rel=1e-6)
+    assert results["deemph15_swing0_db"] == pytest.approx(deemphasis(15.3), abs=0.01)
+    assert results["deemph15_swing15_db"] == pytest.approx(deemphasis(14.6), abs=0.01)
+    assert results["deemph15_spread_db"] == pytest.approx(
+        deemphasis(15.3) - deemphasis(14.6), abs=0.01)
+
+
+def test_measure_spread_includes_reset_code(tmp_path):
+    write_codes(tmp_path, swing_post=(14.8, 14.6))
+    assert driver_post.measure(tmp_path)["deemph15_spread_db"] == pytest.approx(
+        deemphasis(15) - deemphasis(14.6), abs=0.01)
+
 
 @pytest.mark.parametrize("outp, outn", [(0.78, 1.2), (1.2, 0.78)])
 def test_measure_low_level_either_output(tmp_path, outp, outn):
@@ -360,7 +497,8 @@ def test_measure_worst_off_part_in_either_place(tmp_path):
     assert driver_post.measure(tmp_path)["pre_off_pct"] == pytest.approx(1.0)
 
 
-@pytest.mark.parametrize("name", ["wave_pre4.txt", "pre_points.txt", "pre_supply.txt"])
+@pytest.mark.parametrize("name", ["wave_pre4.txt", "pre_points.txt", "pre_supply.txt",
+                                  "wave_swing00.txt", "wave_swing15.txt", "swing_main.txt"])
 def test_main_fails_on_missing_pre_file(tmp_path, monkeypatch, name):
     write_codes(tmp_path)
     (tmp_path / "ngspice_cpu.txt").write_text("pid = 4242\nutime_ticks = 1234\nstime_ticks = 66\nclk_tck = 100\n")

@@ -136,6 +136,18 @@ def test_deck_word_is_1010():
     assert [sources[k] == "high_src" for k in range(8)] == [True, False] * 4
 
 
+def test_deck_ties_the_swing_to_the_logic_reset_code():
+    lines = duty.deck_text(duty.run_plan(SETTINGS), Path("h"), Path("n"), 1.2).splitlines()
+    sources = {int(x.split()[0][6:]): x.split()[1] for x in lines if re.match(r"Rswing\d ", x)}
+    # code 11 is 1011, LSB on swing0
+    assert [sources[k] == "high_src" for k in range(4)] == [True, True, False, True]
+    instance = " ".join(x[1:] if x.startswith("+") else x for x in lines
+                        if x.startswith(("Xlane", "+")))
+    pins = instance.split()
+    assert pins.index("swing0") == pins.index("pre2") + 1
+    assert pins[pins.index("swing0"):pins.index("swing0") + 4] == [f"swing{k}" for k in range(4)]
+
+
 # ---- measurement of the run ------------------------------------------------
 
 OUT_PS = [0.9, 1.4, -2.7, 5.5, -81.2, 1.3, -2.9, 5.3, 83.1]

@@ -314,3 +314,113 @@ def test_edge_times_by_direction(rise, fall):
     assert rising.size == 6 and falling.size == 6
     assert (rising[1] - rising[0]) / period == pytest.approx(1, rel=1e-3)
     assert (falling[0] - rising[0]) / (0.5 / rise + 0.5 / fall) == pytest.approx(1, rel=1e-2)
+
+
+# ============================================================================
+# Supply sensitivity of the clock path
+# ============================================================================
+
+SUPPLY_PERIOD = 800e-12
+
+
+def netlist_stub(folder):
+    path = Path(folder) / "cells.spice"
+    path.write_text("* cells\n")
+    return path
+
+
+def ramps(t, rises, falls, level, ramp=20e-12):
+    """A waveform at -level that ramps to +level at each rise and back at each fall."""
+    times, values = [t[0]], [-level]
+    for edge, sign in sorted([(edge, 1) for edge in rises] + [(edge, -1) for edge in falls]):
+        times += [edge - ramp / 2, edge + ramp / 2]
+        values += [-sign * level, sign * level]
+    return np.interp(t, times + [t[-1]], values + [values[-1]])
+
+
+def supply_wave(path, rise_shift=0.0, fall_shift=0.0, drift=0.0, stop=6.4e-9, step=1e-12):
+    """Clock input and a 1010 MUX output 470 ps (rising) and 520 ps (falling) behind it,
+    as wrdata writes them, each edge moved by its shift and by drift a period more."""
+    t = np.arange(0.0, stop, step)
+    periods = np.arange(8)
+    clock_rises = 0.5e-9 + periods * SUPPLY_PERIOD
+    clock = ramps(t, clock_rises, clock_rises + SUPPLY_PERIOD / 2, 0.2)
+    main = ramps(t, clock_rises + 470e-12 + rise_shift + periods * drift,
+                 clock_rises + SUPPLY_PERIOD / 2 + 520e-12 + fall_shift + periods * drift, 0.3)
+    columns = [t, 1.0 + clock / 2, 1.0 - clock / 2, 0.9 + main / 2, 0.9 - main / 2]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def test_mux_delays_by_sense(tmp_path):
+    supply_wave(tmp_path / "wave.txt")
+    delays = jitter.mux_delays(tmp_path / "wave.txt")
+    assert np.allclose(delays[1][1], 470e-12, atol=1.5e-12)
+    assert np.allclose(delays[-1][1], 520e-12, atol=1.5e-12)
+    assert delays[1][0].size >= 4 and delays[-1][0].size >= 4
+
+
+def stand_in_supply(monkeypatch, shifts):
+    """Runs that write the waves of each case from its (rising, falling) shifts, s."""
+    def run(run_dir, name, text):
+        case = name.split("_", 1)[1]
+        supply_wave(Path(run_dir) / f"{name}.txt", *shifts.get(case, (0.0, 0.0)))
+        return Path(run_dir) / f"{name}.log"
+
+    monkeypatch.setattr(jitter, "run_deck", run)
+    monkeypatch.setattr(jitter, "write_cells", lambda *a, **k: Path("cells.spice"))
+
+
+@pytest.mark.parametrize("clk, mux, dj", [
+    ((-3e-12, -4e-12), (-2e-12, -1e-12), 2 * 10 * (0.4 + 0.1)),
+    ((-4e-12, -3e-12), (-1e-12, -2e-12), 2 * 10 * (0.4 + 0.1)),
+    ((-3e-12, -4e-12), (-1e-12, -3e-12), 2 * 10 * (0.4 + 0.3)),
+])
+def test_supply_slopes_from_the_shifts(tmp_path, monkeypatch, clk, mux, dj):
+    stand_in_supply(monkeypatch, {"clk": clk, "mux": mux})
+    found = jitter.supply_slopes("h", netlist_stub(tmp_path), tmp_path, 1.2, 40)
+    # 10 mV steps: a shift of -3 ps is -0.3 ps/mV
+    assert found["clk_rise_ps_per_mv"] == pytest.approx(clk[0] * 1e11, abs=0.01)
+    assert found["clk_fall_ps_per_mv"] == pytest.approx(clk[1] * 1e11, abs=0.01)
+    assert found["mux_rise_ps_per_mv"] == pytest.approx(mux[0] * 1e11, abs=0.01)
+    assert found["mux_ps_per_mv"] == pytest.approx((mux[0] + mux[1]) / 2 * 1e11, abs=0.01)
+    assert found["supply_dj_ps"] == pytest.approx(dj, abs=0.3)
+    assert found["ripple_mv"] == 10.0
+
+
+def test_supply_slopes_fail_without_a_wave(tmp_path, monkeypatch):
+    monkeypatch.setattr(jitter, "run_deck", lambda run_dir, name, text: Path(run_dir) / "x.log")
+    monkeypatch.setattr(jitter, "write_cells", lambda *a, **k: Path("cells.spice"))
+    with pytest.raises(JitterError, match="supply_nominal"):
+        jitter.supply_slopes("h", netlist_stub(tmp_path), tmp_path, 1.2, 40)
+
+
+def test_supply_slopes_fail_on_a_drifting_shift(tmp_path, monkeypatch):
+    def run(run_dir, name, text):
+        # the vdd_mux run's output comes 1 ps a period later as the run goes on
+        supply_wave(Path(run_dir) / f"{name}.txt", drift=1e-12 if name.endswith("mux") else 0.0)
+        return Path(run_dir) / f"{name}.log"
+
+    monkeypatch.setattr(jitter, "run_deck", run)
+    monkeypatch.setattr(jitter, "write_cells", lambda *a, **k: Path("cells.spice"))
+    with pytest.raises(JitterError, match="supply_mux"):
+        jitter.supply_slopes("h", netlist_stub(tmp_path), tmp_path, 1.2, 40)
+
+
+def test_supply_deck_steps_only_its_domains(tmp_path):
+    netlist = netlist_stub(tmp_path)
+    decks = {case: jitter.supply_deck("h", netlist, "c", 1.2, 40, 0, 0.45, stepped)
+             for case, stepped in jitter.SUPPLY_CASES.items()}
+    for case, text in decks.items():
+        lines = {line.split()[0]: line for line in text.splitlines() if line.startswith("V")}
+        stepped = {name for name in ("Vclk", "Vmux", "Vmuxc") if "PWL" in lines[name]}
+        assert stepped == {"clk": {"Vclk"}, "mux": {"Vmux", "Vmuxc"}, "nominal": set()}[case]
+        assert "set num_threads=1" in text and "v(main_p) v(main_n)" in text
+        # the main core sends 1010: mf held high and ms low
+        assert lines["Vmf"].split()[-1] == "1.2" and lines["Vms"].split()[-1] == "0"
+        assert lines["Vmfb"].split()[-1] == "0" and lines["Vmsb"].split()[-1] == "1.2"
+
+
+def test_chain_refuses_an_unknown_stream(tmp_path):
+    with pytest.raises(JitterError, match="stream"):
+        jitter.chain_lines(netlist_stub(tmp_path), 1.2, 40, 0, serialiser="serialiser_load",
+                           held={"qf": 1})

@@ -42,17 +42,36 @@ FIELD_PINS = {
     "dcc": [f"dcc{k}" for k in range(4, -1, -1)],
     "post": [f"post{k}" for k in range(3, -1, -1)],
     "pre": [f"pre{k}" for k in range(2, -1, -1)],
+    "swing": [f"swing{k}" for k in range(3, -1, -1)],
 }
 
 
+# d_cosim with Icarus stalls on a vector wider than this (a 33-bit counter
+# in a deck of its own ran no further than its first time step)
+WIDEST_VECTOR = 32
+
+
+def wrapper_text():
+    return (ROOT / "benches" / "lane_logic.sv").read_text()
+
+
 def concatenation(name):
-    text = (ROOT / "benches" / "lane_logic.sv").read_text()
+    text = wrapper_text()
     if name == "pins_in":
         match = re.search(r"assign\s*\{([^}]*)\}\s*=\s*pins_in", text)
     else:
-        match = re.search(r"assign\s+pins_out\s*=\s*\{([^}]*)\}", text)
+        match = re.search(rf"assign\s+{name}\s*=\s*\{{([^}}]*)\}}", text)
+        if not match:
+            match = re.search(rf"assign\s+{name}\s*=\s*(\w+)\s*;", text)
     assert match, f"no concatenation for {name} in lane_logic.sv"
     return [field.strip() for field in match.group(1).split(",")]
+
+
+def output_ports():
+    """(name, width) of every output vector of the wrapper, in port order."""
+    ports = re.findall(r"output\s+logic\s+\[(\d+):0\]\s+(\w+)", wrapper_text())
+    assert ports, "no output vectors in lane_logic.sv"
+    return [(name, int(top) + 1) for top, name in ports]
 
 
 # ---- pin order ----
@@ -61,18 +80,22 @@ def test_deck_inputs_follow_the_wrapper_vector():
     assert list(lane.LOGIC_INPUTS) == concatenation("pins_in")
 
 
-def test_deck_outputs_follow_the_wrapper_vector():
+def test_deck_outputs_follow_the_wrapper_vectors():
     pins = []
-    for field in concatenation("pins_out"):
-        pins += FIELD_PINS.get(field, [field])
+    for port, width in output_ports():
+        fields = []
+        for field in concatenation(port):
+            fields += FIELD_PINS.get(field, [field])
+        assert len(fields) == width, f"{port} is {width} bits wide but carries {len(fields)}"
+        pins += fields
     assert list(lane.LOGIC_OUTPUTS) == pins
-    assert len(pins) == 30
+    assert len(pins) == 34
 
 
-def test_vector_widths_match_the_pin_lists():
-    text = (ROOT / "benches" / "lane_logic.sv").read_text()
-    assert re.search(r"input\s+logic\s+\[3:0\]\s+pins_in", text)
-    assert re.search(r"output\s+logic\s+\[29:0\]\s+pins_out", text)
+def test_no_wrapper_vector_is_wider_than_d_cosim_takes():
+    for port, width in output_ports():
+        assert width <= WIDEST_VECTOR, f"{port} is {width} bits wide"
+    assert re.search(r"input\s+logic\s+\[3:0\]\s+pins_in", wrapper_text())
 
 
 # ---- logic start-up ----
@@ -141,27 +164,36 @@ def test_bring_up_takes_no_codes_model_or_bench_words():
 # ---- reset levels at the operating point ----
 
 def test_reset_levels_hold_the_codes_and_the_reset_word():
-    levels = lane.reset_levels(9, 54, 5, enables_on=True)
+    levels = lane.reset_levels(9, 54, 5, 6, enables_on=True)
     assert set(levels) == set(lane.LOGIC_OUTPUTS)
     assert [levels[f"post{k}"] for k in range(4)] == [1, 0, 0, 1]
     assert [levels[f"dcc{k}"] for k in range(5)] == [1, 1, 0, 1, 1]
     assert levels["dcc_half"] == 0
     assert [levels[f"pre{k}"] for k in range(3)] == [1, 0, 1] and levels["en_pre"] == 1
+    assert [levels[f"swing{k}"] for k in range(4)] == [0, 1, 1, 0]
     assert [levels[f"w{k}"] for k in range(8)] == [1, 0, 1, 0, 1, 0, 1, 0]
     assert (levels["rst"], levels["en_clk"], levels["en_drv"]) == (1, 1, 1)
-    assert lane.reset_levels(9, 55, 5, enables_on=False)["en_drv"] == 0
-    assert lane.reset_levels(9, 55, 5, enables_on=False)["en_pre"] == 0
-    assert lane.reset_levels(9, 55, 0, enables_on=False)["dcc_half"] == 1
-    assert lane.reset_levels(9, 55, 0, enables_on=True)["en_pre"] == 0
+    assert lane.reset_levels(9, 55, 5, 6, enables_on=False)["en_drv"] == 0
+    assert lane.reset_levels(9, 55, 5, 6, enables_on=False)["en_pre"] == 0
+    assert lane.reset_levels(9, 55, 0, 6, enables_on=False)["dcc_half"] == 1
+    assert lane.reset_levels(9, 55, 0, 6, enables_on=True)["en_pre"] == 0
+
+
+@pytest.mark.parametrize("swing, bits", [(1, [1, 0, 0, 0]), (8, [0, 0, 0, 1]), (11, [1, 1, 0, 1])])
+def test_reset_levels_put_the_swing_lsb_on_swing0(swing, bits):
+    levels = lane.reset_levels(0, 32, 0, swing, enables_on=True)
+    assert [levels[f"swing{k}"] for k in range(4)] == bits
 
 
 def test_operating_point_deck_holds_the_driver_enable_and_the_codes():
-    lines = lane.logic_sources(VDD, 400e-12, lane.reset_levels(9, 54, 2, enables_on=True))
+    lines = lane.logic_sources(VDD, 400e-12, lane.reset_levels(9, 54, 2, 12, enables_on=True))
     ic = [line for line in lines if line.startswith(".ic ")]
     assert len(ic) == 1
     assert f"v(en_drv)={VDD}" in ic[0] and "v(post1)=0.0" in ic[0]
     assert f"v(en_pre)={VDD}" in ic[0] and f"v(pre1)={VDD}" in ic[0] and "v(pre0)=0.0" in ic[0]
-    assert ic[0].count("v(") == 15
+    assert "v(swing0)=0.0" in ic[0] and "v(swing1)=0.0" in ic[0]
+    assert f"v(swing2)={VDD}" in ic[0] and f"v(swing3)={VDD}" in ic[0]
+    assert ic[0].count("v(") == 19
     assert "v(en_clk)" not in ic[0] and "v(rst)" not in ic[0]
     assert not any(line.startswith(".ic") for line in lane.logic_sources(VDD, 400e-12))
 
@@ -276,7 +308,7 @@ def test_bring_up_without_ck312_ready_or_with_a_fault_fails():
 @pytest.mark.parametrize("extra", [[], ["--bench-words"], ["--behavioural", "--local", "typical"]])
 def test_deck_saves_exactly_the_written_vectors(extra):
     args = lane.parse_args(["--codes", "9", "57", *extra])
-    deck, _ = lane.deck_text(args, Path("h"), Path("n"), VDD, 1e-7, Path("t"), (9, 57, 0))
+    deck, _ = lane.deck_text(args, Path("h"), Path("n"), VDD, 1e-7, Path("t"), (9, 57, 0, 11))
     lines = deck.splitlines()
     saved = [line.split()[1:] for line in lines if line.startswith("save ")]
     written = [line.split()[2:] for line in lines if line.startswith("wrdata ")]

@@ -190,7 +190,9 @@ def test_decks_use_the_three_tap_ports(tmp_path):
         assert driver[5:13] == ["dpre_p", "dpre_n", "ib_drv_m", "ib_drv_p", "ib_drv_c",
                                 "en_drv", "en_pre", "post0"]
         assert "Xprec in_cp in_cn ib_pre_c en_pre dpre_p dpre_n vdd_pre 0 predriver" in text
-        assert "Xbias iref en_pre ib_clk" in text
+        assert "Xbias iref en_pre swing0 swing1 swing2 swing3 ib_clk" in text
+        for k in range(4):
+            assert f"Rswing{k} swing{k}_src swing{k} 200" in text
 
 
 def test_response_runs_step_each_input_once():
@@ -198,9 +200,63 @@ def test_response_runs_step_each_input_once():
     assert stepped == ["main", "post", "post", "pre", "pre"]
     # the pre tap is measured with en_pre high, main and post with it low
     assert [run[4] for run in blocks.RESPONSE_RUNS] == [0, 0, 0, 1, 1]
-    assert blocks.code_params(9, 5, 1) == {"post_b0": 1, "post_b1": 0, "post_b2": 0,
-                                           "post_b3": 1, "pre_b0": 1, "pre_b1": 0,
-                                           "pre_b2": 1, "en_pre_on": 1}
+    assert blocks.code_params(9, 5, 1, 6) == {"post_b0": 1, "post_b1": 0, "post_b2": 0,
+                                              "post_b3": 1, "pre_b0": 1, "pre_b1": 0,
+                                              "pre_b2": 1, "en_pre_on": 1, "swing_b0": 0,
+                                              "swing_b1": 1, "swing_b2": 1, "swing_b3": 0}
+
+
+def test_response_plan_follows_only_the_main_step_long():
+    plan = blocks.response_plan()
+    assert len(plan) == 2 * (len(blocks.RESPONSE_RUNS) + len(blocks.SHAPE_RUNS))
+    long_stop = blocks.RESPONSE_START + blocks.RESPONSE_SPAN
+    short_stop = blocks.RESPONSE_START + blocks.SHAPE_SPAN
+    for swing in (0, 15):
+        runs = {run[0]: run for run in plan if run[5] == swing}
+        assert runs["main"][6] == long_stop
+        assert all(runs[name][6] == short_stop for name in runs if name != "main")
+    full = blocks.response_plan((4, 8), full=True)
+    assert {run[5] for run in full} == {4, 8}
+    assert all(run[6] == long_stop for run in full if run[0] in ("main", "post0", "pre1"))
+    assert all(run[6] == short_stop for run in full if run[0] in ("post8", "pre7"))
+
+
+def test_response_deck_sets_each_run_at_its_swing_code(tmp_path):
+    text = blocks.response_deck(tmp_path / "h", tmp_path / "n", 1.2, swings=(0, 13))
+    blocks_of_runs = text.split("reset\n")
+    assert len(blocks_of_runs) == 1 + 2 * (len(blocks.RESPONSE_RUNS) + len(blocks.SHAPE_RUNS))
+    first_at_13 = [run for run in blocks_of_runs[1:] if "response_main_s13.txt" in run][0]
+    # the alterparam lines of a run sit at the end of the block before it
+    before = blocks_of_runs[blocks_of_runs.index(first_at_13) - 1]
+    assert "alterparam swing_b0=1" in before and "alterparam swing_b1=0" in before
+    assert "alterparam swing_b2=1" in before and "alterparam swing_b3=1" in before
+
+
+@pytest.mark.parametrize("swing", [-1, 16, 2.0, True])
+def test_swing_code_out_of_range_fails(swing):
+    with pytest.raises(BlockError):
+        blocks.code_params(0, 0, 0, swing)
+    with pytest.raises(BlockError):
+        blocks.bias_lines(1.2, ("bias",), swing=swing)
+
+
+@pytest.mark.parametrize("swing, pins", [(0, "0 0 0 0"), (11, "vdd_bias vdd_bias 0 vdd_bias"),
+                                          (15, "vdd_bias vdd_bias vdd_bias vdd_bias")])
+def test_bias_lines_tie_the_swing_pins(swing, pins):
+    line = [line for line in blocks.bias_lines(1.2, ("bias",), swing=swing)
+            if line.startswith("Xbias")][0]
+    assert f"Xbias iref 0 {pins} ib_clk" in line
+
+
+def test_decks_include_the_channel_given(tmp_path):
+    channel = tmp_path / "short.sp"
+    channel.write_text(".subckt channel inp inn outp outn\n.ends\n")
+    for text in (blocks.response_deck("h", "n", 1.2, channel=channel),
+                 blocks.gain_deck("h", "n", 1.2, channel=channel)):
+        assert f".include {channel}" in text
+        assert f".include {blocks.CHANNEL}" not in text
+    with pytest.raises(BlockError, match="no channel"):
+        blocks.response_deck("h", "n", 1.2, channel=tmp_path / "none.sp")
 
 
 # ---- DAC steps from the DC sweep ----
@@ -223,13 +279,28 @@ def sweep_rows(tap, swap=False):
     return rows
 
 
-def stand_in_sweep(monkeypatch, change=None):
+def swing_rows(swap=False, bend=0.0):
+    """The main tap's sweep over the swept swing codes, its state the inner sweep: 130 mV
+    at code 0 and 10 mV a code, less bend times code * (15 - code) volts."""
+    rows = []
+    for code in blocks.SHARE_CODES:
+        for state in (1, 0) if swap else (0, 1):
+            step = 0.130 + 0.010 * code - bend * code * (15 - code)
+            differential = step * (1 if state else -1) / 2
+            rows.append([state if not swap else 1 - state, 1.1 + differential / 2,
+                         1.1 - differential / 2, -1.2e-3, -3.4e-3, -4e-3, -3.9e-3])
+    return rows
+
+
+def stand_in_sweep(monkeypatch, change=None, main=swing_rows):
     def run(run_dir, name, text):
-        for tap in ("post", "pre"):
-            rows = sweep_rows(tap)
-            if change:
-                rows = change(tap, rows)
-            np.savetxt(run_dir / f"dac_gain_{tap}.txt", rows)
+        for swing in (0, 15):
+            for tap in ("post", "pre"):
+                rows = sweep_rows(tap)
+                if change:
+                    rows = change(tap, rows)
+                np.savetxt(run_dir / f"dac_gain_{tap}_s{swing}.txt", rows)
+        np.savetxt(run_dir / "dac_gain_main_sall.txt", main())
         return run_dir / "dac_gain.log"
 
     monkeypatch.setattr(blocks, "run_deck", run)
@@ -238,18 +309,48 @@ def stand_in_sweep(monkeypatch, change=None):
 def test_dac_gains_from_the_sweep(tmp_path, monkeypatch):
     stand_in_sweep(monkeypatch)
     found = blocks.dac_gains("h", "n", tmp_path, 1.2)
-    for tap in ("post", "pre"):
-        assert found[tap]["gain"] == pytest.approx(GAIN[tap], abs=1e-9)
-        assert found[tap]["step_v"][1] - found[tap]["step_v"][0] == pytest.approx(-0.013)
-        assert found[tap]["currents"][3]["drv"] == pytest.approx(4.39e-3 + 0.5e-6)
-        assert found[tap]["currents"][0]["rx"] == pytest.approx(3.9e-3)
+    for swing in (0, 15):
+        for tap in ("post", "pre"):
+            end = found["ends"][swing][tap]
+            assert end["gain"] == pytest.approx(GAIN[tap], abs=1e-9)
+            assert end["step_v"][1] - end["step_v"][0] == pytest.approx(-0.013)
+            assert end["currents"][3]["drv"] == pytest.approx(4.39e-3 + 0.5e-6)
+            assert end["currents"][0]["rx"] == pytest.approx(3.9e-3)
+    assert found["main_step_v"] == pytest.approx(0.130 + 0.010 * np.arange(16))
+
+
+def test_main_step_between_swept_swing_codes_lies_on_lines(tmp_path, monkeypatch):
+    stand_in_sweep(monkeypatch, main=lambda: swing_rows(bend=0.0002))
+    found = blocks.dac_gains("h", "n", tmp_path, 1.2)["main_step_v"]
+    assert len(found) == 16
+    swept = {code: 0.130 + 0.010 * code - 0.0002 * code * (15 - code)
+             for code in blocks.SHARE_CODES}
+    for code, value in swept.items():
+        assert found[code] == pytest.approx(value)
+    assert found[2] == pytest.approx(swept[0] + 0.4 * (swept[5] - swept[0]))
+    assert found[12] == pytest.approx(swept[10] + 0.4 * (swept[15] - swept[10]))
 
 
 def test_dac_gains_with_the_states_swapped_change_sign(tmp_path, monkeypatch):
     stand_in_sweep(monkeypatch, lambda tap, rows: sweep_rows(tap, swap=True))
-    found = blocks.dac_gains("h", "n", tmp_path, 1.2)
+    found = blocks.dac_gains("h", "n", tmp_path, 1.2)["ends"][15]
     assert found["post"]["step_v"][1] - found["post"]["step_v"][0] == pytest.approx(0.013)
     assert found["post"]["gain"] == pytest.approx(GAIN["post"], abs=1e-9)
+
+
+def test_main_sweep_of_the_wrong_sign_fails(tmp_path, monkeypatch):
+    stand_in_sweep(monkeypatch, main=lambda: swing_rows(swap=True))
+    with pytest.raises(BlockError, match="main tap"):
+        blocks.dac_gains("h", "n", tmp_path, 1.2)
+
+
+def test_gain_deck_sweeps_every_fifth_swing_code_once(tmp_path):
+    text = blocks.gain_deck("h", "n", 1.2, swings=(0, 15))
+    assert tuple(blocks.SHARE_CODES) == (0, 5, 10, 15)
+    assert text.count("dc Vstate_main 0 1 1 Vcode_swing 0 15 5") == 1
+    assert "alter Vcode_swing dc=0" in text and "alter Vcode_swing dc=15" in text
+    assert text.index("alter Vcode_swing dc=15") < text.index("dac_gain_post_s15.txt")
+    assert text.index("dac_gain_post_s0.txt") < text.index("alter Vcode_swing dc=15")
 
 
 @pytest.mark.parametrize("change", [

@@ -592,3 +592,312 @@ def test_saved_shapes_round_trip(tmp_path):
     assert sorted(again.shapes("post")) == [8, 15]
     assert np.array_equal(again.shapes("pre")[4], responses.shapes("pre")[4])
     assert np.array_equal(again.step("post", 11), responses.step("post", 11))
+
+
+# ----------------------------------------------------------------------------
+# Swing responses
+# ----------------------------------------------------------------------------
+
+def swing_pair(shares=None, low_amplitude=150.0, high_amplitude=450.0):
+    """Single-pole lines at the two end codes, each with a post LSB of 1/30 of the main."""
+    ends = {code: single_pole(amplitude, post_lsb=-amplitude / 30, feed=amplitude / 900)
+            for code, amplitude in ((0, low_amplitude), (15, high_amplitude))}
+    return budget.SwingResponses(ends, shares)
+
+
+def test_swing_steps_interpolate_between_the_ends():
+    pair = swing_pair()
+    for code, amplitude in ((0, 150.0), (15, 450.0), (5, 250.0), (12, 390.0)):
+        assert pair.step("main", swing=code)[-1] == pytest.approx(amplitude, rel=1e-6)
+        assert pair.step("post", 7, code)[-1] == pytest.approx(amplitude / 900
+                                                               - 7 * amplitude / 30, rel=1e-6)
+    assert pair.main is pair.ends[15].main
+
+
+def test_measured_shares_replace_the_code_fraction():
+    shares = (np.arange(16) / 15.0) ** 2
+    pair = swing_pair(shares)
+    assert pair.step("main", swing=5)[-1] == pytest.approx(150.0 + 300.0 / 9)
+    (low, low_weight), (high, high_weight) = pair.weights(5)
+    assert (low, high) == (0, 15)
+    assert (low_weight, high_weight) == pytest.approx((8 / 9, 1 / 9))
+
+
+@pytest.mark.parametrize("shares", [np.arange(15) / 14.0, np.full(16, np.nan),
+                                    np.linspace(0.1, 1.0, 16), np.linspace(0.0, 0.9, 16)])
+def test_bad_shares_fail(shares):
+    with pytest.raises(BudgetError):
+        swing_pair(shares)
+
+
+@pytest.mark.parametrize("swing", [None, -1, 16, 3.0, True])
+def test_swing_code_out_of_range_fails(swing):
+    with pytest.raises(BudgetError):
+        swing_pair().step("main", swing=swing)
+
+
+def test_one_code_responses_refuse_a_swing_code():
+    with pytest.raises(BudgetError):
+        single_pole().terms("post", 3, 7)
+    with pytest.raises(BudgetError):
+        budget.model_eye(single_pole(), BITS, 0, 0, 400.0, swing=7)
+
+
+def test_swing_responses_need_two_ends():
+    with pytest.raises(BudgetError):
+        budget.SwingResponses({0: single_pole()})
+    with pytest.raises(BudgetError):
+        budget.SwingResponses({0: single_pole(), 16: single_pole()})
+    with pytest.raises(BudgetError):
+        budget.SwingResponses({0: single_pole(), 15: "responses"})
+
+
+def test_saved_swing_responses_round_trip(tmp_path):
+    pair = swing_pair((np.arange(16) / 15.0) ** 1.1)
+    pair.save(tmp_path / "swing.npz")
+    back = budget.load_responses(tmp_path / "swing.npz")
+    assert isinstance(back, budget.SwingResponses)
+    assert back.shares == pytest.approx(pair.shares)
+    assert back.step("post", 9, 6) == pytest.approx(pair.step("post", 9, 6))
+    single_pole().save(tmp_path / "one.npz")
+    assert isinstance(budget.load_responses(tmp_path / "one.npz"), budget.Responses)
+    (tmp_path / "bad.npz").write_bytes(b"not a zip")
+    with pytest.raises(BudgetError):
+        budget.load_responses(tmp_path / "bad.npz")
+    with pytest.raises(BudgetError):
+        budget.load_responses(tmp_path / "none.npz")
+
+
+def test_swing_search_matches_the_superposition_at_each_code():
+    pair = swing_pair()
+    bits, grid, parts, heights, delays = budget.search(pair, 400.0, pre_codes=[0],
+                                                       post_codes=[0, 6], swing_codes=[0, 4, 15])
+    assert sorted(heights) == [(0, 0, 0), (0, 0, 6), (4, 0, 0), (4, 0, 6), (15, 0, 0),
+                               (15, 0, 6)]
+    for key in heights:
+        swing, pre, post = key
+        _, v, _ = budget.superpose(pair, bits, 0, post, 400.0, pre=pre, swing=swing)
+        assert heights[key] == pytest.approx(budget.eye_at(grid, v, bits, delays[key])[0],
+                                             abs=1e-9)
+        single = budget.Responses(1.0, pair.step("main", swing=swing),
+                                  pair.step("post", 0, swing),
+                                  pair.step("post", 1, swing) - pair.step("post", 0, swing))
+        assert heights[key] == pytest.approx(budget.model_eye(single, bits, 0, post, 400.0,
+                                                              phase="best"), abs=1e-6)
+    # a single pole at 150 ps keeps 2 exp(-400/150) of the step as intersymbol interference
+    assert heights[(15, 0, 0)] == pytest.approx(450.0 * (1 - 2 * math.exp(-400 / 150)),
+                                                rel=0.02)
+    assert heights[(15, 0, 0)] / heights[(0, 0, 0)] == pytest.approx(3.0, rel=1e-6)
+
+
+# ---- least-energy pick ----
+
+def triple_heights():
+    # eye rises with swing and with post up to 3; current rises with both
+    return {(swing, 0, post): 60.0 + 6.0 * swing + 4.0 * min(post, 3) - 2.0 * max(post - 3, 0)
+            for swing in range(16) for post in range(6)}
+
+
+def triple_current(swing, pre, post):
+    return 10.0 + swing + 0.1 * post + 2.0 * pre
+
+
+def test_least_energy_takes_the_least_current_over_the_target():
+    heights = triple_heights()
+    key, met = budget.least_energy(heights, triple_current, 115.0)
+    # 60 + 6 s + 4 post reaches 115 first at s = 8 with post 2, the least current there
+    assert (key, met) == ((8, 0, 2), True)
+    assert heights[key] >= 115.0 and heights[(15, 0, 3)] > heights[key]
+    # at 100 mV swing code 5 with post 3 costs less than code 6 with post 1
+    assert budget.least_energy(heights, triple_current, 100.0)[0] == (5, 0, 3)
+
+
+def test_least_energy_tie_goes_to_the_larger_eye_both_orders():
+    heights = {(3, 0, 0): 120.0, (3, 0, 1): 130.0, (4, 0, 0): 140.0}
+    energy = {(3, 0, 0): 5.0, (3, 0, 1): 5.0, (4, 0, 0): 6.0}
+    assert budget.least_energy(heights, energy, 115.0) == ((3, 0, 1), True)
+    heights = {(3, 0, 0): 130.0, (3, 0, 1): 120.0, (4, 0, 0): 140.0}
+    assert budget.least_energy(heights, energy, 115.0) == ((3, 0, 0), True)
+
+
+def test_least_energy_order_of_current_both_ways():
+    heights = {(3, 0, 0): 120.0, (3, 0, 1): 118.0}
+    assert budget.least_energy(heights, {(3, 0, 0): 5.0, (3, 0, 1): 4.0})[0] == (3, 0, 1)
+    assert budget.least_energy(heights, {(3, 0, 0): 4.0, (3, 0, 1): 5.0})[0] == (3, 0, 0)
+
+
+def test_unreachable_target_takes_the_top_code_and_its_largest_eye():
+    heights = triple_heights()
+    key, met = budget.least_energy(heights, triple_current, 500.0)
+    assert (key, met) == ((15, 0, 3), False)
+    # a tie in eye at the top goes to the lower current, both orders
+    heights = {(15, 0, 2): 90.0, (15, 0, 5): 90.0, (14, 0, 1): 95.0}
+    assert budget.least_energy(heights, triple_current, 115.0) == ((15, 0, 2), False)
+    assert budget.least_energy(heights, lambda s, c, p: -p, 115.0) == ((15, 0, 5), False)
+
+
+def test_least_energy_with_a_least_pre():
+    heights = {(5, 0, 3): 120.0, (6, 2, 3): 118.0, (5, 2, 3): 110.0, (15, 2, 3): 112.0}
+    assert budget.least_energy(heights, triple_current, 115.0, least_pre=2) == ((6, 2, 3), True)
+    assert budget.least_energy(heights, triple_current, 119.0, least_pre=2) == ((15, 2, 3),
+                                                                              False)
+    with pytest.raises(BudgetError):
+        budget.least_energy(heights, triple_current, 115.0, least_pre=3)
+
+
+def test_least_energy_refuses_bad_heights_or_currents():
+    with pytest.raises(BudgetError):
+        budget.least_energy({(3, 0, 0): float("nan")}, triple_current)
+    with pytest.raises(BudgetError):
+        budget.least_energy({(3, 0, 0): 120.0, (4, 0, 0): 121.0}, {(3, 0, 0): 1.0})
+    with pytest.raises(BudgetError):
+        budget.least_energy({(3, 0, 0): 120.0}, {(3, 0, 0): float("nan")})
+
+
+def test_run_picks_by_current_and_flags_a_missed_target():
+    pair = swing_pair(low_amplitude=60.0, high_amplitude=300.0)
+    energy = {(swing, pre, post): swing + 0.01 * post + pre
+              for swing in range(16) for pre in range(8) for post in range(16)}
+    result = budget.run(pair, 400.0, codes=range(4), pre_codes=[0], energy=energy)
+    assert result["target_met"] is True and result["target_eye_mv"] == 115.0
+    swing = result["swing_code"]
+    assert result["eye_height_mv"] >= 115.0
+    assert result["eye_height_mv"] <= result["eye_height_best_mv"] + 1e-9
+    below = [key for key in result["heights"] if key[0] == swing - 1]
+    assert max(result["centre"](key)[0] for key in below) < 115.0
+    missed = budget.run(pair, 400.0, codes=range(4), pre_codes=[0], energy=energy,
+                        target_mv=1000.0)
+    assert (missed["swing_code"], missed["target_met"]) == (15, False)
+
+
+# ---- the pick judged at the lane's sampling phase ----
+
+def centred(table):
+    """A centre() stand-in from a table of eyes at the lane's phase, counting its calls."""
+    calls = []
+
+    def centre(key):
+        calls.append(key)
+        return table[key], 0.0
+    return centre, calls
+
+
+def test_centred_pick_skips_a_triple_that_misses_at_the_centre():
+    best = {(3, 0, 0): 120.0, (4, 0, 0): 125.0, (5, 0, 0): 130.0}
+    centre, calls = centred({(3, 0, 0): 112.0, (4, 0, 0): 118.0, (5, 0, 0): 128.0})
+    key, met = budget.least_energy_centred(best, centre, triple_current)
+    assert (key, met) == ((4, 0, 0), True)
+    assert calls == [(3, 0, 0), (4, 0, 0)]
+
+
+def test_centred_pick_never_samples_a_triple_under_the_target_at_its_best():
+    best = {(3, 0, 0): 110.0, (4, 0, 0): 125.0}
+    centre, calls = centred({(3, 0, 0): 200.0, (4, 0, 0): 116.0})
+    assert budget.least_energy_centred(best, centre, triple_current) == ((4, 0, 0), True)
+    assert calls == [(4, 0, 0)]
+
+
+def test_centred_fallback_takes_the_top_code_largest_centre_eye_either_order():
+    best = {(15, 0, 1): 114.0, (15, 0, 2): 113.0, (14, 0, 1): 112.0}
+    for first, second in ((100.0, 105.0), (105.0, 100.0)):
+        centre, _ = centred({(15, 0, 1): first, (15, 0, 2): second, (14, 0, 1): 111.0})
+        key, met = budget.least_energy_centred(best, centre, triple_current)
+        assert met is False
+        assert key == ((15, 0, 2) if second > first else (15, 0, 1))
+
+
+def test_centred_pick_refuses_bad_or_missing_input():
+    centre, _ = centred({(3, 0, 0): 120.0})
+    with pytest.raises(BudgetError):
+        budget.least_energy_centred({(3, 0, 0): float("nan")}, centre, triple_current)
+    with pytest.raises(BudgetError):
+        budget.least_energy_centred({}, centre, triple_current)
+    with pytest.raises(BudgetError):
+        budget.least_energy_centred({(3, 0, 0): 120.0, (4, 0, 0): 121.0}, centre,
+                                    {(3, 0, 0): 1.0})
+
+
+def test_centre_eye_of_a_triple_is_the_model_eye_at_the_centre():
+    pair = swing_pair(low_amplitude=60.0, high_amplitude=300.0)
+    result = budget.run(pair, 400.0, codes=range(4), pre_codes=[0])
+    key = (result["swing_code"], result["pre_code"], result["post_code"])
+    bits = budget.prbs.prbs7(budget.PRBS7_BITS)
+    assert result["centre"](key)[0] == pytest.approx(
+        budget.model_eye(pair, bits, 0, key[2], 400.0, pre=key[1], swing=key[0]), abs=1e-6)
+
+
+# ---- deterministic jitter in the estimate ----
+
+def ramp_eye(slope=1.0):
+    """A straight line through 14 mV at 100 ps, rising slope mV a ps."""
+    grid = np.arange(0.0, 20000.0)
+    return grid, 14.0 + (grid - 100.0) * slope
+
+
+def test_zero_dj_is_the_estimate_without_it():
+    grid, v = ramp_eye()
+    without = budget.ber_log10(grid, v, [1, 1], 100.0, jitter_ps=2.0, noise_mv=0.5)
+    assert budget.ber_log10(grid, v, [1, 1], 100.0, jitter_ps=2.0, noise_mv=0.5,
+                            dj_ps=0.0) == without
+    _, tub = budget.bathtub(single_pole(tau=20.0), 400.0, 0, [0.0, 50.0], **SPREAD)
+    _, same = budget.bathtub(single_pole(tau=20.0), 400.0, 0, [0.0, 50.0], **SPREAD, dj_ps=0.0)
+    assert np.array_equal(tub, same)
+
+
+def test_dj_is_a_dual_dirac_around_the_sample():
+    # 1 mV/ps: a DJ of 8 ps puts the two halves 4 ps early (10 mV) and late (18 mV)
+    grid, v = ramp_eye()
+    value = budget.ber_log10(grid, v, [1], 100.0, jitter_ps=1e-9, noise_mv=1.0, dj_ps=8.0)
+    expected = math.log10(0.5 * (10 ** budget.log10_q(10.0) + 10 ** budget.log10_q(18.0)))
+    assert value == pytest.approx(expected, abs=1e-6)
+    # the early half dominates, so the estimate is far worse than without the DJ
+    assert value > budget.ber_log10(grid, v, [1], 100.0, jitter_ps=1e-9, noise_mv=1.0) + 15
+
+
+def alternating_line(count=40, level=100.0, ramp=20.0):
+    """1010 at 400 ps a bit, +-level, each transition a linear ramp of +-ramp ps about its
+    UI edge, so the eye is open from ramp to 400 - ramp ps after each UI start."""
+    bits = [1, 0] * (count // 2)
+    times, values = [-400.0], [-level]
+    for k, bit in enumerate(bits):
+        times += [k * 400.0 - ramp, k * 400.0 + ramp]
+        values += [values[-1], level if bit else -level]
+    grid = np.arange(0.0, count * 400.0 + 400.0)
+    return grid, np.interp(grid, times + [count * 400.0 + 400.0],
+                           values + [values[-1]]), bits
+
+
+def walls(dj, level=-12.0):
+    """Delays where the estimate crosses level on each side of the open eye, ps."""
+    grid, v, bits = alternating_line()
+    delays = np.arange(0.0, 400.0, 0.25)
+    values = np.array([budget.ber_log10(grid, v, bits, delay, jitter_ps=2.0, noise_mv=2.0,
+                                        dj_ps=dj) for delay in delays])
+    middle = delays.size // 2
+    left = np.interp(level, values[:middle][::-1], delays[:middle][::-1])
+    right = np.interp(level, values[middle:], delays[middle:])
+    return left, right
+
+
+@pytest.mark.parametrize("dj", [10.0, 30.0])
+def test_dj_moves_each_bathtub_wall_by_half(dj):
+    left, right = walls(0.0)
+    # 100 mV in 20 ps: 5 mV/ps, so sigma is hypot(2, 10) mV and the wall at
+    # Q(7.03) sits 7.03 sigma / 5 mV/ps from the crossing at 0 and 400 ps
+    sigma = math.hypot(2.0, 5.0 * 2.0)
+    assert left == pytest.approx(7.034 * sigma / 5.0, abs=0.3)
+    assert right == pytest.approx(400.0 - 7.034 * sigma / 5.0, abs=0.3)
+    # the half of the samples nearer the crossing sets each wall, which
+    # moves in by dj / 2 and a little more for that half's factor of 2
+    left_dj, right_dj = walls(dj)
+    assert left_dj - left == pytest.approx(dj / 2, abs=0.5)
+    assert right - right_dj == pytest.approx(dj / 2, abs=0.5)
+
+
+def test_bad_dj_fails():
+    grid, v = ramp_eye()
+    for dj in (-1.0, float("nan"), None, "3"):
+        with pytest.raises(BudgetError):
+            budget.ber_log10(grid, v, [1], 100.0, jitter_ps=2.0, noise_mv=1.0, dj_ps=dj)
+    with pytest.raises(BudgetError):
+        budget.bathtub(single_pole(), 400.0, 0, [0.0], **SPREAD, dj_ps=-2.0)

@@ -86,76 +86,152 @@ POST_GAIN = np.array([0.0, 1.0, 1.98, 2.94, 3.89, 4.83, 5.77, 6.69, 7.6, 8.51, 9
                       11.17, 12.03, 12.88, 13.72])
 PRE_GAIN = np.array([0.0, 1.0, 1.97, 2.92, 3.86, 4.78, 5.69, 6.58])
 
+# the main step at the two end swing codes, mV, and each code's measured share
+MAIN_MV = {0: 90.0, 15: 230.0}
+SHARES = (np.arange(16) / 15.0) ** 1.2
+SIZE = {0: MAIN_MV[0] / MAIN_MV[15], 15: 1.0}
+# feed-through and LSB of each tap at the top code, mV
+TAPS_MV = {"post": (1.0, -9.0), "pre": (2.0, -7.0)}
+EDGE = 1e-9
+SHORT_END = 3e-9
+
+# supply currents at the top code, A; drv and rx scale with the swing
+CURRENTS = {
+    "main":  {"bias": 0.9e-3, "pre": 3.4e-3, "drv": 4.0e-3, "rx": 3.9e-3},
+    "post0": {"bias": 0.9e-3, "pre": 3.4e-3, "drv": 4.0e-3, "rx": 3.9e-3},
+    "post1": {"bias": 0.9e-3, "pre": 3.4e-3, "drv": 4.13e-3, "rx": 4.03e-3},
+    "pre0":  {"bias": 1.1e-3, "pre": 5.0e-3, "drv": 4.0e-3, "rx": 3.9e-3},
+    "pre1":  {"bias": 1.1e-3, "pre": 5.0e-3, "drv": 4.13e-3, "rx": 4.03e-3},
+}
+BIAS_AT_0 = {"main": 0.7e-3, "pre0": 0.8e-3}
+
+
+def run_currents(name, swing):
+    found = dict(CURRENTS.get(name, dict.fromkeys(("bias", "pre", "drv", "rx"), 0.0)))
+    if swing == 0 and name in CURRENTS:
+        found["drv"] *= SIZE[0]
+        found["rx"] *= SIZE[0]
+        found["bias"] = BIAS_AT_0["pre0" if name.startswith("pre") else "main"]
+    return found
+
+
+def tap_step_v(tap, swing, lsb_sign=-1.0):
+    feed, lsb = TAPS_MV[tap]
+    gain = POST_GAIN if tap == "post" else PRE_GAIN
+    return SIZE[swing] * (feed + lsb_sign * abs(lsb) * gain) * 1e-3
+
 
 def stand_in_gains(lsb_sign=-1.0):
-    """DC sweep with 0.13 mA of DAC current a code on drv and rx."""
-    def currents(codes):
-        return [{"bias": 0.0, "pre": 0.0, "drv": 1e-3 + 0.13e-3 * code,
-                 "rx": 2e-3 + 0.13e-3 * code} for code in range(codes)]
-    return {"post": {"step_v": lsb_sign * 0.013 * POST_GAIN, "gain": POST_GAIN,
-                     "currents": currents(16)},
-            "pre": {"step_v": lsb_sign * 0.013 * PRE_GAIN, "gain": PRE_GAIN,
-                    "currents": currents(8)}}
+    """DC sweeps at both end codes, 0.13 mA of DAC current a code on drv and rx at the top."""
+    def currents(codes, swing):
+        return [{"bias": 0.0, "pre": 0.0, "drv": SIZE[swing] * (1e-3 + 0.13e-3 * code),
+                 "rx": SIZE[swing] * (2e-3 + 0.13e-3 * code)} for code in range(codes)]
+    ends = {swing: {"post": {"step_v": tap_step_v("post", swing, lsb_sign), "gain": POST_GAIN,
+                             "currents": currents(16, swing)},
+                    "pre": {"step_v": tap_step_v("pre", swing, lsb_sign), "gain": PRE_GAIN,
+                            "currents": currents(8, swing)}}
+            for swing in (0, 15)}
+    main = (MAIN_MV[0] + SHARES * (MAIN_MV[15] - MAIN_MV[0])) * 1e-3
+    return {"ends": ends, "main_step_v": main}
 
 
-def stand_in_edges():
+def stand_in_edges(short_end=SHORT_END, base_end=None):
+    """Edge runs at both end codes: the main step long, every other run short.
+
+    Every step has the main step's shape and the size of its DC step, so
+    carrying a short step on by the main step's tail is exact.
+    """
     t = np.arange(0.0, 6e-9, 1e-12)
-    edge = 1e-9
-    shape = np.where(t > edge, 1 - np.exp(-(t - edge) / 150e-12), 0.0)
-    runs = {
-        "main": {"t": t, "v": -0.19 + 0.38 * shape,
-                 "currents": {"bias": 0.9e-3, "pre": 3.4e-3, "drv": 4.0e-3, "rx": 3.9e-3}},
-        "post0": {"t": t, "v": -0.19 + 0.001 * shape,
-                  "currents": {"bias": 0.9e-3, "pre": 3.4e-3, "drv": 4.0e-3, "rx": 3.9e-3}},
-        "post1": {"t": t, "v": -0.184 - 0.011 * shape,
-                  "currents": {"bias": 0.9e-3, "pre": 3.4e-3, "drv": 4.13e-3, "rx": 4.03e-3}},
-        "pre0": {"t": t, "v": -0.19 + 0.002 * shape,
-                 "currents": {"bias": 1.1e-3, "pre": 5.0e-3, "drv": 4.0e-3, "rx": 3.9e-3}},
-        "pre1": {"t": t, "v": -0.185 - 0.008 * shape,
-                 "currents": {"bias": 1.1e-3, "pre": 5.0e-3, "drv": 4.13e-3, "rx": 4.03e-3}},
-    }
-    # upper codes: the LSB's size times the gain, on a slower edge, followed 2 ns
-    short = t[t <= 3e-9]
-    slow = np.where(short > edge, 1 - np.exp(-(short - edge) / 200e-12), 0.0)
-    for name, feed, lsb, gain in (("post8", 0.001, -0.012, POST_GAIN[8]),
-                                  ("post15", 0.001, -0.012, POST_GAIN[15]),
-                                  ("pre4", 0.002, -0.010, PRE_GAIN[4]),
-                                  ("pre7", 0.002, -0.010, PRE_GAIN[7])):
-        runs[name] = {"t": short, "v": -0.19 + (feed + gain * lsb) * slow,
-                      "currents": {"bias": 0.0, "pre": 0.0, "drv": 0.0, "rx": 0.0}}
-    return {"edge": edge, "runs": runs}
+    fast = np.where(t > EDGE, 1 - np.exp(-(t - EDGE) / 150e-12), 0.0)
+    slow = np.where(t > EDGE, 1 - np.exp(-(t - EDGE) / 200e-12), 0.0)
+    short = t <= short_end
+    base = t <= (base_end or short_end)
+    runs = {}
+    for swing in (0, 15):
+        sizes = {"main": MAIN_MV[swing]}
+        for tap in ("post", "pre"):
+            steps_v = tap_step_v(tap, swing) * 1e3
+            sizes[f"{tap}0"], sizes[f"{tap}1"] = steps_v[0], steps_v[1]
+        found = {}
+        for name, size in sizes.items():
+            keep = slice(None) if name == "main" else base
+            found[name] = {"t": t[keep], "v": -0.1 + size * 1e-3 * fast[keep],
+                           "currents": run_currents(name, swing)}
+        # upper codes: the DC step's size on a slower edge, followed 2 ns
+        for name, tap, code in (("post8", "post", 8), ("post15", "post", 15),
+                                ("pre4", "pre", 4), ("pre7", "pre", 7)):
+            size = tap_step_v(tap, swing)[code] * 1e3
+            found[name] = {"t": t[short], "v": -0.1 + size * 1e-3 * slow[short],
+                           "currents": run_currents(name, swing)}
+        runs[swing] = found
+    return {"edge": EDGE, "full": False, "runs": runs}
 
 
 def test_responses_from_runs():
     responses = steps.responses_from_runs(stand_in_edges(), stand_in_gains())
-    assert responses.main[-1] == pytest.approx(380.0, rel=1e-3)
-    assert responses.feed[-1] == pytest.approx(1.0, rel=1e-3)
-    # code 1 less code 0
-    assert responses.lsb[-1] == pytest.approx(-12.0, rel=1e-3)
-    assert responses.pre_feed[-1] == pytest.approx(2.0, rel=1e-3)
-    assert responses.pre_lsb[-1] == pytest.approx(-10.0, rel=1e-3)
-    assert responses.main[0] == pytest.approx(0.0, abs=1e-9)
-    assert np.array_equal(responses.post_gain, POST_GAIN)
-    assert np.array_equal(responses.pre_gain, PRE_GAIN)
-    assert np.array_equal(steps.responses_from_runs(stand_in_edges()).post_gain, np.arange(16.0))
+    assert isinstance(responses, budget.SwingResponses)
+    assert (responses.low, responses.high) == (0, 15)
+    assert responses.shares == pytest.approx(SHARES)
+    for swing in (0, 15):
+        end = responses.ends[swing]
+        assert end.main[-1] == pytest.approx(MAIN_MV[swing], rel=1e-3)
+        assert end.main[0] == pytest.approx(0.0, abs=1e-9)
+        # carried on past the short run's end by the main step's tail
+        assert end.main.size == end.lsb.size == end.pre_feed.size
+        assert end.feed[-1] == pytest.approx(SIZE[swing] * 1.0, rel=1e-3)
+        assert end.lsb[-1] == pytest.approx(SIZE[swing] * -9.0, rel=1e-3)
+        assert end.pre_feed[-1] == pytest.approx(SIZE[swing] * 2.0, rel=1e-3)
+        assert end.pre_lsb[-1] == pytest.approx(SIZE[swing] * -7.0, rel=1e-3)
+        assert end.lsb[4000] == pytest.approx(SIZE[swing] * -9.0 * (1 - np.exp(-4000 / 150)),
+                                              rel=1e-3)
+        assert np.array_equal(end.post_gain, POST_GAIN)
+        assert sorted(end.shapes("pre")) == [4, 7]
+    # a middle code takes its measured share of the way, not s/15
+    middle = responses.step("main", swing=6)
+    assert middle[-1] == pytest.approx(MAIN_MV[0] + SHARES[6] * (MAIN_MV[15] - MAIN_MV[0]),
+                                       rel=1e-3)
+    assert SHARES[6] != pytest.approx(6 / 15, rel=1e-2)
     # the upper codes keep their own edge for 2 ns, then the LSB's step
+    shape = responses.ends[15].shapes("post")[15]
     slow, fast = 1 - np.exp(-100 / 200), 1 - np.exp(-100 / 150)
-    shape = responses.shapes("post")[15]
-    assert shape[100] == pytest.approx(((1.0 - 12.0 * POST_GAIN[15]) * slow - fast)
+    assert shape[100] == pytest.approx(((1.0 - 9.0 * POST_GAIN[15]) * slow - fast)
                                        / POST_GAIN[15], rel=1e-3)
-    assert shape[3000] == pytest.approx(responses.lsb[3000])
-    assert sorted(responses.shapes("pre")) == [4, 7]
-    # at a measured code the step is that run's own
-    assert responses.step("post", 8)[100] == pytest.approx((1.0 - 12.0 * POST_GAIN[8]) * slow,
-                                                           rel=1e-3)
+    assert shape[3000] == pytest.approx(responses.ends[15].lsb[3000])
 
 
-def test_a_short_run_that_ends_on_the_edge_fails():
+def test_full_runs_are_not_carried_on():
+    edges = stand_in_edges(base_end=6e-9)
+    edges["full"] = True
+    responses = steps.responses_from_runs(edges, stand_in_gains())
+    assert responses.ends[15].lsb[-1] == pytest.approx(-9.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("short_end", [1.05e-9, 1.3e-9])
+def test_a_short_run_that_ends_on_the_edge_fails(short_end):
+    with pytest.raises(steps.StepsError, match="swing code 0"):
+        steps.responses_from_runs(stand_in_edges(short_end), stand_in_gains())
+
+
+def test_a_short_run_that_strays_from_the_main_tail_fails():
     edges = stand_in_edges()
-    run = edges["runs"]["post15"]
-    keep = run["t"] <= 1.3e-9
-    edges["runs"]["post15"] = {**run, "t": run["t"][keep], "v": run["v"][keep]}
-    with pytest.raises(steps.StepsError, match="post15"):
+    run = edges["runs"][15]["post1"]
+    edges["runs"][15]["post1"] = {**run, "v": run["v"] - 0.5e-3 * (run["t"] > 2e-9)}
+    with pytest.raises(steps.StepsError, match="post1 ends"):
+        steps.responses_from_runs(edges, stand_in_gains())
+
+
+@pytest.mark.parametrize("stray, fails", [(0.1e-3, False), (0.2e-3, True)])
+def test_a_feed_join_need_not_beat_the_floor(stray, fails):
+    # 2 % of the bottom code's 3.5 mV LSB is 0.07 mV, under the 0.15 mV floor;
+    # the feed-through's slow tail is in every run of the post input
+    edges = stand_in_edges()
+    for name in ("post0", "post1", "post8", "post15"):
+        run = edges["runs"][0][name]
+        edges["runs"][0][name] = {**run, "v": run["v"] + stray * (run["t"] > 2e-9)}
+    if fails:
+        with pytest.raises(steps.StepsError, match="post0 ends"):
+            steps.responses_from_runs(edges, stand_in_gains())
+    else:
         steps.responses_from_runs(edges, stand_in_gains())
 
 
@@ -164,7 +240,29 @@ def test_responses_refuse_a_dc_step_of_the_other_sign():
         steps.responses_from_runs(stand_in_edges(), stand_in_gains(lsb_sign=1.0))
 
 
-REAL = {"currents": {"bias": 1.3e-3, "clk": 9e-3, "ser": 0.6e-3, "mux": 6.9e-3, "muxc": 3.2e-3}}
+@pytest.mark.parametrize("change", ["short", "nan"])
+def test_bad_swing_sweep_fails(change):
+    gains = stand_in_gains()
+    main = gains["main_step_v"]
+    gains["main_step_v"] = {"short": main[:15],
+                            "nan": np.where(np.arange(16) == 3, np.nan, main)}[change]
+    with pytest.raises(steps.StepsError, match="main step"):
+        steps.responses_from_runs(stand_in_edges(), gains)
+
+
+@pytest.mark.parametrize("top, measured", [(0.125, True), (0.115, False), (0.090, False)])
+def test_a_main_step_that_hardly_follows_the_swing_takes_even_shares(top, measured):
+    # 25 % of the top code's step is the least span that is followed
+    gains = stand_in_gains()
+    gains["main_step_v"] = np.linspace(0.09, top, 16)
+    shares, found = steps.swing_shares(gains, 0, 15)
+    assert found is measured
+    if not measured:
+        assert shares == pytest.approx(np.arange(16) / 15)
+
+
+REAL = {"swing": 15,
+        "currents": {"bias": 1.3e-3, "clk": 9e-3, "ser": 0.6e-3, "mux": 6.9e-3, "muxc": 3.2e-3}}
 
 
 @pytest.mark.parametrize("pre, post, drv, rx, pre_drivers, bias, mux", [
@@ -174,7 +272,7 @@ REAL = {"currents": {"bias": 1.3e-3, "clk": 9e-3, "ser": 0.6e-3, "mux": 6.9e-3, 
     (3, 10, 5.69e-3, 5.59e-3, 5.0e-3, 1.3e-3, 10.1e-3),
 ])
 def test_block_currents_at_the_codes(pre, post, drv, rx, pre_drivers, bias, mux):
-    currents = steps.block_currents(REAL, stand_in_edges(), stand_in_gains(), pre, post)
+    currents = steps.block_currents(REAL, stand_in_edges(), stand_in_gains(), pre, post, 15)
     assert currents["drv"] == pytest.approx(drv)
     assert currents["rx"] == pytest.approx(rx)
     assert currents["pre"] == pytest.approx(pre_drivers)
@@ -183,13 +281,33 @@ def test_block_currents_at_the_codes(pre, post, drv, rx, pre_drivers, bias, mux)
     assert currents["clk"] == 9e-3
 
 
+def test_block_currents_follow_the_swing():
+    edges, gains = stand_in_edges(), stand_in_gains()
+    low = steps.block_currents({**REAL, "swing": 0}, edges, gains, 0, 10, 0)
+    assert low["drv"] == pytest.approx(SIZE[0] * 5.3e-3)
+    # the gated mirrors at swing code 0 are 0.1 mA
+    assert low["bias"] == pytest.approx(1.3e-3 - 0.1e-3)
+    middle = steps.tap_currents(edges, gains, 0, 10, 9)
+    top = steps.tap_currents(edges, gains, 0, 10, 15)
+    bottom = steps.tap_currents(edges, gains, 0, 10, 0)
+    assert middle["drv"] == pytest.approx(bottom["drv"] + SHARES[9] * (top["drv"] - bottom["drv"]))
+    with pytest.raises(steps.StepsError, match="real-load run"):
+        steps.block_currents(REAL, edges, gains, 0, 10, 9)
+    with pytest.raises(steps.StepsError, match="swing code 16"):
+        steps.tap_currents(edges, gains, 0, 10, 16)
+
+
 def test_energy_order_counts_the_pre_path_once_on():
     order = steps.energy_order(stand_in_edges(), stand_in_gains())
-    assert len(order) == 128
+    assert len(order) == 16 * 128
     # en_pre adds 0.2 mA of mirrors and 1.6 mA of pre-driver before any DAC code
-    assert order[(1, 0)] - order[(0, 0)] == pytest.approx(1.8e-3 + 0.26e-3)
-    assert order[(0, 5)] < order[(1, 5)] < order[(2, 5)]
-    assert order[(0, 5)] < order[(0, 6)]
+    assert order[(15, 1, 0)] - order[(15, 0, 0)] == pytest.approx(1.8e-3 + 0.26e-3)
+    assert order[(15, 0, 5)] < order[(15, 1, 5)] < order[(15, 2, 5)]
+    assert order[(15, 0, 5)] < order[(15, 0, 6)]
+    # every swing code costs more than the one below it
+    assert all(order[(swing, 2, 7)] < order[(swing + 1, 2, 7)] for swing in range(15))
+    assert order[(7, 0, 3)] == pytest.approx(
+        (1 - SHARES[7]) * order[(0, 0, 3)] + SHARES[7] * order[(15, 0, 3)])
 
 
 # ----------------------------------------------------------------------------
@@ -200,27 +318,32 @@ def test_model_eye_from_state_and_folder(tmp_path):
     responses = steps.responses_from_runs(stand_in_edges(), stand_in_gains())
     state = {"responses": responses, "table": {"high_ps": TABLE}}
     bits = prbs.prbs7(254)
-    direct = budget.model_eye(responses, bits, 1, 3, TABLE[40])
-    assert steps.model_eye(state, bits, 1, 3, 40) == pytest.approx(direct)
+    direct = budget.model_eye(responses, bits, 1, 3, TABLE[40], swing=9)
+    assert steps.model_eye(state, bits, 1, 3, 40, swing=9) == pytest.approx(direct)
 
     values = {"vdd": 1.2, "period_ps": 800.0, "input_duty": 0.45, **DETECTOR}
     values.update({f"dcc_high_ps_{s}": high for s, high in enumerate(TABLE)})
     params.write_params(tmp_path / "model_params.txt", values)
     responses.save(tmp_path / steps.STATE_FILE)
-    assert steps.model_eye(tmp_path, bits, 1, 3, 40) == pytest.approx(direct)
-    assert steps.model_eye(str(tmp_path), bits, 1, 3, 48) != pytest.approx(direct)
-    with_pre = budget.model_eye(responses, bits, 1, 3, TABLE[40], pre=4)
-    assert steps.model_eye(state, bits, 1, 3, 40, pre=4) == pytest.approx(with_pre)
+    assert steps.model_eye(tmp_path, bits, 1, 3, 40, swing=9) == pytest.approx(direct)
+    assert steps.model_eye(str(tmp_path), bits, 1, 3, 48, swing=9) != pytest.approx(direct)
+    assert steps.model_eye(state, bits, 1, 3, 40, swing=10) > direct
+    with_pre = budget.model_eye(responses, bits, 1, 3, TABLE[40], pre=4, swing=9)
+    assert steps.model_eye(state, bits, 1, 3, 40, pre=4, swing=9) == pytest.approx(with_pre)
     assert with_pre != pytest.approx(direct)
 
 
-def test_model_eye_bad_setting_or_folder_fails(tmp_path):
-    state = {"responses": steps.responses_from_runs(stand_in_edges()),
+def test_model_eye_bad_setting_swing_or_folder_fails(tmp_path):
+    state = {"responses": steps.responses_from_runs(stand_in_edges(), stand_in_gains()),
              "table": {"high_ps": TABLE}}
     with pytest.raises(steps.StepsError):
-        steps.model_eye(state, prbs.prbs7(254), 0, 3, 64)
+        steps.model_eye(state, prbs.prbs7(254), 0, 3, 64, swing=9)
+    with pytest.raises(TypeError):
+        steps.model_eye(state, prbs.prbs7(254), 0, 3, 40)
     with pytest.raises(budget.BudgetError):
-        steps.model_eye(tmp_path, prbs.prbs7(254), 0, 3, 40)
+        steps.model_eye(state, prbs.prbs7(254), 0, 3, 40, swing=16)
+    with pytest.raises(budget.BudgetError):
+        steps.model_eye(tmp_path, prbs.prbs7(254), 0, 3, 40, swing=9)
 
 
 # ----------------------------------------------------------------------------
@@ -246,51 +369,98 @@ def cursor_eye(cursors_path, bits):
     return float(samples[ones].min() - samples[~ones].max())
 
 
+SPREAD = {"rj_ps": 0.7, "noise_mv": 0.4, "ripple_ps": 9.0}
+SUPPLY = {"clk_ps_per_mv": -0.3, "mux_ps_per_mv": -0.15, "ripple_mv": 10.0, "supply_dj_ps": 9.0}
+
+
+def spread_stand_in(*args, **keywords):
+    return {**SPREAD, "jitter": {"rj_ps": SPREAD["rj_ps"]},
+            "noise": {"noise_mv": SPREAD["noise_mv"]}, "supply": dict(SUPPLY)}
+
+
 @pytest.fixture
 def bench(stand_ins, monkeypatch):
-    real = {"ckp_high_ps": 400.1, "ckn_high_ps": 399.9, "high_ps": 400.1, **REAL}
     monkeypatch.setattr(steps, "detector_parameters", lambda *a: dict(DETECTOR))
-    monkeypatch.setattr(blocks, "real_load", lambda *a: real)
-    monkeypatch.setattr(blocks, "edge_responses", lambda *a: stand_in_edges())
-    monkeypatch.setattr(blocks, "dac_gains", lambda *a: stand_in_gains())
-    monkeypatch.setattr(steps, "measured_spread",
-                        lambda *a: {**SPREAD, "jitter": {"rj_ps": SPREAD["rj_ps"]},
-                                    "noise": {"noise_mv": SPREAD["noise_mv"]}})
-
-
-def test_run_gives_every_figure(tmp_path, bench, monkeypatch):
+    monkeypatch.setattr(blocks, "real_load", lambda *a: {
+        "ckp_high_ps": 400.1, "ckn_high_ps": 399.9, "high_ps": 400.1, "swing": a[-1],
+        "currents": REAL["currents"]})
+    monkeypatch.setattr(blocks, "edge_responses", lambda *a, **k: stand_in_edges())
+    monkeypatch.setattr(blocks, "dac_gains", lambda *a, **k: stand_in_gains())
+    monkeypatch.setattr(steps, "measured_spread", spread_stand_in)
     monkeypatch.setattr(sim, "datapath", lambda exe, p, c, d, bits, setting: {
         "eye_height_mv": cursor_eye(c, prbs.prbs7(bits)), "errors": 0, "bits": bits})
+
+
+def test_run_gives_every_figure(tmp_path, bench):
     result = steps.run("h", "n", tmp_path, 1.2)
     found = result["figures"]
-    for name in ("eye_height_mv", "eye_width_ui", "ber_log10", "dcc_code", "pre_code",
-                 "post_code", "pre2_pre_code", "pre2_post_code", "pre2_eye_height_mv",
+    for name in ("eye_height_mv", "eye_width_ui", "ber_log10", "dcc_code", "swing_code",
+                 "pre_code", "post_code", "target_eye_mv", "target_met", "pick_current_ma",
+                 "pre2_swing_code", "pre2_pre_code", "pre2_post_code", "pre2_eye_height_mv",
                  "energy_pj_per_bit", "trip_a", "trip_b", "evenodd_ps", "ber_rj_ps",
-                 "ber_noise_mv", "sv_eye_height_mv"):
+                 "ber_noise_mv", "ber_rx_noise_mv", "ber_dj_evenodd_ps", "ber_ripple_mv",
+                 "ber_ripple_ps", "ber_clk_ps_per_mv", "ber_mux_ps_per_mv", "sv_eye_height_mv"):
         assert name in found
     assert found["dcc_code"] == 48
+    assert found["target_eye_mv"] == 115.0 and found["swing_shares_measured"] == 1
     assert (found["ber_rj_ps"], found["ber_noise_mv"]) == (SPREAD["rj_ps"], SPREAD["noise_mv"])
+    assert found["ber_ripple_ps"] == SPREAD["ripple_ps"]
+    assert found["ber_rx_noise_mv"] == steps.RX_NOISE_MV
+    assert found["ber_dj_evenodd_ps"] == found["evenodd_ps"]
     assert found["sv_eye_height_mv"] == pytest.approx(found["eye_height_mv"], abs=0.5)
     assert found["clock_load_error_ps"] == pytest.approx(0.1)
-    pre, post = found["pre_code"], found["post_code"]
-    assert result["heights"][(pre, post)] == max(result["heights"].values())
-    assert found["pre2_pre_code"] >= 2
-    second = (found["pre2_pre_code"], found["pre2_post_code"])
-    assert found["pre2_eye_height_mv"] == max(height for pair, height in result["heights"].items()
-                                              if pair[0] >= 2)
+
+    # the least current whose eye reaches the target, a middle swing code here
+    key = (found["swing_code"], found["pre_code"], found["post_code"])
+    heights, order = result["heights"], result["energy_order"]
+    assert result["swing"] == found["swing_code"] and 0 < result["swing"] < 15
+    centre = result["centre"]
+    assert found["target_met"] == 1 and centre(key)[0] >= 115.0
+    assert found["eye_height_mv"] == centre(key)[0]
+    assert found["eye_height_best_mv"] == heights[key] >= found["eye_height_mv"]
+    assert not [other for other in heights if heights[other] >= 115.0
+                and order[other] < order[key] and centre(other)[0] >= 115.0]
+    assert found["pick_current_ma"] == pytest.approx(order[key] * 1e3)
+    second = (found["pre2_swing_code"], found["pre2_pre_code"], found["pre2_post_code"])
+    assert second[1] >= 2 and centre(second)[0] >= 115.0
+    assert found["pre2_eye_height_mv"] == centre(second)[0]
+    assert not [other for other in heights if other[1] >= 2 and heights[other] >= 115.0
+                and order[other] < order[second] and centre(other)[0] >= 115.0]
     assert steps.pair_with_pre(result) == (*second, found["pre2_eye_height_mv"])
-    currents = steps.block_currents(REAL, stand_in_edges(), stand_in_gains(), pre, post)
+
+    currents = steps.block_currents({**REAL, "swing": key[0]}, stand_in_edges(),
+                                    stand_in_gains(), *key[1:], key[0])
     assert found["energy_drv_pj_per_bit"] == pytest.approx(currents["drv"] * 1.2 / 2.5e9 * 1e12)
     total = sum(value for name, value in found.items()
                 if name.startswith("energy_") and name != "energy_pj_per_bit")
     assert found["energy_pj_per_bit"] == pytest.approx(total)
-    assert params.read_cursors(result["cursors_path"])["post_code"] == post
-    assert params.read_cursors(result["cursors_path"])["pre_code"] == pre
+    assert params.read_cursors(result["cursors_path"])["post_code"] == key[2]
+    assert params.read_cursors(result["cursors_path"])["pre_code"] == key[1]
+    saved = budget.load_responses(tmp_path / steps.STATE_FILE)
+    assert (saved.low, saved.high) == (0, 15)
+
+
+def test_an_unreachable_target_takes_the_top_swing_code(tmp_path, bench, monkeypatch):
+    monkeypatch.setattr(budget, "TARGET_EYE_MV", 400.0)
+    result = steps.run("h", "n", tmp_path, 1.2)
+    found = result["figures"]
+    assert (found["target_met"], found["target_eye_mv"], found["swing_code"]) == (0, 400.0, 15)
+    top = [key for key in result["heights"] if key[0] == 15]
+    assert found["eye_height_mv"] == max(result["centre"](key)[0] for key in top)
+    assert steps.pair_with_pre(result)[0] == 15
+
+
+def test_a_swing_dac_slip_still_gives_a_pick(tmp_path, bench, monkeypatch):
+    # every tap at the bottom code as at the top, so the main step spans nothing
+    monkeypatch.setitem(MAIN_MV, 0, MAIN_MV[15])
+    monkeypatch.setitem(SIZE, 0, 1.0)
+    assert np.ptp(stand_in_gains()["main_step_v"]) == 0
+    found = steps.run("h", "n", tmp_path, 1.2)["figures"]
+    assert found["swing_shares_measured"] == 0
+    assert 0 <= found["swing_code"] <= 15 and found["target_met"] in (0, 1)
 
 
 def test_run_without_the_real_load_keeps_the_codes_and_eye(tmp_path, bench, monkeypatch):
-    monkeypatch.setattr(sim, "datapath", lambda exe, p, c, d, bits, setting: {
-        "eye_height_mv": cursor_eye(c, prbs.prbs7(bits)), "errors": 0, "bits": bits})
     whole = steps.run("h", "n", tmp_path / "whole", 1.2)["figures"]
 
     def no_run(*args):
@@ -298,12 +468,29 @@ def test_run_without_the_real_load_keeps_the_codes_and_eye(tmp_path, bench, monk
 
     monkeypatch.setattr(blocks, "real_load", no_run)
     short = steps.run("h", "n", tmp_path / "short", 1.2,
-                      parts=("jitter", "noise", "datapath"))["figures"]
+                      parts=("jitter", "noise", "supply", "datapath"))["figures"]
     assert not any(name.startswith("energy_") for name in short)
     assert "clock_load_error_ps" not in short
-    for name in ("eye_height_mv", "eye_width_ui", "dcc_code", "pre_code", "post_code",
-                 "pre2_post_code", "ber_log10"):
+    for name in ("eye_height_mv", "eye_width_ui", "dcc_code", "swing_code", "pre_code",
+                 "post_code", "pre2_post_code", "ber_log10"):
         assert short[name] == pytest.approx(whole[name])
+
+
+def test_the_channel_reaches_every_far_end_step(tmp_path, bench, monkeypatch):
+    asked = []
+    monkeypatch.setattr(blocks, "edge_responses", lambda *a, **k: (
+        asked.append(("edges", k["channel"])) or stand_in_edges()))
+    monkeypatch.setattr(blocks, "dac_gains", lambda *a, **k: (
+        asked.append(("gains", k["channel"])) or stand_in_gains()))
+
+    def spread(*args, **keywords):
+        asked.append(("spread", args[-1], args[-2]))
+        return spread_stand_in()
+
+    monkeypatch.setattr(steps, "measured_spread", spread)
+    result = steps.run("h", "n", tmp_path, 1.2, channel="short.sp")
+    assert asked == [("edges", "short.sp"), ("gains", "short.sp"),
+                     ("spread", "short.sp", result["swing"])]
 
 
 def test_an_unknown_part_fails(tmp_path, bench):
@@ -326,14 +513,18 @@ def test_run_fails_when_calibration_fails(tmp_path, bench, monkeypatch):
         steps.run("h", "n", tmp_path, 1.2)
 
 
+def test_bench_run_needs_an_integer_swing(tmp_path, bench, monkeypatch):
+    real_run = steps.run
+    monkeypatch.setattr(steps, "run", lambda *a, **k: {**real_run(*a, **k), "swing": None})
+    with pytest.raises(SystemExit, match="integer swing"):
+        steps.bench_run("lane", "h", "n", tmp_path, 1.2)
+
+
 # ----------------------------------------------------------------------------
-# Measured jitter and noise
+# Measured jitter, noise and supply sensitivity
 # ----------------------------------------------------------------------------
 
-SPREAD = {"rj_ps": 0.7, "noise_mv": 0.4}
-
-
-def stand_in_spread(monkeypatch, rj, noise):
+def stand_in_spread(monkeypatch, rj, noise, dj=9.0):
     """Fake jitter and noise modules that record what they were asked."""
     asked = {}
 
@@ -341,11 +532,16 @@ def stand_in_spread(monkeypatch, rj, noise):
         asked["jitter"] = (Path(folder).name, setting, en_pre, duty)
         return {"figures": {"rj_ps": rj, "rj_input_ps": rj}}
 
-    def far_end_noise(header, netlist, folder, vdd, pre, post):
-        asked["noise"] = (Path(folder).name, pre, post)
+    def supply_slopes(header, netlist, folder, vdd, setting, en_pre=0, duty=0.45):
+        asked["supply"] = (Path(folder).name, setting, en_pre, duty)
+        return {**SUPPLY, "supply_dj_ps": dj}
+
+    def far_end_noise(header, netlist, folder, vdd, pre, post, swing, channel):
+        asked["noise"] = (Path(folder).name, pre, post, swing, channel)
         return {"noise_mv": noise, "tx_noise_mv": noise}
 
-    monkeypatch.setitem(sys.modules, "model.jitter", types.SimpleNamespace(clock_jitter=clock_jitter))
+    monkeypatch.setitem(sys.modules, "model.jitter", types.SimpleNamespace(
+        clock_jitter=clock_jitter, supply_slopes=supply_slopes))
     monkeypatch.setitem(sys.modules, "model.outnoise",
                         types.SimpleNamespace(far_end_noise=far_end_noise))
     monkeypatch.delattr("model.jitter", raising=False)
@@ -355,34 +551,48 @@ def stand_in_spread(monkeypatch, rj, noise):
 
 def test_spread_is_taken_at_the_setting_and_codes(tmp_path, monkeypatch):
     asked = stand_in_spread(monkeypatch, 0.7, 0.4)
-    found = steps.measured_spread("h", "n", tmp_path, 1.2, 51, 2, 9, 0.45, steps.CpuLog())
-    assert (found["rj_ps"], found["noise_mv"]) == (0.7, 0.4)
+    found = steps.measured_spread("h", "n", tmp_path, 1.2, 51, 2, 9, 0.45, steps.CpuLog(),
+                                  swing=7, channel="short.sp")
+    assert (found["rj_ps"], found["noise_mv"], found["ripple_ps"]) == (0.7, 0.4, 9.0)
     assert found["jitter"] == {"rj_ps": 0.7, "rj_input_ps": 0.7}
     assert found["noise"] == {"noise_mv": 0.4, "tx_noise_mv": 0.4}
-    assert asked == {"jitter": ("jitter", 51, 1, 0.45), "noise": ("noise", 2, 9)}
+    assert found["supply"]["clk_ps_per_mv"] == -0.3
+    assert asked == {"jitter": ("jitter", 51, 1, 0.45), "noise": ("noise", 2, 9, 7, "short.sp"),
+                     "supply": ("supply", 51, 1, 0.45)}
     stand_in_spread(monkeypatch, 0.7, 0.4)
     assert steps.measured_spread("h", "n", tmp_path, 1.2, 51, 0, 9, 0.55,
                                  steps.CpuLog())["rj_ps"] == 0.7
 
 
-@pytest.mark.parametrize("rj, noise", [(0.0, 0.4), (0.7, None), (float("nan"), 0.4),
-                                       (0.7, -0.4), ("0.7", 0.4)])
-def test_missing_or_bad_spread_fails(tmp_path, monkeypatch, rj, noise):
-    stand_in_spread(monkeypatch, rj, noise)
+@pytest.mark.parametrize("rj, noise, dj", [(0.0, 0.4, 9.0), (0.7, None, 9.0),
+                                           (float("nan"), 0.4, 9.0), (0.7, -0.4, 9.0),
+                                           ("0.7", 0.4, 9.0), (0.7, 0.4, None),
+                                           (0.7, 0.4, 0.0)])
+def test_missing_or_bad_spread_fails(tmp_path, monkeypatch, rj, noise, dj):
+    stand_in_spread(monkeypatch, rj, noise, dj)
     with pytest.raises(steps.StepsError, match="measured"):
         steps.measured_spread("h", "n", tmp_path, 1.2, 51, 0, 10, 0.45, steps.CpuLog())
 
 
 def test_estimate_follows_the_measured_spread(tmp_path, bench, monkeypatch):
-    monkeypatch.setattr(sim, "datapath", lambda exe, p, c, d, bits, setting: {
-        "eye_height_mv": cursor_eye(c, prbs.prbs7(bits)), "errors": 0, "bits": bits})
     quiet = steps.run("h", "n", tmp_path / "quiet", 1.2)["figures"]
-    monkeypatch.setattr(steps, "measured_spread", lambda *a: {"rj_ps": 0.7, "noise_mv": 4.0,
-                                                               "jitter": {}, "noise": {}})
-    noisy = steps.run("h", "n", tmp_path / "noisy", 1.2)["figures"]
-    assert noisy["ber_noise_mv"] == 4.0
-    assert noisy["ber_log10"] > quiet["ber_log10"] + 1.0
-    assert noisy["eye_height_mv"] == pytest.approx(quiet["eye_height_mv"])
+    for change in ({"noise_mv": 4.0}, {"ripple_ps": 60.0}):
+        monkeypatch.setattr(steps, "measured_spread",
+                            lambda *a, change=change: {**spread_stand_in(), **change})
+        noisy = steps.run("h", "n", tmp_path / "noisy", 1.2)["figures"]
+        assert noisy["ber_log10"] > quiet["ber_log10"] + 1.0
+        assert noisy["eye_height_mv"] == pytest.approx(quiet["eye_height_mv"])
+    assert noisy["ber_ripple_ps"] == 60.0
+
+
+def test_estimate_takes_the_receiver_noise_in_quadrature(tmp_path, bench, monkeypatch):
+    found = steps.run("h", "n", tmp_path / "a", 1.2)
+    responses, swing = found["responses"], found["swing"]
+    pre, post = found["pre"], found["post"]
+    _, expected = budget.bathtub(responses, found["high_ps"], post, [0.0], jitter_ps=0.7,
+                                 noise_mv=float(np.hypot(0.4, steps.RX_NOISE_MV)), dj_ps=9.0,
+                                 pre=pre, swing=swing)
+    assert found["figures"]["ber_log10"] == pytest.approx(float(expected[0]))
 
 
 # ----------------------------------------------------------------------------
@@ -409,16 +619,18 @@ def optional_steps(stand_ins, monkeypatch):
             if fail["on"]:
                 raise AssertionError(f"the {name} step was started")
             ran.append(name)
-            return value
+            return value(*args) if callable(value) else value
         return stand_in
 
-    real = {"ckp_high_ps": 400.1, "ckn_high_ps": 399.9, "high_ps": 400.1, **REAL}
     monkeypatch.setattr(steps, "detector_parameters", lambda *a: dict(DETECTOR))
-    monkeypatch.setattr(blocks, "edge_responses", lambda *a: stand_in_edges())
-    monkeypatch.setattr(blocks, "dac_gains", lambda *a: stand_in_gains())
-    monkeypatch.setattr(blocks, "real_load", step("real_load", real))
+    monkeypatch.setattr(blocks, "edge_responses", lambda *a, **k: stand_in_edges())
+    monkeypatch.setattr(blocks, "dac_gains", lambda *a, **k: stand_in_gains())
+    monkeypatch.setattr(blocks, "real_load", step("real_load", lambda *a: {
+        "ckp_high_ps": 400.1, "ckn_high_ps": 399.9, "high_ps": 400.1, "swing": a[-1],
+        "currents": REAL["currents"]}))
     monkeypatch.setitem(sys.modules, "model.jitter", types.SimpleNamespace(
-        clock_jitter=step("jitter", {"figures": {"rj_ps": 0.7}})))
+        clock_jitter=step("jitter", {"figures": {"rj_ps": 0.7}}),
+        supply_slopes=step("supply", dict(SUPPLY))))
     monkeypatch.setitem(sys.modules, "model.outnoise", types.SimpleNamespace(
         far_end_noise=step("noise", {"noise_mv": 0.4})))
     monkeypatch.delattr("model.jitter", raising=False)
@@ -435,8 +647,10 @@ def test_lane_runs_no_optional_step(tmp_path, optional_steps):
     found = model["figures"]
     assert model["setting"] == 48
     assert (model["pre"], model["post"]) == (found["pre_code"], found["post_code"])
+    assert model["swing"] == found["swing_code"]
     for name in ("ber_log10", "ber_rj_ps", "ber_noise_mv", "energy_pj_per_bit",
-                 "sv_eye_height_mv", "model_cpu_real_load_s", "model_cpu_jitter_s"):
+                 "sv_eye_height_mv", "model_cpu_real_load_s", "model_cpu_jitter_s",
+                 "model_cpu_supply_s"):
         assert name not in found
     assert model["cpu"]["model_cpu_s"] == found["model_cpu_s"]
     assert set(model["cpu"]) >= {"model_cpu_table_s", "model_cpu_responses_s",
@@ -450,9 +664,9 @@ def test_model_bench_runs_every_optional_step(tmp_path, optional_steps, monkeypa
         ran.append("datapath") or {"eye_height_mv": cursor_eye(c, prbs.prbs7(bits)),
                                    "errors": 0, "bits": bits}))
     model = lane_bench().model_steps("h", "n", tmp_path, 1.2, 0.45, model_bench=True)
-    assert ran == ["real_load", "jitter", "noise", "datapath"]
+    assert ran == ["real_load", "jitter", "noise", "supply", "datapath"]
     found = model["figures"]
     assert (found["ber_rj_ps"], found["ber_noise_mv"]) == (0.7, 0.4)
-    for name in ("ber_log10", "energy_pj_per_bit", "sv_eye_height_mv", "model_cpu_jitter_s",
-                 "model_cpu_real_load_s"):
+    for name in ("ber_log10", "ber_ripple_ps", "energy_pj_per_bit", "sv_eye_height_mv",
+                 "model_cpu_jitter_s", "model_cpu_real_load_s", "model_cpu_supply_s"):
         assert name in found

@@ -4,6 +4,7 @@
 
 import importlib.util
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -592,6 +593,16 @@ def test_case_reset_release_elsewhere_fails(tmp_path, release):
     write_wave(tmp_path / mux_post.CASES["high"][0], t, columns)
     with pytest.raises(MeasureError, match="rst falls"):
         mux_post.measure_case(tmp_path / mux_post.CASES["high"][0], mux_post.CORES)
+
+
+def test_deck_preamble_is_start():
+    # The release and word times hold only for a preamble of whole clock cycles
+    deck = (ROOT / "benches" / "mux.sp").read_text()
+    found = re.findall(r"^\.param start=([0-9.]+)n\s*$", deck, re.MULTILINE)
+    assert len(found) == 1
+    assert float(found[0]) * 1e-9 == pytest.approx(mux_post.START, rel=1e-9)
+    cycles = mux_post.START / mux_post.PERIOD
+    assert cycles == pytest.approx(round(cycles), abs=1e-9)
 
 
 def test_case_missing_column_fails(tmp_path):

@@ -359,3 +359,32 @@ def test_run_in_another_state_fails_linearity():
     assert linearity == pytest.approx(220, abs=0.1)
     with pytest.raises(MeasureError):
         outnoise.check_linearity(linearity)
+
+
+@pytest.mark.parametrize("swing, pins", [(0, "0 0 0 0"), (9, "vdd_bias 0 0 vdd_bias"),
+                                          (15, "vdd_bias vdd_bias vdd_bias vdd_bias")])
+def test_decks_set_the_swing_code_and_the_channel(tmp_path, swing, pins):
+    channel = tmp_path / "short.sp"
+    netlist = netlist_file(tmp_path, EXTRACTED)
+    noise = outnoise.noise_deck("h", netlist, 1.2, 0, 10, channel=channel, swing=swing)
+    supply = outnoise.supply_deck("h", netlist, 1.2, 33, 0, 10, 10.0, 0.0, channel=channel,
+                                  swing=swing)
+    for deck in (noise, supply):
+        assert f"xbias iref en_pre {pins} ib_clk" in deck
+        assert f".include {channel}\n" in deck and "channel.sp" not in deck
+    with pytest.raises(Exception, match="swing code"):
+        outnoise.noise_deck("h", netlist, 1.2, 0, 10, swing=16)
+
+
+def test_far_end_noise_passes_its_codes_to_the_deck(tmp_path, monkeypatch):
+    decks = []
+
+    def run(run_dir, name, deck):
+        decks.append(deck)
+        raise MeasureError("stopped after the deck")
+
+    monkeypatch.setattr(outnoise, "run_ngspice", run)
+    with pytest.raises(MeasureError, match="stopped"):
+        outnoise.far_end_noise("h", "n", tmp_path, 1.2, 2, 7, swing=5, channel="short.sp")
+    assert "xbias iref en_pre vdd_bias 0 vdd_bias 0 ib_clk" in decks[0]
+    assert ".include short.sp" in decks[0] and "Vpre1  pre1 0 1.2" in decks[0]

@@ -17,6 +17,7 @@ ResetError = reset_bench.ResetError
 
 CLEAN = """\
 unknown_outputs = 0
+wrong_values = 0
 reset_checks = 144
 benches/logic/reset_tb.sv:148: $finish called at 1024000 (1ps)
 """
@@ -25,6 +26,14 @@ TWO_UNKNOWN = """\
 unknown: word8[3]
 unknown: prdata[15]
 unknown_outputs = 2
+wrong_values = 0
+reset_checks = 144
+"""
+
+ONE_WRONG = """\
+unknown_outputs = 0
+wrong: parameter_swing
+wrong_values = 1
 reset_checks = 144
 """
 
@@ -34,20 +43,26 @@ reset_checks = 144
 # ----------------------------------------------------------------------------
 
 def test_parse_clean():
-    assert reset_bench.parse(CLEAN) == {"unknown_outputs": 0, "reset_checks": 144}
+    assert reset_bench.parse(CLEAN) == {"unknown_outputs": 0, "wrong_values": 0, "reset_checks": 144}
 
 
 def test_parse_counts_unknown_bits():
-    assert reset_bench.parse(TWO_UNKNOWN) == {"unknown_outputs": 2, "reset_checks": 144}
+    assert reset_bench.parse(TWO_UNKNOWN) == {"unknown_outputs": 2, "wrong_values": 0, "reset_checks": 144}
+
+
+def test_parse_counts_wrong_values():
+    assert reset_bench.parse(ONE_WRONG) == {"unknown_outputs": 0, "wrong_values": 1, "reset_checks": 144}
 
 
 @pytest.mark.parametrize("text", [
-    "unknown_outputs = x\nreset_checks = 144\n",
-    "unknown_outputs = 0 bits\nreset_checks = 144\n",
-    "unknown_outputs = -1\nreset_checks = 144\n",
-    "unknown_outputs =\nreset_checks = 144\n",
-    "unknown_outputs = 0\nreset_checks = 1.5e2\n",
-    "unknown_outputs = 0\nunknown_outputs = 0\nreset_checks = 144\n",
+    "unknown_outputs = x\nwrong_values = 0\nreset_checks = 144\n",
+    "unknown_outputs = 0 bits\nwrong_values = 0\nreset_checks = 144\n",
+    "unknown_outputs = -1\nwrong_values = 0\nreset_checks = 144\n",
+    "unknown_outputs =\nwrong_values = 0\nreset_checks = 144\n",
+    "unknown_outputs = 0\nwrong_values = 0\nreset_checks = 1.5e2\n",
+    "unknown_outputs = 0\nwrong_values = 0x1\nreset_checks = 144\n",
+    "unknown_outputs = 0\nunknown_outputs = 0\nwrong_values = 0\nreset_checks = 144\n",
+    "unknown_outputs = 0\nwrong_values = 0\nwrong_values = 0\nreset_checks = 144\n",
 ])
 def test_parse_rejects_garbled(text):
     with pytest.raises(ResetError):
@@ -57,8 +72,10 @@ def test_parse_rejects_garbled(text):
 @pytest.mark.parametrize("text", [
     "",
     "reset_checks = 144\n",
-    "unknown_outputs = 0\n",
-    "unknown_outputs = 0\nreset_checks = 0\n",
+    "unknown_outputs = 0\nwrong_values = 0\n",
+    "unknown_outputs = 0\nreset_checks = 144\n",
+    "wrong_values = 0\nreset_checks = 144\n",
+    "unknown_outputs = 0\nwrong_values = 0\nreset_checks = 0\n",
 ])
 def test_parse_rejects_missing(text):
     with pytest.raises(ResetError):
@@ -67,9 +84,13 @@ def test_parse_rejects_missing(text):
 
 def test_parse_rejects_count_unlike_list():
     with pytest.raises(ResetError):
-        reset_bench.parse("unknown: word8[0]\nunknown_outputs = 0\nreset_checks = 144\n")
+        reset_bench.parse("unknown: word8[0]\nunknown_outputs = 0\nwrong_values = 0\nreset_checks = 144\n")
     with pytest.raises(ResetError):
-        reset_bench.parse("unknown_outputs = 1\nreset_checks = 144\n")
+        reset_bench.parse("unknown_outputs = 1\nwrong_values = 0\nreset_checks = 144\n")
+    with pytest.raises(ResetError):
+        reset_bench.parse("unknown_outputs = 0\nwrong: swing\nwrong_values = 0\nreset_checks = 144\n")
+    with pytest.raises(ResetError):
+        reset_bench.parse("unknown_outputs = 0\nwrong_values = 2\nwrong: swing\nreset_checks = 144\n")
 
 
 # ----------------------------------------------------------------------------
@@ -85,6 +106,7 @@ def rtl_copy(folder):
 def test_design_has_no_unknown_output(tmp_path):
     total = reset_bench.measure(ROOT / "rtl", tmp_path / "run")
     assert total["unknown_outputs"] == 0
+    assert total["wrong_values"] == 0
     assert total["reset_checks"] == 3 * 144 + 3 * 143
 
 
@@ -114,6 +136,51 @@ def test_pre_without_reset_value_is_caught(tmp_path):
 
     total = reset_bench.measure(rtl, tmp_path / "run")
     assert total["unknown_outputs"] == 6 * 3 + 2 * 3
+
+
+def patched_rtl(folder, name, old, new):
+    rtl = rtl_copy(folder)
+    source = rtl / name
+    text = source.read_text()
+    assert text.count(old) == 1
+    source.write_text(text.replace(old, new))
+    return rtl
+
+
+def test_swing_without_reset_value_is_caught(tmp_path):
+    # The swing code in use loses its reset value, so its four bits are unknown
+    # through reset everywhere. With the driver on from reset no edge loads it,
+    # and SWING reads the unknown code in both builds.
+    rtl = patched_rtl(tmp_path, "tx_sequencer.sv", "      swing      <= swing_init;\n", "")
+    total = reset_bench.measure(rtl, tmp_path / "run")
+    assert total["unknown_outputs"] == 6 * 4 + 2 * 4
+    assert total["wrong_values"] == 6 * 2 + 2
+
+
+def test_swing_plusarg_ignored_is_caught(tmp_path):
+    # +swing=5 of the operating-point start has no effect, so both copies keep
+    # their parameter, and SWING reads 11, in both builds
+    rtl = patched_rtl(tmp_path, "tx_sequencer.sv", 'plusargs("swing=%d"', 'plusargs("swing_code=%d"')
+    total = reset_bench.measure(rtl, tmp_path / "run")
+    assert total["unknown_outputs"] == 0
+    assert total["wrong_values"] == 2 * 3
+
+
+def test_swing_parameter_dropped_is_caught(tmp_path):
+    # tx_logic hands its sequencer the default in place of SWING, so the copy
+    # with SWING 4 starts at 11 wherever no plusarg sets it
+    rtl = patched_rtl(tmp_path, "tx_logic.sv", "    .SWING         (SWING)", "    .SWING         (4'd11)")
+    total = reset_bench.measure(rtl, tmp_path / "run")
+    assert total["unknown_outputs"] == 0
+    assert total["wrong_values"] == 2 * 2
+
+
+def test_swing_read_of_the_held_code_is_caught(tmp_path):
+    # SWING reading the write data instead of the code in use reads 0 here
+    rtl = patched_rtl(tmp_path, "tx_regs.sv", "read_value = {12'd0, swing};", "read_value = {12'd0, swing_data};")
+    total = reset_bench.measure(rtl, tmp_path / "run")
+    assert total["unknown_outputs"] == 0
+    assert total["wrong_values"] == 6
 
 
 def test_ck312_reset_needing_an_edge_of_rst_n_is_caught(tmp_path):

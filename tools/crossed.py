@@ -526,11 +526,13 @@ class BiasBench:
 
 # ---- lane and duty ---------------------------------------------------------
 # The command benches of the configuration, with its cells, extracted where
-# the cell has an extracted netlist, as signoff simulates them. Only the
-# figures below are judged, because the energy rows hold at typical alone.
+# the cell has an extracted netlist, as signoff simulates them. The lane runs
+# its own model steps at the crossing, so its codes, the swing code among
+# them, are that crossing's own. Only the figures below are judged, because
+# the energy rows hold at typical alone.
 
 LANE_JUDGED = ("errors", "bits", "eye_height_mv", "eye_width_ui", "model_error_pct")
-LANE_SHOWN  = ("energy_pj_per_bit",)
+LANE_SHOWN  = ("energy_pj_per_bit", "swing_code")
 DUTY_JUDGED = ("trimmed_45_ps", "trimmed_55_ps")
 
 
@@ -656,14 +658,17 @@ def judged(bench, result, limits):
 
 
 def energy_lines(results, names):
-    """The lane's energy per bit at each crossing, shown and not judged."""
+    """The lane's energy per bit and swing code at each crossing, shown and not judged."""
     lines = []
     for name in names:
         result = results.get((name, "lane"))
         if result is None:
             continue
-        value = result.get("figures", {}).get("energy_pj_per_bit")
+        found = result.get("figures", {})
+        value, swing = found.get("energy_pj_per_bit"), found.get("swing_code")
         shown = "not measured" if value is None else f"{value:.3f} pJ/bit"
+        if value is not None and swing is not None:
+            shown += f" at swing code {swing:.0f}"
         lines.append(f"Lane energy at {name}: {shown}")
     return "\n" + "\n".join(lines) + "\n" if lines else ""
 

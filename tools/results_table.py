@@ -33,6 +33,7 @@ ROWS = [
     ("Model eye height against the lane's, same bits (lane)", "within 20 %", "lane:model_error_pct",
      "{:.1f} %"),
     ("Pre code, post code and DCC setting from the model (lane)", "", "lane:codes", "{}"),
+    ("Swing code from the model (lane)", "", "lane:swing_code", "{:.0f}"),
     ("First PRBS7 bit at the far end, from the operating point (lane)", "", "lane:first_word_ns",
      "{:.1f} ns"),
     ("Driver current within 2 % from the operating point (lane)", "", "lane:settled_ns",
@@ -89,14 +90,30 @@ ROWS = [
     ("Latch output above vdd (mux)", "at most 0.39 V", "mux_kick", "{:.3f} V"),
 ]
 
-# Rows judged at one corner only; the rest of their line stays empty.
+# Rows judged at one corner only; the rest of their line stays empty. A key
+# with a colon is a figure that the bench printed at typical.
 SINGLE = [
     ("PRBS7 errors with pre at 2 or more (lane_pre2)", "0", "lane_pre2_errors", "{:.0f}"),
     ("Bits compared with pre at 2 or more (lane_pre2)", "at least 254", "lane_pre2_bits", "{:.0f}"),
     ("Pre code of that run (lane_pre2)", "at least 2", "lane_pre2_code", "{:.0f}"),
+    ("Swing code of that run (lane_pre2)", "", "lane_pre2:swing_code", "{:.0f}"),
     ("Model eye against the lane's with pre at 2 or more (lane_pre2)", "within 20 %",
      "lane_pre2_model", "{:.1f} %"),
+    ("PRBS7 errors through the short channel (lane_short)", "0", "lane_short_errors", "{:.0f}"),
+    ("Bits compared through the short channel (lane_short)", "at least 254", "lane_short_bits",
+     "{:.0f}"),
+    ("Far-end eye height through the short channel (lane_short)", "at least 110 mV",
+     "lane_short_eye_height", "{:.1f} mV"),
+    ("Model eye against the lane's through the short channel (lane_short)", "within 20 %",
+     "lane_short_model", "{:.1f} %"),
+    ("Pre code, post code and DCC setting through the short channel (lane_short)", "",
+     "lane_short:codes", "{}"),
+    ("Swing code through the short channel (lane_short)", "", "lane_short:swing_code", "{:.0f}"),
+    ("Slice energy through the short channel (lane_short)", "", "lane_short:energy_pj_per_bit",
+     "{:.2f} pJ/bit"),
     ("Channel loss at 1.25 GHz (channel, model)", "9 to 9.5 dB", "channel_loss", "{:.2f} dB"),
+    ("Short channel loss at 1.25 GHz (channel, model)", "3 to 3.5 dB", "short_channel_loss",
+     "{:.2f} dB"),
     ("Logic bench failures and cases (logic, model)", "0 of at least 6", "logic", "{}"),
     ("Unknown logic outputs after reset (reset, Icarus)", "0", "reset_unknowns", "{:.0f}"),
     ("Detailed-route violations of the logic (flow)", "0", "flow_route", "{:.0f}"),
@@ -132,8 +149,18 @@ def bench_figures(run_dir, bench, corner):
     for line in log.read_text().splitlines():
         match = re.fullmatch(r"([a-z0-9_]+) = (\S+)", line.strip())
         if match:
-            figures[match.group(1)] = float(match.group(2))
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise SystemExit(f"results_table: {log}: {match.group(1)} is not a number") from None
     return figures
+
+
+def codes_text(figures, where):
+    """Pre code, post code and DCC setting as one cell."""
+    if any(name not in figures for name in ("pre_code", "post_code", "dcc_code")):
+        raise SystemExit(f"results_table: no codes {where}")
+    return f"{figures['pre_code']:.0f}, {figures['post_code']:.0f}, {figures['dcc_code']:.0f}"
 
 
 def worst(values, key, corner):
@@ -175,11 +202,7 @@ def main(argv):
         cells = []
         for corner in CORNERS:
             if key == "lane:codes":
-                lane = lanes[corner]
-                if any(name not in lane for name in ("pre_code", "post_code", "dcc_code")):
-                    raise SystemExit(f"results_table: no codes at {corner}")
-                cells.append(f"{lane['pre_code']:.0f}, {lane['post_code']:.0f}, "
-                             f"{lane['dcc_code']:.0f}")
+                cells.append(codes_text(lanes[corner], f"at {corner}"))
                 continue
             if key in SOME_CORNERS and corner not in SOME_CORNERS[key]:
                 cells.append("")
@@ -209,6 +232,17 @@ def main(argv):
             if failures is None or cases is None:
                 raise SystemExit("results_table: no logic figures")
             cell = f"{failures:.0f} of {cases:.0f}"
+        elif ":" in key:
+            bench, name = key.split(":", 1)
+            if (bench, "typical") not in others:
+                others[(bench, "typical")] = bench_figures(run_dir, bench, "typical")
+            found = others[(bench, "typical")]
+            if name == "codes":
+                cell = codes_text(found, f"of {bench}")
+            elif name in found:
+                cell = form.format(found[name])
+            else:
+                raise SystemExit(f"results_table: no {key}")
         else:
             value = values.get((key, "typical"))
             if value is None:

@@ -7,7 +7,7 @@
 
 .subckt tx_lane ckin_p ckin_n iref rst w0 w1 w2 w3 w4 w5 w6 w7 ck312
 + dcc0 dcc1 dcc2 dcc3 dcc4 dcc_half en_clk en_drv en_pre post0 post1 post2 post3 pre0 pre1 pre2
-+ det_clk det_swap det_out outp outn vdd vdd_clk vdd_ser vdd_mux vdd_pre vdd_drv vss
++ swing0 swing1 swing2 swing3 det_clk det_swap det_out outp outn vdd vdd_clk vdd_ser vdd_mux vdd_pre vdd_drv vss
 
 * input terminations and comparator
 Rtp ckin_p ct 50

@@ -35,7 +35,7 @@ XLDC ib_drv_c ib_drv_c 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
 Istep 0 vsrc PULSE(0 1m 100n 50p 50p 100n 400n)
 
 * all three cores on, the heaviest vsrc load
-Xbias iref vdd ib_clk ib_pre_m ib_pre_p ib_pre_c ib_drv_m ib_drv_p ib_drv_c vsrc vdd vss bias
+Xbias iref vdd vdd vdd vss vdd ib_clk ib_pre_m ib_pre_p ib_pre_c ib_drv_m ib_drv_p ib_drv_c vsrc vdd vss bias
 Xdut ckp ckn vsrc vdd mf mfb ms msb pf pfb ps psb pf pfb ps psb
 + main_p main_n post_p post_n pre_p pre_n vdd vdd vss mux
 

@@ -8,7 +8,7 @@ driver bias: currents from the bias cell into the loads
 
 Vsup   vdd 0 {vdd}
 Iref   vdd iref 100u
-Xbias  iref 0 ib_clk ib_pre_m ib_pre_p ib_pre_c ib_drv_m ib_drv_p ib_drv_c vsrc vdd 0 bias
+Xbias  iref 0 vdd vdd 0 vdd ib_clk ib_pre_m ib_pre_p ib_pre_c ib_drv_m ib_drv_p ib_drv_c vsrc vdd 0 bias
 Rclk   ib_clk 0 6k
 
 Vsm    ib_pre_m pm 0

@@ -17,7 +17,7 @@ Vpre   vdd_pre  0 {vdd}
 Vdrv   vdd_drv  0 {vdd}
 Vfar   vdd_far  0 {vdd}
 Iref   vdd_bias iref 100u
-Xbias  iref 0 ib_clk ib_pre_m ib_pre_p ib_pre_c ib_drv_m ib_drv_p ib_drv_c vsrc vdd_bias 0 bias
+Xbias  iref 0 vdd_bias vdd_bias 0 vdd_bias ib_clk ib_pre_m ib_pre_p ib_pre_c ib_drv_m ib_drv_p ib_drv_c vsrc vdd_bias 0 bias
 Rclk   ib_clk 0 6k
 
 * ---- controls --------------------------------------------------------------

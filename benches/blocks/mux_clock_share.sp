@@ -71,7 +71,7 @@ XPOST pf pfb ps psb post_p post_n cka_p ckb_p vsrc vcore vss mux_core
 XPRE  cf cfb cs csb pre_p  pre_n  cka_c ckb_c vsrc vddc  vss mux_core
 
 * ---- bias and pre-drivers ----
-Xbias iref en_pre ib_clk ib_pre_m ib_pre_p ib_pre_c ib_drv_m ib_drv_p ib_drv_c vsrc vdd vss bias
+Xbias iref en_pre vdd vdd vss vdd ib_clk ib_pre_m ib_pre_p ib_pre_c ib_drv_m ib_drv_p ib_drv_c vsrc vdd vss bias
 Xprem main_p main_n ib_pre_m en_drv dmain_p dmain_n vdd vss predriver
 Xprep post_p post_n ib_pre_p en_drv dpost_p dpost_n vdd vss predriver
 Xprec pre_p  pre_n  ib_pre_c en_pre dpre_p  dpre_n  vdd vss predriver

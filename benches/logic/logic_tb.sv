@@ -13,6 +13,7 @@ module logic_tb;
   localparam [5:0] T_CAL      = 6'h14;
   localparam [5:0] T_CLK      = 6'h18;
   localparam [5:0] OFFSET_MAX = 6'h1C;
+  localparam [5:0] SWING      = 6'h20;
 
   localparam integer MAX_CYCLES = 10000;
   localparam integer WATCHDOG   = 16000;
@@ -30,6 +31,7 @@ module logic_tb;
   wire        dcc_half;
   wire [3:0]  post;
   wire [2:0]  pre;
+  wire [3:0]  swing;
   wire        ready, dcc_fail, timeout;
   reg         rst_n;
   reg  [15:0] word16;
@@ -57,6 +59,7 @@ module logic_tb;
     .dcc_half (dcc_half),
     .post     (post),
     .pre      (pre),
+    .swing    (swing),
     .det_clk  (det_clk),
     .det_swap (det_swap),
     .det_out  (det_out),
@@ -78,8 +81,8 @@ module logic_tb;
   // ==========================================================================
   // Reset values by parameter
   // ==========================================================================
-  // Two more copies of the logic with PRE set, one with the enables on
-  // through reset. Their ck312 never runs, so they end in a time-out.
+  // Two more copies of the logic with PRE and SWING set, one with the enables
+  // on through reset. Their ck312 never runs, so they end in a time-out.
   genvar enables;
   generate
     for (enables = 0; enables < 2; enables++) begin : parameter_logic
@@ -88,11 +91,13 @@ module logic_tb;
       wire [4:0]  dcc;
       wire [3:0]  post;
       wire [2:0]  pre;
+      wire [3:0]  swing;
       wire        pready, ser_rst, en_clk, en_drv, en_pre, dcc_half;
       wire        det_clk, det_swap, ready, dcc_fail, timeout;
 
       tx_logic #(
         .PRE        (3'd6),
+        .SWING      (4'd4),
         .ENABLES_ON (enables[0])
       ) logic_top (
         .clk_word (clk_word),
@@ -115,6 +120,7 @@ module logic_tb;
         .dcc_half (dcc_half),
         .post     (post),
         .pre      (pre),
+        .swing    (swing),
         .det_clk  (det_clk),
         .det_swap (det_swap),
         .det_out  (1'b0),
@@ -177,13 +183,14 @@ module logic_tb;
 
   // Pre-cursor enable. Every value change is counted, so a glitch of zero
   // width counts as two edges.
-  integer en_pre_edges, en_drv_edges, pre_changes;
-  real    en_pre_time, en_drv_time, en_drv_fall_time, en_drv_rise_time, pre_time;
+  integer en_pre_edges, en_drv_edges, pre_changes, swing_changes;
+  real    en_pre_time, en_drv_time, en_drv_fall_time, en_drv_rise_time, pre_time, swing_time;
 
   task automatic clear_edges;
-    en_pre_edges = 0;
-    en_drv_edges = 0;
-    pre_changes  = 0;
+    en_pre_edges  = 0;
+    en_drv_edges  = 0;
+    pre_changes   = 0;
+    swing_changes = 0;
   endtask
 
   initial begin
@@ -193,6 +200,7 @@ module logic_tb;
     en_drv_fall_time = -1.0;
     en_drv_rise_time = -1.0;
     pre_time         = -1.0;
+    swing_time       = -1.0;
   end
 
   always @(en_pre) begin
@@ -210,6 +218,11 @@ module logic_tb;
   always @(pre) begin
     pre_changes++;
     pre_time = $realtime;
+  end
+
+  always @(swing) begin
+    swing_changes++;
+    swing_time = $realtime;
   end
 
   // Host words carry an ascending byte count, low byte first
@@ -677,6 +690,133 @@ module logic_tb;
   endtask
 
   // ==========================================================================
+  // Swing code
+  // ==========================================================================
+
+  task automatic check_swing(input [3:0] code, input string when);
+    reg [15:0] value;
+    host.read(SWING, value);
+    check(swing == code && value == {12'd0, code},
+          $sformatf("swing %0d at the pins and in SWING (%04h) %s", code, value, when));
+  endtask
+
+  // Every code with en_drv low, each taken on the first edge after its write.
+  // The upper bits of each write are set and must be dropped.
+  task automatic case_swing_codes;
+    reg [15:0] value;
+    integer    code, wrong_pins, wrong_reads, late;
+    reset_logic();
+    repeat (4) @(posedge clk_word);
+    check_swing(4'd11, "from reset");
+
+    wrong_pins  = 0;
+    wrong_reads = 0;
+    late        = 0;
+    for (code = 0; code < 16; code++) begin
+      host.write(SWING, {12'hA5C, code[3:0]});
+      @(posedge clk_word) #1;
+      if (swing != code[3:0]) late++;
+      host.read(SWING, value);
+      if (swing != code[3:0]) wrong_pins++;
+      if (value != {12'd0, code[3:0]}) wrong_reads++;
+    end
+    check(wrong_pins == 0 && late == 0,
+          $sformatf("codes 0 to 15 at the swing pins: %0d wrong, %0d late", wrong_pins, late));
+    check(wrong_reads == 0, $sformatf("SWING reads codes 0 to 15: %0d wrong", wrong_reads));
+
+    // SWING and CODES are apart
+    host.read(CODES, value);
+    check(value == {3'd0, 3'd0, 6'd32, 4'd10} && pre == 3'd0 && post == 4'd10 && setting == 6'd32,
+          $sformatf("CODES untouched by the swing writes (%04h)", value));
+    host.write(CTRL, 16'h0010);
+    host.write(CODES, {3'd0, 3'd5, 6'd21, 4'd3});
+    repeat (2) @(posedge clk_word);
+    check_swing(4'd15, "after a CODES write");
+
+    host.write(SWING, 16'd7);
+    start(1, 1);
+    wait_end(cycles);
+    check(ready === 1'b1 && en_drv === 1'b1, "ready and en_drv high");
+    check_swing(4'd7, "after a start");
+  endtask
+
+  // Writes during a run wait for the next calibration, the last one wins
+  task automatic case_swing_held;
+    integer i, moved;
+    reset_logic();
+    start(0, 0);
+    wait_end(cycles);
+    check(ready === 1'b1 && en_drv === 1'b1, "ready after calibration");
+    check_swing(4'd11, "after calibration");
+
+    clear_edges();
+    host.write(SWING, 16'd4);
+    moved = 0;
+    for (i = 0; i < 200; i++) begin
+      @(posedge clk_word);
+      if (swing != 4'd11) moved++;
+    end
+    check(moved == 0 && swing_changes == 0, "swing unchanged for 200 cycles after a write with en_drv high");
+    check_swing(4'd11, "with swing 4 held");
+    host.write(SWING, 16'd6);
+    repeat (20) @(posedge clk_word);
+    check_swing(4'd11, "with swing 6 held");
+
+    restart(16'h0001, cycles);
+    $display("  calibration took %0d clk_word cycles", cycles);
+    check(swing_changes == 1 && swing_time > en_drv_fall_time
+          && swing_time - en_drv_fall_time < 2.5 * word_period,
+          $sformatf("swing changed %0d times, %0.1f ns after en_drv fell", swing_changes,
+                    (swing_time - en_drv_fall_time) / 1000.0));
+    check_swing(4'd6, "after the calibration");
+    check(pre == 3'd0 && en_pre === 1'b0 && post == 4'd10, "pre, en_pre and post unchanged");
+    check_calibration(0);
+  endtask
+
+  // +swing=5 with the lane's operating-point start, then a write held until
+  // the next start
+  task automatic case_swing_plusarg;
+    integer dropped;
+    reset_logic();
+    check(swing == 4'd5 && en_drv === 1'b1, "swing 5 and en_drv high at reset release");
+    clear_edges();
+    cycles  = 0;
+    dropped = 0;
+    while (!(ready === 1'b1 || dcc_fail === 1'b1 || timeout === 1'b1) && cycles < MAX_CYCLES) begin
+      @(posedge clk_word);
+      if (swing != 4'd5) dropped++;
+      cycles++;
+    end
+    check(ready === 1'b1 && dropped == 0 && swing_changes == 0, "swing 5 until ready");
+    check_swing(4'd5, "after ready");
+
+    host.write(SWING, 16'd12);
+    repeat (40) @(posedge clk_word);
+    check_swing(4'd5, "with swing 12 held");
+    restart(16'h0009, cycles);
+    check(ready === 1'b1 && swing_changes == 1 && swing_time > en_drv_fall_time
+          && swing_time <= en_drv_rise_time, "swing changed once, while en_drv was low");
+    check_swing(4'd12, "after the start");
+  endtask
+
+  task automatic check_swing_parameter(input string when);
+    check(parameter_logic[0].swing == 4'd4 && parameter_logic[1].swing == 4'd4,
+          $sformatf("SWING 4 with and without ENABLES_ON: swing %0d and %0d %s",
+                    parameter_logic[0].swing, parameter_logic[1].swing, when));
+    check(swing == 4'd11, $sformatf("default SWING: swing %0d %s", swing, when));
+  endtask
+
+  task automatic case_swing_parameter;
+    rst_n = 0;
+    repeat (4) @(posedge clk_word);
+    check_swing_parameter("in reset");
+    #100 rst_n = 1;
+    repeat (20) @(posedge clk_word);
+    check_swing_parameter("after release");
+    check_swing(4'd11, "by default");
+  endtask
+
+  // ==========================================================================
   // Case selection
   // ==========================================================================
 
@@ -718,6 +858,10 @@ module logic_tb;
     else if (name == "pre_plusarg")         case_pre_plusarg();
     else if (name == "pre_plusarg_start")   case_pre_plusarg_start();
     else if (name == "pre_parameter")       case_pre_parameter();
+    else if (name == "swing_codes")         case_swing_codes();
+    else if (name == "swing_held")          case_swing_held();
+    else if (name == "swing_plusarg")       case_swing_plusarg();
+    else if (name == "swing_parameter")     case_swing_parameter();
     else $fatal(1, "logic_tb: unknown case %s", name);
 
     finish_case();

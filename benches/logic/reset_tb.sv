@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// reset_tb.sv    tx_logic outputs checked for x and z around reset
+// reset_tb.sv    tx_logic outputs checked for x, z and reset codes
 // ----------------------------------------------------------------------------
 `timescale 1ps/1ps
 
@@ -10,7 +10,8 @@ module reset_tb;
   localparam int PERIOD       = 6400;
   localparam int RESET_CHECKS = 16;
   localparam int RUN_CHECKS   = 96;
-  localparam int PORTS        = 16;
+  localparam int PORTS        = 17;
+  localparam int VALUES       = 3;
 
   logic        clk_word = 1'b0;
 `ifdef LEVEL_RESET
@@ -40,6 +41,7 @@ module reset_tb;
   wire         dcc_half;
   wire  [3:0]  post;
   wire  [2:0]  pre;
+  wire  [3:0]  swing;
   wire         det_clk;
   wire         det_swap;
   wire         ready;
@@ -47,6 +49,39 @@ module reset_tb;
   wire         timeout;
 
   tx_logic dut (.*);
+
+  // A second copy with SWING set, whose swing alone is checked
+  wire [3:0] parameter_swing;
+
+  tx_logic #(.SWING(4'd4)) parameter_dut (
+    .clk_word (clk_word),
+    .rst_n    (rst_n),
+    .word16   (word16),
+    .psel     (psel),
+    .penable  (penable),
+    .pwrite   (pwrite),
+    .paddr    (paddr),
+    .pwdata   (pwdata),
+    .prdata   (),
+    .pready   (),
+    .ck312    (ck312),
+    .word8    (),
+    .ser_rst  (),
+    .en_clk   (),
+    .en_drv   (),
+    .en_pre   (),
+    .dcc      (),
+    .dcc_half (),
+    .post     (),
+    .pre      (),
+    .swing    (parameter_swing),
+    .det_clk  (),
+    .det_swap (),
+    .det_out  (det_out),
+    .ready    (),
+    .dcc_fail (),
+    .timeout  ()
+  );
 
   always #(PERIOD / 2) clk_word = !clk_word;
 
@@ -81,7 +116,8 @@ module reset_tb;
       12:      return "dcc_fail";
       13:      return "timeout";
       14:      return "en_pre";
-      default: return "pre";
+      15:      return "pre";
+      default: return "swing";
     endcase
   endfunction
 
@@ -102,7 +138,43 @@ module reset_tb;
     unknown[13] |= unknown_bits({15'd0, timeout}, 1);
     unknown[14] |= unknown_bits({15'd0, en_pre}, 1);
     unknown[15] |= unknown_bits({13'd0, pre}, 3);
+    unknown[16] |= unknown_bits({12'd0, swing}, 4);
+    check_values();
     checks++;
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Reset values
+  // ---------------------------------------------------------------------------
+  // Nothing writes a register, so the swing code stays at its reset value
+  // throughout: SWING by default, or +swing=N in every copy of the logic.
+  localparam logic [5:0] ADDRESS_SWING = 6'h20;
+
+  logic [3:0] expected_swing           = 4'd11;
+  logic [3:0] expected_parameter_swing = 4'd4;
+  logic       wrong [VALUES];
+  int         plusarg;
+
+  initial begin
+    for (int value = 0; value < VALUES; value++)
+      wrong[value] = 1'b0;
+    if ($value$plusargs("swing=%d", plusarg)) begin
+      expected_swing           = plusarg[3:0];
+      expected_parameter_swing = plusarg[3:0];
+    end
+  end
+
+  function automatic string value_name(input int index);
+    case (index)
+      0:       return "swing";
+      1:       return "parameter_swing";
+      default: return "swing_read";
+    endcase
+  endfunction
+
+  task automatic check_values();
+    if (swing !== expected_swing)                     wrong[0] = 1'b1;
+    if (parameter_swing !== expected_parameter_swing) wrong[1] = 1'b1;
   endtask
 
   // ---------------------------------------------------------------------------
@@ -115,6 +187,8 @@ module reset_tb;
     @(negedge clk_word);
     penable = 1'b1;
     check_outputs();
+    if (address == ADDRESS_SWING && prdata !== {12'd0, expected_swing})
+      wrong[2] = 1'b1;
     @(negedge clk_word);
     psel    = 1'b0;
     penable = 1'b0;
@@ -161,6 +235,14 @@ module reset_tb;
           $display("unknown: %s[%0d]", port_name(port), i);
         end
     $display("unknown_outputs = %0d", total);
+
+    total = 0;
+    for (int value = 0; value < VALUES; value++)
+      if (wrong[value]) begin
+        total++;
+        $display("wrong: %s", value_name(value));
+      end
+    $display("wrong_values = %0d", total);
     $display("reset_checks = %0d", checks);
     $finish;
   end
