@@ -118,10 +118,11 @@ XLCN dpre_n  vss cparasitic c=30f                              ; driver pre pair
 .ic v(pre_p)={vdd-0.6}  v(pre_n)={vdd}
 
 * ---- vsrc loop ----
-* From the operating point, where the clocks stand still, the vsrc loop needs
-* about 60 ns at slow_cold (time constant 15 ns) to reach its level with the
-* clocks running. Each measured analysis therefore starts with sgate and vsrc
-* held at the level that a settling run of its own en_pre state ends on.
+* From the operating point, where the clocks stand still, the vsrc loop
+* settles to its level with the clocks running with a time constant of 6 ns
+* at typical, 15 ns at slow_cold and 23 ns at slow. Each measured analysis
+* therefore starts with sgate and vsrc held at the level that a settling run
+* of its own en_pre state ends on.
 .param settled=0 sgate_start=0 vsrc_start=0
 .if (settled == 1)
 .ic v(xbias.sgate)={sgate_start} v(vsrc)={vsrc_start}
@@ -139,9 +140,10 @@ XLCN dpre_n  vss cparasitic c=30f                              ; driver pre pair
 * 48 ns under reset for each en_pre state, averaged over the last four clock
 * cycles. The step is left to the truncation error there, at about 55 % of
 * the CPU of the 10 ps cap. sgate then starts within 1.3 mV of the level that
-* the 10 ps analyses settle to, against 21 to 28 mV from the operating point,
-* and the preamble and the 12 ns before the first measured bit settle the
-* rest.
+* the 10 ps analyses settle to at typical and slow_cold and within 4.5 mV at
+* slow, where the loop is slowest (23 ns), against 21 to 30 mV from the
+* operating point. The preamble and the 12 ns before the first measured bit
+* settle the rest.
 .param settle=48n
 .param settle_from={settle-3.2n}
 .csparam settle={settle}
