@@ -123,6 +123,9 @@ section 3.2.
      - in
      - pre-tap code and its enable (pre core, pre-driver, pre DAC and their
        bias mirrors)
+   * - swing0 to swing3
+     - in
+     - swing code of the driver's three tails and the pre-drivers
    * - det_clk, det_swap, det_out
      - in, in, out
      - duty detector strobe, input swap and decision
@@ -196,6 +199,11 @@ ports are listed below.
      - clk_word
      - DCC setting s (dcc = s[5:1], dcc_half = s[0]), post-tap and pre-tap
        codes
+   * - swing
+     - 4
+     - out
+     - clk_word
+     - driver swing code, swing[0] the LSB, changes only while en_drv is low
    * - det_clk, det_swap
      - 1 each
      - out
@@ -261,6 +269,11 @@ together with the wanted pattern, skip_cal and manual.
      - OFFSET_MAX
      - R/W
      - [5:0] largest allowed difference of the two trips, half steps (reset 8)
+   * - 0x20
+     - SWING
+     - R/W
+     - [3:0] swing code of the driver's three tails and the pre-drivers
+       (reset SWING, 11), written in any mode, reads the code in use
 
 Switching the pre tap on or off steps the vsrc load by the pre core's
 current (1.69 mA at typical) and is not hitless. A pre code written while en_drv
@@ -269,6 +282,13 @@ which en_drv is low. A write made while en_drv is low is taken on the next
 edge. To apply a new pre code to a running lane, CODES is written and then
 CTRL is written with start and skip_cal set. Until the code is taken,
 CODES.pre reads back the code in use.
+
+The swing code moves every driver and pre-driver tail, so it is held in the
+same way. A write of SWING while en_drv is high is held, the last write
+wins, and the code is taken on the first clk_word edge at which en_drv is
+low. A new swing code is applied to a running lane by a write of SWING and
+then of CTRL with start and skip_cal set. SWING reads back the code in use.
+Code s gives 48.9 + 4.44·s µA in each driver mirror at typical (section 9).
 
 4. Operating conditions
 =======================

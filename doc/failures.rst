@@ -2133,3 +2133,161 @@ Every figure in this section is from the schematic netlists, run by
       at fast, with equal steps within 0.1 uA. The corner spread is the old
       mirror chain's.
 :Run: The same development deck at all five locked corners.
+
+17.3 De-emphasis moved with the swing code at fixed pre-driver bias
+-------------------------------------------------------------------
+
+:Symptom: With the pre-drivers at a fixed 100 uA, the transient de-emphasis
+          at post code 15 fell by 0.54 dB from swing code 0 to 15 at slow,
+          over the 0.5 dB row of the driver bench. A DC sweep of the same
+          codes showed it rising by 0.17 dB, which would have hidden it.
+:Cause: The main pair's tail grows with the swing code while the
+        pre-driver's swing stays, so the pair switches later and the first
+        bit after a change is lower at its centre.
+:Fix: The pre-drivers follow half of the swing code's span (79, 101 and
+      109 uA at codes 0, 11 and 15 at typical). The spread is 0.014 to
+      0.104 dB over the corners.
+:Run: Development runs of the driver bench deck at all five locked
+      corners, swing codes 0 and 15.
+
+17.4 Pre-drivers on the whole swing span over-corrected
+-------------------------------------------------------
+
+:Symptom: With the pre-drivers on the whole swing span, the de-emphasis
+          spread was 0.70 dB at slow_cold, and at code 0 at slow 13.5 % of
+          the main tail stayed in the off side.
+:Cause: At code 0 the pre-driver's swing was too small to steer the pair.
+:Fix: Half the span, as in note 17.3.
+:Run: The same development runs.
+
+17.5 Quarter-scale pre-driver DAC slowed the driver's wake-up
+-------------------------------------------------------------
+
+:Symptom: The first pre-driver DAC, 8 um long fingers on the swing diode,
+          pushed the driver block's wake-up with pre 7 at slow from 47.7 to
+          70.1 ns in a development run. A one-unit diode for the sum took
+          80.9 ns for the pre-cursor path.
+:Cause: Four times the gate area on a 40 uA diode, and charge sharing when
+        the gated mirror closes onto a small diode.
+:Fix: The quarter-scale DAC copies a diode of its own (pswd), and the sum
+      has a five-unit diode as pdiode has. The wake-up is back at 47.7 ns.
+      Narrower (0.25 um) fingers for the quarter scale were also tried and
+      gave 14 to 39 % too much current (narrow-width effect), so the
+      fingers stay 1 um wide and 8 um long.
+:Run: Development runs of the driver wake-up deck at slow.
+
+17.6 The logic's pin vector passed 32 bits
+------------------------------------------
+
+:Symptom: The typical lane with the swing pins on the logic wrapper's one
+          output vector ran 70 CPU minutes without finishing, and a deck
+          with the logic alone stalled at its first time step.
+:Cause: ngspice's d_cosim with Icarus stalls on an output vector wider than
+        32 bits. A 33-bit counter alone stalled, while 32 bits ran 20 ns in
+        0.08 s. The swing code took the vector from 30 to 34 bits.
+:Fix: The swing code has a 4-bit output vector of its own, and a test holds
+      every wrapper vector to 32 bits or fewer.
+:Run: The lane bench at typical, then the same lane with the split wrapper
+      (0 errors in 278 bits).
+
+17.7 A testbench read the swing pins on the loading edge
+--------------------------------------------------------
+
+:Symptom: The first run of the logic case swing_codes reported "codes 0 to
+          15 at the swing pins: 0 wrong, 16 late".
+:Cause: The testbench sampled the pins in the same time step as the
+        clk_word edge that loads them, so it saw the value from before the
+        edge.
+:Fix: The case samples 1 ps after the edge.
+:Run: The logic bench.
+
+17.8 Middle swing codes read low on a straight line
+---------------------------------------------------
+
+:Symptom: With each middle code taken as s/15 of the way between the two
+          measured end codes, the interpolated eye read 0.9 to 1.3 mV low at
+          codes 4, 8 and 11 at typical against their own transistor runs.
+:Cause: The far-end main step is not linear in the code. Code 4 sits 0.8 %
+        above the straight line, because the pre-drivers follow half the
+        span and the pair's steering changes with its tail.
+:Fix: Each code's share of the way comes from the main tap's far-end DC
+      step in the DAC sweep. Sweeping all 16 codes cost 22 of the deck's 30
+      CPU s at slow_cold, because each step of the swing code takes hundreds
+      of iterations, so only codes 0, 5, 10 and 15 are swept and joined by
+      lines, within 0.11 % of the whole sweep at typical and slow_cold.
+:Run: A development run of full responses at codes 0, 4, 8, 11 and 15 at
+      typical, and the DAC-step deck of the lane bench at slow_cold run
+      again with every fifth code.
+
+17.9 Supply step applied as a DC level
+--------------------------------------
+
+:Symptom: The model's supply-sensitivity step stopped with "supply_mux: the
+          delay shift moves by 2.275 ps inside the window" at typical.
+:Cause: A supply 10 mV higher from the operating point gave a different
+        clock start-up, which settles over about 5 ns.
+:Fix: The step is ramped in over the first 1.2 ns from the nominal
+      operating point. The drift inside the window is 0.08 to 0.22 ps.
+:Run: Stand-alone trials of the step at all five locked corners.
+
+17.10 Short-channel ladder and pulse check
+------------------------------------------
+
+:Symptom: With four sections of 20 mm, the short channel's ladder was
+          0.0147 off the distributed line at 5 GHz, over the 0.01 limit. With
+          the AC sweep cut at 20 GHz, its pulse was 0.06 % and 1.04 ps off
+          the transient.
+:Cause: The short channel has about 9 dB of loss at 5 GHz to hide ladder
+        error against the long channel's 28 dB, and it passes enough above
+        20 GHz for the cut to matter.
+:Fix: Ten sections of 8 mm (0.0087), and the AC sweep runs to 40 GHz
+      (0.0033 % and 0.12 ps).
+:Run: channel/make_channel.py and the channel bench.
+
+17.11 The short-channel lane missed its eye at the model's pick
+---------------------------------------------------------------
+
+:Symptom: The model met its 115 mV target on the short channel at swing 1,
+          post 1, yet the lane's eye was 107.65 mV, under the 110 mV row.
+          lane_pre2 showed the same gap of about 7 mV.
+:Cause: The pick judged each code set's eye at its best sampling delay,
+        while the lane samples half a UI after the mean zero crossing. At a
+        low post code on the short channel the model's own eye at that
+        phase was 106.6 mV.
+:Fix: Code sets are taken in order of current, and each that reaches the
+      target at its best delay is sampled again by the lane's rule; the
+      first that reaches it there is the pick. The fall-back takes the top
+      swing code's largest eye at the lane's phase. The short-channel lane
+      then ran at swing 1, post 3: 116.2 mV.
+:Run: ``signoff sim signoff/tx.toml lane_short --corner typical``, before and
+      after.
+
+17.12 MUX preamble too short at slow
+------------------------------------
+
+:Symptom: At slow the 48 ns preamble left vsrc 1.1 mV low at the first
+          measured bit, and held_min_v read 1.5 mV high against a run with a
+          152 ns preamble.
+:Cause: The vsrc loop settles with a time constant of 23 ns at slow, against
+        15 ns at slow_cold and 6 ns at typical, and the preamble was sized
+        for about 17 ns.
+:Fix: Partial. Each analysis now starts from the level that a coarse
+      settling run of its own en_pre state ends on, which brings these to
+      0.8 and 1.1 mV. The rows keep at least 58 mV of margin. A reference
+      preamble must be a whole number of clock cycles, because 187.5 cycles
+      moved the reset release half a cycle and the latency by a bit, and a
+      test now checks it.
+:Run: Development runs of the MUX bench deck at slow and slow_cold.
+
+17.13 Bias step bench without an operating point at one crossing
+----------------------------------------------------------------
+
+:Symptom: In ``make crossed`` on commit 69c33bc, the vsrc step bench at
+          fast_cold_slow_rc reported that both gmin stepping methods failed.
+          Source stepping then found the operating point and the run went
+          on, but the runner counts the message as a failure.
+:Cause: Not isolated. It first appeared with the swing DACs in the bias
+        cell.
+:Fix: Open. One attempt with 100 gmin steps failed the same way. The item
+      is in the pending list.
+:Run: ``make crossed JOBS=7`` on commit 69c33bc.

@@ -57,6 +57,10 @@ class StepsError(RuntimeError):
     """A model step failed, or the calibration on the model did not finish."""
 
 
+class JoinError(StepsError):
+    """A short edge run does not join the main step's scaled tail."""
+
+
 def cpu_seconds():
     own = resource.getrusage(resource.RUSAGE_SELF)
     return own.ru_utime + own.ru_stime + blocks.child_cpu_seconds()
@@ -180,8 +184,8 @@ def continued(name, short, main, ratio, tolerance):
         raise StepsError(f"{name} holds {count} points against the main step's {main.size}")
     join = short[-1] - ratio * main[count - 1]
     if not abs(join) <= tolerance:
-        raise StepsError(f"{name} ends {join:.3g} mV from the main step's scaled tail, "
-                         f"more than {tolerance:.3g} mV")
+        raise JoinError(f"{name} ends {join:.3g} mV from the main step's scaled tail, "
+                        f"more than {tolerance:.3g} mV")
     found = short[-1] + ratio * (main - main[count - 1])
     found[:count] = short
     return found
@@ -445,7 +449,16 @@ def run(header, netlist, run_dir, vdd, duty=0.45, parts=OPTIONAL_PARTS, channel=
     cpu.lap("responses")
     gains = blocks.dac_gains(header, netlist, run_dir, vdd, channel=channel)
     cpu.lap("dac_gains")
-    responses = responses_from_runs(edges, gains)
+    # A short run that does not join the main step's tail, as a slip in a
+    # pre-driver's bias can leave it, is run again whole with every other run.
+    try:
+        responses = responses_from_runs(edges, gains)
+    except JoinError as error:
+        print(f"# model steps: {error}; every edge run is run again whole", flush=True)
+        edges = blocks.edge_responses(header, netlist, run_dir / "whole", vdd, full=True,
+                                      channel=channel)
+        cpu.lap("responses")
+        responses = responses_from_runs(edges, gains)
     responses.save(run_dir / STATE_FILE)
 
     order = energy_order(edges, gains)
@@ -495,6 +508,7 @@ def run(header, netlist, run_dir, vdd, duty=0.45, parts=OPTIONAL_PARTS, channel=
         "target_met": int(result["target_met"]),
         "swing_code": swing,
         "swing_shares_measured": int(swing_shares(gains, *sorted(edges["runs"]))[1]),
+        "responses_whole": int(bool(edges.get("full", False))),
         "dcc_code": setting,
         "pre_code": pre,
         "post_code": post,

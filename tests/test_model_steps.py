@@ -670,3 +670,50 @@ def test_model_bench_runs_every_optional_step(tmp_path, optional_steps, monkeypa
     for name in ("ber_log10", "ber_ripple_ps", "energy_pj_per_bit", "sv_eye_height_mv",
                  "model_cpu_jitter_s", "model_cpu_real_load_s", "model_cpu_supply_s"):
         assert name in found
+
+
+# ---- a short run that does not join is run again whole ----
+
+def test_a_short_run_off_the_tail_is_run_again_whole(tmp_path, bench, monkeypatch):
+    calls = []
+
+    def edges(*args, **kwargs):
+        calls.append(kwargs.get("full", False))
+        found = stand_in_edges()
+        found["full"] = kwargs.get("full", False)
+        return found
+
+    built = steps.responses_from_runs
+
+    def responses(found, gains):
+        if not found["full"]:
+            raise steps.JoinError("post1 ends 0.192 mV from the main step's scaled tail")
+        # the stand-in runs are short either way, so they are joined as short ones
+        return built({**found, "full": False}, gains)
+
+    monkeypatch.setattr(blocks, "edge_responses", edges)
+    monkeypatch.setattr(steps, "responses_from_runs", responses)
+    result = steps.run("h", "n", tmp_path, 1.2)
+    assert calls == [False, True]
+    assert result["figures"]["responses_whole"] == 1
+
+
+def test_whole_runs_that_still_fail_end_the_step(tmp_path, bench, monkeypatch):
+    def responses(found, gains):
+        raise steps.JoinError("post1 ends 0.3 mV from the main step's scaled tail")
+
+    monkeypatch.setattr(steps, "responses_from_runs", responses)
+    with pytest.raises(steps.JoinError):
+        steps.run("h", "n", tmp_path, 1.2)
+
+
+def test_short_runs_that_join_are_not_run_again(tmp_path, bench, monkeypatch):
+    calls = []
+
+    def edges(*args, **kwargs):
+        calls.append(kwargs.get("full", False))
+        return stand_in_edges()
+
+    monkeypatch.setattr(blocks, "edge_responses", edges)
+    assert steps.run("h", "n", tmp_path, 1.2)["figures"]["responses_whole"] == 0
+    assert calls == [False]

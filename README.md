@@ -153,7 +153,7 @@ Each cell is a hand-written SPICE subcircuit in `circuits/`. `tx_lane.sp` only w
 | predriver | three-stage tapered CML chain, fan-out 1.5, one instance a tap (the pre tap's enabled by en_pre) | in_p in_n ib en_drv out_p out_n |
 | driver | main pair, cross-connected post pair with a 4-bit DAC and pre pair with a 3-bit DAC (both LSB Imain/32, replica switches), rppd 50 ohm terminations, drawn (section 4.2) | main_p main_n post_p post_n pre_p pre_n ib_main ib_post ib_pre en_drv en_pre post0..post3 pre0..pre2 outp outn |
 | pad | kit ESD diodes and the estimated pad metal, 200 fF per side | pad_p pad_n |
-| bias | iref mirrors (100 uA to each block, the pre tap's two gated by en_pre) and the MUX replica rail vsrc | iref en_pre ib_clk ib_pre_m ib_pre_p ib_pre_c ib_drv_m ib_drv_p ib_drv_c vsrc |
+| bias | iref mirrors (100 uA to the clock buffer), swing DACs for the driver's three tails and the pre-drivers (section 4.3), the pre tap's two gated by en_pre, and the MUX replica rail vsrc | iref en_pre swing0..swing3 ib_clk ib_pre_m ib_pre_p ib_pre_c ib_drv_m ib_drv_p ib_drv_c vsrc |
 
 ### 4.1 Serialiser
 
@@ -200,6 +200,22 @@ The figures below are from `signoff run signoff/driver.toml` in the CI run of co
 
 ![driver layout](doc/img/driver_layout.png)
 
+### 4.3 Swing code
+
+The driver's three tails take a 4-bit swing code together, so the model can spend only the current that the eye at its own corner needs (section 7). Each driver mirror output of the bias cell (ib_drv_m, ib_drv_p and the gated ib_drv_c) is a swing DAC of PMOS fingers, 1u/2u as the swing diode's nine fingers, which carries 40 uA from the reference: eleven fingers always on and 1, 2, 4 and 8 switched in their drains give 48.9 uA at code 0 to 116 uA at code 15 in steps of 4.44 uA (4.4 % of the second release's 100 uA). Main, post and pre take the same code, so the post and pre DAC steps scale with the main tail and de-emphasis and pre-shoot in dB hold over the code. Code 11 (98 uA) is nearest the second release's current and is the logic's reset value. The switches sit in the drains so that every finger's gate and source see the diode's. An NMOS DAC into one shared diode was tried first and lost 14 % at code 15 at slow, and narrower NMOS fingers lost 21 to 33 % (failure notes 17.1 and 17.2).
+
+The pre-drivers follow half of the code's span (79, 101 and 109 uA at codes 0, 11 and 15 at typical), from a quarter-scale swing DAC summed with a fixed 25 uA. With the pre-drivers fixed at 100 uA the main pair still steered its whole tail at code 15 at slow_cold (0.05 % left in the off side, 2.0 % at fast_hot), but it switched later as its tail grew, and the transient de-emphasis at post code 15 fell by 0.54 dB from code 0 to 15 at slow. Following the whole span over-corrected, to 0.70 dB at slow_cold, and left 13.5 % of the tail in the off side at code 0 (failure notes 17.3 and 17.4).
+
+The bias cell's mirror outputs over the code, from a DC sweep of the cell alone into three driver load diodes (`benches/blocks/bias_swing.sp`, schematic), are listed below.
+
+| Code | typical | slow, slow_cold | fast |
+|---:|---:|---:|---:|
+| 0 | 49.0 uA | 46.3 uA | 52.0 uA |
+| 11 | 98.0 uA | 92.4 uA | 104.1 uA |
+| 15 | 115.7 uA | 109.1 uA | 123.0 uA |
+
+The steps are equal within 0.1 uA at every corner, and the spread over the corners is that of the reference mirrors (94 to 104 uA before the swing code).
+
 ## 5. Logic
 
 tx_logic is the lane's digital top, synthesisable SystemVerilog in `rtl/` with one module a file. It runs on two clocks, clk_word (156.25 MHz) from the host and ck312 (312.5 MHz) from the serialiser. The host word enters a 16:8 gearbox, an asynchronous FIFO of eight 16-bit entries with Gray-coded pointers, and leaves as word8 with the low byte first and bit 0 of each byte first. A pattern source can replace the host data with PRBS7 (x^7 + x^6 + 1, seed 7'h7F), PRBS15 (x^15 + x^14 + 1, seed 15'h7FFF) or the 1010 word. An APB register block, the bring-up sequencer and the chopped duty loop run on clk_word. rst_n is asserted asynchronously and released through a two-flop synchroniser in each domain. The ck312 domain is reset by ser_rst, which rst_n sets and which also stops ck312, so every ck312 register takes its reset value without a ck312 edge and word8 reads 8'h55 through reset. The RTL compiles in Icarus, is clean under `verilator --lint-only -Wall` and passes Yosys (read_slang, proc, check) with no latch (`make lint`).
@@ -223,6 +239,7 @@ The ports of tx_logic are listed in the following table.
 | dcc, dcc_half | 5, 1 | out | clk_word | DCC setting s, dcc = s[5:1], dcc_half = s[0] |
 | post | 4 | out | clk_word | post-tap code |
 | pre | 3 | out | clk_word | pre-tap code |
+| swing | 4 | out | clk_word | driver swing code, swing[0] the LSB, changes only while en_drv is low |
 | det_clk, det_swap | 1 each | out | clk_word | detector strobe (clk_word/2 while calibrating, low otherwise) and input swap |
 | det_out | 1 | in | async | detector decision |
 | ready, dcc_fail, timeout | 1 each | out | clk_word | status, also in STATUS |
@@ -233,6 +250,7 @@ Each parameter of tx_logic gives the reset value of a register field or of the s
 |---|---|---|
 | PATTERN | 0 | CTRL.pattern |
 | POST, DCC_SETTING, PRE | 10, 32, 0 | CODES |
+| SWING | 11 | SWING |
 | MANUAL, SKIP_CAL | 0, 0 | CTRL.manual, CTRL.skip_cal |
 | AUTOSTART | 0 | one start after reset release |
 | ENABLES_ON | 0 | en_clk and en_drv (and en_pre with PRE ≠ 0) high through reset, the sequence then runs from CLOCK_ON |
@@ -252,10 +270,11 @@ The registers are 16 bits wide at byte addresses. Unused bits read as zero.
 | 0x14 | T_CAL | R/W | calibration time-out, clk_word cycles |
 | 0x18 | T_CLK | R/W | ck312 start time-out, clk_word cycles |
 | 0x1C | OFFSET_MAX | R/W | [5:0] largest allowed difference of the two trips, half steps |
+| 0x20 | SWING | R/W | [3:0] swing code of the driver's three tails and the pre-drivers. Written in any mode, reads back the code in use |
 
 A write to CTRL loads all of its fields, so start must be written together with the wanted pattern, skip_cal and manual. A start is ignored while STATUS.busy is set.
 
-Switching the pre tap on or off steps the vsrc load by about 0.7 mA and changes the bias mirrors' load, so it is not hitless (design review R4-9). A pre code written while en_drv is high is therefore held, and it reaches the pre pins on the first clk_word edge at which en_drv is low. A write made while en_drv is low is taken on the next edge. A running lane takes a new pre code by a write of CODES followed by a start (with skip_cal set to avoid a new calibration). Until the code is taken, CODES.pre reads back the code in use. en_pre changes only on the clk_word edge on which en_drv changes, so a code change through 1 to 2 cannot glitch it (R4-6).
+Switching the pre tap on or off steps the vsrc load by about 0.7 mA and changes the bias mirrors' load, so it is not hitless (design review R4-9). A pre code written while en_drv is high is therefore held, and it reaches the pre pins on the first clk_word edge at which en_drv is low. A write made while en_drv is low is taken on the next edge. A running lane takes a new pre code by a write of CODES followed by a start (with skip_cal set to avoid a new calibration). Until the code is taken, CODES.pre reads back the code in use. The swing code is held in the same way, because it moves every driver and pre-driver tail: a write of SWING while en_drv is high is held, the last write wins, and it reaches the swing pins on the first clk_word edge at which en_drv is low. SWING reads back the code in use. No loop in the logic sets the swing, so SWING takes writes in any mode. en_pre changes only on the clk_word edge on which en_drv changes, so a code change through 1 to 2 cannot glitch it (R4-6).
 
 ### 5.1 Bring-up sequence
 
@@ -329,15 +348,16 @@ The steps at a corner are listed below.
 | detector | dutydet alone, four short runs | gain, raw offset, time constant, ripple, input common-mode range, stopped levels |
 | calibration | the SV model with the real logic from reset (AUTOSTART) | the DCC setting and both trips |
 | real load | clkbuf, serialiser, the three MUX cores (en_pre high, the pre core on its own supply), dutydet and bias at that setting | the table's load error (under 0.3 ps) and the block currents |
-| edge responses | the three pre-drivers, driver, pads, channel and bench receiver, driven by a MUX-like source | far-end step of the main tap, of the post and pre taps per LSB with their code-0 feed-through, and short edge runs at post codes 8 and 15 and pre codes 4 and 7 |
-| DAC steps | the same circuit, one DC sweep of every code of both DACs | each DAC's step and current at every code |
+| edge responses | the three pre-drivers, driver, bias, pads, channel and bench receiver, driven by a MUX-like source, at swing codes 0 and 15 | far-end step of the main tap over 23 ns, and 4 ns runs of the post and pre taps per LSB with their code-0 feed-through and at post codes 8 and 15 and pre codes 4 and 7, carried on by the main step's tail |
+| DAC steps | the same circuit, DC sweeps of every code of both DACs at swing codes 0 and 15, and of the main tap at swing codes 0, 5, 10 and 15 | each DAC's step and current at every code, each swing code's weight |
 | random jitter | each clock stage from the input termination to one MUX clock driver, held at its own crossing, at the trained setting (section 7.1) | the clock path's random jitter, stage by stage |
 | output noise | the three pre-drivers, driver, pads, channel and far-end termination at the picked codes, static data (section 7.1) | far-end noise and the transmitter's share of it |
-| budget | Python | pre and post codes, eye, energy by block, BER estimate |
+| supply | the clock path and the MUX at the trained setting, three 6.4 ns runs at the nominal supply and with vdd_clk or vdd_mux 10 mV high (model bench only) | the clock-to-MUX delay's slope in ps/mV |
+| budget | Python | swing, pre and post codes, eye, energy by block, BER estimate |
 
 The model's clock path turns the input duty and the DCC setting into ckp and ckn high times from the table. Its detector is a first-order filter per phase that starts from the stopped clock's levels, with the measured ripple added before the swap (so chopping keeps it, as in the circuit), the raw offset, the input common-mode range and a sign-only decision on each det_clk edge. Its ck312 runs only after ser_rst is released. Assertions hold the codes and status free of unknowns, en_drv low while en_clk is low, a wait of at least T_SETTLE and six time constants before every decision, and the gearbox FIFO free of overflow and underflow.
 
-The data path places each bit's edge response at its own UI start, with even UIs (ckp high) as long as the table's high time at the setting and odd UIs the rest of the period, because one response for every bit over-reads the eye whenever even and odd UIs differ. The pre tap's stream carries bit n + 1 in the slot of bit n and the post tap's bit n − 1. For each of the 8 × 16 (pre, post) pairs the budget superposes two PRBS7 periods (254 bits, every pattern on both half-rate paths), sweeps the sampling delay in 1 ps steps and takes the eye height as the least 1 less the greatest 0. The pair with the highest eye is chosen, and a tie goes to the pair with the lower supply current of the taps' own blocks. The currents of the pre tap's pre-driver, DAC and gated mirrors count only when the pre code is not 0. The best pair with pre at 2 or more is printed as well (model.pre2_*), for the second lane run. The eye width is one UI less the peak-to-peak spread of the zero crossings. The SV data path sums the same responses as cursors over the same bits as a check, and the bench fails when the two eyes differ by more than 2 mV. The BER estimate averages the Gaussian tail of each sample's margin with the clock path's random jitter, through the slope at the sample, and the far-end noise, both measured at the corner, the clock path on its schematic and the output noise with the driver extracted (section 7.1) and printed beside it (ber_rj_ps, ber_noise_mv). It stays an estimate: the receiver's own noise and the host clock's jitter are not in it. The energy is each block's supply current times vdd over 2.5 Gb/s, with the far-end termination's share of the driver current counted with the slice.
+The data path places each bit's edge response at its own UI start, with even UIs (ckp high) as long as the table's high time at the setting and odd UIs the rest of the period, because one response for every bit over-reads the eye whenever even and odd UIs differ. The pre tap's stream carries bit n + 1 in the slot of bit n and the post tap's bit n − 1. For each of the 16 × 8 × 16 (swing, pre, post) code sets the budget superposes two PRBS7 periods (254 bits, every pattern on both half-rate paths), sweeps the sampling delay in 1 ps steps and takes the eye height as the least 1 less the greatest 0. The edge responses, DAC steps and supply currents are measured at swing codes 0 and 15, and every code between is their weighted sum, with each code's weight taken from the main tap's far-end DC step at codes 0, 5, 10 and 15 joined by lines (section 7.2). The pick is the code set of least slice current (pre-drivers, driver, bias and far-end termination, interpolated the same way) whose eye reaches a fixed target of 115 mV, the project's own 110 mV row plus 4 %, over the model's worst over-read on record (3.6 % at a crossing). The eye is judged where the lane samples, half a UI after the mean zero crossing: code sets are taken in order of current, each one that reaches the target at its best delay is sampled again by that rule, and the first that reaches it there is the pick (failure note 17.11). Where none does, the pick is swing code 15 with its largest eye by the same rule, target_met reads 0, and the eye rows judge it. The model prints the target (target_eye_mv), the swing code, the pick's current (pick_current_ma) and, in the model bench, the energy it expects. The least-current code set with pre at 2 or more is printed as well (model.pre2_*), for the second lane run. The currents of the pre tap's pre-driver, DAC and gated mirrors count only when the pre code is not 0, and the pre MUX core's current, which only the real-load run measures, is left out of the pick's current, so a pick with pre above 0 would look cheaper than it is (every pick so far has pre 0). The eye width is one UI less the peak-to-peak spread of the zero crossings. The SV data path sums the same responses as cursors over the same bits as a check, and the bench fails when the two eyes differ by more than 2 mV. The BER estimate and its terms are in section 7.3. The energy is each block's supply current times vdd over 2.5 Gb/s, with the far-end termination's share of the driver current counted with the slice.
 
 The known limits of the model are these. The edge responses superpose exactly only for a linear path, and the pre-drivers limit. Each DAC's step at a code comes from the DC sweep, and its edge shape is interpolated in the code between the measured codes (failure note 14.5). The responses are held at their value after 23 ns, about 10 to 12 mV short of the settled step. The MUX is replaced by a source with its swing, levels and load resistance, so the MUX's own even/odd distortion is not in the model.
 
@@ -351,7 +371,7 @@ The known limits of the model are these. The edge responses superpose exactly on
 | 11 | 171.7 mV | 174.7 mV | 1.8 % |
 | 12 | 169.2 mV | 172.4 mV | 1.9 % |
 
-The logic bench (`benches/logic.py`, 35 cases) closes the logic's loops around the model with typed-in parameter sets (`tests/cases/model_params_*.txt`). The cases are listed below.
+The logic bench (`benches/logic.py`, 39 cases) closes the logic's loops around the model with typed-in parameter sets (`tests/cases/model_params_*.txt`). The cases are listed below.
 
 | Case | Checks |
 |---|---|
@@ -370,6 +390,10 @@ The logic bench (`benches/logic.py`, 35 cases) closes the logic's loops around t
 | pre_held | a pre write after calibration leaves pre and en_pre unchanged for 200 cycles, and the next calibration takes it 6.4 ns after en_drv falls |
 | pre_plusarg, pre_plusarg_start | +pre=5 with and without +enables_on: pre and en_pre from reset, or en_pre rising with en_drv |
 | pre_parameter | PRE = 6 in reset and after release, with and without ENABLES_ON, and the default 0 |
+| swing_codes | swing 11 from reset, every code 0 to 15 written with en_drv low (upper data bits set) on the swing pins on the first edge after the write and read back without the upper bits, CODES and SWING apart, the code kept through a start |
+| swing_held | two SWING writes after calibration leave swing and SWING at 11 for 220 cycles, and the next calibration takes the last write (6) once, 6.4 ns after en_drv falls |
+| swing_plusarg | +swing=5 with +enables_on: swing 5 from reset until ready, and a write of 12 held until a restart, then taken once while en_drv is low |
+| swing_parameter | SWING = 4 in reset and after release, with and without ENABLES_ON, and the default 11 |
 
 
 ### 7.1 Jitter, noise and supply
@@ -420,6 +444,32 @@ Every figure below comes from `make supply` on commit 465b4d6 (extracted MUX, ot
 | deterministic jitter, 10 mV ripple on both | 12.1 | 17.4 | 21.6 | 8.4 | 6.5 |
 
 A higher supply shortens the path at every corner. The vdd_clk falling edges move about 1.5 times as far as the rising ones in both steps, so the supply also moves the far end's duty, by about 0.12 ps/mV at typical, and the deterministic jitter counts each edge with its own slopes. A corner took 1,190 to 1,340 CPU s with its model steps.
+
+### 7.2 Swing codes between the measured ends
+
+`make swing-check` (outside CI) runs the edge responses and DAC steps on transistors at swing codes 4, 8 and 11 as well as at the ends, at typical and slow_cold, and sets each code's best eye (equal even and odd UIs) and supply current from the interpolation against its own runs. The run below was made on the working tree before commit 69c33bc, with the pre-drivers already on half the swing span (MUX and driver extracted) and the weights still taken from every code, not from every fifth code as now, which moves them by at most 0.11 % (failure note 17.8). It was not run again on the committed tree. It took 244 CPU s at typical and 284 at slow_cold on a machine shared with other runs.
+
+| Corner | Swing code | Model eye | Transistors' eye | Eye error | Model current | Transistors' current | Current error |
+|---|---:|---:|---:|---:|---:|---:|---:|
+| typical | 4 | 89.18 mV | 89.09 mV | +0.10 % | 8.271 mA | 8.272 mA | −0.01 % |
+| typical | 8 | 110.51 mV | 110.45 mV | +0.06 % | 9.689 mA | 9.690 mA | −0.01 % |
+| typical | 11 | 126.31 mV | 126.26 mV | +0.04 % | 10.737 mA | 10.737 mA | 0.00 % |
+| slow_cold | 4 | 79.46 mV | 79.51 mV | −0.06 % | 7.232 mA | 7.230 mA | +0.03 % |
+| slow_cold | 8 | 98.87 mV | 98.94 mV | −0.07 % | 8.502 mA | 8.499 mA | +0.03 % |
+| slow_cold | 11 | 113.19 mV | 113.26 mV | −0.06 % | 9.440 mA | 9.438 mA | +0.02 % |
+
+The best pair was pre 0 and post 10 in every row, for the model and the transistors alike. With each middle code taken as s/15 of the way, the eye read 0.9 to 1.3 mV low at the same codes.
+
+### 7.3 BER estimate
+
+The BER estimate averages the Gaussian tail of each sample's margin over two PRBS7 periods at the pick. Its terms are these, each printed by the model bench:
+
+- the clock path's random jitter (ber_rj_ps), through the slope at each sample, and the far-end noise (ber_noise_mv), both measured at the corner (section 7.1);
+- a receiver input noise of 1 mV rms (ber_rx_noise_mv), added in quadrature, which stands for a retimer's equaliser and slicer that the bench receiver's 50 ohm and 200 fF leave out;
+- the jitter of a 10 mV peak ripple on vdd_clk and vdd_mux (ber_ripple_mv) through the slopes that the supply step measures (ber_clk_ps_per_mv, ber_mux_ps_per_mv), taken as a dual Dirac of ber_ripple_ps peak-to-peak, half the samples early and half late, convolved with the random jitter;
+- the residual even/odd difference after trim (ber_dj_evenodd_ps), which the superposed waveform already holds, because even and odd UIs take the trained setting's high time, so it is printed and not added again.
+
+The host clock's jitter is not in it. ber_log10 says only how far the eye is from these, not that such a rate was shown, and the bathtub in `doc/img/margins.png` takes the same terms (`tools/plot_margins.py`).
 
 ## 8. Source-clocked MUX
 
@@ -495,6 +545,8 @@ Three rows of the project's own bound these effects, as listed below.
 
 The channel is the project's own model (`channel/`), two uncoupled 50 ohm lines of an 8 mm switch package trace, 250 mm of stripline and a 5 mm retimer package trace. Each line is an RLGC ladder with series R-L skin branches and shunt R-C dielectric branches, fitted with the delay taken out and followed by an ideal T line. The generator `channel/make_channel.py` writes `channel/channel.sp`. The specification's 9 to 9.5 dB at 1.25 GHz over this length needs about three to four times the loss of ordinary FR4, so the stripline's loss tangent is 0.079 and half of the loss at 1.25 GHz is skin loss. No standard's channel or compliance is claimed.
 
+A second, short channel (`channel/short.sp`, written by the same generator) has the same two package traces and 80 mm of the same stripline, in ten ladder sections of 8 mm, because the short line has only about 9 dB of loss at 5 GHz to hide ladder error (failure note 17.10). It loses 3.12 dB at 1.25 GHz, against the plan's figure of about 4 dB for about 8 cm, which the same stripline cannot give at that length (about 100 mm would give 3.9 dB). The channel bench checks both channels, the short one's figures with the prefix short_, each transient pulse against the inverse FFT of its S21 (0.0021 % and 0.0033 % of the peak). The model trains on the channel that a lane bench runs, and lane_short runs the short channel at typical at the model's codes (section 2).
+
 ![channel loss](doc/img/channel_loss.png)
 
 ## 10. Sign-off
@@ -504,13 +556,14 @@ The channel is the project's own model (`channel/`), two uncoupled 50 ohm lines 
 | Bench | Kind | What it runs |
 |---|---|---|
 | model | command, every corner | the model steps of section 7 (block simulations, the logic's calibration on the model, the budget) |
-| lane | command, every corner | its own model steps (training, edge responses, DAC steps and the pick, without the real-load, jitter and noise steps that only the model bench prints), then the transistor lane from its operating point with tx_logic in d_cosim, the model's codes and the enables as reset values (ENABLES_ON), PRBS7 through pads and channel from the first word that reaches the far end, and the comparison with the model |
-| lane_pre2 | command, typical | the same lane at the model's best (pre, post) pair with pre at 2 or more, so the pre path carries data on transistors whatever the model picks |
+| lane | command, every corner | its own model steps (training, edge responses and DAC steps at swing codes 0 and 15, and the pick, without the real-load, jitter and noise steps that only the model bench prints), then the transistor lane from its operating point with tx_logic in d_cosim, the model's codes and the enables as reset values (ENABLES_ON), PRBS7 through pads and channel from the first word that reaches the far end, and the comparison with the model |
+| lane_pre2 | command, typical | the same lane at the model's least-current code set with pre at 2 or more, so the pre path carries data on transistors whatever the model picks |
+| lane_short | command, typical | the same lane and its own model steps on the short channel (section 9) |
 | bring_up | command, slow and slow_cold | the same lane from reset with the real sequencer, the logic's reset codes and calibration skipped, until ready has risen: en_clk to the first ck312 edge, en_drv to the driver current within 2 % of its final value, and ready against that time |
 | duty | command, every corner | the logic's DCC setting on the model at 45 % and 55 % input, then one transistor run from clock input to driver output in which the input duty and the setting change at period boundaries: 50 % input at mid-scale for the distortion after the detector's tap, then 45 % and 55 % input each at the trained setting, its two neighbours and mid-scale |
 | detector | deck, typical and slow_cold with 20 mismatch samples | the detector's trip in both swap states by bisection within the run |
 | driver_wake | deck, every corner | bias cell, the three pre-drivers, driver, pads and far-end loads from a real en_drv edge, with the pre tap off and at pre 7: the time until the driver's and pre-drivers' supply currents are within 2 % of their final values, against the sequencer's 16 clk_word cycles from en_drv to ready |
-| driver, return_loss, mux | deck, every corner | de-emphasis over every post code and pre-shoot over every pre code, the three-tap low level and the pre tap's off currents from differences of supply currents; return loss; MUX swing, errors, core offsets, hand-over overlap, dip and kick for each core, once with en_pre high and once, shorter, with en_pre low (extracted MUX, latches started resolved and measured after a 48 ns preamble under reset in which the vsrc loop settles) |
+| driver, return_loss, mux | deck, every corner | de-emphasis over every post code and pre-shoot over every pre code at swing code 11, de-emphasis at post code 15 at swing codes 0 and 15, the main tap's current at every swing code (DC sweep), the three-tap low level at swing code 15 and the pre tap's off currents from differences of supply currents; return loss at swing codes 0 and 15; MUX swing, errors, core offsets, hand-over overlap, dip and kick for each core, once with en_pre high and once, shorter, with en_pre low (extracted MUX, latches started resolved and sgate and vsrc at the level that a coarse 48 ns settling run of the same en_pre state ends on, then measured after an 8 ns preamble under reset) |
 | mux_alone (signoff/mux.toml) | deck, every corner | the extracted MUX alone on PRBS7, fed through the serialiser's output impedance and the clock buffer's, loaded by the pre-drivers |
 | driver_alone (signoff/driver.toml) | deck, every corner | the return-loss deck on the extracted driver, with the pad and bias cells as schematics |
 | channel | command, no corners | channel loss and the pulse against the FFT of S21 |
@@ -519,7 +572,7 @@ The channel is the project's own model (`channel/`), two uncoupled 50 ohm lines 
 | flow | command, no corners | `flow/run.sh`, the stock OpenROAD flow on tx_logic at the slow and fast corners, and its route and timing reports |
 | lane3g0 | command, typical | the transistor lane at 3.0 Gb/s on bench-fed PRBS7 words with fixed codes (stretch) |
 
-The mux and driver cells carry their layout keys, so every bench that lists them simulates the extracted blocks, and no bench reads a device inside either by name, because the extracted netlists number their devices afresh (design review R5-1). The faults are patches that signoff applies to a copy of the project, and each must make a row fail. fault_logic plants a rounding slip in the duty loop (the final setting taken as (tA + tB) / 2 rounded down), which the logic bench must catch. Both circuit faults sit in the bias cell, which stays a schematic, because a patch to a drawn block's schematic no longer changes what is simulated. fault_circuit_model writes the main tap's mirror output as one unit where five belong, so the main tap's current falls to about a fifth and the model's eye row fails. fault_circuit_driver does the same to the post tap's mirror output, so the de-emphasis at code 15 falls to about 1.7 dB and the driver bench's de-emphasis range row fails. fault_layout in `signoff/mux.toml` leaves a via out of the MUX layout, and fault_layout in `signoff/driver.toml` leaves the MSB switch of both DACs off its branch (its drain lanes cross the source track without cuts), and LVS must catch each. CI (`.ci/run`) installs what it uses and runs `make test`. Every row or part not met yet is in `signoff/pending` with its reason.
+The mux and driver cells carry their layout keys, so every bench that lists them simulates the extracted blocks, and no bench reads a device inside either by name, because the extracted netlists number their devices afresh (design review R5-1). The faults are patches that signoff applies to a copy of the project, and each must make a row fail. fault_logic plants a rounding slip in the duty loop (the final setting taken as (tA + tB) / 2 rounded down), which the logic bench must catch. Both circuit faults sit in the bias cell, which stays a schematic, because a patch to a drawn block's schematic no longer changes what is simulated. fault_circuit_model writes the main tap's pre-driver mirror as one unit where five belong, so that pre-driver's swing collapses, the main pair leaves 40 to 43 % of its tail in the off side, and the model's eye row fails at every swing code: at typical the model found no code set that reached its target, fell back to swing code 15 and gave 16.2 mV without failing itself (model bench on a patched copy of commit 69c33bc). fault_circuit_driver does the same to the post tap's pre-driver mirror, so the post pair barely steers, the de-emphasis at code 15 falls to 0.76 to 1.82 dB over the corners and the driver bench's de-emphasis range row fails. fault_layout in `signoff/mux.toml` leaves a via out of the MUX layout, and fault_layout in `signoff/driver.toml` leaves the MSB switch of both DACs off its branch (its drain lanes cross the source track without cuts), and LVS must catch each. CI (`.ci/run`) installs what it uses and runs `make test`. Every row or part not met yet is in `signoff/pending` with its reason.
 
 ## 11. Crossed corners
 
@@ -577,6 +630,27 @@ The swing window is 0.55 to 0.75 V and the runner allows 10 % of undershoot. The
 
 Every row of the specification was met at every crossing, and the MUX made no bit error. Two misses were found and are listed in `signoff/pending`. At slow_cold_fast_rc and slow_hot_fast_rc, where the slow devices meet the low-resistance rppd and 1.14 V, the lane's eye is 104.4 and 100.6 mV, under the project's own 110 mV row that the energy cut was sized for, though 20 mV or more over the specification's 80 mV. A main current about 10 % higher would restore it, at an estimated 0.35 pJ/bit. At fast_cold_slow_rc the runner counted the vsrc step bench as failed, because its operating point needed source stepping after gmin stepping failed and the runner fails any log that holds "failed". The bench held latches 2 and 4 of every core with no history, and the operating point found them balanced (failure note 16.6). The bench now starts them resolved, as the mux bench does, and `tools/crossed.py --bench bias_step --jobs 3` on commit 3714029 met every row at all six crossings by plain gmin stepping, with 0.08 % of undershoot and 0.677 V of swing at fast_cold_slow_rc. Skewed device corners (sf, fs) were not run.
 
+With the swing code, `make crossed JOBS=7` ran every bench above at all six crossings on commit 69c33bc (MUX and driver extracted for the lane and duty, the driver extracted for the driver and return loss benches, schematic for the rest), on a machine shared with other MUX bench runs. Each crossing's lane ran at that crossing's own model's codes, swing code included. Its figures are listed below.
+
+| Figure (limit) | fast_hot_low_vdd | slow_cold_high_vdd | slow_cold_fast_rc | slow_hot_fast_rc | fast_cold_slow_rc | fast_hot_slow_rc |
+|---|---|---|---|---|---|---|
+| swing and post code from the model (pre 0 everywhere) | 10, 10 | 9, 10 | 14, 10 | 15, 10 | 6, 10 | 8, 10 |
+| lane errors in 277 to 278 bits (0) | 0 | 0 | 0 | 0 | 0 | 0 |
+| lane eye height (80 mV, own row 110 mV) | 112.2 mV | 115.1 mV | 115.4 mV | 111.7 mV | 114.6 mV | 116.4 mV |
+| lane eye width (0.55 UI) | 0.891 UI | 0.905 UI | 0.901 UI | 0.892 UI | 0.906 UI | 0.901 UI |
+| model against lane (20 %) | 4.0 % | 0.5 % | 0.2 % | 2.4 % | 0.4 % | 2.1 % |
+| lane energy | 7.38 pJ/bit | 7.59 pJ/bit | 7.09 pJ/bit | 7.27 pJ/bit | 7.79 pJ/bit | 6.91 pJ/bit |
+| duty after trim, 45 and 55 % (20 ps) | 5.7, 3.5 ps | 7.5, 8.4 ps | 11.2, 6.3 ps | 10.8, 9.7 ps | 6.2, 4.5 ps | 6.9, 5.0 ps |
+| least and greatest MUX swing (0.55 to 0.75 V) | 0.584, 0.609 V | 0.688, 0.734 V | 0.614, 0.655 V | 0.578, 0.619 V | 0.658, 0.691 V | 0.626, 0.656 V |
+| de-emphasis at post 15, at code 0 (6 dB, ±0.5 dB) | 8.59, −0.17 dB | 8.89, −0.04 dB | 9.03, −0.11 dB | 8.77, −0.29 dB | 8.64, −0.05 dB | 8.55, −0.13 dB |
+| de-emphasis spread over the swing codes (0.5 dB) | 0.03 dB | 0.10 dB | 0.16 dB | 0.03 dB | 0.06 dB | 0.01 dB |
+| least main-tap rise a swing code (100 uA) | 218 uA | 212 uA | 192 uA | 186 uA | 238 uA | 218 uA |
+| low level, pre 7, post 15, swing 15 (0.60 V) | 0.884 V | 0.996 V | 0.922 V | 0.923 V | 0.960 V | 0.856 V |
+| return loss (12 dB) | 22.6 dB | 23.1 dB | 22.7 dB | 23.0 dB | 23.1 dB | 22.3 dB |
+| vsrc undershoot after a 1 mA step (10 %) | −3.5 % | −0.4 % | −8.1 % | −15.1 % | no run | −3.7 % |
+
+The lane's eye meets the project's 110 mV row at every crossing, 111.7 mV at least, so the pending item of the energy cut is closed. At slow_hot_fast_rc no code reached the model's 115 mV target, and the pick fell back to swing code 15, whose eye the lane measured at 111.7 mV against the model's 114.4 mV. The model's largest over-read is now 4.0 %, at fast_hot_low_vdd (116.7 mV against the lane's 112.2 mV), over the 3.6 % that the target's margin was sized for, so the lane's eye there has 2.2 mV to spare. The slow crossings pick the highest codes and the fast ones the lowest, and the energy spans 6.91 to 7.79 pJ/bit against 6.59 to 8.57 before. At fast_cold_slow_rc the vsrc step bench failed again: both gmin stepping methods failed at its operating point, source stepping then found it, and the runner counts the message as a failure (failure note 17.13). It is listed in `signoff/pending`.
+
 ## 12. Documents
 
 | Document | Content |
@@ -587,10 +661,13 @@ Every row of the specification was met at every crossing, and the MUX made no bi
 
 ## 13. Known departures from the plan
 
-The points below depart from the plan's figures. Each was measured on the schematic, on the bench named.
+The points below depart from the plan's figures. Each was measured on the bench named, on the schematic unless the row says otherwise.
 
 | Point | Plan | Measured |
 |---|---|---|
+| Short channel | the same packages and about 8 cm of the same stripline, about 4 dB at 1.25 GHz | 3.12 dB with 80 mm, because the stripline loses about 2.5 dB in 80 mm; the length was kept (channel bench) |
+| Pre-drivers and the swing code | to be decided by the driver's steering at slow_cold | the pair steers its whole tail at code 15 at slow_cold with fixed pre-drivers, but the de-emphasis then moved 0.54 dB over the swing codes at slow, so the pre-drivers follow half the span (section 4.3, driver bench development runs, driver extracted) |
+| The model's over-read against the lane | at most 3.6 %, the margin of the 115 mV target | 4.0 % at fast_hot_low_vdd, where the lane's eye is 112.2 mV against the 110 mV row (make crossed on commit 69c33bc, MUX and driver extracted) |
 | DCC range at the fast corner | about ±6 % of duty | 6.14 % after the DAC unit was cut to 0.72 of a diode finger (clock buffer block bench) |
 | DCC half step near the trim points at the slow corner | about 5.3 ps of even/odd difference | 5.05 ps (clock buffer block bench) |
 | Duty error common to ckp and ckn, which the detector cannot see | not budgeted | up to 13 ps at slow. The driver output follows the differential figure within 2 ps, so it does not reach the output (duty bench) |
