@@ -497,19 +497,547 @@ cell as a schematic).
 
 The table below holds every row of the specification and the project's own
 rows, printed by ``tools/results_table.py --rst`` from the CI run of commit
-051a116 on a clean clone with nothing else running. Lane, bring-up, duty,
+bbb91d7 on a clean clone with nothing else running. Lane, bring-up, duty,
 driver and mux figures come from the transistors with the MUX and the
 driver extracted and the other blocks as schematics, rows marked model are
 the model's estimates at the corner, and the logic rows come from Icarus and
 the flow. The lane runs the real logic in d_cosim with the codes that the
 logic and the model found at the same corner and a 45 % input duty. It
-starts at its operating point and compares 277 to 278 PRBS7 bits at the
+starts at its operating point and compares 277 to 281 PRBS7 bits at the
 far-end pad, two periods and more so that every pattern meets both
 half-rate paths. That proves no error rate, and ngspice's devices are silent
 in transient.
 
 .. list-table::
    :header-rows: 1
+
+   * - Row
+     - Limit
+     - typical
+     - slow
+     - slow_cold
+     - fast
+     - fast_hot
+   * - PRBS7 errors at the far-end pad, 2.5 Gb/s (lane)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Bits compared (lane)
+     - at least 254
+     - 278
+     - 277
+     - 277
+     - 278
+     - 278
+   * - Far-end eye height at the model's codes (lane)
+     - at least 80 mV, 110 mV own row
+     - 113.7 mV
+     - 116.4 mV
+     - 118.1 mV
+     - 116.6 mV
+     - 114.3 mV
+   * - Far-end eye width at the model's codes (lane)
+     - at least 0.55 UI
+     - 0.904 UI
+     - 0.900 UI
+     - 0.903 UI
+     - 0.911 UI
+     - 0.909 UI
+   * - Model eye height against the lane's, same bits (lane)
+     - within 20 %
+     - 1.6 %
+     - 1.7 %
+     - 0.3 %
+     - 1.2 %
+     - 2.2 %
+   * - Pre code, post code and DCC setting from the model (lane)
+     -
+     - 0, 10, 54
+     - 0, 10, 50
+     - 0, 10, 52
+     - 0, 10, 57
+     - 0, 10, 54
+   * - Swing code from the model (lane)
+     -
+     - 9
+     - 12
+     - 12
+     - 8
+     - 8
+   * - First PRBS7 bit at the far end, from the operating point (lane)
+     -
+     - 36.7 ns
+     - 36.9 ns
+     - 36.8 ns
+     - 36.6 ns
+     - 36.6 ns
+   * - Driver current within 2 % from the operating point (lane)
+     -
+     - 23.0 ns
+     - 23.0 ns
+     - 36.5 ns
+     - 23.0 ns
+     - 23.0 ns
+   * - Slice energy, clock buffer and far-end termination included (lane)
+     - at most 24 pJ/bit at typical
+     - 7.37 pJ/bit
+     - 6.75 pJ/bit
+     - 6.67 pJ/bit
+     - 8.35 pJ/bit
+     - 8.37 pJ/bit
+   * - Far-end eye height, estimate (model)
+     - at least 80 mV
+     - 115.6 mV
+     - 118.4 mV
+     - 117.8 mV
+     - 118.0 mV
+     - 116.8 mV
+   * - Far-end eye width, estimate (model)
+     - at least 0.55 UI
+     - 0.924 UI
+     - 0.916 UI
+     - 0.920 UI
+     - 0.926 UI
+     - 0.923 UI
+   * - Random jitter of the clock path, stage sum (model steps, schematic)
+     -
+     - 0.426 ps
+     - 0.567 ps
+     - 0.646 ps
+     - 0.495 ps
+     - 0.457 ps
+   * - Far-end noise, 1 MHz to 10 THz (model steps, driver extracted)
+     -
+     - 0.212 mV
+     - 0.242 mV
+     - 0.189 mV
+     - 0.189 mV
+     - 0.242 mV
+   * - BER estimate with that jitter and noise, log10 (model)
+     - at most -12
+     - -670
+     - -697
+     - -686
+     - -714
+     - -683
+   * - Even/odd difference after trim, 45 % input (duty)
+     - at most 20 ps
+     - 8.8 ps
+     - 8.5 ps
+     - 10.8 ps
+     - 7.1 ps
+     - 5.9 ps
+   * - Even/odd difference after trim, 55 % input (duty)
+     - at most 20 ps
+     - 9.5 ps
+     - 6.0 ps
+     - 6.4 ps
+     - 7.1 ps
+     - 7.2 ps
+   * - Chopped detector residual, worst of 20 samples (detector)
+     - at most 3 mV
+     - 0.01 mV
+     -
+     - 0.13 mV
+     -
+     -
+   * - De-emphasis at code 15 (driver)
+     - at least 6 dB
+     - 8.59 dB
+     - 8.33 dB
+     - 8.76 dB
+     - 8.59 dB
+     - 8.41 dB
+   * - De-emphasis at code 0 (driver)
+     - within 0.5 dB
+     - -0.16 dB
+     - -0.49 dB
+     - -0.25 dB
+     - -0.07 dB
+     - -0.21 dB
+   * - Largest de-emphasis step (driver)
+     - at most 1 dB
+     - 0.64 dB
+     - 0.63 dB
+     - 0.67 dB
+     - 0.64 dB
+     - 0.63 dB
+   * - Least de-emphasis step (driver)
+     - at least 0 dB
+     - 0.56 dB
+     - 0.57 dB
+     - 0.58 dB
+     - 0.55 dB
+     - 0.55 dB
+   * - Pre-shoot at code 7, post code 0 (driver)
+     - at least 3 dB
+     - 3.84 dB
+     - 3.91 dB
+     - 3.95 dB
+     - 3.77 dB
+     - 3.80 dB
+   * - Pre-shoot at code 0 (driver)
+     - within 0.5 dB
+     - -0.02 dB
+     - 0.01 dB
+     - -0.01 dB
+     - -0.03 dB
+     - -0.01 dB
+   * - Largest pre-shoot step (driver)
+     - at most 1 dB
+     - 0.58 dB
+     - 0.60 dB
+     - 0.60 dB
+     - 0.57 dB
+     - 0.57 dB
+   * - Least pre-shoot step (driver)
+     - at least 0 dB
+     - 0.54 dB
+     - 0.53 dB
+     - 0.55 dB
+     - 0.53 dB
+     - 0.53 dB
+   * - Output low level, pre 7 and post 15 on one side (driver)
+     - at least 0.60 V
+     - 0.939 V
+     - 0.894 V
+     - 0.900 V
+     - 0.987 V
+     - 0.985 V
+   * - Pre tap's pre-driver, DAC and mirrors with en_pre low, worst (driver)
+     - at most 1 %
+     - 0.002 %
+     - 0.029 %
+     - 0.000 %
+     - 0.000 %
+     - 0.302 %
+   * - en_clk to the first ck312 edge, from reset (bring_up)
+     -
+     -
+     - 28.3 ns
+     - 28.3 ns
+     -
+     -
+   * - en_drv to the driver current within 2 % (bring_up)
+     -
+     -
+     - 32.6 ns
+     - 32.6 ns
+     -
+     -
+   * - Driver settled before ready, margin (bring_up)
+     - at least 0 ns
+     -
+     - 69.7 ns
+     - 69.7 ns
+     -
+     -
+   * - en_drv to the driver block's current within 2 %, worse of pre 0 and pre 7 (driver_wake)
+     -
+     - 41.5 ns
+     - 47.7 ns
+     - 40.8 ns
+     - 36.9 ns
+     - 45.7 ns
+   * - Driver block settled before ready, margin (driver_wake)
+     - at least 0 ns
+     - 60.9 ns
+     - 54.7 ns
+     - 61.6 ns
+     - 65.5 ns
+     - 56.7 ns
+   * - Differential return loss to 1.25 GHz (return_loss)
+     - at least 12 dB
+     - 24.0 dB
+     - 21.6 dB
+     - 22.4 dB
+     - 21.8 dB
+     - 21.7 dB
+   * - Least MUX swing per side (mux)
+     - at least 0.55 V
+     - 0.611 V
+     - 0.596 V
+     - 0.613 V
+     - 0.593 V
+     - 0.585 V
+   * - Greatest MUX swing per side (mux)
+     - at most 0.75 V
+     - 0.662 V
+     - 0.671 V
+     - 0.706 V
+     - 0.640 V
+     - 0.625 V
+   * - MUX held level after five equal bits (mux)
+     - at least 0.55 V
+     - 0.617 V
+     - 0.612 V
+     - 0.621 V
+     - 0.597 V
+     - 0.596 V
+   * - MUX errors (mux)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Post-core offset (mux)
+     - exactly 1 bit
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - Pre-core lead (mux)
+     - exactly 1 bit
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - Pre core's vddc current with en_pre low (mux)
+     - at most 1 %
+     - 0.0006 %
+     - 0.0011 %
+     - -0.0001 %
+     - 0.0009 %
+     - 0.0143 %
+   * - MUX output dip at a hand-over between equal bits (mux)
+     - at most 50 %
+     - 27.7 %
+     - 25.9 %
+     - 33.3 %
+     - 26.9 %
+     - 21.3 %
+   * - Pre-driver output dip at the same hand-over (mux)
+     - at most 5 %
+     - 0.32 %
+     - 0.46 %
+     - 0.30 %
+     - 0.48 %
+     - 0.25 %
+   * - Latch output above vdd (mux)
+     - at most 0.39 V
+     - 0.121 V
+     - 0.108 V
+     - 0.117 V
+     - 0.125 V
+     - 0.116 V
+   * - PRBS7 errors with pre at 2 or more (lane_pre2)
+     - 0
+     - 0
+     -
+     -
+     -
+     -
+   * - Bits compared with pre at 2 or more (lane_pre2)
+     - at least 254
+     - 278
+     -
+     -
+     -
+     -
+   * - Pre code of that run (lane_pre2)
+     - at least 2
+     - 2
+     -
+     -
+     -
+     -
+   * - Swing code of that run (lane_pre2)
+     -
+     - 11
+     -
+     -
+     -
+     -
+   * - Model eye against the lane's with pre at 2 or more (lane_pre2)
+     - within 20 %
+     - 1.1 %
+     -
+     -
+     -
+     -
+   * - PRBS7 errors through the short channel (lane_short)
+     - 0
+     - 0
+     -
+     -
+     -
+     -
+   * - Bits compared through the short channel (lane_short)
+     - at least 254
+     - 281
+     -
+     -
+     -
+     -
+   * - Far-end eye height through the short channel (lane_short)
+     - at least 110 mV
+     - 116.2 mV
+     -
+     -
+     -
+     -
+   * - Model eye against the lane's through the short channel (lane_short)
+     - within 20 %
+     - 0.9 %
+     -
+     -
+     -
+     -
+   * - Pre code, post code and DCC setting through the short channel (lane_short)
+     -
+     - 0, 3, 54
+     -
+     -
+     -
+     -
+   * - Swing code through the short channel (lane_short)
+     -
+     - 1
+     -
+     -
+     -
+     -
+   * - Slice energy through the short channel (lane_short)
+     -
+     - 5.70 pJ/bit
+     -
+     -
+     -
+     -
+   * - Channel loss at 1.25 GHz (channel, model)
+     - 9 to 9.5 dB
+     - 9.25 dB
+     -
+     -
+     -
+     -
+   * - Short channel loss at 1.25 GHz (channel, model)
+     - 3 to 3.5 dB
+     - 3.12 dB
+     -
+     -
+     -
+     -
+   * - Logic bench failures and cases (logic, model)
+     - 0 of at least 6
+     - 0 of 39
+     -
+     -
+     -
+     -
+   * - Unknown logic outputs after reset (reset, Icarus)
+     - 0
+     - 0
+     -
+     -
+     -
+     -
+   * - Detailed-route violations of the logic (flow)
+     - 0
+     - 0
+     -
+     -
+     -
+     -
+   * - Timing derate, early and late (flow)
+     - at least 5 %
+     - 5 %
+     -
+     -
+     -
+     -
+   * - Setup slack at the slow corner (flow)
+     - at least 0 ns
+     - 0.223 ns
+     -
+     -
+     -
+     -
+   * - Hold slack at the slow corner (flow)
+     - at least 0 ns
+     - 0.205 ns
+     -
+     -
+     -
+     -
+   * - Setup slack at the fast corner (flow)
+     - at least 0 ns
+     - 0.785 ns
+     -
+     -
+     -
+     -
+   * - Hold slack at the fast corner (flow)
+     - at least 0 ns
+     - 0.048 ns
+     -
+     -
+     -
+     -
+
+.. list-table::
+   :header-rows: 1
+
+   * - Domain (lane, pJ/bit)
+     - typical
+     - slow
+     - slow_cold
+     - fast
+     - fast_hot
+   * - bias, replica and detector (vdd_bias)
+     - 0.65
+     - 0.60
+     - 0.61
+     - 0.72
+     - 0.70
+   * - clock buffer, DCC and CML-to-CMOS (vdd_clk)
+     - 0.62
+     - 0.54
+     - 0.52
+     - 0.71
+     - 0.74
+   * - serialiser and dividers (vdd_ser)
+     - 0.29
+     - 0.26
+     - 0.26
+     - 0.33
+     - 0.34
+   * - MUX cores and their clock buffers and drivers (vdd_mux)
+     - 1.67
+     - 1.43
+     - 1.47
+     - 1.90
+     - 1.87
+   * - pre-drivers (vdd_pre)
+     - 1.08
+     - 0.93
+     - 0.92
+     - 1.30
+     - 1.28
+   * - driver and pads (vdd_drv)
+     - 1.57
+     - 1.46
+     - 1.43
+     - 1.83
+     - 1.84
+   * - far-end termination, the driver current's share (vddrx)
+     - 1.48
+     - 1.53
+     - 1.46
+     - 1.56
+     - 1.59
+   * - slice
+     - 7.37
+     - 6.75
+     - 6.67
+     - 8.35
+     - 8.37
 
 8.2 Eyes, margins and channel
 -----------------------------
@@ -522,15 +1050,17 @@ below.
 .. image:: img/lane_eyes.png
    :alt: far-end eyes at every corner
 
-The model's eye against the post code and its bathtub at the chosen code are
-shown below, from the model bench of the same run at every corner
-(``tools/plot_margins.py``). The bathtub is an estimate with the random
-jitter of the clock path and the far-end noise that the model steps measured
-at each corner (section 10), named in the legend. It says how far the eye
+The model's best eye against the swing code, with the pick circled, and its
+bathtub at the pick are shown below, from the model bench of the same run at
+every corner (``tools/plot_margins.py``). The bathtub is an estimate with
+the random jitter of the clock path and the far-end noise that the model
+steps measured at each corner (section 10), a stated 1 mV rms receiver
+noise and the dual-Dirac jitter of a stated 10 mV supply ripple, named in
+the legend. It says how far the eye
 lies from that noise, not that such an error rate was shown.
 
 .. image:: img/margins.png
-   :alt: eye against post code and bathtub estimate
+   :alt: eye against swing code and bathtub estimate
 
 The channel is the project's own model of an 8 mm switch package trace,
 250 mm of stripline and a 5 mm retimer package trace. No standard's channel
@@ -562,16 +1092,14 @@ bit rate, read from the lane's own supply sources over the compared bits.
 The far-end termination's share of the driver current is counted with the
 slice, and the clock input takes no current from the lane's supplies,
 because it is DC-coupled into 100 Ω across the pair with its centre tap
-decoupled to vss. The slice takes 7.61 pJ/bit at typical at the model's
-codes (pre 0, post 10), under the specification's 24 pJ/bit and its
-14 pJ/bit stretch, with the main tap at 5.46 mA, both DACs scaled with it,
-the pre-drivers sized to the smaller pairs and the MUX latches at half the
-first release's current. It took 11.35 pJ/bit before. The far-end eye is
-115.5 to 134.0 mV over the corners, over the project's own 110 mV row. The
-energy of each supply domain at every corner, from the CI run of commit
-051a116 on a clean clone (transistor lane, MUX and driver extracted), is
-given below. Against the schematic driver the drawn one moves the slice by
-at most 0.09 pJ/bit at any corner.
+decoupled to vss. The model picks the swing code of least slice current whose
+eye at the lane's sampling phase reaches 115 mV, so the slice takes
+7.37 pJ/bit at typical (swing 9, pre 0, post 10), against 7.61 pJ/bit at the
+second release's fixed current, and 6.67 to 8.37 pJ/bit over the corners
+with a far-end eye of 113.7 to 118.1 mV (CI run of commit bbb91d7 on a
+clean clone, transistor lane, MUX and driver extracted). On the short
+channel it takes 5.70 pJ/bit at swing 1 with an eye of 116.2 mV. The energy
+of each supply domain at every corner is in section 8.1.
 
    * - Row
      - Limit
@@ -1186,10 +1714,10 @@ remain as margins to watch.
 * The figures of this datasheet come from the CI run named in section 8 and
   not from a release run (``signoff run signoff/tx.toml --release``), which
   has not been made on this tree.
-* The whole of CI takes 183.6 CPU minutes and 35.5 minutes on 8 unshared
-  cores (CI of commit 051a116), within the budget of 200 CPU minutes but
-  over the specification's aim of 30 minutes. A machine with 2 cores would
-  need about 92 minutes of the 120 that CI is given. The README's run-time
+* The whole of CI takes 234.3 CPU minutes and 49.3 minutes on 8 unshared
+  cores (CI of commit bbb91d7), over the budget of 200 CPU minutes and the
+  specification's aim of 30 minutes. A machine with 2 cores would need
+  about 117 minutes of the 120 that CI is given. It is in the pending list. The README's run-time
   section says where the CPU goes.
 * The least MUX swing of the MUX alone at slow is 0.557 V against the
   0.55 V row, with the latches at half current on the extracted cores.

@@ -449,8 +449,19 @@ part they wait for.
        is undefined and the model bench would crash.
      - A fixed target of 115 mV printed with the pick, and the top swing
        code with its best (pre, post) pair where none reaches it.
-     - Not covered yet. It waits for the swing code and the least-energy
-       pick.
+     - signoff tx, lane at the model's codes at every corner (eye 113.7 to
+       118.1 mV at swing codes 8 to 12, CI of commit bbb91d7), and make
+       crossed on commit 69c33bc at every crossing at its own codes (111.7
+       to 116.4 mV; at slow_hot_fast_rc no code reached the target, the
+       pick fell back to swing code 15 and the lane gave 111.7 mV). The
+       model bench under fault_circuit_model falls back to swing code 15
+       and prints its eye (16.2 mV at typical) without failing itself. In
+       the CI run of commit 361f405 the faulted model bench stopped at
+       slow_cold, because a short edge run missed the main step's tail, so
+       the fault did not count as caught. The model steps now run every
+       edge run whole in that case (failure note 17.14), and the CI run of
+       commit bbb91d7 caught the fault at every corner (faults 3 of 3). The target is
+       judged at the lane's sampling phase (failure note 17.11).
    * - R5-4
      - serious
      - The bring-up from reset at slow_cold alone leaves 125 °C without a
@@ -475,5 +486,9 @@ part they wait for.
        model bench), and ``.ci/run`` prints the whole run's CPU minutes and
        their ratio to the typical lane's: 183.6 CPU minutes, 27.3 times
        the typical lane's 403.9 CPU s, CI of commit 051a116 on a clean
-       clone with nothing else running (README section 14). The swing
-       codes are not built yet.
+       clone with nothing else running (README section 14). With the
+       swing code (edge responses and DAC steps at swing codes 0 and 15,
+       the weights of the codes between from every fifth code, the middle
+       codes checked once by make swing-check outside CI) CI took 205.1 CPU
+       minutes for commit 361f405 and 234.3 for commit bbb91d7, over the
+       budget, which stays in the pending list (ci_cpu_minutes).

@@ -2291,3 +2291,23 @@ Every figure in this section is from the schematic netlists, run by
 :Fix: Open. One attempt with 100 gmin steps failed the same way. The item
       is in the pending list.
 :Run: ``make crossed JOBS=7`` on commit 69c33bc.
+
+17.14 The faulted model bench stopped on a short edge run
+---------------------------------------------------------
+
+:Symptom: In the CI run of commit 361f405, fault_circuit_model was not
+          counted as caught, because the model bench under the fault
+          stopped at slow_cold with "swing code 15: post1 ends -0.192 mV
+          from the main step's scaled tail, more than 0.186 mV". The other
+          four corners failed the eye row as they should.
+:Cause: The post and pre taps' edge runs last 4 ns and are carried on by the
+        main step's tail, scaled by the DC ratio. With the main pre-driver's
+        bias at a fifth, the main step's tail no longer has the shape of the
+        post tap's, and the join check stopped the step, as it should for a
+        short run that ended too early.
+:Fix: Where a short run misses the tail, the model steps run every edge
+      run again whole (23 ns) and build the responses from those, and the
+      model bench prints responses_whole. The check itself is unchanged,
+      and whole runs that still fail stop the step.
+:Run: The CI run of commit 361f405 (SIGNOFF FAIL, faults 2 of 3), then the
+      CI run of commit bbb91d7.

@@ -26,79 +26,89 @@ hostside-cml-tx is a 2.5 Gb/s NRZ current-mode transmitter lane for the host-sid
 
 ## 2. Results
 
-The table below holds the figures of the lane and its benches, printed by `tools/results_table.py` from the sign-off run `signoff run signoff/tx.toml` that CI (`.ci/run`) made on a clean clone of commit 051a116 with nothing else running on the machine, which took 35.5 minutes and 183.6 CPU minutes on 8 cores, 27.3 times the typical lane's 403.9 CPU s (section 14). Lane, bring-up, duty, driver and mux figures come from the transistor netlists with the MUX and the driver extracted from their layouts (capacitance only) and the other blocks as schematics with estimated wire loads and junction areas. Rows marked model are the model's estimates at the corner, and the flow rows come from the routed logic. The lane starts at its operating point and runs the real logic in d_cosim with the pre code, post code and DCC setting that the logic and the model found at the same corner, and a 45 % input duty. The model picks pre code 0 and post code 10 or 11 on this channel, so a second lane at typical (lane_pre2) runs the best pair of the model's grid with pre at 2 or more, pre 2 and post 9. The lanes' figures come from 277 to 278 compared PRBS7 bits at the far-end pad (two periods and more, every pattern on both half-rate paths), from the first PRBS7 bit that reaches the far end, which proves no error rate. ngspice's devices are silent in transient, so no noise is included in the lanes. The model's BER estimate (ber_log10, a stretch row) is -10832 to -24756 over the corners, with the random jitter of the clock path (0.356 to 0.646 ps rms) and the far-end noise (0.188 to 0.243 mV rms) that the model steps measured at each corner (section 7.1). It says only that the eye is far from that noise, not that such a rate was shown, and it leaves out the receiver's own noise and the host clock's jitter.
+The table below holds the figures of the lane and its benches, printed by `tools/results_table.py` from the sign-off run `signoff run signoff/tx.toml` that CI (`.ci/run`) made on a clean clone of commit bbb91d7 with nothing else running on the machine, which took 49.3 minutes and 234.3 CPU minutes on 8 cores, 27.8 times the typical lane's 505.1 CPU s (section 14). Lane, bring-up, duty, driver and mux figures come from the transistor netlists with the MUX and the driver extracted from their layouts (capacitance only) and the other blocks as schematics with estimated wire loads and junction areas. Rows marked model are the model's estimates at the corner, and the flow rows come from the routed logic. The lane starts at its operating point and runs the real logic in d_cosim with the swing code, pre code, post code and DCC setting that the logic and the model found at the same corner, and a 45 % input duty. The model picks the least slice current whose eye at the lane's sampling phase reaches its 115 mV target (section 7): swing codes 8 to 12 with pre 0 and post 10 on this channel. A second lane at typical (lane_pre2) runs the model's least-current code set with pre at 2 or more, and lane_short runs the short channel (section 9). The lanes' figures come from 277 to 281 compared PRBS7 bits at the far-end pad (two periods and more, every pattern on both half-rate paths), from the first PRBS7 bit that reaches the far end, which proves no error rate. ngspice's devices are silent in transient, so no noise is included in the lanes. The model's BER estimate (ber_log10, a stretch row) is an estimate with the terms of section 7.3: the random jitter of the clock path and the far-end noise that the model steps measured at each corner, a stated 1 mV rms receiver noise and the jitter of a stated 10 mV supply ripple. It says only how far the eye is from these, not that such a rate was shown, and it leaves out the host clock's jitter.
 
 | Row | Limit | typical | slow | slow_cold | fast | fast_hot |
 |---|---|---|---|---|---|---|
 | PRBS7 errors at the far-end pad, 2.5 Gb/s (lane) | 0 | 0 | 0 | 0 | 0 | 0 |
 | Bits compared (lane) | at least 254 | 278 | 277 | 277 | 278 | 278 |
-| Far-end eye height at the model's codes (lane) | at least 80 mV, 110 mV own row | 124.7 mV | 115.5 mV | 115.7 mV | 134.0 mV | 129.2 mV |
-| Far-end eye width at the model's codes (lane) | at least 0.55 UI | 0.903 UI | 0.898 UI | 0.904 UI | 0.914 UI | 0.904 UI |
-| Model eye height against the lane's, same bits (lane) | within 20 % | 1.9 % | 0.9 % | 0.3 % | 0.9 % | 1.7 % |
-| Pre code, post code and DCC setting from the model (lane) |  | 0, 10, 54 | 0, 11, 50 | 0, 10, 52 | 0, 10, 57 | 0, 11, 54 |
+| Far-end eye height at the model's codes (lane) | at least 80 mV, 110 mV own row | 113.7 mV | 116.4 mV | 118.1 mV | 116.6 mV | 114.3 mV |
+| Far-end eye width at the model's codes (lane) | at least 0.55 UI | 0.904 UI | 0.900 UI | 0.903 UI | 0.911 UI | 0.909 UI |
+| Model eye height against the lane's, same bits (lane) | within 20 % | 1.6 % | 1.7 % | 0.3 % | 1.2 % | 2.2 % |
+| Pre code, post code and DCC setting from the model (lane) |  | 0, 10, 54 | 0, 10, 50 | 0, 10, 52 | 0, 10, 57 | 0, 10, 54 |
+| Swing code from the model (lane) |  | 9 | 12 | 12 | 8 | 8 |
 | First PRBS7 bit at the far end, from the operating point (lane) |  | 36.7 ns | 36.9 ns | 36.8 ns | 36.6 ns | 36.6 ns |
-| Driver current within 2 % from the operating point (lane) |  | 23.0 ns | 23.0 ns | 36.5 ns | 0.0 ns | 0.0 ns |
-| Slice energy, clock buffer and far-end termination included (lane) | at most 24 pJ/bit at typical | 7.61 pJ/bit | 6.64 pJ/bit | 6.51 pJ/bit | 8.74 pJ/bit | 8.87 pJ/bit |
-| Far-end eye height, estimate (model) | at least 80 mV | 127.3 mV | 117.8 mV | 115.3 mV | 135.5 mV | 132.3 mV |
-| Far-end eye width, estimate (model) | at least 0.55 UI | 0.924 UI | 0.910 UI | 0.921 UI | 0.926 UI | 0.916 UI |
-| Random jitter of the clock path, stage sum (model steps, schematic) |  | 0.426 ps | 0.548 ps | 0.646 ps | 0.356 ps | 0.467 ps |
-| Far-end noise, 1 MHz to 10 THz (model steps, driver extracted) |  | 0.212 mV | 0.241 mV | 0.188 mV | 0.189 mV | 0.243 mV |
-| BER estimate with that jitter and noise, log10 (model) | at most -12 | -17614 | -10832 | -15559 | -24756 | -13749 |
-| Even/odd difference after trim, 45 % input (duty) | at most 20 ps | 8.9 ps | 8.5 ps | 10.7 ps | 7.2 ps | 5.9 ps |
-| Even/odd difference after trim, 55 % input (duty) | at most 20 ps | 9.6 ps | 6.0 ps | 6.4 ps | 7.1 ps | 7.2 ps |
+| Driver current within 2 % from the operating point (lane) |  | 23.0 ns | 23.0 ns | 36.5 ns | 23.0 ns | 23.0 ns |
+| Slice energy, clock buffer and far-end termination included (lane) | at most 24 pJ/bit at typical | 7.37 pJ/bit | 6.75 pJ/bit | 6.67 pJ/bit | 8.35 pJ/bit | 8.37 pJ/bit |
+| Far-end eye height, estimate (model) | at least 80 mV | 115.6 mV | 118.4 mV | 117.8 mV | 118.0 mV | 116.8 mV |
+| Far-end eye width, estimate (model) | at least 0.55 UI | 0.924 UI | 0.916 UI | 0.920 UI | 0.926 UI | 0.923 UI |
+| Random jitter of the clock path, stage sum (model steps, schematic) |  | 0.426 ps | 0.567 ps | 0.646 ps | 0.495 ps | 0.457 ps |
+| Far-end noise, 1 MHz to 10 THz (model steps, driver extracted) |  | 0.212 mV | 0.242 mV | 0.189 mV | 0.189 mV | 0.242 mV |
+| BER estimate with that jitter and noise, log10 (model) | at most -12 | -670 | -697 | -686 | -714 | -683 |
+| Even/odd difference after trim, 45 % input (duty) | at most 20 ps | 8.8 ps | 8.5 ps | 10.8 ps | 7.1 ps | 5.9 ps |
+| Even/odd difference after trim, 55 % input (duty) | at most 20 ps | 9.5 ps | 6.0 ps | 6.4 ps | 7.1 ps | 7.2 ps |
 | Chopped detector residual, worst of 20 samples (detector) | at most 3 mV | 0.01 mV |  | 0.13 mV |  |  |
-| De-emphasis at code 15 (driver) | at least 6 dB | 8.55 dB | 8.35 dB | 8.77 dB | 8.53 dB | 8.33 dB |
-| De-emphasis at code 0 (driver) | within 0.5 dB | -0.20 dB | -0.46 dB | -0.24 dB | -0.12 dB | -0.31 dB |
-| Largest de-emphasis step (driver) | at most 1 dB | 0.64 dB | 0.63 dB | 0.67 dB | 0.64 dB | 0.62 dB |
-| Least de-emphasis step (driver) | at least 0 dB | 0.56 dB | 0.57 dB | 0.58 dB | 0.55 dB | 0.56 dB |
-| Pre-shoot at code 7, post code 0 (driver) | at least 3 dB | 3.84 dB | 3.90 dB | 3.94 dB | 3.78 dB | 3.82 dB |
-| Pre-shoot at code 0 (driver) | within 0.5 dB | -0.01 dB | 0.00 dB | -0.01 dB | -0.02 dB | 0.00 dB |
-| Largest pre-shoot step (driver) | at most 1 dB | 0.58 dB | 0.60 dB | 0.60 dB | 0.57 dB | 0.58 dB |
+| De-emphasis at code 15 (driver) | at least 6 dB | 8.59 dB | 8.33 dB | 8.76 dB | 8.59 dB | 8.41 dB |
+| De-emphasis at code 0 (driver) | within 0.5 dB | -0.16 dB | -0.49 dB | -0.25 dB | -0.07 dB | -0.21 dB |
+| Largest de-emphasis step (driver) | at most 1 dB | 0.64 dB | 0.63 dB | 0.67 dB | 0.64 dB | 0.63 dB |
+| Least de-emphasis step (driver) | at least 0 dB | 0.56 dB | 0.57 dB | 0.58 dB | 0.55 dB | 0.55 dB |
+| Pre-shoot at code 7, post code 0 (driver) | at least 3 dB | 3.84 dB | 3.91 dB | 3.95 dB | 3.77 dB | 3.80 dB |
+| Pre-shoot at code 0 (driver) | within 0.5 dB | -0.02 dB | 0.01 dB | -0.01 dB | -0.03 dB | -0.01 dB |
+| Largest pre-shoot step (driver) | at most 1 dB | 0.58 dB | 0.60 dB | 0.60 dB | 0.57 dB | 0.57 dB |
 | Least pre-shoot step (driver) | at least 0 dB | 0.54 dB | 0.53 dB | 0.55 dB | 0.53 dB | 0.53 dB |
-| Output low level, pre 7 and post 15 on one side (driver) | at least 0.60 V | 0.974 V | 0.924 V | 0.931 V | 1.023 V | 1.022 V |
-| Pre tap's pre-driver, DAC and mirrors with en_pre low, worst (driver) | at most 1 % | 0.002 % | 0.029 % | 0.000 % | 0.000 % | 0.299 % |
+| Output low level, pre 7 and post 15 on one side (driver) | at least 0.60 V | 0.939 V | 0.894 V | 0.900 V | 0.987 V | 0.985 V |
+| Pre tap's pre-driver, DAC and mirrors with en_pre low, worst (driver) | at most 1 % | 0.002 % | 0.029 % | 0.000 % | 0.000 % | 0.302 % |
 | en_clk to the first ck312 edge, from reset (bring_up) |  |  | 28.3 ns | 28.3 ns |  |  |
 | en_drv to the driver current within 2 % (bring_up) |  |  | 32.6 ns | 32.6 ns |  |  |
 | Driver settled before ready, margin (bring_up) | at least 0 ns |  | 69.7 ns | 69.7 ns |  |  |
-| en_drv to the driver block's current within 2 %, worse of pre 0 and pre 7 (driver_wake) |  | 28.7 ns | 33.2 ns | 32.3 ns | 25.7 ns | 31.8 ns |
-| Driver block settled before ready, margin (driver_wake) | at least 0 ns | 73.7 ns | 69.2 ns | 70.1 ns | 76.7 ns | 70.6 ns |
-| Differential return loss to 1.25 GHz (return_loss) | at least 12 dB | 24.1 dB | 21.8 dB | 22.5 dB | 21.9 dB | 22.0 dB |
+| en_drv to the driver block's current within 2 %, worse of pre 0 and pre 7 (driver_wake) |  | 41.5 ns | 47.7 ns | 40.8 ns | 36.9 ns | 45.7 ns |
+| Driver block settled before ready, margin (driver_wake) | at least 0 ns | 60.9 ns | 54.7 ns | 61.6 ns | 65.5 ns | 56.7 ns |
+| Differential return loss to 1.25 GHz (return_loss) | at least 12 dB | 24.0 dB | 21.6 dB | 22.4 dB | 21.8 dB | 21.7 dB |
 | Least MUX swing per side (mux) | at least 0.55 V | 0.611 V | 0.596 V | 0.613 V | 0.593 V | 0.585 V |
-| Greatest MUX swing per side (mux) | at most 0.75 V | 0.661 V | 0.671 V | 0.706 V | 0.640 V | 0.625 V |
-| MUX held level after five equal bits (mux) | at least 0.55 V | 0.617 V | 0.613 V | 0.621 V | 0.597 V | 0.596 V |
+| Greatest MUX swing per side (mux) | at most 0.75 V | 0.662 V | 0.671 V | 0.706 V | 0.640 V | 0.625 V |
+| MUX held level after five equal bits (mux) | at least 0.55 V | 0.617 V | 0.612 V | 0.621 V | 0.597 V | 0.596 V |
 | MUX errors (mux) | 0 | 0 | 0 | 0 | 0 | 0 |
 | Post-core offset (mux) | exactly 1 bit | 1 | 1 | 1 | 1 | 1 |
 | Pre-core lead (mux) | exactly 1 bit | 1 | 1 | 1 | 1 | 1 |
-| Pre core's vddc current with en_pre low (mux) | at most 1 % | 0.0003 % | 0.0006 % | -0.0003 % | 0.0007 % | 0.0142 % |
-| MUX output dip at a hand-over between equal bits (mux) | at most 50 % | 27.7 % | 25.9 % | 33.3 % | 27.0 % | 21.3 % |
-| Pre-driver output dip at the same hand-over (mux) | at most 5 % | 0.32 % | 0.45 % | 0.30 % | 0.47 % | 0.28 % |
+| Pre core's vddc current with en_pre low (mux) | at most 1 % | 0.0006 % | 0.0011 % | -0.0001 % | 0.0009 % | 0.0143 % |
+| MUX output dip at a hand-over between equal bits (mux) | at most 50 % | 27.7 % | 25.9 % | 33.3 % | 26.9 % | 21.3 % |
+| Pre-driver output dip at the same hand-over (mux) | at most 5 % | 0.32 % | 0.46 % | 0.30 % | 0.48 % | 0.25 % |
 | Latch output above vdd (mux) | at most 0.39 V | 0.121 V | 0.108 V | 0.117 V | 0.125 V | 0.116 V |
 | PRBS7 errors with pre at 2 or more (lane_pre2) | 0 | 0 |  |  |  |  |
 | Bits compared with pre at 2 or more (lane_pre2) | at least 254 | 278 |  |  |  |  |
 | Pre code of that run (lane_pre2) | at least 2 | 2 |  |  |  |  |
-| Model eye against the lane's with pre at 2 or more (lane_pre2) | within 20 % | 1.3 % |  |  |  |  |
+| Swing code of that run (lane_pre2) |  | 11 |  |  |  |  |
+| Model eye against the lane's with pre at 2 or more (lane_pre2) | within 20 % | 1.1 % |  |  |  |  |
+| PRBS7 errors through the short channel (lane_short) | 0 | 0 |  |  |  |  |
+| Bits compared through the short channel (lane_short) | at least 254 | 281 |  |  |  |  |
+| Far-end eye height through the short channel (lane_short) | at least 110 mV | 116.2 mV |  |  |  |  |
+| Model eye against the lane's through the short channel (lane_short) | within 20 % | 0.9 % |  |  |  |  |
+| Pre code, post code and DCC setting through the short channel (lane_short) |  | 0, 3, 54 |  |  |  |  |
+| Swing code through the short channel (lane_short) |  | 1 |  |  |  |  |
+| Slice energy through the short channel (lane_short) |  | 5.70 pJ/bit |  |  |  |  |
 | Channel loss at 1.25 GHz (channel, model) | 9 to 9.5 dB | 9.25 dB |  |  |  |  |
-| Logic bench failures and cases (logic, model) | 0 of at least 6 | 0 of 35 |  |  |  |  |
+| Short channel loss at 1.25 GHz (channel, model) | 3 to 3.5 dB | 3.12 dB |  |  |  |  |
+| Logic bench failures and cases (logic, model) | 0 of at least 6 | 0 of 39 |  |  |  |  |
 | Unknown logic outputs after reset (reset, Icarus) | 0 | 0 |  |  |  |  |
 | Detailed-route violations of the logic (flow) | 0 | 0 |  |  |  |  |
 | Timing derate, early and late (flow) | at least 5 % | 5 % |  |  |  |  |
-| Setup slack at the slow corner (flow) | at least 0 ns | 0.236 ns |  |  |  |  |
-| Hold slack at the slow corner (flow) | at least 0 ns | 0.215 ns |  |  |  |  |
-| Setup slack at the fast corner (flow) | at least 0 ns | 0.788 ns |  |  |  |  |
-| Hold slack at the fast corner (flow) | at least 0 ns | 0.054 ns |  |  |  |  |
+| Setup slack at the slow corner (flow) | at least 0 ns | 0.223 ns |  |  |  |  |
+| Hold slack at the slow corner (flow) | at least 0 ns | 0.205 ns |  |  |  |  |
+| Setup slack at the fast corner (flow) | at least 0 ns | 0.785 ns |  |  |  |  |
+| Hold slack at the fast corner (flow) | at least 0 ns | 0.048 ns |  |  |  |  |
 
 | Domain (lane, pJ/bit) | typical | slow | slow_cold | fast | fast_hot |
 |---|---|---|---|---|---|
-| bias, replica and detector (vdd_bias) | 0.55 | 0.50 | 0.51 | 0.61 | 0.60 |
+| bias, replica and detector (vdd_bias) | 0.65 | 0.60 | 0.61 | 0.72 | 0.70 |
 | clock buffer, DCC and CML-to-CMOS (vdd_clk) | 0.62 | 0.54 | 0.52 | 0.71 | 0.74 |
 | serialiser and dividers (vdd_ser) | 0.29 | 0.26 | 0.26 | 0.33 | 0.34 |
 | MUX cores and their clock buffers and drivers (vdd_mux) | 1.67 | 1.43 | 1.47 | 1.90 | 1.87 |
-| pre-drivers (vdd_pre) | 1.10 | 0.93 | 0.93 | 1.27 | 1.27 |
-| driver and pads (vdd_drv) | 1.74 | 1.46 | 1.39 | 2.11 | 2.17 |
-| far-end termination, the driver current's share (vddrx) | 1.64 | 1.52 | 1.43 | 1.80 | 1.87 |
-| slice | 7.61 | 6.64 | 6.51 | 8.74 | 8.87 |
+| pre-drivers (vdd_pre) | 1.08 | 0.93 | 0.92 | 1.30 | 1.28 |
+| driver and pads (vdd_drv) | 1.57 | 1.46 | 1.43 | 1.83 | 1.84 |
+| far-end termination, the driver current's share (vddrx) | 1.48 | 1.53 | 1.46 | 1.56 | 1.59 |
+| slice | 7.37 | 6.75 | 6.67 | 8.35 | 8.37 |
 
-The slice takes 7.61 pJ/bit at typical at the model's codes (pre 0, post 10), under the 8 pJ/bit aim of the energy plan and the 14 pJ/bit stretch, against 11.35 pJ/bit before the energy cut (CI of commit 73ec8ac). The main tap runs 5.46 mA in place of 8 mA with both DACs scaled with it, the pre-drivers are sized to the smaller pairs, and the MUX latches carry half their former current into twice the load resistance with their clock stages halved. The far-end eye is 115.5 to 134.0 mV over the corners on the drawn driver, so the project's own row of 110 mV (30 mV over the eye row, for the crossed corners and the model's spread) is met, with 5.5 mV to spare at slow. The energy by supply domain at every corner is in the second table. With the pre tap on (lane_pre2, pre 2 and post 9) the slice takes 9.16 pJ/bit at typical with an eye of 113.1 mV: the pre core adds 0.81 pJ/bit on vdd_mux, its pre-driver 0.55 pJ/bit and the gated mirrors 0.10 pJ/bit. With en_pre low the pre core draws at most 0.015 % of its current (mux bench) and the pre-driver, pre DAC and mirrors at most 0.30 % (driver bench, fast_hot). The clock input is DC-coupled into 100 ohm across the pair, so the host clock's current does not flow in vdd_clk (design review R3-10). At 3.0 Gb/s on bench-fed words (lane3g0, typical, pre 0, post 9, setting 51) the same CI run compared 334 bits without error, with an eye of 87.4 mV and 0.804 UI and 6.40 pJ/bit (MUX and driver extracted). From reset, the bring-up bench on the same transistors at slow and slow_cold starts ck312 28.3 ns after en_clk, and the driver current comes within 2 % of its final value 32.6 ns after en_drv, 69.7 ns before ready rises. On the driver block bench (driver_wake) the driver and pre-drivers settle 25.7 to 33.2 ns after en_drv at every corner, the pre tap on being the slower case, which leaves at least 69.2 ns of the sequencer's 102.4 ns wait.
+The slice takes 7.37 pJ/bit at typical at the model's codes (swing 9, pre 0, post 10), under the second release's 7.61 pJ/bit, the 8 pJ/bit aim of the energy plan and the 14 pJ/bit stretch. The model spends current where the corner needs it: swing 12 at slow and slow_cold (6.75 and 6.67 pJ/bit) and swing 8 at fast and fast_hot (8.35 and 8.37 pJ/bit, against 8.74 and 8.87 at the fixed current). The far-end eye is 113.7 to 118.1 mV over the corners, over the project's own 110 mV row, and the model reads 0.3 to 2.2 % above the lane. The model bench expects 6.70 to 8.47 pJ/bit. With the pre tap on (lane_pre2, swing 11, pre 2 and post 10) the slice takes 9.34 pJ/bit at typical with an eye of 118.1 mV. On the short channel (lane_short) the model picks swing 1, pre 0 and post 3, and the lane compares 281 bits without error with an eye of 116.2 mV at 5.70 pJ/bit, the model 0.9 % off. At 3.0 Gb/s on bench-fed words (lane3g0, typical, swing 11, pre 0, post 9, setting 51) the run compared 334 bits without error, with an eye of 87.5 mV at 6.48 pJ/bit. Under fault_circuit_model the model bench fell back to swing code 15 at every corner (target_met 0) with an eye of 10.5 to 23.8 mV, and at slow_cold it ran every edge run whole (responses_whole 1, failure note 17.14). The de-emphasis at code 0 is -0.49 dB at slow, 0.01 dB inside its ±0.5 dB row, the least margin of any row; it was -0.46 dB at the fixed current. The bring-up, driver_wake and MUX figures are in the table.
 
 The far-end eyes at every corner below are from the same run (`tools/plot_eye.py`).
 
@@ -106,7 +116,7 @@ The far-end eyes at every corner below are from the same run (`tools/plot_eye.py
 
 ### 2.1 Schematic and drawn driver
 
-The table below puts the driver's figures as a schematic, with its estimated 20 fF of route on each output (CI of commit c83ef27, MUX extracted), beside those of the drawn driver (CI of commit 051a116, MUX and driver extracted). Nothing else in the circuits changed between the two runs, and the model steps of the later run give the earlier figures to every printed digit when the driver is a schematic (model and lane benches at typical, run before and after the shared steps were taken out).
+The table below puts the driver's figures as a schematic, with its estimated 20 fF of route on each output (CI of commit c83ef27, MUX extracted), beside those of the drawn driver (CI of commit 051a116, MUX and driver extracted). Both runs predate the swing code, with every driver mirror at 100 uA. Nothing else in the circuits changed between the two runs, and the model steps of the later run give the earlier figures to every printed digit when the driver is a schematic (model and lane benches at typical, run before and after the shared steps were taken out).
 
 | Figure | Driver | typical | slow | slow_cold | fast | fast_hot |
 |---|---|---|---|---|---|---|
@@ -683,7 +693,7 @@ The points below depart from the plan's figures. Each was measured on the bench 
 | Load of the MUX on each clock pin | not budgeted | 86 fC per edge against 21 fC for the two-core MUX (mux_clkload block bench at typical), from three NAND inputs of the former first stage's strength (R4-4). The NANDs are now half that size, and the block bench was not run again |
 | Driver wake-up with the pre tap on | not budgeted | at slow_cold the 8 mA driver's current settled in 29.1 ns against 20.1 ns without the pre tap, set by the bias cell's gated mirror (one driver operating-point run, not a bench). The 5.46 mA driver settles in 14.5 ns without the pre tap (driver enable block bench at slow_cold), and was not run with it. The bring-up bench runs the reset code pre 0 |
 | A ck312 time-out with ENABLES_ON | en_drv low with timeout set | en_clk, en_drv and en_pre stay high (one Icarus run). The sequencer's CLOCK_WAIT time-out sets timeout and leaves the enables as they are, which is low in every sequence but the first one after a reset with ENABLES_ON, the setting that the lane bench's operating point uses. No logic-bench case covers it |
-| CI run time | about 30 minutes, at most 200 CPU minutes | 183.6 CPU minutes and 35.5 minutes on 8 unshared cores for commit 051a116 with the driver drawn and no shared model steps, 27.3 times the typical lane's CPU (section 14). Earlier runs missed the budget: 348.4 CPU minutes for commit c83ef27 on cores shared with other runs, and 402.0 for commit 73ec8ac |
+| CI run time | about 30 minutes, at most 200 CPU minutes | 234.3 CPU minutes and 49.3 minutes for commit bbb91d7 with the swing code, over the budget (pending). Before it, 183.6 CPU minutes and 35.5 minutes on 8 unshared cores for commit 051a116 with the driver drawn and no shared model steps, 27.3 times the typical lane's CPU (section 14). Earlier runs missed the budget: 348.4 CPU minutes for commit c83ef27 on cores shared with other runs, and 402.0 for commit 73ec8ac |
 
 ## 14. Run time
 
@@ -691,7 +701,7 @@ CI is budgeted in CPU minutes summed over the whole run, because a later run may
 
 `.ci/run` gives `tools/cpu_run.py` the budget and the lane's run folder, so its last line also gives the ratio of the whole run's CPU minutes to the typical lane's CPU seconds. That ratio is the yardstick that a slower or shared machine does not move, and `.ci/run` fails plainly when the lane's figure cannot be read. A run on a machine shared with other runs reads 2.3 to 2.6 times high, so every figure below comes from a clean clone with nothing else running.
 
-The phases of the CI run of commit 051a116 on a clean clone (8 cores, empty HOME, nothing else running) are listed below.
+With the swing code, CI of commit bbb91d7 on a clean clone with nothing else running took 234.3 CPU minutes and 49.3 minutes on 8 cores, 27.8 times its typical lane's 505.1 CPU s, over the 200-minute budget, and the item is in `signoff/pending`. By bench (`tools/cpu_table.py`, CPU seconds over all runs): lane 2,524, mux 2,239, duty 1,823, model under fault_circuit_model 1,546, model 1,370, bring_up 1,097, lane_pre2 538, lane_short 496, detector 406, flow 397, lane3g0 375, driver 361 and 316 under its fault, driver_wake 117. Against the run of commit 051a116 below, every model training gained a second end code of edge responses and DAC steps, every deck holding the bias cell its swing DACs (the clock buffer table 55 against 40 CPU s at slow_cold), the model bench a supply step (about 25 CPU s a corner), and lane_short is new. The phases of the CI run of commit 051a116 on a clean clone (8 cores, empty HOME, nothing else running) are listed below.
 
 | Phase | CPU minutes | Wall minutes |
 |---|---:|---:|
