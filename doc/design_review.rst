@@ -434,7 +434,11 @@ part they wait for.
        (deemph_range) caught at every corner with the driver drawn, CI of
        commit 051a116 (faults 3 of 3). A patched copy at typical gave a
        model eye of 31.1 mV and a de-emphasis of 1.71 dB at code 15 on the
-       extracted driver. Failure note 16.4.
+       extracted driver. Failure note 16.4. With the swing code the
+       driver mirrors became swing DACs, so both faults moved to the
+       pre-driver mirrors (XPPRM and XPPRP, one unit where five belong) and
+       were caught at every corner in the CI run of commit bbb91d7 (model
+       eye 10.5 to 23.8 mV at swing code 15, faults 3 of 3).
    * - R5-2
      - serious
      - The clock buffer's centre-tap capacitor is one cap_cmim of
@@ -472,7 +476,9 @@ part they wait for.
      - signoff tx, bring_up at slow and slow_cold (row
        bring_up_ready_after_settled, 69.7 ns of margin at both) and
        driver_wake at every corner (row driver_wake_margin, at least 0 ns:
-       69.2 to 76.7 ns), CI of commit 051a116 (README section 2).
+       69.2 to 76.7 ns), CI of commit 051a116 (README section 2). With
+       the swing code the wake-up runs at swing code 0, the slowest: 54.7
+       to 65.5 ns of margin, CI of commit bbb91d7.
    * - R5-5
      - serious
      - Without shared steps the CPU budget absorbs neither the model steps

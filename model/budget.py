@@ -653,21 +653,8 @@ def least_energy(heights, energy=None, target_mv=TARGET_EYE_MV, least_pre=0):
     energy maps a triple, or its codes given apart, to a value in the order
     of the slice current.
     """
-    if energy is None:
-        energy = swing_energy
-    triples = [key for key in heights if key[1] >= least_pre]
-    if not triples:
-        raise BudgetError(f"no (swing, pre, post) triple with pre at least {least_pre}")
-    for key in triples:
-        if not math.isfinite(heights[key]):
-            raise BudgetError(f"eye height at {key} is {heights[key]!r}")
-    cost = code_cost(energy)
-    reached = [key for key in triples if heights[key] >= target_mv]
-    if reached:
-        return min(reached, key=lambda key: (cost(key), -heights[key])), True
-    top = max(key[0] for key in triples)
-    return min((key for key in triples if key[0] == top),
-               key=lambda key: (-heights[key], cost(key))), False
+    return least_energy_centred(heights, lambda key: (heights[key], None), energy, target_mv,
+                                least_pre)
 
 
 def centre_eye(responses, grid, parts, bits, high_ps, key, period_ps=PERIOD_PS):

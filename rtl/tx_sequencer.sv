@@ -197,8 +197,9 @@ module tx_sequencer #(
   // ---------------------------------------------------------------------------
   // Swing code
   // ---------------------------------------------------------------------------
-  // A swing change moves the driver's three tail mirrors together and is not
-  // hitless, so a new code is held and taken as the pre code is.
+  // A swing change moves the driver's three tail mirrors and the pre-drivers'
+  // bias together and is not hitless, so a new code is held and taken as the
+  // pre code is.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       swing_held <= swing_init;
